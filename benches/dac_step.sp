@@ -1,0 +1,119 @@
+dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim, band 15
+.include "header.spice"
+.include "cells.spice"
+
+.param trim = 32
+.param band = 15
+.param nfin_load = 40
+.param iv2i = 400u
+.param ibias = 10u
+* the ld pulse that loads code 2 (the first pulse at 0.1 ns loads code 0)
+.param tld = 1.2n
+.param tedge = 15p
+.param wld = 300p
+
+.param t0v = {trim - 2*floor(trim/2)}
+.param t1v = {floor(trim/2) - 2*floor(trim/4)}
+.param t2v = {floor(trim/4) - 2*floor(trim/8)}
+.param t3v = {floor(trim/8) - 2*floor(trim/16)}
+.param t4v = {floor(trim/16) - 2*floor(trim/32)}
+.param t5v = {floor(trim/32) - 2*floor(trim/64)}
+.param b0v = {band - 2*floor(band/2)}
+.param b1v = {floor(band/2) - 2*floor(band/4)}
+.param b2v = {floor(band/4) - 2*floor(band/8)}
+.param b3v = {floor(band/8) - 2*floor(band/16)}
+
+.option method=trap
+
+Vdd vdd 0 {vdd}
+
+* code: 0 until 0.6 ns, then c1 rises (code 2), as the logic does on the falling reference edge;
+* back to 0 at tld + 1 ns for the down step on the third ld pulse
+Vc0 c0s 0 0
+Vc1 c1s 0 PWL(0 0 0.6n 0 {0.6n+tedge} {vdd} {tld+1e-9} {vdd} {tld+1e-9+tedge} 0)
+Vc2 c2s 0 0
+Vc3 c3s 0 0
+Vt0 t0s 0 {vdd*t0v}
+Vt1 t1s 0 {vdd*t1v}
+Vt2 t2s 0 {vdd*t2v}
+Vt3 t3s 0 {vdd*t3v}
+Vt4 t4s 0 {vdd*t4v}
+Vt5 t5s 0 {vdd*t5v}
+Vb0 b0s 0 {vdd*b0v}
+Vb1 b1s 0 {vdd*b1v}
+Vb2 b2s 0 {vdd*b2v}
+Vb3 b3s 0 {vdd*b3v}
+Rc0 c0s c0 500
+Rc1 c1s c1 500
+Rc2 c2s c2 500
+Rc3 c3s c3 500
+Rt0 t0s t0 500
+Rt1 t1s t1 500
+Rt2 t2s t2 500
+Rt3 t3s t3 500
+Rt4 t4s t4 500
+Rt5 t5s t5 500
+Rb0 b0s b0 500
+Rb1 b1s b1 500
+Rb2 b2s b2 500
+Rb3 b3s b3 500
+
+* ld: a first pulse at 0.1 ns loads code 0, the second at tld loads code 2, the third at tld + 1.6 ns loads
+* code 0 again (down step); 15 ps edges through 500 ohm
+Vld lds 0 PWL(0 0 100p 0 {100p+tedge} {vdd} {100p+tedge+wld} {vdd} {100p+2*tedge+wld} 0
++ {tld} 0 {tld+tedge} {vdd} {tld+tedge+wld} {vdd} {tld+2*tedge+wld} 0
++ {tld+1.6n} 0 {tld+1.6n+tedge} {vdd} {tld+1.6n+tedge+wld} {vdd} {tld+1.6n+2*tedge+wld} 0)
+Rld lds ld 500
+
+Ibp ibp 0 {ibias}
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+
+Vmeas idac sum 0
+Iv2i 0 sum {iv2i}
+Nload sum sum 0 0 nmos_lvt nfin={nfin_load}
+
+.control
+tran 0.5p 3.6n
+* half of this corner's supply for the ld crossing
+meas tran vddv avg v(vdd) from=0 to=1n
+let vdd_half = vddv/2
+let iout = i(vmeas)
+* all windows are placed from the measured 50% crossing of the second ld pulse
+meas tran tld50 when v(ld)=$&vdd_half rise=2
+let ta = tld50 - 150e-12
+let tb = tld50 - 20e-12
+let tc = tld50 + 600e-12
+let td = tld50 + 900e-12
+meas tran i0 avg iout from=$&ta to=$&tb
+meas tran i1 avg iout from=$&tc to=$&td
+let imid = (i0 + i1) / 2
+let i10 = i0 + 0.1*(i1 - i0)
+let i90 = i0 + 0.9*(i1 - i0)
+meas tran tstep when iout=$&imid rise=1 from=$&tb
+meas tran t10 when iout=$&i10 rise=1 from=$&tb
+meas tran t90 when iout=$&i90 rise=1 from=$&tb
+meas tran ipk max iout from=$&tb to=$&tc
+* down step 2 -> 0 on the third ld pulse
+meas tran tld50d when v(ld)=$&vdd_half rise=3
+let te = tld50d - 20e-12
+let tf = tld50d + 600e-12
+let tg = tld50d + 900e-12
+meas tran i2 avg iout from=$&tf to=$&tg
+let imidd = (i1 + i2) / 2
+meas tran tstepd when iout=$&imidd fall=1 from=$&te
+let ld_to_down_ps = (tstepd - tld50d)*1e12
+let ld_to_step_ps = (tstep - tld50)*1e12
+let step_ua = (i1 - i0)*1e6
+let rise_10_90_ps = (t90 - t10)*1e12
+let overshoot_pct = 100*(ipk - i1)/(i1 - i0)
+let i0_ua = i0*1e6
+echo "ld_to_step_ps = $&ld_to_step_ps"
+echo "step_ua = $&step_ua"
+echo "rise_10_90_ps = $&rise_10_90_ps"
+echo "overshoot_pct = $&overshoot_pct"
+echo "i_before_ua = $&i0_ua"
+echo "ld_to_down_ps = $&ld_to_down_ps"
+wrdata dac_step_wave.txt iout v(ld) v(xdac.gi1) v(xdac.gd1) v(xdac.s1)
+echo deck finished
+.endc
+.end

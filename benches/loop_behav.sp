@@ -1,0 +1,40 @@
+* tilehop behavioural loop: averaged PFD and charge pump, the designed filter, a phase-integrating ring, a divider
+* Used to fix Icp, R1, C1 and C2 from the loop budget before any block is on transistors. Every element here is
+* behavioural on purpose; none of it is the IP. Phases are in cycles (volts on 1 nF integrators).
+.include "header.spice"
+.param icp = 60u
+.param r1 = 5.36k
+.param c1 = 11.87p
+.param c2 = 0.79p
+.param kvco = 5e9
+.param n = 24
+.param fref = 250e6
+.param v0 = 0.35
+
+
+* reference phase (cycles) with a step of 0.05 cycle at 100 ns
+Bphr phr 0 V = fref*time + (time > 100n ? 0.05 : 0)
+* ring: frequency n*fref at v0, Kvco about it; its phase in output cycles
+Bvco 0 pho I = (n*fref + kvco*(v(vc) - v0))*1e-9
+Cpho pho 0 1n
+* averaged PFD and charge pump: Icp per cycle of phase error at the divider
+Bcp 0 vc I = icp*(v(phr) - v(pho)/n)
+Rf1 vc x {r1}
+Cf1 x 0 {c1}
+Cf2 vc 0 {c2}
+* phase error at the divider, cycles of the reference
+Be e 0 V = v(phr) - v(pho)/n
+.ic v(vc)={v0} v(x)={v0} v(pho)=0
+.tran 0.1n 600n 0 0.1n
+.control
+run
+meas tran e_min min v(e) from=100n to=600n
+meas tran e_end avg v(e) from=550n to=600n
+let over = -e_min/0.05*100
+let endpct = e_end/0.05*100
+echo "overshoot_pct = $&over"
+echo "residual_pct = $&endpct"
+wrdata loop_behav v(e)
+echo deck finished
+.endc
+.end

@@ -1,0 +1,126 @@
+* tilehop settling run: transistor bias, PFD, charge pump, filter and DAC; ring and dividers behavioural
+* The ring and the divider chain stand as a phase integrator fitted to this corner's ring bench (the settling form
+* that the specification allows where the whole transistor loop would take too long): frequency
+*   f = f0 + k1 (vctrl - v0) + k2 (vctrl - v0)^2 + ki idac
+* with idac the DAC's current into the ring's summing node, which stands as that node's voltage vsum.
+* Everything else is the IP's own cells. The loop starts with pre high (vctrl and the integrating node tied to vpre,
+* PFD reset), pre falls before the first reference edge, and the divider starts with a phase error.
+* A hop: from divider cycle khop on, the divider divides by n1 instead of n0, and the DAC's code sources move from
+* code a to code b at tcode (a falling reference edge before that cycle); the DAC takes the code on that ld pulse.
+.include "header.spice"
+.include "cells.spice"
+.param fref = 250e6
+.param tref0 = 2n
+.param phd0 = -0.6
+.param tpre = 1.5n
+.param vcinit = 0.35
+.param tstop = 800n
+.param n0 = 24
+.param n1 = 24
+.param khop = 1e9
+.param tcode = 1
+.param bb0 = 1
+.param bb1 = 1
+.param bb2 = 1
+.param bb3 = 1
+.param ca0 = 0
+.param ca1 = 1
+.param ca2 = 0
+.param ca3 = 0
+.param cb0 = 0
+.param cb1 = 1
+.param cb2 = 0
+.param cb3 = 0
+.param tt0 = 0
+.param tt1 = 0
+.param tt2 = 0
+.param tt3 = 0
+.param tt4 = 0
+.param tt5 = 1
+.param f0 = 6e9
+.param v0 = 0.35
+.param k1 = 5e9
+.param k2 = 0
+.param ki = 1e13
+.param vsum = 0.4
+.param cvc = 2f
+
+* supply of the IP's blocks (its current is the blocks' power in this run)
+Vdd vdd 0 {vdd}
+
+* reference: 250 MHz with 20 ps edges through 300 ohm
+Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
+Rref refs ref 300
+
+* static inputs through 1 kohm
+Vpd pds 0 0
+Rpd pds pd 1k
+Vpre pres 0 PWL(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
+Rpre pres pre 1k
+Vb0 b0s 0 {bb0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bb1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bb2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bb3*vdd}
+Rb3 b3s b3 1k
+Vt0 t0s 0 {tt0*vdd}
+Rt0 t0s t0 1k
+Vt1 t1s 0 {tt1*vdd}
+Rt1 t1s t1 1k
+Vt2 t2s 0 {tt2*vdd}
+Rt2 t2s t2 1k
+Vt3 t3s 0 {tt3*vdd}
+Rt3 t3s t3 1k
+Vt4 t4s 0 {tt4*vdd}
+Rt4 t4s t4 1k
+Vt5 t5s 0 {tt5*vdd}
+Rt5 t5s t5 1k
+* the code moves from a to b at tcode, with 20 ps edges
+Vc0 c0s 0 PWL(0 {ca0*vdd} {tcode} {ca0*vdd} {tcode+20p} {cb0*vdd})
+Rc0 c0s c0 1k
+Vc1 c1s 0 PWL(0 {ca1*vdd} {tcode} {ca1*vdd} {tcode+20p} {cb1*vdd})
+Rc1 c1s c1 1k
+Vc2 c2s 0 PWL(0 {ca2*vdd} {tcode} {ca2*vdd} {tcode+20p} {cb2*vdd})
+Rc2 c2s c2 1k
+Vc3 c3s 0 PWL(0 {ca3*vdd} {tcode} {ca3*vdd} {tcode+20p} {cb3*vdd})
+Rc3 c3s c3 1k
+
+* the IP's transistor blocks of this run
+Xbias pd ibn ibp ib vpre vdd 0 bias
+Xpfd ref fb pre up upb dn dnb early vdd 0 pfd
+Xcp up upb dn dnb vctrl ibn vdd 0 cp
+Xlf vctrl pre vpre 0 lf
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+
+* behavioural ring, fitted: vctrl sees the V2I's gate, idac the summing node's voltage; ib is sunk by a copy of the
+* ring's input diode so the bias cell carries its real load
+Cvc vctrl 0 {cvc}
+Vsum idac 0 {vsum}
+Nibd ib ib 0 0 nmos_lvt nfin=2
+Bfq fq 0 V = (f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)*(v(vctrl)-v0) + ki*i(Vsum))*1e-9
+* behavioural divider chain: its phase in divider cycles; n1 from cycle khop on
+Bphd 0 phd I = v(fq)/(v(phd) >= khop ? n1 : n0)
+Cphd phd 0 1n
+* fb rises where the divider's phase is whole; ld is high for the first 7% of each divider cycle
+Bfb fbi 0 V = vdd/2*(1+tanh(200*sin(2*pi*v(phd))))
+Rfb fbi fb 300
+Bld ldi 0 V = vdd/2*(1+tanh(200*(cos(2*pi*(v(phd)-0.035)) - cos(2*pi*0.035))))
+Rld ldi ld 300
+* the ring's output buffer and the counter's fb load stand as these
+Cfbl fb 0 0.5f
+
+* start: filter nodes preset; the DAC's register holds its code from the start (s = not c, sb = c)
+.ic v(phd)={phd0} v(vctrl)={vcinit} v(xlf.n1)={vcinit}
++ v(xdac.s0)={(1-ca0)*vdd} v(xdac.sb0)={ca0*vdd}
++ v(xdac.s1)={(1-ca1)*vdd} v(xdac.sb1)={ca1*vdd}
++ v(xdac.s2)={(1-ca2)*vdd} v(xdac.sb2)={ca2*vdd}
++ v(xdac.s3)={(1-ca3)*vdd} v(xdac.sb3)={ca3*vdd}
+.tran 2p {tstop} 0 40p
+.control
+run
+wrdata settle.txt v(fq) v(vctrl) v(phd) v(ref) v(fb) i(Vsum) i(Vdd)
+echo deck finished
+.endc
+.end

@@ -1,0 +1,103 @@
+* transistor run: the whole tilehop analog top on transistors, started in lock with a small phase offset
+* The filter's two nodes start at the settling run's locked voltages (.ic); a short pre pulse at the start clears
+* the PFD; the counter is held (hold) until thold, which sets the first fb edge a little after the reference edge:
+* the preset phase offset. The run goes on for tstop; the edges, the supply current and vctrl go to wrdata.
+* Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
+.include "header.spice"
+.include "cells.spice"
+.include "top.spice"
+.param fref = 250e6
+.param tref0 = 4n
+.param thold = 0.5n
+.param tstop = 60n
+.param vcinit = 0.35
+.param vc1init = 0.35
+.param bb0 = 1
+.param bb1 = 1
+.param bb2 = 1
+.param bb3 = 1
+.param cc0 = 0
+.param cc1 = 1
+.param cc2 = 0
+.param cc3 = 0
+.param tt0 = 0
+.param tt1 = 0
+.param tt2 = 0
+.param tt3 = 0
+.param tt4 = 0
+.param tt5 = 1
+.param pp0 = 0
+.param pp1 = 0
+.param pp2 = 1
+.param pp3 = 1
+
+* the IP's supply (its current is the IP's power)
+Vdd vdd 0 {vdd}
+Vq vq 0 {vdd}
+
+* reference: 250 MHz with 20 ps edges through 300 ohm
+Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
+Rref refs ref 300
+* pre: a 100 ps pulse at the start clears the PFD; hold: the counter held until thold
+Vpre pres 0 PWL(0 {vdd} 100p {vdd} 120p 0)
+Rpre pres pre 1k
+Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
+Rhold holds hold 1k
+Rpd pd 0 1k
+* static codes through 1 kohm
+Vb0 b0s 0 {bb0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bb1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bb2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bb3*vdd}
+Rb3 b3s b3 1k
+Vc0 c0s 0 {cc0*vdd}
+Rc0 c0s c0 1k
+Vc1 c1s 0 {cc1*vdd}
+Rc1 c1s c1 1k
+Vc2 c2s 0 {cc2*vdd}
+Rc2 c2s c2 1k
+Vc3 c3s 0 {cc3*vdd}
+Rc3 c3s c3 1k
+Vt0 t0s 0 {tt0*vdd}
+Rt0 t0s t0 1k
+Vt1 t1s 0 {tt1*vdd}
+Rt1 t1s t1 1k
+Vt2 t2s 0 {tt2*vdd}
+Rt2 t2s t2 1k
+Vt3 t3s 0 {tt3*vdd}
+Rt3 t3s t3 1k
+Vt4 t4s 0 {tt4*vdd}
+Rt4 t4s t4 1k
+Vt5 t5s 0 {tt5*vdd}
+Rt5 t5s t5 1k
+Vp0 p0s 0 {pp0*vdd}
+Rp0 p0s p0 1k
+Vp1 p1s 0 {pp1*vdd}
+Rp1 p1s p1 1k
+Vp2 p2s 0 {pp2*vdd}
+Rp2 p2s p2 1k
+Vp3 p3s 0 {pp3*vdd}
+Rp3 p3s p3 1k
+
+Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog
+Cout out 0 10f
+Cfb fb 0 0.5f
+Cearly early 0 0.5f
+
+* start: filter nodes preset; the DAC's register holds its code from the start (s = not c, sb = c)
+.ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init}
++ v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd} v(xtop.xring.n3)=0
++ v(xtop.xdac.s0)={(1-cc0)*vdd} v(xtop.xdac.sb0)={cc0*vdd}
++ v(xtop.xdac.s1)={(1-cc1)*vdd} v(xtop.xdac.sb1)={cc1*vdd}
++ v(xtop.xdac.s2)={(1-cc2)*vdd} v(xtop.xdac.sb2)={cc2*vdd}
++ v(xtop.xdac.s3)={(1-cc3)*vdd} v(xtop.xdac.sb3)={cc3*vdd}
+.tran 1p {tstop}
+.control
+run
+wrdata tr.txt v(ref) v(fb) v(out) i(Vdd) v(xtop.vctrl) v(xtop.ld)
+echo deck finished
+.endc
+.end

@@ -1,0 +1,78 @@
+ring bench: frequency and supply current of the ring oscillator, loaded by two 4-fin inverters
+.include "header.spice"
+.include "cells.spice"
+
+.param vc = 0.35
+.param bit0 = 1
+.param bit1 = 1
+.param bit2 = 1
+.param bit3 = 1
+.param iadd = 0
+
+.option method=trap
+* a 10 Gohm shunt on every node: the off band switches leave nodes without a DC path (the op fails at fast)
+.option rshunt=1e10
+
+* the ring has its own supply source so that its current is measured alone
+Vring vddr 0 {vdd}
+Vaux vdda 0 {vdd}
+
+* bias: 20 uA into ib (stands for the bias cell), DAC current into idac
+Iib vdda ib 20u
+Iadd vdda idac {iadd}
+
+* vctrl through 1 kohm with a small capacitor
+Vc vcs 0 {vc}
+Rc vcs vctrl 1k
+Cc vctrl 0 50f
+
+* band bits from static sources through 1 kohm
+Vb0 b0s 0 {bit0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bit1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bit2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bit3*vdd}
+Rb3 b3s b3 1k
+
+Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring
+
+* loads: the presc and obuf inputs, one 4-fin inverter each, plus wire
+Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
+Nln1 l1 osc 0 0 nmos_lvt nfin=4
+Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
+Nln2 l2 osc 0 0 nmos_lvt nfin=4
+Cl1 l1 0 0.5f
+Cl2 l2 0 0.5f
+Cosc osc 0 1f
+
+* kick the ring off its metastable point
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0
+
+.control
+tran 1p 7n
+meas tran vsup avg v(vddr) from=0 to=1n
+let vh = vsup/2
+meas tran t1 when v(osc)=vh rise=1 td=1n
+meas tran t9 when v(osc)=vh rise=9 td=1n
+let f_ghz = 8/(t9-t1)/1e9
+meas tran iavg avg i(vring) from=t1 to=t9
+let idd_ma = -iavg*1e3
+meas tran vsum avg v(idac) from=t1 to=t9
+meas tran vbp avg v(xring.vbp) from=t1 to=t9
+meas tran vosc_min min v(osc) from=t1 to=t9
+meas tran vosc_max max v(osc) from=t1 to=t9
+meas tran vn_min min v(xring.n1) from=t1 to=t9
+meas tran vn_max max v(xring.n1) from=t1 to=t9
+let ok = (t9 gt t1) & (vosc_max - vosc_min gt 0.8*vsup)
+echo "f_ghz = $&f_ghz"
+echo "idd_ma = $&idd_ma"
+echo "vidac = $&vsum"
+echo "vvbp = $&vbp"
+echo "vn1_min = $&vn_min"
+echo "vn1_max = $&vn_max"
+echo "ok = $&ok"
+echo deck finished
+.endc
+.end

@@ -1,0 +1,66 @@
+* supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of 100 MHz ripple
+* Control held at the lock voltage (a quiet source through the filter's shunt path), band and code of the 6 GHz
+* lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
+* time interval error against an ideal clock at their mean frequency is taken in tilehop/loop.py.
+.include "header.spice"
+.include "cells.spice"
+.param vc = 0.35
+.param ripple = 5m
+.param bb0 = 1
+.param bb1 = 1
+.param bb2 = 1
+.param bb3 = 1
+.param tstop = 34n
+
+* the rippled supply of every block
+Vdd vdd 0 SIN({vdd} {ripple} 100e6 0 0 0)
+* a quiet supply for the bench's own drivers
+Vq vq 0 {vdd}
+
+* control held at the lock voltage: a quiet source through 5 kohm and the filter's 12 pF, as the loop holds it
+Vc vcs 0 {vc}
+Rc vcs vcx 5k
+Cc vcx 0 12p
+Rcs vcx vctrl 100
+Cvs vctrl 0 0.8p
+
+* static inputs through 1 kohm: band, code 2 (c1), trim 32 (t5), pd low
+Vb0 b0s 0 {bb0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bb1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bb2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bb3*vdd}
+Rb3 b3s b3 1k
+Rc0 c0 0 1k
+Rc1 vq c1 1k
+Rc2 c2 0 1k
+Rc3 c3 0 1k
+Rt0 t0 0 1k
+Rt1 t1 0 1k
+Rt2 t2 0 1k
+Rt3 t3 0 1k
+Rt4 t4 0 1k
+Rt5 vq t5 1k
+Rpd pd 0 1k
+* one ld pulse at the start so that the DAC's register takes code 2
+Vld lds 0 PULSE(0 {vdd} 0.2n 20p 20p 300p 1)
+Rld lds ld 500
+
+Xbias pd ibn ibp ib vpre vdd 0 bias
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring
+Xpresc osc pd div2 vdd 0 presc
+Xobuf osc out vdd 0 obuf
+Cdiv div2 0 1f
+Cout out 0 10f
+
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(vctrl)={vc} v(vcx)={vc}
+.tran 0.5p {tstop}
+.control
+run
+wrdata supply.txt v(out)
+echo deck finished
+.endc
+.end

@@ -1,0 +1,131 @@
+"""Run one of the project's plain ngspice decks at one corner, and read what it printed.
+
+A deck in benches/ is a plain ngspice deck. It loads models, cells and the analog top by fixed names,
+which the runner writes beside it in the run folder:
+
+    .include "header.spice"   models, .temp, .param vdd, rscale, cscale
+    .include "cells.spice"    the leaf cells
+    .include "top.spice"      the analog top (only the decks that need it)
+
+Under signoff, header.spice and cells.spice are signoff's own $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
+outside it they are built here from the corner table of signoff/tilehop.limits.toml and cells/*.sp.
+A parameter given to run() replaces the value of the deck's own `.param NAME = VALUE` line; naming one
+that the deck lacks is an error. A deck ends its .control block with `echo deck finished`: a log
+without that line (an aborted run can exit 0) or with an error line is a failed run.
+"""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
+
+SPICEINIT = f"""osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+"""
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
+                    r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters", re.M)
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
+_PARAM = r"(?im)^(\.param\s+{name}\s*=\s*)(\S+)"
+
+
+class SimulationFailed(RuntimeError):
+    """ngspice did not run a deck to its end."""
+
+
+def corners():
+    """The corners of the locked limits: name -> dict(process, vdd, temp, rscale, cscale)."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: {"process": c["process"], "vdd": c["vdd"], "temp": c["temp"], **c.get("params", {})}
+            for c in table["corner"]}
+
+
+def corner_of_environment():
+    """The corner that signoff names in the environment, else typ."""
+    return os.environ.get("SIGNOFF_CORNER", "typ")
+
+
+def header_text(corner):
+    """Models and corner parameters, as signoff's header gives them."""
+    c = corners()[corner]
+    return (f"* {corner}\n.include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm\n"
+            f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rscale={c['rscale']}\n.param cscale={c['cscale']}\n")
+
+
+def netlist_text():
+    """The leaf cells: signoff's netlist where signoff runs us, else the cells folder."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
+
+
+def prepare(deck, folder, corner=None, params=None, text=None):
+    """Write the deck, its three includes and the start-up file into folder; return the deck's path there."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = text if text is not None else Path(deck).read_text()
+    for name, value in (params or {}).items():
+        body, count = re.subn(_PARAM.format(name=re.escape(name)), lambda m: m[1] + str(value), body, count=1)
+        if count != 1:
+            raise KeyError(f"{deck}: no '.param {name} = ...' line to set")
+    if os.environ.get("SIGNOFF_HEADER") and corner in (None, os.environ.get("SIGNOFF_CORNER")):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        header = header_text(corner or corner_of_environment())
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist_text())
+    (folder / "top.spice").write_text((ROOT / "top" / "tilehop_analog.sp").read_text()
+                                      if (ROOT / "top" / "tilehop_analog.sp").exists() else "* no analog top yet\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / Path(deck).name
+    path.write_text(body)
+    return path
+
+
+def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600):
+    """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed."""
+    path = prepare(deck, folder, corner, params, text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"{path}: ngspice ran past {timeout_s} s") from error
+    log = done.stdout + done.stderr
+    (path.parent / "ngspice.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
+    if done.returncode != 0 or problems or "deck finished" not in log:
+        raise SimulationFailed(f"{path}: exit {done.returncode}; "
+                               f"{problems[:3] or 'no deck finished line'}; see {path.parent / 'ngspice.log'}")
+    return values(log), log
+
+
+def values(log):
+    """Every 'name = number' line of a log, the last of each name winning."""
+    return {m[1].lower(): float(m[2]) for m in _VALUE.finditer(log)}
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Run one bench deck at one corner and print its values.")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="typ", choices=sorted(corners()))
+    parser.add_argument("--out", help="run folder (default build/run/DECK-CORNER)")
+    parser.add_argument("--set", action="append", default=[], metavar="NAME=VALUE", help="replace a .param of the deck")
+    args = parser.parse_args()
+    params = dict(item.split("=", 1) for item in args.set)
+    out = args.out or ROOT / "build" / "run" / f"{Path(args.deck).stem}-{args.corner}"
+    found, _ = run(args.deck, out, args.corner, params)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
