@@ -51,7 +51,9 @@ Nl3n l3 ld vss vss nmos_lvt nfin=2
 Nl4p l4 ld vdd vdd pmos_lvt nfin=2
 Nl4n l4 ld vss vss nmos_lvt nfin=2
 .control
-tran 1p $&tstop
+* start from zero node voltages (uic): the DC operating point of the static flip-flops does not
+* converge at the fast corner; pre is held for t_rel so the counter settles at load first
+tran 1p $&tstop uic
 let vh = vsup/2
 let tr = t_rel
 * no out or ld activity while pre is held (after 0.3 ns of start-up)

@@ -6,11 +6,13 @@ dac: static output current and supply current at one code, trim and band
 .param code = 2
 .param trim = 32
 .param band = 15
-* summing-node load: fins of the diode-connected nmos_lvt standing for the ring's summing node
-* (40 fins sit at about 0.40 V with the 400 uA of the V2I alone)
-.param nfin_load = 40
-.param iv2i = 400u
+* summing-node load: fins of the ring's diode-connected nmos_lvt stack (56), fed also by the V2I and
+* compensation current iv2i (the summing node sits at about 0.42 V at 6 GHz; iv2i sets it over 0.37-0.47 V)
+.param nfin_load = 56
+.param iv2i = 330u
 .param ibias = 10u
+* use_bias = 1: the bias cell (cells/bias.sp) sinks ibp instead of the bench's 10 uA (on the bench supply)
+.param use_bias = 1
 
 * bits of the settings
 .param c0v = {code - 2*floor(code/2)}
@@ -68,15 +70,24 @@ Rb3 b3s b3 500
 Vld lds 0 PULSE(0 {vdd} 100p 15p 15p 300p 10n)
 Rld lds ld 500
 
-* bias: the bias cell sinks 10 uA out of the DAC's ibp diode
-Ibp ibp 0 {ibias}
+* bias: 10 uA sunk out of the DAC's ibp diode, by the bench sink (use_bias = 0) or by the bias cell (use_bias = 1)
+Ibp ibp 0 {ibias*(1-use_bias)}
+Xbias 0 ibn ibpb ib vpre vddb 0 bias
+Vmibp ibp ibpm 0
+Rbsel ibpb ibpm {1e-3 + (1-use_bias)*1e12}
+* the bias cell's other outputs into stand-ins for their loads: ibn and ib into nmos diodes, vpre open
+Nibn ibn ibn 0 0 nmos_lvt nfin=4
+Nib ib ib 0 0 nmos_lvt nfin=8
 
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
 * summing node: 0 V meter, then the diode-connected load fed also by the V2I's 400 uA
 Vmeas idac sum 0
 Iv2i 0 sum {iv2i}
-Nload sum sum 0 0 nmos_lvt nfin={nfin_load}
+* the ring's summing diode: a stack of two nmos_lvt devices (as NSUMa/NSUMb of cells/ring.sp)
+Nloada sum sum lm 0 nmos_lvt nfin={nfin_load}
+Nloadb lm sum 0 0 nmos_lvt nfin={nfin_load}
+Cw_lm lm 0 0.15f
 
 .control
 tran 1p 1.2n
@@ -87,6 +98,7 @@ meas tran vdump avg v(xdac.dump) from=1.0n to=1.2n
 meas tran vpt avg v(xdac.pt) from=1.0n to=1.2n
 meas tran vnb avg v(xdac.nb) from=1.0n to=1.2n
 meas tran vibp avg v(ibp) from=1.0n to=1.2n
+meas tran ibsel avg i(vmibp) from=1.0n to=1.2n
 let idac_ua = idac_a*1e6
 let idd_ua = -idd_a*1e6
 echo "idac_ua = $&idac_ua"
@@ -96,6 +108,8 @@ echo "v_dump = $&vdump"
 echo "v_pt = $&vpt"
 echo "v_nb = $&vnb"
 echo "v_ibp = $&vibp"
+let ibp_cell_ua = ibsel*1e6
+echo "ibp_from_bias_cell_ua = $&ibp_cell_ua"
 echo deck finished
 .endc
 .end

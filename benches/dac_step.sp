@@ -4,8 +4,8 @@ dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim,
 
 .param trim = 32
 .param band = 15
-.param nfin_load = 40
-.param iv2i = 400u
+.param nfin_load = 56
+.param iv2i = 330u
 .param ibias = 10u
 * the ld pulse that loads code 2 (the first pulse at 0.1 ns loads code 0)
 .param tld = 1.2n
@@ -70,7 +70,10 @@ Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
 Vmeas idac sum 0
 Iv2i 0 sum {iv2i}
-Nload sum sum 0 0 nmos_lvt nfin={nfin_load}
+* the ring's summing diode: a stack of two nmos_lvt devices (as NSUMa/NSUMb of cells/ring.sp)
+Nloada sum sum lm 0 nmos_lvt nfin={nfin_load}
+Nloadb lm sum 0 0 nmos_lvt nfin={nfin_load}
+Cw_lm lm 0 0.15f
 
 .control
 tran 0.5p 3.6n
@@ -92,7 +95,16 @@ let i90 = i0 + 0.9*(i1 - i0)
 meas tran tstep when iout=$&imid rise=1 from=$&tb
 meas tran t10 when iout=$&i10 rise=1 from=$&tb
 meas tran t90 when iout=$&i90 rise=1 from=$&tb
-meas tran ipk max iout from=$&tb to=$&tc
+* overshoot of the step itself: up to 50 ps before ld falls (the ld falling edge is measured on its own below)
+meas tran tldf when v(ld)=$&vdd_half fall=2
+let tp = tldf - 50e-12
+meas tran ipk max iout from=$&tb to=$&tp
+* ld falling edge after the step: clock feedthrough into idac, as peak deviations and net charge
+let tq = tldf - 20e-12
+let tr = tldf + 100e-12
+meas tran iqmax max iout from=$&tq to=$&tr
+meas tran iqmin min iout from=$&tq to=$&tr
+meas tran qld integ iout from=$&tq to=$&tr
 * down step 2 -> 0 on the third ld pulse
 meas tran tld50d when v(ld)=$&vdd_half rise=3
 let te = tld50d - 20e-12
@@ -107,13 +119,19 @@ let step_ua = (i1 - i0)*1e6
 let rise_10_90_ps = (t90 - t10)*1e12
 let overshoot_pct = 100*(ipk - i1)/(i1 - i0)
 let i0_ua = i0*1e6
+let ldfall_pk_ua = (iqmax - i1)*1e6
+let ldfall_dip_ua = (iqmin - i1)*1e6
+let ldfall_q_fc = (qld - i1*(tr - tq))*1e15
 echo "ld_to_step_ps = $&ld_to_step_ps"
 echo "step_ua = $&step_ua"
 echo "rise_10_90_ps = $&rise_10_90_ps"
 echo "overshoot_pct = $&overshoot_pct"
 echo "i_before_ua = $&i0_ua"
 echo "ld_to_down_ps = $&ld_to_down_ps"
-wrdata dac_step_wave.txt iout v(ld) v(xdac.gi1) v(xdac.gd1) v(xdac.s1)
+echo "ldfall_pk_ua = $&ldfall_pk_ua"
+echo "ldfall_dip_ua = $&ldfall_dip_ua"
+echo "ldfall_q_fc = $&ldfall_q_fc"
+wrdata dac_step_wave.txt iout v(ld) v(xdac.gi1) v(xdac.gd1) v(xdac.ck)
 echo deck finished
 .endc
 .end

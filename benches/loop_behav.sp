@@ -3,10 +3,10 @@
 * behavioural on purpose; none of it is the IP. Phases are in cycles (volts on 1 nF integrators).
 .include "header.spice"
 .param icp = 60u
-.param r1 = 5.36k
-.param c1 = 11.87p
-.param c2 = 0.79p
-.param kvco = 5e9
+.param r1 = 1.9k
+.param c1 = 33p
+.param c2 = 2.2p
+.param kvco = 14e9
 .param n = 24
 .param fref = 250e6
 .param v0 = 0.35

@@ -111,16 +111,16 @@ Rld ldi ld 300
 * the ring's output buffer and the counter's fb load stand as these
 Cfbl fb 0 0.5f
 
-* start: filter nodes preset; the DAC's register holds its code from the start (s = not c, sb = c)
-.ic v(phd)={phd0} v(vctrl)={vcinit} v(xlf.n1)={vcinit}
-+ v(xdac.s0)={(1-ca0)*vdd} v(xdac.sb0)={ca0*vdd}
-+ v(xdac.s1)={(1-ca1)*vdd} v(xdac.sb1)={ca1*vdd}
-+ v(xdac.s2)={(1-ca2)*vdd} v(xdac.sb2)={ca2*vdd}
-+ v(xdac.s3)={(1-ca3)*vdd} v(xdac.sb3)={ca3*vdd}
-.tran 2p {tstop} 0 40p
+* start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
+.ic v(phd)={phd0} v(vctrl)={vcinit} v(xlf.n1)={vcinit} v(xpfd.e)=0 v(xpfd.eb)={vdd}
++ v(xdac.gi0)={(1-ca0)*vdd} v(xdac.gd0)={ca0*vdd}
++ v(xdac.gi1)={(1-ca1)*vdd} v(xdac.gd1)={ca1*vdd}
++ v(xdac.gi2)={(1-ca2)*vdd} v(xdac.gd2)={ca2*vdd}
++ v(xdac.gi3)={(1-ca3)*vdd} v(xdac.gd3)={ca3*vdd}
+.tran 2p {tstop} 0 5p
 .control
 run
-wrdata settle.txt v(fq) v(vctrl) v(phd) v(ref) v(fb) i(Vsum) i(Vdd)
+wrdata settle.txt v(fq) v(vctrl) v(phd) v(ref) v(fb) i(Vsum) i(Vdd) v(xlf.n1)
 echo deck finished
 .endc
 .end

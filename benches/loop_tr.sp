@@ -7,8 +7,9 @@
 .include "cells.spice"
 .include "top.spice"
 .param fref = 250e6
-.param tref0 = 4n
-.param thold = 0.5n
+.param tref0 = 5n
+.param thold = 0.85n
+.param tpre = 100p
 .param tstop = 60n
 .param vcinit = 0.35
 .param vc1init = 0.35
@@ -38,8 +39,8 @@ Vq vq 0 {vdd}
 * reference: 250 MHz with 20 ps edges through 300 ohm
 Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
 Rref refs ref 300
-* pre: a 100 ps pulse at the start clears the PFD; hold: the counter held until thold
-Vpre pres 0 PWL(0 {vdd} 100p {vdd} 120p 0)
+* pre: a pulse of tpre at the start clears the PFD; hold: the counter held until thold
+Vpre pres 0 PWL(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
 Rpre pres pre 1k
 Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
 Rhold holds hold 1k
@@ -87,14 +88,14 @@ Cout out 0 10f
 Cfb fb 0 0.5f
 Cearly early 0 0.5f
 
-* start: filter nodes preset; the DAC's register holds its code from the start (s = not c, sb = c)
-.ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init}
+* start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
+.ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd} v(xtop.xring.n3)=0
-+ v(xtop.xdac.s0)={(1-cc0)*vdd} v(xtop.xdac.sb0)={cc0*vdd}
-+ v(xtop.xdac.s1)={(1-cc1)*vdd} v(xtop.xdac.sb1)={cc1*vdd}
-+ v(xtop.xdac.s2)={(1-cc2)*vdd} v(xtop.xdac.sb2)={cc2*vdd}
-+ v(xtop.xdac.s3)={(1-cc3)*vdd} v(xtop.xdac.sb3)={cc3*vdd}
-.tran 1p {tstop}
++ v(xtop.xdac.gi0)={(1-cc0)*vdd} v(xtop.xdac.gd0)={cc0*vdd}
++ v(xtop.xdac.gi1)={(1-cc1)*vdd} v(xtop.xdac.gd1)={cc1*vdd}
++ v(xtop.xdac.gi2)={(1-cc2)*vdd} v(xtop.xdac.gd2)={cc2*vdd}
++ v(xtop.xdac.gi3)={(1-cc3)*vdd} v(xtop.xdac.gd3)={cc3*vdd}
+.tran 1p {tstop} 0 3p
 .control
 run
 wrdata tr.txt v(ref) v(fb) v(out) i(Vdd) v(xtop.vctrl) v(xtop.ld)

@@ -1,5 +1,5 @@
 * supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of 100 MHz ripple
-* Control held at the lock voltage (a quiet source through the filter's shunt path), band and code of the 6 GHz
+* Control held at the lock voltage by the loop filter, band and code of the 6 GHz
 * lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
 * time interval error against an ideal clock at their mean frequency is taken in tilehop/loop.py.
 .include "header.spice"
@@ -17,12 +17,10 @@ Vdd vdd 0 SIN({vdd} {ripple} 100e6 0 0 0)
 * a quiet supply for the bench's own drivers
 Vq vq 0 {vdd}
 
-* control held at the lock voltage: a quiet source through 5 kohm and the filter's 12 pF, as the loop holds it
-Vc vcs 0 {vc}
-Rc vcs vcx 5k
-Cc vcx 0 12p
-Rcs vcx vctrl 100
-Cvs vctrl 0 0.8p
+* control held at the lock voltage by the loop filter itself (both nodes start at vc, pre low; the charge pump is idle
+* between reference edges, so nothing else drives vctrl)
+Xlf vctrl pre vpre 0 lf
+Rpre pre 0 1k
 
 * static inputs through 1 kohm: band, code 2 (c1), trim 32 (t5), pd low
 Vb0 b0s 0 {bb0*vdd}
@@ -56,8 +54,8 @@ Xobuf osc out vdd 0 obuf
 Cdiv div2 0 1f
 Cout out 0 10f
 
-.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(vctrl)={vc} v(vcx)={vc}
-.tran 0.5p {tstop}
+.ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(vctrl)={vc} v(xlf.n1)={vc}
+.tran 0.5p {tstop} 0 0.8p
 .control
 run
 wrdata supply.txt v(out)

@@ -6,8 +6,8 @@
 * source (six PMOS units on vbp) matches DN over the whole control window.
 * Both sources are always on; slvt switch pairs steer each to vctrl or to the dump node, which a
 * unity-gain buffer (complementary five-transistor transconductors, cp_ota) holds at vctrl.
-* Clamp: a comparator (NMOS pair) compares vctrl with vlim = vdd - 10 uA * 16 kohm and opens a PMOS
-* sink from vctrl to vss above it; below the limit the sink gate sits at vdd (reverse biased).
+* Clamp: a comparator (NMOS pair) compares vctrl with vlim = 0.771 vdd (a resistor ratio, vdd - 0.16 V
+* at typ) and opens a PMOS sink from vctrl to vss above it; below the limit the sink gate sits at vdd.
 * Sizing figures are from docs/tables.md (typ unless noted) and /tmp/th_pfd runs.
 .subckt cp up upb dn dnb vctrl ibn vdd vss params: wire=0.15f
 * ---------------- bias reference (diode unit) ----------------
@@ -115,8 +115,16 @@ Cw_spr spr vss {wire}
 Cw_rpm rpm vss {wire}
 Cw_x x vss {wire}
 Cw_vbp vbp vss {wire}
-* replica amplifier (cp_rep, output swings to near vss): x above vctrl raises vbp, which cuts the PMOS replica current and lowers x
-Xrep x vctrl vbp ibn vbpb vdd vss cp_rep wire={wire}
+* replica reference: vctrl low-passed (100 kohm, 200 fF: 20 ns) so the replica follows the slow
+* control voltage but not the ripple of the filter's zero resistor during a pulse (unfiltered, a
+* 90 mV step of vctrl made the loop pull vbp down and UP delivered 50 % extra charge)
+Rvf vctrl vcf {100k*rscale}
+* filter capacitor of the replica reference
+Cvf vcf vss {200f*cscale}
+Cw_vcf vcf vss {wire}
+* replica amplifier (cp_rep, output swings to near vss): x above vcf raises vbp, which cuts the
+* PMOS replica current and lowers x
+Xrep x vcf vbp ibn vbpb vdd vss cp_rep wire={wire}
 * Miller compensation across the replica PMOS stage (vbp to x): the amplifier output becomes the
 * dominant pole, unity gain near gm_ota / Cc = 3e-4 / 1 pF (about 50 MHz), far above the loop
 * bandwidth and far below the x node pole
@@ -147,13 +155,13 @@ Xbuf vctrl dump dump ibn vbpb vdd vss cp_buf wire={wire}
 Cdump dump vss {100f*cscale}
 Cw_dump dump vss {wire}
 * ---------------- clamp ----------------
-* vlim = vdd - 10 uA * 16 kohm = vdd - 0.16 V; the comparator needs about 40 mV of overdrive
-* to open the sink for the full 60 uA, which puts the clamp near vdd - 0.12 V (R6)
+* vlim = vdd 54k / 70k = 0.771 vdd (0.540 V at typ, vdd - 0.16 V); the comparator needs about 40 mV
+* of overdrive to open the sink for the full 60 uA, which puts the clamp near vdd - 0.12 V (R6).
+* A resistor ratio, so neither the resistor spread nor the bias current moves it (vdd - 16 kohm x
+* the bias current fell to 0.44 V at slow with the real bias cell and cut the window top); 10 uA.
 Rlim vdd vlim {16k*rscale}
-* NMOS unit copy sinking 10 uA through Rlim
-Nlim1 vlim ibn limm vss nmos_lvt nfin=4
-* its stack partner
-Nlim2 limm ibn vss vss nmos_lvt nfin=4
+* lower leg of the vlim divider
+Rlimb vlim vss {54k*rscale}
 * comparator tail: NMOS unit copy, 10 uA
 Nct1 ctl ibn ctm vss nmos_lvt nfin=4
 * its stack partner
@@ -173,7 +181,6 @@ Ncl2 clo cdi vdd vdd pmos_lvt nfin=2
 * Off, its gate is at vdd, 0.2 V above its source at the window top.
 Nclamp vss clo vctrl vdd pmos_lvt nfin=32
 Cw_vlim vlim vss {wire}
-Cw_limm limm vss {wire}
 Cw_ctl ctl vss {wire}
 Cw_ctm ctm vss {wire}
 Cw_cdi cdi vss {wire}

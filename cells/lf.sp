@@ -1,15 +1,17 @@
 * lf: second-order passive loop filter with preset switches to vpre.
-* R1 in series with C1 from vctrl to vss, C2 shunt; values retuned once the ring gain is measured.
+* R1 in series with C1 from vctrl to vss, C2 shunt. Sized by tilehop/loopfilter.py for fc = 10 MHz with the zero at
+* fc/4 and the pole at 4 fc, at Icp = 60 uA, N = 24 and the ring's measured gain near 6 GHz at typ (about 14 GHz/V,
+* ring bench, band 13 around vctrl = 0.34 V): R1 = 1.9 kohm, C1 = 33 pF, C2 = 2.2 pF.
 * pre high: vctrl and the R1-C1 node are both tied to vpre (the integrating capacitor is preset).
 .subckt lf vctrl pre vpre vss params: wire=0.15f
-* loop filter zero resistor (Icp*R about 0.3 V at 60 uA)
-R1 vctrl n1 {5k*rscale}
-* integrating capacitor, zero at 1/(2 pi R1 C1) = 2.4 MHz (fc/4)
-C1 n1 vss {13p*cscale}
-* shunt capacitor, pole at about 4 fc
-C2 vctrl vss {0.8p*cscale}
+* loop filter zero resistor: R1 = b / (wc C1) with b = 4 (Icp R1 about 0.11 V at 60 uA)
+R1 vctrl n1 {1.9k*rscale}
+* integrating capacitor, zero at 1/(2 pi R1 C1) = 2.5 MHz (fc/4)
+C1 n1 vss {33p*cscale}
+* shunt capacitor, C1/(b^2 - 1): pole at about 4 fc
+C2 vctrl vss {2.2p*cscale}
 Cw_n1 n1 vss {wire}
-* preset switch on vctrl: slvt 16 fins, about 840 ohm at the slow corner with gate at vdd and channel at vdd/2 (own sweep: 13.4 k a fin); it only has to move C2 (0.8 pF) and help C1 through R1
+* preset switch on vctrl: slvt 16 fins, about 840 ohm at the slow corner with gate at vdd and channel at vdd/2 (own sweep: 13.4 k a fin); it only has to move C2 (2.2 pF) and help C1 through R1
 Nsa vctrl pre vpre vss nmos_slvt nfin=16
 * preset switch on the C1 node: slvt 48 fins, about 280 ohm at the slow corner; with the vpre source (about 1 k) it
 * takes C1 from 0.6 V to within 0.8 mV of vpre in 100 ns at the slow corner (bench lf); off, gate at 0 V, it and

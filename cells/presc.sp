@@ -15,7 +15,7 @@ Nap1 xa pd vdd vdd pmos_slvt nfin=4
 * input pmos: 4 fins, as its series partner; it switches ck up at up to 12 GHz
 Nap2 ck in xa vdd pmos_slvt nfin=4
 * input nmos: 3 fins, a single device about balancing the 4-fin two-high pmos stack, and
-* enough drive for the 4 clock gates of the TSPC (about 8 fins of gate)
+* enough drive for the 4 clock gates of the TSPC (7 fins of gate)
 Nan1 ck in vss vss nmos_slvt nfin=3
 * pd pull-down: 1 fin, it only holds ck low when pd is high (static, no speed needed)
 Nan2 ck pd vss vss nmos_slvt nfin=1

@@ -147,8 +147,9 @@ def settle_params(fit, band, code_a, code_b, trim, n0, n1, **more):
 
 def read_settle(folder):
     """Waveforms of a settling run."""
-    t, (fq, vctrl, phd, ref, fb, idac, idd) = measure.read_wrdata(folder / "settle.txt", 7)
-    return {"t": t, "f": fq * 1e9, "vctrl": vctrl, "phd": phd, "ref": ref, "fb": fb, "idac": idac, "idd": -idd}
+    t, (fq, vctrl, phd, ref, fb, idac, idd, n1) = measure.read_wrdata(folder / "settle.txt", 8)
+    return {"t": t, "f": fq * 1e9, "vctrl": vctrl, "phd": phd, "ref": ref, "fb": fb, "idac": idac, "idd": -idd,
+            "n1": n1}
 
 
 def mean_frequency(t, f, t0, t1):

@@ -72,7 +72,7 @@ def fitted_ring(c, band):
 
 
 def bench(c):
-    """Bench loop: ring fit at this corner, settling run at 6 GHz, hop run, transistor run."""
+    """Bench loop: ring fit at this corner; settling run at 6 GHz and hop run side by side; transistor run."""
     figures = {}
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
@@ -80,22 +80,96 @@ def bench(c):
     figures.update({"band": band, "kvco_ghz_per_v": kvco_at(fit, v_base) / 1e9, "ki_ghz_per_ma": fit["ki"] / 1e12,
                     "vctrl_base_v": v_base})
 
-    # (a) settling run at 6 GHz from the preset (pre high: vctrl and the integrating node at vpre) with a phase error
-    tstop = 800e-9
+    # (a) settling run: 6 GHz (N 24, code 2), from the preset (pre high: vctrl and C1 at vpre) with a phase error.
+    # Hop run: locked at 5.5 GHz (N 22, code 0) from the fitted lock voltage, then at divider cycle k_hop the
+    # counter's ratio and the DAC's code move together (code set on the falling reference edge before that ld).
+    # The hop run's divider starts at phase 0.49 so that its edge m comes about 40 ps after reference edge m - 1
+    # (at 2 ns + (m - 1) / fref): the ld of divider cycle k_hop falls on reference edge k_hop - 1.
+    settle_stop, k_hop, hop_stop = 300e-9, 40, 330e-9
+    t_hop = 2e-9 + (k_hop - 1) / FREF
+    runs = [dict(label="settle", code_a=CODE_HOP, code_b=CODE_HOP, n0=N_LOCK, n1=N_LOCK, vcinit=c.vdd / 2,
+                 tpre=1.5e-9, tstop=settle_stop),
+            dict(label="hop", code_a=0, code_b=CODE_HOP, n0=N_BASE, n1=N_LOCK, vcinit=v_base, tpre=0.1e-9,
+                 tstop=hop_stop, khop=k_hop, tcode=t_hop - 0.5 / FREF, phd0=0.49)]
     start = time.time()
-    w = settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, vcinit=c.vdd / 2, tpre=1.5e-9,
-                   tstop=tstop)
-    ppm, f_end = lock_ppm(w, N_LOCK, tstop)
-    figures.update({"lock_ppm": ppm, "settle_f_ghz": f_end / 1e9, "settle_run_s": time.time() - start,
-                    "vctrl_lock_v": float(w["vctrl"][-1])})
+    settle, hop = c.each(lambda r: settle_run(c, fit=fit, band=band, **r), runs)
+    figures["settling_form_run_s"] = time.time() - start
+
+    ppm, f_end = lock_ppm(settle, N_LOCK, settle_stop)
+    figures.update({"lock_ppm": ppm, "settle_f_ghz": f_end / 1e9, "vctrl_lock_v": float(settle["vctrl"][-1])})
+
+    ends, fs = per_reference_cycle(hop, c.vdd, 0.0)
+    before = fs[(ends > t_hop - 6 / FREF) & (ends <= t_hop)]
+    figures["hop_from_ppm"] = abs(before.mean() / F_BASE - 1) * 1e6
+    figures["hop_200ppm_ns"] = measure.settling_time(ends, fs, F_LOCK, 200, t_hop) * 1e9
+    i_before = float(np.mean(hop["idac"][(hop["t"] > t_hop - 8e-9) & (hop["t"] < t_hop - 1e-9)]))
+    i_after = float(np.mean(hop["idac"][(hop["t"] > t_hop + 1e-9) & (hop["t"] < t_hop + 8e-9)]))
+    figures["hop_step_err_pct"] = (fit["ki"] * (i_after - i_before) / (F_LOCK - F_BASE) - 1) * 100
+
+    # (c) transistor run: every block on transistors, from (a)'s locked filter voltages, with a small phase offset
+    start = time.time()
+    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
+    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
+    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    p.update(vcinit=float(settle["vctrl"][-1]), vc1init=float(settle["n1"][-1]), tstop=45.6e-9)
+    _, folder = c.run("loop_tr.sp", "transistor", **p)
+    figures["transistor_run_s"] = time.time() - start
+    figures.update(transistor_figures(folder, c.vdd, N_LOCK, t_release=0.85e-9))
     return figures
+
+
+def dac_current(c, code, trim, band):
+    """The DAC's output current (A) from benches/dac.sp, fed by the bias cell."""
+    found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_b{band}", code=code, trim=trim, band=band)
+    return found["idac_ua"] * 1e-6
+
+
+def divides(c, f_ring):
+    """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12."""
+    presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
+    ok = presc["div_ok"] == 1
+    for p in (6, 12):
+        count, _ = c.run("counter.sp", f"counter_p{p}_{f_ring / 2e9:.2f}", fin=f_ring / 2e9, pval=p)
+        ok = ok and count["period_cycles"] == p
+    return ok
 
 
 def blocks(c):
-    """Bench blocks: the range rows from the ring deck at every band and both ends of the window."""
-    table = ring_range(c)
-    figures = range_figures(table)
+    """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
+    (R1); the DAC's ld-to-step delay (R3); the divider's margin over the ring's highest reachable frequency (R6)."""
+    figures = range_figures(ring_range(c))
+    found, _ = c.run("pre_hold.sp", "pre_hold")
+    figures["pre_hold_mv"] = found["pre_hold_mv"]
+    found, _ = c.run("dac_step.sp", "dac_step")
+    figures["dac_ld_step_ps"] = found["ld_to_step_ps"]
+    # R6: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its measured level), full DAC code
+    i_full = dac_current(c, 15, 63, 15)
+    f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
+    figures["f_ring_max_ghz"] = f_max / 1e9
+    tried = [5, 25]
+    passed = [m for m, ok in zip(tried, c.each(lambda m: divides(c, f_max * (1 + m / 100)), tried)) if ok]
+    # the margin is the largest tried margin at which both dividers still divide; none at all prints -100
+    figures["div_margin_pct"] = max(passed) if passed and passed[0] == tried[0] else -100.0
+    figures.update(supply_jitter(c))
     return figures
+
+
+def supply_jitter(c):
+    """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
+    the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl held where the fitted ring with the DAC's measured current
+    runs at 6 GHz. The edges after the first 2 ns (start-up) are used, three ripple periods and more."""
+    band = find_band(c, F_BASE)
+    fit = fitted_ring(c, band)
+    i_code = dac_current(c, CODE_HOP, TRIM_MID, band)
+    vc = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
+    params = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    _, folder = c.run("ring_supply.sp", "supply", vc=vc, **params)
+    t, (out,) = measure.read_wrdata(folder / "supply.txt", 1)
+    edges = measure.crossings(t, out, c.vdd / 2, "rise")
+    edges = edges[edges > 2e-9]
+    return {"supply_jitter_pp_ps": measure.tie_pp(edges) * 1e12, "supply_f_ghz": measure.frequency(edges) / 1e9,
+            "supply_vctrl_v": vc}
 
 
 def full(c):

@@ -22,6 +22,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
+CONFIG = ROOT / "signoff" / "tilehop.toml"
 
 SPICEINIT = f"""osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
@@ -52,10 +53,16 @@ def corner_of_environment():
     return os.environ.get("SIGNOFF_CORNER", "typ")
 
 
+def options():
+    """The simulator options of the sign-off configuration ([spice] options), so runs by hand match signoff's."""
+    return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+
+
 def header_text(corner):
-    """Models and corner parameters, as signoff's header gives them."""
+    """Models, options and corner parameters, as signoff's header gives them."""
     c = corners()[corner]
     return (f"* {corner}\n.include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm\n"
+            f".option seed=1 {options()}\n"
             f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rscale={c['rscale']}\n.param cscale={c['cscale']}\n")
 
 

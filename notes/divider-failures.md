@@ -23,3 +23,18 @@
 - Cause: 20 ns of transient at a 1 ps step with the BSIM-CMG models.
 - Fix: the deck stops after the first edge plus two periods of the counted ratio (3 P + 2.5 input
   periods after release), about 70 to 130 s a run.
+
+## Bench: slow-corner counter run stopped at a clock edge
+- What failed: benches/counter.sp at slow, fin = 4.000 GHz, P = 12 stopped at 7.875 ns with
+  "Timestep too small" (the same time with a shifted pre release).
+- Cause: a simulator time-step collapse at one breakpoint of the PULSE clock (7.875 ns is exactly
+  the start of a clock edge), not a fault of the counter: P = 6 at the same frequency ran.
+- Fix: run at 4.01 GHz (P = 12 divides correctly there, and P = 6 at 5.01 GHz).
+
+## Bench: fast-corner counter operating point
+- What failed: benches/counter.sp at fast (-40 C), fin = 6.01 GHz, P = 6: the initial operating point
+  did not converge ("trouble with node in").
+- Cause: the DC solution of the bistable static flip-flops (clocked keepers) at -40 C.
+- Fix: both counter decks start the transient from zero node voltages (`uic`); pre is held for t_rel,
+  so the counter is at load before release. Fast P = 6 at 6.01 GHz then divides by 6; typ P = 12
+  gives the same figures as from the operating point.

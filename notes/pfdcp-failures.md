@@ -34,3 +34,22 @@ lifted DN at vctrl = 0.2 V from 52.7 to 56.7 uA at typ.
 ## PFD bench: time step stalled with ref and fb edges 0.75 ps apart
 At dt_ps = -0.75 the two PULSE breakpoints fell 0.75 ps apart and ngspice stopped with "timestep too
 small" (an artefact of the sources, not of the circuit). Fix: `.option minbreak=0.2p` in the bench.
+
+## CP replica following the fast vctrl ripple
+With the replica amplifier comparing x directly with vctrl, a 500 ps UP pulse into the bench's 1 kohm
+raised vctrl by 90 mV; to drag x (and its 1 pF Miller capacitor) after it the loop pulled vbp 50 mV
+down and UP delivered 89 uA, 44.6 fC instead of 30 fC. Fix: the replica's reference is vctrl through a
+100 kohm / 200 fF low-pass (20 ns); the same pulse now gives 29.7 fC.
+
+## CP "oscillating at 18 GHz" in a settling run: the divider model, not the CP
+A settling run showed xcp.sn swinging 0.19-0.31 V with a 54 ps period and the solver at 0.7 ps steps. The
+run's behavioural ring read f = f0 + k1 (vctrl - v0) + ki idac with ki = 1.1e16 Hz/A and the DAC's whole
+40.6 uA, not its change: f = 453 GHz, so fb toggled every 53 ps and the PFD fired DN at 18.9 GHz; the CP
+followed each pulse. benches/cp_loop.sp (real bias, PFD, filter, 250 MHz clocks) shows every CP node settled
+within 0.5 ns of a pulse and 25 steps/ns between clock edges; with pfb=53p it repeats the symptom. No CP change.
+
+## CP clamp reference vdd - 16 kohm x bias current, with the real bias at slow
+cp_loop at slow with vctrl at 0.45 V delivered no net charge: the real bias cell gives 12 uA at slow and
+rscale is 1.15, so vlim fell to 0.44 V and the clamp sank 9.5 uA at 0.45 V and 23 uA at 0.46 V, inside the
+window (top 0.465 V). benches/cp.sp's ideal 10 uA hid it. Fix: vlim from a 16k/54k divider (0.771 vdd);
+sink below 1 nA at 0.47 V at slow with the real bias, clamp vdd - 0.115 V at all three corners.

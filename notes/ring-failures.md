@@ -29,5 +29,11 @@ has no DC path except leakage. Fix in the bench: `.option rshunt=1e10` (100 pA a
 
 ## 6. Too little range at the slow corner
 With band 15 at 7.2 GHz (vctrl = 0.5 V) at typ, slow gave only 5.3 GHz: cscale 1.15 on the capacitors plus
-slower devices at 0.665 V, 125 C cost 26 %. Fix: lower C0 so that typ reaches about 8.4 GHz; slow then
-clears 6 GHz and fast still reaches below 3 GHz in band 0.
+slower devices at 0.665 V, 125 C cost 26 %. Fix: lower C0 (fixed capacitor 340 fF to 270 fF, C0 about 10 Cu) so that typ reaches about 8.7 GHz; slow then
+clears 6 GHz (6.33 GHz) and fast still reaches below 3 GHz in band 0 (1.85 GHz).
+
+## 7. Band span too small at the slow corner
+With the V2I carrying about 40 % of the summing current, the slow corner (window 0.2 to 0.465 V, weaker
+devices at 125 C) spanned only 22 % per band, below the 28 % needed. Fix: both pairs given more tail current and
+less degeneration (NMOS 14 fins / 1.2 kohm, PMOS 42 fins / 0.6 kohm) and the fixed PMOS copy cut to 40 fins, so
+the V2I swing is a larger share of the total; slow now spans 30 % or more, at the cost of a large Kvco at fast.

@@ -1,0 +1,275 @@
+# tilehop: design failures
+
+Each version that did not work, block by block: what failed, its cause, its fix. Kept as they were met,
+with the figures of the runs that showed them (schematic, typical corner unless stated).
+
+## Ring
+
+
+### 1. Ring barely starved (first cut)
+Inverter devices (256 N / 384 P fins) were weaker than the starvers, so the inverters, not the starvers, set the
+edge current: +36 % summing current gave only +15 % frequency. Fix: inverter devices three times larger
+(later 960 N / 1440 P fins); now +50 % current gives about +50 % frequency, and the supply current hardly changes
+with the band (the starvers set it).
+
+### 2. V2I stuck at the top of the window
+The NMOS pair drove a stacked pmos_lvt diode that needed 0.46 V of Vsg; at vctrl = 0.5 V the vctrl-side input had
+no drain headroom and the V2I saturated (+6 % frequency from 0.35 V to 0.5 V). Fix: single pmos_slvt diode and
+mirror (Vsg about 0.25 V).
+
+### 3. NMOS pair collapsing at the bottom of the window
+An NMOS pair with split tails and a degeneration resistor cannot stay linear at vctrl = 0.2 V: the vctrl-side
+source is pushed to 0 V, its tail drops out and the pair's whole output vanishes. Frequency fell 44 % from the
+centre to 0.2 V but rose only 10 % to 0.5 V. Fix: a complementary PMOS pair (linear in the lower half), smaller
+currents in both pairs so that each is just fully steered at the far end, and a fixed PMOS copy of the tail bias
+carrying most of the summing current.
+
+### 4. Over-compensated supply
+A gate-at-vss pmos_rvt of 6 fins (135 uA) into the summing node gave Kvdd = +6 GHz/V. With vdd-independent
+mirrors and a strongly starved ring the uncompensated ring here is only slightly negative, so the branch was cut
+to a stacked 2-fin pmos_rvt (about 23 uA); Kvdd is now near zero.
+
+### 5. Operating point fails at the fast corner
+At ff, -40 C the op (and gmin and source stepping) failed: the node between each off band switch and its capacitor
+has no DC path except leakage. Fix in the bench: `.option rshunt=1e10` (100 pA at 1 V, far below any bias).
+
+### 6. Too little range at the slow corner
+With band 15 at 7.2 GHz (vctrl = 0.5 V) at typ, slow gave only 5.3 GHz: cscale 1.15 on the capacitors plus
+slower devices at 0.665 V, 125 C cost 26 %. Fix: lower C0 (fixed capacitor 340 fF to 270 fF, C0 about 10 Cu) so that typ reaches about 8.7 GHz; slow then
+clears 6 GHz (6.33 GHz) and fast still reaches below 3 GHz in band 0 (1.85 GHz).
+
+### 7. Band span too small at the slow corner
+With the V2I carrying about 40 % of the summing current, the slow corner (window 0.2 to 0.465 V, weaker
+devices at 125 C) spanned only 22 % per band, below the 28 % needed. Fix: both pairs given more tail current and
+less degeneration (NMOS 14 fins / 1.2 kohm, PMOS 42 fins / 0.6 kohm) and the fixed PMOS copy cut to 40 fins, so
+the V2I swing is a larger share of the total; slow now spans 30 % or more, at the cost of a large Kvco at fast.
+
+## DAC
+
+
+### Register too slow at the slow corner (first cut)
+The first register used 1-fin lvt transmission gates and a 2/3-fin lvt clock buffer. The slave node s fell in
+about 15 ps, and ld to 50% of the current step was 36.7 ps at typ and 47.8 ps at slow, too close to the 50 ps
+limit. Cause: a weak master inverter driving s through a 1-2 fin TG, and slow ck/ckb edges. Fix: slvt for the
+clock buffers (4 fins), the master inverter (2 fins), the slave TG (3 fins) and the output buffers/drivers:
+28.8 ps typ, 37.8 ps slow, 22.8 ps fast.
+
+### Down-step measurement read a stale code
+The first down-step run gave a negative delay. Cause: the bench's c1 source never fell (a PWL edit did not
+land), so the third ld pulse reloaded the same code and the .meas found an unrelated crossing. Fix: c1 falls at
+tld + 1 ns (times written as 1e-9); the down step then reads 23.5 ps at typ.
+
+### Trim span compressed (0.52x .. 1.43x instead of 0.5x .. 1.48x)
+With single lvt output devices (10 fins) ratioed to a single-device pt diode (64 fins) and 4-fin steering
+switches, I_lsb(t)/I_lsb(32) was 0.522 and 1.435 at band 15, 0.542 and 1.349 at band 0; the band ratio was 2.09
+against 26/11 = 2.36. Probing the internal currents showed the trim stage itself was right (I_T 0.501x .. 1.482x
+once its units were self-cascoded) and the loss was in the output mirror: the pt diode's |Vds| grows with
+current (0.26 -> 0.43 V) while the output device's |Vds| is fixed by idac, and the 4-fin switches dropped 90 mV
+at 36 uA. Fix: self-cascode (lvt source side, slvt drain side) output units and pt diode, both at half the
+current density (20 fins, 128-fin diode), 8-fin switches, and a 40-fin dump diode (24 fins rose to 0.475 V).
+Now 0.504x .. 1.472x at band 15 and 0.512x .. 1.426x at band 0 (code 2, typ).
+
+### Dump diode too small
+The 24-fin dump diode sat at 0.475 V at band 0, t = 32 (about 470 uA dumped), taking 60 mV of headroom from the
+dumped units compared with the idac side. Fix: 40 fins, the same density as the summing-node stand-in.
+
+### Device count too high for the loop runs (706 transistors)
+The first cut built every weight from unit cells (2 + 26 band units, 32 + 32 + 63 trim units, 16 pt diode
+pairs, each unit a stacked pair plus a switch) and a 44-device decoder: 706 flattened transistors, half of the
+PLL, which made every transistor loop run several times slower. Fix (generated by tilehop/gen_dac.py): one
+stacked pair of k fins per weight (band 12 fixed + 8/4/2/1, trim 4 + 7 weight-8 cells + 4/2/1), one pt diode
+pair, a decoder sharing NOR/NAND terms (th4 = t5), and a 12-device static flop whose slave node drives the idac
+switches directly: 214 transistors.
+
+### Dump diode sat 75 mV under the summing node
+A 56-fin single lvt dump diode sat at 0.35 V at band 15 while the summing node (the ring's 56-fin stack) sat
+at 0.42 V. Cause: sized for the stack's density, but a single device needs about half the fins. Fix: 28 fins
+(0.40-0.42 V at codes 0-2, band 13).
+
+### Output units of 24 fins compressed the top of trim at band 0
+With 24-fin output pairs on a 150-fin pt diode, I_lsb at band 0, t = 63 was 6 % under I_T * 24/150 (probed
+with 0 V meters in the nb and pt diodes: the band and trim stages were within 1.5 %). Cause: at 64 uA a unit
+the output pair and its switch have about 0.25 V under idac while the pt diode sits at 0.35 V. Fix: 36-fin
+units on a 225-fin diode (same ratio, lower density) and 12-fin switches: 3.5 %, trim span at band 0 from
+0.512x..1.426x to 0.515x..1.45x, band ratio 2.156 -> 2.18 (ideal 2.25).
+
+### Clock feedthrough at ld's falling edge
+With the slave node driving the idac switch gates directly, the slave TGs of all four bits couple the ck/ckb
+edges into the off and on idac switches: a doublet of about +8/-10 uA for a few ps on idac when ld falls
+(typ, the old buffered design 0.2 uA), which the old overshoot window read as a 19 % overshoot. Its net charge
+is about 0.001 fC (ldfall_q_fc of benches/dac_step.sp, which now measures it apart from the step's own
+overshoot). Not fixed: a gi buffer per bit would remove it, and sharpen the slow-corner rise, at 8 more devices.
+
+## Prescaler and counter
+
+
+### Bench: deck parameters not visible in the .control block
+- What failed: the first counter bench stopped with "TSTOP is invalid" and "&tstop: no such variable".
+- Cause: `.param` values are not vectors inside `.control`, so `tran 1p $&tstop` had nothing to expand.
+- Fix: each value the control block needs is exported with `.csparam` (tstop, tin, t_rel, ...).
+
+### Bench: a control vector named like a circuit node
+- What failed: every `meas ... when v(in)=$&vh` failed with "Cannot evaluate".
+- Cause: the supply was exported as `.csparam vdd`, but after `tran` the name `vdd` is the node-voltage
+  vector, so `vh = vdd/2` became a whole waveform instead of a number.
+- Fix: the supply is exported as `vsup`; threshold `vh = vsup/2`.
+
+### Bench: prescaler edge count with indexed node vectors
+- What failed: `v(in)[i0,i1] gt vh` was rejected, then the linearized plot lost the control vectors.
+- Cause: ngspice does not index an expression like `v(in)` directly, and `linearize` switches to a new
+  plot that does not hold vectors made in the transient plot.
+- Fix: copy the node vectors first (`let vin = v(in)`), index the copies, and count edges on the raw
+  (non-uniform) time points, which needs no linearize; supply current from `meas avg`.
+
+### Bench: counter runs too long
+- What failed: a counter run with four output periods at P = 12 took about 200 s on one core.
+- Cause: 20 ns of transient at a 1 ps step with the BSIM-CMG models.
+- Fix: the deck stops after the first edge plus two periods of the counted ratio (3 P + 2.5 input
+  periods after release), about 70 to 130 s a run.
+
+### Bench: slow-corner counter run stopped at a clock edge
+- What failed: benches/counter.sp at slow, fin = 4.000 GHz, P = 12 stopped at 7.875 ns with
+  "Timestep too small" (the same time with a shifted pre release).
+- Cause: a simulator time-step collapse at one breakpoint of the PULSE clock (7.875 ns is exactly
+  the start of a clock edge), not a fault of the counter: P = 6 at the same frequency ran.
+- Fix: run at 4.01 GHz (P = 12 divides correctly there, and P = 6 at 5.01 GHz).
+
+### Bench: fast-corner counter operating point
+- What failed: benches/counter.sp at fast (-40 C), fin = 6.01 GHz, P = 6: the initial operating point
+  did not converge ("trouble with node in").
+- Cause: the DC solution of the bistable static flip-flops (clocked keepers) at -40 C.
+- Fix: both counter decks start the transient from zero node voltages (`uic`); pre is held for t_rel,
+  so the counter is at load before release. Fast P = 6 at 6.01 GHz then divides by 6; typ P = 12
+  gives the same figures as from the operating point.
+
+## PFD and charge pump
+
+
+### CP replica amplifier with a plain complementary five-transistor output
+The first replica amplifier was two five-transistor halves (NMOS pair, PMOS pair) with their outputs tied.
+At vctrl = 0.5 V only the NMOS half was alive, and its output cannot fall below its own tail node (about
+0.28 V), while the UP gate vbp had to reach about 0.18 V. The replica node x stayed 70 mV below vctrl and
+UP fell 16 % below DN at the window top. Fix: cp_rep, whose NMOS half mirrors both pair currents to the
+output (output swings to near vss); mismatch came down to 2 % at the top.
+
+### CP dump buffer with 10 uA tails
+With one source steered to vctrl and the other still dumping, the dump node must absorb a whole 60 uA.
+A buffer of 10 uA tails could not: in the static bench the dump node fell to 0.05 V (UP on) or rose to
+the rail (DN on), which would have meant charge sharing after every long pulse. Fix: cp_buf with 80 uA
+tails (tail devices 16 fins), each half able to carry the full source current.
+
+### PFD reset delay of two extra inverters
+Two minimum inverters between NAND(UP, DN) and the reset NAND gave a both-high time of 43 ps at typ and
+59 ps at slow, at the 60 ps limit. The element's own loop is already several times longer than the
+4-5 ps turn-on of the CP switches. Fix: the delay inverters were removed (43 ps at slow, 30 ps at typ).
+
+### CP clamp reference at vdd - 0.12 V, 16-fin sink
+With vlim = vdd - 10 uA x 12 kohm the clamp settled at vdd - 0.08 V, 35-70 mV above vlim. The sink's
+gate cannot fall below the comparator's tail node (about vctrl - 0.3 V), and 16 pmos_lvt fins at that
+|Vgs| carry only about 40 uA, less than the UP current. Fix: 32 fins and 16 kohm (vlim = vdd - 0.16 V);
+the clamp sits at vdd - 0.12 V at typ.
+
+### CP UP source out of headroom at the slow corner
+With 2-fin PMOS units and 6-fin UP switches, at slow (0.665 V, window top 0.465 V) the replica loop
+drove vbp down to 0.03 V and still could not reach 10 uA: UP fell 21 % below DN at the window top.
+Fix: UP and replica PMOS units 4 fins, UP switches 12 fins (replica switch 2 fins); mismatch 2.8 % at
+slow, then 0.7 % after the NMOS side got the same treatment (4-fin units, 12-fin switches), which also
+lifted DN at vctrl = 0.2 V from 52.7 to 56.7 uA at typ.
+
+### PFD bench: time step stalled with ref and fb edges 0.75 ps apart
+At dt_ps = -0.75 the two PULSE breakpoints fell 0.75 ps apart and ngspice stopped with "timestep too
+small" (an artefact of the sources, not of the circuit). Fix: `.option minbreak=0.2p` in the bench.
+
+### CP replica following the fast vctrl ripple
+With the replica amplifier comparing x directly with vctrl, a 500 ps UP pulse into the bench's 1 kohm
+raised vctrl by 90 mV; to drag x (and its 1 pF Miller capacitor) after it the loop pulled vbp 50 mV
+down and UP delivered 89 uA, 44.6 fC instead of 30 fC. Fix: the replica's reference is vctrl through a
+100 kohm / 200 fF low-pass (20 ns); the same pulse now gives 29.7 fC.
+
+### CP "oscillating at 18 GHz" in a settling run: the divider model, not the CP
+A settling run showed xcp.sn swinging 0.19-0.31 V with a 54 ps period and the solver at 0.7 ps steps. The
+run's behavioural ring read f = f0 + k1 (vctrl - v0) + ki idac with ki = 1.1e16 Hz/A and the DAC's whole
+40.6 uA, not its change: f = 453 GHz, so fb toggled every 53 ps and the PFD fired DN at 18.9 GHz; the CP
+followed each pulse. benches/cp_loop.sp (real bias, PFD, filter, 250 MHz clocks) shows every CP node settled
+within 0.5 ns of a pulse and 25 steps/ns between clock edges; with pfb=53p it repeats the symptom. No CP change.
+
+### CP clamp reference vdd - 16 kohm x bias current, with the real bias at slow
+cp_loop at slow with vctrl at 0.45 V delivered no net charge: the real bias cell gives 12 uA at slow and
+rscale is 1.15, so vlim fell to 0.44 V and the clamp sank 9.5 uA at 0.45 V and 23 uA at 0.46 V, inside the
+window (top 0.465 V). benches/cp.sp's ideal 10 uA hid it. Fix: vlim from a 16k/54k divider (0.771 vdd);
+sink below 1 nA at 0.47 V at slow with the real bias, clamp vdd - 0.115 V at all three corners.
+
+## Bias, loop filter and output buffer
+
+
+### bias: start-up kick to vss fought a fixed pull-up
+The first start-up had a 2-fin kick from pb to vss, a 4-fin detector on na and a pull-up of three rvt
+devices with their gates on pd. The core rang for about 10 ns after pd release (sx swinging 0.3-0.5 V)
+and then crawled towards its operating point. Cause: the detector and the fixed pull-up were close
+in strength, so the kick stayed half on. Fix: kick from pb to na, and a pull-up whose gates sit on na
+(it weakens by two decades once the core runs) against an 8-fin detector; sx now rests at 3-6 mV.
+
+### bias: RC filter on the mirror gate lines stalled start-up
+Gate lines filtered to their rails (20 k / 0.5 pF, then 10 k / 0.3 pF) made the core take 40-60 ns
+to reach its current: at the low currents of start-up the core cannot charge the filter capacitors
+quickly, even with a second kick on the filtered nodes. Shorting them (0.001 pF) brought start-up
+back to under 1 ns. Fix: no gate filter in the bias cell; outputs come straight from the core gates.
+The receiving cells filter their own gate lines where noise or supply rejection needs it.
+
+### bias: first core resistor read from a start-up still in progress
+With Rcore = 4.2 k the 50 ns run printed 9.6 uA, but na was still rising; a 150 ns run gave 21 uA.
+Cause: the slow start-up above. Fix: start-up repaired first, then Rcore retuned to 5.8 k (10.0 uA
+at typ) with the bench's ton_ns showing the current reached within 1 ns of pd release.
+
+### bias: equal stacked devices made the currents follow vdd
+Units of two equal 4-fin lvt devices gave ib a supply sensitivity of about 88 %/V at typ (the core's
+mirror and degenerated branch see vdd through channel-length modulation). Fix: self-cascode units,
+4-fin lvt on the source side and a wide slvt device on the drain side: 16 %/V with 16 fins, 12 %/V
+with 32 fins at typ (32 %/V at slow). Printed by bench bias as ib_kvdd_pct_v and ibp_kvdd_pct_v.
+
+### bias: fixed pull-up lost to the detector's weakness at the fast corner
+With the pd-gated four-device rvt pull-up, sx stayed at 0.40 V at the fast corner (-40 C, na only
+0.30 V), so the kick never fully turned off. Fix: the na-gated pull-up above.
+
+### lf: a driver held against the preset switch
+With the 10 k driver to 0.6 V left on during preset, vctrl sits 14 mV above vpre at the slow corner
+(25 uA through about 0.6 k of switch and vpre source). In the loop the charge pump is idle while pre
+is high, so the bench now opens the driver (a transmission gate) at pre; hold = 1 still prints the
+static case. A 2 x 3 k vpre divider left the C1 node 2.3 mV off after 100 ns at slow: now 2 x 1.8 k.
+
+### benches: a .meas that cannot succeed aborts the run
+Measuring the start time with `meas ... when` fails, and prints an error line, when pd is held high.
+Fix: the start time is the earliest sample above half current (vecmin over a masked time vector),
+printed as -1 when the current never gets there.
+
+## The loop
+
+
+### Settling run stopped with "Timestep too small"
+What failed: the settling run (transistor bias, PFD, charge pump, filter and DAC) stopped at the first PFD event
+with "Timestep too small; trouble with node ref" whenever the largest step was 10 ps or more; with 1 ps it ran,
+but far too slowly. Cause: two things. The PFD's hold latch came out of the operating point at its metastable
+point (both nodes at 0.34 V) and resolved during the run; and with ngspice's default charge tolerance
+(chgtol = 1e-14 C) the step control cannot see the charge of a 0.15 fF node, so it took large steps through the
+latches' regenerative edges and landed on states that Newton could not leave. Fix: the benches start the latch
+from a defined state (.ic), and the sign-off's simulator options carry chgtol = 1e-18.
+
+### Settling run forced to 0.7 ps steps everywhere
+What failed: 10 ns of a settling run typed in by hand took 400 s, one time point every 0.74 ps from the first PFD
+pulse on, and the charge pump's nodes swung at 18 GHz. Cause: the ring's gain at the summing node was typed as
+1.1e16 Hz/A, a thousand times too large (11 GHz/mA is 1.1e13 Hz/A), so the phase integrator ran at 450 GHz and fb
+toggled every 53 ps; the charge pump only followed the PFD. Fix: the loop bench takes every fitted figure from the
+ring bench at the same corner, never by hand; the charge pump's own loop bench (cp_loop) shows every node settled
+within 0.5 ns of a pulse and 40 ps steps between reference edges.
+
+### The DAC's size set the loop's run time
+What failed: the DAC had about 700 transistors, half of the whole PLL, and every transistor run evaluates each
+device at every time step. Cause: every trim unit was its own pair of 1-fin devices (32 fixed and 7 x 8
+thermometer units). Fix: identical weight-8 trim cells, each one device pair, and the fixed 32 units as four of
+them; the output units stay 15 identical cells.
+
+### Loop filter sized for the planned gain
+What failed: the filter was first sized for the planned ring gain of about 5 GHz/V (R1 5 kohm, C1 13 pF,
+C2 0.8 pF). The ring bench measured about 14 GHz/V near 6 GHz at typ, which would put the crossover near 28 MHz.
+Fix: resized by tilehop/loopfilter.py for 10 MHz at 60 uA and 14 GHz/V: R1 1.9 kohm, C1 33 pF, C2 2.2 pF; the
+behavioural loop (benches/loop_behav.sp) overshoots 17 % on a phase step, as a 62 degree margin should.
