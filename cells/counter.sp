@@ -13,8 +13,8 @@
 * and loads L = P once more; the count then runs and out (and ld) rise exactly at the P-th
 * rising input edge after pre fell (edges counted from 1 at the first edge after the release).
 * The counter counts rising edges of in. All logic is static CMOS, at most two devices in series.
-* Device speeds below: FO1 inverter delay of an 11-stage 1-fin ring measured in
-* /tmp/th_div/char: lvt 4.9 ps typ / 6.7 ps slow / 3.7 ps fast.
+* Device speeds below: FO1 inverter delay of an 11-stage 1-fin ring run at design time (not kept):
+* lvt 4.9 ps typ / 6.7 ps slow / 3.7 ps fast.
 
 * ---------------- helper gates ----------------
 .subckt counter_inv a y vdd vss params: wire=0.15f

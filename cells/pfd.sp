@@ -9,8 +9,8 @@
 * loser's side stays high, so the result is ready when DN rises (the later edge of a ref-first
 * cycle, or the first edge of a fb-first one). A NAND set-reset latch keeps it while both arbiter
 * outputs are high, until the next decision. early = 1: the reference edge came first.
-* Device speeds: FO1 inverter delay 4.9 ps (lvt) and 4.1 ps (slvt) at typ (cells/presc.sp notes,
-* /tmp/th_div/char); the reset timing is measured by benches/pfd.sp.
+* Device speeds: FO1 inverter delay 4.9 ps (lvt) and 4.1 ps (slvt) at typ (an 11-stage 1-fin ring run at
+* design time, not kept; see cells/presc.sp); the reset timing is measured by benches/pfd.sp.
 .subckt pfd ref fb pre up upb dn dnb early vdd vss params: wire=0.15f
 * ---------------- edge-triggered elements ----------------
 * UP element: clocked by ref; yu falls on a ref rising edge

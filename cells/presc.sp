@@ -5,8 +5,8 @@
 * then a two-inverter output buffer driving the counter's clock input.
 * pd high: the amplifier output ck is forced low, the TSPC output node q3 is pulled low,
 * so every node is static (no toggling, leakage current only).
-* Device speeds quoted below are FO1 inverter delays from an 11-stage 1-fin ring measured in
-* /tmp/th_div/char: slvt 4.1 ps typ / 5.6 ps slow / 3.2 ps fast; lvt 4.9 / 6.7 / 3.7 ps.
+* Device speeds quoted below are FO1 inverter delays from an 11-stage 1-fin ring run at design time (not
+* kept): slvt 4.1 ps typ / 5.6 ps slow / 3.2 ps fast; lvt 4.9 / 6.7 / 3.7 ps.
 .subckt presc in pd out vdd vss params: wire=0.15f
 * ---- input amplifier (NOR2 of in and pd, self-biased by Rfb) ----
 * pd pmos in series with the input pmos: 4 fins so the two-high pull-up stays as strong as a

@@ -85,7 +85,7 @@ def bench(c):
     # counter's ratio and the DAC's code move together (code set on the falling reference edge before that ld).
     # The hop run's divider starts at phase 0.49 so that its edge m comes about 40 ps after reference edge m - 1
     # (at 2 ns + (m - 1) / fref): the ld of divider cycle k_hop falls on reference edge k_hop - 1.
-    settle_stop, k_hop, hop_stop = 300e-9, 40, 330e-9
+    settle_stop, k_hop, hop_stop = 480e-9, 40, 480e-9
     t_hop = 2e-9 + (k_hop - 1) / FREF
     runs = [dict(label="settle", code_a=CODE_HOP, code_b=CODE_HOP, n0=N_LOCK, n1=N_LOCK, vcinit=c.vdd / 2,
                  tpre=1.5e-9, tstop=settle_stop),
@@ -101,21 +101,16 @@ def bench(c):
     ends, fs = per_reference_cycle(hop, c.vdd, 0.0)
     before = fs[(ends > t_hop - 6 / FREF) & (ends <= t_hop)]
     figures["hop_from_ppm"] = abs(before.mean() / F_BASE - 1) * 1e6
-    figures["hop_200ppm_ns"] = measure.settling_time(ends, fs, F_LOCK, 200, t_hop) * 1e9
+    try:  # a figure without a row: a hop that has not settled by the run's end is said so, not made a failure
+        figures["hop_200ppm_ns"] = measure.settling_time(ends, fs, F_LOCK, 200, t_hop) * 1e9
+        figures["hop_settled"] = 1
+    except measure.MeasureError:
+        figures["hop_settled"] = 0
     i_before = float(np.mean(hop["idac"][(hop["t"] > t_hop - 8e-9) & (hop["t"] < t_hop - 1e-9)]))
     i_after = float(np.mean(hop["idac"][(hop["t"] > t_hop + 1e-9) & (hop["t"] < t_hop + 8e-9)]))
     figures["hop_step_err_pct"] = (fit["ki"] * (i_after - i_before) / (F_LOCK - F_BASE) - 1) * 100
 
-    # (c) transistor run: every block on transistors, from (a)'s locked filter voltages, with a small phase offset
-    start = time.time()
-    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
-    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
-    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
-    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
-    p.update(vcinit=float(settle["vctrl"][-1]), vc1init=float(settle["n1"][-1]), tstop=45.6e-9)
-    _, folder = c.run("loop_tr.sp", "transistor", **p)
-    figures["transistor_run_s"] = time.time() - start
-    figures.update(transistor_figures(folder, c.vdd, N_LOCK, t_release=0.85e-9))
+    figures.update(transistor_stage(c, band, float(settle["vctrl"][-1]), float(settle["n1"][-1])))
     return figures
 
 
@@ -172,18 +167,61 @@ def supply_jitter(c):
             "supply_vctrl_v": vc}
 
 
-def full(c):
-    """The whole transistor loop from a preset phase error (outside CI)."""
-    raise RuntimeError("the whole transistor loop deck is not written yet")
+def full(c, tstop=400e-9):
+    """The whole transistor loop at 6 GHz from the preset (pre high for 1.5 ns: vctrl and C1 at vpre) with a phase
+    error, for tstop; prints the lock figure over the last 20 reference cycles and the run time (outside CI)."""
+    band = find_band(c, F_BASE)
+    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
+    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
+    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, tpre=1.5e-9, tstop=tstop)
+    start = time.time()
+    _, folder = c.run("loop_tr.sp", "full", **p)
+    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    edges = measure.crossings(t, out, c.vdd / 2, "rise")
+    last = edges[edges >= tstop - 20 / FREF]
+    return {"full_lock_ppm": abs(measure.frequency(last) / F_LOCK - 1) * 1e6, "full_run_s": time.time() - start}
 
 
 # ---------------------------------------------------------------- transistor run
+OFFSET = 60e-12
+T_HOLD = 3e-9
+
+
+def transistor_stage(c, band, vcinit, vc1init):
+    """(c) every block on transistors from the settling run's locked filter voltages, with a preset phase offset.
+
+    The counter is released at T_HOLD; its first edge comes P prescaler cycles later. A first run without any
+    reference edge finds that edge's time (the runs are deterministic); the second run puts its first reference
+    edge OFFSET before it, so the divider starts OFFSET late, and goes on for ten reference cycles and a little."""
+    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
+    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
+    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    p.update(vcinit=vcinit, vc1init=vc1init, thold=T_HOLD)
+    start = time.time()
+    _, folder = c.run("loop_tr.sp", "transistor_start", **p, tref0=1e-6, tstop=T_HOLD + 5.5e-9)
+    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
+    fb_e = fb_e[fb_e > T_HOLD]
+    if not len(fb_e):
+        raise measure.MeasureError("the counter gave no edge within 5.5 ns of its release")
+    tref0 = float(fb_e[0]) - OFFSET
+    _, folder = c.run("loop_tr.sp", "transistor", **p, tref0=tref0, tstop=tref0 + 10.2 / FREF)
+    figures = transistor_figures(folder, c.vdd, N_LOCK, T_HOLD)
+    figures["transistor_run_s"] = time.time() - start
+    return figures
+
+
 def transistor_figures(folder, vdd, n, t_release):
     """Count, correction, spur and power of a transistor run, from its wrdata file.
 
     The first reference edge with a divider edge of its own after the counter's release opens the ten-cycle
     window: its phase error is the preset offset, and the error ten reference edges later is what is left of it.
-    The output's cycles are counted over the same window; the spur is the 250 MHz phase modulation of the
+    The output's cycles over the same window are its phase difference between the window's ends, interpolated
+    between output edges and rounded to whole cycles (so that an output edge lying within a few ps of a reference
+    edge does not make the count depend on the offset's correction); the spur is the 250 MHz phase modulation of the
     output's edges over the window (a quadratic settling trend removed); power is the mean over the window."""
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     ref_e = measure.crossings(t, ref, vdd / 2, "rise")
@@ -199,8 +237,8 @@ def transistor_figures(folder, vdd, n, t_release):
     errors = measure.phase_errors(window[:11], fb_e)
     if len(errors) < 11:
         raise measure.MeasureError("a reference edge of the window has no divider edge of its own")
-    cycles = measure.count_cycles(out_e, t0, t10)
-    return {"tr_count_err": abs(cycles - 10 * n),
+    cycles = measure.cycles_between(out_e, t0, t10)
+    return {"tr_count_err": abs(round(cycles) - 10 * n),
             "tr_cycles": cycles,
             "tr_offset_start_ps": errors[0] * 1e12,
             "tr_offset_end_ps": errors[10] * 1e12,

@@ -110,6 +110,18 @@ def count_cycles(edges, t0, t1):
     return int(np.count_nonzero((e >= t0) & (e < t1)))
 
 
+def cycles_between(edges, t0, t1):
+    """Cycles elapsed between t0 and t1, with the phase interpolated linearly between successive edges.
+
+    Both times must lie inside the span of the edges. Unlike count_cycles it does not depend on where an edge
+    happens to fall against t0 and t1; rounded, it is the whole number of cycles in the window."""
+    e = _increasing(edges, "edges", min_len=2)
+    if not (e[0] <= t0 < t1 <= e[-1]):
+        raise MeasureError(f"window [{t0}, {t1}] is not inside the edges' span [{e[0]}, {e[-1]}]")
+    index = np.arange(e.size, dtype=float)
+    return float(np.interp(t1, e, index) - np.interp(t0, e, index))
+
+
 def _nearest(x, grid):
     """Index into the sorted array grid of the element nearest to each x (the earlier one on a tie)."""
     hi = np.clip(np.searchsorted(grid, x), 1, max(grid.size - 1, 1))

@@ -63,7 +63,7 @@ def lock_and_hop(loop, out, vdd=0.7):
         a1.plot(t * 1e9, f / 1e9, lw=1)
         a1.axhline(f_target, color="0.5", lw=0.5)
         a1.set(ylabel="f per ref cycle (GHz)",
-               title=f"{title}, typ (bench loop, settling form: transistor PFD, CP, LF, bias, DAC)")
+               title=f"{title}, typ\nbench loop, settling form: transistor PFD, CP, LF, bias, DAC")
         a1.title.set_fontsize(8)
         a2.plot(w["t"] * 1e9, w["vctrl"], lw=0.6)
         a2.set(xlabel="time (ns)", ylabel="vctrl (V)")

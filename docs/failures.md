@@ -273,3 +273,30 @@ What failed: the filter was first sized for the planned ring gain of about 5 GHz
 C2 0.8 pF). The ring bench measured about 14 GHz/V near 6 GHz at typ, which would put the crossover near 28 MHz.
 Fix: resized by tilehop/loopfilter.py for 10 MHz at 60 uA and 14 GHz/V: R1 1.9 kohm, C1 33 pF, C2 2.2 pF; the
 behavioural loop (benches/loop_behav.sp) overshoots 17 % on a phase step, as a 62 degree margin should.
+
+### Settling run needs steps of 5 ps or less
+What failed: with the charge tolerance fixed, the settling run still stopped with "Timestep too small" within the
+first reference cycles whenever its largest step was 10, 20 or 40 ps (trap or gear), at times that moved with
+unrelated parts of the netlist; the PFD alone ran with 40 ps. Cause: not found; the kit's models (BSIM-CMG through
+OSDI, without device-level voltage limiting) are known to need small steps (about 1 ps) in this kit. Fix: the
+settling run's largest step is 5 ps, which ran every case tried; it costs about 2 s of run time per ns of loop time,
+so the settling and hop runs are 300 and 330 ns long.
+
+### Transistor run: a cycle short over the ten-cycle window
+What failed: the first transistor run at typ counted 239 output cycles over ten reference cycles, not 240
+(transistor_count_typ missed). Cause: the counter's release time alone set the preset offset, and it came out at
+-124 ps, 0.74 of an output cycle; the loop removed 90 % of it inside the window, so the output really ran 0.67
+cycle short there, and the edge count fell to 239. Fix: a short run without reference edges first finds the
+counter's first edge (the runs are deterministic), and the run proper puts the first reference edge 60 ps before
+it; the count is the output's phase difference across the window, interpolated between edges and rounded.
+
+### Settling run too short at the slow and fast corners
+What failed: 300 ns from the preset left the slow corner 599 ppm and the fast corner 30 ppm from 6 GHz over the
+last 20 reference cycles (typ: 0.1 ppm). Cause: at slow the ring's gain near 6 GHz is 6.4 GHz/V against 10.9 at
+typ, so the loop is slower and less damped, and the preset at vpre starts 4.8 % low. Fix: the settling and hop
+runs are 480 ns long.
+
+### Hop run stopped the whole loop bench at the slow corner
+What failed: at slow the hop had not settled to 200 ppm by the end of the hop run, measure raised "never
+settles", and the bench exited without any of its figures. Cause: a figure without a row was allowed to fail the
+bench. Fix: the hop's settling time is printed only when it settles within the run, with hop_settled = 0 or 1.

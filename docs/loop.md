@@ -1,0 +1,33 @@
+# tilehop: the loop, how it was closed and what it gave
+
+## How the loop was closed
+
+1. **Behavioural loop** (`benches/loop_behav.sp`): averaged PFD and charge pump, the designed filter, a
+   phase-integrating ring and an ideal divider, all behavioural. It fixed Icp = 60 µA and, once the ring bench
+   had measured about 14 GHz/V near 6 GHz at typ, the filter R1 = 1.9 kΩ, C1 = 33 pF, C2 = 2.2 pF from
+   `tilehop/loopfilter.py` (10 MHz crossover, zero at fc/4, pole at 4 fc, 62° margin). A 0.05-cycle phase step
+   overshoots 17 % and leaves no residual (run by hand at typ).
+2. **Settling form** (`benches/loop_settle.sp`): the bias, PFD, charge pump, filter and DAC on transistors; the
+   ring and divider chain as a phase integrator whose frequency is a quadratic in vctrl plus a slope per ampere
+   of DAC current, fitted to the ring bench at the same corner (five control voltages and one added current, in
+   the band that band search would pick for the 5.5/6.0 GHz pair). The divider's phase sets fb and ld.
+3. **Transistor run** (`benches/loop_tr.sp` on `top/tilehop_analog.sp`): every block on transistors, the filter's
+   two nodes started at the settling run's final voltages, the DAC's register at code 2, the counter held until
+   a time that puts its first edge near a reference edge (the preset phase offset), ten reference cycles after
+   that first edge. It gives the count, the correction, the spur and the power.
+
+The blocks were not swapped into the loop one at a time: the settling form took all five non-ring blocks at
+once, after each had its own bench at typ. The failures met on the way are in docs/failures.md (the loop).
+
+## Why the two-run form
+
+The whole transistor loop runs at about 30 s of wall time per ns of loop time at typ (one thread; the
+transistor run's 45.6 ns, measured below). Settling from the preset takes about 250 ns (settling run below), so
+the whole transistor loop from a preset phase error would take about 2 to 2.5 hours a corner, far over the
+25 minutes that would let it replace the settling run. The two-run form is therefore the loop bench.
+`make loop-full` runs the whole transistor loop (400 ns from the preset at typ); it was not run in this
+session, since its estimated 3 hours did not fit beside the sign-off runs, and its result is not known.
+
+## Results at the typical corner
+
+LOOP_TYP_RESULTS
