@@ -1,16 +1,14 @@
 * transistor run: the whole tilehop analog top on transistors, started in lock with a small phase offset
-* The run starts from the given initial conditions (uic: the operating point of the whole top does not converge at
-* the fast corner): the filter's two nodes at the settling run's locked voltages, vpre at vdd/2, the DAC's register
-* at its code, the ring kicked; everything else starts at 0 V and the bias cell starts itself. A short pre pulse at
-* the start clears the PFD; the counter is held (hold) until thold, after the bias and ring have settled, and its
-* first edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes on for tstop; the edges, the supply current and vctrl go to wrdata.
+* The filter's two nodes start at the settling run's locked voltages (.ic), the DAC's register at its code, the
+* ring kicked; a short pre pulse at the start clears the PFD; the counter is held (hold) until thold and its first
+* edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes on for tstop; the edges, the supply current and vctrl go to wrdata.
 * Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
 .include "header.spice"
 .include "cells.spice"
 .include "top.spice"
 .param fref = 250e6
 .param tref0 = 5n
-.param thold = 3n
+.param thold = 0.85n
 .param tpre = 100p
 .param tstop = 60n
 .param vcinit = 0.35
@@ -91,13 +89,13 @@ Cfb fb 0 0.5f
 Cearly early 0 0.5f
 
 * start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
-.ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.vpre)={vdd/2} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
+.ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd} v(xtop.xring.n3)=0
 + v(xtop.xdac.gi0)={(1-cc0)*vdd} v(xtop.xdac.gd0)={cc0*vdd}
 + v(xtop.xdac.gi1)={(1-cc1)*vdd} v(xtop.xdac.gd1)={cc1*vdd}
 + v(xtop.xdac.gi2)={(1-cc2)*vdd} v(xtop.xdac.gd2)={cc2*vdd}
 + v(xtop.xdac.gi3)={(1-cc3)*vdd} v(xtop.xdac.gd3)={cc3*vdd}
-.tran 1p {tstop} 0 3p uic
+.tran 1p {tstop} 0 3p
 .control
 run
 wrdata tr.txt v(ref) v(fb) v(out) i(Vdd) v(xtop.vctrl) v(xtop.ld)

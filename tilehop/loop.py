@@ -85,7 +85,7 @@ def bench(c):
     # counter's ratio and the DAC's code move together (code set on the falling reference edge before that ld).
     # The hop run's divider starts at phase 0.49 so that its edge m comes about 40 ps after reference edge m - 1
     # (at 2 ns + (m - 1) / fref): the ld of divider cycle k_hop falls on reference edge k_hop - 1.
-    settle_stop, k_hop, hop_stop = 480e-9, 40, 480e-9
+    settle_stop, k_hop, hop_stop = 320e-9, 40, 330e-9
     t_hop = 2e-9 + (k_hop - 1) / FREF
     runs = [dict(label="settle", code_a=CODE_HOP, code_b=CODE_HOP, n0=N_LOCK, n1=N_LOCK, vcinit=c.vdd / 2,
                  tpre=1.5e-9, tstop=settle_stop),
@@ -186,7 +186,7 @@ def full(c, tstop=400e-9):
 
 # ---------------------------------------------------------------- transistor run
 OFFSET = 60e-12
-T_HOLD = 3e-9
+T_HOLD = 0.85e-9
 
 
 def transistor_stage(c, band, vcinit, vc1init):

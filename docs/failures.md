@@ -290,13 +290,24 @@ cycle short there, and the edge count fell to 239. Fix: a short run without refe
 counter's first edge (the runs are deterministic), and the run proper puts the first reference edge 60 ps before
 it; the count is the output's phase difference across the window, interpolated between edges and rounded.
 
-### Settling run too short at the slow and fast corners
+### Settling run too short at the slow corner (open)
 What failed: 300 ns from the preset left the slow corner 599 ppm and the fast corner 30 ppm from 6 GHz over the
 last 20 reference cycles (typ: 0.1 ppm). Cause: at slow the ring's gain near 6 GHz is 6.4 GHz/V against 10.9 at
-typ, so the loop is slower and less damped, and the preset at vpre starts 4.8 % low. Fix: the settling and hop
-runs are 480 ns long.
+typ, so the loop is slower and the preset at vpre starts 4.8 % low; the frequency overshoots 1.1 % and comes back
+in a tail that is still 73 ppm off over the last 20 cycles of a 480 ns run (fast: 0.2 ppm at 480 ns). Not fixed
+yet: the lock row stays pending at slow; a 480 ns run did not fit the sign-off's time beside the transistor run,
+so the settling run is 320 ns (typ 1.7 ppm, fast 12 ppm there).
 
 ### Hop run stopped the whole loop bench at the slow corner
 What failed: at slow the hop had not settled to 200 ppm by the end of the hop run, measure raised "never
 settles", and the bench exited without any of its figures. Cause: a figure without a row was allowed to fail the
 bench. Fix: the hop's settling time is printed only when it settles within the run, with hop_settled = 0 or 1.
+
+### Transistor run cannot start at the fast corner (open)
+What failed: at the fast corner (ff, 0.735 V, -40 C) ngspice finds no operating point for the whole analog top,
+with or without the initial conditions ("Transient op failed, timestep too small"): with .ic on the latches, with
+gmin = 1e-10, with gear, with more gmin and source steps, with .nodeset in place of .ic, all failed. Starting from
+uic instead runs, but the ring's V2I bias filter (100 kohm, 2 pF) then starts from 0 V and the ring ran at
+1.25 GHz for the whole run at typ. Not fixed yet: the loop bench stops at fast, and the lock, count and correction
+rows are pending there. Next: start from uic with the ring's filtered bias node, its reference divider and the
+charge pump's replica filter set from a bias-and-ring operating point at the same corner.
