@@ -31,7 +31,34 @@ contract between the blocks in `docs/blocks.md`.
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run of this commit (`make test`, CI run on 2026-12-20), schematic level: every block
+simulated from its SPICE netlist with 0.15 fF of wire a net, no layout. "Transistors" means every device of the
+block or loop is a BSIM-CMG transistor; "settling form" means the settling run, with transistor bias, PFD, charge
+pump, filter and DAC and the ring and dividers as a phase integrator fitted to the ring bench of the same corner.
+Worst of the three corners unless a corner is named. The full table per corner is left by the run in
+build/signoff/tilehop/spec/table.md.
+
+| row | limit | value | corner | source | status |
+|---|---|---|---|---|---|
+| range_low | ≤ 3.0 GHz | 1.85 GHz | fast | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 6.33 GHz | slow | transistors, ring bench | met |
+| band_overlap | ≥ 12 % | 29.1 % | slow | transistors, ring bench | met |
+| supply_jitter | ≤ 12 ps | 4.7 / 26.8 / 20.2 ps | typ / slow / fast | transistors, ring, DAC, bias, buffer | missed at slow and fast (pending) |
+| lock_typ | ≤ 20 ppm | 1.66 ppm | typ | settling form | met |
+| lock | ≤ 20 ppm | 1.66 / 140 / not measured | typ / slow / fast | settling form | missed at slow, not measured at fast (pending) |
+| transistor_count_typ | 0 cycles | 0 (240.5 cycles) | typ | transistors, whole loop | met |
+| transistor_correction_typ | ≥ 20 % | 161 % (+50 ps to -31 ps) | typ | transistors, whole loop | met |
+| transistor_count, transistor_correction | as above | slow: 3 cycles and 1082 % (the offset grew from +50 to -490 ps); fast: not measured | slow / fast | transistors, whole loop | missed at slow, not measured at fast (pending) |
+| reference_spur | ≤ -32 dBc | -37.0 dBc | slow | transistors, whole loop | met |
+| power | ≤ 20 mW | 7.35 mW | typ | transistors, whole loop | met |
+| preset_hold (review R1) | ≤ 5 mV | 0.015 mV | slow | transistors, bias, PFD, CP, filter | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 32.7 ps | slow | transistors, DAC | met |
+| divider_margin (review R6) | ≥ 5 % | 25 % (largest tried) | every corner | transistors, ring, DAC, dividers | met |
+| gain_error, hop_settle, random_jitter, model_phase_step, model_freq_step | | not built | | | pending |
+| logic and flow rows | | not built | | | pending |
+
+Figures without a row, from the same run at typ: the hop 5.5 → 6.0 GHz (N 22 → 24, DAC code 0 → 2 at mid
+trim, settling form) settles within 200 ppm 96 ns after the hop, with an untrimmed DAC step 1.6 % large; the ring's gain near 6 GHz is 10.9 GHz/V at vctrl 0.36 V in band 11, and 9.9 GHz/mA at the summing node.
 
 ## Commands
 

@@ -21,8 +21,8 @@ once, after each had its own bench at typ. The failures met on the way are in do
 
 ## Why the two-run form
 
-The whole transistor loop runs at about 30 s of wall time per ns of loop time at typ (one thread; the
-transistor run's 45.6 ns, measured below). Settling from the preset takes about 250 ns (settling run below), so
+The whole transistor loop runs at about 30 to 40 s of wall time per ns of loop time at typ (one thread; the
+transistor run's 45.6 ns took 1,795 s in the loop bench run by hand at typ, with other runs beside it). Settling from the preset takes about 250 ns (settling run below), so
 the whole transistor loop from a preset phase error would take about 2 to 2.5 hours a corner, far over the
 25 minutes that would let it replace the settling run. The two-run form is therefore the loop bench.
 `make loop-full` runs the whole transistor loop (400 ns from the preset at typ); it was not run in this
@@ -30,4 +30,26 @@ session, since its estimated 3 hours did not fit beside the sign-off runs, and i
 
 ## Results at the typical corner
 
-LOOP_TYP_RESULTS
+From the loop bench of the sign-off run of this commit (2026-12-20), schematic level.
+
+| figure | typ | slow | fast | run |
+|---|---|---|---|---|
+| band of the 5.5/6.0 GHz pair | 11 | 14 | 9 | ring bench (band search by bisection at the window centre) |
+| ring gain near 5.5 GHz, Kvco | 10.9 GHz/V | 6.4 GHz/V | 15.0 GHz/V | ring bench fit |
+| lock_ppm, last 20 reference cycles of 320 ns from vpre | 1.66 | 140 (missed) | 12.0 | settling run |
+| hop: untrimmed DAC step error | +1.6 % | -37 % | not printed (bench stopped) | hop run |
+| hop 5.5 -> 6.0 GHz, time to stay within 200 ppm | 96 ns | not settled by 172 ns after the hop | 144 ns | hop run (settling form; a figure without a row) |
+| transistor run | count 240.5 cycles (error 0), offset +50 -> -31 ps (161 %), spur -57.6 dBc, power 7.35 mW, 1,394 s | count 243.3 (error 3), offset +50 -> -490 ps (1082 %, wrong sign: the transistor ring runs 1.4 % above the fit), spur -37.0 dBc, power 5.94 mW, 1,147 s | cannot start: no operating point at -40 C | transistor run |
+
+The hop's row (hop_settle) is the model's and is pending; the figure above is the settling form's, with the
+DAC stepping on the behavioural divider's ld, at mid trim.
+
+
+## Plots
+
+docs/plots/settle.png and hop.png come from the loop bench run by hand at typ (`signoff sim ... loop --corner
+typ`, 2026-12-20) before the settling runs were lengthened from 300 to 320 ns (same circuits, same fit);
+tuning.png from the blocks bench of a whole sign-off run of the same day (schematic).
+
+Run times of the sign-off run (8 cores, both benches at three corners side by side): the settling and hop runs
+took 1,475 s together at typ, the transistor run 1,394 s at typ and 1,147 s at slow; the whole sign-off 3,162 s.
