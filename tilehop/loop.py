@@ -171,10 +171,7 @@ def full(c, tstop=400e-9):
     """The whole transistor loop at 6 GHz from the preset (pre high for 1.5 ns: vctrl and C1 at vpre) with a phase
     error, for tstop; prints the lock figure over the last 20 reference cycles and the run time (outside CI)."""
     band = find_band(c, F_BASE)
-    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
-    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
-    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
-    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    p = top_inputs(band)
     p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, tpre=1.5e-9, tstop=tstop)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "full", **p)
@@ -185,6 +182,15 @@ def full(c, tstop=400e-9):
 
 
 # ---------------------------------------------------------------- transistor run
+def top_inputs(band):
+    """benches/loop_tr.sp's static inputs for the 6 GHz lock: band, DAC code 2, mid trim, P = 12."""
+    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
+    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
+    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    return p
+
+
 OFFSET = 60e-12
 T_HOLD = 0.85e-9
 
@@ -195,10 +201,7 @@ def transistor_stage(c, band, vcinit, vc1init):
     The counter is released at T_HOLD; its first edge comes P prescaler cycles later. A first run without any
     reference edge finds that edge's time (the runs are deterministic); the second run puts its first reference
     edge OFFSET before it, so the divider starts OFFSET late, and goes on for ten reference cycles and a little."""
-    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
-    p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
-    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
-    p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
+    p = top_inputs(band)
     p.update(vcinit=vcinit, vc1init=vc1init, thold=T_HOLD)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "transistor_start", **p, tref0=1e-6, tstop=T_HOLD + 5.5e-9)
