@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from tilehop import measure  # noqa: E402
-from tilehop.blocks import ROOT, read_settle  # noqa: E402
+from tilehop.bench import ROOT, read_settle  # noqa: E402
 
 OUT = ROOT / "docs" / "plots"
 LOOP = ROOT / "build/signoff/tilehop.sim.loop/spec/loop/typ"

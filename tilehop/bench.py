@@ -1,0 +1,209 @@
+"""What the bench's runs share: the corner's run folder, the ring deck and its fit, the settling form's parameters.
+
+Used by tilehop.blocks (the command bench) and by the modules of its runs (tilehop.loop and the others); it imports
+none of them.
+"""
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tilehop import measure, spice
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches"
+FREF = 250e6
+N_LOCK = 24
+N_BASE = 22
+CODE_HOP = N_LOCK - N_BASE
+TRIM_MID = 32
+F_LOCK = N_LOCK * FREF
+F_BASE = N_BASE * FREF
+
+
+def bits(value, width):
+    """Bits of an integer, LSB first."""
+    return [(int(value) >> k) & 1 for k in range(width)]
+
+
+class Corner:
+    """One corner's runs: where they live, and how many go at once."""
+
+    def __init__(self, name, folder, jobs):
+        self.name, self.folder, self.jobs = name, Path(folder), jobs
+        self.vdd = spice.corners()[name]["vdd"]
+        self.log = []
+
+    def run(self, deck, label, **params):
+        """Run benches/DECK in its own folder; return the printed values and the folder. Says on stderr when each
+        run starts and ends, with its time, so that a long bench shows where it is."""
+        folder = self.folder / label
+        start = time.time()
+        print(f"[{self.name}] start {label} ({deck})", file=sys.stderr, flush=True)
+        found, _ = spice.run(BENCHES / deck, folder, self.name, {k: f"{v:.9g}" if isinstance(v, float) else v
+                                                                 for k, v in params.items()})
+        took = time.time() - start
+        print(f"[{self.name}] done  {label} in {took:.0f} s", file=sys.stderr, flush=True)
+        self.log.append(f"{label}: {deck} {params} in {took:.0f} s")
+        return found, folder
+
+    def each(self, function, items):
+        """function(item) for every item, side by side, in order."""
+        with ThreadPoolExecutor(self.jobs) as pool:
+            return list(pool.map(function, items))
+
+
+# ---------------------------------------------------------------- ring
+def ring_f(c, band, vc, iadd=0.0):
+    """Ring frequency (Hz) at a band, a control voltage and a current added at the summing node."""
+    b = bits(band, 4)
+    found, _ = c.run("ring.sp", f"ring_b{band}_v{vc:.3f}_i{iadd * 1e6:.0f}", vc=vc, iadd=iadd,
+                     bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
+    return found["f_ghz"] * 1e9
+
+
+def window(c):
+    """The control window: 0.20 V to vdd - 0.20 V."""
+    return 0.20, c.vdd - 0.20
+
+
+def ring_range(c):
+    """f at both ends of the window for every band: {band: (f_bottom, f_top)}."""
+    lo, hi = window(c)
+    points = [(band, v) for band in range(16) for v in (lo, hi)]
+    fs = c.each(lambda p: ring_f(c, *p), points)
+    return {band: (fs[2 * band], fs[2 * band + 1]) for band in range(16)}
+
+
+def range_figures(table):
+    """range_low, range_high and the least overlap of adjacent bands."""
+    overlaps = [(table[k][1] - table[k + 1][0]) / table[k + 1][0] * 100 for k in range(15)]
+    return {"f_low_ghz": table[0][0] / 1e9, "f_high_ghz": table[15][1] / 1e9,
+            "overlap_pct": min(overlaps)}
+
+
+def choose_band(table, f_low_channel, f_high_channel):
+    """The band that holds the pair with most margin, the lower channel at code 0 and the upper one reached by the
+    DAC at the same control voltage: the band whose window centre (in log frequency) lies nearest the lower
+    channel. Returns the band, or raises where no band holds the lower channel."""
+    holding = [band for band, (f_bottom, f_top) in table.items() if f_bottom < f_low_channel < f_top]
+    if not holding:
+        raise RuntimeError(f"no band holds {f_low_channel / 1e9:.2f} GHz at code 0")
+    return min(holding, key=lambda band: abs(math.log(f_low_channel / math.sqrt(table[band][0] * table[band][1]))))
+
+
+def ring_fit(c, band, vdd_window=None):
+    """f(vctrl, idac) of one band: a quadratic in vctrl over the window and a slope per ampere at the summing node.
+
+    Returns dict f0, v0, k1, k2, ki, and the five points it was fitted on."""
+    lo, hi = vdd_window or window(c)
+    vs = list(np.linspace(lo, hi, 5))
+    points = [(v, 0.0) for v in vs] + [(vs[2], 40e-6)]
+    fs = c.each(lambda p: ring_f(c, band, p[0], p[1]), points)
+    v0 = vs[2]
+    k2, k1, f0 = np.polyfit(np.array(vs) - v0, fs[:5], 2)
+    ki = (fs[5] - fs[2]) / 40e-6
+    return {"f0": float(f0), "v0": float(v0), "k1": float(k1), "k2": float(k2), "ki": float(ki),
+            "points": list(zip(vs, fs[:5]))}
+
+
+def vctrl_for(fit, f):
+    """The control voltage at which the fitted ring runs at f (code 0)."""
+    a, b, c0 = fit["k2"], fit["k1"], fit["f0"] - f
+    if abs(a) < 1e-3 * abs(b):
+        return fit["v0"] - c0 / b
+    root = (-b + math.sqrt(b * b - 4 * a * c0)) / (2 * a)
+    return fit["v0"] + root
+
+
+def kvco_at(fit, v):
+    """dF/dvctrl of the fit at v."""
+    return fit["k1"] + 2 * fit["k2"] * (v - fit["v0"])
+
+
+# ---------------------------------------------------------------- loop
+def settle_params(fit, band, code_a, code_b, trim, n0, n1, **more):
+    """Parameters of benches/loop_settle.sp for a band, the codes before and after a hop, trim and ratios."""
+    p = {"f0": fit["f0"], "v0": fit["v0"], "k1": fit["k1"], "k2": fit["k2"], "ki": fit["ki"],
+         "n0": n0, "n1": n1}
+    p.update({f"bb{k}": v for k, v in enumerate(bits(band, 4))})
+    p.update({f"ca{k}": v for k, v in enumerate(bits(code_a, 4))})
+    p.update({f"cb{k}": v for k, v in enumerate(bits(code_b, 4))})
+    p.update({f"tt{k}": v for k, v in enumerate(bits(trim, 6))})
+    p.update(more)
+    return p
+
+
+def read_settle(folder):
+    """Waveforms of a settling run."""
+    t, (fq, vctrl, phd, ref, fb, idac, idd, n1) = measure.read_wrdata(folder / "settle.txt", 8)
+    return {"t": t, "f": fq * 1e9, "vctrl": vctrl, "phd": phd, "ref": ref, "fb": fb, "idac": idac, "idd": -idd,
+            "n1": n1}
+
+
+def mean_frequency(t, f, t0, t1):
+    """Time average of an instantaneous frequency over [t0, t1]."""
+    keep = (t >= t0) & (t <= t1)
+    if keep.sum() < 10:
+        raise measure.MeasureError("too few samples in the averaging window")
+    return float(np.trapezoid(f[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+
+
+def per_reference_cycle(w, vdd, start):
+    """Mean frequency over each reference cycle after start, at the cycle's end time."""
+    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    ref = ref[ref >= start]
+    ends, fs = [], []
+    for a, b in zip(ref[:-1], ref[1:]):
+        ends.append(b)
+        fs.append(mean_frequency(w["t"], w["f"], a, b))
+    return np.array(ends), np.array(fs)
+
+
+# ---------------------------------------------------------------- the band of the hop pair
+def find_band(c, f_target):
+    """The band whose window centre lies nearest f_target (in log frequency), by bisection on the band code as
+    band search does it; frequency rises with the code."""
+    lo, hi = window(c)
+    centre = (lo + hi) / 2
+    cache = {}
+
+    def f(band):
+        if band not in cache:
+            cache[band] = ring_f(c, band, centre)
+        return cache[band]
+
+    low, high = 0, 15
+    while high - low > 1:
+        mid = (low + high) // 2
+        low, high = (mid, high) if f(mid) <= f_target else (low, mid)
+    return min((low, high), key=lambda band: abs(math.log(f(band) / f_target)))
+
+
+def fitted_ring(c, band):
+    """The fit of one band with the summing node's voltage at the window centre."""
+    fit = ring_fit(c, band)
+    lo, hi = window(c)
+    found, _ = c.run("ring.sp", f"ring_b{band}_vsum", vc=(lo + hi) / 2, bit0=bits(band, 4)[0],
+                     bit1=bits(band, 4)[1], bit2=bits(band, 4)[2], bit3=bits(band, 4)[3], iadd=0.0)
+    fit["vsum"] = found["vidac"]
+    return fit
+
+
+def dac_current(c, code, trim, band):
+    """The DAC's output current (A) from benches/dac.sp, fed by the bias cell."""
+    found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_b{band}", code=code, trim=trim, band=band)
+    return found["idac_ua"] * 1e-6
+
+
+def divides(c, f_ring):
+    """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12."""
+    presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
+    ok = presc["div_ok"] == 1
+    for p in (6, 12):
+        count, _ = c.run("counter.sp", f"counter_p{p}_{f_ring / 2e9:.2f}", fin=f_ring / 2e9, pval=p)
+        ok = ok and count["period_cycles"] == p
+    return ok

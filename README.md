@@ -98,4 +98,4 @@ part of the specification not built yet.
 | `tilehop/tables.py`, `docs/tables.md` | sizing tables from ngspice sweeps |
 | `tilehop/loopfilter.py` | the loop filter from the loop budget |
 | `docs/` | block contract, loop record, review table, failures, tables |
-| `doc/design_review.rst` | the second round of the design review |
+| `docs/design_review_2.rst` | the second round of the design review |

@@ -2,7 +2,7 @@
 
 The ten findings of the first design review of the plan (R1 to R10), where each is tested in this project and
 what that test gave. A finding whose part is not built yet says so. The cases of the second round (S1 to S5) are
-in the design review's second-round page (doc/design_review.rst).
+in the design review's second-round page (docs/design_review_2.rst).
 
 | finding | what it asks | where it is tested | result |
 |---|---|---|---|
