@@ -1,0 +1,170 @@
+// tilehop_band_search: the band that holds both channels of the hop pair.
+//
+// Runs with pre high (PFD reset, vctrl tied to vpre, the window centre) from the start-up sequencer. Each trial:
+// set band and channel (sel: 0 = lower channel at DAC code 0, 1 = upper channel at code 2) with hold high; wait
+// `settle` reference cycles when the band changed (the DAC's filtered bias line), 4 when only P and code changed;
+// release hold; discard one window of 64 reference cycles (the counter restarts at a random phase); count fb over
+// the next 64 (fb_cnt, read in fb's own domain); raise hold again. At the channel's own frequency the count is 64.
+//
+// 1. Binary search, MSB first, on the lower channel at code 0: keep a band bit while the count is at most 64
+//    (the band's centre frequency is at or below the channel). Gives b, the highest such band.
+// 2. Candidates b and b + 1 (b alone when b = 15): count the lower channel (code 0) and the upper channel (code 2).
+//    A candidate's score is the larger of |count - 64| of its two channels.
+// 3. Pick the candidate with the smaller score (b on a tie); it holds the pair when its score is at most `margin`
+//    (counts of 64; the channel lies that close to the centre of the control window). Otherwise fail.
+module tilehop_band_search (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       start,      // pulse
+    input  logic       abort,      // level: back to idle at once (start-up left the band-search state)
+    input  logic [7:0] fb_cnt,
+    input  logic [9:0] settle,     // reference cycles after a band change
+    input  logic [7:0] margin,
+    output logic [3:0] band,
+    output logic       sel,
+    output logic       hold,
+    output logic       done,       // pulse, with fail
+    output logic       fail,
+    output logic [7:0] last_cnt
+);
+  localparam logic [7:0] WIN = 8'd64;
+
+  typedef enum logic [2:0] {IDLE, SETUP, SETTLE, DISCARD, COUNT, EVAL} st_t;
+  st_t st;
+
+  logic [1:0] phase;        // 0 binary search, 1 candidate b, 2 candidate b+1
+  logic [2:0] bitpos;       // binary search: bit under trial (3..0)
+  logic [3:0] base;         // b after the search
+  logic [9:0] tmr;
+  logic [7:0] c0;
+  logic [7:0] score_a, err_lo;
+  logic       cand_hi;      // 0: lower channel of the candidate, 1: its upper channel
+
+  logic [7:0] cnt, err_last, s_pair;
+  logic [3:0] b_keep;
+  assign cnt      = fb_cnt - c0;
+  assign err_last = (last_cnt >= WIN) ? last_cnt - WIN : WIN - last_cnt;
+  assign s_pair   = (err_last > err_lo) ? err_last : err_lo;   // score of a candidate: the worse channel
+  assign b_keep   = (last_cnt <= WIN) ? band : base;           // binary search: keep the bit under trial?
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st       <= IDLE;
+      phase    <= 2'd0;
+      bitpos   <= 3'd3;
+      base     <= 4'd0;
+      band     <= 4'd8;
+      sel      <= 1'b0;
+      hold     <= 1'b1;
+      done     <= 1'b0;
+      fail     <= 1'b0;
+      tmr      <= 10'd0;
+      c0       <= 8'd0;
+      score_a  <= 8'd0;
+      err_lo   <= 8'd0;
+      cand_hi  <= 1'b0;
+      last_cnt <= 8'd0;
+    end else begin
+      done <= 1'b0;
+      if (abort) begin
+        st   <= IDLE;
+        hold <= 1'b1;
+      end else case (st)
+        IDLE: begin
+          hold <= 1'b1;
+          if (start) begin
+            phase   <= 2'd0;
+            bitpos  <= 3'd3;
+            base    <= 4'd0;
+            band    <= 4'd8;
+            sel     <= 1'b0;
+            cand_hi <= 1'b0;
+            fail    <= 1'b0;
+            tmr     <= settle;
+            st      <= SETTLE;
+          end
+        end
+        SETUP: begin  // band and sel were set at the edge that entered SETUP; tmr holds the wait
+          hold <= 1'b1;
+          st   <= SETTLE;
+        end
+        SETTLE: begin
+          hold <= 1'b1;
+          if (tmr == 10'd0) begin
+            hold <= 1'b0;
+            tmr  <= {2'd0, WIN} - 10'd1;
+            st   <= DISCARD;
+          end else begin
+            tmr <= tmr - 10'd1;
+          end
+        end
+        DISCARD: begin
+          if (tmr == 10'd0) begin
+            c0  <= fb_cnt;
+            tmr <= {2'd0, WIN} - 10'd1;
+            st  <= COUNT;
+          end else begin
+            tmr <= tmr - 10'd1;
+          end
+        end
+        COUNT: begin
+          if (tmr == 10'd0) begin
+            hold     <= 1'b1;
+            last_cnt <= cnt;
+            st       <= EVAL;
+          end else begin
+            tmr <= tmr - 10'd1;
+          end
+        end
+        EVAL: begin
+          st <= SETUP;
+          if (phase == 2'd0) begin
+            // binary search on the lower channel at code 0
+            base <= b_keep;
+            if (bitpos == 3'd0) begin
+              phase   <= 2'd1;
+              band    <= b_keep;
+              cand_hi <= 1'b0;
+              sel     <= 1'b0;
+              tmr     <= settle;
+            end else begin
+              bitpos <= bitpos - 3'd1;
+              band   <= b_keep | (4'd1 << (bitpos - 3'd1));
+              tmr    <= settle;
+            end
+          end else if (!cand_hi) begin
+            err_lo  <= err_last;
+            cand_hi <= 1'b1;
+            sel     <= 1'b1;
+            tmr     <= 10'd4;
+          end else begin
+            cand_hi <= 1'b0;
+            sel     <= 1'b0;
+            if (phase == 2'd1) begin
+              score_a <= s_pair;
+              if (base == 4'd15) begin
+                fail <= (s_pair > margin);
+                done <= 1'b1;
+                st   <= IDLE;
+              end else begin
+                phase <= 2'd2;
+                band  <= base + 4'd1;
+                tmr   <= settle;
+              end
+            end else begin
+              if (s_pair < score_a) begin
+                fail <= (s_pair > margin);
+              end else begin
+                band <= base;
+                fail <= (score_a > margin);
+              end
+              done <= 1'b1;
+              st   <= IDLE;
+            end
+          end
+        end
+        default: st <= IDLE;
+      endcase
+    end
+  end
+endmodule

@@ -1,0 +1,61 @@
+"""Parsing in the logic command bench (tilehop.logicbench): results files, the reset test's output, the tally."""
+from pathlib import Path
+
+import pytest
+
+from tilehop import logicbench as lb
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_good_results_file():
+    got = lb.parse_results(CASES / "logic_results_good.xml")
+    # one pass, one failure element, one error element: in file order
+    assert got == [("cold_start_typ", True), ("hops_typ", False), ("band_none_holds", False)]
+
+
+def test_garbled_results_file_raises():
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(CASES / "logic_results_garbled.xml")
+
+
+def test_missing_results_file_raises():
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(CASES / "logic_results_absent.xml")
+
+
+def test_results_file_with_no_case_raises():
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(CASES / "logic_results_empty.xml")
+
+
+def test_tally_counts_failed_and_absent_cases():
+    results = [("ctrl_cases.a", True), ("ctrl_cases.b", False)]
+    # c was written but has no result: it counts as failed, and is listed
+    assert lb.tally(["a", "b", "c"], results) == (2, ["b", "c"])
+    assert lb.tally(["a"], [("ctrl_cases.a", True)]) == (0, [])
+    with pytest.raises(lb.BenchError):
+        lb.tally(["a"], [("ctrl_cases.a", True), ("ctrl_cases.z", True)])
+
+
+def test_reset_output():
+    assert lb.parse_reset((CASES / "logic_reset_good.txt").read_text()) == (1, 152)
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset((CASES / "logic_reset_unfinished.txt").read_text())
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset("reset_checks = 38\nreset_unknowns = x\nreset test finished\n")
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset("")
+
+
+def test_case_names_of_the_bench():
+    names = lb.case_names(lb.TESTS / "ctrl_cases.py")
+    assert "cal_fail_gain_low" in names and "cold_start_typ" in names
+    assert len(names) == len(set(names))
+
+
+def test_corners_of_cases():
+    assert lb.corners_of(["hops_slow"]) == ["slow"]
+    assert lb.corners_of(["cold_start_typ", "hops_fast"]) == ["typ", "fast"]
+    assert lb.corners_of(["band_none_holds"]) == ["typ"]
+    assert lb.corners_of(lb.case_names(lb.TESTS / "ctrl_cases.py")) == ["typ", "slow", "fast"]

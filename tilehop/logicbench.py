@@ -1,0 +1,229 @@
+"""Command bench `logic`: the control logic's self-checking cocotb cases around the tile model, and its reset test,
+on Icarus.
+
+    python3 -m tilehop.logicbench [--out FOLDER] [--case NAME ...] [--rtl FOLDER]
+
+Works in $SIGNOFF_DIR when set, else build/logic. Builds rtl/*.sv for cocotb (top tilehop_ctrl) and runs the cases
+of tests/logic/ctrl_cases.py against tilehop.model with tests/cases/model_params_<corner>.json; builds and runs the
+reset test tests/logic/reset_tb.sv. Prints
+
+    failures = N        cases failed, or written in ctrl_cases.py and absent from the results file
+    reset_unknowns = N  output bits left X or Z by the reset test
+    cases = N           cases in the results file
+    # miss: NAME        one line a failed case
+
+and exits non-zero, printing no figure, when a simulation cannot run: a missing tool or parameter file, a compile
+error, no results file, a garbled one, or a reset test that did not finish. A run of every case needs the
+parameter files of all three corners; with --case, those of the cases' corners (a name ending in _slow or _fast
+runs there, every other case at typ).
+"""
+import argparse
+import ast
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+CASES_MODULE = "ctrl_cases"
+CORNERS = ("typ", "slow", "fast")
+
+
+class BenchError(RuntimeError):
+    """The bench could not run a simulation, or could not read what one left."""
+
+
+# ---------------------------------------------------------------- reading results
+def parse_results(path):
+    """[(case name, passed)] from a cocotb results file (JUnit XML). A case with a failure, an error or a skip
+    element did not pass. Raises BenchError when the file is missing, is not XML, or names no case."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no results file: {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as error:
+        raise BenchError(f"results file is not XML: {path}: {error}") from None
+    out = []
+    for case in root.iter("testcase"):
+        name = case.get("name")
+        if not name:
+            raise BenchError(f"a test case without a name in {path}")
+        bad = any(child.tag in ("failure", "error", "skipped") for child in case)
+        out.append((name, not bad))
+    if not out:
+        raise BenchError(f"no test case in {path}")
+    return out
+
+
+def parse_reset(text):
+    """(reset_unknowns, reset_checks) from the reset test's output. Raises BenchError unless the test finished
+    and printed both, once each, as whole numbers."""
+    found = {}
+    finished = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line == "reset test finished":
+            finished = True
+        for key in ("reset_unknowns", "reset_checks"):
+            if line.startswith(key + " ="):
+                if key in found:
+                    raise BenchError(f"{key} printed twice")
+                value = line.split("=", 1)[1].strip()
+                if not value.isdigit():
+                    raise BenchError(f"{key} is not a count: {value!r}")
+                found[key] = int(value)
+    if not finished or len(found) != 2:
+        raise BenchError("the reset test did not finish (no count or no end line)")
+    if found["reset_checks"] == 0:
+        raise BenchError("the reset test read no output")
+    return found["reset_unknowns"], found["reset_checks"]
+
+
+def case_names(module_path):
+    """The names of the cocotb cases written in a module (functions decorated with cocotb.test), in order."""
+    tree = ast.parse(Path(module_path).read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for dec in node.decorator_list:
+                target = dec.func if isinstance(dec, ast.Call) else dec
+                if isinstance(target, ast.Attribute) and target.attr == "test":
+                    names.append(node.name)
+    return names
+
+
+def tally(written, results):
+    """(failures, misses): a case fails when its result failed or when it has no result at all."""
+    passed = {name.split(".")[-1]: ok for name, ok in results}
+    misses = [name for name in written if not passed.get(name, False)]
+    extra = [name for name in passed if name not in written]
+    if extra:
+        raise BenchError(f"results name cases not written in {CASES_MODULE}: {', '.join(extra)}")
+    return len(misses), misses
+
+
+# ---------------------------------------------------------------- running
+def need(tool):
+    if shutil.which(tool) is None:
+        raise BenchError(f"{tool} is not on PATH")
+
+
+def sources():
+    files = sorted(RTL.glob("*.sv"))
+    if not any(f.name == "tilehop_ctrl.sv" for f in files):
+        raise BenchError(f"tilehop_ctrl.sv missing in {RTL}")
+    return files
+
+
+def run_reset(folder):
+    need("iverilog")
+    need("vvp")
+    folder.mkdir(parents=True, exist_ok=True)
+    vvp = folder / "reset_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), "-s", "reset_tb",
+                            *map(str, sources()), str(TESTS / "reset_tb.sv")],
+                           capture_output=True, text=True)
+    (folder / "reset_build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"reset test does not compile:\n{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
+    (folder / "reset_run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"reset test run failed ({run.returncode}):\n{run.stderr}")
+    return parse_reset(run.stdout)
+
+
+def corners_of(names):
+    """The corners a list of cases runs at: a name ending in _slow or _fast runs there, every other at typ."""
+    return [c for c in CORNERS if any((n.endswith("_" + c) if c != "typ" else not n.endswith(("_slow", "_fast")))
+                                      for n in names)]
+
+
+def model_files(corners=CORNERS):
+    paths = [ROOT / "tests" / "cases" / f"model_params_{c}.json" for c in corners]
+    lost = [str(p) for p in paths if not p.is_file()]
+    if lost:
+        raise BenchError(f"model parameters missing: {', '.join(lost)}")
+    try:
+        import tilehop.model  # noqa: F401
+    except ImportError as error:
+        raise BenchError(f"tilehop.model cannot be imported: {error}") from None
+    return paths
+
+
+def run_cases(folder, only=None):
+    need("iverilog")
+    need("vvp")
+    from cocotb_tools.runner import get_runner
+
+    sim = folder / "sim"
+    results = folder / "results.xml"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources(), hdl_toplevel="tilehop_ctrl", build_dir=str(sim), timescale=("1ns", "1ps"),
+                     build_args=["-g2012"], always=True, log_file=str(folder / "cocotb_build.log"))
+    except (SystemExit, subprocess.CalledProcessError, OSError) as error:
+        raise BenchError(f"the logic does not compile for cocotb: {error}; see {folder / 'cocotb_build.log'}") \
+            from None
+    try:
+        runner.test(test_module=CASES_MODULE, hdl_toplevel="tilehop_ctrl", build_dir=str(sim), test_dir=str(TESTS),
+                    results_xml=str(results), testcase=only or None, log_file=str(folder / "cocotb_run.log"),
+                    extra_env={"COCOTB_RANDOM_SEED": "1"})
+    except (SystemExit, subprocess.CalledProcessError, OSError) as error:
+        if not results.is_file():
+            raise BenchError(f"the cocotb run stopped: {error}; see {folder / 'cocotb_run.log'}") from None
+    return parse_results(results)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable; for work on one case)")
+    parser.add_argument("--rtl", help="the logic's folder (default rtl/; a patched copy for a fault run)")
+    args = parser.parse_args(argv)
+    global RTL
+    if args.rtl:
+        RTL = Path(args.rtl).resolve()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    try:
+        written = case_names(TESTS / f"{CASES_MODULE}.py")
+        if args.case:
+            lost = [c for c in args.case if c not in written]
+            if lost:
+                raise BenchError(f"no such case: {', '.join(lost)}")
+            written = [c for c in written if c in args.case]
+        paths = model_files(corners_of(written))
+        unknowns, checks = run_reset(folder / "reset")
+        results = run_cases(folder, args.case)
+        failures, misses = tally(written, results)
+    except BenchError as error:
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 2
+    took = time.time() - start
+    print(f"# run logic bench: Icarus + cocotb around tilehop.model, parameters "
+          f"{', '.join(p.name for p in paths)};"
+          f" {time.strftime('%Y-%m-%d %H:%M')}; {took:.0f} s; folder {folder}")
+    print(f"# run logic: {RTL}")
+    print(f"# run reset test: {checks} output bits read (during reset, at release, 20 cycles after)")
+    for name, ok in results:
+        print(f"# case {name.split('.')[-1]}: {'pass' if ok else 'FAIL'}")
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cases = {len(results)}")
+    for name in misses:
+        print(f"# miss: {name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
