@@ -90,7 +90,9 @@ Nloadb lm sum 0 0 nmos_lvt nfin={nfin_load}
 Cw_lm lm 0 0.15f
 
 .control
-tran 1p 1.2n
+* 5 ps steps: the figures are static averages after the ld pulse; 1 ps steps gave the same idac to 0.0001 uA in
+* 2.5 times the run time (typ, band 8, code 2, mid trim)
+tran 5p 1.2n
 meas tran idac_a avg i(vmeas) from=1.0n to=1.2n
 meas tran idd_a avg i(vdd) from=1.0n to=1.2n
 meas tran vsum avg v(sum) from=1.0n to=1.2n
@@ -98,6 +100,8 @@ meas tran vdump avg v(xdac.dump) from=1.0n to=1.2n
 meas tran vpt avg v(xdac.pt) from=1.0n to=1.2n
 meas tran vnb avg v(xdac.nb) from=1.0n to=1.2n
 meas tran vibp avg v(ibp) from=1.0n to=1.2n
+meas tran vrs avg v(xdac.rs) from=1.0n to=1.2n
+meas tran vibpf avg v(xdac.ibpf) from=1.0n to=1.2n
 meas tran ibsel avg i(vmibp) from=1.0n to=1.2n
 let idac_ua = idac_a*1e6
 let idd_ua = -idd_a*1e6
@@ -108,6 +112,8 @@ echo "v_dump = $&vdump"
 echo "v_pt = $&vpt"
 echo "v_nb = $&vnb"
 echo "v_ibp = $&vibp"
+echo "v_rs = $&vrs"
+echo "v_ibpf = $&vibpf"
 let ibp_cell_ua = ibsel*1e6
 echo "ibp_from_bias_cell_ua = $&ibp_cell_ua"
 echo deck finished

@@ -1,0 +1,98 @@
+"""The DAC generator: the cell it writes is the one in cells/, its devices are unique, commented and unit-built."""
+import re
+from collections import Counter
+
+import pytest
+
+from tilehop import gen_dac
+
+TEXT = gen_dac.build()
+LINES = TEXT.splitlines()
+DEVICES = [line.split() for line in LINES if line.startswith("N")]
+
+
+def by_prefix(prefix):
+    """Device lines whose name (after N) matches prefix followed by u<digit>: the unit devices of one cell."""
+    return [d for d in DEVICES if re.fullmatch(rf"N{prefix}u\d+", d[0])]
+
+
+def test_cell_file_is_generated():
+    assert (gen_dac.OUT.read_text() == TEXT), "cells/dac.sp differs from the generator: run python3 -m tilehop.gen_dac"
+
+
+def test_names_unique_and_commented():
+    names = [d[0] for d in DEVICES] + [line.split()[0] for line in LINES if line[:1] in ("R", "C")]
+    assert len(names) == len(set(names))
+    for k, line in enumerate(LINES):
+        if line.startswith("N") or line.startswith("Rf") or line.startswith("Cf"):
+            assert LINES[k - 1].startswith("* ") and len(LINES[k - 1]) > 10, line
+
+
+def test_wire_on_every_local_net():
+    ports = set(LINES[[k for k, l in enumerate(LINES) if l.startswith(".subckt")][0]].split()[2:-2])
+    nets = {n for d in DEVICES for n in d[1:4]} - ports - {"vss", "vdd"}
+    wired = {line.split()[1] for line in LINES if line.startswith("Cw_")}
+    assert nets <= wired, sorted(nets - wired)
+
+
+def test_designed_passives_scaled():
+    for line in LINES:
+        if line.startswith("R"):
+            assert line.endswith("*rscale}"), line
+        if line.startswith("C") and not line.startswith("Cw_"):
+            assert line.endswith("*cscale}"), line
+
+
+def test_trim_segmentation_units():
+    # seven thermometer cells of eight identical unit devices, binary cells of 4, 2, 1 units
+    for k in range(1, 8):
+        cell = by_prefix(f"th{k}")
+        assert len(cell) == 8 * gen_dac.HALF and {d[-1] for d in cell} == {f"nfin={gen_dac.NF_T // gen_dac.HALF}"}
+    for k, w in ((2, 4), (1, 2), (0, 1)):
+        assert len(by_prefix(f"t{k}")) == w * gen_dac.HALF
+    # the fixed part is 32 units' worth
+    fixed = by_prefix("tf")
+    assert sum(int(d[-1].split("=")[1]) for d in fixed) == 32 * gen_dac.NF_T
+
+
+def resistor(name):
+    line = next(line for line in LINES if line.startswith(f"R{name} "))
+    return float(re.search(r"\{([0-9.e+-]+)\*rscale\}", line)[1])
+
+
+@pytest.mark.parametrize("pattern", [r"N(nd\d+|tfu\d+|th\du\d+|t\du\d+)", r"N(pd\d+|o\du\d+[a-h])"])
+def test_same_current_per_fin_and_drop(pattern):
+    """Devices of one mirror carry the same current per fin at the same resistor drop: nfin times R is one value,
+    so a device of half the fins with twice the resistor is exactly half a unit (not a quarter more)."""
+    products = {round(int(d[-1].split("=")[1]) * resistor(d[0][1:]), 3)
+                for d in DEVICES if re.fullmatch(pattern, d[0])}
+    assert len(products) == 1, products
+
+
+def test_band_units_and_law():
+    assert len(by_prefix("bf")) == gen_dac.F_BAND
+    for k in range(4):
+        assert len(by_prefix(f"b{k}")) == 1 << k
+    # every band unit has its own resistor of the same value
+    values = Counter(line.split()[-1] for line in LINES if re.match(r"R(bf|b\d)u\d+ ", line))
+    assert len(values) == 1 and sum(values.values()) == gen_dac.F_BAND + 15
+
+
+def test_output_units_identical():
+    units = [d for d in DEVICES if re.fullmatch(r"No\du\d+[a-h]", d[0])]
+    assert len(units) == 15 * gen_dac.N_SUB
+    assert {(d[2], d[4], d[5], d[6]) for d in units} == {("pt", "vdd", "pmos_lvt", f"nfin={gen_dac.NF_O}")}
+    per_bit = Counter(d[0][2] for d in units)
+    assert per_bit == {str(k): (1 << k) * gen_dac.N_SUB for k in range(4)}
+
+
+def test_no_multiplier():
+    assert not any(re.search(r"\bm\s*=", line) for line in LINES if line.startswith("N"))
+
+
+def test_count_and_main(tmp_path):
+    path = tmp_path / "dac.sp"
+    gen_dac.main([str(path)])
+    assert gen_dac.count(path.read_text()) == len(DEVICES)
+    with pytest.raises(FileNotFoundError):
+        gen_dac.main([str(tmp_path / "missing" / "dac.sp")])
