@@ -1,0 +1,2 @@
+* a netlist that includes a file that is not there
+.include "mismatch_not_there.sp"

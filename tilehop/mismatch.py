@@ -1,0 +1,732 @@
+"""Mismatch loop of the two-point path's gain: rows gain_error and gain_error_untrimmed.
+
+On ASAP7 no row has samples: mismatch is a loop over fixed seeds (1..8) inside the command bench. For each seed
+one copy of the netlist is written in which every BSIM-CMG device instance (a name starting with N) carries its
+own threshold offset, DELVTRAND drawn from a seeded normal of sigma 15 mV (the specification's figure, whatever a
+device's fins). Subcircuits are made unique per instance path, so that a cell instantiated twice (a unit cell)
+draws twice; the top cells keep their names, so the bench decks instantiate `dac`, `ring` and `bias` as usual.
+One seed's copy serves every deck of that seed: the DAC, the ring and the bias cell carry the same draw.
+
+Checked on one device (nmos_lvt and pmos_lvt, 4 fins, typ, .op): the OSDI BSIM-CMG instance parameter `delvtrand`
+moves the drain current exactly as that much more gate drive would (delvtrand = +0.05 gives the current of
+|Vgs| + 50 mV, for both polarities): it is a threshold shift of -delvtrand. A normal draw is symmetric, so the
+sign does not matter for the rows.
+
+Per seed and corner (schematic level: transistors, 0.15 fF of wire a net, no layout), the steps of `measure_seed`:
+  * band search: tilehop.bench.find_band's bisection on this seed's ring (bias cell and ring with mismatch) at the
+    window centre, the band nearest 4.5 GHz there (short runs);
+  * ring run: in that band at the window centre, the current added at the summing node stepped over 8 plateaus that
+    hold the 4.5 and 5.0 GHz points; f(I) is a cubic spline through the plateaus, and a hop's change is read off it:
+      up hop   (from 4.5 GHz, code 0 -> 2): f(I45 + dI) - 4.5 GHz, with f(I45) = 4.5 GHz
+      down hop (from 5.0 GHz, code 2 -> 0): 5.0 GHz - f(I50 - dI), with f(I50) = 5.0 GHz
+    gain = change / 500 MHz, error = gain - 1 (positive: the DAC's step is too large). A further ring run is made
+    only where the plateaus do not hold the pair or both hops at the largest step;
+  * DAC run: bias cell and DAC with mismatch, the summing node held at the ring's voltage midway between the pair,
+    the code-2 step dI (code 2 less code 0) at every trim 0..63, from one transient whose trim bits step through
+    static plateaus (code 0 at 9 trims, linear between: it carries only the off switches' leakage);
+  * the calibration search the logic runs, on those measurements: successive approximation on trim, MSB first, a
+    bit kept while the evidence (the up hop's overshoot less the down hop's, in units of the step: e_up + e_down)
+    says the gain is still low, then a +-2 code look that keeps the trim with the least |e_up + e_down|.
+Figures: gain_err_pct (worst |error| after trim over seeds and both directions), gain_err_raw_pct (the same at trim
+32), trim_step_worst_pct (worst adjacent step of the gain over all 63 trim steps, both directions and the seeds, in %
+of the gain below the step), gain_trim_seedN (the trim reached), and one comment line a seed.
+"""
+import hashlib
+import math
+import os
+import re
+import sys
+import time
+import zlib
+from pathlib import Path
+
+import numpy as np
+
+from tilehop import measure, spice
+
+SIGMA_V = 0.015
+SEEDS = tuple(range(1, 9))
+TRIMS = 64
+TRIM_MID = 32
+F_UP_FROM = 4.5e9
+F_DOWN_FROM = 5.0e9
+F_STEP = F_DOWN_FROM - F_UP_FROM
+HOP_CODE = 2
+PARAM = "delvtrand"
+
+
+class MismatchError(measure.MeasureError):
+    """A netlist, a run's output or a gain table that the mismatch loop cannot use."""
+
+
+# ---------------------------------------------------------------- the seeded copy
+def _logical_lines(text, where="netlist", base=None, seen=None):
+    """Lines of a SPICE text with continuations joined; .include files read in place (relative to base)."""
+    out = []
+    seen = set() if seen is None else seen
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not out:
+                raise MismatchError(f"{where}: continuation line before any line")
+            out[-1] = out[-1] + " " + raw[1:].strip()
+            continue
+        m = re.match(r"(?i)^\s*\.include\s+\"?([^\"\s]+)\"?", raw)
+        if m:
+            path = Path(m[1]) if base is None or Path(m[1]).is_absolute() else Path(base) / m[1]
+            if path.suffix in (".pm", ".lib") or "models" in path.parts:
+                out.append(raw)  # a model file: no device instances in it
+                continue
+            if path in seen:
+                continue
+            seen.add(path)
+            try:
+                inner = path.read_text()
+            except OSError as error:
+                raise MismatchError(f"{where}: cannot read included {path}: {error}") from None
+            out.extend(_logical_lines(inner, str(path), path.parent, seen))
+            continue
+        out.append(raw)
+    return out
+
+
+def _tokens(line):
+    """Tokens of an element line, keeping {...} expressions (which may hold spaces) whole."""
+    return re.findall(r"\S*\{[^}]*\}\S*|\S+", line.split(";")[0].split("$ ")[0])
+
+
+def _is_instance(line):
+    s = line.lstrip()
+    return bool(s) and s[0] in "Xx"
+
+
+def _is_device(line):
+    s = line.lstrip()
+    return bool(s) and s[0] in "Nn" and not s.startswith("*")
+
+
+def _subckt_of(tokens):
+    """The subcircuit name of an X line: the last token before params, that is not name=value."""
+    names = [t for t in tokens[1:] if "=" not in t and t.lower() != "params:"]
+    if not names:
+        raise MismatchError(f"X line without a subcircuit name: {' '.join(tokens)}")
+    return names[-1].lower()
+
+
+def parse(text, base=None):
+    """(top lines, {subckt name: (header line, body lines)}, order of definition). The first definition of a name
+    wins, as in ngspice; nested definitions raise."""
+    lines = _logical_lines(text, base=base)
+    top, subckts, order = [], {}, []
+    current = None
+    for line in lines:
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            if current is not None:
+                raise MismatchError(f"nested .subckt inside {current[0]}: {line.strip()}")
+            name = low.split()[1]
+            current = (name, line, [])
+            continue
+        if low.startswith(".ends"):
+            if current is None:
+                raise MismatchError(f".ends without .subckt: {line.strip()}")
+            name, header, body = current
+            if name not in subckts:
+                subckts[name] = (header, body)
+                order.append(name)
+            current = None
+            continue
+        (current[2] if current is not None else top).append(line)
+    if current is not None:
+        raise MismatchError(f".subckt {current[0]} has no .ends")
+    return top, subckts, order
+
+
+def _with_draw(line, value):
+    if re.search(rf"(?i)\b{PARAM}\s*=", line):
+        raise MismatchError(f"device already carries {PARAM}: {line.strip()}")
+    return f"{line.rstrip()} {PARAM}={value:.9g}"
+
+
+def seeded_netlist(text, seed, sigma=SIGMA_V, base=None, cells=None):
+    """The netlist with every N device drawn: returns (text, {device path: delvtrand in V}).
+
+    Subcircuits instantiated inside other subcircuits are written once per instance path (name__k); the top
+    cells (those no subcircuit instantiates) keep their names and are drawn once, as a bench instantiates each once.
+    Each top cell draws from its own stream, numpy's default_rng([seed, crc32(cell name)]), in the order of its
+    devices in the expansion (devices outside any subcircuit from default_rng([seed, 0])): a change in one cell
+    leaves the other cells' draws of a seed as they were. cells: the top cells that draw (default all); the others'
+    devices carry delvtrand=0 (to tell which cell a spread comes from)."""
+    if not isinstance(seed, int) or seed < 0:
+        raise MismatchError(f"seed must be a non-negative integer, got {seed!r}")
+    top, subckts, order = parse(text, base)
+    if not any(_is_device(l) for l in top) and not subckts:
+        raise MismatchError("netlist holds no subcircuit and no device")
+    children = {name: {_subckt_of(_tokens(l)) for l in body if _is_instance(l)} for name, (_, body) in
+                subckts.items()}
+    used = set().union(*children.values()) if children else set()
+    rng = np.random.default_rng([seed, 0])
+    draws, written, counter = {}, [], {}
+
+    def expand(name, new_name, path, stack, rng, scale=1.0):
+        if name in stack:
+            raise MismatchError(f"subcircuit {name} instantiates itself")
+        header, body = subckts[name]
+        head = header.split()
+        head[1] = new_name
+        out = [" ".join(head)]
+        for line in body:
+            if _is_device(line):
+                dev = f"{path}.{line.split()[0].lower()}"
+                value = float(f"{rng.normal(0.0, sigma) * scale:.9g}")  # as written
+                if dev in draws:
+                    raise MismatchError(f"device {dev} appears twice")
+                draws[dev] = value
+                out.append(_with_draw(line, value))
+            elif _is_instance(line):
+                tokens = _tokens(line)
+                child = _subckt_of(tokens)
+                if child in subckts:
+                    counter[child] = counter.get(child, 0) + 1
+                    unique = f"{child}__{counter[child]}"
+                    inst = tokens[0].lower()
+                    # the subcircuit name token is the last plain one: replace that occurrence only
+                    idx = max(i for i, t in enumerate(tokens) if t.lower() == child)
+                    tokens[idx] = unique
+                    expand(child, unique, f"{path}.{inst}", stack | {name}, rng, scale)
+                    out.append(" ".join(tokens))
+                else:
+                    out.append(line)
+            else:
+                out.append(line)
+        out.append(f".ends {new_name}")
+        written.append("\n".join(out))
+
+    lines = [f"* seeded copy: every N device carries {PARAM} drawn from normal(0, {sigma * 1e3:g} mV), "
+             f"numpy default_rng([{seed}, crc32(cell)]) a top cell"]
+    for line in top:
+        if _is_device(line):
+            dev = line.split()[0].lower()
+            if dev in draws:
+                raise MismatchError(f"device {dev} appears twice")
+            draws[dev] = value = float(f"{rng.normal(0.0, sigma):.9g}")  # as written
+            lines.append(_with_draw(line, value))
+        else:
+            lines.append(line)
+    for name in order:
+        if name not in used:
+            scale = 1.0 if cells is None or name in cells else 0.0
+            expand(name, name, name, frozenset(), np.random.default_rng([seed, zlib.crc32(name.encode())]), scale)
+    return "\n".join(lines + written) + "\n", draws
+
+
+# ---------------------------------------------------------------- decks
+EDGE = 15e-12
+LD_AT = 100e-12
+DAC_PLATEAU = 0.5e-9       # settles to 0.004 uA of a 2 ns plateau (typ, band 7, seed 1); the cost is in the edges
+DAC_LEAD = 2.5e-9          # from each ld pulse to the first plateau of its sweep
+DAC_TMAX = 50e-12
+TRIM_EDGE = 15e-12         # the trim bits' edges (a static measurement: slower edges take fewer time steps)
+RING_SETTLE = 1.0e-9       # start-up before the first plateau
+RING_PLATEAU = 1.5e-9      # a current step settles by a factor of about 0.3 a ring cycle (typ, band 8, 4.5 GHz)
+RING_TMAX = 2e-12          # 100 steps a cycle at 5 GHz
+RING_PLATEAUS = 8
+RING_RUNS = 3
+SLOW_GUESS = 3.0e9         # Hz: where the band search could not measure the ring (fewer than 3 edges in 0.56 ns)
+KI_GUESS = 8e12            # Hz/A: the ring's gain per ampere near the pair at typ (design review, finding L2)
+SEARCH_SETTLE = 0.6e-9     # band search: start-up, then one plateau measured from 30 % on
+SEARCH_PLATEAU = 0.8e-9
+CODE0_TRIMS = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # code 0 carries only the off switches' leakage (nA at typ)
+
+
+def _bits_text(prefix, levels, starts, vdd="vdd", edge=EDGE):
+    """A bit source that holds levels[k] from starts[k] on (edges of `edge`)."""
+    points = [f"0 {{{vdd}*{levels[0]}}}"]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            points += [f"{starts[k]:.6g} {{{vdd}*{levels[k - 1]}}}", f"{starts[k] + edge:.6g} {{{vdd}*{levels[k]}}}"]
+    return f"V{prefix} {prefix}s 0 PWL(" + " ".join(points) + ")"
+
+
+def dac_sweep_deck(band, vsum, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plateau=DAC_PLATEAU, lead=DAC_LEAD,
+                   edge=None, tmax=None):
+    """DAC deck, as benches/dac.sp: bias cell (bench supply) feeding the DAC's ibp, code, trim, band and ld bits
+    through 500 ohm from static levels, 15 ps edges. Code 2 is loaded by an ld pulse at 0.1 ns and the trim steps
+    through `trims` (one plateau each); then code 0 is loaded by a second ld pulse and the trims `trims0` are
+    stepped. The summing node is held at vsum (the ring's summing-node voltage midway between the 4.5 and 5.0 GHz
+    points, from the ring run of the same seed) behind the 0 V meter. Returns (deck text, plateau starts: code 2,
+    then code 0)."""
+    n = len(trims)
+    sweep1 = LD_AT + lead
+    ld2 = sweep1 + n * plateau + 0.3e-9
+    sweep2 = ld2 + lead
+    stop = sweep2 + len(trims0) * plateau
+    starts = [sweep1 + k * plateau for k in range(n)] + [sweep2 + k * plateau for k in range(len(trims0))]
+    levels = list(trims) + list(trims0)
+    code_change = ld2 - 0.2e-9
+    lines = [f"mismatch DAC sweep: code {HOP_CODE} then code 0 over {n} trims, band {band}, summing node at "
+             f"{vsum:.4f} V",
+             '.include "header.spice"', '.include "cells.spice"', ".option method=trap",
+             "* supplies: the DAC on its own source, the bias cell on the bench's",
+             "Vdd vdd 0 {vdd}", "Vbench vddb 0 {vdd}",
+             "* code, trim and band bits, each through 500 ohm as from a logic output"]
+    for k in range(4):
+        on = (HOP_CODE >> k) & 1
+        src = f"PWL(0 {{vdd}} {code_change:.6g} {{vdd}} {code_change + EDGE:.6g} 0)" if on else "0"
+        lines += [f"Vc{k} c{k}s 0 {src}", f"Rc{k} c{k}s c{k} 500"]
+    for k in range(6):
+        lines += [_bits_text(f"t{k}", [(t >> k) & 1 for t in levels], starts, edge=edge or TRIM_EDGE),
+                  f"Rt{k} t{k}s t{k} 500"]
+    for k in range(4):
+        lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 500"]
+    pulse = []
+    for t in (LD_AT, ld2):
+        pulse += [f"{t:.6g} 0", f"{t + EDGE:.6g} {{vdd}}", f"{t + 300e-12:.6g} {{vdd}}", f"{t + 300e-12 + EDGE:.6g} 0"]
+    lines += ["* two ld pulses (15 ps edges, 300 ps wide) through 500 ohm load the register",
+              "Vld lds 0 PWL(0 0 " + " ".join(pulse) + ")", "Rld lds ld 500",
+              "Xbias 0 ibn ibp ib vpre vddb 0 bias",
+              "* the bias cell's other outputs into stand-ins for their loads: ibn and ib into nmos diodes, vpre open",
+              "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nib ib ib 0 0 nmos_lvt nfin=8",
+              "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac",
+              "* summing node: 0 V meter, held at the ring's summing-node voltage of this seed and band",
+              "Vmeas idac sum 0", f"Vsum sum 0 {vsum:.6g}",
+              ".control", f"tran {plateau / 5:.6g} {stop:.6g} 0 {tmax or DAC_TMAX:.6g}", "wrdata dac.txt i(vmeas)",
+              "echo deck finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts
+
+
+def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE, tmax=RING_TMAX, before=None):
+    """Ring deck, as benches/ring.sp (vctrl through 1 kohm and 50 fF, band bits through 1 kohm, two 4-fin inverter
+    loads on osc), with ib from the bias cell (its other outputs into stand-in diodes) and the current added at the
+    summing node (the DAC's share) stepped through `currents`, one plateau each after `settle` of start-up at the
+    current `before` (default currents[0]). Returns (deck text, plateau starts)."""
+    starts = [settle + k * plateau for k in range(len(currents))]
+    first = currents[0] if before is None else before
+    points = [f"0 {first:.6g}", f"{starts[0] - 20e-12:.6g} {first:.6g}", f"{starts[0]:.6g} {currents[0]:.6g}"]
+    for k in range(1, len(currents)):
+        points += [f"{starts[k] - 20e-12:.6g} {currents[k - 1]:.6g}", f"{starts[k]:.6g} {currents[k]:.6g}"]
+    lines = [f"mismatch ring sweep: band {band}, vctrl {vc:.4f} V, {len(currents)} summing-node currents",
+             '.include "header.spice"', '.include "cells.spice"', ".option method=trap rshunt=1e10",
+             "* the ring on its own supply, the loads and the bias cell on the bench's",
+             "Vring vddr 0 {vdd}", "Vaux vdda 0 {vdd}",
+             "Xbias 0 ibn ibp ib vpre vdda 0 bias",
+             "* the bias cell's other outputs into stand-ins for their loads: ibn an nmos diode, ibp a pmos diode",
+             "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nibp ibp ibp vdda vdda pmos_lvt nfin=2",
+             "* current added at the summing node, stepped (20 ps ramps)",
+             "Iadd vdda idac PWL(" + " ".join(points) + ")",
+             f"Vc vcs 0 {vc:.6g}", "Rc vcs vctrl 1k", "Cc vctrl 0 50f"]
+    for k in range(4):
+        lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 1k"]
+    stop = starts[-1] + plateau
+    lines += ["Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring",
+              "* loads: the presc and obuf inputs, one 4-fin inverter each, plus wire",
+              "Nlp1 l1 osc vdda vdda pmos_lvt nfin=4", "Nln1 l1 osc 0 0 nmos_lvt nfin=4",
+              "Nlp2 l2 osc vdda vdda pmos_lvt nfin=4", "Nln2 l2 osc 0 0 nmos_lvt nfin=4",
+              "Cl1 l1 0 0.5f", "Cl2 l2 0 0.5f", "Cosc osc 0 1f",
+              "* kick the ring off its metastable point",
+              ".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0",
+              ".control", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata ring.txt v(osc) v(idac)",
+              "echo deck finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts
+
+
+# ---------------------------------------------------------------- reading the runs
+def plateau_means(t, y, starts, plateau, tail=(0.6, 0.95)):
+    """Time average of y over the settled end of every plateau (fractions `tail` of it)."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    out = []
+    for s in starts:
+        a, b = s + tail[0] * plateau, s + tail[1] * plateau
+        if t.size < 2 or a < t[0] or b > t[-1]:
+            raise MismatchError(f"the plateau at {s * 1e9:.3f} ns lies outside the run")
+        grid = np.linspace(a, b, 41)  # the simulator's own points, linearly interpolated
+        out.append(float(np.trapezoid(np.interp(grid, t, y), grid) / (b - a)))
+    return np.array(out)
+
+
+def plateau_frequencies(t, v, level, starts, plateau, min_edges=2, after=0.6, slow=None):
+    """Mean frequency over the rising edges of the settled end (after `after` of it) of every plateau. A plateau with
+    fewer than min_edges edges raises, unless slow is given: then it reads as slow (NaN, say)."""
+    edges = measure.crossings(t, v, level, "rise")
+    out = []
+    for s in starts:
+        e = edges[(edges > s + after * plateau) & (edges < s + plateau - 5e-12)]
+        if len(e) < min_edges:
+            if slow is not None:
+                out.append(slow)
+                continue
+            raise MismatchError(f"{len(e)} rising edges in the plateau at {s * 1e9:.3f} ns: the ring runs too slow "
+                                "or not at all")
+        out.append((len(e) - 1) / (e[-1] - e[0]))
+    return np.array(out)
+
+
+# ---------------------------------------------------------------- gain and calibration
+def _table(values, name, length=TRIMS):
+    """A finite float array of `length` entries, else MismatchError."""
+    try:
+        arr = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MismatchError(f"{name}: not a list of numbers") from None
+    if arr.ndim != 1 or arr.size != length:
+        raise MismatchError(f"{name}: expected {length} values, got shape {arr.shape}")
+    if not np.all(np.isfinite(arr)):
+        raise MismatchError(f"{name}: contains NaN or inf")
+    return arr
+
+
+class RingCurve:
+    """f(I) of the ring at the summing node over the plateaus of one run: a cubic spline through the plateaus."""
+
+    def __init__(self, currents, freqs):
+        from scipy.interpolate import CubicSpline
+        i = _table(currents, "ring currents", len(currents))
+        f = _table(freqs, "ring frequencies", len(freqs))
+        if i.size < 4 or i.size != f.size:
+            raise MismatchError("ring curve: need at least 4 plateaus, as many currents as frequencies")
+        if np.any(np.diff(i) <= 0):
+            raise MismatchError("ring curve: currents must rise")
+        if np.any(np.diff(f) <= 0):
+            raise MismatchError(f"ring curve: frequency does not rise with the current: {np.round(f / 1e9, 4)}")
+        self.i, self.f = i, f
+        self.spline = CubicSpline(i, f)
+
+    def __call__(self, current):
+        current = np.asarray(current, dtype=float)
+        if np.any(current < self.i[0] - 1e-12) or np.any(current > self.i[-1] + 1e-12):
+            raise MismatchError(f"ring curve: current {np.max(current) * 1e6:.1f}/{np.min(current) * 1e6:.1f} uA "
+                                f"outside the plateaus {self.i[0] * 1e6:.1f}..{self.i[-1] * 1e6:.1f} uA")
+        return self.spline(current)
+
+    def end_slope(self, *targets):
+        """(slope, (I, f)) to place a next run from: where a target lies above the run, the slope of its top two
+        plateaus anchored at the top; below it, of its bottom two anchored at the bottom; else the secant of the
+        whole run anchored at the plateau nearest the targets' mean."""
+        if max(targets) > self.f[-1]:
+            k = -1
+            slope = (self.f[-1] - self.f[-2]) / (self.i[-1] - self.i[-2])
+        elif min(targets) < self.f[0]:
+            k = 0
+            slope = (self.f[1] - self.f[0]) / (self.i[1] - self.i[0])
+        else:
+            k = int(np.argmin(np.abs(self.f - np.mean(targets))))
+            slope = (self.f[-1] - self.f[0]) / (self.i[-1] - self.i[0])
+        return float(slope), (float(self.i[k]), float(self.f[k]))
+
+    def current_at(self, f):
+        """The current at which the ring runs at f (inside the plateaus, else MismatchError)."""
+        from scipy.optimize import brentq
+        if not self.f[0] <= f <= self.f[-1]:
+            raise MismatchError(f"ring curve: {f / 1e9:.3f} GHz outside "
+                                f"{self.f[0] / 1e9:.3f}..{self.f[-1] / 1e9:.3f} GHz")
+        return float(brentq(lambda x: float(self.spline(x)) - f, self.i[0], self.i[-1], xtol=1e-12))
+
+
+def needed_range(slope, at, step_max, margin=0.3):
+    """Summing-node currents (lo, hi) that hold the 4.5 and 5.0 GHz points and both hops at the largest step, for
+    a ring f(I) = at[1] + slope (I - at[0]), widened by `margin` of the span on either side."""
+    if not (slope > 0 and math.isfinite(slope) and step_max > 0):
+        raise MismatchError(f"cannot place the ring's plateaus: slope {slope}, largest step {step_max}")
+    a = at[0] + (F_UP_FROM - at[1]) / slope
+    b = at[0] + (F_DOWN_FROM - at[1]) / slope
+    lo, hi = min(a, b - step_max), max(b, a + step_max)
+    span = hi - lo
+    return lo - margin * span, hi + margin * span
+
+
+def hop_errors(curve, steps):
+    """Gain errors of both hops for each DAC step (A): (up, down) arrays. Up: from 4.5 GHz at code 0, the step
+    added; down: from 5.0 GHz at code 2, the step removed. error = frequency change / 500 MHz - 1."""
+    steps = np.asarray(steps, dtype=float)
+    i_up, i_down = curve.current_at(F_UP_FROM), curve.current_at(F_DOWN_FROM)
+    up = (curve(i_up + steps) - F_UP_FROM) / F_STEP - 1
+    down = (F_DOWN_FROM - curve(i_down - steps)) / F_STEP - 1
+    return np.asarray(up, dtype=float), np.asarray(down, dtype=float)
+
+
+def calibrate(err_up, err_down, bits=6, check=2):
+    """The calibration the logic runs, on the errors of both hops at every trim (0..2**bits - 1): successive
+    approximation MSB first, each bit kept while the evidence err_up + err_down (the up hop's overshoot less the
+    down hop's, in units of the 500 MHz step) says the gain is still low, then a +-check code look that keeps the
+    trim with the least |err_up + err_down| (the lower trim on a tie). Returns (trim, trims visited in order)."""
+    n = 1 << bits
+    up, down = _table(err_up, "up-hop errors", n), _table(err_down, "down-hop errors", n)
+    evidence = up + down
+    trim, visited = 0, []
+    for bit in reversed(range(bits)):
+        trial = trim | (1 << bit)
+        visited.append(trial)
+        if evidence[trial] < 0:
+            trim = trial
+    near = [t for t in range(trim - check, trim + check + 1) if 0 <= t < n]
+    visited += [t for t in near if t not in visited]
+    best = min(near, key=lambda t: (abs(evidence[t]), t))
+    return best, visited
+
+
+def worst_abs(values):
+    """The value of largest magnitude (first on a tie), sign kept; an empty or non-finite input raises."""
+    arr = [float(v) for v in values]
+    if not arr:
+        raise MismatchError("worst: no values")
+    if not all(math.isfinite(v) for v in arr):
+        raise MismatchError("worst: NaN or inf among the values")
+    return measure.worst(arr)
+
+
+def step_worst_pct(gains):
+    """The largest adjacent step of a gain over trim, in % of the gain below it, and the trim below that step."""
+    g = _table(gains, "gains", len(gains))
+    if g.size < 2 or np.any(g <= 0):
+        raise MismatchError("gains: need two or more positive values")
+    rel = np.abs(np.diff(g)) / g[:-1]
+    k = int(np.argmax(rel))
+    return float(rel[k] * 100), k
+
+
+def seed_figures(up, down, trim_mid=TRIM_MID):
+    """One seed's figures from its error tables: raw (worst |error| of both hops at mid trim, sign kept), the
+    calibrated trim, the error after trim (worst of both hops, sign kept) and the worst adjacent trim step (%)."""
+    up, down = _table(up, "up-hop errors"), _table(down, "down-hop errors")
+    trim, visited = calibrate(up, down)
+    step_pct, step_at = max(step_worst_pct(up + 1), step_worst_pct(down + 1))
+    return {"raw": worst_abs([up[trim_mid], down[trim_mid]]), "trim": trim, "visited": visited,
+            "after": worst_abs([up[trim], down[trim]]), "up": float(up[trim]), "down": float(down[trim]),
+            "step_pct": step_pct, "step_at": step_at}
+
+
+# ---------------------------------------------------------------- runs
+def _run(c, label, text, netlist, timeout_s=3600):
+    """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells; returns the folder.
+    A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
+    import subprocess
+    folder = Path(c.folder) / "mismatch" / label
+    start = time.time()
+    print(f"[{c.name}] start mismatch/{label}", file=sys.stderr, flush=True)
+    path = spice.prepare(f"{label}.sp", folder, c.name, text=text)
+    (folder / "cells.spice").write_text(netlist)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise spice.SimulationFailed(f"{path}: ngspice ran past {timeout_s} s") from error
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if spice._ERROR.search(line)]
+    if done.returncode != 0 or problems or "deck finished" not in log:
+        raise spice.SimulationFailed(f"{path}: exit {done.returncode}; {problems[:3] or 'no deck finished line'}; "
+                                     f"see {folder / 'ngspice.log'}")
+    took = time.time() - start
+    print(f"[{c.name}] done  mismatch/{label} in {took:.0f} s", file=sys.stderr, flush=True)
+    c.log.append(f"mismatch/{label}: {label}.sp in {took:.0f} s")
+    return folder
+
+
+def _centre(c):
+    return c.vdd / 2  # the window (0.20 V to vdd - 0.20 V) centre, as tilehop.bench.find_band
+
+
+def band_search(c, tag, netlist, f_target=F_UP_FROM):
+    """tilehop.bench.find_band on this seed's ring: bisection on the band code at the window centre, then the band
+    whose frequency there lies nearest f_target in log. A ring with fewer than 3 rising edges in the measuring
+    window counts as below the target (f = 0); where that holds even at band 15, band 15 is returned with f = 0.
+    Returns (band, f there, v(idac) there)."""
+    vc = _centre(c)
+    cache = {}
+
+    def f(band):
+        if band not in cache:
+            text, starts = ring_sweep_deck(band, vc, [0.0], plateau=SEARCH_PLATEAU, settle=SEARCH_SETTLE)
+            folder = _run(c, f"{tag}_band{band}", text, netlist)
+            t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
+            edges = measure.crossings(t, v, c.vdd / 2, "rise")
+            e = edges[edges > starts[0] + 0.3 * SEARCH_PLATEAU]
+            fq = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 3 else 0.0
+            cache[band] = (fq, float(plateau_means(t, vs, starts, SEARCH_PLATEAU, (0.3, 0.98))[0]))
+        return cache[band][0]
+
+    low, high = 0, 15
+    while high - low > 1:
+        mid = (low + high) // 2
+        low, high = (mid, high) if f(mid) <= f_target else (low, mid)
+    for band in (low, high):
+        f(band)
+    live = [b for b in (low, high) if cache[b][0] > 0]
+    if not live and high == 15:
+        return 15, 0.0, cache[15][1]  # slower than it can measure even in the top band: the caller forces the current
+    if not live:
+        raise MismatchError(f"{tag}: the ring runs below about 3 GHz (fewer than 3 rising edges in "
+                            f"{0.7 * SEARCH_PLATEAU * 1e9:.1f} ns) at the window centre in bands {low} and {high}")
+    band = min(live, key=lambda b: abs(math.log(cache[b][0] / f_target)))
+    return band, cache[band][0], cache[band][1]
+
+
+def dac_steps(c, tag, netlist, band, vsum):
+    """The DAC's code-2 step (A) at every trim 0..63 (code 2 less code 0), and the code-0 current (A)."""
+    text, starts = dac_sweep_deck(band, vsum)
+    folder = _run(c, f"{tag}_dac_b{band}", text, netlist)
+    t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
+    means = plateau_means(t, i, starts, DAC_PLATEAU)
+    i2 = means[:TRIMS]
+    i0 = np.interp(np.arange(TRIMS), CODE0_TRIMS, means[TRIMS:])  # between the measured trims: linear
+    steps = i2 - i0
+    if np.any(steps <= 0):
+        raise MismatchError(f"{tag}: the DAC's code-2 step is not positive at trims {np.nonzero(steps <= 0)[0]}")
+    return steps, i0
+
+
+def ring_curve(c, tag, netlist, band, lo, hi, label="ring"):
+    """One ring run at the window centre of `band` with the summing-node current stepped over RING_PLATEAUS
+    plateaus from lo to hi (A): the RingCurve and v(idac) on each plateau."""
+    currents = list(np.linspace(lo, hi, RING_PLATEAUS))
+    # start-up at one spacing below the first plateau, so that every plateau follows an equal step
+    text, starts = ring_sweep_deck(band, _centre(c), currents, before=2 * currents[0] - currents[1])
+    folder = _run(c, f"{tag}_{label}_b{band}", text, netlist)
+    t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
+    freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
+    vsum = plateau_means(t, vs, starts, RING_PLATEAU)
+    return _without_slow_start(currents, freqs, vsum, folder)
+
+
+def _without_slow_start(currents, freqs, vsum, where):
+    """The curve of a ring run whose lowest plateaus may hold a ring too slow to measure (the run's current range
+    reached below where it runs): those are left out; a slow plateau above a running one raises."""
+    freqs = np.asarray(freqs, dtype=float)
+    slow = np.isnan(freqs)
+    first = int(np.argmin(slow)) if not slow.all() else len(freqs)
+    if slow[first:].any() or len(freqs) - first < 4:
+        raise MismatchError(f"{where}: the ring runs too slow to measure on plateaus {np.nonzero(slow)[0].tolist()} "
+                            f"of {len(freqs)}")
+    return RingCurve(list(currents)[first:], freqs[first:]), np.asarray(vsum)[first:]
+
+
+def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
+    """Everything of one seed: band search, ring run, DAC run; returns its tables and figures. cells: the top cells
+    that draw (default all: the rows' case)."""
+    tag = f"seed{seed}" if sigma > 0 else "nominal"
+    netlist, draws = seeded_netlist(text, seed, sigma, cells=cells)
+    (Path(c.folder) / "mismatch").mkdir(parents=True, exist_ok=True)
+    band, f_c, _ = band_search(c, tag, netlist)
+    # first ring run: placed from the band's centre frequency and a gain of KI_GUESS, for steps of up to 1.6 times
+    # the design's step (500 MHz at KI_GUESS); the DAC run then holds the summing node at the ring's voltage at the
+    # pair; further ring runs (placed from the last one) only where the DAC's steps run past the first one's plateaus
+    # (a ring too slow to measure at the centre of band 15 starts from SLOW_GUESS)
+    curve, vsum = ring_curve(c, tag, netlist, band, *needed_range(KI_GUESS, (0.0, f_c or SLOW_GUESS),
+                                                                  1.6 * F_STEP / KI_GUESS), label="ring1")
+    slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
+    runs = 1
+    while True:
+        try:
+            pair = [curve.current_at(F_UP_FROM), curve.current_at(F_DOWN_FROM)]
+            break
+        except MismatchError as error:
+            if runs >= RING_RUNS:
+                raise MismatchError(f"{tag}: {runs} ring runs did not hold 4.5 and 5.0 GHz in band {band}: "
+                                    f"{error}") from None
+        runs += 1
+        curve, vsum = ring_curve(c, tag, netlist, band, *needed_range(slope, at, 1.6 * F_STEP / slope),
+                                 label=f"ring{runs}")
+        slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
+    v_hop = float(np.interp(pair, curve.i, vsum).mean())
+    steps, i0 = dac_steps(c, tag, netlist, band, v_hop)
+    mid = steps[TRIM_MID]
+    while True:
+        try:
+            up, down = hop_errors(curve, steps)
+            break
+        except MismatchError as error:
+            if runs >= 2 * RING_RUNS:
+                raise MismatchError(f"{tag}: {runs} ring runs did not hold both hops in band {band}: "
+                                    f"{error}") from None
+        runs += 1
+        curve, _ = ring_curve(c, tag, netlist, band, *needed_range(slope, at, steps.max()), label=f"ring{runs}")
+        slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
+    fig = seed_figures(up, down)
+    fig.update({"seed": seed if sigma > 0 else 0, "band": band, "f_centre": f_c, "vsum": v_hop, "ring_runs": runs,
+                "step_mid_ua": mid * 1e6, "i0_max_ua": float(np.max(np.abs(i0))) * 1e6,
+                "ki_ghz_per_ma": F_STEP / (curve.current_at(F_DOWN_FROM) - curve.current_at(F_UP_FROM)) / 1e12,
+                "devices": len(draws), "up_table": up, "down_table": down})
+    return fig
+
+
+def seed_line(r):
+    """The comment line of one seed."""
+    name = f"seed {r['seed']}" if r["seed"] else "no mismatch"
+    where = ""
+    if r["f_centre"] == 0:
+        where = (" (4.5 GHz not reached at the window centre of any band: below about 3 GHz at band 15; the current "
+                 "at the summing node forced)")
+    elif (r["band"] == 15 and r["f_centre"] < F_UP_FROM) or (r["band"] == 0 and r["f_centre"] > F_UP_FROM):
+        where = f" (4.5 GHz outside the band's window centre: {r['f_centre'] / 1e9:.2f} GHz there)"
+    return (f"# {name}: raw {r['raw'] * 100:+.1f} %, trim {r['trim']}, after {r['after'] * 100:+.2f} % (up "
+            f"{r['up'] * 100:+.2f}, down {r['down'] * 100:+.2f}); band {r['band']}{where}, code-2 step at mid trim "
+            f"{r['step_mid_ua']:.1f} uA, ring {r['ki_ghz_per_ma']:.2f} GHz/mA between the pair, worst trim step "
+            f"{r['step_pct']:.2f} % ({r['step_at']} to {r['step_at'] + 1}), summing node {r['vsum']:.3f} V, "
+            f"{r['ring_runs']} ring run(s); trims visited "
+            f"{r['visited']}")
+
+
+def gain_error(c, seeds=SEEDS, nominal=False, cells=None):
+    """Figures of rows gain_error and gain_error_untrimmed at this corner (see the module's text), with the trim
+    reached per seed; per-seed lines are printed as comments. A seed that cannot be measured (its ring does not hold
+    the pair, its DAC gives no step) is said so, and then the rows' figures are not printed at all, so that the rows
+    fail as not measured; a simulation that fails raises. nominal=True adds a run without mismatch (delvtrand 0 on
+    every device) as a reference, which the rows do not use; cells (default all) limits the draws to those top cells,
+    to tell where a spread comes from, and then the rows' figures are not printed."""
+    start = time.time()
+    text = spice.netlist_text()
+    runs = [(s, SIGMA_V) for s in seeds] + ([(0, 0.0)] if nominal else [])
+    if not seeds:
+        raise MismatchError("no seed to run")
+
+    def one(run):
+        try:
+            return measure_seed(c, run[0], text, run[1], cells)
+        except (MismatchError, measure.MeasureError) as error:
+            return {"seed": run[0], "error": str(error)}
+
+    results = c.each(one, runs)
+    seeded = [r for r, (_, sigma) in zip(results, runs) if sigma > 0]
+    print(f"# mismatch loop at {c.name}, started {time.strftime('%Y-%m-%d %H:%M', time.localtime(start))}, schematic (transistors): netlist sha1 "
+          f"{hashlib.sha1(text.encode()).hexdigest()[:12]}, {SIGMA_V * 1e3:g} mV per device"
+          f"{'' if cells is None else ', drawn in ' + ','.join(cells) + ' only'}", flush=True)
+    for r in results:
+        print(f"# seed {r['seed']}: not measured: {r['error']}" if "error" in r else seed_line(r), flush=True)
+    measured = [r for r in seeded if "error" not in r]
+    figures = {"gain_err_seeds_measured": len(measured), "gain_err_seeds": len(seeded)}
+    if len(measured) == len(seeded) and cells is None:
+        figures.update({"gain_err_pct": max(abs(r["after"]) for r in measured) * 100,
+                        "gain_err_raw_pct": max(abs(r["raw"]) for r in measured) * 100,
+                        "trim_step_worst_pct": max(r["step_pct"] for r in measured)})
+    figures.update({f"gain_trim_seed{r['seed']}": r["trim"] for r in measured})
+    figures["gain_mismatch_run_s"] = time.time() - start
+    return figures
+
+
+def main():
+    import argparse
+    from tilehop.bench import Corner
+    parser = argparse.ArgumentParser(description="The mismatch loop of rows gain_error and gain_error_untrimmed.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--out", help="run folder (default build/mismatch/CORNER)")
+    parser.add_argument("--seeds", default=",".join(map(str, SEEDS)), help="comma-separated seeds")
+    parser.add_argument("--nominal", action="store_true", help="add a run without mismatch as a reference")
+    parser.add_argument("--cells", help="comma-separated top cells that draw (default all; not the rows' case)")
+    args = parser.parse_args()
+    folder = Path(args.out or spice.ROOT / "build" / "mismatch" / args.corner)
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
+    seeds = tuple(int(s) for s in args.seeds.split(",") if s)
+    try:
+        figures = gain_error(c, seeds, args.nominal, tuple(args.cells.split(",")) if args.cells else None)
+    except (spice.SimulationFailed, measure.MeasureError, MismatchError, RuntimeError) as error:
+        print("\n".join(c.log), file=sys.stderr)
+        print(f"mismatch failed: {error}", file=sys.stderr)
+        return 1
+    for line in c.log:
+        print(f"# run {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
