@@ -51,8 +51,23 @@ Cosc osc 0 1f
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0
 
 .control
-tran 1p 7n
-meas tran vsup avg v(vddr) from=0 to=1n
+* start-up run, 2 ps steps: the period to size the measuring run's step by (the band and vctrl set it, 90-600 ps)
+tran 2p 2n 0 2p
+meas tran vsup avg v(vddr) from=0 to=0.2n
+let vh = vsup/2
+meas tran ta when v(osc)=vh rise=1 td=0.6n
+meas tran tb when v(osc)=vh rise=2 td=0.6n
+let tper = tb - ta
+* measuring run: about 50 steps a cycle (trap), at most 3 ps a step (steps of 8 ps at 2.4 GHz abort with "timestep too
+* small" on ib at fast; 4 ps ran and gave the frequency of 2 ps within 0.02 %); 1 ns of start-up, then 8 cycles and two
+* spare
+let tmaxv = tper/50
+if tmaxv > 3e-12
+  let tmaxv = 3e-12
+end
+let tstopv = 1n + 10*tper
+tran 1p $&tstopv 0 $&tmaxv
+meas tran vsup avg v(vddr) from=0 to=0.2n
 let vh = vsup/2
 meas tran t1 when v(osc)=vh rise=1 td=1n
 meas tran t9 when v(osc)=vh rise=9 td=1n

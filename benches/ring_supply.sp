@@ -1,7 +1,7 @@
 * supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of 100 MHz ripple
 * Control held at the lock voltage by the loop filter, band and code of the 6 GHz
 * lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
-* time interval error against an ideal clock at their mean frequency is taken in tilehop/loop.py.
+* time interval error against an ideal clock at their mean frequency, and Kvdd, are taken in tilehop/supply.py.
 .include "header.spice"
 .include "cells.spice"
 .param vc = 0.35
@@ -10,7 +10,10 @@
 .param bb1 = 1
 .param bb2 = 1
 .param bb3 = 1
-.param tstop = 34n
+* stop time and maximum time step: set by tilehop/supply.py (three ripple periods after 10 ns of start-up, 200 steps a
+* cycle at 6 GHz for the ripple run; 12 ns, no ripple, 50 steps a cycle, for the search of the control voltage)
+.param tstop = 40n
+.param tmax = 0.833p
 
 * the rippled supply of every block
 Vdd vdd 0 SIN({vdd} {ripple} 100e6 0 0 0)
@@ -55,7 +58,7 @@ Cdiv div2 0 1f
 Cout out 0 10f
 
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(vctrl)={vc} v(xlf.n1)={vc}
-.tran 0.5p {tstop} 0 0.8p
+.tran {tmax} {tstop} 0 {tmax}
 .control
 run
 wrdata supply.txt v(out)

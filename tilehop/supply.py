@@ -1,21 +1,113 @@
-"""The supply-ripple run: time interval error of the output at 6 GHz with 5 mV of 100 MHz ripple (row supply_jitter)."""
+"""The supply-ripple run: time interval error of the output at 6 GHz with 5 mV of 100 MHz ripple (row supply_jitter),
+and the supply gain Kvdd that the same run shows.
+
+The deck benches/ring_supply.sp holds bias, DAC, ring, prescaler and buffer on one rippled supply, with the control
+voltage held by the loop filter. Its control voltage is solved on the deck's own ring (same bias cell, DAC, band and
+loads, no ripple) by a secant search, since the ring fit of the ring deck is taken with an ideal bias current.
+"""
+import numpy as np
+
 from tilehop import measure
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bits, dac_current, find_band, fitted_ring,
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bits, dac_current, find_band, fitted_ring, kvco_at,
                            vctrl_for)
+
+F_RIPPLE = 100e6       # ripple frequency of the row
+RIPPLE = 5e-3          # ripple, peak
+T_START = 10e-9        # start-up left out of every measurement: at slow the ring's mean frequency settles for about
+                       # 8 ns after the operating point (the decoupled starver gate lines take up the rectified ripple,
+                       # time constant about 2.7 ns)
+PERIODS = 3            # ripple periods measured after the start-up
+STEPS_JITTER = 200     # time steps a cycle where jitter is measured (kit notes)
+STEPS_FREQ = 50        # time steps a cycle where frequency is measured (kit notes)
+SOLVE_TOL = 1e-3       # the solved control voltage puts the deck's ring within 0.1 % of 6 GHz
+RUN_TOL = 5e-3         # the ripple run's mean frequency must sit within 0.5 % of 6 GHz
+SOLVE_STOP = T_START + 2e-9   # no-ripple run of the search: start-up and 2 ns (12 cycles) of frequency
+SOLVE_TRIES = 6
+
+
+def ripple_fm(edges, f_mod, amplitude):
+    """Frequency modulation of an edge train by a supply ripple amplitude * sin(2 pi f_mod t) (t: the simulation's
+    own time, so the sign is against the ripple's phase).
+
+    Fits edge time = a + b k + S sin(w t) + C cos(w t) by least squares. An edge train whose frequency is
+    f0 + df sin(w t) has edge times k/f0 + df / (w f0) cos(w t) (plus a constant), so the in-phase frequency gain is
+    kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply) and the quadrature part S w f0 / amplitude
+    says how far the response lags (positive: late). Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz). The edges must span 2.5 periods
+    of f_mod (three periods less the cycles cut at each end)."""
+    e = measure._increasing(edges, "edges", min_len=8)
+    if not (np.isfinite(f_mod) and f_mod > 0 and np.isfinite(amplitude) and amplitude != 0):
+        raise measure.MeasureError(f"f_mod {f_mod!r} and amplitude {amplitude!r} must be finite and non-zero")
+    if (e[-1] - e[0]) * f_mod < 2.5:
+        raise measure.MeasureError(f"edges span {(e[-1] - e[0]) * f_mod:.2f} periods of f_mod, need 2.5")
+    k = np.arange(e.size, dtype=float)
+    w = 2 * np.pi * f_mod
+    basis = np.column_stack([np.ones_like(k), k, np.sin(w * e), np.cos(w * e)])
+    coef = np.linalg.lstsq(basis, e - e[0], rcond=None)[0]
+    f0 = 1.0 / coef[1]
+    return {"kvdd": float(coef[3] * w * f0 / amplitude), "kvdd_quad": float(coef[2] * w * f0 / amplitude),
+            "f0": float(f0)}
+
+
+def deck_params(c, band, vc, ripple, tstop, steps=STEPS_JITTER):
+    """Parameters of benches/ring_supply.sp: band bits, control voltage, ripple, stop time and a maximum time step
+    of `steps` steps a cycle at 6 GHz."""
+    params = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    params.update(vc=float(vc), ripple=float(ripple), tstop=float(tstop), tmax=1.0 / (steps * F_LOCK))
+    return params
+
+
+def out_edges(c, folder, t0):
+    """Rising edges of the buffer's output after t0."""
+    t, (out,) = measure.read_wrdata(folder / "supply.txt", 1)
+    edges = measure.crossings(t, out, c.vdd / 2, "rise")
+    return edges[edges > t0]
+
+
+def deck_f(c, band, vc, label):
+    """Mean frequency (Hz) of the supply deck's ring without ripple at control voltage vc."""
+    _, folder = c.run("ring_supply.sp", label, **deck_params(c, band, vc, 0.0, SOLVE_STOP, STEPS_FREQ))
+    return measure.frequency(out_edges(c, folder, T_START))
+
+
+def solve_vctrl(c, band, vc0, slope):
+    """The control voltage at which the supply deck's ring (no ripple) runs within SOLVE_TOL of 6 GHz: a secant
+    search from vc0 with the first slope given (Hz/V). Returns (vc, f, tries); raises if it does not converge."""
+    points = []
+    vc = vc0
+    for k in range(SOLVE_TRIES):
+        f = deck_f(c, band, vc, f"supply_solve{k}")
+        points.append((vc, f))
+        if abs(f / F_LOCK - 1) < SOLVE_TOL:
+            return vc, f, k + 1
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if not slope > 0:
+            raise RuntimeError(f"supply deck: frequency does not rise with vctrl near {vc:.4f} V ({points})")
+        vc = vc + (F_LOCK - f) / slope
+        lo, hi = 0.20, c.vdd - 0.20
+        if not lo <= vc <= hi:
+            raise RuntimeError(f"supply deck: 6 GHz lies outside the control window ({vc:.3f} V, {points})")
+    raise RuntimeError(f"supply deck: no control voltage within {SOLVE_TOL:.1%} of 6 GHz in {SOLVE_TRIES} runs: "
+                       f"{points}")
 
 
 def supply_jitter(c):
     """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
-    the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl held where the fitted ring with the DAC's measured current
-    runs at 6 GHz. The edges after the first 2 ns (start-up) are used, three ripple periods and more."""
+    the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl solved on the deck's own ring (no ripple) for 6 GHz,
+    starting from the ring fit with the DAC's measured current. The edges of three ripple periods after the first
+    10 ns (start-up) are used. Also the supply gain of the same run (Kvdd, in phase with the ripple), with bias and
+    DAC on the rippled supply."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
     i_code = dac_current(c, CODE_HOP, TRIM_MID, band)
-    vc = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
-    params = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
-    _, folder = c.run("ring_supply.sp", "supply", vc=vc, **params)
-    t, (out,) = measure.read_wrdata(folder / "supply.txt", 1)
-    edges = measure.crossings(t, out, c.vdd / 2, "rise")
-    edges = edges[edges > 2e-9]
-    return {"supply_jitter_pp_ps": measure.tie_pp(edges) * 1e12, "supply_f_ghz": measure.frequency(edges) / 1e9,
-            "supply_vctrl_v": vc}
+    vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
+    vc, f_solved, tries = solve_vctrl(c, band, vc_fit, kvco_at(fit, vc_fit))
+    _, folder = c.run("ring_supply.sp", "supply", **deck_params(c, band, vc, RIPPLE, T_START + PERIODS / F_RIPPLE))
+    edges = out_edges(c, folder, T_START)
+    f_run = measure.frequency(edges)
+    if abs(f_run / F_LOCK - 1) > RUN_TOL:
+        raise measure.MeasureError(f"supply run at {f_run / 1e9:.4f} GHz, more than {RUN_TOL:.1%} from 6 GHz")
+    fm = ripple_fm(edges, F_RIPPLE, RIPPLE)
+    return {"supply_jitter_pp_ps": measure.tie_pp(edges) * 1e12, "supply_f_ghz": f_run / 1e9,
+            "supply_vctrl_v": vc, "supply_vctrl_fit_v": vc_fit, "supply_solve_runs": tries,
+            "kvdd_ghz_per_v": fm["kvdd"] / 1e9, "kvdd_quad_ghz_per_v": fm["kvdd_quad"] / 1e9}
