@@ -1,0 +1,469 @@
+"""The model's parameter measurement at one corner and the rows that the model makes.
+
+    python3 -m tilehop.modelbench --corner typ --out build/model/typ            parameters and the hop rows
+    python3 -m tilehop.modelbench --corner typ --out build/model/typ --loop     also the loop rows (settling runs)
+
+blocks_rows(c, figures): bench blocks. Measures the model's parameters at the corner (block benches only, nothing
+taken from other runs), prints fc and phase margin, runs the model's gain calibration and the one-channel hop
+4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction.
+loop_rows(c, figures, settle, fit, band): bench loop. The model against the settling run from the preset
+(phase_step_err_pct) and against a settling-form run started in lock with a reference frequency step
+(freq_step_err_pct).
+Every figure here is the model's, with parameters from this corner's transistor block benches.
+"""
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tilehop import measure, model, spice
+from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, find_band, fitted_ring, per_reference_cycle,
+                           read_settle, ring_f, settle_params, vctrl_for, window)
+
+F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
+P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
+CODE_HIGH = 2
+HOP_PPM = 200.0
+DAC_TRIMS = [0, 16, 32, 48, 63]        # trims measured before calibration; the trims it visits are added
+FSTEP = 0.005                          # the reference frequency step of the freq-step run, share of fref
+
+
+class ModelError(RuntimeError):
+    """A parameter could not be measured or a model run did not give its figure."""
+
+
+# ---------------------------------------------------------------- measurement helpers (tested)
+def step_delay(edges, t_step, before, after):
+    """Equivalent delay of a frequency step: the time, from t_step, at which an instant step would leave the same
+    phase. edges: rising edge times of the oscillator; before = (t0, t1), after = (t2, t3): windows of steady
+    frequency before and after the step, each fitted with a straight line of edge time against edge index; the
+    lines cross at the equivalent step. Returns (delay, f_before, f_after). Raises MeasureError on too few edges
+    or frequencies closer than 0.1 %."""
+    e = np.asarray(edges, float)
+    k = np.arange(e.size)
+    fits, halves = [], []
+    for lo, hi in (before, after):
+        keep = np.nonzero((e >= lo) & (e <= hi))[0]
+        if keep.size < 8:
+            raise measure.MeasureError(f"step_delay: {keep.size} edges in [{lo}, {hi}], need 8")
+        fits.append(np.polyfit(k[keep], e[keep], 1))
+        mid = keep.size // 2
+        halves.append([np.polyfit(k[part], e[part], 1)[0] for part in (keep[:mid], keep[mid:])])
+    (t0, a0), (t1, a1) = fits
+    if abs(t0 - t1) < 1e-3 * t0:
+        raise measure.MeasureError("step_delay: the frequency did not step")
+    for (first, second), (lo, hi) in zip(halves, (before, after)):
+        # a window is steady when its two halves' periods differ by under 5 % of the step's
+        if abs(first - second) > 0.05 * abs(t0 - t1):
+            raise measure.MeasureError(f"step_delay: the frequency is not steady in [{lo}, {hi}]")
+    k_cross = (a1 - a0) / (t0 - t1)
+    return float(a0 + t0 * k_cross - t_step), 1 / t0, 1 / t1
+
+
+def latch_offset(results):
+    """The early latch's offset (s) from runs at fb delays dt (s): {dt: early}. early must be 0 below the offset and
+    1 above it; returns the middle of the tightest bracket and its half width. Raises MeasureError when the runs
+    do not bracket one switching point."""
+    dts = sorted(results)
+    flips = [(a, b) for a, b in zip(dts, dts[1:]) if results[a] != results[b]]
+    if len(flips) != 1 or results[flips[0][0]] != 0:
+        raise measure.MeasureError(f"latch_offset: no single 0 -> 1 switch in {results}")
+    a, b = flips[0]
+    return (a + b) / 2, (b - a) / 2
+
+
+def lf_values(corner, text=None):
+    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them."""
+    text = text if text is not None else (ROOT / "cells" / "lf.sp").read_text()
+    scale = spice.corners()[corner]
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0].upper() in ("R1", "C1", "C2") and len(parts) >= 4:
+            value = parts[3].strip("{}")
+            number, _, factor = value.partition("*")
+            found[parts[0].lower()] = spice_number(number) * float(scale[factor.strip()] if factor else 1.0)
+    if sorted(found) != ["c1", "c2", "r1"]:
+        raise ModelError(f"lf: R1, C1, C2 not all found (found {sorted(found)})")
+    return found
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.9k, 33p, 2.2p)."""
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    t = text.strip().lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if t.endswith(suffix):
+            return float(t[:-len(suffix)]) * suffixes[suffix]
+    return float(t)
+
+
+def ld_freq_run(c, band, vc, trim, trim2):
+    """benches/ld_freq.sp: (ld-to-frequency delay, bias-line time constant, f before, f after the code step)."""
+    tld, ttrim, tstop = 5e-9, 10e-9, 14e-9
+    _, folder = c.run("ld_freq.sp", f"ld_freq_b{band}", vc=vc, band=band, trim=trim, trim2=trim2, tld=tld,
+                      ttrim=ttrim, tstop=tstop)
+    t, (osc, ld, _) = measure.read_wrdata(folder / "ld_freq.txt", 3)
+    half = c.vdd / 2
+    edges = measure.crossings(t, osc, half, "rise")
+    lds = measure.crossings(t, ld, half, "rise")
+    if lds.size != 2:
+        raise measure.MeasureError(f"ld_freq: {lds.size} ld edges, expected 2")
+    t_ld, t_trim = lds[1], ttrim + 7.5e-12
+    # windows: 2 ns before ld (the ring's start-up over), from 1.5 ns after each step to the next
+    delay, f0, f1 = step_delay(edges, t_ld, (t_ld - 2e-9, t_ld), (t_ld + 1.5e-9, ttrim))
+    tau, _, _ = step_delay(edges, t_trim, (t_ld + 1.5e-9, ttrim), (ttrim + 1.5e-9, t[-1]))
+    return delay, tau, f0, f1
+
+
+def pfd_run(c, dt_ps):
+    found, _ = c.run("pfd.sp", f"pfd_dt{dt_ps:+.1f}", dt_ps=dt_ps, tstop_ns=10)
+    return found
+
+
+# ---------------------------------------------------------------- the parameter measurement
+def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=print):
+    """The model's parameters at corner c, for the band of the hop pair (band search as the bench does it).
+    Returns (Params, extra figures). all_bands: also the window ends and centre of every other band."""
+    start = time.time()
+    if band is None:
+        band = find_band(c, f_low)
+    if fit is None:
+        fit = fitted_ring(c, band)
+    lo, hi = window(c)
+    v_low = vctrl_for(fit, f_low)
+    # PFD: the latch's switching point bracketed in two rounds; the reset overlap from every run
+    pfd = {}
+    first = [-3.0, 3.0]
+    jobs = [("pfd", dt) for dt in first] + [("dac", code, trim) for trim in DAC_TRIMS for code in (0, 2)]
+    jobs += [("cp", v_low), ("ldf", v_low)]
+
+    def work(job):
+        if job[0] == "pfd":
+            return pfd_run(c, job[1])
+        if job[0] == "dac":
+            return dac_current(c, job[1], job[2], band)
+        if job[0] == "cp":
+            found, _ = c.run("cp.sp", f"cp_v{job[1]:.3f}", vc=job[1])
+            return found
+        return ld_freq_run(c, band, job[1], TRIM_MID, TRIM_MID + 8)
+
+    results = dict(zip(jobs, c.each(work, jobs)))
+    for dt in first:
+        pfd[dt] = results[("pfd", dt)]
+    early = {dt: int(f["early"]) for dt, f in pfd.items()}
+    if early[-3.0] == early[3.0]:
+        second = [-12.0, 12.0]
+    else:
+        second = [-1.0, 1.0]
+    for dt, found in zip(second, c.each(lambda dt: pfd_run(c, dt), second)):
+        pfd[dt] = found
+        early[dt] = int(found["early"])
+    offset_ps, resolution_ps = latch_offset(early)
+    reset_ps = float(np.mean([f["reset_ps"] for f in pfd.values()]))
+    cp = results[("cp", v_low)]
+    t_ld, tau, f_a, f_b = results[("ldf", v_low)]
+    dac = {(code, trim): results[("dac", code, trim)] for trim in DAC_TRIMS for code in (0, 2)}
+    # Hz per ampere at the summing node for the DAC's current: the DAC and ring deck's frequency step over the DAC
+    # bench's code-2 current at the same trim (the fit's ki, taken with an ideal 40 uA at the window centre, does
+    # not hold for the DAC's own current at the lock voltage: both are printed)
+    ring_fit = {k: fit[k] for k in model.RING_KEYS}
+    ring_fit["ki"] = (f_b - f_a) / (dac[(2, TRIM_MID)] - dac[(0, TRIM_MID)])
+    ring = {band: ring_fit}
+    if all_bands:
+        ring.update(band_table(c, band, ring_fit))
+    p = model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
+                     icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=reset_ps * 1e-12,
+                     latch_offset=offset_ps * 1e-12, t_ld_freq=t_ld, tau_dac=max(tau, 1e-12), ring=ring,
+                     dac_band=band, dac_trims=list(DAC_TRIMS), dac_i0=[dac[(0, t)] for t in DAC_TRIMS],
+                     dac_i2=[dac[(2, t)] for t in DAC_TRIMS], **lf_values(c.name))
+    extra = {"band": band, "vctrl_4g5_v": v_low, "latch_offset_ps": offset_ps, "latch_resolution_ps": resolution_ps,
+             "t_reset_ps": reset_ps, "ld_to_freq_ps": t_ld * 1e12, "tau_dac_ps": tau * 1e12,
+             "ldf_step_mhz": (f_b - f_a) / 1e6, "ldf_f_ghz": f_a / 1e9, "ki_fit_ghz_per_ma": fit["ki"] / 1e12,
+             "ki_dac_ghz_per_ma": ring_fit["ki"] / 1e12,
+             "dac_code2_t32_ua": dac[(2, TRIM_MID)] * 1e6}
+    # the trims calibration visits on this table, measured and added (one round)
+    visited = sorted(set(calibrate(p, band)[1]) - set(p.dac_trims))
+    if visited:
+        pairs = [(code, trim) for trim in visited for code in (0, 2)]
+        currents = dict(zip(pairs, c.each(lambda ct: dac_current(c, ct[0], ct[1], band), pairs)))
+        trims = sorted(set(p.dac_trims) | set(visited))
+        table = {**{(code, t): v for (code, t), v in dac.items()}, **currents}
+        p.dac_trims = trims
+        p.dac_i0 = [table[(0, t)] for t in trims]
+        p.dac_i2 = [table[(2, t)] for t in trims]
+    extra["dac_trims_measured"] = len(p.dac_trims)
+    extra["param_run_s"] = time.time() - start
+    p = model.Params.from_dict(p.to_dict(), all_bands=all_bands)
+    return p, extra
+
+
+def band_table(c, band_fitted, fit_fitted):
+    """Every other band: the ring at the window's ends and centre (a quadratic through three points); its Hz per
+    ampere at the summing node scaled from the fitted band's by the ratio of their centre frequencies (the gain at
+    the summing node goes as 1 / C(b), as the frequency at a fixed current does)."""
+    lo, hi = window(c)
+    mid = (lo + hi) / 2
+    points = [(band, v) for band in range(16) if band != band_fitted for v in (lo, mid, hi)]
+    fs = dict(zip(points, c.each(lambda pt: ring_f(c, pt[0], pt[1]), points)))
+    r = fit_fitted
+    f_fitted_mid = r["f0"] + r["k1"] * (mid - r["v0"]) + r["k2"] * (mid - r["v0"]) ** 2
+    table = {}
+    for band in range(16):
+        if band == band_fitted:
+            continue
+        k2, k1, f0 = np.polyfit([lo - mid, 0.0, hi - mid], [fs[(band, lo)], fs[(band, mid)], fs[(band, hi)]], 2)
+        table[band] = {"f0": float(f0), "v0": mid, "k1": float(k1), "k2": float(k2),
+                       "ki": fit_fitted["ki"] * float(f0) / f_fitted_mid}
+    return table
+
+
+# ---------------------------------------------------------------- calibration and the hop on the Tile
+def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
+    """A Tile in the band, locked at p_ratio (N = 2 p_ratio) and code: started at the fitted lock voltage with fb
+    on the reference edge, then run for `cycles`."""
+    tile = model.Tile(p, seed=seed, band=band, trim=trim)
+    lp = tile.loop
+    n = 2 * p_ratio
+    i = p.i_zero(trim, band) + code * p.i_lsb(trim, band)
+    v = p.v_lock(band, n * p.fref, i)
+    lp.set_pre(0)
+    lp.hold = 0
+    tile._held = False
+    lp.n = lp.n_next = n
+    lp.code_reg = lp.code_next = lp.code_eff = code
+    lp.x[:] = [v, v, 0.0, p.i_lsb(trim, band)]
+    lp.x[2] = n - 1e-6   # the first fb edge just after the first reference edge
+    for _ in range(cycles):
+        tile.cycle(band=band, code=code, trim=trim, p=p_ratio)
+    return tile
+
+
+def hop_score(tile, band, trim, k=8, wait=40):
+    """Up hop minus down hop: how many of the k cycles after each hop read early = 1 (fb late). Positive: the DAC's
+    step is short of the channel (raise the trim)."""
+    counts = []
+    for p_ratio, code in ((P_HIGH, CODE_HIGH), (P_LOW, 0)):
+        n = 0
+        for j in range(k + wait):
+            r = tile.cycle(band=band, code=code, trim=trim, p=p_ratio)
+            if 1 <= j <= k:
+                n += r.early
+        counts.append(n)
+    return counts[0] - counts[1]
+
+
+def calibrate(p, band, seed=1):
+    """The gain calibration on the Tile: successive approximation on trim, MSB first, each bit decided on the sign
+    of the phase error after an up and a down hop (hop_score), then a +-2-code check that keeps the trim of least
+    |score| (the nearer to the search's result on a tie). Returns (trim, trims visited)."""
+    trim = 0
+    visited = []
+    tile = locked_tile(p, band, TRIM_MID, P_LOW, seed=seed)
+    for bit in range(5, -1, -1):
+        trial = trim | (1 << bit)
+        visited.append(trial)
+        if hop_score(tile, band, trial) > 0:
+            trim = trial
+    checks = [t for t in range(trim - 2, trim + 3) if 0 <= t <= 63]
+    scores = {t: hop_score(tile, band, t) for t in checks}
+    visited += checks
+    best = min(checks, key=lambda t: (abs(scores[t]), abs(t - trim)))
+    return best, visited
+
+
+def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1):
+    """One hop on a locked Tile: up 4.5 -> 5.0 GHz (N 18 -> 20, code 0 -> 2) or down. Returns (settling time (s)
+    to stay within 200 ppm of N fref, measured from the ld that takes the new ratio; ends; f_mean)."""
+    p_from, c_from, p_to, c_to = (P_LOW, 0, P_HIGH, CODE_HIGH) if up else (P_HIGH, CODE_HIGH, P_LOW, 0)
+    tile = locked_tile(p, band, trim, p_from, code=c_from, seed=seed, cycles=80)
+    lp = tile.loop
+    ends, fs = [], []
+    n_fb = len(lp.fb_times)
+    last = (lp.t, lp.phase())
+    for _ in range(cycles_after):
+        tile.cycle(band=band, code=c_to, trim=trim, p=p_to)
+        now = (lp.t, lp.phase())
+        ends.append(now[0])
+        fs.append((now[1] - last[1]) / (now[0] - last[0]))
+        last = now
+    t_hop = lp.fb_times[n_fb]
+    ends, fs = np.array(ends), np.array(fs)
+    return measure.settling_time(ends, fs, 2 * p_to * p.fref, HOP_PPM, t_hop), ends, fs
+
+
+def hop_figures(p, band):
+    """fc, phase margin, the calibrated trim and the hop both ways."""
+    v = p.v_lock(band, F_LOW, p.i_zero(TRIM_MID, band))
+    fc, pm = p.margins(band, v, 2 * P_LOW)
+    trim, visited = calibrate(p, band)
+    up, _, _ = hop_settle(p, band, trim, up=True)
+    down, _, _ = hop_settle(p, band, trim, up=False)
+    step_err = (p.fit(band)["ki"] * CODE_HIGH * p.i_lsb(trim, band) / (F_HIGH - F_LOW) - 1) * 100
+    return {"fc_mhz": fc / 1e6, "pm_deg": pm, "hop_trim": trim, "hop_trims_visited": len(set(visited)),
+            "hop_step_err_trimmed_pct": step_err, "hop_settle_up_ns": up * 1e9, "hop_settle_down_ns": down * 1e9,
+            "hop_settle_ns": max(up, down) * 1e9}
+
+
+def blocks_rows(c, figures=None):
+    """Bench blocks: the model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin."""
+    start = time.time()
+    p, extra = measure_params(c)
+    out = {f"model_{k}": v for k, v in extra.items()}
+    t0 = time.time()
+    out.update(hop_figures(p, extra["band"]))
+    out["model_run_s"] = time.time() - t0
+    out["model_bench_s"] = time.time() - start
+    return out
+
+
+# ---------------------------------------------------------------- the loop rows
+def ref_edges(t0, fref, t_stop, fstep=0.0, t_fstep=None):
+    """Rising reference edges of benches/loop_settle.sp's source: phase fref (t - t0) + fref fstep (t - t_fstep)+."""
+    edges, k = [], 0
+    while True:
+        t = t0 + k / fref
+        if t_fstep is not None and t > t_fstep:
+            phase_at_step = fref * (t_fstep - t0)
+            t = t_fstep + (k - phase_at_step) / (fref * (1 + fstep))
+        if t >= t_stop:
+            return np.array(edges)
+        edges.append(t)
+        k += 1
+
+
+def loop_params(c, fit, band, vc):
+    """Parameters for the loop rows' band (the settling runs' fit): CP at vc, PFD reset, DAC at codes 0 and 2
+    (trims 0, 32, 63), the filter. No code or trim moves in these runs: t_ld_freq is 0 and tau_dac 1 ps."""
+    jobs = [("cp",), ("pfd",)] + [("dac", code, trim) for trim in (0, 32, 63) for code in (0, 2)]
+
+    def work(job):
+        if job[0] == "cp":
+            return c.run("cp.sp", f"cp_v{vc:.3f}", vc=vc)[0]
+        if job[0] == "pfd":
+            return pfd_run(c, 5.0)
+        return dac_current(c, job[1], job[2], band)
+
+    res = dict(zip(jobs, [work(j) for j in jobs]))
+    lo, hi = window(c)
+    return model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
+                        icp_up=res[("cp",)]["i_up_ua"] * 1e-6, icp_dn=res[("cp",)]["i_dn_ua"] * 1e-6,
+                        t_reset=res[("pfd",)]["reset_ps"] * 1e-12, latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
+                        ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[0, 32, 63],
+                        dac_i0=[res[("dac", 0, t)] for t in (0, 32, 63)],
+                        dac_i2=[res[("dac", 2, t)] for t in (0, 32, 63)], **lf_values(c.name))
+
+
+def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-9, tref0=2e-9):
+    """The model from the settling run's start (vctrl and C1 at vpre, pre until tpre, divider phase phd0) against
+    the run's phase error at its reference edges. Returns (error % of the initial error, run errors, model errors)."""
+    from tilehop.loop import phase_error_trace
+    run_err = phase_error_trace(settle, vdd)
+    refs = measure.crossings(settle["t"], settle["ref"], vdd / 2, "rise")
+    if run_err.size != refs.size:
+        raise measure.MeasureError(f"settling run: {refs.size - run_err.size} reference edges without their fb edge")
+    t_stop = float(settle["t"][-1])
+    lp, _, _ = model.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, refs, t_stop,
+                               pre_until=tpre + 10e-12)
+    model_err = dict(lp.errors)
+    pairs = [(e, model_err[t]) for t, e in zip(refs, run_err) if t in model_err]
+    if len(pairs) < refs.size - 1:
+        raise ModelError(f"model paired {len(pairs)} of {refs.size} reference edges")
+    run, mod = np.array(pairs).T
+    return float(np.sqrt(np.mean((mod - run) ** 2)) / abs(run[0]) * 100), run, mod
+
+
+def freq_step_run(c, fit, band, vc, n, t_fstep, t_stop):
+    params = settle_params(fit, band, 0, 0, TRIM_MID, n, n, vcinit=vc, tpre=1e-12, tstop=t_stop, khop=1e9,
+                           tcode=1.0, phd0=-(2e-9 + 10e-12) * FREF, tref0=2e-9, vsum=fit["vsum"], fstep=FSTEP,
+                           tfstep=t_fstep)
+    _, folder = c.run("loop_settle.sp", "freq_step", **params)
+    return read_settle(folder)
+
+
+def freq_step_compare(p, band, w, vdd, vc, n, t_fstep):
+    """Per-reference-cycle output frequency of the run and of the model, as a share of the step after t_fstep.
+    Returns (RMS difference % of the step, ends, run share, model share)."""
+    ends_run, f_run = per_reference_cycle(w, vdd, 0.0)
+    refs = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    phd0 = -(2e-9 + 10e-12) * FREF             # the run's divider phase at t = 0 (fb on the first reference edge)
+    _, ends_m, f_m = model.run_edges(p, band, TRIM_MID, 0, n, vc, (1 + phd0) * n, refs, float(w["t"][-1]))
+    target = n * FREF
+    keep = ends_run > t_fstep + 1 / FREF
+    share_run = (f_run[keep] / target - 1) / FSTEP
+    model_at = dict(zip(np.round(ends_m * 1e15), f_m))
+    share_m = np.array([(model_at[round(t * 1e15)] / target - 1) / FSTEP for t in ends_run[keep]])
+    return float(np.sqrt(np.mean((share_m - share_run) ** 2)) * 100), ends_run[keep], share_run, share_m
+
+
+def freq_step_setup(fit):
+    """The frequency-step run's start: N 22 (5.5 GHz) at code 0, vctrl at the fit's lock voltage; the step
+    12.25 reference cycles after the first edge (mid-way through the high half, away from both edges: a step on a
+    falling edge stopped the run at fast); 200 ns after it."""
+    n = 22
+    vc = vctrl_for(fit, n * FREF)
+    t_fstep = 2e-9 + 12.25 / FREF
+    return n, vc, t_fstep, t_fstep + 200e-9
+
+
+def loop_rows(c, figures, settle, fit, band, w=None):
+    """Bench loop: the model against the settling run from the preset (settle, read by tilehop.loop.bench), and
+    against the frequency-step run (made here, side by side with the parameter runs, unless w is given)."""
+    start = time.time()
+    n, vc, t_fstep, t_stop = freq_step_setup(fit)
+    if w is None:
+        w, p = c.each(lambda j: freq_step_run(c, fit, band, vc, n, t_fstep, t_stop) if j == "fstep"
+                      else loop_params(c, fit, band, vc), ["fstep", "params"])
+    else:
+        p = loop_params(c, fit, band, vc)
+    out = {}
+    err, run, _ = phase_step_compare(p, band, settle, c.vdd)
+    out["phase_step_err_pct"] = err
+    out["phase_step_e0_ps"] = run[0] * 1e12
+    ferr, _, share_run, share_m = freq_step_compare(p, band, w, c.vdd, vc, n, t_fstep)
+    out["freq_step_err_pct"] = ferr
+    out["freq_step_pct_of_fref"] = FSTEP * 100
+    out["freq_step_peak_run"] = float(share_run.max())
+    out["freq_step_peak_model"] = float(share_m.max())
+    fc, pm = p.margins(band, vc, n)
+    out.update({"model_fc_mhz_5g5": fc / 1e6, "model_pm_deg_5g5": pm, "model_loop_rows_s": time.time() - start})
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="typ", choices=sorted(spice.corners()))
+    parser.add_argument("--out", required=True, help="run folder (build/<name>/...)")
+    parser.add_argument("--rows", default="blocks", help="blocks, loop or blocks,loop")
+    args = parser.parse_args()
+    c = Corner(args.corner, Path(args.out), int(os.environ.get("TILEHOP_JOBS", "2")))
+    figures = {}
+    try:
+        if "blocks" in args.rows:
+            figures.update(blocks_rows(c))
+        if "loop" in args.rows:
+            from tilehop.bench import CODE_HOP, F_BASE, N_LOCK
+            from tilehop.loop import settle_run
+            band = find_band(c, F_BASE)
+            fit = fitted_ring(c, band)
+            n, vc, t_fstep, t_stop = freq_step_setup(fit)
+            settle, w = c.each(lambda j: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK,
+                                                    c.vdd / 2, 1.5e-9, 320e-9) if j == "settle"
+                               else freq_step_run(c, fit, band, vc, n, t_fstep, t_stop), ["settle", "fstep"])
+            figures.update(loop_rows(c, figures, settle, fit, band, w=w))
+    except (spice.SimulationFailed, measure.MeasureError, model.ParamsError, ModelError) as error:
+        print("\n".join(c.log), file=sys.stderr)
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    for line in c.log:
+        print(f"# run {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
