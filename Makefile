@@ -4,20 +4,31 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks loop-full tables plots test pytest signoff pending
+.PHONY: setup loop blocks logic params loop-full tables plots test pytest signoff pending
 
 setup:
 	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff (the sign-off command) is missing"; exit 1; }
 
-# The loop bench at one corner, through signoff (settling run and transistor run).
+# The main job at one corner: first the model bench (its block parameters, fc and phase margin, the calibration and
+# the hop: a first answer within minutes), then the loop bench (settling, frequency-step, band-count and transistor
+# runs, the model against them). Each run is said as it starts and ends. The sign-off itself is `make test`.
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PY) -m tilehop.modelbench --corner $(CORNER) --out build/main/model-$(CORNER)
+	$(PY) -m tilehop.blocks --loop --corner $(CORNER) --out build/main/loop-$(CORNER)
 
-# The block bench at one corner.
+# The block bench at one corner, through the sign-off command.
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# The control logic's bench (cocotb around the model, and the reset test).
+logic:
+	$(PY) -m tilehop.logicbench --out build/main/logic
+
+# The model's parameters for the logic's bench, at every corner (tests/cases/model_params_*.json).
+params:
+	for c in typ slow fast; do $(PY) -m tilehop.write_params --corner $$c --out build/params-$$c || exit 1; done
 
 # The whole transistor loop from a preset phase error, outside CI; its run time and result go to docs/loop-full.md.
 loop-full:

@@ -50,7 +50,14 @@ Vdd vdd 0 {vdd}
 
 * reference: 250 MHz with 20 ps edges through 300 ohm
 Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
-Rref refs ref 300
+Rref refs ref {fstep == 0 ? 300 : 1e12}
+* frequency-step run (fstep not 0): the reference comes instead from this source, with 16 ps (10-90 %) edges through
+* 300 ohm, rising edges (50 %) at tref0 + 10 ps + k / fref and from tfstep on at fref (1 + fstep); low until its first
+* edge. With fstep = 0 it is off and the plain clock above drives ref.
+.param fstep = 0
+.param tfstep = 1
+Bstep srefs 0 V = (time > tref0 - 0.4/fref) ? {fstep == 0 ? 0 : 1}*vdd/2*(1 + tanh(87*sin(2*pi*(fref*(time - tref0 - 10p) + fref*fstep*max(time - tfstep, 0))))) : 0
+Rstep srefs ref {fstep == 0 ? 1e12 : 300}
 
 * static inputs through 1 kohm
 Vpd pds 0 0

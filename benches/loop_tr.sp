@@ -1,7 +1,9 @@
 * transistor run: the whole tilehop analog top on transistors, started in lock with a small phase offset
-* The filter's two nodes start at the settling run's locked voltages (.ic), the DAC's register at its code, the
-* ring kicked; a short pre pulse at the start clears the PFD; the counter is held (hold) until thold and its first
-* edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes on for tstop; the edges, the supply current and vctrl go to wrdata.
+* The filter's two nodes start at one voltage (.ic), solved beforehand by open-loop runs of this deck (no reference
+* edge) so that the transistor ring runs at N times the reference there; the DAC's register starts at its code, the
+* counter's flip-flops at their held state, the ring kicked. The counter is held (hold) until thold and its first
+* edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes
+* on for tstop; the edges, the supply current and vctrl go to wrdata.
 * Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
 .include "header.spice"
 .include "cells.spice"
@@ -10,6 +12,7 @@
 .param tref0 = 5n
 .param thold = 0.85n
 .param tpre = 100p
+.param pre0 = 1
 .param tstop = 60n
 .param vcinit = 0.35
 .param vc1init = 0.35
@@ -39,8 +42,11 @@ Vq vq 0 {vdd}
 * reference: 250 MHz with 20 ps edges through 300 ohm
 Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
 Rref refs ref 300
-* pre: a pulse of tpre at the start clears the PFD; hold: the counter held until thold
-Vpre pres 0 PWL(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
+* pre: with pre0 = 1 a pulse of tpre at the start (the preset from vpre of the whole loop); with pre0 = 0 pre stays
+* low, so that vctrl and the filter's C1 node keep their start voltages (a 100 ps pulse pulled vctrl 0.7 mV towards
+* vpre, which then crept back through R1 over the next nanoseconds); the PFD's elements start reset either way,
+* since ref and fb are low at the operating point. hold: the counter held until thold
+Vpre pres 0 PWL(0 {pre0*vdd} {tpre} {pre0*vdd} {tpre+20p} 0)
 Rpre pres pre 1k
 Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
 Rhold holds hold 1k
@@ -88,13 +94,27 @@ Cout out 0 10f
 Cfb fb 0 0.5f
 Cearly early 0 0.5f
 
-* start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
+* the counter's seven static flip-flops at the state that hold gives them (master node m = D, slave node s = not D):
+* the count register at its load value P (P = 6..12 as used here, so the load value is P itself), pre_r = 1,
+* ld_r = 0, out_r = 0. Without these the operating point solves seven bistable latches from a zero guess: their
+* metastable point has the highest loop gain at -40 C, Newton and gmin stepping fail for the whole top at every
+* corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
+* any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
+* start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives
+* the idac switches, gd = c the dump switches)
 .ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd} v(xtop.xring.n3)=0
 + v(xtop.xdac.gi0)={(1-cc0)*vdd} v(xtop.xdac.gd0)={cc0*vdd}
 + v(xtop.xdac.gi1)={(1-cc1)*vdd} v(xtop.xdac.gd1)={cc1*vdd}
 + v(xtop.xdac.gi2)={(1-cc2)*vdd} v(xtop.xdac.gd2)={cc2*vdd}
 + v(xtop.xdac.gi3)={(1-cc3)*vdd} v(xtop.xdac.gd3)={cc3*vdd}
++ v(xtop.xcnt.xf0.m)={pp0*vdd} v(xtop.xcnt.xf0.s)={(1-pp0)*vdd}
++ v(xtop.xcnt.xf1.m)={pp1*vdd} v(xtop.xcnt.xf1.s)={(1-pp1)*vdd}
++ v(xtop.xcnt.xf2.m)={pp2*vdd} v(xtop.xcnt.xf2.s)={(1-pp2)*vdd}
++ v(xtop.xcnt.xf3.m)={pp3*vdd} v(xtop.xcnt.xf3.s)={(1-pp3)*vdd}
++ v(xtop.xcnt.xfp.m)={vdd} v(xtop.xcnt.xfp.s)=0
++ v(xtop.xcnt.xfl.m)=0 v(xtop.xcnt.xfl.s)={vdd}
++ v(xtop.xcnt.xfo.m)=0 v(xtop.xcnt.xfo.s)={vdd}
 .tran 1p {tstop} 0 3p
 .control
 run

@@ -51,6 +51,10 @@ def main():
         print(f"# run {line}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    failed = [line for line in c.log if line.startswith("PART FAILED")]
+    if failed:  # the figures of the other parts are printed for the record; the bench itself has failed
+        print(f"bench failed: {len(failed)} part(s) failed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,17 +1,29 @@
-"""The runs behind the bench's figures: block decks, the loop's settling, hop and transistor runs.
+"""The runs behind the bench's figures: block decks; the loop's settling, frequency-step and transistor runs.
 
 Each function takes a tilehop.bench.Corner and returns {figure: value}. Figures that a row judges keep the row's
 name; the others are printed for the datasheet and the review table.
 """
+import sys
 import time
 
-import numpy as np
+from tilehop import measure, mismatch, modelbench, supply, transistor
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, divides, find_band,
+                           fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_f, ring_range,
+                           settle_params, vctrl_for)
 
-from tilehop import measure, supply, transistor
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_BASE, N_LOCK, TRIM_MID, dac_current, divides,
-                           find_band, fitted_ring, kvco_at, mean_frequency, per_reference_cycle, range_figures,
-                           read_settle, ring_f, ring_range, settle_params, vctrl_for)
-
+def part(c, name, run):
+    """run as one part of a bench: where it fails (a refused or failed measurement, a failed simulation), the bench
+    goes on without that part's figures, so that the other parts' figures are still printed for the record; the
+    failure is said on stderr and as a comment line of the bench's output, and the bench exits non-zero at its end
+    (tilehop.blocks), so the sign-off takes the bench as failed."""
+    def guarded():
+        try:
+            return run()
+        except (ValueError, RuntimeError) as error:  # MeasureError, ParamsError; SimulationFailed, ModelError
+            c.log.append(f"PART FAILED: {name}: {error}")
+            print(f"[{c.name}] part failed: {name}: {error}", file=sys.stderr, flush=True)
+            return {}
+    return guarded
 
 
 # ---------------------------------------------------------------- settling form
@@ -38,7 +50,9 @@ def phase_error_trace(w, vdd):
 
 
 def bench(c):
-    """Bench loop: ring fit at this corner; settling run at 6 GHz and hop run side by side; transistor run."""
+    """Bench loop: ring fit at this corner; then side by side the transistor chain (start voltage solved on the
+    transistor top, then the transistor run), the settling run from the preset, the frequency-step run, and the band
+    count; last the model against the settling and frequency-step runs."""
     figures = {}
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
@@ -47,36 +61,38 @@ def bench(c):
                     "vctrl_base_v": v_base})
 
     # (a) settling run: 6 GHz (N 24, code 2), from the preset (pre high: vctrl and C1 at vpre) with a phase error.
-    # Hop run: locked at 5.5 GHz (N 22, code 0) from the fitted lock voltage, then at divider cycle k_hop the
-    # counter's ratio and the DAC's code move together (code set on the falling reference edge before that ld).
-    # The hop run's divider starts at phase 0.49 so that its edge m comes about 40 ps after reference edge m - 1
-    # (at 2 ns + (m - 1) / fref): the ld of divider cycle k_hop falls on reference edge k_hop - 1.
-    settle_stop, k_hop, hop_stop = 320e-9, 40, 330e-9
-    t_hop = 2e-9 + (k_hop - 1) / FREF
-    runs = [dict(label="settle", code_a=CODE_HOP, code_b=CODE_HOP, n0=N_LOCK, n1=N_LOCK, vcinit=c.vdd / 2,
-                 tpre=1.5e-9, tstop=settle_stop),
-            dict(label="hop", code_a=0, code_b=CODE_HOP, n0=N_BASE, n1=N_LOCK, vcinit=v_base, tpre=0.1e-9,
-                 tstop=hop_stop, khop=k_hop, tcode=t_hop - 0.5 / FREF, phd0=0.49)]
+    # It lasts 480 ns: from the preset the slow loop rings (damping about 0.7, natural frequency about 2.8 MHz where
+    # Kvco is lowest) and its mean over the last 20 reference cycles fell below 20 ppm only after about 360 ns
+    # (slow, run by hand: 45.6 ppm at 320 ns, 19.0 at 400, 4.3 at 480, 0.5 at 640).
+    settle_stop = 480e-9
+    # (c) the transistor run's start voltage is solved on the transistor top itself (the ring fit the settling run
+    # locks with is taken with an ideal bias current: at slow the transistor ring ran 1.4 % above it), from the
+    # fit's voltage for 6 GHz with the DAC's code-2 current. The chain goes first: it is the longest.
+    guess = vctrl_for(fit, F_LOCK - fit["ki"] * dac_current(c, CODE_HOP, TRIM_MID, band))
+    figures["tr_start_guess_v"] = guess
+    n, vc, t_fstep, t_stop = modelbench.freq_step_setup(fit)
     start = time.time()
-    settle, hop = c.each(lambda r: settle_run(c, fit=fit, band=band, **r), runs)
-    figures["settling_form_run_s"] = time.time() - start
+
+    def chain():
+        solved = transistor.solve_start(c, band, guess)
+        return transistor.transistor_run(c, band, solved, time.time() - start)
+
+    jobs = [part(c, "transistor run", chain),
+            lambda: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2, 1.5e-9,
+                               settle_stop),
+            lambda: modelbench.freq_step_run(c, fit, band, vc, n, t_fstep, t_stop),
+            # second design review, case S1: fb counted with pre high and the counter released
+            part(c, "band count", lambda: transistor.band_count(c, band))]
+    tr, settle, fstep, counted = c.each(lambda run: run(), jobs)
+    figures["loop_runs_s"] = time.time() - start
 
     ppm, f_end = lock_ppm(settle, N_LOCK, settle_stop)
     figures.update({"lock_ppm": ppm, "settle_f_ghz": f_end / 1e9, "vctrl_lock_v": float(settle["vctrl"][-1])})
-
-    ends, fs = per_reference_cycle(hop, c.vdd, 0.0)
-    before = fs[(ends > t_hop - 6 / FREF) & (ends <= t_hop)]
-    figures["hop_from_ppm"] = abs(before.mean() / F_BASE - 1) * 1e6
-    try:  # a figure without a row: a hop that has not settled by the run's end is said so, not made a failure
-        figures["hop_200ppm_ns"] = measure.settling_time(ends, fs, F_LOCK, 200, t_hop) * 1e9
-        figures["hop_settled"] = 1
-    except measure.MeasureError:
-        figures["hop_settled"] = 0
-    i_before = float(np.mean(hop["idac"][(hop["t"] > t_hop - 8e-9) & (hop["t"] < t_hop - 1e-9)]))
-    i_after = float(np.mean(hop["idac"][(hop["t"] > t_hop + 1e-9) & (hop["t"] < t_hop + 8e-9)]))
-    figures["hop_step_err_pct"] = (fit["ki"] * (i_after - i_before) / (F_LOCK - F_BASE) - 1) * 100
-
-    figures.update(transistor.transistor_stage(c, band, float(settle["vctrl"][-1]), float(settle["n1"][-1])))
+    figures.update(tr)
+    figures.update(counted)
+    # the model against the settling run (phase step) and the frequency-step run (rows model_phase_step and
+    # model_freq_step)
+    figures.update(modelbench.loop_rows(c, figures, settle, fit, band, w=fstep))
     return figures
 
 
@@ -96,5 +112,9 @@ def blocks(c):
     passed = [m for m, ok in zip(tried, c.each(lambda m: divides(c, f_max * (1 + m / 100)), tried)) if ok]
     # the margin is the largest tried margin at which both dividers still divide; none at all prints -100
     figures["div_margin_pct"] = max(passed) if passed and passed[0] == tried[0] else -100.0
-    figures.update(supply.supply_jitter(c))
+    figures.update(part(c, "supply ripple", lambda: supply.supply_jitter(c))())
+    # rows gain_error and gain_error_untrimmed (8 mismatch seeds)
+    figures.update(part(c, "mismatch loop", lambda: mismatch.gain_error(c))())
+    # row hop_settle (the model)
+    figures.update(part(c, "model", lambda: modelbench.blocks_rows(c, figures))())
     return figures

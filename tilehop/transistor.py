@@ -5,7 +5,8 @@ import time
 import numpy as np
 
 from tilehop import measure
-from tilehop.bench import CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, find_band
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, find_band, ring_f,
+                           window)
 
 
 def full(c, tstop=400e-9):
@@ -13,7 +14,7 @@ def full(c, tstop=400e-9):
     error, for tstop; prints the lock figure over the last 20 reference cycles and the run time (outside CI)."""
     band = find_band(c, F_BASE)
     p = top_inputs(band)
-    p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, tpre=1.5e-9, tstop=tstop)
+    p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=1.5e-9, tstop=tstop)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "full", **p)
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
@@ -24,8 +25,9 @@ def full(c, tstop=400e-9):
 
 # ---------------------------------------------------------------- transistor run
 def top_inputs(band):
-    """benches/loop_tr.sp's static inputs for the 6 GHz lock: band, DAC code 2, mid trim, P = 12."""
+    """benches/loop_tr.sp's static inputs for the 6 GHz lock: band, DAC code 2, mid trim, P = 12, no pre pulse."""
     p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p["pre0"] = 0
     p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
     p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
     p.update({f"pp{k}": v for k, v in enumerate(bits(N_LOCK // 2, 4))})
@@ -33,33 +35,113 @@ def top_inputs(band):
 
 
 OFFSET = 60e-12
-T_HOLD = 0.85e-9
+T_HOLD = 2.35e-9
+# The open-loop window of a transistor run: from T_OPEN to the first reference edge, while the PFD has seen no edge
+# yet and vctrl holds on the filter: the ring at the start voltage with the top's own loads. After the kick the ring's
+# frequency falls about 6 % within 1 ns and then creeps down, by about 150 ppm a nanosecond at 3 to 6 ns and still
+# after (open-loop runs at slow; in the slow transistor run the loop raised vctrl by 1.35 mV over the ten cycles to
+# hold it, about 1,400 ppm of ring frequency at the slow Kvco). A run counts as started in lock only
+# when that window's mean output frequency lies within WINDOW_PPM of N times the reference; the start voltage is
+# solved to SOLVE_PPM on the same top before the run.
+T_OPEN = 3.0e-9
+WINDOW_PPM = 50.0
+SOLVE_PPM = 20.0
+SOLVE_STEP_V = 4e-3
+SOLVE_RUNS = 5
 
 
-def transistor_stage(c, band, vcinit, vc1init):
-    """(c) every block on transistors from the settling run's locked filter voltages, with a preset phase offset.
+def open_loop_ppm(t, out, vdd, t0, t1, n):
+    """Mean output frequency over [t0, t1] against n times the reference, in ppm (signed), and the edges used."""
+    edges = measure.crossings(t, out, vdd / 2, "rise")
+    edges = edges[(edges >= t0) & (edges <= t1)]
+    if len(edges) < 10:
+        raise measure.MeasureError(f"{len(edges)} output edges in the open-loop window [{t0}, {t1}], fewer than 10")
+    return (measure.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
 
-    The counter is released at T_HOLD; its first edge comes P prescaler cycles later. A first run without any
-    reference edge finds that edge's time (the runs are deterministic); the second run puts its first reference
-    edge OFFSET before it, so the divider starts OFFSET late, and goes on for ten reference cycles and a little."""
+
+def start_run(c, band, v, label):
+    """The analog top with the loop open (no reference edge; the counter released at T_HOLD) from vctrl = v on both
+    filter nodes: the open-loop ppm against N_LOCK times the reference, and the counter's first edge."""
     p = top_inputs(band)
-    p.update(vcinit=vcinit, vc1init=vc1init, thold=T_HOLD)
-    start = time.time()
-    _, folder = c.run("loop_tr.sp", "transistor_start", **p, tref0=1e-6, tstop=T_HOLD + 5.5e-9)
+    p.update(vcinit=v, vc1init=v, thold=T_HOLD)
+    _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + 5.5e-9)
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > T_HOLD]
     if not len(fb_e):
         raise measure.MeasureError("the counter gave no edge within 5.5 ns of its release")
-    tref0 = float(fb_e[0]) - OFFSET
+    # the window ends before the counter's first edge, whose DN pulse (no reference edge) pulls vctrl down
+    ppm, _ = open_loop_ppm(t, out, c.vdd, T_OPEN, float(fb_e[0]) - 20e-12, N_LOCK)
+    return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
+
+
+def solve_start(c, band, v_guess):
+    """The control voltage at which the transistor top runs at N_LOCK times the reference: two open-loop runs
+    SOLVE_STEP_V either side of v_guess side by side, then secant steps on the two points nearest the target until
+    one lies within SOLVE_PPM (else the nearest, if within WINDOW_PPM). Returns that run's result and every run's
+    (v, ppm)."""
+    lo, hi = window(c)
+    tried = c.each(lambda v: start_run(c, band, v, f"start_{v:.4f}"), [v_guess - SOLVE_STEP_V, v_guess + SOLVE_STEP_V])
+    for _ in range(SOLVE_RUNS):
+        best = [r for r in tried if abs(r["ppm"]) <= SOLVE_PPM]
+        if best:
+            return best[0], tried
+        a, b = sorted(tried, key=lambda r: abs(r["ppm"]))[:2]
+        if a["ppm"] == b["ppm"]:
+            raise measure.MeasureError("the open-loop runs gave the same frequency at two control voltages")
+        v = a["v"] - a["ppm"] * (b["v"] - a["v"]) / (b["ppm"] - a["ppm"])
+        if not lo <= v <= hi:
+            raise measure.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
+        tried.append(start_run(c, band, v, f"start_{v:.6f}"))
+    # at fast the open-loop figure repeats only within about 100 ppm between runs some 10 to 40 uV apart (time-step
+    # noise on the edges of a 3 ns window), so the secant may end without reaching SOLVE_PPM: then the nearest run,
+    # if it lies within WINDOW_PPM (the transistor run holds its own open-loop window to that bound again)
+    best = min(tried, key=lambda r: abs(r["ppm"]))
+    if abs(best["ppm"]) <= WINDOW_PPM:
+        return best, tried
+    raise measure.MeasureError(f"no start voltage within {WINDOW_PPM} ppm after {len(tried)} open-loop runs: "
+                               + ", ".join(f"{r['v']:.5f} V {r['ppm']:+.1f} ppm" for r in tried))
+
+
+def transistor_stage(c, band, v_guess):
+    """(c) every block on transistors, started in lock with a preset phase offset: the start voltage solved on the
+    transistor top itself (solve_start, from v_guess), then the transistor run from it (transistor_run)."""
+    start = time.time()
+    solved = solve_start(c, band, v_guess)
+    return transistor_run(c, band, solved, time.time() - start)
+
+
+def transistor_run(c, band, solved, solve_s):
+    """The transistor run from solve_start's result: both filter nodes at the solved voltage; the counter released at
+    T_HOLD, its first edge P prescaler cycles later (as the open-loop run at that voltage found it; the runs are
+    deterministic); the first reference edge OFFSET before that edge, so the divider starts OFFSET late; ten
+    reference cycles and a little."""
+    found, tried = solved
+    figures = {"tr_start_v": found["v"], "tr_start_ppm": found["ppm"], "tr_start_runs": len(tried),
+               "tr_start_run_s": solve_s}
+    p = top_inputs(band)
+    p.update(vcinit=found["v"], vc1init=found["v"], thold=T_HOLD)
+    tref0 = found["fb0"] - OFFSET
+    start = time.time()
     _, folder = c.run("loop_tr.sp", "transistor", **p, tref0=tref0, tstop=tref0 + 10.2 / FREF)
-    figures = transistor_figures(folder, c.vdd, N_LOCK, T_HOLD)
+    figures.update(transistor_figures(folder, c.vdd, N_LOCK, T_HOLD, tref0))
     figures["transistor_run_s"] = time.time() - start
     return figures
 
 
-def transistor_figures(folder, vdd, n, t_release):
-    """Count, correction, spur and power of a transistor run, from its wrdata file.
+def transistor_figures(folder, vdd, n, t_release, t_ref0):
+    """Count, correction, spur and power of a transistor run, from its wrdata file (see run_figures)."""
+    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    return run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0)
+
+
+def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
+    """Count, correction, spur and power of a transistor run, refused unless the run started in lock.
+
+    In lock: the open-loop window (T_OPEN to 10 ps before the first reference edge at t_ref0) has its mean output
+    frequency within WINDOW_PPM of n times the reference, and the ten-cycle window's mean lies within WINDOW_PPM plus
+    what removing twice the preset offset can move it (a run that pulls in moves far more); either miss raises
+    MeasureError with the figure, so that the bench fails rather than printing the figures.
 
     The first reference edge with a divider edge of its own after the counter's release opens the ten-cycle
     window: its phase error is the preset offset, and the error ten reference edges later is what is left of it.
@@ -67,11 +149,17 @@ def transistor_figures(folder, vdd, n, t_release):
     between output edges and rounded to whole cycles (so that an output edge lying within a few ps of a reference
     edge does not make the count depend on the offset's correction); the spur is the 250 MHz phase modulation of the
     output's edges over the window (a quadratic settling trend removed); power is the mean over the window."""
-    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    open_ppm, _ = open_loop_ppm(t, out, vdd, T_OPEN, t_ref0 - 10e-12, n)
+    if abs(open_ppm) > WINDOW_PPM:
+        raise measure.MeasureError(f"not started in lock: the open-loop window runs {open_ppm:+.1f} ppm from "
+                                   f"{n} x fref (bound {WINDOW_PPM:.0f} ppm); count, correction, spur and power "
+                                   "refused")
     ref_e = measure.crossings(t, ref, vdd / 2, "rise")
     fb_e = measure.crossings(t, fb, vdd / 2, "rise")
     fb_e = fb_e[fb_e > t_release]
     out_e = measure.crossings(t, out, vdd / 2, "rise")
+    if not len(fb_e):
+        raise measure.MeasureError("the counter gave no edge after its release")
     first = ref_e[np.argmin(abs(ref_e - fb_e[0]))]
     window = ref_e[ref_e >= first - 1e-12]
     if len(window) < 11:
@@ -82,7 +170,15 @@ def transistor_figures(folder, vdd, n, t_release):
     if len(errors) < 11:
         raise measure.MeasureError("a reference edge of the window has no divider edge of its own")
     cycles = measure.cycles_between(out_e, t0, t10)
-    return {"tr_count_err": abs(round(cycles) - 10 * n),
+    window_ppm = (cycles / (10 * n) - 1) * 1e6
+    allowance = WINDOW_PPM + 2 * abs(errors[0]) / (t10 - t0) * 1e6
+    if abs(window_ppm) > allowance:
+        raise measure.MeasureError(f"not in lock over the ten cycles: their mean output frequency runs "
+                                   f"{window_ppm:+.0f} ppm from {n} x fref, beyond the {allowance:.0f} ppm that the "
+                                   "preset offset's removal explains; count, correction, spur and power refused")
+    return {"tr_open_ppm": open_ppm,
+            "tr_window_ppm": window_ppm,
+            "tr_count_err": abs(round(cycles) - 10 * n),
             "tr_cycles": cycles,
             "tr_offset_start_ps": errors[0] * 1e12,
             "tr_offset_end_ps": errors[10] * 1e12,
@@ -90,3 +186,45 @@ def transistor_figures(folder, vdd, n, t_release):
             "spur_dbc": measure.spur_dbc(out_e[(out_e >= t0) & (out_e <= t10)], FREF),
             "power_mw": measure.power_mw(t, -idd, vdd, t0, t10),
             "tr_f_ghz": measure.frequency(out_e[(out_e >= t0) & (out_e <= t10)]) / 1e9}
+
+
+# ---------------------------------------------------------------- band count (second design review, case S1)
+COUNT_P = 6
+COUNT_CYCLES = 4
+
+
+def band_count(c, band):
+    """benches/band_count.sp at one band: pre high holds the PFD and the filter at vpre, hold releases the counter
+    (P = COUNT_P, DAC code 0) and fb is counted over COUNT_CYCLES reference cycles. Prints the whole rising edges of
+    fb in the window, the count the ring bench predicts at the run's vpre (ring_f at that voltage, ideal bias), the
+    count the run's own output predicts (its cycles over N), and vctrl's largest distance from vpre in the window."""
+    p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
+    p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
+    p.update({f"pp{k}": v for k, v in enumerate(bits(COUNT_P, 4))})
+    tref0 = 4e-9
+    start = time.time()
+    _, folder = c.run("band_count.sp", f"band_count_b{band}", **p, thold=1e-9, tref0=tref0,
+                      tstop=tref0 + (COUNT_CYCLES + 0.1) / FREF)
+    took = time.time() - start
+    t, (ref, fb, out, vctrl, vpre) = measure.read_wrdata(folder / "count.txt", 5)
+    figures = count_figures(t, ref, fb, out, vctrl, vpre, c.vdd, 2 * COUNT_P)
+    figures["band_count_expected"] = (ring_f(c, band, round(figures["band_vpre_v"], 4)) * COUNT_CYCLES / FREF
+                                      / (2 * COUNT_P))
+    figures["band_count_run_s"] = took
+    return figures
+
+
+def count_figures(t, ref, fb, out, vctrl, vpre, vdd, n):
+    """fb's whole rising edges over the first COUNT_CYCLES reference cycles, the output's cycles over n in the same
+    window, vctrl's largest distance from vpre there (mV) and the mean vpre."""
+    ref_e = measure.crossings(t, ref, vdd / 2, "rise")
+    if len(ref_e) < COUNT_CYCLES + 1:
+        raise measure.MeasureError(f"{len(ref_e)} reference edges, not the {COUNT_CYCLES + 1} the window needs")
+    t0, t1 = ref_e[0], ref_e[COUNT_CYCLES]
+    fb_e = measure.crossings(t, fb, vdd / 2, "rise")
+    out_e = measure.crossings(t, out, vdd / 2, "rise")
+    keep = (t >= t0) & (t <= t1)
+    return {"band_count": measure.count_cycles(fb_e, t0, t1),
+            "band_count_out": measure.cycles_between(out_e, t0, t1) / n,
+            "band_vctrl_dist_mv": float(np.max(np.abs(vctrl[keep] - vpre[keep]))) * 1e3,
+            "band_vpre_v": float(np.mean(vpre[keep]))}

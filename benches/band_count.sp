@@ -1,0 +1,111 @@
+* band count: the analog top on transistors as band search uses it (second design review, case S1): pre stays high,
+* so the PFD is held reset and the filter ties vctrl and its C1 node to vpre, while hold releases the counter at
+* thold and fb runs; the logic would count fb against the reference. The run gives fb, ref, out and vctrl, and the
+* bench counts fb's rising edges over whole reference cycles against what the ring at vpre predicts.
+* Inputs as band search sets them: the band under test, DAC code 0, mid trim, the counter's ratio P (pp3..pp0).
+* Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
+.include "header.spice"
+.include "cells.spice"
+.include "top.spice"
+.param fref = 250e6
+.param tref0 = 2n
+.param thold = 1.85n
+.param tstop = 20n
+.param bb0 = 1
+.param bb1 = 1
+.param bb2 = 1
+.param bb3 = 1
+.param tt0 = 0
+.param tt1 = 0
+.param tt2 = 0
+.param tt3 = 0
+.param tt4 = 0
+.param tt5 = 1
+.param pp0 = 0
+.param pp1 = 1
+.param pp2 = 1
+.param pp3 = 0
+
+* the IP's supply (its current is the IP's power)
+Vdd vdd 0 {vdd}
+
+* reference: 250 MHz with 20 ps edges through 300 ohm
+Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
+Rref refs ref 300
+* pre high for the whole run (band search holds the PFD and the filter); hold: the counter held until thold
+Vpre pres 0 {vdd}
+Rpre pres pre 1k
+Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
+Rhold holds hold 1k
+Rpd pd 0 1k
+* static codes through 1 kohm; DAC code 0
+Vb0 b0s 0 {bb0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bb1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bb2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bb3*vdd}
+Rb3 b3s b3 1k
+Vc0 c0s 0 0
+Rc0 c0s c0 1k
+Vc1 c1s 0 0
+Rc1 c1s c1 1k
+Vc2 c2s 0 0
+Rc2 c2s c2 1k
+Vc3 c3s 0 0
+Rc3 c3s c3 1k
+Vt0 t0s 0 {tt0*vdd}
+Rt0 t0s t0 1k
+Vt1 t1s 0 {tt1*vdd}
+Rt1 t1s t1 1k
+Vt2 t2s 0 {tt2*vdd}
+Rt2 t2s t2 1k
+Vt3 t3s 0 {tt3*vdd}
+Rt3 t3s t3 1k
+Vt4 t4s 0 {tt4*vdd}
+Rt4 t4s t4 1k
+Vt5 t5s 0 {tt5*vdd}
+Rt5 t5s t5 1k
+Vp0 p0s 0 {pp0*vdd}
+Rp0 p0s p0 1k
+Vp1 p1s 0 {pp1*vdd}
+Rp1 p1s p1 1k
+Vp2 p2s 0 {pp2*vdd}
+Rp2 p2s p2 1k
+Vp3 p3s 0 {pp3*vdd}
+Rp3 p3s p3 1k
+
+Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog
+Cout out 0 10f
+Cfb fb 0 0.5f
+Cearly early 0 0.5f
+
+* the counter's seven static flip-flops at the state that hold gives them (master node m = D, slave node s = not D):
+* the count register at its load value P (P = 6..12 as used here, so the load value is P itself), pre_r = 1,
+* ld_r = 0, out_r = 0. Without these the operating point solves seven bistable latches from a zero guess: their
+* metastable point has the highest loop gain at -40 C, Newton and gmin stepping fail for the whole top at every
+* corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
+* any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
+* start: the filter's nodes at vpre from the operating point (pre high); the DAC's register holds code 0 from the
+* start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
+.ic v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
++ v(xtop.xring.n1)=0 v(xtop.xring.n2)={vdd} v(xtop.xring.n3)=0
++ v(xtop.xdac.gi0)={vdd} v(xtop.xdac.gd0)=0
++ v(xtop.xdac.gi1)={vdd} v(xtop.xdac.gd1)=0
++ v(xtop.xdac.gi2)={vdd} v(xtop.xdac.gd2)=0
++ v(xtop.xdac.gi3)={vdd} v(xtop.xdac.gd3)=0
++ v(xtop.xcnt.xf0.m)={pp0*vdd} v(xtop.xcnt.xf0.s)={(1-pp0)*vdd}
++ v(xtop.xcnt.xf1.m)={pp1*vdd} v(xtop.xcnt.xf1.s)={(1-pp1)*vdd}
++ v(xtop.xcnt.xf2.m)={pp2*vdd} v(xtop.xcnt.xf2.s)={(1-pp2)*vdd}
++ v(xtop.xcnt.xf3.m)={pp3*vdd} v(xtop.xcnt.xf3.s)={(1-pp3)*vdd}
++ v(xtop.xcnt.xfp.m)={vdd} v(xtop.xcnt.xfp.s)=0
++ v(xtop.xcnt.xfl.m)=0 v(xtop.xcnt.xfl.s)={vdd}
++ v(xtop.xcnt.xfo.m)=0 v(xtop.xcnt.xfo.s)={vdd}
+.tran 1p {tstop} 0 3p
+.control
+run
+wrdata count.txt v(ref) v(fb) v(out) v(xtop.vctrl) v(xtop.vpre)
+echo deck finished
+.endc
+.end

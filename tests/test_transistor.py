@@ -1,0 +1,134 @@
+"""Tests of tilehop.transistor's figures: the in-lock gate, the open-loop ppm, and the count and correction, on
+synthetic waveforms of a transistor run (reference, divider and output edges made from known phases)."""
+import numpy as np
+import pytest
+
+from tilehop import transistor
+from tilehop.measure import MeasureError
+
+VDD = 0.7
+FREF = 250e6
+N = 24
+T_REF0 = 5.9e-9
+OFFSET = 60e-12
+DT = 0.5e-12
+
+
+def square(phase):
+    """Rail-to-rail wave that rises where phase is a whole number (edges about 4 ps wide at 6 GHz)."""
+    return VDD / 2 * (1 + np.tanh(30 * np.sin(2 * np.pi * phase)))
+
+
+def run(open_ppm=0.0, lock_ppm=0.0, corrected=0.0, t_end=T_REF0 + 10.3 / FREF):
+    """Waveforms of a run: the output at N fref (1 + open_ppm) before the first reference edge and N fref
+    (1 + lock_ppm) after it, plus a phase step that moves the divider by `corrected` seconds (earlier) spread evenly
+    over the ten cycles; the divider's first edge comes OFFSET after the first reference edge."""
+    t = np.arange(0, t_end, DT)
+    f = N * FREF
+    t_fb0 = T_REF0 + OFFSET
+    rate = np.where(t < T_REF0, f * (1 + open_ppm * 1e-6), f * (1 + lock_ppm * 1e-6))
+    ramp = np.clip((t - T_REF0) / (10 / FREF), 0, 1) * corrected * f
+    phase_out = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * DT)]) + ramp
+    phase_out -= np.interp(t_fb0, t, phase_out)
+    out = square(phase_out)
+    fb = np.where(t > T_REF0 - 1e-9, square(phase_out / N), 0.0)
+    ref = np.where(t >= T_REF0 - 0.25 / FREF, square(FREF * (t - T_REF0)), 0.0)
+    idd = np.full(t.shape, -10e-3)
+    return t, ref, fb, out, idd
+
+
+def figures(**kw):
+    t, ref, fb, out, idd = run(**kw)
+    return transistor.run_figures(t, ref, fb, out, idd, VDD, N, 1.85e-9, T_REF0)
+
+
+def test_in_lock_run_counts_and_corrects():
+    got = figures(corrected=30e-12)
+    assert got["tr_count_err"] == 0
+    assert abs(got["tr_open_ppm"]) < 5
+    assert got["tr_offset_start_ps"] == pytest.approx(60, abs=1)
+    assert got["tr_offset_end_ps"] == pytest.approx(30, abs=1.5)
+    assert got["tr_correction_pct"] == pytest.approx(50, abs=3)
+    # removing 30 ps over 40 ns moves the window's mean by +750 ppm (the output ran ahead)
+    assert got["tr_window_ppm"] == pytest.approx(750, abs=40)
+    assert got["power_mw"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_open_loop_ppm_known_offset_and_sign():
+    t, ref, fb, out, idd = run(open_ppm=300)
+    ppm, edges = transistor.open_loop_ppm(t, out, VDD, 1e-9, T_REF0 - 10e-12, N)
+    assert ppm == pytest.approx(300, abs=10)
+    assert edges > 20
+    t, ref, fb, out, idd = run(open_ppm=-300)
+    assert transistor.open_loop_ppm(t, out, VDD, 1e-9, T_REF0 - 10e-12, N)[0] == pytest.approx(-300, abs=10)
+
+
+def test_refused_when_not_started_in_lock():
+    for ppm in (2 * transistor.WINDOW_PPM, -2 * transistor.WINDOW_PPM):
+        with pytest.raises(MeasureError, match="not started in lock"):
+            figures(open_ppm=ppm)
+
+
+def test_refused_when_pulling_in_over_the_window():
+    # started in lock, but the output runs 1 % fast over the ten cycles (a pull-in, as the slow run did)
+    with pytest.raises(MeasureError, match="not in lock over the ten cycles"):
+        figures(lock_ppm=1e4)
+
+
+def test_too_short_run_raises():
+    with pytest.raises(MeasureError):
+        figures(t_end=T_REF0 + 5 / FREF)
+
+
+def test_no_output_edges_raises():
+    t, ref, fb, out, idd = run()
+    with pytest.raises(MeasureError):
+        transistor.open_loop_ppm(t, np.zeros_like(out), VDD, 1e-9, T_REF0, N)
+
+
+def test_count_figures_known_counts():
+    t = np.arange(0, 21e-9, DT)
+    f_out = 5.5e9
+    out = square(f_out * t)
+    fb = square(f_out * t / 12)
+    ref = np.where(t >= 3.5e-9, square(FREF * (t - 4e-9)), 0.0)
+    vpre = np.full(t.shape, 0.35)
+    vctrl = vpre + np.where((t > 10e-9) & (t < 11e-9), 2e-3, 0.0) + np.where(t > 20.5e-9, 9e-3, 0.0)
+    got = transistor.count_figures(t, ref, fb, out, vctrl, vpre, VDD, 12)
+    # fb at 458.3 MHz over 16 ns: edges at k * 2.18 ns, 4 ns <= t < 20 ns holds k = 2..9
+    assert got["band_count"] == 8
+    assert got["band_count_out"] == pytest.approx(16e-9 * f_out / 12, abs=0.01)
+    assert got["band_vctrl_dist_mv"] == pytest.approx(2.0, abs=0.01)
+    assert got["band_vpre_v"] == pytest.approx(0.35)
+
+
+def test_count_figures_without_reference_raises():
+    t = np.arange(0, 21e-9, DT)
+    with pytest.raises(MeasureError):
+        transistor.count_figures(t, np.zeros_like(t), square(t * 4e8), square(t * 5e9), t * 0, t * 0, VDD, 12)
+
+
+class FakeCorner:
+    """Stands in for tilehop.bench.Corner: runs nothing, its window is the slow corner's."""
+    vdd = 0.665
+
+    def each(self, function, items):
+        return [function(item) for item in items]
+
+
+def test_solve_start_finds_the_voltage_of_a_curved_ring(monkeypatch):
+    # open-loop ppm of a ring with the slope (550 ppm/mV) and curvature of the slow corner, on target at 0.35 V
+    def fake_run(c, band, v, label):
+        return {"v": v, "ppm": 550e3 * (v - 0.35) - 2.0e6 * (v - 0.35) ** 2, "fb0": 6.2e-9}
+    monkeypatch.setattr(transistor, "start_run", fake_run)
+    found, tried = transistor.solve_start(FakeCorner(), 14, 0.362)
+    assert abs(found["ppm"]) <= transistor.SOLVE_PPM
+    assert found["v"] == pytest.approx(0.35, abs=1e-4)
+    assert len(tried) <= 5
+
+
+def test_solve_start_refuses_a_voltage_outside_the_window(monkeypatch):
+    monkeypatch.setattr(transistor, "start_run",
+                        lambda c, band, v, label: {"v": v, "ppm": 1e4 + 100 * v, "fb0": 6e-9})
+    with pytest.raises(MeasureError):
+        transistor.solve_start(FakeCorner(), 14, 0.36)

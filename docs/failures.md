@@ -44,6 +44,29 @@ devices at 125 C) spanned only 22 % per band, below the 28 % needed. Fix: both p
 less degeneration (NMOS 14 fins / 1.2 kohm, PMOS 42 fins / 0.6 kohm) and the fixed PMOS copy cut to 40 fins, so
 the V2I swing is a larger share of the total; slow now spans 30 % or more, at the cost of a large Kvco at fast.
 
+### 8. Supply ripple through the V2I's reference (design review L3)
+Failed: supply_jitter 4.7 / 26.8 / 20.2 ps at typ / slow / fast against 12. Cause: the V2I's reference (vdd/2
+from 40 kohm, decoupled 0.5 pF to vdd and 0.5 pF to vss) carried half the ripple at 100 MHz while vctrl sits on
+capacitors to vss: -6.6 / -3.4 / -9.9 GHz/V through ref alone (split by path: each group's supply stepped by
++-10 mV and the frequency read 1 ns later), cancelled only at typ by the fixed compensation device. Fix: the
+reference's capacitor to vss, the compensation device removed, and 4 pF on the summing node (to vss) and on the
+PMOS starvers' gate line (to vdd): 10.8 / 17.3 / 7.9 ps (ring_supply deck, run by hand). Slow is still missed.
+
+### 9. Supply gain left at the slow corner (open)
+Failed: with the reference fixed, everything left raises the frequency with vdd and is largest at slow (whole
+supply +7.0 / +11.5 / +2.5 GHz/V at typ / slow / fast before the decoupling). Cause: the V2I's PMOS output
+conductance (+4.3 GHz/V at slow) and the starvers, whose gate lines the stages kick at 6 GHz (a 10 mV supply step
+moved vbp by only 6 mV and idac by 3.9 mV at slow) so that the starvers turn the ripple into extra current. A
+device that tracks the bias or ki cannot cancel it, since those get weaker at slow. Tried without success at slow:
+wider or slvt starvers, larger inverter PMOS, half the fixed capacitance, a replica reference for the PMOS
+starvers, a self-cascode on the vbp mirror, double-length V2I PMOS devices. Fix: not found yet; more decoupling
+costs start-up time in every deck, or the summing node and vbp need more headroom at 0.665 V and 125 C.
+
+### 10. Supply deck off 6 GHz by up to 5 %
+Failed: the supply deck's ring ran at 5.64 GHz at fast and 6.29 at slow. Cause: its control voltage came from the
+ring deck's fit, taken with an ideal 20 uA bias and without the decoupling's start-up. Fix: a secant search on the
+supply deck's own ring without ripple; the ripple run now lies within 0.2 % of 6 GHz.
+
 ## DAC
 
 
@@ -99,6 +122,58 @@ edges into the off and on idac switches: a doublet of about +8/-10 uA for a few 
 (typ, the old buffered design 0.2 uA), which the old overshoot window read as a 19 % overshoot. Its net charge
 is about 0.001 fC (ldfall_q_fc of benches/dac_step.sp, which now measures it apart from the step's own
 overshoot). Not fixed: a gi buffer per bit would remove it, and sharpen the slow-corner rise, at 8 more devices.
+
+### Code-2 step spread of 27 % under mismatch (design review L1)
+Failed: with DELVTRAND of 15 mV on every device, the code-2 step spread with a sigma of 27 % over 8 seeds and a
+weight-8 trim cell was 1-2 LSB off. Cause: every weight and diode was one device pair at gm/Id 20 to 25, and the
+specification's mismatch is per device whatever its fins. Fix: unit instances, each with its own source resistor,
+and half-LSB trim devices; the step's sigma is now 8 % at typ and 5 % at slow (DAC alone, 8 seeds, run by hand).
+
+### Untrimmed gain 35 % low at the slow corner (design review L2)
+Failed: on the 4.5/5.0 GHz pair the untrimmed step was -35 % at slow and +18 % at fast, against a trim reach of
+0.50 to 1.48 of mid. Cause: the ring's Hz per ampere follows the devices' drive (at band 12, slow gives 0.57 of
+typ: process 1.24, temperature 1.21, supply 1.16, capacitance 1.09), while the DAC followed only the bias current;
+the band law and the bias were within 5 %. Fix: the ibp diodes sit over a triode device whose resistance follows
+drive (1.62 times at slow, 0.67 at fast) against resistor-degenerated band units: +11.5 / +3.3 / +13.7 %
+untrimmed at typ / slow / fast (DAC deck and ring fit, run by hand).
+
+### Output ratio 11 to 15 % low at the slow corner
+Failed: the output units delivered 11-15 % less than the pt diode's ratio at slow. Cause: the pt diode sat at
+|Vds| = Vsg while the outputs had only about 0.12 V under the summing node. Fix: a drain-side slvt device in each
+pt diode device, and 24-fin steering switches.
+
+### Band stage short at the slow corner in low bands
+Failed: band 0 at slow came out about 25 % under the band law. Cause: nb sat too high for the band units. Fix:
+slvt devices in the NMOS trim stage (+60 mV of headroom). Part of the shortfall remains (110.7 against 147.6 uA at
+band 0): the output's headroom at slow is only vdd - v(idac), about 0.2 V, which also caps the upward trim at 1.28
+times mid there. The 4.5/5.0 GHz pair is inside the reach; the 3.0/3.5 GHz pairs at slow are not (open).
+
+### Half-LSB trim devices carried 25 % too much
+Failed: mid trim read 14 % high. Cause: a 1-fin device at half the current with twice the resistor is not half a
+unit. Fix: 2-fin LSB devices and 1-fin halves, so that nfin times R is the same in every device of a mirror; a
+test of the generator now checks that product.
+
+## Mismatch (the gain_error rows)
+
+### Gain error 41 to 71 % after trim: the bias cell under mismatch
+Failed: the mismatch loop (8 seeds, delvtrand of 15 mV sigma on every device of a flattened copy of the bias cell,
+DAC and ring; tilehop.mismatch run by hand at typ, slow and fast, 2026-12-20) gave gain_err_pct 70.8 / 40.8 /
+65.7 %, with trims at 0 or 63 in most seeds. Cause: the constant-gm core's current rests on dVgs = n Ut ln 4, about
+45 mV, against 15 mV per device, and every core and output device was one instance: ibp spread 0.53 to 32.7 uA and
+ib 2.0 to 55 uA over the seeds (about 10 and 20 uA nominal), beyond any trim. With the bias cell left without
+mismatch, 7 of 8 seeds at slow trimmed to within 1.3 %. Fix: see the bias cell's entry below.
+
+### Gain error of one seed with a nominal bias: the ring's starving mirrors
+Failed: at slow with the bias cell left without mismatch, seed 5 stayed at -42 % after trim (-57 % raw): its
+ring's gain per ampere between the pair was 2.96 GHz/mA against 6.0 nominal. Cause (suspected, not yet checked
+device by device): the ring's summing and starving mirrors (NSUM, NMP, NPB and the starvers) are single devices, so
+their ratios spread by tens of percent under 15 mV per device. Fix: not made yet (open).
+
+### Trim step of 4.2 to 4.6 % at the 7 to 8 carry
+Failed: in seeds with a normal bias cell, the worst adjacent trim step was 4.2-4.6 % of the gain, at the carry
+from the binary 4/2/1 pairs into a weight-8 cell (review R9), above the 3.1 % step at trim 0. After the search's
++-2 check the error left in those seeds was 1.3 % or less. Fix: none needed for the row; a finer split of the
+binary bits would shrink the step.
 
 ## Prescaler and counter
 

@@ -11,10 +11,21 @@
    ring and divider chain as a phase integrator whose frequency is a quadratic in vctrl plus a slope per ampere
    of DAC current, fitted to the ring bench at the same corner (five control voltages and one added current, in
    the band that band search would pick for the 5.5/6.0 GHz pair). The divider's phase sets fb and ld.
-3. **Transistor run** (`benches/loop_tr.sp` on `top/tilehop_analog.sp`): every block on transistors, the filter's
-   two nodes started at the settling run's final voltages, the DAC's register at code 2, the counter held until
-   a time that puts its first edge near a reference edge (the preset phase offset), ten reference cycles after
-   that first edge. It gives the count, the correction, the spur and the power.
+3. **Transistor run** (`benches/loop_tr.sp` on `top/tilehop_analog.sp`): every block on transistors. Its start
+   voltage is solved on the transistor top itself, not taken from the settling run's fit (that fit is taken with an
+   ideal 20 µA bias; at slow the transistor ring ran 1.4 % above it at the settling run's lock voltage): open-loop
+   runs of the same deck (no reference edge, the counter released at 2.35 ns, both filter nodes at one voltage) give
+   the ring's mean frequency from 3 ns to the counter's first edge, and secant steps from two runs 4 mV either side
+   of the ring fit's voltage for 6 GHz with the DAC's code-2 current (run beside the settling and hop runs) move
+   the voltage until it lies within 20 ppm of N fref. The transistor run
+   then starts there, the DAC's register at code 2 and the counter's flip-flops at their held state, the counter
+   held until 2.35 ns and the first reference edge put 60 ps before the counter's first edge (the preset phase
+   offset), ten reference cycles after that edge. It gives the count, the correction, the spur and the power, and
+   refuses them (the bench fails) unless the run started in lock: the open-loop stretch before its first reference
+   edge must run within 50 ppm of N fref (printed as tr_open_ppm), and the ten cycles' mean frequency within 50 ppm
+   plus what removing twice the preset offset can move it (printed as tr_window_ppm; a run that pulls in, as the
+   slow run did at 1.4 %, lies far beyond). The ten cycles' mean cannot itself be held to tens of ppm: removing
+   the 60 ps offset over the 40 ns window moves it by 1,500 ppm.
 
 The blocks were not swapped into the loop one at a time: the settling form took all five non-ring blocks at
 once, after each had its own bench at typ. The failures met on the way are in docs/failures.md (the loop).
@@ -44,6 +55,20 @@ From the loop bench of the sign-off run of this commit (2026-12-20), schematic l
 The hop's row (hop_settle) is the model's and is pending; the figure above is the settling form's, with the
 DAC stepping on the behavioural divider's ld, at mid trim.
 
+
+## Lock at slow: the tail was the loop's own ringing
+
+The slow settling run kept 140 ppm at 320 ns and 73 ppm at 480 ns (80 ns means). Re-run at slow to 480 ns with
+the bias, charge-pump and DAC lines written out (settling form, schematic, cells of this commit with the DAC of
+2026-12-20 21:35, run by hand 2026-12-20): no line moves slowly. ibn stays at 0.3629-0.3630 V and the DAC's
+current at 46.2 ± 0.2 µA throughout; the replica's filtered reference vcf, x, vbp and the dump node follow vctrl
+within the replica filter's 26 ns. The frequency instead overshoots to +1.1 % at 100 ns after the pull-in from
+vpre (5.8 % low with that run's DAC), crosses zero at 290 ns, undershoots to -306 ppm at 340 ns and returns: a
+second-order response with damping near 0.7 and a natural frequency near 2.8 MHz (Kvco 4.6 GHz/V at the slow
+lock point, against 10.9 at typ), whose 80 ns means at 320 and 480 ns straddle the zero crossing and the
+undershoot; the 250 ns "time constant" of two such means was not a pole. With the DAC of 21:35 (start 2.8 %
+low at slow) the 640 ns run gave 45.6 ppm at 320 ns, 19.5 at 360, 19.0 at 400, 12.3 at 440, 4.3 at 480 and
+0.5 at 640 (2,054 s of wall time with the machine fully loaded): the settling run is 480 ns long.
 
 ## Plots
 
