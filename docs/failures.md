@@ -365,24 +365,37 @@ cycle short there, and the edge count fell to 239. Fix: a short run without refe
 counter's first edge (the runs are deterministic), and the run proper puts the first reference edge 60 ps before
 it; the count is the output's phase difference across the window, interpolated between edges and rounded.
 
-### Settling run too short at the slow corner (open)
+### Settling run too short at the slow corner
 What failed: 300 ns from the preset left the slow corner 599 ppm and the fast corner 30 ppm from 6 GHz over the
 last 20 reference cycles (typ: 0.1 ppm). Cause: at slow the ring's gain near 6 GHz is 6.4 GHz/V against 10.9 at
 typ, so the loop is slower and the preset at vpre starts 4.8 % low; the frequency overshoots 1.1 % and comes back
-in a tail that is still 73 ppm off over the last 20 cycles of a 480 ns run (fast: 0.2 ppm at 480 ns). Not fixed
-yet: the lock row stays pending at slow; a 480 ns run did not fit the sign-off's time beside the transistor run,
-so the settling run is 320 ns (typ 1.7 ppm, fast 12 ppm there).
+in a tail that is still 73 ppm off over the last 20 cycles of a 480 ns run (fast: 0.2 ppm at 480 ns). The tail
+was taken for a pole at about 250 ns (design review L6); written out at slow, no bias, replica or DAC line moves
+slowly: it is the loop's own second-order ringing (damping near 0.7, natural frequency near 2.8 MHz at Kvco
+4.6 GHz/V), whose 80 ns means at 320 and 480 ns straddled a zero crossing and an undershoot. Fix: a 480 ns
+settling run (slow 4.3 ppm, typ 0.69 ppm, run by hand), with the transistor run now beside it instead of after it.
 
 ### Hop run stopped the whole loop bench at the slow corner
 What failed: at slow the hop had not settled to 200 ppm by the end of the hop run, measure raised "never
 settles", and the bench exited without any of its figures. Cause: a figure without a row was allowed to fail the
 bench. Fix: the hop's settling time is printed only when it settles within the run, with hop_settled = 0 or 1.
 
-### Transistor run cannot start at the fast corner (open)
+### Transistor run cannot start at the fast corner
 What failed: at the fast corner (ff, 0.735 V, -40 C) ngspice finds no operating point for the whole analog top,
 with or without the initial conditions ("Transient op failed, timestep too small"): with .ic on the latches, with
 gmin = 1e-10, with gear, with more gmin and source steps, with .nodeset in place of .ic, all failed. Starting from
 uic instead runs, but the ring's V2I bias filter (100 kohm, 2 pF) then starts from 0 V and the ring ran at
-1.25 GHz for the whole run at typ. Not fixed yet: the loop bench stops at fast, and the lock, count and correction
-rows are pending there. Next: start from uic with the ring's filtered bias node, its reference divider and the
-charge pump's replica filter set from a bias-and-ring operating point at the same corner.
+1.25 GHz for the whole run at typ. Cause (design review L5): the counter's seven static flip-flops had no initial
+condition; with the clock still they are bistable latches solved from a zero guess, and only source stepping
+carried the whole top, which failed at fast. Fix: .ic on every counter flip-flop at its held state (load value P);
+source stepping then completes at every corner.
+
+### Transistor run pulled in at the slow corner
+What failed: at slow the count was 3 cycles over and the 50 ps offset grew to -490 ps. Cause: the run started at
+the settling run's lock voltage, taken from a ring fit made with an ideal 20 uA bias; the transistor top ran 1.2 to
+1.4 % above it there. Fix: the start voltage is solved on the transistor top itself (open-loop runs, secant steps
+to 20 ppm of N fref), and the run's figures are refused unless its open-loop stretch lies within 50 ppm.
+
+### Transistor run's start drifted
+What failed: the open-loop runs drifted after their start. Cause: a 100 ps pre pulse at the start pulled vctrl
+0.7 mV toward vpre, which then crept back. Fix: no pre pulse in the transistor and open-loop runs (pre0 = 0).
