@@ -1,5 +1,5 @@
 * ring: three-stage current-starved ring oscillator of tilehop (both rails starved),
-* V2I from vctrl, summing node at idac, decoupled starver gate lines, 4-bit band capacitor bank.
+* V2I from vctrl, summing node at idac, supply compensation, 4-bit band capacitor bank.
 * Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, typ; fins are per device.
 .subckt ring vctrl idac ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
 *
@@ -20,9 +20,8 @@ Rdeg s1 s2 {1200*rscale}
 Rr1 vdd ref {40000*rscale}
 * lower half of the vdd/2 divider: equal to Rr1
 Rr2 ref vss {40000*rscale}
-* reference decoupling to vss, 0.5 pF: vctrl sits on capacitors to vss, so ref must too; with Cr2 and the divider a
-* pole near 8 MHz, so ref carries about 4 % of half the supply ripple at 100 MHz (to vdd it carried half of it)
-Cr1 ref vss {500f*cscale}
+* reference decoupling to vdd, 0.5 pF: keeps ref at vdd/2 at high frequency
+Cr1 ref vdd {500f*cscale}
 * reference decoupling to vss, 0.5 pF: equal to Cr1
 Cr2 ref vss {500f*cscale}
 * NMOS pair, vctrl input: slvt, 48 fins, 1.29 uA/fin at the centre (weak inversion; tables: nmos_slvt gm/Id 20 at 2.44 uA/fin), so that it still conducts with its source near 0.15 V
@@ -59,17 +58,13 @@ NQ2 idac ref q2 vdd pmos_slvt nfin=48
 * dummy NMOS diode: gives NQ1 a drain voltage like NQ2's (the summing node)
 NQD qd qd vss vss nmos_lvt nfin=20
 *
-* ---- supply decoupling of the starvers' gate lines (no fixed compensation device: with ref on vss the paths left add
-* up to a frequency that rises with vdd at every corner). At 6 GHz the stages kick idac and vbp through the starvers'
-* gate capacitance and the exponential starvers rectify that ripple into a mean current that grows with the swing, so
-* with vdd (strongest at slow); the capacitors hold both lines at the ring frequency (poles near 150 MHz with the
-* diodes' 1/gm of about 250 ohm, far above the loop's 10 MHz).
-* idac decoupling, 4 pF to vss: the NMOS starvers sit on vss
-Cdi idac vss {4000f*cscale}
-* vbp decoupling, 4 pF to vdd: the PMOS starvers sit on vdd
-Cdv vbp vdd {4000f*cscale}
+* ---- supply compensation: current into the summing node that grows with vdd
+* supply compensation: gate at vss, so its current (23 uA) rises with vdd - v(idac); 2 fins rvt set from the measured Kvdd (a larger device over-compensated); stack of two for flicker noise
+NCOMPa idac vss comp_m vdd pmos_rvt nfin=2
+* second device of the stack above (same fins: double length)
+NCOMPb comp_m vss vdd vdd pmos_rvt nfin=2
 *
-* ---- summing node (idac): V2I + DAC current in one diode; no series filter after it (only Cdi)
+* ---- summing node (idac): V2I + compensation + DAC current in one diode; no filter after it
 * summing diode: 373 uA at the window centre on 56 fins = 6.7 uA/fin (tables: nmos_lvt stack gm/Id 10 at 4.9 uA/fin); idac = 0.429 V; stack of two for flicker noise
 NSUMa idac idac sum_m vss nmos_lvt nfin=56
 * second device of the stack above (same fins: double length)
@@ -225,6 +220,7 @@ Cw_ptf ptf vss {wire}
 Cw_q1 q1 vss {wire}
 Cw_q2 q2 vss {wire}
 Cw_qd qd vss {wire}
+Cw_comp_m comp_m vss {wire}
 Cw_sum_m sum_m vss {wire}
 Cw_mp_m mp_m vss {wire}
 Cw_pb_m pb_m vss {wire}

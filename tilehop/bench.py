@@ -24,6 +24,27 @@ F_LOCK = N_LOCK * FREF
 F_BASE = N_BASE * FREF
 
 
+def finish(c, compute):
+    """Run compute() for its {figure: value} and print what a command bench prints: each run as a comment line,
+    then every figure as `name = number`. Returns the exit code: 1 where compute failed (a simulation that failed, a
+    measurement refused, a parameter missing) or where a part of it failed (see tilehop.loop.part), else 0."""
+    try:
+        figures = compute()
+    except (ValueError, RuntimeError, KeyError) as error:  # MeasureError, SimulationFailed, a deck's missing .param
+        print("\n".join(c.log), file=sys.stderr)
+        print(f"bench failed: {error}", file=sys.stderr)
+        return 1
+    for line in c.log:
+        print(f"# run {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    failed = [line for line in c.log if line.startswith("PART FAILED")]
+    if failed:  # the figures of the other parts are printed for the record; the bench itself has failed
+        print(f"bench failed: {len(failed)} part(s) failed", file=sys.stderr)
+        return 1
+    return 0
+
+
 def bits(value, width):
     """Bits of an integer, LSB first."""
     return [(int(value) >> k) & 1 for k in range(width)]

@@ -22,8 +22,8 @@ import os
 import sys
 from pathlib import Path
 
-from tilehop import loop, measure, spice, transistor
-from tilehop.bench import ROOT, Corner
+from tilehop import loop, transistor
+from tilehop.bench import ROOT, Corner, finish
 
 
 def main():
@@ -36,26 +36,9 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
-    try:
-        if args.loop_full:
-            figures = transistor.full(c)
-        elif args.loop:
-            figures = loop.bench(c)
-        else:
-            figures = loop.blocks(c)
-    except (spice.SimulationFailed, measure.MeasureError, RuntimeError, KeyError) as error:
-        print("\n".join(c.log), file=sys.stderr)
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    for line in c.log:
-        print(f"# run {line}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    failed = [line for line in c.log if line.startswith("PART FAILED")]
-    if failed:  # the figures of the other parts are printed for the record; the bench itself has failed
-        print(f"bench failed: {len(failed)} part(s) failed", file=sys.stderr)
-        return 1
-    return 0
+    if args.loop_full:
+        return finish(c, lambda: transistor.full(c))
+    return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c))
 
 
 if __name__ == "__main__":

@@ -43,6 +43,7 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, spice
+from tilehop.bench import finish
 
 SIGMA_V = 0.015
 SEEDS = tuple(range(1, 9))
@@ -715,17 +716,7 @@ def main():
     folder = Path(args.out or spice.ROOT / "build" / "mismatch" / args.corner)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
     seeds = tuple(int(s) for s in args.seeds.split(",") if s)
-    try:
-        figures = gain_error(c, seeds, args.nominal, tuple(args.cells.split(",")) if args.cells else None)
-    except (spice.SimulationFailed, measure.MeasureError, MismatchError, RuntimeError) as error:
-        print("\n".join(c.log), file=sys.stderr)
-        print(f"mismatch failed: {error}", file=sys.stderr)
-        return 1
-    for line in c.log:
-        print(f"# run {line}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return finish(c, lambda: gain_error(c, seeds, args.nominal, tuple(args.cells.split(",")) if args.cells else None))
 
 
 if __name__ == "__main__":

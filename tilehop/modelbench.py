@@ -1,7 +1,7 @@
 """The model's parameter measurement at one corner and the rows that the model makes.
 
-    python3 -m tilehop.modelbench --corner typ --out build/model/typ            parameters and the hop rows
-    python3 -m tilehop.modelbench --corner typ --out build/model/typ --loop     also the loop rows (settling runs)
+    python3 -m tilehop.modelbench --corner typ --out build/model/typ     parameters and the hop rows (the loop rows
+                                                                         run in bench loop, tilehop.loop.bench)
 
 blocks_rows(c, figures): bench blocks. Measures the model's parameters at the corner (block benches only, nothing
 taken from other runs), prints fc and phase margin, runs the model's gain calibration and the one-channel hop
@@ -20,8 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, model, spice
-from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, find_band, fitted_ring, per_reference_cycle,
-                           read_settle, ring_f, settle_params, vctrl_for, window)
+from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, find_band, finish, fitted_ring,
+                           per_reference_cycle, read_settle, ring_f, settle_params, vctrl_for, window)
 
 F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
 P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
@@ -103,7 +103,11 @@ def spice_number(text):
 
 def ld_freq_run(c, band, vc, trim, trim2):
     """benches/ld_freq.sp: (ld-to-frequency delay, bias-line time constant, f before, f after the code step)."""
-    tld, ttrim, tstop = 5e-9, 10e-9, 14e-9
+    # ld at 12 ns, well after the ring's start-up (its mean frequency drifts for a few ns after the kick); each step
+    # is followed by 14 ns, of which the first 6 are left out of the fits, so that a lag of up to about 2 ns in the
+    # step (a decoupled summing node was tried, see the failure record) is still read as a delay, not as drift.
+    tld, settle, tstop = 12e-9, 6e-9, 40e-9
+    ttrim = tld + 14e-9
     _, folder = c.run("ld_freq.sp", f"ld_freq_b{band}", vc=vc, band=band, trim=trim, trim2=trim2, tld=tld,
                       ttrim=ttrim, tstop=tstop)
     t, (osc, ld, _) = measure.read_wrdata(folder / "ld_freq.txt", 3)
@@ -113,9 +117,9 @@ def ld_freq_run(c, band, vc, trim, trim2):
     if lds.size != 2:
         raise measure.MeasureError(f"ld_freq: {lds.size} ld edges, expected 2")
     t_ld, t_trim = lds[1], ttrim + 7.5e-12
-    # windows: 2 ns before ld (the ring's start-up over), from 1.5 ns after each step to the next
-    delay, f0, f1 = step_delay(edges, t_ld, (t_ld - 2e-9, t_ld), (t_ld + 1.5e-9, ttrim))
-    tau, _, _ = step_delay(edges, t_trim, (t_ld + 1.5e-9, ttrim), (ttrim + 1.5e-9, t[-1]))
+    # windows: 2 ns before ld (the ring's start-up over), from `settle` after each step to the next
+    delay, f0, f1 = step_delay(edges, t_ld, (t_ld - 2e-9, t_ld), (t_ld + settle, ttrim))
+    tau, _, _ = step_delay(edges, t_trim, (t_ld + settle, ttrim), (ttrim + settle, t[-1]))
     return delay, tau, f0, f1
 
 
@@ -437,32 +441,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", default="typ", choices=sorted(spice.corners()))
     parser.add_argument("--out", required=True, help="run folder (build/<name>/...)")
-    parser.add_argument("--rows", default="blocks", help="blocks, loop or blocks,loop")
     args = parser.parse_args()
     c = Corner(args.corner, Path(args.out), int(os.environ.get("TILEHOP_JOBS", "2")))
-    figures = {}
-    try:
-        if "blocks" in args.rows:
-            figures.update(blocks_rows(c))
-        if "loop" in args.rows:
-            from tilehop.bench import CODE_HOP, F_BASE, N_LOCK
-            from tilehop.loop import settle_run
-            band = find_band(c, F_BASE)
-            fit = fitted_ring(c, band)
-            n, vc, t_fstep, t_stop = freq_step_setup(fit)
-            settle, w = c.each(lambda j: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK,
-                                                    c.vdd / 2, 1.5e-9, 320e-9) if j == "settle"
-                               else freq_step_run(c, fit, band, vc, n, t_fstep, t_stop), ["settle", "fstep"])
-            figures.update(loop_rows(c, figures, settle, fit, band, w=w))
-    except (spice.SimulationFailed, measure.MeasureError, model.ParamsError, ModelError) as error:
-        print("\n".join(c.log), file=sys.stderr)
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    for line in c.log:
-        print(f"# run {line}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return finish(c, lambda: blocks_rows(c))
 
 
 if __name__ == "__main__":

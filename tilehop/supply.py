@@ -13,9 +13,8 @@ from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bits, dac_current
 
 F_RIPPLE = 100e6       # ripple frequency of the row
 RIPPLE = 5e-3          # ripple, peak
-T_START = 10e-9        # start-up left out of every measurement: at slow the ring's mean frequency settles for about
-                       # 8 ns after the operating point (the decoupled starver gate lines take up the rectified ripple,
-                       # time constant about 2.7 ns)
+T_START = 3e-9         # start-up left out of every measurement: the ring, started from its operating point with a kick,
+                       # runs steadily after about 1 ns (the first loop's deck used the edges after 2 ns)
 PERIODS = 3            # ripple periods measured after the start-up
 STEPS_JITTER = 200     # time steps a cycle where jitter is measured (kit notes)
 STEPS_FREQ = 50        # time steps a cycle where frequency is measured (kit notes)
@@ -95,7 +94,7 @@ def supply_jitter(c):
     """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
     the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl solved on the deck's own ring (no ripple) for 6 GHz,
     starting from the ring fit with the DAC's measured current. The edges of three ripple periods after the first
-    10 ns (start-up) are used. Also the supply gain of the same run (Kvdd, in phase with the ripple), with bias and
+    3 ns (start-up) are used. Also the supply gain of the same run (Kvdd, in phase with the ripple), with bias and
     DAC on the rippled supply."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)

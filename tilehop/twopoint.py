@@ -15,8 +15,8 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop import measure, mismatch, spice
-from tilehop.bench import ROOT, Corner
+from tilehop import mismatch, spice
+from tilehop.bench import ROOT, Corner, finish
 
 
 def figures(c):
@@ -37,17 +37,7 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "twopoint" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
-    try:
-        found = figures(c)
-    except (spice.SimulationFailed, measure.MeasureError, mismatch.MismatchError, RuntimeError) as error:
-        print("\n".join(c.log), file=sys.stderr)
-        print(f"bench failed: {error}", file=sys.stderr)
-        return 1
-    for line in c.log:
-        print(f"# run {line}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return finish(c, lambda: figures(c))
 
 
 if __name__ == "__main__":

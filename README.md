@@ -23,7 +23,7 @@ Every analog block is a hand-written transistor subcircuit; the loop is closed a
         +---------+  |   +-------+   ld ->| DAC | c[3:0] t[5:0] b[3:0]
                      +------------------->+-----+
    BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING V2I, vpre -> LF
-   LOGIC (not built yet): band, code, trim, P, pre, hold, pd; reads early, fb
+   LOGIC (rtl/, SystemVerilog, clocked by ref): band, code, trim, P, pre, hold, pd; reads early, fb
 ```
 
 The leaves are in `cells/` (one subcircuit a file), the analog top in `top/tilehop_analog.sp`, the electrical
@@ -31,39 +31,50 @@ contract between the blocks in `docs/blocks.md`.
 
 ## Results
 
-Figures of the sign-off run of this commit (`make test`, CI run on 2026-12-20), schematic level: every block
-simulated from its SPICE netlist with 0.15 fF of wire a net, no layout. "Transistors" means every device of the
-block or loop is a BSIM-CMG transistor; "settling form" means the settling run, with transistor bias, PFD, charge
-pump, filter and DAC and the ring and dividers as a phase integrator fitted to the ring bench of the same corner.
-Worst of the three corners unless a corner is named. The full table per corner is left by the run in
-build/signoff/tilehop/spec/table.md.
+Schematic level throughout: every block simulated from its SPICE netlist with 0.15 fF of wire a net, no layout.
+"Transistors" means every device of the block or loop is a BSIM-CMG transistor; "settling form" means the
+settling run, with transistor bias, PFD, charge pump, filter and DAC and the ring and dividers as a phase
+integrator fitted to the ring bench of the same corner; "model" means tilehop/model.py with parameters from the
+transistor block benches of the same corner. The figures below come from the runs named in the last column, all
+of 2026-12-20; "by hand" means the project's own bench functions run outside the sign-off on the circuits of this
+commit or the commit named (docs/review.md and docs/model.md say which). The sign-off run (`make test`) leaves
+every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
-| row | limit | value | corner | source | status |
-|---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.85 GHz | fast | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 6.33 GHz | slow | transistors, ring bench | met |
-| band_overlap | ≥ 12 % | 29.1 % | slow | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 4.7 / 26.8 / 20.2 ps | typ / slow / fast | transistors, ring, DAC, bias, buffer | missed at slow and fast (pending) |
-| lock_typ | ≤ 20 ppm | 1.66 ppm | typ | settling form | met |
-| lock | ≤ 20 ppm | 1.66 / 140 / not measured | typ / slow / fast | settling form | missed at slow, not measured at fast (pending) |
-| transistor_count_typ | 0 cycles | 0 (240.5 cycles) | typ | transistors, whole loop | met |
-| transistor_correction_typ | ≥ 20 % | 161 % (+50 ps to -31 ps) | typ | transistors, whole loop | met |
-| transistor_count, transistor_correction | as above | slow: 3 cycles and 1082 % (the offset grew from +50 to -490 ps); fast: not measured | slow / fast | transistors, whole loop | missed at slow, not measured at fast (pending) |
-| reference_spur | ≤ -32 dBc | -37.0 dBc | slow | transistors, whole loop | met |
-| power | ≤ 20 mW | 7.35 mW | typ | transistors, whole loop | met |
-| preset_hold (review R1) | ≤ 5 mV | 0.015 mV | slow | transistors, bias, PFD, CP, filter | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 32.7 ps | slow | transistors, DAC | met |
-| divider_margin (review R6) | ≥ 5 % | 25 % (largest tried) | every corner | transistors, ring, DAC, dividers | met |
-| gain_error, hop_settle, random_jitter, model_phase_step, model_freq_step | | not built | | | pending |
-| logic and flow rows | | not built | | | pending |
+| row | limit | typ | slow | fast | source | status |
+|---|---|---|---|---|---|---|
+| range_low | ≤ 3.0 GHz | 1.57 | 1.64 | 1.45 | transistors, ring bench, by hand | met |
+| range_high | ≥ 6.0 GHz | 8.45 | 6.22 | 10.67 | transistors, ring bench, by hand | met |
+| band_overlap | ≥ 12 % | 92 | 33.7 | 178 | transistors, ring bench, by hand | met |
+| supply_jitter | ≤ 12 ps | 10.8 | 17.3 | 7.9 | transistors: bias, DAC, ring, dividers, buffer on the rippled supply; by hand | missed at slow (pending, attempt 2) |
+| gain_error | ≤ 3 % | 70.8 | 40.8 | 65.7 | transistors: bias, DAC, ring, 8 mismatch seeds; mismatch loop by hand before the bias cell's rebuild | missed (pending, attempt 1) |
+| gain_error_untrimmed (stretch) | reported | 190.6 | 65.7 | 225.7 | as gain_error | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.01 | not run by hand | not run by hand | transistors, bench twopoint, by hand | met at typ |
+| hop_settle | ≤ 200 ns | 117.8 | 137.2 | 42.7 (parameters of the earlier DAC) | model | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 117.8 | | | model | missed (stretch, gates nothing) |
+| lock_typ, lock | ≤ 20 ppm | 0.69 | 4.3 | not run by hand | settling form, 480 ns, by hand | met at typ and slow |
+| transistor_count(_typ) | 0 cycles | 0 | 0 | 0 | transistors, whole loop, started in lock; by hand, DAC of 21:35 | met |
+| transistor_correction(_typ) | ≥ 20 % | 100.6 | 48.1 | 113.8 | as above | met |
+| reference_spur | ≤ -32 dBc at slow | | -53.1 | | as above | met |
+| power | ≤ 20 mW at typ | 7.27 | | | as above | met |
+| model_phase_step | ≤ 20 % | 3.5 | 7.6 | 1.5 | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.48 | 4.1 | 2.2 | model against a settling-form run with a 0.5 % reference step | met |
+| logic_bench | 0 failures | 0 of 13 | | | Icarus, cocotb around the model at the three corners' parameters | met |
+| logic_reset | 0 unknowns | 0 of 152 bits | | | Icarus | met |
+| preset_hold (review R1) | ≤ 5 mV | | | | transistors, bench pre_hold | met in the first loop's sign-off run; not rerun by hand |
+| dac_ld_step (review R3) | ≤ 50 ps | 23.8 | 23.0 | 19.0 | transistors, DAC deck, by hand | met |
+| divider_margin (review R6) | ≥ 5 % | | | | transistors | met in the first loop's sign-off run; not rerun by hand |
+| random_jitter, flow rows | | | | | | not built (pending) |
 
-Figures without a row, from the same run at typ: the hop 5.5 → 6.0 GHz (N 22 → 24, DAC code 0 → 2 at mid
-trim, settling form) settles within 200 ppm 96 ns after the hop, with an untrimmed DAC step 1.6 % large; the ring's gain near 6 GHz is 10.9 GHz/V at vctrl 0.36 V in band 11, and 9.9 GHz/mA at the summing node.
+Figures without a row: the model's crossover and phase margin at 4.5 GHz are 8.67 / 6.81 / 10.05 MHz and 61.6 /
+61.8 / 60.6 degrees (typ / slow / fast, model); the delay from ld to the ring's frequency step is 269 / 298 / 242 ps
+(transistors, DAC and ring, bench ld_freq); the band count with pre high counts 7 fb edges in four reference cycles
+at every corner with vctrl within 0.023 mV of vpre (transistors, whole top).
 
 ## Commands
 
-Set up and run the main job (the loop bench at the typical corner: ring fit, settling run, hop run and the
-transistor run, through the sign-off command):
+Set up and run the main job at the typical corner: first the model bench (block parameters, fc and phase
+margin, the calibration and the hop, within minutes), then the loop bench (settling, frequency-step, band-count
+and transistor runs, and the model against them); each run is said as it starts and ends:
 
     make setup loop
 
@@ -72,7 +83,8 @@ pending list before its verdict); CI runs this through `.ci/run`:
 
     make test
 
-Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make loop-full` (the whole
+Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make logic` (the logic's bench),
+`make params` (the model's parameters for the logic's bench at every corner), `make loop-full` (the whole
 transistor loop from a preset phase error, outside CI), `make tables` (gm/ID and delay tables at the three
 corners, summary in `docs/tables.md`), `make plots`.
 
@@ -92,10 +104,16 @@ part of the specification not built yet.
 | `cells/` | the nine leaf blocks (pfd, cp, lf, ring, dac, presc, counter, bias, obuf) |
 | `top/tilehop_analog.sp` | the analog top, included by the loop decks |
 | `benches/` | plain ngspice decks, one or more a block, and the loop decks |
-| `tilehop/blocks.py`, `tilehop/loop.py` | the one command bench: block figures and the loop runs |
+| `tilehop/blocks.py`, `tilehop/loop.py`, `tilehop/bench.py` | the one command bench (benches blocks and loop): its entry, its runs, the helpers they share |
+| `tilehop/supply.py`, `tilehop/transistor.py`, `tilehop/mismatch.py` | the supply-ripple run, the transistor run, the mismatch loop |
+| `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model, its parameters and rows, its parameter files for the logic's bench |
+| `tilehop/twopoint.py` | bench twopoint: the two-point path without mismatch, a short bench |
+| `rtl/`, `tests/logic/`, `tilehop/logicbench.py` | the control logic, its cocotb bench and reset test, bench logic |
+| `tilehop/gen_dac.py` | writes cells/dac.sp |
+| `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by the sign-off |
 | `tilehop/measure.py` | edge times, frequency, cycle count, correction, spur, power, settling (tested) |
 | `tilehop/spice.py` | runs a deck at a corner outside the sign-off, as the sign-off would |
 | `tilehop/tables.py`, `docs/tables.md` | sizing tables from ngspice sweeps |
 | `tilehop/loopfilter.py` | the loop filter from the loop budget |
-| `docs/` | block contract, loop record, review table, failures, tables |
+| `docs/` | block contract, loop record, model, logic, review table, failures, tables |
 | `docs/design_review_2.rst` | the second round of the design review |

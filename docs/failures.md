@@ -44,23 +44,22 @@ devices at 125 C) spanned only 22 % per band, below the 28 % needed. Fix: both p
 less degeneration (NMOS 14 fins / 1.2 kohm, PMOS 42 fins / 0.6 kohm) and the fixed PMOS copy cut to 40 fins, so
 the V2I swing is a larger share of the total; slow now spans 30 % or more, at the cost of a large Kvco at fast.
 
-### 8. Supply ripple through the V2I's reference (design review L3)
+### 8. Supply ripple through the V2I's reference (design review L3): decoupling withdrawn (open)
 Failed: supply_jitter 4.7 / 26.8 / 20.2 ps at typ / slow / fast against 12. Cause: the V2I's reference (vdd/2
 from 40 kohm, decoupled 0.5 pF to vdd and 0.5 pF to vss) carried half the ripple at 100 MHz while vctrl sits on
 capacitors to vss: -6.6 / -3.4 / -9.9 GHz/V through ref alone (split by path: each group's supply stepped by
-+-10 mV and the frequency read 1 ns later), cancelled only at typ by the fixed compensation device. Fix: the
-reference's capacitor to vss, the compensation device removed, and 4 pF on the summing node (to vss) and on the
-PMOS starvers' gate line (to vdd): 10.8 / 17.3 / 7.9 ps (ring_supply deck, run by hand). Slow is still missed.
-
-### 9. Supply gain left at the slow corner (open)
-Failed: with the reference fixed, everything left raises the frequency with vdd and is largest at slow (whole
-supply +7.0 / +11.5 / +2.5 GHz/V at typ / slow / fast before the decoupling). Cause: the V2I's PMOS output
-conductance (+4.3 GHz/V at slow) and the starvers, whose gate lines the stages kick at 6 GHz (a 10 mV supply step
-moved vbp by only 6 mV and idac by 3.9 mV at slow) so that the starvers turn the ripple into extra current. A
-device that tracks the bias or ki cannot cancel it, since those get weaker at slow. Tried without success at slow:
-wider or slvt starvers, larger inverter PMOS, half the fixed capacitance, a replica reference for the PMOS
-starvers, a self-cascode on the vbp mirror, double-length V2I PMOS devices. Fix: not found yet; more decoupling
-costs start-up time in every deck, or the summing node and vbp need more headroom at 0.665 V and 125 C.
++-10 mV and the frequency read 1 ns later), cancelled only at typ by the fixed compensation device. What is left
+with the reference fixed all raises the frequency with vdd and is largest at slow (+7.0 / +11.5 / +2.5 GHz/V
+with the compensation device removed): the V2I's PMOS output conductance (+4.3 GHz/V at slow) and the starvers,
+whose gate lines the stages kick at 6 GHz. Tried: the reference's capacitor to vss, the compensation device
+removed, and 4 pF on the summing node and on vbp: 10.8 / 17.3 / 7.9 ps (ring_supply deck, by hand). Withdrawn:
+the capacitors made a step of the DAC's current reach the ring's frequency with a time constant of about 2 ns
+(4.53 to 5.10 GHz over about 6 ns after ld, ld_freq deck at typ), against 0.27 ns before, and the ring settle for
+about 8 ns after its start; that undoes the two-point path (second design review S3) and made the model's
+ld-to-frequency measurement and the transistor run's start drift. Also tried without success at slow: wider or
+slvt starvers, a larger inverter PMOS, half the fixed capacitance, a replica reference for the PMOS starvers, a
+self-cascode on the vbp mirror, double-length V2I PMOS devices. The ring of the first loop is kept; the row
+stays pending.
 
 ### 10. Supply deck off 6 GHz by up to 5 %
 Failed: the supply deck's ring ran at 5.64 GHz at fast and 6.29 at slow. Cause: its control voltage came from the
@@ -161,7 +160,7 @@ DAC and ring; tilehop.mismatch run by hand at typ, slow and fast, 2026-12-20) ga
 65.7 %, with trims at 0 or 63 in most seeds. Cause: the constant-gm core's current rests on dVgs = n Ut ln 4, about
 45 mV, against 15 mV per device, and every core and output device was one instance: ibp spread 0.53 to 32.7 uA and
 ib 2.0 to 55 uA over the seeds (about 10 and 20 uA nominal), beyond any trim. With the bias cell left without
-mismatch, 7 of 8 seeds at slow trimmed to within 1.3 %. Fix: see the bias cell's entry below.
+mismatch, 7 of 8 seeds at slow trimmed to within 1.3 %. Fix: not made yet (open); see the bias cell's entry.
 
 ### Gain error of one seed with a nominal bias: the ring's starving mirrors
 Failed: at slow with the bias cell left without mismatch, seed 5 stayed at -42 % after trim (-57 % raw): its
@@ -305,6 +304,17 @@ with 32 fins at typ (32 %/V at slow). Printed by bench bias as ib_kvdd_pct_v and
 ### bias: fixed pull-up lost to the detector's weakness at the fast corner
 With the pd-gated four-device rvt pull-up, sx stayed at 0.40 V at the fast corner (-40 C, na only
 0.30 V), so the kick never fully turned off. Fix: the na-gated pull-up above.
+
+### bias: currents spread tens of percent under mismatch (open)
+Failed: over 8 seeds of 15 mV per device, ibp spread 0.53 to 32.7 uA and ib 2.0 to 55 uA (about 10 and 20 uA
+nominal). Cause: the constant-gm core's current rests on dVgs = n Ut ln 4, about 45 mV, against 15 mV per device,
+and every unit is one instance at gm/Id 15 to 20. Tried (by hand, 2026-12-20, benches/bias.sp over 8 seeds): a
+core whose current rests on one unit's Vgs (about 0.29 V) across 28.1 kohm, each 10 uA unit made of 4 legs of two
+stacked 1-fin slvt devices under a 128-fin slvt device (75 devices against 34): sigma 9 to 20 % over the seeds
+(worst ibp -24 / +38 %), start-up and power-down as before, supply sensitivity halved. Not adopted: its currents
+follow 1/R over the corners (slow -16 %, fast +20 % of typ, against +20 % and -9 % of the constant-gm cell), and
+the DAC's corner tracking, the charge pump's current and the ring's range at slow were all set with the
+constant-gm cell. Next: adopt it with those retuned, or keep the constant-gm law with more legs in its mirrors.
 
 ### lf: a driver held against the preset switch
 With the 10 k driver to 0.6 V left on during preset, vctrl sits 14 mV above vpre at the slow corner

@@ -39,9 +39,20 @@ the whole transistor loop from a preset phase error would take about 2 to 2.5 ho
 `make loop-full` runs the whole transistor loop (400 ns from the preset at typ); it was not run in this
 session, since its estimated 3 hours did not fit beside the sign-off runs, and its result is not known.
 
-## Results at the typical corner
+## The loop bench as it runs now
 
-From the loop bench of the sign-off run of this commit (2026-12-20), schematic level.
+`python3 -m tilehop.blocks --loop` (bench loop): the ring fit of the 5.5/6.0 GHz band, then side by side (two
+ngspice runs at a time): the transistor chain (open-loop runs of the transistor top that solve its start voltage,
+then the transistor run), the 480 ns settling run from the preset, the settling-form run started in lock at
+5.5 GHz with a 0.5 % reference frequency step (for model_freq_step), and the band count (the whole top with pre
+high and the counter released, second design review S1); last the model's parameter runs and its comparisons
+with the settling and frequency-step runs. The settling-form hop run (5.5 to 6.0 GHz, a figure without a row in
+the first loop) is no longer in the bench: the hop row is the model's (hop_settle, bench blocks).
+
+## Results of the first loop (commit bbd8180)
+
+From the loop bench of the first loop's sign-off run (2026-12-20), schematic level; kept for comparison. The
+present figures are in the README's results table and in the design review table (L5, L6).
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
@@ -52,9 +63,23 @@ From the loop bench of the sign-off run of this commit (2026-12-20), schematic l
 | hop 5.5 -> 6.0 GHz, time to stay within 200 ppm | 96 ns | not settled by 172 ns after the hop | 144 ns | hop run (settling form; a figure without a row) |
 | transistor run | count 240.5 cycles (error 0), offset +50 -> -31 ps (161 %), spur -57.6 dBc, power 7.35 mW, 1,394 s | count 243.3 (error 3), offset +50 -> -490 ps (1082 %, wrong sign: the transistor ring runs 1.4 % above the fit), spur -37.0 dBc, power 5.94 mW, 1,147 s | cannot start: no operating point at -40 C | transistor run |
 
-The hop's row (hop_settle) is the model's and is pending; the figure above is the settling form's, with the
-DAC stepping on the behavioural divider's ld, at mid trim.
+## Run times measured by hand (2026-12-20, machine loaded 8 to 10, so longer than on an idle machine)
 
+| run | typ | slow | fast |
+|---|---|---|---|
+| open-loop runs of the start solve (each) | 4 runs, 922 s in all | 5 runs, 1,531 s | 7 runs, about 2,400 s |
+| transistor run (ten cycles) | 1,594 s | 1,401 s | 1,939 s |
+| band count | 755 s | 427 s | not timed |
+| settling run, 480 ns | 1,078 s | 1,106 s | 1,057 s (320 ns) |
+| frequency-step run | 760 s | 598 s | 780 s |
+| ring deck (each, blocks) | 4-10 s (9-19 s before the 50-steps-a-cycle change) | | |
+| supply part of blocks (solve and ripple run) | 948 s | 1,285 s | 1,028 s |
+| mismatch loop (8 seeds and a nominal run) | 318 s | 350 s | 487 s |
+| bench twopoint | 94 s | | |
+| bench logic | 127 s (no corners) | | |
+
+The whole sign-off's time is recorded from its run in the closing record of each change (the sign-off prints each
+bench's time in build/signoff/tilehop/).
 
 ## Lock at slow: the tail was the loop's own ringing
 
