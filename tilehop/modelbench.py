@@ -103,11 +103,11 @@ def spice_number(text):
 
 def ld_freq_run(c, band, vc, trim, trim2):
     """benches/ld_freq.sp: (ld-to-frequency delay, bias-line time constant, f before, f after the code step)."""
-    # ld at 12 ns, well after the ring's start-up (its mean frequency drifts for a few ns after the kick); each step
-    # is followed by 14 ns, of which the first 6 are left out of the fits, so that a lag of up to about 2 ns in the
-    # step (a decoupled summing node was tried, see the failure record) is still read as a delay, not as drift.
-    tld, settle, tstop = 12e-9, 6e-9, 40e-9
-    ttrim = tld + 14e-9
+    # ld at 5 ns, after the ring's start-up (its mean frequency drifts for a few ns after the kick); each step is
+    # followed by 6 ns, of which the first 2 are left out of the fits (the step's lag is about 0.3 ns).
+    tld, settle = 5e-9, 2e-9
+    ttrim = tld + 6e-9
+    tstop = ttrim + 6e-9
     _, folder = c.run("ld_freq.sp", f"ld_freq_b{band}", vc=vc, band=band, trim=trim, trim2=trim2, tld=tld,
                       ttrim=ttrim, tstop=tstop)
     t, (osc, ld, _) = measure.read_wrdata(folder / "ld_freq.txt", 3)

@@ -54,31 +54,54 @@ def tuning(blocks, out):
     fig.savefig(out / "tuning.png")
 
 
-def lock_and_hop(loop, out, vdd=0.7):
-    """Lock transient of the settling run and the hop of the hop run."""
-    for name, title, f_target in (("settle", "lock from the preset, 6 GHz", 6.0), ("hop", "hop 5.5 -> 6.0 GHz", 6.0)):
-        w = read_settle(loop / name)
-        t, f = per_cycle(w, vdd)
-        fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
-        a1.plot(t * 1e9, f / 1e9, lw=1)
-        a1.axhline(f_target, color="0.5", lw=0.5)
-        a1.set(ylabel="f per ref cycle (GHz)",
-               title=f"{title}, typ\nbench loop, settling form: transistor PFD, CP, LF, bias, DAC")
-        a1.title.set_fontsize(8)
-        a2.plot(w["t"] * 1e9, w["vctrl"], lw=0.6)
-        a2.set(xlabel="time (ns)", ylabel="vctrl (V)")
-        fig.tight_layout()
-        fig.savefig(out / f"{name}.png")
+def lock(loop, out, vdd=0.7):
+    """Lock transient of the settling run from the preset."""
+    w = read_settle(loop / "settle")
+    t, f = per_cycle(w, vdd)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    a1.plot(t * 1e9, f / 1e9, lw=1)
+    a1.axhline(6.0, color="0.5", lw=0.5)
+    a1.set(ylabel="f per ref cycle (GHz)",
+           title="lock from the preset, 6 GHz, typ\nbench loop, settling form: transistor PFD, CP, LF, bias, DAC")
+    a1.title.set_fontsize(8)
+    a2.plot(w["t"] * 1e9, w["vctrl"], lw=0.6)
+    a2.set(xlabel="time (ns)", ylabel="vctrl (V)")
+    fig.tight_layout()
+    fig.savefig(out / "settle.png")
+
+
+def hop(params, out):
+    """The model's one-channel hop 4.5 <-> 5.0 GHz both ways at the trim its calibration reaches, on the parameters
+    of a corner (tests/cases/model_params_CORNER.json, written by tilehop.write_params)."""
+    from tilehop import model, modelbench
+    p = model.Params.from_json(params)
+    band = p.dac_band      # the band of the 4.5/5.0 GHz pair, where the DAC was measured
+    trim, _ = modelbench.calibrate(p, band)
+    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for up, target in ((True, 5.0e9), (False, 4.5e9)):
+        settle, ends, fs = modelbench.hop_settle(p, band, trim, up=up)
+        t0 = ends[0]
+        ax.plot((ends - t0) * 1e9, (fs / target - 1) * 1e6, lw=1,
+                label=f"{'up to 5.0' if up else 'down to 4.5'} GHz: {settle * 1e9:.0f} ns to 200 ppm")
+    ax.axhspan(-200, 200, color="0.9", zorder=0)
+    ax.set(xlim=(0, 400), ylim=(-3000, 3000), xlabel="time after the hop (ns)", ylabel="f per ref cycle, ppm of the channel",
+           title=f"one-channel hop, band {band}, trim {trim} (model, {Path(params).stem})")
+    ax.title.set_fontsize(8)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out / "hop.png")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--loop", type=Path, default=LOOP)
     parser.add_argument("--blocks", type=Path, default=BLOCKS)
+    parser.add_argument("--params", type=Path, default=ROOT / "tests" / "cases" / "model_params_typ.json")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(args.blocks, OUT)
-    lock_and_hop(args.loop, OUT)
+    lock(args.loop, OUT)
+    hop(args.params, OUT)
 
 
 if __name__ == "__main__":

@@ -42,33 +42,40 @@ every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is t
 
 | row | limit | typ | slow | fast | source | status |
 |---|---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.57 | 1.64 | 1.45 | transistors, ring bench, by hand | met |
-| range_high | ≥ 6.0 GHz | 8.45 | 6.22 | 10.67 | transistors, ring bench, by hand | met |
-| band_overlap | ≥ 12 % | 92 | 33.7 | 178 | transistors, ring bench, by hand | met |
-| supply_jitter | ≤ 12 ps | 10.8 | 17.3 | 7.9 | transistors: bias, DAC, ring, dividers, buffer on the rippled supply; by hand | missed at slow (pending, attempt 2) |
-| gain_error | ≤ 3 % | 70.8 | 40.8 | 65.7 | transistors: bias, DAC, ring, 8 mismatch seeds; mismatch loop by hand before the bias cell's rebuild | missed (pending, attempt 1) |
-| gain_error_untrimmed (stretch) | reported | 190.6 | 65.7 | 225.7 | as gain_error | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.01 | not run by hand | not run by hand | transistors, bench twopoint, by hand | met at typ |
-| hop_settle | ≤ 200 ns | 117.8 | 137.2 | 42.7 (parameters of the earlier DAC) | model | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 117.8 | | | model | missed (stretch, gates nothing) |
-| lock_typ, lock | ≤ 20 ppm | 0.69 | 4.3 | not run by hand | settling form, 480 ns, by hand | met at typ and slow |
-| transistor_count(_typ) | 0 cycles | 0 | 0 | 0 | transistors, whole loop, started in lock; by hand, DAC of 21:35 | met |
-| transistor_correction(_typ) | ≥ 20 % | 100.6 | 48.1 | 113.8 | as above | met |
-| reference_spur | ≤ -32 dBc at slow | | -53.1 | | as above | met |
-| power | ≤ 20 mW at typ | 7.27 | | | as above | met |
-| model_phase_step | ≤ 20 % | 3.5 | 7.6 | 1.5 | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.48 | 4.1 | 2.2 | model against a settling-form run with a 0.5 % reference step | met |
-| logic_bench | 0 failures | 0 of 13 | | | Icarus, cocotb around the model at the three corners' parameters | met |
-| logic_reset | 0 unknowns | 0 of 152 bits | | | Icarus | met |
-| preset_hold (review R1) | ≤ 5 mV | | | | transistors, bench pre_hold | met in the first loop's sign-off run; not rerun by hand |
-| dac_ld_step (review R3) | ≤ 50 ps | 23.8 | 23.0 | 19.0 | transistors, DAC deck, by hand | met |
-| divider_margin (review R6) | ≥ 5 % | | | | transistors | met in the first loop's sign-off run; not rerun by hand |
+| range_low | ≤ 3.0 GHz | 1.79 | 1.74 | 1.85 | transistors, ring bench; slow from the CI rehearsal, typ and fast from the first loop's sign-off run (same ring) | met |
+| range_high | ≥ 6.0 GHz | 8.72 | 6.32 | 11.26 | as range_low | met |
+| band_overlap | ≥ 12 % | 76 | 29.0 | 132 | as range_low | met |
+| supply_jitter | ≤ 12 ps | 4.33 | 25.6 | 16.3 | transistors: bias, DAC, ring, dividers, buffer on the rippled supply; slow from the CI rehearsal, typ and fast by hand (2026-12-21, same deck) | missed at slow and fast (pending, attempt 2 withdrawn) |
+| gain_error | ≤ 3 % | 70.8 | 43.2 | 65.7 | transistors: bias, DAC, ring, 8 mismatch seeds; slow from the CI rehearsal, typ and fast by hand (2026-12-20) | missed (pending, attempts 1 and 2) |
+| gain_error_untrimmed (stretch) | reported | 190.6 | 68.7 | 225.7 | as gain_error | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.26 | 0.77 | 0.69 | transistors, bench twopoint, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| hop_settle | ≤ 200 ns | 124 | 138.4 | not run on this commit's circuits | model; slow from the CI rehearsal, typ from the model's parameters of this commit (docs/plots/hop.png) | met at typ and slow |
+| hop_settle_stretch | ≤ 100 ns at typ | 124 | | | model | missed (stretch, gates nothing) |
+| lock_typ, lock | ≤ 20 ppm | 0.022 | 3.99 | 0.054 | settling form, 480 ns, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| transistor_count(_typ) | 0 cycles | 0 | 0 | 0 | transistors, whole loop, started in lock from a start solved on the top; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| transistor_correction(_typ) | ≥ 20 % | 101.4 | 50.2 | 115.6 | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -51.4 | -53.3 | -51.6 | as above | met |
+| power | ≤ 20 mW at typ | 7.28 | 5.94 | 8.49 | as above | met |
+| model_phase_step | ≤ 20 % | 0.53 | 17.4 | 5.08 | model against the settling run, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| model_freq_step | ≤ 20 % | 0.54 | 4.45 | 2.29 | model against a settling-form run with a 0.5 % reference step, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| logic_bench | 0 failures | 0 of 13 | | | Icarus, cocotb around the model at the three corners' parameters; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| logic_reset | 0 unknowns | 0 of 152 bits | | | Icarus; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
+| preset_hold (review R1) | ≤ 5 mV | 0.0005 | 0.015 | 0.00007 | transistors, bench pre_hold; slow from the CI rehearsal, typ and fast from the first loop's sign-off run | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 23.8 | 23.0 | 19.0 | transistors, DAC deck; slow from the CI rehearsal, typ and fast by hand | met |
+| divider_margin (review R6) | ≥ 5 % | 25 | 25 | 25 | transistors; slow from the CI rehearsal, typ and fast from the first loop's sign-off run | met |
 | random_jitter, flow rows | | | | | | not built (pending) |
 
-Figures without a row: the model's crossover and phase margin at 4.5 GHz are 8.67 / 6.81 / 10.05 MHz and 61.6 /
-61.8 / 60.6 degrees (typ / slow / fast, model); the delay from ld to the ring's frequency step is 269 / 298 / 242 ps
-(transistors, DAC and ring, bench ld_freq); the band count with pre high counts 7 fb edges in four reference cycles
-at every corner with vctrl within 0.023 mV of vpre (transistors, whole top).
+Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.34 MHz and 61.6 /
+60.1 / 60.8 degrees (typ / slow / fast, model, CI rehearsal; at 4.5 GHz 6.79 MHz and 61.7 degrees at slow); the
+delay from ld to the ring's frequency step is 270 / 292 / 242 ps (transistors, DAC and ring, deck ld_freq, by hand
+2026-12-21); the band count with pre high counts 7 fb edges in four reference cycles at every corner with vctrl
+within 0.024 mV of vpre (transistors, whole top, CI rehearsal).
+
+The CI rehearsal (`.ci/run` in a clean clone of commit c9a241c, 2026-12-21) ended SIGNOFF FAIL: the blocks bench
+ran past its 45-minute time-out at typ and fast (its model part measured the ld-to-frequency step on a 40 ns deck,
+about 15 minutes under load), so those corners gave no block figures; both faults were caught. This commit gives
+the blocks bench 90 minutes and the ld-to-frequency deck 17 ns (270 / 292 / 242 ps at typ / slow / fast, as the
+40 ns deck gave 290 ps at slow); the whole CI was not run again on it.
 
 ## Commands
 
