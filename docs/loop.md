@@ -78,8 +78,24 @@ present figures are in the README's results table and in the design review table
 | bench twopoint | 94 s | | |
 | bench logic | 127 s (no corners) | | |
 
-The whole sign-off's time is recorded from its run in the closing record of each change (the sign-off prints each
-bench's time in build/signoff/tilehop/).
+## The CI rehearsal (commit c9a241c, 2026-12-21, 8 cores)
+
+`.ci/run` in a clean clone with the shared folder beside it, started 00:19, ended 01:31 (about 72 minutes; the
+spec check 4,071 s, the faults 168 s). Verdict SIGNOFF FAIL: the blocks bench ran past its 45-minute time-out at
+typ and fast, inside its model part (the ld-to-frequency deck was then 40 ns, about 15 minutes under load); slow
+finished in about 43 minutes (mismatch loop 368 s, model part 777 s). Both faults were caught. The next commit
+gives the blocks bench 90 minutes and the ld-to-frequency deck 17 ns (about 3.5 minutes); the whole CI was not run
+again on it, and with the blocks bench finishing at typ and fast the whole CI is expected near or over the
+75-minute target (the loop bench alone took 58 to 65 minutes).
+
+| run (wall time, machine loaded) | typ | slow | fast |
+|---|---|---|---|
+| loop bench's runs after the ring fit (loop_runs_s) | 3,490 s | 3,316 s | 3,906 s |
+| start solve (open-loop runs) | 1,176 s, 4 runs | 1,303 s, 5 runs | 1,733 s, 5 runs |
+| transistor run | 1,963 s | 1,584 s | 2,173 s |
+| band count | | 605 s | |
+| bench twopoint | 92 s | 128 s | 135 s |
+| bench logic | about 4 minutes (no corners) | | |
 
 ## Lock at slow: the tail was the loop's own ringing
 
