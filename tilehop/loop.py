@@ -73,11 +73,7 @@ def bench(c):
     n, vc, t_fstep, t_stop = modelbench.freq_step_setup(fit)
     start = time.time()
 
-    def chain():
-        solved = transistor.solve_start(c, band, guess)
-        return transistor.transistor_run(c, band, solved, time.time() - start)
-
-    jobs = [part(c, "transistor run", chain),
+    jobs = [part(c, "transistor run", lambda: transistor.transistor_stage(c, band, guess)),
             lambda: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2, 1.5e-9,
                                settle_stop),
             lambda: modelbench.freq_step_run(c, fit, band, vc, n, t_fstep, t_stop),
