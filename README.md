@@ -62,7 +62,7 @@ every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is t
 | logic_reset | 0 unknowns | 0 of 152 bits | | | Icarus; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
 | preset_hold (review R1) | ≤ 5 mV | 0.0005 | 0.015 | 0.00007 | transistors, bench pre_hold; slow from the CI rehearsal, typ and fast from the first loop's sign-off run | met |
 | dac_ld_step (review R3) | ≤ 50 ps | 23.8 | 23.0 | 19.0 | transistors, DAC deck; slow from the CI rehearsal, typ and fast by hand | met |
-| divider_margin (review R6) | ≥ 5 % | 25 | 25 | 25 | transistors; slow from the CI rehearsal, typ and fast from the first loop's sign-off run | met |
+| divider_margin (review R6) | ≥ 5 % | 5 | 25 | 25 | transistors; slow from the CI rehearsal, typ from the blocks bench by hand (2026-12-21, the largest tried margin that passes fell from 25 to 5 % with the new DAC's full-code current), fast from the first loop's sign-off run | met |
 | random_jitter, flow rows | | | | | | not built (pending) |
 
 Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.34 MHz and 61.6 /
