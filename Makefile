@@ -4,7 +4,8 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full tables plots test pytest signoff pending
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc divider tables plots test pytest \
+	signoff pending
 
 setup:
 	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -33,6 +34,30 @@ params:
 # The whole transistor loop from a preset phase error, outside CI; its run time and result go to docs/loop-full.md.
 loop-full:
 	$(PY) -m tilehop.blocks --loop-full --corner $(CORNER)
+
+# The doubled-wire view (ring and prescaler at 0.30 fF of wire) at one corner, by hand: bench wire2's runs.
+wire2:
+	$(PY) -m tilehop.blocks --wire2 --corner $(CORNER) --out build/main/wire2-$(CORNER)
+
+# The doubled-wire view's transistor run at slow and fast, outside CI (bench wire2 runs it at typ): each run's
+# figures, failures too, are appended to docs/wire2-transistor.md with date and commit; the outputs stay in
+# build/wire2-transistor/ for the table (make wire2-doc).
+WIRE2_KEEP := tr_count_err,tr_correction_pct,tr_start_ppm,tr_start_runs,spur_dbc,power_mw,transistor_run_s
+wire2-transistor:
+	status=0; for c in slow fast; do $(PY) -m tilehop.record --log docs/wire2-transistor.md --keep $(WIRE2_KEEP) \
+	  --out build/wire2-transistor/$$c.out -- $(PY) -m tilehop.blocks --wire2-transistor --corner $$c \
+	  --out build/wire2-transistor/$$c || status=1; done; exit $$status
+
+# docs/wire2.md from a whole sign-off run's folders (SPEC) and the transistor runs of make wire2-transistor.
+SPEC ?= build/signoff/tilehop/spec
+RUN  ?= the sign-off run in $(SPEC)
+wire2-doc:
+	$(PY) -m tilehop.wire2doc --spec $(SPEC) --run "$(RUN)" \
+	  $(foreach c,slow fast,$(if $(wildcard build/wire2-transistor/$(c).out),--transistor $(c)=build/wire2-transistor/$(c).out))
+
+# The divider's margin in both views at one corner (bench divider).
+divider:
+	$(PY) -m tilehop.divider --corner $(CORNER) --out build/main/divider-$(CORNER)
 
 # gm/ID and delay tables at the three corners (build/tables, summary in docs/tables.md).
 tables:

@@ -7,6 +7,8 @@
 .include "header.spice"
 .include "cells.spice"
 .include "top.spice"
+* the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
+.param wire_rp = 0.15f
 .param fref = 250e6
 .param tref0 = 2n
 .param thold = 1.85n
@@ -76,7 +78,7 @@ Rp2 p2s p2 1k
 Vp3 p3s 0 {pp3*vdd}
 Rp3 p3s p3 1k
 
-Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog
+Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog wire_rp={wire_rp}
 Cout out 0 10f
 Cfb fb 0 0.5f
 Cearly early 0 0.5f

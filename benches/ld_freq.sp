@@ -18,6 +18,8 @@ ld_freq: the DAC and the ring together; ld edge to the ring's frequency step (co
 .param tedge = 15p
 .param wld = 300p
 .param ibias = 10u
+* the ring's wire estimate, and osc's (0.30 fF in the doubled-wire view)
+.param wire_rp = 0.15f
 
 .param t0v = {trim - 2*floor(trim/2)}
 .param t1v = {floor(trim/2) - 2*floor(trim/4)}
@@ -94,7 +96,7 @@ Vc vcs 0 {vc}
 Rc vcs vctrl 1k
 Cc vctrl 0 50f
 
-Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring
+Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
 
 * loads: the prescaler and output buffer inputs, one 4-fin inverter each, plus wire (as in the ring bench)
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
@@ -103,7 +105,8 @@ Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
 Nln2 l2 osc 0 0 nmos_lvt nfin=4
 Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
-Cosc osc 0 1f
+* 1 fF at the standard wire: the loads' input wiring and osc's own 0.15 fF, which the doubled-wire view doubles
+Cosc osc 0 {0.85f + wire_rp}
 
 * kick the ring off its metastable point
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0

@@ -1,6 +1,7 @@
 presc bench: divide-by-two prescaler driven at fin through a ring-like output stage
 .include "header.spice"
 .include "cells.spice"
+.param wire_rp = 0.15f
 .param fin = 10
 .param pdv = 0
 .param ncyc = 40
@@ -27,7 +28,10 @@ Nd1p d1 clks vdd vdd pmos_lvt nfin=4
 Nd1n d1 clks vss vss nmos_lvt nfin=4
 Nd2p in d1 vdd vdd pmos_lvt nfin=4
 Nd2n in d1 vss vss nmos_lvt nfin=4
-Xdut in pd out vddp vss presc
+* the prescaler's wire estimate, and the top's wire on its input (osc) and output (div2); 0.30 fF in the doubled-wire view
+Xdut in pd out vddp vss presc wire={wire_rp}
+Cwin in vss {wire_rp}
+Cwout out vss {wire_rp}
 * load: a copy of the counter's clock input stage (2-fin inverter, then its 4-fin clock drivers)
 Xl1 out ckn vdd vss counter_inv2
 Xl2 ckn ck vdd vss counter_inv4

@@ -8,6 +8,8 @@ ring bench: frequency and supply current of the ring oscillator, loaded by two 4
 .param bit2 = 1
 .param bit3 = 1
 .param iadd = 0
+* the ring's wire estimate, and osc's (0.30 fF in the doubled-wire view)
+.param wire_rp = 0.15f
 
 .option method=trap
 * a 10 Gohm shunt on every node: the off band switches leave nodes without a DC path (the op fails at fast)
@@ -36,7 +38,7 @@ Rb2 b2s b2 1k
 Vb3 b3s 0 {bit3*vdd}
 Rb3 b3s b3 1k
 
-Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring
+Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
 
 * loads: the presc and obuf inputs, one 4-fin inverter each, plus wire
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
@@ -45,7 +47,8 @@ Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
 Nln2 l2 osc 0 0 nmos_lvt nfin=4
 Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
-Cosc osc 0 1f
+* 1 fF at the standard wire: the loads' input wiring and osc's own 0.15 fF, which the doubled-wire view doubles
+Cosc osc 0 {0.85f + wire_rp}
 
 * kick the ring off its metastable point
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0

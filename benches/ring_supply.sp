@@ -14,6 +14,8 @@
 * cycle at 6 GHz for the ripple run; 12 ns, no ripple, 50 steps a cycle, for the search of the control voltage)
 .param tstop = 40n
 .param tmax = 0.833p
+* the ring's and prescaler's wire estimate, and osc's and div2's (0.30 fF in the doubled-wire view)
+.param wire_rp = 0.15f
 
 * the rippled supply of every block
 Vdd vdd 0 SIN({vdd} {ripple} 100e6 0 0 0)
@@ -51,10 +53,12 @@ Rld lds ld 500
 
 Xbias pd ibn ibp ib vpre vdd 0 bias
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
-Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring
-Xpresc osc pd div2 vdd 0 presc
+Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
+Xpresc osc pd div2 vdd 0 presc wire={wire_rp}
+Cwosc osc 0 {wire_rp}
 Xobuf osc out vdd 0 obuf
-Cdiv div2 0 1f
+* div2: the counter's input and its wiring, 1 fF at the standard wire, whose own 0.15 fF the doubled-wire view doubles
+Cdiv div2 0 {0.85f + wire_rp}
 Cout out 0 10f
 
 .ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0 v(vctrl)={vc} v(xlf.n1)={vc}

@@ -45,17 +45,30 @@ def finish(c, compute):
     return 0
 
 
+def _spice_values(params):
+    return {k: f"{v:.9g}" if isinstance(v, float) else v for k, v in params.items()}
+
+
 def bits(value, width):
     """Bits of an integer, LSB first."""
     return [(int(value) >> k) & 1 for k in range(width)]
 
 
-class Corner:
-    """One corner's runs: where they live, and how many go at once."""
+# The doubled-wire view: the wire estimate of every local net of the ring and the prescaler, and of the nets between
+# them and their neighbours in the analog top (osc, div2), is a deck parameter, wire_rp; every other net keeps 0.15 fF.
+WIRE = 0.15e-15
+WIRE2 = {"wire_rp": 0.30e-15}
 
-    def __init__(self, name, folder, jobs):
+
+class Corner:
+    """One corner's runs: where they live, and how many go at once. where: conditions (process, vdd, temp, rscale,
+    cscale) that replace the corner's own, for a crossing; view: deck parameters set in every deck that declares them
+    (WIRE2 for the doubled-wire view)."""
+
+    def __init__(self, name, folder, jobs, where=None, view=None):
         self.name, self.folder, self.jobs = name, Path(folder), jobs
-        self.vdd = spice.corners()[name]["vdd"]
+        self.where, self.view = dict(where or {}), dict(view or {})
+        self.vdd = {**spice.corners()[name], **self.where}["vdd"]
         self.log = []
 
     def run(self, deck, label, **params):
@@ -64,8 +77,8 @@ class Corner:
         folder = self.folder / label
         start = time.time()
         print(f"[{self.name}] start {label} ({deck})", file=sys.stderr, flush=True)
-        found, _ = spice.run(BENCHES / deck, folder, self.name, {k: f"{v:.9g}" if isinstance(v, float) else v
-                                                                 for k, v in params.items()})
+        found, _ = spice.run(BENCHES / deck, folder, self.name, _spice_values(params), where=self.where,
+                             optional=_spice_values(self.view))
         took = time.time() - start
         print(f"[{self.name}] done  {label} in {took:.0f} s", file=sys.stderr, flush=True)
         self.log.append(f"{label}: {deck} {params} in {took:.0f} s")
@@ -220,11 +233,20 @@ def dac_current(c, code, trim, band):
     return found["idac_ua"] * 1e-6
 
 
+PERIOD_TOL = 0.01   # input cycles: the counter deck's period is measured between interpolated crossings, so a
+                    # right division reads 6.00001 (typ, 6.8 GHz); a wrong one is off by a whole cycle or more
+
+
 def divides(c, f_ring):
     """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12."""
     presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
     ok = presc["div_ok"] == 1
     for p in (6, 12):
         count, _ = c.run("counter.sp", f"counter_p{p}_{f_ring / 2e9:.2f}", fin=f_ring / 2e9, pval=p)
-        ok = ok and count["period_cycles"] == p
+        ok = ok and counts_right(count["period_cycles"], p)
     return ok
+
+
+def counts_right(period_cycles, p):
+    """Whether a measured output period of period_cycles input cycles is a division by p."""
+    return abs(period_cycles - p) < PERIOD_TOL

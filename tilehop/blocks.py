@@ -3,6 +3,8 @@
     python3 -m tilehop.blocks            bench blocks: block decks, the range rows and the review figures
     python3 -m tilehop.blocks --loop     bench loop: ring fit, settling run, hop run, transistor run
     python3 -m tilehop.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
+    python3 -m tilehop.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
+    python3 -m tilehop.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
 
 Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
@@ -23,19 +25,27 @@ import sys
 from pathlib import Path
 
 from tilehop import loop, transistor
-from tilehop.bench import ROOT, Corner, finish
+from tilehop.bench import ROOT, WIRE2, Corner, finish
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--loop", action="store_true", help="bench loop")
     parser.add_argument("--loop-full", action="store_true", help="the whole transistor loop (outside CI)")
+    parser.add_argument("--wire2", action="store_true", help="bench wire2: the doubled-wire view")
+    parser.add_argument("--wire2-transistor", action="store_true",
+                        help="the doubled-wire view's transistor run alone (make wire2-transistor, outside CI)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/blocks/CORNER)")
     args = parser.parse_args()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
+    view = WIRE2 if args.wire2 or args.wire2_transistor else None
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")), view=view)
+    if args.wire2_transistor:
+        return finish(c, lambda: loop.wire2_transistor(c))
+    if args.wire2:
+        return finish(c, lambda: loop.wire2(c))
     if args.loop_full:
         return finish(c, lambda: transistor.full(c))
     return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c))

@@ -7,8 +7,8 @@ import sys
 import time
 
 from tilehop import measure, mismatch, modelbench, supply, transistor
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, divides, find_band,
-                           fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_f, ring_range,
+from tilehop.bench import (CODE_HOP, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, find_band,
+                           fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
                            settle_params, vctrl_for)
 
 def part(c, name, run):
@@ -49,13 +49,23 @@ def phase_error_trace(w, vdd):
     return measure.phase_errors(ref, fb)
 
 
+def chain_start(c):
+    """The transistor chain's band (that of the 5.5/6.0 GHz pair), the ring fit of that band, and the guess of its
+    start voltage. The start voltage is solved on the transistor top itself (the ring fit that the settling run
+    locks with is taken with an ideal bias current: at slow the transistor ring ran 1.4 % above it), from the fit's
+    voltage for 6 GHz with the DAC's code-2 current."""
+    band = find_band(c, F_BASE)
+    fit = fitted_ring(c, band)
+    guess = vctrl_for(fit, F_LOCK - fit["ki"] * dac_current(c, CODE_HOP, TRIM_MID, band))
+    return band, fit, guess
+
+
 def bench(c):
     """Bench loop: ring fit at this corner; then side by side the transistor chain (start voltage solved on the
     transistor top, then the transistor run), the settling run from the preset, the frequency-step run, and the band
     count; last the model against the settling and frequency-step runs."""
     figures = {}
-    band = find_band(c, F_BASE)
-    fit = fitted_ring(c, band)
+    band, fit, guess = chain_start(c)
     v_base = vctrl_for(fit, F_BASE)
     figures.update({"band": band, "kvco_ghz_per_v": kvco_at(fit, v_base) / 1e9, "ki_ghz_per_ma": fit["ki"] / 1e12,
                     "vctrl_base_v": v_base})
@@ -65,10 +75,7 @@ def bench(c):
     # Kvco is lowest) and its mean over the last 20 reference cycles fell below 20 ppm only after about 360 ns
     # (slow, run by hand: 45.6 ppm at 320 ns, 19.0 at 400, 4.3 at 480, 0.5 at 640).
     settle_stop = 480e-9
-    # (c) the transistor run's start voltage is solved on the transistor top itself (the ring fit the settling run
-    # locks with is taken with an ideal bias current: at slow the transistor ring ran 1.4 % above it), from the
-    # fit's voltage for 6 GHz with the DAC's code-2 current. The chain goes first: it is the longest.
-    guess = vctrl_for(fit, F_LOCK - fit["ki"] * dac_current(c, CODE_HOP, TRIM_MID, band))
+    # (c) the transistor chain (see chain_start) goes first: it is the longest.
     figures["tr_start_guess_v"] = guess
     n, vc, t_fstep, t_stop = modelbench.freq_step_setup(fit)
     start = time.time()
@@ -94,23 +101,69 @@ def bench(c):
 
 def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
-    (R1); the DAC's ld-to-step delay (R3); the divider's margin over the ring's highest reachable frequency (R6)."""
+    (R1); the DAC's ld-to-step delay (R3); the supply ripple, the mismatch loop and the model's rows. The divider's
+    margin (R6) is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it."""
     figures = range_figures(ring_range(c))
     found, _ = c.run("pre_hold.sp", "pre_hold")
     figures["pre_hold_mv"] = found["pre_hold_mv"]
     found, _ = c.run("dac_step.sp", "dac_step")
     figures["dac_ld_step_ps"] = found["ld_to_step_ps"]
-    # R6: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its measured level), full DAC code
-    i_full = dac_current(c, 15, 63, 15)
-    f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
-    figures["f_ring_max_ghz"] = f_max / 1e9
-    tried = [5, 25]
-    passed = [m for m, ok in zip(tried, c.each(lambda m: divides(c, f_max * (1 + m / 100)), tried)) if ok]
-    # the margin is the largest tried margin at which both dividers still divide; none at all prints -100
-    figures["div_margin_pct"] = max(passed) if passed and passed[0] == tried[0] else -100.0
     figures.update(part(c, "supply ripple", lambda: supply.supply_jitter(c))())
     # rows gain_error and gain_error_untrimmed (8 mismatch seeds)
     figures.update(part(c, "mismatch loop", lambda: mismatch.gain_error(c))())
     # row hop_settle (the model)
     figures.update(part(c, "model", lambda: modelbench.blocks_rows(c, figures))())
+    return figures
+
+
+# ---------------------------------------------------------------- the doubled-wire view
+# The transistor run of the doubled-wire view runs in bench wire2 at typ only: at every corner it would take the whole
+# sign-off past its time budget (the chain takes 50 to 60 minutes a corner); at slow and fast it is
+# `make wire2-transistor`, whose results are recorded with their date and commit (docs/wire2.md).
+WIRE2_TRANSISTOR_IN_BENCH = ("typ",)
+
+
+def wire2_transistor(c):
+    """The transistor run of the view at c (c.view = WIRE2): count and correction, started in lock."""
+    band, _, guess = chain_start(c)
+    figures = transistor.transistor_stage(c, band, guess)
+    figures["tr_band"] = band
+    return figures
+
+
+def wire2(c, transistor_run=None):
+    """Bench wire2: the doubled-wire view (c.view = tilehop.bench.WIRE2) inside the whole loop. The range rows from
+    the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); the model with the ring
+    measured in the view (its lock from the preset, hop_settle, fc and phase margin); and, where transistor_run
+    says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock, side by side
+    with the others (which then go one run at a time: the transistor chain is the longest). The divider's margin
+    in the view is bench divider's. Each part has its own run folder, since each finds its band itself."""
+    if transistor_run is None:
+        transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
+    jobs = 1 if transistor_run else c.jobs
+
+    def sub(name, n):
+        return Corner(c.name, c.folder / name, n, where=c.where, view=c.view)
+
+    def rest():
+        figures = {}
+        for name, run in (("range", lambda s: range_figures(ring_range(s))), ("supply ripple", supply.supply_jitter),
+                          ("model", modelbench.blocks_rows)):
+            s = sub(name.split()[0], jobs)
+            figures.update(part(c, name, lambda: run(s))())
+            c.log.extend(s.log)
+        return figures
+
+    if not transistor_run:
+        return rest()
+    t = sub("transistor", c.jobs)
+
+    def chain():
+        found = part(c, "transistor run", lambda: wire2_transistor(t))()
+        c.log.extend(t.log)
+        return found
+
+    figures = {}
+    for found in c.each(lambda job: job(), [chain, rest]):
+        figures.update(found)
     return figures

@@ -503,7 +503,7 @@ def _run(c, label, text, netlist, timeout_s=3600):
     folder = Path(c.folder) / "mismatch" / label
     start = time.time()
     print(f"[{c.name}] start mismatch/{label}", file=sys.stderr, flush=True)
-    path = spice.prepare(f"{label}.sp", folder, c.name, text=text)
+    path = spice.prepare(f"{label}.sp", folder, c.name, text=text, where=getattr(c, "where", None))
     (folder / "cells.spice").write_text(netlist)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

@@ -299,17 +299,40 @@ def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1):
     return measure.settling_time(ends, fs, 2 * p_to * p.fref, HOP_PPM, t_hop), ends, fs
 
 
+LOCK_STOP = 480e-9     # the preset lock's length, as the loop bench's settling run
+LOCK_TPRE = 1.5e-9     # pre high from the start, as there
+LOCK_PHD0 = -0.6       # the divider's phase at the start, a share of a reference cycle, as there
+LOCK_TREF0 = 2e-9      # the first reference edge
+
+
+def preset_lock(p, band, trim, n=2 * P_HIGH, code=CODE_HIGH):
+    """The model locking from the preset (pre high for LOCK_TPRE: vctrl and C1 at vpre, the PFD reset) with the
+    divider LOCK_PHD0 of a cycle off, at N = n and the DAC at code and trim, for LOCK_STOP: the mean output frequency
+    over the last 20 reference cycles against n times the reference, in ppm (absolute), as the lock row measures the
+    settling run. Returns (ppm, mean frequency in Hz)."""
+    refs = LOCK_TREF0 + np.arange(int((LOCK_STOP - LOCK_TREF0) * FREF) + 1) / FREF
+    _, ends, fs = model.run_edges(p, band, trim, code, n, p.vpre, (1 + LOCK_PHD0) * n, refs, LOCK_STOP,
+                                  pre_until=LOCK_TPRE + 10e-12)
+    last = ends >= LOCK_STOP - 20 / FREF - 1e-12
+    if last.sum() < 19:
+        raise ModelError(f"the preset lock gave {int(last.sum())} reference cycles in its last 20")
+    f = float(np.mean(fs[last]))
+    return abs(f / (n * FREF) - 1) * 1e6, f
+
+
 def hop_figures(p, band):
-    """fc, phase margin, the calibrated trim and the hop both ways."""
+    """fc, phase margin, the calibrated trim, the hop both ways, and the lock from the preset at the pair's upper
+    channel (5.0 GHz, code 2, the calibrated trim)."""
     v = p.v_lock(band, F_LOW, p.i_zero(TRIM_MID, band))
     fc, pm = p.margins(band, v, 2 * P_LOW)
     trim, visited = calibrate(p, band)
     up, _, _ = hop_settle(p, band, trim, up=True)
     down, _, _ = hop_settle(p, band, trim, up=False)
     step_err = (p.fit(band)["ki"] * CODE_HIGH * p.i_lsb(trim, band) / (F_HIGH - F_LOW) - 1) * 100
+    lock, _ = preset_lock(p, band, trim)
     return {"fc_mhz": fc / 1e6, "pm_deg": pm, "hop_trim": trim, "hop_trims_visited": len(set(visited)),
             "hop_step_err_trimmed_pct": step_err, "hop_settle_up_ns": up * 1e9, "hop_settle_down_ns": down * 1e9,
-            "hop_settle_ns": max(up, down) * 1e9}
+            "hop_settle_ns": max(up, down) * 1e9, "model_lock_ppm": lock}
 
 
 def blocks_rows(c, figures=None):

@@ -58,9 +58,10 @@ def options():
     return tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
 
 
-def header_text(corner):
-    """Models, options and corner parameters, as signoff's header gives them."""
-    c = corners()[corner]
+def header_text(corner, where=None):
+    """Models, options and corner parameters, as signoff's header gives them; where (a dict of process, vdd, temp,
+    rscale, cscale) replaces the corner's own values, for a run at a crossing of the specification's ranges."""
+    c = {**corners()[corner], **(where or {})}
     return (f"* {corner}\n.include {PDK_ROOT}/asap7/models/ngspice/7nm_{c['process'].upper()}.pm\n"
             f".option seed=1 {options()}\n"
             f".temp {c['temp']}\n.param vdd={c['vdd']}\n.param rscale={c['rscale']}\n.param cscale={c['cscale']}\n")
@@ -73,8 +74,10 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
 
 
-def prepare(deck, folder, corner=None, params=None, text=None):
-    """Write the deck, its three includes and the start-up file into folder; return the deck's path there."""
+def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None):
+    """Write the deck, its three includes and the start-up file into folder; return the deck's path there.
+    where: conditions that replace the corner's (see header_text; signoff's header is then not used). optional:
+    parameters set only in a deck that declares them (a view's value, such as the ring's wire)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = text if text is not None else Path(deck).read_text()
@@ -82,10 +85,12 @@ def prepare(deck, folder, corner=None, params=None, text=None):
         body, count = re.subn(_PARAM.format(name=re.escape(name)), lambda m: m[1] + str(value), body, count=1)
         if count != 1:
             raise KeyError(f"{deck}: no '.param {name} = ...' line to set")
-    if os.environ.get("SIGNOFF_HEADER") and corner in (None, os.environ.get("SIGNOFF_CORNER")):
+    for name, value in (optional or {}).items():
+        body = re.sub(_PARAM.format(name=re.escape(name)), lambda m: m[1] + str(value), body, count=1)
+    if os.environ.get("SIGNOFF_HEADER") and corner in (None, os.environ.get("SIGNOFF_CORNER")) and not where:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     else:
-        header = header_text(corner or corner_of_environment())
+        header = header_text(corner or corner_of_environment(), where)
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(netlist_text())
     (folder / "top.spice").write_text((ROOT / "top" / "tilehop_analog.sp").read_text()
@@ -97,9 +102,9 @@ def prepare(deck, folder, corner=None, params=None, text=None):
     return path
 
 
-def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600):
+def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where=None, optional=None):
     """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed."""
-    path = prepare(deck, folder, corner, params, text)
+    path = prepare(deck, folder, corner, params, text, where, optional)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
                               timeout=timeout_s)

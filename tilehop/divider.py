@@ -1,0 +1,54 @@
+"""Bench divider: the divider's margin over the ring's highest reachable frequency (design review R6), at the
+standard wire estimate and in the doubled-wire view, a few minutes a corner.
+
+    python3 -m tilehop.divider [--corner C] [--out DIR]
+
+The ring's highest reachable frequency: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its
+measured level), the DAC at full code and trim (its current from the DAC bench with the bias cell). The margin is the
+largest of the tried margins at which the prescaler divides by two and the counter by 6 and by 12 at that frequency
+times (1 + margin); none at all prints -100. The doubled-wire view (tilehop.bench.WIRE2) measures its own highest
+frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and divider_margin_wire2.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from tilehop.bench import ROOT, WIRE2, Corner, dac_current, divides, finish, ring_f
+
+TRIED = (5, 25)   # margins tried, %
+
+
+def margin(c, label=""):
+    """{f_ring_max_ghz, div_margin_pct} at corner c (its view), with the figure names suffixed by label."""
+    i_full = dac_current(c, 15, 63, 15)
+    f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
+    ok = c.each(lambda m: divides(c, f_max * (1 + m / 100)), TRIED)
+    passed = [m for m, good in zip(TRIED, ok) if good]
+    best = max(passed) if passed and passed[0] == TRIED[0] else -100.0
+    return {f"f_ring_max{label}_ghz": f_max / 1e9, f"div_margin{label}_pct": best}
+
+
+def figures(c):
+    """Both views, side by side (each view in its own run folder)."""
+    wire2 = Corner(c.name, c.folder / "wire2", c.jobs, where=c.where, view=WIRE2)
+    out = {}
+    for found in c.each(lambda job: margin(*job), [(c, ""), (wire2, "_wire2")]):
+        out.update(found)
+    c.log.extend(wire2.log)
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/divider/CORNER)")
+    args = parser.parse_args()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "divider" / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
+    return finish(c, lambda: figures(c))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

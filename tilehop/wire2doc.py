@@ -1,0 +1,186 @@
+"""Writes docs/wire2.md: every row and review figure of the doubled-wire view beside the same figure at the standard
+wire estimate, at every corner, with the margin each leaves.
+
+    python3 -m tilehop.wire2doc --spec build/signoff/tilehop/spec --run "NAME OF THE RUN" \
+        [--transistor slow=build/wire2-transistor/slow.out ...] [--out docs/wire2.md]
+
+The values are read from the benches' printed figures (`name = number` lines) in the sign-off's run folders:
+SPEC/BENCH/CORNER/command.log for benches blocks, loop, divider and wire2. The doubled-wire view's transistor run
+at slow and fast is not part of the sign-off (bench wire2 runs it at typ only): its figures come from the output of
+`make wire2-transistor` at that corner (--transistor CORNER=FILE), or the table says that they were not run.
+Limits are the rows' own, read from signoff/tilehop.toml and the file it includes. A figure missing from a bench's
+output where the table needs it stops the script: a table is never written with a hole that is not explained.
+"""
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from tilehop.spice import CONFIG, LIMITS
+
+CORNERS = ("typ", "slow", "fast")
+_LINE = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\s*$", re.M)
+
+# (what, figure at 0.15 fF, figure at 0.30 fF, row whose limit applies (None: a review figure), unit)
+FIGURES = [
+    ("range_low", "blocks.f_low_ghz", "wire2.f_low_ghz", "range_low", "GHz"),
+    ("range_high", "blocks.f_high_ghz", "wire2.f_high_ghz", "range_high", "GHz"),
+    ("band_overlap", "blocks.overlap_pct", "wire2.overlap_pct", "band_overlap", "%"),
+    ("supply_jitter", "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", "supply_jitter", "ps"),
+    ("divider_margin (R6)", "divider.div_margin_pct", "divider.div_margin_wire2_pct", "divider_margin", "%"),
+    ("hop_settle (model)", "blocks.hop_settle_ns", "wire2.hop_settle_ns", "hop_settle", "ns"),
+    ("lock from the preset (model, 5.0 GHz)", "blocks.model_lock_ppm", "wire2.model_lock_ppm", "lock_wire2", "ppm"),
+    ("transistor_count", "loop.tr_count_err", "wire2.tr_count_err", "transistor_count", "cycles"),
+    ("transistor_correction", "loop.tr_correction_pct", "wire2.tr_correction_pct", "transistor_correction", "%"),
+    ("crossover at 4.5 GHz (model)", "blocks.fc_mhz", "wire2.fc_mhz", None, "MHz"),
+    ("phase margin at 4.5 GHz (model)", "blocks.pm_deg", "wire2.pm_deg", None, "deg"),
+    ("ring's highest reachable frequency", "divider.f_ring_max_ghz", "divider.f_ring_max_wire2_ghz", None, "GHz"),
+    ("ring gain per DAC ampere, hop band", "blocks.model_ki_dac_ghz_per_ma", "wire2.model_ki_dac_ghz_per_ma", None,
+     "GHz/mA"),
+    ("ld to the ring's frequency step", "blocks.model_ld_to_freq_ps", "wire2.model_ld_to_freq_ps", None, "ps"),
+    ("supply gain Kvdd at 6 GHz", "blocks.kvdd_ghz_per_v", "wire2.kvdd_ghz_per_v", None, "GHz/V"),
+    ("vctrl for 6 GHz in the supply deck", "blocks.supply_vctrl_v", "wire2.supply_vctrl_v", None, "V"),
+    ("calibrated trim (model)", "blocks.hop_trim", "wire2.hop_trim", None, ""),
+]
+TRANSISTOR = ("tr_count_err", "tr_correction_pct")   # the figures that the make target gives at slow and fast
+
+
+class DocError(ValueError):
+    """A figure or a limit that the table needs is missing or cannot be read."""
+
+
+def figures_of(text):
+    """Every `name = number` line of a bench's output (the last of each name wins). A line that starts like a figure
+    but whose value is not a number is refused."""
+    found = {m[1]: float(m[2]) for m in _LINE.finditer(text)}
+    for line in text.splitlines():
+        m = re.match(r"^([A-Za-z_]\w*) = (.*)$", line)
+        if m and m[1] not in found:
+            raise DocError(f"unreadable figure line: {line!r}")
+    return found
+
+
+def limits():
+    """{row: (kind, value)} with kind 'min' or 'max', from the project's configuration and the file it includes."""
+    rows = tomllib.loads(LIMITS.read_text()).get("spec", []) + tomllib.loads(CONFIG.read_text()).get("spec", [])
+    out = {}
+    for row in rows:
+        for kind in ("min", "max"):
+            if kind in row:
+                out[row["name"]] = (kind, float(row[kind]))
+    return out
+
+
+def margin(value, limit):
+    """What the figure leaves against its limit, in the figure's unit: positive where met."""
+    kind, bound = limit
+    if kind == "min":
+        return value - bound
+    if kind == "max":
+        return bound - value
+    raise DocError(f"unknown limit kind {kind!r}")
+
+
+def read_runs(spec, transistor=None):
+    """{(bench, corner): figures} from the sign-off's run folders, with the view's transistor figures at the corners
+    of `transistor` ({corner: output text}) added to bench wire2's."""
+    runs = {}
+    for bench in ("blocks", "loop", "divider", "wire2"):
+        for corner in CORNERS:
+            log = Path(spec) / bench / corner / "command.log"
+            if not log.exists():
+                raise DocError(f"no output of bench {bench} at {corner}: {log}")
+            runs[(bench, corner)] = figures_of(log.read_text())
+    for corner, text in (transistor or {}).items():
+        found = figures_of(text)
+        missing = [name for name in TRANSISTOR if name not in found]
+        if missing:
+            raise DocError(f"the view's transistor run at {corner} printed no {', '.join(missing)}")
+        runs[("wire2", corner)].update({name: found[name] for name in TRANSISTOR})
+    return runs
+
+
+def value(runs, figure, corner):
+    bench, name = figure.split(".")
+    return runs[(bench, corner)].get(name)
+
+
+def fmt(x):
+    if x is None:
+        return "not run"
+    return f"{x:.4g}"
+
+
+def table(runs, lims):
+    """The table's lines: one row a figure and corner."""
+    lines = ["| figure | corner | limit | at 0.15 fF | margin | at 0.30 fF | margin | moved |",
+             "|---|---|---|---|---|---|---|---|"]
+    for what, std, w2, row, unit in FIGURES:
+        for corner in CORNERS:
+            a, b = value(runs, std, corner), value(runs, w2, corner)
+            if a is None:
+                if std.startswith("loop.tr_") and corner != "typ" and b is None:
+                    continue
+                raise DocError(f"{std} missing at {corner}")
+            if b is None and not (w2.startswith("wire2.tr_") and corner != "typ"):
+                raise DocError(f"{w2} missing at {corner}")
+            lim = lims.get(row) if row else None
+            if row and lim is None:
+                raise DocError(f"row {row} has no limit")
+            limit_text = f"{'>=' if lim[0] == 'min' else '<='} {lim[1]:g} {unit}" if lim else "(review figure)"
+            ma = fmt(margin(a, lim)) if lim else ""
+            mb = fmt(margin(b, lim)) if lim and b is not None else ""
+            moved = f"{(b - a):+.3g} {unit}" if b is not None else ""
+            lines.append(f"| {what} | {corner} | {limit_text} | {fmt(a)} {unit} | {ma} | {fmt(b)} {unit} | {mb} | "
+                         f"{moved} |")
+    return lines
+
+
+def write(spec, run_name, transistor_files, out):
+    transistor = {corner: Path(path).read_text() for corner, path in transistor_files.items()}
+    runs = read_runs(spec, transistor)
+    lines = table(runs, limits())
+    not_run = [c for c in CORNERS if c != "typ" and c not in transistor]
+    head = ["# The doubled-wire view beside the standard wire estimate",
+            "",
+            "Generated by `python3 -m tilehop.wire2doc` (tilehop/wire2doc.py) from the figures that the benches printed"
+            f" in {run_name}; do not edit by hand. Schematic figures unless marked model. Margin: what the figure "
+            "leaves against its row's limit, in its unit (negative: missed).",
+            "",
+            "The view: every local net of the ring and of the prescaler, and osc and div2 between them and their "
+            "neighbours in the analog top, carries 0.30 fF of wire in place of 0.15 fF; every other net keeps 0.15 fF "
+            "(the decks' parameter wire_rp). The doubled-wire figures come from bench wire2 and bench divider; the "
+            "standard ones from benches blocks, loop and divider of the same run.",
+            ""]
+    if not_run:
+        head += [f"The view's transistor run at {' and '.join(not_run)} was not run for this table (it is `make "
+                 "wire2-transistor`, outside the sign-off); those cells say so.", ""]
+    for corner, path in transistor_files.items():
+        head += [f"The view's transistor run at {corner}: from {path}.", ""]
+    Path(out).write_text("\n".join(head + lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--spec", required=True, help="the sign-off's spec folder (build/signoff/tilehop/spec)")
+    parser.add_argument("--run", required=True, help="the run's name for the document (command, commit, date)")
+    parser.add_argument("--transistor", action="append", default=[], metavar="CORNER=FILE")
+    parser.add_argument("--out", default="docs/wire2.md")
+    args = parser.parse_args(argv)
+    files = {}
+    for item in args.transistor:
+        corner, _, path = item.partition("=")
+        if corner not in CORNERS or not path:
+            parser.error(f"--transistor {item!r}: give CORNER=FILE with CORNER one of {', '.join(CORNERS)}")
+        files[corner] = path
+    try:
+        write(args.spec, args.run, files, args.out)
+    except (DocError, OSError) as error:
+        print(f"wire2doc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
