@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc divider tables plots test pytest \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc divider crossings tables plots test pytest \
 	signoff pending
 
 setup:
@@ -58,6 +58,11 @@ wire2-doc:
 # The divider's margin in both views at one corner (bench divider).
 divider:
 	$(PY) -m tilehop.divider --corner $(CORNER) --out build/main/divider-$(CORNER)
+
+# The leaf blocks' shortest benches at the crossings of the specification's ranges (outside CI): docs/crossings.md,
+# its reading in docs/crossings-reading.md.
+crossings:
+	TILEHOP_JOBS=2 $(PY) -m tilehop.crossings --out build/crossings
 
 # gm/ID and delay tables at the three corners (build/tables, summary in docs/tables.md).
 tables:

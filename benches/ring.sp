@@ -19,8 +19,10 @@ ring bench: frequency and supply current of the ring oscillator, loaded by two 4
 Vring vddr 0 {vdd}
 Vaux vdda 0 {vdd}
 
-* bias: 20 uA into ib (stands for the bias cell), DAC current into idac
-Iib vdda ib 20u
+* bias: ibias into ib (stands for the bias cell: 20 uA, its typical current; the loop bench's start guess sets the
+* bias cell's own current at the corner), DAC current into idac
+.param ibias = 20u
+Iib vdda ib {ibias}
 Iadd vdda idac {iadd}
 
 * vctrl through 1 kohm with a small capacitor

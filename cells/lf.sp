@@ -13,8 +13,10 @@ C2 vctrl vss {2.2p*cscale}
 Cw_n1 n1 vss {wire}
 * preset switch on vctrl: slvt 16 fins, about 840 ohm at the slow corner with gate at vdd and channel at vdd/2 (own sweep: 13.4 k a fin); it only has to move C2 (2.2 pF) and help C1 through R1
 Nsa vctrl pre vpre vss nmos_slvt nfin=16
-* preset switch on the C1 node: slvt 48 fins, about 280 ohm at the slow corner; with the vpre source (about 1 k) it
-* takes C1 from 0.6 V to within 0.8 mV of vpre in 100 ns at the slow corner (bench lf); off, gate at 0 V, it and
-* Nsa leak 1.9 nA at most (slow, vctrl at 0.2 V)
+* preset switch on the C1 node: slvt 48 fins; its channel sits at vpre, which C1's current lifts 90 to 120 mV above
+* vdd/2, so it is about 2 k at 0.665 V and -40 C: C1 comes within 6.7 mV of vpre in 100 ns at the slow corner and
+* 11.2 mV at slow and cold (bench lf, the corner crossings' record); the start-up holds pre for at least 1.09 us, and
+* preset_hold meets its 5 mV at every corner and crossing; off, gate at 0 V, it and Nsa leak 1.9 nA at most (slow,
+* vctrl at 0.2 V)
 Nsb n1 pre vpre vss nmos_slvt nfin=48
 .ends lf

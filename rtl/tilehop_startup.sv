@@ -10,8 +10,8 @@
 //  4      LOCK   loop closed, lock detector on   raw lock -> CAL                         4096: timeout, -> BAND
 //  5      CAL    gain calibration hops           done -> READY, or FAIL (cal_fail);       65535: timeout, -> FAIL
 //                                                loss of lock -> BAND
-//  6      READY  locked; user hops; background   loss of lock -> BAND                    none: the operating state,
-//                trim                                                                    watched by the lock detector
+//  6      READY  locked; user hops; background   loss of lock, or background trim at an   none: the operating state,
+//                trim                            end of its range (trim_end) -> BAND     watched by the lock detector
 //  7      FAIL   band_fail: pre, hold;           restart only                            none: the end state
 //                cal_fail: loop closed, not locked
 //
@@ -94,7 +94,9 @@ module tilehop_startup (
           to  = 1'b1;
         end
       end
-      READY: if (lol) nxt = BAND;
+      // trim_end: the DAC's gain has drifted past the trim's reach in this band (the tile warmed or cooled since
+      // start-up, second design review S2): band search and calibration again, at the present temperature
+      READY: if (lol || gc_trim_end) nxt = BAND;
       FAIL:  nxt = FAIL;
       default: nxt = PD;
     endcase

@@ -247,6 +247,73 @@ def test_kick_and_drift_act():
     assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(want, rel=1e-6)
 
 
+def test_warm_scales_the_ring_at_code_0_and_leaves_the_code_step_to_drift():
+    p = synth()
+    tile = Tile(p, seed=1)
+    for _ in range(5):
+        f = tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out
+    step = p.fit(8)["ki"] * 2 * p.i_lsb(32, 8)
+    f_code0 = p.ring_f(8, p.vpre, p.i_zero(32, 8))
+    assert f == pytest.approx(f_code0 + step, rel=1e-9)
+    tile.warm(1.4)
+    assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(1.4 * f_code0 + step, rel=1e-9)
+    tile.warm(0.5)                      # calls multiply: 1.4 x 0.5 = 0.7
+    assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(0.7 * f_code0 + step, rel=1e-9)
+    tile.drift(2.0)
+    assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(0.7 * f_code0 + 2 * step,
+                                                                                  rel=1e-9)
+
+
+def test_warm_tile_locks_where_the_scaled_law_meets_the_channel():
+    # closed loop: the Kvco term is scaled too, so the loop settles at the vctrl where 1.4 f(v) = N fref
+    p = synth()
+    tile = modelbench.locked_tile(p, 8, 32, 9)
+    v_cold = tile.cycle(band=8, code=0, trim=32, p=9).vctrl
+    tile.warm(1.4)
+    for _ in range(3000):
+        r = tile.cycle(band=8, code=0, trim=32, p=9)
+    want = p.v_lock(8, 18 * FREF / 1.4, p.i_zero(32, 8))
+    assert v_cold == pytest.approx(p.v_lock(8, 18 * FREF, p.i_zero(32, 8)), abs=2e-3)
+    assert want < v_cold - 0.05
+    assert r.vctrl == pytest.approx(want, abs=2e-3)
+    assert r.f_out == pytest.approx(18 * FREF, rel=2e-3)
+
+
+def test_drift_band_scales_the_code_step_in_its_band_only():
+    p = synth()
+    tile = Tile(p, seed=1)
+    f_code0 = {b: p.ring_f(b, p.vpre, p.i_zero(32, b)) for b in (7, 8)}
+    step = {b: p.fit(b)["ki"] * 2 * p.i_lsb(32, b) for b in (7, 8)}
+    tile.drift(1.5)
+    tile.drift_band(8, 2.0)
+    tile.drift_band(8, 0.75)            # calls multiply: 1.5 x 2.0 x 0.75 = 2.25 in band 8
+    for band, scale in ((8, 2.25), (7, 1.5)):
+        for _ in range(5):
+            f = tile.cycle(band=band, code=2, trim=32, p=9, pre=1).f_out
+        assert f == pytest.approx(f_code0[band] + scale * step[band], rel=1e-9)
+    for bad in ((16, 1.0), (-1, 1.0), (8, 0.0), (8, float("nan")), (8.0, 1.0)):
+        with pytest.raises((ValueError, ParamsError)):
+            tile.drift_band(*bad)
+
+
+def test_warm_unused_or_one_changes_nothing():
+    p = synth()
+    a, b = modelbench.locked_tile(p, 8, 32, 9, cycles=0), modelbench.locked_tile(p, 8, 32, 9, cycles=0)
+    b.warm(1.0)
+    b.drift_band(8, 1.0)
+    ra = [a.cycle(band=8, code=2 * (k // 40 % 2), trim=32, p=9 + k // 40 % 2) for k in range(160)]
+    rb = [b.cycle(band=8, code=2 * (k // 40 % 2), trim=32, p=9 + k // 40 % 2) for k in range(160)]
+    assert [(r.vctrl, r.f_out, r.fb_times, r.early) for r in ra] == [(r.vctrl, r.f_out, r.fb_times, r.early)
+                                                                    for r in rb]
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.4, float("nan"), float("inf")])
+def test_warm_refuses_a_scale_that_is_not_a_positive_number(bad):
+    tile = Tile(synth(), seed=1)
+    with pytest.raises(ValueError):
+        tile.warm(bad)
+
+
 def test_mistrimmed_hop_settles_slower_than_the_calibrated_one():
     p = synth()
     band = 8

@@ -132,3 +132,20 @@ def test_solve_start_refuses_a_voltage_outside_the_window(monkeypatch):
                         lambda c, band, v, label: {"v": v, "ppm": 1e4 + 100 * v, "fb0": 6e-9})
     with pytest.raises(MeasureError):
         transistor.solve_start(FakeCorner(), 14, 0.36)
+
+
+def test_solve_start_stops_when_the_secant_steps_onto_a_voltage_already_run(monkeypatch):
+    # a noisy ring (the fast corner's time-step noise): the ppm jumps by +-40 around a slope of 1100 ppm/mV, so the
+    # secant of the two nearest runs can point back at one of them; the solve must not rerun it but take the nearest
+    # within the window bound
+    calls = []
+
+    def fake_run(c, band, v, label):
+        calls.append(v)
+        noise = 40.0 if round(v * 1e6) % 2 else -40.0
+        return {"v": v, "ppm": 1.1e6 * (v - 0.3747) + noise, "fb0": 6.2e-9}
+    monkeypatch.setattr(transistor, "start_run", fake_run)
+    found, tried = transistor.solve_start(FakeCorner(), 9, 0.3745)
+    assert abs(found["ppm"]) <= transistor.WINDOW_PPM
+    assert len(calls) == len(set(round(v, 7) for v in calls)) == len(tried)
+    assert len(tried) <= 2 + transistor.SOLVE_RUNS

@@ -91,11 +91,13 @@ class Corner:
 
 
 # ---------------------------------------------------------------- ring
-def ring_f(c, band, vc, iadd=0.0):
-    """Ring frequency (Hz) at a band, a control voltage and a current added at the summing node."""
+def ring_f(c, band, vc, iadd=0.0, ibias=None):
+    """Ring frequency (Hz) at a band, a control voltage and a current added at the summing node; ibias: the current
+    into the ring's ib (default the deck's 20 uA)."""
     b = bits(band, 4)
-    found, _ = c.run("ring.sp", f"ring_b{band}_v{vc:.3f}_i{iadd * 1e6:.0f}", vc=vc, iadd=iadd,
-                     bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
+    more = {} if ibias is None else {"ibias": ibias}
+    label = f"ring_b{band}_v{vc:.3f}_i{iadd * 1e6:.0f}" + ("" if ibias is None else f"_ib{ibias * 1e6:.2f}")
+    found, _ = c.run("ring.sp", label, vc=vc, iadd=iadd, bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], **more)
     return found["f_ghz"] * 1e9
 
 

@@ -9,7 +9,7 @@ import time
 from tilehop import measure, mismatch, modelbench, supply, transistor
 from tilehop.bench import (CODE_HOP, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, find_band,
                            fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
-                           settle_params, vctrl_for)
+                           ring_f, settle_params, vctrl_for, window)
 
 def part(c, name, run):
     """run as one part of a bench: where it fails (a refused or failed measurement, a failed simulation), the bench
@@ -51,13 +51,25 @@ def phase_error_trace(w, vdd):
 
 def chain_start(c):
     """The transistor chain's band (that of the 5.5/6.0 GHz pair), the ring fit of that band, and the guess of its
-    start voltage. The start voltage is solved on the transistor top itself (the ring fit that the settling run
-    locks with is taken with an ideal bias current: at slow the transistor ring ran 1.4 % above it), from the fit's
-    voltage for 6 GHz with the DAC's code-2 current."""
+    start voltage. The start voltage is solved on the transistor top itself, from this guess: the fit's voltage for
+    6 GHz with the DAC's code-2 current, then a Newton step (the fit's slope) and a secant step on the ring deck run
+    with the bias cell's own ib (bias deck) in place of the fit's 20 uA and the DAC's current at the summing node.
+    The fit alone was 0.8 mV off at typ, 29 mV at slow and 20 mV at fast (CI rehearsal, 2026-12-21: the bias cell's
+    current at those corners), which cost the start solve two more open-loop runs of the whole top; the ring deck
+    with the bias cell's ib leaves about 0.2 % (slow) and 0.1 % (fast) at the top's own solution (run by hand,
+    2026-12-21)."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
-    guess = vctrl_for(fit, F_LOCK - fit["ki"] * dac_current(c, CODE_HOP, TRIM_MID, band))
-    return band, fit, guess
+    i_dac = dac_current(c, CODE_HOP, TRIM_MID, band)
+    v0 = vctrl_for(fit, F_LOCK - fit["ki"] * i_dac)
+    found, _ = c.run("bias.sp", "bias")
+    ib = found["ib_ua"] * 1e-6
+    lo, hi = window(c)
+    f0 = ring_f(c, band, v0, i_dac, ibias=ib)
+    v1 = min(max(v0 - (f0 - F_LOCK) / kvco_at(fit, v0), lo), hi)
+    f1 = ring_f(c, band, v1, i_dac, ibias=ib)
+    guess = v1 - (f1 - F_LOCK) * (v1 - v0) / (f1 - f0) if f1 != f0 else v1
+    return band, fit, min(max(guess, lo), hi)
 
 
 def bench(c):
@@ -99,21 +111,46 @@ def bench(c):
     return figures
 
 
+def side_by_side(c, parts, jobs_each=1):
+    """Run named parts [(name, function of a Corner)] side by side, c.jobs at a time, each as a part (see part) in
+    its own run folder c.folder/name with jobs_each runs at a time inside it (the parts find the band and fit the
+    ring themselves, with the same run labels, so they cannot share a folder). Returns their figures, merged in the
+    order of parts; the runs each part made are added to c.log."""
+    def one(named):
+        name, run = named
+        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view)
+        found = part(c, name, lambda: run(s))()
+        c.log.extend(s.log)
+        return found
+
+    figures = {}
+    for found in c.each(one, parts):
+        figures.update(found)
+    return figures
+
+
+def pre_hold(c):
+    found, _ = c.run("pre_hold.sp", "pre_hold")
+    return {"pre_hold_mv": found["pre_hold_mv"]}
+
+
+def dac_step(c):
+    found, _ = c.run("dac_step.sp", "dac_step")
+    return {"dac_ld_step_ps": found["ld_to_step_ps"]}
+
+
+def ring_rows(c):
+    return range_figures(ring_range(c))
+
+
 def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
-    (R1); the DAC's ld-to-step delay (R3); the supply ripple, the mismatch loop and the model's rows. The divider's
-    margin (R6) is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it."""
-    figures = range_figures(ring_range(c))
-    found, _ = c.run("pre_hold.sp", "pre_hold")
-    figures["pre_hold_mv"] = found["pre_hold_mv"]
-    found, _ = c.run("dac_step.sp", "dac_step")
-    figures["dac_ld_step_ps"] = found["ld_to_step_ps"]
-    figures.update(part(c, "supply ripple", lambda: supply.supply_jitter(c))())
-    # rows gain_error and gain_error_untrimmed (8 mismatch seeds)
-    figures.update(part(c, "mismatch loop", lambda: mismatch.gain_error(c))())
-    # row hop_settle (the model)
-    figures.update(part(c, "model", lambda: modelbench.blocks_rows(c, figures))())
-    return figures
+    (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
+    (hop_settle). Side by side, the longest first. The divider's margin (R6) is bench divider (tilehop.divider),
+    short, so that a prescaler fault can aim at it."""
+    return side_by_side(c, [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows),
+                            ("mismatch loop", mismatch.gain_error), ("range", ring_rows),
+                            ("pre hold", pre_hold), ("dac step", dac_step)])
 
 
 # ---------------------------------------------------------------- the doubled-wire view
@@ -135,35 +172,13 @@ def wire2(c, transistor_run=None):
     """Bench wire2: the doubled-wire view (c.view = tilehop.bench.WIRE2) inside the whole loop. The range rows from
     the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); the model with the ring
     measured in the view (its lock from the preset, hop_settle, fc and phase margin); and, where transistor_run
-    says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock, side by side
-    with the others (which then go one run at a time: the transistor chain is the longest). The divider's margin
-    in the view is bench divider's. Each part has its own run folder, since each finds its band itself."""
+    says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock. Side by side,
+    the longest first. The divider's margin in the view is bench divider's."""
     if transistor_run is None:
         transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
-    jobs = 1 if transistor_run else c.jobs
-
-    def sub(name, n):
-        return Corner(c.name, c.folder / name, n, where=c.where, view=c.view)
-
-    def rest():
-        figures = {}
-        for name, run in (("range", lambda s: range_figures(ring_range(s))), ("supply ripple", supply.supply_jitter),
-                          ("model", modelbench.blocks_rows)):
-            s = sub(name.split()[0], jobs)
-            figures.update(part(c, name, lambda: run(s))())
-            c.log.extend(s.log)
-        return figures
-
+    parts = [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows), ("range", ring_rows)]
     if not transistor_run:
-        return rest()
-    t = sub("transistor", c.jobs)
-
-    def chain():
-        found = part(c, "transistor run", lambda: wire2_transistor(t))()
-        c.log.extend(t.log)
-        return found
-
-    figures = {}
-    for found in c.each(lambda job: job(), [chain, rest]):
-        figures.update(found)
-    return figures
+        return side_by_side(c, parts)
+    # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others
+    return side_by_side(c, [("transistor run", wire2_transistor), ("rest", lambda s: side_by_side(s, parts))],
+                        jobs_each=c.jobs)

@@ -10,7 +10,8 @@ are constant between events (a reference edge, an fb edge, the end of the PFD's 
                   (fb late by e) thus gives Iup (e + t_reset) - Idn t_reset of charge in that cycle.
     ring:         dphi/dt = f(v) + ki (i0 + code s kdac) + kick,   f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2
                   (the quadratic ring fit of the band; f is linearised at the start of every segment, so its
-                  slope is the measured Kvco(v) there; segments are at most 1 ns)
+                  slope is the measured Kvco(v) there; segments are at most 1 ns). Tile.warm multiplies
+                  f(v) + ki i0 by fscale and Tile.drift_band kdac in one band; both are 1 unless a bench sets them
     DAC:          s is the unit current I_lsb(trim, band), a first-order lag of time constant tau_dac behind
                   its target (the bias line); the code the current uses follows the DAC's register t_ld_freq after
                   the ld edge (the measured delay from ld to the ring's frequency step)
@@ -271,6 +272,8 @@ class Loop:
         self.pending_code = None            # (time, code) of the DAC's frequency step after an ld
         self.pre = self.hold = self.pd = 0
         self.kick_hz, self.kdac = 0.0, 1.0
+        self.fscale = 1.0                   # the ring's law at DAC code 0 scaled (Tile.warm); 1.0: as measured
+        self.band_kdac = {}                 # band: a further scale of the code's step in that band (Tile.drift_band)
         fil = p.filter_ss()
         self.fil_a, self.fil_b = np.asarray(fil.A), np.asarray(fil.B)[:, 0]
         self.t = 0.0
@@ -284,18 +287,25 @@ class Loop:
         self.total = 0.0
 
     # ---- the pieces of the equations
+    def kdac_now(self):
+        """The code step's gain scale in the present band: drift times that band's own scale (1.0 when none)."""
+        return self.kdac * self.band_kdac.get(self.band, 1.0)
+
     def i_dac(self, x=None):
         x = self.x if x is None else x
         if self.pd:
             return 0.0
-        return self.p.i_zero(self.trim, self.band) + self.code_eff * x[3] * self.kdac
+        return self.p.i_zero(self.trim, self.band) + self.code_eff * x[3] * self.kdac_now()
 
     def frequency(self, x=None):
         """Ring frequency now (Hz)."""
         x = self.x if x is None else x
         if self.pd:
             return 0.0
-        return max(self.p.ring_f(self.band, x[0], self.i_dac(x)) + self.kick_hz, 0.0)
+        # (fscale - 1) is exactly 0.0 when Tile.warm is not used: the sum is then the unscaled law, bit for bit
+        f_code0 = self.p.ring_f(self.band, x[0], self.p.i_zero(self.trim, self.band))
+        return max(self.p.ring_f(self.band, x[0], self.i_dac(x)) + (self.fscale - 1.0) * f_code0 + self.kick_hz,
+                   0.0)
 
     def i_cp(self):
         if self.pre or self.pd:
@@ -312,9 +322,9 @@ class Loop:
         if not (self.hold or self.pd):
             k = p.kvco(self.band, x[0])
             r = p.fit(self.band)
-            a[2, 0] = k
-            a[2, 3] = r["ki"] * self.code_eff * self.kdac
-            b[2] = (p.ring_f(self.band, x[0]) - k * x[0] + r["ki"] * p.i_zero(self.trim, self.band)
+            a[2, 0] = k * self.fscale
+            a[2, 3] = r["ki"] * self.code_eff * self.kdac_now()
+            b[2] = ((p.ring_f(self.band, x[0]) - k * x[0] + r["ki"] * p.i_zero(self.trim, self.band)) * self.fscale
                     + self.kick_hz)
         target = 0.0 if self.pd else p.i_lsb(self.trim, self.band)
         a[3, 3] = -1 / p.tau_dac
@@ -459,6 +469,24 @@ class Tile:
     def drift(self, kdac_scale):
         """Multiply the DAC path's gain from now on."""
         self.loop.kdac *= float(kdac_scale)
+
+    def drift_band(self, band, kdac_scale):
+        """Multiply the DAC path's gain in one band only, from now on, on top of drift() (a change of temperature
+        need not move the code's step alike in every band). Repeated calls multiply."""
+        b = _integer(band, "drift_band: band", 0, 15)
+        scale = float(kdac_scale)
+        if not (math.isfinite(scale) and scale > 0):
+            raise ValueError(f"drift_band: scale must be a positive number, got {kdac_scale!r}")
+        self.loop.band_kdac[b] = self.loop.band_kdac.get(b, 1.0) * scale
+
+    def warm(self, f_scale):
+        """Multiply the ring's frequency at DAC code 0 (its law f(v) + ki i0 at every vctrl, band and trim, so
+        also its Kvco) from now on, as a change of temperature moves it with band and trim held; the code's step
+        (ki code s kdac) is left to drift(). Repeated calls multiply."""
+        scale = float(f_scale)
+        if not (math.isfinite(scale) and scale > 0):
+            raise ValueError(f"warm: frequency scale must be a positive number, got {f_scale!r}")
+        self.loop.fscale *= scale
 
     def kick(self, df_hz):
         """Add df_hz to the ring's free-running frequency from now on."""

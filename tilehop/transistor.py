@@ -46,8 +46,9 @@ T_HOLD = 2.35e-9
 T_OPEN = 3.0e-9
 WINDOW_PPM = 50.0
 SOLVE_PPM = 20.0
-SOLVE_STEP_V = 4e-3
+SOLVE_STEP_V = 2e-3   # the first two runs' distance from the guess (the guess lies within about 2 mV: loop.chain_start)
 SOLVE_RUNS = 5
+SOLVE_RESOLUTION_V = 2e-6   # a secant step to within this of a voltage already run can tell nothing new
 
 
 def open_loop_ppm(t, out, vdd, t0, t1, n):
@@ -92,10 +93,13 @@ def solve_start(c, band, v_guess):
         v = a["v"] - a["ppm"] * (b["v"] - a["v"]) / (b["ppm"] - a["ppm"])
         if not lo <= v <= hi:
             raise measure.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
+        if min(abs(v - r["v"]) for r in tried) < SOLVE_RESOLUTION_V:
+            break   # the runs' time-step noise (tens of ppm) is as large as what is left: take the nearest below
         tried.append(start_run(c, band, v, f"start_{v:.6f}"))
     # at fast the open-loop figure repeats only within about 100 ppm between runs some 10 to 40 uV apart (time-step
-    # noise on the edges of a 3 ns window), so the secant may end without reaching SOLVE_PPM: then the nearest run,
-    # if it lies within WINDOW_PPM (the transistor run holds its own open-loop window to that bound again)
+    # noise on the edges of a 3 ns window), so the secant may end without reaching SOLVE_PPM, or step back onto a
+    # voltage already run (typ, doubled-wire view, 2026-12-21): then the nearest run, if it lies within WINDOW_PPM
+    # (the transistor run holds its own open-loop window to that bound again)
     best = min(tried, key=lambda r: abs(r["ppm"]))
     if abs(best["ppm"]) <= WINDOW_PPM:
         return best, tried

@@ -13,7 +13,7 @@ cold itself and checks that start as cold_start does.
 """
 import cocotb
 
-from harness import (FAIL, READY, ST_BAND_FAIL, ST_CAL_FAIL, ST_LOCKED, ST_LOL, ST_REFUSED, Bench,
+from harness import (FAIL, READY, ST_BAND_FAIL, ST_CAL_FAIL, ST_LOCKED, ST_LOL, ST_REFUSED, ST_TRIM_END, Bench,
                      assert_clean)
 
 START_LIMIT = 40000
@@ -308,3 +308,137 @@ async def band_none_holds(dut):
     assert b.log[-1]["pre"] == 1 and b.log[-1]["hold"] == 1 and b.log[-1]["locked"] == 0
     assert_clean(b)
     await b.rest()
+
+
+# ---------------------------------------------------------------- a tile that warms or cools after start-up
+# The end states come from bench warmtile (schematic, transistors, corner typ, run 2026-12-21 03:40; band and
+# trim fixed at start-up at one end of -40 .. +125 C and held at the other end, and a fresh start-up at each end):
+#   cold_hot (started at -40 C: band 12, trim 32; read at +125 C with both held): the DAC's code-2 step 38.3 -> 92.1
+#     uA, gain error of the held trim +111 % (up) and +133 % (down): the code's frequency step in the held band
+#     x2.3; the held band at the window centre 4.873 -> 6.780 GHz: the ring's frequency at fixed vctrl x1.40. The
+#     band a fresh start-up picks at +125 C (band 7) steps 112.8 uA x 5.78 GHz/mA = 652 MHz at mid trim, against
+#     38.3 uA x 13.01 GHz/mA = 498 MHz of the cold start's band there: x1.31.
+#   hot_cold (started at +125 C: band 7, trim 16, step 505 MHz after calibration; read at -40 C with both held):
+#     gain error -44 % (up) and -47 % (down): the held band's step x0.55; the held band's 4.5 GHz sweep (code-0
+#     current) runs at 3.10 and 3.75 GHz at vctrl 0.323 and 0.377 V, about 3.43 GHz at the window centre against
+#     4.910 GHz at start: x0.70. The band a fresh start-up picks at -40 C (band 12, 13.01 GHz/mA) steps at trim 16
+#     about 36.9 uA x (27 - 12) / (27 - 7) x 13.01 GHz/mA = 360 MHz (the held band's current at trim 16 moved to
+#     band 12 by the DAC's band share, the block contract's Band and DAC scaling): x0.71 of 505 MHz.
+# The model takes them as Tile.warm (the ring at code 0, every band), Tile.drift (the code's step, every band, by
+# the fresh start-up's band's figure) and Tile.drift_band (the held band: the rest of its own figure), ramped in
+# equal ratios. That every band but the held one moves as the fresh start-up's band is the model's assumption: the
+# warm bench measured those two bands only.
+WARM_HOT = (2.3, 1.31, 1.40)    # (code step: held band, other bands; ring at fixed vctrl): cold_hot, above
+WARM_COLD = (0.55, 0.71, 0.70)  # the same: hot_cold, above
+WARM_STEPS = 40               # ramp steps, one hop after each
+WARM_GAP = 150                # reference cycles from one hop to the next (600 ns)
+WARM_HOLD_HOPS = 120          # hops at the end state, waiting for loss of lock
+RELOCK_LIMIT = START_LIMIT    # loss of lock to READY again: the cold start's bound
+
+
+def settle_worst(b, i):
+    """The worst |error| (ppm) of the fb periods ending SETTLE_CYC .. 89 cycles after a hop's first cycle i, or
+    None when fewer than 35 were seen (the hop's window was cut short)."""
+    errs = b.fb_ppm(i + SETTLE_CYC, i + 90)
+    return max(abs(e) for e in errs) if len(errs) >= 35 else None
+
+
+async def warm_relock(dut, scales, name):
+    """Cold start at typical, then the ramp to an end state: WARM_STEPS equal ratios WARM_GAP cycles apart, with a
+    hop at each step while locked is high (background trim has hops to act on), then hops at the end state while
+    locked is high, up to WARM_HOLD_HOPS. The ramp does not wait for the logic. Checks: locked falls, with lol or
+    trim_end (background trim at an end of its range) flagged; start-up back through band search (pre high); READY
+    again within RELOCK_LIMIT cycles of the last fall; then the same checks as at a cold start (lock within
+    LOCK_PPM, vctrl in the window, gain error at the new trim within GAIN_MAX) and a hop up and down each settling
+    within 200 ppm in SETTLE_CYC cycles."""
+    b = await cold(dut, "typ")
+    held, other, fscale = scales
+    c0 = b.log[-1]
+    k0, n_hops, up = b.k, 0, True
+    made = []                      # (cycle of the hop's first new code, scale reached) of hops made while locked
+    for n in range(WARM_STEPS + WARM_HOLD_HOPS):
+        if n < WARM_STEPS:
+            b.tile.warm(fscale ** (1.0 / WARM_STEPS))
+            b.drift(other ** (1.0 / WARM_STEPS))
+            b.drift_band(c0["band"], (held / other) ** (1.0 / WARM_STEPS))
+        elif any(c["locked"] == 0 for c in b.log[k0:]):
+            break                  # at the end state and lock was lost: on to the relock
+        k_hop = b.k
+        if b.log[-1]["locked"] == 1:
+            await b.hop(CH_LO + 1 if up else CH_LO)
+            up = not up
+            n_hops += 1
+        await b.cycles(WARM_GAP - (b.k - k_hop))
+        i = b.hop_record(k_hop)
+        if i is not None and b.log[i]["locked"] == 1:
+            made.append((i, n >= WARM_STEPS))
+    k_end = b.k
+    seen = b.log[k0:k_end]
+    lols = [c["k"] for c, d in zip(seen, seen[1:]) if c["locked"] == 1 and d["locked"] == 0]
+    lols = [k + 1 for k in lols]
+    trim_end_at = next((c["k"] for c in seen if c["status"] & ST_TRIM_END), None)
+    trims = [c["trim"] for c in seen if c["locked"] == 1]
+    v_lo, v_hi = min(c["vctrl"] for c in seen), max(c["vctrl"] for c in seen)
+    at_end = [(b.log[i]["code"], settle_worst(b, i), b.gain_error_static(b.log[i])) for i, end in made if end]
+    dut._log.info(f"{name}: start band {c0['band']}, trim {c0['trim']}, vctrl {c0['vctrl']:.3f} V; ramp to "
+                  f"code step x{held} in band {c0['band']} and x{other} in the others, ring x{fscale} over "
+                  f"{WARM_STEPS * WARM_GAP} cycles, {n_hops} hops made; trim while locked "
+                  f"{trims[0] if trims else None} .. {trims[-1] if trims else None} (range "
+                  f"{min(trims, default=None)} .. {max(trims, default=None)}); trim_end at cycle {trim_end_at}; "
+                  f"vctrl {v_lo:.3f} .. {v_hi:.3f} V; locked fell at cycles {lols} (ramp began at {k0}); hops at "
+                  f"the end state (code, worst ppm after {SETTLE_CYC} cycles, gain error): "
+                  + ", ".join(f"({c}, {'cut' if w is None else f'{w:.0f}'}, {g * 100:+.1f} %)"
+                              for c, w, g in at_end[-4:]))
+    assert lols, (f"{name}: no loss of lock in {k_end - k0} cycles ({n_hops} hops); trim_end at cycle "
+                  f"{trim_end_at}, trim {trims[-1]}, gain error {b.gain_error_static(b.log[-1]) * 100:+.1f} %, "
+                  f"vctrl {v_lo:.3f} .. {v_hi:.3f} V: start-up stays in READY and never re-runs band search and "
+                  f"calibration")
+    status = await b.read(2)
+    assert status & (ST_LOL | ST_TRIM_END), f"{name}: locked fell with neither lol nor trim_end, status {status:#04x}"
+    assert any(c["pre"] == 1 for c in b.log[lols[0]:]), f"{name}: did not go back to preset and band search"
+    st = await b.wait_settled_state(RELOCK_LIMIT)
+    status = await b.read(2)
+    lost = lols[-1]
+    k_ready = next((c["k"] for c in b.log[lost:] if c["locked"] == 1), None)
+    last = b.log[-1]
+    dut._log.info(f"{name}: after the last loss of lock (cycle {lost}): state {st}, status {status:#04x}, band "
+                  f"{last['band']}, trim {last['trim']}, locked again at cycle {k_ready} "
+                  f"({None if k_ready is None else k_ready - lost} cycles after); gain error at this trim "
+                  f"{b.gain_error_static(last) * 100:+.2f} % (model parameters x code-step scale "
+                  f"{b.kdac * b.band_kdac.get(last['band'], 1.0):.3f})")
+    assert st == READY, f"{name}: no relock: state {st}, status {status:#04x}, band {last['band']}, trim {last['trim']}"
+    assert k_ready - lost <= RELOCK_LIMIT
+    await b.cycles(64)
+    ppm = mean_ppm(b)
+    assert abs(ppm) <= LOCK_PPM, f"{name}: frequency error after relock {ppm:.1f} ppm"
+    lo, hi = b.window()
+    v = b.log[-1]["vctrl"]
+    assert lo <= v <= hi, f"{name}: vctrl {v:.3f} V after relock, outside the window {lo:.2f} .. {hi:.2f} V"
+    gain = b.gain_error_static(b.log[-1])
+    assert abs(gain) <= GAIN_MAX, f"{name}: gain error {gain * 100:+.2f} % after relock at trim {b.log[-1]['trim']}"
+    settle = []
+    for ch in (CH_LO + 1, CH_LO):
+        i, worst = await hop_and_settle(b, ch)
+        settle.append((ch, worst, b.gain_error_static(b.log[i])))
+    assert_clean(b)
+    await b.rest()
+    dut._log.info(f"{name}: relocked in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, "
+                  f"vctrl {v:.3f} V, gain error {gain * 100:+.2f} %, {k_ready - lost} cycles from the loss of lock "
+                  f"to READY; hops (channel, worst ppm after {SETTLE_CYC} cycles, gain error): "
+                  + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
+
+
+@cocotb.test()
+async def warm_tile_relock(dut):
+    """Cold start at typical, then the tile warms from -40 to +125 C (bench warmtile at typ, cold_hot): the code's
+    step x2.3 in the held band (x1.31 in the others) and the ring x1.40 at fixed vctrl over 40 hops; lock is lost,
+    start-up re-runs band search and calibration, READY again, and a hop after the relock settles within the hop
+    row with the gain within 3 %."""
+    await warm_relock(dut, WARM_HOT, "cold_hot")
+
+
+@cocotb.test()
+async def cool_tile_relock(dut):
+    """As warm_tile_relock, the other way (bench warmtile at typ, hot_cold): the code's step x0.55 in the held band
+    (x0.71 in the others) and the ring x0.70 at fixed vctrl."""
+    await warm_relock(dut, WARM_COLD, "hot_cold")

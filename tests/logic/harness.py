@@ -74,6 +74,7 @@ class Bench:
         self.fb_abs = []            # (time s, cycle) of every fb edge from the model
         self.last_edge_ps = 0
         self.kdac = 1.0             # the DAC gain scale the bench gave the tile (drift)
+        self.band_kdac = {}         # band: the further DAC gain scale the bench gave that band (drift_band)
 
     # ---------------------------------------------------------------- start, reset, registers
     async def start(self):
@@ -269,13 +270,19 @@ class Bench:
         self.kdac *= scale
         self.tile.drift(scale)
 
+    def drift_band(self, band, scale):
+        """Scale the tile's DAC gain in one band (Tile.drift_band), keeping the product for gain_error_static."""
+        self.band_kdac[band] = self.band_kdac.get(band, 1.0) * scale
+        self.tile.drift_band(band, scale)
+
     def gain_error_static(self, c):
         """The two-point path's gain error at a cycle record's band and trim: the ring's frequency step for DAC
         code 2 (from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied)
-        against the channel step 2 * fref."""
+        against the channel step 2 * fref (and times the band's own scale when the bench gave one)."""
         p, band, trim = self.params, c["band"], c["trim"]
         i0 = p.i_zero(trim, band)
-        step = p.ring_f(band, p.vpre, i0 + 2 * p.i_lsb(trim, band) * self.kdac) - p.ring_f(band, p.vpre, i0)
+        kdac = self.kdac * self.band_kdac.get(band, 1.0)
+        step = p.ring_f(band, p.vpre, i0 + 2 * p.i_lsb(trim, band) * kdac) - p.ring_f(band, p.vpre, i0)
         return step / (2 * self.fref) - 1.0
 
     def gain_error(self, i):

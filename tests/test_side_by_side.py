@@ -1,0 +1,22 @@
+"""The bench's parts side by side: each in its own run folder, a failing part logged and the others kept."""
+from tilehop import loop
+from tilehop.bench import WIRE2, Corner
+
+
+def test_parts_get_own_folders_view_and_failures_are_logged(tmp_path):
+    c = Corner("slow", tmp_path, 2, where={"temp": -40}, view=WIRE2)
+    seen = {}
+
+    def good(s):
+        seen[s.folder.name] = (s.jobs, s.where, s.view, s.vdd)
+        s.log.append("a run")
+        return {"x": 1.0}
+
+    def bad(s):
+        raise ValueError("no edge")
+
+    out = loop.side_by_side(c, [("supply ripple", good), ("model", bad)], jobs_each=1)
+    assert out == {"x": 1.0}
+    assert seen == {"supply_ripple": (1, {"temp": -40}, WIRE2, 0.665)}
+    assert "a run" in c.log
+    assert any(line.startswith("PART FAILED: model: no edge") for line in c.log)

@@ -409,3 +409,20 @@ to 20 ppm of N fref), and the run's figures are refused unless its open-loop str
 ### Transistor run's start drifted
 What failed: the open-loop runs drifted after their start. Cause: a 100 ps pre pulse at the start pulled vctrl
 0.7 mV toward vpre, which then crept back. Fix: no pre pulse in the transistor and open-loop runs (pre0 = 0).
+
+### Divider margin read a right division as wrong
+What failed: the divider's margin (review R6) at typ fell from 25 to 5 % after the DAC was rebuilt, and stayed at
+5 % at fast. Cause: the counter deck's output period is measured between interpolated crossings and printed as
+6.00001 input cycles for a right division by 6 (typ, 6.80 GHz, bench divider run by hand 2026-12-21); the margin
+compared it with 6 for equality. Fix: a division counts as right within 0.01 input cycle (a wrong one is off by a
+whole cycle); the same run then gives 25 % at typ. The margin is now bench divider's, short, so that a prescaler
+fault can aim at it.
+
+### The warm tile stayed in READY with its trim at an end
+What failed: the logic bench's warm-tile case (model, typ parameters, 2026-12-21): ramped to the hot end that
+bench warmtile measures (the ring 1.40 times faster at fixed vctrl, the DAC's step 2.3 times larger in the band
+held from start-up), background trim ran down to 0 and set trim_end, and the tile stayed in READY with a gain error
+of +22.3 %, never losing lock. Cause: start-up left READY only on loss of lock; trim_end was a status bit. Fix:
+trim_end in READY returns start-up to band search, which calibrates again at the present temperature (READY
+again about 7,600 reference cycles later, gain error -1.6 %). The circuit's cause, the bias cell's current rising
+with absolute temperature, is open (pending rows warm_vctrl and warm_gain).

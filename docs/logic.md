@@ -54,7 +54,7 @@ Status bits 3, 4, 5 and 7 are sticky and cleared by writing 1s to STATUS; 1 and 
 | 3 CLOSE | pre, hold, lower channel, code 0 | after SETTLE → LOCK; pre and hold fall on the same rising edge | SETTLE, its own wait |
 | 4 LOCK | loop closed, lock detector on | raw lock → CAL | 4096: timeout, → BAND |
 | 5 CAL | calibration hops | done → READY, fail → FAIL with cal_fail; loss of lock → BAND | 65535: timeout, → FAIL |
-| 6 READY | locked; user hops; background trim | loss of lock → BAND (lol) | none: the operating state, watched by the lock detector |
+| 6 READY | locked; user hops; background trim | loss of lock → BAND (lol); background trim at an end of its range → BAND (trim_end: the gain has drifted past the trim's reach in this band, second design review S2) | none: the operating state, watched by the lock detector |
 | 7 FAIL | band_fail: pre and hold high; cal_fail: loop left closed, not locked | restart only | none: the end state |
 
 A restart (CTRL[0]) returns to PD from any state. Every internal loop has its own count bound as well: the band
@@ -108,7 +108,7 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
 - **Background trim (R7, S5).** In READY every hop's evidence is kept when the trim had settled (SETTLE cycles
   since its last change) before the hop. When an up hop's and a down hop's evidence were both made at the present
   trim, D = u - d: D > BGTHR moves trim up one code, D < -BGTHR down one, D = 0 with unequal baselines moves it
-  by the rule above, otherwise (balanced evidence) it holds; the pair is used once. A move waits until the DAC code is 0 and no evidence window is open; at 0 or 63 it sets trim_end instead.
+  by the rule above, otherwise (balanced evidence) it holds; the pair is used once. A move waits until the DAC code is 0 and no evidence window is open; at 0 or 63 it sets trim_end instead, and start-up returns to band search and calibrates again at the present temperature (about 7,600 reference cycles, 31 µs, in the warm-tile case of the logic bench at typ).
 - **Cold start** at the default registers: about 7 900 reference cycles (32 µs) from reset to `locked` on the
   logic bench's parameters (the count is set by the timers above, not by the loop).
 
@@ -137,6 +137,8 @@ while the code is not 0 (S5). Frequency error is read from fb's periods (T_ref /
 | slow_slip_flagged | fb driven by the bench at 1.003 reference periods after lock (the lock detector's input, not the model's loop): lol within 2 / 0.003 + 120 cycles |
 | cal_fail_gain_low / _high | the model's DAC gain scaled by 0.4 / 2.5 before start: state FAIL, cal_fail, trim at 63 / 0, `locked` never high |
 | band_none_holds | pair 3.0 / 3.5 GHz with the ring kicked 2 GHz fast: band_fail, pre and hold left high |
+| warm_tile_relock | second design review S2, cold to hot: after READY the model is ramped in 40 steps, 150 cycles apart with a hop at each, to the hot end that bench warmtile measured at typ (the ring ×1.40 at fixed vctrl; the code step ×2.3 in the band held from start-up and ×1.31 in the others, the step a fresh start-up's band gives at the hot end): background trim reaches its end, start-up returns to band search and relocks; READY again, gain error after the new calibration within 3 %, hops within the hop row (model, typ parameters) |
+| cool_tile_relock | the same, hot to cold (ring ×0.70, code step ×0.55 in the held band and ×0.71 in the others): lock is lost at the window's top on an up hop, band search and calibration again, READY within the same bounds |
 
 Cases marked "takes over" in their text go on with the tile and logic the case before them left in READY, so one
 cold start serves several cases; when that state is not READY they start cold. A case that fails stays in and
