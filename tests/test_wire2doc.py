@@ -71,3 +71,13 @@ def test_transistor_record_must_hold_its_figures(tmp_path):
     rec.write_text("tr_count_err = 0\ntr_correction_pct = 97.5\n")
     wire2doc.write(spec, "x", {"slow": rec}, tmp_path / "o.md")
     assert "| transistor_correction | slow | >= 20 % | 1 % | -19 | 97.5 % | 77.5 |" in (tmp_path / "o.md").read_text()
+
+
+def test_together_says_where_the_views_part():
+    runs = {("blocks", c): {"s": v} for c, v in zip(wire2doc.CORNERS, (4.0, 25.0, 11.0))}
+    runs.update({("wire2", c): {"s": v} for c, v in zip(wire2doc.CORNERS, (4.5, 26.0, 13.0))})
+    assert wire2doc.together(runs, "blocks.s", "wire2.s", 12.0) == "The two views differ on the row at fast."
+    runs[("wire2", "fast")]["s"] = 11.5
+    assert wire2doc.together(runs, "blocks.s", "wire2.s", 12.0).startswith("The two views meet or miss")
+    runs[("blocks", "typ")]["s"] = 12.5   # the other order: the standard view misses, the doubled one meets
+    assert wire2doc.together(runs, "blocks.s", "wire2.s", 12.0) == "The two views differ on the row at typ."

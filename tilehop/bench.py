@@ -3,7 +3,9 @@
 Used by tilehop.blocks (the command bench) and by the modules of its runs (tilehop.loop and the others); it imports
 none of them.
 """
+import argparse
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,6 +45,19 @@ def finish(c, compute):
         print(f"bench failed: {len(failed)} part(s) failed", file=sys.stderr)
         return 1
     return 0
+
+
+def command(doc, name, figures):
+    """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
+    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner) and prints as finish() does. Returns the exit code."""
+    parser = argparse.ArgumentParser(description=doc.split("\n")[0])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
+    parser.add_argument("--out", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
+    args = parser.parse_args()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
+    return finish(c, lambda: figures(c))
 
 
 def _spice_values(params):

@@ -9,12 +9,9 @@ largest of the tried margins at which the prescaler divides by two and the count
 times (1 + margin); none at all prints -100. The doubled-wire view (tilehop.bench.WIRE2) measures its own highest
 frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and divider_margin_wire2.
 """
-import argparse
-import os
 import sys
-from pathlib import Path
 
-from tilehop.bench import ROOT, WIRE2, Corner, dac_current, divides, finish, ring_f
+from tilehop.bench import WIRE2, Corner, command, dac_current, divides, ring_f
 
 TRIED = (5, 25)   # margins tried, %
 
@@ -40,14 +37,7 @@ def figures(c):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/divider/CORNER)")
-    args = parser.parse_args()
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "divider" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
-    return finish(c, lambda: figures(c))
+    return command(__doc__, "divider", figures)
 
 
 if __name__ == "__main__":

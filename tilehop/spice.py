@@ -31,8 +31,11 @@ set norefvalue
 set numdgt=10
 """
 
+# A transient whose starting point fails prints "Transient solution failed" and no data rows, yet the deck's control
+# block goes on to its end: its measures then print nothing or old values (a prescaler read as "does not divide").
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
-                    r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters", re.M)
+                    r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters|"
+                    r"Transient solution failed|^No\. of Data Rows : 0\s*$", re.M)
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 _PARAM = r"(?im)^(\.param\s+{name}\s*=\s*)(\S+)"
 

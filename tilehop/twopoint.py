@@ -9,14 +9,11 @@ worst of the up and down hop, sign kept), the trim that calibration reaches and 
 row two_point_nominal holds the error after trim to the specification's 3 %: a short bench that a fault in the DAC
 or the ring can aim at, where the gain_error row itself needs the whole blocks bench with eight seeds.
 """
-import argparse
-import os
 import sys
 import time
-from pathlib import Path
 
 from tilehop import mismatch, spice
-from tilehop.bench import ROOT, Corner, finish
+from tilehop.bench import command
 
 
 def figures(c):
@@ -30,14 +27,7 @@ def figures(c):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
-    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/twopoint/CORNER)")
-    args = parser.parse_args()
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "twopoint" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
-    return finish(c, lambda: figures(c))
+    return command(__doc__, "twopoint", figures)
 
 
 if __name__ == "__main__":

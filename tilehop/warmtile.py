@@ -28,19 +28,16 @@ D_vctrl45_v, D_vctrl50_v, D_margin_mv, D_step_drift_pct (DAC code-2 step at mid 
 D_ki_drift_pct (ring's Hz per ampere between the pair, other end against start), D_fcentre_start_ghz and
 D_fcentre_other_ghz (the held band at the window centre). Schematic level: transistors, 0.15 fF of wire a net.
 """
-import argparse
 import math
-import os
 import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from tilehop import measure, mismatch, spice
-from tilehop.bench import ROOT, Corner, finish
+from tilehop.bench import Corner, command
 
 COLD, HOT = -40.0, 125.0
 DIRECTIONS = (("cold_hot", COLD, HOT), ("hot_cold", HOT, COLD))
@@ -350,14 +347,7 @@ def figures(c):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
-    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/warmtile/CORNER)")
-    args = parser.parse_args()
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "warmtile" / args.corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
-    return finish(c, lambda: figures(c))
+    return command(__doc__, "warmtile", figures)
 
 
 if __name__ == "__main__":

@@ -137,6 +137,67 @@ def table(runs, lims):
     return lines
 
 
+def change_pct(runs, std, w2, corner):
+    """The doubled-wire figure against the standard one, in percent (None where either is missing)."""
+    a, b = value(runs, std, corner), value(runs, w2, corner)
+    if a is None or b is None or a == 0:
+        return None
+    return (b / a - 1) * 100
+
+
+def reading(runs):
+    """The short reading: what moved, by how much (from the table's own values), and why."""
+    def moved(std, w2):
+        vals = [change_pct(runs, std, w2, c) for c in CORNERS]
+        return " / ".join("n/a" if v is None else f"{v:+.2f} %" for v in vals)
+
+    def delta(std, w2, unit, digits=3):
+        out = []
+        for c in CORNERS:
+            a, b = value(runs, std, c), value(runs, w2, c)
+            out.append("n/a" if a is None or b is None else f"{b - a:+.{digits}g} {unit}")
+        return " / ".join(out)
+
+    return ["## Reading", "",
+            "Figures at typ / slow / fast, the doubled-wire view against the standard wire estimate.", "",
+            f"- The ring's frequency: range_high moves {moved('blocks.f_high_ghz', 'wire2.f_high_ghz')}, range_low "
+            f"{moved('blocks.f_low_ghz', 'wire2.f_low_ghz')}, the highest reachable frequency (band 15, DAC at full "
+            f"code) {moved('divider.f_ring_max_ghz', 'divider.f_ring_max_wire2_ghz')}. Each stage node of the ring "
+            "carries its band bank and 270 fF of fixed capacitance (the ring cell), so the few tenths of a "
+            "femtofarad that the doubled estimate adds per stage are a fraction of a percent of its load; the "
+            "overlap of adjacent bands moves with both of their ends and keeps its margin.",
+            f"- Its gain: the Hz per ampere of the DAC's step in the hop band moves "
+            f"{moved('blocks.model_ki_dac_ghz_per_ma', 'wire2.model_ki_dac_ghz_per_ma')}, and with Kvco so does the "
+            f"model's crossover at 4.5 GHz ({moved('blocks.fc_mhz', 'wire2.fc_mhz')}; phase margin "
+            f"{delta('blocks.pm_deg', 'wire2.pm_deg', 'deg')}); the model's hop settling moves "
+            f"{delta('blocks.hop_settle_ns', 'wire2.hop_settle_ns', 'ns')} and the calibrated trim "
+            f"{delta('blocks.hop_trim', 'wire2.hop_trim', 'codes', 2)}. The delay from ld to the ring's frequency "
+            f"step moves {delta('blocks.model_ld_to_freq_ps', 'wire2.model_ld_to_freq_ps', 'ps')}.",
+            f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
+            "(the figure is the largest of the tried margins, 5 and 25 %, so a move within a step does not show). "
+            "The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by "
+            "several percent, while the ring's highest frequency, the divider's input, falls by the amount above.",
+            f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
+            f" and supply_jitter {delta('blocks.supply_jitter_pp_ps', 'wire2.supply_jitter_pp_ps', 'ps')}: the "
+            "supply's path into the ring is its V2I, summing mirror and starvers, whose nets the view loads little. "
+            + together(runs, "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", 12.0),
+            "- The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor "
+            "where given): count error "
+            f"{delta('loop.tr_count_err', 'wire2.tr_count_err', 'cycles', 2)}, correction "
+            f"{delta('loop.tr_correction_pct', 'wire2.tr_correction_pct', 'points', 3)}.", ""]
+
+
+def together(runs, std, w2, bound):
+    """Whether a max row's two views meet or miss together at every corner, said plainly."""
+    apart = []
+    for c in CORNERS:
+        a, b = value(runs, std, c), value(runs, w2, c)
+        if a is not None and b is not None and (a <= bound) != (b <= bound):
+            apart.append(c)
+    return ("The two views meet or miss the row together at every corner." if not apart else
+            f"The two views differ on the row at {', '.join(apart)}.")
+
+
 def write(spec, run_name, transistor_files, out):
     transistor = {corner: Path(path).read_text() for corner, path in transistor_files.items()}
     runs = read_runs(spec, transistor)
@@ -158,7 +219,7 @@ def write(spec, run_name, transistor_files, out):
                  "wire2-transistor`, outside the sign-off); those cells say so.", ""]
     for corner, path in transistor_files.items():
         head += [f"The view's transistor run at {corner}: from {path}.", ""]
-    Path(out).write_text("\n".join(head + lines) + "\n")
+    Path(out).write_text("\n".join(head + lines + [""] + reading(runs)) + "\n")
 
 
 def main(argv=None):

@@ -1,0 +1,16 @@
+"""The deck runner's reading of ngspice's log: a run that did not simulate is a failed run."""
+from tilehop import spice
+
+
+def problems(log):
+    return [line for line in log.splitlines() if spice._ERROR.search(line)]
+
+
+def test_failed_transient_start_is_a_failure_even_with_deck_finished():
+    log = "Transient solution failed -\n\nNo. of Data Rows : 0\ndiv_ok = 0\ndeck finished\n"
+    assert len(problems(log)) == 2
+
+
+def test_a_clean_run_has_no_problem_lines():
+    log = "Doing analysis at TEMP = 25.000000\nNo. of Data Rows : 12345\ndiv_ok = 1\nerror_pct = 0.5\ndeck finished\n"
+    assert problems(log) == []

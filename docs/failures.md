@@ -426,3 +426,11 @@ of +22.3 %, never losing lock. Cause: start-up left READY only on loss of lock; 
 trim_end in READY returns start-up to band search, which calibrates again at the present temperature (READY
 again about 7,600 reference cycles later, gain error -1.6 %). The circuit's cause, the bias cell's current rising
 with absolute temperature, is open (pending rows warm_vctrl and warm_gain).
+
+### A prescaler deck that never started read as "does not divide"
+What failed: for several trial sizings of the prescaler (its feedback resistor at 12 or 20 kohm, other pull-up
+sizes) the presc deck's starting point failed ("Transient solution failed", no data rows), yet its control block
+ran on, printed div_ok = 0 and "deck finished" (runs for the third fault, 2026-12-21). Cause: the runner took a run
+as failed only on error lines, an abort or a missing "deck finished". Fix: "Transient solution failed" and a
+transient with no data rows are failed runs; the divider bench then fails instead of reading a margin. No run of
+the sign-off's benches on this commit's circuits printed either line.
