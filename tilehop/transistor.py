@@ -45,7 +45,15 @@ T_HOLD = 2.35e-9
 # solved to SOLVE_PPM on the same top before the run.
 T_OPEN = 3.0e-9
 WINDOW_PPM = 50.0
-SOLVE_PPM = 20.0
+# The solve's target is the run's own gate: the transistor run at the solved voltage reproduces that open-loop run's
+# figure exactly (the same deck up to the first reference edge: tr_open_ppm equals tr_start_ppm in every run so far),
+# so a stricter target bought a start some 30 ppm nearer (about 1 ps of phase over the ten cycles, against the 50 ps
+# offset) for one or two more open-loop runs of the whole top, up to 15 minutes each under the sign-off's load.
+SOLVE_PPM = WINDOW_PPM
+# An open-loop run ends OPEN_RUN after the counter's release: its first edge comes 3.86 to 3.92 ns after it (P = 12
+# prescaler cycles at 6 GHz and the counter's delay; fb0 6.21 to 6.27 ns in the runs of every corner and both views,
+# 2026-12-21), and the window ends 20 ps before that edge.
+OPEN_RUN = 4.4e-9
 SOLVE_STEP_V = 2e-3   # the first two runs' distance from the guess (the guess lies within about 2 mV: loop.chain_start)
 SOLVE_RUNS = 5
 SOLVE_RESOLUTION_V = 2e-6   # a secant step to within this of a voltage already run can tell nothing new
@@ -65,12 +73,12 @@ def start_run(c, band, v, label):
     filter nodes: the open-loop ppm against N_LOCK times the reference, and the counter's first edge."""
     p = top_inputs(band)
     p.update(vcinit=v, vc1init=v, thold=T_HOLD)
-    _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + 5.5e-9)
+    _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + OPEN_RUN)
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > T_HOLD]
     if not len(fb_e):
-        raise measure.MeasureError("the counter gave no edge within 5.5 ns of its release")
+        raise measure.MeasureError(f"the counter gave no edge within {OPEN_RUN * 1e9:.1f} ns of its release")
     # the window ends before the counter's first edge, whose DN pulse (no reference edge) pulls vctrl down
     ppm, _ = open_loop_ppm(t, out, c.vdd, T_OPEN, float(fb_e[0]) - 20e-12, N_LOCK)
     return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
