@@ -81,3 +81,11 @@ def test_together_says_where_the_views_part():
     assert wire2doc.together(runs, "blocks.s", "wire2.s", 12.0).startswith("The two views meet or miss")
     runs[("blocks", "typ")]["s"] = 12.5   # the other order: the standard view misses, the doubled one meets
     assert wire2doc.together(runs, "blocks.s", "wire2.s", 12.0) == "The two views differ on the row at typ."
+
+
+def test_trim_note_only_where_calibration_lands_apart():
+    runs = {("blocks", c): {"hop_trim": 31.0} for c in wire2doc.CORNERS}
+    runs.update({("wire2", c): {"hop_trim": 31.0} for c in wire2doc.CORNERS})
+    assert wire2doc.trim_note(runs) == ""
+    runs[("wire2", "slow")]["hop_trim"] = 32.0
+    assert "at slow calibration lands" in wire2doc.trim_note(runs)

@@ -171,7 +171,7 @@ def reading(runs):
             f"model's crossover at 4.5 GHz ({moved('blocks.fc_mhz', 'wire2.fc_mhz')}; phase margin "
             f"{delta('blocks.pm_deg', 'wire2.pm_deg', 'deg')}); the model's hop settling moves "
             f"{delta('blocks.hop_settle_ns', 'wire2.hop_settle_ns', 'ns')} and the calibrated trim "
-            f"{delta('blocks.hop_trim', 'wire2.hop_trim', 'codes', 2)}. The delay from ld to the ring's frequency "
+            f"{delta('blocks.hop_trim', 'wire2.hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
             f"step moves {delta('blocks.model_ld_to_freq_ps', 'wire2.model_ld_to_freq_ps', 'ps')}.",
             f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
             "(the figure is the largest of the tried margins, 5 and 25 %, so a move within a step does not show). "
@@ -185,6 +185,15 @@ def reading(runs):
             "where given): count error "
             f"{delta('loop.tr_count_err', 'wire2.tr_count_err', 'cycles', 2)}, correction "
             f"{delta('loop.tr_correction_pct', 'wire2.tr_correction_pct', 'points', 3)}.", ""]
+
+
+def trim_note(runs):
+    """Where calibration lands on another trim code in the view, the hop settling follows the code, not the wire."""
+    apart = [c for c in CORNERS if value(runs, "blocks.hop_trim", c) != value(runs, "wire2.hop_trim", c)]
+    if not apart:
+        return ""
+    return (f" (at {', '.join(apart)} calibration lands one code or more apart, and the settling moves with the step "
+            "error left at that code, about 3 % of the step a code, rather than with the wire)")
 
 
 def together(runs, std, w2, bound):
@@ -218,7 +227,8 @@ def write(spec, run_name, transistor_files, out):
         head += [f"The view's transistor run at {' and '.join(not_run)} was not run for this table (it is `make "
                  "wire2-transistor`, outside the sign-off); those cells say so.", ""]
     for corner, path in transistor_files.items():
-        head += [f"The view's transistor run at {corner}: from {path}.", ""]
+        head += [f"The view's transistor run at {corner}: from {path} (make wire2-transistor, not the run named above; "
+                 "its date and commit are in docs/wire2-transistor.md).", ""]
     Path(out).write_text("\n".join(head + lines + [""] + reading(runs)) + "\n")
 
 

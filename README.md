@@ -31,51 +31,58 @@ contract between the blocks in `docs/blocks.md`.
 
 ## Results
 
-Schematic level throughout: every block simulated from its SPICE netlist with 0.15 fF of wire a net, no layout.
-"Transistors" means every device of the block or loop is a BSIM-CMG transistor; "settling form" means the
-settling run, with transistor bias, PFD, charge pump, filter and DAC and the ring and dividers as a phase
-integrator fitted to the ring bench of the same corner; "model" means tilehop/model.py with parameters from the
-transistor block benches of the same corner. The figures below come from the runs named in the last column, all
-of 2026-12-20; "by hand" means the project's own bench functions run outside the sign-off on the circuits of this
-commit or the commit named (docs/review.md and docs/model.md say which). The sign-off run (`make test`) leaves
-every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
+Schematic level throughout: every block simulated from its SPICE netlist, no layout. "Transistors" means every
+device of the block or loop is a BSIM-CMG transistor; "settling form" means the settling run, with transistor
+bias, PFD, charge pump, filter and DAC and the ring and dividers as a phase integrator fitted to the ring bench of
+the same corner; "model" means tilehop/model.py with parameters from the transistor block benches of the same
+corner. The standard view carries 0.15 fF of wire on every net; the doubled-wire view, which stands for the layout
+of the two fastest blocks (no analog block is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the
+prescaler and on osc and div2 (docs/wire2.md, side by side with margins). Every figure below comes from the CI run
+of commit f277226 (`.ci/run` in a clean clone, 2026-12-21 05:21 to 06:50, 8 cores) unless its source says
+otherwise; the doubled-wire view's transistor run at slow and fast is `make wire2-transistor` (commit 8258a0b,
+2026-12-21, docs/wire2-transistor.md). The sign-off run (`make test`) leaves every figure per corner in
+build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
-| row | limit | typ | slow | fast | source | status |
-|---|---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.79 | 1.74 | 1.85 | transistors, ring bench; slow from the CI rehearsal, typ and fast from the first loop's sign-off run (same ring) | met |
-| range_high | ≥ 6.0 GHz | 8.72 | 6.32 | 11.26 | as range_low | met |
-| band_overlap | ≥ 12 % | 76 | 29.0 | 132 | as range_low | met |
-| supply_jitter | ≤ 12 ps | 4.33 | 25.6 | 16.3 | transistors: bias, DAC, ring, dividers, buffer on the rippled supply; slow from the CI rehearsal, typ and fast by hand (2026-12-21, same deck) | missed at slow and fast (pending, attempt 2 withdrawn) |
-| gain_error | ≤ 3 % | 70.8 | 43.2 | 65.7 | transistors: bias, DAC, ring, 8 mismatch seeds; slow from the CI rehearsal, typ and fast by hand (2026-12-20) | missed (pending, attempts 1 and 2) |
-| gain_error_untrimmed (stretch) | reported | 190.6 | 68.7 | 225.7 | as gain_error | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.26 | 0.77 | 0.69 | transistors, bench twopoint, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| hop_settle | ≤ 200 ns | 124 | 138.4 | not run on this commit's circuits | model; slow from the CI rehearsal, typ from the model's parameters of this commit (docs/plots/hop.png) | met at typ and slow |
-| hop_settle_stretch | ≤ 100 ns at typ | 124 | | | model | missed (stretch, gates nothing) |
-| lock_typ, lock | ≤ 20 ppm | 0.022 | 3.99 | 0.054 | settling form, 480 ns, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| transistor_count(_typ) | 0 cycles | 0 | 0 | 0 | transistors, whole loop, started in lock from a start solved on the top; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| transistor_correction(_typ) | ≥ 20 % | 101.4 | 50.2 | 115.6 | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -51.4 | -53.3 | -51.6 | as above | met |
-| power | ≤ 20 mW at typ | 7.28 | 5.94 | 8.49 | as above | met |
-| model_phase_step | ≤ 20 % | 0.53 | 17.4 | 5.08 | model against the settling run, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| model_freq_step | ≤ 20 % | 0.54 | 4.45 | 2.29 | model against a settling-form run with a 0.5 % reference step, CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| logic_bench | 0 failures | 0 of 13 | | | Icarus, cocotb around the model at the three corners' parameters; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| logic_reset | 0 unknowns | 0 of 152 bits | | | Icarus; CI rehearsal (sign-off run of commit c9a241c in a clean clone, 2026-12-21) | met |
-| preset_hold (review R1) | ≤ 5 mV | 0.0005 | 0.015 | 0.00007 | transistors, bench pre_hold; slow from the CI rehearsal, typ and fast from the first loop's sign-off run | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 23.8 | 23.0 | 19.0 | transistors, DAC deck; slow from the CI rehearsal, typ and fast by hand | met |
-| divider_margin (review R6) | ≥ 5 % | 5 | 25 | 25 | transistors; slow from the CI rehearsal, typ from the blocks bench by hand (2026-12-21, the largest tried margin that passes fell from 25 to 5 % with the new DAC's full-code current), fast from the first loop's sign-off run | met |
-| random_jitter, flow rows | | | | | | not built (pending) |
+| row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
+|---|---|---|---|---|---|
+| range_low | ≤ 3.0 GHz | 1.79 / 1.74 / 1.85 | 1.79 / 1.74 / 1.85 | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 8.72 / 6.32 / 11.3 | 8.7 / 6.31 / 11.2 | transistors, ring bench | met |
+| band_overlap | ≥ 12 % | 76 / 29 / 132 | 76 / 29.1 / 132 | transistors, ring bench | met |
+| supply_jitter | ≤ 12 ps | 4.35 / 25.5 / 16.3 | 4.46 / 25.7 / 16.3 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | missed at slow and fast, both views (pending) |
+| gain_error | ≤ 3 % | 58.8 / 43.2 / 56.7 |  | transistors: bias, DAC, ring, 8 mismatch seeds | missed (pending) |
+| gain_error_untrimmed (stretch) | reported | 148 / 68.73 / 199 |  | as gain_error | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.26 / 0.77 / 0.69 |  | transistors, bench twopoint | met |
+| hop_settle | ≤ 200 ns | 121.8 / 109.2 / 90.56 | 119.2 / 144.8 / 86.65 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 121.8 / 109.2 / 90.56 |  | model | missed at typ (stretch, gates nothing) |
+| lock_typ, lock | ≤ 20 ppm | 0.022 / 4 / 0.054 |  | settling form, 480 ns | met |
+| lock_wire2 (project) | ≤ 20 ppm | 0.13 / 0.14 / 0.032 | 0.13 / 0.0011 / 0.032 | model from the preset at 5.0 GHz (the standard view's figure is printed by bench blocks, no row) | met |
+| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast from make wire2-transistor (commit 8258a0b, docs/wire2-transistor.md) | met |
+| transistor_correction(_typ) | ≥ 20 % | 103 / 47.1 / 114 | 101 / 48.1 / 114 | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -51.4 / -53.2 / -51.1 |  | as above | met |
+| power | ≤ 20 mW at typ | 7.28 / 5.94 / 8.48 |  | as above | met |
+| model_phase_step | ≤ 20 % | 0.532 / 17.4 / 5.08 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.538 / 4.45 / 2.29 |  | model against a settling-form run with a 0.5 % reference step | met |
+| preset_hold (review R1) | ≤ 5 mV | 0.00055 / 0.015 / 6.7e-05 |  | transistors, bench pre_hold | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 23.8 / 23 / 19 |  | transistors, DAC deck | met |
+| divider_margin (review R6) | ≥ 5 % | 25 / 25 / 25 | 25 / 25 / 25 | transistors, bench divider (largest of the tried 5 and 25 %) | met |
+| warm_vctrl (review S2) | ≥ 0 mV | -150 / -150 / -150 |  | transistors, bench warmtile (-150: beyond the sweep's end) | missed (pending) |
+| warm_gain (review S2) | ≤ 3 % | 133.3 / 126.5 / 116.6 |  | transistors, bench warmtile | missed (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 15 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | met |
+| random_jitter, flow rows | | | | | not built (pending) |
 
-Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.34 MHz and 61.6 /
-60.1 / 60.8 degrees (typ / slow / fast, model, CI rehearsal; at 4.5 GHz 6.79 MHz and 61.7 degrees at slow); the
-delay from ld to the ring's frequency step is 270 / 292 / 242 ps (transistors, DAC and ring, deck ld_freq, by hand
-2026-12-21); the band count with pre high counts 7 fb edges in four reference cycles at every corner with vctrl
-within 0.024 mV of vpre (transistors, whole top, CI rehearsal).
+Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.3 MHz and 61.6 /
+60.1 / 60.8 degrees (typ / slow / fast), at 4.5 GHz 8.66 / 6.79 / 10.0 MHz and 61.6 / 61.7 / 60.6 degrees, in the
+doubled-wire view 8.65 / 6.77 / 10.0 MHz and the same margins (model, same CI run); the delay from ld to the ring's
+frequency step is 270 / 292 / 242 ps (transistors, DAC and ring, deck ld_freq, same run). The corner crossings
+(slow and cold, fast and hot at 0.665 V, resistors against capacitors at typ; every leaf block's shortest bench,
+schematic, run 2026-12-21, `make crossings`, docs/crossings.md) meet every row that a leaf bench measures with
+the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (range_high
+5.95 GHz at slow and cold, range_low 3.54 GHz at fast, hot and low supply: pending, crossing-range).
 
-The CI rehearsal (`.ci/run` in a clean clone of commit c9a241c, 2026-12-21) ended SIGNOFF FAIL: the blocks bench
-ran past its 45-minute time-out at typ and fast (its model part measured the ld-to-frequency step on a 40 ns deck,
-about 15 minutes under load), so those corners gave no block figures; both faults were caught. This commit gives
-the blocks bench 90 minutes and the ld-to-frequency deck 17 ns (270 / 292 / 242 ps at typ / slow / fast, as the
-40 ns deck gave 290 ps at slow); the whole CI was not run again on it.
+The CI run of commit f277226 ended SIGNOFF OPEN (every failed row on the pending list; the three planted faults
+caught) but took 85 minutes, over the 75-minute target: with the doubled-wire bench beside the others the load
+stood at 15 to 21 on 8 cores, and the loop bench's settling, frequency-step and band-count runs, one after the
+other beside the transistor chain (4,100 to 4,540 s together), set its length (docs/loop.md).
 
 ## Commands
 
@@ -90,7 +97,11 @@ pending list before its verdict); CI runs this through `.ci/run`:
 
     make test
 
-Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make logic` (the logic's bench),
+Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make wire2` (the doubled-wire
+view's bench at one corner), `make wire2-transistor` (that view's transistor run at slow and fast, outside CI,
+recorded in docs/wire2-transistor.md), `make wire2-doc` (docs/wire2.md from a sign-off run's folders), `make
+divider` (the divider's margin in both views), `make crossings` (the corner crossings, docs/crossings.md), `make
+logic` (the logic's bench),
 `make params` (the model's parameters for the logic's bench at every corner), `make loop-full` (the whole
 transistor loop from a preset phase error, outside CI), `make tables` (gm/ID and delay tables at the three
 corners, summary in `docs/tables.md`), `make plots`.
@@ -115,6 +126,9 @@ part of the specification not built yet.
 | `tilehop/supply.py`, `tilehop/transistor.py`, `tilehop/mismatch.py` | the supply-ripple run, the transistor run, the mismatch loop |
 | `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model, its parameters and rows, its parameter files for the logic's bench |
 | `tilehop/twopoint.py` | bench twopoint: the two-point path without mismatch, a short bench |
+| `tilehop/divider.py`, `tilehop/warmtile.py` | bench divider (R6 in both views), bench warmtile (second design review S2) |
+| `tilehop/wire2doc.py`, `tilehop/record.py` | docs/wire2.md's generator; the long make targets' recorder |
+| `tilehop/crossings.py`, `docs/crossings.md` | the corner crossings and their record |
 | `rtl/`, `tests/logic/`, `tilehop/logicbench.py` | the control logic, its cocotb bench and reset test, bench logic |
 | `tilehop/gen_dac.py` | writes cells/dac.sp |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by the sign-off |

@@ -97,6 +97,33 @@ again on it, and with the blocks bench finishing at typ and fast the whole CI is
 | bench twopoint | 92 s | 128 s | 135 s |
 | bench logic | about 4 minutes (no corners) | | |
 
+## The sign-off with the doubled-wire view: load and the start solve (commits 813de60 and f277226, 2026-12-21)
+
+A CI run of commit 813de60 (`.ci/run` in a clean clone, started 04:29) was stopped at 52 minutes: with bench
+wire2 (and benches divider and warmtile) beside blocks and loop, the load stood at 15 to 21 on 8 cores, an
+open-loop run of the start solve took 685 to 964 s (240 to 500 s before), and the fast corner's solve was on its
+fifth run at 51 minutes (+50.6 ppm, then +32.5 ppm, both short of the 20 ppm target it then had). Commit f277226
+takes the transistor run's own 50 ppm gate as the solve's target (the transistor run at the solved voltage
+reproduces that open-loop figure exactly) and ends each open-loop run 4.4 ns after the counter's release
+(it ended 5.5 ns after); the start guess from the ring deck with the bias cell's ib (commit 46b9559) had already
+cut the slow corner's solve from five runs to four (by hand) and three (in the CI run of f277226).
+
+The CI run of commit f277226 (`.ci/run` in a clean clone, 05:21 to 06:46, 85 minutes; spec check 4,741 s,
+faults 339 s, SIGNOFF OPEN, the three faults caught) ran with the load at 15 to 21 for its first hour:
+
+| run (wall time, machine loaded) | typ | slow | fast |
+|---|---|---|---|
+| start solve (open-loop runs) | 1,159 s, 3 runs | 928 s, 3 runs | 1,818 s, 4 runs |
+| transistor run | 2,583 s | 2,393 s | 2,457 s |
+| settling run, 480 ns | 2,932 s | 2,902 s | 3,077 s |
+| frequency-step run | 771 s | 784 s | 730 s |
+| band count | 602 s | 480 s | 686 s |
+| loop bench's runs after the ring fit (loop_runs_s) | 4,313 s | 3,805 s | 4,505 s |
+| bench wire2 at typ: start solve, transistor run | 1,137 s (3 runs), 2,597 s | | |
+
+The loop bench's second worker (settling, frequency-step and band-count runs, one after the other) was longer than
+its transistor chain at every corner; the next cut is to give the settling run a worker of its own.
+
 ## Lock at slow: the tail was the loop's own ringing
 
 The slow settling run kept 140 ppm at 320 ns and 73 ppm at 480 ns (80 ns means). Re-run at slow to 480 ns with
