@@ -132,24 +132,25 @@ def held_errors(up, down, trim):
     return float(up[trim]), float(down[trim]), mismatch.worst_abs([up[trim], down[trim]])
 
 
+def _finite(values, what):
+    """Refuse an empty table or a value that is not a finite number."""
+    if not values:
+        raise WarmError(f"{what}: no values")
+    for label, x in values.items():
+        if not isinstance(x, (int, float, np.floating)) or not math.isfinite(x):
+            raise WarmError(f"{what}: {label} is not a finite number: {x!r}")
+
+
 def worst_margin(margins):
     """(label, margin) of the least margin among {label: margin}; first on a tie."""
-    if not margins:
-        raise WarmError("worst_margin: no margins")
-    for label, m in margins.items():
-        if not isinstance(m, (int, float, np.floating)) or not math.isfinite(m):
-            raise WarmError(f"worst_margin: {label} is not a finite number: {m!r}")
+    _finite(margins, "worst_margin")
     label = min(margins, key=lambda k: margins[k])
     return label, float(margins[label])
 
 
 def worst_error(errors):
     """(label, error) of the error of largest magnitude among {label: error}, sign kept; first on a tie."""
-    if not errors:
-        raise WarmError("worst_error: no errors")
-    for label, e in errors.items():
-        if not isinstance(e, (int, float, np.floating)) or not math.isfinite(e):
-            raise WarmError(f"worst_error: {label} is not a finite number: {e!r}")
+    _finite(errors, "worst_error")
     label = max(errors, key=lambda k: abs(errors[k]))
     return label, float(errors[label])
 

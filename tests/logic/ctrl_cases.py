@@ -38,19 +38,26 @@ def mean_ppm(b, n=32):
     return sum(errs) / len(errs)
 
 
+async def locked_state_holds(b, when):
+    """64 cycles on, the locked tile's frequency error, vctrl and gain error at its trim are within their bounds.
+    Returns (ppm, vctrl, gain error) for the case's log line."""
+    await b.cycles(64)
+    ppm = mean_ppm(b)
+    assert abs(ppm) <= LOCK_PPM, f"frequency error {when} {ppm:.1f} ppm"
+    lo, hi = b.window()
+    v = b.log[-1]["vctrl"]
+    assert lo <= v <= hi, f"vctrl {v:.3f} V {when}, outside the window {lo:.2f} .. {hi:.2f} V"
+    gain = b.gain_error_static(b.log[-1])
+    assert abs(gain) <= GAIN_MAX, f"gain error {gain * 100:+.2f} % {when} at trim {b.log[-1]['trim']}"
+    return ppm, v, gain
+
+
 async def check_locked(b, st):
     status = await b.read(2)
     assert st == READY, f"start-up ended in state {st}, status {status:#04x}"
     assert status & ST_LOCKED and b.log[-1]["locked"] == 1, f"not locked, status {status:#04x}"
     assert not status & (ST_CAL_FAIL | ST_BAND_FAIL), f"status {status:#04x}"
-    await b.cycles(64)
-    ppm = mean_ppm(b)
-    assert abs(ppm) <= LOCK_PPM, f"frequency error at lock {ppm:.1f} ppm"
-    lo, hi = b.window()
-    v = b.log[-1]["vctrl"]
-    assert lo <= v <= hi, f"vctrl {v:.3f} V at lock, outside the window {lo:.2f} .. {hi:.2f} V"
-    gain = b.gain_error_static(b.log[-1])
-    assert abs(gain) <= GAIN_MAX, f"gain error {gain * 100:+.2f} % at the calibrated trim {b.log[-1]['trim']}"
+    ppm, v, gain = await locked_state_holds(b, "at lock")
     # S4: calibration hopped before locked rose, and never while it was high
     k_lock = next(c["k"] for c in b.log if c["locked"])
     assert any(c["code"] == 2 for c in b.log[:k_lock]), "no calibration hop before locked rose"
@@ -408,14 +415,7 @@ async def warm_relock(dut, scales, name):
                   f"{b.kdac * b.band_kdac.get(last['band'], 1.0):.3f})")
     assert st == READY, f"{name}: no relock: state {st}, status {status:#04x}, band {last['band']}, trim {last['trim']}"
     assert k_ready - lost <= RELOCK_LIMIT
-    await b.cycles(64)
-    ppm = mean_ppm(b)
-    assert abs(ppm) <= LOCK_PPM, f"{name}: frequency error after relock {ppm:.1f} ppm"
-    lo, hi = b.window()
-    v = b.log[-1]["vctrl"]
-    assert lo <= v <= hi, f"{name}: vctrl {v:.3f} V after relock, outside the window {lo:.2f} .. {hi:.2f} V"
-    gain = b.gain_error_static(b.log[-1])
-    assert abs(gain) <= GAIN_MAX, f"{name}: gain error {gain * 100:+.2f} % after relock at trim {b.log[-1]['trim']}"
+    ppm, v, gain = await locked_state_holds(b, f"{name}: after relock")
     settle = []
     for ch in (CH_LO + 1, CH_LO):
         i, worst = await hop_and_settle(b, ch)
