@@ -38,7 +38,7 @@ the same corner; "model" means tilehop/model.py with parameters from the transis
 corner. The standard view carries 0.15 fF of wire on every net; the doubled-wire view, which stands for the layout
 of the two fastest blocks (no analog block is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the
 prescaler and on osc and div2 (docs/wire2.md, side by side with margins). Every figure below comes from the CI run
-of commit f277226 (`.ci/run` in a clean clone, 2026-12-21 05:21 to 06:50, 8 cores) unless its source says
+of commit f277226 (`.ci/run` in a clean clone, 2026-12-21 05:21 to 06:46, 8 cores) unless its source says
 otherwise; the doubled-wire view's transistor run at slow and fast is `make wire2-transistor` (commit 8258a0b,
 2026-12-21, docs/wire2-transistor.md). The sign-off run (`make test`) leaves every figure per corner in
 build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
