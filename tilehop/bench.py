@@ -71,7 +71,6 @@ def bits(value, width):
 
 # The doubled-wire view: the wire estimate of every local net of the ring and the prescaler, and of the nets between
 # them and their neighbours in the analog top (osc, div2), is a deck parameter, wire_rp; every other net keeps 0.15 fF.
-WIRE = 0.15e-15
 WIRE2 = {"wire_rp": 0.30e-15}
 
 

@@ -156,7 +156,7 @@ def blocks(c):
 # ---------------------------------------------------------------- the doubled-wire view
 # The transistor run of the doubled-wire view runs in bench wire2 at typ only: at every corner it would take the whole
 # sign-off past its time budget (the chain takes 50 to 60 minutes a corner); at slow and fast it is
-# `make wire2-transistor`, whose results are recorded with their date and commit (docs/wire2.md).
+# `make wire2-transistor`, whose results are recorded with their date and commit (docs/wire2-transistor.md).
 WIRE2_TRANSISTOR_IN_BENCH = ("typ",)
 
 

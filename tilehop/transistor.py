@@ -87,8 +87,9 @@ def start_run(c, band, v, label):
 def solve_start(c, band, v_guess):
     """The control voltage at which the transistor top runs at N_LOCK times the reference: two open-loop runs
     SOLVE_STEP_V either side of v_guess side by side, then secant steps on the two points nearest the target until
-    one lies within SOLVE_PPM (else the nearest, if within WINDOW_PPM). Returns that run's result and every run's
-    (v, ppm)."""
+    one lies within SOLVE_PPM (the transistor run's own gate), at most SOLVE_RUNS of them; a step onto a voltage
+    already run ends the search. Then the nearest run if it lies within WINDOW_PPM, else MeasureError. Returns that
+    run's result and every run's (v, ppm)."""
     lo, hi = window(c)
     tried = c.each(lambda v: start_run(c, band, v, f"start_{v:.4f}"), [v_guess - SOLVE_STEP_V, v_guess + SOLVE_STEP_V])
     for _ in range(SOLVE_RUNS):
