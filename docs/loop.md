@@ -121,6 +121,23 @@ faults 339 s, SIGNOFF OPEN, the three faults caught) ran with the load at 15 to 
 | loop bench's runs after the ring fit (loop_runs_s) | 4,313 s | 3,805 s | 4,505 s |
 | bench wire2 at typ: start solve, transistor run | 1,137 s (3 runs), 2,597 s | | |
 
+Each bench a corner in that run (wall time from its start to its end, read from the run folders' times; the
+sign-off runs at most 8 commands at once, each with TILEHOP_JOBS = 2 ngspice runs):
+
+| bench | typ | slow | fast |
+|---|---|---|---|
+| loop | 75 min (05:21-06:37) | 66 min | 79 min |
+| wire2 (typ with the view's transistor run) | 64 min | 26 min | 25 min |
+| blocks | 43 min | 36 min | 48 min |
+| warmtile | 6 min | 7 min | 7 min |
+| divider | 4 min | 5 min | 4 min |
+| twopoint | 2 min | 1 min | 1 min |
+| logic (no corners) | 9 min | | |
+
+The faults ran after the rows, side by side, each rerunning its bench at every corner: presc_input_pmos_one_fin
+(bench divider) 5 minutes, dac_unit_on_wrong_bit (bench twopoint) 3 minutes, locked_in_calibration (bench logic)
+4 minutes; 339 s together. The whole CI: 85 minutes (05:21:29 to 06:46:30), against the 75-minute target.
+
 The loop bench's second worker (settling, frequency-step and band-count runs, one after the other) was longer than
 its transistor chain at every corner; the next cut is to give the settling run a worker of its own.
 
