@@ -20,3 +20,16 @@ def test_parts_get_own_folders_view_and_failures_are_logged(tmp_path):
     assert seen == {"supply_ripple": (1, {"temp": -40}, WIRE2, 0.665)}
     assert "a run" in c.log
     assert any(line.startswith("PART FAILED: model: no edge") for line in c.log)
+
+
+def test_a_part_runs_at_its_own_priority_or_the_benchs(tmp_path):
+    c = Corner("typ", tmp_path, 2, nice=10)
+    seen = {}
+
+    def note(s):
+        seen[s.folder.name] = s.nice
+        return {}
+
+    loop.side_by_side(c, [("transistor run", note, 0), ("rest", note)])
+    assert seen == {"transistor_run": 0, "rest": 10}
+

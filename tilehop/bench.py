@@ -49,14 +49,15 @@ def finish(c, compute):
 
 def command(doc, name, figures):
     """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
-    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner) and prints as finish() does. Returns the exit code."""
+    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at the lower
+    priority (BACKGROUND_NICE), and prints as finish() does. Returns the exit code."""
     parser = argparse.ArgumentParser(description=doc.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
     parser.add_argument("--out", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
     args = parser.parse_args()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3")), nice=BACKGROUND_NICE)
     return finish(c, lambda: figures(c))
 
 
@@ -73,15 +74,21 @@ def bits(value, width):
 # them and their neighbours in the analog top (osc, div2), is a deck parameter, wire_rp; every other net keeps 0.15 fF.
 WIRE2 = {"wire_rp": 0.30e-15}
 
+# The sign-off runs up to eight bench commands at once, each with runs side by side, so the machine holds about twice
+# as many ngspice runs as cores. The loop bench's runs are one long chain a corner (the settling run, the transistor
+# chain) and set the sign-off's length; the other benches are many short runs that can wait. Their runs go at this
+# lower priority (nice(1)), so that the chains take the cores first and the short runs fill what the chains leave.
+BACKGROUND_NICE = 10
+
 
 class Corner:
     """One corner's runs: where they live, and how many go at once. where: conditions (process, vdd, temp, rscale,
     cscale) that replace the corner's own, for a crossing; view: deck parameters set in every deck that declares them
-    (WIRE2 for the doubled-wire view)."""
+    (WIRE2 for the doubled-wire view); nice: the runs' scheduling priority (BACKGROUND_NICE or 0)."""
 
-    def __init__(self, name, folder, jobs, where=None, view=None):
+    def __init__(self, name, folder, jobs, where=None, view=None, nice=0):
         self.name, self.folder, self.jobs = name, Path(folder), jobs
-        self.where, self.view = dict(where or {}), dict(view or {})
+        self.where, self.view, self.nice = dict(where or {}), dict(view or {}), nice
         self.vdd = {**spice.corners()[name], **self.where}["vdd"]
         self.log = []
 
@@ -92,15 +99,15 @@ class Corner:
         start = time.time()
         print(f"[{self.name}] start {label} ({deck})", file=sys.stderr, flush=True)
         found, _ = spice.run(BENCHES / deck, folder, self.name, _spice_values(params), where=self.where,
-                             optional=_spice_values(self.view))
+                             optional=_spice_values(self.view), nice=self.nice)
         took = time.time() - start
         print(f"[{self.name}] done  {label} in {took:.0f} s", file=sys.stderr, flush=True)
         self.log.append(f"{label}: {deck} {params} in {took:.0f} s")
         return found, folder
 
-    def each(self, function, items):
-        """function(item) for every item, side by side, in order."""
-        with ThreadPoolExecutor(self.jobs) as pool:
+    def each(self, function, items, jobs=None):
+        """function(item) for every item, side by side (self.jobs at a time, or jobs), in order."""
+        with ThreadPoolExecutor(jobs or self.jobs) as pool:
             return list(pool.map(function, items))
 
 

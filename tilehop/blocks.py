@@ -10,7 +10,8 @@ Under signoff the corner, the header and the netlist come from SIGNOFF_* and the
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
 `name = number`; each run is said on stderr as it starts and ends; a simulation that fails ends the bench with a
 non-zero exit. Runs that do not depend on each other go side by side, each ngspice run on one thread, TILEHOP_JOBS
-at a time (default 2).
+at a time (default 2 for the loop bench, 3 for the others, whose runs go at a lower priority: see
+tilehop.bench.BACKGROUND_NICE).
 
 The loop is the specification's two-run form (its whole transistor form takes longer than the budget, see
 the loop record):
@@ -25,7 +26,7 @@ import sys
 from pathlib import Path
 
 from tilehop import loop, transistor
-from tilehop.bench import ROOT, WIRE2, Corner, finish
+from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish
 
 
 def main():
@@ -41,7 +42,10 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     view = WIRE2 if args.wire2 or args.wire2_transistor else None
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")), view=view)
+    # the loop bench's runs and the transistor chains go first; the block benches' many short runs fill in behind
+    background = not (args.loop or args.loop_full or args.wire2_transistor)
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3" if background else "2")), view=view,
+               nice=BACKGROUND_NICE if background else 0)
     if args.wire2_transistor:
         return finish(c, lambda: loop.wire2_transistor(c))
     if args.wire2:

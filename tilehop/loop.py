@@ -73,9 +73,9 @@ def chain_start(c):
 
 
 def bench(c):
-    """Bench loop: ring fit at this corner; then side by side the transistor chain (start voltage solved on the
-    transistor top, then the transistor run), the settling run from the preset, the frequency-step run, and the band
-    count; last the model against the settling and frequency-step runs."""
+    """Bench loop: ring fit at this corner; then side by side, each on its own worker, the transistor chain (start
+    voltage solved on the transistor top, then the transistor run), the settling run from the preset, the
+    frequency-step run, and the band count; last the model against the settling and frequency-step runs."""
     figures = {}
     band, fit, guess = chain_start(c)
     v_base = vctrl_for(fit, F_BASE)
@@ -98,7 +98,11 @@ def bench(c):
             lambda: modelbench.freq_step_run(c, fit, band, vc, n, t_fstep, t_stop),
             # second design review, case S1: fb counted with pre high and the counter released
             part(c, "band count", lambda: transistor.band_count(c, band))]
-    tr, settle, fstep, counted = c.each(lambda run: run(), jobs)
+    # each on its own worker: the chain and the settling run are the sign-off's two longest paths (about 30 and 25
+    # minutes of one core each); the frequency-step run and the band count behind the settling run on a shared
+    # worker set the loop bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency
+    # step 730-784 s, then band count 480-686 s, under a load of 15 to 21 on 8 cores)
+    tr, settle, fstep, counted = c.each(lambda run: run(), jobs, jobs=len(jobs))
     figures["loop_runs_s"] = time.time() - start
 
     ppm, f_end = lock_ppm(settle, N_LOCK, settle_stop)
@@ -114,11 +118,12 @@ def bench(c):
 def side_by_side(c, parts, jobs_each=1):
     """Run named parts [(name, function of a Corner)] side by side, c.jobs at a time, each as a part (see part) in
     its own run folder c.folder/name with jobs_each runs at a time inside it (the parts find the band and fit the
-    ring themselves, with the same run labels, so they cannot share a folder). Returns their figures, merged in the
-    order of parts; the runs each part made are added to c.log."""
+    ring themselves, with the same run labels, so they cannot share a folder). A part given as (name, function,
+    nice) runs at that priority, else at c's. Returns their figures, merged in the order of parts; the runs each part
+    made are added to c.log."""
     def one(named):
-        name, run = named
-        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view)
+        name, run, nice = (*named, c.nice)[:3]
+        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view, nice=nice)
         found = part(c, name, lambda: run(s))()
         c.log.extend(s.log)
         return found
@@ -179,6 +184,7 @@ def wire2(c, transistor_run=None):
     parts = [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows), ("range", ring_rows)]
     if not transistor_run:
         return side_by_side(c, parts)
-    # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others
-    return side_by_side(c, [("transistor run", wire2_transistor), ("rest", lambda s: side_by_side(s, parts))],
+    # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others; the chain is
+    # one of the sign-off's longest paths, so it runs at the loop bench's priority (see tilehop.bench.BACKGROUND_NICE)
+    return side_by_side(c, [("transistor run", wire2_transistor, 0), ("rest", lambda s: side_by_side(s, parts))],
                         jobs_each=c.jobs)

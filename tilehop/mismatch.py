@@ -497,25 +497,13 @@ def seed_figures(up, down, trim_mid=TRIM_MID):
 
 # ---------------------------------------------------------------- runs
 def _run(c, label, text, netlist, timeout_s=3600):
-    """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells; returns the folder.
-    A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
-    import subprocess
+    """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.spice.run, at c's
+    priority); returns the folder. A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
     folder = Path(c.folder) / "mismatch" / label
     start = time.time()
     print(f"[{c.name}] start mismatch/{label}", file=sys.stderr, flush=True)
-    path = spice.prepare(f"{label}.sp", folder, c.name, text=text, where=getattr(c, "where", None))
-    (folder / "cells.spice").write_text(netlist)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise spice.SimulationFailed(f"{path}: ngspice ran past {timeout_s} s") from error
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines() if spice._ERROR.search(line)]
-    if done.returncode != 0 or problems or "deck finished" not in log:
-        raise spice.SimulationFailed(f"{path}: exit {done.returncode}; {problems[:3] or 'no deck finished line'}; "
-                                     f"see {folder / 'ngspice.log'}")
+    spice.run(f"{label}.sp", folder, c.name, text=text, timeout_s=timeout_s, where=getattr(c, "where", None),
+              nice=getattr(c, "nice", 0), cells=netlist)
     took = time.time() - start
     print(f"[{c.name}] done  mismatch/{label} in {took:.0f} s", file=sys.stderr, flush=True)
     c.log.append(f"mismatch/{label}: {label}.sp in {took:.0f} s")

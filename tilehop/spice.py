@@ -77,10 +77,11 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
 
 
-def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None):
+def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None, cells=None):
     """Write the deck, its three includes and the start-up file into folder; return the deck's path there.
     where: conditions that replace the corner's (see header_text; signoff's header is then not used). optional:
-    parameters set only in a deck that declares them (a view's value, such as the ring's wire)."""
+    parameters set only in a deck that declares them (a view's value, such as the ring's wire). cells: the cells'
+    netlist text in place of the project's (a seeded copy of the mismatch loop)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = text if text is not None else Path(deck).read_text()
@@ -95,7 +96,7 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
     else:
         header = header_text(corner or corner_of_environment(), where)
     (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist_text())
+    (folder / "cells.spice").write_text(netlist_text() if cells is None else cells)
     (folder / "top.spice").write_text((ROOT / "top" / "tilehop_analog.sp").read_text()
                                       if (ROOT / "top" / "tilehop_analog.sp").exists() else "* no analog top yet\n")
     if not os.environ.get("SPICE_USERINIT_DIR"):
@@ -105,12 +106,16 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
     return path
 
 
-def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where=None, optional=None):
-    """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed."""
-    path = prepare(deck, folder, corner, params, text, where, optional)
+def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where=None, optional=None, nice=0,
+        cells=None):
+    """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed.
+    nice: the run's scheduling priority (nice(1) increment; 0 runs it as the caller runs); cells: see prepare."""
+    path = prepare(deck, folder, corner, params, text, where, optional, cells)
+    command = ["ngspice", "-b", path.name]
+    if nice:
+        command = ["nice", "-n", str(int(nice))] + command
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True,
-                              timeout=timeout_s)
+        done = subprocess.run(command, cwd=path.parent, capture_output=True, text=True, timeout=timeout_s)
     except subprocess.TimeoutExpired as error:
         raise SimulationFailed(f"{path}: ngspice ran past {timeout_s} s") from error
     log = done.stdout + done.stderr

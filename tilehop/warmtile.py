@@ -268,8 +268,8 @@ def held_measure(c, netlist, band, trim, tag="held"):
 def direction(c, name, t_start, t_other, netlist, jobs):
     """One direction: start-up at t_start, band and trim held, read at t_other."""
     where = dict(getattr(c, "where", {}) or {})
-    c0 = Corner(c.name, c.folder / name / "start", jobs, where={**where, "temp": t_start})
-    c1 = Corner(c.name, c.folder / name / "other", jobs, where={**where, "temp": t_other})
+    c0 = Corner(c.name, c.folder / name / "start", jobs, where={**where, "temp": t_start}, nice=c.nice)
+    c1 = Corner(c.name, c.folder / name / "other", jobs, where={**where, "temp": t_other}, nice=c.nice)
     start = time.time()
     try:
         r0 = mismatch.measure_seed(c0, 0, netlist, sigma=0.0)
