@@ -4,7 +4,8 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc divider crossings tables plots test pytest \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc datasheet divider crossings tables plots \
+	test pytest \
 	signoff pending
 
 setup:
@@ -54,6 +55,10 @@ RUN  ?= the sign-off run in $(SPEC)
 wire2-doc:
 	$(PY) -m tilehop.wire2doc --spec $(SPEC) --run "$(RUN)" \
 	  $(foreach c,slow fast,$(if $(wildcard build/wire2-transistor/$(c).out),--transistor $(c)=build/wire2-transistor/$(c).out))
+
+# docs/datasheet.md from a whole sign-off run's folder (SPEC) and the hand-written head docs/datasheet-head.md.
+datasheet:
+	$(PY) -m tilehop.datasheet --spec $(SPEC) --run "$(RUN)"
 
 # The divider's margin in both views at one corner (bench divider).
 divider:
