@@ -6,7 +6,7 @@ name; the others are printed for the datasheet and the review table.
 import sys
 import time
 
-from tilehop import measure, mismatch, modelbench, supply, transistor
+from tilehop import measure, mismatch, modelbench, rj, supply, transistor
 from tilehop.bench import (CODE_HOP, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, find_band,
                            fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
                            ring_f, settle_params, vctrl_for, window)
@@ -151,11 +151,12 @@ def ring_rows(c):
 def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
-    (hop_settle). Side by side, the longest first. The divider's margin (R6) is bench divider (tilehop.divider),
-    short, so that a prescaler fault can aim at it."""
+    (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj). Side by side, the
+    longest first. The divider's margin (R6) is bench divider (tilehop.divider), short, so that a prescaler fault
+    can aim at it."""
     return side_by_side(c, [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows),
-                            ("mismatch loop", mismatch.gain_error), ("range", ring_rows),
-                            ("pre hold", pre_hold), ("dac step", dac_step)])
+                            ("mismatch loop", mismatch.gain_error), ("random jitter", rj.figures),
+                            ("range", ring_rows), ("pre hold", pre_hold), ("dac step", dac_step)])
 
 
 # ---------------------------------------------------------------- the doubled-wire view

@@ -1,0 +1,229 @@
+"""Known answers for the random-jitter estimate's arithmetic (tilehop.rj): the ISF's rms and dc, kicks' phase shifts
+from crossing times, the phase-noise formula, the integral over 1-125 MHz, the loop's transfers, the .noise reader."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tilehop import model, rj
+
+CASES = Path(__file__).parent / "cases"
+RAW = CASES / "rj"
+
+
+# ---------------------------------------------------------------- the ISF's statistics
+def sinusoid(x):
+    return 0.3 + 0.8 * np.cos(x + 0.4) + 0.2 * np.cos(3 * x - 1.0)
+
+
+def test_isf_rms_and_dc_of_a_sinusoid_exactly():
+    x = 2 * math.pi * np.arange(36) / 36
+    order = np.random.default_rng(3).permutation(36)      # any order of the samples
+    rms, dc = rj.isf_stats(x[order], sinusoid(x)[order])
+    assert rms == pytest.approx(math.sqrt(0.3 ** 2 + 0.8 ** 2 / 2 + 0.2 ** 2 / 2), rel=1e-12, abs=0)
+    assert dc == pytest.approx(0.3, rel=1e-12, abs=0)
+
+
+def test_isf_swapped_sign_shows_in_dc():
+    x = 2 * math.pi * np.arange(36) / 36
+    rms, dc = rj.isf_stats(x, -sinusoid(x))
+    assert dc == pytest.approx(-0.3, rel=1e-12, abs=0)
+    assert rms == pytest.approx(math.sqrt(0.3 ** 2 + 0.8 ** 2 / 2 + 0.2 ** 2 / 2), rel=1e-12, abs=0)
+
+
+def test_gamma_from_kicks_scales():
+    g = rj.gamma_from_kicks([0.001, -0.002], 2e-15, 400e-15)
+    assert g == pytest.approx([2 * math.pi * 0.2, -2 * math.pi * 0.4], rel=1e-12, abs=0)
+    g2 = rj.gamma_from_kicks([0.001], 4e-15, 400e-15)           # twice the charge: half the ISF
+    assert g2[0] == pytest.approx(g[0] / 2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("bad", [[], [0.1, float("nan")], [[0.1, 0.2]], "abc"])
+def test_isf_garbled_raises(bad):
+    with pytest.raises(rj.RjError):
+        rj.isf_stats(bad, bad)
+
+
+def test_isf_wrong_length_raises():
+    with pytest.raises(rj.RjError):
+        rj.isf_stats([0.0, 1.0, 2.0, 3.0], [1.0, 2.0, 3.0])
+    with pytest.raises(rj.RjError):
+        rj.gamma_from_kicks([0.001], 0.0, 1e-13)
+
+
+# ---------------------------------------------------------------- kicks' phase shifts from crossings
+def synthetic(shifts, period=1 / 6e9, offsets=(0.0, 0.5, 1 / 3, 5 / 6, 2 / 3, 1 / 6), t_end=40e-9, t0=0.7e-9,
+              spacing=5.1):
+    """Crossing classes of an oscillator whose phase (cycles) is t / period plus the shifts of the kicks before t;
+    class c crosses where the phase is a whole number plus offsets[c]. Kicks every `spacing` cycles from 2 ns."""
+    kicks = 2e-9 + np.arange(len(shifts)) * spacing * period
+    classes = []
+    for o in offsets:
+        n = np.arange(math.ceil((t0 / period) - o), math.floor(t_end / period - o))
+        t = (n + o) * period
+        for _ in range(3):       # the shift before a crossing depends on its time: settle it
+            shift = np.array([np.sum(np.asarray(shifts)[kicks < tt]) for tt in t])
+            t = (n + o - shift) * period
+        classes.append(t)
+    return classes, kicks
+
+
+def test_kick_shifts_recover_known_shifts_and_signs():
+    shifts = 0.002 * np.sin(np.arange(12) * 1.3) + np.array([0.001, -0.001] * 6)
+    classes, kicks = synthetic(shifts)
+    got = rj.kick_shifts(classes, kicks, 1 / 6e9, settle_cycles=1.5)
+    assert got["dphi"] == pytest.approx(shifts, abs=1e-9)
+    assert got["resid_rms"] < 1e-18
+    # the kick's phase: 2 ns is 12 whole cycles at 6 GHz, then 5.1 cycles a kick plus the shifts before it
+    expected = np.mod(np.arange(12) * 5.1 + np.concatenate([[0], np.cumsum(shifts)[:-1]]), 1.0) * 2 * math.pi
+    diff = np.angle(np.exp(1j * (got["x"] - expected)))
+    assert np.max(np.abs(diff)) < 1e-6
+
+
+def test_kick_shifts_delay_is_negative():
+    classes, kicks = synthetic([-0.003, 0.003, -0.003])
+    got = rj.kick_shifts(classes, kicks, 1 / 6e9)
+    assert got["dphi"][0] == pytest.approx(-0.003, abs=1e-9)
+    assert got["dphi"][1] == pytest.approx(0.003, abs=1e-9)
+
+
+def test_kick_shifts_phase_of_the_kicked_class():
+    classes, kicks = synthetic([0.001, 0.001])
+    base = rj.kick_shifts(classes, kicks, 1 / 6e9)
+    other = rj.kick_shifts(classes, kicks, 1 / 6e9, kicked_class=[2, 2])
+    # class 2 crosses a third of a cycle after class 0: its own phase is a third of a cycle less
+    diff = np.angle(np.exp(1j * (base["x"] - other["x"] - 2 * math.pi / 3)))
+    assert np.max(np.abs(diff)) < 1e-6
+
+
+def test_kick_shifts_garbled_raises():
+    classes, kicks = synthetic([0.001, 0.002])
+    bad = [c.copy() for c in classes]
+    bad[1][5] = float("nan")
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(bad, kicks, 1 / 6e9)
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(classes, kicks[::-1], 1 / 6e9)           # kicks not increasing
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts([], kicks, 1 / 6e9)
+    with pytest.raises(rj.RjError):                             # kicks too close for their segments
+        rj.kick_shifts(classes, kicks[0] + np.arange(3) * 0.5 / 6e9, 1 / 6e9)
+    with pytest.raises(rj.RjError):
+        rj.kick_shifts(classes, kicks, 1 / 6e9, kicked_class=[0])
+
+
+# ---------------------------------------------------------------- phase noise, integral, jitter
+def test_ring_phase_psd_white_by_hajimiri():
+    x = 2 * math.pi * np.arange(24) / 24
+    gamma = sinusoid(x)
+    f = np.array([1e6, 1e7])
+    qmax, s = 400e-15, 1e-22
+    got = rj.ring_phase_psd(f, x, gamma, qmax, x, np.full(24, s), np.zeros((24, 2)), nodes=3)
+    rms2 = 0.3 ** 2 + 0.8 ** 2 / 2 + 0.2 ** 2 / 2
+    assert got == pytest.approx(3 * rms2 * s / (qmax ** 2 * (2 * math.pi * f) ** 2), rel=1e-12, abs=0)
+    doubled = rj.ring_phase_psd(f, x, gamma, qmax, x, np.full(24, 2 * s), np.zeros((24, 2)), nodes=3)
+    assert doubled / got == pytest.approx([2.0, 2.0], rel=1e-12, abs=0)
+
+
+def test_ring_phase_psd_flicker_meets_the_dc_term_only():
+    x = 2 * math.pi * np.arange(24) / 24
+    f = np.array([1e6])
+    sf = np.full((24, 1), 1e-20)
+    zero_dc = rj.ring_phase_psd(f, x, np.cos(x), 1e-13, x, np.zeros(24), sf, nodes=1)
+    assert zero_dc[0] == pytest.approx(0.0, abs=1e-30)
+    with_dc = rj.ring_phase_psd(f, x, 0.5 + np.cos(x), 1e-13, x, np.zeros(24), sf, nodes=1)
+    assert with_dc[0] == pytest.approx(0.25 * 1e-20 / (1e-26 * (2 * math.pi * 1e6) ** 2), rel=1e-12, abs=0)
+    flipped = rj.ring_phase_psd(f, x, -0.5 - np.cos(x), 1e-13, x, np.zeros(24), sf, nodes=1)
+    assert flipped[0] == pytest.approx(with_dc[0], rel=1e-12, abs=0)
+
+
+def test_ring_phase_psd_wrong_shape_raises():
+    x = 2 * math.pi * np.arange(6) / 6
+    with pytest.raises(rj.RjError):
+        rj.ring_phase_psd([1e6], x, np.cos(x), 1e-13, x, np.ones(5), np.zeros((6, 1)))
+    with pytest.raises(rj.RjError):
+        rj.ring_phase_psd([1e6], x, np.cos(x), 1e-13, x, np.ones(6), np.zeros((6, 2)))
+
+
+def test_integral_of_one_over_f_squared_against_closed_form():
+    a = 3e-3
+    f = np.logspace(5, 9, 21)                               # coarse: 5 points a decade
+    got = rj.integrate_psd(f, a / f ** 2)
+    assert got == pytest.approx(a * (1 / 1e6 - 1 / 125e6), rel=1e-9, abs=0)
+    assert rj.integrate_psd(f, 2 * a / f ** 2) == pytest.approx(2 * got, rel=1e-12, abs=0)
+    assert rj.integrate_psd(f, a / f) == pytest.approx(a * math.log(125), rel=1e-9, abs=0)
+
+
+def test_integral_outside_the_density_raises():
+    f = np.logspace(6.5, 9, 11)
+    with pytest.raises(rj.RjError):
+        rj.integrate_psd(f, 1 / f ** 2)
+    with pytest.raises(rj.RjError):
+        rj.integrate_psd(np.logspace(5, 9, 5), np.array([1.0, 2.0, float("nan"), 1.0, 1.0]))
+
+
+def test_jitter_of_a_known_variance():
+    assert rj.jitter_ps((2 * math.pi * 6e9 * 1e-12) ** 2) == pytest.approx(1.0, rel=1e-12, abs=0)
+    assert rj.jitter_ps(4 * (2 * math.pi * 6e9 * 1e-12) ** 2) == pytest.approx(2.0, rel=1e-12, abs=0)
+    with pytest.raises(rj.RjError):
+        rj.jitter_ps(float("nan"))
+
+
+# ---------------------------------------------------------------- the loop's transfers
+def test_transfers_high_and_low_pass():
+    p = model.Params.from_json(CASES / "model_params_typ.json")
+    band = p.dac_band
+    v = p.v_lock(band, 6e9)
+    f = np.array([1e4, 1e10])
+    h = rj.transfers(p, band, v, 24, f, ki=1e13)
+    assert h["vco"][0] < 1e-4 and h["vco"][1] == pytest.approx(1.0, rel=1e-3, abs=0)
+    icp = (p.icp_up + p.icp_dn) / 2
+    assert h["vctrl"][0] == pytest.approx((2 * math.pi * 24 / icp) ** 2, rel=1e-3, abs=0)
+    assert h["vctrl"][1] < 1e-4 * h["vctrl"][0]
+    assert h["sum"] == pytest.approx((1e13 / f) ** 2 * h["vco"], rel=1e-12, abs=0)
+    fc, _ = p.margins(band, v, 24)
+    at_fc = rj.loop_gain(p, band, v, 24, [fc])
+    assert abs(at_fc[0]) == pytest.approx(1.0, rel=1e-3, abs=0)
+
+
+def test_chopped_psd_white_by_duty_flicker_by_duty_squared():
+    f = np.logspace(6, 9, 4)
+    white = np.full(4, 1e-22)
+    assert rj.chopped_psd(f, white, 0.01, 1e9) == pytest.approx(white * 0.01, rel=1e-12, abs=0)
+    flick = white * (1 + 1e9 / f)
+    got = rj.chopped_psd(f, flick, 0.01, 1e9)
+    # the white floor is the density at 1 GHz, 2e-22: the duty scales it, duty^2 the excess above it
+    assert got[0] == pytest.approx(2e-22 * 0.01 + (1001e-22 - 2e-22) * 1e-4, rel=1e-9, abs=0)
+    with pytest.raises(rj.RjError):
+        rj.chopped_psd(f, white, 0.0, 1e9)
+
+
+# ---------------------------------------------------------------- .noise output
+def test_read_raw_good():
+    f, total, devices = rj.read_raw(RAW / "good.raw")
+    assert f == pytest.approx([1e6, 1e7, 1e8], rel=1e-12, abs=0)
+    assert total == pytest.approx([5e-12, 10e-12, 1e-12], rel=1e-12, abs=0)
+    assert sorted(devices) == ["n.xa.nm1", "r.xb.r1"]          # the generator line nm1_id is not a device
+    assert devices["n.xa.nm1"] == pytest.approx([3e-12, 6e-12, 0.0], rel=1e-12, abs=0)
+    assert rj.group_psd(devices, r"^n\.xa\.") == pytest.approx([9e-24, 36e-24, 0.0], rel=1e-12, abs=0)
+    assert rj.group_psd(devices, r"xa|xb") == pytest.approx(total ** 2, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("name", ["nan.raw", "missing_line.raw", "bad_total.raw", "no_devices.raw", "absent.raw"])
+def test_read_raw_garbled_or_missing_raises(name):
+    with pytest.raises(rj.RjError):
+        rj.read_raw(RAW / name)
+
+
+def test_group_without_devices_raises():
+    _, _, devices = rj.read_raw(RAW / "good.raw")
+    with pytest.raises(rj.RjError):
+        rj.group_psd(devices, r"^n\.xcp\.", "cp")
+
+
+def test_interp_loglog_exact_on_a_power_law_and_bounded():
+    f = np.logspace(6, 10, 5)
+    assert rj.interp_loglog([3e7], f, 1 / f) == pytest.approx([1 / 3e7], rel=1e-12, abs=0)
+    with pytest.raises(rj.RjError):
+        rj.interp_loglog([2e10], f, 1 / f)

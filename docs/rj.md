@@ -1,0 +1,154 @@
+# tilehop: random jitter at 6 GHz (an estimate)
+
+Row random_jitter (figure blocks.rj_ps): integrated random jitter from 1 to 125 MHz at 6 GHz, at most 4 ps rms
+(stretch 3 ps). ngspice has no periodic noise analysis and its devices are silent in transient, so every figure on
+this page is an **estimate from the impulse sensitivity function and .noise**, built by `tilehop/rj.py` on schematic
+benches; it is never the jitter of a noiseless transient. The loop's transfer is the model's
+(`tilehop.model.Params.open_loop`), so the row's figure is a model figure with its parameters and densities from
+this corner's transistor benches.
+
+## Method
+
+1. **Operating point.** The band of the 5.5/6.0 GHz pair by the bench's band search (`tilehop.bench.find_band`), the
+   ring fit of that band (`ring_fit`), the DAC's code-2 current at mid trim (`benches/dac.sp`, bias cell), and the
+   control voltage for 6 GHz from the fit, then solved on the ISF deck's own ring to within 0.2 % of 6 GHz (Newton
+   steps on the fit's slope, one short run each).
+2. **The ring's impulse sensitivity function** (`benches/ring_isf.sp`): the ring as `cells/ring.sp` with the loads
+   of `benches/ring.sp` (two 4-fin inverters and wire on osc, an ideal 20 uA into ib, the DAC's current into the
+   summing node), 6 GHz. One transient: after 2 ns of start-up, 36 kicks of 2 fC (a trapezoid of 0.67 mA, 1 ps
+   edges, 2 ps top; 0.34 to 0.47 % of qmax) into n1, n2, n3 in turn, 5 + 1/36 cycles apart, so each node's 12 kicks
+   fall at phases spread over one cycle and the three nodes interleave. The crossings of the three nodes (both
+   edges) are fitted in one least-squares fit: each crossing class has its offset, each stretch between two kicks
+   its own phase and period; the crossings within 1.5 cycles after a kick are left out. A kick's phase shift is the
+   jump of the cycle count at the kick's time (cycles, positive: edges earlier), and
+   Gamma(x) = 2 pi dphi / (q / qmax), x the kicked node's own phase (0 at its rising crossing). qmax is taken as
+   the charge a stage node draws from the ring's supply a cycle, I_dd / (3 f); it only names Gamma's scale and
+   cancels in the phase noise (Gamma / qmax = 2 pi dphi / q). The three nodes give one ISF (equal stages): their
+   samples overlay within a few percent (build/rj/typ/rj.json).
+3. **The ring's noise** (`benches/noise_ring.sp`): at 8 instants of the last cycle before the first kick, the three
+   stage nodes are held by DC sources at that instant's voltages and .noise gives the short-circuit noise current
+   into each (24 phases over the cycle); the stage devices' contributions (starvers, inverters, band switches,
+   restoring inverters) are taken by name. The white density S_w is the density at 6 GHz, the flicker excess S_f(f)
+   what lies above it at the offset. Hajimiri and Lee's formula with cyclostationary sources, per node:
+   S_phi(f) = [<Gamma^2 S_w> + <Gamma sqrt(S_f(f))>^2] / (qmax^2 (2 pi f)^2), times three nodes; then the loop's
+   high-pass |1 / (1 + L)|^2.
+4. **The bias path at the summing node** (`benches/noise_sum.sp`): bias cell, DAC (code 2, mid trim, the band) and
+   the ring with vctrl held and its stage nodes held; the output is half the NMOS starvers' gate (idac) and half the
+   PMOS starvers' gate (vbp), each divided by its DC transresistance from a test current into idac, so a current
+   into the summing node reads as itself. The frequency moves by ki (the ring fit's Hz per ampere) times that
+   current: S_phi = (ki / f)^2 S_i |1 / (1 + L)|^2. These sources act on the ring's control, so the loop high-passes
+   them as it does the ring's own.
+5. **The loop's sources at vctrl** (`benches/noise_cp.sp`): bias cell, charge pump with UP and DN both on, and the
+   loop filter, vctrl held at the lock voltage: the Norton noise current into vctrl. The charge pump and the bias
+   cell (through it) reach vctrl only during the PFD's reset overlap (`benches/pfd.sp`, ref and fb together: 0.6
+   to 1.1 % of the reference cycle): white by that share, flicker by its square; the filter resistor all the time.
+   S_phi = (2 pi N / Icp)^2 |L / (1 + L)|^2 S_i (low-pass).
+6. **The loop**: L(s) = Icp Kvco Z(s) / (N s) of `tilehop.model.Params.open_loop` (continuous-time equivalent, as
+   the model's margins), N = 24, Icp from `benches/cp.sp` at the lock voltage, Kvco from the ring fit there, the
+   filter as written at the corner's rscale and cscale.
+7. **Jitter**: every source's S_phi at the output integrated from 1 to 125 MHz (power-law segments), sigma_t =
+   sqrt(sum) / (2 pi 6 GHz); a source's share is its part of the phase variance.
+
+## Sources
+
+| source (figure rj_share_..._pct) | devices | enters |
+|---|---|---|
+| ring | the three stages: starvers, inverters, band switches, restoring inverters | stage nodes (ISF) |
+| v2i | the V2I: ib diode, tail mirrors and their gate filters (Rf, Rfp, 100 kohm), pairs, diodes, degeneration, NPM, NPFIX, NQ2 | summing node |
+| vref | the V2I's reference, vdd/2 from Rr1 and Rr2 (40 kohm each, 0.5 pF to each rail) | summing node |
+| summing | the summing diode, the copy to vbp and its PMOS diode, the supply compensation | summing node (vbp at half weight) |
+| dac_out | the DAC's output units and their resistors, steering switches, register, ld clock, dump diode | summing node |
+| dac_bias | the DAC's bias line: ibp diode and its triode device, the static filter, band and trim stages, pt diode | summing node |
+| bias | the bias cell, through the ring's ib, the DAC's ibp and the charge pump's ibn | summing node and vctrl |
+| cp | the charge pump (sources, switches, replica amplifier, dump buffer, clamp) | vctrl, reset overlap only |
+| filter | the loop filter's R1 (and the preset switches, off) | vctrl |
+
+**Reference buffer.** The IP has no reference buffer cell. What stands for one in the breakdown is the V2I's
+reference (vref above): vdd/2 from two resistors with 0.5 pF to each rail, whose thermal noise the V2I's reference
+pair turns into starving current. The reference clock drives the PFD's flip-flop directly; the PFD's own timing
+noise is not estimated (below).
+
+## Figures
+
+Estimate (ISF and .noise, schematic benches; loop transfer: model), `python3 -m tilehop.rj --corner C --out
+build/rj/C` with TILEHOP_JOBS=1, 2026-12-21 (typ and slow 10:14 to 10:19, fast 10:19 to 10:23 UTC), cells of
+commit 124ba42 (the same as c1b7266's).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| **rj_ps** (limit 4, stretch 3) | **4.34** | **3.65** | **5.18** |
+| rj_ring_ps (the ring's stages alone) | 0.35 | 0.51 | 0.31 |
+| share: ring | 0.7 % | 2.0 % | 0.4 % |
+| share: V2I | 43.5 % | 37.7 % | 52.0 % |
+| share: V2I reference (vdd/2) | 23.5 % | 17.7 % | 20.4 % |
+| share: summing mirror | 8.0 % | 17.7 % | 5.5 % |
+| share: DAC output | 0.8 % | 1.2 % | 0.6 % |
+| share: DAC bias line | 5.0 % | 4.0 % | 3.7 % |
+| share: bias cell | 15.0 % | 16.2 % | 14.9 % |
+| share: charge pump | 0.8 % | 1.1 % | 0.4 % |
+| share: filter resistor | 2.7 % | 2.4 % | 2.0 % |
+| each alone (ps): V2I / vref / summing / DAC out / DAC bias / bias / CP / R1 | 2.86 / 2.10 / 1.22 / 0.39 / 0.97 / 1.68 / 0.38 / 0.71 | 2.24 / 1.54 / 1.54 / 0.40 / 0.73 / 1.47 / 0.39 / 0.56 | 3.73 / 2.34 / 1.22 / 0.40 / 1.00 / 2.00 / 0.35 / 0.74 |
+| the bias cell through the charge pump (ps) | 0.19 | 0.22 | 0.16 |
+| free-running ring L(1 MHz) (dBc/Hz); least for its power (7.33 kT/P) | -94.4; -97.8 | -93.7; -95.4 | -94.6; -99.6 |
+| Gamma rms / dc / largest | 1.84 / 0.22 / 3.27 | 1.71 / 0.12 / 2.93 | 1.88 / 0.24 / 3.46 |
+| band, vctrl (V), DAC code-2 current (uA) | 11, 0.356, 58.0 | 14, 0.374, 74.1 | 9, 0.355, 52.3 |
+| ki (GHz/mA), Kvco (GHz/V), Icp (uA) | 9.90, 11.2, 59.7 | 6.78, 5.22, 59.4 | 11.4, 15.3, 59.9 |
+| fc (MHz), phase margin (degrees) at 6 GHz | 8.09, 61.3 | 4.53, 58.6 | 9.65, 60.3 |
+| charge pump's share of the reference cycle | 0.78 % | 1.06 % | 0.60 % |
+| ISF fit residual (fs rms) | 8.7 | 32.9 | 4.8 |
+| simulation CPU a corner, one core (s) | 177 to 210 | 130 to 153 | 194 to 201 |
+
+The row is missed at typ (4.34 ps) and at fast (5.18 ps), the worst corner, and met at slow (3.65 ps); the stretch
+(3 ps) is missed at every corner. The plot `docs/plots/phase_noise.png` shows the phase noise at the output by
+source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json).
+
+### What the breakdown says
+
+- The ring's own stages are small: 0.31 to 0.51 ps, against 1.0 ps in the plan's budget (the architecture's loop
+  budget); free-running they sit 2 to 5 dB above the least phase noise a ring can have at their power.
+- The starving path is most of it: V2I, its reference, summing mirror, DAC and bias cell carry 95 to 97 % of the
+  variance, about 4.2 ps at typ against the plan's 0.9 ps. Read device by device (typ, noise_sum), the largest are
+  three resistors: the PMOS tails' gate filter Rfp (20.8 % of the variance), each of the two vdd/2 divider
+  resistors Rr1, Rr2 (11.8 % each) and the NMOS tails' gate filter Rf (9.6 %); then the bias cell's core (nmp2s
+  5.0 %, nmn1s 3.1 %, Rcore 3.1 %), the V2I's PMOS diode NPD and the summing diode's lower device (3 % each). The
+  gate filters' poles (0.8 MHz) sit at the band's lower edge, so their 100 kohm thermal noise passes into the band;
+  the divider's 20 kohm against 1 pF puts its pole at 8 MHz, inside the band.
+- The filter resistor gives 0.56 to 0.74 ps (the plan's 0.7 ps) and the charge pump 0.35 to 0.39 ps (the plan's 0.3).
+- The DAC: 0.73 to 1.00 ps from its bias line and 0.39 to 0.40 ps from its output; the bias cell 1.5 to 2.0 ps in
+  all, of which 0.16 to 0.22 ps through the charge pump.
+
+## Checks
+
+- Tests (`tests/test_rj.py`, typed-in inputs in `tests/cases/rj/`): a sampled sinusoidal ISF gives its rms and dc
+  exactly, in any sample order, and its negative the negative dc; synthetic crossing trains with known kicks give
+  their shifts, signs and phases back; Hajimiri's formula against its closed form for white sources, a doubled
+  density doubles it, flicker meets only the dc term; the integral of a 1/f^2 and a 1/f density over 1-125 MHz
+  against their closed forms; the loop's transfers at their limits and |L| = 1 at the model's fc; the chopped
+  charge-pump density; .noise files with a NaN, a missing value, a total that disagrees, no device lines, or none
+  at all raise.
+- Time step of the ISF run: at typ, 1 ps steps against the estimate's 2 ps gave Gamma rms 1.846 against 1.873
+  (1.4 %) and dc 0.189 against 0.229; the residual of the crossing fit was 8.2 fs against 8.7 fs.
+- Settling after a kick: at slow, leaving out 1.0 to 3.0 cycles after each kick moves the ISF's rms within 4 %; its
+  dc moves by up to a factor of two (it is the difference of large positive and negative parts), which touches only
+  the ring's flicker term (2 % of the variance at slow).
+
+## What it does not cover
+
+- The PFD's timing noise (the reference's path: no reference buffer cell), the dividers' and the output buffer's
+  jitter, and the reference clock's own noise.
+- Supply noise (row supply_jitter) and mismatch (nominal devices only).
+- Correlation between the paths of one source: the bias cell's noise reaches the ring, the DAC and the charge pump;
+  the three are added as powers.
+- Noise at the harmonics of the ring: the white floor is the stage noise at 6 GHz for every harmonic of the ISF.
+- The cycle's bias points are frozen: the stage nodes are held, the starvers' drains settle to DC.
+- The summing node's effect on frequency: quasi-static, the NMOS and PMOS starvers' gates at half weight each, ki
+  from the ring fit (an ideal 40 uA at the window centre).
+- The loop: the continuous-time equivalent (no sampling, no reset pulse in L).
+- The ISF is taken at one amplitude of kick (2 fC); its linearity in the charge was not checked.
+
+## Cost
+
+Simulation CPU a corner on one core: 130 to 210 s (measured by `python3 -m tilehop.rj` as its children's CPU time,
+on a machine under a load of about 11 on 8 cores): 11 ring-deck runs of band search and ring fit (about 100 s), the
+ISF run (45 to 56 s) and its 1 to 3 period runs (5 s each), the PFD's reset (23 to 33 s), the DAC (7 s), 8 ring
+noise runs (4 to 6 s each), the bias-path noise run (12 to 20 s), the charge pump (2 s).
