@@ -33,3 +33,12 @@ def test_a_part_runs_at_its_own_priority_or_the_benchs(tmp_path):
     loop.side_by_side(c, [("transistor run", note, 0), ("rest", note)])
     assert seen == {"transistor_run": 0, "rest": 10}
 
+
+
+def test_a_corner_at_another_priority_shares_folder_and_log(tmp_path):
+    c = Corner("slow", tmp_path, 2, where={"temp": -40}, view=WIRE2)
+    d = c.at_priority(5)
+    d.log.append("a run")
+    assert (d.nice, c.nice) == (5, 0)
+    assert (d.folder, d.where, d.view, d.jobs) == (c.folder, c.where, c.view, c.jobs)
+    assert c.log == ["a run"]

@@ -4,6 +4,7 @@ Used by tilehop.blocks (the command bench) and by the modules of its runs (tileh
 none of them.
 """
 import argparse
+import copy
 import math
 import os
 import sys
@@ -79,6 +80,9 @@ WIRE2 = {"wire_rp": 0.30e-15}
 # chain) and set the sign-off's length; the other benches are many short runs that can wait. Their runs go at this
 # lower priority (nice(1)), so that the chains take the cores first and the short runs fill what the chains leave.
 BACKGROUND_NICE = 10
+# The loop bench's frequency-step run and band count are shorter than its settling run and transistor chain (about
+# 6 and 5 minutes of one core against 25 and 30), so they go between the two.
+SHORT_LOOP_NICE = 5
 
 
 class Corner:
@@ -104,6 +108,12 @@ class Corner:
         print(f"[{self.name}] done  {label} in {took:.0f} s", file=sys.stderr, flush=True)
         self.log.append(f"{label}: {deck} {params} in {took:.0f} s")
         return found, folder
+
+    def at_priority(self, nice):
+        """This corner with its runs at another priority: the same folder, conditions, view and log."""
+        other = copy.copy(self)
+        other.nice = nice
+        return other
 
     def each(self, function, items, jobs=None):
         """function(item) for every item, side by side (self.jobs at a time, or jobs), in order."""

@@ -7,8 +7,8 @@ import sys
 import time
 
 from tilehop import measure, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current, find_band,
-                           fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
+from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current,
+                           find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
                            ring_f, settle_params, vctrl_for, window)
 
 def part(c, name, run):
@@ -90,18 +90,20 @@ def bench(c):
     # (c) the transistor chain (see chain_start) goes first: it is the longest.
     figures["tr_start_guess_v"] = guess
     n, vc, t_fstep, t_stop = modelbench.freq_step_setup(fit)
+    short = c.at_priority(SHORT_LOOP_NICE)   # see tilehop.bench.SHORT_LOOP_NICE
     start = time.time()
 
     jobs = [part(c, "transistor run", lambda: transistor.transistor_stage(c, band, guess)),
             lambda: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2, 1.5e-9,
                                settle_stop),
-            lambda: modelbench.freq_step_run(c, fit, band, vc, n, t_fstep, t_stop),
+            lambda: modelbench.freq_step_run(short, fit, band, vc, n, t_fstep, t_stop),
             # second design review, case S1: fb counted with pre high and the counter released
-            part(c, "band count", lambda: transistor.band_count(c, band))]
+            part(c, "band count", lambda: transistor.band_count(short, band))]
     # each on its own worker: the chain and the settling run are the sign-off's two longest paths (about 30 and 25
     # minutes of one core each); the frequency-step run and the band count behind the settling run on a shared
     # worker set the loop bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency
-    # step 730-784 s, then band count 480-686 s, under a load of 15 to 21 on 8 cores)
+    # step 730-784 s, then band count 480-686 s, under a load of 15 to 21 on 8 cores). The two short runs go at a
+    # lower priority than the two long paths, the block benches' runs lower still (tilehop.bench).
     tr, settle, fstep, counted = c.each(lambda run: run(), jobs, jobs=len(jobs))
     figures["loop_runs_s"] = time.time() - start
 
