@@ -1,0 +1,15 @@
+#!/bin/sh
+# Runs the stock ORFS flow (asap7) on the control logic to a routed, reported design.
+# Usage: flow/run.sh [RUN_FOLDER]   (default build/flow). Everything the flow writes stays in RUN_FOLDER.
+set -eu
+repo=$(cd "$(dirname "$0")/.." && pwd)
+out=${1:-$repo/build/flow}
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+cd "$out"
+# four threads for the flow's own steps (detailed routing above all; its stages run one after another), at the lower
+# priority of the sign-off's short benches (nice 10, as tilehop.bench.BACKGROUND_NICE): beside the loop bench's long
+# chains it takes what they leave, and alone (the sign-off's fault runs come after its rows) it has four cores
+exec nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
+    NUM_CORES=4 OPENROAD_NUM_THREADS=4 finish
