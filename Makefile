@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc datasheet divider crossings tables plots \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet divider crossings tables plots \
 	test pytest \
 	signoff pending
 
@@ -48,6 +48,15 @@ wire2-transistor:
 	status=0; for c in slow fast; do $(PY) -m tilehop.record --log docs/wire2-transistor.md --keep $(WIRE2_KEEP) \
 	  --out build/wire2-transistor/$$c.out -- $(PY) -m tilehop.blocks --wire2-transistor --corner $$c \
 	  --out build/wire2-transistor/$$c || status=1; done; exit $$status
+
+# The band count on the transistor top (second design review, case S1), outside CI: each corner's figures, failures
+# too, are appended to docs/band-count.md with date and commit (BAND_CORNERS: default all three).
+BAND_CORNERS ?= typ slow fast
+BAND_KEEP := band,band_count,band_count_out,band_count_expected,band_vctrl_dist_mv,band_vpre_v,band_count_run_s
+band-count:
+	status=0; for c in $(BAND_CORNERS); do $(PY) -m tilehop.record --log docs/band-count.md --keep $(BAND_KEEP) \
+	  --out build/band-count/$$c.out -- $(PY) -m tilehop.blocks --band-count --corner $$c \
+	  --out build/band-count/$$c || status=1; done; exit $$status
 
 # docs/wire2.md from a whole sign-off run's folders (SPEC) and the transistor runs of make wire2-transistor.
 SPEC ?= build/signoff/tilehop/spec

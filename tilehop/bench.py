@@ -80,8 +80,8 @@ WIRE2 = {"wire_rp": 0.30e-15}
 # chain) and set the sign-off's length; the other benches are many short runs that can wait. Their runs go at this
 # lower priority (nice(1)), so that the chains take the cores first and the short runs fill what the chains leave.
 BACKGROUND_NICE = 10
-# The loop bench's frequency-step run and band count are shorter than its settling run and transistor chain (about
-# 6 and 5 minutes of one core against 25 and 30), so they go between the two.
+# The loop bench's frequency-step run is shorter than its settling run and transistor chain (about 15 minutes of one
+# core against 25 and 30), so it goes between the two.
 SHORT_LOOP_NICE = 5
 
 

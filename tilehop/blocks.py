@@ -5,6 +5,7 @@
     python3 -m tilehop.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
     python3 -m tilehop.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
     python3 -m tilehop.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
+    python3 -m tilehop.blocks --band-count    the band count on the transistor top (second review S1, outside CI)
 
 Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
@@ -36,6 +37,8 @@ def main():
     parser.add_argument("--wire2", action="store_true", help="bench wire2: the doubled-wire view")
     parser.add_argument("--wire2-transistor", action="store_true",
                         help="the doubled-wire view's transistor run alone (make wire2-transistor, outside CI)")
+    parser.add_argument("--band-count", action="store_true",
+                        help="the band count on the transistor top (make band-count, outside CI)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/blocks/CORNER)")
     args = parser.parse_args()
@@ -43,11 +46,13 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     view = WIRE2 if args.wire2 or args.wire2_transistor else None
     # the loop bench's runs and the transistor chains go first; the block benches' many short runs fill in behind
-    background = not (args.loop or args.loop_full or args.wire2_transistor)
+    background = not (args.loop or args.loop_full or args.wire2_transistor or args.band_count)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3" if background else "2")), view=view,
                nice=BACKGROUND_NICE if background else 0)
     if args.wire2_transistor:
         return finish(c, lambda: loop.wire2_transistor(c))
+    if args.band_count:
+        return finish(c, lambda: loop.band_count_bench(c))
     if args.wire2:
         return finish(c, lambda: loop.wire2(c))
     if args.loop_full:

@@ -6,14 +6,16 @@ standard wire estimate and in the doubled-wire view, a few minutes a corner.
 The ring's highest reachable frequency: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its
 measured level), the DAC at full code and trim (its current from the DAC bench with the bias cell). The margin is the
 largest of the tried margins at which the prescaler divides by two and the counter by 6 and by 12 at that frequency
-times (1 + margin); none at all prints -100. The doubled-wire view (tilehop.bench.WIRE2) measures its own highest
+times (1 + margin); none at all prints -100. The sign-off tries the +5 % point of the design review (R6) alone:
+a second point at +25 % (divided at every corner in both views in the CI run of commit f277226) took half the
+bench's time, which the sign-off's 75 minutes on 8 cores could not spare. The doubled-wire view (tilehop.bench.WIRE2) measures its own highest
 frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and divider_margin_wire2.
 """
 import sys
 
 from tilehop.bench import WIRE2, Corner, command, dac_current, divides, ring_f
 
-TRIED = (5, 25)   # margins tried, %
+TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
 
 
 def margin(c, label=""):

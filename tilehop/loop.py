@@ -74,8 +74,9 @@ def chain_start(c):
 
 def bench(c):
     """Bench loop: ring fit at this corner; then side by side, each on its own worker, the transistor chain (start
-    voltage solved on the transistor top, then the transistor run), the settling run from the preset, the
-    frequency-step run, and the band count; last the model against the settling and frequency-step runs."""
+    voltage solved on the transistor top, then the transistor run), the settling run from the preset and the
+    frequency-step run; last the model against the settling and frequency-step runs. The band count (second design
+    review, case S1) is `make band-count` (band_count_bench), outside the sign-off."""
     figures = {}
     band, fit, guess = chain_start(c)
     v_base = vctrl_for(fit, F_BASE)
@@ -96,24 +97,32 @@ def bench(c):
     jobs = [part(c, "transistor run", lambda: transistor.transistor_stage(c, band, guess)),
             lambda: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2, 1.5e-9,
                                settle_stop),
-            lambda: modelbench.freq_step_run(short, fit, band, vc, n, t_fstep, t_stop),
-            # second design review, case S1: fb counted with pre high and the counter released
-            part(c, "band count", lambda: transistor.band_count(short, band))]
+            lambda: modelbench.freq_step_run(short, fit, band, vc, n, t_fstep, t_stop)]
     # each on its own worker: the chain and the settling run are the sign-off's two longest paths (about 30 and 25
-    # minutes of one core each); the frequency-step run and the band count behind the settling run on a shared
-    # worker set the loop bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency
-    # step 730-784 s, then band count 480-686 s, under a load of 15 to 21 on 8 cores). The two short runs go at a
-    # lower priority than the two long paths, the block benches' runs lower still (tilehop.bench).
-    tr, settle, fstep, counted = c.each(lambda run: run(), jobs, jobs=len(jobs))
+    # minutes of one core each); the frequency-step run behind the settling run on a shared worker set the loop
+    # bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency step 730-784 s, under a
+    # load of 15 to 21 on 8 cores). The frequency-step run goes at a lower priority than the two long paths, the
+    # block benches' runs lower still (tilehop.bench).
+    tr, settle, fstep = c.each(lambda run: run(), jobs, jobs=len(jobs))
     figures["loop_runs_s"] = time.time() - start
 
     ppm, f_end = lock_ppm(settle, N_LOCK, settle_stop)
     figures.update({"lock_ppm": ppm, "settle_f_ghz": f_end / 1e9, "vctrl_lock_v": float(settle["vctrl"][-1])})
     figures.update(tr)
-    figures.update(counted)
     # the model against the settling run (phase step) and the frequency-step run (rows model_phase_step and
     # model_freq_step)
     figures.update(modelbench.loop_rows(c, figures, settle, fit, band, w=fstep))
+    return figures
+
+
+def band_count_bench(c):
+    """The band count (second design review, case S1: fb counted with pre high and the counter released, on the
+    transistor top) at the band of the 5.5/6.0 GHz pair: `make band-count`, outside the sign-off. It is no row's
+    figure, and its run (the whole top for 4 reference cycles, about 14 minutes of one core a corner) left the loop
+    bench to keep the sign-off within its time; each run is recorded with its date and commit in docs/band-count.md."""
+    band = find_band(c, F_BASE)
+    figures = transistor.band_count(c, band)
+    figures["band"] = band
     return figures
 
 
