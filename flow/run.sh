@@ -4,7 +4,10 @@
 set -eu
 repo=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$repo/build/flow}
-: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+# the machine's ORFS where FLOW_HOME is not set (as tilehop.spice takes PDK_ROOT's /opt/pdk)
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no ORFS flow in $FLOW_HOME" >&2; exit 1; }
+export FLOW_HOME
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"

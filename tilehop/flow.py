@@ -281,9 +281,8 @@ def figures(folder):
 
 
 def run_flow(folder):
-    """Runs flow/run.sh into folder after emptying the flow's own subfolders there."""
-    if not os.environ.get("FLOW_HOME"):
-        raise FlowError("FLOW_HOME is not set (the ORFS flow folder)")
+    """Runs flow/run.sh into folder after emptying the flow's own subfolders there (run.sh takes the machine's ORFS
+    where FLOW_HOME is not set, and fails where there is none)."""
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
     log = folder / "flow.log"
