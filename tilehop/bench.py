@@ -9,7 +9,8 @@ import math
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -85,29 +86,65 @@ BACKGROUND_NICE = 10
 SHORT_LOOP_NICE = 5
 
 
+class RunMemo:
+    """The runs a bench has made, by what a run is (deck, parameters, corner, conditions, view), shared by the corners
+    of one bench: the parts that go side by side each find the band and fit the ring (and ask the DAC's current)
+    with the same runs, and the second asks for a run the first has made or is making. A run is deterministic (the
+    same deck, header and cells give the same figures), so the second takes the first's figures and folder; a run
+    that failed fails for every part that asks for it."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.runs = {}
+
+    def claim(self, key):
+        """(future, True) for the part that is to make the run, (future, False) for one that waits on it."""
+        with self.lock:
+            if key in self.runs:
+                return self.runs[key], False
+            self.runs[key] = Future()
+            return self.runs[key], True
+
+
 class Corner:
     """One corner's runs: where they live, and how many go at once. where: conditions (process, vdd, temp, rscale,
     cscale) that replace the corner's own, for a crossing; view: deck parameters set in every deck that declares them
-    (WIRE2 for the doubled-wire view); nice: the runs' scheduling priority (BACKGROUND_NICE or 0)."""
+    (WIRE2 for the doubled-wire view); nice: the runs' scheduling priority (BACKGROUND_NICE or 0); memo: the bench's
+    RunMemo (a new one by default)."""
 
-    def __init__(self, name, folder, jobs, where=None, view=None, nice=0):
+    def __init__(self, name, folder, jobs, where=None, view=None, nice=0, memo=None):
         self.name, self.folder, self.jobs = name, Path(folder), jobs
         self.where, self.view, self.nice = dict(where or {}), dict(view or {}), nice
+        self.memo = memo if memo is not None else RunMemo()
         self.vdd = {**spice.corners()[name], **self.where}["vdd"]
         self.log = []
 
     def run(self, deck, label, **params):
         """Run benches/DECK in its own folder; return the printed values and the folder. Says on stderr when each
-        run starts and ends, with its time, so that a long bench shows where it is."""
+        run starts and ends, with its time, so that a long bench shows where it is. A run that the bench has made
+        already (or is making) with the same deck, parameters, corner, conditions and view is not made again: its
+        figures and folder are returned (RunMemo), and the log says whose run they are."""
+        key = (deck, self.name, tuple(sorted(_spice_values(params).items())), tuple(sorted(self.where.items())),
+               tuple(sorted(_spice_values(self.view).items())))
+        made, mine = self.memo.claim(key)
+        if not mine:
+            found, folder = made.result()   # raises where that run failed
+            self.log.append(f"{label}: {deck} {params}: the run in {folder}")
+            return dict(found), folder
         folder = self.folder / label
         start = time.time()
         print(f"[{self.name}] start {label} ({deck})", file=sys.stderr, flush=True)
-        found, _ = spice.run(BENCHES / deck, folder, self.name, _spice_values(params), where=self.where,
-                             optional=_spice_values(self.view), nice=self.nice)
+        try:
+            found, _ = spice.run(BENCHES / deck, folder, self.name, _spice_values(params), where=self.where,
+                                 optional=_spice_values(self.view), nice=self.nice)
+        except BaseException as error:
+            made.set_exception(error)
+            raise
+        made.set_result((found, folder))
         took = time.time() - start
         print(f"[{self.name}] done  {label} in {took:.0f} s", file=sys.stderr, flush=True)
         self.log.append(f"{label}: {deck} {params} in {took:.0f} s")
-        return found, folder
+        return dict(found), folder
 
     def at_priority(self, nice):
         """This corner with its runs at another priority: the same folder, conditions, view and log."""

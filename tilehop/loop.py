@@ -129,12 +129,14 @@ def band_count_bench(c):
 def side_by_side(c, parts, jobs_each=1):
     """Run named parts [(name, function of a Corner)] side by side, c.jobs at a time, each as a part (see part) in
     its own run folder c.folder/name with jobs_each runs at a time inside it (the parts find the band and fit the
-    ring themselves, with the same run labels, so they cannot share a folder). A part given as (name, function,
+    ring themselves, each in its own folder; a run that another part has made or is making is taken from it:
+    tilehop.bench.RunMemo). A part given as (name, function,
     nice) runs at that priority, else at c's. Returns their figures, merged in the order of parts; the runs each part
     made are added to c.log."""
     def one(named):
         name, run, nice = (*named, c.nice)[:3]
-        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view, nice=nice)
+        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view, nice=nice,
+                   memo=c.memo)
         found = part(c, name, lambda: run(s))()
         c.log.extend(s.log)
         return found
