@@ -297,6 +297,22 @@ def fitted_ring(c, band):
     return fit
 
 
+def bias_guess(c, band, fit, i_dac, f=F_LOCK):
+    """The control voltage for f at a band with the DAC's current i_dac at the summing node, on the ring deck fed by
+    the bias cell's own ib (bias deck) in place of the fit's ideal 20 uA: the fit's voltage, then a Newton step (the
+    fit's slope) and a secant step on that deck, within the control window. The guess from which the transistor
+    chain and the supply deck solve their own control voltage."""
+    v0 = vctrl_for(fit, f - fit["ki"] * i_dac)
+    found, _ = c.run("bias.sp", "bias")
+    ib = found["ib_ua"] * 1e-6
+    lo, hi = window(c)
+    f0 = ring_f(c, band, v0, i_dac, ibias=ib)
+    v1 = min(max(v0 - (f0 - f) / kvco_at(fit, v0), lo), hi)
+    f1 = ring_f(c, band, v1, i_dac, ibias=ib)
+    guess = v1 - (f1 - f) * (v1 - v0) / (f1 - f0) if f1 != f0 else v1
+    return min(max(guess, lo), hi)
+
+
 def dac_current(c, code, trim, band):
     """The DAC's output current (A) from benches/dac.sp, fed by the bias cell."""
     found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_b{band}", code=code, trim=trim, band=band)

@@ -7,9 +7,9 @@ import sys
 import time
 
 from tilehop import measure, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, dac_current,
-                           find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle, ring_range,
-                           ring_f, settle_params, vctrl_for, window)
+from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
+                           dac_current, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
+                           ring_range, settle_params, vctrl_for)
 
 def part(c, name, run):
     """run as one part of a bench: where it fails (a refused or failed measurement, a failed simulation), the bench
@@ -51,25 +51,15 @@ def phase_error_trace(w, vdd):
 
 def chain_start(c):
     """The transistor chain's band (that of the 5.5/6.0 GHz pair), the ring fit of that band, and the guess of its
-    start voltage. The start voltage is solved on the transistor top itself, from this guess: the fit's voltage for
-    6 GHz with the DAC's code-2 current, then a Newton step (the fit's slope) and a secant step on the ring deck run
-    with the bias cell's own ib (bias deck) in place of the fit's 20 uA and the DAC's current at the summing node.
-    The fit alone was 0.8 mV off at typ, 29 mV at slow and 20 mV at fast (CI rehearsal, 2026-12-21: the bias cell's
-    current at those corners), which cost the start solve two more open-loop runs of the whole top; the ring deck
-    with the bias cell's ib leaves about 0.2 % (slow) and 0.1 % (fast) at the top's own solution (run by hand,
-    2026-12-21)."""
+    start voltage (tilehop.bench.bias_guess: 6 GHz with the DAC's code-2 current on the ring deck fed by the bias
+    cell's own ib). The start voltage is solved on the transistor top itself, from this guess. The fit alone was
+    0.8 mV off at typ, 29 mV at slow and 20 mV at fast (CI rehearsal, 2026-12-21: the bias cell's current at those
+    corners), which cost the start solve two more open-loop runs of the whole top; the ring deck with the bias cell's
+    ib leaves about 0.2 % (slow) and 0.1 % (fast) at the top's own solution (run by hand, 2026-12-21)."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
     i_dac = dac_current(c, CODE_HOP, TRIM_MID, band)
-    v0 = vctrl_for(fit, F_LOCK - fit["ki"] * i_dac)
-    found, _ = c.run("bias.sp", "bias")
-    ib = found["ib_ua"] * 1e-6
-    lo, hi = window(c)
-    f0 = ring_f(c, band, v0, i_dac, ibias=ib)
-    v1 = min(max(v0 - (f0 - F_LOCK) / kvco_at(fit, v0), lo), hi)
-    f1 = ring_f(c, band, v1, i_dac, ibias=ib)
-    guess = v1 - (f1 - F_LOCK) * (v1 - v0) / (f1 - f0) if f1 != f0 else v1
-    return band, fit, min(max(guess, lo), hi)
+    return band, fit, bias_guess(c, band, fit, i_dac)
 
 
 def bench(c):

@@ -8,8 +8,8 @@ loads, no ripple) by a secant search, since the ring fit of the ring deck is tak
 import numpy as np
 
 from tilehop import measure
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bits, dac_current, find_band, fitted_ring, kvco_at,
-                           vctrl_for)
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_current, find_band, fitted_ring,
+                           kvco_at, vctrl_for)
 
 F_RIPPLE = 100e6       # ripple frequency of the row
 RIPPLE = 5e-3          # ripple, peak
@@ -93,14 +93,17 @@ def solve_vctrl(c, band, vc0, slope):
 def supply_jitter(c):
     """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
     the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl solved on the deck's own ring (no ripple) for 6 GHz,
-    starting from the ring fit with the DAC's measured current. The edges of three ripple periods after the first
-    3 ns (start-up) are used. Also the supply gain of the same run (Kvdd, in phase with the ripple), with bias and
-    DAC on the rippled supply."""
+    starting from tilehop.bench.bias_guess (the ring deck fed by the bias cell's ib, the DAC's measured current).
+    The edges of three ripple periods after the first 3 ns (start-up) are used. Also the supply gain of the same run
+    (Kvdd, in phase with the ripple), with bias and DAC on the rippled supply."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
     i_code = dac_current(c, CODE_HOP, TRIM_MID, band)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
-    vc, f_solved, tries = solve_vctrl(c, band, vc_fit, kvco_at(fit, vc_fit))
+    # the search starts from the ring deck fed by the bias cell's ib (the fit's guess lay 20 to 30 mV off at slow and
+    # fast, three runs of this deck, in the CI run of commit f277226)
+    vc0 = bias_guess(c, band, fit, i_code)
+    vc, f_solved, tries = solve_vctrl(c, band, vc0, kvco_at(fit, vc0))
     _, folder = c.run("ring_supply.sp", "supply", **deck_params(c, band, vc, RIPPLE, T_START + PERIODS / F_RIPPLE))
     edges = out_edges(c, folder, T_START)
     f_run = measure.frequency(edges)
