@@ -67,3 +67,14 @@ def test_separate_benches_do_not_share(tmp_path, counted):
     Corner("typ", tmp_path / "a", 1).run("ring.sp", "r", vc=0.25)
     Corner("typ", tmp_path / "b", 1).run("ring.sp", "r", vc=0.25)
     assert len(counted) == 2
+
+
+def test_a_deck_without_the_views_parameter_is_one_run_in_both_views(tmp_path, counted):
+    assert bench.declared("pfd.sp", WIRE2) == {} and bench.declared("ring.sp", WIRE2) == WIRE2
+    c = Corner("typ", tmp_path, 1)
+    w = Corner("typ", tmp_path / "w", 1, view=WIRE2, memo=c.memo)
+    c.run("pfd.sp", "pfd", dt_ps=1.0)
+    w.run("pfd.sp", "pfd", dt_ps=1.0)
+    c.run("ring.sp", "r", vc=0.25)
+    w.run("ring.sp", "r", vc=0.25)
+    assert [call[0] for call in counted] == ["pfd.sp", "ring.sp", "ring.sp"]

@@ -5,7 +5,9 @@ none of them.
 """
 import argparse
 import copy
+import functools
 import math
+import re
 import os
 import sys
 import time
@@ -86,6 +88,19 @@ BACKGROUND_NICE = 10
 SHORT_LOOP_NICE = 5
 
 
+@functools.lru_cache(maxsize=None)
+def _deck_params(deck):
+    """The parameters a deck in benches/ declares (.param lines), lower case."""
+    return frozenset(m.lower() for m in re.findall(r"(?im)^\.param\s+(\w+)\s*=", (BENCHES / deck).read_text()))
+
+
+def declared(deck, view):
+    """The view's parameters that a deck declares: the only ones that reach it (tilehop.spice sets a view's value
+    only in a deck that declares it), so a deck without them runs alike in every view."""
+    names = _deck_params(deck)
+    return {k: v for k, v in view.items() if k.lower() in names}
+
+
 class RunMemo:
     """The runs a bench has made, by what a run is (deck, parameters, corner, conditions, view), shared by the corners
     of one bench: the parts that go side by side each find the band and fit the ring (and ask the DAC's current)
@@ -125,7 +140,7 @@ class Corner:
         already (or is making) with the same deck, parameters, corner, conditions and view is not made again: its
         figures and folder are returned (RunMemo), and the log says whose run they are."""
         key = (deck, self.name, tuple(sorted(_spice_values(params).items())), tuple(sorted(self.where.items())),
-               tuple(sorted(_spice_values(self.view).items())))
+               tuple(sorted(_spice_values(declared(deck, self.view)).items())))
         made, mine = self.memo.claim(key)
         if not mine:
             found, folder = made.result()   # raises where that run failed

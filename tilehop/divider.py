@@ -30,7 +30,7 @@ def margin(c, label=""):
 
 def figures(c):
     """Both views, side by side (each view in its own run folder)."""
-    wire2 = Corner(c.name, c.folder / "wire2", c.jobs, where=c.where, view=WIRE2, nice=c.nice)
+    wire2 = Corner(c.name, c.folder / "wire2", c.jobs, where=c.where, view=WIRE2, nice=c.nice, memo=c.memo)
     out = {}
     for found in c.each(lambda job: margin(*job), [(c, ""), (wire2, "_wire2")]):
         out.update(found)
