@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet divider crossings tables plots \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc area divider crossings tables plots \
 	test pytest \
 	signoff pending
 
@@ -68,6 +68,28 @@ wire2-doc:
 # docs/datasheet.md from a whole sign-off run's folder (SPEC) and the hand-written head docs/datasheet-head.md.
 datasheet:
 	$(PY) -m tilehop.datasheet --spec $(SPEC) --run "$(RUN)"
+
+# The control logic through the kit's OpenROAD flow (bench flow's run, by hand), and the record of its routed area
+# that the area estimate reads (flow/routed_area.json; bench flow compares every run with it, row flow_area_record).
+flow:
+	$(PY) -m tilehop.flow --out build/flow/record --record flow/routed_area.json
+
+# The supply-noise budget (outside CI: about 45 minutes of one core a corner): ripple at 10 MHz, 100 MHz and 1 GHz
+# at every corner; each corner's figures, failures too, are appended to docs/supply-budget-runs.md with date and
+# commit; supply-budget-doc then writes docs/supply-budget.md from the runs (SPUR: the reference spur a corner,
+# dBc, from the sign-off's row reference_spur; SPUR_RUN names that run).
+BUDGET_KEEP := tie_closed_10mhz_ps,tie_closed_100mhz_ps,tie_closed_1ghz_ps,tie_open_10mhz_ps,e_10mhz,recipe_check_pct,budget_cpu_s,budget_run_s
+supply-budget:
+	status=0; for c in typ slow fast; do $(PY) -m tilehop.record --log docs/supply-budget-runs.md --keep $(BUDGET_KEEP) \
+	  --out build/budget/$$c.out -- $(PY) -m tilehop.supplybudget --corner $$c --out build/budget/$$c || status=1; done; exit $$status
+SPUR ?= typ=-51.4,slow=-53.2,fast=-51.1
+SPUR_RUN ?= row reference_spur's figure loop.spur_dbc, transistor loop run of the CI run of commit f277226, 2026-12-21
+supply-budget-doc:
+	$(PY) -m tilehop.supplybudget --doc docs/supply-budget.md --runs build/budget --spur $(SPUR) --spur-run "$(SPUR_RUN)"
+
+# The area estimate alone (bench blocks prints it as area_est_um2), with the routed logic's recorded area.
+area:
+	$(PY) -m tilehop.area --logic flow/routed_area.json
 
 # The divider's margin in both views at one corner (bench divider).
 divider:

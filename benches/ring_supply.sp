@@ -1,4 +1,4 @@
-* supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of 100 MHz ripple
+* supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of ripple (100 MHz by default)
 * Control held at the lock voltage by the loop filter, band and code of the 6 GHz
 * lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
 * time interval error against an ideal clock at their mean frequency, and Kvdd, are taken in tilehop/supply.py.
@@ -6,6 +6,9 @@
 .include "cells.spice"
 .param vc = 0.35
 .param ripple = 5m
+* ripple frequency: 100 MHz for row supply_jitter; the supply-noise budget (tilehop/supplybudget.py) sets 10 MHz
+* and 1 GHz
+.param fripple = 100e6
 .param bb0 = 1
 .param bb1 = 1
 .param bb2 = 1
@@ -18,7 +21,7 @@
 .param wire_rp = 0.15f
 
 * the rippled supply of every block
-Vdd vdd 0 SIN({vdd} {ripple} 100e6 0 0 0)
+Vdd vdd 0 SIN({vdd} {ripple} {fripple} 0 0 0)
 * a quiet supply for the bench's own drivers
 Vq vq 0 {vdd}
 

@@ -177,3 +177,19 @@ def test_failed_placement_check_counts(tmp_path):
     shutil.copy(CASES / "placement_failed.json", folder / "reports" / BASE / "6_placement.json")
     values, _ = flow.figures(folder)
     assert values["violations"] == 4 + 3
+
+
+def test_the_routed_area_against_its_record(tmp_path):
+    record = tmp_path / "routed_area.json"
+    flow.write_record(record, 400.0, tmp_path)
+    assert flow.against_record(400.0, record) == 0
+    assert flow.against_record(404.0, record) == pytest.approx(1.0)
+    assert flow.against_record(396.0, record) == pytest.approx(1.0)   # a smaller area is a change too
+    with pytest.raises(flow.FlowError):
+        flow.against_record(400.0, tmp_path / "missing.json")
+    record.write_text('{"logic_area_um2": 0}')
+    with pytest.raises(flow.FlowError):
+        flow.against_record(400.0, record)
+    record.write_text('{"logic_area": 400}')
+    with pytest.raises(flow.FlowError):
+        flow.against_record(400.0, record)

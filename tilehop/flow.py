@@ -293,10 +293,41 @@ def run_flow(folder):
         raise FlowError(f"flow/run.sh exited with {done.returncode}; its output is in {log}")
 
 
+# The routed logic's area as the area estimate reads it (bench blocks, row area): written by `make flow`, and
+# compared with every run of this bench (row flow_area_record), so that a changed logic shows until it is rewritten.
+RECORD = ROOT / "flow" / "routed_area.json"
+
+
+def write_record(path, area_um2, folder):
+    """Write the record: the routed logic's area with the command, date and commit that made it."""
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        rev = "no git"
+    path.write_text(json.dumps({
+        "generated_by": "python3 -m tilehop.flow --record (make flow); do not edit by hand",
+        "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()), "commit": rev, "run_folder": str(folder.name),
+        "logic_area_um2": area_um2}, indent=1) + "\n")
+
+
+def against_record(area_um2, path):
+    """|routed area - recorded area| / recorded area, in percent; a missing or garbled record raises FlowError."""
+    try:
+        recorded = float(json.loads(Path(path).read_text())["logic_area_um2"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: cannot read the recorded logic area ({error})") from None
+    if not (math.isfinite(recorded) and recorded > 0):
+        raise FlowError(f"{path}: recorded logic area {recorded!r} is not a positive number")
+    return abs(area_um2 - recorded) / recorded * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/flow)")
     parser.add_argument("--no-run", action="store_true", help="read a finished run's reports only")
+    parser.add_argument("--record", help="write the routed logic's area to this JSON record (make flow: "
+                        "flow/routed_area.json, which the area estimate of bench blocks reads)")
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -306,6 +337,9 @@ def main(argv=None):
         if not args.no_run:
             run_flow(folder)
         values, notes = figures(folder)
+        if args.record:
+            write_record(Path(args.record), values["logic_area_um2"], folder)
+        values["logic_area_vs_record_pct"] = against_record(values["logic_area_um2"], RECORD)
     except FlowError as error:
         print(f"bench failed: {error}", file=sys.stderr)
         return 2

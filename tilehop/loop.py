@@ -6,7 +6,7 @@ name; the others are printed for the datasheet and the review table.
 import sys
 import time
 
-from tilehop import measure, mismatch, modelbench, rj, supply, transistor
+from tilehop import area, measure, mismatch, modelbench, rj, supply, transistor
 from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
                            dac_current, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
@@ -147,6 +147,13 @@ def dac_step(c):
     return {"dac_ld_step_ps": found["ld_to_step_ps"]}
 
 
+def area_rows(c):
+    """The area estimate (row area): the netlists' devices, capacitors and resistors, and the routed logic's area as
+    `make flow` recorded it (bench flow checks that record against its own run, row flow_area_record)."""
+    from tilehop.flow import RECORD
+    return area.figures(c, logic_json=RECORD)
+
+
 def ring_rows(c):
     return range_figures(ring_range(c))
 
@@ -154,12 +161,14 @@ def ring_rows(c):
 def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
-    (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj). Side by side, the
+    (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj); the area estimate
+    (tilehop.area, with the routed logic's recorded area). Side by side, the
     longest first. The divider's margin (R6) is bench divider (tilehop.divider), short, so that a prescaler fault
     can aim at it."""
     return side_by_side(c, [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows),
                             ("mismatch loop", mismatch.gain_error), ("random jitter", rj.figures),
-                            ("range", ring_rows), ("pre hold", pre_hold), ("dac step", dac_step)])
+                            ("range", ring_rows), ("pre hold", pre_hold), ("dac step", dac_step),
+                            ("area", area_rows)])
 
 
 # ---------------------------------------------------------------- the doubled-wire view
