@@ -434,3 +434,27 @@ ran on, printed div_ok = 0 and "deck finished" (runs for the third fault, 2026-1
 as failed only on error lines, an abort or a missing "deck finished". Fix: "Transient solution failed" and a
 transient with no data rows are failed runs; the divider bench then fails instead of reading a margin. No run of
 the sign-off's benches on this commit's circuits printed either line.
+
+### A bias cell flat over temperature held vctrl but not the two-point gain (attempt, not adopted)
+What failed: a bias cell of two cores (ib a quarter from the constant-gm core and three quarters from a Vgs-over-R
+core; ibp from the Vgs-over-R core; a copy in a run folder, schematic, bench warmtile, 2026-12-21) met warm_vctrl at
+every corner (+82 / +53 / +125 mV) but left the held gain error at 6.7 / 7.9 / 4.4 % against 3 %. Cause: ibp times
+the DAC reference's triode device still raises the code-2 step by 12 to 19 % from -40 to 125 C while the ring's Hz
+per ampere needs anywhere from +7 to +20 % by corner and band: one slope on ibp cannot match every band; and the
+Vgs-over-R core ran short of headroom at slow and cold and at fast and hot (ib's supply sensitivity 29 %/V there).
+Fix: not made yet (pending rows warm_vctrl and warm_gain, attempt 1): headroom for that core, then ibp's slope set
+against the ring's, or background trim left to follow the drift.
+
+### The random-jitter estimate missed at typ and fast
+What failed: row random_jitter, 4.34 / 3.65 / 5.18 ps at typ / slow / fast against 4 ps (estimate from the impulse
+sensitivity function and .noise, tilehop.rj, 2026-12-21). Cause: the starving path is 95 to 97 % of the variance:
+the thermal noise of the V2I's 100 kohm gate-filter resistors (poles at 0.8 MHz) and of its 40 kohm vdd/2 divider
+(pole at 8 MHz, inside the band), and the bias cell. Fix: pending (those poles well below 1 MHz, the reference
+decoupled more, keeping the supply-ripple ratio of design review L3).
+
+### The supply-noise budget missed at 10 MHz
+What failed: with 5 mV of ripple at 10 MHz the output's closed-loop TIE is 50.5 / 281 / 149 ps (make
+supply-budget, schematic ring with the model's loop, 2026-12-21). Cause: the ring's supply gain (up to 8.5 GHz/V at
+slow) and a loop crossover of 4.5 to 9.4 MHz: the loop's error transfer is about 1 at 10 MHz and peaks near its
+crossover, so the loop takes nothing back there. Fix: pending (supply rejection at the ring, with supply_jitter's
+attempts); the loop bandwidth is not the lever.
