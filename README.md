@@ -87,8 +87,8 @@ other beside the transistor chain (4,100 to 4,540 s together), set its length (d
 ## Commands
 
 Set up and run the main job at the typical corner: first the model bench (block parameters, fc and phase
-margin, the calibration and the hop, within minutes), then the loop bench (settling, frequency-step, band-count
-and transistor runs, and the model against them); each run is said as it starts and ends:
+margin, the calibration and the hop, within minutes), then the loop bench (settling, frequency-step and transistor
+runs, and the model against them); each run is said as it starts and ends:
 
     make setup loop
 
@@ -100,11 +100,14 @@ pending list before its verdict); CI runs this through `.ci/run`:
 Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make wire2` (the doubled-wire
 view's bench at one corner), `make wire2-transistor` (that view's transistor run at slow and fast, outside CI,
 recorded in docs/wire2-transistor.md), `make wire2-doc` (docs/wire2.md from a sign-off run's folders), `make
-divider` (the divider's margin in both views), `make crossings` (the corner crossings, docs/crossings.md), `make
-logic` (the logic's bench),
-`make params` (the model's parameters for the logic's bench at every corner), `make loop-full` (the whole
-transistor loop from a preset phase error, outside CI), `make tables` (gm/ID and delay tables at the three
-corners, summary in `docs/tables.md`), `make plots`.
+band-count` (the band count on the transistor top, second design review S1, outside CI, recorded in
+docs/band-count.md), `make divider` (the divider's margin in both views), `make crossings` (the corner crossings,
+docs/crossings.md), `make flow` (the control logic through the kit's OpenROAD flow, and the record of its routed
+area, flow/routed_area.json), `make supply-budget` and `make supply-budget-doc` (the supply-noise budget, outside
+CI, docs/supply-budget.md), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
+run's folder), `make logic` (the logic's bench), `make params` (the model's parameters for the logic's bench at
+every corner), `make loop-full` (the whole transistor loop from a preset phase error, outside CI), `make tables`
+(gm/ID and delay tables at the three corners, summary in `docs/tables.md`), `make plots`.
 
 ## Sign-off
 
@@ -132,6 +135,11 @@ part of the specification not built yet.
 | `rtl/`, `tests/logic/`, `tilehop/logicbench.py` | the control logic, its cocotb bench and reset test, bench logic |
 | `tilehop/gen_dac.py` | writes cells/dac.sp |
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by the sign-off |
+| `tilehop/rj.py`, `benches/ring_isf.sp`, `benches/noise_*.sp`, `docs/rj.md` | the random-jitter estimate (impulse sensitivity function and .noise, through the model's loop) |
+| `tilehop/supplybudget.py`, `docs/supply-budget.md` | the supply-noise budget (outside CI) |
+| `flow/`, `tilehop/flow.py`, `docs/flow.md` | the control logic through the kit's OpenROAD flow, bench flow |
+| `tilehop/area.py`, `docs/area.md` | the area estimate |
+| `tilehop/datasheet.py`, `docs/datasheet-head.md`, `docs/datasheet.md` | the datasheet and its generator |
 | `tilehop/measure.py` | edge times, frequency, cycle count, correction, spur, power, settling (tested) |
 | `tilehop/spice.py` | runs a deck at a corner outside the sign-off, as the sign-off would |
 | `tilehop/tables.py`, `docs/tables.md` | sizing tables from ngspice sweeps |

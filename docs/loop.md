@@ -41,12 +41,17 @@ session, since its estimated 3 hours did not fit beside the sign-off runs, and i
 
 ## The loop bench as it runs now
 
-`python3 -m tilehop.blocks --loop` (bench loop): the ring fit of the 5.5/6.0 GHz band, then side by side (two
-ngspice runs at a time): the transistor chain (open-loop runs of the transistor top that solve its start voltage,
-then the transistor run), the 480 ns settling run from the preset, the settling-form run started in lock at
-5.5 GHz with a 0.5 % reference frequency step (for model_freq_step), and the band count (the whole top with pre
-high and the counter released, second design review S1); last the model's parameter runs and its comparisons
-with the settling and frequency-step runs. The settling-form hop run (5.5 to 6.0 GHz, a figure without a row in
+`python3 -m tilehop.blocks --loop` (bench loop): the ring fit of the 5.5/6.0 GHz band, then side by side, each on
+a worker of its own: the transistor chain (open-loop runs of the transistor top that solve its start voltage, then
+the transistor run), the 480 ns settling run from the preset, and the settling-form run started in lock at 5.5 GHz
+with a 0.5 % reference frequency step (for model_freq_step); last the model's parameter runs and its comparisons
+with the settling and frequency-step runs. The chain and the settling run go at the normal priority, the
+frequency-step run at nice 5, every other bench's runs at nice 10, so that the sign-off's two longest paths take the
+cores first. The band count (the whole top with pre high and the counter released, second design review S1; no
+row's figure, about 14 minutes of one core a corner) left the bench for `make band-count` (docs/band-count.md), and
+the divider bench tries the +5 % point alone, to bring the sign-off's CPU time down: the whole CI ran about 600
+core-minutes (the loop bench at typ alone 88 core-minutes with the band count, `signoff sim` by hand 2026-12-21
+10:01-10:50), so on 8 cores its length is set by its CPU time rather than by its longest path. The settling-form hop run (5.5 to 6.0 GHz, a figure without a row in
 the first loop) is no longer in the bench: the hop row is the model's (hop_settle, bench blocks).
 
 ## Results of the first loop (commit bbd8180)
@@ -139,7 +144,7 @@ The faults ran after the rows, side by side, each rerunning its bench at every c
 4 minutes; 339 s together. The whole CI: 85 minutes (05:21:29 to 06:46:30), against the 75-minute target.
 
 The loop bench's second worker (settling, frequency-step and band-count runs, one after the other) was longer than
-its transistor chain at every corner; the next cut is to give the settling run a worker of its own.
+its transistor chain at every corner; the settling run has had a worker of its own since (see above).
 
 ## Lock at slow: the tail was the loop's own ringing
 
