@@ -52,15 +52,11 @@ class RjError(ValueError):
 
 # ---------------------------------------------------------------- the ISF (tested)
 def _array(x, name, min_len=1):
+    """x as a finite 1-D float array of at least min_len values (tilehop.measure's check), else RjError."""
     try:
-        a = np.asarray(x, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise RjError(f"{name}: not numeric ({error})") from None
-    if a.ndim != 1 or a.size < min_len:
-        raise RjError(f"{name}: need a 1-D array of at least {min_len} values, got shape {a.shape}")
-    if not np.all(np.isfinite(a)):
-        raise RjError(f"{name}: contains NaN or inf")
-    return a
+        return measure._finite_1d(x, name, min_len)
+    except measure.MeasureError as error:
+        raise RjError(str(error)) from None
 
 
 def gamma_from_kicks(dphi_cycles, q, qmax):

@@ -24,27 +24,31 @@ SOLVE_STOP = T_START + 2e-9   # no-ripple run of the search: start-up and 2 ns (
 SOLVE_TRIES = 6
 
 
-def ripple_fm(edges, f_mod, amplitude):
+def ripple_fm(edges, f_mod, amplitude, min_periods=2.5):
     """Frequency modulation of an edge train by a supply ripple amplitude * sin(2 pi f_mod t) (t: the simulation's
     own time, so the sign is against the ripple's phase).
 
     Fits edge time = a + b k + S sin(w t) + C cos(w t) by least squares. An edge train whose frequency is
     f0 + df sin(w t) has edge times k/f0 + df / (w f0) cos(w t) (plus a constant), so the in-phase frequency gain is
     kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply) and the quadrature part S w f0 / amplitude
-    says how far the response lags (positive: late). Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz). The edges must span 2.5 periods
-    of f_mod (three periods less the cycles cut at each end)."""
+    says how far the response lags (positive: late). Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz), tie_pp (the fitted
+    sinusoid's peak to peak, 2 hypot(S, C), s), lag_deg (the response's lag) and periods (of f_mod spanned). The edges
+    must span min_periods of f_mod (the row's run: three periods less the cycles cut at each end)."""
     e = measure._increasing(edges, "edges", min_len=8)
     if not (np.isfinite(f_mod) and f_mod > 0 and np.isfinite(amplitude) and amplitude != 0):
         raise measure.MeasureError(f"f_mod {f_mod!r} and amplitude {amplitude!r} must be finite and non-zero")
-    if (e[-1] - e[0]) * f_mod < 2.5:
-        raise measure.MeasureError(f"edges span {(e[-1] - e[0]) * f_mod:.2f} periods of f_mod, need 2.5")
+    periods = (e[-1] - e[0]) * f_mod
+    if periods < min_periods:
+        raise measure.MeasureError(f"edges span {periods:.2f} periods of f_mod, need {min_periods:.1f}")
     k = np.arange(e.size, dtype=float)
     w = 2 * np.pi * f_mod
     basis = np.column_stack([np.ones_like(k), k, np.sin(w * e), np.cos(w * e)])
     coef = np.linalg.lstsq(basis, e - e[0], rcond=None)[0]
     f0 = 1.0 / coef[1]
-    return {"kvdd": float(coef[3] * w * f0 / amplitude), "kvdd_quad": float(coef[2] * w * f0 / amplitude),
-            "f0": float(f0)}
+    s, c = coef[2], coef[3]
+    return {"kvdd": float(c * w * f0 / amplitude), "kvdd_quad": float(s * w * f0 / amplitude), "f0": float(f0),
+            "tie_pp": float(2 * np.hypot(s, c)), "lag_deg": float(np.degrees(np.arctan2(s, c))),
+            "periods": float(periods)}
 
 
 def deck_params(c, band, vc, ripple, tstop, steps=STEPS_JITTER):

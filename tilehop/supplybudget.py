@@ -81,23 +81,11 @@ def supply_gain(edges, f_mod, amplitude, min_periods=MIN_PERIODS):
     gain is kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply), the quadrature gain
     kvdd_quad = S w f0 / amplitude (positive: late). tie_pp is the fitted sinusoid's peak-to-peak, 2 hypot(S, C) (s),
     and lag_deg the response's lag behind the ripple. Returns dict kvdd, kvdd_quad, f0, tie_pp, lag_deg, periods."""
-    e = measure._increasing(edges, "edges", min_len=8)
     f_mod = _finite(f_mod, "f_mod", positive=True)
     amplitude = _finite(amplitude, "amplitude")
     if amplitude == 0:
         raise BudgetError("amplitude must be non-zero")
-    periods = (e[-1] - e[0]) * f_mod
-    if periods < min_periods - 0.1:
-        raise measure.MeasureError(f"edges span {periods:.2f} periods of f_mod, need {min_periods - 0.1:.1f}")
-    k = np.arange(e.size, dtype=float)
-    w = 2 * np.pi * f_mod
-    basis = np.column_stack([np.ones_like(k), k, np.sin(w * e), np.cos(w * e)])
-    coef = np.linalg.lstsq(basis, e - e[0], rcond=None)[0]
-    f0 = 1.0 / coef[1]
-    s, c = coef[2], coef[3]
-    return {"kvdd": float(c * w * f0 / amplitude), "kvdd_quad": float(s * w * f0 / amplitude), "f0": float(f0),
-            "tie_pp": float(2 * math.hypot(s, c)), "lag_deg": float(math.degrees(math.atan2(s, c))),
-            "periods": float(periods)}
+    return supply.ripple_fm(edges, f_mod, amplitude, min_periods=min_periods - 0.1)
 
 
 def tie_from_gain(kvdd, kvdd_quad, amplitude, f_mod, f0):
