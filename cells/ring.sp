@@ -6,10 +6,13 @@
 * ---- V2I: tail reference from ib (20 uA from the bias cell)
 * ib diode: 20 uA on 4 fins = 5 uA/fin, gm/Id about 15 (tables: nmos_lvt 4.45 uA/fin at 0.331 V); ib = 0.339 V
 NIB ib ib vss vss nmos_lvt nfin=4
-* tail gate filter, 100 kohm: with Cf a pole near 0.8 MHz, removes bias-cell noise upstream of the summing node
-Rf ib ibf {100000*rscale}
-* filter capacitor, 2 pF, to vss: the NMOS tail devices sit on vss
-Cf ibf vss {2000f*cscale}
+* tail gate filter, 20 kohm: with Cf a pole near 0.8 MHz, removes bias-cell noise upstream of the summing node; its
+* time constant (0.2 us) sets the bias's settling after pd falls. The resistor's own noise in the jitter band falls
+* as 1/(sqrt(R) C), so at a fixed time constant a small R on a large C: 20 kohm on 10 pF gives a fifth of the power
+* of 100 kohm on 2 pF (rj estimate, typ: Rf 9.6 % -> 3.0 % of the variance)
+Rf ib ibf {20000*rscale}
+* filter capacitor, 10 pF, to vss: the NMOS tail devices sit on vss; with Rf the pole near 0.8 MHz
+Cf ibf vss {10000f*cscale}
 * NMOS tail, vctrl side: 14/4 of ib (70 uA nominal, 62 uA at the window centre); single device because its drain sits near 0.15 V
 NT1 s1 ibf vss vss nmos_lvt nfin=14
 * NMOS tail, reference side: equal to NT1
@@ -20,10 +23,12 @@ Rdeg s1 s2 {1200*rscale}
 Rr1 vdd ref {40000*rscale}
 * lower half of the vdd/2 divider: equal to Rr1
 Rr2 ref vss {40000*rscale}
-* reference decoupling to vdd, 0.5 pF: keeps ref at vdd/2 at high frequency
-Cr1 ref vdd {500f*cscale}
-* reference decoupling to vss, 0.5 pF: equal to Cr1
-Cr2 ref vss {500f*cscale}
+* reference decoupling to vdd, 5 pF: keeps ref at vdd/2 at high frequency; with Cr2 the divider's pole at 0.8 MHz
+* (20 kohm on 10 pF), below the jitter band, where the resistors' noise falls as 1/C (rj estimate, typ: Rr1 and
+* Rr2 11.8 % each of the variance with 0.5 pF a side, 1.1 % each with 5 pF)
+Cr1 ref vdd {5000f*cscale}
+* reference decoupling to vss, 5 pF: equal to Cr1, so ref stays at vdd/2 at every frequency (as the divider does at DC)
+Cr2 ref vss {5000f*cscale}
 * NMOS pair, vctrl input: slvt, 48 fins, 1.29 uA/fin at the centre (weak inversion; tables: nmos_slvt gm/Id 20 at 2.44 uA/fin), so that it still conducts with its source near 0.15 V
 NP1 pd vctrl s1 vss nmos_slvt nfin=48
 * NMOS pair, reference input: equal to NP1
@@ -39,10 +44,11 @@ NPM idac pd vdd vdd pmos_slvt nfin=40
 NTPB ptg ibf vss vss nmos_lvt nfin=26
 * PMOS diode for the PMOS tails: 40 fins, 3.3 uA/fin (tables: pmos_lvt gm/Id 10-15 at 6.5-2.8 uA/fin)
 NPTD ptg ptg vdd vdd pmos_lvt nfin=40
-* PMOS tail gate filter, 100 kohm: pole near 0.8 MHz with Cfp
-Rfp ptg ptf {100000*rscale}
-* filter capacitor, 2 pF, to vdd: the PMOS tails and NPFIX sit on vdd
-Cfp ptf vdd {2000f*cscale}
+* PMOS tail gate filter, 20 kohm: pole near 0.8 MHz with Cfp (0.2 us, the bias's settling, as Rf); small R on a
+* large C for its noise in the band, as Rf (rj estimate, typ: Rfp 20.8 % -> 8.0 % of the variance)
+Rfp ptg ptf {20000*rscale}
+* filter capacitor, 10 pF, to vdd: the PMOS tails and NPFIX sit on vdd; with Rfp the pole near 0.8 MHz
+Cfp ptf vdd {10000f*cscale}
 * fixed (vdd-independent) current into the summing node: 40/40 of the PMOS diode current (126 uA); carries the part of the summing current that needs no tuning
 NPFIX idac ptf vdd vdd pmos_lvt nfin=40
 * PMOS tail, vctrl side: 42/40 of the diode current (102 uA)

@@ -450,7 +450,12 @@ What failed: row random_jitter, 4.34 / 3.65 / 5.18 ps at typ / slow / fast again
 sensitivity function and .noise, tilehop.rj, 2026-12-21). Cause: the starving path is 95 to 97 % of the variance:
 the thermal noise of the V2I's 100 kohm gate-filter resistors (poles at 0.8 MHz) and of its 40 kohm vdd/2 divider
 (pole at 8 MHz, inside the band), and the bias cell. Fix: pending (those poles well below 1 MHz, the reference
-decoupled more, keeping the supply-ripple ratio of design review L3).
+decoupled more, keeping the supply-ripple ratio of design review L3). Made: Rf and Rfp 100 -> 20 kohm on Cf and Cfp
+2 -> 10 pF (the same 0.8 MHz pole and 0.2 us, a fifth of the resistors' noise power in the band), Cr1 = Cr2
+0.5 -> 5 pF (the divider's pole from 8 to 0.8 MHz, ref at vdd/2 at every frequency); by hand (python3 -m tilehop.rj,
+a copy of the ring, 2026-12-21 10:27-10:40 UTC): 3.07 / 2.87 / 3.43 ps, met at every corner; supply_jitter,
+the DAC's step into the ring and the range unchanged within 0.6 %; the bias settles to 0.1 % of frequency in 2.17
+against 2.00 us at typ (within 0.3 % by band search's first count either way); 25 pF more capacitance.
 
 ### The supply-noise budget missed at 10 MHz
 What failed: with 5 mV of ripple at 10 MHz the output's closed-loop TIE is 50.5 / 281 / 149 ps (make

@@ -54,8 +54,8 @@ this corner's transistor benches.
 | source (figure rj_share_..._pct) | devices | enters |
 |---|---|---|
 | ring | the three stages: starvers, inverters, band switches, restoring inverters | stage nodes (ISF) |
-| v2i | the V2I: ib diode, tail mirrors and their gate filters (Rf, Rfp, 100 kohm), pairs, diodes, degeneration, NPM, NPFIX, NQ2 | summing node |
-| vref | the V2I's reference, vdd/2 from Rr1 and Rr2 (40 kohm each, 0.5 pF to each rail) | summing node |
+| v2i | the V2I: ib diode, tail mirrors and their gate filters (Rf, Rfp, 20 kohm on 10 pF), pairs, diodes, degeneration, NPM, NPFIX, NQ2 | summing node |
+| vref | the V2I's reference, vdd/2 from Rr1 and Rr2 (40 kohm each, 5 pF to each rail) | summing node |
 | summing | the summing diode, the copy to vbp and its PMOS diode, the supply compensation | summing node (vbp at half weight) |
 | dac_out | the DAC's output units and their resistors, steering switches, register, ld clock, dump diode | summing node |
 | dac_bias | the DAC's bias line: ibp diode and its triode device, the static filter, band and trim stages, pt diode | summing node |
@@ -64,7 +64,7 @@ this corner's transistor benches.
 | filter | the loop filter's R1 (and the preset switches, off) | vctrl |
 
 **Reference buffer.** The IP has no reference buffer cell. What stands for one in the breakdown is the V2I's
-reference (vref above): vdd/2 from two resistors with 0.5 pF to each rail, whose thermal noise the V2I's reference
+reference (vref above): vdd/2 from two resistors with 5 pF to each rail, whose thermal noise the V2I's reference
 pair turns into starving current. The reference clock drives the PFD's flip-flop directly; the PFD's own timing
 noise is not estimated (below).
 
@@ -106,13 +106,25 @@ source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json)
 
 - The ring's own stages are small: 0.31 to 0.51 ps, against 1.0 ps in the plan's budget (the architecture's loop
   budget); free-running they sit 2 to 5 dB above the least phase noise a ring can have at their power.
-- The starving path is most of it: V2I, its reference, summing mirror, DAC and bias cell carry 95 to 97 % of the
-  variance, about 4.2 ps at typ against the plan's 0.9 ps. Read device by device (typ, noise_sum), the largest are
+- Before the change below (the ring with 100 kohm gate filters on 2 pF and 0.5 pF of reference decoupling a side;
+  4.34 / 3.65 / 5.18 ps): the starving path is most of it: V2I, its reference, summing mirror, DAC and bias cell
+  carry 95 to 97 % of the variance, about 4.2 ps at typ against the plan's 0.9 ps. Read device by device (typ,
+  noise_sum), the largest are
   three resistors: the PMOS tails' gate filter Rfp (20.8 % of the variance), each of the two vdd/2 divider
   resistors Rr1, Rr2 (11.8 % each) and the NMOS tails' gate filter Rf (9.6 %); then the bias cell's core (nmp2s
   5.0 %, nmn1s 3.1 %, Rcore 3.1 %), the V2I's PMOS diode NPD and the summing diode's lower device (3 % each). The
   gate filters' poles (0.8 MHz) sit at the band's lower edge, so their 100 kohm thermal noise passes into the band;
   the divider's 20 kohm against 1 pF puts its pole at 8 MHz, inside the band.
+- The change made (cells/ring.sp, 2026-12-21): a resistor's noise in the band above its pole falls as
+  1 / (sqrt(R) C), so the gate filters are 20 kohm on 10 pF (the same 0.8 MHz pole and 0.2 us time constant, a fifth
+  of the noise power) and the divider has 5 pF to each rail (its pole at 0.8 MHz, below the band; Cr1 = Cr2 keeps
+  ref at vdd/2 at every frequency, the ratio the supply-ripple path needs). Run by hand on a copy of the ring
+  (`python3 -m tilehop.rj`, 2026-12-21 10:27-10:40 UTC): 3.07 / 2.87 / 3.43 ps at typ / slow / fast; the vdd/2
+  reference falls from 2.10 to 0.45 ps and the V2I from 2.86 to 1.86 ps at typ; Rfp 8.0 / 4.8 / 12.8 %, Rf 3.0 / 1.9
+  / 4.5 %, Rr1 and Rr2 about 1 % each of the variance. The bias cell (25 to 29 %) and the V2I's PMOS diode and the
+  summing diode are the largest left. Its costs: 25 pF more capacitance, the bias's settling after pd to 0.1 % of
+  frequency 2.17 against 2.00 us at typ (within 0.3 % by band search's first count either way), supply_jitter
+  within 0.6 %.
 - The filter resistor gives 0.56 to 0.74 ps (the plan's 0.7 ps) and the charge pump 0.35 to 0.39 ps (the plan's 0.3).
 - The DAC: 0.73 to 1.00 ps from its bias line and 0.39 to 0.40 ps from its output; the bias cell 1.5 to 2.0 ps in
   all, of which 0.16 to 0.22 ps through the charge pump.
