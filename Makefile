@@ -82,10 +82,14 @@ BUDGET_KEEP := tie_closed_10mhz_ps,tie_closed_100mhz_ps,tie_closed_1ghz_ps,tie_o
 supply-budget:
 	status=0; for c in typ slow fast; do $(PY) -m tilehop.record --log docs/supply-budget-runs.md --keep $(BUDGET_KEEP) \
 	  --out build/budget/$$c.out -- $(PY) -m tilehop.supplybudget --corner $$c --out build/budget/$$c || status=1; done; exit $$status
+# RJ: random jitter a corner, ps rms (the sign-off's figure blocks.rj_ps); RJ_RUN names that run.
 SPUR ?= typ=-51.4,slow=-53.2,fast=-51.1
 SPUR_RUN ?= row reference_spur's figure loop.spur_dbc, transistor loop run of the CI run of commit f277226, 2026-12-21
+RJ ?=
+RJ_RUN ?=
 supply-budget-doc:
-	$(PY) -m tilehop.supplybudget --doc docs/supply-budget.md --runs build/budget --spur $(SPUR) --spur-run "$(SPUR_RUN)"
+	$(PY) -m tilehop.supplybudget --doc docs/supply-budget.md --runs build/budget --spur $(SPUR) --spur-run "$(SPUR_RUN)" \
+	  $(if $(RJ),--rj $(RJ) --rj-run "$(RJ_RUN)")
 
 # The area estimate alone (bench blocks prints it as area_est_um2), with the routed logic's recorded area.
 area:

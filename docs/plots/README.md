@@ -10,3 +10,13 @@ on 2026-12-21 from the CI rehearsal's run folders (sign-off run of commit c9a241
 - settle.png: lock from the preset at 6 GHz, frequency per reference cycle and vctrl (bench loop, settling form).
 - hop.png: the one-channel hop 4.5 <-> 5.0 GHz both ways at the trim that the model's calibration reaches (the
   model, tests/cases/model_params_typ.json).
+
+Two more, each drawn by its own generator (not by `make plots`):
+
+- phase_noise.png: phase noise at 6 GHz by source at typ, each source carried through the model's loop (estimate
+  from the impulse sensitivity function and .noise): `python3 -m tilehop.rj --corner typ --out build/rj/typ --plot
+  docs/plots/phase_noise.png`. The committed one was drawn on 2026-12-21 10:14-10:23 UTC with the ring before its
+  gate filters went to 20 kohm on 10 pF (4.34 ps at typ; docs/rj.md has the figures after the change).
+- flow_layout.png: the control logic's routed layout from the kit's OpenROAD flow: `flow/plot_layout.py` on a flow
+  run's folder (docs/flow.md).
+
