@@ -11,8 +11,10 @@ export FLOW_HOME
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
-# four threads for the flow's own steps (detailed routing above all; its stages run one after another), at the lower
-# priority of the sign-off's short benches (nice 10, as tilehop.bench.BACKGROUND_NICE): beside the loop bench's long
-# chains it takes what they leave, and alone (the sign-off's fault runs come after its rows) it has four cores
-exec nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
+# four threads for the flow's own steps (detailed routing above all; its stages run one after another), at the
+# priority of the loop bench's frequency-step run (nice 5, as tilehop.bench.SHORT_LOOP_NICE): below the loop bench's
+# long chains, above the block benches' short runs (at nice 10 beside them the flow ran past 30 minutes in a
+# sign-off run of 2026-12-21, its global routing not done); alone (the sign-off's fault runs come after its rows)
+# it has four cores
+exec nice -n 5 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
     NUM_CORES=4 OPENROAD_NUM_THREADS=4 finish

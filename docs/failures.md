@@ -463,3 +463,9 @@ supply-budget, schematic ring with the model's loop, 2026-12-21). Cause: the rin
 slow) and a loop crossover of 4.5 to 9.4 MHz: the loop's error transfer is about 1 at 10 MHz and peaks near its
 crossover, so the loop takes nothing back there. Fix: pending (supply rejection at the ring, with supply_jitter's
 attempts); the loop bandwidth is not the lever.
+
+### The flow ran past its sign-off time at the lowest priority
+What failed: bench flow in a sign-off run of 2026-12-21 (commit 0318c10, stopped by hand after 35 minutes): the
+sign-off's 30-minute bound ended the flow during global routing. Cause: flow/run.sh ran the flow at nice 10, the
+block benches' priority, and beside the loop bench's chains (at normal priority) and some twenty short runs it got
+little of the machine. Fix: the flow at nice 5 (between the chains and the short runs) with a 60-minute bound.
