@@ -35,54 +35,67 @@ Schematic level throughout: every block simulated from its SPICE netlist, no lay
 device of the block or loop is a BSIM-CMG transistor; "settling form" means the settling run, with transistor
 bias, PFD, charge pump, filter and DAC and the ring and dividers as a phase integrator fitted to the ring bench of
 the same corner; "model" means tilehop/model.py with parameters from the transistor block benches of the same
-corner. The standard view carries 0.15 fF of wire on every net; the doubled-wire view, which stands for the layout
-of the two fastest blocks (no analog block is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the
-prescaler and on osc and div2 (docs/wire2.md, side by side with margins). Every figure below comes from the CI run
-of commit f277226 (`.ci/run` in a clean clone, 2026-12-21 05:21 to 06:46, 8 cores) unless its source says
-otherwise; the doubled-wire view's transistor run at slow and fast is `make wire2-transistor` (commit 8258a0b,
-2026-12-21, docs/wire2-transistor.md). The sign-off run (`make test`) leaves every figure per corner in
-build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
+corner; "estimate" means the random-jitter estimate from the ring's impulse sensitivity function and each source's
+.noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
+of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
+is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 91625d5 (`.ci/run`
+in a clean clone, 2026-12-21 12:24 to 13:37 UTC, 8 cores: SIGNOFF OPEN, exit 0, 72 min 55 s, 529 CPU-minutes)
+unless its source says otherwise; the doubled-wire view's transistor run at slow and fast is `make
+wire2-transistor` (commit 8258a0b, 2026-12-21, before the ring's filter change, docs/wire2-transistor.md). The
+sign-off run (`make test`) leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is
+the last line of its output. The datasheet (docs/datasheet.md) holds every row with its margin.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
 |---|---|---|---|---|---|
 | range_low | ≤ 3.0 GHz | 1.79 / 1.74 / 1.85 | 1.79 / 1.74 / 1.85 | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 8.72 / 6.32 / 11.3 | 8.7 / 6.31 / 11.2 | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 8.71 / 6.32 / 11.3 | 8.70 / 6.31 / 11.2 | transistors, ring bench | met |
 | band_overlap | ≥ 12 % | 76 / 29 / 132 | 76 / 29.1 / 132 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 4.35 / 25.5 / 16.3 | 4.46 / 25.7 / 16.3 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | missed at slow and fast, both views (pending) |
+| supply_jitter | ≤ 12 ps | 4.28 / 25.6 / 16.5 | 4.40 / 25.8 / 16.4 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | missed at slow and fast, both views (pending) |
+| random_jitter | ≤ 4 ps rms | 3.07 / 2.87 / 3.43 |  | estimate (docs/rj.md) | met |
+| random_jitter_stretch | ≤ 3 ps | 3.07 / 2.87 / 3.43 |  | estimate | missed at typ and fast (stretch, gates nothing) |
 | gain_error | ≤ 3 % | 58.8 / 43.2 / 56.7 |  | transistors: bias, DAC, ring, 8 mismatch seeds | missed (pending) |
-| gain_error_untrimmed (stretch) | reported | 148 / 68.73 / 199 |  | as gain_error | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.26 / 0.77 / 0.69 |  | transistors, bench twopoint | met |
-| hop_settle | ≤ 200 ns | 121.8 / 109.2 / 90.56 | 119.2 / 144.8 / 86.65 | model, parameters from the corner's block benches | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 121.8 / 109.2 / 90.56 |  | model | missed at typ (stretch, gates nothing) |
-| lock_typ, lock | ≤ 20 ppm | 0.022 / 4 / 0.054 |  | settling form, 480 ns | met |
-| lock_wire2 (project) | ≤ 20 ppm | 0.13 / 0.14 / 0.032 | 0.13 / 0.0011 / 0.032 | model from the preset at 5.0 GHz (the standard view's figure is printed by bench blocks, no row) | met |
-| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast from make wire2-transistor (commit 8258a0b, docs/wire2-transistor.md) | met |
-| transistor_correction(_typ) | ≥ 20 % | 103 / 47.1 / 114 | 101 / 48.1 / 114 | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -51.4 / -53.2 / -51.1 |  | as above | met |
-| power | ≤ 20 mW at typ | 7.28 / 5.94 / 8.48 |  | as above | met |
-| model_phase_step | ≤ 20 % | 0.532 / 17.4 / 5.08 |  | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.538 / 4.45 / 2.29 |  | model against a settling-form run with a 0.5 % reference step | met |
+| gain_error_untrimmed (stretch) | reported | 148 / 68.7 / 199 |  | as gain_error | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.34 / 0.69 / 0.72 |  | transistors, bench twopoint | met |
+| hop_settle | ≤ 200 ns | 122.6 / 122.6 / 92.2 | 120.2 / 149.5 / 88.5 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 122.6 |  | model | missed (stretch, gates nothing) |
+| lock_typ, lock | ≤ 20 ppm | 0.087 / 3.81 / 0.018 |  | settling form, 480 ns | met |
+| lock_wire2 (project) | ≤ 20 ppm |  | 0.13 / 0.037 / 0.032 | model from the preset at 5.0 GHz | met |
+| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast from make wire2-transistor | met |
+| transistor_correction(_typ) | ≥ 20 % | 102 / 48.9 / 115 | 101 / 48.1 / 114 | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -51.2 / -53.5 / -52.0 |  | as above | met |
+| power | ≤ 20 mW at typ | 7.28 / 5.94 / 8.49 |  | as above | met |
+| model_phase_step | ≤ 20 % | 0.53 / 17.3 / 5.04 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.54 / 4.45 / 2.29 |  | model against a settling-form run with a 0.5 % reference step | met |
 | preset_hold (review R1) | ≤ 5 mV | 0.00055 / 0.015 / 6.7e-05 |  | transistors, bench pre_hold | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 23.8 / 23 / 19 |  | transistors, DAC deck | met |
-| divider_margin (review R6) | ≥ 5 % | 25 / 25 / 25 | 25 / 25 / 25 | transistors, bench divider (largest of the tried 5 and 25 %) | met |
-| warm_vctrl (review S2) | ≥ 0 mV | -150 / -150 / -150 |  | transistors, bench warmtile (-150: beyond the sweep's end) | missed (pending) |
-| warm_gain (review S2) | ≤ 3 % | 133.3 / 126.5 / 116.6 |  | transistors, bench warmtile | missed (pending) |
+| dac_ld_step (review R3) | ≤ 50 ps | 23.8 / 23.0 / 19.0 |  | transistors, DAC deck | met |
+| divider_margin (review R6) | ≥ 5 % | 5 / 5 / 5 | 5 / 5 / 5 | transistors, bench divider (the +5 % point, the only one tried) | met |
+| warm_vctrl (review S2) | ≥ 0 mV | -150 / -150 / -150 |  | transistors, bench warmtile (-150: beyond the sweep's end) | missed (pending, attempt 1) |
+| warm_gain (review S2) | ≤ 3 % | 133 / 127 / 117 |  | transistors, bench warmtile | missed (pending, attempt 1) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 15 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | met |
-| random_jitter, flow rows | | | | | not built (pending) |
+| flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
+| flow_violations, flow_derate | 0; ≥ 5 % | 0; 5 % |  | as above | met |
+| flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
+| area (stretch) | reported | 9,780 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
 
 Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.3 MHz and 61.6 /
-60.1 / 60.8 degrees (typ / slow / fast), at 4.5 GHz 8.66 / 6.79 / 10.0 MHz and 61.6 / 61.7 / 60.6 degrees, in the
-doubled-wire view 8.65 / 6.77 / 10.0 MHz and the same margins (model, same CI run); the delay from ld to the ring's
-frequency step is 270 / 292 / 242 ps (transistors, DAC and ring, deck ld_freq, same run). The corner crossings
-(slow and cold, fast and hot at 0.665 V, resistors against capacitors at typ; every leaf block's shortest bench,
-schematic, run 2026-12-21, `make crossings`, docs/crossings.md) meet every row that a leaf bench measures with
-the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (range_high
-5.95 GHz at slow and cold, range_low 3.54 GHz at fast, hot and low supply: pending, crossing-range).
+60.1 / 60.8 degrees (typ / slow / fast), at 4.5 GHz 8.66 / 6.79 / 10.0 MHz and 61.6 / 61.7 / 60.6 degrees (model,
+same CI run); the delay from ld to the ring's frequency step is 270 / 293 / 242 ps (transistors, deck ld_freq). The
+random jitter's largest sources (same run, shares of the variance, typ / slow / fast): the V2I 37 / 30 / 40 %, the
+bias cell 25 / 23 / 29 %, the summing mirror 16 / 29 / 13 %, the DAC's bias line 10 / 6 / 8 %; the ring's own stages
+1 to 3 % (docs/rj.md, docs/plots/phase_noise.png). The supply-noise budget (docs/supply-budget.md, `make
+supply-budget`, outside CI, schematic ring and buffer with the control held and the model's loop, runs of
+2026-12-21 before the ring's filter change) misses at 10 MHz: 50.5 / 281 / 149 ps of TIE for 5 mV of ripple (the
+loop's crossover lies at 4.5 to 9.4 MHz, so it takes nothing back there; pending, supply-budget-10mhz). The
+corner crossings (docs/crossings.md, `make crossings`, run 2026-12-21) meet every row that a leaf bench measures
+with the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (pending,
+crossing-range).
 
-The CI run of commit f277226 ended SIGNOFF OPEN (every failed row on the pending list; the three planted faults
-caught) but took 85 minutes, over the 75-minute target: with the doubled-wire bench beside the others the load
-stood at 15 to 21 on 8 cores, and the loop bench's settling, frequency-step and band-count runs, one after the
-other beside the transistor chain (4,100 to 4,540 s together), set its length (docs/loop.md).
+The whole CI took 72 min 55 s on 8 cores (the CI run of commit f277226: 85 minutes). The sign-off is bound by its
+CPU time (529 CPU-minutes here): the loop bench's chains and settling runs run first at normal priority, the
+frequency-step runs and the flow at nice 5, the block benches' many short runs at nice 10; a run that two parts of
+a bench ask for is made once; the band count left the sign-off for `make band-count` and the divider bench tries
+the +5 % point alone (docs/loop.md).
 
 ## Commands
 

@@ -168,3 +168,13 @@ tuning.png from the blocks bench of a whole sign-off run of the same day (schema
 
 Run times of the sign-off run (8 cores, both benches at three corners side by side): the settling and hop runs
 took 1,475 s together at typ, the transistor run 1,394 s at typ and 1,147 s at slow; the whole sign-off 3,162 s.
+
+## The sign-off's time (CI run of commit 91625d5)
+
+`.ci/run` in a clean clone, 2026-12-21 12:24:25 to 13:37:20 UTC on 8 cores: 72 min 55 s, 529 CPU-minutes (`time`
+around `.ci/run`), SIGNOFF OPEN, exit 0, the four faults caught in 424 s. The rows' benches ended about 68 minutes
+in. The loop bench's start solves took 3 open-loop runs at every corner (615 to 709 s), its transistor runs 1,523 to
+2,084 s and its settling runs 1,804 to 1,899 s (at the normal priority, beside each other); the loop bench was done
+about 50 minutes in and the block benches, the doubled-wire view at slow and fast, the divider, warm-tile and
+two-point benches filled the rest at nice 10. The machine's load stood at 20 to 27 until the loop bench ended.
+
