@@ -17,6 +17,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from tilehop.divider import TRIED
 from tilehop.spice import CONFIG, LIMITS
 
 CORNERS = ("typ", "slow", "fast")
@@ -174,7 +175,8 @@ def reading(runs):
             f"{delta('blocks.hop_trim', 'wire2.hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
             f"step moves {delta('blocks.model_ld_to_freq_ps', 'wire2.model_ld_to_freq_ps', 'ps')}.",
             f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
-            "(the figure is the largest of the tried margins, 5 and 25 %, so a move within a step does not show). "
+            f"(the figure is the largest of the tried margins, {' and '.join(str(m) for m in TRIED)} %, so a move "
+            "between them does not show). "
             "The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by "
             "several percent, while the ring's highest frequency, the divider's input, falls by the amount above.",
             f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
