@@ -175,9 +175,10 @@ def reading(runs):
             f"{delta('blocks.hop_trim', 'wire2.hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
             f"step moves {delta('blocks.model_ld_to_freq_ps', 'wire2.model_ld_to_freq_ps', 'ps')}.",
             f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
-            f"(the figure is the largest of the tried margins, {' and '.join(str(m) for m in TRIED)} %, so a move "
-            "between them does not show). "
-            "The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by "
+            + (f"(the figure is the largest of the tried margins, {' and '.join(str(m) for m in TRIED)} %, so a move "
+               "between them does not show). " if len(TRIED) > 1 else
+               f"(the bench tries the {TRIED[0]} % point alone, so a move above it does not show). ")
+            + "The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by "
             "several percent, while the ring's highest frequency, the divider's input, falls by the amount above.",
             f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
             f" and supply_jitter {delta('blocks.supply_jitter_pp_ps', 'wire2.supply_jitter_pp_ps', 'ps')}: the "

@@ -68,7 +68,7 @@ Figures at typ / slow / fast, the doubled-wire view against the standard wire es
 
 - The ring's frequency: range_high moves -0.17 % / -0.14 % / -0.18 %, range_low -0.01 % / -0.01 % / -0.00 %, the highest reachable frequency (band 15, DAC at full code) -0.15 % / -0.15 % / -0.14 %. Each stage node of the ring carries its band bank and 270 fF of fixed capacitance (the ring cell), so the few tenths of a femtofarad that the doubled estimate adds per stage are a fraction of a percent of its load; the overlap of adjacent bands moves with both of their ends and keeps its margin.
 - Its gain: the Hz per ampere of the DAC's step in the hop band moves -0.11 % / -0.34 % / -0.09 %, and with Kvco so does the model's crossover at 4.5 GHz (-0.10 % / -0.29 % / -0.03 %; phase margin -0.0037 deg / -0.0085 deg / -0.0026 deg); the model's hop settling moves -2.45 ns / +26.9 ns / -3.66 ns and the calibrated trim +0 codes / +1 codes / +0 codes (at slow calibration lands one code or more apart, and the settling moves with the step error left at that code, about 3 % of the step a code, rather than with the wire). The delay from ld to the ring's frequency step moves +0.988 ps / +0.994 ps / +0.609 ps.
-- The divider's margin: +0 points / +0 points / +0 points (the figure is the largest of the tried margins, 5 %, so a move between them does not show). The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by several percent, while the ring's highest frequency, the divider's input, falls by the amount above.
+- The divider's margin: +0 points / +0 points / +0 points (the bench tries the 5 % point alone, so a move above it does not show). The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by several percent, while the ring's highest frequency, the divider's input, falls by the amount above.
 - The supply sensitivity: Kvdd moves +0.0416 GHz/V / +0.048 GHz/V / +0.0167 GHz/V and supply_jitter +0.12 ps / +0.145 ps / -0.0222 ps: the supply's path into the ring is its V2I, summing mirror and starvers, whose nets the view loads little. The two views meet or miss the row together at every corner.
 - The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor where given): count error +0 cycles / +0 cycles / +0 cycles, correction -0.865 points / -0.785 points / -0.587 points.
 
