@@ -124,7 +124,10 @@ source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json)
   / 4.5 %, Rr1 and Rr2 about 1 % each of the variance. The bias cell (25 to 29 %) and the V2I's PMOS diode and the
   summing diode are the largest left. Its costs: 25 pF more capacitance, the bias's settling after pd to 0.1 % of
   frequency 2.17 against 2.00 us at typ (within 0.3 % by band search's first count either way), supply_jitter
-  within 0.6 %.
+  within 0.6 %. In the sign-off (part "random jitter" of bench blocks, CI run of commit 91625d5, 2026-12-21): rj_ps
+  3.07 / 2.87 / 3.43 ps, row random_jitter met at every corner, the stretch row (3 ps) missed at typ and fast; shares
+  of the variance: V2I 37 / 30 / 40 %, bias cell 25 / 23 / 29 %, summing mirror 16 / 29 / 13 %, DAC bias line
+  10 / 6 / 8 %, filter resistor 5 / 4 / 5 %, vdd/2 reference 2 / 1 / 2 %, ring 1 / 3 / 1 %.
 - The filter resistor gives 0.56 to 0.74 ps (the plan's 0.7 ps) and the charge pump 0.35 to 0.39 ps (the plan's 0.3).
 - The DAC: 0.73 to 1.00 ps from its bias line and 0.39 to 0.40 ps from its output; the bias cell 1.5 to 2.0 ps in
   all, of which 0.16 to 0.22 ps through the charge pump.
