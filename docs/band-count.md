@@ -16,3 +16,6 @@ Each run of `make band-count`, failures too, is appended below by `tilehop/recor
 
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|
+| 2026-12-21 13:41 | 355f3f1 | `python3 -m tilehop.blocks --band-count --corner slow --out build/band-count/slow` | 0 | 609 s | band = 14; band_count = 7; band_count_out = 7.49991; band_count_expected = 7.12555; band_vctrl_dist_mv = 0.0222162; band_vpre_v = 0.332799; band_count_run_s = 575.525 |
+| 2026-12-21 13:41 | 355f3f1 | `python3 -m tilehop.blocks --band-count --corner typ --out build/band-count/typ` | 0 | 805 s | band = 11; band_count = 7; band_count_out = 7.18254; band_count_expected = 7.19317; band_vctrl_dist_mv = 0.0206831; band_vpre_v = 0.351669; band_count_run_s = 760.131 |
+| 2026-12-21 13:41 | 355f3f1 | `python3 -m tilehop.blocks --band-count --corner fast --out build/band-count/fast` | 0 | 854 s | band = 9; band_count = 7; band_count_out = 7.0905; band_count_expected = 7.57641; band_vctrl_dist_mv = 0.0211511; band_vpre_v = 0.369954; band_count_run_s = 809.342 |
