@@ -201,7 +201,7 @@ def test_chopped_psd_white_by_duty_flicker_by_duty_squared():
 
 # ---------------------------------------------------------------- .noise output
 def test_read_raw_good():
-    f, total, devices = rj.read_raw(RAW / "good.raw")
+    f, total, devices = rj.read_raw(RAW / "good_noise.txt")
     assert f == pytest.approx([1e6, 1e7, 1e8], rel=1e-12, abs=0)
     assert total == pytest.approx([5e-12, 10e-12, 1e-12], rel=1e-12, abs=0)
     assert sorted(devices) == ["n.xa.nm1", "r.xb.r1"]          # the generator line nm1_id is not a device
@@ -210,14 +210,15 @@ def test_read_raw_good():
     assert rj.group_psd(devices, r"xa|xb") == pytest.approx(total ** 2, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("name", ["nan.raw", "missing_line.raw", "bad_total.raw", "no_devices.raw", "absent.raw"])
+@pytest.mark.parametrize("name", ["nan_noise.txt", "missing_line_noise.txt", "bad_total_noise.txt",
+                                  "no_devices_noise.txt", "absent_noise.txt"])
 def test_read_raw_garbled_or_missing_raises(name):
     with pytest.raises(rj.RjError):
         rj.read_raw(RAW / name)
 
 
 def test_group_without_devices_raises():
-    _, _, devices = rj.read_raw(RAW / "good.raw")
+    _, _, devices = rj.read_raw(RAW / "good_noise.txt")
     with pytest.raises(rj.RjError):
         rj.group_psd(devices, r"^n\.xcp\.", "cp")
 
