@@ -178,3 +178,22 @@ in. The loop bench's start solves took 3 open-loop runs at every corner (615 to 
 about 50 minutes in and the block benches, the doubled-wire view at slow and fast, the divider, warm-tile and
 two-point benches filled the rest at nice 10. The machine's load stood at 20 to 27 until the loop bench ended.
 
+Each bench a corner in that run (wall time from its run folder's first file to its command log's last line, read from
+the run folders after the run):
+
+| bench | typ | slow | fast |
+|---|---|---|---|
+| loop | 45 min (12:24-13:10) | 40 min (12:24-13:05) | 49 min (12:24-13:13) |
+| blocks (nice 10 from the start) | 62 min (12:24-13:27) | 60 min (12:24-13:25) | 63 min (12:24-13:28) |
+| wire2 (typ with the view's transistor run) | 54 min (12:30-13:25) | 35 min (12:53-13:28) | 24 min (13:05-13:30) |
+| divider | 7 min | 7 min | 4 min |
+| warmtile | 4 min | 4 min | 3 min |
+| twopoint | 1 min | 1 min | 1 min |
+| logic (no corners) | 5 min (12:24-12:30) | | |
+| flow (no corners, nice 5) | 28 min (12:24-12:53) | | |
+
+The faults ran after the rows (13:30:18), side by side, each rerunning its bench at every corner the bench runs:
+dac_unit_on_wrong_bit (bench twopoint, three corners) 2.5 minutes, locked_in_calibration (bench logic) 3.7 minutes,
+presc_input_pmos_one_fin (bench divider, three corners) 5 minutes, flow_derate_left_at_default (bench flow, one run)
+7 minutes, to 13:37:19; 424 s together.
+
