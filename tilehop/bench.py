@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, spice
+from tilehop import cpu, measure, spice
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
@@ -33,13 +33,17 @@ F_BASE = N_BASE * FREF
 def finish(c, compute):
     """Run compute() for its {figure: value} and print what a command bench prints: each run as a comment line,
     then every figure as `name = number`. Returns the exit code: 1 where compute failed (a simulation that failed, a
-    measurement refused, a parameter missing) or where a part of it failed (see tilehop.loop.part), else 0."""
+    measurement refused, a parameter missing) or where a part of it failed (see tilehop.loop.part), else 0. The bench's
+    CPU record (tilehop.cpu) goes into its folder whichever way it ends."""
+    start = time.time()
     try:
         figures = compute()
     except (ValueError, RuntimeError, KeyError) as error:  # MeasureError, SimulationFailed, a deck's missing .param
         print("\n".join(c.log), file=sys.stderr)
         print(f"bench failed: {error}", file=sys.stderr)
         return 1
+    finally:
+        cpu.write_bench(c.folder, time.time() - start)
     for line in c.log:
         print(f"# run {line}")
     for name, value in figures.items():

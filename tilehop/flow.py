@@ -40,6 +40,8 @@ import sys
 import time
 from pathlib import Path
 
+from tilehop import cpu
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("slow", "fast")
 DESIGN = Path("asap7") / "tilehop_ctrl" / "base"
@@ -331,7 +333,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    start, cpu0 = time.time(), os.times()
+    start = time.time()
+    try:
+        return _bench(args, folder, start)
+    finally:
+        cpu.write_bench(folder, time.time() - start)
+
+
+def _bench(args, folder, start):
+    cpu0 = os.times()
     stamp = time.strftime('%Y-%m-%d %H:%M')
     try:
         if not args.no_run:
@@ -344,8 +354,8 @@ def main(argv=None):
         print(f"bench failed: {error}", file=sys.stderr)
         return 2
     cpu1 = os.times()
-    cpu = (cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)
-    what = "reports read only" if args.no_run else f"{time.time() - start:.0f} s wall, {cpu:.0f} s CPU"
+    used = (cpu1.children_user - cpu0.children_user) + (cpu1.children_system - cpu0.children_system)
+    what = "reports read only" if args.no_run else f"{time.time() - start:.0f} s wall, {used:.0f} s CPU"
     print(f"# run flow bench: flow/run.sh (ORFS asap7, corners slow and fast), "
           f"started {stamp}; {what}; folder {folder}")
     for note in notes:

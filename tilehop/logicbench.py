@@ -27,6 +27,8 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
+from tilehop import cpu
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
@@ -195,6 +197,13 @@ def main(argv=None):
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
+    try:
+        return _bench(args, folder, start)
+    finally:
+        cpu.write_bench(folder, time.time() - start)
+
+
+def _bench(args, folder, start):
     try:
         written = case_names(TESTS / f"{CASES_MODULE}.py")
         if args.case:

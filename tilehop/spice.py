@@ -16,8 +16,13 @@ without that line (an aborted run can exit 0) or with an error line is a failed 
 import os
 import re
 import subprocess
+import tempfile
+import threading
+import time
 import tomllib
 from pathlib import Path
+
+from tilehop import cpu
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -114,17 +119,42 @@ def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where
     command = ["ngspice", "-b", path.name]
     if nice:
         command = ["nice", "-n", str(int(nice))] + command
-    try:
-        done = subprocess.run(command, cwd=path.parent, capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationFailed(f"{path}: ngspice ran past {timeout_s} s") from error
-    log = done.stdout + done.stderr
+    code, log = _run_timed(command, path.parent, timeout_s, nice)
     (path.parent / "ngspice.log").write_text(log)
     problems = [line.strip() for line in log.splitlines() if _ERROR.search(line)]
-    if done.returncode != 0 or problems or "deck finished" not in log:
-        raise SimulationFailed(f"{path}: exit {done.returncode}; "
+    if code != 0 or problems or "deck finished" not in log:
+        raise SimulationFailed(f"{path}: exit {code}; "
                                f"{problems[:3] or 'no deck finished line'}; see {path.parent / 'ngspice.log'}")
     return values(log), log
+
+
+def _run_timed(command, folder, timeout_s, nice):
+    """Run command in folder; return (exit code, stdout then stderr). The run's own CPU time (wait4 on its process,
+    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.cpu.RUN_FILE)."""
+    start = time.time()
+    with tempfile.TemporaryFile("w+", errors="replace") as out, \
+            tempfile.TemporaryFile("w+", errors="replace") as err:
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL, text=True)
+        fired = threading.Event()
+
+        def kill():
+            fired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout_s, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = code = os.waitstatus_to_exitcode(status)
+        wall = time.time() - start
+        cpu.write_run(folder, usage.ru_utime, usage.ru_stime, wall, nice)
+        if fired.is_set():
+            raise SimulationFailed(f"{folder}: ngspice ran past {timeout_s} s")
+        out.seek(0)
+        err.seek(0)
+        return code, out.read() + err.read()
 
 
 def values(log):

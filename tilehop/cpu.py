@@ -1,0 +1,169 @@
+"""Where the sign-off's CPU goes: each run's own CPU time, each bench's, and the table of them.
+
+Every ngspice run writes RUN_FILE beside its log (tilehop.spice.run: the run's own user and system time from
+wait4, its wall time and its priority); every command bench writes BENCH_FILE in its folder when it ends (its own
+Python's CPU time and that of every child it waited for: the ngspice runs, Icarus, the flow's tools). The table
+reads a sign-off's spec folder (build/signoff/tilehop/spec: one folder a bench, one under it a corner) and gives,
+for each bench, part and corner, the runs, their CPU-minutes and wall minutes and their share of the whole:
+
+    python3 -m tilehop.cpu [SPEC]       the table as Markdown (default build/signoff/tilehop/spec)
+
+A part is the folder of the bench's run folder next under the corner's (a part of tilehop.loop.side_by_side) and the
+deck, with the open-loop runs of the transistor chain told from its transistor run. A bench's own work outside its
+ngspice runs (its Python, Icarus, the flow's tools) is the part "other": its CPU time less that of its ngspice runs.
+A bench folder without BENCH_FILE (a bench that did not end) or a run folder with a log and no RUN_FILE is an error:
+a table with a hole is no table.
+"""
+import json
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+RUN_FILE = "ngspice.cpu.json"
+BENCH_FILE = "bench.cpu.json"
+
+
+class CpuError(RuntimeError):
+    """A record is missing or garbled."""
+
+
+def write_run(folder, user_s, system_s, wall_s, nice):
+    """One ngspice run's record."""
+    (Path(folder) / RUN_FILE).write_text(json.dumps(
+        {"user_s": round(user_s, 3), "system_s": round(system_s, 3), "wall_s": round(wall_s, 3), "nice": nice}) + "\n")
+
+
+def write_bench(folder, wall_s):
+    """A command bench's record when it ends: its own CPU time and that of every child it waited for."""
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (Path(folder) / BENCH_FILE).write_text(json.dumps(
+        {"self_s": round(me.ru_utime + me.ru_stime, 3), "children_s": round(kids.ru_utime + kids.ru_stime, 3),
+         "wall_s": round(wall_s, 3), "ended_utc": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime())}) + "\n")
+
+
+def _read(path, keys):
+    try:
+        record = json.loads(Path(path).read_text())
+        return {k: float(record[k]) for k in keys}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CpuError(f"{path}: not a CPU record ({error})") from None
+
+
+def run_part(relative, deck):
+    """The part a run belongs to: its part folder (if it lies below one) and its deck; the transistor chain's
+    open-loop runs (labels start_*) apart from its transistor run; a deck's numbers read as #."""
+    parts = relative.parts
+    kind = re.sub(r"\d+", "#", deck)   # the mismatch loop's decks are named by seed and band
+    if deck == "loop_tr" and parts[-1].startswith("start_"):
+        kind = "loop_tr (open loop)"
+    return (f"{parts[0]}: " if len(parts) > 1 else "") + kind
+
+
+def runs_of(corner_folder):
+    """[(part, cpu_s, wall_s)] of every ngspice run under a bench's corner folder."""
+    corner_folder = Path(corner_folder)
+    found = []
+    for log in sorted(corner_folder.rglob("ngspice.log")):
+        folder = log.parent
+        record = folder / RUN_FILE
+        if not record.is_file():
+            raise CpuError(f"{folder}: a run with a log and no {RUN_FILE}")
+        r = _read(record, ("user_s", "system_s", "wall_s"))
+        decks = sorted(p.stem for p in folder.glob("*.sp"))
+        deck = decks[0] if decks else "?"
+        found.append((run_part(folder.relative_to(corner_folder), deck), r["user_s"] + r["system_s"], r["wall_s"]))
+    return found
+
+
+def bench_rows(spec):
+    """[(bench, part, corner, runs, cpu_s, wall_s)] of a sign-off's spec folder, and the benches' totals
+    {(bench, corner): (cpu_s, wall_s)}."""
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise CpuError(f"{spec}: no such folder")
+    rows, totals = [], {}
+    for record in sorted(spec.glob(f"*/*/{BENCH_FILE}")):
+        corner_folder = record.parent
+        bench, corner = corner_folder.parent.name, corner_folder.name
+        b = _read(record, ("self_s", "children_s", "wall_s"))
+        whole = b["self_s"] + b["children_s"]
+        totals[(bench, corner)] = (whole, b["wall_s"])
+        grouped = {}
+        for part, cpu, wall in runs_of(corner_folder):
+            n, c, w = grouped.get(part, (0, 0.0, 0.0))
+            grouped[part] = (n + 1, c + cpu, w + wall)
+        spice_cpu = sum(c for _, c, _ in grouped.values())
+        for part, (n, c, w) in grouped.items():
+            rows.append((bench, part, corner, n, c, w))
+        rows.append((bench, "other", corner, 0, max(whole - spice_cpu, 0.0), 0.0))
+    # a bench folder of the sign-off without a record: that bench did not end, or is not recorded
+    for corner_folder in sorted(p for p in spec.glob("*/*") if p.is_dir()):
+        if not (corner_folder / BENCH_FILE).is_file() and (corner_folder / "command.log").is_file():
+            raise CpuError(f"{corner_folder}: a bench run with no {BENCH_FILE}")
+    if not rows:
+        raise CpuError(f"{spec}: no bench records")
+    return rows, totals
+
+
+def table(spec, least_share=0.0):
+    """The Markdown table: bench, part, corner, runs, CPU-minutes, wall minutes (summed over the runs), share of the
+    whole; the parts under least_share percent folded into one line a bench; each bench's totals after its parts."""
+    rows, totals = bench_rows(spec)
+    whole = sum(cpu for cpu, _ in totals.values())
+    lines = ["| bench | part | corner | runs | CPU-minutes | wall minutes | share |", "|---|---|---|---|---:|---:|---:|"]
+    benches = sorted({r[0] for r in rows})
+    for bench in benches:
+        mine = sorted((r for r in rows if r[0] == bench), key=lambda r: (r[1] == "other", -r[4]))
+        small = [r for r in mine if 100 * r[4] / whole < least_share and r[1] != "other"]
+        for r in mine:
+            if r in small:
+                continue
+            lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {r[3]} | {r[4] / 60:.1f} | "
+                         f"{r[5] / 60:.1f} | {100 * r[4] / whole:.1f} % |")
+        if small:
+            cpu = sum(r[4] for r in small)
+            lines.append(f"| {bench} | {len(small)} smaller parts | | {sum(r[3] for r in small)} | {cpu / 60:.1f} | "
+                         f"{sum(r[5] for r in small) / 60:.1f} | {100 * cpu / whole:.1f} % |")
+        for (b, corner), (cpu, wall) in sorted(totals.items()):
+            if b == bench:
+                lines.append(f"| **{bench}** | **whole** | {corner} | | **{cpu / 60:.1f}** | {wall / 60:.1f} "
+                             f"(the bench's) | **{100 * cpu / whole:.1f} %** |")
+    lines.append(f"| **all benches** | | | {sum(r[3] for r in rows)} | **{whole / 60:.1f}** | | 100 % |")
+    return "\n".join(lines)
+
+
+def by_part(spec):
+    """{(bench, part): cpu_s} summed over the corners: the largest items."""
+    rows, _ = bench_rows(spec)
+    out = {}
+    for bench, part, _, _, cpu, _ in rows:
+        out[(bench, part)] = out.get((bench, part), 0.0) + cpu
+    return out
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("spec", nargs="?", default="build/signoff/tilehop/spec")
+    parser.add_argument("--least", type=float, default=0.0, help="fold a bench's parts under this share (%%)")
+    parser.add_argument("--largest", type=int, default=0, help="print the N largest parts over the corners instead")
+    args = parser.parse_args(argv)
+    try:
+        if args.largest:
+            items = sorted(by_part(args.spec).items(), key=lambda kv: -kv[1])
+            whole = sum(by_part(args.spec).values())
+            for (bench, part), cpu in items[:args.largest]:
+                print(f"{bench:10s} {part:45s} {cpu / 60:8.1f} CPU-min {100 * cpu / whole:5.1f} %")
+        else:
+            print(table(args.spec, args.least))
+    except CpuError as error:
+        print(f"cpu table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
