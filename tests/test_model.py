@@ -385,20 +385,20 @@ def test_lf_values_at_a_corner():
     text = "R1 vctrl n1 {1.9k*rscale}\nC1 n1 vss {33p*cscale}\nC2 vctrl vss {2.2p*cscale}\n"
     import tilehop.spice as spice
     for corner, c in spice.corners().items():
-        got = modelbench.lf_values(corner, text)
+        got = loopfilter.lf_values(corner, text)
         assert got["r1"] == pytest.approx(1.9e3 * c["rscale"])
         assert got["c1"] == pytest.approx(33e-12 * c["cscale"])
         assert got["c2"] == pytest.approx(2.2e-12 * c["cscale"])
-    with pytest.raises(modelbench.ModelError):
-        modelbench.lf_values("typ", "R1 vctrl n1 {1.9k*rscale}\n")
+    with pytest.raises(loopfilter.FilterError):
+        loopfilter.lf_values("typ", "R1 vctrl n1 {1.9k*rscale}\n")
 
 
 def test_spice_number():
-    assert modelbench.spice_number("1.9k") == pytest.approx(1900)
-    assert modelbench.spice_number("2.2p") == pytest.approx(2.2e-12)
-    assert modelbench.spice_number("3meg") == pytest.approx(3e6)
+    assert loopfilter.spice_number("1.9k") == pytest.approx(1900)
+    assert loopfilter.spice_number("2.2p") == pytest.approx(2.2e-12)
+    assert loopfilter.spice_number("3meg") == pytest.approx(3e6)
     with pytest.raises(ValueError):
-        modelbench.spice_number("abc")
+        loopfilter.spice_number("abc")
 
 
 def test_reference_edges_of_the_frequency_step():

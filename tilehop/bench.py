@@ -275,6 +275,13 @@ def mean_frequency(t, f, t0, t1):
     return float(np.trapezoid(f[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
+def phase_error_trace(w, vdd):
+    """Phase error (s) at each reference edge; positive = fb late."""
+    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    fb = measure.crossings(w["t"], w["fb"], vdd / 2, "rise")
+    return measure.phase_errors(ref, fb)
+
+
 def per_reference_cycle(w, vdd, start):
     """Mean frequency over each reference cycle after start, at the cycle's end time."""
     ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")

@@ -6,7 +6,7 @@ name; the others are printed for the datasheet and the review table.
 import sys
 import time
 
-from tilehop import area, measure, mismatch, modelbench, rj, supply, transistor
+from tilehop import area, mismatch, modelbench, rj, supply, transistor
 from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
                            dac_current, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
@@ -42,11 +42,6 @@ def lock_ppm(w, n, tstop):
     return abs(f / (n * FREF) - 1) * 1e6, f
 
 
-def phase_error_trace(w, vdd):
-    """Phase error (s) at each reference edge; positive = fb late."""
-    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
-    fb = measure.crossings(w["t"], w["fb"], vdd / 2, "rise")
-    return measure.phase_errors(ref, fb)
 
 
 def chain_start(c):

@@ -13,6 +13,12 @@ With the zero at wc / b and the pole at wc b, the phase margin is atan(b) - atan
 import argparse
 import math
 
+from tilehop import spice
+
+
+class FilterError(RuntimeError):
+    """The filter cell's R1, C1 and C2 could not all be read."""
+
 
 def design(icp, kvco, n, fc, b=4.0):
     """R1, C1, C2 for unity gain at fc with the zero at fc / b and the pole at fc b."""
@@ -41,6 +47,32 @@ def crossover(icp, kvco, n, r1, c1, c2):
     fc = math.sqrt(lo * hi)
     g = open_loop(fc, icp, kvco, n, r1, c1, c2)
     return fc, 180 + math.degrees(math.atan2(g.imag, g.real))
+
+
+def lf_values(corner, text=None):
+    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them."""
+    text = text if text is not None else (spice.ROOT / "cells" / "lf.sp").read_text()
+    scale = spice.corners()[corner]
+    found = {}
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0].upper() in ("R1", "C1", "C2") and len(parts) >= 4:
+            value = parts[3].strip("{}")
+            number, _, factor = value.partition("*")
+            found[parts[0].lower()] = spice_number(number) * float(scale[factor.strip()] if factor else 1.0)
+    if sorted(found) != ["c1", "c2", "r1"]:
+        raise FilterError(f"lf: R1, C1, C2 not all found (found {sorted(found)})")
+    return found
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (1.9k, 33p, 2.2p)."""
+    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    t = text.strip().lower()
+    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
+        if t.endswith(suffix):
+            return float(t[:-len(suffix)]) * suffixes[suffix]
+    return float(t)
 
 
 def main():

@@ -20,8 +20,9 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, model, spice
+from tilehop.loopfilter import lf_values
 from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, find_band, finish, fitted_ring,
-                           per_reference_cycle, read_settle, ring_f, settle_params, vctrl_for, window)
+                           per_reference_cycle, phase_error_trace, read_settle, ring_f, settle_params, vctrl_for, window)
 
 F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
 P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
@@ -75,30 +76,8 @@ def latch_offset(results):
     return (a + b) / 2, (b - a) / 2
 
 
-def lf_values(corner, text=None):
-    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them."""
-    text = text if text is not None else (ROOT / "cells" / "lf.sp").read_text()
-    scale = spice.corners()[corner]
-    found = {}
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and parts[0].upper() in ("R1", "C1", "C2") and len(parts) >= 4:
-            value = parts[3].strip("{}")
-            number, _, factor = value.partition("*")
-            found[parts[0].lower()] = spice_number(number) * float(scale[factor.strip()] if factor else 1.0)
-    if sorted(found) != ["c1", "c2", "r1"]:
-        raise ModelError(f"lf: R1, C1, C2 not all found (found {sorted(found)})")
-    return found
 
 
-def spice_number(text):
-    """A SPICE number with its scale suffix (1.9k, 33p, 2.2p)."""
-    suffixes = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    t = text.strip().lower()
-    for suffix in ("meg", "t", "g", "k", "m", "u", "n", "p", "f"):
-        if t.endswith(suffix):
-            return float(t[:-len(suffix)]) * suffixes[suffix]
-    return float(t)
 
 
 def ld_freq_run(c, band, vc, trim, trim2):
@@ -387,7 +366,6 @@ def loop_params(c, fit, band, vc):
 def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-9, tref0=2e-9):
     """The model from the settling run's start (vctrl and C1 at vpre, pre until tpre, divider phase phd0) against
     the run's phase error at its reference edges. Returns (error % of the initial error, run errors, model errors)."""
-    from tilehop.loop import phase_error_trace
     run_err = phase_error_trace(settle, vdd)
     refs = measure.crossings(settle["t"], settle["ref"], vdd / 2, "rise")
     if run_err.size != refs.size:

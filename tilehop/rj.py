@@ -41,7 +41,7 @@ import numpy as np
 from tilehop import measure, model, spice
 from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, bits, dac_current,
                            find_band, finish, kvco_at, ring_fit, vctrl_for, window)
-from tilehop.modelbench import lf_values
+from tilehop.loopfilter import lf_values
 
 F_LO, F_HI = 1e6, 125e6          # the row's integration band
 
