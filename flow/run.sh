@@ -1,9 +1,11 @@
 #!/bin/sh
 # Runs the stock ORFS flow (asap7) on the control logic to a routed, reported design.
-# Usage: flow/run.sh [RUN_FOLDER]   (default build/flow). Everything the flow writes stays in RUN_FOLDER.
+# Usage: flow/run.sh [RUN_FOLDER [TARGET]]   (default build/flow, finish). Everything the flow writes stays in
+# RUN_FOLDER; TARGET is the flow's make target (floorplan, finish: a later one goes on from the stages made).
 set -eu
 repo=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$repo/build/flow}
+target=${2:-finish}
 # the machine's ORFS where FLOW_HOME is not set (as tilehop.spice takes PDK_ROOT's /opt/pdk)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no ORFS flow in $FLOW_HOME" >&2; exit 1; }
@@ -17,4 +19,4 @@ cd "$out"
 # sign-off run of 2026-12-21, its global routing not done); alone (the sign-off's fault runs come after its rows)
 # it has four cores
 exec nice -n 5 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
-    NUM_CORES=4 OPENROAD_NUM_THREADS=4 finish
+    NUM_CORES=4 OPENROAD_NUM_THREADS=4 "$target"

@@ -44,8 +44,11 @@ def test_table_sums_and_shares(tmp_path):
     assert totals[("blocks", "slow")][0] == pytest.approx(300.0)
     text = cpu.table(tmp_path)
     # 1,800 + 300 s of all benches: the transistor run is 900 of 2,100 s, 15.0 CPU-minutes
-    assert "| loop | loop_tr | typ | 1 | 15.0 | 16.7 | 42.9 % |" in text
-    assert "| **all benches** | | | 7 | **35.0** | | 100 % |" in text
+    assert "| loop | loop_tr | 1 / - | 15.0 / - | 16.7 / - | 42.9 % |" in text
+    assert "| blocks | range: ring | - / 2 | - / 1.0 | - / 1.0 | 2.9 % |" in text
+    assert "| **all benches** | | 7 runs | **35.0** in all | | 100 % |" in text
+    # the larger bench first
+    assert text.index("| loop |") < text.index("| blocks |")
 
 
 @pytest.mark.parametrize("order", [(50.0, 500.0), (500.0, 50.0)])

@@ -193,3 +193,52 @@ def test_the_routed_area_against_its_record(tmp_path):
     record.write_text('{"logic_area": 400}')
     with pytest.raises(flow.FlowError):
         flow.against_record(400.0, record)
+
+
+def _floorplan_folder(tmp_path, derate_lines):
+    results = tmp_path / "results" / BASE
+    results.mkdir(parents=True)
+    (results / "2_floorplan.sdc").write_text("create_clock -name ref_clk -period 4000 [get_ports ref]\n"
+                                             + "".join(line + "\n" for line in derate_lines))
+    return tmp_path
+
+
+def test_flow_stops_after_floorplan_where_the_derate_is_missing(tmp_path, monkeypatch, capsys):
+    folder = _floorplan_folder(tmp_path, [])
+    targets = []
+    monkeypatch.setattr(flow, "run_flow", lambda f, target="finish", fresh=True: targets.append(target))
+    assert flow.main(["--out", str(folder)]) == 0
+    out = capsys.readouterr().out
+    assert targets == ["floorplan"]
+    assert "derate_pct = 0\n" in out
+    assert "setup_slack_ns" not in out
+    assert (folder / "bench.cpu.json").is_file()
+
+
+def test_flow_goes_on_where_the_derate_holds(tmp_path, monkeypatch, capsys):
+    folder = _floorplan_folder(tmp_path, ["set_timing_derate -early 0.9500", "set_timing_derate -late 1.0500"])
+    assert flow.floorplan_derate(folder) == pytest.approx(5.0)
+    targets = []
+
+    def fake_run(f, target="finish", fresh=True):
+        targets.append((target, fresh))
+        if target == "finish":   # the finished run's reports, as the flow would leave them
+            for name in ("reports", "logs"):
+                shutil.copytree(RUN_A / name, Path(f) / name, dirs_exist_ok=True)
+
+    monkeypatch.setattr(flow, "run_flow", fake_run)
+    record = tmp_path / "routed_area.json"
+    record.write_text(json.dumps({"logic_area_um2": 372.811}))
+    monkeypatch.setattr(flow, "RECORD", record)
+    code = flow.main(["--out", str(folder)])
+    out = capsys.readouterr().out
+    assert targets == [("floorplan", True), ("finish", False)]
+    assert code == 0, out
+    assert "setup_slack_ns = 0.1653" in out and "derate_pct = 5" in out
+
+
+def test_a_half_derate_stops_the_flow_too(tmp_path, monkeypatch, capsys):
+    folder = _floorplan_folder(tmp_path, ["set_timing_derate -early 0.9500"])
+    monkeypatch.setattr(flow, "run_flow", lambda f, target="finish", fresh=True: None)
+    assert flow.main(["--out", str(folder)]) == 0
+    assert "derate_pct = 0\n" in capsys.readouterr().out

@@ -84,8 +84,7 @@ def test_together_says_where_the_views_part():
 
 
 def test_trim_note_only_where_calibration_lands_apart():
-    runs = {("blocks", c): {"hop_trim": 31.0} for c in wire2doc.CORNERS}
-    runs.update({("wire2", c): {"hop_trim": 31.0} for c in wire2doc.CORNERS})
+    runs = {("blocks", c): {"hop_trim": 31.0, "wire2_hop_trim": 31.0} for c in wire2doc.CORNERS}
     assert wire2doc.trim_note(runs) == ""
-    runs[("wire2", "slow")]["hop_trim"] = 32.0
+    runs[("blocks", "slow")]["wire2_hop_trim"] = 32.0
     assert "at slow calibration lands" in wire2doc.trim_note(runs)

@@ -350,9 +350,14 @@ PERIOD_TOL = 0.01   # input cycles: the counter deck's period is measured betwee
 
 
 def divides(c, f_ring):
-    """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12."""
+    """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12. The counter's
+    runs (nine tenths of the divider bench's time) are made only where the prescaler divides: where it does not, the
+    answer is no whatever the counter does."""
     presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
-    ok = presc["div_ok"] == 1
+    if presc["div_ok"] != 1:
+        c.log.append(f"presc_{f_ring / 1e9:.2f}: the prescaler does not divide; the counter's runs not made")
+        return False
+    ok = True
     for p in (6, 12):
         count, _ = c.run("counter.sp", f"counter_p{p}_{f_ring / 2e9:.2f}", fin=f_ring / 2e9, pval=p)
         ok = ok and counts_right(count["period_cycles"], p)

@@ -11,7 +11,7 @@ Under signoff the corner, the header and the netlist come from SIGNOFF_* and the
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
 `name = number`; each run is said on stderr as it starts and ends; a simulation that fails ends the bench with a
 non-zero exit. Runs that do not depend on each other go side by side, each ngspice run on one thread, TILEHOP_JOBS
-at a time (default 2 for the loop bench, 3 for the others, whose runs go at a lower priority: see
+at a time (default 2 for the loop bench, 4 for the others, whose runs go at a lower priority: see
 tilehop.bench.BACKGROUND_NICE).
 
 The loop is the specification's two-run form (its whole transistor form takes longer than the budget, see
@@ -47,7 +47,7 @@ def main():
     view = WIRE2 if args.wire2 or args.wire2_transistor else None
     # the loop bench's runs and the transistor chains go first; the block benches' many short runs fill in behind
     background = not (args.loop or args.loop_full or args.wire2_transistor or args.band_count)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3" if background else "2")), view=view,
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "4" if background else "2")), view=view,
                nice=BACKGROUND_NICE if background else 0)
     if args.wire2_transistor:
         return finish(c, lambda: loop.wire2_transistor(c))

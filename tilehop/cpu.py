@@ -108,30 +108,53 @@ def bench_rows(spec):
     return rows, totals
 
 
+CORNERS = ("typ", "slow", "fast")
+
+
 def table(spec, least_share=0.0):
-    """The Markdown table: bench, part, corner, runs, CPU-minutes, wall minutes (summed over the runs), share of the
-    whole; the parts under least_share percent folded into one line a bench; each bench's totals after its parts."""
+    """The Markdown table: one line a bench and part, with its runs, CPU-minutes and wall minutes (summed over its
+    runs) at each corner and its share of the whole; the parts under least_share percent folded into one line a
+    bench; each bench's own totals (its CPU and its command's wall time a corner) after its parts."""
     rows, totals = bench_rows(spec)
     whole = sum(cpu for cpu, _ in totals.values())
-    lines = ["| bench | part | corner | runs | CPU-minutes | wall minutes | share |", "|---|---|---|---|---:|---:|---:|"]
-    benches = sorted({r[0] for r in rows})
-    for bench in benches:
-        mine = sorted((r for r in rows if r[0] == bench), key=lambda r: (r[1] == "other", -r[4]))
-        small = [r for r in mine if 100 * r[4] / whole < least_share and r[1] != "other"]
-        for r in mine:
-            if r in small:
+    corners = [c for c in CORNERS if any(r[2] == c for r in rows)]
+    corners += sorted({r[2] for r in rows} - set(corners))
+    by = {}
+    for bench, part, corner, n, cpu_s, wall_s in rows:
+        by.setdefault((bench, part), {})[corner] = (n, cpu_s, wall_s)
+
+    def cells(per):
+        return [" / ".join(str(per[c][0]) if c in per else "-" for c in corners),
+                " / ".join(f"{per[c][1] / 60:.1f}" if c in per else "-" for c in corners),
+                " / ".join(f"{per[c][2] / 60:.1f}" if c in per else "-" for c in corners)]
+
+    head = " / ".join(corners)
+    lines = [f"| bench | part | runs ({head}) | CPU-minutes ({head}) | wall minutes ({head}) | share |",
+             "|---|---|---|---|---|---:|"]
+    for bench in sorted({b for b, _ in by}, key=lambda b: -sum(t[0] for (bb, _), t in totals.items() if bb == b)):
+        parts = sorted((k for k in by if k[0] == bench), key=lambda k: (k[1] == "other",
+                                                                         -sum(v[1] for v in by[k].values())))
+        small = {}
+        for key in parts:
+            cpu_s = sum(v[1] for v in by[key].values())
+            if key[1] != "other" and 100 * cpu_s / whole < least_share:
+                for c, (n, s_, w) in by[key].items():
+                    m = small.setdefault(c, [0, 0.0, 0.0])
+                    m[0] += n
+                    m[1] += s_
+                    m[2] += w
                 continue
-            lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {r[3]} | {r[4] / 60:.1f} | "
-                         f"{r[5] / 60:.1f} | {100 * r[4] / whole:.1f} % |")
+            lines.append(f"| {bench} | {key[1]} | " + " | ".join(cells(by[key])) + f" | {100 * cpu_s / whole:.1f} % |")
         if small:
-            cpu = sum(r[4] for r in small)
-            lines.append(f"| {bench} | {len(small)} smaller parts | | {sum(r[3] for r in small)} | {cpu / 60:.1f} | "
-                         f"{sum(r[5] for r in small) / 60:.1f} | {100 * cpu / whole:.1f} % |")
-        for (b, corner), (cpu, wall) in sorted(totals.items()):
-            if b == bench:
-                lines.append(f"| **{bench}** | **whole** | {corner} | | **{cpu / 60:.1f}** | {wall / 60:.1f} "
-                             f"(the bench's) | **{100 * cpu / whole:.1f} %** |")
-    lines.append(f"| **all benches** | | | {sum(r[3] for r in rows)} | **{whole / 60:.1f}** | | 100 % |")
+            cpu_s = sum(v[1] for v in small.values())
+            lines.append(f"| {bench} | smaller parts | " + " | ".join(cells(small)) + f" | {100 * cpu_s / whole:.1f} % |")
+        mine = {c: totals[(bench, c)] for c in corners if (bench, c) in totals}
+        cpu_s = sum(v[0] for v in mine.values())
+        lines.append(f"| **{bench}** | **whole bench** (wall: its command) | | "
+                     + " / ".join(f"{mine[c][0] / 60:.1f}" if c in mine else "-" for c in corners) + " | "
+                     + " / ".join(f"{mine[c][1] / 60:.1f}" if c in mine else "-" for c in corners)
+                     + f" | **{100 * cpu_s / whole:.1f} %** |")
+    lines.append(f"| **all benches** | | {sum(r[3] for r in rows)} runs | **{whole / 60:.1f}** in all | | 100 % |")
     return "\n".join(lines)
 
 

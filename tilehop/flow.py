@@ -282,17 +282,30 @@ def figures(folder):
     return out, notes
 
 
-def run_flow(folder):
-    """Runs flow/run.sh into folder after emptying the flow's own subfolders there (run.sh takes the machine's ORFS
-    where FLOW_HOME is not set, and fails where there is none)."""
-    for name in FLOW_FOLDERS:
-        shutil.rmtree(folder / name, ignore_errors=True)
+def run_flow(folder, target="finish", fresh=True):
+    """Runs flow/run.sh into folder up to the flow's make target (floorplan, finish), after emptying the flow's own
+    subfolders there where fresh (run.sh takes the machine's ORFS where FLOW_HOME is not set, and fails where there is
+    none). A later target goes on from the stages an earlier one made (the flow's make is incremental)."""
+    if fresh:
+        for name in FLOW_FOLDERS:
+            shutil.rmtree(folder / name, ignore_errors=True)
     log = folder / "flow.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["sh", str(ROOT / "flow" / "run.sh"), str(folder)], stdout=handle,
+    with open(log, "w" if fresh else "a") as handle:
+        done = subprocess.run(["sh", str(ROOT / "flow" / "run.sh"), str(folder), target], stdout=handle,
                               stderr=subprocess.STDOUT, cwd=ROOT)
     if done.returncode != 0:
-        raise FlowError(f"flow/run.sh exited with {done.returncode}; its output is in {log}")
+        raise FlowError(f"flow/run.sh {target} exited with {done.returncode}; its output is in {log}")
+
+
+# The specification's derate, early and late (The sign-off check): the flow places and routes only constraints that
+# hold it. The floorplan's session reads the constraints into the timer and writes them back (2_floorplan.sdc), so a
+# derate left out is seen a minute into the flow, not after its twenty minutes of placement and routing.
+DERATE_PCT = 5.0
+
+
+def floorplan_derate(folder):
+    """The derate (%) of the constraints as the floorplan's timing session wrote them back (2_floorplan.sdc)."""
+    return parse_derate(_read(Path(folder) / "results" / DESIGN / "2_floorplan.sdc"), "2_floorplan.sdc")
 
 
 # The routed logic's area as the area estimate reads it (bench blocks, row area): written by `make flow`, and
@@ -345,7 +358,17 @@ def _bench(args, folder, start):
     stamp = time.strftime('%Y-%m-%d %H:%M')
     try:
         if not args.no_run:
-            run_flow(folder)
+            run_flow(folder, "floorplan")
+            early = floorplan_derate(folder)
+            if early < DERATE_PCT:
+                # the constraints lack the specification's derate: the flow stops before placement, and the bench
+                # prints the derate alone (rows flow_setup, flow_hold and flow_violations then have no figure)
+                print(f"# run flow bench: flow/run.sh up to floorplan, started {stamp}; stopped there: the "
+                      f"constraints' derate is {early:g} %, under the specification's {DERATE_PCT:g} %; the flow "
+                      f"does not place or route them; folder {folder}")
+                print(f"derate_pct = {early:.6g}")
+                return 0
+            run_flow(folder, "finish", fresh=False)
         values, notes = figures(folder)
         if args.record:
             write_record(Path(args.record), values["logic_area_um2"], folder)

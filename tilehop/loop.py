@@ -7,7 +7,7 @@ import sys
 import time
 
 from tilehop import area, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
+from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
                            dac_current, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
 
@@ -157,13 +157,28 @@ def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
     (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj); the area estimate
-    (tilehop.area, with the routed logic's recorded area). Side by side, the
-    longest first. The divider's margin (R6) is bench divider (tilehop.divider), short, so that a prescaler fault
-    can aim at it."""
-    return side_by_side(c, [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows),
-                            ("mismatch loop", mismatch.gain_error), ("random jitter", rj.figures),
-                            ("range", ring_rows), ("pre hold", pre_hold), ("dac step", dac_step),
-                            ("area", area_rows)])
+    (tilehop.area, with the routed logic's recorded area); the model in the doubled-wire view (wire2_model_rows).
+    Side by side, the longest first; the supply ripple's part at the frequency-step run's priority
+    (tilehop.bench.SHORT_LOOP_NICE), since its ripple run (about 11 minutes of one core) left to the lowest
+    priority was the sign-off's last run in a whole sign-off of 2026-12-21 (docs/loop.md). The divider's margin (R6)
+    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it."""
+    return side_by_side(c, [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE),
+                            ("model", modelbench.blocks_rows), ("mismatch loop", mismatch.gain_error),
+                            ("model wire2", wire2_model_rows),
+                            ("random jitter", rj.figures), ("range", ring_rows), ("pre hold", pre_hold),
+                            ("dac step", dac_step), ("area", area_rows)])
+
+
+def wire2_model_rows(c):
+    """The model with the ring measured in the doubled-wire view (tilehop.bench.WIRE2): its parameters, hop_settle,
+    its lock from the preset, fc and phase margin, printed with the prefix wire2_ (rows hop_settle_wire2 and
+    lock_wire2). It is a part of bench blocks rather than of bench wire2 so that the runs the view does not change (the
+    DAC's currents, the PFD's and the charge pump's decks, which do not declare wire_rp) are made once for both
+    views (tilehop.bench.RunMemo): in bench wire2 they repeated bench blocks' runs."""
+    view = Corner(c.name, c.folder, c.jobs, where=c.where, view=WIRE2, nice=c.nice, memo=c.memo)
+    found = modelbench.blocks_rows(view)
+    c.log.extend(view.log)
+    return {f"wire2_{name}": value for name, value in found.items()}
 
 
 # ---------------------------------------------------------------- the doubled-wire view
@@ -183,13 +198,13 @@ def wire2_transistor(c):
 
 def wire2(c, transistor_run=None):
     """Bench wire2: the doubled-wire view (c.view = tilehop.bench.WIRE2) inside the whole loop. The range rows from
-    the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); the model with the ring
-    measured in the view (its lock from the preset, hop_settle, fc and phase margin); and, where transistor_run
+    the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); and, where transistor_run
     says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock. Side by side,
-    the longest first. The divider's margin in the view is bench divider's."""
+    the longest first. The divider's margin in the view is bench divider's; the model with the ring measured in the
+    view is a part of bench blocks (wire2_model_rows)."""
     if transistor_run is None:
         transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
-    parts = [("supply ripple", supply.supply_jitter), ("model", modelbench.blocks_rows), ("range", ring_rows)]
+    parts = [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE), ("range", ring_rows)]
     if not transistor_run:
         return side_by_side(c, parts)
     # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others; the chain is
