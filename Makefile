@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc area divider crossings tables plots \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -107,6 +107,11 @@ crossings:
 # gm/ID and delay tables at the three corners (build/tables, summary in docs/tables.md).
 tables:
 	$(PY) -m tilehop.tables
+
+# Where a sign-off's CPU went: each bench, part and corner's runs, CPU-minutes and wall minutes, from the run
+# folders of a whole sign-off (SPEC), as docs/loop.md holds them (parts under 0.5 % of the whole folded).
+cpu-table:
+	$(PY) -m tilehop.cpu $(SPEC) --least 0.5
 
 # The committed PNG plots, from the runs in build/.
 plots:

@@ -469,3 +469,12 @@ What failed: bench flow in a sign-off run of 2026-12-21 (commit 0318c10, stopped
 sign-off's 30-minute bound ended the flow during global routing. Cause: flow/run.sh ran the flow at nice 10, the
 block benches' priority, and beside the loop bench's chains (at normal priority) and some twenty short runs it got
 little of the machine. Fix: the flow at nice 5 (between the chains and the short runs) with a 60-minute bound.
+
+### The sign-off's time: a faster matrix solver could not start the top
+What failed: ngspice's KLU solver (`.option klu`), tried by hand on a copy of an open-loop run of the transistor
+top (typ, 2026-12-21) as a way to cut the sign-off's CPU time, found no operating point: gmin and source stepping
+failed and the transient's own operating point stopped with "timestep too small" (the default solver, Sparse 1.3,
+starts the same deck). On the ring deck alone it ran 10 % faster and moved the printed figures in their fifth
+digit. Cause: not looked into further (the kit notes already record that KLU breaks .noise). Fix: none; the
+decks keep the default solver, and the sign-off's time was cut where the runs themselves repeat or are not needed
+(docs/loop.md, where the sign-off's CPU goes).
