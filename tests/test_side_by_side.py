@@ -42,3 +42,22 @@ def test_a_corner_at_another_priority_shares_folder_and_log(tmp_path):
     assert (d.nice, c.nice) == (5, 0)
     assert (d.folder, d.where, d.view, d.jobs) == (c.folder, c.where, c.view, c.jobs)
     assert c.log == ["a run"]
+
+
+def test_the_doubled_wire_model_part_names_its_figures_and_runs_in_the_view(tmp_path, monkeypatch):
+    """Bench blocks' part for the model in the doubled-wire view: the view's corner (same folder, conditions, memo),
+    and every figure of the model prefixed wire2_ (rows hop_settle_wire2 and lock_wire2 read blocks.wire2_*)."""
+    from tilehop import bench, modelbench
+    seen = {}
+
+    def fake_rows(c):
+        seen.update(view=dict(c.view), folder=c.folder, memo=c.memo)
+        c.log.append("a run")
+        return {"hop_settle_ns": 120.0, "model_lock_ppm": 0.1}
+
+    monkeypatch.setattr(modelbench, "blocks_rows", fake_rows)
+    c = bench.Corner("typ", tmp_path, 1)
+    out = loop.wire2_model_rows(c)
+    assert out == {"wire2_hop_settle_ns": 120.0, "wire2_model_lock_ppm": 0.1}
+    assert seen == {"view": bench.WIRE2, "folder": tmp_path, "memo": c.memo}
+    assert c.log == ["a run"]
