@@ -101,3 +101,15 @@ def test_a_run_past_its_time_fails(tmp_path):
     with pytest.raises(spice.SimulationFailed, match="ran past"):
         spice._run_timed(["sleep", "5"], tmp_path, 0.3, 0)
     assert (tmp_path / cpu.RUN_FILE).is_file()
+
+
+def test_fault_totals(tmp_path):
+    bench_folder(tmp_path / "flow_fault" / "run" / "spec", "flow", "typ", [], self_s=51.0, children_s=9.0)
+    spec = tmp_path / "divider_fault" / "run" / "spec"
+    bench_folder(spec, "divider", "typ", [("presc_6.80", "presc", 6.0, 6.0)], self_s=0.0)
+    bench_folder(spec, "divider", "slow", [("presc_6.80", "presc", 114.0, 6.0)], self_s=0.0)
+    found = cpu.fault_totals(tmp_path)
+    assert found["flow_fault"][0] == pytest.approx(60.0)
+    assert found["divider_fault"][0] == pytest.approx(120.0)
+    with pytest.raises(cpu.CpuError):
+        cpu.fault_totals(tmp_path / "divider_fault")

@@ -7,6 +7,7 @@ reads a sign-off's spec folder (build/signoff/tilehop/spec: one folder a bench, 
 for each bench, part and corner, the runs, their CPU-minutes and wall minutes and their share of the whole:
 
     python3 -m tilehop.cpu [SPEC]       the table as Markdown (default build/signoff/tilehop/spec)
+    python3 -m tilehop.cpu --faults F   each fault's CPU-minutes (F: build/signoff/tilehop/faults)
 
 A part is the folder of the bench's run folder next under the corner's (a part of tilehop.loop.side_by_side) and the
 deck, with the open-loop runs of the transistor chain told from its transistor run. A bench's own work outside its
@@ -158,6 +159,21 @@ def table(spec, least_share=0.0):
     return "\n".join(lines)
 
 
+def fault_totals(faults):
+    """{fault: (cpu_s, longest bench wall_s)} of a sign-off's faults folder (build/signoff/NAME/faults: one folder a
+    fault, each a copy's run with its spec folder), each fault's benches summed over their corners."""
+    faults = Path(faults)
+    if not faults.is_dir():
+        raise CpuError(f"{faults}: no such folder")
+    out = {}
+    for spec in sorted(faults.glob("*/run/spec")):
+        _, totals = bench_rows(spec)
+        out[spec.parent.parent.name] = (sum(c for c, _ in totals.values()), max(w for _, w in totals.values()))
+    if not out:
+        raise CpuError(f"{faults}: no fault's run")
+    return out
+
+
 def by_part(spec):
     """{(bench, part): cpu_s} summed over the corners: the largest items."""
     rows, _ = bench_rows(spec)
@@ -173,9 +189,16 @@ def main(argv=None):
     parser.add_argument("spec", nargs="?", default="build/signoff/tilehop/spec")
     parser.add_argument("--least", type=float, default=0.0, help="fold a bench's parts under this share (%%)")
     parser.add_argument("--largest", type=int, default=0, help="print the N largest parts over the corners instead")
+    parser.add_argument("--faults", help="print each fault's CPU-minutes from this faults folder instead")
     args = parser.parse_args(argv)
     try:
-        if args.largest:
+        if args.faults:
+            found = fault_totals(args.faults)
+            print("| fault | CPU-minutes | its longest bench, wall minutes |\n|---|---:|---:|")
+            for name, (cpu_s, wall_s) in found.items():
+                print(f"| {name} | {cpu_s / 60:.1f} | {wall_s / 60:.1f} |")
+            print(f"| **all faults** | **{sum(c for c, _ in found.values()) / 60:.1f}** | |")
+        elif args.largest:
             items = sorted(by_part(args.spec).items(), key=lambda kv: -kv[1])
             whole = sum(by_part(args.spec).values())
             for (bench, part), cpu in items[:args.largest]:
