@@ -119,7 +119,8 @@ docs/crossings.md), `make flow` (the control logic through the kit's OpenROAD fl
 area, flow/routed_area.json), `make supply-budget` and `make supply-budget-doc` (the supply-noise budget, outside
 CI, docs/supply-budget.md), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
 run's folder), `make logic` (the logic's bench), `make params` (the model's parameters for the logic's bench at
-every corner), `make loop-full` (the whole transistor loop from a preset phase error, outside CI), `make tables`
+every corner), `make cpu-table` (where a sign-off's CPU went, bench by bench and part by part, from its run
+folders), `make loop-full` (the whole transistor loop from a preset phase error, outside CI), `make tables`
 (gm/ID and delay tables at the three corners, summary in `docs/tables.md`), `make plots`.
 
 ## Sign-off
@@ -140,7 +141,7 @@ part of the specification not built yet.
 | `benches/` | plain ngspice decks, one or more a block, and the loop decks |
 | `tilehop/blocks.py`, `tilehop/loop.py`, `tilehop/bench.py` | the one command bench (benches blocks and loop): its entry, its runs, the helpers they share |
 | `tilehop/supply.py`, `tilehop/transistor.py`, `tilehop/mismatch.py` | the supply-ripple run, the transistor run, the mismatch loop |
-| `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model, its parameters and rows, its parameter files for the logic's bench |
+| `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model, its parameters and rows (bench blocks, in both views), its parameter files for the logic's bench |
 | `tilehop/twopoint.py` | bench twopoint: the two-point path without mismatch, a short bench |
 | `tilehop/divider.py`, `tilehop/warmtile.py` | bench divider (R6 in both views), bench warmtile (second design review S2) |
 | `tilehop/wire2doc.py`, `tilehop/record.py` | docs/wire2.md's generator; the long make targets' recorder |
@@ -154,6 +155,7 @@ part of the specification not built yet.
 | `tilehop/area.py`, `docs/area.md` | the area estimate |
 | `tilehop/datasheet.py`, `docs/datasheet-head.md`, `docs/datasheet.md` | the datasheet and its generator |
 | `tilehop/measure.py` | edge times, frequency, cycle count, correction, spur, power, settling (tested) |
+| `tilehop/cpu.py` | each run's and each bench's CPU record, and where a sign-off's CPU went (`make cpu-table`, tested) |
 | `tilehop/spice.py` | runs a deck at a corner outside the sign-off, as the sign-off would |
 | `tilehop/tables.py`, `docs/tables.md` | sizing tables from ngspice sweeps |
 | `tilehop/loopfilter.py` | the loop filter from the loop budget |

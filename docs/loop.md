@@ -46,8 +46,9 @@ a worker of its own: the transistor chain (open-loop runs of the transistor top 
 the transistor run), the 480 ns settling run from the preset, and the settling-form run started in lock at 5.5 GHz
 with a 0.5 % reference frequency step (for model_freq_step); last the model's parameter runs and its comparisons
 with the settling and frequency-step runs. The chain and the settling run go at the normal priority, the
-frequency-step run at nice 5, every other bench's runs at nice 10, so that the sign-off's two longest paths take the
-cores first. The band count (the whole top with pre high and the counter released, second design review S1; no
+frequency-step run and the supply-ripple parts of benches blocks and wire2 (their ripple run is about 11 minutes of
+one core) at nice 5, every other bench's runs at nice 10 (four at a time a bench), so that the sign-off's two longest
+paths take the cores first. The band count (the whole top with pre high and the counter released, second design review S1; no
 row's figure, about 14 minutes of one core a corner) left the bench for `make band-count` (docs/band-count.md), and
 the divider bench tries the +5 % point alone, to bring the sign-off's CPU time down: the whole CI ran about 600
 core-minutes (the loop bench at typ alone 88 core-minutes with the band count, `signoff sim` by hand 2026-12-21
