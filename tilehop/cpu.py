@@ -45,6 +45,16 @@ def write_bench(folder, wall_s):
          "wall_s": round(wall_s, 3), "ended_utc": time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime())}) + "\n")
 
 
+def recorded(folder, run):
+    """run(start) for a command bench, start its start time; its CPU record (write_bench) goes into folder whichever
+    way it ends. Returns what run returns."""
+    start = time.time()
+    try:
+        return run(start)
+    finally:
+        write_bench(folder, time.time() - start)
+
+
 def _read(path, keys):
     try:
         record = json.loads(Path(path).read_text())

@@ -346,11 +346,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    start = time.time()
-    try:
-        return _bench(args, folder, start)
-    finally:
-        cpu.write_bench(folder, time.time() - start)
+    return cpu.recorded(folder, lambda start: _bench(args, folder, start))
 
 
 def _bench(args, folder, start):

@@ -196,11 +196,7 @@ def main(argv=None):
         RTL = Path(args.rtl).resolve()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    start = time.time()
-    try:
-        return _bench(args, folder, start)
-    finally:
-        cpu.write_bench(folder, time.time() - start)
+    return cpu.recorded(folder, lambda start: _bench(args, folder, start))
 
 
 def _bench(args, folder, start):
