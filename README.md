@@ -41,7 +41,8 @@ of wire on every net; the doubled-wire view, which stands for the layout of the 
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
 (docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 91625d5 (`.ci/run`
 in a clean clone, 2026-12-21 12:24 to 13:37 UTC, 8 cores: SIGNOFF OPEN, exit 0, 72 min 55 s, 529 CPU-minutes)
-unless its source says otherwise; the doubled-wire view's transistor run at slow and fast is `make
+unless its source says otherwise; the CI runs of commits 1da993a and 5f36238 (2026-12-21, the same circuits and
+decks) printed every figure of it again to the last digit (docs/loop.md, where the sign-off's CPU goes); the doubled-wire view's transistor run at slow and fast is `make
 wire2-transistor` (commit 8258a0b, 2026-12-21, before the ring's filter change, docs/wire2-transistor.md). The
 sign-off run (`make test`) leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is
 the last line of its output. The datasheet (docs/datasheet.md) holds every row with its margin.
@@ -91,11 +92,16 @@ corner crossings (docs/crossings.md, `make crossings`, run 2026-12-21) meet ever
 with the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (pending,
 crossing-range).
 
-The whole CI took 72 min 55 s on 8 cores (the CI run of commit f277226: 85 minutes). The sign-off is bound by its
-CPU time (529 CPU-minutes here): the loop bench's chains and settling runs run first at normal priority, the
-frequency-step runs and the flow at nice 5, the block benches' many short runs at nice 10; a run that two parts of
-a bench ask for is made once; the band count left the sign-off for `make band-count` and the divider bench tries
-the +5 % point alone (docs/loop.md).
+The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores (the CI run of commit 5f36238, 2026-12-21; the same
+code before the cut below: 85 min 2 s and 629 CPU-minutes). The sign-off is bound by its CPU time, and that by the
+loop decks' own work: the settling form, the transistor runs and their start solves, and the supply-ripple decks
+hold 62 % of it, and in each the DAC's 386 devices are most of a run's time; every run writes its CPU time, and
+`make cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
+priority, the frequency-step runs, the supply-ripple parts and the flow at nice 5, the block benches' many short
+runs at nice 10; a run that two parts of a bench ask for is made once, so the model in the doubled-wire view is a
+part of bench blocks, where the runs the view does not change serve both views; the flow stops after floorplan where
+its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. The 60
+minutes and 400 CPU-minutes aimed at are not reached (signoff/pending: sign-off-time).
 
 ## Commands
 

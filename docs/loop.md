@@ -198,3 +198,231 @@ dac_unit_on_wrong_bit (bench twopoint, three corners) 2.5 minutes, locked_in_cal
 presc_input_pmos_one_fin (bench divider, three corners) 5 minutes, flow_derate_left_at_default (bench flow, one run)
 7 minutes, to 13:37:19; 424 s together.
 
+
+## Where the sign-off's CPU goes
+
+Every ngspice run now writes its own CPU time beside its log (`ngspice.cpu.json`: user and system time from
+wait4 on its process, its wall time and its priority), and every command bench writes its own and its children's
+CPU time when it ends (`bench.cpu.json`); `make cpu-table` (tilehop/cpu.py, tested) reads a whole sign-off's run
+folders into the tables below. A part is the part folder of a bench (tilehop.loop.side_by_side) and the deck; "other"
+is the bench's work outside ngspice (its Python, Icarus and cocotb, the flow's tools); "wall minutes" of a part is
+the sum of its runs' own wall times, which run side by side, so only a whole bench's wall time (its command's, from
+start to end) is a length of time. Shares are of all benches together; the faults' runs are listed apart.
+
+### Before: the baseline run (commit 1da993a)
+
+Commit 1da993a is the code of the review run (commit 0c03ea4) with the CPU records added and nothing else, so its
+runs are the review run's; its figures equal the README's results table (the CI run of commit 91625d5, the same
+circuits and decks) at every row and corner that the table prints (read by a script against its values.csv).
+`.ci/run` in a clean clone with the shared folder beside it, an empty HOME and CI=true, 8 cores, 2026-12-21
+17:25:04 to 18:50:06 UTC: 85 min 2 s, 629 CPU-minutes (`time` around `.ci/run`: user 625.3, system 3.7), SIGNOFF
+OPEN, exit 0; the rows' part 4,640 s, the faults 432 s. Benches 588.0 CPU-minutes, faults 39.3, pytest and set-up
+about 2. Parts under 0.5 % of the whole folded into one line a bench:
+
+| bench | part | runs (typ / slow / fast) | CPU-minutes (typ / slow / fast) | wall minutes (typ / slow / fast) | share |
+|---|---|---|---|---|---:|
+| loop | loop_settle | 2 / 2 / 2 | 38.2 / 38.3 / 40.1 | 76.8 / 77.2 / 79.5 | 19.8 % |
+| loop | loop_tr | 1 / 1 / 1 | 26.7 / 23.1 / 32.0 | 31.5 / 28.6 / 36.7 | 13.9 % |
+| loop | loop_tr (open loop) | 3 / 3 / 3 | 13.9 / 12.1 / 14.8 | 20.6 / 17.9 / 21.9 | 6.9 % |
+| loop | ring | 11 / 12 / 11 | 1.5 / 1.0 / 1.5 | 1.6 / 1.0 / 1.5 | 0.7 % |
+| loop | other | 0 / 0 / 0 | 0.1 / 0.1 / 0.1 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| loop | smaller parts | 9 / 9 / 9 | 1.8 / 1.1 / 1.7 | 1.8 / 1.1 / 1.7 | 0.8 % |
+| **loop** | **whole bench** (wall: its command) | | 82.1 / 75.7 / 90.0 | 48.4 / 44.9 / 54.0 | **42.2 %** |
+| blocks | supply_ripple: ring_supply | 3 / 4 / 3 | 13.9 / 13.7 / 14.9 | 51.1 / 54.2 / 50.7 | 7.2 % |
+| blocks | mismatch_loop: seed#_dac_b# | 8 / 8 / 8 | 5.6 / 5.1 / 5.7 | 28.9 / 31.0 / 26.5 | 2.8 % |
+| blocks | mismatch_loop: seed#_ring#_b# | 12 / 9 / 15 | 5.1 / 3.4 / 7.0 | 25.2 / 19.5 / 33.3 | 2.6 % |
+| blocks | model: ld_freq | 1 / 1 / 1 | 4.2 / 3.9 / 4.3 | 14.6 / 16.1 / 14.7 | 2.1 % |
+| blocks | range: ring | 28 / 28 / 28 | 3.7 / 2.8 / 4.3 | 6.7 / 6.5 / 6.5 | 1.8 % |
+| blocks | model: pfd | 4 / 4 / 4 | 3.6 / 3.3 / 3.6 | 25.1 / 24.2 / 24.0 | 1.8 % |
+| blocks | mismatch_loop: seed#_band# | 34 / 34 / 34 | 2.4 / 1.6 / 2.8 | 12.4 / 8.8 / 11.4 | 1.2 % |
+| blocks | model: dac | 20 / 22 / 22 | 1.8 / 2.0 / 2.2 | 9.8 / 11.8 / 10.6 | 1.0 % |
+| blocks | supply_ripple: ring | 11 / 12 / 11 | 1.5 / 1.2 / 1.7 | 14.3 / 11.0 / 16.9 | 0.7 % |
+| blocks | dac_step: dac_step | 1 / 1 / 1 | 1.0 / 0.9 / 1.0 | 1.9 / 1.9 / 1.0 | 0.5 % |
+| blocks | other | 0 / 0 / 0 | 0.2 / 0.2 / 0.2 | 0.0 / 0.0 / 0.0 | 0.1 % |
+| blocks | smaller parts | 26 / 26 / 26 | 4.5 / 3.6 / 4.7 | 23.6 / 18.0 / 24.5 | 2.2 % |
+| **blocks** | **whole bench** (wall: its command) | | 47.5 / 41.8 / 52.4 | 72.7 / 70.9 / 73.9 | **24.1 %** |
+| wire2 | supply_ripple: ring_supply | - / 4 / 3 | - / 13.6 / 14.2 | - / 31.7 / 25.9 | 4.7 % |
+| wire2 | transistor_run: loop_tr | 1 / - / - | 26.9 / - / - | 29.6 / - / - | 4.6 % |
+| wire2 | transistor_run: loop_tr (open loop) | 3 / - / - | 13.7 / - / - | 19.1 / - / - | 2.3 % |
+| wire2 | rest: ring_supply | 3 / - / - | 13.6 / - / - | 59.1 / - / - | 2.3 % |
+| wire2 | model: ld_freq | - / 1 / 1 | - / 4.6 / 4.5 | - / 12.4 / 10.4 | 1.6 % |
+| wire2 | model: pfd | - / 4 / 4 | - / 3.1 / 3.5 | - / 11.5 / 8.5 | 1.1 % |
+| wire2 | range: ring | - / 28 / 28 | - / 2.5 / 4.0 | - / 16.4 / 11.5 | 1.1 % |
+| wire2 | rest: ring | 36 / - / - | 4.6 / - / - | 48.4 / - / - | 0.8 % |
+| wire2 | rest: ld_freq | 1 / - / - | 4.3 / - / - | 13.7 / - / - | 0.7 % |
+| wire2 | model: dac | - / 22 / 22 | - / 1.7 / 2.3 | - / 4.6 / 4.6 | 0.7 % |
+| wire2 | rest: pfd | 4 / - / - | 3.7 / - / - | 23.4 / - / - | 0.6 % |
+| wire2 | other | 0 / 0 / 0 | 0.1 / 0.1 / 0.1 | 0.0 / 0.0 / 0.0 | 0.1 % |
+| wire2 | smaller parts | 33 / 21 / 22 | 3.4 / 2.1 / 3.2 | 10.3 / 17.6 / 10.1 | 1.5 % |
+| **wire2** | **whole bench** (wall: its command) | | 70.2 / 27.7 / 32.0 | 63.2 / 44.2 / 32.3 | **22.1 %** |
+| warmtile | cold_hot: held_vctrl_b#_t# | 1 / 1 / 1 | 1.3 / 1.3 / 1.2 | 2.5 / 2.3 / 1.2 | 0.6 % |
+| warmtile | hot_cold: held_vctrl_b#_t# | 1 / 1 / 1 | 1.2 / 1.2 / 0.9 | 2.4 / 2.2 / 0.9 | 0.6 % |
+| warmtile | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| warmtile | smaller parts | 20 / 20 / 20 | 5.3 / 4.9 / 6.3 | 11.8 / 10.5 / 8.6 | 2.8 % |
+| **warmtile** | **whole bench** (wall: its command) | | 7.8 / 7.5 / 8.3 | 8.4 / 7.8 / 5.5 | **4.0 %** |
+| flow | other | 0 / - / - | 18.6 / - / - | 0.0 / - / - | 3.2 % |
+| **flow** | **whole bench** (wall: its command) | | 18.6 / - / - | 29.3 / - / - | **3.2 %** |
+| divider | wire2: counter | 2 / 2 / 2 | 2.3 / 2.9 / 2.4 | 6.4 / 6.8 / 5.7 | 1.3 % |
+| divider | counter | 2 / 2 / 2 | 2.3 / 2.9 / 2.4 | 6.2 / 6.9 / 5.8 | 1.3 % |
+| divider | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| divider | smaller parts | 5 / 5 / 5 | 0.7 / 0.5 / 0.9 | 2.2 / 1.3 / 2.3 | 0.4 % |
+| **divider** | **whole bench** (wall: its command) | | 5.4 / 6.3 / 5.7 | 7.7 / 7.7 / 7.2 | **3.0 %** |
+| logic | other | 0 / - / - | 4.6 / - / - | 0.0 / - / - | 0.8 % |
+| **logic** | **whole bench** (wall: its command) | | 4.6 / - / - | 6.6 / - / - | **0.8 %** |
+| twopoint | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| twopoint | smaller parts | 6 / 6 / 6 | 1.5 / 1.2 / 1.6 | 2.3 / 1.9 / 2.2 | 0.7 % |
+| **twopoint** | **whole bench** (wall: its command) | | 1.5 / 1.3 / 1.6 | 2.3 / 1.9 / 2.2 | **0.7 %** |
+| **all benches** | | 881 runs | **588.0** in all | | 100 % |
+
+What the table shows:
+
+- Four kinds of run hold 62 % of the benches' CPU: the settling form's two runs a corner (the 480 ns settling run
+  and the frequency-step run, 116.6 CPU-minutes), the transistor runs (loop 81.7, the doubled-wire view's at typ
+  26.9), the start solves' open-loop runs of the whole top (40.7 and 13.7) and the supply-ripple decks (ripple runs
+  and their control-voltage solves, 84.0 in both views).
+- Each of these holds the DAC, whose 386 devices are 60 % of the leaf cells' 642. In the settling form the DAC is
+  about four fifths of a run's CPU: a 60 ns cut of the typ settling deck took 186 s with the DAC and 41 s with an
+  ideal 40 uA in its place, over about the same number of time steps (14,207 and 13,912; by hand, 2026-12-21, a
+  timing test only, no figure taken from it). The mismatch loop's and ld_freq's decks hold it too.
+- Runs that two benches repeat (the same deck, parameters, corner header and cells, compared by their files'
+  hashes over the baseline's run folders): 23.1 CPU-minutes, of which bench wire2 repeated 16.1 of bench blocks'
+  (the model's DAC currents, PFD and charge-pump decks, which do not declare the view's wire, and the supply part's
+  bias and DAC runs), bench blocks 5.6 of bench loop's (band search, ring fit, bias and DAC of the 5.5/6.0 GHz band,
+  made by the supply-ripple and random-jitter parts) and bench wire2 1.3 of bench loop's.
+- The 8 cores were busy: 588 CPU-minutes of benches in the rows' 77 minutes is 7.6 cores on average; the load stood
+  at 16 to 27. Running more runs than cores costs no CPU here: 1, 4, 8 and 16 copies of one ring deck side by side
+  took 8.05, 7.46, 7.73 and 8.00 s of CPU each (by hand on the idle machine, 2026-12-21), so a limit on the runs
+  at once would not cut CPU time. One deck's CPU time moves by up to about 30 % from run to run on this machine
+  (the ring deck 6.5 to 9.5 s), the same order as the review run's 645 against this run's 629 CPU-minutes.
+- The sign-off's length is therefore its CPU time over eight cores, and the CPU time is the loop decks' DAC: the
+  largest cut that the benches' structure allows is the repeated runs (23 CPU-minutes, 4 %) and the faults' runs.
+
+The cut (no deck changed, so no figure may move):
+
+1. The model with the ring in the doubled-wire view is a part of bench blocks (tilehop.loop.wire2_model_rows) in
+   place of bench wire2: the runs that the view does not change are made once for both views (tilehop.bench.RunMemo),
+   and rows hop_settle_wire2 and lock_wire2 read blocks.wire2_hop_settle_ns and blocks.wire2_model_lock_ppm.
+2. The flow checks its constraints after floorplan: where the timer's own write-back (2_floorplan.sdc) lacks the
+   specification's 5 % derate, it stops there and prints the derate alone (the fourth fault's run, which is that
+   case: 51 s against 15.5 CPU-minutes; by hand on a copy with the fault's patch, 2026-12-21). Where the derate holds,
+   `make finish` goes on from the floorplan's results: the flow's figures are those of one `make finish` (setup
+   0.15836 ns, hold 0.01896 ns, 0 violations, 5 %, 374.487 um2, by hand 2026-12-21 and in the CI run below).
+3. The divider makes the counter's runs only where the prescaler divides (where it does not, the margin fails
+   whatever the counter does): the prescaler fault's run at slow drops its four counter runs.
+4. The schedule: the supply-ripple parts at nice 5 (their ripple runs of about 11 CPU-minutes, left at nice 10,
+   ended the baseline's rows: at 18:41 UTC the doubled-wire view's at fast was the only run on the machine, and its
+   bench ended the rows at 18:42:54), and the block benches' runs four at a time.
+
+Candidates not taken, with the reason:
+
+- The blocks bench's heavy parts as benches of their own: the rows gain_error, random_jitter and hop_settle are
+  locked on figures of bench blocks (blocks.gain_err_pct, blocks.rj_ps, blocks.hop_settle_ns), so the parts stay in
+  it; and with the cores busy a split would move work, not cut it (bench blocks' 71 to 74 minutes were its share of
+  busy cores at nice 10, not a path of its own: 42 to 52 CPU-minutes a corner, four runs at a time).
+- Bench blocks' 5.6 CPU-minutes of bench loop's runs: both benches' figures are locked names (blocks.*, loop.*), so
+  the two cannot be one bench.
+- The start solve's third open-loop run (4.5 CPU-minutes a chain) is the transistor run's own first 6.2 ns. Dropping
+  it needs the counter's first edge predicted from the other two runs, which moves the start and every transistor
+  figure; and where the secant misses 50 ppm (fast in the CI run of commit f277226 took four runs) the transistor
+  run is refused and a whole one (27 CPU-minutes) is lost instead of a 4.5-minute open-loop run. Not adopted.
+- `.save` of the written vectors only: the open-loop run took 0.6 % more CPU with it and the settling deck (120 ns)
+  2 % less, over the same time steps (by hand, 2026-12-21, side by side): within the runs' spread. Not adopted.
+- The KLU solver: the transistor top finds no operating point with it (docs/failures.md).
+- A larger step in the settling form: it stops with "timestep too small" (docs/failures.md).
+
+### After: the CI run of commit 5f36238
+
+`.ci/run` in a clean clone with the shared folder beside it, an empty HOME and CI=true, 8 cores, 2026-12-21
+19:15:24 to 20:28:13 UTC: 72 min 49 s, 540 CPU-minutes (`time` around `.ci/run`: user 537.7, system 2.7), SIGNOFF
+OPEN, exit 0, 430 pytest cases passed; the rows' part 4,100 s, the faults 244 s with all four caught. Benches 521.0
+CPU-minutes, faults 18.0. Parts under 0.5 % of the whole folded into one line a bench:
+
+| bench | part | runs (typ / slow / fast) | CPU-minutes (typ / slow / fast) | wall minutes (typ / slow / fast) | share |
+|---|---|---|---|---|---:|
+| loop | loop_settle | 2 / 2 / 2 | 35.7 / 35.7 / 37.5 | 79.1 / 79.6 / 82.1 | 20.9 % |
+| loop | loop_tr | 1 / 1 / 1 | 25.8 / 21.2 / 31.6 | 31.3 / 28.0 / 37.0 | 15.1 % |
+| loop | loop_tr (open loop) | 3 / 3 / 3 | 12.4 / 9.8 / 13.1 | 19.7 / 16.0 / 20.8 | 6.8 % |
+| loop | ring | 11 / 12 / 11 | 1.3 / 1.0 / 1.4 | 1.4 / 1.0 / 1.6 | 0.7 % |
+| loop | other | 0 / 0 / 0 | 0.1 / 0.1 / 0.1 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| loop | smaller parts | 9 / 9 / 9 | 1.5 / 1.4 / 1.5 | 1.5 / 1.4 / 1.6 | 0.8 % |
+| **loop** | **whole bench** (wall: its command) | | 76.7 / 69.1 / 85.2 | 48.2 / 49.6 / 53.8 | **44.4 %** |
+| blocks | supply_ripple: ring_supply | 3 / 4 / 3 | 12.6 / 12.5 / 13.3 | 42.3 / 43.1 / 43.6 | 7.4 % |
+| blocks | mismatch_loop: seed#_dac_b# | 8 / 8 / 8 | 4.8 / 4.5 / 5.1 | 27.5 / 29.8 / 25.4 | 2.7 % |
+| blocks | mismatch_loop: seed#_ring#_b# | 12 / 9 / 15 | 4.5 / 3.1 / 6.1 | 26.2 / 22.0 / 31.7 | 2.6 % |
+| blocks | model_wire2: ld_freq | 1 / 1 / 1 | 4.0 / 3.8 / 4.1 | 17.9 / 19.0 / 17.6 | 2.3 % |
+| blocks | model: ld_freq | 1 / 1 / 1 | 4.1 / 3.7 / 4.0 | 18.2 / 18.9 / 17.5 | 2.3 % |
+| blocks | range: ring | 28 / 28 / 28 | 3.2 / 2.4 / 3.5 | 7.7 / 6.6 / 7.9 | 1.8 % |
+| blocks | mismatch_loop: seed#_band# | 34 / 34 / 34 | 2.1 / 1.5 / 2.4 | 12.6 / 10.5 / 11.2 | 1.2 % |
+| blocks | model: pfd | 2 / 2 / 3 | 1.6 / 1.5 / 2.3 | 20.8 / 13.1 / 22.2 | 1.0 % |
+| blocks | model_wire2: pfd | 2 / 2 / 1 | 1.6 / 1.5 / 0.7 | 4.1 / 12.1 / 1.8 | 0.7 % |
+| blocks | supply_ripple: ring | 10 / 10 / 11 | 1.2 / 0.9 / 1.4 | 5.3 / 3.8 / 5.4 | 0.7 % |
+| blocks | model_wire2: dac | 13 / 15 / 13 | 1.0 / 1.1 / 1.0 | 6.0 / 7.3 / 6.0 | 0.6 % |
+| blocks | model_wire2: ring | 9 / 9 / 9 | 1.0 / 0.7 / 1.1 | 12.8 / 9.1 / 14.6 | 0.6 % |
+| blocks | other | 0 / 0 / 0 | 0.3 / 0.3 / 0.3 | 0.0 / 0.0 / 0.0 | 0.2 % |
+| blocks | smaller parts | 36 / 37 / 37 | 5.4 / 4.8 / 5.8 | 26.4 / 22.1 / 27.7 | 3.1 % |
+| **blocks** | **whole bench** (wall: its command) | | 47.3 / 42.4 / 51.1 | 66.3 / 64.3 / 68.3 | **27.0 %** |
+| wire2 | transistor_run: loop_tr | 1 / - / - | 24.9 / - / - | 28.2 / - / - | 4.8 % |
+| wire2 | supply_ripple: ring_supply | - / 4 / 3 | - / 11.5 / 11.8 | - / 19.7 / 12.7 | 4.5 % |
+| wire2 | transistor_run: loop_tr (open loop) | 3 / - / - | 13.0 / - / - | 19.4 / - / - | 2.5 % |
+| wire2 | rest: ring_supply | 3 / - / - | 12.4 / - / - | 40.4 / - / - | 2.4 % |
+| wire2 | range: ring | - / 30 / 30 | - / 2.6 / 3.9 | - / 19.1 / 12.7 | 1.3 % |
+| wire2 | rest: ring | 35 / - / - | 4.2 / - / - | 42.5 / - / - | 0.8 % |
+| wire2 | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| wire2 | smaller parts | 8 / 14 / 13 | 1.1 / 1.4 / 1.8 | 2.0 / 4.8 / 3.0 | 0.8 % |
+| **wire2** | **whole bench** (wall: its command) | | 55.6 / 15.5 / 17.6 | 45.9 / 24.5 / 15.7 | **17.0 %** |
+| warmtile | hot_cold: held_vctrl_b#_t# | 1 / 1 / 1 | 0.9 / 1.0 / 1.0 | 1.9 / 1.6 / 1.0 | 0.6 % |
+| warmtile | cold_hot: held_vctrl_b#_t# | 1 / 1 / 1 | 1.0 / 0.9 / 1.0 | 2.0 / 1.8 / 1.0 | 0.6 % |
+| warmtile | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| warmtile | smaller parts | 20 / 20 / 20 | 5.1 / 4.8 / 5.4 | 13.0 / 11.9 / 11.7 | 2.9 % |
+| **warmtile** | **whole bench** (wall: its command) | | 7.1 / 6.8 / 7.4 | 8.6 / 8.0 / 7.0 | **4.1 %** |
+| flow | other | 0 / - / - | 17.6 / - / - | 0.0 / - / - | 3.4 % |
+| **flow** | **whole bench** (wall: its command) | | 17.6 / - / - | 32.2 / - / - | **3.4 %** |
+| divider | wire2: counter | 2 / 2 / 2 | 2.0 / 2.2 / 2.1 | 6.3 / 6.6 / 5.8 | 1.2 % |
+| divider | counter | 2 / 2 / 2 | 2.0 / 2.2 / 2.1 | 6.5 / 6.5 / 5.8 | 1.2 % |
+| divider | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| divider | smaller parts | 5 / 5 / 5 | 0.6 / 0.5 / 0.7 | 2.7 / 1.6 / 2.0 | 0.3 % |
+| **divider** | **whole bench** (wall: its command) | | 4.6 / 4.9 / 4.8 | 8.1 / 7.6 / 7.0 | **2.8 %** |
+| logic | other | 0 / - / - | 3.8 / - / - | 0.0 / - / - | 0.7 % |
+| **logic** | **whole bench** (wall: its command) | | 3.8 / - / - | 5.8 / - / - | **0.7 %** |
+| twopoint | other | 0 / 0 / 0 | 0.0 / 0.0 / 0.0 | 0.0 / 0.0 / 0.0 | 0.0 % |
+| twopoint | smaller parts | 6 / 6 / 6 | 1.2 / 0.9 / 1.1 | 2.7 / 1.8 / 1.7 | 0.6 % |
+| **twopoint** | **whole bench** (wall: its command) | | 1.2 / 1.0 / 1.2 | 2.7 / 1.8 / 1.7 | **0.6 %** |
+| **all benches** | | 817 runs | **521.0** in all | | 100 % |
+
+The faults' runs (each fault reruns its bench at every corner that bench runs, in a patched copy):
+
+| fault | before: CPU-minutes | before: its longest bench, wall minutes | after: CPU-minutes | after: wall minutes |
+|---|---:|---:|---:|---:|
+| dac_unit_on_wrong_bit (bench twopoint) | 4.3 | 1.8 | 3.7 | 1.3 |
+| flow_derate_left_at_default (bench flow) | 15.5 | 7.2 | 0.9 | 0.9 |
+| locked_in_calibration (bench logic) | 4.0 | 4.1 | 3.4 | 3.4 |
+| presc_input_pmos_one_fin (bench divider) | 15.5 | 3.3 | 10.1 | 2.3 |
+| all faults | 39.3 | 7.2 (the faults' part: 432 s) | 18.0 | 3.4 (the faults' part: 244 s) |
+
+What the cut gave, and what this machine gave. The 724 runs that both runs made alike (the same run folder, deck and
+parameters) took 522.1 CPU-minutes in the baseline and 474.9 in the CI run of 5f36238: 9 % less for the same work,
+which is this machine's run-to-run spread, not the cut. The cut itself: the runs the baseline made and the CI run did
+not (bench wire2's model part) were 41.4 CPU-minutes, those the CI run made and the baseline did not (bench blocks'
+model part in the view, whose view-free runs the standard view's part had made) 23.3: 18.1 CPU-minutes fewer in the
+rows, and 21.3 fewer in the faults. So of the 89 CPU-minutes less, about 39 are the cut and about 50 the machine's;
+of the 12 minutes less, about 3 are the faults' part (432 to 244 s) and the rest the rows' part (4,640 to 4,100 s:
+its CPU over the same 7.6 busy cores, and the supply-ripple runs no longer left to the end: the last bench ended at
+20:24:08, 69 minutes in, against the baseline's 78).
+
+Every figure of the CI run of 5f36238 equals the baseline's, and so the review run's: the 97 row figures of the two
+runs' values.csv are equal as written, and so are all 623 other figures that the benches printed (every `name =
+number` line of every bench and corner, the run times left out), with the doubled-wire model's figures read from
+bench wire2 in the baseline and as wire2_* from bench blocks in the CI run (compared by a script over the two runs'
+folders, 2026-12-21). The README's results table, from the CI run of commit 91625d5 of the same circuits and benches,
+equals the baseline's figures at every row and corner that it prints as typ / slow / fast (read by a script against
+the baseline's values.csv). No figure moved, so none needs explaining.
+
+### Where the sign-off's time stands
+
+The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores: under the 75 minutes that CI must stay within, but not
+under 60 minutes and 400 CPU-minutes, nor near the specification's aim of 30 minutes (on signoff/pending as
+sign-off-time). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
+DAC's 386 devices, about four fifths of the settling form's CPU and most of the transistor top's (60 % of its
+devices); the settling form's time step is at its largest that runs (docs/failures.md). Cutting further needs the
+DAC with fewer devices, which the two-point calibration's rework of the DAC is to build; after that, the start
+solve's third open-loop run and the doubled-wire view's transistor chain are the largest single items.
