@@ -318,7 +318,7 @@ Candidates not taken, with the reason:
 - The blocks bench's heavy parts as benches of their own: the rows gain_error, random_jitter and hop_settle are
   locked on figures of bench blocks (blocks.gain_err_pct, blocks.rj_ps, blocks.hop_settle_ns), so the parts stay in
   it; and with the cores busy a split would move work, not cut it (bench blocks' 71 to 74 minutes were its share of
-  busy cores at nice 10, not a path of its own: 42 to 52 CPU-minutes a corner, four runs at a time).
+  busy cores at nice 10, not a path of its own: 42 to 52 CPU-minutes a corner, three runs at a time then).
 - Bench blocks' 5.6 CPU-minutes of bench loop's runs: both benches' figures are locked names (blocks.*, loop.*), so
   the two cannot be one bench.
 - The start solve's third open-loop run (4.5 CPU-minutes a chain) is the transistor run's own first 6.2 ns. Dropping
