@@ -417,11 +417,38 @@ folders, 2026-12-21). The README's results table, from the CI run of commit 9162
 equals the baseline's figures at every row and corner that it prints as typ / slow / fast (read by a script against
 the baseline's values.csv). No figure moved, so none needs explaining.
 
+### The CI run of the final code (commit 63c201b)
+
+The code of 5f36238 with the CPU table's reader, one helper that benches flow and logic share for their CPU record,
+and docs (no deck, no bench's figures, no schedule changed): `.ci/run` as above, 2026-12-21 20:34:36 to 21:20:49 UTC:
+46 min 13 s, 347 CPU-minutes (user 345.1, system 1.8), SIGNOFF OPEN, exit 0, 431 pytest cases passed; the rows' part
+2,594 s, the faults 146 s with all four caught; benches 334.8 CPU-minutes, faults 11.0. Every figure equals the CI
+run of 5f36238's (the 97 row figures and the 623 others, compared as above). Each bench's CPU-minutes (typ / slow /
+fast) and its command's wall minutes:
+
+| bench | CPU-minutes | wall minutes |
+|---|---|---|
+| loop | 50.3 / 45.7 / 54.6 | 31.5 / 31.6 / 33.9 |
+| blocks | 30.1 / 26.5 / 32.5 | 42.2 / 40.7 / 43.2 |
+| wire2 | 35.0 / 8.8 / 10.3 | 28.2 / 12.6 / 8.7 |
+| warmtile | 4.5 / 4.3 / 4.9 | 5.2 / 5.2 / 4.5 |
+| flow | 13.3 | 23.6 |
+| divider | 2.6 / 3.0 / 2.8 | 4.5 / 4.5 / 4.2 |
+| logic | 3.5 | 4.9 |
+| twopoint | 0.8 / 0.7 / 0.8 | 1.8 / 1.3 / 1.3 |
+
+It is under 60 minutes and 400 CPU-minutes, but not by the cut: the 770 runs that it and the CI run of 5f36238 made
+alike took 311.5 CPU-minutes here against 489.5 an hour before (0.64 times; the transistor run at typ 911 against
+1,547 s, the settling run at typ 905 against 1,375 s). This machine's speed moved by that much between two runs of
+the same work, so one run under the bounds does not show that the sign-off holds them: at the speed of the baseline
+and of the CI run of 5f36238 the same work is about 540 CPU-minutes and 73 minutes.
+
 ### Where the sign-off's time stands
 
-The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores: under the 75 minutes that CI must stay within, but not
-under 60 minutes and 400 CPU-minutes, nor near the specification's aim of 30 minutes (on signoff/pending as
-sign-off-time). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
+The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238 and 46 min 13 s and 347
+CPU-minutes in that of 63c201b, the same work: under the 75 minutes that CI must stay within both times, under 60
+minutes and 400 CPU-minutes only on the faster machine, and not near the specification's aim of 30 minutes (on
+signoff/pending as sign-off-time). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
 DAC's 386 devices, about four fifths of the settling form's CPU and most of the transistor top's (60 % of its
 devices); the settling form's time step is at its largest that runs (docs/failures.md). Cutting further needs the
 DAC with fewer devices, which the two-point calibration's rework of the DAC is to build; after that, the start
