@@ -61,3 +61,12 @@ def test_the_doubled_wire_model_part_names_its_figures_and_runs_in_the_view(tmp_
     assert out == {"wire2_hop_settle_ns": 120.0, "wire2_model_lock_ppm": 0.1}
     assert seen == {"view": bench.WIRE2, "folder": tmp_path, "memo": c.memo}
     assert c.log == ["a run"]
+
+
+def test_a_corner_in_another_view_shares_conditions_and_memo(tmp_path):
+    c = Corner("fast", tmp_path, 3, where={"temp": 125}, nice=10)
+    v = c.in_view(WIRE2, tmp_path / "wire2")
+    assert (v.name, v.folder, v.jobs, v.where, v.view, v.nice) == ("fast", tmp_path / "wire2", 3, {"temp": 125},
+                                                                  WIRE2, 10)
+    assert v.memo is c.memo and v.log is not c.log
+    assert c.in_view(WIRE2).folder == tmp_path and c.view == {}

@@ -171,6 +171,13 @@ class Corner:
         other.nice = nice
         return other
 
+    def in_view(self, view, folder=None):
+        """This corner in another view (deck parameters such as WIRE2), its runs in folder (default its own): the
+        same conditions, priority, jobs and RunMemo, so that the runs a view does not change are made once for both;
+        a log of its own, which the caller adds to this corner's."""
+        return Corner(self.name, folder or self.folder, self.jobs, where=self.where, view=view, nice=self.nice,
+                      memo=self.memo)
+
     def each(self, function, items, jobs=None):
         """function(item) for every item, side by side (self.jobs at a time, or jobs), in order."""
         with ThreadPoolExecutor(jobs or self.jobs) as pool:

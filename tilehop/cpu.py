@@ -209,8 +209,9 @@ def main(argv=None):
                 print(f"| {name} | {cpu_s / 60:.1f} | {wall_s / 60:.1f} |")
             print(f"| **all faults** | **{sum(c for c, _ in found.values()) / 60:.1f}** | |")
         elif args.largest:
-            items = sorted(by_part(args.spec).items(), key=lambda kv: -kv[1])
-            whole = sum(by_part(args.spec).values())
+            parts = by_part(args.spec)
+            items = sorted(parts.items(), key=lambda kv: -kv[1])
+            whole = sum(parts.values())
             for (bench, part), cpu in items[:args.largest]:
                 print(f"{bench:10s} {part:45s} {cpu / 60:8.1f} CPU-min {100 * cpu / whole:5.1f} %")
         else:

@@ -13,7 +13,7 @@ frequency with its own ring, and divides it with its own prescaler. Rows divider
 """
 import sys
 
-from tilehop.bench import WIRE2, Corner, command, dac_current, divides, ring_f
+from tilehop.bench import WIRE2, command, dac_current, divides, ring_f
 
 TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
 
@@ -30,7 +30,7 @@ def margin(c, label=""):
 
 def figures(c):
     """Both views, side by side (each view in its own run folder)."""
-    wire2 = Corner(c.name, c.folder / "wire2", c.jobs, where=c.where, view=WIRE2, nice=c.nice, memo=c.memo)
+    wire2 = c.in_view(WIRE2, c.folder / "wire2")
     out = {}
     for found in c.each(lambda job: margin(*job), [(c, ""), (wire2, "_wire2")]):
         out.update(found)

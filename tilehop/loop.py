@@ -42,8 +42,6 @@ def lock_ppm(w, n, tstop):
     return abs(f / (n * FREF) - 1) * 1e6, f
 
 
-
-
 def chain_start(c):
     """The transistor chain's band (that of the 5.5/6.0 GHz pair), the ring fit of that band, and the guess of its
     start voltage (tilehop.bench.bias_guess: 6 GHz with the DAC's code-2 current on the ring deck fed by the bias
@@ -175,7 +173,7 @@ def wire2_model_rows(c):
     lock_wire2). It is a part of bench blocks rather than of bench wire2 so that the runs the view does not change (the
     DAC's currents, the PFD's and the charge pump's decks, which do not declare wire_rp) are made once for both
     views (tilehop.bench.RunMemo): in bench wire2 they repeated bench blocks' runs."""
-    view = Corner(c.name, c.folder, c.jobs, where=c.where, view=WIRE2, nice=c.nice, memo=c.memo)
+    view = c.in_view(WIRE2)
     found = modelbench.blocks_rows(view)
     c.log.extend(view.log)
     return {f"wire2_{name}": value for name, value in found.items()}
