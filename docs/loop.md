@@ -448,7 +448,14 @@ and of the CI run of 5f36238 the same work is about 540 CPU-minutes and 73 minut
 The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238 and 46 min 13 s and 347
 CPU-minutes in that of 63c201b, the same work: under the 75 minutes that CI must stay within both times, under 60
 minutes and 400 CPU-minutes only on the faster machine, and not near the specification's aim of 30 minutes (on
-signoff/pending as sign-off-time). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
+signoff/pending as sign-off-time).
+
+On a machine of two cores the same work cannot pass CI: its CPU alone, 347 to 540 CPU-minutes over two cores, is
+174 to 270 minutes against CI's limit of 120, before the faults' part (each [[fault]] reruns its bench at every corner
+that bench runs: the divider and two-point benches three times, the flow and logic benches once; 11 to 18
+CPU-minutes here). The sign-off runs as many bench commands at once as the machine has cores, so on two cores the
+loop benches' chains would also share the cores with the block benches from the start. Two cores need the whole CI
+near 200 CPU-minutes; the DAC's device count is the first lever (above). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
 DAC's 386 devices, about four fifths of the settling form's CPU and most of the transistor top's (60 % of its
 devices); the settling form's time step is at its largest that runs (docs/failures.md). Cutting further needs the
 DAC with fewer devices, which the two-point calibration's rework of the DAC is to build; after that, the start
