@@ -92,17 +92,20 @@ corner crossings (docs/crossings.md, `make crossings`, run 2026-12-21) meet ever
 with the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (pending,
 crossing-range).
 
-The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of commit 5f36238 and 46 min 13 s and 347
-CPU-minutes in that of commit 63c201b an hour later, the same work on a machine whose speed moved by a factor of
-1.57 between them (2026-12-21; the same code before the cut below: 85 min 2 s and 629 CPU-minutes). The sign-off is bound by its CPU time, and that by the
+The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of commit 5f36238, 46 min 13 s and 347
+CPU-minutes in that of commit 63c201b an hour later and 24 min 52 s and 175 CPU-minutes in that of commit d5dac7a
+(2026-12-21), the same work on a machine whose speed moved by a factor of three between them (the same code before
+the cut below: 85 min 2 s and 629 CPU-minutes). The sign-off is bound by its CPU time, and that by the
 loop decks' own work: the settling form, the transistor runs and their start solves, and the supply-ripple decks
-hold 62 % of it, and in each the DAC's 386 devices are most of a run's time; every run writes its CPU time, and
+hold about 60 % of it, and in each the DAC's 386 devices are most of a run's time; every run writes its CPU time, and
 `make cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
 priority, the frequency-step runs, the supply-ripple parts and the flow at nice 5, the block benches' many short
 runs at nice 10; a run that two parts of a bench ask for is made once, so the model in the doubled-wire view is a
 part of bench blocks, where the runs the view does not change serve both views; the flow stops after floorplan where
 its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. The 60
-minutes and 400 CPU-minutes aimed at are held only on the faster machine (signoff/pending: sign-off-time).
+minutes and 400 CPU-minutes aimed at were held in the last two runs, the specification's 30 minutes in the last
+only, and a machine of two cores would need the slowest run's work near 200 CPU-minutes (signoff/pending:
+sign-off-time).
 
 ## Commands
 

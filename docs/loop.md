@@ -443,12 +443,41 @@ alike took 311.5 CPU-minutes here against 489.5 an hour before (0.64 times; the 
 the same work, so one run under the bounds does not show that the sign-off holds them: at the speed of the baseline
 and of the CI run of 5f36238 the same work is about 540 CPU-minutes and 73 minutes.
 
+### The CI run of commit d5dac7a
+
+The code of 63c201b with one Corner.in_view for a corner in another view (no deck, no bench's figures, no schedule
+changed): `.ci/run` in a clean clone with the shared folder beside it, an empty HOME and CI=true, 8 cores,
+2026-12-21 22:20:45 to 22:45:37 UTC: 24 min 52 s, 175.4 CPU-minutes (`/usr/bin/time -v` around `.ci/run`: user
+10,487 s, system 37 s), SIGNOFF OPEN, exit 0, 432 pytest cases passed; the rows' part 1,388 s, the faults 87 s
+with all four caught; benches 168.9 CPU-minutes over the same 817 runs, faults 6.0. Single ring decks of another
+piece of work ran beside it on the same machine for part of the run (a few CPU-minutes, not counted above). Every
+one of the 97 row figures equals the datasheet's (the CI run of commit 91625d5) to the four digits that the
+datasheet prints (compared by a script over the run's values.csv and docs/datasheet.md, 2026-12-21); the earlier
+runs' folders were not kept, so the other 623 figures were not compared this time. Each bench's CPU-minutes
+(typ / slow / fast) and its command's wall minutes (`make cpu-table` over the run's folder):
+
+| bench | CPU-minutes | wall minutes |
+|---|---|---|
+| loop | 23.8 / 21.2 / 25.8 | 15.6 / 15.4 / 16.1 |
+| blocks | 16.0 / 14.2 / 17.4 | 22.4 / 21.2 / 23.1 |
+| wire2 | 17.3 / 5.1 / 5.9 | 14.4 / 6.8 / 5.5 |
+| warmtile | 2.5 / 2.4 / 2.6 | 3.4 / 3.0 / 3.1 |
+| flow | 7.7 | 12.3 |
+| divider | 1.5 / 1.7 / 1.6 | 2.9 / 3.1 / 3.0 |
+| logic | 1.1 | 1.6 |
+| twopoint | 0.4 / 0.4 / 0.5 | 1.2 / 0.9 / 1.0 |
+
+The same runs as in the CI run of 63c201b took half its CPU (168.9 against 334.8 CPU-minutes), a third of that of
+5f36238 (521.0): the machine's speed again, not a change of the work. The largest parts keep their shares (the
+settling form 19.9 %, the transistor runs 13.9 %, the supply-ripple deck of bench blocks 7.3 %).
+
 ### Where the sign-off's time stands
 
-The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238 and 46 min 13 s and 347
-CPU-minutes in that of 63c201b, the same work: under the 75 minutes that CI must stay within both times, under 60
-minutes and 400 CPU-minutes only on the faster machine, and not near the specification's aim of 30 minutes (on
-signoff/pending as sign-off-time).
+The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238, 46 min 13 s and 347
+CPU-minutes in that of 63c201b and 24 min 52 s and 175 CPU-minutes in that of d5dac7a, the same work: under the 75
+minutes that CI must stay within every time, under 60 minutes and 400 CPU-minutes in the last two, and under the
+specification's aim of 30 minutes only in the last; the machine's speed moved by a factor of three between them,
+so the sign-off's CPU time is not a property of the code alone (on signoff/pending as sign-off-time).
 
 On a machine of two cores the same work cannot pass CI: its CPU alone, 347 to 540 CPU-minutes over two cores, is
 174 to 270 minutes against CI's limit of 120, before the faults' part (each [[fault]] reruns its bench at every corner
