@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -90,6 +90,16 @@ RJ_RUN ?=
 supply-budget-doc:
 	$(PY) -m tilehop.supplybudget --doc docs/supply-budget.md --runs build/budget --spur $(SPUR) --spur-run "$(SPUR_RUN)" \
 	  $(if $(RJ),--rj $(RJ) --rj-run "$(RJ_RUN)")
+
+# The ring's supply gain split by path (docs/supply.md), outside CI: each group's supply stepped by 10 mV at every
+# corner, about 10 ring runs of under a minute each a corner (tilehop.supplysplit). RING_AT=COMMIT splits the ring of
+# an earlier commit (the table before a change); the outputs stay in build/supplysplit/.
+RING_AT ?=
+supply-split:
+	status=0; mkdir -p build; $(if $(RING_AT),git show $(RING_AT):cells/ring.sp > build/ring_$(RING_AT).sp || exit 1;) \
+	for c in typ slow fast; do $(PY) -m tilehop.supplysplit --corner $$c $(if $(RING_AT),--ring build/ring_$(RING_AT).sp) \
+	  --out build/supplysplit/$(or $(RING_AT),now)-$$c > build/supplysplit-$(or $(RING_AT),now)-$$c.out || status=1; \
+	  cat build/supplysplit-$(or $(RING_AT),now)-$$c.out; done; exit $$status
 
 # The area estimate alone (bench blocks prints it as area_est_um2), with the routed logic's recorded area.
 area:

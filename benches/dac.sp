@@ -6,10 +6,6 @@ dac: static output current and supply current at one code, trim and band
 .param code = 2
 .param trim = 32
 .param band = 15
-* summing-node load: fins of the ring's diode-connected nmos_lvt stack (56), fed also by the V2I and
-* compensation current iv2i (the summing node sits at about 0.42 V at 6 GHz; iv2i sets it over 0.37-0.47 V)
-.param nfin_load = 56
-.param iv2i = 330u
 .param ibias = 10u
 * use_bias = 1: the bias cell (cells/bias.sp) sinks ibp instead of the bench's 10 uA (on the bench supply)
 .param use_bias = 1
@@ -81,12 +77,11 @@ Nib ib ib 0 0 nmos_lvt nfin=8
 
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
-* summing node: 0 V meter, then the diode-connected load fed also by the V2I's 400 uA
+* summing node: 0 V meter, then the ring's DAC diode (NSUMs and NSUMd of cells/ring.sp: a self-cascode of
+* 48 fins lvt under 192 fins slvt), which carries the DAC's current alone
 Vmeas idac sum 0
-Iv2i 0 sum {iv2i}
-* the ring's summing diode: a stack of two nmos_lvt devices (as NSUMa/NSUMb of cells/ring.sp)
-Nloada sum sum lm 0 nmos_lvt nfin={nfin_load}
-Nloadb lm sum 0 0 nmos_lvt nfin={nfin_load}
+Nloadd sum sum lm 0 nmos_slvt nfin=192
+Nloads lm sum 0 0 nmos_lvt nfin=48
 Cw_lm lm 0 0.15f
 
 .control

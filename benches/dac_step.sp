@@ -4,8 +4,6 @@ dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim,
 
 .param trim = 32
 .param band = 15
-.param nfin_load = 56
-.param iv2i = 330u
 .param ibias = 10u
 * the ld pulse that loads code 2 (the first pulse at 0.1 ns loads code 0)
 .param tld = 1.2n
@@ -68,11 +66,11 @@ Rld lds ld 500
 Ibp ibp 0 {ibias}
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
+* summing node: 0 V meter, then the ring's DAC diode (NSUMs and NSUMd of cells/ring.sp: a self-cascode of
+* 48 fins lvt under 192 fins slvt), which carries the DAC's current alone
 Vmeas idac sum 0
-Iv2i 0 sum {iv2i}
-* the ring's summing diode: a stack of two nmos_lvt devices (as NSUMa/NSUMb of cells/ring.sp)
-Nloada sum sum lm 0 nmos_lvt nfin={nfin_load}
-Nloadb lm sum 0 0 nmos_lvt nfin={nfin_load}
+Nloadd sum sum lm 0 nmos_slvt nfin=192
+Nloads lm sum 0 0 nmos_lvt nfin=48
 Cw_lm lm 0 0.15f
 
 .control

@@ -2,7 +2,8 @@
 * The ring and the divider chain stand as a phase integrator fitted to this corner's ring bench (the settling form
 * that the specification allows where the whole transistor loop would take too long): frequency
 *   f = f0 + k1 (vctrl - v0) + k2 (vctrl - v0)^2 + ki idac
-* with idac the DAC's current into the ring's summing node, which stands as that node's voltage vsum.
+* with idac the DAC's current into the ring's DAC diode (its two devices stand in the deck, so the DAC's output
+* sits at the voltage that its own current gives, as in the ring).
 * Everything else is the IP's own cells. The loop starts with pre high (vctrl and the integrating node tied to vpre,
 * PFD reset), pre falls before the first reference edge, and the divider starts with a phase error.
 * A hop: from divider cycle khop on, the divider divides by n1 instead of n0, and the DAC's code sources move from
@@ -42,7 +43,6 @@
 .param k1 = 5e9
 .param k2 = 0
 .param ki = 1e13
-.param vsum = 0.4
 .param cvc = 2f
 
 * supply of the IP's blocks (its current is the blocks' power in this run)
@@ -101,11 +101,16 @@ Xcp up upb dn dnb vctrl ibn vdd 0 cp
 Xlf vctrl pre vpre 0 lf
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
-* behavioural ring, fitted: vctrl sees the V2I's gate, idac the summing node's voltage; ib is sunk by a copy of the
-* ring's input diode so the bias cell carries its real load
+* behavioural ring, fitted: vctrl sees the V2I's gate; idac the ring's DAC diode (NSUMs, NSUMd of cells/ring.sp)
+* through a 0 V meter; ib is sunk by a copy of the ring's ib diode (NIBs, NIBd) so the bias cell carries its real load
 Cvc vctrl 0 {cvc}
-Vsum idac 0 {vsum}
-Nibd ib ib 0 0 nmos_lvt nfin=2
+Vsum idac sumd 0
+Nsumd sumd sumd summ 0 nmos_slvt nfin=192
+Nsums summ sumd 0 0 nmos_lvt nfin=48
+Cw_summ summ 0 0.15f
+Nibd ib ib ibm 0 nmos_slvt nfin=32
+Nibs ibm ib 0 0 nmos_lvt nfin=4
+Cw_ibm ibm 0 0.15f
 Bfq fq 0 V = (f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)*(v(vctrl)-v0) + ki*i(Vsum))*1e-9
 * behavioural divider chain: its phase in divider cycles; n1 from cycle khop on
 Bphd 0 phd I = v(fq)/(v(phd) >= khop ? n1 : n0)

@@ -2,8 +2,8 @@ noise_sum bench: noise of the ring's starving current from its bias path (.noise
 * The bias cell feeds the ring's V2I (ib) and the DAC (ibp); the DAC, at code 2 and mid trim in the ring's band,
 * sources its current into the ring's summing node; vctrl is held by a DC source (the loop's own sources, charge
 * pump and filter, are benches/noise_cp.sp's), and the ring's stage nodes are held at one instant's voltages (the
-* stages' own noise is benches/noise_ring.sp's). The output is the summing-node current that would move the ring's
-* frequency as the noise does: half the NMOS starvers' gate (idac) and half the PMOS starvers' gate (vbp), each
+* stages' own noise is benches/noise_ring.sp's). The output is the current into idac that would move the ring's
+* frequency as the noise does: the rail source's gate (vbp, the summing node, which alone sets the rail's current)
 * divided by its DC transresistance from a test current into idac (measured here from two operating points), so a
 * current into idac reads as itself. The contribution of every device is written out (noise_sum.raw) and grouped
 * by block in tilehop.rj. Small-signal noise at the operating point: what is built on it is an estimate.
@@ -111,9 +111,8 @@ Vh3 xring.n3 0 {v3}
 
 * the test source into the summing node: 0 A at the noise run's operating point, the noise's input reference
 Itest 0 idac dc 0 ac 1
-* output: gn v(idac) + gp v(vbp), the gains set in the control block
-Eon on 0 idac 0 1
-Eout out on xring.vbp 0 1
+* output: gp v(vbp), the gain set in the control block
+Eout out 0 xring.vbp 0 1
 
 * the register's slave nodes held at the code's levels: an operating point has no ld edge to load the register (a
 * nodeset did not hold the latches), and its keepers are 1-fin devices that the sources overrule
@@ -123,6 +122,9 @@ Vgi2 xdac.gi2 0 {vdd*(1-c2v)}
 Vgi3 xdac.gi3 0 {vdd*(1-c3v)}
 
 .control
+* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
+* the current-fed ring at some seeds and corners), ngspice finds it by a 3 ns transient of its own (optran)
+optran 1 1 1 10p 3n 0
 set filetype=ascii
 op
 let vn0 = v(idac)
@@ -136,13 +138,9 @@ set vn0v = "$&vn0"
 set vp0v = "$&vp0"
 alter itest dc = $&itest
 op
-let hn = (v(idac) - $vn0v)/itest
 let hp = (v(xring.vbp) - $vp0v)/itest
-echo "hn_ohm = $&hn"
 echo "hp_ohm = $&hp"
-let gn = 0.5/hn
-let gp = 0.5/hp
-alter eon gain = $&gn
+let gp = 1/hp
 alter eout gain = $&gp
 alter itest dc = 0
 noise v(out) itest dec $&npd $&fstart $&fstop 1

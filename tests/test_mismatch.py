@@ -178,9 +178,14 @@ def test_ring_curve_rejects_bad_input():
 
 
 def test_needed_range_holds_both_hops():
-    lo, hi = mm.needed_range(10e12, (0.0, 4.4e9), 80e-6)
-    a, b = 10e-6, 60e-6                                               # 4.5 and 5.0 GHz
-    assert lo < b - 80e-6 and hi > a + 80e-6
+    lo, hi = mm.needed_range(10e12, (0.0, 3.9e9), 80e-6)
+    a, b = 60e-6, 110e-6                                              # 4.5 and 5.0 GHz
+    assert 0 <= lo < b - 80e-6 and hi > a + 80e-6
+
+
+def test_needed_range_asks_no_negative_current():
+    lo, hi = mm.needed_range(10e12, (0.0, 4.4e9), 80e-6)             # 4.5 GHz at 10 uA: the down hop runs below 0 A
+    assert lo == 0.0 and hi > 10e-6 + 80e-6
     with pytest.raises(mm.MismatchError):
         mm.needed_range(-1e12, (0.0, 4.4e9), 80e-6)
 

@@ -31,7 +31,7 @@ def settle_run(c, label, fit, band, code_a, code_b, n0, n1, vcinit, tpre, tstop,
                phd0=-0.6, tref0=2e-9):
     """One run of benches/loop_settle.sp; returns its waveforms."""
     params = settle_params(fit, band, code_a, code_b, TRIM_MID, n0, n1, vcinit=vcinit, tpre=tpre, tstop=tstop,
-                           khop=float(khop), tcode=tcode, phd0=phd0, tref0=tref0, vsum=fit["vsum"])
+                           khop=float(khop), tcode=tcode, phd0=phd0, tref0=tref0)
     _, folder = c.run("loop_settle.sp", label, **params)
     return read_settle(folder)
 

@@ -43,7 +43,7 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, spice
-from tilehop.bench import finish
+from tilehop.bench import finish, window
 
 SIGMA_V = 0.015
 SEEDS = tuple(range(1, 9))
@@ -235,7 +235,8 @@ RING_RUNS = 3
 SLOW_GUESS = 3.0e9         # Hz: where the band search could not measure the ring (fewer than 3 edges in 0.56 ns)
 KI_GUESS = 8e12            # Hz/A: the ring's gain per ampere near the pair at typ (design review, finding L2)
 SEARCH_SETTLE = 0.6e-9     # band search: start-up, then one plateau measured from 30 % on
-SEARCH_PLATEAU = 0.8e-9
+SEARCH_PLATEAU = 1.2e-9     # 0.84 ns measured: three edges at 3.6 GHz and above, whatever the start-up's phase (0.8 ns
+                            # held two edges of a 4.85 GHz ring of the current-fed kind and misplaced the band)
 CODE0_TRIMS = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # code 0 carries only the off switches' leakage (nA at typ)
 
 
@@ -323,9 +324,10 @@ def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE
               "Nlp1 l1 osc vdda vdda pmos_lvt nfin=4", "Nln1 l1 osc 0 0 nmos_lvt nfin=4",
               "Nlp2 l2 osc vdda vdda pmos_lvt nfin=4", "Nln2 l2 osc 0 0 nmos_lvt nfin=4",
               "Cl1 l1 0 0.5f", "Cl2 l2 0 0.5f", "Cosc osc 0 1f",
-              "* kick the ring off its metastable point",
-              ".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0",
-              ".control", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata ring.txt v(osc) v(idac)",
+              "* kick the ring off its metastable point: n1 held at 0.15 vdd at the start",
+              ".ic v(xring.n1)={0.15*vdd}",
+              ".control", "* the operating point: where Newton, gmin and source stepping all fail, a 3 ns transient",
+              "optran 1 1 1 10p 3n 0", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata ring.txt v(osc) v(idac)",
               "echo deck finished", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 
@@ -422,16 +424,18 @@ class RingCurve:
         return float(brentq(lambda x: float(self.spline(x)) - f, self.i[0], self.i[-1], xtol=1e-12))
 
 
-def needed_range(slope, at, step_max, margin=0.3):
+def needed_range(slope, at, step_max, margin=0.3, floor=0.0):
     """Summing-node currents (lo, hi) that hold the 4.5 and 5.0 GHz points and both hops at the largest step, for
-    a ring f(I) = at[1] + slope (I - at[0]), widened by `margin` of the span on either side."""
+    a ring f(I) = at[1] + slope (I - at[0]), widened by `margin` of the span on either side; lo no lower than floor
+    (0 A: the DAC only sources, and the ring's DAC diode carries the DAC's current alone; None: unclipped)."""
     if not (slope > 0 and math.isfinite(slope) and step_max > 0):
         raise MismatchError(f"cannot place the ring's plateaus: slope {slope}, largest step {step_max}")
     a = at[0] + (F_UP_FROM - at[1]) / slope
     b = at[0] + (F_DOWN_FROM - at[1]) / slope
     lo, hi = min(a, b - step_max), max(b, a + step_max)
     span = hi - lo
-    return lo - margin * span, hi + margin * span
+    lo = lo - margin * span
+    return (lo if floor is None else max(lo, floor)), hi + margin * span
 
 
 def hop_errors(curve, steps):
@@ -514,6 +518,20 @@ def _centre(c):
     return c.vdd / 2  # the window (0.20 V to vdd - 0.20 V) centre, as tilehop.bench.find_band
 
 
+# The ring's curve against the DAC's current is taken this far below the window centre. The DAC only sources, and
+# the ring's DAC diode carries the DAC's current alone, so the curve starts at 0 A; at the centre the band's ring runs
+# within half a band of 4.5 GHz with no DAC current, and the down hop from 5.0 GHz at the largest step (trim 63) would
+# need less than none (up to twice the step at slow, where the step at mid trim is largest against the ring's Hz per
+# ampere). 120 mV below (still inside the window at every corner), the ring runs 20 to 30 % slower (Kvco / f 1.8 to
+# 2.6 per V over the corners), so both channels and both hops at every trim lie at positive currents: the offset
+# stands for the control voltage that the loop holds, as the V2I's current did in the first ring. The ring's
+# frequency is nearly linear in its rail current (typ, band 8: 0.82 and 0.77 GHz/mA over the window's two halves),
+# so its Hz per ampere at the DAC's input moves by a few percent for the offset.
+CURVE_BELOW = 0.12
+CURVE_SLOWER = 0.72        # the first ring run's guess of its frequency at 0 A against the band search's (typ: 2.3 / V)
+KVCO_PER_V = 2.3           # the guess of Kvco / f (per V) until a ring run at 0 A measures it
+
+
 def band_search(c, tag, netlist, f_target=F_UP_FROM):
     """tilehop.bench.find_band on this seed's ring: bisection on the band code at the window centre, then the band
     whose frequency there lies nearest f_target in log. A ring with fewer than 3 rising edges in the measuring
@@ -563,12 +581,13 @@ def dac_steps(c, tag, netlist, band, vsum):
     return steps, i0
 
 
-def ring_curve(c, tag, netlist, band, lo, hi, label="ring"):
-    """One ring run at the window centre of `band` with the summing-node current stepped over RING_PLATEAUS
-    plateaus from lo to hi (A): the RingCurve and v(idac) on each plateau."""
+def ring_curve(c, tag, netlist, band, lo, hi, label="ring", vc=None):
+    """One ring run of `band` at vctrl vc (default CURVE_BELOW under the window centre) with the summing-node current
+    stepped over RING_PLATEAUS plateaus from lo to hi (A): the RingCurve and v(idac) on each plateau."""
     currents = list(np.linspace(lo, hi, RING_PLATEAUS))
     # start-up at one spacing below the first plateau, so that every plateau follows an equal step
-    text, starts = ring_sweep_deck(band, _centre(c), currents, before=2 * currents[0] - currents[1])
+    text, starts = ring_sweep_deck(band, _centre(c) - CURVE_BELOW if vc is None else vc, currents,
+                                   before=max(2 * currents[0] - currents[1], 0.0))
     folder = _run(c, f"{tag}_{label}_b{band}", text, netlist)
     t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
     freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
@@ -588,19 +607,35 @@ def _without_slow_start(currents, freqs, vsum, where):
     return RingCurve(list(currents)[first:], freqs[first:]), np.asarray(vsum)[first:]
 
 
-def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
-    """Everything of one seed: band search, ring run, DAC run; returns its tables and figures. cells: the top cells
-    that draw (default all: the rows' case)."""
-    tag = f"seed{seed}" if sigma > 0 else "nominal"
-    netlist, draws = seeded_netlist(text, seed, sigma, cells=cells)
-    (Path(c.folder) / "mismatch").mkdir(parents=True, exist_ok=True)
-    band, f_c, _ = band_search(c, tag, netlist)
+def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
+    """The ring runs and the DAC run of one band, placed so that the ring's curve holds the 4.5 and 5.0 GHz points and
+    both hops at every trim: {curve, pair (currents at 4.5 and 5.0 GHz), v_hop (the summing node there), steps and
+    i0 (the DAC's, A), up and down (gain errors a trim), runs, vctrl_curve}. f_c: the band's frequency at the window
+    centre (0 where too slow to measure); fail: the error raised where the runs do not hold the pair."""
     # first ring run: placed from the band's centre frequency and a gain of KI_GUESS, for steps of up to 1.6 times
     # the design's step (500 MHz at KI_GUESS); the DAC run then holds the summing node at the ring's voltage at the
     # pair; further ring runs (placed from the last one) only where the DAC's steps run past the first one's plateaus
-    # (a ring too slow to measure at the centre of band 15 starts from SLOW_GUESS)
-    curve, vsum = ring_curve(c, tag, netlist, band, *needed_range(KI_GUESS, (0.0, f_c or SLOW_GUESS),
-                                                                  1.6 * F_STEP / KI_GUESS), label="ring1")
+    # (a ring too slow to measure at the centre of band 15 starts from SLOW_GUESS). Where a run would need less than
+    # 0 A (a seed whose ring runs fast for its band), the next one is taken at a lower vctrl, down to the window's
+    # bottom, by the current it lacked times the ring's Hz per ampere over its Kvco (from the band search's frequency
+    # at the centre and the last run's at 0 A)
+    centre, bottom = _centre(c), window(c)[0]
+    at_vc = {"vc": max(centre - CURVE_BELOW, bottom), "kvco": KVCO_PER_V * (f_c or SLOW_GUESS)}
+
+    def run(label, slope, at, step_max):
+        lo, hi = needed_range(slope, at, step_max, floor=None)
+        if lo < 0 and at_vc["vc"] > bottom:
+            dv = min(at_vc["vc"] - bottom, 1.2 * -lo * slope / at_vc["kvco"])
+            at_vc["vc"] -= dv
+            # the curve moves up in current by about dv Kvco / slope; it starts at 0 A (Kvco falls towards the
+            # window's bottom, where the V2I turns off, so the move can be less)
+            lo, hi = 0.0, hi + dv * at_vc["kvco"] / slope
+        curve, vsum = ring_curve(c, tag, netlist, band, max(lo, 0.0), hi, label=label, vc=at_vc["vc"])
+        if f_c and curve.i[0] == 0.0 and curve.f[0] < f_c:
+            at_vc["kvco"] = (f_c - curve.f[0]) / (centre - at_vc["vc"])
+        return curve, vsum
+
+    curve, vsum = run("ring1", KI_GUESS, (0.0, CURVE_SLOWER * (f_c or SLOW_GUESS)), 1.6 * F_STEP / KI_GUESS)
     slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
     runs = 1
     while True:
@@ -609,28 +644,38 @@ def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
             break
         except MismatchError as error:
             if runs >= RING_RUNS:
-                raise MismatchError(f"{tag}: {runs} ring runs did not hold 4.5 and 5.0 GHz in band {band}: "
-                                    f"{error}") from None
+                raise fail(f"{tag}: {runs} ring runs did not hold 4.5 and 5.0 GHz in band {band}: {error}") from None
         runs += 1
-        curve, vsum = ring_curve(c, tag, netlist, band, *needed_range(slope, at, 1.6 * F_STEP / slope),
-                                 label=f"ring{runs}")
+        curve, vsum = run(f"ring{runs}", slope, at, 1.6 * F_STEP / slope)
         slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
     v_hop = float(np.interp(pair, curve.i, vsum).mean())
     steps, i0 = dac_steps(c, tag, netlist, band, v_hop)
-    mid = steps[TRIM_MID]
     while True:
         try:
             up, down = hop_errors(curve, steps)
             break
         except MismatchError as error:
             if runs >= 2 * RING_RUNS:
-                raise MismatchError(f"{tag}: {runs} ring runs did not hold both hops in band {band}: "
-                                    f"{error}") from None
+                raise fail(f"{tag}: {runs} ring runs did not hold both hops in band {band}: {error}") from None
         runs += 1
-        curve, _ = ring_curve(c, tag, netlist, band, *needed_range(slope, at, steps.max()), label=f"ring{runs}")
+        curve, _ = run(f"ring{runs}", slope, at, steps.max())
         slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
+    return {"curve": curve, "pair": pair, "v_hop": v_hop, "steps": steps, "i0": i0, "up": up, "down": down,
+            "runs": runs, "vctrl_curve": at_vc["vc"]}
+
+
+def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
+    """Everything of one seed: band search, ring run, DAC run; returns its tables and figures. cells: the top cells
+    that draw (default all: the rows' case)."""
+    tag = f"seed{seed}" if sigma > 0 else "nominal"
+    netlist, draws = seeded_netlist(text, seed, sigma, cells=cells)
+    (Path(c.folder) / "mismatch").mkdir(parents=True, exist_ok=True)
+    band, f_c, _ = band_search(c, tag, netlist)
+    m = pair_curve(c, tag, netlist, band, f_c)
+    up, down, curve, mid, i0 = m["up"], m["down"], m["curve"], m["steps"][TRIM_MID], m["i0"]
     fig = seed_figures(up, down)
-    fig.update({"seed": seed if sigma > 0 else 0, "band": band, "f_centre": f_c, "vsum": v_hop, "ring_runs": runs,
+    fig.update({"seed": seed if sigma > 0 else 0, "band": band, "f_centre": f_c, "vsum": m["v_hop"],
+                "ring_runs": m["runs"], "vctrl_curve": m["vctrl_curve"],
                 "step_mid_ua": mid * 1e6, "i0_max_ua": float(np.max(np.abs(i0))) * 1e6,
                 "ki_ghz_per_ma": F_STEP / (curve.current_at(F_DOWN_FROM) - curve.current_at(F_UP_FROM)) / 1e12,
                 "devices": len(draws), "up_table": up, "down_table": down})
@@ -650,7 +695,7 @@ def seed_line(r):
             f"{r['up'] * 100:+.2f}, down {r['down'] * 100:+.2f}); band {r['band']}{where}, code-2 step at mid trim "
             f"{r['step_mid_ua']:.1f} uA, ring {r['ki_ghz_per_ma']:.2f} GHz/mA between the pair, worst trim step "
             f"{r['step_pct']:.2f} % ({r['step_at']} to {r['step_at'] + 1}), summing node {r['vsum']:.3f} V, "
-            f"{r['ring_runs']} ring run(s); trims visited "
+            f"{r['ring_runs']} ring run(s) at vctrl {r['vctrl_curve']:.3f} V; trims visited "
             f"{r['visited']}")
 
 

@@ -168,6 +168,10 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
              "ldf_step_mhz": (f_b - f_a) / 1e6, "ldf_f_ghz": f_a / 1e9, "ki_fit_ghz_per_ma": fit["ki"] / 1e12,
              "ki_dac_ghz_per_ma": ring_fit["ki"] / 1e12,
              "dac_code2_t32_ua": dac[(2, TRIM_MID)] * 1e6}
+    # the trim's reach (review L12): the code-2 step at trims 0 and 63 against mid trim's, in the band of the pair
+    step = {t: dac[(2, t)] - dac[(0, t)] for t in DAC_TRIMS}
+    extra["trim_reach_low"] = step[0] / step[TRIM_MID]
+    extra["trim_reach_high"] = step[63] / step[TRIM_MID]
     # the trims calibration visits on this table, measured and added (one round)
     visited = sorted(set(calibrate(p, band)[1]) - set(p.dac_trims))
     if visited:
@@ -383,7 +387,7 @@ def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-
 
 def freq_step_run(c, fit, band, vc, n, t_fstep, t_stop):
     params = settle_params(fit, band, 0, 0, TRIM_MID, n, n, vcinit=vc, tpre=1e-12, tstop=t_stop, khop=1e9,
-                           tcode=1.0, phd0=-(2e-9 + 10e-12) * FREF, tref0=2e-9, vsum=fit["vsum"], fstep=FSTEP,
+                           tcode=1.0, phd0=-(2e-9 + 10e-12) * FREF, tref0=2e-9, fstep=FSTEP,
                            tfstep=t_fstep)
     _, folder = c.run("loop_settle.sp", "freq_step", **params)
     return read_settle(folder)

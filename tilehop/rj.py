@@ -354,21 +354,22 @@ N_INSTANTS = 8         # instants of the cycle at which the ring's noise is take
 NOISE_PTS = 5          # .noise points a decade
 F_WHITE_RING = F_LOCK  # the ring's white floor: its stage noise at the carrier
 F_WHITE_CP = 1e9       # the charge pump's white floor
-RING_OWN = r"^n\.xring\.(nps|npi|nni|nns|nsw|nr1p|nr1n)[123]"
+# the stages and the rail source: its noise current enters the stage nodes through the conducting PMOS, as the
+# rail current does (noise_ring holds the stage nodes, so it reaches them there)
+RING_OWN = r"^n\.xring\.((npi|nni|nsw|nr1p|nr1n)[123]|nrs[sd]$)"
 # the bias path at the summing node (benches/noise_sum.sp) and the loop's sources at vctrl (benches/noise_cp.sp)
 SUM_GROUPS = {
-    "v2i": r"^[nr]\.xring\.(nib|rf|nt1|nt2|rdeg|np1|np2|npd|npr|npm|ntpb|nptd|rfp|npfix|ntp1|ntp2|rdegp|"
-           r"nq1|nq2|nqd)$",
-    # the V2I's reference, vdd / 2 from two resistors (no buffer): it stands for a reference buffer
-    "vref": r"^r\.xring\.(rr1|rr2)$",
-    "summing": r"^n\.xring\.(nsuma|nsumb|nmpa|nmpb|npba|npbb|ncompa|ncompb)$",
+    "v2i": r"^[nr]\.xring\.(nv|rv)$",
+    # the fixed current: the ring's ib diode, its filter resistor and the copies into vbp
+    "fixed": r"^[nr]\.xring\.(nibs|nibd|rf|nfxs|nfxd)$",
+    "summing": r"^n\.xring\.(nsums|nsumd|ndcs|ndcd|npbs|npbd)$",
     "dac_out": r"^[nr]\.xdac\.([nr]o\d|nf\d|nck|ndump)",
     "dac_bias": r"^[nr]\.xdac\.(?!([nr]o\d|nf\d|nck|ndump))",
     "bias": r"^[nr]\.xbias\.",
 }
 CP_GROUPS = {"cp": r"^[nr]\.xcp\.", "bias": r"^[nr]\.xbias\.", "filter": r"^[nr]\.xlf\."}
 CHOPPED = ("cp", "bias")
-SOURCES = ("ring", "v2i", "vref", "summing", "dac_out", "dac_bias", "bias", "cp", "filter")
+SOURCES = ("ring", "v2i", "fixed", "summing", "dac_out", "dac_bias", "bias", "cp", "filter")
 
 
 def _band_bits(band):
@@ -473,7 +474,7 @@ def ring_noise(c, band, vc, i_dac, isf):
     for (_, phases), per_node in zip(points, runs):
         for node, (f, _, devices) in enumerate(per_node):
             own = {n: d for n, d in devices.items() if re.search(RING_OWN, n)}
-            if not any(re.search(rf"^n\.xring\.(nps|nns|npi|nni){node + 1}", n) for n in own):
+            if not any(re.search(rf"^n\.xring\.(npi|nni){node + 1}", n) for n in own):
                 raise RjError(f"node {node + 1}: its stage's devices are missing from the noise run")
             freq = f if freq is None else freq
             if f.size != freq.size or np.any(f != freq):
@@ -584,7 +585,7 @@ def figures(c):
 
 
 # ---------------------------------------------------------------- the plot
-LABELS = {"ring": "ring stages", "v2i": "V2I", "vref": "V2I reference (vdd/2)", "summing": "summing mirror",
+LABELS = {"ring": "ring stages", "v2i": "V2I", "fixed": "fixed current (ib copy)", "summing": "summing mirror",
           "dac_out": "DAC output", "dac_bias": "DAC bias line", "bias": "bias cell", "cp": "charge pump",
           "filter": "filter resistor"}
 

@@ -214,34 +214,8 @@ def held_measure(c, netlist, band, trim, tag="held"):
     tilehop.mismatch.measure_seed."""
     F = mismatch
     f_c, _ = centre_frequency(c, tag, netlist, band)
-    curve, vsum = F.ring_curve(c, tag, netlist, band, *F.needed_range(F.KI_GUESS, (0.0, f_c or F.SLOW_GUESS),
-                                                                      1.6 * F.F_STEP / F.KI_GUESS), label="ring1")
-    slope, at = curve.end_slope(F.F_UP_FROM, F.F_DOWN_FROM)
-    runs = 1
-    while True:
-        try:
-            pair = [curve.current_at(F.F_UP_FROM), curve.current_at(F.F_DOWN_FROM)]
-            break
-        except F.MismatchError as error:
-            if runs >= F.RING_RUNS:
-                raise WarmError(f"{tag}: {runs} ring runs did not hold 4.5 and 5.0 GHz in band {band}: "
-                                f"{error}") from None
-        runs += 1
-        curve, vsum = F.ring_curve(c, tag, netlist, band, *F.needed_range(slope, at, 1.6 * F.F_STEP / slope),
-                                   label=f"ring{runs}")
-        slope, at = curve.end_slope(F.F_UP_FROM, F.F_DOWN_FROM)
-    v_hop = float(np.interp(pair, curve.i, vsum).mean())
-    steps, i0 = F.dac_steps(c, tag, netlist, band, v_hop)
-    while True:
-        try:
-            up, down = F.hop_errors(curve, steps)
-            break
-        except F.MismatchError as error:
-            if runs >= 2 * F.RING_RUNS:
-                raise WarmError(f"{tag}: {runs} ring runs did not hold both hops in band {band}: {error}") from None
-        runs += 1
-        curve, _ = F.ring_curve(c, tag, netlist, band, *F.needed_range(slope, at, steps.max()), label=f"ring{runs}")
-        slope, at = curve.end_slope(F.F_UP_FROM, F.F_DOWN_FROM)
+    m = F.pair_curve(c, tag, netlist, band, f_c, fail=WarmError)
+    up, down, steps, i0, pair, v_hop, runs = m["up"], m["down"], m["steps"], m["i0"], m["pair"], m["v_hop"], m["runs"]
     e_up, e_down, held = held_errors(up, down, trim)
     again = F.seed_figures(up, down)
     # vctrl of both channels with the held trim's DAC currents at the summing node

@@ -4,7 +4,9 @@ tilehop is per-tile clock-generator IP for the compute tiles of an accelerator: 
 that makes 3.0 to 6.0 GHz in 500 MHz channels from a 250 MHz reference (N = 12 to 24, even), on the ASAP7
 predictive 7 nm kit at 0.7 V ± 5 %, -40 to 125 °C. It hops one channel in well under 200 ns by two-point
 control: at the same divider edge the programmable counter takes its new ratio and a current DAC steps the
-ring oscillator's starving current by the new channel's share, so the loop has almost nothing left to correct.
+ring oscillator's rail current by the new channel's share, so the loop has almost nothing left to correct. The
+ring's stages run between ground and a virtual rail fed by a cascoded copy of its summing current, so its frequency
+hardly follows the supply.
 Every analog block is a hand-written transistor subcircuit; the loop is closed and locked on them in ngspice.
 
 ## Block diagram
@@ -13,16 +15,16 @@ Every analog block is a hand-written transistor subcircuit; the loop is closed a
            pre            pre                                   b[3:0]
             |              |                                      |
  ref -->+-------+ up,dn +----+ vctrl +----+        +----------------------+ osc +------+
- 250MHz | PFD   |------>| CP |--+--->| LF |  vctrl>| RING: V2I + summing  |--+->| OBUF |--> out
-    +-->| early |       +----+  |    +----+  idac->| mirror, vdd comp,    |  |  +------+  10 fF
-    |   +-------+                \________________^ | 3 starved stages,  |  |
-    | fb    | early -> logic                        | 16 cap bands       |  |
+ 250MHz | PFD   |------>| CP |--+--->| LF |  vctrl>| RING: V2I to vss,    |--+->| OBUF |--> out
+    +-->| early |       +----+  |    +----+  idac->| summing node, rail  |  |  +------+  10 fF
+    |   +-------+                \________________^ | source, 3 current-  |  |
+    | fb    | early -> logic                        | fed stages, 16 bands|  |
     |   +---------+ ld   +-------+                  +----------------------+  |
     +---| COUNTER |<-----| PRESC |<-------------------------------------------+
    hold>| P=6..12 |--ld->|  /2   |        +-----+ idac
         +---------+  |   +-------+   ld ->| DAC | c[3:0] t[5:0] b[3:0]
                      +------------------->+-----+
-   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING V2I, vpre -> LF
+   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING fixed current, vpre -> LF
    LOGIC (rtl/, SystemVerilog, clocked by ref): band, code, trim, P, pre, hold, pd; reads early, fb
 ```
 

@@ -28,8 +28,8 @@ re-measured per corner by the benches.
 | vpre | bias | lf | the window centre, vdd / 2; lf ties vctrl to it while pre is high |
 | ibn | bias | cp | bias sources 10 µA into a diode-connected NMOS inside cp |
 | ibp | bias | dac | bias sinks 10 µA out of a diode-connected PMOS inside dac |
-| ib | bias | ring | bias sources 20 µA into a diode-connected NMOS inside ring (V2I tail reference) |
-| idac | dac | ring | the DAC sources its current into the ring's summing node, a diode-connected NMOS (about 0.3 to 0.45 V) |
+| ib | bias | ring | bias sources 20 µA into a self-cascode NMOS diode inside ring; six copies of it are the ring's fixed current (120 µA) |
+| idac | dac | ring | the DAC sources its current into the ring's DAC diode, a self-cascode NMOS that carries the DAC's current alone (0.23 to 0.34 V over codes 0 to 4), five eighths of which the ring copies into its summing node |
 | osc | ring | presc, obuf | ring output restored to rail to rail, 3.0 to 6.0 GHz |
 | pd | logic | bias, presc | power down, active high |
 | pre | logic | pfd, lf | preset: both PFD flip-flops held reset, vctrl tied to vpre |

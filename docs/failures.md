@@ -478,3 +478,50 @@ starts the same deck). On the ring deck alone it ran 10 % faster and moved the p
 digit. Cause: not looked into further (the kit notes already record that KLU breaks .noise). Fix: none; the
 decks keep the default solver, and the sign-off's time was cut where the runs themselves repeat or are not needed
 (docs/loop.md, where the sign-off's CPU goes).
+
+## The current-fed ring (the third attempt at supply_jitter)
+
+The ring's stages between vss and a virtual rail fed by a self-cascoded PMOS copy of the summing node (cells/ring.sp,
+docs/supply.md); what failed on the way, by hand, 2026-12-21, schematic.
+
+### The rail source out of saturation at slow with lvt stages
+What failed: with lvt inverters (1440 P / 960 N fins) the rail settled at 0.42 V at 6 GHz at slow (0.665 V, 125 C),
+leaving the rail source's drain-side device 0.10 V: its output conductance gave the ring +3.7 GHz/V of supply gain
+through the summing mirror and 3.1 GHz/V in all (supply split at slow), 9.6 ps of supply jitter (row limit 12).
+Cause: the stages' threshold sets the rail, and the cascode needs the rest of the supply. Fix: slvt inverters of the
+same fins: the rail sits about 50 mV lower for the same current, the split's sum at slow fell to 0.25 GHz/V and the
+supply jitter to 5.4 ps.
+
+### The restoring inverters did not switch on a low rail
+What failed: at fast, band 15, vctrl 0.20 V the rail fell to 0.29 V and the stage nodes swung 0 to 0.305 V, but the
+restoring inverter on vdd (3 fins lvt PMOS, 12 fins lvt NMOS) swung only 0.49 to 0.74 V: osc stayed low and the ring
+deck stopped (no edges). Cause: at -40 C and 0.735 V the PMOS, with 0.43 V of Vsg at the input's high level, beat
+the NMOS at 0.305 V of Vgs. Fix: 2 fins rvt PMOS against 12 fins slvt NMOS: threshold about 0.2 V; osc rail to rail
+at every band end, corner and the two crossings at 0.665 V (rail 0.27 to 0.41 V).
+
+### The ring's kick aborted the deck at its first time point
+What failed: the ring deck at typ, band 11, vctrl 0.275 V stopped with "timestep too small; initial timepoint"
+(and once the supply-split deck at typ with every supply stepped). Cause: the decks started the ring with n2 held at
+vdd, 0.4 V above the rail: the stage's PMOS conducted backwards into the rail at the first step. Fix: every deck
+holds n1 low alone at the start; the other stage nodes start where the operating point puts them.
+
+### The mismatch bench asked the DAC's input for negative current
+What failed: bench twopoint at typ stopped: "ring curve: current 49.5/-14.2 uA outside the plateaus". Cause: the
+ring curve was taken at the window centre with the DAC's current added; in the first ring the V2I's 370 uA flowed
+through the same diode, so a current below the DAC's own stood for a lower vctrl, but the current-fed ring's DAC diode
+carries the DAC's current alone, and the down hop at trim 63 needs less than none there. Fix: the curve is taken
+120 mV below the window centre (tilehop.mismatch.CURVE_BELOW: 20 to 30 % slower), where both channels and both
+hops at every trim lie at positive currents, and no range asks for less than 0 A.
+
+### The mismatch bench's band search misplaced the band
+What failed: bench twopoint at typ chose band 11 for 4.5 GHz where band 9 holds it (4.49 GHz at the centre). Cause:
+the search measured 0.56 ns of a 0.8 ns plateau, and the 4.85 GHz ring of band 10 put two rising edges in it after
+its start-up, which read as "too slow to measure" (0 Hz), so the bisection went above. Fix: a 1.2 ns plateau
+(0.84 ns measured: three edges at 3.6 GHz and above whatever the start's phase).
+
+### A capacitor on vbp did not take out the supply gain's quadrature part (not adopted)
+What failed: 0.5 pF from vbp to vdd, meant to make the rail source's gate follow the supply at 100 MHz, moved the
+ripple's quadrature gain at slow from -1.67 to -1.51 GHz/V and its supply jitter from 9.64 to 9.88 ps, and slowed the
+DAC's step: ld to the ring's frequency step 448 ps against 293 ps (slow). Cause: the quadrature part does not come
+from vbp lagging the supply (it leads the ripple, a capacitive path into the rail, about half of it through the
+rail source's drain-side device). Fix: none needed for the row (5.4 ps at slow with slvt stages); not adopted.

@@ -27,15 +27,16 @@ this corner's transistor benches.
    samples overlay within a few percent (build/rj/typ/rj.json).
 3. **The ring's noise** (`benches/noise_ring.sp`): at 8 instants of the last cycle before the first kick, the three
    stage nodes are held by DC sources at that instant's voltages and .noise gives the short-circuit noise current
-   into each (24 phases over the cycle); the stage devices' contributions (starvers, inverters, band switches,
-   restoring inverters) are taken by name. The white density S_w is the density at 6 GHz, the flicker excess S_f(f)
+   into each (24 phases over the cycle); the stage devices' contributions (inverters, band switches, restoring
+   inverters, and the rail source, whose noise current reaches the nodes through the conducting PMOS) are taken by
+   name. The white density S_w is the density at 6 GHz, the flicker excess S_f(f)
    what lies above it at the offset. Hajimiri and Lee's formula with cyclostationary sources, per node:
    S_phi(f) = [<Gamma^2 S_w> + <Gamma sqrt(S_f(f))>^2] / (qmax^2 (2 pi f)^2), times three nodes; then the loop's
    high-pass |1 / (1 + L)|^2.
 4. **The bias path at the summing node** (`benches/noise_sum.sp`): bias cell, DAC (code 2, mid trim, the band) and
-   the ring with vctrl held and its stage nodes held; the output is half the NMOS starvers' gate (idac) and half the
-   PMOS starvers' gate (vbp), each divided by its DC transresistance from a test current into idac, so a current
-   into the summing node reads as itself. The frequency moves by ki (the ring fit's Hz per ampere) times that
+   the ring with vctrl held and its stage nodes held; the output is the rail source's gate (vbp, the summing node)
+   divided by its DC transresistance from a test current into idac, so a current into the DAC's input reads as
+   itself. The frequency moves by ki (the ring fit's Hz per ampere) times that
    current: S_phi = (ki / f)^2 S_i |1 / (1 + L)|^2. These sources act on the ring's control, so the loop high-passes
    them as it does the ring's own.
 5. **The loop's sources at vctrl** (`benches/noise_cp.sp`): bias cell, charge pump with UP and DN both on, and the
@@ -53,23 +54,29 @@ this corner's transistor benches.
 
 | source (figure rj_share_..._pct) | devices | enters |
 |---|---|---|
-| ring | the three stages: starvers, inverters, band switches, restoring inverters | stage nodes (ISF) |
-| v2i | the V2I: ib diode, tail mirrors and their gate filters (Rf, Rfp, 20 kohm on 10 pF), pairs, diodes, degeneration, NPM, NPFIX, NQ2 | summing node |
-| vref | the V2I's reference, vdd/2 from Rr1 and Rr2 (40 kohm each, 5 pF to each rail) | summing node |
-| summing | the summing diode, the copy to vbp and its PMOS diode, the supply compensation | summing node (vbp at half weight) |
+| ring | the three stages: inverters, band switches, restoring inverters, and the rail source (NRSs, NRSd), whose noise current reaches the stage nodes through the conducting PMOS as the rail current does | stage nodes (ISF) |
+| v2i | the V2I: the degenerated NMOS NV and its resistor Rv | summing node vbp |
+| fixed | the fixed current: the ring's ib diode, its filter resistor Rf (20 kohm on 10 pF) and the six copies into vbp | summing node vbp |
+| summing | the DAC diode at idac, its copy into vbp, vbp's PMOS diode | summing node vbp |
 | dac_out | the DAC's output units and their resistors, steering switches, register, ld clock, dump diode | summing node |
 | dac_bias | the DAC's bias line: ibp diode and its triode device, the static filter, band and trim stages, pt diode | summing node |
 | bias | the bias cell, through the ring's ib, the DAC's ibp and the charge pump's ibn | summing node and vctrl |
 | cp | the charge pump (sources, switches, replica amplifier, dump buffer, clamp) | vctrl, reset overlap only |
 | filter | the loop filter's R1 (and the preset switches, off) | vctrl |
 
-**Reference buffer.** The IP has no reference buffer cell. What stands for one in the breakdown is the V2I's
-reference (vref above): vdd/2 from two resistors with 5 pF to each rail, whose thermal noise the V2I's reference
-pair turns into starving current. The reference clock drives the PFD's flip-flop directly; the PFD's own timing
-noise is not estimated (below).
+**Reference buffer.** The IP has no reference buffer cell, and the current-fed ring has no reference voltage: its
+V2I is referred to vss. The first ring's V2I reference (vdd/2 from two resistors with 5 pF to each rail, the source
+"vref" in the figures of the first ring below) stood for one. The reference clock drives the PFD's flip-flop
+directly; the PFD's own timing noise is not estimated (below).
 
-## Figures
+The output of the summing path's noise run (benches/noise_sum.sp) is vbp, the rail source's gate, divided by its
+transresistance from a test current into idac, so a current into idac reads as itself and a source at vbp is
+weighted by the ring's Hz per ampere there.
 
+## Figures of the first ring
+
+The first ring's estimate (starved stages, a V2I of two pairs on a vdd/2 reference), kept for the record; the
+current-fed ring's figures are in the README's results table (the CI run it names) and in the last section below.
 Estimate (ISF and .noise, schematic benches; loop transfer: model), `python3 -m tilehop.rj --corner C --out
 build/rj/C` with TILEHOP_JOBS=1, 2026-12-21 (typ and slow 10:14 to 10:19, fast 10:19 to 10:23 UTC), cells of
 commit 124ba42 (the same as c1b7266's).
@@ -155,9 +162,9 @@ source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json)
 - Correlation between the paths of one source: the bias cell's noise reaches the ring, the DAC and the charge pump;
   the three are added as powers.
 - Noise at the harmonics of the ring: the white floor is the stage noise at 6 GHz for every harmonic of the ISF.
-- The cycle's bias points are frozen: the stage nodes are held, the starvers' drains settle to DC.
-- The summing node's effect on frequency: quasi-static, the NMOS and PMOS starvers' gates at half weight each, ki
-  from the ring fit (an ideal 40 uA at the window centre).
+- The cycle's bias points are frozen: the stage nodes are held, the rail and the rail source's drain settle to DC.
+- The summing node's effect on frequency: quasi-static, through vbp alone (the rail source's gate), ki from the
+  ring fit (an ideal 40 uA at the window centre).
 - The loop: the continuous-time equivalent (no sampling, no reset pulse in L).
 - The ISF is taken at one amplitude of kick (2 fC); its linearity in the charge was not checked.
 

@@ -1,0 +1,67 @@
+# tilehop: the ring's supply paths
+
+Where the ring's frequency follows vdd, path by path, before and after the current-fed ring (cells/ring.sp). The
+budget (the plan's loop budget): peak-to-peak time interval error = K x 5 mV / (pi x fm x f0), 2.65 ps per GHz/V at
+100 MHz, so row supply_jitter (12 ps) needs |K| at most 4.5 GHz/V; the plan asks |K| at most 3 GHz/V at every
+corner.
+
+## How the split is taken
+
+`make supply-split` (tilehop.supplysplit, outside CI): the bias cell, the DAC (code 2, mid trim) and the ring with
+its loads (prescaler and output buffer with 10 fF), vctrl held by a DC source through 1 kohm, every supply quiet.
+The ring's subcircuit is rewritten with one supply port a group of devices; each group's supply (and the DAC's, the
+bias cell's and the loads' whole supplies) is stepped by 10 mV alone, from the control voltage that puts this deck
+at 6 GHz in the band whose window centre lies nearest 6 GHz, and the output's frequency change over the step is that
+path's supply gain. "Sum" adds the paths; "all" steps every supply together (the two agree where the paths add).
+A PMOS mirror's diode and its copies share their source node, so they are one group ("summing"): stepping the
+diode's supply alone moves every copy by the step times its gm (-70 GHz/V, and +74 GHz/V for the copies alone, at
+typ), which is the mirror's offset and not a path of the supply. The split is static; the ripple's own figure at
+100 MHz (row supply_jitter, tilehop.supply) is beside it.
+
+Groups: v2i (the V2I with its tails or the fixed current, and ib's filter), vref (the first ring's vdd / 2
+reference), comp (the first ring's supply compensation), summing (the summing node, its mirror and the PMOS copies
+of vbp: the first ring's PMOS starvers, the current-fed ring's rail source), stages (inverters, band bank,
+restoring and output inverters, band bit inverters), dac, bias, loads.
+
+## Before: the first ring (starved stages, a V2I of two pairs on a vdd / 2 divider)
+
+Supply split of the ring of commit 2d1ee00 (`python3 -m tilehop.supplysplit --ring` on that ring, schematic,
+2026-12-21), GHz/V:
+
+| corner | band, vctrl | v2i | vref | comp | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K (in phase, quadrature), TIE |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 11, 0.356 V | +5.23 | -6.18 | +1.02 | +1.33 | -0.61 | -0.12 | +0.34 | 0.00 | +1.01 | +1.08 | +1.35, 4.28 ps |
+| slow | 14, 0.332 V | +4.19 | -1.83 | +0.32 | +5.34 | -0.42 | +0.27 | +0.37 | 0.00 | +8.23 | +8.44 | +8.35, 25.6 ps |
+| fast | 9, 0.374 V | +5.27 | -9.62 | +1.85 | -2.84 | -0.28 | +0.25 | +0.43 | 0.00 | -4.95 | -4.84 | -5.22, 16.5 ps |
+
+(ripple: the CI run of commit 91625d5, in-phase K only.)
+
+Reading: at every corner the first ring is a difference of large paths of both signs. The V2I's PMOS outputs into
+the summing node add +4 to +5 GHz/V; its vdd / 2 reference takes -2 to -10 GHz/V; the compensation device was set
+against their sum at typ. At slow the starving mirror's PMOS copies, with little headroom at 0.665 V and 125 C, add
++5.3 GHz/V; at fast the reference's -9.6 GHz/V wins. The corners span 13 GHz/V, so no fixed device could cancel
+them (review L10).
+
+## After: the current-fed ring
+
+Supply split of the current-fed ring (`python3 -m tilehop.supplysplit`, schematic, 2026-12-21, the cells of this
+page's commit), GHz/V:
+
+| corner | band, vctrl | v2i | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K in phase, quadrature; TIE |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 11, 0.336 V | 0 | +0.61 | -0.28 | -0.21 | +0.25 | 0.00 | +0.37 | +0.41 | +0.87, -1.45; 5.00 ps |
+| slow | 12, 0.311 V | 0 | +0.98 | -0.77 | -0.49 | +0.72 | 0.00 | +0.43 | +0.44 | +1.06, -1.34; 5.80 ps |
+| fast | 8, 0.362 V | 0 | +0.63 | -0.11 | +0.18 | +0.24 | +0.02 | +0.96 | +0.91 | +1.08, -1.29; 4.77 ps |
+
+(ripple: bench blocks at typ by `signoff sim`, and the supply-ripple run at slow and fast by hand, 2026-12-21,
+schematic; the CI run's figures are in the README.)
+
+Reading: the V2I has no vdd terminal (a degenerated NMOS between vbp and vss, referred to vss), and there is no
+reference and no compensation device. What is left is under 1 GHz/V at every corner: the rail source's output
+conductance through the self-cascode (+0.6 to +1.0 GHz/V: the slvt stages keep the rail 0.11 V or more under the
+cascode at 0.665 V and 125 C), the stages' band switches, whose gates the band bits drive from vdd (-0.1 to -0.8:
+a higher gate lowers the switch's resistance and adds the band capacitor), the DAC's output and the bias cell's ib
+into the fixed current (each under 0.8 GHz/V). At 100 MHz a quadrature part of about -1.3 to -1.5 GHz/V leads the
+ripple (a capacitive path from the vdd-following nodes into the rail, about half of it through the rail source's
+drain-side device, docs/failures.md), so |K| is 1.7 GHz/V at every corner: 4.8 to 5.8 ps against the row's 12 ps
+and the plan's 3 GHz/V.
