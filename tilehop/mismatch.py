@@ -630,6 +630,9 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
             # the curve moves up in current by about dv Kvco / slope; it starts at 0 A (Kvco falls towards the
             # window's bottom, where the V2I turns off, so the move can be less)
             lo, hi = 0.0, hi + dv * at_vc["kvco"] / slope
+        if hi <= max(lo, 0.0):
+            raise fail(f"{tag}: band {band} runs above the pair at 0 A at vctrl {at_vc['vc']:.3f} V, the lowest "
+                       f"the window allows")
         curve, vsum = ring_curve(c, tag, netlist, band, max(lo, 0.0), hi, label=label, vc=at_vc["vc"])
         if f_c and curve.i[0] == 0.0 and curve.f[0] < f_c:
             at_vc["kvco"] = (f_c - curve.f[0]) / (centre - at_vc["vc"])
