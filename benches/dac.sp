@@ -78,10 +78,10 @@ Nib ib ib 0 0 nmos_lvt nfin=8
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 
 * summing node: 0 V meter, then the ring's DAC diode (NSUMs and NSUMd of cells/ring.sp: a self-cascode of
-* 48 fins lvt under 192 fins slvt), which carries the DAC's current alone
+* 96 fins lvt under 384 fins slvt), which carries the DAC's current alone
 Vmeas idac sum 0
-Nloadd sum sum lm 0 nmos_slvt nfin=192
-Nloads lm sum 0 0 nmos_lvt nfin=48
+Nloadd sum sum lm 0 nmos_slvt nfin=384
+Nloads lm sum 0 0 nmos_lvt nfin=96
 Cw_lm lm 0 0.15f
 
 .control

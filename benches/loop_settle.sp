@@ -105,8 +105,8 @@ Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
 * through a 0 V meter; ib is sunk by a copy of the ring's ib diode (NIBs, NIBd) so the bias cell carries its real load
 Cvc vctrl 0 {cvc}
 Vsum idac sumd 0
-Nsumd sumd sumd summ 0 nmos_slvt nfin=192
-Nsums summ sumd 0 0 nmos_lvt nfin=48
+Nsumd sumd sumd summ 0 nmos_slvt nfin=384
+Nsums summ sumd 0 0 nmos_lvt nfin=96
 Cw_summ summ 0 0.15f
 Nibd ib ib ibm 0 nmos_slvt nfin=32
 Nibs ibm ib 0 0 nmos_lvt nfin=4
