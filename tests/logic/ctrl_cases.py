@@ -318,7 +318,8 @@ async def band_none_holds(dut):
 
 
 # ---------------------------------------------------------------- a tile that warms or cools after start-up
-# The end states come from bench warmtile (schematic, transistors, corner typ, run 2026-12-21 03:40; band and
+# The end states come from bench warmtile on the first ring (schematic, transistors, corner typ, run 2026-12-21
+# 03:40; the current-fed ring's held band cannot hold the pair at the other end, so its bench gives none; band and
 # trim fixed at start-up at one end of -40 .. +125 C and held at the other end, and a fresh start-up at each end):
 #   cold_hot (started at -40 C: band 12, trim 32; read at +125 C with both held): the DAC's code-2 step 38.3 -> 92.1
 #     uA, gain error of the held trim +111 % (up) and +133 % (down): the code's frequency step in the held band

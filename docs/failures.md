@@ -502,8 +502,30 @@ at every band end, corner and the two crossings at 0.665 V (rail 0.27 to 0.41 V)
 ### The ring's kick aborted the deck at its first time point
 What failed: the ring deck at typ, band 11, vctrl 0.275 V stopped with "timestep too small; initial timepoint"
 (and once the supply-split deck at typ with every supply stepped). Cause: the decks started the ring with n2 held at
-vdd, 0.4 V above the rail: the stage's PMOS conducted backwards into the rail at the first step. Fix: every deck
-holds n1 low alone at the start; the other stage nodes start where the operating point puts them.
+vdd, 0.4 V above the rail: the stage's PMOS conducted backwards into the rail at the first step. Then, with n1 held
+at 0 V alone, the transistor top found no operating point at typ at one of its three start voltages (0.334 V; Newton,
+gmin and source stepping all failed): the held node shorted the stage that drives it and took the whole rail
+current. Fix: every deck holds n1 at 0.15 vdd alone at the start, below the stages' switching point but without
+shorting its driver; the other stage nodes start where the operating point puts them (the same top then started
+at its three voltages, the ring deck's frequencies moved by under 0.1 %).
+
+### Operating points that only a transient finds
+What failed: the mismatch bench's ring deck at fast, seed 1, band 0 (the bias cell drawn with mismatch, the
+current-fed ring) found no operating point: Newton, gmin and source stepping all failed ("trouble with node
+xbias.pdb"). Cause: not found; the bias cell's start-up and the ring's rail together, at that seed's currents.
+Fix: every deck with the ring asks ngspice for its operating point by a transient of its own where the three usual
+steps fail (`optran 1 1 1 10p 3n 0` in the control block; a deck whose point the usual steps find runs as before):
+the same deck then ran to its end.
+
+### Seeds of the mismatch loop that the ring curve cannot measure
+What failed: the mismatch loop (rows gain_error, gain_error_untrimmed) measured 6 of 8 seeds at typ, 8 at slow and
+3 at fast (by hand, 2026-12-21): at typ seed 2's band 0 runs at 4.52 GHz with no DAC current at the window's bottom,
+above the pair's 4.5 GHz; seed 5's ring stops below 56 uA of DAC current at vctrl 0.20 V (its rail current too low
+to switch the stages); at fast four seeds fail alike. Cause: the bias cell's mismatch (its currents spread 0.05 to
+3 times over the seeds, review L8) moves the ring's fixed current, six copies of ib, and so its whole band plan; the
+first ring took a negative current at its summing node, which stood for a lower vctrl, so its curve reached such
+seeds. Fix: none in this ring (the bias cell of units is the next work); the bench says which seeds it could not
+measure, and the rows are not printed where a seed is missing, so they fail as not measured (signoff/pending).
 
 ### The mismatch bench asked the DAC's input for negative current
 What failed: bench twopoint at typ stopped: "ring curve: current 49.5/-14.2 uA outside the plateaus". Cause: the
@@ -525,3 +547,19 @@ ripple's quadrature gain at slow from -1.67 to -1.51 GHz/V and its supply jitter
 DAC's step: ld to the ring's frequency step 448 ps against 293 ps (slow). Cause: the quadrature part does not come
 from vbp lagging the supply (it leads the ripple, a capacitive path into the rail, about half of it through the
 rail source's drain-side device). Fix: none needed for the row (5.4 ps at slow with slvt stages); not adopted.
+
+### The DAC's share at the summing node: the slow corner's lock against the warm tile's calibration
+What failed: the share of the DAC's current that the ring copies into its summing node sets the two-point path's
+gain at mid trim at every corner at once (the ring's Hz per ampere is nearly the same at every corner, the DAC's
+step follows the bias cell's ibp, largest at slow). Tried by hand, 2026-12-21, schematic: three quarters gave +21 /
++75 / +18 % at typ / slow / fast (bench twopoint); five eighths +1 / +46 / -12 %, and the settling run at slow then
+locked at 0.289 V, 43 mV under the preset, and was 29 ppm off at 480 ns (row lock, 20 ppm) with the model 32 % off
+the run (row model_phase_step, 20 %); five eighths with the filter's zero at fc/3.5 (R1 2.0 kohm, C1 27 pF, C2
+2.4 pF) brought the lock to 10.6 ppm but left the model 31 % off; half gave -20 / +15 / -30 % (trims 49 / 23 / 62),
+the lock at slow 18.2 ppm and the model 19.3 % off (adopted), but then the logic bench's warm-tile cases, whose
+temperature scalings were measured on the first ring, end in cal_fail after the relock (typ's mid-trim gain of 0.8
+times the cold end's 0.71 needs more than trim 63) or run out of time before the trim's end. Cause: the DAC's
+corner slope against a ring whose Hz per ampere no longer follows the corner, which the first ring's starving
+mirrors had matched; the trim's range (0.5 to 1.48 of mid) cannot centre all three corners and the warm tile's
+drift at once. Fix: the DAC that multiplies the ring's current (its gain then independent of the bias cell's
+corner), the next work; meanwhile half, with the two warm-tile cases listed as misses (signoff/pending).

@@ -33,3 +33,16 @@ results table.
 | L5 transistor run out of lock at slow, no start at fast | .ic on every counter flip-flop at its held state; start voltage solved on the transistor top to 20 ppm; count, correction, spur and power refused unless the run's open-loop stretch lies within 50 ppm | rows transistor_count, transistor_correction at every corner, reference_spur at slow | count error 0 / 0 / 0, correction 100.6 / 48.1 / 113.8 %, spur -51.4 / -53.1 / -51.5 dBc at typ / slow / fast (loop functions by hand, DAC of 21:35) |
 | L6 lock at slow | the 250 ns "pole" was the loop's own ringing at slow (damping 0.7, 2.8 MHz); settling run 480 ns; fc and phase margin printed per corner by the model | row lock at every corner; model_fc_mhz, model_pm_deg | lock 0.69 ppm typ, 4.3 ppm slow (settling runs by hand); fc 8.67 / 6.81 / 10.05 MHz, margin 61.6 / 61.8 / 60.6 degrees (model, parameters by hand) |
 | L7 sign-off time | ring deck at 50 steps a cycle (9-19 s to 4-10 s a run); the settling-form hop run left out of the loop bench (the hop row is the model's); the transistor chain beside the settling run; the DAC's fault aimed at a short bench (twopoint, about 1.5 minutes a corner); chgtol measured on one ring deck: 1e-18 2,757 time points 5.8 s, 1e-16 2,187 points 4.9 s (-0.02 % in frequency), 1e-15 1,987 points 4.6 s (-0.035 %): kept at 1e-18, since the latch decks stalled with larger values in the first loop | the whole CI's time and each bench's time a corner (docs/loop.md) | see the loop record |
+
+## Review of the loop at every corner (L10, L12, L14)
+
+The findings of that review that the current-fed ring answers. "By hand" means the project's own bench functions
+run outside the sign-off on 2026-12-21 (schematic); the sign-off run's figures are in the README's results table.
+The ring's own review (one reviewer who had no part in it, at the worst corners and crossings) is in the design
+review's third page (docs/design_review_3.rst).
+
+| finding | what was done | test | figure (run) |
+|---|---|---|---|
+| L10 the ring follows vdd through paths whose sign changes with the corner | the ring rebuilt: stages between vss and a virtual rail fed by a self-cascoded PMOS copy of the summing node vbp (a diode to vdd set by NMOS currents only); the V2I a degenerated NMOS referred to vss, with no reference voltage; no compensation device; slvt stages to keep the rail under the cascode at 0.665 V and 125 C | rows supply_jitter and supply_jitter_wire2; the supply split by path at every corner (make supply-split, docs/supply.md); the supply-noise budget (make supply-budget) | split, static: the sum of the paths +0.37 / +0.43 / +0.96 GHz/V at typ / slow / fast (first ring +1.01 / +8.23 / -4.95; by hand); ripple at 100 MHz: see the README (CI run); the budget's 10 MHz line: docs/supply-budget.md |
+| L12 too little headroom at the summing node | the DAC sources into a diode of its own (96 fins lvt under 384 fins slvt), which carries the DAC's current alone; half of it is copied into vbp | vdd - v(idac) at 0.665 V at both temperature ends (DAC bench with the ring's diode); the trim's reach (bench blocks: model_trim_reach_low, model_trim_reach_high) | vdd - v(idac) 0.33 to 0.41 V at slow, 0.34 to 0.39 V at slow and -40 C, 0.40 to 0.46 V at fast and 125 C for codes 0 to 4 at any trim; 0.21 to 0.35 V at codes 14 and 15 at trim 63 (by hand); the trim's reach: see the README (CI run) |
+| L14 the DAC's current rings point to point in the settling run | the settling run's DAC now sources into the ring's diode (its two devices in the deck) instead of an ideal voltage source | the settling run's DAC current at lock (by hand, typ, bench loop's settling run) | the point-to-point alternation after the ld edge is 0.54 uA peak to peak on 61.6 uA and gone within 2.5 ns (against 48.1 and 56.2 uA alternating for half the cycle at fast in the first ring's run); its mean equals the DAC's current to 0.01 uA. The ld-edge spike (55.2 to 68.4 uA for about 30 ps, no net charge) is physical: the register's clock and the switches' gate edges feed through their gate-drain capacitance into idac, as in the transistor DAC |
