@@ -249,6 +249,28 @@ def vctrl_for(fit, f):
     return fit["v0"] + root
 
 
+def solve_vctrl_for(f_of, v0, slope, target, tol, tries, lo, hi, what):
+    """The control voltage at which a deck runs within tol of target: f_of(v, k) is the deck's frequency at v on
+    try k; secant steps from v0 with the first slope given (Hz/V). Returns (v, f, tries); raises RuntimeError where
+    the frequency does not rise with v, a step leaves the window lo..hi, or tries runs do not converge."""
+    points = []
+    vc = v0
+    for k in range(tries):
+        f = f_of(vc, k)
+        points.append((vc, f))
+        if abs(f / target - 1) < tol:
+            return vc, f, k + 1
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if not slope > 0:
+            raise RuntimeError(f"{what}: frequency does not rise with vctrl near {vc:.4f} V ({points})")
+        vc = vc + (target - f) / slope
+        if not lo <= vc <= hi:
+            raise RuntimeError(f"{what}: {target / 1e9:g} GHz lies outside the control window ({vc:.3f} V, {points})")
+    raise RuntimeError(f"{what}: no control voltage within {tol:.1%} of {target / 1e9:g} GHz in {tries} runs: "
+                       f"{points}")
+
+
 def kvco_at(fit, v):
     """dF/dvctrl of the fit at v."""
     return fit["k1"] + 2 * fit["k2"] * (v - fit["v0"])
@@ -301,16 +323,14 @@ def per_reference_cycle(w, vdd, start):
 
 
 # ---------------------------------------------------------------- the band of the hop pair
-def find_band(c, f_target):
-    """The band whose window centre lies nearest f_target (in log frequency), by bisection on the band code as
-    band search does it; frequency rises with the code."""
-    lo, hi = window(c)
-    centre = (lo + hi) / 2
+def nearest_band(f_at, f_target):
+    """The band whose frequency f_at(band) lies nearest f_target in log, by bisection on the band code as band search
+    does it (frequency rises with the code); each band's f_at is asked once."""
     cache = {}
 
     def f(band):
         if band not in cache:
-            cache[band] = ring_f(c, band, centre)
+            cache[band] = f_at(band)
         return cache[band]
 
     low, high = 0, 15
@@ -318,6 +338,12 @@ def find_band(c, f_target):
         mid = (low + high) // 2
         low, high = (mid, high) if f(mid) <= f_target else (low, mid)
     return min((low, high), key=lambda band: abs(math.log(f(band) / f_target)))
+
+
+def find_band(c, f_target):
+    """The band whose window centre lies nearest f_target (in log frequency) on the ring deck (nearest_band)."""
+    lo, hi = window(c)
+    return nearest_band(lambda band: ring_f(c, band, (lo + hi) / 2), f_target)
 
 
 def fitted_ring(c, band):

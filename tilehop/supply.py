@@ -9,7 +9,7 @@ import numpy as np
 
 from tilehop import measure
 from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_current, find_band, fitted_ring,
-                           kvco_at, vctrl_for)
+                           kvco_at, solve_vctrl_for, vctrl_for)
 
 F_RIPPLE = 100e6       # ripple frequency of the row
 RIPPLE = 5e-3          # ripple, peak
@@ -75,23 +75,8 @@ def deck_f(c, band, vc, label):
 def solve_vctrl(c, band, vc0, slope):
     """The control voltage at which the supply deck's ring (no ripple) runs within SOLVE_TOL of 6 GHz: a secant
     search from vc0 with the first slope given (Hz/V). Returns (vc, f, tries); raises if it does not converge."""
-    points = []
-    vc = vc0
-    for k in range(SOLVE_TRIES):
-        f = deck_f(c, band, vc, f"supply_solve{k}")
-        points.append((vc, f))
-        if abs(f / F_LOCK - 1) < SOLVE_TOL:
-            return vc, f, k + 1
-        if len(points) >= 2 and points[-1][1] != points[-2][1]:
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        if not slope > 0:
-            raise RuntimeError(f"supply deck: frequency does not rise with vctrl near {vc:.4f} V ({points})")
-        vc = vc + (F_LOCK - f) / slope
-        lo, hi = 0.20, c.vdd - 0.20
-        if not lo <= vc <= hi:
-            raise RuntimeError(f"supply deck: 6 GHz lies outside the control window ({vc:.3f} V, {points})")
-    raise RuntimeError(f"supply deck: no control voltage within {SOLVE_TOL:.1%} of 6 GHz in {SOLVE_TRIES} runs: "
-                       f"{points}")
+    return solve_vctrl_for(lambda vc, k: deck_f(c, band, vc, f"supply_solve{k}"), vc0, slope, F_LOCK, SOLVE_TOL,
+                           SOLVE_TRIES, 0.20, c.vdd - 0.20, "supply deck")
 
 
 def supply_jitter(c):

@@ -22,7 +22,7 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, spice
-from tilehop.bench import F_LOCK, ROOT, Corner, bits, window
+from tilehop.bench import F_LOCK, ROOT, Corner, bits, nearest_band, solve_vctrl_for, window
 
 STEP = 10e-3            # each group's supply step (V)
 T_START = 2e-9          # start-up left out
@@ -168,38 +168,17 @@ class Split:
         return frequency_of(folder, self.c.vdd)
 
     def band(self):
-        """The band whose window centre lies nearest 6 GHz on this deck (short runs)."""
+        """The band whose window centre lies nearest 6 GHz on this deck (short runs; tilehop.bench.nearest_band)."""
         lo, hi = window(self.c)
-        centre = (lo + hi) / 2
-        cache = {}
-
-        def f(b):
-            if b not in cache:
-                cache[b] = self.f(f"band{b}", b, centre, tstop=T_START + 1e-9, tmax=1 / (50 * F_LOCK))
-            return cache[b]
-
-        low, high = 0, 15
-        while high - low > 1:
-            mid = (low + high) // 2
-            low, high = (mid, high) if f(mid) <= F_LOCK else (low, mid)
-        return min((low, high), key=lambda b: abs(math.log(f(b) / F_LOCK)))
+        return nearest_band(lambda b: self.f(f"band{b}", b, (lo + hi) / 2, tstop=T_START + 1e-9,
+                                             tmax=1 / (50 * F_LOCK)), F_LOCK)
 
     def solve(self, band):
-        """vctrl for 6 GHz within SOLVE_TOL (secant from the window centre); returns (vc, f, runs)."""
+        """vctrl for 6 GHz within SOLVE_TOL (secant from the window centre, tilehop.bench.solve_vctrl_for); returns
+        (vc, f, runs)."""
         lo, hi = window(self.c)
-        vc, points = (lo + hi) / 2, []
-        slope = KVCO_GUESS * F_LOCK
-        for k in range(SOLVE_TRIES):
-            f = self.f(f"solve{k}", band, vc)
-            points.append((vc, f))
-            if abs(f / F_LOCK - 1) < SOLVE_TOL:
-                return vc, f, k + 1
-            if len(points) >= 2 and points[-1][1] != points[-2][1]:
-                slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-            if not slope > 0:
-                raise SplitError(f"frequency does not rise with vctrl: {points}")
-            vc = min(max(vc + (F_LOCK - f) / slope, lo), hi)
-        raise SplitError(f"no vctrl within {SOLVE_TOL:.1%} of 6 GHz in {SOLVE_TRIES} runs: {points}")
+        return solve_vctrl_for(lambda vc, k: self.f(f"solve{k}", band, vc), (lo + hi) / 2, KVCO_GUESS * F_LOCK,
+                               F_LOCK, SOLVE_TOL, SOLVE_TRIES, lo, hi, "supply split")
 
 
 def figures(c, ring_text=None):

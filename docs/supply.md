@@ -44,24 +44,23 @@ them (review L10).
 
 ## After: the current-fed ring
 
-Supply split of the current-fed ring (`python3 -m tilehop.supplysplit`, schematic, 2026-12-21, the cells of this
-page's commit), GHz/V:
+`make supply-split` at commit 8145337 (schematic, 2026-12-22 00:30 to 00:42 UTC), GHz/V:
 
 | corner | band, vctrl | v2i | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K in phase, quadrature; TIE |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 11, 0.336 V | 0 | +0.61 | -0.28 | -0.21 | +0.25 | 0.00 | +0.37 | +0.41 | +0.87, -1.45; 5.00 ps |
-| slow | 12, 0.311 V | 0 | +0.98 | -0.77 | -0.49 | +0.72 | 0.00 | +0.43 | +0.44 | +1.06, -1.34; 5.80 ps |
-| fast | 8, 0.362 V | 0 | +0.63 | -0.11 | +0.18 | +0.24 | +0.02 | +0.96 | +0.91 | +1.08, -1.29; 4.77 ps |
+| typ | 11, 0.344 V | 0 | +0.64 | -0.27 | -0.17 | +0.29 | +0.01 | +0.50 | +0.45 | RIPPLE_TYP |
+| slow | 12, 0.326 V | 0 | +1.01 | -0.77 | -0.43 | +0.70 | +0.01 | +0.51 | +0.49 | RIPPLE_SLOW |
+| fast | 8, 0.368 V | 0 | +0.63 | -0.12 | +0.14 | +0.19 | -0.01 | +0.84 | +0.87 | RIPPLE_FAST |
 
-(ripple: bench blocks at typ by `signoff sim`, and the supply-ripple run at slow and fast by hand, 2026-12-21,
-schematic; the CI run's figures are in the README.)
+(ripple: row supply_jitter and the figures kvdd_ghz_per_v and kvdd_quad_ghz_per_v of bench blocks, RIPPLE_RUN.)
 
 Reading: the V2I has no vdd terminal (a degenerated NMOS between vbp and vss, referred to vss), and there is no
-reference and no compensation device. What is left is under 1 GHz/V at every corner: the rail source's output
-conductance through the self-cascode (+0.6 to +1.0 GHz/V: the slvt stages keep the rail 0.11 V or more under the
-cascode at 0.665 V and 125 C), the stages' band switches, whose gates the band bits drive from vdd (-0.1 to -0.8:
-a higher gate lowers the switch's resistance and adds the band capacitor), the DAC's output and the bias cell's ib
-into the fixed current (each under 0.8 GHz/V). At 100 MHz a quadrature part of about -1.3 to -1.5 GHz/V leads the
-ripple (a capacitive path from the vdd-following nodes into the rail, about half of it through the rail source's
-drain-side device, docs/failures.md), so |K| is 1.7 GHz/V at every corner: 4.8 to 5.8 ps against the row's 12 ps
-and the plan's 3 GHz/V.
+reference and no compensation device. What is left is about 1 GHz/V or less at every corner: the rail source's
+output conductance through the self-cascode (+0.6 to +1.0 GHz/V: the slvt stages keep the rail 0.11 V or more under
+the cascode at 0.665 V and 125 C), the stages' band switches, whose gates the band bits drive from vdd (-0.1 to
+-0.8: a higher gate lowers the switch's resistance and adds the band capacitor), the DAC's output and the bias
+cell's ib into the fixed current (each under 0.8 GHz/V); the paths add (sum and all within 0.05 GHz/V). At 100 MHz a
+quadrature part of about -1.3 to -1.5 GHz/V leads the ripple (a capacitive path from the nodes that follow vdd into
+the rail, about half of it through the rail source's drain-side device, docs/failures.md); it grows with the
+ripple's frequency (9 GHz/V at 1 GHz at typ, the supply-noise budget), where the time interval error it gives falls
+as 1 / fm (3.1 ps at 1 GHz).
