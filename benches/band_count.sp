@@ -92,7 +92,7 @@ Cearly early 0 0.5f
 * start: the filter's nodes at vpre from the operating point (pre high); the DAC's register holds code 0 from the
 * start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
 .ic v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
-+ v(xtop.xring.n1)={0.15*vdd}
++ v(xtop.xring.n1)={0.3*vdd}
 + v(xtop.xdac.gi0)={vdd} v(xtop.xdac.gd0)=0
 + v(xtop.xdac.gi1)={vdd} v(xtop.xdac.gd1)=0
 + v(xtop.xdac.gi2)={vdd} v(xtop.xdac.gd2)=0
@@ -107,8 +107,8 @@ Cearly early 0 0.5f
 .tran 1p {tstop} 0 3p
 .control
 * the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 3 ns transient of its own (optran)
-optran 1 1 1 10p 3n 0
+* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
+optran 1 1 1 1p 2n 0
 run
 wrdata count.txt v(ref) v(fb) v(out) v(xtop.vctrl) v(xtop.vpre)
 echo deck finished

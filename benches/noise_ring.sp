@@ -70,8 +70,8 @@ Ho3 o3 0 Vh3 1
 
 .control
 * the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 3 ns transient of its own (optran)
-optran 1 1 1 10p 3n 0
+* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
+optran 1 1 1 1p 2n 0
 set filetype=ascii
 op
 echo "vidac = $&v(idac)"

@@ -123,8 +123,8 @@ Vgi3 xdac.gi3 0 {vdd*(1-c3v)}
 
 .control
 * the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 3 ns transient of its own (optran)
-optran 1 1 1 10p 3n 0
+* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
+optran 1 1 1 1p 2n 0
 set filetype=ascii
 op
 let vn0 = v(idac)

@@ -382,12 +382,17 @@ PERIOD_TOL = 0.01   # input cycles: the counter deck's period is measured betwee
                     # right division reads 6.00001 (typ, 6.8 GHz); a wrong one is off by a whole cycle or more
 
 
+def prescaler_divides(c, f_ring):
+    """Whether the prescaler divides f_ring by two (benches/presc.sp)."""
+    presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
+    return presc["div_ok"] == 1
+
+
 def divides(c, f_ring):
     """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12. The counter's
     runs (nine tenths of the divider bench's time) are made only where the prescaler divides: where it does not, the
     answer is no whatever the counter does."""
-    presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
-    if presc["div_ok"] != 1:
+    if not prescaler_divides(c, f_ring):
         c.log.append(f"presc_{f_ring / 1e9:.2f}: the prescaler does not divide; the counter's runs not made")
         return False
     ok = True

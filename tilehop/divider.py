@@ -6,26 +6,33 @@ standard wire estimate and in the doubled-wire view, a few minutes a corner.
 The ring's highest reachable frequency: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its
 measured level), the DAC at full code and trim (its current from the DAC bench with the bias cell). The margin is the
 largest of the tried margins at which the prescaler divides by two and the counter by 6 and by 12 at that frequency
-times (1 + margin); none at all prints -100. The sign-off tries the +5 % point of the design review (R6) alone:
-a second point at +25 % (divided at every corner in both views in the CI run of commit f277226) took half the
-bench's time, which the sign-off's 75 minutes on 8 cores could not spare. The doubled-wire view (tilehop.bench.WIRE2) measures its own highest
-frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and divider_margin_wire2.
+times (1 + margin), and the prescaler divides by two at every channel of the plan below it (3.0 to 6.0 GHz): "up to"
+the highest frequency holds for the frequencies under it too (a prescaler whose clock falls short of the supply
+divided 8.5 GHz and above at slow but not 8 GHz and below, 2026-12-21). None at all prints -100. The sign-off tries
+the +5 % point of the design review (R6) alone: a second point at +25 % (divided at every corner in both views in the
+CI run of commit f277226) took half the bench's time, which the sign-off's 75 minutes on 8 cores could not spare; the
+channels are prescaler runs of a few seconds each. The doubled-wire view (tilehop.bench.WIRE2) measures its own
+highest frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and
+divider_margin_wire2.
 """
 import sys
 
-from tilehop.bench import WIRE2, command, dac_current, divides, ring_f
+from tilehop.bench import WIRE2, command, dac_current, divides, prescaler_divides, ring_f
 
 TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
+CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # the plan's channels, each divided by the prescaler alone
 
 
 def margin(c, label=""):
     """{f_ring_max_ghz, div_margin_pct} at corner c (its view), with the figure names suffixed by label."""
     i_full = dac_current(c, 15, 63, 15)
     f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
+    channels = c.each(lambda f: prescaler_divides(c, f), CHANNELS)
     ok = c.each(lambda m: divides(c, f_max * (1 + m / 100)), TRIED)
     passed = [m for m, good in zip(TRIED, ok) if good]
-    best = max(passed) if passed and passed[0] == TRIED[0] else -100.0
-    return {f"f_ring_max{label}_ghz": f_max / 1e9, f"div_margin{label}_pct": best}
+    best = max(passed) if passed and passed[0] == TRIED[0] and all(channels) else -100.0
+    return {f"f_ring_max{label}_ghz": f_max / 1e9, f"div_channels{label}": float(sum(channels)),
+            f"div_margin{label}_pct": best}
 
 
 def figures(c):

@@ -129,7 +129,8 @@ band-count` (the band count on the transistor top, second design review S1, outs
 docs/band-count.md), `make divider` (the divider's margin in both views), `make crossings` (the corner crossings,
 docs/crossings.md), `make flow` (the control logic through the kit's OpenROAD flow, and the record of its routed
 area, flow/routed_area.json), `make supply-budget` and `make supply-budget-doc` (the supply-noise budget, outside
-CI, docs/supply-budget.md), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
+CI, docs/supply-budget.md), `make supply-split` (the ring's supply gain split by path at every corner, outside CI,
+docs/supply.md; `RING_AT=COMMIT` for the ring of an earlier commit), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
 run's folder), `make logic` (the logic's bench), `make params` (the model's parameters for the logic's bench at
 every corner), `make cpu-table` (where a sign-off's CPU went, bench by bench and part by part, from its run
 folders), `make loop-full` (the whole transistor loop from a preset phase error, outside CI), `make tables`
@@ -163,6 +164,7 @@ part of the specification not built yet.
 | `tests/faults/` | the planted faults, each a deliberate test bug applied to a copy by the sign-off |
 | `tilehop/rj.py`, `benches/ring_isf.sp`, `benches/noise_*.sp`, `docs/rj.md` | the random-jitter estimate (impulse sensitivity function and .noise, through the model's loop) |
 | `tilehop/supplybudget.py`, `docs/supply-budget.md` | the supply-noise budget (outside CI) |
+| `tilehop/supplysplit.py`, `docs/supply.md` | the ring's supply gain split by path (outside CI) |
 | `flow/`, `tilehop/flow.py`, `docs/flow.md` | the control logic through the kit's OpenROAD flow, bench flow |
 | `tilehop/area.py`, `docs/area.md` | the area estimate |
 | `tilehop/datasheet.py`, `docs/datasheet-head.md`, `docs/datasheet.md` | the datasheet and its generator |
@@ -172,4 +174,4 @@ part of the specification not built yet.
 | `tilehop/tables.py`, `docs/tables.md` | sizing tables from ngspice sweeps |
 | `tilehop/loopfilter.py` | the loop filter from the loop budget |
 | `docs/` | block contract, loop record, model, logic, review table, failures, tables |
-| `docs/design_review_2.rst` | the second round of the design review |
+| `docs/design_review_2.rst`, `docs/design_review_3.rst` | the second round of the design review; the review of the current-fed ring |
