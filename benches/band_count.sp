@@ -10,6 +10,8 @@
 * the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 .param fref = 250e6
+* the ring's kick: n1 held at kick times vdd at the start (tilehop.transistor.KICKS)
+.param kick = 0.15
 .param tref0 = 2n
 .param thold = 1.85n
 .param tstop = 20n
@@ -92,7 +94,7 @@ Cearly early 0 0.5f
 * start: the filter's nodes at vpre from the operating point (pre high); the DAC's register holds code 0 from the
 * start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
 .ic v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
-+ v(xtop.xring.n1)={0.3*vdd}
++ v(xtop.xring.n1)={kick*vdd}
 + v(xtop.xdac.gi0)={vdd} v(xtop.xdac.gd0)=0
 + v(xtop.xdac.gi1)={vdd} v(xtop.xdac.gd1)=0
 + v(xtop.xdac.gi2)={vdd} v(xtop.xdac.gd2)=0
@@ -106,9 +108,6 @@ Cearly early 0 0.5f
 + v(xtop.xcnt.xfo.m)=0 v(xtop.xcnt.xfo.s)={vdd}
 .tran 1p {tstop} 0 3p
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 run
 wrdata count.txt v(ref) v(fb) v(out) v(xtop.vctrl) v(xtop.vpre)
 echo deck finished

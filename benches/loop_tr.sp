@@ -11,6 +11,8 @@
 * the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 .param fref = 250e6
+* the ring's kick: n1 held at kick times vdd at the start (tilehop.transistor.KICKS)
+.param kick = 0.15
 .param tref0 = 5n
 .param thold = 0.85n
 .param tpre = 100p
@@ -105,7 +107,7 @@ Cearly early 0 0.5f
 * start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives
 * the idac switches, gd = c the dump switches)
 .ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
-+ v(xtop.xring.n1)={0.3*vdd}
++ v(xtop.xring.n1)={kick*vdd}
 + v(xtop.xdac.gi0)={(1-cc0)*vdd} v(xtop.xdac.gd0)={cc0*vdd}
 + v(xtop.xdac.gi1)={(1-cc1)*vdd} v(xtop.xdac.gd1)={cc1*vdd}
 + v(xtop.xdac.gi2)={(1-cc2)*vdd} v(xtop.xdac.gd2)={cc2*vdd}
@@ -119,9 +121,6 @@ Cearly early 0 0.5f
 + v(xtop.xcnt.xfo.m)=0 v(xtop.xcnt.xfo.s)={vdd}
 .tran 1p {tstop} 0 3p
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 run
 wrdata tr.txt v(ref) v(fb) v(out) i(Vdd) v(xtop.vctrl) v(xtop.ld)
 echo deck finished

@@ -69,9 +69,6 @@ Ho2 o2 0 Vh2 1
 Ho3 o3 0 Vh3 1
 
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 set filetype=ascii
 op
 echo "vidac = $&v(idac)"

@@ -122,9 +122,6 @@ Vgi2 xdac.gi2 0 {vdd*(1-c2v)}
 Vgi3 xdac.gi3 0 {vdd*(1-c3v)}
 
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 set filetype=ascii
 op
 let vn0 = v(idac)

@@ -52,16 +52,12 @@ Cl2 l2 0 0.5f
 * 1 fF at the standard wire: the loads' input wiring and osc's own 0.15 fF, which the doubled-wire view doubles
 Cosc osc 0 {0.85f + wire_rp}
 
-* kick the ring off its metastable point: n1 held at 0.3 vdd at the start, near the stages' switching point, so the
-* held node asks little current of the stage that drives it (held at 0 V or 0.15 vdd it took most of the rail
-* current, and the transistor top found no operating point at typ and at fast); the other stage nodes start where
-* the operating point puts them
-.ic v(xring.n1)={0.3*vdd}
+* kick the ring off its metastable point: n1 held at 0.15 vdd at the start, below the stages' switching point but
+* without shorting the stage that drives it (held at 0 V it took the whole rail current, and the transistor top found
+* no operating point at typ); the other stage nodes start where the operating point puts them
+.ic v(xring.n1)={0.15*vdd}
 
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 * start-up run, 2 ps steps: the period to size the measuring run's step by (the band and vctrl set it, 90-600 ps)
 tran 2p 2n 0 2p
 meas tran vsup avg v(vddr) from=0 to=0.2n

@@ -79,16 +79,12 @@ Ik1 0 xring.n1 PULSE(0 {ik} {tstart} {tedge} {tedge} {tflat} {3*tsp})
 Ik2 0 xring.n2 PULSE(0 {ik} {tstart + tsp} {tedge} {tedge} {tflat} {3*tsp})
 Ik3 0 xring.n3 PULSE(0 {ik} {tstart + 2*tsp} {tedge} {tedge} {tflat} {3*tsp})
 
-* kick the ring off its metastable point: n1 held at 0.3 vdd at the start, near the stages' switching point, so the
-* held node asks little current of the stage that drives it (held at 0 V or 0.15 vdd it took most of the rail
-* current, and the transistor top found no operating point at typ and at fast); the other stage nodes start where
-* the operating point puts them
-.ic v(xring.n1)={0.3*vdd}
+* kick the ring off its metastable point: n1 held at 0.15 vdd at the start, below the stages' switching point but
+* without shorting the stage that drives it (held at 0 V it took the whole rail current, and the transistor top found
+* no operating point at typ); the other stage nodes start where the operating point puts them
+.ic v(xring.n1)={0.15*vdd}
 
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 tran 1p $&tstop 0 $&tmax
 let vsup = v(vddr)
 meas tran iavg avg i(vring) from=1n to=$&tstop

@@ -64,12 +64,9 @@ Xobuf osc out vdd 0 obuf
 Cdiv div2 0 {0.85f + wire_rp}
 Cout out 0 10f
 
-.ic v(xring.n1)={0.3*vdd} v(vctrl)={vc} v(xlf.n1)={vc}
+.ic v(xring.n1)={0.15*vdd} v(vctrl)={vc} v(xlf.n1)={vc}
 .tran {tmax} {tstop} 0 {tmax}
 .control
-* the operating point: where Newton, gmin and source stepping all fail (seen with the bias cell's start-up and
-* the current-fed ring at some seeds and corners), ngspice finds it by a 2 ns transient of 1 ps steps (optran)
-optran 1 1 1 1p 2n 0
 run
 wrdata supply.txt v(out)
 echo deck finished

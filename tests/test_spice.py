@@ -24,3 +24,11 @@ def test_a_run_at_lower_priority_runs_at_it_and_reads_its_values(tmp_path):
     found, log = spice.run(deck, tmp_path / "run", "typ", nice=10)
     assert found["x"] == 2.5
     assert str(min(os.nice(0) + 10, 19)) in [line.strip() for line in log.splitlines()]   # nice(1) prints it
+
+
+def test_a_run_whose_operating_point_needed_a_transient_is_refused():
+    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
+          "Note: Transient op finished successfully\ndeck finished\n"
+    assert [line for line in log.splitlines() if spice._ERROR.search(line)] == ["Note: Transient op started"]
+    assert spice.operating_point_failed(spice.SimulationFailed("x: exit 0; ['Note: Transient op started']"))
+    assert not spice.operating_point_failed(spice.SimulationFailed("x: exit 1; ['Error: no such vector v(ref)']"))

@@ -324,10 +324,9 @@ def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE
               "Nlp1 l1 osc vdda vdda pmos_lvt nfin=4", "Nln1 l1 osc 0 0 nmos_lvt nfin=4",
               "Nlp2 l2 osc vdda vdda pmos_lvt nfin=4", "Nln2 l2 osc 0 0 nmos_lvt nfin=4",
               "Cl1 l1 0 0.5f", "Cl2 l2 0 0.5f", "Cosc osc 0 1f",
-              "* kick the ring off its metastable point: n1 held at 0.3 vdd at the start",
-              ".ic v(xring.n1)={0.3*vdd}",
-              ".control", "* the operating point: where Newton, gmin and source stepping all fail, a 2 ns transient",
-              "optran 1 1 1 1p 2n 0", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata ring.txt v(osc) v(idac)",
+              "* kick the ring off its metastable point: n1 held at 0.15 vdd at the start",
+              ".ic v(xring.n1)={0.15*vdd}",
+              ".control", f"tran {tmax:.6g} {stop:.6g} 0 {tmax:.6g}", "wrdata ring.txt v(osc) v(idac)",
               "echo deck finished", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 

@@ -125,10 +125,9 @@ def deck(band, vc, steps=None, tstop=T_START + T_MEASURE, tmax=1 / (STEPS * F_LO
               "Xring vctrl idac ib b0 b1 b2 b3 osc " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 ring_split",
               "Xpresc osc pd div2 vdd_loads 0 presc", "Cwosc osc 0 0.15f", "Xobuf osc out vdd_loads 0 obuf",
               "Cdiv div2 0 1f", "Cout out 0 10f",
-              ".ic v(xring.n1)={0.3*vdd}",
+              ".ic v(xring.n1)={0.15*vdd}",
               f".tran {tmax:.6g} {tstop:.6g} 0 {tmax:.6g}",
-              ".control", "* the operating point: where Newton, gmin and source stepping all fail, a 2 ns transient",
-              "optran 1 1 1 1p 2n 0", "run", "wrdata split.txt v(out)", "echo deck finished", ".endc", ".end"]
+              ".control", "run", "wrdata split.txt v(out)", "echo deck finished", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from tilehop import measure
+from tilehop import measure, spice
 from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, find_band, ring_f,
                            window)
 
@@ -68,12 +68,27 @@ def open_loop_ppm(t, out, vdd, t0, t1, n):
     return (measure.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
 
 
+# The ring's kick in the top (n1 held at kick times vdd at the start, benches/loop_tr.sp): the first whose operating
+# point Newton, gmin or source stepping find. At 0.15 the top at fast and 0.3905 V found none (2026-12-21), at 0.25
+# it did; at 0.3 the top at typ found none. The transistor run takes the kick of its start run, so that the
+# counter's first edge falls where that run found it.
+KICKS = (0.15, 0.25)
+
+
 def start_run(c, band, v, label):
     """The analog top with the loop open (no reference edge; the counter released at T_HOLD) from vctrl = v on both
-    filter nodes: the open-loop ppm against N_LOCK times the reference, and the counter's first edge."""
+    filter nodes: the open-loop ppm against N_LOCK times the reference, the counter's first edge, and the kick that
+    found the operating point (KICKS)."""
     p = top_inputs(band)
     p.update(vcinit=v, vc1init=v, thold=T_HOLD)
-    _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + OPEN_RUN)
+    for k, kick in enumerate(KICKS):
+        try:
+            _, folder = c.run("loop_tr.sp", label if k == 0 else f"{label}_kick{kick}", **p, kick=kick, tref0=1e-6,
+                              tstop=T_HOLD + OPEN_RUN)
+            break
+        except spice.SimulationFailed as error:
+            if k == len(KICKS) - 1 or not spice.operating_point_failed(error):
+                raise
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > T_HOLD]
@@ -81,7 +96,7 @@ def start_run(c, band, v, label):
         raise measure.MeasureError(f"the counter gave no edge within {OPEN_RUN * 1e9:.1f} ns of its release")
     # the window ends before the counter's first edge, whose DN pulse (no reference edge) pulls vctrl down
     ppm, _ = open_loop_ppm(t, out, c.vdd, T_OPEN, float(fb_e[0]) - 20e-12, N_LOCK)
-    return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
+    return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0]), "kick": kick}
 
 
 def solve_start(c, band, v_guess):
@@ -131,12 +146,12 @@ def transistor_run(c, band, solved, solve_s):
     reference cycles and a little."""
     found, tried = solved
     figures = {"tr_start_v": found["v"], "tr_start_ppm": found["ppm"], "tr_start_runs": len(tried),
-               "tr_start_run_s": solve_s}
+               "tr_start_run_s": solve_s, "tr_kick": found["kick"]}
     p = top_inputs(band)
     p.update(vcinit=found["v"], vc1init=found["v"], thold=T_HOLD)
     tref0 = found["fb0"] - OFFSET
     start = time.time()
-    _, folder = c.run("loop_tr.sp", "transistor", **p, tref0=tref0, tstop=tref0 + 10.2 / FREF)
+    _, folder = c.run("loop_tr.sp", "transistor", **p, kick=found["kick"], tref0=tref0, tstop=tref0 + 10.2 / FREF)
     figures.update(transistor_figures(folder, c.vdd, N_LOCK, T_HOLD, tref0))
     figures["transistor_run_s"] = time.time() - start
     return figures

@@ -25,14 +25,14 @@ restoring and output inverters, band bit inverters), dac, bias, loads.
 
 ## Before: the first ring (starved stages, a V2I of two pairs on a vdd / 2 divider)
 
-Supply split of the ring of commit 2d1ee00 (`python3 -m tilehop.supplysplit --ring` on that ring, schematic,
-2026-12-21), GHz/V:
+`make supply-split RING_AT=2d1ee00` (the ring of commit 2d1ee00 in the split deck of commit 8145337, schematic,
+2026-12-22 00:42 to 01:12 UTC), GHz/V:
 
-| corner | band, vctrl | v2i | vref | comp | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K (in phase, quadrature), TIE |
+| corner | band, vctrl | v2i | vref | comp | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K in phase; TIE |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 11, 0.356 V | +5.23 | -6.18 | +1.02 | +1.33 | -0.61 | -0.12 | +0.34 | 0.00 | +1.01 | +1.08 | +1.35, 4.28 ps |
-| slow | 14, 0.332 V | +4.19 | -1.83 | +0.32 | +5.34 | -0.42 | +0.27 | +0.37 | 0.00 | +8.23 | +8.44 | +8.35, 25.6 ps |
-| fast | 9, 0.374 V | +5.27 | -9.62 | +1.85 | -2.84 | -0.28 | +0.25 | +0.43 | 0.00 | -4.95 | -4.84 | -5.22, 16.5 ps |
+| typ | 11, 0.356 V | +5.23 | -6.18 | +1.02 | +1.32 | -0.61 | -0.16 | +0.34 | -0.01 | +0.95 | +1.07 | +1.35; 4.28 ps |
+| slow | 14, 0.330 V | +4.17 | -1.86 | +0.33 | +5.29 | -0.42 | +0.26 | +0.37 | 0.00 | +8.14 | +8.38 | +8.35; 25.6 ps |
+| fast | 9, 0.374 V | +5.29 | -9.62 | +1.87 | -2.83 | -0.27 | +0.27 | +0.43 | +0.02 | -4.84 | -4.80 | -5.22; 16.5 ps |
 
 (ripple: the CI run of commit 91625d5, in-phase K only.)
 
