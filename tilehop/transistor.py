@@ -69,10 +69,11 @@ def open_loop_ppm(t, out, vdd, t0, t1, n):
 
 
 # The ring's kick in the top (n1 held at kick times vdd at the start, benches/loop_tr.sp): the first whose operating
-# point Newton, gmin or source stepping find. At 0.15 the top at fast and 0.3905 V found none (2026-12-21), at 0.25
-# it did; at 0.3 the top at typ found none. The transistor run takes the kick of its start run, so that the
-# counter's first edge falls where that run found it.
-KICKS = (0.15, 0.25)
+# point Newton, gmin or source stepping find. Which kick the solver takes changes from deck to deck: at fast and
+# vctrl 0.3905 V 0.15 found none and 0.25 did; at 0.3945 V 0.1, 0.15, 0.25 and 0.35 found none and 0.2 and 0.3 did;
+# at typ and 0.3438 V 0.3 found none (by hand and in CI runs, 2026-12-22). The transistor run takes the kick of its
+# start run, so that the counter's first edge falls where that run found it.
+KICKS = (0.15, 0.25, 0.2, 0.3)
 
 
 def start_run(c, band, v, label):

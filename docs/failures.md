@@ -510,12 +510,18 @@ shorting its driver; the other stage nodes start where the operating point puts 
 at its three voltages, the ring deck's frequencies moved by under 0.1 %).
 
 ### Operating points that only a transient finds
-What failed: the mismatch bench's ring deck at fast, seed 1, band 0 (the bias cell drawn with mismatch, the
-current-fed ring) found no operating point: Newton, gmin and source stepping all failed ("trouble with node
-xbias.pdb"). Cause: not found; the bias cell's start-up and the ring's rail together, at that seed's currents.
-Fix: every deck with the ring asks ngspice for its operating point by a transient of its own where the three usual
-steps fail (`optran 1 1 1 10p 3n 0` in the control block; a deck whose point the usual steps find runs as before):
-the same deck then ran to its end.
+What failed: the mismatch bench's ring deck at fast, seed 1, band 0 (the bias cell drawn with mismatch), and the
+transistor top's open-loop start runs at fast (vctrl 0.3905 and 0.3945 V, CI run of commit 561b28d) found no
+operating point by Newton, gmin or source stepping; ngspice 45 then looks for one by a transient of its own
+(optran). With that fallback the top at fast "finished successfully" in a state its initial conditions never asked
+for (vctrl at 0.03 to 0.10 V, no output edge: by hand, 2026-12-22), so a figure could be taken from a wrong start
+without any error. A kick at 0.3 vdd (near the stages' switching point) let the top at fast find its point, but
+then the top at typ (vctrl 0.3438 V) found none and the random-jitter estimate at slow read an impulse sensitivity
+function of 116 rms (CI run of commit 2d9b605). Cause: the held node fights the stage that drives it; which kick
+the solver accepts changes from deck to deck. Fix: a run whose operating point needed the transient fallback is
+refused (tilehop.spice), the ring decks keep the kick at 0.15 vdd (every ring deck of the CI run of 561b28d found
+its point without the fallback), and the transistor top's start runs try 0.25 vdd where 0.15 finds no point (by
+hand: the two tops above then converge by source stepping), the transistor run taking its start run's kick.
 
 ### Seeds of the mismatch loop that the ring curve cannot measure
 What failed: the mismatch loop (rows gain_error, gain_error_untrimmed) measured 6 of 8 seeds at typ, 8 at slow and
