@@ -41,73 +41,73 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 91625d5 (`.ci/run`
-in a clean clone, 2026-12-21 12:24 to 13:37 UTC, 8 cores: SIGNOFF OPEN, exit 0, 72 min 55 s, 529 CPU-minutes)
-unless its source says otherwise; the CI runs of commits 1da993a and 5f36238 (2026-12-21, the same circuits and
-decks) printed every figure of it again to the last digit (docs/loop.md, where the sign-off's CPU goes); the doubled-wire view's transistor run at slow and fast is `make
-wire2-transistor` (commit 8258a0b, 2026-12-21, before the ring's filter change, docs/wire2-transistor.md). The
-sign-off run (`make test`) leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is
-the last line of its output. The datasheet (docs/datasheet.md) holds every row with its margin.
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit f6c8da2, the
+current-fed ring (`.ci/run` in a clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-22
+02:12:50 to 02:42:15 UTC: SIGNOFF OPEN, exit 0, 29 min 25 s, 221 CPU-minutes) unless its source says otherwise; the
+figures of the first ring (starved stages) are in the datasheet of the CI run of commit 91625d5 and in the git
+history. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
+current-fed ring. The sign-off run (`make test`) leaves every figure per corner in
+build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.79 / 1.74 / 1.85 | 1.79 / 1.74 / 1.85 | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 8.71 / 6.32 / 11.3 | 8.70 / 6.31 / 11.2 | transistors, ring bench | met |
-| band_overlap | ≥ 12 % | 76 / 29 / 132 | 76 / 29.1 / 132 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 4.28 / 25.6 / 16.5 | 4.40 / 25.8 / 16.4 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | missed at slow and fast, both views (pending) |
-| random_jitter | ≤ 4 ps rms | 3.07 / 2.87 / 3.43 |  | estimate (docs/rj.md) | met |
-| random_jitter_stretch | ≤ 3 ps | 3.07 / 2.87 / 3.43 |  | estimate | missed at typ and fast (stretch, gates nothing) |
-| gain_error | ≤ 3 % | 58.8 / 43.2 / 56.7 |  | transistors: bias, DAC, ring, 8 mismatch seeds | missed (pending) |
-| gain_error_untrimmed (stretch) | reported | 148 / 68.7 / 199 |  | as gain_error | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.34 / 0.69 / 0.72 |  | transistors, bench twopoint | met |
-| hop_settle | ≤ 200 ns | 122.6 / 122.6 / 92.2 | 120.2 / 149.5 / 88.5 | model, parameters from the corner's block benches | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 122.6 |  | model | missed (stretch, gates nothing) |
-| lock_typ, lock | ≤ 20 ppm | 0.087 / 3.81 / 0.018 |  | settling form, 480 ns | met |
-| lock_wire2 (project) | ≤ 20 ppm |  | 0.13 / 0.037 / 0.032 | model from the preset at 5.0 GHz | met |
-| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast from make wire2-transistor | met |
-| transistor_correction(_typ) | ≥ 20 % | 102 / 48.9 / 115 | 101 / 48.1 / 114 | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -51.2 / -53.5 / -52.0 |  | as above | met |
-| power | ≤ 20 mW at typ | 7.28 / 5.94 / 8.49 |  | as above | met |
-| model_phase_step | ≤ 20 % | 0.53 / 17.3 / 5.04 |  | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.54 / 4.45 / 2.29 |  | model against a settling-form run with a 0.5 % reference step | met |
+| range_low | ≤ 3.0 GHz | 1.84 / 1.73 / 2.05 | 1.84 / 1.73 / 2.05 | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 11.1 / 8.44 / 14.9 | 11.1 / 8.43 / 14.9 | transistors, ring bench | met |
+| band_overlap | ≥ 12 % | 80.5 / 46.2 / 125.8 | 80.6 / 46.2 / 125.9 | transistors, ring bench | met |
+| supply_jitter | ≤ 12 ps | 4.96 / 5.85 / 4.62 | 5.00 / 5.85 / 4.64 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
+| random_jitter | ≤ 4 ps rms | 2.69 / 2.93 / 2.59 |  | estimate (docs/rj.md) | met |
+| random_jitter_stretch | ≤ 3 ps | 2.69 / 2.93 / 2.59 |  | estimate | met (stretch) |
+| gain_error | ≤ 3 % | - / 54.2 / - |  | transistors: bias, DAC, ring, 8 mismatch seeds ("-": a seed not measured, the row not printed) | missed (pending) |
+| gain_error_untrimmed (stretch) | reported | - / 70.5 / - |  | as gain_error | reported where printed |
+| two_point_nominal (project) | ≤ 3 % | 0.433 / 0.064 / 0.152 |  | transistors, bench twopoint | met |
+| hop_settle | ≤ 200 ns | 39.3 / 116.5 / 39.7 | 39.4 / 112.8 / 39.4 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 39.3 |  | model | met (stretch) |
+| lock_typ, lock | ≤ 20 ppm | 0.109 / 18.2 / 0.021 |  | settling form, 480 ns | met |
+| lock_wire2 (project) | ≤ 20 ppm |  | 0.063 / 10.3 / 0.031 | model from the preset at 5.0 GHz | met |
+| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / not run / not run | transistors, whole loop started in lock; doubled wire: typ in the sign-off (slow and fast: make wire2-transistor, not rerun on the current-fed ring) | met |
+| transistor_correction(_typ) | ≥ 20 % | 102.8 / 85.3 / 110.7 | 102.6 / - / - | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -50.1 (slow) |  | as above | met |
+| power | ≤ 20 mW at typ | 5.34 (typ) |  | as above | met |
+| model_phase_step | ≤ 20 % | 0.823 / 19.3 / 3.26 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.606 / 3.86 / 2.25 |  | model against a settling-form run with a 0.5 % reference step | met |
 | preset_hold (review R1) | ≤ 5 mV | 0.00055 / 0.015 / 6.7e-05 |  | transistors, bench pre_hold | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 23.8 / 23.0 / 19.0 |  | transistors, DAC deck | met |
-| divider_margin (review R6) | ≥ 5 % | 5 / 5 / 5 | 5 / 5 / 5 | transistors, bench divider (the +5 % point, the only one tried) | met |
-| warm_vctrl (review S2) | ≥ 0 mV | -150 / -150 / -150 |  | transistors, bench warmtile (-150: beyond the sweep's end) | missed (pending, attempt 1) |
-| warm_gain (review S2) | ≤ 3 % | 133 / 127 / 117 |  | transistors, bench warmtile | missed (pending, attempt 1) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 0 of 15 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 24.0 / 23.8 / 20.0 |  | transistors, DAC deck | met |
+| divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
+| warm_vctrl (review S2) | ≥ 0 mV | not measured |  | transistors, bench warmtile (the held band cannot hold the pair at the other end) | missed (pending) |
+| warm_gain (review S2) | ≤ 3 % | not measured |  | transistors, bench warmtile | missed (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 2.00 of 15 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: the two warm-tile cases (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
-| flow_violations, flow_derate | 0; ≥ 5 % | 0; 5 % |  | as above | met |
+| flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
-| area (stretch) | reported | 9,780 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
+| area (stretch) | reported | 8,902 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
 
-Figures without a row: the model's crossover and phase margin at 5.5 GHz are 8.57 / 5.18 / 10.3 MHz and 61.6 /
-60.1 / 60.8 degrees (typ / slow / fast), at 4.5 GHz 8.66 / 6.79 / 10.0 MHz and 61.6 / 61.7 / 60.6 degrees (model,
-same CI run); the delay from ld to the ring's frequency step is 270 / 293 / 242 ps (transistors, deck ld_freq). The
-random jitter's largest sources (same run, shares of the variance, typ / slow / fast): the V2I 37 / 30 / 40 %, the
-bias cell 25 / 23 / 29 %, the summing mirror 16 / 29 / 13 %, the DAC's bias line 10 / 6 / 8 %; the ring's own stages
-1 to 3 % (docs/rj.md, docs/plots/phase_noise.png). The supply-noise budget (docs/supply-budget.md, `make
-supply-budget`, outside CI, schematic ring and buffer with the control held and the model's loop, runs of
-2026-12-21 before the ring's filter change) misses at 10 MHz: 50.5 / 281 / 149 ps of TIE for 5 mV of ripple (the
-loop's crossover lies at 4.5 to 9.4 MHz, so it takes nothing back there; pending, supply-budget-10mhz). The
-corner crossings (docs/crossings.md, `make crossings`, run 2026-12-21) meet every row that a leaf bench measures
-with the ring bench's 20 uA; with the ring's ib from the bias cell the range is lost at two crossings (pending,
-crossing-range).
+Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 10.1 / 9.06 /
+10.2 MHz and 61.9 / 61.6 / 60.7 degrees (typ / slow / fast, model); the delay from ld to the ring's frequency step
+is 245 / 258 / 218 ps (transistors, deck ld_freq); the ring's supply gain at 100 MHz is +0.79 / +0.90 / +1.00 GHz/V
+in phase and -1.45 / -1.35 / -1.29 GHz/V in quadrature (supply-ripple run), and its static paths are split in
+docs/supply.md (`make supply-split`, every path under about 1 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in
+the first ring); the trim reaches 0.53 / 0.53 / 0.54 of mid at trim 0 and 1.44 / 1.40 / 1.43 at trim 63 (bench
+blocks, model_trim_reach_*). The random jitter's largest sources (shares of the variance, typ / slow / fast): the
+bias cell 30 / 28 / 36 %, the summing node's mirrors 28 / 28 / 27 %, the fixed current 15 / 16 / 14 %, the V2I 6 /
+6 / 5 %, the stages with the rail source 1.5 / 2 / 1.5 % (docs/rj.md). The supply-noise budget (docs/supply-budget.md,
+`make supply-budget` at commit 8145337, 2026-12-22, schematic ring and buffer with the control held and the model's
+loop) gives 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 /
+4.8 ps at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal).
+The corner crossings (docs/crossings.md, `make crossings`) were run on the first ring only; the ring's review found
+range_low 3.66 GHz at fast, 125 C and 0.665 V with the bias cell's ib (pending, crossing-range).
 
-The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of commit 5f36238, 46 min 13 s and 347
-CPU-minutes in that of commit 63c201b an hour later and 24 min 52 s and 175 CPU-minutes in that of commit d5dac7a
-(2026-12-21), the same work on a machine whose speed moved by a factor of three between them (the same code before
-the cut below: 85 min 2 s and 629 CPU-minutes). The sign-off is bound by its CPU time, and that by the
-loop decks' own work: the settling form, the transistor runs and their start solves, and the supply-ripple decks
-hold about 60 % of it, and in each the DAC's 386 devices are most of a run's time; every run writes its CPU time, and
-`make cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
+The whole CI took 29 min 25 s and 221 CPU-minutes on 8 cores in the CI run of commit f6c8da2 (the current-fed ring;
+benches 210 CPU-minutes over 867 runs, faults 10). The first ring's sign-off took 72 min 49 s and 540 CPU-minutes
+(commit 5f36238), 46 min 13 s and 347 CPU-minutes (63c201b) and 24 min 52 s and 175 CPU-minutes (d5dac7a) for the
+same work on a machine whose speed moved by a factor of three (the same code before the cut below: 85 min 2 s and
+629 CPU-minutes). The sign-off is bound by its CPU time, and that by the loop decks' own work: the settling form,
+the transistor runs and their start solves, and the supply-ripple decks; every run writes its CPU time, and `make
+cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
 priority, the frequency-step runs, the supply-ripple parts and the flow at nice 5, the block benches' many short
 runs at nice 10; a run that two parts of a bench ask for is made once, so the model in the doubled-wire view is a
 part of bench blocks, where the runs the view does not change serve both views; the flow stops after floorplan where
-its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. The 60
-minutes and 400 CPU-minutes aimed at were held in the last two runs, the specification's 30 minutes in the last
-only, and a machine of two cores would need the slowest run's work near 200 CPU-minutes (signoff/pending:
-sign-off-time).
+its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. A machine of
+two cores would need the slowest run's work near 200 CPU-minutes (signoff/pending: sign-off-time).
 
 ## Commands
 

@@ -471,6 +471,31 @@ The same runs as in the CI run of 63c201b took half its CPU (168.9 against 334.8
 5f36238 (521.0): the machine's speed again, not a change of the work. The largest parts keep their shares (the
 settling form 19.9 %, the transistor runs 13.9 %, the supply-ripple deck of bench blocks 7.3 %).
 
+### The CI run of the current-fed ring (commit f6c8da2)
+
+The ring rebuilt (cells/ring.sp, docs/supply.md): `.ci/run` in a clean clone with the shared folder beside it, an
+empty HOME and CI=true, 8 cores, 2026-12-22 02:12:50 to 02:42:15 UTC: 29 min 25 s, 221.1 CPU-minutes (user
+13,223 s, system 44 s), SIGNOFF OPEN, exit 0, 447 pytest cases passed; the rows' part 1,627 s, the faults 123 s
+(three caught; the logic fault listed, its row failing without it); benches 210.3 CPU-minutes over 867 runs,
+faults 10.3. Each bench's CPU-minutes (typ / slow / fast) and its command's wall minutes (`make cpu-table`):
+
+| bench | CPU-minutes | wall minutes |
+|---|---|---|
+| loop | 32.0 / 28.8 / 36.9 | 20.3 / 20.3 / 22.9 |
+| blocks | 18.0 / 16.5 / 19.0 | 26.7 / 25.8 / 27.1 |
+| wire2 | 21.6 / 5.0 / 5.5 | 18.2 / 6.6 / 5.1 |
+| flow | 9.8 | 16.6 |
+| divider | 2.6 / 2.5 / 2.7 | 3.4 / 3.2 / 2.6 |
+| warmtile | 2.1 / 2.0 / 2.0 | 2.8 / 2.3 / 2.3 |
+| logic | 1.8 | 2.6 |
+| twopoint | 0.5 / 0.5 / 0.6 | 0.6 / 0.5 / 0.6 |
+
+Against the first ring's run of commit d5dac7a (168.9 CPU-minutes of benches over 817 runs, on a machine of the
+same evening): the loop bench grew from 70.8 to 97.7 CPU-minutes (the transistor top's start runs that the kick
+search repeats where the operating point is not found, and longer settling and transistor runs), the divider from 4.8
+to 7.8 (the prescaler at every channel). Under 60 minutes and 400 CPU-minutes on 8 cores, as the issue on the
+sign-off's time reached; the machine's speed between the two runs was not measured.
+
 ### Where the sign-off's time stands
 
 The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238, 46 min 13 s and 347

@@ -174,3 +174,24 @@ Simulation CPU a corner on one core: 130 to 210 s (measured by `python3 -m tileh
 on a machine under a load of about 11 on 8 cores): 11 ring-deck runs of band search and ring fit (about 100 s), the
 ISF run (45 to 56 s) and its 1 to 3 period runs (5 s each), the PFD's reset (23 to 33 s), the DAC (7 s), 8 ring
 noise runs (4 to 6 s each), the bias-path noise run (12 to 20 s), the charge pump (2 s).
+
+## Figures of the current-fed ring
+
+Estimate (ISF and .noise, schematic benches; loop transfer: model), part "random jitter" of bench blocks, CI run of
+commit 561b28d (2026-12-22; the ring decks of the later CI run of commit f6c8da2 are the same, and its figures are
+the README's):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| **rj_ps** (limit 4, stretch 3) | **2.69** | **2.93** | **2.59** |
+| rj_ring_ps (the stages and the rail source) | 0.33 | 0.41 | 0.32 |
+| each alone (ps): V2I / fixed / summing / DAC out / DAC bias / bias / CP / R1 | 0.67 / 1.05 / 1.43 / 0.27 / 0.68 / 1.48 / 0.42 / 0.79 | 0.72 / 1.17 / 1.56 / 0.32 / 0.78 / 1.55 / 0.54 / 0.82 | 0.60 / 0.98 / 1.36 / 0.23 / 0.60 / 1.55 / 0.34 / 0.72 |
+| free-running ring L(1 MHz) (dBc/Hz); least for its power (7.33 kT/P) | -94.3; -96.2 | -93.0; -94.4 | -94.6; -98.3 |
+| Gamma rms; ISF fit residual (fs rms) | 1.29; 23.5 | 1.35; 16.6 | 1.41; 41.8 |
+| band, vctrl (V), DAC code-2 current (uA) | 11, 0.344, 62.0 | 13, 0.303, 90.7 | 7, 0.383, 61.2 |
+| ki (GHz/mA), Kvco (GHz/V), fc (MHz), phase margin (degrees) | 7.21, 13.5, 9.55, 61.9 | 7.17, 10.8, 8.48, 61.8 | 6.27, 14.6, 9.33, 59.9 |
+
+The row is met at every corner and so is the stretch (3 ps). The V2I, now a degenerated NMOS, gives 0.6 to 0.7 ps
+(the first ring's two pairs and their reference 1.9 to 2.9 ps); the largest sources are the summing node's
+mirrors (1.4 to 1.6 ps) and the bias cell (1.5 ps), then the fixed current (1.0 to 1.2 ps: ib's filter and its six
+copies); the stages with the rail source stay under 0.5 ps.

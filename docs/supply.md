@@ -48,11 +48,11 @@ them (review L10).
 
 | corner | band, vctrl | v2i | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K in phase, quadrature; TIE |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typ | 11, 0.344 V | 0 | +0.64 | -0.27 | -0.17 | +0.29 | +0.01 | +0.50 | +0.45 | RIPPLE_TYP |
-| slow | 12, 0.326 V | 0 | +1.01 | -0.77 | -0.43 | +0.70 | +0.01 | +0.51 | +0.49 | RIPPLE_SLOW |
-| fast | 8, 0.368 V | 0 | +0.63 | -0.12 | +0.14 | +0.19 | -0.01 | +0.84 | +0.87 | RIPPLE_FAST |
+| typ | 11, 0.344 V | 0 | +0.64 | -0.27 | -0.17 | +0.29 | +0.01 | +0.50 | +0.45 | +0.79, -1.45; 4.96 ps |
+| slow | 12, 0.326 V | 0 | +1.01 | -0.77 | -0.43 | +0.70 | +0.01 | +0.51 | +0.49 | +0.90, -1.35; 5.85 ps |
+| fast | 8, 0.368 V | 0 | +0.63 | -0.12 | +0.14 | +0.19 | -0.01 | +0.84 | +0.87 | +1.00, -1.29; 4.62 ps |
 
-(ripple: row supply_jitter and the figures kvdd_ghz_per_v and kvdd_quad_ghz_per_v of bench blocks, RIPPLE_RUN.)
+(ripple: row supply_jitter and the figures kvdd_ghz_per_v and kvdd_quad_ghz_per_v of bench blocks, CI run of commit f6c8da2, 2026-12-22.)
 
 Reading: the V2I has no vdd terminal (a degenerated NMOS between vbp and vss, referred to vss), and there is no
 reference and no compensation device. What is left is about 1 GHz/V or less at every corner: the rail source's
