@@ -332,7 +332,7 @@ def power_rows(spec, vdd, corner="typ"):
             rings.append((abs(f["f_ghz"] - target) if target else 0.0, folder, f))
     if rings and target:
         _, folder, f = min(rings, key=lambda r: r[0])
-        out.append(("ring (V2I, summing mirror, starved stages, band bank, output stage)", f["idd_ma"] * vdd,
+        out.append(("ring (V2I, summing node, rail source, current-fed stages, band bank, output stage)", f["idd_ma"] * vdd,
                     f"{f['idd_ma']:.4g} mA at {f['f_ghz']:.4g} GHz, band {band}, with the DAC's current and the bias "
                     f"cell's ib (deck ring.sp, run {folder.name}); loads on another supply"))
     else:

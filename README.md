@@ -44,8 +44,8 @@ is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescale
 (docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit f6c8da2, the
 current-fed ring (`.ci/run` in a clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-22
 02:12:50 to 02:42:15 UTC: SIGNOFF OPEN, exit 0, 29 min 25 s, 221 CPU-minutes) unless its source says otherwise; the
-figures of the first ring (starved stages) are in the datasheet of the CI run of commit 91625d5 and in the git
-history. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
+figures of the first ring (starved stages) are in the git history (the datasheet of the CI run of commit 91625d5);
+docs/datasheet.md is regenerated from the CI run of commit f6c8da2. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
 current-fed ring. The sign-off run (`make test`) leaves every figure per corner in
 build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 

@@ -3,8 +3,9 @@
 tilehop is a per-tile clock generator for the compute tiles of an accelerator: an integer-N charge-pump PLL that
 makes 3.0 to 6.0 GHz in 500 MHz channels from a 250 MHz reference (N = 12 to 24, even), on the ASAP7 predictive
 7 nm kit at 0.7 V. It hops between the two channels of a pair by two-point control: on the same ld pulse of the
-divider the programmable counter takes its new ratio and a current DAC steps the ring oscillator's starving current
-by the new channel's share, so the loop has little left to correct. Every analog block is a transistor subcircuit
+divider the programmable counter takes its new ratio and a current DAC steps the ring oscillator's rail current
+by the new channel's share, so the loop has little left to correct. The ring's stages run between ground and a
+virtual rail fed by a cascoded copy of its summing current, so its frequency hardly follows the supply. Every analog block is a transistor subcircuit
 (BSIM-CMG, schematic level, no layout); the control logic is synthesisable SystemVerilog clocked by the reference.
 
 This file's head is written by hand; the figures it quotes from a run, the power and area lines, the plot links and
@@ -26,16 +27,16 @@ run is named there).
            pre            pre                                   b[3:0]
             |              |                                      |
  ref -->+-------+ up,dn +----+ vctrl +----+        +----------------------+ osc +------+
- 250MHz | PFD   |------>| CP |--+--->| LF |  vctrl>| RING: V2I + summing  |--+->| OBUF |--> out
-    +-->| early |       +----+  |    +----+  idac->| mirror, vdd comp,    |  |  +------+  10 fF
-    |   +-------+                \________________^ | 3 starved stages,  |  |
-    | fb    | early -> logic                        | 16 cap bands       |  |
+ 250MHz | PFD   |------>| CP |--+--->| LF |  vctrl>| RING: V2I to vss,    |--+->| OBUF |--> out
+    +-->| early |       +----+  |    +----+  idac->| summing node, rail  |  |  +------+  10 fF
+    |   +-------+                \________________^ | source, 3 current-  |  |
+    | fb    | early -> logic                        | fed stages, 16 bands|  |
     |   +---------+ ld   +-------+                  +----------------------+  |
     +---| COUNTER |<-----| PRESC |<-------------------------------------------+
    hold>| P=6..12 |--ld->|  /2   |        +-----+ idac
         +---------+  |   +-------+   ld ->| DAC | c[3:0] t[5:0] b[3:0]
                      +------------------->+-----+
-   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING V2I, vpre -> LF
+   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING fixed current, vpre -> LF
    LOGIC (SystemVerilog, clocked by ref): band, code, trim, P, pre, hold, pd; reads early, fb
 ```
 
