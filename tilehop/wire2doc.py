@@ -182,7 +182,8 @@ def reading(runs):
             "several percent, while the ring's highest frequency, the divider's input, falls by the amount above.",
             f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
             f" and supply_jitter {delta('blocks.supply_jitter_pp_ps', 'wire2.supply_jitter_pp_ps', 'ps')}: the "
-            "supply's path into the ring is its V2I, summing mirror and starvers, whose nets the view loads little. "
+            "supply's paths into the ring are its summing node's mirror and rail source, band switches, DAC and "
+            "bias cell (docs/supply.md), whose nets the view loads little. "
             + together(runs, "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", 12.0),
             "- The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor "
             "where given): count error "
