@@ -496,6 +496,20 @@ search repeats where the operating point is not found, and longer settling and t
 to 7.8 (the prescaler at every channel). Under 60 minutes and 400 CPU-minutes on 8 cores, as the issue on the
 sign-off's time reached; the machine's speed between the two runs was not measured.
 
+### The final CI run of the session (commit 666d873)
+
+As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time` around it),
+8 cores, 2026-12-22 02:44:15 to 03:11:10 UTC: 26 min 55 s, 201.5 CPU-minutes (user 12,047 s, system 41 s), SIGNOFF
+OPEN, exit 0, 447 pytest cases; the rows' part 1,481 s, the faults 120 s (three caught, the logic fault listed);
+benches 191.1 CPU-minutes over 867 runs, faults 9.9. Each bench's CPU-minutes (typ / slow / fast) and its command's
+wall minutes: loop 28.3 / 25.1 / 32.6 and 18.5 / 18.1 / 20.1; blocks 16.9 / 15.5 / 17.9 and 24.4 / 23.5 / 24.7;
+wire2 19.6 / 4.8 / 5.3 and 16.3 / 6.4 / 4.8; flow 8.9 and 14.7; divider 2.6 / 2.5 / 2.5 and 3.3 / 3.1 / 2.7;
+warmtile 1.9 / 1.9 / 1.9 and 2.5 / 2.1 / 2.2; twopoint 0.5 / 0.4 / 0.5 and 0.7 / 0.6 / 0.5; logic 1.4 and 2.1.
+Under CI's 75 minutes on 8 cores. On a machine of two cores the same CPU alone is about 100 minutes of its 120, before
+the faults' part (each [[fault]] reruns its bench at every corner that bench runs: the divider and two-point benches
+three times, the flow and logic benches once; 9.9 CPU-minutes here) and at this evening's machine speed only (the
+same work took 0.5 to 3 times as long on other runs): sign-off-time stays on the pending list.
+
 ### Where the sign-off's time stands
 
 The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238, 46 min 13 s and 347
