@@ -1,14 +1,11 @@
-dac: static output current and supply current at one code, trim and band
+dac: static output current and supply current at one code and trim, the reference the ring's copy of I_r at vc
 .include "header.spice"
 .include "cells.spice"
 
-* settings (integers): code 0..15, trim 0..63, band 0..15
+* settings: code 0..15, trim 0..63 (integers); vc, the control voltage of the ring's copy of I_r (the reference)
 .param code = 2
 .param trim = 32
-.param band = 15
-.param ibias = 10u
-* use_bias = 1: the bias cell (cells/bias.sp) sinks ibp instead of the bench's 10 uA (on the bench supply)
-.param use_bias = 1
+.param vc = 0.35
 
 * bits of the settings
 .param c0v = {code - 2*floor(code/2)}
@@ -21,10 +18,6 @@ dac: static output current and supply current at one code, trim and band
 .param t3v = {floor(trim/8) - 2*floor(trim/16)}
 .param t4v = {floor(trim/16) - 2*floor(trim/32)}
 .param t5v = {floor(trim/32) - 2*floor(trim/64)}
-.param b0v = {band - 2*floor(band/2)}
-.param b1v = {floor(band/2) - 2*floor(band/4)}
-.param b2v = {floor(band/4) - 2*floor(band/8)}
-.param b3v = {floor(band/8) - 2*floor(band/16)}
 
 .option method=trap
 
@@ -43,10 +36,6 @@ Vt2 t2s 0 {vdd*t2v}
 Vt3 t3s 0 {vdd*t3v}
 Vt4 t4s 0 {vdd*t4v}
 Vt5 t5s 0 {vdd*t5v}
-Vb0 b0s 0 {vdd*b0v}
-Vb1 b1s 0 {vdd*b1v}
-Vb2 b2s 0 {vdd*b2v}
-Vb3 b3s 0 {vdd*b3v}
 Rc0 c0s c0 500
 Rc1 c1s c1 500
 Rc2 c2s c2 500
@@ -57,28 +46,38 @@ Rt2 t2s t2 500
 Rt3 t3s t3 500
 Rt4 t4s t4 500
 Rt5 t5s t5 500
-Rb0 b0s b0 500
-Rb1 b1s b1 500
-Rb2 b2s b2 500
-Rb3 b3s b3 500
 
 * one ld pulse (15 ps edges, 300 ps wide) through 500 ohm loads the register
 Vld lds 0 PULSE(0 {vdd} 100p 15p 15p 300p 10n)
 Rld lds ld 500
 
-* bias: 10 uA sunk out of the DAC's ibp diode, by the bench sink (use_bias = 0) or by the bias cell (use_bias = 1)
-Ibp ibp 0 {ibias*(1-use_bias)}
-Xbias 0 ibn ibpb ib vpre vddb 0 bias
-Vmibp ibp ibpm 0
-Rbsel ibpb ibpm {1e-3 + (1-use_bias)*1e12}
-* the bias cell's other outputs into stand-ins for their loads: ibn and ib into nmos diodes, vpre open
+* the bias cell (bench supply): ib into the reference's ib diode below, ibn into a stand-in of the charge pump's
+* input diode, ibp into a PMOS diode
+Xbias 0 ibn ibp ib vpre vddb 0 bias
 Nibn ibn ibn 0 0 nmos_lvt nfin=4
-Nib ib ib 0 0 nmos_lvt nfin=8
+Nibp ibp ibp vddb vddb pmos_lvt nfin=2
+* reference: the ring's copy of I_r into the DAC's ir (the devices of the ring's ir section, cells/ring.sp): one V2I
+* unit at vctrl = vc and one fixed-current unit on the ring's ib diode of two units, fed by the bias cell's ib; a 0 V meter
+* between the DAC's port and the copy
+Vvc vcs 0 {vc}
+Rvcin vcs vcg 1k
+NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
+RIB0 ib0r 0 {8000*rscale}
+NIB0d ib ib ib0m 0 nmos_slvt nfin=16
+NIB1s ib1m ib ib1r 0 nmos_slvt nfin=2
+RIB1 ib1r 0 {8000*rscale}
+NIB1d ib ib ib1m 0 nmos_slvt nfin=16
+NVC irc vcg svc 0 nmos_slvt nfin=5
+RVC svc 0 {8400*rscale}
+NFCs fcm ib fcr 0 nmos_slvt nfin=2
+RFC fcr 0 {8000*rscale}
+NFCd irc ib fcm 0 nmos_slvt nfin=16
+Vmir ir irc 0
 
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
-* summing node: 0 V meter, then the ring's DAC diode (NSUMs and NSUMd of cells/ring.sp: a self-cascode of
-* 96 fins lvt under 384 fins slvt), which carries the DAC's current alone
+* summing node: 0 V meter, then the ring's DAC diode (its eight NSU units of cells/ring.sp drawn as one self-cascode
+* of their fins, 96 lvt under 384 slvt), which carries the DAC's current alone
 Vmeas idac sum 0
 Nloadd sum sum lm 0 nmos_slvt nfin=384
 Nloads lm sum 0 0 nmos_lvt nfin=96
@@ -94,10 +93,9 @@ meas tran vsum avg v(sum) from=1.0n to=1.2n
 meas tran vdump avg v(xdac.dump) from=1.0n to=1.2n
 meas tran vpt avg v(xdac.pt) from=1.0n to=1.2n
 meas tran vnb avg v(xdac.nb) from=1.0n to=1.2n
-meas tran vibp avg v(ibp) from=1.0n to=1.2n
-meas tran vrs avg v(xdac.rs) from=1.0n to=1.2n
-meas tran vibpf avg v(xdac.ibpf) from=1.0n to=1.2n
-meas tran ibsel avg i(vmibp) from=1.0n to=1.2n
+meas tran vir avg v(ir) from=1.0n to=1.2n
+meas tran virf avg v(xdac.irf) from=1.0n to=1.2n
+meas tran iref avg i(vmir) from=1.0n to=1.2n
 let idac_ua = idac_a*1e6
 let idd_ua = -idd_a*1e6
 echo "idac_ua = $&idac_ua"
@@ -106,11 +104,10 @@ echo "v_idac = $&vsum"
 echo "v_dump = $&vdump"
 echo "v_pt = $&vpt"
 echo "v_nb = $&vnb"
-echo "v_ibp = $&vibp"
-echo "v_rs = $&vrs"
-echo "v_ibpf = $&vibpf"
-let ibp_cell_ua = ibsel*1e6
-echo "ibp_from_bias_cell_ua = $&ibp_cell_ua"
+echo "v_ir = $&vir"
+echo "v_irf = $&virf"
+let ir_ua = iref*1e6
+echo "ir_ua = $&ir_ua"
 echo deck finished
 .endc
 .end

@@ -1,10 +1,9 @@
-dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim, band 15
+dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim, the reference at vc
 .include "header.spice"
 .include "cells.spice"
 
 .param trim = 32
-.param band = 15
-.param ibias = 10u
+.param vc = 0.35
 * the ld pulse that loads code 2 (the first pulse at 0.1 ns loads code 0)
 .param tld = 1.2n
 .param tedge = 15p
@@ -16,10 +15,6 @@ dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim,
 .param t3v = {floor(trim/8) - 2*floor(trim/16)}
 .param t4v = {floor(trim/16) - 2*floor(trim/32)}
 .param t5v = {floor(trim/32) - 2*floor(trim/64)}
-.param b0v = {band - 2*floor(band/2)}
-.param b1v = {floor(band/2) - 2*floor(band/4)}
-.param b2v = {floor(band/4) - 2*floor(band/8)}
-.param b3v = {floor(band/8) - 2*floor(band/16)}
 
 .option method=trap
 
@@ -37,10 +32,6 @@ Vt2 t2s 0 {vdd*t2v}
 Vt3 t3s 0 {vdd*t3v}
 Vt4 t4s 0 {vdd*t4v}
 Vt5 t5s 0 {vdd*t5v}
-Vb0 b0s 0 {vdd*b0v}
-Vb1 b1s 0 {vdd*b1v}
-Vb2 b2s 0 {vdd*b2v}
-Vb3 b3s 0 {vdd*b3v}
 Rc0 c0s c0 500
 Rc1 c1s c1 500
 Rc2 c2s c2 500
@@ -51,10 +42,6 @@ Rt2 t2s t2 500
 Rt3 t3s t3 500
 Rt4 t4s t4 500
 Rt5 t5s t5 500
-Rb0 b0s b0 500
-Rb1 b1s b1 500
-Rb2 b2s b2 500
-Rb3 b3s b3 500
 
 * ld: a first pulse at 0.1 ns loads code 0, the second at tld loads code 2, the third at tld + 1.6 ns loads
 * code 0 again (down step); 15 ps edges through 500 ohm
@@ -63,11 +50,29 @@ Vld lds 0 PWL(0 0 100p 0 {100p+tedge} {vdd} {100p+tedge+wld} {vdd} {100p+2*tedge
 + {tld+1.6n} 0 {tld+1.6n+tedge} {vdd} {tld+1.6n+tedge+wld} {vdd} {tld+1.6n+2*tedge+wld} 0)
 Rld lds ld 500
 
-Ibp ibp 0 {ibias}
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+* 20 uA into the ib diode (the bias cell's ib)
+Iib vdd ib 20u
+* reference: the ring's copy of I_r into the DAC's ir (the devices of the ring's ir section, cells/ring.sp): one V2I
+* unit at vctrl = vc and one fixed-current unit on the ring's ib diode of two units, fed by 20 uA (the bias cell's ib); a 0 V meter
+* between the DAC's port and the copy
+Vvc vcs 0 {vc}
+Rvcin vcs vcg 1k
+NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
+RIB0 ib0r 0 {8000*rscale}
+NIB0d ib ib ib0m 0 nmos_slvt nfin=16
+NIB1s ib1m ib ib1r 0 nmos_slvt nfin=2
+RIB1 ib1r 0 {8000*rscale}
+NIB1d ib ib ib1m 0 nmos_slvt nfin=16
+NVC irc vcg svc 0 nmos_slvt nfin=5
+RVC svc 0 {8400*rscale}
+NFCs fcm ib fcr 0 nmos_slvt nfin=2
+RFC fcr 0 {8000*rscale}
+NFCd irc ib fcm 0 nmos_slvt nfin=16
+Vmir ir irc 0
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
-* summing node: 0 V meter, then the ring's DAC diode (NSUMs and NSUMd of cells/ring.sp: a self-cascode of
-* 96 fins lvt under 384 fins slvt), which carries the DAC's current alone
+* summing node: 0 V meter, then the ring's DAC diode (its eight NSU units of cells/ring.sp drawn as one self-cascode
+* of their fins, 96 lvt under 384 slvt), which carries the DAC's current alone
 Vmeas idac sum 0
 Nloadd sum sum lm 0 nmos_slvt nfin=384
 Nloads lm sum 0 0 nmos_lvt nfin=96

@@ -1,6 +1,6 @@
 ld_freq: the DAC and the ring together; ld edge to the ring's frequency step (code 0 -> 2), then a trim step
-* The DAC (its own register, its bias from a 10 uA bench sink as in the dac_step bench) sources its current into the
-* ring's summing node; the ring runs at a fixed control voltage in one band. The first ld pulse (0.1 ns) loads
+* The DAC (its own register, its reference the ring's own copy of I_r at its port ir) sources its current into the
+* ring's DAC diode; the ring runs at a fixed control voltage in one band. The first ld pulse (0.1 ns) loads
 * code 0, the second (tld, after the ring's start-up has settled) code 2: the ring's frequency steps. At ttrim the trim moves from trim to trim2 (no ld):
 * the DAC's bias line settles to the new unit current. The ring's edges, ld and the DAC's current are written out;
 * tilehop/modelbench.py reads the delay from ld to the frequency step off the ring's edge times, and the bias
@@ -17,7 +17,6 @@ ld_freq: the DAC and the ring together; ld edge to the ring's frequency step (co
 .param tstop = 14n
 .param tedge = 15p
 .param wld = 300p
-.param ibias = 10u
 * the ring's wire estimate, and osc's (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 
@@ -83,11 +82,10 @@ Vld lds 0 PWL(0 0 100p 0 {100p+tedge} {vdd} {100p+tedge+wld} {vdd} {100p+2*tedge
 + {tld} 0 {tld+tedge} {vdd} {tld+tedge+wld} {vdd} {tld+2*tedge+wld} 0)
 Rld lds ld 500
 
-* bias: 10 uA sunk out of the DAC's ibp diode, 20 uA into the ring's ib diode (the bias cell's currents)
-Ibp ibp 0 {ibias}
+* bias: 20 uA into the ring's ib diode (the bias cell's current)
 Iib vdda ib 20u
 
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idacd vdd 0 dac
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idacd vdd 0 dac
 * 0 V meter between the DAC's output and the ring's summing node
 Vmeas idacd idac 0
 
@@ -96,7 +94,7 @@ Vc vcs 0 {vc}
 Rc vcs vctrl 1k
 Cc vctrl 0 50f
 
-Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
+Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
 
 * loads: the prescaler and output buffer inputs, one 4-fin inverter each, plus wire (as in the ring bench)
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4

@@ -99,18 +99,32 @@ Xbias pd ibn ibp ib vpre vdd 0 bias
 Xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 Xcp up upb dn dnb vctrl ibn vdd 0 cp
 Xlf vctrl pre vpre 0 lf
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
-* behavioural ring, fitted: vctrl sees the V2I's gate; idac the ring's DAC diode (NSUMs, NSUMd of cells/ring.sp)
-* through a 0 V meter; ib is sunk by a copy of the ring's ib diode (NIBs, NIBd) so the bias cell carries its real load
+* behavioural ring, fitted: vctrl sees the V2I's gate; idac the ring's DAC diode (eight NSU units of cells/ring.sp,
+* drawn as one self-cascode of their fins) through a 0 V meter; ib is sunk by the ring's ib diode (its two units), so
+* the bias cell carries its real load; the DAC's reference ir is the ring's own copy of I_r (one V2I unit on vctrl and
+* one fixed-current unit on the ib diode, the devices of cells/ring.sp), so the DAC's current follows vctrl as in the ring
 Cvc vctrl 0 {cvc}
 Vsum idac sumd 0
 Nsumd sumd sumd summ 0 nmos_slvt nfin=384
 Nsums summ sumd 0 0 nmos_lvt nfin=96
 Cw_summ summ 0 0.15f
-Nibd ib ib ibm 0 nmos_slvt nfin=32
-Nibs ibm ib 0 0 nmos_lvt nfin=4
-Cw_ibm ibm 0 0.15f
+NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
+RIB0 ib0r 0 {8000*rscale}
+NIB0d ib ib ib0m 0 nmos_slvt nfin=16
+NIB1s ib1m ib ib1r 0 nmos_slvt nfin=2
+RIB1 ib1r 0 {8000*rscale}
+NIB1d ib ib ib1m 0 nmos_slvt nfin=16
+NVC ir vctrl svc 0 nmos_slvt nfin=5
+RVC svc 0 {8400*rscale}
+NFCs fcm ib fcr 0 nmos_slvt nfin=2
+RFC fcr 0 {8000*rscale}
+NFCd ir ib fcm 0 nmos_slvt nfin=16
+Cw_ib0m ib0m 0 0.15f
+Cw_ib1m ib1m 0 0.15f
+Cw_fcm fcm 0 0.15f
+Cw_ir ir 0 0.15f
 Bfq fq 0 V = (f0 + k1*(v(vctrl)-v0) + k2*(v(vctrl)-v0)*(v(vctrl)-v0) + ki*i(Vsum))*1e-9
 * behavioural divider chain: its phase in divider cycles; n1 from cycle khop on
 Bphd 0 phd I = v(fq)/(v(phd) >= khop ? n1 : n0)

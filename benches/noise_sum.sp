@@ -89,10 +89,10 @@ Xbias pd ibn ibp ib vpre vdd 0 bias
 * the bias cell's CP output into a stand-in for the CP's diode unit (stack of two 4-fin nmos_lvt), vpre open
 Nibna ibn ibn ibnm 0 nmos_lvt nfin=4
 Nibnb ibnm ibn 0 0 nmos_lvt nfin=4
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idacd vdd 0 dac
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idacd vdd 0 dac
 * 0 V meter of the DAC's current into the summing node
 Vmdac idacd idac 0
-Xring vctrl idac ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
+Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
 * the ring's loads, as in benches/ring.sp
 Nlp1 l1 osc vq vq pmos_lvt nfin=4
 Nln1 l1 osc 0 0 nmos_lvt nfin=4

@@ -40,7 +40,11 @@ Rb2 b2s b2 1k
 Vb3 b3s 0 {bit3*vdd}
 Rb3 b3s b3 1k
 
-Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
+* the DAC's reference diode as the load of the ring's ir (12 pmos_slvt 1-fin units over 50 k each in cells/dac.sp,
+* drawn here as one device of their fins over 50 k / 12)
+Nirl ir ir irl vdda vdda pmos_slvt nfin=12
+Rirl irl vdda {4167*rscale}
+Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
 
 * loads: the presc and obuf inputs, one 4-fin inverter each, plus wire
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4

@@ -7,47 +7,223 @@
 * Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz); fins
 * are per device. Self-cascode unit: a source-side lvt device and a drain-side slvt device of four times its fins on
 * one gate (as the bias cell's units), so a copy's current barely moves with its drain voltage.
-.subckt ring vctrl idac ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
+.subckt ring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
 *
-* ---- ib: 20 uA from the bias cell into a self-cascode diode, filtered; the gate of the fixed current
-* ib diode, source side: one unit, 4 fins lvt at 5 uA a fin (tables: nmos_lvt gm/Id about 15); ib = 0.35 V
-NIBs ibm ib vss vss nmos_lvt nfin=4
-* ib diode, drain side: 32 fins slvt (the bias cell's unit ratio)
-NIBd ib ib ibm vss nmos_slvt nfin=32
+* ---- ib: 20 uA from the bias cell into a diode of two units, filtered; the gate of the fixed current and its copy
+* A unit (ib diode, fixed current, the copy into ir): a source-side slvt device of 2 fins over an 8 k resistor and a
+* drain-side slvt device of 16 fins on one gate (self-cascode: the wider device holds the narrow one's drain near its
+* source, so a unit's current barely moves with its drain voltage). 10 uA a unit at typ: 80 mV on the resistor beside
+* the device's own Id/gm of about 45 mV, so a unit spreads about 15 mV / 0.125 V = 12 % under the specification's
+* 15 mV, and a ratio of n to m units by 12 % x sqrt(1/n + 1/m). Separate instances, never one wide device.
+* ib diode unit 1 of 2, source side: 2 fins slvt at 10 uA; slvt keeps ib near 0.33 V, under the bias cell's output headroom at 0.665 V
+NIB0s ib0m ib ib0r vss nmos_slvt nfin=2
+* ib diode unit 1, source resistor: 80 mV at 10 uA (the unit's degeneration)
+RIB0 ib0r vss {8000*rscale}
+* ib diode unit 1, drain side: 16 fins slvt (self-cascode)
+NIB0d ib ib ib0m vss nmos_slvt nfin=16
+* ib diode unit 2 of 2, source side: equal to unit 1
+NIB1s ib1m ib ib1r vss nmos_slvt nfin=2
+* ib diode unit 2, source resistor: 80 mV at 10 uA (the unit's degeneration)
+RIB1 ib1r vss {8000*rscale}
+* ib diode unit 2, drain side: 16 fins slvt (self-cascode)
+NIB1d ib ib ib1m vss nmos_slvt nfin=16
 * gate filter, 20 kohm on 10 pF to vss (the devices sit on vss): a pole near 0.8 MHz takes the bias cell's noise
 * out of the jitter band; small R on a large C for the resistor's own noise (rj estimate of the first ring)
 Rf ib ibf {20000*rscale}
 * filter capacitor, 10 pF to vss
 Cf ibf vss {10000f*cscale}
 *
-* ---- fixed current: six units of the ib diode, 120 uA sunk from vbp; sets the band's bottom (vctrl at 0.2 V)
-* fixed current, source side: 6 x 4 fins lvt
-NFXs fxm ibf vss vss nmos_lvt nfin=24
-* fixed current, drain side: 6 x 32 fins slvt; its drain at vbp follows vdd, the self-cascode keeps the current
-NFXd vbp ibf fxm vss nmos_slvt nfin=192
+* ---- fixed current: twelve units on ibf, 120 uA sunk from vbp (six times ib); sets the band's bottom (vctrl 0.2 V)
+* fixed current unit 1 of 12, source side: equal to an ib diode unit (ratio 12 : 2 to the diode, about 9 % sigma)
+NFX0s fx0m ibf fx0r vss nmos_slvt nfin=2
+* fixed current unit 1, source resistor
+RFX0 fx0r vss {8000*rscale}
+* fixed current unit 1, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX0d vbp ibf fx0m vss nmos_slvt nfin=16
+* fixed current unit 2 of 12, source side: equal to unit 1
+NFX1s fx1m ibf fx1r vss nmos_slvt nfin=2
+* fixed current unit 2, source resistor
+RFX1 fx1r vss {8000*rscale}
+* fixed current unit 2, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX1d vbp ibf fx1m vss nmos_slvt nfin=16
+* fixed current unit 3 of 12, source side: equal to unit 1
+NFX2s fx2m ibf fx2r vss nmos_slvt nfin=2
+* fixed current unit 3, source resistor
+RFX2 fx2r vss {8000*rscale}
+* fixed current unit 3, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX2d vbp ibf fx2m vss nmos_slvt nfin=16
+* fixed current unit 4 of 12, source side: equal to unit 1
+NFX3s fx3m ibf fx3r vss nmos_slvt nfin=2
+* fixed current unit 4, source resistor
+RFX3 fx3r vss {8000*rscale}
+* fixed current unit 4, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX3d vbp ibf fx3m vss nmos_slvt nfin=16
+* fixed current unit 5 of 12, source side: equal to unit 1
+NFX4s fx4m ibf fx4r vss nmos_slvt nfin=2
+* fixed current unit 5, source resistor
+RFX4 fx4r vss {8000*rscale}
+* fixed current unit 5, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX4d vbp ibf fx4m vss nmos_slvt nfin=16
+* fixed current unit 6 of 12, source side: equal to unit 1
+NFX5s fx5m ibf fx5r vss nmos_slvt nfin=2
+* fixed current unit 6, source resistor
+RFX5 fx5r vss {8000*rscale}
+* fixed current unit 6, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX5d vbp ibf fx5m vss nmos_slvt nfin=16
+* fixed current unit 7 of 12, source side: equal to unit 1
+NFX6s fx6m ibf fx6r vss nmos_slvt nfin=2
+* fixed current unit 7, source resistor
+RFX6 fx6r vss {8000*rscale}
+* fixed current unit 7, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX6d vbp ibf fx6m vss nmos_slvt nfin=16
+* fixed current unit 8 of 12, source side: equal to unit 1
+NFX7s fx7m ibf fx7r vss nmos_slvt nfin=2
+* fixed current unit 8, source resistor
+RFX7 fx7r vss {8000*rscale}
+* fixed current unit 8, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX7d vbp ibf fx7m vss nmos_slvt nfin=16
+* fixed current unit 9 of 12, source side: equal to unit 1
+NFX8s fx8m ibf fx8r vss nmos_slvt nfin=2
+* fixed current unit 9, source resistor
+RFX8 fx8r vss {8000*rscale}
+* fixed current unit 9, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX8d vbp ibf fx8m vss nmos_slvt nfin=16
+* fixed current unit 10 of 12, source side: equal to unit 1
+NFX9s fx9m ibf fx9r vss nmos_slvt nfin=2
+* fixed current unit 10, source resistor
+RFX9 fx9r vss {8000*rscale}
+* fixed current unit 10, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX9d vbp ibf fx9m vss nmos_slvt nfin=16
+* fixed current unit 11 of 12, source side: equal to unit 1
+NFX10s fx10m ibf fx10r vss nmos_slvt nfin=2
+* fixed current unit 11, source resistor
+RFX10 fx10r vss {8000*rscale}
+* fixed current unit 11, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX10d vbp ibf fx10m vss nmos_slvt nfin=16
+* fixed current unit 12 of 12, source side: equal to unit 1
+NFX11s fx11m ibf fx11r vss nmos_slvt nfin=2
+* fixed current unit 12, source resistor
+RFX11 fx11r vss {8000*rscale}
+* fixed current unit 12, drain side: its drain at vbp follows vdd, the self-cascode keeps the current
+NFX11d vbp ibf fx11m vss nmos_slvt nfin=16
 *
-* ---- V2I: one NMOS degenerated by Rv, referred to vss: I = (vctrl - Vgs) / Rv, about 0 to 400 uA over the window
-* V2I device: slvt, 64 fins (1.8 uA a fin at 115 uA, gm/Id about 20: 1/gm about 430 ohm beside Rv, so Rv sets most
-* of the slope, 1.0 mS at the window centre)
-NV vbp vctrl sv vss nmos_slvt nfin=64
-* V2I degeneration, 700 ohm: the slope and so Kvco (Kvco/f about 2.2 to 2.5 /V at typ, the first ring's 2.1)
-Rv sv vss {700*rscale}
+* ---- V2I: twelve NMOS units degenerated by Rv, referred to vss: I = (vctrl - Vgs) / Rv, about 0 to 400 uA over the
+* window. Unit: slvt, 5 fins over 8.4 k (twelve in parallel: 60 fins over 700 ohm, gm/Id about 20 at the window
+* centre, so Rv sets most of the slope: Kvco/f about 2.2 to 2.5 /V at typ). Twelve separate units so that the copy
+* into ir (one unit) is a ratio of units (about 10 % sigma at the window centre, less above it)
+* V2I unit 1 of 12: 5 fins slvt, 10 uA at the window centre, typ
+NV0 vbp vctrl sv0 vss nmos_slvt nfin=5
+* V2I unit 1, degeneration 8.4 k (twelve times the single device's 700 ohm)
+Rv0 sv0 vss {8400*rscale}
+* V2I unit 2 of 12
+NV1 vbp vctrl sv1 vss nmos_slvt nfin=5
+* V2I unit 2, degeneration 8.4 k
+Rv1 sv1 vss {8400*rscale}
+* V2I unit 3 of 12
+NV2 vbp vctrl sv2 vss nmos_slvt nfin=5
+* V2I unit 3, degeneration 8.4 k
+Rv2 sv2 vss {8400*rscale}
+* V2I unit 4 of 12
+NV3 vbp vctrl sv3 vss nmos_slvt nfin=5
+* V2I unit 4, degeneration 8.4 k
+Rv3 sv3 vss {8400*rscale}
+* V2I unit 5 of 12
+NV4 vbp vctrl sv4 vss nmos_slvt nfin=5
+* V2I unit 5, degeneration 8.4 k
+Rv4 sv4 vss {8400*rscale}
+* V2I unit 6 of 12
+NV5 vbp vctrl sv5 vss nmos_slvt nfin=5
+* V2I unit 6, degeneration 8.4 k
+Rv5 sv5 vss {8400*rscale}
+* V2I unit 7 of 12
+NV6 vbp vctrl sv6 vss nmos_slvt nfin=5
+* V2I unit 7, degeneration 8.4 k
+Rv6 sv6 vss {8400*rscale}
+* V2I unit 8 of 12
+NV7 vbp vctrl sv7 vss nmos_slvt nfin=5
+* V2I unit 8, degeneration 8.4 k
+Rv7 sv7 vss {8400*rscale}
+* V2I unit 9 of 12
+NV8 vbp vctrl sv8 vss nmos_slvt nfin=5
+* V2I unit 9, degeneration 8.4 k
+Rv8 sv8 vss {8400*rscale}
+* V2I unit 10 of 12
+NV9 vbp vctrl sv9 vss nmos_slvt nfin=5
+* V2I unit 10, degeneration 8.4 k
+Rv9 sv9 vss {8400*rscale}
+* V2I unit 11 of 12
+NV10 vbp vctrl sv10 vss nmos_slvt nfin=5
+* V2I unit 11, degeneration 8.4 k
+Rv10 sv10 vss {8400*rscale}
+* V2I unit 12 of 12
+NV11 vbp vctrl sv11 vss nmos_slvt nfin=5
+* V2I unit 12, degeneration 8.4 k
+Rv11 sv11 vss {8400*rscale}
 *
-* ---- DAC input: the DAC sources into idac; an NMOS diode there, and a copy of half of it into vbp
-* DAC diode, source side: eight units of 12 fins lvt (0.7 uA a fin at the code-2 step of about 70 uA, 3 uA a fin at
-* code 4 and trim 63 at slow): idac 0.21 to 0.35 V over the codes 0 to 4 and every trim and corner, so vdd - v(idac)
-* stays above 0.3 V at 0.665 V at both temperature ends for every code a hop can ask (review L12)
-NSUMs summ idac vss vss nmos_lvt nfin=96
-* DAC diode, drain side: 4 x 96 fins slvt
-NSUMd idac idac summ vss nmos_slvt nfin=384
-* copy into vbp, source side: four units (48 fins lvt), half the diode: sets ki, the ring's Hz per ampere at idac,
-* about 1.2 per mA of f at every corner. The DAC's code-2 step at mid trim then makes 0.8 / 1.2 / 0.7 of a channel at
-* typ / slow / fast (its current follows the bias cell's ibp, largest at slow), within the trim's 0.5 to 1.48; with
-* five eighths (1.0 / 1.5 / 0.9) the loop at slow locked 43 mV under the preset and missed 20 ppm in the settling
-* run's 480 ns (29 ppm)
-NDCs dcm idac vss vss nmos_lvt nfin=48
-* copy into vbp, drain side: 4 x 48 fins slvt
-NDCd vbp idac dcm vss nmos_slvt nfin=192
+* ---- ir: the ring's own current less the DAC's (I_r = V2I + fixed), one twelfth of it, sunk from the DAC's
+* reference diode: the multiplying DAC's reference, so that its step is a fixed fraction of I_r (docs/blocks.md).
+* Never a copy of vbp, which carries the DAC's own current as well.
+* copy of one V2I unit: equal to a V2I unit, its drain at the DAC's reference diode (about 0.36 V, near vbp's)
+NVC ir vctrl svc vss nmos_slvt nfin=5
+* copy's degeneration, equal to a V2I unit's
+RVC svc vss {8400*rscale}
+* copy of one fixed-current unit, source side: equal to a fixed unit
+NFCs fcm ibf fcr vss nmos_slvt nfin=2
+* copy of one fixed-current unit, source resistor
+RFC fcr vss {8000*rscale}
+* copy of one fixed-current unit, drain side
+NFCd ir ibf fcm vss nmos_slvt nfin=16
+*
+* ---- DAC input: the DAC sources into idac; an NMOS diode of eight units there, and a copy of four units into vbp
+* DAC diode unit 1 of 8, source side: 12 fins lvt (0.7 uA a fin at the code-2 step, about 90 uA at typ); the eight
+* units hold idac 0.21 to 0.35 V over the codes a hop asks, so vdd - v(idac) stays above 0.3 V at 0.665 V
+NSU0s su0m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 1, drain side: 48 fins slvt
+NSU0d idac idac su0m vss nmos_slvt nfin=48
+* DAC diode unit 2 of 8, source side: equal to unit 1
+NSU1s su1m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 2, drain side: 48 fins slvt
+NSU1d idac idac su1m vss nmos_slvt nfin=48
+* DAC diode unit 3 of 8, source side: equal to unit 1
+NSU2s su2m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 3, drain side: 48 fins slvt
+NSU2d idac idac su2m vss nmos_slvt nfin=48
+* DAC diode unit 4 of 8, source side: equal to unit 1
+NSU3s su3m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 4, drain side: 48 fins slvt
+NSU3d idac idac su3m vss nmos_slvt nfin=48
+* DAC diode unit 5 of 8, source side: equal to unit 1
+NSU4s su4m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 5, drain side: 48 fins slvt
+NSU4d idac idac su4m vss nmos_slvt nfin=48
+* DAC diode unit 6 of 8, source side: equal to unit 1
+NSU5s su5m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 6, drain side: 48 fins slvt
+NSU5d idac idac su5m vss nmos_slvt nfin=48
+* DAC diode unit 7 of 8, source side: equal to unit 1
+NSU6s su6m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 7, drain side: 48 fins slvt
+NSU6d idac idac su6m vss nmos_slvt nfin=48
+* DAC diode unit 8 of 8, source side: equal to unit 1
+NSU7s su7m idac vss vss nmos_lvt nfin=12
+* DAC diode unit 8, drain side: 48 fins slvt
+NSU7d idac idac su7m vss nmos_slvt nfin=48
+* copy into vbp unit 1 of 4, source side: equal to a diode unit; four of eight: half the DAC's current reaches vbp
+NDC0s dc0m idac vss vss nmos_lvt nfin=12
+* copy into vbp unit 1, drain side
+NDC0d vbp idac dc0m vss nmos_slvt nfin=48
+* copy into vbp unit 2 of 4, source side: equal to unit 1
+NDC1s dc1m idac vss vss nmos_lvt nfin=12
+* copy into vbp unit 2, drain side
+NDC1d vbp idac dc1m vss nmos_slvt nfin=48
+* copy into vbp unit 3 of 4, source side: equal to unit 1
+NDC2s dc2m idac vss vss nmos_lvt nfin=12
+* copy into vbp unit 3, drain side
+NDC2d vbp idac dc2m vss nmos_slvt nfin=48
+* copy into vbp unit 4 of 4, source side: equal to unit 1
+NDC3s dc3m idac vss vss nmos_lvt nfin=12
+* copy into vbp unit 4, drain side
+NDC3d vbp idac dc3m vss nmos_slvt nfin=48
 *
 * ---- summing node vbp: PMOS self-cascode diode; the rail source copies it 20 times into vr
 * vbp diode, source side: 160 fins lvt, 2.5 uA a fin at 400 uA (tables: pmos_lvt gm/Id about 15); vbp = vdd - 0.31
@@ -176,12 +352,63 @@ NOP osc r3 vdd vdd pmos_lvt nfin=12
 NON osc r3 vss vss nmos_lvt nfin=8
 *
 * ---- wire estimate on every local net
-Cw_ibm ibm vss {wire}
+Cw_ib0m ib0m vss {wire}
+Cw_ib1m ib1m vss {wire}
+Cw_ib0r ib0r vss {wire}
+Cw_ib1r ib1r vss {wire}
 Cw_ibf ibf vss {wire}
-Cw_fxm fxm vss {wire}
-Cw_sv sv vss {wire}
-Cw_summ summ vss {wire}
-Cw_dcm dcm vss {wire}
+Cw_fx0m fx0m vss {wire}
+Cw_fx1m fx1m vss {wire}
+Cw_fx2m fx2m vss {wire}
+Cw_fx3m fx3m vss {wire}
+Cw_fx4m fx4m vss {wire}
+Cw_fx5m fx5m vss {wire}
+Cw_fx6m fx6m vss {wire}
+Cw_fx7m fx7m vss {wire}
+Cw_fx8m fx8m vss {wire}
+Cw_fx9m fx9m vss {wire}
+Cw_fx10m fx10m vss {wire}
+Cw_fx11m fx11m vss {wire}
+Cw_fx0r fx0r vss {wire}
+Cw_fx1r fx1r vss {wire}
+Cw_fx2r fx2r vss {wire}
+Cw_fx3r fx3r vss {wire}
+Cw_fx4r fx4r vss {wire}
+Cw_fx5r fx5r vss {wire}
+Cw_fx6r fx6r vss {wire}
+Cw_fx7r fx7r vss {wire}
+Cw_fx8r fx8r vss {wire}
+Cw_fx9r fx9r vss {wire}
+Cw_fx10r fx10r vss {wire}
+Cw_fx11r fx11r vss {wire}
+Cw_sv0 sv0 vss {wire}
+Cw_sv1 sv1 vss {wire}
+Cw_sv2 sv2 vss {wire}
+Cw_sv3 sv3 vss {wire}
+Cw_sv4 sv4 vss {wire}
+Cw_sv5 sv5 vss {wire}
+Cw_sv6 sv6 vss {wire}
+Cw_sv7 sv7 vss {wire}
+Cw_sv8 sv8 vss {wire}
+Cw_sv9 sv9 vss {wire}
+Cw_sv10 sv10 vss {wire}
+Cw_sv11 sv11 vss {wire}
+Cw_svc svc vss {wire}
+Cw_fcm fcm vss {wire}
+Cw_fcr fcr vss {wire}
+Cw_ir ir vss {wire}
+Cw_su0m su0m vss {wire}
+Cw_su1m su1m vss {wire}
+Cw_su2m su2m vss {wire}
+Cw_su3m su3m vss {wire}
+Cw_su4m su4m vss {wire}
+Cw_su5m su5m vss {wire}
+Cw_su6m su6m vss {wire}
+Cw_su7m su7m vss {wire}
+Cw_dc0m dc0m vss {wire}
+Cw_dc1m dc1m vss {wire}
+Cw_dc2m dc2m vss {wire}
+Cw_dc3m dc3m vss {wire}
 Cw_pbm pbm vss {wire}
 Cw_vbp vbp vss {wire}
 Cw_rsm rsm vss {wire}

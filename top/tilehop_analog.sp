@@ -17,9 +17,9 @@ Xcp up upb dn dnb vctrl ibn vdd vss cp
 * second-order passive filter with its preset switches
 Xlf vctrl pre vpre vss lf
 * current-starved ring with V2I, summing mirror, supply compensation and band bank
-Xring vctrl idac ib b0 b1 b2 b3 osc vdd vss ring wire={wire_rp}
+Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss ring wire={wire_rp}
 * two-point current DAC; its register takes the code on the counter's ld pulse
-Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd vss dac
+Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd vss dac
 * /2 prescaler and programmable counter P = 6..12 (N = 2P)
 Xpresc osc pd div2 vdd vss presc wire={wire_rp}
 Xcnt div2 p0 p1 p2 p3 hold fb ld vdd vss counter
