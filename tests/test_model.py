@@ -29,7 +29,8 @@ def params_dict(icp=60e-6, kvco=11e9, fc=None, n=24, **more):
              ring={str(b): dict(f0=6e9 * scale(b), v0=0.35, k1=kvco * scale(b), k2=0.0, ki=9.9e12 * scale(b))
                    for b in range(16)},
              dac_band=11, dac_trims=[0, 32, 63], dac_i0=[0.0, 0.0, 0.0],
-             dac_i2=[2 * 250e6 / 9.9e12 * (32 + t) / 64 for t in (0, 32, 63)], **parts)
+             dac_i2=[2 * 250e6 / 9.9e12 * (32 + t) / 64 for t in (0, 32, 63)], dac_vc=0.35, ir_v=[0.2, 0.35, 0.5],
+             ir_a=[20e-6, 20e-6, 20e-6], **parts)
     d.update(more)
     return d
 
@@ -238,11 +239,11 @@ def test_kick_and_drift_act():
     tile = Tile(p, seed=1)
     for _ in range(5):
         f = tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out
-    assert f == pytest.approx(p.ring_f(8, p.vpre, 2 * p.i_lsb(32, 8)), rel=1e-6)
+    assert f == pytest.approx(p.ring_f(8, p.vpre, 2 * p.i_lsb(32)), rel=1e-6)
     tile.kick(10e6)
     assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(f + 10e6, rel=1e-6)
     tile.drift(1.1)
-    i = 2 * p.i_lsb(32, 8)
+    i = 2 * p.i_lsb(32)
     want = f + 10e6 + 0.1 * p.fit(8)["ki"] * i
     assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(want, rel=1e-6)
 
@@ -252,8 +253,8 @@ def test_warm_scales_the_ring_at_code_0_and_leaves_the_code_step_to_drift():
     tile = Tile(p, seed=1)
     for _ in range(5):
         f = tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out
-    step = p.fit(8)["ki"] * 2 * p.i_lsb(32, 8)
-    f_code0 = p.ring_f(8, p.vpre, p.i_zero(32, 8))
+    step = p.fit(8)["ki"] * 2 * p.i_lsb(32)
+    f_code0 = p.ring_f(8, p.vpre, p.i_zero(32))
     assert f == pytest.approx(f_code0 + step, rel=1e-9)
     tile.warm(1.4)
     assert tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out == pytest.approx(1.4 * f_code0 + step, rel=1e-9)
@@ -272,8 +273,8 @@ def test_warm_tile_locks_where_the_scaled_law_meets_the_channel():
     tile.warm(1.4)
     for _ in range(3000):
         r = tile.cycle(band=8, code=0, trim=32, p=9)
-    want = p.v_lock(8, 18 * FREF / 1.4, p.i_zero(32, 8))
-    assert v_cold == pytest.approx(p.v_lock(8, 18 * FREF, p.i_zero(32, 8)), abs=2e-3)
+    want = p.v_lock(8, 18 * FREF / 1.4, p.i_zero(32))
+    assert v_cold == pytest.approx(p.v_lock(8, 18 * FREF, p.i_zero(32)), abs=2e-3)
     assert want < v_cold - 0.05
     assert r.vctrl == pytest.approx(want, abs=2e-3)
     assert r.f_out == pytest.approx(18 * FREF, rel=2e-3)
@@ -282,8 +283,8 @@ def test_warm_tile_locks_where_the_scaled_law_meets_the_channel():
 def test_drift_band_scales_the_code_step_in_its_band_only():
     p = synth()
     tile = Tile(p, seed=1)
-    f_code0 = {b: p.ring_f(b, p.vpre, p.i_zero(32, b)) for b in (7, 8)}
-    step = {b: p.fit(b)["ki"] * 2 * p.i_lsb(32, b) for b in (7, 8)}
+    f_code0 = {b: p.ring_f(b, p.vpre, p.i_zero(32)) for b in (7, 8)}
+    step = {b: p.fit(b)["ki"] * 2 * p.i_lsb(32) for b in (7, 8)}
     tile.drift(1.5)
     tile.drift_band(8, 2.0)
     tile.drift_band(8, 0.75)            # calls multiply: 1.5 x 2.0 x 0.75 = 2.25 in band 8
@@ -318,7 +319,7 @@ def test_mistrimmed_hop_settles_slower_than_the_calibrated_one():
     p = synth()
     band = 8
     trim, _ = modelbench.calibrate(p, band)
-    step = p.fit(band)["ki"] * 2 * p.i_lsb(trim, band)
+    step = p.fit(band)["ki"] * 2 * p.i_lsb(trim)
     assert step == pytest.approx(2 * FREF, rel=0.03)
     for up in (True, False):
         good, _, _ = modelbench.hop_settle(p, band, trim, up=up)
@@ -451,3 +452,28 @@ def test_freq_step_compare_known_answer():
             assert err < 0.5
         else:
             assert err == pytest.approx(20 * np.sqrt(np.mean(mod ** 2)), rel=0.05)
+
+
+def test_the_dac_multiplies_the_reference_that_follows_vctrl():
+    # reference current 10, 20, 30 uA at 0.2, 0.35, 0.5 V (a line): at 0.5 V the step is 1.5 times that at dac_vc
+    p = synth(ir_v=[0.2, 0.35, 0.5], ir_a=[10e-6, 20e-6, 30e-6])
+    assert p.g(0.35) == pytest.approx(1.0)
+    assert p.g(0.5) == pytest.approx(1.5)
+    assert p.g(0.2) == pytest.approx(0.5)
+    assert p.dg(0.3) == pytest.approx(1 / 0.15 * 0.5)
+    assert p.i_lsb(32, 0.5) == pytest.approx(1.5 * p.i_lsb(32))
+    # with pre high vctrl sits at vpre; a tile whose vpre lies above dac_vc runs the step at g(vpre)
+    q = synth(ir_v=[0.2, 0.35, 0.5], ir_a=[10e-6, 20e-6, 30e-6], dac_vc=0.3)
+    tile = Tile(q, seed=1)
+    for _ in range(5):
+        f = tile.cycle(band=8, code=2, trim=32, p=9, pre=1).f_out
+    want = q.ring_f(8, q.vpre, q.i_zero(32) + 2 * q.i_lsb(32) * q.g(q.vpre))
+    assert q.g(q.vpre) == pytest.approx(20 / (10 + 20 * 0.1 / 0.3))
+    assert f == pytest.approx(want, rel=1e-6)
+
+
+@pytest.mark.parametrize("bad", [dict(ir_v=[0.35, 0.2]), dict(ir_a=[1e-6, -1e-6, 1e-6]), dict(ir_v=[0.2]),
+                                 dict(dac_vc=0.9), dict(ir_a=[1e-6, 2e-6])])
+def test_a_bad_reference_table_is_refused(bad):
+    with pytest.raises(ParamsError):
+        synth(**bad)

@@ -372,10 +372,30 @@ def bias_guess(c, band, fit, i_dac, f=F_LOCK):
     return min(max(guess, lo), hi)
 
 
-def dac_current(c, code, trim, band):
-    """The DAC's output current (A) from benches/dac.sp, fed by the bias cell."""
-    found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_b{band}", code=code, trim=trim, band=band)
+def dac_current(c, code, trim, vc):
+    """The DAC's output current (A) from benches/dac.sp: the bias cell's ib feeds the ring's copy of I_r, at control
+    voltage vc (to the mV), into the DAC's reference; the DAC multiplies it."""
+    vc = round(vc, 3)
+    found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_v{vc:.3f}", code=code, trim=trim, vc=vc)
     return found["idac_ua"] * 1e-6
+
+
+def dac_reference(c, vc):
+    """The DAC's reference current (A), the ring's copy of I_r at control voltage vc (to the mV; benches/dac.sp at
+    code 0, mid trim: the reference does not depend on code or trim)."""
+    vc = round(vc, 3)
+    found, _ = c.run("dac.sp", f"dac_c0_t{TRIM_MID}_v{vc:.3f}", code=0, trim=TRIM_MID, vc=vc)
+    return found["ir_ua"] * 1e-6
+
+
+def dac_at(c, fit, f, code, trim, rounds=2):
+    """(vctrl, DAC current) at which the fitted band runs at f with the DAC at code and trim. The DAC multiplies the
+    ring's own current, so its current follows the control voltage: rounds of (the DAC's current at the voltage, the
+    fit's voltage with that current), then the current at the last voltage."""
+    vc = vctrl_for(fit, f)
+    for _ in range(rounds):
+        vc = vctrl_for(fit, f - fit["ki"] * dac_current(c, code, trim, vc))
+    return vc, dac_current(c, code, trim, vc)
 
 
 PERIOD_TOL = 0.01   # input cycles: the counter deck's period is measured between interpolated crossings, so a

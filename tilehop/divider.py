@@ -25,7 +25,7 @@ CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # the plan's channels, e
 
 def margin(c, label=""):
     """{f_ring_max_ghz, div_margin_pct} at corner c (its view), with the figure names suffixed by label."""
-    i_full = dac_current(c, 15, 63, 15)
+    i_full = dac_current(c, 15, 63, c.vdd - 0.10)
     f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
     channels = c.each(lambda f: prescaler_divides(c, f), CHANNELS)
     ok = c.each(lambda m: divides(c, f_max * (1 + m / 100)), TRIED)

@@ -7,8 +7,8 @@ import sys
 import time
 
 from tilehop import area, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, FREF, N_LOCK, TRIM_MID,
-                           dac_current, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
+from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
+                           dac_at, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
 
 def part(c, name, run):
@@ -51,7 +51,7 @@ def chain_start(c):
     ib leaves about 0.2 % (slow) and 0.1 % (fast) at the top's own solution (run by hand, 2026-12-21)."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
-    i_dac = dac_current(c, CODE_HOP, TRIM_MID, band)
+    _, i_dac = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     return band, fit, bias_guess(c, band, fit, i_dac)
 
 

@@ -249,14 +249,16 @@ def _bits_text(prefix, levels, starts, vdd="vdd", edge=EDGE):
     return f"V{prefix} {prefix}s 0 PWL(" + " ".join(points) + ")"
 
 
-def dac_sweep_deck(band, vsum, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plateau=DAC_PLATEAU, lead=DAC_LEAD,
+def dac_sweep_deck(band, vc, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plateau=DAC_PLATEAU, lead=DAC_LEAD,
                    edge=None, tmax=None):
-    """DAC deck, as benches/dac.sp: bias cell (bench supply) feeding the DAC's ibp, code, trim, band and ld bits
-    through 500 ohm from static levels, 15 ps edges. Code 2 is loaded by an ld pulse at 0.1 ns and the trim steps
-    through `trims` (one plateau each); then code 0 is loaded by a second ld pulse and the trims `trims0` are
-    stepped. The summing node is held at vsum (the ring's summing-node voltage midway between the 4.5 and 5.0 GHz
-    points, from the ring run of the same seed) behind the 0 V meter. Returns (deck text, plateau starts: code 2,
-    then code 0)."""
+    """DAC deck, as benches/dac.sp but with the seed's own ring as the DAC's reference and load: the bias cell (bench
+    supply) feeds the ring's ib, the ring at vctrl = vc (the seed's lock of the hop pair's lower channel at code 0)
+    sinks its copy of I_r from the DAC's ir, and the DAC sources into the ring's DAC diode behind a 0 V meter. The
+    ring's rail is held at vss by the bench, so the ring does not oscillate and the run is static: the copy and the
+    DAC diode carry what they carry in the running ring (neither depends on the rail). Code, trim and ld bits through
+    500 ohm from static levels, 15 ps edges. Code 2 is loaded by an ld pulse at 0.1 ns and the trim steps through
+    `trims` (one plateau each); then code 0 is loaded by a second ld pulse and the trims `trims0` are stepped.
+    Returns (deck text, plateau starts: code 2, then code 0)."""
     n = len(trims)
     sweep1 = LD_AT + lead
     ld2 = sweep1 + n * plateau + 0.3e-9
@@ -265,12 +267,12 @@ def dac_sweep_deck(band, vsum, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, pl
     starts = [sweep1 + k * plateau for k in range(n)] + [sweep2 + k * plateau for k in range(len(trims0))]
     levels = list(trims) + list(trims0)
     code_change = ld2 - 0.2e-9
-    lines = [f"mismatch DAC sweep: code {HOP_CODE} then code 0 over {n} trims, band {band}, summing node at "
-             f"{vsum:.4f} V",
-             '.include "header.spice"', '.include "cells.spice"', ".option method=trap",
-             "* supplies: the DAC on its own source, the bias cell on the bench's",
+    lines = [f"mismatch DAC sweep: code {HOP_CODE} then code 0 over {n} trims, the ring in band {band} at vctrl "
+             f"{vc:.4f} V",
+             '.include "header.spice"', '.include "cells.spice"', ".option method=trap rshunt=1e10",
+             "* supplies: the DAC and the ring on one source, the bias cell on the bench's",
              "Vdd vdd 0 {vdd}", "Vbench vddb 0 {vdd}",
-             "* code, trim and band bits, each through 500 ohm as from a logic output"]
+             "* code and trim bits, each through 500 ohm as from a logic output"]
     for k in range(4):
         on = (HOP_CODE >> k) & 1
         src = f"PWL(0 {{vdd}} {code_change:.6g} {{vdd}} {code_change + EDGE:.6g} 0)" if on else "0"
@@ -279,28 +281,34 @@ def dac_sweep_deck(band, vsum, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, pl
         lines += [_bits_text(f"t{k}", [(t >> k) & 1 for t in levels], starts, edge=edge or TRIM_EDGE),
                   f"Rt{k} t{k}s t{k} 500"]
     for k in range(4):
-        lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 500"]
+        lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 1k"]
     pulse = []
     for t in (LD_AT, ld2):
         pulse += [f"{t:.6g} 0", f"{t + EDGE:.6g} {{vdd}}", f"{t + 300e-12:.6g} {{vdd}}", f"{t + 300e-12 + EDGE:.6g} 0"]
     lines += ["* two ld pulses (15 ps edges, 300 ps wide) through 500 ohm load the register",
               "Vld lds 0 PWL(0 0 " + " ".join(pulse) + ")", "Rld lds ld 500",
               "Xbias 0 ibn ibp ib vpre vddb 0 bias",
-              "* the bias cell's other outputs into stand-ins for their loads: ibn and ib into nmos diodes, vpre open",
-              "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nib ib ib 0 0 nmos_lvt nfin=8",
-              "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd 0 dac",
-              "* summing node: 0 V meter, held at the ring's summing-node voltage of this seed and band",
-              "Vmeas idac sum 0", f"Vsum sum 0 {vsum:.6g}",
+              "* the bias cell's other outputs into stand-ins for their loads: ibn an nmos diode, ibp a pmos diode",
+              "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nibp ibp ibp vddb vddb pmos_lvt nfin=2",
+              f"Vc vcs 0 {vc:.6g}", "Rc vcs vctrl 1k", "Cc vctrl 0 50f",
+              "Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring",
+              "* the ring's rail held at vss: a static run",
+              "Vhold xring.vr 0 0",
+              "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idacd vdd 0 dac",
+              "* 0 V meter between the DAC's output and the ring's DAC diode",
+              "Vmeas idacd idac 0",
               ".control", f"tran {plateau / 5:.6g} {stop:.6g} 0 {tmax or DAC_TMAX:.6g}", "wrdata dac.txt i(vmeas)",
               "echo deck finished", ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 
 
-def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE, tmax=RING_TMAX, before=None):
+def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE, tmax=RING_TMAX, before=None,
+                    vcs=None):
     """Ring deck, as benches/ring.sp (vctrl through 1 kohm and 50 fF, band bits through 1 kohm, two 4-fin inverter
-    loads on osc), with ib from the bias cell (its other outputs into stand-in diodes) and the current added at the
-    summing node (the DAC's share) stepped through `currents`, one plateau each after `settle` of start-up at the
-    current `before` (default currents[0]). Returns (deck text, plateau starts)."""
+    loads on osc, the DAC's reference diode as ir's load), with ib from the bias cell (its other outputs into stand-in
+    diodes) and the current added at the summing node (the DAC's share) stepped through `currents`, one plateau each
+    after `settle` of start-up at the current `before` (default currents[0]). vcs: a control voltage a plateau in
+    place of the fixed vc (from the start at vcs[0], 20 ps ramps). Returns (deck text, plateau starts)."""
     starts = [settle + k * plateau for k in range(len(currents))]
     first = currents[0] if before is None else before
     points = [f"0 {first:.6g}", f"{starts[0] - 20e-12:.6g} {first:.6g}", f"{starts[0]:.6g} {currents[0]:.6g}"]
@@ -314,12 +322,22 @@ def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE
              "* the bias cell's other outputs into stand-ins for their loads: ibn an nmos diode, ibp a pmos diode",
              "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nibp ibp ibp vdda vdda pmos_lvt nfin=2",
              "* current added at the summing node, stepped (20 ps ramps)",
-             "Iadd vdda idac PWL(" + " ".join(points) + ")",
-             f"Vc vcs 0 {vc:.6g}", "Rc vcs vctrl 1k", "Cc vctrl 0 50f"]
+             "Iadd vdda idac PWL(" + " ".join(points) + ")"]
+    if vcs is None:
+        lines.append(f"Vc vcs 0 {vc:.6g}")
+    else:
+        steps = [f"0 {vcs[0]:.6g}"]
+        for k in range(1, len(vcs)):
+            steps += [f"{starts[k] - 20e-12:.6g} {vcs[k - 1]:.6g}", f"{starts[k]:.6g} {vcs[k]:.6g}"]
+        lines.append("Vc vcs 0 PWL(" + " ".join(steps) + ")")
+    lines += ["Rc vcs vctrl 1k", "Cc vctrl 0 50f",
+              "* the DAC's reference diode as ir's load (12 pmos_slvt 1-fin units over 50 k each in cells/dac.sp, "
+              "one device of their fins over 50 k / 12)",
+              "Nirl ir ir irl vdda vdda pmos_slvt nfin=12", "Rirl irl vdda {4167*rscale}"]
     for k in range(4):
         lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 1k"]
     stop = starts[-1] + plateau
-    lines += ["Xring vctrl idac ib b0 b1 b2 b3 osc vddr 0 ring",
+    lines += ["Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring",
               "* loads: the presc and obuf inputs, one 4-fin inverter each, plus wire",
               "Nlp1 l1 osc vdda vdda pmos_lvt nfin=4", "Nln1 l1 osc 0 0 nmos_lvt nfin=4",
               "Nlp2 l2 osc vdda vdda pmos_lvt nfin=4", "Nln2 l2 osc 0 0 nmos_lvt nfin=4",
@@ -566,9 +584,27 @@ def band_search(c, tag, netlist, f_target=F_UP_FROM):
     return band, cache[band][0], cache[band][1]
 
 
-def dac_steps(c, tag, netlist, band, vsum):
-    """The DAC's code-2 step (A) at every trim 0..63 (code 2 less code 0), and the code-0 current (A)."""
-    text, starts = dac_sweep_deck(band, vsum)
+def lock_vctrl(c, tag, netlist, band, v_from, f_target=F_UP_FROM, plateaus=RING_PLATEAUS):
+    """The control voltage at which this seed's ring runs at f_target in `band` with no DAC current (the hop pair's
+    lower channel at code 0): one ring run whose vctrl steps from v_from to the window's top over `plateaus`
+    plateaus, the frequency a plateau, linear between the two that bracket f_target. Raises where none does."""
+    vcs = list(np.linspace(v_from, window(c)[1], plateaus))
+    text, starts = ring_sweep_deck(band, vcs[0], [0.0] * plateaus, vcs=vcs)
+    folder = _run(c, f"{tag}_lock_b{band}", text, netlist)
+    t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
+    freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
+    for k in range(plateaus - 1):
+        a, b = freqs[k], freqs[k + 1]
+        if np.isfinite(a) and np.isfinite(b) and a <= f_target <= b and b > a:
+            return float(vcs[k] + (f_target - a) / (b - a) * (vcs[k + 1] - vcs[k]))
+    raise MismatchError(f"{tag}: band {band} does not reach {f_target / 1e9:.2f} GHz with vctrl from {v_from:.3f} V "
+                        f"to the window's top (plateaus {np.round(np.asarray(freqs) / 1e9, 3).tolist()} GHz)")
+
+
+def dac_steps(c, tag, netlist, band, vc):
+    """The DAC's code-2 step (A) at every trim 0..63 (code 2 less code 0), and the code-0 current (A), with the seed's
+    ring at control voltage vc as the DAC's reference and load."""
+    text, starts = dac_sweep_deck(band, vc)
     folder = _run(c, f"{tag}_dac_b{band}", text, netlist)
     t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
     means = plateau_means(t, i, starts, DAC_PLATEAU)
@@ -651,7 +687,11 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
         curve, vsum = run(f"ring{runs}", slope, at, 1.6 * F_STEP / slope)
         slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
     v_hop = float(np.interp(pair, curve.i, vsum).mean())
-    steps, i0 = dac_steps(c, tag, netlist, band, v_hop)
+    # the DAC multiplies the ring's own current: its step at the lock of 4.5 GHz at code 0, where the hop starts.
+    # The curve's current axis holds there as well: the ring's frequency goes with the summing node's current alone,
+    # and the lock's V2I current is the curve's V2I current plus the DAC diode's copy of the curve's current at 4.5 GHz
+    v_lock = lock_vctrl(c, tag, netlist, band, at_vc["vc"])
+    steps, i0 = dac_steps(c, tag, netlist, band, v_lock)
     while True:
         try:
             up, down = hop_errors(curve, steps)
@@ -663,7 +703,7 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
         curve, _ = run(f"ring{runs}", slope, at, steps.max())
         slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
     return {"curve": curve, "pair": pair, "v_hop": v_hop, "steps": steps, "i0": i0, "up": up, "down": down,
-            "runs": runs, "vctrl_curve": at_vc["vc"]}
+            "runs": runs, "vctrl_curve": at_vc["vc"], "vctrl_lock": v_lock}
 
 
 def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
@@ -677,7 +717,7 @@ def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
     up, down, curve, mid, i0 = m["up"], m["down"], m["curve"], m["steps"][TRIM_MID], m["i0"]
     fig = seed_figures(up, down)
     fig.update({"seed": seed if sigma > 0 else 0, "band": band, "f_centre": f_c, "vsum": m["v_hop"],
-                "ring_runs": m["runs"], "vctrl_curve": m["vctrl_curve"],
+                "ring_runs": m["runs"], "vctrl_curve": m["vctrl_curve"], "vctrl_lock": m["vctrl_lock"],
                 "step_mid_ua": mid * 1e6, "i0_max_ua": float(np.max(np.abs(i0))) * 1e6,
                 "ki_ghz_per_ma": F_STEP / (curve.current_at(F_DOWN_FROM) - curve.current_at(F_UP_FROM)) / 1e12,
                 "devices": len(draws), "up_table": up, "down_table": down})

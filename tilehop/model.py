@@ -8,12 +8,16 @@ are constant between events (a reference edge, an fb edge, the end of the PFD's 
     charge pump:  i_cp = Iup (UP on) - Idn (DN on); the PFD sets UP on a reference edge and DN on an fb edge, and
                   once both are on it holds both on for the reset time t_reset, then clears them. A phase error e
                   (fb late by e) thus gives Iup (e + t_reset) - Idn t_reset of charge in that cycle.
-    ring:         dphi/dt = f(v) + ki (i0 + code s kdac) + kick,   f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2
+    ring:         dphi/dt = f(v) + ki (i0 + code s g(v) kdac) + kick,   f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2
                   (the quadratic ring fit of the band; f is linearised at the start of every segment, so its
                   slope is the measured Kvco(v) there; segments are at most 1 ns). Tile.warm multiplies
                   f(v) + ki i0 by fscale and Tile.drift_band kdac in one band; both are 1 unless a bench sets them
-    DAC:          s is the unit current I_lsb(trim, band), a first-order lag of time constant tau_dac behind
-                  its target (the bias line); the code the current uses follows the DAC's register t_ld_freq after
+    DAC:          s is the unit current I_lsb(trim) at the control voltage dac_vc where the DAC was measured, a
+                  first-order lag of time constant tau_dac behind its target (the bias line). The DAC multiplies
+                  the ring's own current: its reference is the ring's copy of I_r, which follows vctrl, so the
+                  current at the summing node is code s g(v) with g(v) = I_r(v) / I_r(dac_vc), I_r(v) a quadratic
+                  through the measured reference currents ir_a at ir_v; the code the current uses follows the DAC's
+                  register t_ld_freq after
                   the ld edge (the measured delay from ld to the ring's frequency step)
     divider:      an fb edge (and ld) where phi reaches N = 2 P; at ld the counter takes P and the DAC's register
                   the code; phi restarts from 0.
@@ -82,7 +86,9 @@ def _integer(value, name, lo, hi):
 @dataclass
 class Params:
     """One corner's parameters (SI units). ring: {band: {f0, v0, k1, k2, ki}}; the DAC's currents at codes 0 and 2
-    in dac_band at the listed trims (A)."""
+    at the listed trims (A), measured with its reference at the control voltage dac_vc (the lock of the hop pair's
+    lower channel in dac_band); ir_a: the DAC's reference current (the ring's copy of I_r) at the control voltages
+    ir_v."""
     corner: str
     fref: float
     vdd: float
@@ -103,6 +109,9 @@ class Params:
     dac_trims: list
     dac_i0: list
     dac_i2: list
+    dac_vc: float
+    ir_v: list
+    ir_a: list
     source: dict = field(default_factory=dict)
 
     # ------------------------------------------------------------ reading and checking
@@ -111,7 +120,7 @@ class Params:
         """Checked parameters from a dict (as the JSON's "params" holds them). Raises ParamsError."""
         if not isinstance(d, dict):
             raise ParamsError(f"parameters: expected an object, got {type(d).__name__}")
-        need = set(SCALARS) | {"corner", "ring", "dac_band", "dac_trims", "dac_i0", "dac_i2"}
+        need = set(SCALARS) | {"corner", "ring", "dac_band", "dac_trims", "dac_i0", "dac_i2", "dac_vc", "ir_v", "ir_a"}
         missing = sorted(need - set(d))
         if missing:
             raise ParamsError(f"missing parameters: {', '.join(missing)}")
@@ -158,9 +167,23 @@ class Params:
         i2 = [_number(v, "dac_i2") for v in lists["dac_i2"]]
         if any(b <= a for a, b in zip(i0, i2)):
             raise ParamsError("dac_i2 must exceed dac_i0 at every trim")
+        dac_vc = _number(d["dac_vc"], "dac_vc")
+        if not 0 < dac_vc < values["vdd"]:
+            raise ParamsError(f"dac_vc: {dac_vc} outside 0..vdd")
+        for name in ("ir_v", "ir_a"):
+            if not isinstance(d[name], list) or len(d[name]) < 2:
+                raise ParamsError(f"{name}: expected a list of at least two values")
+        if len(d["ir_v"]) != len(d["ir_a"]):
+            raise ParamsError("ir_v, ir_a: lengths differ")
+        ir_v = [_number(v, "ir_v") for v in d["ir_v"]]
+        ir_a = [_number(v, "ir_a") for v in d["ir_a"]]
+        if any(b <= a for a, b in zip(ir_v, ir_v[1:])):
+            raise ParamsError("ir_v: not strictly increasing")
+        if any(v <= 0 for v in ir_a):
+            raise ParamsError("ir_a: every reference current must be positive")
         source = d.get("source", {})
         return cls(corner=d["corner"], ring=bands, dac_band=dac_band, dac_trims=trims, dac_i0=i0, dac_i2=i2,
-                   source=source if isinstance(source, dict) else {}, **values)
+                   dac_vc=dac_vc, ir_v=ir_v, ir_a=ir_a, source=source if isinstance(source, dict) else {}, **values)
 
     @classmethod
     def from_json(cls, path):
@@ -177,7 +200,8 @@ class Params:
     def to_dict(self):
         d = {name: getattr(self, name) for name in SCALARS}
         d.update(corner=self.corner, dac_band=self.dac_band, dac_trims=list(self.dac_trims),
-                 dac_i0=list(self.dac_i0), dac_i2=list(self.dac_i2),
+                 dac_i0=list(self.dac_i0), dac_i2=list(self.dac_i2), dac_vc=self.dac_vc, ir_v=list(self.ir_v),
+                 ir_a=list(self.ir_a),
                  ring={str(b): dict(fit) for b, fit in sorted(self.ring.items())})
         return d
 
@@ -198,13 +222,29 @@ class Params:
         r = self.fit(band)
         return r["k1"] + 2 * r["k2"] * (v - r["v0"])
 
-    def _band_share(self, band):
-        # the DAC's unit current follows the band as (12 + 15 - b) (the block contract, Band and DAC scaling)
-        return (27 - band) / (27 - self.dac_band)
+    def _ir_poly(self):
+        """I_r(v) (the DAC's reference current) as a polynomial: a quadratic through the measured points (a line
+        through two); made once for the points it was made from."""
+        key = (tuple(self.ir_v), tuple(self.ir_a))
+        if getattr(self, "_poly_key", None) != key:
+            self._poly = np.polynomial.Polynomial.fit(self.ir_v, self.ir_a, min(2, len(self.ir_v) - 1))
+            self._poly_key = key
+        return self._poly
 
-    def i_lsb(self, trim, band):
-        """One DAC LSB (A) at a trim and band: half the measured code-2 minus code-0 current, interpolated over trim
-        (linearly, beyond the measured trims along the end segments), scaled to the band."""
+    def g(self, v):
+        """The DAC's current at control voltage v against its current at dac_vc: I_r(v) / I_r(dac_vc)."""
+        poly = self._ir_poly()
+        return float(poly(v) / poly(self.dac_vc))
+
+    def dg(self, v):
+        """dg/dv (1/V)."""
+        poly = self._ir_poly()
+        return float(poly.deriv()(v) / poly(self.dac_vc))
+
+    def i_lsb(self, trim, v=None):
+        """One DAC LSB (A) at a trim: half the measured code-2 minus code-0 current, interpolated over trim
+        (linearly, beyond the measured trims along the end segments), at dac_vc, or with v at that control voltage
+        (times g(v)). No band enters: the DAC multiplies the ring's current, which the band does not change."""
         trims = np.array(self.dac_trims, float)
         lsb = (np.array(self.dac_i2) - np.array(self.dac_i0)) / 2
         t = min(max(int(trim), 0), 63)
@@ -214,11 +254,12 @@ class Params:
             value = lsb[-1] + (t - trims[-1]) * (lsb[-1] - lsb[-2]) / (trims[-1] - trims[-2])
         else:
             value = float(np.interp(t, trims, lsb))
-        return value * self._band_share(band)
+        return value if v is None else value * self.g(v)
 
-    def i_zero(self, trim, band):
-        """The DAC's current at code 0 (A), interpolated over trim, scaled to the band."""
-        return float(np.interp(trim, self.dac_trims, self.dac_i0)) * self._band_share(band)
+    def i_zero(self, trim):
+        """The DAC's current at code 0 (A), its switches' leakage, interpolated over trim (not scaled: a fraction
+        of a microampere)."""
+        return float(np.interp(trim, self.dac_trims, self.dac_i0))
 
     def v_lock(self, band, f, i=0.0):
         """The control voltage at which the ring runs at f with a current i into its summing node."""
@@ -277,7 +318,7 @@ class Loop:
         fil = p.filter_ss()
         self.fil_a, self.fil_b = np.asarray(fil.A), np.asarray(fil.B)[:, 0]
         self.t = 0.0
-        self.x = np.array([vctrl, vctrl, phi, p.i_lsb(trim, band)], float)
+        self.x = np.array([vctrl, vctrl, phi, p.i_lsb(trim)], float)
         self.up = self.dn = False
         self.t_up = self.t_dn = None
         self.t_reset_end = None
@@ -295,7 +336,7 @@ class Loop:
         x = self.x if x is None else x
         if self.pd:
             return 0.0
-        return self.p.i_zero(self.trim, self.band) + self.code_eff * x[3] * self.kdac_now()
+        return self.p.i_zero(self.trim) + self.code_eff * x[3] * self.p.g(x[0]) * self.kdac_now()
 
     def frequency(self, x=None):
         """Ring frequency now (Hz)."""
@@ -303,7 +344,7 @@ class Loop:
         if self.pd:
             return 0.0
         # (fscale - 1) is exactly 0.0 when Tile.warm is not used: the sum is then the unscaled law, bit for bit
-        f_code0 = self.p.ring_f(self.band, x[0], self.p.i_zero(self.trim, self.band))
+        f_code0 = self.p.ring_f(self.band, x[0], self.p.i_zero(self.trim))
         return max(self.p.ring_f(self.band, x[0], self.i_dac(x)) + (self.fscale - 1.0) * f_code0 + self.kick_hz,
                    0.0)
 
@@ -322,11 +363,15 @@ class Loop:
         if not (self.hold or self.pd):
             k = p.kvco(self.band, x[0])
             r = p.fit(self.band)
-            a[2, 0] = k * self.fscale
-            a[2, 3] = r["ki"] * self.code_eff * self.kdac_now()
-            b[2] = ((p.ring_f(self.band, x[0]) - k * x[0] + r["ki"] * p.i_zero(self.trim, self.band)) * self.fscale
-                    + self.kick_hz)
-        target = 0.0 if self.pd else p.i_lsb(self.trim, self.band)
+            # the DAC's term ki code kdac s g(v), linearised at (v, s) as f is: d/ds = ki code kdac g(v),
+            # d/dv = ki code kdac s g'(v)
+            c = r["ki"] * self.code_eff * self.kdac_now()
+            gv, dgv = p.g(x[0]), p.dg(x[0])
+            a[2, 0] = k * self.fscale + c * x[3] * dgv
+            a[2, 3] = c * gv
+            b[2] = ((p.ring_f(self.band, x[0]) - k * x[0] + r["ki"] * p.i_zero(self.trim)) * self.fscale
+                    + self.kick_hz - c * x[3] * dgv * x[0])
+        target = 0.0 if self.pd else p.i_lsb(self.trim)
         a[3, 3] = -1 / p.tau_dac
         b[3] = target / p.tau_dac
         return a, b

@@ -21,7 +21,7 @@ import numpy as np
 
 from tilehop import measure, model, spice
 from tilehop.loopfilter import lf_values
-from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, find_band, finish, fitted_ring,
+from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, dac_reference, find_band, finish, fitted_ring,
                            per_reference_cycle, phase_error_trace, read_settle, ring_f, settle_params, vctrl_for, window)
 
 F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
@@ -121,14 +121,19 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
     # PFD: the latch's switching point bracketed in two rounds; the reset overlap from every run
     pfd = {}
     first = [-3.0, 3.0]
+    # the DAC at the lower channel's lock voltage (code 0; the hop leaves vctrl there), and its reference, the
+    # ring's copy of I_r, over the window (the model scales the DAC's current by it as vctrl moves)
+    ir_v = sorted({round(v, 3) for v in (lo, (lo + hi) / 2, hi, v_low)})
     jobs = [("pfd", dt) for dt in first] + [("dac", code, trim) for trim in DAC_TRIMS for code in (0, 2)]
-    jobs += [("cp", v_low), ("ldf", v_low)]
+    jobs += [("cp", v_low), ("ldf", v_low)] + [("ir", v) for v in ir_v]
 
     def work(job):
         if job[0] == "pfd":
             return pfd_run(c, job[1])
         if job[0] == "dac":
-            return dac_current(c, job[1], job[2], band)
+            return dac_current(c, job[1], job[2], v_low)
+        if job[0] == "ir":
+            return dac_reference(c, job[1])
         if job[0] == "cp":
             found, _ = c.run("cp.sp", f"cp_v{job[1]:.3f}", vc=job[1])
             return found
@@ -162,7 +167,8 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
                      icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=reset_ps * 1e-12,
                      latch_offset=offset_ps * 1e-12, t_ld_freq=t_ld, tau_dac=max(tau, 1e-12), ring=ring,
                      dac_band=band, dac_trims=list(DAC_TRIMS), dac_i0=[dac[(0, t)] for t in DAC_TRIMS],
-                     dac_i2=[dac[(2, t)] for t in DAC_TRIMS], **lf_values(c.name))
+                     dac_i2=[dac[(2, t)] for t in DAC_TRIMS], dac_vc=round(v_low, 3), ir_v=ir_v,
+                     ir_a=[results[("ir", v)] for v in ir_v], **lf_values(c.name))
     extra = {"band": band, "vctrl_4g5_v": v_low, "latch_offset_ps": offset_ps, "latch_resolution_ps": resolution_ps,
              "t_reset_ps": reset_ps, "ld_to_freq_ps": t_ld * 1e12, "tau_dac_ps": tau * 1e12,
              "ldf_step_mhz": (f_b - f_a) / 1e6, "ldf_f_ghz": f_a / 1e9, "ki_fit_ghz_per_ma": fit["ki"] / 1e12,
@@ -176,7 +182,7 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
     visited = sorted(set(calibrate(p, band)[1]) - set(p.dac_trims))
     if visited:
         pairs = [(code, trim) for trim in visited for code in (0, 2)]
-        currents = dict(zip(pairs, c.each(lambda ct: dac_current(c, ct[0], ct[1], band), pairs)))
+        currents = dict(zip(pairs, c.each(lambda ct: dac_current(c, ct[0], ct[1], v_low), pairs)))
         trims = sorted(set(p.dac_trims) | set(visited))
         table = {**{(code, t): v for (code, t), v in dac.items()}, **currents}
         p.dac_trims = trims
@@ -215,14 +221,15 @@ def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
     tile = model.Tile(p, seed=seed, band=band, trim=trim)
     lp = tile.loop
     n = 2 * p_ratio
-    i = p.i_zero(trim, band) + code * p.i_lsb(trim, band)
-    v = p.v_lock(band, n * p.fref, i)
+    v = p.v_lock(band, n * p.fref, p.i_zero(trim))
+    for _ in range(3):   # the DAC's current follows vctrl (g(v)): a few rounds
+        v = p.v_lock(band, n * p.fref, p.i_zero(trim) + code * p.i_lsb(trim, v))
     lp.set_pre(0)
     lp.hold = 0
     tile._held = False
     lp.n = lp.n_next = n
     lp.code_reg = lp.code_next = lp.code_eff = code
-    lp.x[:] = [v, v, 0.0, p.i_lsb(trim, band)]
+    lp.x[:] = [v, v, 0.0, p.i_lsb(trim)]
     lp.x[2] = n - 1e-6   # the first fb edge just after the first reference edge
     for _ in range(cycles):
         tile.cycle(band=band, code=code, trim=trim, p=p_ratio)
@@ -306,12 +313,12 @@ def preset_lock(p, band, trim, n=2 * P_HIGH, code=CODE_HIGH):
 def hop_figures(p, band):
     """fc, phase margin, the calibrated trim, the hop both ways, and the lock from the preset at the pair's upper
     channel (5.0 GHz, code 2, the calibrated trim)."""
-    v = p.v_lock(band, F_LOW, p.i_zero(TRIM_MID, band))
+    v = p.v_lock(band, F_LOW, p.i_zero(TRIM_MID))
     fc, pm = p.margins(band, v, 2 * P_LOW)
     trim, visited = calibrate(p, band)
     up, _, _ = hop_settle(p, band, trim, up=True)
     down, _, _ = hop_settle(p, band, trim, up=False)
-    step_err = (p.fit(band)["ki"] * CODE_HIGH * p.i_lsb(trim, band) / (F_HIGH - F_LOW) - 1) * 100
+    step_err = (p.fit(band)["ki"] * CODE_HIGH * p.i_lsb(trim, v) / (F_HIGH - F_LOW) - 1) * 100
     lock, _ = preset_lock(p, band, trim)
     return {"fc_mhz": fc / 1e6, "pm_deg": pm, "hop_trim": trim, "hop_trims_visited": len(set(visited)),
             "hop_step_err_trimmed_pct": step_err, "hop_settle_up_ns": up * 1e9, "hop_settle_down_ns": down * 1e9,
@@ -348,23 +355,28 @@ def ref_edges(t0, fref, t_stop, fstep=0.0, t_fstep=None):
 def loop_params(c, fit, band, vc):
     """Parameters for the loop rows' band (the settling runs' fit): CP at vc, PFD reset, DAC at codes 0 and 2
     (trims 0, 32, 63), the filter. No code or trim moves in these runs: t_ld_freq is 0 and tau_dac 1 ps."""
+    lo, hi = window(c)
+    ir_v = sorted({round(v, 3) for v in (lo, (lo + hi) / 2, hi, vc)})
     jobs = [("cp",), ("pfd",)] + [("dac", code, trim) for trim in (0, 32, 63) for code in (0, 2)]
+    jobs += [("ir", v) for v in ir_v]
 
     def work(job):
         if job[0] == "cp":
             return c.run("cp.sp", f"cp_v{vc:.3f}", vc=vc)[0]
         if job[0] == "pfd":
             return pfd_run(c, 5.0)
-        return dac_current(c, job[1], job[2], band)
+        if job[0] == "ir":
+            return dac_reference(c, job[1])
+        return dac_current(c, job[1], job[2], vc)
 
     res = dict(zip(jobs, [work(j) for j in jobs]))
-    lo, hi = window(c)
     return model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
                         icp_up=res[("cp",)]["i_up_ua"] * 1e-6, icp_dn=res[("cp",)]["i_dn_ua"] * 1e-6,
                         t_reset=res[("pfd",)]["reset_ps"] * 1e-12, latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
                         ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[0, 32, 63],
                         dac_i0=[res[("dac", 0, t)] for t in (0, 32, 63)],
-                        dac_i2=[res[("dac", 2, t)] for t in (0, 32, 63)], **lf_values(c.name))
+                        dac_i2=[res[("dac", 2, t)] for t in (0, 32, 63)], dac_vc=round(vc, 3), ir_v=ir_v,
+                        ir_a=[res[("ir", v)] for v in ir_v], **lf_values(c.name))
 
 
 def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-9, tref0=2e-9):

@@ -39,7 +39,7 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, model, spice
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, bits, dac_current,
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, bits, dac_at,
                            find_band, finish, kvco_at, ring_fit, vctrl_for, window)
 from tilehop.loopfilter import lf_values
 
@@ -496,7 +496,7 @@ def loop_params(c, band, fit, vc):
                      icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=pfd["reset_ps"] * 1e-12,
                      latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
                      ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[], dac_i0=[],
-                     dac_i2=[], **lf_values(c.name))
+                     dac_i2=[], dac_vc=vc, ir_v=[], ir_a=[], **lf_values(c.name))
     return p
 
 
@@ -504,7 +504,7 @@ def estimate(c):
     """Every run and the arithmetic; returns (figures, record for the plot and the doc)."""
     band = find_band(c, F_BASE)
     fit = ring_fit(c, band)
-    i_dac = dac_current(c, CODE_HOP, TRIM_MID, band)
+    _, i_dac = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_dac)
     vc, period, solve_runs = solve_vctrl(c, band, fit, i_dac)
 

@@ -8,7 +8,7 @@ loads, no ripple) by a secant search, since the ring fit of the ring deck is tak
 import numpy as np
 
 from tilehop import measure
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_current, find_band, fitted_ring,
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_at, find_band, fitted_ring,
                            kvco_at, solve_vctrl_for, vctrl_for)
 
 F_RIPPLE = 100e6       # ripple frequency of the row
@@ -87,7 +87,7 @@ def supply_jitter(c):
     (Kvdd, in phase with the ripple), with bias and DAC on the rippled supply."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
-    i_code = dac_current(c, CODE_HOP, TRIM_MID, band)
+    _, i_code = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
     # the search starts from the ring deck fed by the bias cell's ib (the fit's guess lay 20 to 30 mV off at slow and
     # fast, three runs of this deck, in the CI run of commit f277226)

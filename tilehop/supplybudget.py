@@ -36,7 +36,7 @@ from pathlib import Path
 import numpy as np
 
 from tilehop import measure, model, supply
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, dac_current, find_band,
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, dac_at, find_band,
                            fitted_ring, kvco_at, vctrl_for)
 
 RIPPLE = supply.RIPPLE            # 5 mV peak
@@ -203,8 +203,9 @@ def model_loop(params_path, band, corner):
     p = model.Params.from_json(params_path)
     if p.corner != corner:
         raise BudgetError(f"{params_path}: parameters of corner {p.corner}, not {corner}")
-    i = p.i_zero(TRIM_MID, band) + CODE_HOP * p.i_lsb(TRIM_MID, band)
-    v = p.v_lock(band, F_LOCK, i)
+    v = p.v_lock(band, F_LOCK, p.i_zero(TRIM_MID))
+    for _ in range(3):   # the DAC's current follows vctrl: a few rounds
+        v = p.v_lock(band, F_LOCK, p.i_zero(TRIM_MID) + CODE_HOP * p.i_lsb(TRIM_MID, v))
     if not p.vlo <= v <= p.vhi:
         raise BudgetError(f"model: 6 GHz in band {band} needs vctrl {v:.3f} V, outside the window")
     fc, pm = p.margins(band, v, N_LOCK)
@@ -230,7 +231,7 @@ def corner_runs(c, params_path):
     band = find_band(c, F_BASE)
     loop, figs = model_loop(params_path, band, c.name)   # before the long runs: a band the model can't lock fails early
     fit = fitted_ring(c, band)
-    i_code = dac_current(c, CODE_HOP, TRIM_MID, band)
+    _, i_code = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
     vc, f_solved, tries = supply.solve_vctrl(c, band, vc_fit, kvco_at(fit, vc_fit))
     out = {"corner": c.name, "band": band, "vctrl_v": vc, "solve_runs": tries, "f_solved_ghz": f_solved / 1e9,

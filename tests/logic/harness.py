@@ -277,12 +277,13 @@ class Bench:
 
     def gain_error_static(self, c):
         """The two-point path's gain error at a cycle record's band and trim: the ring's frequency step for DAC
-        code 2 (from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied)
-        against the channel step 2 * fref (and times the band's own scale when the bench gave one)."""
-        p, band, trim = self.params, c["band"], c["trim"]
-        i0 = p.i_zero(trim, band)
+        code 2 (from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied) at the
+        record's control voltage (the DAC multiplies the ring's current, which follows it) against the channel step
+        2 * fref (and times the band's own scale when the bench gave one)."""
+        p, band, trim, v = self.params, c["band"], c["trim"], c["vctrl"]
+        i0 = p.i_zero(trim)
         kdac = self.kdac * self.band_kdac.get(band, 1.0)
-        step = p.ring_f(band, p.vpre, i0 + 2 * p.i_lsb(trim, band) * kdac) - p.ring_f(band, p.vpre, i0)
+        step = p.ring_f(band, v, i0 + 2 * p.i_lsb(trim, v) * kdac) - p.ring_f(band, v, i0)
         return step / (2 * self.fref) - 1.0
 
     def gain_error(self, i):
