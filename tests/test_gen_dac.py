@@ -69,13 +69,18 @@ def test_same_current_per_fin_and_drop(pattern):
     assert len(products) == 1, products
 
 
-def test_band_units_and_law():
-    assert len(by_prefix("bf")) == gen_dac.F_BAND
-    for k in range(4):
-        assert len(by_prefix(f"b{k}")) == 1 << k
-    # every band unit has its own resistor of the same value
-    values = Counter(line.split()[-1] for line in LINES if re.match(r"R(bf|b\d)u\d+ ", line))
-    assert len(values) == 1 and sum(values.values()) == gen_dac.F_BAND + 15
+def test_reference_and_gain_units():
+    # the reference diode and the gain stage: separate equal units on ir's gate line, each with its own resistor of
+    # one value; no band law (no band bit reaches the cell) and no shared triode device
+    ref = [d for d in DEVICES if re.fullmatch(r"Nr\d+", d[0])]
+    gain = by_prefix("g")
+    assert len(ref) == gen_dac.K_REF and len(gain) == gen_dac.F_GAIN
+    assert {(d[1], d[2]) for d in ref} == {("ir", "ir")} and {(d[1], d[2]) for d in gain} == {("nb", "irf")}
+    assert {(d[5], d[6]) for d in ref + gain} == {(gen_dac.PMOS_B, f"nfin={gen_dac.NF_B}")}
+    values = Counter(line.split()[-1] for line in LINES if re.match(r"R(r\d+|gu\d+) ", line))
+    assert len(values) == 1 and sum(values.values()) == gen_dac.K_REF + gen_dac.F_GAIN
+    ports = LINES[[k for k, l in enumerate(LINES) if l.startswith(".subckt")][0]].split()[2:]
+    assert "ir" in ports and not any(re.fullmatch(r"b\d", n) for n in ports)
 
 
 def test_output_units_identical():

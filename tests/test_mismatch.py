@@ -109,7 +109,9 @@ def test_dac_deck_sets_each_trim_on_its_plateau():
     # band 8 = b3 only, code 2 = c1 only (until the second sweep)
     assert re.search(r"(?m)^Vb3 b3s 0 \{vdd\*1\}", deck) and re.search(r"(?m)^Vb0 b0s 0 \{vdd\*0\}", deck)
     assert re.search(r"(?m)^Vc1 c1s 0 PWL", deck) and re.search(r"(?m)^Vc0 c0s 0 0$", deck)
-    assert "Vsum sum 0 0.43" in deck and deck.rstrip().endswith(".end") and "echo deck finished" in deck
+    # the seed's ring at the lock voltage as the reference and load, its rail held: a static run
+    assert re.search(r"(?m)^Vc vcs 0 0.43$", deck) and "Vhold xring.vr 0 0" in deck and "Vmeas idacd idac 0" in deck
+    assert deck.rstrip().endswith(".end") and "echo deck finished" in deck
 
 
 def test_ring_deck_steps_the_current():

@@ -7,7 +7,7 @@ from tilehop import supplysplit as ss
 from tilehop.measure import MeasureError
 
 RING = """* a ring of the current-fed kind, cut down
-.subckt ring vctrl idac ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
+.subckt ring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
 * V2I
 NV vbp vctrl sv vss nmos_slvt nfin=64
 Rv sv vss {700*rscale}
@@ -24,7 +24,7 @@ def test_split_ring_moves_each_vdd_terminal_to_its_group():
     text, count = ss.split_ring(RING)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith("*")}
     assert lines[".subckt"][1] == "ring_split"
-    assert lines[".subckt"][10:10 + len(ss.GROUPS)] == [f"vdd_{g}" for g in ss.GROUPS]
+    assert lines[".subckt"][11:11 + len(ss.GROUPS)] == [f"vdd_{g}" for g in ss.GROUPS]
     assert lines["NPBs"][1:5] == ["pbm", "vbp", "vdd_summing", "vdd_summing"]
     assert lines["NRSs"][3:5] == ["vdd_summing", "vdd_summing"]
     assert lines["NPI1"][1:5] == ["n1", "n3", "vr", "vdd_stages"]       # the rail, not vdd, stays
@@ -86,3 +86,8 @@ def test_frequency_of_refuses_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "split.txt").write_text("0 0.1\n1e-12 garbled\n")
     with pytest.raises(MeasureError):
         ss.frequency_of(tmp_path, 0.7)
+
+
+def test_split_ring_refuses_a_ring_without_the_dac_reference_port():
+    with pytest.raises(ss.SplitError):
+        ss.split_ring(RING.replace("idac ir ib", "idac ib"))

@@ -226,7 +226,7 @@ def test_vctrl_sweep_deck_steps_vctrl_up_then_down_with_both_currents():
     for k in range(1, 10):
         assert values[times.index(pytest.approx(starts[k], abs=1e-15))] == pytest.approx(vs[k], abs=1e-5)
     assert "Iadd vdda idac PWL(" in text and "6e-05" in text
-    assert "Xring vctrl idac ib b0 b1 b2 b3 osc" in text
+    assert "Xring vctrl idac ir ib b0 b1 b2 b3 osc" in text
     assert text.splitlines()[0].startswith("warm-tile vctrl sweep: band 8")
 
 

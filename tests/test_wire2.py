@@ -23,7 +23,7 @@ def test_every_deck_with_ring_or_prescaler_passes_wire_rp():
 
 def test_top_gives_ring_prescaler_and_their_nets_the_view_wire():
     top = (spice.ROOT / "top" / "tilehop_analog.sp").read_text()
-    for line in ("Xring vctrl idac ib b0 b1 b2 b3 osc vdd vss ring wire={wire_rp}",
+    for line in ("Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss ring wire={wire_rp}",
                  "Xpresc osc pd div2 vdd vss presc wire={wire_rp}", "Cw_osc osc vss {wire_rp}",
                  "Cw_div2 div2 vss {wire_rp}"):
         assert line in top

@@ -100,7 +100,7 @@ CHECKS = [
     ("ring", "vctrl_5g5_margin_mv", "min", 0.0,
      "working: 5.5 GHz at code 0 inside the control window in the band that band search picks (the 6 GHz lock, "
      "code 2, sits there); margin to the nearer window end"),
-    ("dac", "monotonic", "eq", 1, "working: every code step positive, codes 0-15, mid trim, bands 0 and 15"),
+    ("dac", "monotonic", "eq", 1, "working: every code step positive, codes 0-15, mid trim, its reference at the window's bottom and top"),
     ("dac", "dnl_max_lsb", "absmax", 0.5, "working: each code step within half an LSB of the mean step"),
     ("dac", "dac_ld_step_ps", "max", 50.0, "row dac_ld_step (review R3)"),
     ("divider", "div_margin_pct", "min", 5.0, "row divider_margin (review R6)"),
@@ -118,7 +118,7 @@ REPORTED = {
     "lf": ["leak_lo_na", "leak_hi_na"],
     "ring": ["band_5g5", "vctrl_5g5_v"],
     "ring_ib": ["ib_ua"],
-    "dac": ["lsb_b0_ua", "lsb_b15_ua", "step2_b0_ua", "step2_b15_ua", "min_step_ua"],
+    "dac": ["lsb_vlo_ua", "lsb_vhi_ua", "step2_vlo_ua", "step2_vhi_ua", "min_step_ua"],
     "divider": ["f_ring_max_ghz"],
     "obuf": ["delay_ps", "delay_f_ps", "p_uw"],
     "pre_hold": ["pulse_max_v"],
@@ -266,16 +266,19 @@ def dac_codes(currents):
 
 
 def dac(c):
-    jobs = [(band, code) for band in (0, 15) for code in range(16)]
-    got = c.each(lambda j: c.run("dac.sp", f"dac_c{j[1]}_t{TRIM_MID}_b{j[0]}", code=j[1], trim=TRIM_MID,
-                                 band=j[0])[0].get("idac_ua"), jobs)
+    """The DAC's codes 0-15 at mid trim with its reference, the ring's copy of I_r, at the window's bottom and top
+    (the least and the most current: the top holds the DAC's output headroom under the ring's DAC diode)."""
+    ends = dict(zip(("vlo", "vhi"), window(c)))
+    jobs = [(end, code) for end in ends for code in range(16)]
+    got = c.each(lambda j: c.run("dac.sp", f"dac_c{j[1]}_t{TRIM_MID}_{j[0]}", code=j[1], trim=TRIM_MID,
+                                 vc=round(ends[j[0]], 3))[0].get("idac_ua"), jobs)
     table = dict(zip(jobs, got))
     out = {}
     worst = {"monotonic": 1, "min_step": float("inf"), "dnl_max_lsb": 0.0}
-    for band in (0, 15):
-        found = dac_codes([table[(band, code)] for code in range(16)])
-        out[f"lsb_b{band}_ua"] = found["lsb"]
-        out[f"step2_b{band}_ua"] = number(table[(band, 2)]) - number(table[(band, 0)])
+    for end in ends:
+        found = dac_codes([table[(end, code)] for code in range(16)])
+        out[f"lsb_{end}_ua"] = found["lsb"]
+        out[f"step2_{end}_ua"] = number(table[(end, 2)]) - number(table[(end, 0)])
         worst = {"monotonic": min(worst["monotonic"], found["monotonic"]),
                  "min_step": min(worst["min_step"], found["min_step"]),
                  "dnl_max_lsb": max(worst["dnl_max_lsb"], found["dnl_max_lsb"])}
@@ -466,7 +469,7 @@ def write_doc(results, path, reading=""):
         "band and both window ends, then band search and a fit for 5.5 GHz, ib from an ideal 20 uA); ring_ib (ring.sp at "
         "band 0 at the window's bottom and band 15 at its top with ib at the bias bench's ib of the case; a run "
         "that gives no frequency keeps NaN and fails); cp (cp.sp at that control voltage, with "
-        "its window sweep); lf (lf.sp); dac (dac.sp at codes 0-15, mid trim, bands 0 and 15, with the bias cell; "
+        "its window sweep); lf (lf.sp); dac (dac.sp at codes 0-15, mid trim, its reference at the window's ends, with the bias cell; "
         "dac_step.sp); divider (tilehop.divider's margin: ring at band 15, vctrl at vdd - 0.10 V, DAC at full code "
         "and trim, then presc.sp and counter.sp at 5 and 25 % above it); obuf (obuf.sp, 6 GHz, 10 fF); pre_hold "
         "(pre_hold.sp); twopoint (tilehop.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch).",

@@ -40,13 +40,14 @@ KVCO_GUESS = 2.0        # Kvco / f (per V) for the first secant step
 # copies of vbp's diode, so they are in "summing" with it. The NMOS starvers of the first ring have no vdd terminal.
 GROUPS = {
     "v2i": r"^(nib|nibs|nibd|rf|cf|nt[12]|rdeg|np[12]|npd|npr|npm|ntpb|nptd|rfp|cfp|npfix|ntp[12]|rdegp|nq[12d]|"
-           r"nv|rv|nfx[sd])$",
+           r"nv|rv|nfx[sd]|nib\d[sd]|rib\d|nfx\d+[sd]|rfx\d+|nv\d+|rv\d+|nvc|rvc|nfc[sd]|rfc)$",
     "vref": r"^(rr[12]|cr[12])$",
     "comp": r"^ncomp[ab]$",
-    "summing": r"^(nsum[abds]|nmp[ab]|npb[abds]|ndc[sd]|nps[123][ab]|nns[123][ab]|nrs[sd]|cvr|cvbp)$",
+    "summing": r"^(nsum[abds]|nmp[ab]|npb[abds]|ndc[sd]|nps[123][ab]|nns[123][ab]|nrs[sd]|cvr|cvbp|nsu\d[sd]|"
+               r"ndc\d[sd])$",
     "stages": r"^(npi[123]|nni[123]|cfix[123]|cb[123][0-3]|nsw[123][0-3]|nr1[pn][123]|nop|non|nbi[pn][0-3])$",
 }
-LABELS = {"v2i": "V2I, its tail or fixed current and ib's filter", "vref": "the V2I's reference (vdd / 2 divider)",
+LABELS = {"v2i": "V2I, its tail or fixed current, ib's filter and the copy of I_r into the DAC's reference", "vref": "the V2I's reference (vdd / 2 divider)",
           "comp": "supply compensation",
           "summing": "summing node, its mirror, and the PMOS copies of vbp (first ring: starvers; current-fed: rail "
                      "source)",
@@ -77,11 +78,12 @@ def split_ring(text):
         raise SplitError("no .subckt ring in the netlist")
     lines = m.group(0).splitlines()
     head = lines[0].split()
-    if head[:11] != [".subckt", "ring", "vctrl", "idac", "ib", "b0", "b1", "b2", "b3", "osc", "vdd"] or \
-            head[11] != "vss":
-        raise SplitError(f"unexpected ring ports: {' '.join(head[:12])}")
+    if head[:12] != [".subckt", "ring", "vctrl", "idac", "ir", "ib", "b0", "b1", "b2", "b3", "osc", "vdd"] or \
+            head[12] != "vss":
+        raise SplitError(f"unexpected ring ports: {' '.join(head[:13])} (a ring without the DAC's reference port ir "
+                         f"belongs with the DAC of its own commit, which this deck does not hold)")
     ports = [f"vdd_{g}" for g in GROUPS]
-    out = [" ".join(head[:1] + ["ring_split"] + head[2:10] + ports + head[11:])]
+    out = [" ".join(head[:1] + ["ring_split"] + head[2:11] + ports + head[12:])]
     count = {g: 0 for g in GROUPS}
     for line in lines[1:]:
         tokens = line.split()
@@ -121,8 +123,8 @@ def deck(band, vc, steps=None, tstop=T_START + T_MEASURE, tmax=1 / (STEPS * F_LO
               "* one ld pulse at the start so that the DAC's register takes code 2",
               "Vld lds 0 PULSE(0 {vdd} 0.2n 20p 20p 300p 1)", "Rld lds ld 500",
               "Xbias pd ibn ibp ib vpre vdd_bias 0 bias",
-              "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 b0 b1 b2 b3 ld ibp idac vdd_dac 0 dac",
-              "Xring vctrl idac ib b0 b1 b2 b3 osc " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 ring_split",
+              "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd_dac 0 dac",
+              "Xring vctrl idac ir ib b0 b1 b2 b3 osc " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 ring_split",
               "Xpresc osc pd div2 vdd_loads 0 presc", "Cwosc osc 0 0.15f", "Xobuf osc out vdd_loads 0 obuf",
               "Cdiv div2 0 1f", "Cout out 0 10f",
               ".ic v(xring.n1)={0.15*vdd}",
