@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -90,6 +90,10 @@ RJ_RUN ?=
 supply-budget-doc:
 	$(PY) -m tilehop.supplybudget --doc docs/supply-budget.md --runs build/budget --spur $(SPUR) --spur-run "$(SPUR_RUN)" \
 	  $(if $(RJ),--rj $(RJ) --rj-run "$(RJ_RUN)")
+
+# The ring's beta over bands, corners and temperature (docs/beta.md), outside CI: a few CPU-minutes.
+beta:
+	$(PY) -m tilehop.beta
 
 # The ring's supply gain split by path (docs/supply.md), outside CI: each group's supply stepped by 10 mV at every
 # corner, about 10 ring runs of under a minute each a corner (tilehop.supplysplit). RING_AT=COMMIT splits the ring of

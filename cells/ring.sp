@@ -1,12 +1,15 @@
 * ring: three-stage current-fed ring oscillator of tilehop with a 4-bit band capacitor bank. The stages sit between
 * vss and a virtual rail vr fed by a cascoded PMOS copy of the summing current, so nothing in the ring's frequency
-* path is referred to vdd except through that copy's output resistance: the V2I is a degenerated NMOS (referred to
-* vss, no reference voltage), the fixed current a copy of ib, and the DAC's current enters through an NMOS diode at
-* idac and half of it is copied into the summing node vbp. vbp is a PMOS diode to vdd whose source-gate voltage the
-* NMOS currents set, and the rail source copies it twenty times.
+* path is referred to vdd except through that copy's output resistance: the V2I is twelve degenerated NMOS units
+* (referred to vss, no reference voltage), the fixed current twelve units on ib's diode of two, and the DAC's current
+* enters through an NMOS diode of eight units at idac, four of which copy half of it into the summing node vbp. vbp is
+* a PMOS diode to vdd whose source-gate voltage the NMOS currents set, and the rail source copies it twenty times.
+* ir: one V2I unit and one fixed-current unit, a twelfth of the ring's own current less the DAC's (I_r), sunk from
+* the DAC's reference: the DAC multiplies it, so a hop's step is a fixed fraction of I_r at any corner, temperature
+* or seed (docs/blocks.md, the multiplying DAC).
 * Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz); fins
-* are per device. Self-cascode unit: a source-side lvt device and a drain-side slvt device of four times its fins on
-* one gate (as the bias cell's units), so a copy's current barely moves with its drain voltage.
+* are per device. Self-cascode unit: a source-side device and a drain-side slvt device of four or eight times its
+* fins on one gate (as the bias cell's units), so a copy's current barely moves with its drain voltage.
 .subckt ring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
 *
 * ---- ib: 20 uA from the bias cell into a diode of two units, filtered; the gate of the fixed current and its copy
@@ -230,7 +233,7 @@ NDC3d vbp idac dc3m vss nmos_slvt nfin=48
 NPBs pbm vbp vdd vdd pmos_lvt nfin=160
 * vbp diode, drain side: 640 fins slvt
 NPBd vbp vbp pbm vdd pmos_slvt nfin=640
-* rail source, source side: 20 x 160 fins lvt (8 mA at the centre); its drain sits about 0.13 V below vdd
+* rail source, source side: 20 x 160 fins lvt (about 6.5 mA at 6 GHz, typ); its drain sits about 0.13 V below vdd
 NRSs rsm vbp vdd vdd pmos_lvt nfin=3200
 * rail source, drain side: 20 x 640 fins slvt, the cascode of the self-cascode: Rout x I above 2 V, so the ring's
 * frequency moves about 1 GHz/V or less with vdd at 6 GHz (supply split, every corner, docs/supply.md); at the band's

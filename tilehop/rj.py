@@ -359,12 +359,13 @@ F_WHITE_CP = 1e9       # the charge pump's white floor
 RING_OWN = r"^n\.xring\.((npi|nni|nsw|nr1p|nr1n)[123]|nrs[sd]$)"
 # the bias path at the summing node (benches/noise_sum.sp) and the loop's sources at vctrl (benches/noise_cp.sp)
 SUM_GROUPS = {
-    "v2i": r"^[nr]\.xring\.(nv|rv)$",
+    "v2i": r"^[nr]\.xring\.(nv|rv)\d+$",
     # the fixed current: the ring's ib diode, its filter resistor and the copies into vbp
-    "fixed": r"^[nr]\.xring\.(nibs|nibd|rf|nfxs|nfxd)$",
-    "summing": r"^n\.xring\.(nsums|nsumd|ndcs|ndcd|npbs|npbd)$",
+    "fixed": r"^[nr]\.xring\.(nib\d[sd]|rib\d|rf|nfx\d+[sd]|rfx\d+)$",
+    "summing": r"^n\.xring\.(nsu\d[sd]|ndc\d[sd]|npbs|npbd)$",
     "dac_out": r"^[nr]\.xdac\.([nr]o\d|nf\d|nck|ndump)",
-    "dac_bias": r"^[nr]\.xdac\.(?!([nr]o\d|nf\d|nck|ndump))",
+    # the DAC's reference and chain up to its output units: the ring's copy of I_r into ir, then the DAC's own
+    "dac_bias": r"^([nr]\.xdac\.(?!([nr]o\d|nf\d|nck|ndump))|[nr]\.xring\.(nvc|rvc|nfc[sd]|rfc)$)",
     "bias": r"^[nr]\.xbias\.",
 }
 CP_GROUPS = {"cp": r"^[nr]\.xcp\.", "bias": r"^[nr]\.xbias\.", "filter": r"^[nr]\.xlf\."}

@@ -27,9 +27,10 @@ re-measured per corner by the benches.
 | vctrl | cp, lf | ring | control voltage, window 0.20 V to vdd - 0.20 V; higher is faster |
 | vpre | bias | lf | the window centre, vdd / 2; lf ties vctrl to it while pre is high |
 | ibn | bias | cp | bias sources 10 µA into a diode-connected NMOS inside cp |
-| ibp | bias | dac | bias sinks 10 µA out of a diode-connected PMOS inside dac |
-| ib | bias | ring | bias sources 20 µA into a self-cascode NMOS diode inside ring; six copies of it are the ring's fixed current (120 µA) |
-| idac | dac | ring | the DAC sources its current into the ring's DAC diode, a self-cascode NMOS that carries the DAC's current alone (0.23 to 0.34 V over codes 0 to 4), five eighths of which the ring copies into its summing node |
+| ibp | bias | (none) | the bias cell's 10 µA sink, no longer used: the multiplying DAC takes its reference from the ring (ir); the output goes with the bias cell's rework |
+| ib | bias | ring | bias sources 20 µA into the ring's ib diode of two degenerated self-cascode units; twelve units on it are the ring's fixed current (120 µA) |
+| ir | ring | dac | the ring sinks a twelfth of its own current less the DAC's (one V2I unit and one fixed-current unit: I_r / 12, 13 to 34 µA over the window at typ) out of the DAC's reference diode of twelve degenerated PMOS units (0.33 to 0.39 V) |
+| idac | dac | ring | the DAC sources its current into the ring's DAC diode, eight self-cascode NMOS units that carry the DAC's current alone (about 0.25 to 0.27 V at code 2 over the corners), four units of which copy half of it into the summing node |
 | osc | ring | presc, obuf | ring output restored to rail to rail, 3.0 to 6.0 GHz |
 | pd | logic | bias, presc | power down, active high |
 | pre | logic | pfd, lf | preset: both PFD flip-flops held reset, vctrl tied to vpre |
@@ -37,15 +38,39 @@ re-measured per corner by the benches.
 | p0..p3 | logic | counter | divide ratio P = 6..12 of the counter (N = 2P), p0 the LSB; taken at the terminal count |
 | ld | counter | dac | a pulse at the counter's terminal count: the counter takes P and the DAC register takes c[3:0] on it |
 | fb | counter | pfd, logic | the divided clock, one rising edge per N ring cycles |
-| b0..b3 | logic | ring, dac | band; code 0 = every band capacitor on = lowest frequency |
+| b0..b3 | logic | ring | band; code 0 = every band capacitor on = lowest frequency |
 | c0..c3 | logic | dac | DAC code = N - N_base; one LSB is one reference step (250 MHz) at the trimmed gain |
-| t0..t5 | logic | dac | trim t: I_lsb = I_u (32 + t) / 64 |
+| t0..t5 | logic | dac | trim t: I_lsb = ir (15 / 12) (32 + t) / 16 (3 / 10) |
 
-## Band and DAC scaling
+## Band scaling and the multiplying DAC
 
 Each ring stage carries a fixed capacitance C0 and binary band capacitors Cu (8, 4, 2, 1 units for b3..b0) that
-are switched in while their band bit is 0, so C(b) = C0 + Cu (15 - b). The ring's gain at its summing node falls
-as C(b) grows: the ring bench measured 11.9 GHz/mA at band 15, 11.1 at band 13 and 5.3 at band 0 (typ, vctrl
-0.35 V), a ratio that fits C0 of about 12 Cu. The DAC's unit current therefore follows the band as
-I_u(b) ∝ (12 + 15 - b), switched by the same bits, so that one LSB is about 250 MHz in every band: at mid trim
-it is 22.5 µA at band 13, where 6 GHz sits at vctrl 0.34 V at typ.
+are switched in while their band bit is 0, so C(b) = C0 + Cu (15 - b).
+
+The DAC multiplies the ring's own current. Its reference is ir, the ring's copy of I_r (its V2I and fixed currents,
+the ring's current less the DAC's), so the summing node carries I_sum = I_r (1 + code a(t)), a(t) a fraction set by
+the DAC's unit ratios and the trim, never by the bias cell's currents. Where the ring's frequency goes as
+I_sum^beta, a hop from code 0 to code 2 multiplies the frequency by (1 + 2 a)^beta at any I_r: the band, corner,
+temperature, seed or the ring's Hz per ampere do not enter, and vctrl stays where it was. The trim takes what is
+left: beta's spread and the ratios' mismatch. The pair 4.5 / 5.0 GHz needs (1 + 2 a)^beta = 10 / 9, so
+a = ((10 / 9)^(1 / beta) - 1) / 2. No band law is left in the DAC: the step a channel needs is a fraction of I_r
+that goes with the channel's ratio and beta, not with the band.
+
+beta = d ln f / d ln I_sum was measured first (`make beta`, tilehop/beta.py; its table is docs/beta.md, generated):
+the ring bench with a meter in the summing diode, 0 and 60 µA into idac, bands 0, 4, 8, 12 and 15, vctrl 0.25,
+0.35 and 0.45 V, at the three corners and at the typical process at -40 and 125 °C. On the ring of the
+multiplying DAC (docs/beta.md, the run it names): 0.64 to 0.74 at typ, 0.55 to 0.69 at slow, 0.68 to 0.78 at
+fast, 0.69 to 0.78 at tt, -40 °C and 0.57 to 0.68 at tt, 125 °C, lowest in band 15 at the window's top and
+nearly constant over the DAC's current at each point (the same method by hand on the ring before its mirrors
+were made of units gave the same to 0.02). So a held trim would drift by the ratio of (10/9)^(1/beta) - 1 between the temperature ends, about 12 %, were the DAC's
+fraction fixed: it is not quite (below).
+
+Sizing: a = 0.155 at beta 0.73 (typ) for the pair; with half of the DAC's current reaching vbp, the code-2 step is
+2 x 2 a I_r / 2 = 0.31 I_r, I_lsb = 0.155 I_r = 1.86 ir. The chain gives I_lsb = ir (F_GAIN / K_REF) (64 / 16)
+(3 / 10) at mid trim, so F_GAIN / K_REF = 1.55: 18 gain units on 12 reference units. 18 gave a hop gain of 1.11 to
+1.31 at mid trim over the corners and temperatures (ld_freq deck, ring and DAC together, band 8, vctrl 0.30 and
+0.40 V, by hand, 2026-12-22), the DAC's fraction being above its design; 15 gives 0.97 to 1.13 (the same runs),
+within 1.5 % of each other from -40 to 125 °C at each process (tt 1.076 / 1.080 at 0.30 V, ss 1.032 / 1.042, ff
+1.132 / 1.115). beta moves about 10 % over the same range, so the DAC's fraction must move about as much the
+other way (its current against ir over temperature was not measured apart). The gain falls about 7 % from vctrl
+0.30 to 0.40 V at every corner.
