@@ -273,3 +273,16 @@ def test_slow_plateaus_left_out_only_at_the_bottom():
         mm._without_slow_start(i, [4.0e9, np.nan, 4.2e9, 4.3e9, 4.4e9, 4.5e9], [0.0] * 6, "test")
     with pytest.raises(mm.MismatchError):      # too few left
         mm._without_slow_start(i, [np.nan] * 3 + [4.3e9, 4.4e9, 4.5e9], [0.0] * 6, "test")
+
+
+def test_level_at_interpolates_between_the_bracketing_plateaus():
+    levels = [0.20, 0.25, 0.30, 0.35]
+    freqs = [float("nan"), 4.0e9, 4.4e9, 4.8e9]
+    assert mm.level_at(levels, freqs, 4.5e9) == pytest.approx(0.3125)
+    assert mm.level_at(levels, freqs, 4.4e9) == pytest.approx(0.30)
+    with pytest.raises(mm.MismatchError):
+        mm.level_at(levels, freqs, 5.0e9)          # above every plateau
+    with pytest.raises(mm.MismatchError):
+        mm.level_at(levels, [4.8e9, 4.4e9, 4.0e9, 3.6e9], 4.5e9)   # falling: not a ring's rise
+    with pytest.raises(mm.MismatchError):
+        mm.level_at(levels, freqs[:3], 4.5e9)

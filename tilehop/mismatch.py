@@ -593,12 +593,23 @@ def lock_vctrl(c, tag, netlist, band, v_from, f_target=F_UP_FROM, plateaus=RING_
     folder = _run(c, f"{tag}_lock_b{band}", text, netlist)
     t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
     freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
-    for k in range(plateaus - 1):
+    try:
+        return level_at(vcs, freqs, f_target)
+    except MismatchError as error:
+        raise MismatchError(f"{tag}: band {band}, vctrl from {v_from:.3f} V to the window's top: {error}") from None
+
+
+def level_at(levels, freqs, f_target):
+    """The level at which a rising run of plateau frequencies (nan: too slow to measure) crosses f_target, linear
+    between the two plateaus that bracket it. Raises MismatchError where none do."""
+    if len(levels) != len(freqs) or len(levels) < 2:
+        raise MismatchError(f"{len(levels)} levels against {len(freqs)} frequencies")
+    for k in range(len(levels) - 1):
         a, b = freqs[k], freqs[k + 1]
         if np.isfinite(a) and np.isfinite(b) and a <= f_target <= b and b > a:
-            return float(vcs[k] + (f_target - a) / (b - a) * (vcs[k + 1] - vcs[k]))
-    raise MismatchError(f"{tag}: band {band} does not reach {f_target / 1e9:.2f} GHz with vctrl from {v_from:.3f} V "
-                        f"to the window's top (plateaus {np.round(np.asarray(freqs) / 1e9, 3).tolist()} GHz)")
+            return float(levels[k] + (f_target - a) / (b - a) * (levels[k + 1] - levels[k]))
+    raise MismatchError(f"{f_target / 1e9:.2f} GHz is not between two rising plateaus "
+                        f"({np.round(np.asarray(freqs, float) / 1e9, 3).tolist()} GHz)")
 
 
 def dac_steps(c, tag, netlist, band, vc):

@@ -569,3 +569,31 @@ corner slope against a ring whose Hz per ampere no longer follows the corner, wh
 mirrors had matched; the trim's range (0.5 to 1.48 of mid) cannot centre all three corners and the warm tile's
 drift at once. Fix: the DAC that multiplies the ring's current (its gain then independent of the bias cell's
 corner), the next work; meanwhile half, with the two warm-tile cases listed as misses (signoff/pending).
+
+## The multiplying DAC (the third attempt at gain_error)
+
+### The first gain ratio put the hop's gain 11 to 31 % high
+What failed: with 18 gain units on the 12 reference units (sized on beta 0.73 and the chain's nominal ratios), the
+ring and DAC together (ld_freq deck, band 8, vctrl 0.30 and 0.40 V, by hand, 2026-12-22) gave a gain of 1.11 to 1.31
+at mid trim over the three corners and the typical process at -40 and 125 C. Cause: the DAC's output at code 2 was
+about 20 % above the chain's nominal ratios (90 against the 73 uA that 0.31 I_r gives at typ, vctrl 0.35 V), from
+the output stage's and the DAC diode's drain voltages. Fix: 15 gain units (0.97 to 1.13 in the same runs).
+
+### The mismatch loop's DAC run held the summing node at a fixed voltage
+What failed: the DAC run of the mismatch loop fed the DAC from the bias cell's ibp and held idac at the ring's
+voltage, which leaves the multiplying DAC without its reference. Cause: the DAC's reference is now the seed's own
+ring (its copy of I_r at the lock), which the bench did not hold. Fix: the DAC run takes the seed's ring as the DAC's
+reference and load, at the control voltage where that ring runs 4.5 GHz with no DAC current (one ring run stepping
+vctrl, tilehop.mismatch.lock_vctrl), the ring's rail held at vss by the bench so that the run stays static.
+
+### The logic bench's temperature cases no longer lose lock
+What failed: warm_tile_relock and cool_tile_relock (tests/logic/ctrl_cases.py) expect the tile to lose lock as it
+warms or cools with band and trim held, under the drift that bench warmtile measured on the first ring (the code's
+step x2.3 and x0.55 in the held band). With the multiplying DAC's parameters (make params, 2026-12-22) the gain at mid
+trim is 1.0 at typ (trim 29 after calibration), so background trim takes that drift inside its range (trim 29 to 8
+warm, 29 to 41 cool, gain error +1.3 % and +0.1 % at the end) and lock is never lost. cal_fail_gain_high (the DAC's
+gain x2.5) now ends in band_fail: band search, which counts the upper channel at code 2 at the window centre, finds
+no band for the pair before calibration runs. Cause: the cases' scalings and expected outcomes belong to the first
+ring's DAC. Fix: none in the logic; the three cases stay as they are, listed as misses (signoff/pending), until bench
+warmtile measures the multiplying DAC's own temperature drift (it stops on the bias cell's ib, which rises with
+temperature: the held band at 125 C runs above 4.5 GHz at the window's bottom).
