@@ -171,7 +171,8 @@ def test_power_by_block(tmp_path):
     by = {block.split(" ")[0]: (mw, where) for block, mw, where in rows}
     # the ring run nearest the lock frequency (6.05 GHz, not 5.9), current times vdd
     assert by["ring"][0] == pytest.approx(5.0 * 0.70) and "6.05 GHz" in by["ring"][1]
-    assert by["DAC"][0] == pytest.approx(0.500 * 0.70) and "code 2, trim 32, band 3" in by["DAC"][1]
+    # the DAC run whose reference sits nearest the chosen ring run's vctrl (0.360 V, not 0.300)
+    assert by["DAC"][0] == pytest.approx(0.500 * 0.70) and "code 2, trim 32, its reference at vctrl 0.360 V" in by["DAC"][1]
     assert by["charge"][0] == pytest.approx(0.2) and by["PFD"][0] == pytest.approx(0.002)
     assert by["bias"][0] == pytest.approx(0.100 * 0.70)
     assert by["output"][0] is None and by["prescaler"][0] is None and by["loop"][0] is None

@@ -338,14 +338,19 @@ def power_rows(spec, vdd, corner="typ"):
     else:
         out.append(("ring", None, "no ring run at the lock's band and currents in bench loop"))
 
-    dac = loop / f"dac_c{code}_t{trim}_b{band}"
-    if (dac / "ngspice.log").exists():
+    # DAC: its reference follows vctrl (the ring's copy of I_r), so of the loop bench's DAC runs at the code and trim,
+    # the one whose control voltage lies nearest the ring run's
+    dacs = sorted(loop.glob(f"dac_c{code}_t{trim}_v*"))
+    v_ring = float(re.search(r"_v([0-9.]+)_", folder.name)[1]) if rings and target else None
+    dac = min(dacs, key=lambda d: abs(float(d.name.rsplit("_v", 1)[1]) - v_ring)) if dacs and v_ring else None
+    if dac is not None and (dac / "ngspice.log").exists():
         f = deck_figures(dac)
         out.append(("DAC", need(f, "idd_ua", dac) * vdd / 1000,
-                    f"{f['idd_ua']:.4g} uA at code {code}, trim {trim}, band {band} (deck dac.sp, run {dac.name}); "
-                    f"holds the {f.get('idac_ua', float('nan')):.3g} uA it sources into the ring"))
+                    f"{f['idd_ua']:.4g} uA at code {code}, trim {trim}, its reference at vctrl "
+                    f"{dac.name.rsplit('_v', 1)[1]} V (deck dac.sp, run {dac.name}); holds the "
+                    f"{f.get('idac_ua', float('nan')):.3g} uA it sources into the ring"))
     else:
-        out.append(("DAC", None, f"no DAC run at code {code}, trim {trim}, band {band} in bench loop"))
+        out.append(("DAC", None, f"no DAC run at code {code}, trim {trim} beside the ring's run in bench loop"))
 
     cps = sorted(loop.glob("cp_v*"))
     if cps:
