@@ -1,0 +1,196 @@
+"""Write cells/bias.sp, the bias cell, from the sizes below.
+
+    python3 -m tilehop.gen_bias [PATH]
+
+Every device is written flat with its reason on the line above; every local net gets its wire capacitor. Matched
+currents are sets of separate unit devices, each with its own source resistor (never m=, never one wide device):
+the specification's mismatch is 15 mV sigma of threshold per device whatever its fins, so a unit spreads by about
+15 mV / (Id/gm + I*Rs) and a group of k units by 1/sqrt(k) of that (design review L8).
+"""
+from pathlib import Path
+
+OUT = Path(__file__).resolve().parent.parent / "cells" / "bias.sp"
+
+# ---------------------------------------------------------------- sizes
+DROP = 0.15        # V: source-resistor drop of every mirror unit (design review L8: about 150 mV)
+I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8, the ibp feed 8
+I_C = 0.87e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ
+I_P = I_PAIR - I_C  # A: a unit of the rising (constant-gm) core's mirror at typ
+K = 16             # units of a core's reference group and of ib's share of each core
+# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_lvt units at I_C each
+K_N1 = 16          # reference units: their mean offset, 15 mV / 4 = 3.75 mV, against V(vr) about 0.27 V: 1.4 %
+K_AMP = 8          # the loop's amplifier: its offset is divided by the loop gain and does not reach the current
+C_COMP = 0.2e-12   # F: the loop's dominant pole at d1
+VR_TYP = 0.262     # V: V(vr) at typ (bench), sets Rc
+# rising core: beta multiplier, density ratio D from fins (a wide device matches no better than a narrow one, so the
+# ratio costs no matching); current (Vgs_a - Vgs_b) / Rp, in weak inversion n Ut ln D
+K_A = 16           # diode units of branch a, 1 fin each
+K_B = 16           # units of branch b, NF_B fins each
+NF_B = 16          # D = 16: n Ut ln 16, about 72 mV at 25 C
+DV_TYP = 0.0715    # V: Vgs_a - Vgs_b at typ (bench), sets Rp
+# NMOS line for ibp: a summing diode fed by K_FEED falling and K_FEED rising PMOS units
+K_FEED = 16        # pairs into the summing diode: 20 uA, twice ibp, so that the feed's ratio spreads less
+K_NS = 32          # summing diode units (0.625 uA each)
+K_OP = 16          # ibp: units equal to the summing diode's, 10 uA
+I_N = K_FEED * I_PAIR / K_NS
+# outputs: PMOS pairs
+K_IB = 16          # ib: 16 falling and 16 rising units = 20 uA
+K_IBN = 8          # ibn: 8 + 8 = 10 uA
+PMOS_U = ("pmos_slvt", 1)   # mirror units, PMOS: slvt keeps the diodes' nodes 60 mV higher (headroom below them)
+NMOS_U = ("nmos_slvt", 1)   # mirror units, NMOS (summing diode and ibp)
+NMOS_REF = ("nmos_lvt", 1)
+# start-up kick devices (model, fins, why)
+KICK = {"c": ("nmos_slvt", 4, "charges d1 (and Cc) from the pc diode until the amplifier takes over; its leakage "
+              "when off goes into d1, where the reference units take it at gm: microvolts on vr"),
+        "p": ("nmos_rvt", 2, "pA-nA when off")}  # the falling core's reference devices and the rising core's pair
+
+
+def kohm(r):
+    return f"{r / 1e3:.4g}k"
+
+
+R_C = DROP / I_C
+R_P = DROP / I_P
+R_N = DROP / I_N
+R_CORE_C = VR_TYP / (K * I_C)
+R_CORE_P = DV_TYP / (K * I_P)
+
+
+class Cell:
+    def __init__(self):
+        self.lines, self.nets = [], []
+
+    def dev(self, why, name, d, g, s, model, nfin):
+        body = "vss" if model.startswith("nmos") else "vdd"
+        self.lines += [f"* {why}", f"N{name} {d} {g} {s} {body} {model} nfin={nfin}"]
+
+    def res(self, why, name, a, b, value):
+        self.lines += [f"* {why}", f"R{name} {a} {b} {{{kohm(value)}*rscale}}"]
+
+    def cap(self, why, name, a, b, value):
+        self.lines += [f"* {why}", f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}"]
+
+    def net(self, *names):
+        self.nets += [n for n in names if n not in self.nets]
+
+    def note(self, text):
+        self.lines.append(f"* ---- {text}")
+
+
+def units(c, prefix, count, drain, gate, pol, r, why):
+    """count degenerated unit devices: each a device from drain to its own source node and a resistor r from there
+    to the rail. gate == drain makes a diode."""
+    rail = "vdd" if pol == "pmos" else "vss"
+    model, nfin = PMOS_U if pol == "pmos" else NMOS_U
+    for k in range(count):
+        s = f"{prefix}s{k}"
+        c.dev(f"{why}, unit {k + 1} of {count}", f"{prefix}u{k}", drain, gate, s, model, nfin)
+        c.res(f"its source resistor: {DROP * 1e3:.0f} mV at {r and DROP / r * 1e6:.3g} uA", f"{prefix}{k}", rail, s, r)
+        c.net(s)
+
+
+def build():
+    c = Cell()
+    c.note("pd inverter (pdb = not pd); it drives only switch gates")
+    c.dev("1 fin: drives a few switch gates, speed irrelevant", "pdn", "pdb", "pd", "vss", "nmos_lvt", 1)
+    c.dev("1 fin: as above", "pdp", "pdb", "pd", "vdd", "pmos_lvt", 1)
+    c.net("pdb")
+
+    c.note(f"falling core: I = V(vr) / Rc, V(vr) the Vgs of {K_N1} nmos_lvt units at {I_C * 1e6:.3g} uA each")
+    for k in range(K_N1):
+        c.dev(f"reference unit {k + 1} of {K_N1}: gate vr, no source resistor (its Vgs is the reference voltage; "
+              f"a drop here would take vr above what the mirror's headroom at 0.665 V allows)", f"n1u{k}", "d1", "vr",
+              "vss", *NMOS_REF)
+    units(c, "mp1", K_N1, "d1", "pc", "pmos", R_C, "feeds the reference units, gate pc")
+    units(c, "mpx", K, "vr", "pc", "pmos", R_C, "drives Rc: the core's current, which the outputs copy")
+    c.res(f"designed resistor: V(vr) / Rc = {K * I_C * 1e6:.3g} uA at typ", "c", "vr", "vss", R_CORE_C)
+    for k in range(K_AMP):
+        c.dev(f"loop amplifier unit {k + 1} of {K_AMP}: gate d1, sinks the pc diode's current; its offset is "
+              "divided by the loop gain", f"n3u{k}", "pc", "d1", "vss", "nmos_lvt", 1)
+    units(c, "mp2", K_AMP, "pc", "pc", "pmos", R_C, "pc diode: carries the amplifier's current")
+    c.cap("dominant pole of the loop (vr -> d1 -> pc -> vr, gain about gm1 Rc gm3 r(d1))", "comp", "d1", "vss",
+          C_COMP)
+    c.net("d1", "vr", "pc")
+
+    c.note(f"rising core: beta multiplier, branch a {K_A} diode units of 1 fin, branch b {K_B} units of {NF_B} fins "
+           f"over Rp")
+    for k in range(K_A):
+        c.dev(f"branch a diode unit {k + 1} of {K_A}, 1 fin: {NF_B} times branch b's current density", f"nau{k}",
+              "na", "na", "vss", NMOS_REF[0], 1)
+    for k in range(K_B):
+        c.dev(f"branch b unit {k + 1} of {K_B}, {NF_B} fins (density ratio by fins costs no matching)", f"nbu{k}",
+              "pb", "na", "nr", NMOS_REF[0], NF_B)
+    c.res(f"designed resistor: (Vgs_a - Vgs_b) / Rp = {K * I_P * 1e6:.3g} uA at typ", "p", "nr", "vss", R_CORE_P)
+    units(c, "mpa", K, "na", "pb", "pmos", R_P, "branch a's PMOS, gate pb")
+    units(c, "mpb", K, "pb", "pb", "pmos", R_P, "branch b's PMOS diode pb: the core's current, which the outputs copy")
+    c.net("na", "pb", "nr")
+
+    c.note("start-up of each core: sx high while the core is off; a kick device then pulls the PMOS gate down and "
+           "the NMOS side up; the core's own node pulls sx low once it runs")
+    for tag, det, hi, lo in (("c", "vr", "pc", "d1"), ("p", "na", "pb", "na")):
+        c.dev("pd switch in the pull-up, 1 fin lvt: off in power-down", f"su1{tag}", f"su1{tag}", "pd", "vdd",
+              "pmos_lvt", 1)
+        c.dev(f"pull-up, rvt 1 fin, gate {det}: strong while the core is off, two decades weaker once it runs",
+              f"su2{tag}", f"su2{tag}", det, f"su1{tag}", "pmos_rvt", 1)
+        c.dev(f"pull-up, rvt 1 fin, gate {det} (stack of two: weak)", f"su3{tag}", f"sx{tag}", det, f"su2{tag}",
+              "pmos_rvt", 1)
+        c.dev(f"detector, 8 fins slvt, gate {det}: wins over the weakened pull-up once the core runs", f"sdet{tag}",
+              f"sx{tag}", det, "vss", "nmos_slvt", 8)
+        c.dev(f"kick from {hi} to {lo}, {KICK[tag][0]} {KICK[tag][1]} fins: {KICK[tag][2]}", f"skick{tag}", hi,
+              f"sx{tag}", lo, KICK[tag][0], KICK[tag][1])
+        c.dev("power-down: holds sx low so the kick stays off", f"soff{tag}", f"sx{tag}", "pd", "vss", "nmos_lvt", 1)
+        c.net(f"sx{tag}", f"su1{tag}", f"su2{tag}")
+
+    c.note("power-down: PMOS gates to vdd, NMOS gates to vss")
+    for node in ("pc", "pb"):
+        c.dev("1 fin: holds a gate node against leakage", f"off{node}", node, "pdb", "vdd", "pmos_lvt", 1)
+    for node in ("d1", "na", "ns"):
+        c.dev("1 fin: holds a gate node against leakage", f"off{node}", node, "pd", "vss", "nmos_lvt", 1)
+
+    c.note(f"outputs: each PMOS output is falling units (gate pc, {I_C * 1e6:.3g} uA) and rising units (gate pb, "
+           f"{I_P * 1e6:.3g} uA) in pairs")
+    units(c, "ibc", K_IB, "ib", "pc", "pmos", R_C, "ib, falling share")
+    units(c, "ibr", K_IB, "ib", "pb", "pmos", R_P, "ib, rising share")
+    units(c, "inc", K_IBN, "ibn", "pc", "pmos", R_C, "ibn, falling share")
+    units(c, "inp", K_IBN, "ibn", "pb", "pmos", R_P, "ibn, rising share")
+    units(c, "fc", K_FEED, "ns", "pc", "pmos", R_C, "feed of the summing diode ns, falling share")
+    units(c, "fp", K_FEED, "ns", "pb", "pmos", R_P, "feed of the summing diode ns, rising share")
+    units(c, "ns", K_NS, "ns", "ns", "nmos", R_N, "summing diode ns (the NMOS line of ibp)")
+    units(c, "op", K_OP, "ibp", "ns", "nmos", R_N, "ibp output")
+    c.net("ns")
+
+    c.note("vpre = vdd/2: divider of two equal resistors, switched off in power-down")
+    c.dev("top switch slvt 48 fins: a few hundred ohm, small beside 1.8 k", "vt", "vt", "pd", "vdd", "pmos_slvt", 48)
+    c.res("designed divider resistor (top)", "vt", "vt", "vpre", 1.8e3)
+    c.res("designed divider resistor (bottom)", "vb", "vpre", "vb", 1.8e3)
+    c.dev("bottom switch slvt 32 fins: matches the top switch; vpre within a few mV of vdd/2", "vb", "vb", "pdb",
+          "vss", "nmos_slvt", 32)
+    c.net("vt", "vb")
+    c.note("wire estimate on every local net")
+    c.lines += [f"Cw_{n} {n} vss {{wire}}" for n in c.nets]
+    return "\n".join([HEADER, ".subckt bias pd ibn ibp ib vpre vdd vss params: wire=0.15f", *c.lines, ".ends bias",
+                      ""])
+
+
+HEADER = """\
+* bias: tilehop's bias cell. Generated by `python3 -m tilehop.gen_bias`, do not edit by hand.
+"""
+
+
+def count(text):
+    """Transistors of a netlist text: the instance lines that start with N."""
+    return sum(line.startswith("N") for line in text.splitlines())
+
+
+def main(argv=None):
+    """Write the cell (or, with a path argument, a copy of it there for trials)."""
+    import sys
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else OUT
+    text = build()
+    out.write_text(text)
+    print(f"{out}: {count(text)} transistors")
+
+
+if __name__ == "__main__":
+    main()
