@@ -18,7 +18,8 @@ nominal-run value), bias_worst_pct (worst |deviation| of any output in any seed,
 ib_temp_pct (ib's (max - min) / mean over TEMPS, %), and for the record the nominal outputs (ibn_ua, ib_ua,
 ibp_ua), each output's sigma and worst, ib at each temperature, the supply sensitivity of ib and ibp (%/V,
 ib_kvdd_pct_v, ibp_kvdd_pct_v) and the worst settling time over the runs (settle_worst_ns: from the ramp's start to
-the last time an output was more than 2 % off its final value). Schematic (transistors, 0.15 fF of wire a net).
+the last time an output was more than 2 % off its final value) and of ib's node's peak-to-peak over the averaging
+window (ripple_worst_mv: an oscillating cell would hide in the averages). Schematic (transistors, 0.15 fF of wire a net).
 """
 import math
 import sys
@@ -132,6 +133,9 @@ def startup_deck():
         # settling: the last time the output was more than SETTLE off its final average, from the ramp's start
         lines += [f"let off = abs(i({probe})/{name}_a - 1) gt {SETTLE:g}", "let tset = (vecmax(time*off) - 1e-9)*1e9",
                   f'echo "{name}_settle_ns = $&tset"']
+    # an oscillating core would hide in the averages: the peak-to-peak of ib's node over the same window
+    lines += [f"meas tran ibv_pp pp v(ib_o) from={t0:g} to={T_END:g}", "let ripple = ibv_pp*1e3",
+              'echo "ib_ripple_mv = $&ripple"']
     lines += ["echo deck finished", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -172,6 +176,7 @@ def figures(c):
     out.update({f"ib_{t}c_ua".replace("-", "m"): v for t, v in zip(TEMPS, ib_t)})
     out["ib_kvdd_pct_v"] = supply_pct_v(runs["vdd_hi"]["ib"], runs["vdd_lo"]["ib"])
     out["ibp_kvdd_pct_v"] = supply_pct_v(runs["vdd_hi"]["ibp"], runs["vdd_lo"]["ibp"])
+    out["ripple_worst_mv"] = max(_finite(found[k].get("ib_ripple_mv"), f"{k} ripple") for k in runs)
     out["settle_worst_ns"] = max(_finite(found[k].get(f"{n}_settle_ns"), f"{k} settling time") for k in runs
                                  for n in OUTPUTS)
     return out

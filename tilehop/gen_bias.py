@@ -14,39 +14,39 @@ OUT = Path(__file__).resolve().parent.parent / "cells" / "bias.sp"
 # ---------------------------------------------------------------- sizes
 DROP = 0.15        # V: source-resistor drop of every mirror unit (design review L8: about 150 mV)
 I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8, the ibp feed 8
-I_C = 0.87e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ
+I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ
 I_P = I_PAIR - I_C  # A: a unit of the rising (constant-gm) core's mirror at typ
 K = 16             # units of a core's reference group and of ib's share of each core
-# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_lvt units at I_C each
-K_N1 = 16          # reference units: their mean offset, 15 mV / 4 = 3.75 mV, against V(vr) about 0.27 V: 1.4 %
+# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_lvt units fed by K_MP1 PMOS units
+K_N1 = 32          # reference units: their mean offset, 15 mV / sqrt(32) = 2.7 mV, against V(vr) about 0.24 V: 1.1 %
+K_MP1 = 16         # PMOS units feeding them (I_C each, so a reference unit carries I_C / 2)
 K_AMP = 8          # the loop's amplifier: its offset is divided by the loop gain and does not reach the current
-C_COMP = 0.2e-12   # F: the loop's dominant pole at d1
-VR_TYP = 0.262     # V: V(vr) at typ (bench), sets Rc
+C_COMP = 0.1e-12   # F: the loop's dominant pole at d1
+VR_TYP = 0.2995    # V: V(vr) at typ (bench), sets Rc
 # rising core: beta multiplier, density ratio D from fins (a wide device matches no better than a narrow one, so the
 # ratio costs no matching); current (Vgs_a - Vgs_b) / Rp, in weak inversion n Ut ln D
-K_A = 16           # diode units of branch a, 1 fin each
-K_B = 16           # units of branch b, NF_B fins each
+K_A = 32           # diode units of branch a, 1 fin each: the pair's offset 15 mV x sqrt(2/32) = 3.75 mV
+K_B = 32           # units of branch b, NF_B fins each
 NF_B = 16          # D = 16: n Ut ln 16, about 72 mV at 25 C
-DV_TYP = 0.0715    # V: Vgs_a - Vgs_b at typ (bench), sets Rp
+DV_TYP = 0.0776    # V: Vgs_a - Vgs_b at typ (bench), sets Rp
 # NMOS line for ibp: a summing diode fed by K_FEED falling and K_FEED rising PMOS units
 K_FEED = 16        # pairs into the summing diode: 20 uA, twice ibp, so that the feed's ratio spreads less
-K_NS = 32          # summing diode units (0.625 uA each)
-K_OP = 16          # ibp: units equal to the summing diode's, 10 uA
+K_NS = 64          # summing diode units (0.3125 uA each)
+K_OP = 32          # ibp: units equal to the summing diode's, 10 uA
 I_N = K_FEED * I_PAIR / K_NS
 # outputs: PMOS pairs
 K_IB = 16          # ib: 16 falling and 16 rising units = 20 uA
 K_IBN = 8          # ibn: 8 + 8 = 10 uA
 PMOS_U = ("pmos_slvt", 1)   # mirror units, PMOS: slvt keeps the diodes' nodes 60 mV higher (headroom below them)
 NMOS_U = ("nmos_slvt", 1)   # mirror units, NMOS (summing diode and ibp)
-NMOS_REF = ("nmos_lvt", 1)
-# start-up kick devices (model, fins, why)
-KICK = {"c": ("nmos_slvt", 4, "charges d1 (and Cc) from the pc diode until the amplifier takes over; its leakage "
-              "when off goes into d1, where the reference units take it at gm: microvolts on vr"),
-        "p": ("nmos_rvt", 2, "pA-nA when off")}  # the falling core's reference devices and the rising core's pair
+NMOS_REF = ("nmos_lvt", 1)  # the rising core's pair
+N1_REF = ("nmos_rvt", 1)    # the falling core's reference devices: rvt, for a larger V(vr) and a smaller relative slope
+R_START_C = 300e3  # falling core's start-up resistor from the pc diode to vss
+R_START = 2e6      # rising core's start-up resistor from vdd into na: fast enough at fast, -40 C after pd
 
 
 def kohm(r):
-    return f"{r / 1e3:.4g}k"
+    return f"{r / 1e6:.4g}meg" if r >= 1e6 else f"{r / 1e3:.4g}k"
 
 
 R_C = DROP / I_C
@@ -96,12 +96,13 @@ def build():
     c.dev("1 fin: as above", "pdp", "pdb", "pd", "vdd", "pmos_lvt", 1)
     c.net("pdb")
 
-    c.note(f"falling core: I = V(vr) / Rc, V(vr) the Vgs of {K_N1} nmos_lvt units at {I_C * 1e6:.3g} uA each")
+    c.note(f"falling core: I = V(vr) / Rc, V(vr) the Vgs of {K_N1} nmos_lvt units at "
+           f"{K_MP1 * I_C / K_N1 * 1e6:.3g} uA each")
     for k in range(K_N1):
         c.dev(f"reference unit {k + 1} of {K_N1}: gate vr, no source resistor (its Vgs is the reference voltage; "
               f"a drop here would take vr above what the mirror's headroom at 0.665 V allows)", f"n1u{k}", "d1", "vr",
-              "vss", *NMOS_REF)
-    units(c, "mp1", K_N1, "d1", "pc", "pmos", R_C, "feeds the reference units, gate pc")
+              "vss", *N1_REF)
+    units(c, "mp1", K_MP1, "d1", "pc", "pmos", R_C, "feeds the reference units, gate pc")
     units(c, "mpx", K, "vr", "pc", "pmos", R_C, "drives Rc: the core's current, which the outputs copy")
     c.res(f"designed resistor: V(vr) / Rc = {K * I_C * 1e6:.3g} uA at typ", "c", "vr", "vss", R_CORE_C)
     for k in range(K_AMP):
@@ -125,21 +126,20 @@ def build():
     units(c, "mpb", K, "pb", "pb", "pmos", R_P, "branch b's PMOS diode pb: the core's current, which the outputs copy")
     c.net("na", "pb", "nr")
 
-    c.note("start-up of each core: sx high while the core is off; a kick device then pulls the PMOS gate down and "
-           "the NMOS side up; the core's own node pulls sx low once it runs")
-    for tag, det, hi, lo in (("c", "vr", "pc", "d1"), ("p", "na", "pb", "na")):
-        c.dev("pd switch in the pull-up, 1 fin lvt: off in power-down", f"su1{tag}", f"su1{tag}", "pd", "vdd",
-              "pmos_lvt", 1)
-        c.dev(f"pull-up, rvt 1 fin, gate {det}: strong while the core is off, two decades weaker once it runs",
-              f"su2{tag}", f"su2{tag}", det, f"su1{tag}", "pmos_rvt", 1)
-        c.dev(f"pull-up, rvt 1 fin, gate {det} (stack of two: weak)", f"su3{tag}", f"sx{tag}", det, f"su2{tag}",
-              "pmos_rvt", 1)
-        c.dev(f"detector, 8 fins slvt, gate {det}: wins over the weakened pull-up once the core runs", f"sdet{tag}",
-              f"sx{tag}", det, "vss", "nmos_slvt", 8)
-        c.dev(f"kick from {hi} to {lo}, {KICK[tag][0]} {KICK[tag][1]} fins: {KICK[tag][2]}", f"skick{tag}", hi,
-              f"sx{tag}", lo, KICK[tag][0], KICK[tag][1])
-        c.dev("power-down: holds sx low so the kick stays off", f"soff{tag}", f"sx{tag}", "pd", "vss", "nmos_lvt", 1)
-        c.net(f"sx{tag}", f"su1{tag}", f"su2{tag}")
+    c.note("start-up of the falling core: a resistor pulls current from the pc diode (gated off in power-down). With "
+           "no current in the core it turns the PMOS units on, whose current lifts d1 and turns the amplifier on; once "
+           "the core runs it only moves the amplifier's share of the pc diode's current (the loop sets pc), so it "
+           "costs the core's current nothing")
+    c.res(f"start-up resistor, about {0.35 / R_START_C * 1e6:.1f} uA at typ, under the pc diode's "
+          f"{K_AMP * I_C * 1e6:.2g} uA", "suc", "pc", "suc", R_START_C)
+    c.dev("its power-down switch, 1 fin lvt, gate pdb", "suc", "suc", "pdb", "vss", "nmos_lvt", 1)
+    c.net("suc")
+    c.note("start-up of the rising core: a small current from vdd into na. With no current in the core it lifts na, "
+           "which turns branch b on, pulls pb down and starts the core regeneratively; no detector and no kick (a "
+           "kick network switched by a detector left ngspice's operating point unfound at ss, -40 C, 0.655 V)")
+    c.res(f"start-up current into na, about {(0.7 - 0.23) / R_START * 1e9:.0f} nA at typ: "
+          f"{(0.7 - 0.23) / R_START / (K * I_P) * 100:.1f} % more current in branch a moves the core's current by "
+          f"about 0.4 % (n Ut times that ratio over Vgs_a - Vgs_b)", "sup", "vdd", "na", R_START)
 
     c.note("power-down: PMOS gates to vdd, NMOS gates to vss")
     for node in ("pc", "pb"):
