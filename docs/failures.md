@@ -315,6 +315,57 @@ stacked 1-fin slvt devices under a 128-fin slvt device (75 devices against 34): 
 follow 1/R over the corners (slow -16 %, fast +20 % of typ, against +20 % and -9 % of the constant-gm cell), and
 the DAC's corner tracking, the charge pump's current and the ring's range at slow were all set with the
 constant-gm cell. Next: adopt it with those retuned, or keep the constant-gm law with more legs in its mirrors.
+Fixed in the cell of two cores (entry below).
+
+### bias: the mismatch spread and the temperature slope, fixed by two cores of unit devices
+The entry above (open) and review findings L8 and L11 are answered by the cell of tilehop/gen_bias.py (commit
+87abfef, 2026-12-22): a Vgs-over-R core (32 rvt reference units, about 0.30 V) and a constant-gm core (32 + 32 units,
+density ratio 16 by fins) summed in pairs of 1-fin degenerated units (150 mV) at every output. Bench bias (signoff
+sim, typ / slow / fast): sigma over seeds 1..8 at most 2.8 / 2.6 / 2.9 %, worst seed 4.5 / 4.3 / 4.7 %, ib over -40
+to 125 C 0.76 / 1.00 / 0.69 %. The failures met on the way follow.
+
+### bias: ibp's spread over the seeds 4.5 % with a 16-unit summing diode
+Failed: with ibp as 16 NMOS units of a 16-unit summing diode fed by 8 pairs, ibp's sigma over seeds 1..8 was 4.46 %
+at typ (bench bias by hand, 2026-12-22) against 4 %, ib's 2.8 %. Cause: ibp passes two ratios (the feed against the
+cores' PMOS units, then the diode against the output) where ib passes one, each of units spreading about 8 %. Fix:
+the feed doubled to 16 pairs and the diode to 32 units (2.3 %), later 64 units of 0.3125 uA and an output of 32
+units, with the constant-gm pair at 32 + 32 units (ibp 2.7 / 2.4 / 2.9 %). A split of the spread by group (seeds
+1..8, typ, offsets kept in one group at a time) gave the pair 2.2 %, the falling core 1.5 %, the output 2.4 %, the
+feed 1.6 % and the diode 0.9 % of ibp before that change.
+
+### bias: a start-up that crawled for 20 ns at the slow corner
+Failed: at slow the first cell's falling core took about 19 ns to reach its current from the supply ramp (vr
+wandering 0.11 to 0.15 V while d1 rose about 13 mV/ns), so the 20 ns runs of bench bias read unsettled seeds (5.6 %
+spread at slow). Cause: 0.5 pF of loop compensation at d1, charged by a kick device whose current the reference units
+took back as vr rose. Fix: 0.1 pF (the loop settles without ringing at every corner: vr's peak-to-peak under a
+microvolt after start-up), a start-up that drives pc (next entry), 30 ns runs, and the bench prints each run's
+settling time (within 2 % of its final value: 5.5 to 12 ns after the ramp's start) and ib's ripple.
+
+### bias: two detector-and-kick start-ups left the operating point unfound
+Failed: benches/bias.sp at slow process, -40 C and 0.665 V stopped with "Transient op failed" (its copies on steady
+supplies at vdd +- 10 mV need an operating point: Newton, gmin and source stepping all failed at 0.655 V), and an
+.op sweep over temperature failed at ss, -40 C. Cause: each core had the old cell's start-up (a detector whose
+pull-up weakens as the core runs, switching a kick device); with both networks the operating point was found or not
+by the kick's flavour and fins alone (found at 26 or 27 of 27 supply, process and temperature points as the kick
+went from rvt to lvt or slvt and from 2 to 8 fins, with no pattern to trust). Tried: a 10 Mohm resistor into d1 (found everywhere, but the
+core took over 50 ns to start: d1 rose 2.5 mV/ns). Fix: resistor start-ups without a detector: the falling core by
+300 kohm from the pc diode to vss (gated by pd; once the core runs the loop sets pc, so the resistor only takes a
+share of the amplifier's current and costs the core's current nothing), the rising core by 2 Mohm from vdd into na
+(0.2 uA, 0.4 % of its current). The operating point is found at 27 of 27 points (typ, slow, fast, both crossings,
+ss at 125 C and 0.665 V, tt at -40 and 125 C, ff at -40 C and 0.665 V, each at vdd and +- 10 mV), and benches/bias.sp
+starts at every corner and crossing from the ramp and after pd.
+
+### bias: a lvt detector that never let the kick go at the fast corner
+Failed: in the first cell of two cores the constant-gm core's detector (8 lvt fins, gate na) held sx at 0.41 to 0.53 V
+at fast (na only 0.24 V), so the kick stayed half on. Fix at the time: a slvt detector (sx 3 to 25 mV); the detector
+was later removed with the kick (entry above).
+
+### bias: the output currents of a 0 V meter after a power-down
+Seen, not a circuit fault: in a start-up deck with pd pulsed, the current through the 0 V meter of ib read 23.2 uA
+before the pulse and 19.9 uA after it with every node voltage the same to 0.01 mV (fast, 2026-12-22). Cause: trap
+integration's point-to-point ringing in the capacitive current through the meter, which does not decay; its mean is
+right. The bias bench and benches/bias.sp average the meters' currents over 2 and 5 ns (the averages agree with .op
+within 0.1 %); a single sample of a meter's current is not read.
 
 ### lf: a driver held against the preset switch
 With the 10 k driver to 0.6 V left on during preset, vctrl sits 14 mV above vpre at the slow corner
