@@ -92,3 +92,52 @@ def test_startup_deck_ramps_the_supply_and_measures_every_output():
     for name in bb.OUTPUTS:
         assert f'echo "{name}_ua = ' in deck and f'echo "{name}_settle_ns = ' in deck
     assert deck.rstrip().endswith(".end") and "echo deck finished" in deck
+
+
+class Stub:
+    """A corner whose runs answer from a table instead of ngspice (tilehop.biasbench._run replaced)."""
+
+    def __init__(self, name="typ"):
+        self.name, self.where, self.log = name, {}, []
+
+    def each(self, function, items):
+        return [function(item) for item in items]
+
+
+def _answers(dead=None):
+    """_run's stand-in: seed k (1..8) has ib = 20 + (-1)^k * 0.4 uA (sample sigma 0.4 * sqrt(8/7) / 20), temperature
+    run t has ib = 20 + t / 100, the supply runs 20.1 and 19.9; every other output at its nominal."""
+    def run(c, label, netlist=None, where=None):
+        ib = 20.0
+        if label.startswith("seed") and label != "seed0":
+            k = int(label[4:])
+            ib += 0.4 * (-1) ** k
+        if label.startswith("temp"):
+            ib += float(label[4:].replace("m", "-")) / 100
+        if label == "vdd_hi":
+            ib = 20.1
+        if label == "vdd_lo":
+            ib = 19.9
+        out = {"ibn_ua": 10.0, "ib_ua": ib, "ibp_ua": 10.0, "ib_ripple_mv": 1e-4}
+        out.update({f"{n}_settle_ns": 5.0 for n in bb.OUTPUTS})
+        if label == dead:
+            out["ibp_ua"] = 0.01
+        return out
+    return run
+
+
+def test_figures_from_stub_runs(monkeypatch):
+    monkeypatch.setattr(bb, "_run", _answers())
+    f = bb.figures(Stub("typ"))
+    assert f["bias_spread_pct"] == pytest.approx(0.4 * math.sqrt(8 / 7) / 20 * 100)
+    assert f["bias_worst_pct"] == pytest.approx(2.0)
+    # typ is 25 C: ib over -40..125 is 19.6 (at -40) .. 21.25 (at 125), 20.0 at 25 from the nominal run
+    ib_t = [20.0 + t / 100 if t != 25 else 20.0 for t in bb.TEMPS]
+    assert f["ib_temp_pct"] == pytest.approx((max(ib_t) - min(ib_t)) / np.mean(ib_t) * 100)
+    assert f["ib_kvdd_pct_v"] == pytest.approx(50.0)
+
+
+def test_a_dead_seed_fails_the_bench(monkeypatch):
+    monkeypatch.setattr(bb, "_run", _answers(dead="seed5"))
+    with pytest.raises(bb.BiasError, match="seed5"):
+        bb.figures(Stub("slow"))
