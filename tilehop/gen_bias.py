@@ -13,22 +13,23 @@ OUT = Path(__file__).resolve().parent.parent / "cells" / "bias.sp"
 
 # ---------------------------------------------------------------- sizes
 DROP = 0.15        # V: source-resistor drop of every mirror unit (design review L8: about 150 mV)
-I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8, the ibp feed 8
-I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ
+I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8, the ibp feed 16
+I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ: the rising share, I_P / I_PAIR = 0.32,
+                   # sets ib flat from -40 to 125 C (ib 19.88 to 20.03 uA at typ, bench bias)
 I_P = I_PAIR - I_C  # A: a unit of the rising (constant-gm) core's mirror at typ
 K = 16             # units of a core's reference group and of ib's share of each core
-# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_lvt units fed by K_MP1 PMOS units
-K_N1 = 32          # reference units: their mean offset, 15 mV / sqrt(32) = 2.7 mV, against V(vr) about 0.24 V: 1.1 %
+# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_rvt units fed by K_MP1 PMOS units
+K_N1 = 32          # reference units: their mean offset, 15 mV / sqrt(32) = 2.7 mV, against V(vr) about 0.30 V: 0.9 %
 K_MP1 = 16         # PMOS units feeding them (I_C each, so a reference unit carries I_C / 2)
 K_AMP = 8          # the loop's amplifier: its offset is divided by the loop gain and does not reach the current
 C_COMP = 0.1e-12   # F: the loop's dominant pole at d1
-VR_TYP = 0.2995    # V: V(vr) at typ (bench), sets Rc
+VR_TYP = 0.2995    # V: V(vr) at typ, 25 C (.op with the loads of benches/bias.sp), sets Rc
 # rising core: beta multiplier, density ratio D from fins (a wide device matches no better than a narrow one, so the
 # ratio costs no matching); current (Vgs_a - Vgs_b) / Rp, in weak inversion n Ut ln D
 K_A = 32           # diode units of branch a, 1 fin each: the pair's offset 15 mV x sqrt(2/32) = 3.75 mV
 K_B = 32           # units of branch b, NF_B fins each
-NF_B = 16          # D = 16: n Ut ln 16, about 72 mV at 25 C
-DV_TYP = 0.0776    # V: Vgs_a - Vgs_b at typ (bench), sets Rp
+NF_B = 16          # D = 16: n Ut ln 16, 78 mV at typ, 25 C
+DV_TYP = 0.0776    # V: Vgs_a - Vgs_b at typ, 25 C (.op as above), sets Rp
 # NMOS line for ibp: a summing diode fed by K_FEED falling and K_FEED rising PMOS units
 K_FEED = 16        # pairs into the summing diode: 20 uA, twice ibp, so that the feed's ratio spreads less
 K_NS = 64          # summing diode units (0.3125 uA each)
