@@ -13,43 +13,33 @@ Vddl vddl 0 PWL(0 0 1n 0 2n {vdd})
 * pd from the logic: rail to rail, 20 ps edge, through 500 ohm
 Vpd pdsrc 0 PWL(0 0 1n 0 2n {vdd*pd0} {trel} {vdd*pd0} {trel+20p} {vdd*pdv})
 Rpd pdsrc pd 500
-Xb pd ibn_o ibp_o ib_o vpre vddb 0 bias
+Xb pd ibn_o ib_o vpre vddb 0 bias
 * current probes
 Vmn ibn_o ibn_l 0
 Vmr ib_o ib_l 0
-Vmp ibp_l ibp_o 0
 * CP input stand-in: NMOS diode, stack of two 4-fin lvt
 Nl1a ibn_l ibn_l l1 0 nmos_lvt nfin=4
 Nl1b l1 ibn_l 0 0 nmos_lvt nfin=4
 * ring V2I tail reference stand-in: NMOS diode, stack of two 8-fin lvt (20 uA)
 Nl2a ib_l ib_l l2 0 nmos_lvt nfin=8
 Nl2b l2 ib_l 0 0 nmos_lvt nfin=8
-* DAC input stand-in: PMOS diode, stack of two 4-fin lvt from the load supply
-Nl3a ibp_l ibp_l l3 vddl pmos_lvt nfin=4
-Nl3b l3 ibp_l vddl vddl pmos_lvt nfin=4
 * vpre load: filter-sized capacitor (as seen through the preset switch)
 Cvp vpre 0 1p
 * supply sensitivity: two more copies on steady supplies at vdd +- 10 mV, pd low, same loads
 Vdh vdh 0 {vdd+0.01}
 Vdl vdl 0 {vdd-0.01}
-Xbh 0 ibnh ibph ibh vpreh vdh 0 bias
-Xbl 0 ibnl ibpl ibl vprel vdl 0 bias
+Xbh 0 ibnh ibh vpreh vdh 0 bias
+Xbl 0 ibnl ibl vprel vdl 0 bias
 Vmrh ibh ibhl 0
 Vmrl ibl ibll 0
-Vmph ibphl ibph 0
-Vmpl ibpll ibpl 0
 Nh1a ibnh ibnh h1 0 nmos_lvt nfin=4
 Nh1b h1 ibnh 0 0 nmos_lvt nfin=4
 Nh2a ibhl ibhl h2 0 nmos_lvt nfin=8
 Nh2b h2 ibhl 0 0 nmos_lvt nfin=8
-Nh3a ibphl ibphl h3 vdh pmos_lvt nfin=4
-Nh3b h3 ibphl vdh vdh pmos_lvt nfin=4
 Nk1a ibnl ibnl k1 0 nmos_lvt nfin=4
 Nk1b k1 ibnl 0 0 nmos_lvt nfin=4
 Nk2a ibll ibll k2 0 nmos_lvt nfin=8
 Nk2b k2 ibll 0 0 nmos_lvt nfin=8
-Nk3a ibpll ibpll k3 vdl pmos_lvt nfin=4
-Nk3b k3 ibpll vdl vdl pmos_lvt nfin=4
 .tran 5p {tend}
 .csparam tend = {tend}
 .control
@@ -58,16 +48,12 @@ run
 let t0 = tend - 5e-9
 meas tran ibn_a avg i(Vmn) from=$&t0 to=$&tend
 meas tran ib_a avg i(Vmr) from=$&t0 to=$&tend
-meas tran ibp_a avg i(Vmp) from=$&t0 to=$&tend
 meas tran vpre_a avg v(vpre) from=$&t0 to=$&tend
 meas tran idd_a avg i(Vddb) from=$&t0 to=$&tend
 meas tran ibh_a avg i(Vmrh) from=$&t0 to=$&tend
 meas tran ibl_a avg i(Vmrl) from=$&t0 to=$&tend
-meas tran ibph_a avg i(Vmph) from=$&t0 to=$&tend
-meas tran ibpl_a avg i(Vmpl) from=$&t0 to=$&tend
 * relative change of the current per volt of supply, in % per V
 let ib_kvdd_pct_v = (ibh_a - ibl_a)/(ibh_a + ibl_a)*2/0.02*100
-let ibp_kvdd_pct_v = (ibph_a - ibpl_a)/(ibph_a + ibpl_a)*2/0.02*100
 * start time: first time ibn is above half its design value (-1 when it never is)
 let tt = time + 1e3*(i(Vmn) le 5e-6)
 let ton_ns = vecmin(tt)*1e9
@@ -76,21 +62,18 @@ if ton_ns > 1e6
 end
 let ibn_ua = ibn_a*1e6
 let ib_ua = ib_a*1e6
-let ibp_ua = ibp_a*1e6
 let vpre_v = vpre_a
 let idd_ua = -idd_a*1e6
 let vpre_off_mv = (vpre_a - v(vddb)[length(v(vddb))-1]/2)*1e3
-let started = (ibn_ua gt 5) * (ib_ua gt 10) * (ibp_ua gt 5)
+let started = (ibn_ua gt 5) * (ib_ua gt 10)
 echo "ibn_ua = $&ibn_ua"
 echo "ib_ua = $&ib_ua"
-echo "ibp_ua = $&ibp_ua"
 echo "vpre_v = $&vpre_v"
 echo "vpre_off_mv = $&vpre_off_mv"
 echo "idd_ua = $&idd_ua"
 echo "started = $&started"
 echo "ton_ns = $&ton_ns"
 echo "ib_kvdd_pct_v = $&ib_kvdd_pct_v"
-echo "ibp_kvdd_pct_v = $&ibp_kvdd_pct_v"
 echo deck finished
 .endc
 .end

@@ -22,14 +22,12 @@ rpd pds pd 1k
 vpre pres 0 PWL(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
 rpre pres pre 1k
 * the IP's blocks: bias feeds ibn of the CP; the PFD drives the CP; the real filter on vctrl
-xbias pd ibn ibp ib vpre vdd 0 bias
+xbias pd ibn ib vpre vdd 0 bias
 xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 xcp up upb dn dnb vctrl ibn vdd 0 cp
 xlf vctrl pre vpre 0 lf
-* bias loads standing for the ring's input diode (ib) and the DAC's PMOS diode (ibp)
+* bias load standing for the ring's input diode (ib)
 nibd ib ib 0 0 nmos_lvt nfin=2
-nibp1 ibp ibp ibpm vdd pmos_lvt nfin=1
-nibp2 ibpm ibp vdd vdd pmos_slvt nfin=1
 * the logic's input on early: a 2-fin inverter
 nle_p earlyb early vdd vdd pmos_lvt nfin=2
 nle_n earlyb early 0 0 nmos_lvt nfin=2

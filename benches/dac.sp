@@ -52,10 +52,9 @@ Vld lds 0 PULSE(0 {vdd} 100p 15p 15p 300p 10n)
 Rld lds ld 500
 
 * the bias cell (bench supply): ib into the reference's ib diode below, ibn into a stand-in of the charge pump's
-* input diode, ibp into a PMOS diode
-Xbias 0 ibn ibp ib vpre vddb 0 bias
+* input diode
+Xbias 0 ibn ib vpre vddb 0 bias
 Nibn ibn ibn 0 0 nmos_lvt nfin=4
-Nibp ibp ibp vddb vddb pmos_lvt nfin=2
 * reference: the ring's copy of I_r into the DAC's ir (the devices of the ring's ir section, cells/ring.sp): one V2I
 * unit at vctrl = vc and one fixed-current unit on the ring's ib diode of two units, fed by the bias cell's ib; a 0 V meter
 * between the DAC's port and the copy

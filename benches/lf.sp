@@ -10,10 +10,9 @@ lf bench: preset of the loop filter to vpre (from the bias cell), and off leakag
 Vdd vdd 0 {vdd}
 * bias cell running (pd low) supplies vpre; its current outputs into diode stand-ins
 Vpd pd 0 0
-Xb pd ibn ibp ib vpre vdd 0 bias
+Xb pd ibn ib vpre vdd 0 bias
 Nl1 ibn ibn 0 0 nmos_lvt nfin=4
 Nl2 ib ib 0 0 nmos_lvt nfin=8
-Nl3 ibp ibp vdd vdd pmos_lvt nfin=4
 * pre from the logic: 20 ps edges through 500 ohm, high for 110 ns; its fall measures the release step
 Vpre presrc 0 PULSE(0 {vdd} {tpre} 20p 20p 110n 1)
 Rpre presrc pre 500

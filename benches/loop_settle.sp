@@ -95,7 +95,7 @@ Vc3 c3s 0 PWL(0 {ca3*vdd} {tcode} {ca3*vdd} {tcode+20p} {cb3*vdd})
 Rc3 c3s c3 1k
 
 * the IP's transistor blocks of this run
-Xbias pd ibn ibp ib vpre vdd 0 bias
+Xbias pd ibn ib vpre vdd 0 bias
 Xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 Xcp up upb dn dnb vctrl ibn vdd 0 cp
 Xlf vctrl pre vpre 0 lf

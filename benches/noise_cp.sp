@@ -24,11 +24,10 @@ Vdd vdd 0 {vdd}
 Vq vq 0 {vdd}
 
 Rpd pd 0 1k
-Xbias pd ibn ibp ib vpre vdd 0 bias
-* the bias cell's other outputs into stand-ins for their loads: ib into an nmos diode (the ring's 4-fin NIB), ibp
-* from a pmos diode (the DAC's eight 1-fin diode devices as one), vpre into the filter's preset switches
+Xbias pd ibn ib vpre vdd 0 bias
+* the bias cell's other outputs into stand-ins for their loads: ib into an nmos diode (the ring's ib diode), vpre into
+* the filter's preset switches
 Nib ib ib 0 0 nmos_lvt nfin=4
-Nibp ibp ibp vdd vdd pmos_lvt nfin=8
 
 * UP and DN on, through 1 kohm as from the PFD's drivers
 Rup vq up 1k

@@ -1,5 +1,5 @@
 noise_sum bench: noise of the ring's starving current from its bias path (.noise): bias cell, DAC, V2I, summing mirror
-* The bias cell feeds the ring's V2I (ib) and the DAC (ibp); the DAC, at code 2 and mid trim in the ring's band,
+* The bias cell feeds the ring's fixed current (ib); the DAC (its reference the ring's copy of I_r), at code 2 and mid trim,
 * sources its current into the ring's summing node; vctrl is held by a DC source (the loop's own sources, charge
 * pump and filter, are benches/noise_cp.sp's), and the ring's stage nodes are held at one instant's voltages (the
 * stages' own noise is benches/noise_ring.sp's). The output is the current into idac that would move the ring's
@@ -85,7 +85,7 @@ Rb3 b3s b3 1k
 Rld ld 0 1k
 Rpd pd 0 1k
 
-Xbias pd ibn ibp ib vpre vdd 0 bias
+Xbias pd ibn ib vpre vdd 0 bias
 * the bias cell's CP output into a stand-in for the CP's diode unit (stack of two 4-fin nmos_lvt), vpre open
 Nibna ibn ibn ibnm 0 nmos_lvt nfin=4
 Nibnb ibnm ibn 0 0 nmos_lvt nfin=4

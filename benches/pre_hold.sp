@@ -19,14 +19,13 @@ Cfb fb 0 1f
 Rpre vdd pre 1k
 Rpd pd 0 1k
 
-Xbias pd ibn ibp ib vpre vdd 0 bias
+Xbias pd ibn ib vpre vdd 0 bias
 Xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 Xcp up upb dn dnb vctrl ibn vdd 0 cp
 Xlf vctrl pre vpre 0 lf
-* the ring's V2I gate on vctrl, the ring's ib diode and the DAC's ibp diode as the bias cell's loads
+* the ring's V2I gate on vctrl and the ring's ib diode as the bias cell's loads
 Cvc vctrl 0 2f
 Nibd ib ib 0 0 nmos_lvt nfin=4
-Nibp ibp ibp vdd vdd pmos_lvt nfin=2
 
 .ic v(vctrl)={vstart} v(xlf.n1)={vstart} v(xpfd.e)=0 v(xpfd.eb)={vdd}
 .tran 2p 400n 0 100p

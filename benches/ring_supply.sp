@@ -54,7 +54,7 @@ Rpd pd 0 1k
 Vld lds 0 PULSE(0 {vdd} 0.2n 20p 20p 300p 1)
 Rld lds ld 500
 
-Xbias pd ibn ibp ib vpre vdd 0 bias
+Xbias pd ibn ib vpre vdd 0 bias
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
 Xpresc osc pd div2 vdd 0 presc wire={wire_rp}

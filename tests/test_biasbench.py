@@ -8,6 +8,8 @@ import pytest
 from tilehop import biasbench as bb
 
 NOM = {"ibn": 10.0, "ib": 20.0, "ibp": 10.0}
+# the statistics are generic over named outputs: three here, so that a worst among several is picked
+NAMES = ("ibn", "ib", "ibp")
 
 
 def seeds_with(ibn, ib, ibp):
@@ -18,7 +20,7 @@ def test_spread_known_answer_and_worst_output():
     # ibn +-0.2 around 10 (sample sigma 0.2 * sqrt(8/7)), ib flat, ibp +-0.5 around 10: ibp is the worst
     ibn = [10.2, 9.8] * 4
     ibp = [10.5, 9.5] * 4
-    each, worst = bb.spread_pct(NOM, seeds_with(ibn, [20.0] * 8, ibp))
+    each, worst = bb.spread_pct(NOM, names=NAMES, seeds=seeds_with(ibn, [20.0] * 8, ibp))
     assert each["ibn"] == pytest.approx(2.0 * math.sqrt(8 / 7))
     assert each["ib"] == pytest.approx(0.0)
     assert worst == pytest.approx(5.0 * math.sqrt(8 / 7))
@@ -26,24 +28,24 @@ def test_spread_known_answer_and_worst_output():
 
 def test_spread_is_relative_to_the_nominal_run():
     # the same absolute spread on ib (nominal 20) is half the percentage of ibn's (nominal 10)
-    each, _ = bb.spread_pct(NOM, seeds_with([10.4, 9.6], [20.4, 19.6], [10.0, 10.0]))
+    each, _ = bb.spread_pct(NOM, names=NAMES, seeds=seeds_with([10.4, 9.6], [20.4, 19.6], [10.0, 10.0]))
     assert each["ibn"] == pytest.approx(2 * each["ib"])
 
 
 def test_spread_worst_in_both_orders():
     a = seeds_with([10.0, 10.0], [20.0, 21.0], [10.0, 10.2])   # ib the widest
     b = seeds_with([10.0, 10.0], [20.0, 20.2], [10.0, 11.0])   # ibp the widest
-    assert bb.spread_pct(NOM, a)[1] == pytest.approx(np.std([20, 21], ddof=1) / 20 * 100)
-    assert bb.spread_pct(NOM, b)[1] == pytest.approx(np.std([10, 11], ddof=1) / 10 * 100)
+    assert bb.spread_pct(NOM, a, NAMES)[1] == pytest.approx(np.std([20, 21], ddof=1) / 20 * 100)
+    assert bb.spread_pct(NOM, b, NAMES)[1] == pytest.approx(np.std([10, 11], ddof=1) / 10 * 100)
 
 
 def test_worst_known_answer_sign_and_order():
     # a low seed counts as much as a high one: |-12 %| beats +8 %, in either order of outputs and seeds
     s = seeds_with([10.8, 10.0], [20.0, 17.6], [10.0, 10.0])
-    each, worst = bb.worst_pct(NOM, s)
+    each, worst = bb.worst_pct(NOM, s, NAMES)
     assert each["ibn"] == pytest.approx(8.0) and each["ib"] == pytest.approx(12.0) and worst == pytest.approx(12.0)
     s = seeds_with([10.0, 8.8], [20.0, 21.6], [10.0, 10.0])
-    each, worst = bb.worst_pct(NOM, s)
+    each, worst = bb.worst_pct(NOM, s, NAMES)
     assert each["ibn"] == pytest.approx(12.0) and each["ib"] == pytest.approx(8.0) and worst == pytest.approx(12.0)
 
 
@@ -57,9 +59,9 @@ def test_worst_known_answer_sign_and_order():
 ])
 def test_garbled_inputs_fail(nominal, seeds):
     with pytest.raises(bb.BiasError):
-        bb.spread_pct(nominal, seeds)
+        bb.spread_pct(nominal, seeds, NAMES)
     with pytest.raises(bb.BiasError):
-        bb.worst_pct(nominal, seeds)
+        bb.worst_pct(nominal, seeds, NAMES)
 
 
 def test_temperature_spread_known_answer():
@@ -88,7 +90,7 @@ def test_supply_sensitivity_known_answer_and_sign():
 def test_startup_deck_ramps_the_supply_and_measures_every_output():
     deck = bb.startup_deck()
     assert "PWL(0 0 1n 0 2n {vdd})" in deck
-    assert "Xb pd ibn_o ibp_o ib_o vpre vddb 0 bias" in deck
+    assert "Xb pd ibn_o ib_o vpre vddb 0 bias" in deck
     for name in bb.OUTPUTS:
         assert f'echo "{name}_ua = ' in deck and f'echo "{name}_settle_ns = ' in deck
     assert deck.rstrip().endswith(".end") and "echo deck finished" in deck
@@ -118,10 +120,10 @@ def _answers(dead=None):
             ib = 20.1
         if label == "vdd_lo":
             ib = 19.9
-        out = {"ibn_ua": 10.0, "ib_ua": ib, "ibp_ua": 10.0, "ib_ripple_mv": 1e-4}
+        out = {"ibn_ua": 10.0, "ib_ua": ib, "ib_ripple_mv": 1e-4}
         out.update({f"{n}_settle_ns": 5.0 for n in bb.OUTPUTS})
         if label == dead:
-            out["ibp_ua"] = 0.01
+            out["ibn_ua"] = 0.01
         return out
     return run
 

@@ -16,7 +16,8 @@ def test_cell_file_is_generated():
 
 
 def test_ports_kept():
-    assert ".subckt bias pd ibn ibp ib vpre vdd vss params: wire=0.15f" in LINES
+    # no DAC output: the multiplying DAC takes its reference from the ring
+    assert ".subckt bias pd ibn ib vpre vdd vss params: wire=0.15f" in LINES
 
 
 def test_names_unique_commented_and_no_multiplier():
@@ -37,7 +38,7 @@ def test_designed_passives_scaled():
 
 
 def test_wire_on_every_local_net():
-    ports = {"pd", "ibn", "ibp", "ib", "vpre", "vdd", "vss"}
+    ports = {"pd", "ibn", "ib", "vpre", "vdd", "vss"}
     nets = {n for d in DEVICES for n in d[1:4]} - ports
     wired = {line.split()[1] for line in LINES if line.startswith("Cw_")}
     assert nets <= wired, sorted(nets - wired)
@@ -54,11 +55,10 @@ def resistor(name):
 
 
 def test_every_core_and_output_group_has_eight_units_or_more_with_their_own_resistor():
-    for prefix in ("n1", "mp1", "mpx", "n3", "mp2", "na", "nb", "mpa", "mpb", "ibc", "ibr", "inc", "inp", "fc", "fp",
-                   "ns", "op"):
+    for prefix in ("n1", "mp1", "mpx", "n3", "mp2", "na", "nb", "mpa", "mpb", "ibc", "ibr", "inc", "inp"):
         units = group(prefix)
         assert len(units) >= 8, prefix
-    for prefix in ("mp1", "mpx", "mp2", "mpa", "mpb", "ibc", "ibr", "inc", "inp", "fc", "fp", "ns", "op"):
+    for prefix in ("mp1", "mpx", "mp2", "mpa", "mpb", "ibc", "ibr", "inc", "inp"):
         sources = [d[3] for d in group(prefix)]
         assert len(set(sources)) == len(sources), prefix  # each unit its own source node
         for d in group(prefix):
@@ -67,10 +67,9 @@ def test_every_core_and_output_group_has_eight_units_or_more_with_their_own_resi
 
 
 def test_degeneration_about_150_mv_and_output_currents():
-    # each mirror unit drops DROP at its design current; ib = 16 pairs of 1.25 uA, ibn 8, ibp 16 units of 0.625 uA
-    for prefix, current in (("mpx", gen_bias.I_C), ("mpb", gen_bias.I_P), ("ns", gen_bias.I_N)):
+    # each mirror unit drops DROP at its design current; ib = 16 pairs of 1.25 uA, ibn 8
+    for prefix, current in (("mpx", gen_bias.I_C), ("mpb", gen_bias.I_P)):
         for d in group(prefix):
             assert resistor(f"{prefix}{d[0][len(prefix) + 2:]}") * current == pytest.approx(0.15, rel=0.01)
     assert len(group("ibc")) * gen_bias.I_C + len(group("ibr")) * gen_bias.I_P == pytest.approx(20e-6)
     assert len(group("inc")) * gen_bias.I_C + len(group("inp")) * gen_bias.I_P == pytest.approx(10e-6)
-    assert len(group("op")) * gen_bias.I_N == pytest.approx(10e-6)

@@ -4,7 +4,7 @@ review L8 and L11), a few CPU-minutes a corner.
     python3 -m tilehop.biasbench [--corner C] [--out DIR]
 
 The cell (cells/bias.sp) with the loads of benches/bias.sp: ibn and ib into NMOS diode stacks (the charge pump's
-and the ring's receiving diodes), ibp from a PMOS diode stack (the DAC's), vpre into 1 pF. Every run is one start-up
+and the ring's receiving diodes), vpre into 1 pF. Every run is one start-up
 transient on one ngspice thread: the supply ramped from 0 V in 1 ns (1 to 2 ns), pd held low, the outputs averaged
 over the last 2 ns of 30 ns:
   * one a seed: the nominal netlist and seeds 1..8 (tilehop.mismatch.seeded_netlist: DELVTRAND drawn from a normal
@@ -13,11 +13,10 @@ over the last 2 ns of 30 ns:
     corner's temperature with vdd 10 mV above and below the corner's.
 A run whose outputs are not all above half their design value has lost its operating point (a dead cell): the
 bench fails. (A .op sweep over temperature was tried first: ngspice's operating point failed at ss, -40 C.)
-Figures: bias_spread_pct (worst over ibn, ib and ibp of the sample sigma over seeds 1..8, in % of the output's
+Figures: bias_spread_pct (worst over ibn and ib of the sample sigma over seeds 1..8, in % of the output's
 nominal-run value), bias_worst_pct (worst |deviation| of any output in any seed, % of the nominal run),
-ib_temp_pct (ib's (max - min) / mean over TEMPS, %), and for the record the nominal outputs (ibn_ua, ib_ua,
-ibp_ua), each output's sigma and worst, ib at each temperature, the supply sensitivity of ib and ibp (%/V,
-ib_kvdd_pct_v, ibp_kvdd_pct_v) and the worst settling time over the runs (settle_worst_ns: from the ramp's start to
+ib_temp_pct (ib's (max - min) / mean over TEMPS, %), and for the record the nominal outputs (ibn_ua, ib_ua),
+each output's sigma and worst, ib at each temperature, the supply sensitivity of ib (%/V, ib_kvdd_pct_v) and the worst settling time over the runs (settle_worst_ns: from the ramp's start to
 the last time an output was more than 2 % off its final value) and of ib's node's peak-to-peak over the averaging
 window (ripple_worst_mv: an oscillating cell would hide in the averages). Schematic (transistors, 0.15 fF of wire a net).
 """
@@ -29,8 +28,8 @@ import numpy as np
 from tilehop import measure, mismatch, spice
 from tilehop.bench import command
 
-OUTPUTS = ("ibn", "ib", "ibp")
-DESIGN_UA = {"ibn": 10.0, "ib": 20.0, "ibp": 10.0}
+OUTPUTS = ("ibn", "ib")
+DESIGN_UA = {"ibn": 10.0, "ib": 20.0}
 TEMPS = (-40, -10, 25, 60, 90, 125)
 T_END = 30e-9
 T_AVG = 2e-9
@@ -103,16 +102,12 @@ LOADS = """\
 * current probes
 Vmn ibn_o ibn_l 0
 Vmr ib_o ib_l 0
-Vmp ibp_l ibp_o 0
 * CP input stand-in: NMOS diode, stack of two 4-fin lvt (as benches/bias.sp)
 Nl1a ibn_l ibn_l l1 0 nmos_lvt nfin=4
 Nl1b l1 ibn_l 0 0 nmos_lvt nfin=4
 * ring V2I tail reference stand-in: NMOS diode, stack of two 8-fin lvt
 Nl2a ib_l ib_l l2 0 nmos_lvt nfin=8
 Nl2b l2 ib_l 0 0 nmos_lvt nfin=8
-* DAC input stand-in: PMOS diode, stack of two 4-fin lvt from the load supply
-Nl3a ibp_l ibp_l l3 vddl pmos_lvt nfin=4
-Nl3b l3 ibp_l vddl vddl pmos_lvt nfin=4
 * vpre load: filter-sized capacitor
 Cvp vpre 0 1p
 """
@@ -125,9 +120,9 @@ def startup_deck():
              '.include "header.spice"', '.include "cells.spice"', ".option method=trap",
              "Vddb vddb 0 PWL(0 0 1n 0 2n {vdd})", "Vddl vddl 0 PWL(0 0 1n 0 2n {vdd})",
              "Vpd pds 0 0", "Rpd pds pd 500",
-             "Xb pd ibn_o ibp_o ib_o vpre vddb 0 bias", LOADS,
+             "Xb pd ibn_o ib_o vpre vddb 0 bias", LOADS,
              f".tran 5p {T_END:g}", ".control", "run"]
-    for name, probe in (("ibn", "Vmn"), ("ib", "Vmr"), ("ibp", "Vmp")):
+    for name, probe in (("ibn", "Vmn"), ("ib", "Vmr")):
         lines += [f"meas tran {name}_a avg i({probe}) from={t0:g} to={T_END:g}", f"let {name}_ua = {name}_a*1e6",
                   f'echo "{name}_ua = $&{name}_ua"']
         # settling: the last time the output was more than SETTLE off its final average, from the ramp's start
@@ -175,7 +170,6 @@ def figures(c):
     out.update({f"{n}_worst_pct": dev[n] for n in OUTPUTS})
     out.update({f"ib_{t}c_ua".replace("-", "m"): v for t, v in zip(TEMPS, ib_t)})
     out["ib_kvdd_pct_v"] = supply_pct_v(runs["vdd_hi"]["ib"], runs["vdd_lo"]["ib"])
-    out["ibp_kvdd_pct_v"] = supply_pct_v(runs["vdd_hi"]["ibp"], runs["vdd_lo"]["ibp"])
     out["ripple_worst_mv"] = max(_finite(found[k].get("ib_ripple_mv"), f"{k} ripple") for k in runs)
     out["settle_worst_ns"] = max(_finite(found[k].get(f"{n}_settle_ns"), f"{k} settling time") for k in runs
                                  for n in OUTPUTS)

@@ -72,7 +72,6 @@ CHECKS = [
      "working: every output above half its design value (the bias bench's own start test)"),
     ("bias", "ibn_ua", "range", (5.0, 15.0), "working: within +-50 % of the 10 uA design (the charge pump's unit)"),
     ("bias", "ib_ua", "range", (10.0, 30.0), "working: within +-50 % of the 20 uA design (the ring's V2I tail)"),
-    ("bias", "ibp_ua", "range", (5.0, 15.0), "working: within +-50 % of the 10 uA design (the DAC's reference)"),
     ("bias", "vpre_off_mv", "absmax", 10.0,
      "working: vpre within 10 mV of vdd/2, the window centre (a twentieth of the 0.2 V margin each side)"),
     ("pfd", "reset_ps", "range", (5.0, 60.0),

@@ -287,9 +287,9 @@ def dac_sweep_deck(band, vc, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plat
         pulse += [f"{t:.6g} 0", f"{t + EDGE:.6g} {{vdd}}", f"{t + 300e-12:.6g} {{vdd}}", f"{t + 300e-12 + EDGE:.6g} 0"]
     lines += ["* two ld pulses (15 ps edges, 300 ps wide) through 500 ohm load the register",
               "Vld lds 0 PWL(0 0 " + " ".join(pulse) + ")", "Rld lds ld 500",
-              "Xbias 0 ibn ibp ib vpre vddb 0 bias",
-              "* the bias cell's other outputs into stand-ins for their loads: ibn an nmos diode, ibp a pmos diode",
-              "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nibp ibp ibp vddb vddb pmos_lvt nfin=2",
+              "Xbias 0 ibn ib vpre vddb 0 bias",
+              "* the bias cell's other output into a stand-in for its load: ibn an nmos diode",
+              "Nibn ibn ibn 0 0 nmos_lvt nfin=4",
               f"Vc vcs 0 {vc:.6g}", "Rc vcs vctrl 1k", "Cc vctrl 0 50f",
               "Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring",
               "* the ring's rail held at vss: a static run",
@@ -318,9 +318,9 @@ def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE
              '.include "header.spice"', '.include "cells.spice"', ".option method=trap rshunt=1e10",
              "* the ring on its own supply, the loads and the bias cell on the bench's",
              "Vring vddr 0 {vdd}", "Vaux vdda 0 {vdd}",
-             "Xbias 0 ibn ibp ib vpre vdda 0 bias",
-             "* the bias cell's other outputs into stand-ins for their loads: ibn an nmos diode, ibp a pmos diode",
-             "Nibn ibn ibn 0 0 nmos_lvt nfin=4", "Nibp ibp ibp vdda vdda pmos_lvt nfin=2",
+             "Xbias 0 ibn ib vpre vdda 0 bias",
+             "* the bias cell's other output into a stand-in for its load: ibn an nmos diode",
+             "Nibn ibn ibn 0 0 nmos_lvt nfin=4",
              "* current added at the summing node, stepped (20 ps ramps)",
              "Iadd vdda idac PWL(" + " ".join(points) + ")"]
     if vcs is None:

@@ -122,7 +122,7 @@ def deck(band, vc, steps=None, tstop=T_START + T_MEASURE, tmax=1 / (STEPS * F_LO
               "Rt0 t0 0 1k", "Rt1 t1 0 1k", "Rt2 t2 0 1k", "Rt3 t3 0 1k", "Rt4 t4 0 1k", "Rt5 vq t5 1k", "Rpd pd 0 1k",
               "* one ld pulse at the start so that the DAC's register takes code 2",
               "Vld lds 0 PULSE(0 {vdd} 0.2n 20p 20p 300p 1)", "Rld lds ld 500",
-              "Xbias pd ibn ibp ib vpre vdd_bias 0 bias",
+              "Xbias pd ibn ib vpre vdd_bias 0 bias",
               "Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd_dac 0 dac",
               "Xring vctrl idac ir ib b0 b1 b2 b3 osc " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 ring_split",
               "Xpresc osc pd div2 vdd_loads 0 presc", "Cwosc osc 0 0.15f", "Xobuf osc out vdd_loads 0 obuf",

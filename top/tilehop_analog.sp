@@ -9,7 +9,7 @@
 .subckt tilehop_analog ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd vss
 + params: wire=0.15f wire_rp=0.15f
 * bias: constant-gm currents for the charge pump, the DAC and the ring's V2I, and vpre for the filter's preset
-Xbias pd ibn ibp ib vpre vdd vss bias
+Xbias pd ibn ib vpre vdd vss bias
 * phase-frequency detector with its early sense latch
 Xpfd ref fb pre up upb dn dnb early vdd vss pfd
 * current-steering charge pump
@@ -26,7 +26,6 @@ Xcnt div2 p0 p1 p2 p3 hold fb ld vdd vss counter
 * output buffer driving the tile's clock (10 fF in the benches)
 Xobuf osc out vdd vss obuf
 Cw_ibn ibn vss {wire}
-Cw_ibp ibp vss {wire}
 Cw_ib ib vss {wire}
 Cw_vpre vpre vss {wire}
 Cw_up up vss {wire}
