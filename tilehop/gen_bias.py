@@ -189,19 +189,21 @@ HEADER = f"""\
 *   current nothing. The rising core by 2 Mohm from vdd into na (about 0.2 uA: 0.4 % of its current). No detector and
 *   no kick: two kick networks switched by detectors left ngspice's operating point unfound at ss, -40 C, 0.655 V.
 * pd high: PMOS gates to vdd, d1 and na to vss, the start-up resistor of pc and the divider switched off.
-* Measured (schematic: transistors, 0.15 fF of wire a net; circuit of commit 87abfef, 2026-12-22):
-*   `signoff sim signoff/tilehop.toml bias --corner C` (tilehop.biasbench: the loads of benches/bias.sp, each run a
-*   start-up from a 1 ns supply ramp), typ / slow / fast:
-*     nominal ibn 10.01 / 8.84 / 11.56 uA, ib 20.02 / 17.69 / 23.13 uA, ibp 10.08 / 9.01 / 11.62 uA (the falling
-*     core follows 1/R: rscale 1.15 at slow, 0.85 at fast);
-*     sigma over seeds 1..8 (15 mV on every device) ibn 2.1 / 1.9 / 2.2 %, ib 2.8 / 2.6 / 2.9 %, ibp 2.7 / 2.4 / 2.9 %;
-*     worst seed 4.5 / 4.3 / 4.7 % from the nominal run; no dead seed;
+* Measured (schematic: transistors, 0.15 fF of wire a net; the cell of commit c2032cc, 2026-12-22):
+*   `python3 -m tilehop.biasbench --corner C` (bench bias: the loads of benches/bias.sp, each run a start-up from a
+*   1 ns supply ramp), typ / slow / fast:
+*     nominal ibn 10.01 / 8.84 / 11.56 uA, ib 20.02 / 17.69 / 23.13 uA (the falling core follows 1/R: rscale 1.15
+*     at slow, 0.85 at fast);
+*     sigma over seeds 1..8 (15 mV on every device) ibn 2.4 / 2.2 / 2.5 %, ib 3.0 / 2.7 / 3.1 %; worst seed 4.9 /
+*     4.6 / 5.1 % from the nominal run; no dead seed;
 *     ib from -40 to 125 C (six points) 0.76 / 1.00 / 0.69 % (max - min over mean);
-*     ib's supply sensitivity 15.9 / 29.0 / 14.4 %/V (ibp 26.8 / 37.6 / 24.3 %/V).
+*     ib's supply sensitivity 15.9 / 29.0 / 14.4 %/V.
+*   The figures below were measured on the cell of commit 87abfef, which had an ibp output (an NMOS line of 32 units
+*   on a 64-unit summing diode fed by 16 pairs) besides ibn and ib; the cores and the ibn and ib units are the same.
 *   The same bench at the crossings (by hand, tilehop.biasbench.figures with the crossing's conditions): ss, -40 C,
 *     0.665 V: sigma 2.8 %, worst 4.5 %, ib over temperature 1.0 %, 15.6 %/V; ff, 125 C, 0.665 V: 2.8 %, 4.6 %, 0.5 %,
-*     25.2 %/V. Outputs against the core currents they copy (.op, loads of benches/bias.sp): within 1.2 % (ibp +2.6 %
-*     at ff, 125 C, 0.665 V), output devices' |Vds| 0.12 V or more.
+*     25.2 %/V. Outputs against the core currents they copy (.op, loads of benches/bias.sp): within 1.2 %, output
+*     devices' |Vds| 0.12 V or more.
 *   benches/bias.sp (tilehop.spice.run by hand, with the crossings' conditions): starts at typ, slow, fast and
 *     both crossings, from the ramp (1 to 2 ns) and after pd's release (10 ns): ibn above half its design at 1.6 to
 *     1.9 ns of the run (11.2 ns at ss, -40 C, 0.665 V), 1.1 to 10.3 ns after the release; every output within 2 %

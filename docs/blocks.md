@@ -2,8 +2,8 @@
 
 The electrical contract between the leaf cells of `cells/`. Ports are in the order of each
 `.subckt` line. Supply: vdd = 0.7 V ± 5 %, -40 to 125 °C. Currents are typical-corner design values;
-the constant-gm bias makes them move over corners, and every figure that depends on them is
-re-measured per corner by the benches.
+the bias cell's currents follow 1/R over the corners (about -12 % at slow, +16 % at fast) and stay within
+1 % from -40 to 125 °C, and every figure that depends on them is re-measured per corner by the benches.
 
 ## Conventions of every cell
 
@@ -27,7 +27,6 @@ re-measured per corner by the benches.
 | vctrl | cp, lf | ring | control voltage, window 0.20 V to vdd - 0.20 V; higher is faster |
 | vpre | bias | lf | the window centre, vdd / 2; lf ties vctrl to it while pre is high |
 | ibn | bias | cp | bias sources 10 µA into a diode-connected NMOS inside cp |
-| ibp | bias | (none) | the bias cell's 10 µA sink, no longer used: the multiplying DAC takes its reference from the ring (ir); the output goes with the bias cell's rework |
 | ib | bias | ring | bias sources 20 µA into the ring's ib diode of two degenerated self-cascode units; twelve units on it are the ring's fixed current (120 µA) |
 | ir | ring | dac | the ring sinks a twelfth of its own current less the DAC's (one V2I unit and one fixed-current unit: I_r / 12, 13 to 34 µA over the window at typ) out of the DAC's reference diode of twelve degenerated PMOS units (0.33 to 0.39 V) |
 | idac | dac | ring | the DAC sources its current into the ring's DAC diode, eight self-cascode NMOS units that carry the DAC's current alone (about 0.25 to 0.27 V at code 2 over the corners), four units of which copy half of it into the summing node |
