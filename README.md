@@ -4,9 +4,12 @@ tilehop is per-tile clock-generator IP for the compute tiles of an accelerator: 
 that makes 3.0 to 6.0 GHz in 500 MHz channels from a 250 MHz reference (N = 12 to 24, even), on the ASAP7
 predictive 7 nm kit at 0.7 V ± 5 %, -40 to 125 °C. It hops one channel in well under 200 ns by two-point
 control: at the same divider edge the programmable counter takes its new ratio and a current DAC steps the
-ring oscillator's rail current by the new channel's share, so the loop has almost nothing left to correct. The
-ring's stages run between ground and a virtual rail fed by a cascoded copy of its summing current, so its frequency
-hardly follows the supply.
+ring oscillator's rail current by the new channel's share, so the loop has almost nothing left to correct. The DAC
+multiplies the ring's own current (its reference is the ring's copy of its current less the DAC's), so the step is a
+fixed fraction of that current at any corner, temperature or mismatch seed, and a six-bit trim takes what is left.
+The ring's stages run between ground and a virtual rail fed by a cascoded copy of its summing current, so its
+frequency hardly follows the supply; the bias cell's currents are made of degenerated unit devices and summed from
+a rising and a falling core, flat within 1 % over temperature.
 Every analog block is a hand-written transistor subcircuit; the loop is closed and locked on them in ngspice.
 
 ## Block diagram
@@ -21,10 +24,10 @@ Every analog block is a hand-written transistor subcircuit; the loop is closed a
     | fb    | early -> logic                        | fed stages, 16 bands|  |
     |   +---------+ ld   +-------+                  +----------------------+  |
     +---| COUNTER |<-----| PRESC |<-------------------------------------------+
-   hold>| P=6..12 |--ld->|  /2   |        +-----+ idac
-        +---------+  |   +-------+   ld ->| DAC | c[3:0] t[5:0] b[3:0]
-                     +------------------->+-----+
-   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING fixed current, vpre -> LF
+   hold>| P=6..12 |--ld->|  /2   |        +-----+  idac: DAC -> RING (the DAC's current)
+        +---------+  |   +-------+   ld ->| DAC |  ir:   RING -> DAC (I_r / 12, the DAC's reference)
+                     +------------------->+-----+  c[3:0] t[5:0]
+   BIAS (two cores of unit devices, flat over temperature): ibn -> CP, ib -> RING fixed current, vpre -> LF
    LOGIC (rtl/, SystemVerilog, clocked by ref): band, code, trim, P, pre, hold, pd; reads early, fb
 ```
 
