@@ -443,3 +443,71 @@ async def cool_tile_relock(dut):
     """As warm_tile_relock, the other way (bench warmtile at typ, hot_cold): the code's step x0.55 in the held band
     (x0.71 in the others) and the ring x0.70 at fixed vctrl."""
     await warm_relock(dut, WARM_COLD, "hot_cold")
+
+
+# ---------------------------------------------------------------- a tile that warms or cools: the multiplying DAC
+# The end states of bench warmtile at typ on the multiplying DAC and the bias cell of units (schematic, transistors,
+# run 2026-12-22 05:03; band and trim fixed at start-up at one end of -40 .. +125 C, held at the other end):
+#   cold_hot (started at -40 C: band 9, trim 30; read at +125 C): gain error of the held trim +8.2 % (up) and
+#     +8.7 % (down); the held band at the window centre 4.371 -> 5.417 GHz (the ring at fixed vctrl x1.239).
+#   hot_cold (started at +125 C: band 6, trim 30; read at -40 C): -5.1 % and -5.3 %; 4.413 -> 3.560 GHz (x0.807).
+# The DAC multiplies the ring's own current, so the code's step moves alike in every band: the held band's figure is
+# taken for all of them (Tile.drift), with the ring at code 0 scaled in every band (Tile.warm).
+MULT_HOT = (1.087, 1.239)     # (the code's step, every band; the ring at fixed vctrl): cold_hot, above
+MULT_COLD = (0.947, 0.807)    # the same: hot_cold, above
+
+
+async def warm_hold(dut, scales, name):
+    """Cold start at typical, then the ramp of warm_relock (WARM_STEPS equal ratios WARM_GAP cycles apart, a hop at
+    each step, then hops at the end state) to the measured end state of the multiplying DAC. Checks: lock never
+    falls (the drift lies inside the control window and the trim's reach); background trim brings the gain error
+    at the end state within GAIN_MAX; the frequency error, vctrl and gain at the end hold as at a cold start; a hop
+    up and down at the end settles within 200 ppm in SETTLE_CYC cycles."""
+    b = await cold(dut, "typ")
+    step, fscale = scales
+    c0 = b.log[-1]
+    k0, up = b.k, True
+    for n in range(WARM_STEPS + WARM_HOLD_HOPS // 4):
+        if n < WARM_STEPS:
+            b.tile.warm(fscale ** (1.0 / WARM_STEPS))
+            b.drift(step ** (1.0 / WARM_STEPS))
+        k_hop = b.k
+        if b.log[-1]["locked"] == 1:
+            await b.hop(CH_LO + 1 if up else CH_LO)
+            up = not up
+        await b.cycles(WARM_GAP - (b.k - k_hop))
+    seen = b.log[k0:]
+    lols = [d["k"] for c, d in zip(seen, seen[1:]) if c["locked"] == 1 and d["locked"] == 0]
+    trims = [c["trim"] for c in seen]
+    dut._log.info(f"{name}: start band {c0['band']}, trim {c0['trim']}, vctrl {c0['vctrl']:.3f} V; ramp to code step "
+                  f"x{step} and ring x{fscale}; trim {trims[0]} .. {trims[-1]} (range {min(trims)} .. {max(trims)}); "
+                  f"vctrl {min(c['vctrl'] for c in seen):.3f} .. {max(c['vctrl'] for c in seen):.3f} V; locked fell "
+                  f"at cycles {lols}")
+    assert not lols, f"{name}: lock fell at cycles {lols}"
+    if b.log[-1]["code"] != 0:
+        await b.hop(CH_LO)
+        await b.cycles(100)
+    ppm, v, gain = await locked_state_holds(b, f"{name}: at the end state")
+    settle = []
+    for ch in (CH_LO + 1, CH_LO):
+        i, worst = await hop_and_settle(b, ch)
+        settle.append((ch, worst, b.gain_error_static(b.log[i])))
+    assert_clean(b)
+    await b.rest()
+    dut._log.info(f"{name}: held lock in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, vctrl "
+                  f"{v:.3f} V, gain error {gain * 100:+.2f} %; hops (channel, worst ppm after {SETTLE_CYC} cycles, gain "
+                  f"error): " + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
+
+
+@cocotb.test()
+async def warm_tile_holds(dut):
+    """Cold start at typical, then the tile warms from -40 to +125 C with the multiplying DAC's measured drift (bench
+    warmtile at typ, cold_hot: the code's step x1.087, the ring x1.239 at fixed vctrl): lock holds, background trim
+    brings the gain back within 3 %, and the hops settle."""
+    await warm_hold(dut, MULT_HOT, "cold_hot_mult")
+
+
+@cocotb.test()
+async def cool_tile_holds(dut):
+    """As warm_tile_holds, the other way (hot_cold: the code's step x0.947, the ring x0.807)."""
+    await warm_hold(dut, MULT_COLD, "hot_cold_mult")
