@@ -452,7 +452,10 @@ async def cool_tile_relock(dut):
 #     +8.7 % (down); the held band at the window centre 4.371 -> 5.417 GHz (the ring at fixed vctrl x1.239).
 #   hot_cold (started at +125 C: band 6, trim 30; read at -40 C): -5.1 % and -5.3 %; 4.413 -> 3.560 GHz (x0.807).
 # The DAC multiplies the ring's own current, so the code's step moves alike in every band: the held band's figure is
-# taken for all of them (Tile.drift), with the ring at code 0 scaled in every band (Tile.warm).
+# taken for all of them (Tile.drift), with the ring at code 0 scaled in every band (Tile.warm). The model's DAC also
+# follows its reference's fit in vctrl (Params.g), and the warmed ring locks lower (0.357 -> 0.272 V in cold_hot), so
+# the model's step falls by that fit as well (about 0.75x there): its tile sees a larger gain change than the bench
+# measured at the other end, and background trim moves further (29 to 44 in cold_hot, logic bench by hand 2026-12-22).
 MULT_HOT = (1.087, 1.239)     # (the code's step, every band; the ring at fixed vctrl): cold_hot, above
 MULT_COLD = (0.947, 0.807)    # the same: hot_cold, above
 
