@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from tilehop import gen_bias
+from tilehop import gen_bias, gen_dac
 
 TEXT = gen_bias.build()
 LINES = TEXT.splitlines()
@@ -30,11 +30,8 @@ def test_names_unique_commented_and_no_multiplier():
 
 
 def test_designed_passives_scaled():
-    for line in LINES:
-        if line.startswith("R"):
-            assert line.endswith("*rscale}"), line
-        if line.startswith("C") and not line.startswith("Cw_"):
-            assert line.endswith("*cscale}"), line
+    assert gen_dac.unscaled_passives(LINES) == []
+    assert gen_dac.unscaled_passives(["R1 a b {1k}", "Cx a b 1p", "Cw_a a vss {wire}"]) == ["R1 a b {1k}", "Cx a b 1p"]
 
 
 def test_wire_on_every_local_net():

@@ -9,6 +9,9 @@ the specification's mismatch is 15 mV sigma of threshold per device whatever its
 """
 from pathlib import Path
 
+from tilehop import gen_dac
+from tilehop.gen_dac import Cell
+
 OUT = Path(__file__).resolve().parent.parent / "cells" / "bias.sp"
 
 # ---------------------------------------------------------------- sizes
@@ -50,27 +53,6 @@ R_CORE_C = VR_TYP / (K * I_C)
 R_CORE_P = DV_TYP / (K * I_P)
 
 
-class Cell:
-    def __init__(self):
-        self.lines, self.nets = [], []
-
-    def dev(self, why, name, d, g, s, model, nfin):
-        body = "vss" if model.startswith("nmos") else "vdd"
-        self.lines += [f"* {why}", f"N{name} {d} {g} {s} {body} {model} nfin={nfin}"]
-
-    def res(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"R{name} {a} {b} {{{kohm(value)}*rscale}}"]
-
-    def cap(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}"]
-
-    def net(self, *names):
-        self.nets += [n for n in names if n not in self.nets]
-
-    def note(self, text):
-        self.lines.append(f"* ---- {text}")
-
-
 def units(c, prefix, count, drain, gate, pol, r, why):
     """count degenerated PMOS unit devices: each a device from drain to its own source node and a resistor r from there
     to vdd. gate == drain makes a diode."""
@@ -86,7 +68,7 @@ def units(c, prefix, count, drain, gate, pol, r, why):
 
 
 def build():
-    c = Cell()
+    c = Cell(value_text=kohm)
     c.note("pd inverter (pdb = not pd); it drives only switch gates")
     c.dev("1 fin: drives a few switch gates, speed irrelevant", "pdn", "pdb", "pd", "vss", "nmos_lvt", 1)
     c.dev("1 fin: as above", "pdp", "pdb", "pd", "vdd", "pmos_lvt", 1)
@@ -214,18 +196,13 @@ HEADER = f"""\
 
 
 def count(text):
-    """Transistors of a netlist text: the instance lines that start with N."""
-    return sum(line.startswith("N") for line in text.splitlines())
+    """Transistors of a netlist text (tilehop.gen_dac.count)."""
+    return gen_dac.count(text)
 
 
 def main(argv=None):
-    """Write the cell (or, with a path argument, a copy of it there for trials)."""
-    import sys
-    argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0]) if argv else OUT
-    text = build()
-    out.write_text(text)
-    print(f"{out}: {count(text)} transistors")
+    """Write cells/bias.sp (or, with a path argument, a copy of it there for trials)."""
+    gen_dac.write(build, OUT, argv)
 
 
 if __name__ == "__main__":

@@ -417,16 +417,23 @@ async def warm_relock(dut, scales, name):
     assert st == READY, f"{name}: no relock: state {st}, status {status:#04x}, band {last['band']}, trim {last['trim']}"
     assert k_ready - lost <= RELOCK_LIMIT
     ppm, v, gain = await locked_state_holds(b, f"{name}: after relock")
+    settle = await hop_pair_settles(b)
+    dut._log.info(f"{name}: relocked in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, "
+                  f"vctrl {v:.3f} V, gain error {gain * 100:+.2f} %, {k_ready - lost} cycles from the loss of lock "
+                  f"to READY; hops (channel, worst ppm after {SETTLE_CYC} cycles, gain error): "
+                  + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
+
+
+async def hop_pair_settles(b):
+    """A hop up and down the pair, each settling (hop_and_settle), then the bench checked and rested: [(channel, worst
+    ppm, gain error at its trim)]."""
     settle = []
     for ch in (CH_LO + 1, CH_LO):
         i, worst = await hop_and_settle(b, ch)
         settle.append((ch, worst, b.gain_error_static(b.log[i])))
     assert_clean(b)
     await b.rest()
-    dut._log.info(f"{name}: relocked in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, "
-                  f"vctrl {v:.3f} V, gain error {gain * 100:+.2f} %, {k_ready - lost} cycles from the loss of lock "
-                  f"to READY; hops (channel, worst ppm after {SETTLE_CYC} cycles, gain error): "
-                  + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
+    return settle
 
 
 @cocotb.test()
@@ -491,12 +498,7 @@ async def warm_hold(dut, scales, name):
         await b.hop(CH_LO)
         await b.cycles(100)
     ppm, v, gain = await locked_state_holds(b, f"{name}: at the end state")
-    settle = []
-    for ch in (CH_LO + 1, CH_LO):
-        i, worst = await hop_and_settle(b, ch)
-        settle.append((ch, worst, b.gain_error_static(b.log[i])))
-    assert_clean(b)
-    await b.rest()
+    settle = await hop_pair_settles(b)
     dut._log.info(f"{name}: held lock in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, vctrl "
                   f"{v:.3f} V, gain error {gain * 100:+.2f} %; hops (channel, worst ppm after {SETTLE_CYC} cycles, gain "
                   f"error): " + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
