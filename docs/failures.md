@@ -648,3 +648,15 @@ no band for the pair before calibration runs. Cause: the cases' scalings and exp
 ring's DAC. Fix: none in the logic; the three cases stay as they are, listed as misses (signoff/pending), until bench
 warmtile measures the multiplying DAC's own temperature drift (it stops on the bias cell's ib, which rises with
 temperature: the held band at 125 C runs above 4.5 GHz at the window's bottom).
+
+### The model's lock from the preset at slow missed 20 ppm
+What failed: row lock_wire2 (the model locking from the preset at 5.0 GHz, 480 ns, in the doubled-wire view) gave
+21.7 ppm at slow with the multiplying DAC and 22.2 ppm with the bias cell of units as well (signoff sim of bench
+blocks at slow, 2026-12-22), against 10.3 ppm in the CI run of commit f6c8da2. Cause: the loop's tail from the preset
+decays with about 65 ns at slow (the filter's zero R1 C1 times 1.32 there, against 42 ns at typ), and the slow corner's
+band for the pair now locks 19 mV below the preset (7 mV at typ, 2 mV at fast); the multiplying DAC adds a little
+Kvco at code 2 (about 12 % at slow: its current follows vctrl), which damps the loop a little more (18.5 ppm with
+the model's reference held flat). Fix: the filter for fc 11 MHz (R1 2.1 k, C1 27 pF, C2 1.8 pF, zero at fc/4 and pole at
+4 fc as before; the plan allows 7 to 14 MHz): the model at each corner's parameters gives 11.4 ppm at slow and a phase
+margin of 61 to 62 deg at every corner (by hand, 2026-12-22); a zero at fc/3.5 at 10 MHz gave 9.3 ppm but hop_settle
+at slow 80 ns (phase margin 57 deg), not adopted.
