@@ -44,73 +44,79 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit f6c8da2, the
-current-fed ring (`.ci/run` in a clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-22
-02:12:50 to 02:42:15 UTC: SIGNOFF OPEN, exit 0, 29 min 25 s, 221 CPU-minutes) unless its source says otherwise; the
-figures of the first ring (starved stages) are in the git history (the datasheet of the CI run of commit 91625d5);
-docs/datasheet.md is regenerated from the CI run of commit f6c8da2. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 03b2db8, the multiplying DAC and the bias cell
+of units (`.ci/run` in a clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-22 05:43:25 to
+06:28:20 UTC: SIGNOFF OPEN, exit 0, 44 min 55 s, 292 CPU-minutes) unless its source says otherwise; the figures of
+the earlier designs are in the git history (the datasheets of the CI runs of commits 91625d5, first ring, and f6c8da2,
+current-fed ring with the first DAC and bias cell); docs/datasheet.md is regenerated from the CI run of commit
+03b2db8. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
 current-fed ring. The sign-off run (`make test`) leaves every figure per corner in
 build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.84 / 1.73 / 2.05 | 1.84 / 1.73 / 2.05 | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 11.1 / 8.44 / 14.9 | 11.1 / 8.43 / 14.9 | transistors, ring bench | met |
-| band_overlap | ≥ 12 % | 80.5 / 46.2 / 125.8 | 80.6 / 46.2 / 125.9 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 4.96 / 5.85 / 4.62 | 5.00 / 5.85 / 4.64 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
-| random_jitter | ≤ 4 ps rms | 2.69 / 2.93 / 2.59 |  | estimate (docs/rj.md) | met |
-| random_jitter_stretch | ≤ 3 ps | 2.69 / 2.93 / 2.59 |  | estimate | met (stretch) |
-| gain_error | ≤ 3 % | - / 54.2 / - |  | transistors: bias, DAC, ring, 8 mismatch seeds ("-": a seed not measured, the row not printed) | missed (pending) |
-| gain_error_untrimmed (stretch) | reported | - / 70.5 / - |  | as gain_error | reported where printed |
-| two_point_nominal (project) | ≤ 3 % | 0.433 / 0.064 / 0.152 |  | transistors, bench twopoint | met |
-| hop_settle | ≤ 200 ns | 39.3 / 116.5 / 39.7 | 39.4 / 112.8 / 39.4 | model, parameters from the corner's block benches | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 39.3 |  | model | met (stretch) |
-| lock_typ, lock | ≤ 20 ppm | 0.109 / 18.2 / 0.021 |  | settling form, 480 ns | met |
-| lock_wire2 (project) | ≤ 20 ppm |  | 0.063 / 10.3 / 0.031 | model from the preset at 5.0 GHz | met |
+| range_low | ≤ 3.0 GHz | 1.83 / 1.72 / 2.04 | 1.83 / 1.72 / 2.04 | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 11.0 / 8.38 / 14.8 | 11.0 / 8.37 / 14.8 | transistors, ring bench | met |
+| band_overlap | ≥ 12 % | 80.2 / 46.0 / 125.4 | 80.3 / 46.1 / 125.5 | transistors, ring bench | met |
+| supply_jitter | ≤ 12 ps | 5.03 / 5.73 / 4.80 | 5.01 / 5.73 / 4.81 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
+| random_jitter | ≤ 4 ps rms | 2.22 / 2.36 / 2.09 |  | estimate (docs/rj.md) | met |
+| random_jitter_stretch | ≤ 3 ps | 2.22 / 2.36 / 2.09 |  | estimate | met (stretch) |
+| gain_error | ≤ 3 % | 0.96 / 0.97 / 1.00 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
+| gain_error_untrimmed (stretch) | reported | 41.9 / 31.5 / 51.2 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.730 / 0.226 / 0.387 |  | transistors, bench twopoint | met |
+| bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.10; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
+| hop_settle | ≤ 200 ns | 34.9 / 37.4 / 35.1 | 34.7 / 37.3 / 35.4 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 34.9 |  | model | met (stretch) |
+| lock_typ, lock | ≤ 20 ppm | 0.552 / 5.84 / 0.215 |  | settling form, 480 ns | met |
+| lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz | met |
 | transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / not run / not run | transistors, whole loop started in lock; doubled wire: typ in the sign-off (slow and fast: make wire2-transistor, not rerun on the current-fed ring) | met |
-| transistor_correction(_typ) | ≥ 20 % | 102.8 / 85.3 / 110.7 | 102.6 / - / - | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -50.1 (slow) |  | as above | met |
-| power | ≤ 20 mW at typ | 5.34 (typ) |  | as above | met |
-| model_phase_step | ≤ 20 % | 0.823 / 19.3 / 3.26 |  | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.606 / 3.86 / 2.25 |  | model against a settling-form run with a 0.5 % reference step | met |
-| preset_hold (review R1) | ≤ 5 mV | 0.00055 / 0.015 / 6.7e-05 |  | transistors, bench pre_hold | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 24.0 / 23.8 / 20.0 |  | transistors, DAC deck | met |
+| transistor_correction(_typ) | ≥ 20 % | 105.6 / 89.8 / 112.0 | 105.5 / - / - | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -50.8 (slow) |  | as above | met |
+| power | ≤ 20 mW at typ | 5.52 (typ) |  | as above | met |
+| model_phase_step | ≤ 20 % | 1.41 / 7.81 / 1.85 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.580 / 2.30 / 2.78 |  | model against a settling-form run with a 0.5 % reference step | met |
+| preset_hold (review R1) | ≤ 5 mV | 1.9e-05 / 0.0033 / 7.4e-05 |  | transistors, bench pre_hold | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 21.8 / 22.6 / 21.2 |  | transistors, DAC deck | met |
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
-| warm_vctrl (review S2) | ≥ 0 mV | not measured |  | transistors, bench warmtile (the held band cannot hold the pair at the other end) | missed (pending) |
-| warm_gain (review S2) | ≤ 3 % | not measured |  | transistors, bench warmtile | missed (pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 2.00 of 15 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: the two warm-tile cases (pending) |
+| warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
+| warm_gain (review S2) | ≤ 3 % | 8.71 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 3 of 17 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: three cases written for the first DAC (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
-| area (stretch) | reported | 8,902 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
+| area (stretch) | reported | 9,801 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
 
-Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 10.1 / 9.06 /
-10.2 MHz and 61.9 / 61.6 / 60.7 degrees (typ / slow / fast, model); the delay from ld to the ring's frequency step
-is 245 / 258 / 218 ps (transistors, deck ld_freq); the ring's supply gain at 100 MHz is +0.79 / +0.90 / +1.00 GHz/V
-in phase and -1.45 / -1.35 / -1.29 GHz/V in quadrature (supply-ripple run), and its static paths are split in
-docs/supply.md (`make supply-split`, every path under about 1 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in
-the first ring); the trim reaches 0.53 / 0.53 / 0.54 of mid at trim 0 and 1.44 / 1.40 / 1.43 at trim 63 (bench
-blocks, model_trim_reach_*). The random jitter's largest sources (shares of the variance, typ / slow / fast): the
-bias cell 30 / 28 / 36 %, the summing node's mirrors 28 / 28 / 27 %, the fixed current 15 / 16 / 14 %, the V2I 6 /
-6 / 5 %, the stages with the rail source 1.5 / 2 / 1.5 % (docs/rj.md). The supply-noise budget (docs/supply-budget.md,
-`make supply-budget` at commit 8145337, 2026-12-22, schematic ring and buffer with the control held and the model's
-loop) gives 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 /
-4.8 ps at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal).
-The corner crossings (docs/crossings.md, `make crossings`) were run on the first ring only; the ring's review found
-range_low 3.66 GHz at fast, 125 C and 0.665 V with the bias cell's ib (pending, crossing-range).
+Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 11.1 / 10.5 /
+11.2 MHz and 61.9 / 61.4 / 60.7 degrees (typ / slow / fast, model; the filter is sized for 11 MHz, docs/failures.md);
+the delay from ld to the ring's frequency step is 214 / 271 / 173 ps (transistors, deck ld_freq); the ring's supply
+gain at 100 MHz is +0.90 / +0.81 / +1.10 GHz/V in phase and -1.42 / -1.36 / -1.27 GHz/V in quadrature (supply-ripple
+run), and its static paths are split in docs/supply.md (`make supply-split` on the current-fed ring before the
+multiplying DAC, every path under about 1 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in the first ring; not
+rerun since); the trim reaches 0.52 / 0.52 / 0.53 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
+model_trim_reach_*). The random jitter's largest sources (shares of the variance, typ / slow / fast): the summing
+node's mirrors 39 / 35 / 43 %, the DAC's reference path (the ring's copy of I_r and the DAC's chain, at code 2) 24 /
+26 / 22 %, the filter's resistor 12 / 12 / 12 %, the fixed current 8 / 8 / 8 %, the V2I 8 / 8 / 7 %, the charge pump 4 / 5 /
+3 %, the bias cell 1.2 / 1.0 / 1.6 % (docs/rj.md). The ring's beta, on which the multiplying DAC is sized, is 0.55 to 0.78
+over bands, corners and temperature (docs/beta.md, `make beta`). The supply-noise budget (docs/supply-budget.md,
+`make supply-budget` at commit 8145337, before the multiplying DAC and the bias cell of units; not rerun since)
+gave 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 / 4.8 ps
+at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal). The
+corner crossings (docs/crossings.md, `make crossings`) were run on the first ring only (pending, crossing-range).
 
-The whole CI took 29 min 25 s and 221 CPU-minutes on 8 cores in the CI run of commit f6c8da2 (the current-fed ring;
-benches 210 CPU-minutes over 867 runs, faults 10). The first ring's sign-off took 72 min 49 s and 540 CPU-minutes
-(commit 5f36238), 46 min 13 s and 347 CPU-minutes (63c201b) and 24 min 52 s and 175 CPU-minutes (d5dac7a) for the
-same work on a machine whose speed moved by a factor of three (the same code before the cut below: 85 min 2 s and
-629 CPU-minutes). The sign-off is bound by its CPU time, and that by the loop decks' own work: the settling form,
-the transistor runs and their start solves, and the supply-ripple decks; every run writes its CPU time, and `make
+The whole CI took 44 min 55 s and 292 CPU-minutes on 8 cores in the CI run of commit 03b2db8 (benches 274
+CPU-minutes over 980 runs, faults 18): the bias cell of units (233 devices, against 34) and the ring's unit mirrors
+(105 devices, against 47) are in every loop deck, and the warm-tile bench now measures both directions at every
+corner. Earlier: 29 min 25 s and 221 CPU-minutes (commit f6c8da2, the current-fed ring with the first DAC and bias
+cell); the first ring's sign-off 72 min 49 s and 540 CPU-minutes (commit 5f36238), 46 min 13 s and 347 CPU-minutes
+(63c201b) and 24 min 52 s and 175 CPU-minutes (d5dac7a) for the same work on a machine whose speed moved by a factor
+of three. The sign-off is bound by its CPU time, and that by the loop decks' own work: the settling form, the
+transistor runs and their start solves, and the supply-ripple decks; every run writes its CPU time, and `make
 cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
 priority, the frequency-step runs, the supply-ripple parts and the flow at nice 5, the block benches' many short
 runs at nice 10; a run that two parts of a bench ask for is made once, so the model in the doubled-wire view is a
 part of bench blocks, where the runs the view does not change serve both views; the flow stops after floorplan where
 its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. A machine of
-two cores would need the slowest run's work near 200 CPU-minutes (signoff/pending: sign-off-time).
+two cores would need the work near 200 CPU-minutes (signoff/pending: sign-off-time).
 
 ## Commands
 
@@ -133,7 +139,8 @@ docs/band-count.md), `make divider` (the divider's margin in both views), `make 
 docs/crossings.md), `make flow` (the control logic through the kit's OpenROAD flow, and the record of its routed
 area, flow/routed_area.json), `make supply-budget` and `make supply-budget-doc` (the supply-noise budget, outside
 CI, docs/supply-budget.md), `make supply-split` (the ring's supply gain split by path at every corner, outside CI,
-docs/supply.md; `RING_AT=COMMIT` for the ring of an earlier commit), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
+docs/supply.md; `RING_AT=COMMIT` for the ring of an earlier commit that has the DAC's reference port ir), `make beta` (the
+ring's beta over bands, corners and temperature, outside CI, docs/beta.md), `make area` (the area estimate), `make datasheet` (docs/datasheet.md from a sign-off
 run's folder), `make logic` (the logic's bench), `make params` (the model's parameters for the logic's bench at
 every corner), `make cpu-table` (where a sign-off's CPU went, bench by bench and part by part, from its run
 folders), `make loop-full` (the whole transistor loop from a preset phase error, outside CI), `make tables`

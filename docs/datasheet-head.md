@@ -4,8 +4,12 @@ tilehop is a per-tile clock generator for the compute tiles of an accelerator: a
 makes 3.0 to 6.0 GHz in 500 MHz channels from a 250 MHz reference (N = 12 to 24, even), on the ASAP7 predictive
 7 nm kit at 0.7 V. It hops between the two channels of a pair by two-point control: on the same ld pulse of the
 divider the programmable counter takes its new ratio and a current DAC steps the ring oscillator's rail current
-by the new channel's share, so the loop has little left to correct. The ring's stages run between ground and a
-virtual rail fed by a cascoded copy of its summing current, so its frequency hardly follows the supply. Every analog block is a transistor subcircuit
+by the new channel's share, so the loop has little left to correct. The DAC multiplies the ring's own current (its
+reference is the ring's copy of its current less the DAC's), so the step is a fixed fraction of that current at any
+corner, temperature or mismatch seed, and a six-bit trim takes what is left. The ring's stages run between ground and
+a virtual rail fed by a cascoded copy of its summing current, so its frequency hardly follows the supply; the bias
+cell is made of degenerated unit devices and sums a rising and a falling core, flat within 1 % over temperature.
+Every analog block is a transistor subcircuit
 (BSIM-CMG, schematic level, no layout); the control logic is synthesisable SystemVerilog clocked by the reference.
 
 This file's head is written by hand; the figures it quotes from a run, the power and area lines, the plot links and
@@ -33,10 +37,10 @@ run is named there).
     | fb    | early -> logic                        | fed stages, 16 bands|  |
     |   +---------+ ld   +-------+                  +----------------------+  |
     +---| COUNTER |<-----| PRESC |<-------------------------------------------+
-   hold>| P=6..12 |--ld->|  /2   |        +-----+ idac
-        +---------+  |   +-------+   ld ->| DAC | c[3:0] t[5:0] b[3:0]
-                     +------------------->+-----+
-   BIAS (constant gm, start-up): ibn -> CP, ibp -> DAC, ib -> RING fixed current, vpre -> LF
+   hold>| P=6..12 |--ld->|  /2   |        +-----+  idac: DAC -> RING (the DAC's current)
+        +---------+  |   +-------+   ld ->| DAC |  ir:   RING -> DAC (I_r / 12, the DAC's reference)
+                     +------------------->+-----+  c[3:0] t[5:0]
+   BIAS (two cores of unit devices, flat over temperature): ibn -> CP, ib -> RING fixed current, vpre -> LF
    LOGIC (SystemVerilog, clocked by ref): band, code, trim, P, pre, hold, pd; reads early, fb
 ```
 

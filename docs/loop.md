@@ -496,6 +496,23 @@ search repeats where the operating point is not found, and longer settling and t
 to 7.8 (the prescaler at every channel). Under 60 minutes and 400 CPU-minutes on 8 cores, as the issue on the
 sign-off's time reached; the machine's speed between the two runs was not measured.
 
+### The CI run of the multiplying DAC and the bias cell of units (commit 03b2db8)
+
+As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time -v` around
+it), 8 cores, 2026-12-22 05:43:25 to 06:28:20 UTC: 44 min 55 s, 292.2 CPU-minutes (user 17,488 s, system 46 s),
+SIGNOFF OPEN, exit 0, 491 pytest cases; spec 40 of 42 items (logic_bench and warm_gain, both pending), faults 4 of 5
+(ir_copy_on_vbp, the new one, caught; locked_in_calibration pending). Benches 273.6 CPU-minutes over 980 runs
+(`make cpu-table` on the run's folders), faults 18.1. Each bench's CPU-minutes (typ / slow / fast) and its command's
+wall minutes: loop 32.4 / 27.4 / 36.3 and 20.9 / 20.2 / 23.0; blocks 30.1 / 24.6 / 32.3 and 38.7 / 34.7 / 39.7;
+wire2 22.6 / 6.9 / 8.9 and 18.9 / 11.1 / 8.1; warmtile 8.5 / 7.6 / 9.0 and 6.4 / 6.1 / 6.5; flow 7.6 and 12.6;
+divider 2.1 / 2.1 / 2.4; bias 2.0 / 2.0 / 2.0; twopoint 1.8 / 1.2 / 1.9; logic 1.9. Against the run of commit 666d873
+(201.5 CPU-minutes): the loop decks hold the bias cell of units (233 devices against 34) and the ring's unit mirrors
+(105 against 47), the DAC 372 against 386: loop +22 %, blocks +77 % (the mismatch loop's DAC run now holds the seed's
+ring, and each seed adds a run that finds its lock voltage); warmtile 1.9 -> 8.5 CPU-minutes a corner (it now
+measures at the other temperature end, where it stopped before); bias, a new bench, 6 CPU-minutes. Under the 60
+minutes and 400 CPU-minutes of the sign-off's targets on 8 cores; on two cores the CPU alone is about 146 minutes,
+over CI's 120 (sign-off-time stays pending).
+
 ### The final CI run of the session (commit 666d873)
 
 As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time` around it),

@@ -55,12 +55,12 @@ this corner's transistor benches.
 | source (figure rj_share_..._pct) | devices | enters |
 |---|---|---|
 | ring | the three stages: inverters, band switches, restoring inverters, and the rail source (NRSs, NRSd), whose noise current reaches the stage nodes through the conducting PMOS as the rail current does | stage nodes (ISF) |
-| v2i | the V2I: the degenerated NMOS NV and its resistor Rv | summing node vbp |
-| fixed | the fixed current: the ring's ib diode, its filter resistor Rf (20 kohm on 10 pF) and the six copies into vbp | summing node vbp |
-| summing | the DAC diode at idac, its copy into vbp, vbp's PMOS diode | summing node vbp |
+| v2i | the V2I: its twelve degenerated NMOS units NV0..NV11 and their resistors | summing node vbp |
+| fixed | the fixed current: the ring's ib diode of two units, its filter resistor Rf (20 kohm on 10 pF) and the twelve units into vbp | summing node vbp |
+| summing | the DAC diode at idac (eight units), its copy into vbp (four units), vbp's PMOS diode | summing node vbp |
 | dac_out | the DAC's output units and their resistors, steering switches, register, ld clock, dump diode | summing node |
-| dac_bias | the DAC's bias line: ibp diode and its triode device, the static filter, band and trim stages, pt diode | summing node |
-| bias | the bias cell, through the ring's ib, the DAC's ibp and the charge pump's ibn | summing node and vctrl |
+| dac_bias | the DAC's reference path: the ring's copy of I_r into ir (one V2I unit, one fixed-current unit), the DAC's ir diode, its filter (20 kohm, 0.1 pF), the gain and trim stages, pt diode (first DAC: ibp diode, triode device, static filter, band and trim stages) | summing node |
+| bias | the bias cell, through the ring's ib and the charge pump's ibn (the first bias cell also through the DAC's ibp) | summing node and vctrl |
 | cp | the charge pump (sources, switches, replica amplifier, dump buffer, clamp) | vctrl, reset overlap only |
 | filter | the loop filter's R1 (and the preset switches, off) | vctrl |
 
@@ -195,3 +195,23 @@ The row is met at every corner and so is the stretch (3 ps). The V2I, now a dege
 (the first ring's two pairs and their reference 1.9 to 2.9 ps); the largest sources are the summing node's
 mirrors (1.4 to 1.6 ps) and the bias cell (1.5 ps), then the fixed current (1.0 to 1.2 ps: ib's filter and its six
 copies); the stages with the rail source stay under 0.5 ps.
+
+## Figures of the multiplying DAC and the bias cell of units
+
+Estimate (ISF and .noise, schematic benches; loop transfer: model), part "random jitter" of bench blocks, CI run of
+commit 03b2db8 (2026-12-22; filter for fc 11 MHz):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| **rj_ps** (limit 4, stretch 3) | **2.22** | **2.36** | **2.09** |
+| rj_ring_ps (the stages and the rail source) | 0.31 | 0.40 | 0.27 |
+| each alone (ps): V2I / fixed / summing / DAC out / DAC reference path / bias / CP / R1 | 0.62 / 0.63 / 1.38 / 0.27 / 1.10 / 0.24 / 0.44 / 0.78 | 0.68 / 0.68 / 1.40 / 0.29 / 1.20 / 0.24 / 0.54 / 0.81 | 0.56 / 0.60 / 1.38 / 0.25 / 0.98 / 0.26 / 0.37 / 0.71 |
+| Gamma rms; ISF fit residual (fs rms) | 1.31; 23.7 | 1.37; 16.0 | 1.30; 42.2 |
+| band, vctrl (V), DAC code-2 current (uA) | 11, 0.334, 86.1 | 13, 0.315, 80.1 | 7, 0.367, 106.6 |
+| ki (GHz/mA), Kvco (GHz/V), fc (MHz), phase margin (degrees) | 7.23, 13.3, 10.4, 61.9 | 7.11, 10.7, 9.31, 61.8 | 6.29, 14.5, 10.2, 59.8 |
+
+The bias cell of units falls from 1.5 to 0.24 ps (its outputs are many degenerated units, and ib's fixed current is
+filtered in the ring); the fixed current from 1.0 to 0.6 ps (its twelve degenerated units). The DAC's reference path
+rises from 0.7 to 1.1 ps: at code 2 the DAC copies the ring's own current through the copy units, and its gate
+filter's pole is now near 80 MHz (it was 0.8 MHz: a pole inside the loop's bandwidth would lag the DAC's share of
+Kvco, docs/blocks.md). The summing node's mirrors stay the largest (1.4 ps).
