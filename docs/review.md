@@ -46,3 +46,15 @@ review's third page (docs/design_review_3.rst).
 | L10 the ring follows vdd through paths whose sign changes with the corner | the ring rebuilt: stages between vss and a virtual rail fed by a self-cascoded PMOS copy of the summing node vbp (a diode to vdd set by NMOS currents only); the V2I a degenerated NMOS referred to vss, with no reference voltage; no compensation device; slvt stages to keep the rail under the cascode at 0.665 V and 125 C | rows supply_jitter and supply_jitter_wire2; the supply split by path at every corner (make supply-split, docs/supply.md); the supply-noise budget (make supply-budget) | split, static: the sum of the paths +0.37 / +0.43 / +0.96 GHz/V at typ / slow / fast (first ring +1.01 / +8.23 / -4.95; by hand); ripple at 100 MHz: see the README (CI run); the budget's 10 MHz line: docs/supply-budget.md |
 | L12 too little headroom at the summing node | the DAC sources into a diode of its own (96 fins lvt under 384 fins slvt), which carries the DAC's current alone; half of it is copied into vbp | vdd - v(idac) at 0.665 V at both temperature ends (DAC bench with the ring's diode); the trim's reach (bench blocks: model_trim_reach_low, model_trim_reach_high) | vdd - v(idac) 0.33 to 0.41 V at slow, 0.34 to 0.39 V at slow and -40 C, 0.40 to 0.46 V at fast and 125 C for codes 0 to 4 at any trim; 0.21 to 0.35 V at codes 14 and 15 at trim 63 (by hand); the trim's reach: see the README (CI run) |
 | L14 the DAC's current rings point to point in the settling run | the settling run's DAC now sources into the ring's diode (its two devices in the deck) instead of an ideal voltage source | the settling run's DAC current at lock (by hand, typ, bench loop's settling run) | the point-to-point alternation after the ld edge is 0.54 uA peak to peak on 61.6 uA and gone within 2.5 ns (against 48.1 and 56.2 uA alternating for half the cycle at fast in the first ring's run); its mean equals the DAC's current to 0.01 uA. The ld-edge spike (55.2 to 68.4 uA for about 30 ps, no net charge) is physical: the register's clock and the switches' gate edges feed through their gate-drain capacitance into idac, as in the transistor DAC |
+
+## Review of the loop at every corner: the two-point gain (L8, L9, L11)
+
+The findings that the multiplying DAC and the bias cell of units answer (the ring's copy of its own current as the
+DAC's reference, the ring's mirrors made of degenerated units, and a bias cell of two cores of unit devices). Figures
+from the CI run of commit 03b2db8 (clean clone, 2026-12-22 05:43 to 06:28 UTC, schematic) unless said.
+
+| finding | what was done | test | figure (run) |
+|---|---|---|---|
+| L8 the bias cell's mismatch sets the gain, the charge pump's current and the ring's range | a new bias cell (tilehop/gen_bias.py): a Vgs-over-R core resting on the Vgs of 32 rvt units (about 0.30 V) and a constant-gm core of 32 + 32 units (78 mV), summed in pairs of units at every output; every mirror and output unit a separate 1-fin slvt device over its own 150 mV resistor; resistor start-ups; no ibp output (the DAC no longer takes one) | rows bias_spread, bias_worst and bias_temp (bench bias: the cell alone, seeds 1 to 8, 15 mV on every device, and -40 to 125 C at each process); start-up at the corners and crossings (bench bias by hand) | sigma 2.98 / 2.74 / 3.09 %, worst seed 4.92 / 4.64 / 5.10 %, ib over temperature 0.76 / 1.00 / 0.69 % (typ / slow / fast; limits 4, 10, 4 %); no seed without an operating point; the model's crossover and phase margin at the worst seed's charge-pump current were not run (the charge pump's current spreads with ibn's 2.2 to 2.5 % sigma) |
+| L9 the ring's summing and starving mirrors are single devices | the ring's V2I (twelve units), fixed current (twelve units on an ib diode of two) and DAC diode (eight units, four copying into vbp) made of separate degenerated units; the DAC multiplies the ring's own current, so the vbp diode and the rail source (single devices, whose ratio scales all of I_sum) no longer enter the hop's gain | gain_error over 8 seeds with the bias cell, DAC and ring all drawn (bench blocks, mismatch loop); the spread before trim printed beside it | gain_error 0.96 / 0.97 / 1.00 % after trim (limit 3 %); before trim 41.9 / 31.5 / 51.2 % worst (typ seeds -12.9 to +41.9 %, trims 12 to 43), within the trim's 0.52 to 1.44 of mid |
+| L11 the DAC's and V2I's temperature slopes do not match the ring | ib flat over temperature (L8); the DAC's reference the ring's copy of I_r (ir = I_r / 12), so the step is a fraction of the ring's own current; beta measured first (docs/beta.md: 0.55 to 0.78 over bands, corners and temperature) and the DAC's ratio sized on it (docs/blocks.md) | warm_vctrl and warm_gain (bench warmtile); the hop's gain at mid trim over corners and temperature (ld_freq deck by hand) | warm_vctrl +53.8 / +47.6 / +77.2 mV (met); warm_gain 8.7 / 7.4 / 7.8 % (missed, limit 3 %; 117 to 133 % before); at a fixed vctrl the gain holds within 1.5 % from -40 to 125 C at each process (0.97 to 1.13 at mid trim over every corner and temperature, by hand), and what is left is the lock's move in vctrl with temperature (about 60 to 90 mV) against the gain's 7 % per 100 mV (pending) |
