@@ -101,7 +101,11 @@ over bands, corners and temperature (docs/beta.md, `make beta`). The supply-nois
 `make supply-budget` at commit 8145337, before the multiplying DAC and the bias cell of units; not rerun since)
 gave 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 / 4.8 ps
 at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal). The
-corner crossings (docs/crossings.md, `make crossings`) were run on the first ring only (pending, crossing-range).
+corner crossings (docs/crossings.md, `make crossings`, rerun on these cells on 2026-12-22, outside CI) pass
+everything but four checks: range_low with the bias cell's ib at fast, 125 C and 0.665 V (3.16 GHz), the same at slow
+and cold (no figure: the deck cannot read band 0's bottom), the filter's preset at slow and cold (5.6 mV against a
+working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
+crossing-lf-preset, crossing-divider).
 
 The whole CI took 44 min 55 s and 292 CPU-minutes on 8 cores in the CI run of commit 03b2db8 (benches 274
 CPU-minutes over 980 runs, faults 18): the bias cell of units (233 devices, against 34) and the ring's unit mirrors
