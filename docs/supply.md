@@ -1,6 +1,6 @@
 # tilehop: the ring's supply paths
 
-Where the ring's frequency follows vdd, path by path, before and after the current-fed ring (cells/ring.sp). The
+Where the ring's frequency follows vdd, path by path, before and after the current-fed ring (cells/ring.sp), and with the multiplying DAC. The
 budget (the plan's loop budget): peak-to-peak time interval error = K x 5 mV / (pi x fm x f0), 2.65 ps per GHz/V at
 100 MHz, so row supply_jitter (12 ps) needs |K| at most 4.5 GHz/V; the plan asks |K| at most 3 GHz/V at every
 corner.
@@ -64,3 +64,24 @@ quadrature part of about -1.3 to -1.5 GHz/V leads the ripple (a capacitive path 
 the rail, about half of it through the rail source's drain-side device, docs/failures.md); it grows with the
 ripple's frequency (9 GHz/V at 1 GHz at typ, the supply-noise budget), where the time interval error it gives falls
 as 1 / fm (3.1 ps at 1 GHz).
+
+## After: the multiplying DAC and the bias cell of units
+
+`make supply-split` at commit 2136ea5, 2026-12-22 07:24 to 07:38 UTC (the cells of the CI run of commit 03b2db8;
+schematic), GHz/V:
+
+| corner | band, vctrl | v2i | summing | stages | dac | bias | loads | sum | all | ripple at 100 MHz: K in phase, quadrature; TIE |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 11, 0.335 V | 0 | +0.59 | -0.32 | +0.42 | +0.33 | -0.05 | +0.97 | +1.14 | +0.90, -1.42; 5.03 ps |
+| slow | 13, 0.333 V | 0 | +0.82 | -0.53 | +0.44 | +0.62 | -0.00 | +1.35 | +1.36 | +0.81, -1.36; 5.73 ps |
+| fast | 6, 0.378 V | 0 | +0.63 | -0.14 | +0.46 | +0.25 | +0.00 | +1.21 | +1.21 | +1.10, -1.27; 4.80 ps |
+
+(ripple: row supply_jitter and the figures kvdd_ghz_per_v and kvdd_quad_ghz_per_v of bench blocks, CI run of commit
+03b2db8, 2026-12-22.)
+
+Reading: every path stays under 1 GHz/V and the whole under 1.4 GHz/V at every corner (the plan's 3 GHz/V). The DAC's
+path changes sign and grows (-0.17 / -0.43 / +0.14 before, +0.42 to +0.46 now): its reference diode sits on the DAC's
+supply, so the ring's copy of I_r into it, and with it the DAC's code-2 current, moves with that supply; at code 0
+the DAC adds nothing and this path is gone. The bias cell of units' path is about what the first cell's was (+0.25 to
++0.62), its outputs' larger supply sensitivity (15 to 29 %/V) filtered by ib's 0.8 MHz gate filter in the ring only
+at the ripple's frequencies, not in this static split. The ripple's figures at 100 MHz moved by 0.1 GHz/V or less.
