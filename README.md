@@ -90,9 +90,9 @@ Figures without a row (same CI run, schematic): the model's crossover and phase 
 11.2 MHz and 61.9 / 61.4 / 60.7 degrees (typ / slow / fast, model; the filter is sized for 11 MHz, docs/failures.md);
 the delay from ld to the ring's frequency step is 214 / 271 / 173 ps (transistors, deck ld_freq); the ring's supply
 gain at 100 MHz is +0.90 / +0.81 / +1.10 GHz/V in phase and -1.42 / -1.36 / -1.27 GHz/V in quadrature (supply-ripple
-run), and its static paths are split in docs/supply.md (`make supply-split` on the current-fed ring before the
-multiplying DAC, every path under about 1 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in the first ring; not
-rerun since); the trim reaches 0.52 / 0.52 / 0.53 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
+run), and its static paths are split in docs/supply.md (`make supply-split` on these cells, outside CI: every path
+under 1 GHz/V and the sum +0.97 / +1.35 / +1.21 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in the first
+ring); the trim reaches 0.52 / 0.52 / 0.53 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
 model_trim_reach_*). The random jitter's largest sources (shares of the variance, typ / slow / fast): the summing
 node's mirrors 39 / 35 / 43 %, the DAC's reference path (the ring's copy of I_r and the DAC's chain, at code 2) 24 /
 26 / 22 %, the filter's resistor 12 / 12 / 12 %, the fixed current 8 / 8 / 8 %, the V2I 8 / 8 / 7 %, the charge pump 4 / 5 /
