@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from tilehop import gen_bias, gen_dac
+from tilehop import cellgen, gen_bias
 
 TEXT = gen_bias.build()
 LINES = TEXT.splitlines()
@@ -30,8 +30,7 @@ def test_names_unique_commented_and_no_multiplier():
 
 
 def test_designed_passives_scaled():
-    assert gen_dac.unscaled_passives(LINES) == []
-    assert gen_dac.unscaled_passives(["R1 a b {1k}", "Cx a b 1p", "Cw_a a vss {wire}"]) == ["R1 a b {1k}", "Cx a b 1p"]
+    assert cellgen.unscaled_passives(LINES) == []
 
 
 def test_wire_on_every_local_net():

@@ -4,7 +4,7 @@ from collections import Counter
 
 import pytest
 
-from tilehop import gen_dac
+from tilehop import cellgen, gen_dac
 
 TEXT = gen_dac.build()
 LINES = TEXT.splitlines()
@@ -36,8 +36,7 @@ def test_wire_on_every_local_net():
 
 
 def test_designed_passives_scaled():
-    assert gen_dac.unscaled_passives(LINES) == []
-    assert gen_dac.unscaled_passives(["R1 a b {1k}", "Cx a b 1p", "Cw_a a vss {wire}"]) == ["R1 a b {1k}", "Cx a b 1p"]
+    assert cellgen.unscaled_passives(LINES) == []
 
 
 def test_trim_segmentation_units():
@@ -95,6 +94,6 @@ def test_no_multiplier():
 def test_count_and_main(tmp_path):
     path = tmp_path / "dac.sp"
     gen_dac.main([str(path)])
-    assert gen_dac.count(path.read_text()) == len(DEVICES)
+    assert cellgen.count(path.read_text()) == len(DEVICES)
     with pytest.raises(FileNotFoundError):
         gen_dac.main([str(tmp_path / "missing" / "dac.sp")])

@@ -9,8 +9,7 @@ the specification's mismatch is 15 mV sigma of threshold per device whatever its
 """
 from pathlib import Path
 
-from tilehop import gen_dac
-from tilehop.gen_dac import Cell
+from tilehop.cellgen import Cell, write
 
 OUT = Path(__file__).resolve().parent.parent / "cells" / "bias.sp"
 
@@ -195,14 +194,9 @@ HEADER = f"""\
 """
 
 
-def count(text):
-    """Transistors of a netlist text (tilehop.gen_dac.count)."""
-    return gen_dac.count(text)
-
-
 def main(argv=None):
     """Write cells/bias.sp (or, with a path argument, a copy of it there for trials)."""
-    gen_dac.write(build, OUT, argv)
+    write(build, OUT, argv)
 
 
 if __name__ == "__main__":

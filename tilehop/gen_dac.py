@@ -10,6 +10,8 @@ weight of k units by 1/sqrt(k) of that.
 """
 from pathlib import Path
 
+from tilehop.cellgen import Cell, write
+
 OUT = Path(__file__).resolve().parent.parent / "cells" / "dac.sp"
 
 # ---------------------------------------------------------------- sizes
@@ -85,30 +87,6 @@ HEADER = f"""\
 * edge of ld. The slave node drives the idac switches directly, the slave inverter the dump switches.
 * Sizing figures are from docs/tables.md (typ, |Vds| = vdd/2, per fin) unless marked as measured.
 """
-
-
-class Cell:
-    """A generated cell's lines (each device, resistor and capacitor under its reason) and its local nets; value_text
-    writes a resistor's value (the DAC writes plain ohms, the bias cell k and meg)."""
-
-    def __init__(self, value_text=lambda value: f"{value:g}"):
-        self.lines, self.nets, self.value_text = [], [], value_text
-
-    def dev(self, why, name, d, g, s, model, nfin):
-        body = "vss" if model.startswith("nmos") else "vdd"
-        self.lines += [f"* {why}", f"N{name} {d} {g} {s} {body} {model} nfin={nfin}"]
-
-    def res(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"R{name} {a} {b} {{{self.value_text(value)}*rscale}}"]
-
-    def cap(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}"]
-
-    def net(self, *names):
-        self.nets += [n for n in names if n not in self.nets]
-
-    def note(self, text):
-        self.lines.append(f"* ---- {text}")
 
 
 def unit(c, name, drain, gate, pol, nfin, r, why, model=None):
@@ -289,28 +267,6 @@ def build():
     c.lines += [f"Cw_{n} {n} vss {{wire}}" for n in c.nets]
     ports = "c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd vss"
     return "\n".join([HEADER, f".subckt dac {ports} params: wire=0.15f", *c.lines, ".ends dac", ""])
-
-
-def unscaled_passives(lines):
-    """The designed resistors and capacitors of a cell's lines that are not written {VALUE*rscale} or {VALUE*cscale}
-    (wire capacitors, Cw_, are not scaled)."""
-    return [line for line in lines if (line.startswith("R") and not line.endswith("*rscale}")) or
-            (line.startswith("C") and not line.startswith("Cw_") and not line.endswith("*cscale}"))]
-
-
-def count(text):
-    """Transistors of a netlist text: the instance lines that start with N."""
-    return sum(line.startswith("N") for line in text.splitlines())
-
-
-def write(build_cell, default, argv=None):
-    """Write a generated cell to default (or, with a path argument, a copy of it there for trials)."""
-    import sys
-    argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0]) if argv else default
-    text = build_cell()
-    out.write_text(text)
-    print(f"{out}: {count(text)} transistors")
 
 
 def main(argv=None):

@@ -1,0 +1,51 @@
+"""What the cell generators share (tilehop.gen_dac, tilehop.gen_bias): a cell's lines with each device under its
+reason, its local nets, the writer of the generated file, and two checks of a generated netlist."""
+import sys
+from pathlib import Path
+
+
+class Cell:
+    """A generated cell's lines (each device, resistor and capacitor under its reason) and its local nets; value_text
+    writes a resistor's value (the DAC writes plain ohms, the bias cell k and meg)."""
+
+    def __init__(self, value_text=lambda value: f"{value:g}"):
+        self.lines, self.nets, self.value_text = [], [], value_text
+
+    def dev(self, why, name, d, g, s, model, nfin):
+        body = "vss" if model.startswith("nmos") else "vdd"
+        self.lines += [f"* {why}", f"N{name} {d} {g} {s} {body} {model} nfin={nfin}"]
+
+    def res(self, why, name, a, b, value):
+        self.lines += [f"* {why}", f"R{name} {a} {b} {{{self.value_text(value)}*rscale}}"]
+
+    def cap(self, why, name, a, b, value):
+        self.lines += [f"* {why}", f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}"]
+
+    def net(self, *names):
+        self.nets += [n for n in names if n not in self.nets]
+
+    def note(self, text):
+        self.lines.append(f"* ---- {text}")
+
+
+def unscaled_passives(lines):
+    """The designed resistors and capacitors of a cell's lines that are not written {VALUE*rscale} or {VALUE*cscale}
+    (wire capacitors, Cw_, are not scaled)."""
+    return [line for line in lines if (line.startswith("R") and not line.endswith("*rscale}")) or
+            (line.startswith("C") and not line.startswith("Cw_") and not line.endswith("*cscale}"))]
+
+
+def count(text):
+    """Transistors of a netlist text: the instance lines that start with N."""
+    return sum(line.startswith("N") for line in text.splitlines())
+
+
+def write(build_cell, default, argv=None):
+    """Write a generated cell to default (or, with a path argument, a copy of it there for trials)."""
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else default
+    text = build_cell()
+    out.write_text(text)
+    print(f"{out}: {count(text)} transistors")
+
+
