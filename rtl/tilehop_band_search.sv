@@ -10,8 +10,13 @@
 //    (the band's centre frequency is at or below the channel). Gives b, the highest such band.
 // 2. Candidates b and b + 1 (b alone when b = 15): count the lower channel (code 0) and the upper channel (code 2).
 //    A candidate's score is the larger of |count - 64| of its two channels.
-// 3. Pick the candidate with the smaller score (b on a tie); it holds the pair when its score is at most `margin`
-//    (counts of 64; the channel lies that close to the centre of the control window). Otherwise fail.
+// 3. Pick the candidate with the smaller score (b on a tie). The band holds the pair when its lower channel's
+//    |count - 64| at code 0 is at most `margin` (counts of 64; the channel lies that close to the centre of the
+//    control window). Otherwise fail (band_fail: no band of the ring holds the channel). The upper channel's count
+//    is taken at the DAC's uncalibrated trim, so it picks among the candidates but does not fail the search:
+//    calibration then brings the code-2 step to the channel spacing, at the lower channel's control voltage (the
+//    DAC multiplies the ring's own current), or flags cal_fail when the trim cannot reach it. A DAC whose gain is
+//    grossly off is thus reported as cal_fail, at the block that is at fault, not as band_fail.
 module tilehop_band_search (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -37,7 +42,7 @@ module tilehop_band_search (
   logic [3:0] base;         // b after the search
   logic [9:0] tmr;
   logic [7:0] c0;
-  logic [7:0] score_a, err_lo;
+  logic [7:0] score_a, err_lo, lo_a;  // lo_a: candidate b's lower-channel |count - 64|
   logic       cand_hi;      // 0: lower channel of the candidate, 1: its upper channel
 
   logic [7:0] cnt, err_last, s_pair;
@@ -62,6 +67,7 @@ module tilehop_band_search (
       c0       <= 8'd0;
       score_a  <= 8'd0;
       err_lo   <= 8'd0;
+      lo_a     <= 8'd0;
       cand_hi  <= 1'b0;
       last_cnt <= 8'd0;
     end else begin
@@ -142,8 +148,9 @@ module tilehop_band_search (
             sel     <= 1'b0;
             if (phase == 2'd1) begin
               score_a <= s_pair;
+              lo_a    <= err_lo;
               if (base == 4'd15) begin
-                fail <= (s_pair > margin);
+                fail <= (err_lo > margin);
                 done <= 1'b1;
                 st   <= IDLE;
               end else begin
@@ -153,10 +160,10 @@ module tilehop_band_search (
               end
             end else begin
               if (s_pair < score_a) begin
-                fail <= (s_pair > margin);
+                fail <= (err_lo > margin);
               end else begin
                 band <= base;
-                fail <= (score_a > margin);
+                fail <= (lo_a > margin);
               end
               done <= 1'b1;
               st   <= IDLE;

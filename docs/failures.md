@@ -644,10 +644,14 @@ step x2.3 and x0.55 in the held band). With the multiplying DAC's parameters (ma
 trim is 1.0 at typ (trim 29 after calibration), so background trim takes that drift inside its range (trim 29 to 8
 warm, 29 to 41 cool, gain error +1.3 % and +0.1 % at the end) and lock is never lost. cal_fail_gain_high (the DAC's
 gain x2.5) now ends in band_fail: band search, which counts the upper channel at code 2 at the window centre, finds
-no band for the pair before calibration runs. Cause: the cases' scalings and expected outcomes belong to the first
-ring's DAC. Fix: none in the logic; the three cases stay as they are, listed as misses (signoff/pending), until bench
-warmtile measures the multiplying DAC's own temperature drift (it stops on the bias cell's ib, which rises with
-temperature: the held band at 125 C runs above 4.5 GHz at the window's bottom).
+no band for the pair before calibration runs. Cause: the two temperature cases' scalings and expected outcomes belong
+to the first ring's DAC; cal_fail_gain_high's outcome is the logic's: band search failed the pair on a count taken
+at the DAC's uncalibrated trim, so a DAC fault was reported as the ring's. Fix: band search still picks its band on
+both channels' counts but fails it on the lower channel's alone (code 0, no DAC current), leaving the code's step to
+calibration, which flags cal_fail where the trim cannot reach it (rtl/tilehop_band_search.sv; logic bench by hand
+2026-12-22: cal_fail_gain_high passes, the other 14 cases as before). The two temperature cases stay as they are,
+listed as misses (signoff/pending); the multiplying DAC's own measured drift is cases warm_tile_holds and
+cool_tile_holds.
 
 ### The model's lock from the preset at slow missed 20 ppm
 What failed: row lock_wire2 (the model locking from the preset at 5.0 GHz, 480 ns, in the doubled-wire view) gave

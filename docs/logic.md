@@ -76,7 +76,12 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   the band's frequency at the window centre equals the channel's. Binary search MSB first on the lower channel at
   code 0 keeps a bit while the count is at most 64, giving b; then b and b + 1 are each counted at the lower
   channel (code 0) and at the upper channel (P + 1, code 2); a candidate's score is its worse |count - 64|; the
-  smaller score wins (b on a tie) and must be at most MARGIN, else band_fail. 8 trials, about 3 100 cycles.
+  smaller score wins (b on a tie). The winner's lower channel (code 0) must lie within MARGIN counts of 64,
+  else band_fail: no band of the ring holds the channel. The upper channel is counted at the DAC's uncalibrated
+  trim, so its count picks among the candidates but does not fail the search; calibration brings the code's step
+  to the channel spacing at the lower channel's control voltage (the DAC multiplies the ring's own current), or
+  sets cal_fail where the trim cannot reach it, so that a DAC whose gain is grossly off is reported at the DAC
+  (case cal_fail_gain_high). 8 trials, about 3 100 cycles.
 - **Closing the loop.** In CLOSE the band and the lower channel are set with pre and hold high for SETTLE cycles;
   pre and hold then fall on one rising reference edge.
 - **Lock (R8).** Windows of 64 reference cycles; 4 windows in a row with exactly 64 fb edges raise the internal
