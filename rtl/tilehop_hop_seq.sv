@@ -1,7 +1,10 @@
 // tilehop_hop_seq: the divide ratio P and the DAC code, and the early evidence that follows each hop.
 //
 // The pair is channels ch_lo and ch_lo + 1 (channel c is 3.0 + 0.5 c GHz, N = 12 + 2c, P = 6 + c). sel picks
-// the channel: 0 = lower (P = 6 + ch_lo, code 0), 1 = upper (P = 7 + ch_lo, code 2). sel is a register of the
+// the channel: 0 = lower (P = 6 + ch_lo, code 0), 1 = upper (P = 7 + ch_lo, code_hi). The channel step (2 fref)
+// is a share 1 / P of the lower channel and the DAC's step a share of the ring's own current (the DAC multiplies
+// it), so the upper code goes as 1 / P: code_hi is 3 for the pairs from 3.0 and 3.5 GHz (P 6, 7) and 2 from 4.0 GHz
+// on (about 18 / P), which keeps every pair's calibrated trim inside its reach. sel is a register of the
 // rising reference edge; p and code follow it on the falling reference edge, both in the same flop stage, so the
 // counter takes its new P and the DAC its code on the same ld pulse (design review R3).
 //
@@ -139,13 +142,16 @@ module tilehop_hop_seq (
   end
 
   // P and code on the falling reference edge
+  logic [3:0] code_hi;
+  assign code_hi = (ch_lo < 3'd2) ? 4'd3 : 4'd2;
+
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       p    <= 4'd9;
       code <= 4'd0;
     end else begin
       p    <= 4'd6 + {1'b0, ch_lo} + {3'd0, sel};
-      code <= {2'd0, sel, 1'b0};
+      code <= sel ? code_hi : 4'd0;
     end
   end
 endmodule

@@ -207,3 +207,27 @@ def test_record_round_trip(tmp_path):
     (tmp_path / "figures.json").write_text(json.dumps(r))
     assert x.load_case(tmp_path / "figures.json")["blocks"]["ring"]["figures"]["f_high_ghz"] == 12.0
     assert math.isfinite(x.number("3.5"))
+
+
+# ---------------------------------------------------------------- the loop at a crossing (model)
+def test_loop_model_takes_the_crossings_passives_and_its_own_pump_and_ring():
+    """A known loop: the filter as the typical corner's netlist writes it, Icp 60 uA, Kvco 11 GHz/V, N 22, against
+    tilehop.loopfilter.crossover on the same values; the resistors +15 % against the capacitors -15 % (tt_rhi_clo)
+    move fc; twice the charge pump's current raises fc; a missing or garbled figure is refused."""
+    from tilehop.loopfilter import crossover, lf_values
+    ring = {"kvco_5g5_ghz_v": 11.0}
+    cp = {"i_up_ua": 58.0, "i_dn_ua": 62.0}
+    got = x.loop_model("typ", ring, cp)
+    fc, pm = crossover(60e-6, 11e9, 22, **lf_values("typ"))
+    assert got["fc_mhz"] == pytest.approx(fc / 1e6, rel=1e-9) and got["pm_deg"] == pytest.approx(pm, rel=1e-9)
+    assert got["icp_ua"] == pytest.approx(60.0)
+    skew = x.loop_model("tt_rhi_clo", ring, cp)
+    parts = lf_values("typ")
+    assert skew["r1_kohm"] == pytest.approx(parts["r1"] * 1.15e-3) and skew["c1_pf"] == pytest.approx(parts["c1"] * 0.85e12)
+    assert skew["fc_mhz"] != pytest.approx(got["fc_mhz"], rel=1e-3)
+    double = x.loop_model("typ", ring, {"i_up_ua": 116.0, "i_dn_ua": 124.0})
+    assert double["fc_mhz"] > 1.4 * got["fc_mhz"]
+    for bad_ring, bad_cp in (({}, cp), ({"kvco_5g5_ghz_v": "x"}, cp), (ring, {"i_up_ua": 58.0}),
+                             (ring, {"i_up_ua": float("nan"), "i_dn_ua": 62.0})):
+        with pytest.raises(MeasureError):
+            x.loop_model("typ", bad_ring, bad_cp)

@@ -477,3 +477,67 @@ def test_the_dac_multiplies_the_reference_that_follows_vctrl():
 def test_a_bad_reference_table_is_refused(bad):
     with pytest.raises(ParamsError):
         synth(**bad)
+
+
+# ---------------------------------------------------------------- every adjacent pair (row hop_settle_all)
+def test_upper_code_goes_as_one_over_the_lower_channel():
+    """3 for the 3.0 and 3.5 GHz pairs, 2 from 4.0 GHz on: code x P stays within 16 .. 22 (about 18), so the DAC's
+    share of the ring's current follows the channel step's share 1 / P."""
+    assert [modelbench.code_high(p) for p in range(6, 12)] == [3, 3, 2, 2, 2, 2]
+    assert all(16 <= modelbench.code_high(p) * p <= 22 for p in range(6, 12))
+
+
+def test_band_pick_follows_the_logic_on_known_counts():
+    """synth's band b runs 6 GHz x 16 / (27 - b) at the window centre, and its DAC step at mid trim is 500 MHz x
+    16 / (27 - b) at code 2. 4.5/5.0 GHz: the binary search keeps band 5 (4.364 GHz, count 62.1); candidate 5 scores
+    3.5 (its upper channel 4.727 GHz, count 60.5), candidate 6 scores 2.0 (4.571 GHz, 66.0; 4.952, 63.4): band 6.
+    3.0/3.5 GHz: band 0 runs 3.556 GHz, count 75.9, beyond the margin of 8: the search fails there."""
+    p = synth()
+    band, failed, counts = modelbench.band_pick(p, 9)
+    assert (band, failed) == (6, False)
+    assert counts[5][0] == pytest.approx(64 * 96 / 22 / 4.5, rel=1e-9)
+    assert counts[6] == pytest.approx((64 * 96 / 21 / 4.5, 64 * (96 + 8) / 21 / 5.0), rel=1e-9)
+    band, failed, counts = modelbench.band_pick(p, 6)
+    assert (band, failed) == (0, True) and counts[0][0] == pytest.approx(64 * 96 / 27 / 3.0, rel=1e-9)
+    # a wider margin takes it; a narrower one refuses the 4.5/5.0 GHz pair's band as well
+    assert modelbench.band_pick(p, 6, margin=12)[:2] == (0, False)
+    assert modelbench.band_pick(p, 9, margin=1)[:2] == (6, True)
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_worst_hop_finds_the_worst_in_either_order(order):
+    pairs = {6: {"up_ns": 40.0, "down_ns": 90.0}, 7: {"up_ns": 35.0, "down_ns": 30.0},
+             8: {"up_ns": 120.0, "down_ns": 60.0}}
+    if order == "worst last":
+        pairs = {6: {"up_ns": 60.0, "down_ns": 120.0}, 7: {"up_ns": 35.0, "down_ns": 30.0},
+                 8: {"up_ns": 90.0, "down_ns": 40.0}}
+        assert modelbench.worst_hop(pairs) == (120.0, 6, "down")
+    else:
+        assert modelbench.worst_hop(pairs) == (120.0, 8, "up")
+    with pytest.raises(modelbench.ModelError):
+        modelbench.worst_hop({})
+
+
+def test_calibration_says_when_the_trim_runs_out():
+    p = synth()
+    trim, _, failed = modelbench.calibrate(p, 8, with_fail=True)
+    assert abs(trim - 44) <= 1 and not failed              # band 8: (32 + t) / 64 x 16 / 19 = 1 at t = 44
+    d = params_dict()
+    d["dac_i2"] = [v * 0.4 for v in d["dac_i2"]]          # the top trim gives 0.4 x 95 / 64 of the step: short
+    trim, _, failed = modelbench.calibrate(Params.from_dict(d), 8, with_fail=True)
+    assert trim == 63 and failed
+
+
+def test_every_pair_hops_or_is_counted_as_not_settled():
+    """On synth: the 3.0/3.5 GHz pair fails band search (above) and counts as NOT_SETTLED_NS both ways; the 4.5/5.0
+    GHz pair calibrates and settles both ways well inside the hop row; the worst of all is the failed pair."""
+    p = synth()
+    low = modelbench.pair_hops(p, 6)
+    assert low["failed"] == "band search" and low["up_ns"] == low["down_ns"] == modelbench.NOT_SETTLED_NS
+    mid = modelbench.pair_hops(p, 9)
+    assert mid["failed"] is None and mid["band"] == 6 and 0 < mid["up_ns"] < 100 and 0 < mid["down_ns"] < 100
+    logged = []
+    out = modelbench.all_pairs_figures(p, log=logged.append)
+    assert out["hop_settle_all_ns"] == modelbench.NOT_SETTLED_NS and out["hop_settle_all_from_ghz"] == 3.0
+    assert out["hop_settle_all_failed_pairs"] >= 1 and out["pair_45_settle_ns"] == max(mid["up_ns"], mid["down_ns"])
+    assert any("3.0/3.5 GHz pair fails in band search" in line for line in logged)

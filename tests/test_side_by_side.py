@@ -50,8 +50,8 @@ def test_the_doubled_wire_model_part_names_its_figures_and_runs_in_the_view(tmp_
     from tilehop import bench, modelbench
     seen = {}
 
-    def fake_rows(c):
-        seen.update(view=dict(c.view), folder=c.folder, memo=c.memo)
+    def fake_rows(c, all_pairs=True):
+        seen.update(view=dict(c.view), folder=c.folder, memo=c.memo, all_pairs=all_pairs)
         c.log.append("a run")
         return {"hop_settle_ns": 120.0, "model_lock_ppm": 0.1}
 
@@ -59,7 +59,8 @@ def test_the_doubled_wire_model_part_names_its_figures_and_runs_in_the_view(tmp_
     c = bench.Corner("typ", tmp_path, 1)
     out = loop.wire2_model_rows(c)
     assert out == {"wire2_hop_settle_ns": 120.0, "wire2_model_lock_ppm": 0.1}
-    assert seen == {"view": bench.WIRE2, "folder": tmp_path, "memo": c.memo}
+    # the view's model is the hop row's alone: every pair (row hop_settle_all) is the design's view only
+    assert seen == {"view": bench.WIRE2, "folder": tmp_path, "memo": c.memo, "all_pairs": False}
     assert c.log == ["a run"]
 
 

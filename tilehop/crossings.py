@@ -26,6 +26,7 @@ import time
 from pathlib import Path
 
 from tilehop import divider, measure, spice
+from tilehop.loopfilter import crossover, lf_values
 from tilehop.bench import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
                            vctrl_for, window)
 
@@ -99,6 +100,10 @@ CHECKS = [
     ("ring", "vctrl_5g5_margin_mv", "min", 0.0,
      "working: 5.5 GHz at code 0 inside the control window in the band that band search picks (the 6 GHz lock, "
      "code 2, sits there); margin to the nearer window end"),
+    ("loop", "fc_mhz", "range", (7.0, 14.0),
+     "working (architecture, loop budget): open-loop unity-gain frequency 7 to 14 MHz over corners and channels (model "
+     "at the case's ring gain, charge-pump current and passives, N 22)"),
+    ("loop", "pm_deg", "min", 55.0, "working (architecture, loop budget): phase margin at least 55 deg (model, as fc_mhz)"),
     ("dac", "monotonic", "eq", 1, "working: every code step positive, codes 0-15, mid trim, its reference at the window's bottom and top"),
     ("dac", "dnl_max_lsb", "absmax", 0.5, "working: each code step within half an LSB of the mean step"),
     ("dac", "dac_ld_step_ps", "max", 50.0, "row dac_ld_step (review R3)"),
@@ -115,7 +120,8 @@ REPORTED = {
     "pfd": ["up_width_ps", "dn_width_ps"],
     "cp": ["v_lock_v", "i_up_min_ua", "i_dn_min_ua", "leak_max_window_na", "clamp_minus_vdd"],
     "lf": ["leak_lo_na", "leak_hi_na"],
-    "ring": ["band_5g5", "vctrl_5g5_v"],
+    "ring": ["band_5g5", "vctrl_5g5_v", "kvco_5g5_ghz_v"],
+    "loop": ["icp_ua", "kvco_ghz_v", "r1_kohm", "c1_pf", "c2_pf"],
     "ring_ib": ["ib_ua"],
     "dac": ["lsb_vlo_ua", "lsb_vhi_ua", "step2_vlo_ua", "step2_vhi_ua", "min_step_ua"],
     "divider": ["f_ring_max_ghz"],
@@ -195,24 +201,41 @@ def pfd(c):
 
 
 def lock_voltage(c):
-    """The band that band search picks for 5.5 GHz and the control voltage there at code 0 (the 6 GHz lock at code 2
-    sits there, the DAC making up the last channel), from the ring deck."""
+    """The band that band search picks for 5.5 GHz, the control voltage there at code 0 (the 6 GHz lock at code 2
+    sits there, the DAC making up the last channel) and the ring's gain there (Hz/V), from the ring deck's fit."""
     band = find_band(c, F_BASE)
     fit = ring_fit(c, band)
     try:
         v = vctrl_for(fit, F_BASE)
     except ValueError:  # the fitted quadratic never reaches 5.5 GHz
         v = float("nan")
-    return band, v
+    return band, v, fit["k1"] + 2 * fit["k2"] * (v - fit["v0"])
 
 
 def ring(c):
     out = range_figures(ring_range(c))
-    band, v = lock_voltage(c)
+    band, v, kvco = lock_voltage(c)
     lo, hi = window(c)
-    out.update({"band_5g5": band, "vctrl_5g5_v": v,
+    out.update({"band_5g5": band, "vctrl_5g5_v": v, "kvco_5g5_ghz_v": kvco / 1e9,
                 "vctrl_5g5_margin_mv": min(v - lo, hi - v) * 1e3 if math.isfinite(v) else -1000.0})
     return out
+
+
+N_LOOP = 22  # the loop's crossover and phase margin at 5.5 GHz (N 22), as bench loop prints them (model_fc_mhz_5g5)
+
+
+def loop_model(name, ring_figures, cp_figures):
+    """The loop's crossover and phase margin at a case (the model's continuous-time equivalent, tilehop.loopfilter):
+    the ring's gain at the 5.5 GHz lock (block ring's fit, code 0: the DAC's share of Kvco at code 2 is left out),
+    the charge pump's mean of UP and DN at that voltage (block cp), and the filter's R1, C1 and C2 at the case's own
+    rscale and cscale, N 22."""
+    kvco = number(ring_figures.get("kvco_5g5_ghz_v"), "kvco_5g5_ghz_v") * 1e9
+    icp = (number(cp_figures.get("i_up_ua"), "i_up_ua") + number(cp_figures.get("i_dn_ua"), "i_dn_ua")) / 2 * 1e-6
+    cond = conditions(name)
+    parts = lf_values(CASES[name]["base"], scale={"rscale": cond["rscale"], "cscale": cond["cscale"]})
+    fc, pm = crossover(icp, kvco, N_LOOP, **parts)
+    return {"fc_mhz": fc / 1e6, "pm_deg": pm, "icp_ua": icp * 1e6, "kvco_ghz_v": kvco / 1e9, "r1_kohm": parts["r1"] / 1e3,
+            "c1_pf": parts["c1"] * 1e12, "c2_pf": parts["c2"] * 1e12}
 
 
 def ring_ib(c, ib_ua):
@@ -307,7 +330,7 @@ def twopoint(c):
     return tp.figures(c)
 
 
-BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint"]
+BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint"]
 
 
 def run_case(name, out, jobs, blocks=None):
@@ -328,7 +351,9 @@ def run_case(name, out, jobs, blocks=None):
     work = {"bias": bias, "pfd": pfd, "lf": lf, "dac": dac, "divider": divider_block, "obuf": obuf,
             "pre_hold": pre_hold, "twopoint": twopoint,
             "ring": lambda c: ring(c), "cp": lambda c: cp(c, state["v_lock"]),
-            "ring_ib": lambda c: ring_ib(c, result["blocks"].get("bias", {}).get("figures", {}).get("ib_ua"))}
+            "ring_ib": lambda c: ring_ib(c, result["blocks"].get("bias", {}).get("figures", {}).get("ib_ua")),
+            "loop": lambda c: loop_model(name, result["blocks"].get("ring", {}).get("figures", {}),
+                                         result["blocks"].get("cp", {}).get("figures", {}))}
     for block in blocks or BLOCKS:
         start = time.time()
         print(f"[{name}] block {block}", file=sys.stderr, flush=True)

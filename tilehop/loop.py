@@ -174,7 +174,7 @@ def wire2_model_rows(c):
     DAC's currents, the PFD's and the charge pump's decks, which do not declare wire_rp) are made once for both
     views (tilehop.bench.RunMemo): in bench wire2 they repeated bench blocks' runs."""
     view = c.in_view(WIRE2)
-    found = modelbench.blocks_rows(view)
+    found = modelbench.blocks_rows(view, all_pairs=False)
     c.log.extend(view.log)
     return {f"wire2_{name}": value for name, value in found.items()}
 

@@ -49,10 +49,11 @@ def crossover(icp, kvco, n, r1, c1, c2):
     return fc, 180 + math.degrees(math.atan2(g.imag, g.real))
 
 
-def lf_values(corner, text=None):
-    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them."""
+def lf_values(corner, text=None, scale=None):
+    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them; scale: a dict of
+    rscale and cscale in place of the corner's (a crossing's)."""
     text = text if text is not None else (spice.ROOT / "cells" / "lf.sp").read_text()
-    scale = spice.corners()[corner]
+    scale = {**spice.corners()[corner], **(scale or {})}
     found = {}
     for line in text.splitlines():
         parts = line.split()

@@ -5,7 +5,9 @@
 
 blocks_rows(c, figures): bench blocks. Measures the model's parameters at the corner (block benches only, nothing
 taken from other runs), prints fc and phase margin, runs the model's gain calibration and the one-channel hop
-4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction.
+4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction. Then every adjacent pair, 3.0/3.5
+to 5.5/6.0 GHz, each after the band search and calibration that the logic runs: hop_settle_all_ns (row
+hop_settle_all) is the worst hop of them all.
 loop_rows(c, figures, settle, fit, band): bench loop. The model against the settling run from the preset
 (phase_step_err_pct) and against a settling-form run started in lock with a reference frequency step
 (freq_step_err_pct).
@@ -28,6 +30,9 @@ F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
 P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
 CODE_HIGH = 2
 HOP_PPM = 200.0
+PAIRS_P_LOW = range(6, 12)             # every adjacent pair: lower channel P 6 .. 11 (3.0/3.5 to 5.5/6.0 GHz)
+BAND_MARGIN = 8                        # band search's MARGIN register at its default (counts of 64)
+NOT_SETTLED_NS = 1000.0                # hop_settle_all's figure for a pair with no hop: the model run's length
 DAC_TRIMS = [0, 16, 32, 48, 63]        # trims measured before calibration; the trims it visits are added
 FSTEP = 0.005                          # the reference frequency step of the freq-step run, share of fref
 
@@ -236,11 +241,43 @@ def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
     return tile
 
 
-def hop_score(tile, band, trim, k=8, wait=40):
+def code_high(p_low):
+    """The upper channel's DAC code in the pair whose lower channel is P = p_low, as tilehop_hop_seq sets it. The
+    channel step (2 fref) is a share 1 / p_low of the lower channel, and the DAC's step a share of the ring's own
+    current (the DAC multiplies it), so the code goes as 1 / p_low: 3 for P 6 and 7, 2 from P 8 on (about 18 / p_low),
+    which keeps each pair's calibrated trim inside its reach (0.52 to 1.44 of mid)."""
+    return 3 if p_low < 8 else 2
+
+
+def band_counts(p, band, p_low, trim=TRIM_MID):
+    """Band search's two counts in a band, unrounded: fb over 64 reference cycles at the window centre (vctrl at
+    vpre), the lower channel at code 0 and the upper at its code, the DAC at the trim it has during the search."""
+    v = p.vpre
+    lo = p.ring_f(band, v, p.i_zero(trim)) / (2 * p_low * p.fref)
+    hi = p.ring_f(band, v, p.i_zero(trim) + code_high(p_low) * p.i_lsb(trim, v)) / (2 * (p_low + 1) * p.fref)
+    return 64 * lo, 64 * hi
+
+
+def band_pick(p, p_low, margin=BAND_MARGIN, trim=TRIM_MID):
+    """tilehop_band_search's choice on the model's ring: binary search MSB first on the lower channel at code 0
+    (keep a bit while the count is at most 64) gives b; candidates b and b + 1 (b alone at 15) scored by their worse
+    |count - 64| of the two channels, the smaller winning (b on a tie); the search fails when the winner's lower
+    channel lies more than margin counts from 64. Returns (band, failed, {band: (lower count, upper count)})."""
+    b = 0
+    for bit in (3, 2, 1, 0):
+        if band_counts(p, b | (1 << bit), p_low, trim)[0] <= 64:
+            b |= 1 << bit
+    counts = {c: band_counts(p, c, p_low, trim) for c in ([b] if b == 15 else [b, b + 1])}
+    score = {c: max(abs(lo - 64), abs(hi - 64)) for c, (lo, hi) in counts.items()}
+    band = min(counts, key=lambda c: (score[c], c))
+    return band, abs(counts[band][0] - 64) > margin, counts
+
+
+def hop_score(tile, band, trim, k=8, wait=40, p_low=P_LOW):
     """Up hop minus down hop: how many of the k cycles after each hop read early = 1 (fb late). Positive: the DAC's
     step is short of the channel (raise the trim)."""
     counts = []
-    for p_ratio, code in ((P_HIGH, CODE_HIGH), (P_LOW, 0)):
+    for p_ratio, code in ((p_low + 1, code_high(p_low)), (p_low, 0)):
         n = 0
         for j in range(k + wait):
             r = tile.cycle(band=band, code=code, trim=trim, p=p_ratio)
@@ -250,29 +287,36 @@ def hop_score(tile, band, trim, k=8, wait=40):
     return counts[0] - counts[1]
 
 
-def calibrate(p, band, seed=1):
+def calibrate(p, band, seed=1, p_low=P_LOW, with_fail=False):
     """The gain calibration on the Tile: successive approximation on trim, MSB first, each bit decided on the sign
     of the phase error after an up and a down hop (hop_score), then a +-2-code check that keeps the trim of least
-    |score| (the nearer to the search's result on a tie). Returns (trim, trims visited)."""
+    |score| (the nearer to the search's result on a tie). Returns (trim, trims visited), and with_fail also whether
+    calibration fails as tilehop_gain_cal does: the trim at an end of its range with the step still short there
+    (63, positive score) or still long (0, negative)."""
     trim = 0
     visited = []
-    tile = locked_tile(p, band, TRIM_MID, P_LOW, seed=seed)
+    tile = locked_tile(p, band, TRIM_MID, p_low, seed=seed)
     for bit in range(5, -1, -1):
         trial = trim | (1 << bit)
         visited.append(trial)
-        if hop_score(tile, band, trial) > 0:
+        if hop_score(tile, band, trial, p_low=p_low) > 0:
             trim = trial
     checks = [t for t in range(trim - 2, trim + 3) if 0 <= t <= 63]
-    scores = {t: hop_score(tile, band, t) for t in checks}
+    scores = {t: hop_score(tile, band, t, p_low=p_low) for t in checks}
     visited += checks
     best = min(checks, key=lambda t: (abs(scores[t]), abs(t - trim)))
-    return best, visited
+    if not with_fail:
+        return best, visited
+    failed = (best == 63 and scores[63] > 0) or (best == 0 and scores[0] < 0)
+    return best, visited, failed
 
 
-def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1):
-    """One hop on a locked Tile: up 4.5 -> 5.0 GHz (N 18 -> 20, code 0 -> 2) or down. Returns (settling time (s)
-    to stay within 200 ppm of N fref, measured from the ld that takes the new ratio; ends; f_mean)."""
-    p_from, c_from, p_to, c_to = (P_LOW, 0, P_HIGH, CODE_HIGH) if up else (P_HIGH, CODE_HIGH, P_LOW, 0)
+def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1, p_low=P_LOW):
+    """One hop on a locked Tile: up from the pair's lower channel to its upper (default 4.5 -> 5.0 GHz, N 18 -> 20,
+    code 0 -> 2) or down. Returns (settling time (s) to stay within 200 ppm of N fref, measured from the ld that
+    takes the new ratio; ends; f_mean)."""
+    hi = code_high(p_low)
+    p_from, c_from, p_to, c_to = (p_low, 0, p_low + 1, hi) if up else (p_low + 1, hi, p_low, 0)
     tile = locked_tile(p, band, trim, p_from, code=c_from, seed=seed, cycles=80)
     lp = tile.loop
     ends, fs = [], []
@@ -325,14 +369,76 @@ def hop_figures(p, band):
             "hop_settle_ns": max(up, down) * 1e9, "model_lock_ppm": lock}
 
 
-def blocks_rows(c, figures=None):
-    """Bench blocks: the model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin."""
+def pair_hops(p, p_low):
+    """One adjacent pair as the logic runs it: band search (band_pick), calibration (calibrate), then the hop up and
+    down. Returns {band, failed (None, 'band search' or 'calibration'), trim, up_ns, down_ns}; a pair that fails has
+    no hop, and its times are NOT_SETTLED_NS."""
+    band, failed, counts = band_pick(p, p_low)
+    out = {"band": band, "count_lo": counts[band][0], "failed": "band search" if failed else None, "trim": -1,
+           "up_ns": NOT_SETTLED_NS, "down_ns": NOT_SETTLED_NS}
+    if failed:
+        return out
+    trim, _, cal_failed = calibrate(p, band, p_low=p_low, with_fail=True)
+    out["trim"] = trim
+    if cal_failed:
+        out["failed"] = "calibration"
+        return out
+    for direction in ("up", "down"):
+        t, _, _ = hop_settle(p, band, trim, up=direction == "up", p_low=p_low)
+        out[f"{direction}_ns"] = t * 1e9
+    return out
+
+
+def worst_hop(pairs):
+    """The worst of every pair's two hops: {p_low: pair_hops(...)} -> (time ns, p_low, direction), the first met
+    on a tie (pairs in rising P, up before down)."""
+    worst = None
+    for p_low in sorted(pairs):
+        for direction in ("up", "down"):
+            t = pairs[p_low][f"{direction}_ns"]
+            if worst is None or t > worst[0]:
+                worst = (t, p_low, direction)
+    if worst is None:
+        raise ModelError("worst_hop: no pairs")
+    return worst
+
+
+def all_pairs_figures(p, log=print):
+    """Row hop_settle_all: every adjacent pair (N 12 to 24) both ways, after the band search and calibration that
+    the logic runs, on the model with every band's ring. Figures: the worst time, the pair (its lower channel in
+    GHz) and the direction (+1 up, -1 down) that set it, the pairs that failed, and each pair's band, trim and
+    worse direction."""
+    pairs = {p_low: pair_hops(p, p_low) for p_low in PAIRS_P_LOW}
+    t, p_low, direction = worst_hop(pairs)
+    out = {"hop_settle_all_ns": t, "hop_settle_all_from_ghz": 2 * p_low * p.fref / 1e9,
+           "hop_settle_all_up": 1 if direction == "up" else -1,
+           "hop_settle_all_failed_pairs": sum(1 for r in pairs.values() if r["failed"])}
+    for p_low, r in pairs.items():
+        tag = f"pair_{int(round(2 * p_low * p.fref / 1e8)):02d}"      # pair_30 .. pair_55: the lower channel x 10
+        out[f"{tag}_band"] = r["band"]
+        out[f"{tag}_trim"] = r["trim"]
+        out[f"{tag}_settle_ns"] = max(r["up_ns"], r["down_ns"])
+        if r["failed"]:
+            log(f"hop_settle_all: the {2 * p_low * p.fref / 1e9:.1f}/{2 * (p_low + 1) * p.fref / 1e9:.1f} GHz pair "
+                f"fails in {r['failed']} (band {r['band']}, lower count {r['count_lo']:.1f} of 64, trim {r['trim']}): "
+                f"no hop, counted as {NOT_SETTLED_NS:.0f} ns")
+    return out
+
+
+def blocks_rows(c, figures=None, all_pairs=True):
+    """Bench blocks: the model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin;
+    with all_pairs, every band's ring as well (band_table: the window's ends are the range rows' runs, so the
+    centre of each band is what it adds) and row hop_settle_all (all_pairs_figures)."""
     start = time.time()
-    p, extra = measure_params(c)
+    p, extra = measure_params(c, all_bands=all_pairs)
     out = {f"model_{k}": v for k, v in extra.items()}
     t0 = time.time()
     out.update(hop_figures(p, extra["band"]))
     out["model_run_s"] = time.time() - t0
+    if all_pairs:
+        t0 = time.time()
+        out.update(all_pairs_figures(p, log=c.log.append))
+        out["model_all_pairs_s"] = time.time() - t0
     out["model_bench_s"] = time.time() - start
     return out
 

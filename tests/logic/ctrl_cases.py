@@ -60,7 +60,7 @@ async def check_locked(b, st):
     ppm, v, gain = await locked_state_holds(b, "at lock")
     # S4: calibration hopped before locked rose, and never while it was high
     k_lock = next(c["k"] for c in b.log if c["locked"])
-    assert any(c["code"] == 2 for c in b.log[:k_lock]), "no calibration hop before locked rose"
+    assert any(c["code"] != 0 for c in b.log[:k_lock]), "no calibration hop before locked rose"
     assert all(c["code"] == 0 for c in b.log[k_lock:]), "a hop while locked was high and no hop was asked"
     assert_clean(b)
     await b.rest()
@@ -516,3 +516,44 @@ async def warm_tile_holds(dut):
 async def cool_tile_holds(dut):
     """As warm_tile_holds, the other way (hot_cold: the code's step x0.947, the ring x0.807)."""
     await warm_hold(dut, MULT_COLD, "hot_cold_mult")
+
+
+# ---------------------------------------------------------------- every channel, up and down (second design review S5)
+EVERY_PAIR_ORDER = (0, 1, 2, 3, 4, 5, 4, 3, 2, 1, 0)   # the pair's lower channel: up through the plan, then down
+EVERY_PAIR_HOPS = 2                                    # up-and-down hops at each pair
+
+
+@cocotb.test()
+async def every_channel_up_and_down(dut):
+    """Cold start at typical, then through every channel of the plan and back (pairs 3.0/3.5 to 5.5/6.0 GHz and down
+    again, EVERY_PAIR_ORDER): at each pair a restart with the pair written (start-up: band search and calibration on
+    it), READY with lock within LOCK_PPM and the gain error within GAIN_MAX, then EVERY_PAIR_HOPS hops up and down
+    with background trim running, each settling within 200 ppm in SETTLE_CYC cycles, and the gain error at every
+    hop's trim within GAIN_MAX over the whole sequence."""
+    b = await cold(dut, "typ")
+    gains, settles, seen = [], [], []
+    for ch in EVERY_PAIR_ORDER:
+        await b.write(0, 0b011)                    # restart (calibration pairs a trial as at reset: 2)
+        await b.write(1, ch)                       # the pair, taken while start-up is in power-down
+        st = await b.wait_settled_state(START_LIMIT)
+        status = await b.read(2)
+        assert st == READY, f"pair {ch}: start-up ended in state {st}, status {status:#04x}, band {b.log[-1]['band']}"
+        ppm, v, gain = await locked_state_holds(b, f"pair {ch}: at lock")
+        gains.append(gain)
+        first = b.log[-1]
+        for _ in range(EVERY_PAIR_HOPS):
+            for to in (ch + 1, ch):
+                i, worst = await hop_and_settle(b, to)
+                settles.append((ch, to, worst))
+                gains.append(b.gain_error_static(b.log[i]))
+        seen.append((ch, first["band"], first["trim"], b.log[-1]["trim"], v))
+        assert_clean(b)
+    worst_gain = max(abs(g) for g in gains)
+    worst_settle = max(settles, key=lambda s: s[2])
+    dut._log.info("every pair (lower channel, band, trim at READY -> at the end, vctrl at lock): "
+                  + ", ".join(f"({c}, {bd}, {t0} -> {t1}, {v:.3f} V)" for c, bd, t0, t1, v in seen)
+                  + f"; worst gain error {worst_gain * 100:.2f} % over {len(gains)} checks; worst hop "
+                  f"{worst_settle[2]:.0f} ppm after {SETTLE_CYC} cycles (pair {worst_settle[0]}, to channel "
+                  f"{worst_settle[1]})")
+    assert worst_gain <= GAIN_MAX, f"gain error reached {worst_gain * 100:.2f} %"
+    await b.rest()

@@ -35,6 +35,12 @@ PD, BIAS, BAND, CLOSE, LOCK, CAL, READY, FAIL = range(8)
 ST_LOCKED, ST_CAL_FAIL, ST_BAND_FAIL, ST_LOL, ST_TIMEOUT, ST_REFUSED, ST_BUSY, ST_TRIM_END = (1 << k for k in range(8))
 
 
+def code_high(p_low):
+    """The upper channel's DAC code of the pair whose lower channel is P = p_low (tilehop.modelbench.code_high)."""
+    from tilehop.modelbench import code_high as law
+    return law(p_low)
+
+
 def load_model(corner):
     """(Params, Tile, params file) for a corner."""
     import tilehop.model as m
@@ -73,6 +79,7 @@ class Bench:
         self.task = None
         self.fb_abs = []            # (time s, cycle) of every fb edge from the model
         self.last_edge_ps = 0
+        self.ch_lo = 3              # the hop pair's lower channel (register PAIR; 3 at reset): write() follows it
         self.kdac = 1.0             # the DAC gain scale the bench gave the tile (drift)
         self.band_kdac = {}         # band: the further DAC gain scale the bench gave that band (drift_band)
 
@@ -127,6 +134,8 @@ class Bench:
 
     async def write(self, addr, data):
         d = self.dut
+        if addr == 1:
+            self.ch_lo = min(data & 7, 5)
         await self.edge_write()
         d.addr.value, d.wdata.value, d.we.value = addr, data, 1
         await self.edge_write()
@@ -276,14 +285,15 @@ class Bench:
         self.tile.drift_band(band, scale)
 
     def gain_error_static(self, c):
-        """The two-point path's gain error at a cycle record's band and trim: the ring's frequency step for DAC
-        code 2 (from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied) at the
+        """The two-point path's gain error at a cycle record's band and trim: the ring's frequency step for the
+        pair's upper DAC code (tilehop.modelbench.code_high, as tilehop_hop_seq sets it; from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied) at the
         record's control voltage (the DAC multiplies the ring's current, which follows it) against the channel step
         2 * fref (and times the band's own scale when the bench gave one)."""
         p, band, trim, v = self.params, c["band"], c["trim"], c["vctrl"]
         i0 = p.i_zero(trim)
         kdac = self.kdac * self.band_kdac.get(band, 1.0)
-        step = p.ring_f(band, v, i0 + 2 * p.i_lsb(trim, v) * kdac) - p.ring_f(band, v, i0)
+        code = code_high(6 + self.ch_lo)
+        step = p.ring_f(band, v, i0 + code * p.i_lsb(trim, v) * kdac) - p.ring_f(band, v, i0)
         return step / (2 * self.fref) - 1.0
 
     def gain_error(self, i):
@@ -294,7 +304,7 @@ class Bench:
         step). f_out is an instantaneous sample and can fall inside a charge-pump pulse: this estimate is
         logged, not judged."""
         a, b = self.log[i - 1], self.log[i + 1]
-        want = (b["code"] - a["code"]) * self.fref
+        want = (2 if b["code"] > a["code"] else -2) * self.fref     # one channel up or down, whatever the code
         return (b["f_out"] - a["f_out"]) / want - 1.0
 
 

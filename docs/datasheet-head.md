@@ -123,7 +123,9 @@ typ (model).
 ## Hop sequence
 
 A hop moves between the two channels of the pair that PAIR names (lower: P = 6 + ch_lo, DAC code 0; upper:
-P = 7 + ch_lo, code 2), within the band and trim that start-up chose.
+P = 7 + ch_lo, code 3 in the pairs from 3.0 and 3.5 GHz and code 2 from 4.0 GHz on), within the band and trim that
+start-up chose for that pair. A move to another pair is a restart with PAIR written (band search and calibration
+on the new pair, about 8,000 reference cycles, 32 us, in the logic bench at typ; model).
 
 1. hop_req with hop_ch is sampled on a rising reference edge (edge A). In READY, a channel outside the pair is
    refused (status bit 5) and changes nothing; a request arriving within 64 reference cycles (256 ns) of the last

@@ -664,3 +664,24 @@ the model's reference held flat). Fix: the filter for fc 11 MHz (R1 2.1 k, C1 27
 4 fc as before; the plan allows 7 to 14 MHz): the model at each corner's parameters gives 11.4 ppm at slow and a phase
 margin of 61 to 62 deg at every corner (by hand, 2026-12-22); a zero at fc/3.5 at 10 MHz gave 9.3 ppm but hop_settle
 at slow 80 ns (phase margin 57 deg), not adopted.
+
+### The 3.0/3.5 GHz pair ran out of trim
+What failed: the model on the committed parameters of every corner (tests/cases/model_params_*.json, make params
+2026-12-22), each adjacent pair calibrated as the logic does it with the upper channel at code 2 (a script by hand,
+2026-12-22): the 3.0/3.5 GHz pair's calibration ended at trim 63 at typ, slow and fast with the step still short,
+which tilehop_gain_cal reports as cal_fail, so that pair could never reach READY; the 5.5/6.0 GHz pair sat at trim
+16 to 19. Cause: the channel step is a fixed 500 MHz, a share 1 / P of the lower channel (1/6 at 3.0 GHz, 1/11 at
+5.5 GHz), while the multiplying DAC's step is a fixed share of the ring's own current at a code: with one code the
+pairs need gains from about 0.8 to 1.5 of mid trim, and the trim reaches 0.52 to 1.44. Fix: the upper channel's code
+goes as 1 / P: 3 in the pairs from 3.0 and 3.5 GHz, 2 from 4.0 GHz on (tilehop_hop_seq, tilehop.modelbench.code_high).
+The model then calibrates every pair at trims 16 to 39 at every corner, and logic case every_channel_up_and_down
+(logic bench by hand, 2026-12-22, typ) reached READY at every pair, trims 18 to 39, gain error within 1.3 %.
+
+### The 3.0 GHz channel fails band search at fast
+What failed: row hop_settle_all at fast (model, every pair after the logic's band search, 2026-12-22): the 3.0/3.5 GHz
+pair fails band search. Band 0 runs 3.69 GHz at the window centre there, a count of 78.7 against 64 and the margin of
+8, though it reaches 3.0 GHz at 0.297 V, inside the window (2.04 GHz at its bottom, CI run of commit 03b2db8). Cause:
+at fast the bands sit higher, so the channel plan's lowest channel lies below band 0's centre by more than the
+margin; at typ and slow it lies in bands 1 and 5. Not mended: the ring's lowest band lower at fast (the band
+capacitors' steps, a ring change that moves every row) or a band-search acceptance that reads the control voltage's
+distance to the window's ends rather than a count at its centre. Listed (signoff/pending, hop_settle_all).

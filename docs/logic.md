@@ -75,7 +75,7 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   restarts at a random prescaler phase), counts fb over the next 64 cycles and raises hold. A count of 64 means
   the band's frequency at the window centre equals the channel's. Binary search MSB first on the lower channel at
   code 0 keeps a bit while the count is at most 64, giving b; then b and b + 1 are each counted at the lower
-  channel (code 0) and at the upper channel (P + 1, code 2); a candidate's score is its worse |count - 64|; the
+  channel (code 0) and at the upper channel (P + 1, its code: see Hops); a candidate's score is its worse |count - 64|; the
   smaller score wins (b on a tie). The winner's lower channel (code 0) must lie within MARGIN counts of 64,
   else band_fail: no band of the ring holds the channel. The upper channel is counted at the DAC's uncalibrated
   trim, so its count picks among the candidates but does not fail the search; calibration brings the code's step
@@ -88,7 +88,11 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   lock flag. From then on each reference cycle adds (fb edges read - 1) to a signed slip count; a net slip of
   +2 or -2 is a loss of lock. `locked` is high only in READY.
 - **Hops (R3).** The sequencer keeps sel (lower or upper channel) as a rising-edge register; p and code follow it
-  on the falling edge, in one flop stage, so the counter takes both on the next ld. A hop is taken only when the
+  on the falling edge, in one flop stage, so the counter takes both on the next ld. The upper channel's code is 3
+  in the pairs from 3.0 and 3.5 GHz (P 6 and 7) and 2 from 4.0 GHz on: the channel step (2 fref) is a share 1 / P of
+  the lower channel and the DAC's step a share of the ring's own current, so the code goes as 1 / P (about 18 / P),
+  which keeps every pair's calibrated trim inside its reach (with code 2 throughout, the 3.0/3.5 GHz pair needed
+  trim 63 and more at every corner: docs/failures.md). A hop is taken only when the
   sequencer is idle, 64 cycles after the last one; a request that comes earlier waits (the latest wins). In READY a
   request for a channel outside the pair is refused (hop_refused) and changes nothing; requests outside READY are
   not taken.
@@ -142,6 +146,7 @@ while the code is not 0 (S5). Frequency error is read from fb's periods (T_ref /
 | slow_slip_flagged | fb driven by the bench at 1.003 reference periods after lock (the lock detector's input, not the model's loop): lol within 2 / 0.003 + 120 cycles |
 | cal_fail_gain_low / _high | the model's DAC gain scaled by 0.4 / 2.5 before start: state FAIL, cal_fail, trim at 63 / 0, `locked` never high |
 | band_none_holds | pair 3.0 / 3.5 GHz with the ring kicked 2 GHz fast: band_fail, pre and hold left high |
+| every_channel_up_and_down | second design review S5 and review L13: from a cold start at typ, through every pair of the channel plan and back (lower channel 3.0, 3.5, … 5.5 GHz, then down to 3.0): at each a restart with the pair written, READY within the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %), then two hops up and down with background trim running, each within 200 ppm 50 to 90 cycles after the hop; the gain error at every hop's trim within 3 % over the whole sequence |
 | warm_tile_relock | second design review S2, cold to hot: after READY the model is ramped in 40 steps, 150 cycles apart with a hop at each, to the hot end that bench warmtile measured at typ (the ring ×1.40 at fixed vctrl; the code step ×2.3 in the band held from start-up and ×1.31 in the others, the step a fresh start-up's band gives at the hot end): background trim reaches its end, start-up returns to band search and relocks; READY again, gain error after the new calibration within 3 %, hops within the hop row (model, typ parameters) |
 | cool_tile_relock | the same, hot to cold (ring ×0.70, code step ×0.55 in the held band and ×0.71 in the others): lock is lost at the window's top on an up hop, band search and calibration again, READY within the same bounds |
 

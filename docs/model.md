@@ -63,6 +63,18 @@ multiplies the DAC path's gain, `kick(df)` adds to the ring's free-running frequ
   minus those after a down hop, then a ±2-code check keeping the trim of least |score|); then a hop up (N 18 → 20,
   code 0 → 2) and a hop down from lock, each at the calibrated trim. The time from the ld that takes the new ratio
   until the mean frequency of each reference cycle stays within 200 ppm of N·fref; the worse direction is the row.
+- hop_settle_all (bench blocks, `hop_settle_all_ns`; design review L13): the model's parameters with every band's
+  ring (the window's ends and centre of each band: the ends are the range rows' runs, the centre is added; each
+  band's Hz per ampere scaled from the fitted band's by their centre frequencies; the DAC's current at any control
+  voltage from its reference's measured I_r(v), since it multiplies the ring's own current and no band enters it).
+  For each adjacent pair, lower channel 3.0 to 5.5 GHz: band search as tilehop_band_search runs it on the model's
+  ring (binary search on the lower channel's count at the window centre, candidates b and b + 1 scored on both
+  channels, failing where the winner's lower channel lies more than MARGIN = 8 counts from 64), the gain
+  calibration as above with the pair's upper code (3 for P 6 and 7, 2 above, as tilehop_hop_seq sets it; it fails
+  where the trim ends at 0 or 63 with the step still long or short there), then the hop up and down. The row is the
+  worst time of all twelve hops; a pair that band search or calibration fails has no hop and counts as 1000 ns (the
+  model run's length). Figures beside it: the pair (hop_settle_all_from_ghz) and direction (hop_settle_all_up, +1
+  or -1) that set it, the failed pairs, and each pair's band, trim and worse time (pair_30_* to pair_55_*).
 - model_phase_step (bench loop, `phase_step_err_pct`): the model from the settling run's start (its band and fit,
   N 24, code 2, mid trim, vctrl at vpre, pre until 1.5 ns, divider phase −0.6) against the run's phase error at its
   reference edges: RMS difference over the whole run as a share of the run's first error.
