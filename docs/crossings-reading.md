@@ -31,4 +31,11 @@ Four checks are not passed:
   and 125 C falls short. The hop uses codes 0 and 2 and the trim's calibrated value; the divider's margin (design
   review R6) is about any state the ring can reach (signoff/pending, crossing-divider).
 
-The loop's crossover and phase margin at the crossings' parameters (the model at each case) were not run.
+The loop's crossover and phase margin at each case (block loop: the model's continuous-time loop at the case's
+ring gain at the 5.5 GHz lock, its charge pump's current there and its passives at the case's own rscale and
+cscale, N 22; make crossings rerun 2026-12-22 15:55 to 16:27 UTC on the cells of commit c5b9ebb, which are those
+of the CI run of commit 03b2db8): fc 9.05 to 12.6 MHz and phase margin 58.5 to 61.9 deg over the cases, inside
+the plan's 7 to 14 MHz and 55 deg. The least margin is fast process, 125 C and 0.665 V (9.05 MHz, 58.5 deg: the
+ring's gain there 11.5 GHz/V against 13.4 at typ, and R1 15 % low). The ring's gain is taken at code 0: the
+multiplying DAC adds about a tenth at code 2, which raises fc a little. Every other figure of this rerun equals
+that of the run on commit ff51b06.
