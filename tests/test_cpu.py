@@ -97,10 +97,17 @@ def test_a_run_records_its_own_cpu_time(tmp_path):
     assert time.process_time() - start < 0.2
 
 
-def test_a_run_past_its_time_fails(tmp_path):
-    with pytest.raises(spice.SimulationFailed, match="ran past"):
-        spice._run_timed(["sleep", "5"], tmp_path, 0.3, 0)
+def test_a_run_past_its_cpu_time_fails_and_a_waiting_run_does_not(tmp_path):
+    """The limit is the run's own CPU time: a busy run past 1 s of it is killed and fails; a run that waits 1.5 s of
+    wall time (as a run queued behind others on a loaded machine does) with a limit of 1 s ends normally."""
+    busy = ["python3", "-c", "while True: pass"]
+    with pytest.raises(spice.SimulationFailed, match="ran past 1 s of its own CPU time"):
+        spice._run_timed(busy, tmp_path, 1, 0)
     assert (tmp_path / cpu.RUN_FILE).is_file()
+    waits = tmp_path / "waits"
+    waits.mkdir()
+    code, _ = spice._run_timed(["sleep", "1.5"], waits, 1, 0)
+    assert code == 0 and json.loads((waits / cpu.RUN_FILE).read_text())["wall_s"] >= 1.5
 
 
 def test_fault_totals(tmp_path):

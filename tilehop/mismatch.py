@@ -517,7 +517,7 @@ def seed_figures(up, down, trim_mid=TRIM_MID):
 
 
 # ---------------------------------------------------------------- runs
-def _run(c, label, text, netlist, timeout_s=3600):
+def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
     """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.spice.run, at c's
     priority); returns the folder. A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
     folder = Path(c.folder) / "mismatch" / label

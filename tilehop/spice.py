@@ -13,11 +13,13 @@ A parameter given to run() replaces the value of the deck's own `.param NAME = V
 that the deck lacks is an error. A deck ends its .control block with `echo deck finished`: a log
 without that line (an aborted run can exit 0) or with an error line is a failed run.
 """
+import math
 import os
 import re
+import resource
+import signal
 import subprocess
 import tempfile
-import threading
 import time
 import tomllib
 from pathlib import Path
@@ -28,6 +30,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
 CONFIG = ROOT / "signoff" / "tilehop.toml"
+# A run's backstop: its own CPU time, never the wall clock (see _run_timed). The longest run of the sign-off, the
+# settling form at fast, took 37.5 CPU-minutes on the slowest machine recorded (docs/loop.md); four hours is far past
+# any run that ends.
+RUN_CPU_LIMIT_S = 4 * 3600
 
 SPICEINIT = f"""osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
@@ -121,7 +127,7 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
     return path
 
 
-def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where=None, optional=None, nice=0,
+def run(deck, folder, corner=None, params=None, text=None, timeout_s=RUN_CPU_LIMIT_S, where=None, optional=None, nice=0,
         cells=None):
     """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed.
     nice: the run's scheduling priority (nice(1) increment; 0 runs it as the caller runs); cells: see prepare."""
@@ -138,30 +144,32 @@ def run(deck, folder, corner=None, params=None, text=None, timeout_s=3600, where
     return values(log), log
 
 
-def _run_timed(command, folder, timeout_s, nice):
+def _run_timed(command, folder, cpu_limit_s, nice):
     """Run command in folder; return (exit code, stdout then stderr). The run's own CPU time (wait4 on its process,
-    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.cpu.RUN_FILE)."""
+    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.cpu.RUN_FILE).
+
+    The backstop against a run that never ends is a limit on the run's own CPU time (RLIMIT_CPU, set in the child),
+    not on the wall clock: a sign-off of many benches on a few cores queues every run for the cores, and a wall-clock
+    limit then fails sound runs by the machine's load (a settling-form run at slow went past 3,600 s of wall time in
+    a CI run of 2026-12-22 with about 22 runs on 8 cores). A run past its CPU limit is killed by the kernel and fails
+    (SimulationFailed), never passes."""
     start = time.time()
+    limit = max(1, int(math.ceil(cpu_limit_s)))
+
+    def cap():
+        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 5))
+
     with tempfile.TemporaryFile("w+", errors="replace") as out, \
             tempfile.TemporaryFile("w+", errors="replace") as err:
-        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL, text=True)
-        fired = threading.Event()
-
-        def kill():
-            fired.set()
-            process.kill()
-
-        timer = threading.Timer(timeout_s, kill)
-        timer.start()
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            timer.cancel()
+        process = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, stdin=subprocess.DEVNULL, text=True,
+                                   preexec_fn=cap)
+        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = code = os.waitstatus_to_exitcode(status)
         wall = time.time() - start
+        used = usage.ru_utime + usage.ru_stime
         cpu.write_run(folder, usage.ru_utime, usage.ru_stime, wall, nice)
-        if fired.is_set():
-            raise SimulationFailed(f"{folder}: ngspice ran past {timeout_s} s")
+        if code in (-signal.SIGXCPU, -signal.SIGKILL) and used >= limit - 0.5:
+            raise SimulationFailed(f"{folder}: ngspice ran past {limit} s of its own CPU time")
         out.seek(0)
         err.seek(0)
         return code, out.read() + err.read()
