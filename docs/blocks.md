@@ -52,7 +52,11 @@ the DAC's unit ratios and the trim, never by the bias cell's currents. Where the
 I_sum^beta, a hop from code 0 to code 2 multiplies the frequency by (1 + 2 a)^beta at any I_r: the band, corner,
 temperature, seed or the ring's Hz per ampere do not enter, and vctrl stays where it was. The trim takes what is
 left: beta's spread and the ratios' mismatch. The pair 4.5 / 5.0 GHz needs (1 + 2 a)^beta = 10 / 9, so
-a = ((10 / 9)^(1 / beta) - 1) / 2. No band law is left in the DAC: the step a channel needs is a fraction of I_r
+a = ((10 / 9)^(1 / beta) - 1) / 2. The other pairs need (1 + k a)^beta = (P + 1) / P at their upper code k:
+the channel step is a share 1 / P of the lower channel, so the logic takes code 3 in the pairs from 3.0 and 3.5 GHz
+(P 6 and 7) and code 2 from 4.0 GHz on, which keeps every pair's calibrated trim inside its reach (trims 16 to 39
+over the pairs and corners in the model, make params' parameters, 2026-12-22; with code 2 throughout the 3.0/3.5 GHz
+pair ran out of trim at every corner: docs/failures.md). No band law is left in the DAC: the step a channel needs is a fraction of I_r
 that goes with the channel's ratio and beta, not with the band.
 
 beta = d ln f / d ln I_sum was measured first (`make beta`, tilehop/beta.py; its table is docs/beta.md, generated):

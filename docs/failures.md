@@ -685,3 +685,12 @@ at fast the bands sit higher, so the channel plan's lowest channel lies below ba
 margin; at typ and slow it lies in bands 1 and 5. Not mended: the ring's lowest band lower at fast (the band
 capacitors' steps, a ring change that moves every row) or a band-search acceptance that reads the control voltage's
 distance to the window's ends rather than a count at its centre. Listed (signoff/pending, hop_settle_all).
+
+### A loaded sign-off failed a sound run on the wall clock
+What failed: the CI run of commit 412436f (2026-12-22 16:38 UTC, 8 cores, stopped at 17:55): bench loop at slow
+failed with "ngspice ran past 3600 s" in its frequency-step run, a settling-form run that takes about 28 CPU-minutes
+on this machine. Cause: the per-run limit was on the wall clock; with about 22 runs queued on 8 cores (load average
+20 to 23 for an hour) and the machine about 2.2 to 2.7 times slower than in the CI run of commit 03b2db8 (bench bias
+at typ 4.5 CPU-minutes against 2.0, bench blocks at typ 84 against 30), a sound run waited past it. Fix: the
+backstop is the run's own CPU time (RLIMIT_CPU in the child, four hours; tilehop/spice.py), which the machine's load
+does not move; a run past it is killed and fails (tests/test_cpu.py).

@@ -58,3 +58,12 @@ from the CI run of commit 03b2db8 (clean clone, 2026-12-22 05:43 to 06:28 UTC, s
 | L8 the bias cell's mismatch sets the gain, the charge pump's current and the ring's range | a new bias cell (tilehop/gen_bias.py): a Vgs-over-R core resting on the Vgs of 32 rvt units (about 0.30 V) and a constant-gm core of 32 + 32 units (78 mV), summed in pairs of units at every output; every mirror and output unit a separate 1-fin slvt device over its own 150 mV resistor; resistor start-ups; no ibp output (the DAC no longer takes one) | rows bias_spread, bias_worst and bias_temp (bench bias: the cell alone, seeds 1 to 8, 15 mV on every device, and -40 to 125 C at each process); start-up at the corners and crossings (bench bias by hand) | sigma 2.98 / 2.74 / 3.09 %, worst seed 4.92 / 4.64 / 5.10 %, ib over temperature 0.76 / 1.00 / 0.69 % (typ / slow / fast; limits 4, 10, 4 %); no seed without an operating point; the model's crossover and phase margin with the charge pump's current moved by the worst seed's ibn deviation (3.8 / 3.4 / 4.1 %; a bound, since the charge pump's current moved only 59.1 to 60.3 uA over the crossings where ibn moved 8.6 to 11.9 uA): fc 10.7 to 11.5 / 10.2 to 10.8 / 10.8 to 11.6 MHz, phase margin 61.9 / 61.2 to 61.5 / 60.4 to 60.9 deg (model at the parameters of make params, by hand, 2026-12-22) |
 | L9 the ring's summing and starving mirrors are single devices | the ring's V2I (twelve units), fixed current (twelve units on an ib diode of two) and DAC diode (eight units, four copying into vbp) made of separate degenerated units; the DAC multiplies the ring's own current, so the vbp diode and the rail source (single devices, whose ratio scales all of I_sum) no longer enter the hop's gain | gain_error over 8 seeds with the bias cell, DAC and ring all drawn (bench blocks, mismatch loop); the spread before trim printed beside it | gain_error 0.96 / 0.97 / 1.00 % after trim (limit 3 %); before trim 41.9 / 31.5 / 51.2 % worst (typ seeds -12.9 to +41.9 %, trims 12 to 43), within the trim's 0.52 to 1.44 of mid |
 | L11 the DAC's and V2I's temperature slopes do not match the ring | ib flat over temperature (L8); the DAC's reference the ring's copy of I_r (ir = I_r / 12), so the step is a fraction of the ring's own current; beta measured first (docs/beta.md: 0.55 to 0.78 over bands, corners and temperature) and the DAC's ratio sized on it (docs/blocks.md) | warm_vctrl and warm_gain (bench warmtile); the hop's gain at mid trim over corners and temperature (ld_freq deck by hand) | warm_vctrl +53.8 / +47.6 / +77.2 mV (met); warm_gain 8.7 / 7.4 / 7.8 % (missed, limit 3 %; 117 to 133 % before); at a fixed vctrl the gain holds within 1.5 % from -40 to 125 C at each process (0.97 to 1.13 at mid trim over every corner and temperature, by hand), and what is left is the lock's move in vctrl with temperature (about 60 to 90 mV) against the gain's 7 % per 100 mV (pending) |
+
+## Review of the loop at every corner: every channel pair (L13)
+
+The hop judged at every adjacent pair of the channel plan rather than at 4.5/5.0 GHz alone.
+
+| finding | what was done | test | figure (run) |
+|---|---|---|---|
+| L13 hops are judged on one channel pair | the model's parameters carry every band's ring (bench blocks adds each band's window centre to the range rows' runs at its ends; the DAC's current at any control voltage from its reference's measured I_r(v), no band entering it); band search and calibration emulated on the model as the logic runs them, for each pair; the upper channel's DAC code made to go as 1 / P (3 in the pairs from 3.0 and 3.5 GHz, 2 from 4.0 GHz on), since with code 2 the 3.0/3.5 GHz pair ran out of trim at every corner; band search fails a band on its lower channel's count alone | row hop_settle_all (bench blocks, model, every pair both ways; a pair that band search or calibration fails counts as 1000 ns); logic case every_channel_up_and_down (cocotb, typ: a restart at each pair up through the plan and back, two hops each with background trim running, the gain error checked over the whole sequence) | hop_settle_all 94.1 ns at typ (signoff sim of bench blocks at typ, 2026-12-22 15:46, commit 56dd28e's code: the 3.5/4.0 GHz pair down; pairs 3.0 to 5.5 GHz in bands 1, 4, 7, 8, 10, 11 at trims 30, 21, 39, 30, 24, 19, worse direction 77.6, 94.1, 37.2, 34.9, 34.4, 75.4 ns); slow 97.5 ns and fast missed (the 3.0/3.5 GHz pair fails band search: band 0 counts 78.7 of 64 at the window centre; the other pairs 33.6 to 91.1 ns) on make params' parameters by hand (model, same code); not from a CI run (see the README). The spread of the pairs' times is the calibration's last step: pairs left 1.4 to 1.5 % off in gain (the ±2-code check's tie rule keeps the trim on the far side of zero) overshoot past 200 ppm about 60 ns after the hop and settle in 75 to 97 ns; those within 0.7 % settle in 33 to 37 ns (the model's hops of the 3.5/4.0, 4.5/5.0 and 5.5/6.0 GHz pairs at typ, plotted by hand). Logic case every_channel_up_and_down (logic bench by hand, 2026-12-22): READY at every pair up and back down, trims 18 to 39, worst gain error 1.27 % over 55 checks, every hop within 4 ppm 50 cycles after it |
+
