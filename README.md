@@ -67,6 +67,7 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.10; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
 | hop_settle | ≤ 200 ns | 34.9 / 37.4 / 35.1 | 34.7 / 37.3 / 35.4 | model, parameters from the corner's block benches | met |
 | hop_settle_stretch | ≤ 100 ns at typ | 34.9 |  | model | met (stretch) |
+| hop_settle_all (project, review L13) | ≤ 200 ns | 94.1 / 97.5 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration; typ from `signoff sim` of bench blocks (2026-12-22 15:46), slow and fast on make params' parameters by hand, not from a CI run | missed at fast (pending) |
 | lock_typ, lock | ≤ 20 ppm | 0.552 / 5.84 / 0.215 |  | settling form, 480 ns | met |
 | lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz | met |
 | transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / not run / not run | transistors, whole loop started in lock; doubled wire: typ in the sign-off (slow and fast: make wire2-transistor, not rerun on the current-fed ring) | met |
@@ -80,7 +81,7 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
 | warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
 | warm_gain (review S2) | ≤ 3 % | 8.71 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 3 of 17 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: three cases written for the first DAC (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22, commit 56dd28e's logic) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
@@ -101,13 +102,18 @@ over bands, corners and temperature (docs/beta.md, `make beta`). The supply-nois
 `make supply-budget` at commit 8145337, before the multiplying DAC and the bias cell of units; not rerun since)
 gave 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 / 4.8 ps
 at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal). The
-corner crossings (docs/crossings.md, `make crossings`, rerun on these cells on 2026-12-22, outside CI) pass
-everything but four checks: range_low with the bias cell's ib at fast, 125 C and 0.665 V (3.16 GHz), the same at slow
+corner crossings (docs/crossings.md, `make crossings`, rerun on these cells on 2026-12-22, outside CI; the loop's
+crossover and phase margin at each case 9.05 to 12.6 MHz and 58.5 to 61.9 deg, model) pass everything but four
+checks: range_low with the bias cell's ib at fast, 125 C and 0.665 V (3.16 GHz), the same at slow
 and cold (no figure: the deck cannot read band 0's bottom), the filter's preset at slow and cold (5.6 mV against a
 working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
 crossing-lf-preset, crossing-divider).
 
-The whole CI took 44 min 55 s and 292 CPU-minutes on 8 cores in the CI run of commit 03b2db8 (benches 274
+The CI run of commit 412436f (2026-12-22 16:38 UTC) was stopped at 17:55, after bench loop at slow had failed
+on the old wall-clock limit of a run (docs/failures.md); the machine then ran about 2.2 to 2.7 times slower than in
+the run of 03b2db8 (bench bias at typ 4.5 CPU-minutes against 2.0, bench blocks at typ 84 against 30, each by
+`signoff sim` that afternoon) with about 22 runs on its 8 cores. The CI run of commit 3305b8e, with the run's limit
+on its own CPU time, was started at 17:57 UTC; its result is not in this tree (docs/loop.md). The whole CI took 44 min 55 s and 292 CPU-minutes on 8 cores in the CI run of commit 03b2db8 (benches 274
 CPU-minutes over 980 runs, faults 18): the bias cell of units (233 devices, against 34) and the ring's unit mirrors
 (105 devices, against 47) are in every loop deck, and the warm-tile bench now measures both directions at every
 corner. Earlier: 29 min 25 s and 221 CPU-minutes (commit f6c8da2, the current-fed ring with the first DAC and bias

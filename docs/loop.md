@@ -513,6 +513,24 @@ measures at the other temperature end, where it stopped before); bias, a new ben
 minutes and 400 CPU-minutes of the sign-off's targets on 8 cores; on two cores the CPU alone is about 146 minutes,
 over CI's 120 (sign-off-time stays pending).
 
+### The CI runs of 2026-12-22, afternoon (commits 412436f and 3305b8e)
+
+The code of these runs adds to that of 03b2db8 every band's ring in bench blocks' model (the window centre of each
+band; its ends are the range rows' runs) and row hop_settle_all, and logic case every_channel_up_and_down (about 4
+minutes of one core on this machine). The machine's speed had moved: `signoff sim` of bench bias at typ took 4.5
+CPU-minutes (2.0 in the CI run of 03b2db8), the logic bench 7.2 (1.9), and bench blocks at typ 84.4 CPU-minutes and
+49 min of wall time alone on the machine (30.1 and 38.7 in that CI run beside the other benches): the mismatch loop's
+serial seeds 40 CPU-minutes (ring runs 17.0, lock 8.6, DAC 7.5, band search 6.9), the supply ripple 15.9, the model's
+ring runs 5.4 over 40 runs (`make cpu-table` on its folder).
+
+The CI run of commit 412436f, as CI runs it (clean clone, empty HOME, CI=true), started 16:38:32 UTC: 501 pytest
+cases passed, the lock check passed; with about 22 runs on 8 cores (load average 20 to 23) bench loop at slow failed
+at about 75 minutes in, its frequency-step run killed by the wall-clock limit of 3,600 s, and the run was stopped at
+17:55. At that point the mismatch loops of bench blocks were at seed 1 to 2 of 8 at every corner, each of their runs
+taking up to 20 minutes of wall time (1,163 s for one ring run at fast). The limit is now the run's own CPU time
+(docs/failures.md). The CI run of commit 3305b8e started at 17:57:13 UTC; its end is after this record was written,
+and its result is not in this tree.
+
 ### The final CI run of the session (commit 666d873)
 
 As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time` around it),
