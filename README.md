@@ -81,7 +81,7 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
 | warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
 | warm_gain (review S2) | ≤ 3 % | 8.71 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22, commit 56dd28e's logic) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22: the 17 earlier cases on the band-search change of c5b9ebb, the new case every_channel_up_and_down on 56dd28e) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
