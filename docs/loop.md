@@ -529,7 +529,16 @@ at about 75 minutes in, its frequency-step run killed by the wall-clock limit of
 17:55. At that point the mismatch loops of bench blocks were at seed 1 to 2 of 8 at every corner, each of their runs
 taking up to 20 minutes of wall time (1,163 s for one ring run at fast). The limit is now the run's own CPU time
 (docs/failures.md). The CI run of commit 3305b8e started at 17:57:13 UTC; its end is after this record was written,
-and its result is not in this tree.
+and its result is not in this tree. What it had given at 19:18 UTC (81 minutes in, read from its run folders): 501
+pytest cases passed; the lock check passed; bench loop done at every corner with the figures of the CI run of
+03b2db8 (lock 0.552 / 5.84 / 0.215 ppm, transistor count error 0 / 0 / 0, correction 105.6 / 89.8 / 112.0 %,
+model_phase_step 1.41 / 7.81 / 1.85 %, model_freq_step 0.58 / 2.30 / 2.78 %, spur -53.4 / -50.8 dBc at typ / slow,
+power 5.52 mW at typ); the frequency-step runs took 3,587 s of wall time at fast and passed the slow one's 3,600 s
+that failed the run before; bench wire2 done at typ and slow (transistor count error 0 and correction 105.5 % at typ,
+supply jitter 5.01 / 5.73 ps); bench divider 5 % at typ and slow in both views; bench flow's area against its record
+0 %; the logic bench's first 15 cases as by hand (13 pass, warm_tile_relock and cool_tile_relock fail, the listed
+misses; cal_fail_gain_high passes), its last three still running; bench blocks at every corner in its mismatch loop
+(seed 2 to 3 of 8), so hop_settle_all had no figure from it yet.
 
 ### The final CI run of the session (commit 666d873)
 
