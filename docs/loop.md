@@ -538,7 +538,7 @@ that failed the run before; bench wire2 done at typ and slow (transistor count e
 supply jitter 5.01 / 5.73 ps); bench divider 5 % at typ and slow in both views; bench flow's area against its record
 0 %; the logic bench's first 15 cases as by hand (13 pass, warm_tile_relock and cool_tile_relock fail, the listed
 misses; cal_fail_gain_high passes), its last three still running; bench blocks at every corner in its mismatch loop
-(seed 2 to 3 of 8), so hop_settle_all had no figure from it yet.
+(seed 2 to 3 of 8), so hop_settle_all had no figure from it yet. At 19:34 UTC: bench bias done at every corner (bias_spread 2.98 / 2.74 / 3.09 %, bias_worst 4.92 / 4.64 / 5.10 %, bias_temp 0.76 / 1.00 / 0.69 %) and bench twopoint at typ and slow (0.730 / 0.226 %), as in the run of 03b2db8; no bench had failed; the mismatch loop at slow at seed 4 of 8.
 
 ### The final CI run of the session (commit 666d873)
 
