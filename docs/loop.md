@@ -538,7 +538,14 @@ that failed the run before; bench wire2 done at typ and slow (transistor count e
 supply jitter 5.01 / 5.73 ps); bench divider 5 % at typ and slow in both views; bench flow's area against its record
 0 %; the logic bench's first 15 cases as by hand (13 pass, warm_tile_relock and cool_tile_relock fail, the listed
 misses; cal_fail_gain_high passes), its last three still running; bench blocks at every corner in its mismatch loop
-(seed 2 to 3 of 8), so hop_settle_all had no figure from it yet. At 19:34 UTC: bench bias done at every corner (bias_spread 2.98 / 2.74 / 3.09 %, bias_worst 4.92 / 4.64 / 5.10 %, bias_temp 0.76 / 1.00 / 0.69 %) and bench twopoint at typ and slow (0.730 / 0.226 %), as in the run of 03b2db8; no bench had failed; the mismatch loop at slow at seed 4 of 8.
+(seed 2 to 3 of 8), so hop_settle_all had no figure from it yet. At 19:34 UTC: bench bias done at every corner (bias_spread 2.98 / 2.74 / 3.09 %, bias_worst 4.92 / 4.64 / 5.10 %, bias_temp 0.76 / 1.00 / 0.69 %) and bench twopoint at typ and slow (0.730 / 0.226 %), as in the run of 03b2db8; no bench had failed; the mismatch loop at slow at seed 4 of 8. It ended at 19:53:45 UTC: exit 2, SIGNOFF FAIL, 1 h 56 min 32 s of wall time and 838.9 CPU-minutes (user
+50,155 s, system 181 s; 719 % of a core on average) on 8 cores. Spec 28 of 43 items passed; every row of bench
+blocks (at every corner) and logic_reset had no value: the sign-off stopped bench blocks, which had not finished
+within its budget (`minutes = 90`, its patience tripling), and bench logic (budget 10 minutes) with it, so neither
+printed its figures nor wrote its CPU record (`make cpu-table` refuses the folder for that reason, so no per-bench
+table of this run). Faults 4 of 5 as before (locked_in_calibration listed), 49.3 CPU-minutes, 800 s. The benches'
+budgets were not raised: at this machine's speed the work itself is over CI's time (on 2 cores about 420 minutes of
+CPU alone against 120), and the cut is the sign-off's CPU (signoff/pending, sign-off-time).
 
 ### The final CI run of the session (commit 666d873)
 
