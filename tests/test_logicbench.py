@@ -59,3 +59,41 @@ def test_corners_of_cases():
     assert lb.corners_of(["cold_start_typ", "hops_fast"]) == ["typ", "fast"]
     assert lb.corners_of(["band_none_holds"]) == ["typ"]
     assert lb.corners_of(lb.case_names(lb.TESTS / "ctrl_cases.py")) == ["typ", "slow", "fast"]
+
+
+def test_cases_fall_into_their_groups_in_written_order():
+    names = ["cold_start_typ", "warm_tile_holds", "hops_typ", "every_channel_up_and_down", "warm_tile_relock"]
+    assert lb.groups_of(names) == [["every_channel_up_and_down"], ["warm_tile_holds", "warm_tile_relock"],
+                                   ["cold_start_typ", "hops_typ"]]
+    assert lb.groups_of(["hops_typ"]) == [["hops_typ"]]
+    assert lb.groups_of(["every_channel_up_and_down"]) == [["every_channel_up_and_down"]]
+
+
+def test_cases_run_side_by_side_and_their_results_come_back_in_written_order(tmp_path, monkeypatch):
+    """run_cases: each group its own run (stand-in), the results in the order written whatever order they ran in;
+    a group whose run cannot give results stops the bench."""
+    import threading
+    ran = []
+    lock = threading.Lock()
+
+    def fake_group(folder, names, label):
+        with lock:
+            ran.append(tuple(names))
+        return [(f"ctrl_cases.{n}", n != "hops_typ") for n in reversed(names)]
+
+    monkeypatch.setattr(lb, "run_group", fake_group)
+    monkeypatch.setattr(lb, "need", lambda tool: None)
+    names = ["cold_start_typ", "hops_typ", "warm_tile_relock", "every_channel_up_and_down"]
+    out = lb.run_cases(tmp_path, names)
+    assert [n for n, _ in out] == [f"ctrl_cases.{n}" for n in names]
+    assert dict(out)["ctrl_cases.hops_typ"] is False and dict(out)["ctrl_cases.cold_start_typ"] is True
+    assert sorted(ran) == sorted([("every_channel_up_and_down",), ("warm_tile_relock",),
+                                  ("cold_start_typ", "hops_typ")])
+
+    def broken(folder, names, label):
+        raise lb.BenchError(f"the cocotb run of {label} stopped")
+
+    monkeypatch.setattr(lb, "run_group", broken)
+    import pytest
+    with pytest.raises(lb.BenchError):
+        lb.run_cases(tmp_path, names)

@@ -71,3 +71,54 @@ def test_a_corner_in_another_view_shares_conditions_and_memo(tmp_path):
                                                                   WIRE2, 10)
     assert v.memo is c.memo and v.log is not c.log
     assert c.in_view(WIRE2).folder == tmp_path and c.view == {}
+
+
+def test_a_part_runs_its_own_number_of_runs_at_a_time(tmp_path):
+    """(name, function, nice, jobs): the mismatch loop's seeds side by side inside its part; other parts keep
+    jobs_each, and a part given with a priority alone keeps it."""
+    c = Corner("typ", tmp_path, 2, nice=10)
+    seen = {}
+
+    def note(s):
+        seen[s.folder.name] = (s.nice, s.jobs)
+        return {}
+
+    loop.side_by_side(c, [("mismatch loop", note, 0, 4), ("supply ripple", note, 5), ("rest", note)], jobs_each=1)
+    assert seen == {"mismatch_loop": (0, 4), "supply_ripple": (5, 1), "rest": (10, 1)}
+
+
+def test_bench_blocks_leaves_the_doubled_wire_model_out_where_asked(tmp_path, monkeypatch):
+    """loop.blocks(c, wire2_model=False): every part but the model in the doubled-wire view; with True, that part
+    too; the mismatch loop at the loop bench's priority with MISMATCH_JOBS seeds at a time."""
+    seen = {}
+
+    def fake_side_by_side(c, parts, jobs_each=1):
+        seen["parts"] = [p[0] for p in parts]
+        seen["mismatch"] = [p[2:] for p in parts if p[0] == "mismatch loop"][0]
+        return {}
+
+    monkeypatch.setattr(loop, "side_by_side", fake_side_by_side)
+    c = Corner("slow", tmp_path, 4)
+    loop.blocks(c, wire2_model=False)
+    assert "model wire2" not in seen["parts"] and "model" in seen["parts"] and "mismatch loop" in seen["parts"]
+    assert seen["mismatch"] == (0, loop.MISMATCH_JOBS)
+    loop.blocks(c, wire2_model=True)
+    assert "model wire2" in seen["parts"]
+
+
+def test_corner_sweeps_run_everywhere_by_hand_and_at_the_sweep_corners_under_the_sign_off():
+    from tilehop import bench
+    assert bench.SWEEP_CORNERS == ("typ",)
+    assert bench.sweep_here("typ", True) and bench.sweep_here("slow", False) and bench.sweep_here("fast", False)
+    assert not bench.sweep_here("slow", True) and not bench.sweep_here("fast", True)
+
+
+def test_a_skipped_sweep_prints_no_figure_and_writes_its_cpu_record(tmp_path, capsys):
+    import json
+    from tilehop import bench, cpu
+    c = Corner("fast", tmp_path, 1)
+    assert bench.skipped_sweep(c, "warmtile") == 0
+    out = capsys.readouterr().out
+    assert out.startswith("# warmtile at fast: a corner sweep") and "make warmtile-corners" in out
+    assert not [line for line in out.splitlines() if " = " in line and not line.startswith("#")]
+    assert json.loads((tmp_path / cpu.BENCH_FILE).read_text())["wall_s"] == 0.0

@@ -55,18 +55,48 @@ def finish(c, compute):
     return 0
 
 
-def command(doc, name, figures):
+def command(doc, name, figures, sweep=False):
     """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
     $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at the lower
-    priority (BACKGROUND_NICE), and prints as finish() does. Returns the exit code."""
+    priority (BACKGROUND_NICE), and prints as finish() does. Returns the exit code. figures may take a second
+    argument, the sign-off's scope (--sign-off: see SWEEP_CORNERS); sweep=True makes the whole bench a corner sweep,
+    which under --sign-off runs at SWEEP_CORNERS alone and elsewhere prints only a comment line saying so."""
     parser = argparse.ArgumentParser(description=doc.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
     parser.add_argument("--out", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
+    parser.add_argument("--sign-off", action="store_true",
+                        help=f"the sign-off's scope: corner sweeps at {', '.join(SWEEP_CORNERS)} alone")
     args = parser.parse_args()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3")), nice=BACKGROUND_NICE)
+    if sweep and not sweep_here(c.name, args.sign_off):
+        return skipped_sweep(c, name)
+    if args.sign_off:
+        return finish(c, lambda: figures(c, True))
     return finish(c, lambda: figures(c))
+
+
+# Corner sweeps: the doubled-wire view (bench wire2, the model in the view in bench blocks, the divider bench's view)
+# and bench warmtile sweep figures that the rows at every corner already hold, over a wire load and over the
+# temperature range. Under the sign-off (--sign-off) they run at these corners alone; at the others they are
+# `make wire2-corners` and `make warmtile-corners`, whose runs, failures too, are recorded with date and commit in
+# docs/corner-sweeps.md. The whole sign-off ran over CI's time with them at every corner (docs/loop.md).
+SWEEP_CORNERS = ("typ",)
+
+
+def sweep_here(corner, sign_off):
+    """Whether a corner sweep runs at this corner: always by hand or by make, at SWEEP_CORNERS under the sign-off."""
+    return (not sign_off) or corner in SWEEP_CORNERS
+
+
+def skipped_sweep(c, name):
+    """What a corner-sweep bench prints under the sign-off at a corner outside SWEEP_CORNERS: one comment line, no
+    figure (its rows are held at SWEEP_CORNERS in the sign-off), and its CPU record. Returns 0."""
+    cpu.write_bench(c.folder, 0.0)
+    print(f"# {name} at {c.name}: a corner sweep, run by the sign-off at {', '.join(SWEEP_CORNERS)} alone; at "
+          f"{c.name} it is `make {name}-corners` (docs/corner-sweeps.md)")
+    return 0
 
 
 def _spice_values(params):

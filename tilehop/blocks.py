@@ -4,10 +4,13 @@
     python3 -m tilehop.blocks --loop     bench loop: ring fit, settling run, hop run, transistor run
     python3 -m tilehop.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
     python3 -m tilehop.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
+    python3 -m tilehop.blocks --wire2-model    bench blocks' model in the doubled-wire view alone (make wire2-corners)
     python3 -m tilehop.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
     python3 -m tilehop.blocks --band-count    the band count on the transistor top (second review S1, outside CI)
 
-Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by
+--sign-off is the sign-off's scope: the doubled-wire view (bench wire2, and bench blocks' model in the view) is a
+corner sweep that the sign-off runs at tilehop.bench.SWEEP_CORNERS alone; at the other corners it is `make
+wire2-corners`, recorded with date and commit (docs/corner-sweeps.md). Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
 `name = number`; each run is said on stderr as it starts and ends; a simulation that fails ends the bench with a
 non-zero exit. Runs that do not depend on each other go side by side, each ngspice run on one thread, TILEHOP_JOBS
@@ -27,7 +30,7 @@ import sys
 from pathlib import Path
 
 from tilehop import loop, transistor
-from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish
+from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish, skipped_sweep, sweep_here
 
 
 def main():
@@ -37,6 +40,10 @@ def main():
     parser.add_argument("--wire2", action="store_true", help="bench wire2: the doubled-wire view")
     parser.add_argument("--wire2-transistor", action="store_true",
                         help="the doubled-wire view's transistor run alone (make wire2-transistor, outside CI)")
+    parser.add_argument("--wire2-model", action="store_true",
+                        help="bench blocks' model in the doubled-wire view alone (make wire2-corners)")
+    parser.add_argument("--sign-off", action="store_true",
+                        help="the sign-off's scope: the doubled-wire view at tilehop.bench.SWEEP_CORNERS alone")
     parser.add_argument("--band-count", action="store_true",
                         help="the band count on the transistor top (make band-count, outside CI)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
@@ -54,10 +61,14 @@ def main():
     if args.band_count:
         return finish(c, lambda: loop.band_count_bench(c))
     if args.wire2:
+        if not sweep_here(c.name, args.sign_off):
+            return skipped_sweep(c, "wire2")
         return finish(c, lambda: loop.wire2(c))
+    if args.wire2_model:
+        return finish(c, lambda: loop.wire2_model_rows(c))
     if args.loop_full:
         return finish(c, lambda: transistor.full(c))
-    return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c))
+    return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c, sweep_here(c.name, args.sign_off)))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ on Icarus.
     python3 -m tilehop.logicbench [--out FOLDER] [--case NAME ...] [--rtl FOLDER]
 
 Works in $SIGNOFF_DIR when set, else build/logic. Builds rtl/*.sv for cocotb (top tilehop_ctrl) and runs the cases
-of tests/logic/ctrl_cases.py against tilehop.model with tests/cases/model_params_<corner>.json; builds and runs the
+of tests/logic/ctrl_cases.py in groups side by side (CASE_GROUPS, each a cocotb run in cases/groupK), against tilehop.model with tests/cases/model_params_<corner>.json; builds and runs the
 reset test tests/logic/reset_tb.sv. Prints
 
     failures = N        cases failed, or written in ctrl_cases.py and absent from the results file
@@ -159,30 +159,66 @@ def model_files(corners=CORNERS):
     return paths
 
 
-def run_cases(folder, only=None):
-    need("iverilog")
-    need("vvp")
+# The cases run in groups side by side, each group one cocotb run in its own build and run folder: one Icarus
+# process for all 18 cases took past the bench's 10 minutes under the sign-off's load (a whole sign-off of
+# 2026-12-22), and a process a case took three times the CPU (each repeats the model's start; 21.7 against 7.2
+# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, the
+# four warm-tile cases (about 130 us of simulated time each) together, every other case in the last group.
+CASE_GROUPS = (("every_channel_up_and_down",),
+               ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds"))
+
+
+def groups_of(names):
+    """The written cases in their groups: CASE_GROUPS' members present in names, then every other case as one last
+    group, each group in the order written; empty groups left out."""
+    grouped = {n for g in CASE_GROUPS for n in g}
+    out = [[n for n in names if n in g] for g in CASE_GROUPS] + [[n for n in names if n not in grouped]]
+    return [g for g in out if g]
+
+
+def run_group(folder, names, label):
+    """One cocotb run of the cases names in folder/cases/label (its own build): [(case name, passed)] from its
+    results file, which must hold exactly those cases."""
     from cocotb_tools.runner import get_runner
 
-    sim = folder / "sim"
-    results = folder / "results.xml"
+    where = folder / "cases" / label
+    where.mkdir(parents=True, exist_ok=True)
+    results = where / "results.xml"
     if results.exists():
         results.unlink()
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources(), hdl_toplevel="tilehop_ctrl", build_dir=str(sim), timescale=("1ns", "1ps"),
-                     build_args=["-g2012"], always=True, log_file=str(folder / "cocotb_build.log"))
+        runner.build(sources=sources(), hdl_toplevel="tilehop_ctrl", build_dir=str(where / "sim"),
+                     timescale=("1ns", "1ps"), build_args=["-g2012"], always=True,
+                     log_file=str(where / "cocotb_build.log"))
     except (SystemExit, subprocess.CalledProcessError, OSError) as error:
-        raise BenchError(f"the logic does not compile for cocotb: {error}; see {folder / 'cocotb_build.log'}") \
+        raise BenchError(f"the logic does not compile for cocotb: {error}; see {where / 'cocotb_build.log'}") \
             from None
     try:
-        runner.test(test_module=CASES_MODULE, hdl_toplevel="tilehop_ctrl", build_dir=str(sim), test_dir=str(TESTS),
-                    results_xml=str(results), testcase=only or None, log_file=str(folder / "cocotb_run.log"),
-                    extra_env={"COCOTB_RANDOM_SEED": "1"})
+        runner.test(test_module=CASES_MODULE, hdl_toplevel="tilehop_ctrl", build_dir=str(where / "sim"),
+                    test_dir=str(TESTS), results_xml=str(results), testcase=list(names),
+                    log_file=str(where / "cocotb_run.log"), extra_env={"COCOTB_RANDOM_SEED": "1"})
     except (SystemExit, subprocess.CalledProcessError, OSError) as error:
         if not results.is_file():
-            raise BenchError(f"the cocotb run stopped: {error}; see {folder / 'cocotb_run.log'}") from None
-    return parse_results(results)
+            raise BenchError(f"the cocotb run of {label} stopped: {error}; see {where / 'cocotb_run.log'}") from None
+    found = parse_results(results)
+    if sorted(n.split(".")[-1] for n, _ in found) != sorted(names):
+        raise BenchError(f"the run of {label} ({', '.join(names)}) gave results of "
+                         f"{', '.join(n for n, _ in found) or 'no case'}")
+    return found
+
+
+def run_cases(folder, names):
+    """Every case of names, a cocotb run a group (groups_of), side by side: [(case name, passed)] in the order of
+    names."""
+    need("iverilog")
+    need("vvp")
+    from concurrent.futures import ThreadPoolExecutor
+    groups = groups_of(names)
+    with ThreadPoolExecutor(len(groups)) as pool:
+        done = list(pool.map(lambda g: run_group(folder, g[1], f"group{g[0]}"), enumerate(groups)))
+    found = {n.split(".")[-1]: (n, ok) for results in done for n, ok in results}
+    return [found[name] for name in names]
 
 
 def main(argv=None):
@@ -209,7 +245,7 @@ def _bench(args, folder, start):
             written = [c for c in written if c in args.case]
         paths = model_files(corners_of(written))
         unknowns, checks = run_reset(folder / "reset")
-        results = run_cases(folder, args.case)
+        results = run_cases(folder, written)
         failures, misses = tally(written, results)
     except BenchError as error:
         print(f"bench failed: {error}", file=sys.stderr)

@@ -115,10 +115,12 @@ def side_by_side(c, parts, jobs_each=1):
     ring themselves, each in its own folder; a run that another part has made or is making is taken from it:
     tilehop.bench.RunMemo). A part given as (name, function,
     nice) runs at that priority, else at c's. Returns their figures, merged in the order of parts; the runs each part
-    made are added to c.log."""
+    made are added to c.log. A part given as (name, function, nice, jobs) runs that many runs at a time inside it."""
     def one(named):
-        name, run, nice = (*named, c.nice)[:3]
-        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs_each, where=c.where, view=c.view, nice=nice,
+        name, run = named[:2]
+        nice = named[2] if len(named) > 2 else c.nice
+        jobs = named[3] if len(named) > 3 else jobs_each
+        s = Corner(c.name, c.folder / name.replace(" ", "_"), jobs, where=c.where, view=c.view, nice=nice,
                    memo=c.memo)
         found = part(c, name, lambda: run(s))()
         c.log.extend(s.log)
@@ -151,7 +153,11 @@ def ring_rows(c):
     return range_figures(ring_range(c))
 
 
-def blocks(c):
+# Seeds of the mismatch loop run at a time in bench blocks: eight seeds in two rounds.
+MISMATCH_JOBS = 4
+
+
+def blocks(c, wire2_model=True):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
     (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj); the area estimate
@@ -159,12 +165,17 @@ def blocks(c):
     Side by side, the longest first; the supply ripple's part at the frequency-step run's priority
     (tilehop.bench.SHORT_LOOP_NICE), since its ripple run (about 11 minutes of one core) left to the lowest
     priority was the sign-off's last run in a whole sign-off of 2026-12-21 (docs/loop.md). The divider's margin (R6)
-    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it."""
-    return side_by_side(c, [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE),
-                            ("model", modelbench.blocks_rows), ("mismatch loop", mismatch.gain_error),
-                            ("model wire2", wire2_model_rows),
-                            ("random jitter", rj.figures), ("range", ring_rows), ("pre hold", pre_hold),
-                            ("dac step", dac_step), ("area", area_rows)])
+    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. wire2_model: whether the model
+    in the doubled-wire view runs (the sign-off runs it at tilehop.bench.SWEEP_CORNERS alone). The mismatch loop, the
+    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at the loop bench's
+    priority, MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after the
+    bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md)."""
+    parts = [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE),
+             ("mismatch loop", mismatch.gain_error, 0, MISMATCH_JOBS), ("model", modelbench.blocks_rows)]
+    if wire2_model:
+        parts.append(("model wire2", wire2_model_rows))
+    return side_by_side(c, parts + [("random jitter", rj.figures), ("range", ring_rows), ("pre hold", pre_hold),
+                                    ("dac step", dac_step), ("area", area_rows)])
 
 
 def wire2_model_rows(c):

@@ -233,7 +233,9 @@ RING_TMAX = 2e-12          # 100 steps a cycle at 5 GHz
 RING_PLATEAUS = 8
 RING_RUNS = 3
 SLOW_GUESS = 3.0e9         # Hz: where the band search could not measure the ring (fewer than 3 edges in 0.56 ns)
-KI_GUESS = 8e12            # Hz/A: the ring's gain per ampere near the pair at typ (design review, finding L2)
+KI_GUESS = 5.5e12          # Hz/A: the ring's gain per ampere near the pair; measured 4.5 to 7.3 GHz/mA over the seeds
+                           # and corners (bench blocks, 2026-12-22). At 8 GHz/mA, the first ring's guess, the first
+                           # run stopped short of the hops at trim 63 and every seed at typ and fast needed a second
 SEARCH_SETTLE = 0.6e-9     # band search: start-up, then one plateau measured from 30 % on
 SEARCH_PLATEAU = 1.2e-9     # 0.84 ns measured: three edges at 3.6 GHz and above, whatever the start-up's phase (0.8 ns
                             # held two edges of a 4.85 GHz ring of the current-fed kind and misplaced the band)
