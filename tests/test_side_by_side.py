@@ -89,7 +89,7 @@ def test_a_part_runs_its_own_number_of_runs_at_a_time(tmp_path):
 
 def test_bench_blocks_leaves_the_doubled_wire_model_out_where_asked(tmp_path, monkeypatch):
     """loop.blocks(c, wire2_model=False): every part but the model in the doubled-wire view; with True, that part
-    too; the mismatch loop at the loop bench's priority with MISMATCH_JOBS seeds at a time."""
+    too; the mismatch loop at the frequency-step run's priority with MISMATCH_JOBS seeds at a time."""
     seen = {}
 
     def fake_side_by_side(c, parts, jobs_each=1):
@@ -101,7 +101,7 @@ def test_bench_blocks_leaves_the_doubled_wire_model_out_where_asked(tmp_path, mo
     c = Corner("slow", tmp_path, 4)
     loop.blocks(c, wire2_model=False)
     assert "model wire2" not in seen["parts"] and "model" in seen["parts"] and "mismatch loop" in seen["parts"]
-    assert seen["mismatch"] == (0, loop.MISMATCH_JOBS)
+    assert seen["mismatch"] == (loop.SHORT_LOOP_NICE, loop.MISMATCH_JOBS)
     loop.blocks(c, wire2_model=True)
     assert "model wire2" in seen["parts"]
 

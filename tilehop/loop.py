@@ -167,11 +167,13 @@ def blocks(c, wire2_model=True):
     priority was the sign-off's last run in a whole sign-off of 2026-12-21 (docs/loop.md). The divider's margin (R6)
     is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. wire2_model: whether the model
     in the doubled-wire view runs (the sign-off runs it at tilehop.bench.SWEEP_CORNERS alone). The mismatch loop, the
-    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at the loop bench's
-    priority, MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after the
-    bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md)."""
+    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at the frequency-step
+    run's priority, MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after
+    the bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md). The loop bench's chains keep the cores
+    first: theirs are the sign-off's longest serial paths."""
     parts = [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE),
-             ("mismatch loop", mismatch.gain_error, 0, MISMATCH_JOBS), ("model", modelbench.blocks_rows)]
+             ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, MISMATCH_JOBS),
+             ("model", modelbench.blocks_rows)]
     if wire2_model:
         parts.append(("model wire2", wire2_model_rows))
     return side_by_side(c, parts + [("random jitter", rj.figures), ("range", ring_rows), ("pre hold", pre_hold),
