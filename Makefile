@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-corners warmtile-corners wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-corners warmtile-corners twopoint-corners wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -50,7 +50,8 @@ wire2-transistor:
 	  --out build/wire2-transistor/$$c || status=1; done; exit $$status
 
 # Corner sweeps outside CI (tilehop.bench.SWEEP_CORNERS: the sign-off runs them at typ alone): the doubled-wire view
-# (bench wire2, bench blocks' model in the view, bench divider's two views) and bench warmtile at slow and fast. Each
+# (bench wire2, bench blocks' model in the view, bench divider's two views), bench warmtile and bench twopoint at slow
+# and fast. Each
 # run's figures, failures too, are appended to docs/corner-sweeps.md with date and commit; the outputs stay in
 # build/corners/.
 SWEEP_OUT ?= slow fast
@@ -67,6 +68,13 @@ wire2-corners:
 	    -- $(PY) -m tilehop.blocks --wire2-model --corner $$c --out build/corners/wire2-model-$$c || status=1; \
 	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(DIVIDER_KEEP) --out build/corners/divider-$$c.out \
 	    -- $(PY) -m tilehop.divider --corner $$c --out build/corners/divider-$$c || status=1; \
+	done; exit $$status
+
+TWOPOINT_KEEP := err_pct,trim,band
+twopoint-corners:
+	status=0; for c in $(SWEEP_OUT); do \
+	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(TWOPOINT_KEEP) --out build/corners/twopoint-$$c.out \
+	    -- $(PY) -m tilehop.twopoint --corner $$c --out build/corners/twopoint-$$c || status=1; \
 	done; exit $$status
 
 warmtile-corners:

@@ -89,19 +89,21 @@ def test_a_part_runs_its_own_number_of_runs_at_a_time(tmp_path):
 
 def test_bench_blocks_leaves_the_doubled_wire_model_out_where_asked(tmp_path, monkeypatch):
     """loop.blocks(c, wire2_model=False): every part but the model in the doubled-wire view; with True, that part
-    too; the mismatch loop at the frequency-step run's priority with MISMATCH_JOBS seeds at a time."""
+    too; the mismatch loop at nice 5 (SHORT_LOOP_NICE) with MISMATCH_JOBS seeds at a time, the supply ripple at the
+    normal priority."""
     seen = {}
 
     def fake_side_by_side(c, parts, jobs_each=1):
         seen["parts"] = [p[0] for p in parts]
         seen["mismatch"] = [p[2:] for p in parts if p[0] == "mismatch loop"][0]
+        seen["supply"] = [p[2:] for p in parts if p[0] == "supply ripple"][0]
         return {}
 
     monkeypatch.setattr(loop, "side_by_side", fake_side_by_side)
     c = Corner("slow", tmp_path, 4)
     loop.blocks(c, wire2_model=False)
     assert "model wire2" not in seen["parts"] and "model" in seen["parts"] and "mismatch loop" in seen["parts"]
-    assert seen["mismatch"] == (loop.SHORT_LOOP_NICE, loop.MISMATCH_JOBS)
+    assert seen["mismatch"] == (loop.SHORT_LOOP_NICE, loop.MISMATCH_JOBS) and seen["supply"] == (0,)
     loop.blocks(c, wire2_model=True)
     assert "model wire2" in seen["parts"]
 

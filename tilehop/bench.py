@@ -117,8 +117,10 @@ WIRE2 = {"wire_rp": 0.30e-15}
 # chain) and set the sign-off's length; the other benches are many short runs that can wait. Their runs go at this
 # lower priority (nice(1)), so that the chains take the cores first and the short runs fill what the chains leave.
 BACKGROUND_NICE = 10
-# The loop bench's frequency-step run is shorter than its settling run and transistor chain (about 15 minutes of one
-# core against 25 and 30), so it goes between the two.
+# Between the two: bench blocks' mismatch loop (eight seeds, four at a time, each a short chain of runs). The loop
+# bench's frequency-step run and the supply-ripple runs (15 to 17 CPU-minutes each under load) went here until
+# 2026-12-22, when in a whole sign-off they were still running after 65 minutes on a fifth of a core each and set its
+# end; they now go with the chains at the normal priority.
 SHORT_LOOP_NICE = 5
 
 

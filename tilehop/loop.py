@@ -74,18 +74,17 @@ def bench(c):
     # (c) the transistor chain (see chain_start) goes first: it is the longest.
     figures["tr_start_guess_v"] = guess
     n, vc, t_fstep, t_stop = modelbench.freq_step_setup(fit)
-    short = c.at_priority(SHORT_LOOP_NICE)   # see tilehop.bench.SHORT_LOOP_NICE
     start = time.time()
 
     jobs = [part(c, "transistor run", lambda: transistor.transistor_stage(c, band, guess)),
             lambda: settle_run(c, "settle", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2, 1.5e-9,
                                settle_stop),
-            lambda: modelbench.freq_step_run(short, fit, band, vc, n, t_fstep, t_stop)]
+            lambda: modelbench.freq_step_run(c, fit, band, vc, n, t_fstep, t_stop)]
     # each on its own worker: the chain and the settling run are the sign-off's two longest paths (about 30 and 25
     # minutes of one core each); the frequency-step run behind the settling run on a shared worker set the loop
     # bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency step 730-784 s, under a
-    # load of 15 to 21 on 8 cores). The frequency-step run goes at a lower priority than the two long paths, the
-    # block benches' runs lower still (tilehop.bench).
+    # load of 15 to 21 on 8 cores). All three at the normal priority, the block benches' short runs lower
+    # (tilehop.bench: at a lower priority the frequency-step run set the loop bench's end in a sign-off of 2026-12-22).
     tr, settle, fstep = c.each(lambda run: run(), jobs, jobs=len(jobs))
     figures["loop_runs_s"] = time.time() - start
 
@@ -162,16 +161,16 @@ def blocks(c, wire2_model=True):
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
     (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj); the area estimate
     (tilehop.area, with the routed logic's recorded area); the model in the doubled-wire view (wire2_model_rows).
-    Side by side, the longest first; the supply ripple's part at the frequency-step run's priority
-    (tilehop.bench.SHORT_LOOP_NICE), since its ripple run (about 11 minutes of one core) left to the lowest
-    priority was the sign-off's last run in a whole sign-off of 2026-12-21 (docs/loop.md). The divider's margin (R6)
+    Side by side, the longest first; the supply ripple's part at the normal priority, with the loop bench's chains:
+    its ripple run (15 CPU-minutes under load) left to the lowest priority was the sign-off's last run in a whole
+    sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22 (docs/loop.md). The divider's margin (R6)
     is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. wire2_model: whether the model
     in the doubled-wire view runs (the sign-off runs it at tilehop.bench.SWEEP_CORNERS alone). The mismatch loop, the
-    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at the frequency-step
-    run's priority, MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after
+    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at nice 5
+    (tilehop.bench.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after
     the bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md). The loop bench's chains keep the cores
     first: theirs are the sign-off's longest serial paths."""
-    parts = [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE),
+    parts = [("supply ripple", supply.supply_jitter, 0),
              ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, MISMATCH_JOBS),
              ("model", modelbench.blocks_rows)]
     if wire2_model:
@@ -215,7 +214,7 @@ def wire2(c, transistor_run=None):
     view is a part of bench blocks (wire2_model_rows)."""
     if transistor_run is None:
         transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
-    parts = [("supply ripple", supply.supply_jitter, SHORT_LOOP_NICE), ("range", ring_rows)]
+    parts = [("supply ripple", supply.supply_jitter, 0), ("range", ring_rows)]
     if not transistor_run:
         return side_by_side(c, parts)
     # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others; the chain is

@@ -35,6 +35,9 @@ BAND_MARGIN = 8                        # band search's MARGIN register at its de
 NOT_SETTLED_NS = 1000.0                # hop_settle_all's figure for a pair with no hop: the model run's length
 DAC_TRIMS = [0, 16, 32, 48, 63]        # trims measured before calibration; the trims it visits are added
 FSTEP = 0.005                          # the reference frequency step of the freq-step run, share of fref
+FSTEP_AFTER = 150e-9                   # the freq-step run's length after the step: the loop (fc 9 to 13 MHz) has
+                                       # settled within about 100 ns; 200 ns until 2026-12-22, cut for the sign-off's
+                                       # time (the settled tail only lowered the RMS difference the row reads)
 
 
 class ModelError(RuntimeError):
@@ -529,11 +532,11 @@ def freq_step_compare(p, band, w, vdd, vc, n, t_fstep):
 def freq_step_setup(fit):
     """The frequency-step run's start: N 22 (5.5 GHz) at code 0, vctrl at the fit's lock voltage; the step
     12.25 reference cycles after the first edge (mid-way through the high half, away from both edges: a step on a
-    falling edge stopped the run at fast); 200 ns after it."""
+    falling edge stopped the run at fast); FSTEP_AFTER after it."""
     n = 22
     vc = vctrl_for(fit, n * FREF)
     t_fstep = 2e-9 + 12.25 / FREF
-    return n, vc, t_fstep, t_fstep + 200e-9
+    return n, vc, t_fstep, t_fstep + FSTEP_AFTER
 
 
 def loop_rows(c, figures, settle, fit, band, w=None):

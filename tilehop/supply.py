@@ -16,7 +16,9 @@ RIPPLE = 5e-3          # ripple, peak
 T_START = 3e-9         # start-up left out of every measurement: the ring, started from its operating point with a kick,
                        # runs steadily after about 1 ns (the first loop's deck used the edges after 2 ns)
 PERIODS = 3            # ripple periods measured after the start-up
-STEPS_JITTER = 200     # time steps a cycle where jitter is measured (kit notes)
+STEPS_JITTER = 100     # time steps a cycle in the ripple run: the TIE of 5 mV of ripple read 5.128 ps at typ against
+                       # 5.031 ps at the kit notes' 200 (the same deck by hand, 2026-12-22: 1.9 % higher, the supply
+                       # gain within 0.5 %) for about half the run's CPU, which set bench blocks' end in the sign-off
 STEPS_FREQ = 50        # time steps a cycle where frequency is measured (kit notes)
 SOLVE_TOL = 1e-3       # the solved control voltage puts the deck's ring within 0.1 % of 6 GHz
 RUN_TOL = 5e-3         # the ripple run's mean frequency must sit within 0.5 % of 6 GHz

@@ -694,3 +694,24 @@ on this machine. Cause: the per-run limit was on the wall clock; with about 22 r
 at typ 4.5 CPU-minutes against 2.0, bench blocks at typ 84 against 30), a sound run waited past it. Fix: the
 backstop is the run's own CPU time (RLIMIT_CPU in the child, four hours; tilehop/spice.py), which the machine's load
 does not move; a run past it is killed and fails (tests/test_cpu.py).
+
+### The sign-off ran past its budgets on a loaded, slower machine
+What failed: the CI run of commit 3305b8e (2026-12-22 17:57 to 19:53 UTC, 8 cores): 1 h 56 min, 839 CPU-minutes,
+SIGNOFF FAIL: bench blocks had not ended after its 90 minutes at any corner and bench logic after its 10, so their
+rows had no value. Cause: the machine ran about 2.7 times slower than in the CI run of commit 03b2db8 (bench bias at
+typ 5.3 CPU-minutes against 2.0, `signoff sim` 2026-12-22 21:57), and slower again under load: one mismatch ring
+deck took 23.7 s of CPU alone, 27.8 s with four copies side by side and 34 s with eight (by hand, 2026-12-22), so
+the whole CI's CPU time, not its longest path, set its length. Inside it, bench blocks' mismatch loop ran its eight
+seeds one at a time at the lowest priority (about 40 CPU-minutes a corner, every seed at typ and fast needing a
+second ring run because the first was placed at 8 GHz/mA against the 4.5 to 7.3 measured), and bench logic ran its
+18 cases in one Icarus process, its new every-channel case alone about 5 minutes of one core. A first mend (commits
+0a85a5a and f4c3445: the sweeps below, the mismatch loop four seeds at a time at nice 5, the logic cases in groups)
+still left the supply-ripple and frequency-step runs at nice 5 on a fifth of a core each after 65 minutes, the
+sign-off's tail (CI run of f4c3445, docs/loop.md). Fix: the doubled-wire view, the warm tile and the nominal
+two-point figure, sweeps of figures that the rows at every corner already hold, run in the sign-off at typ and at
+slow and fast as make targets (docs/corner-sweeps.md); the mismatch loop four seeds at a time at nice 5, its first
+ring run placed at 5.5 GHz/mA (one ring run a seed: 33.3 against about 40 CPU-minutes at typ); the supply-ripple and
+frequency-step runs at the normal priority with the chains, the ripple run at 100 steps a cycle (1.9 % more TIE at
+typ), the frequency-step run 150 ns after its step; the logic cases in three groups side by side (4 min 54 s of wall
+time alone); benches loop and blocks stopped at 105 minutes, bench logic at 20. Tried and not adopted
+(docs/loop.md): the mismatch ring runs at 4 ps steps, the settling run at 440 ns.

@@ -547,6 +547,64 @@ table of this run). Faults 4 of 5 as before (locked_in_calibration listed), 49.3
 budgets were not raised: at this machine's speed the work itself is over CI's time (on 2 cores about 420 minutes of
 CPU alone against 120), and the cut is the sign-off's CPU (signoff/pending, sign-off-time).
 
+### The cut of 2026-12-22, evening (commits 0a85a5a and f4c3445)
+
+Where the CPU went in the CI run of commit 3305b8e (each run's own CPU record, `ngspice.cpu.json`, summed from its
+run folders by hand, since the benches stopped by the sign-off wrote no bench record; bench blocks is short of its
+unfinished runs): bench loop 101 / 84 / 118 CPU-minutes (typ / slow / fast: the transistor runs 97 in all, the
+settling runs 90, the frequency-step runs 50, the start solves' open-loop runs 49), bench blocks 66 / 60 / 68 (the
+supply-ripple runs 45, the mismatch loop's ring, lock, DAC and band runs 44 of about 140 that its eight seeds would
+have taken, the model's ld_freq runs 13 in each view), bench wire2 71 / 24 / 33, bench warmtile 27 / 24 / 28, bench
+divider 7 to 8 a corner, bench bias 7, bench twopoint 4 to 7; the faults 42 (ngspice runs alone). The CPU time of one
+run also grows with the load: one mismatch ring deck (13 ns, 343 devices) took 23.7 s of CPU alone, 27.8 s each with
+four copies side by side and 34 s each with eight (by hand, 2026-12-22; 16 MB each, so not the memory), and most of a
+run's CPU is the devices' evaluation (21.7 of 23.7 s of a 4 ns cut: ngspice's `rusage`), in the bias cell's 233 and the
+DAC's 372 devices where they are in the deck.
+
+What changed (every row kept, at every corner that the specification names):
+- The doubled-wire view (bench wire2, the model in the view in bench blocks, bench divider's view) and bench warmtile
+  run in the sign-off at typ alone (tilehop.bench.SWEEP_CORNERS, the commands' `--sign-off`); at slow and fast they
+  are `make wire2-corners` and `make warmtile-corners`, recorded with date and commit in docs/corner-sweeps.md. Those
+  were about 140 CPU-minutes of the run of 3305b8e. The project's rows of both (range_low_wire2 to
+  divider_margin_wire2, warm_vctrl and warm_gain) hold at typ in the sign-off, each with its reason.
+- The mismatch loop runs four seeds at a time (one before) at nice 5 (the lowest, 10, before); the supply-ripple
+  runs and the loop bench's frequency-step runs go at the normal priority with the chains (nice 5 before, where
+  they were still running after 65 minutes on a fifth of a core each in the CI run of f4c3445).
+  Its first ring run is placed at 5.5 GHz/mA (8 before; the seeds measured 4.5 to 7.3), so that it holds both hops
+  at trim 63 and no seed needs a second: at typ by hand (`python3 -m tilehop.mismatch --corner typ`, 2026-12-22
+  22:28, 8 min 46 s) 33.3 CPU-minutes against about 40, one ring run a seed against two. Its figures moved with the
+  plateaus the curve passes through: gain_err_pct 1.07 % (0.96 in `signoff sim` of bench blocks at 15:46), seed 4's
+  trim 42 (43), every other seed's trim as before, each seed's error after trim within 0.12 % of before except seed
+  4's (-0.58 against +0.63 %, the other side of the same tie); bench twopoint at typ 0.651 % (0.730 in the CI run of
+  3305b8e), trim 29.
+- The logic cases run in three groups side by side (the every-channel case, the four warm-tile cases, the rest):
+  4 min 54 s of wall time and 12.6 CPU-minutes alone (by hand, 2026-12-22 22:34), the same 16 passes and 2 listed
+  misses; a process a case took 21.7 CPU-minutes, since each repeats the model's start.
+- Benches loop and blocks are stopped at 105 minutes (100 and 90 before), bench logic at 20 (10 before its
+  every-channel case): the rows' part ends when the CPU is spent, whatever bench waits last, and the faults' part
+  (about 13 minutes) must still fit CI's 120.
+
+- The supply-ripple runs take 100 steps a cycle at 6 GHz (200 before, the kit notes' figure for jitter): on the
+  typ deck of the CI run of 3305b8e by hand, 400 s of CPU alone (897 s at 200 steps under that run's load),
+  supply_jitter 5.128 ps against 5.031 (1.9 % higher), the supply gain within 0.5 % and the mean frequency 167 ppm
+  lower. These runs, at nice 5, were the last of bench blocks in the CI run of f4c3445.
+- Bench twopoint (row two_point_nominal, the DAC faults' short bench) runs at typ in the sign-off, at slow and fast
+  `make twopoint-corners`; the gain rows hold its measurement with eight seeds at every corner. The two DAC faults
+  rerun it at typ alone.
+- The frequency-step run ends 150 ns after the step (200 before): the loop has settled within about 100 ns, and
+  the settled tail only lowered the RMS difference that model_freq_step reads.
+
+Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-22):
+- The mismatch ring runs at 4 ps steps (2 ps now): 19 % less CPU, but the plateaus' frequencies moved by up to 540
+  ppm and the steps between plateaus by up to 0.9 %, as large as what the gain rows read.
+- The settling run at 440 ns (480): lock at slow 10.9 ppm (5.8 at 480 ns; 27.7 at 400 ns), read from the CI run's
+  waveforms; 8 % of the settling runs' CPU.
+- The settling run with its largest step at 10 or 20 ps (5 now): "timestep too small" at the first reference edge
+  (2.3 ns, node ref), as in docs/failures.md.
+- ngspice's bypass option (no change: 23.2 against 23.1 s on a ring deck) and `.save` of the written vectors alone
+  (no change with eight copies side by side); the operating point is 4.3 s of a 61 s ring run (0.7 s with gmin
+  stepping off), not worth a change of solver path.
+
 ### The final CI run of the session (commit 666d873)
 
 As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time` around it),
