@@ -142,8 +142,10 @@ pending list before its verdict); CI runs this through `.ci/run`:
     make test
 
 Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make wire2` (the doubled-wire
-view's bench at one corner), `make wire2-transistor` (that view's transistor run at slow and fast, outside CI,
-recorded in docs/wire2-transistor.md), `make wire2-doc` (docs/wire2.md from a sign-off run's folders), `make
+view's bench at one corner), `make wire2-corners`, `make warmtile-corners` and `make twopoint-corners` (the corner
+sweeps that the sign-off runs at typ alone: the doubled-wire view, the warm tile and the nominal two-point figure at
+slow and fast, outside CI, recorded in docs/corner-sweeps.md), `make wire2-transistor` (that view's transistor run
+at slow and fast, outside CI, recorded in docs/wire2-transistor.md), `make wire2-doc` (docs/wire2.md from a sign-off run's folders), `make
 band-count` (the band count on the transistor top, second design review S1, outside CI, recorded in
 docs/band-count.md), `make divider` (the divider's margin in both views), `make crossings` (the corner crossings,
 docs/crossings.md), `make flow` (the control logic through the kit's OpenROAD flow, and the record of its routed

@@ -33,5 +33,12 @@ warm_vctrl 47.6 / 77.2 mV, warm_gain 7.44 / 7.77 % (missed, on the pending list)
 
 ## Runs of make wire2-corners, make warmtile-corners and make twopoint-corners
 
+None yet: the targets were written on 2026-12-22 and not run that day (the machine's time went to the CI run of
+the cut); the figures above, from the sign-off run of commit 3305b8e, are the last at slow and fast. Since then
+the supply-ripple run takes 100 steps a cycle (200 before) and the mismatch-style ring runs are placed at 5.5
+GHz/mA; at typ, by hand, these moved supply_jitter by +1.9 % (5.031 to 5.128 ps) and two_point_nominal from 0.730
+to 0.651 % (docs/loop.md); their effect at slow and fast was not measured.
+
+
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|

@@ -713,5 +713,5 @@ slow and fast as make targets (docs/corner-sweeps.md); the mismatch loop four se
 ring run placed at 5.5 GHz/mA (one ring run a seed: 33.3 against about 40 CPU-minutes at typ); the supply-ripple and
 frequency-step runs at the normal priority with the chains, the ripple run at 100 steps a cycle (1.9 % more TIE at
 typ), the frequency-step run 150 ns after its step; the logic cases in three groups side by side (4 min 54 s of wall
-time alone); benches loop and blocks stopped at 105 minutes, bench logic at 20. Tried and not adopted
+time alone); benches loop, wire2 and blocks stopped at 110 minutes, bench logic at 20. Tried and not adopted
 (docs/loop.md): the mismatch ring runs at 4 ps steps, the settling run at 440 ns.

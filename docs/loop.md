@@ -570,9 +570,10 @@ What changed (every row kept, at every corner that the specification names):
 - The mismatch loop runs four seeds at a time (one before) at nice 5 (the lowest, 10, before); the supply-ripple
   runs and the loop bench's frequency-step runs go at the normal priority with the chains (nice 5 before, where
   they were still running after 65 minutes on a fifth of a core each in the CI run of f4c3445).
-  Its first ring run is placed at 5.5 GHz/mA (8 before; the seeds measured 4.5 to 7.3), so that it holds both hops
-  at trim 63 and no seed needs a second: at typ by hand (`python3 -m tilehop.mismatch --corner typ`, 2026-12-22
-  22:28, 8 min 46 s) 33.3 CPU-minutes against about 40, one ring run a seed against two. Its figures moved with the
+  Its first ring run is placed at 5.5 GHz/mA (8 before; the seeds measured 4.5 to 7.3), so that it mostly holds both
+  hops at trim 63 without a second: at typ by hand (`python3 -m tilehop.mismatch --corner typ`, 2026-12-22 22:28,
+  8 min 46 s) 33.3 CPU-minutes against about 40, one ring run a seed against two (in the CI run of f4c3445 two seeds
+  at slow and three at fast still needed a second). Its figures moved with the
   plateaus the curve passes through: gain_err_pct 1.07 % (0.96 in `signoff sim` of bench blocks at 15:46), seed 4's
   trim 42 (43), every other seed's trim as before, each seed's error after trim within 0.12 % of before except seed
   4's (-0.58 against +0.63 %, the other side of the same tie); bench twopoint at typ 0.651 % (0.730 in the CI run of
@@ -580,9 +581,9 @@ What changed (every row kept, at every corner that the specification names):
 - The logic cases run in three groups side by side (the every-channel case, the four warm-tile cases, the rest):
   4 min 54 s of wall time and 12.6 CPU-minutes alone (by hand, 2026-12-22 22:34), the same 16 passes and 2 listed
   misses; a process a case took 21.7 CPU-minutes, since each repeats the model's start.
-- Benches loop and blocks are stopped at 105 minutes (100 and 90 before), bench logic at 20 (10 before its
-  every-channel case): the rows' part ends when the CPU is spent, whatever bench waits last, and the faults' part
-  (about 13 minutes) must still fit CI's 120.
+- Benches loop, wire2 and blocks are stopped at 110 minutes (100, 100 and 90 before; 105 for loop and blocks in
+  the CI run of ef48e87), bench logic at 20 (10 before its every-channel case): the rows' part ends when the CPU is
+  spent, whatever bench waits last, and the faults' part (about 8 to 13 minutes) must still fit CI's 120.
 
 - The supply-ripple runs take 100 steps a cycle at 6 GHz (200 before, the kit notes' figure for jitter): on the
   typ deck of the CI run of 3305b8e by hand, 400 s of CPU alone (897 s at 200 steps under that run's load),
@@ -593,6 +594,16 @@ What changed (every row kept, at every corner that the specification names):
   rerun it at typ alone.
 - The frequency-step run ends 150 ns after the step (200 before): the loop has settled within about 100 ns, and
   the settled tail only lowered the RMS difference that model_freq_step reads.
+
+The CI run of commit f4c3445 (the first four items above, with the supply-ripple and frequency-step runs still at
+nice 5; as CI runs it, started 2026-12-22 22:52:10 UTC, 8 cores) was stopped at 00:13 UTC, 81 minutes in, when no bench at any corner had ended
+but bench logic (687 s of wall time, 16.4 CPU-minutes under load, the same 16 passes and 2 listed misses), and the
+supply-ripple runs (nice 5) had had 5 to 10 CPU-minutes of their about 15 and the frequency-step runs (nice 5) 16 of
+about 17, after 30 and 65 minutes: the rows would have ended past 100 minutes, and the faults' part after them near
+CI's 120. From its ended runs (CPU records, under that load): the settling runs 34 CPU-minutes each, the start
+solves' open-loop runs 4.2 each, the mismatch loop 123 CPU-minutes over the three corners (ring 39, lock 34, DAC 28,
+band search 22; one ring run a seed at typ, a second one for two seeds at slow and three at fast). The mend: those
+runs at the normal priority and the last three items above.
 
 Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-22):
 - The mismatch ring runs at 4 ps steps (2 ps now): 19 % less CPU, but the plateaus' frequencies moved by up to 540
