@@ -14,9 +14,8 @@ mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cd "$out"
 # four threads for the flow's own steps (detailed routing above all; its stages run one after another), at the
-# priority of the loop bench's frequency-step run (nice 5, as tilehop.bench.SHORT_LOOP_NICE): below the loop bench's
-# long chains, above the block benches' short runs (at nice 10 beside them the flow ran past 30 minutes in a
-# sign-off run of 2026-12-21, its global routing not done); alone (the sign-off's fault runs come after its rows)
-# it has four cores
-exec nice -n 5 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
+# normal priority, with the loop bench's long chains: at nice 5 beside them it had reached its last report stage
+# but not ended after its 60 minutes in a sign-off run of 2026-12-23 (CI run of commit ef48e87), and at nice 10 it
+# ran past 30 minutes in one of 2026-12-21; alone (the sign-off's fault runs come after its rows) it has four cores
+exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$repo/flow/config.mk" WORK_HOME="$out" \
     NUM_CORES=4 OPENROAD_NUM_THREADS=4 "$target"

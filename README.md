@@ -109,7 +109,7 @@ and cold (no figure: the deck cannot read band 0's bottom), the filter's preset 
 working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
 crossing-lf-preset, crossing-divider).
 
-The CI run of commit 412436f (2026-12-22 16:38 UTC) was stopped at 17:55, after bench loop at slow had failed
+The CI run of commit ef48e87 (2026-12-23, 1 h 49 min, 762 CPU-minutes on 8 cores, the corner sweeps at typ and the cut of docs/loop.md) FAILED on bench flow alone, which ran past its 60 minutes at nice 5; the flow now runs at the normal priority with 90 minutes, not yet rerun (signoff/pending: sign-off-time). The CI run of commit 412436f (2026-12-22 16:38 UTC) was stopped at 17:55, after bench loop at slow had failed
 on the old wall-clock limit of a run (docs/failures.md); the machine then ran about 2.2 to 2.7 times slower than in
 the run of 03b2db8 (bench bias at typ 4.5 CPU-minutes against 2.0, bench blocks at typ 84 against 30, each by
 `signoff sim` that afternoon) with about 22 runs on its 8 cores. The CI run of commit 3305b8e, with the run's limit

@@ -605,6 +605,21 @@ solves' open-loop runs 4.2 each, the mismatch loop 123 CPU-minutes over the thre
 band search 22; one ring run a seed at typ, a second one for two seeds at slow and three at fast). The mend: those
 runs at the normal priority and the last three items above.
 
+The CI run of commit ef48e87 (all of the above but the 110-minute budgets; as CI runs it, 2026-12-23 00:14:26 to
+02:03:55 UTC, 8 cores): exit 2, SIGNOFF FAIL, 1 h 49 min 28 s, 762 CPU-minutes (user 45,585 s, system 148 s), 507
+pytest cases passed, lock PASS; spec 35 of 43 items (the rows' part 6,127 s): bench flow, at nice 5, had reached its
+last report stage (6_report) but not ended within its 60 minutes, so its five rows had no value; every other row gave
+its value, the misses being the listed ones (logic_bench 2, hop_settle_all 1000 ns at fast, warm_gain 8.94 % at typ).
+Faults 3 of 5 in 365 s (flow_derate_left_at_default could show nothing without the flow; locked_in_calibration
+listed). Figures (typ / slow / fast): gain_error 1.07 / 0.99 / 1.01 %, hop_settle 34.9 / 37.4 / 35.0 ns,
+hop_settle_all 94.1 / 97.5 / 1000 ns, supply_jitter 5.13 / 5.73 / 4.92 ps, model_freq_step 0.66 / 2.68 / 3.24 %
+(150 ns after the step; 0.58 / 2.30 / 2.78 at 200 ns), lock 0.55 / 5.84 / 0.22 ppm, transistor count error 0 / 0 /
+0, correction 105.6 / 89.8 / 112.0 %; at typ in the doubled-wire view supply_jitter_wire2 5.05 ps, hop_settle_wire2
+34.7 ns, transistor correction 105.5 %; two_point_nominal 0.651 %. Benches' wall time: logic 834 s, loop 74 / 87 /
+102 min, blocks 92 / 91 / 93 min, wire2 at typ 76 min. Mended after it, not rerun in this session: the flow at the
+normal priority with a 90-minute budget, and benches loop, wire2 and blocks stopped at 110 minutes (the loop bench at
+fast ended at 102 of its 105).
+
 Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-22):
 - The mismatch ring runs at 4 ps steps (2 ps now): 19 % less CPU, but the plateaus' frequencies moved by up to 540
   ppm and the steps between plateaus by up to 0.9 %, as large as what the gain rows read.
