@@ -616,7 +616,9 @@ hop_settle_all 94.1 / 97.5 / 1000 ns, supply_jitter 5.13 / 5.73 / 4.92 ps, model
 (150 ns after the step; 0.58 / 2.30 / 2.78 at 200 ns), lock 0.55 / 5.84 / 0.22 ppm, transistor count error 0 / 0 /
 0, correction 105.6 / 89.8 / 112.0 %; at typ in the doubled-wire view supply_jitter_wire2 5.05 ps, hop_settle_wire2
 34.7 ns, transistor correction 105.5 %; two_point_nominal 0.651 %. Benches' wall time: logic 834 s, loop 74 / 87 /
-102 min, blocks 92 / 91 / 93 min, wire2 at typ 76 min. Mended after it, not rerun in this session: the flow at the
+102 min, blocks 92 / 91 / 93 min, wire2 at typ 76 min, bias 4.8 / 4.2 / 3.9 min, divider 18.9 / 7.5 / 6.5 min,
+twopoint at typ 4.2 min, warmtile at typ 11.8 min (bench records); on two cores the same work is about 380 minutes
+of CPU alone, against CI's 120. Mended after it, not rerun in this session: the flow at the
 normal priority with a 90-minute budget, and benches loop, wire2 and blocks stopped at 110 minutes (the loop bench at
 fast ended at 102 of its 105).
 
