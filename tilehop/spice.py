@@ -25,6 +25,7 @@ import tomllib
 from pathlib import Path
 
 from tilehop import cpu
+from tilehop import fold as folding
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -98,11 +99,13 @@ def netlist_text():
     return "\n".join(p.read_text() for p in sorted((ROOT / "cells").glob("*.sp")))
 
 
-def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None, cells=None):
+def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None, cells=None, fold=True):
     """Write the deck, its three includes and the start-up file into folder; return the deck's path there.
     where: conditions that replace the corner's (see header_text; signoff's header is then not used). optional:
     parameters set only in a deck that declares them (a view's value, such as the ring's wire). cells: the cells'
-    netlist text in place of the project's (a seeded copy of the mismatch loop)."""
+    netlist text in place of the project's (a seeded copy of the mismatch loop), written as given. The project's
+    netlist is written with its identical units folded (tilehop.fold: exact where no device carries a draw of its
+    own) unless fold is false."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = text if text is not None else Path(deck).read_text()
@@ -117,7 +120,11 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
     else:
         header = header_text(corner or corner_of_environment(), where)
     (folder / "header.spice").write_text(header)
-    (folder / "cells.spice").write_text(netlist_text() if cells is None else cells)
+    if cells is None:
+        cells = netlist_text()
+        if fold:
+            cells = folding.fold(cells, body)[0]
+    (folder / "cells.spice").write_text(cells)
     (folder / "top.spice").write_text((ROOT / "top" / "tilehop_analog.sp").read_text()
                                       if (ROOT / "top" / "tilehop_analog.sp").exists() else "* no analog top yet\n")
     if not os.environ.get("SPICE_USERINIT_DIR"):

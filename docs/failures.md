@@ -715,3 +715,17 @@ frequency-step runs at the normal priority with the chains, the ripple run at 10
 typ), the frequency-step run 150 ns after its step; the logic cases in three groups side by side (4 min 54 s of wall
 time alone); benches loop, wire2 and blocks stopped at 110 minutes, bench logic at 20. Tried and not adopted
 (docs/loop.md): the mismatch ring runs at 4 ps steps, the settling run at 440 ns.
+
+### The sign-off ended at CI's limit with the divider past its budget
+What failed: the CI run of commit 0f70967 (the code of 18ef0bc; 2026-12-23, as the project's CI ran it): exit 2,
+SIGNOFF FAIL after 7,131 s, 9 s short of CI's 120 minutes; row divider_margin had no value (bench divider at typ,
+both views, past its 20 minutes: it had taken 18.9 of them under the same load in the CI run of ef48e87), so fault
+presc_input_pmos_one_fin could show nothing; its end lies past the part of its output on record. Cause: the sign-off
+needed about 760 CPU-minutes on the machine's present speed (about three times slower than in the CI run of
+03b2db8: bench bias at typ 6.05 CPU-minutes by `signoff sim`, 2026-12-23 05:01, against 2.0), more than 8 cores give
+in 95 minutes; most of it was the devices' evaluation of the bias cell's and the DAC's units (233 and 372 devices)
+in every loop deck. Fix: the decks without mismatch run the cells with identical units folded into one instance of
+multiplicity m (tilehop/fold.py; exact by symmetry but for the option rshunt's leak, about 1e-4 of a figure): bias
+cell 490 elements to 57, DAC 915 to 294, ring 234 to 111; a settling-form deck 2.5 times, the transistor top 1.75
+times, the bias deck 11 times faster (by hand, 2026-12-23). The mismatch decks, where every unit carries its own
+draw, run every unit as before. Bench divider stopped at 30 minutes.
