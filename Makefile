@@ -32,9 +32,13 @@ logic:
 params:
 	for c in typ slow fast; do $(PY) -m tilehop.write_params --corner $$c --out build/params-$$c || exit 1; done
 
-# The whole transistor loop from a preset phase error, outside CI; its run time and result go to docs/loop-full.md.
+# The whole transistor loop from a preset phase error at CORNER, outside CI (about three hours of one core): its lock
+# and its phase-step response against the model's and the settling form's; each run, failures too, is appended to
+# docs/loop-full.md with date and commit.
+FULL_KEEP := full_lock_ppm,full_e0_ps,full_vs_model_pct,full_vs_settle_pct,settle_full_e0_ps,settle_full_lock_ppm,full_start_phd0,full_run_s
 loop-full:
-	$(PY) -m tilehop.blocks --loop-full --corner $(CORNER)
+	$(PY) -m tilehop.record --log docs/loop-full.md --keep $(FULL_KEEP) --out build/loop-full/$(CORNER).out -- \
+	  $(PY) -m tilehop.blocks --loop-full --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # The doubled-wire view (ring and prescaler at 0.30 fF of wire) at one corner, by hand: bench wire2's runs.
 wire2:

@@ -541,3 +541,34 @@ def test_every_pair_hops_or_is_counted_as_not_settled():
     assert out["hop_settle_all_ns"] == modelbench.NOT_SETTLED_NS and out["hop_settle_all_from_ghz"] == 3.0
     assert out["hop_settle_all_failed_pairs"] >= 1 and out["pair_45_settle_ns"] == max(mid["up_ns"], mid["down_ns"])
     assert any("3.0/3.5 GHz pair fails in band search" in line for line in logged)
+
+
+# ---------------------------------------------------------------- the start phase of the whole-loop comparison
+def first_fb(p, phd0, band=11, n=24, tpre=1.5e-9):
+    lp, _, _ = run_edges(p, band, 32, 2, n, 0.35, (1 + phd0) * n, [], 20e-9, pre_until=tpre + 10e-12)
+    return lp.fb_times[0]
+
+
+@pytest.mark.parametrize("phd0", [-0.6, -0.15, -1.3])
+def test_start_phase_finds_the_phase_of_a_known_first_edge(phd0):
+    from tilehop.modelbench import start_phase
+    p = synth()
+    t_fb = first_fb(p, phd0)
+    # to 0.1 ps of the edge: 2.5e-5 of a divider cycle
+    assert start_phase(p, 11, t_fb, 0.7) == pytest.approx(phd0, abs=1e-4)
+
+
+def test_start_phase_orders_later_edges_to_lower_phases():
+    from tilehop.modelbench import start_phase
+    p = synth()
+    early, late = first_fb(p, -0.3), first_fb(p, -0.7)
+    assert early < late
+    assert start_phase(p, 11, late, 0.7) < start_phase(p, 11, early, 0.7)
+
+
+def test_start_phase_refuses_an_edge_out_of_reach():
+    from tilehop import measure
+    from tilehop.modelbench import start_phase
+    p = synth()
+    with pytest.raises(measure.MeasureError):
+        start_phase(p, 11, first_fb(p, -1.9) + 30e-9, 0.7)

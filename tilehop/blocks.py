@@ -29,7 +29,7 @@ import os
 import sys
 from pathlib import Path
 
-from tilehop import loop, transistor
+from tilehop import loop
 from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish, skipped_sweep, sweep_here
 
 
@@ -67,7 +67,7 @@ def main():
     if args.wire2_model:
         return finish(c, lambda: loop.wire2_model_rows(c))
     if args.loop_full:
-        return finish(c, lambda: transistor.full(c))
+        return finish(c, lambda: loop.full_bench(c))
     return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c, sweep_here(c.name, args.sign_off)))
 
 

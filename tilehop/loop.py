@@ -6,8 +6,10 @@ name; the others are printed for the datasheet and the review table.
 import sys
 import time
 
+import numpy as np
+
 from tilehop import area, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
+from tilehop.bench import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
                            dac_at, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
 
@@ -95,6 +97,48 @@ def bench(c):
     # model_freq_step)
     figures.update(modelbench.loop_rows(c, figures, settle, fit, band, w=fstep))
     return figures
+
+
+def full_bench(c, tstop=transistor.FULL_STOP):
+    """The whole transistor loop once (`make loop-full`, outside CI; the specification's closed loop with every block
+    on transistors, from the preset with a phase error): its lock, and its phase-step response against the model's
+    and the settling form's from the same start. The divider's start phase of the model and of the settling run is
+    the one at which the model's first divider edge falls on the transistor run's (tilehop.modelbench.start_phase);
+    each figure of agreement is the RMS difference of the phase errors at the reference edges, as a share of the
+    transistor run's first error (the form of row model_phase_step)."""
+    band = find_band(c, F_BASE)
+    fit = fitted_ring(c, band)
+    figures, folder = transistor.full(c, band, tstop)
+    figures.update(full_compare(c, band, fit, folder, tstop))
+    return figures
+
+
+def full_compare(c, band, fit, folder, tstop):
+    """The comparisons of full_bench from the transistor run's folder."""
+    from tilehop import measure
+    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    run = {"t": t, "ref": ref, "fb": fb}
+    fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
+    fb_e = fb_e[fb_e > transistor.FULL_TPRE]
+    if not len(fb_e):
+        raise measure.MeasureError("the transistor run gave no divider edge after the preset")
+    n, vc, _, _ = modelbench.freq_step_setup(fit)
+    p = modelbench.loop_params(c, fit, band, vc)
+    phd0 = modelbench.start_phase(p, band, float(fb_e[0]), c.vdd, N_LOCK, CODE_HOP, transistor.FULL_TPRE)
+    err_model, run_err, _ = modelbench.phase_step_compare(p, band, run, c.vdd, N_LOCK, CODE_HOP, phd0,
+                                                          transistor.FULL_TPRE)
+    settle = settle_run(c, "settle_full", fit, band, CODE_HOP, CODE_HOP, N_LOCK, N_LOCK, c.vdd / 2,
+                        transistor.FULL_TPRE, tstop, phd0=phd0, tref0=transistor.FULL_TREF0)
+    settle_err = phase_error_trace(settle, c.vdd)
+    k = min(len(settle_err), len(run_err))
+    if k < len(run_err) - 1:
+        raise measure.MeasureError(f"the settling run paired {len(settle_err)} reference edges against the "
+                                   f"transistor run's {len(run_err)}")
+    err_settle = float(np.sqrt(np.mean((settle_err[:k] - run_err[:k]) ** 2)) / abs(run_err[0]) * 100)
+    ppm, _ = lock_ppm(settle, N_LOCK, tstop)
+    return {"full_start_phd0": phd0, "full_e0_ps": float(run_err[0]) * 1e12,
+            "full_vs_model_pct": err_model, "full_vs_settle_pct": err_settle,
+            "settle_full_e0_ps": float(settle_err[0]) * 1e12, "settle_full_lock_ppm": ppm}
 
 
 def band_count_bench(c):

@@ -506,6 +506,27 @@ def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-
     return float(np.sqrt(np.mean((mod - run) ** 2)) / abs(run[0]) * 100), run, mod
 
 
+def start_phase(p, band, t_fb, vdd, n=24, code=2, tpre=1.5e-9, span=(-2.0, 0.0), tol=1e-13):
+    """The divider's phase at t = 0 (phd0, in divider cycles, as phase_step_compare and the settling deck take it)
+    at which the model, started as phase_step_compare starts it, gives its first divider edge at t_fb (a run's
+    first edge, whatever preset put the run's counter there). The model's first edge moves earlier as phd0 rises;
+    bisection over span to tol. MeasureError where t_fb lies outside what span reaches."""
+    def first(phd0):
+        lp, _, _ = model.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, [], t_fb + 2 / FREF,
+                                   pre_until=tpre + 10e-12)
+        return lp.fb_times[0] if lp.fb_times else np.inf
+    lo, hi = span
+    if not first(hi) <= t_fb <= first(lo):
+        raise measure.MeasureError(f"the first divider edge {t_fb * 1e9:.3f} ns lies outside the model's "
+                                   f"{first(hi) * 1e9:.3f} to {first(lo) * 1e9:.3f} ns over phd0 {lo} to {hi}")
+    while True:
+        mid = (lo + hi) / 2
+        t = first(mid)
+        if abs(t - t_fb) <= tol or hi - lo < 1e-12:
+            return mid
+        lo, hi = (mid, hi) if t > t_fb else (lo, mid)
+
+
 def freq_step_run(c, fit, band, vc, n, t_fstep, t_stop):
     params = settle_params(fit, band, 0, 0, TRIM_MID, n, n, vcinit=vc, tpre=1e-12, tstop=t_stop, khop=1e9,
                            tcode=1.0, phd0=-(2e-9 + 10e-12) * FREF, tref0=2e-9, fstep=FSTEP,

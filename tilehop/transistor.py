@@ -9,18 +9,25 @@ from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bit
                            window)
 
 
-def full(c, tstop=400e-9):
-    """The whole transistor loop at 6 GHz from the preset (pre high for 1.5 ns: vctrl and C1 at vpre) with a phase
-    error, for tstop; prints the lock figure over the last 20 reference cycles and the run time (outside CI)."""
-    band = find_band(c, F_BASE)
+# The whole transistor loop's run (make loop-full): the reference's first edge, the preset's end and the run's length.
+FULL_TREF0 = 5e-9
+FULL_TPRE = 1.5e-9
+FULL_STOP = 400e-9
+
+
+def full(c, band, tstop=FULL_STOP):
+    """The whole transistor loop at 6 GHz from the preset (pre high for FULL_TPRE: vctrl and C1 at vpre) with the
+    divider's phase as the counter's preset gives it, for tstop (outside CI). Returns the lock figure over the last 20
+    reference cycles, the run's time, and the run's folder (its waveforms, for tilehop.loop.full_bench)."""
     p = top_inputs(band)
-    p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=1.5e-9, tstop=tstop)
+    p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=FULL_TPRE, tref0=FULL_TREF0, tstop=tstop)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "full", **p)
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     edges = measure.crossings(t, out, c.vdd / 2, "rise")
     last = edges[edges >= tstop - 20 / FREF]
-    return {"full_lock_ppm": abs(measure.frequency(last) / F_LOCK - 1) * 1e6, "full_run_s": time.time() - start}
+    return {"full_lock_ppm": abs(measure.frequency(last) / F_LOCK - 1) * 1e6,
+            "full_run_s": time.time() - start}, folder
 
 
 # ---------------------------------------------------------------- transistor run

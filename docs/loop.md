@@ -633,6 +633,45 @@ Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-
   (no change with eight copies side by side); the operating point is 4.3 s of a 61 s ring run (0.7 s with gmin
   stepping off), not worth a change of solver path.
 
+### The fold of identical units (commit 0a6ced2)
+
+The CI run of commit 0f70967 (the code of 18ef0bc, as the project's CI ran it, 2026-12-23) ended with SIGNOFF FAIL
+after 7,131 s, 9 s short of CI's 120 minutes: bench divider at typ (both views) went past its 20 minutes, so row
+divider_margin had no value (docs/failures.md). The machine's speed that morning: bench bias at typ 6.05
+CPU-minutes by `signoff sim` (2026-12-23 05:01; 2.0 in the CI run of 03b2db8, 5.3 on 2026-12-22 21:57).
+
+Per-run CPU of the CI run of ef48e87 (`python3 -m tilehop.cpu` on its spec folder without bench flow, which had not
+ended): bench loop 110 / 93 / 123 CPU-minutes at typ / slow / fast, of which the settling and frequency-step runs
+51 / 49 / 49, the transistor run 32 / 25 / 39 and the start solve's open-loop runs 20 / 13 / 29 (4 / 3 / 6 runs, two
+of them the kick's retries at fast); bench blocks 89 / 75 / 95, of which the mismatch loop's ring, lock, DAC and
+band runs 40 / 37 / 49; bench wire2 73 at typ (its transistor chain 50); 734 CPU-minutes over 786 runs in all. The
+loop bench at fast, the longest path, took 102 minutes of wall time: each of its runs had about 40 % of a core.
+
+What changed: every deck whose cells carry no mismatch draw runs the cells with their identical units folded into
+one instance of multiplicity m (tilehop/fold.py, applied by tilehop.spice.prepare to the project's or the sign-off's
+netlist; a seeded netlist of the mismatch loop is written as given). A unit is a set of elements joined by nodes
+that nothing else touches; units fold when they are the same text on the same outside nets, so the fold is exact by
+symmetry, but for the option rshunt's 100 pA/V from every node (the devices' own inner nodes too), of which k folded
+units keep one set. Elements: bias cell 490 to 57, DAC 915 to 294, ring 234 to 111, charge pump 88 to 58; the
+counter, prescaler, PFD and buffer are unchanged (no two of their gates share all their nets); the cells in all
+2,032 to 825.
+
+By hand on this machine (2026-12-23, each deck folded and with every unit, at its own parameters; typ unless
+named), CPU seconds and the largest difference of a printed figure:
+
+| deck | folded | every unit | faster | largest difference |
+|---|---:|---:|---:|---|
+| loop_settle.sp (40 ns) | 71.1 | 175.6 | 2.47 | vctrl 11 uV over the run, its end 2 uV |
+| loop_tr.sp (open loop, 4 ns) | 135.3 | 237.3 | 1.75 | (no printed figure) |
+| bias.sp at fast | 12.0 | 132.3 | 11.1 | ib 6e-5 of its value; its supply slope 1.3e-3 |
+| dac.sp | 2.3 | 5.4 | 2.3 | idac 4e-5 (1.3e-6 without rshunt) |
+| ring.sp | 5.0 | 9.3 | 1.9 | frequency 78 ppm (168 ppm at slow), vbp 2e-6 |
+| cp.sp | 1.0 | 1.1 | 1.15 | current 1e-5, leak 1e-3 of 0.17 nA |
+
+tests/test_fold.py holds the fold's cases and the DAC deck both ways. `signoff sim` at typ after the fold
+(2026-12-23): bench divider 5.2 CPU-minutes, 5 % in both views (as before); bench twopoint 0.651 % (as before: its
+nominal netlist is the mismatch loop's with every draw zero, written as given, so not folded).
+
 ### The final CI run of the session (commit 666d873)
 
 As CI runs it (`cp -r ../shared`, `git clone`, `CI=true HOME=$(mktemp -d) bash .ci/run`, `/usr/bin/time` around it),
