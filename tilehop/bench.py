@@ -57,8 +57,8 @@ def finish(c, compute):
 
 def command(doc, name, figures, sweep=False):
     """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
-    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at the lower
-    priority (BACKGROUND_NICE), and prints as finish() does. Returns the exit code. figures may take a second
+    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at
+    SHORT_BENCH_NICE, and prints as finish() does. Returns the exit code. figures may take a second
     argument, the sign-off's scope (--sign-off: see SWEEP_CORNERS); sweep=True makes the whole bench a corner sweep,
     which under --sign-off runs at SWEEP_CORNERS alone and elsewhere prints only a comment line saying so."""
     parser = argparse.ArgumentParser(description=doc.split("\n")[0])
@@ -69,7 +69,7 @@ def command(doc, name, figures, sweep=False):
     args = parser.parse_args()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
-    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3")), nice=BACKGROUND_NICE)
+    c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3")), nice=SHORT_BENCH_NICE)
     if sweep and not sweep_here(c.name, args.sign_off):
         return skipped_sweep(c, name)
     if args.sign_off:
@@ -122,6 +122,11 @@ BACKGROUND_NICE = 10
 # 2026-12-22, when in a whole sign-off they were still running after 65 minutes on a fifth of a core each and set its
 # end; they now go with the chains at the normal priority.
 SHORT_LOOP_NICE = 5
+# The short command benches (divider, bias, warmtile, twopoint: 4 to 23 CPU-minutes a corner) run at the normal
+# priority: they start when a long bench's slot frees and are stopped by their own budgets, and at BACKGROUND_NICE
+# bench divider at typ ran each of its runs on about a tenth of a core (46 CPU-seconds in 485 s of wall time) and went
+# past its 30 minutes in the CI run of commit 0a6ced2 (docs/failures.md).
+SHORT_BENCH_NICE = 0
 
 
 @functools.lru_cache(maxsize=None)
