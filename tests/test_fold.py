@@ -75,8 +75,11 @@ def test_garbled_netlists_fail():
         fold.fold(".subckt a x y\nR0 x y 1k\n")            # no .ends
     with pytest.raises(fold.FoldError):
         fold.fold("+ R0 x y 1k\n")                          # a continuation with nothing before it
-    with pytest.raises(fold.FoldError):
-        fold.fold(".subckt a x y\n.param p=1\nR0 x y 1k\n.ends a\n")
+    # a line it does not read leaves its subcircuit as it was
+    same = ".subckt a x y\n.param p=1\nR0 x y 1k\nR1 x y 1k\n.ends a\n"
+    assert lines_of(fold.fold(same)[0], "a") == [".param p=1", "R0 x y 1k", "R1 x y 1k"]
+    braces = ".subckt b x y\nR0 x y {1k\nR1 x y 1k\n.ends b\n"
+    assert lines_of(fold.fold(braces)[0], "b") == ["R0 x y {1k", "R1 x y 1k"]
 
 
 def test_the_project_cells_fold_where_units_are():

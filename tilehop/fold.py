@@ -186,13 +186,13 @@ def fold(text, deck_text=""):
         body = []
         i += 1
         while i < len(lines) and not lines[i].lower().startswith(".ends"):
-            if lines[i].startswith("."):
-                raise FoldError(f"{name}: a dot line inside the subcircuit: {lines[i]}")
             body.append(lines[i])
             i += 1
         if i == len(lines):
             raise FoldError(f"{name}: no .ends")
         try:
+            if any(line.startswith(".") for line in body):
+                raise FoldError(f"{name}: a dot line inside the subcircuit")   # a nested .subckt, a .param
             folded, counts[name] = fold_subckt(ports, body, protected, named)
         except FoldError:
             folded, counts[name] = body, (len(body), len(body))

@@ -44,12 +44,16 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 03b2db8, the multiplying DAC and the bias cell
-of units (`.ci/run` in a clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-22 05:43:25 to
-06:28:20 UTC: SIGNOFF OPEN, exit 0, 44 min 55 s, 292 CPU-minutes) unless its source says otherwise; the figures of
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit bb84360, the multiplying DAC and the bias cell
+of units with the decks' identical units folded (`.ci/run` in a clean clone with the shared folder beside it, an
+empty HOME, 8 cores, 2026-12-23 06:45:27 to 07:58:47 UTC: SIGNOFF OPEN, exit 0, 1 h 13 min 19 s, 538 CPU-minutes)
+unless its source says otherwise; the doubled-wire view at slow and fast and rows two_point_nominal, warm_vctrl and
+warm_gain at slow and fast are from the CI run of commit 03b2db8 (44 min 55 s, 292 CPU-minutes, every unit in the
+decks), since the sign-off now runs those sweeps at typ alone and `make wire2-corners`, `make warmtile-corners` and
+`make twopoint-corners` have not been run; the figures of
 the earlier designs are in the git history (the datasheets of the CI runs of commits 91625d5, first ring, and f6c8da2,
 current-fed ring with the first DAC and bias cell); docs/datasheet.md is regenerated from the CI run of commit
-03b2db8. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
+bb84360. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
 current-fed ring. The sign-off run (`make test`) leaves every figure per corner in
 build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
@@ -58,39 +62,39 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | range_low | ≤ 3.0 GHz | 1.83 / 1.72 / 2.04 | 1.83 / 1.72 / 2.04 | transistors, ring bench | met |
 | range_high | ≥ 6.0 GHz | 11.0 / 8.38 / 14.8 | 11.0 / 8.37 / 14.8 | transistors, ring bench | met |
 | band_overlap | ≥ 12 % | 80.2 / 46.0 / 125.4 | 80.3 / 46.1 / 125.5 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 5.03 / 5.73 / 4.80 | 5.01 / 5.73 / 4.81 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
-| random_jitter | ≤ 4 ps rms | 2.22 / 2.36 / 2.09 |  | estimate (docs/rj.md) | met |
-| random_jitter_stretch | ≤ 3 ps | 2.22 / 2.36 / 2.09 |  | estimate | met (stretch) |
-| gain_error | ≤ 3 % | 0.96 / 0.97 / 1.00 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
-| gain_error_untrimmed (stretch) | reported | 41.9 / 31.5 / 51.2 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.730 / 0.226 / 0.387 |  | transistors, bench twopoint | met |
+| supply_jitter | ≤ 12 ps | 5.00 / 5.75 / 4.76 | 5.01 / 5.73 / 4.81 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
+| random_jitter | ≤ 4 ps rms | 2.27 / 2.36 / 2.11 |  | estimate (docs/rj.md) | met |
+| random_jitter_stretch | ≤ 3 ps | 2.27 / 2.36 / 2.11 |  | estimate | met (stretch) |
+| gain_error | ≤ 3 % | 1.07 / 0.99 / 1.01 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
+| gain_error_untrimmed (stretch) | reported | 41.8 / 31.5 / 51.3 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.651 / 0.226 / 0.387 |  | transistors, bench twopoint | met |
 | bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.10; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
-| hop_settle | ≤ 200 ns | 34.9 / 37.4 / 35.1 | 34.7 / 37.3 / 35.4 | model, parameters from the corner's block benches | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 34.9 |  | model | met (stretch) |
-| hop_settle_all (project, review L13) | ≤ 200 ns | 94.1 / 97.5 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration; typ from `signoff sim` of bench blocks (2026-12-22 15:46), slow and fast on make params' parameters by hand, not from a CI run | missed at fast (pending) |
-| lock_typ, lock | ≤ 20 ppm | 0.552 / 5.84 / 0.215 |  | settling form, 480 ns | met |
+| hop_settle | ≤ 200 ns | 34.7 / 37.4 / 34.1 | 34.7 / 37.3 / 35.4 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 34.7 |  | model | met (stretch) |
+| hop_settle_all (project, review L13) | ≤ 200 ns | 98.7 / 97.6 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration, not from a CI run | missed at fast (pending) |
+| lock_typ, lock | ≤ 20 ppm | 0.329 / 6.05 / 0.033 |  | settling form, 480 ns | met |
 | lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz | met |
 | transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / not run / not run | transistors, whole loop started in lock; doubled wire: typ in the sign-off (slow and fast: make wire2-transistor, not rerun on the current-fed ring) | met |
-| transistor_correction(_typ) | ≥ 20 % | 105.6 / 89.8 / 112.0 | 105.5 / - / - | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -50.8 (slow) |  | as above | met |
+| transistor_correction(_typ) | ≥ 20 % | 105.3 / 89.1 / 112.1 | 105.7 / - / - | as above | met |
+| reference_spur | ≤ -32 dBc at slow | -50.5 (slow) |  | as above | met |
 | power | ≤ 20 mW at typ | 5.52 (typ) |  | as above | met |
-| model_phase_step | ≤ 20 % | 1.41 / 7.81 / 1.85 |  | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.580 / 2.30 / 2.78 |  | model against a settling-form run with a 0.5 % reference step | met |
+| model_phase_step | ≤ 20 % | 1.40 / 7.83 / 1.85 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.660 / 2.69 / 3.23 |  | model against a settling-form run with a 0.5 % reference step, 150 ns after it | met |
 | preset_hold (review R1) | ≤ 5 mV | 1.9e-05 / 0.0033 / 7.4e-05 |  | transistors, bench pre_hold | met |
 | dac_ld_step (review R3) | ≤ 50 ps | 21.8 / 22.6 / 21.2 |  | transistors, DAC deck | met |
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
 | warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
-| warm_gain (review S2) | ≤ 3 % | 8.71 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
+| warm_gain (review S2) | ≤ 3 % | 8.94 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22: the 17 earlier cases on the band-search change of c5b9ebb, the new case every_channel_up_and_down on 56dd28e) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
-| flow_setup, flow_hold | ≥ 0 ns | 0.158 (slow), 0.019 (fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
+| flow_setup, flow_hold | ≥ 0 ns | 0.235, 0.019 (each the worst of slow and fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
-| area (stretch) | reported | 9,801 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
+| area (stretch) | reported | 9,807 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
 
 Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 11.1 / 10.5 /
 11.2 MHz and 61.9 / 61.4 / 60.7 degrees (typ / slow / fast, model; the filter is sized for 11 MHz, docs/failures.md);
-the delay from ld to the ring's frequency step is 214 / 271 / 173 ps (transistors, deck ld_freq); the ring's supply
-gain at 100 MHz is +0.90 / +0.81 / +1.10 GHz/V in phase and -1.42 / -1.36 / -1.27 GHz/V in quadrature (supply-ripple
+the delay from ld to the ring's frequency step is 228 / 271 / 196 ps (transistors, deck ld_freq); the ring's supply
+gain at 100 MHz is +0.90 / +0.81 / +1.08 GHz/V in phase and -1.42 / -1.36 / -1.27 GHz/V in quadrature (supply-ripple
 run), and its static paths are split in docs/supply.md (`make supply-split` on these cells, outside CI: every path
 under 1 GHz/V and the sum +0.97 / +1.35 / +1.21 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in the first
 ring); the trim reaches 0.52 / 0.52 / 0.53 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
@@ -109,24 +113,22 @@ and cold (no figure: the deck cannot read band 0's bottom), the filter's preset 
 working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
 crossing-lf-preset, crossing-divider).
 
-The CI run of commit ef48e87 (2026-12-23, 1 h 49 min, 762 CPU-minutes on 8 cores, the corner sweeps at typ and the cut of docs/loop.md) FAILED on bench flow alone, which ran past its 60 minutes at nice 5; the flow now runs at the normal priority with 90 minutes, not yet rerun (signoff/pending: sign-off-time). The CI run of commit 412436f (2026-12-22 16:38 UTC) was stopped at 17:55, after bench loop at slow had failed
-on the old wall-clock limit of a run (docs/failures.md); the machine then ran about 2.2 to 2.7 times slower than in
-the run of 03b2db8 (bench bias at typ 4.5 CPU-minutes against 2.0, bench blocks at typ 84 against 30, each by
-`signoff sim` that afternoon) with about 22 runs on its 8 cores. The CI run of commit 3305b8e, with the run's limit
-on its own CPU time, was started at 17:57 UTC; its result is not in this tree (docs/loop.md). The whole CI took 44 min 55 s and 292 CPU-minutes on 8 cores in the CI run of commit 03b2db8 (benches 274
-CPU-minutes over 980 runs, faults 18): the bias cell of units (233 devices, against 34) and the ring's unit mirrors
-(105 devices, against 47) are in every loop deck, and the warm-tile bench now measures both directions at every
-corner. Earlier: 29 min 25 s and 221 CPU-minutes (commit f6c8da2, the current-fed ring with the first DAC and bias
-cell); the first ring's sign-off 72 min 49 s and 540 CPU-minutes (commit 5f36238), 46 min 13 s and 347 CPU-minutes
-(63c201b) and 24 min 52 s and 175 CPU-minutes (d5dac7a) for the same work on a machine whose speed moved by a factor
-of three. The sign-off is bound by its CPU time, and that by the loop decks' own work: the settling form, the
-transistor runs and their start solves, and the supply-ripple decks; every run writes its CPU time, and `make
-cpu-table` gives where it went (docs/loop.md). The loop bench's chains and settling runs run first at normal
-priority, the frequency-step runs, the supply-ripple parts and the flow at nice 5, the block benches' many short
-runs at nice 10; a run that two parts of a bench ask for is made once, so the model in the doubled-wire view is a
-part of bench blocks, where the runs the view does not change serve both views; the flow stops after floorplan where
-its constraints lack the 5 % derate, and the divider asks the counter only where the prescaler divides. A machine of
-two cores would need the work near 200 CPU-minutes (signoff/pending: sign-off-time).
+The sign-off's time. The whole CI, as CI runs it on 8 cores, took 1 h 13 min 19 s and 538 CPU-minutes in the CI
+run of commit bb84360 (2026-12-23; benches 508 CPU-minutes over 784 runs, the faults 393 s), on a machine about three
+times slower than when the CI run of commit 03b2db8 took 44 min 55 s and 292 CPU-minutes (bench bias at typ 6.05
+CPU-minutes by `signoff sim` against 2.0). The runs before it on that machine failed on the sign-off's CPU: ef48e87 (1
+h 49 min, 762 CPU-minutes, bench flow past its budget), 0f70967 (7,131 s, bench divider past its budget), 0a6ced2 (1 h
+20 min, 545 CPU-minutes, bench divider past its budget at the lowest priority) (docs/failures.md, docs/loop.md). What
+cut it: every deck without mismatch draws runs the cells with their identical units folded into one instance of
+multiplicity m (tilehop/fold.py, exact by symmetry but for the option rshunt's per-node leak, about 1e-4 of a figure:
+bias cell 490 elements to 57, DAC 915 to 294, ring 234 to 111; the loop bench 110 / 93 / 123 to 56 / 48 / 67
+CPU-minutes a corner); the corner sweeps (the doubled-wire view, the warm tile, the nominal two-point figure) at typ in
+the sign-off and at slow and fast as make targets; the mismatch loop four seeds at a time. The loop bench's chains,
+settling and frequency-step runs, the supply-ripple parts, the flow and the short command benches (divider, bias,
+warmtile, twopoint) run at the normal priority, the mismatch loop at nice 5, bench blocks' and wire2's many short runs
+at nice 10; a run that two parts of a bench ask for is made once. Every run writes its CPU time, and `make cpu-table`
+gives where it went (docs/loop.md). The largest part left is the mismatch loop (133 CPU-minutes, every unit drawn, so
+nothing folds). A machine of two cores would need the work near 200 CPU-minutes (signoff/pending: sign-off-time).
 
 ## Commands
 

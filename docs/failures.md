@@ -728,4 +728,9 @@ in every loop deck. Fix: the decks without mismatch run the cells with identical
 multiplicity m (tilehop/fold.py; exact by symmetry but for the option rshunt's leak, about 1e-4 of a figure): bias
 cell 490 elements to 57, DAC 915 to 294, ring 234 to 111; a settling-form deck 2.5 times, the transistor top 1.75
 times, the bias deck 11 times faster (by hand, 2026-12-23). The mismatch decks, where every unit carries its own
-draw, run every unit as before. Bench divider stopped at 30 minutes.
+draw, run every unit as before. Bench divider stopped at 30 minutes. The CI run of the fold (commit 0a6ced2, as CI
+runs it, 2026-12-23 05:22 to 06:42 UTC, 8 cores): 1 h 20 min 21 s, 545 CPU-minutes, every row with a value but
+divider_margin and divider_margin_wire2: bench divider at typ went past its 30 minutes again, its runs at nice 10
+(the short command benches' priority then) on about a tenth of a core each (a counter run 46 CPU-seconds in 485 s of
+wall time) beside the chains. Fix: the short command benches (divider, bias, warmtile, twopoint) at the normal
+priority (tilehop.bench.SHORT_BENCH_NICE); bench divider at typ is about 6 CPU-minutes.

@@ -13,3 +13,8 @@ the transistor run's), as a share of full_e0_ps, the form of row model_phase_ste
 
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|
+
+No run has ended yet. One on commit 0a6ced2 (`python3 -m tilehop.blocks --loop-full --corner typ`, the code before the
+comparison was added; the same deck and parameters) was started on 2026-12-23 at 05:35 UTC at nice 10 beside a whole
+CI run and stopped by hand at 06:46 after 1,543 CPU-seconds of the about three hours of one core that its 400 ns
+need, since it could not end within that session: no figure.

@@ -36,8 +36,11 @@ The whole transistor loop runs at about 30 to 40 s of wall time per ns of loop t
 transistor run's 45.6 ns took 1,795 s in the loop bench run by hand at typ, with other runs beside it). Settling from the preset takes about 250 ns (settling run below), so
 the whole transistor loop from a preset phase error would take about 2 to 2.5 hours a corner, far over the
 25 minutes that would let it replace the settling run. The two-run form is therefore the loop bench.
-`make loop-full` runs the whole transistor loop (400 ns from the preset at typ); it was not run in this
-session, since its estimated 3 hours did not fit beside the sign-off runs, and its result is not known.
+`make loop-full` runs the whole transistor loop (400 ns from the preset at typ) and compares its phase-step
+response with the model's and a settling run's (docs/loop-full.md). It has not run to its end: a run on commit
+0a6ced2 (folded cells) started on 2026-12-23 at 05:35 UTC at nice 10 beside a whole CI run was stopped at 06:46
+after 1,543 CPU-seconds, since at about 0.4 to 0.5 CPU-minutes a nanosecond (the transistor runs of that CI) its
+400 ns need about three hours of one core and could not end within the session; its result is not known.
 
 ## The loop bench as it runs now
 
@@ -671,6 +674,51 @@ named), CPU seconds and the largest difference of a printed figure:
 tests/test_fold.py holds the fold's cases and the DAC deck both ways. `signoff sim` at typ after the fold
 (2026-12-23): bench divider 5.2 CPU-minutes, 5 % in both views (as before); bench twopoint 0.651 % (as before: its
 nominal netlist is the mismatch loop's with every draw zero, written as given, so not folded).
+
+### The CI run of the fold (commit 0a6ced2)
+
+As CI runs it (clean clone, `cp -r ../shared`, `CI=true HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time -v`),
+8 cores, 2026-12-23 05:22:33 to 06:42:55 UTC: exit 2, SIGNOFF FAIL, 1 h 20 min 21 s, 545 CPU-minutes (user 32,501
+s, system 174 s), 515 pytest cases passed, lock PASS; spec 38 of 43 items in 4,350 s, faults 3 of 5 in 395 s. The one
+failure off the pending list: bench divider at typ past its 30 minutes, its runs at nice 10 on a tenth of a core
+(docs/failures.md), so divider_margin and divider_margin_wire2 had no value and fault presc_input_pmos_one_fin could
+show nothing; the misses are the listed ones (logic_bench 2, hop_settle_all 1000 ns at fast, warm_gain 8.94 %).
+Benches 509 CPU-minutes over 760 runs without the stopped divider run (734 over 786 in the CI run of ef48e87), from
+`python3 -m tilehop.cpu` on the run's spec folder (bench divider at typ left out: it wrote no record). CPU-minutes
+(typ / slow / fast) and each command's wall minutes: loop 57.8 / 49.2 / 67.9 and 53.8 / 45.9 / 62.9 (its settling and
+frequency-step runs 22 to 23 a corner, 49 to 51 before; the transistor run 23.0 / 17.5 / 27.2; the start solve's
+open-loop runs 10.1 / 7.8 / 15.2); blocks 67.5 / 60.2 / 75.0 and 63.6 / 63.7 / 64.0, of which the mismatch loop,
+which the fold does not touch, 44.6 / 42.2 / 52.8; wire2 at typ 42.4 and 41.2; flow 25.1 and 25.8; warmtile at typ
+22.6 and 12.4; logic 17.5 and 17.7; bias 4.1 / 3.9 / 3.7; divider - / 3.6 / 3.7; twopoint at typ 4.7. The mismatch
+loop is now the largest part (140 CPU-minutes, 28 %).
+
+Figures (typ / slow / fast; schematic) against the CI run of ef48e87 (every unit): gain_error 1.07 / 0.99 / 1.01 %
+(the same: the mismatch loop's decks are not folded), hop_settle 34.7 / 37.4 / 34.1 ns (34.9 / 37.4 / 35.0),
+hop_settle_all 98.7 / 97.6 / 1000 ns (94.1 / 97.5 / 1000), lock 0.33 / 6.05 / 0.033 ppm (0.55 / 5.84 / 0.22),
+transistor count error 0 / 0 / 0, correction 105.3 / 89.1 / 112.1 % (105.6 / 89.8 / 112.0), model_phase_step 1.40 /
+7.83 / 1.85 % (1.41 / 7.81 / 1.85), model_freq_step 0.66 / 2.69 / 3.23 % (0.66 / 2.68 / 3.24), random_jitter 2.27 /
+2.36 / 2.11 ps (2.22 / 2.36 / 2.09), supply_jitter 5.00 / 5.75 / 4.76 ps (5.13 / 5.73 / 4.92), spur -50.5 dBc at
+slow (-50.8), power 5.52 mW, range and overlap as before (the ring decks at 1e-4). Most move by less than their last
+digit; the supply jitter's peak-to-peak TIE moved by up to 3 %, the size of its time-step resolution (100 against
+200 steps a cycle moved it by 1.9 %, above), and hop_settle_all at typ by 5 % (a 200 ppm threshold crossing of the
+model on parameters that moved by about 1e-4).
+
+### The CI run of the short benches at the normal priority (commit bb84360)
+
+As CI runs it, 8 cores, 2026-12-23 06:45:27 to 07:58:47 UTC: exit 0, SIGNOFF OPEN, 1 h 13 min 19 s, 538 CPU-minutes
+(user 32,127 s, system 156 s), 515 pytest cases passed, lock PASS; spec 40 of 43 items in 3,921 s (the misses the
+listed logic_bench, hop_settle_all at fast and warm_gain), faults 4 of 5 in 393 s (locked_in_calibration listed).
+Every figure equals that of the CI run of 0a6ced2 where both have it, and divider_margin is 5 / 5 / 5 % (5 % in the
+doubled-wire view at typ). Benches 508 CPU-minutes over 784 runs (`python3 -m tilehop.cpu` on the run's spec
+folder, parts under 1 % folded): CPU-minutes (typ / slow / fast) and each command's wall minutes: loop 56.2 / 48.3 /
+66.7 and 55.6 / 48.3 / 64.6 (settling and frequency-step runs 22.6 / 21.7 / 23.7, the transistor run 20.4 / 16.6 /
+23.9, the start solve's open-loop runs 10.8 / 8.1 / 16.9 over 3 / 3 / 4 runs); blocks 64.9 / 56.4 / 72.5 and 64.4 /
+64.7 / 65.3 (the mismatch loop 42.6 / 39.3 / 50.9, the supply-ripple runs 4.8 / 3.8 / 5.7); wire2 at typ 39.0 and
+41.2 (its transistor chain 29.7); flow 26.9 and 27.5; warmtile at typ 25.9 and 15.7; logic 19.2 and 20.0; divider
+7.7 / 3.8 / 4.4 and 5.6 / 4.5 / 4.3; bias 4.4 / 3.9 / 3.1 and 2.2 / 2.0 / 1.6; twopoint at typ 4.8 and 6.4. The
+short benches now end by 07:42, beside the chains; the rows' part ends with blocks and the loop bench at fast (65
+minutes after its start). Inside the 75 minutes on 8 cores, by under two, at this machine's speed; on two cores the
+same CPU is about 270 minutes against CI's 120 (signoff/pending, sign-off-time).
 
 ### The final CI run of the session (commit 666d873)
 
