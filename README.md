@@ -44,17 +44,16 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit bb84360, the multiplying DAC and the bias cell
+(docs/wire2.md, side by side with margins, from the CI run of commit 03b2db8, not regenerated since). Every figure below comes from the CI run of commit bb84360, the multiplying DAC and the bias cell
 of units with the decks' identical units folded (`.ci/run` in a clean clone with the shared folder beside it, an
 empty HOME, 8 cores, 2026-12-23 06:45:27 to 07:58:47 UTC: SIGNOFF OPEN, exit 0, 1 h 13 min 19 s, 538 CPU-minutes)
 unless its source says otherwise; the doubled-wire view at slow and fast and rows two_point_nominal, warm_vctrl and
-warm_gain at slow and fast are from the CI run of commit 03b2db8 (44 min 55 s, 292 CPU-minutes, every unit in the
-decks), since the sign-off now runs those sweeps at typ alone and `make wire2-corners`, `make warmtile-corners` and
-`make twopoint-corners` have not been run; the figures of
+warm_gain at slow and fast, which the sign-off now runs at typ alone, are from `make wire2-corners`, `make
+warmtile-corners`, `make twopoint-corners` and `make wire2-transistor` on commit 03068eb (2026-12-23, the same
+decks; docs/corner-sweeps.md, docs/wire2-transistor.md); the figures of
 the earlier designs are in the git history (the datasheets of the CI runs of commits 91625d5, first ring, and f6c8da2,
 current-fed ring with the first DAC and bias cell); docs/datasheet.md is regenerated from the CI run of commit
-bb84360. The doubled-wire view's transistor run at slow and fast (`make wire2-transistor`) was not rerun on the
-current-fed ring. The sign-off run (`make test`) leaves every figure per corner in
+bb84360. The sign-off run (`make test`) leaves every figure per corner in
 build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
@@ -62,20 +61,20 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | range_low | ≤ 3.0 GHz | 1.83 / 1.72 / 2.04 | 1.83 / 1.72 / 2.04 | transistors, ring bench | met |
 | range_high | ≥ 6.0 GHz | 11.0 / 8.38 / 14.8 | 11.0 / 8.37 / 14.8 | transistors, ring bench | met |
 | band_overlap | ≥ 12 % | 80.2 / 46.0 / 125.4 | 80.3 / 46.1 / 125.5 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 5.00 / 5.75 / 4.76 | 5.01 / 5.73 / 4.81 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
+| supply_jitter | ≤ 12 ps | 5.00 / 5.75 / 4.76 | 5.01 / 5.75 / 4.85 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
 | random_jitter | ≤ 4 ps rms | 2.27 / 2.36 / 2.11 |  | estimate (docs/rj.md) | met |
 | random_jitter_stretch | ≤ 3 ps | 2.27 / 2.36 / 2.11 |  | estimate | met (stretch) |
 | gain_error | ≤ 3 % | 1.07 / 0.99 / 1.01 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
 | gain_error_untrimmed (stretch) | reported | 41.8 / 31.5 / 51.3 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.651 / 0.226 / 0.387 |  | transistors, bench twopoint | met |
+| two_point_nominal (project) | ≤ 3 % | 0.651 / 0.109 / 0.249 |  | transistors, bench twopoint | met |
 | bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.10; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
-| hop_settle | ≤ 200 ns | 34.7 / 37.4 / 34.1 | 34.7 / 37.3 / 35.4 | model, parameters from the corner's block benches | met |
+| hop_settle | ≤ 200 ns | 34.7 / 37.4 / 34.1 | 34.7 / 37.3 / 35.3 | model, parameters from the corner's block benches | met |
 | hop_settle_stretch | ≤ 100 ns at typ | 34.7 |  | model | met (stretch) |
 | hop_settle_all (project, review L13) | ≤ 200 ns | 98.7 / 97.6 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration, not from a CI run | missed at fast (pending) |
 | lock_typ, lock | ≤ 20 ppm | 0.329 / 6.05 / 0.033 |  | settling form, 480 ns | met |
 | lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz | met |
-| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / not run / not run | transistors, whole loop started in lock; doubled wire: typ in the sign-off (slow and fast: make wire2-transistor, not rerun on the current-fed ring) | met |
-| transistor_correction(_typ) | ≥ 20 % | 105.3 / 89.1 / 112.1 | 105.7 / - / - | as above | met |
+| transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast make wire2-transistor | met |
+| transistor_correction(_typ) | ≥ 20 % | 105.3 / 89.1 / 112.1 | 105.7 / 90.2 / 112.9 | as above | met |
 | reference_spur | ≤ -32 dBc at slow | -50.5 (slow) |  | as above | met |
 | power | ≤ 20 mW at typ | 5.52 (typ) |  | as above | met |
 | model_phase_step | ≤ 20 % | 1.40 / 7.83 / 1.85 |  | model against the settling run | met |
@@ -84,7 +83,7 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | dac_ld_step (review R3) | ≤ 50 ps | 21.8 / 22.6 / 21.2 |  | transistors, DAC deck | met |
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
 | warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
-| warm_gain (review S2) | ≤ 3 % | 8.94 / 7.44 / 7.77 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
+| warm_gain (review S2) | ≤ 3 % | 8.94 / 7.69 / 7.76 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22: the 17 earlier cases on the band-search change of c5b9ebb, the new case every_channel_up_and_down on 56dd28e) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.235, 0.019 (each the worst of slow and fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |

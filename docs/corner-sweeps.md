@@ -33,12 +33,22 @@ warm_vctrl 47.6 / 77.2 mV, warm_gain 7.44 / 7.77 % (missed, on the pending list)
 
 ## Runs of make wire2-corners, make warmtile-corners and make twopoint-corners
 
-None yet: the targets were written on 2026-12-22 and not run that day (the machine's time went to the CI run of
-the cut); the figures above, from the sign-off run of commit 3305b8e, are the last at slow and fast. Since then
-the supply-ripple run takes 100 steps a cycle (200 before) and the mismatch-style ring runs are placed at 5.5
-GHz/mA; at typ, by hand, these moved supply_jitter by +1.9 % (5.031 to 5.128 ps) and two_point_nominal from 0.730
-to 0.651 % (docs/loop.md); their effect at slow and fast was not measured.
-
+The first runs, on 2026-12-23, ran on commit 03068eb (the folded decks: tilehop/fold.py, docs/loop.md), the three
+targets side by side; "+changes" marks the lines written after the same targets' earlier lines had changed this
+file, not a change of code. Against the CI run of 3305b8e (every unit in the decks, the supply ripple at 200 steps
+a cycle, the mismatch-style ring runs placed at 8 GHz/mA): supply_jitter_wire2 5.746 / 4.846 ps (5.729 / 4.810),
+two_point_nominal 0.109 / 0.249 % (0.226 / 0.387), warm_gain at slow 7.69 % (7.44), the range rows and
+divider_margin_wire2 as before; hop_settle_wire2 37.3 / 35.3 ns and lock_wire2 11.2 / 0.0007 ppm (no figure then).
 
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|
+| 2026-12-23 08:06 | 03068eb | `python3 -m tilehop.blocks --wire2 --corner slow --out build/corners/wire2-slow` | 0 | 256 s | f_low_ghz = 1.71768; f_high_ghz = 8.37317; overlap_pct = 46.0611; supply_jitter_pp_ps = 5.74649 |
+| 2026-12-23 08:06 | 03068eb | `python3 -m tilehop.twopoint --corner slow --out build/corners/twopoint-slow` | 0 | 259 s | err_pct = 0.108681; trim = 30; band = 11 |
+| 2026-12-23 08:10 | 03068eb+changes | `python3 -m tilehop.blocks --wire2-model --corner slow --out build/corners/wire2-model-slow` | 0 | 217 s | wire2_hop_settle_ns = 37.2906; wire2_model_lock_ppm = 11.2113 |
+| 2026-12-23 08:10 | 03068eb+changes | `python3 -m tilehop.twopoint --corner fast --out build/corners/twopoint-fast` | 0 | 341 s | err_pct = 0.24863; trim = 29; band = 3 |
+| 2026-12-23 08:13 | 03068eb+changes | `python3 -m tilehop.divider --corner slow --out build/corners/divider-slow` | 0 | 200 s | div_margin_pct = 5; div_margin_wire2_pct = 5 |
+| 2026-12-23 08:06 | 03068eb | `python3 -m tilehop.warmtile --corner slow --out build/corners/warmtile-slow` | 0 | 753 s | warm_vctrl_margin_mv = 47.583; warm_gain_err_pct = 7.69426 |
+| 2026-12-23 08:17 | 03068eb+changes | `python3 -m tilehop.blocks --wire2 --corner fast --out build/corners/wire2-fast` | 0 | 434 s | f_low_ghz = 2.03925; f_high_ghz = 14.7902; overlap_pct = 125.49; supply_jitter_pp_ps = 4.84618 |
+| 2026-12-23 08:24 | 03068eb+changes | `python3 -m tilehop.blocks --wire2-model --corner fast --out build/corners/wire2-model-fast` | 0 | 235 s | wire2_hop_settle_ns = 35.3393; wire2_model_lock_ppm = 0.000705068 |
+| 2026-12-23 08:28 | 03068eb+changes | `python3 -m tilehop.divider --corner fast --out build/corners/divider-fast` | 0 | 148 s | div_margin_pct = 5; div_margin_wire2_pct = 5 |
+| 2026-12-23 08:18 | 03068eb+changes | `python3 -m tilehop.warmtile --corner fast --out build/corners/warmtile-fast` | 0 | 851 s | warm_vctrl_margin_mv = 77.2126; warm_gain_err_pct = 7.7629 |

@@ -352,7 +352,7 @@ Generated from the sign-off's values (values.csv) of CI run of commit bb84360 (c
 
 Every entry of the pending list (signoff/pending) as it stood when this file was written: rows not met or not measured, and parts not built.
 
-- **tilehop:spec:warm_gain**: missed at every corner, second attempt (bench warmtile, schematic; 8.94 % at typ in the CI runs of ef48e87 and bb84360, where the sign-off now runs it at typ alone, slow and fast being make warmtile-corners; by hand 2026-12-22 on the multiplying DAC and the bias cell of units): worst held gain error 8.7 / 7.4 / 7.8 % at typ / slow / fast (cold to hot +8.7 / +7.4 / +7.8 %, hot to cold -5.3 / -5.5 / -4.7 %), against 117 to 133 % with the first ring's DAC; warm_vctrl now met (+53.8 / +47.6 / +77.2 mV). Cause: with band and trim held, the lock moves about 60 to 90 mV in vctrl from one temperature end to the other (the held band at the window centre 4.37 to 5.42 GHz at typ: the V2I's threshold falls with temperature, its current at a fixed vctrl rises), and the multiplying DAC's gain falls about 7 % per 100 mV of vctrl (ld_freq deck by hand, every corner, docs/blocks.md); at a fixed vctrl the gain holds within 1.5 % from -40 to 125 C. The design's answer in operation is background trim (logic bench cases warm_tile_holds and cool_tile_holds, model: lock held, gain error within 1 % at the end state). Next: the DAC's fraction made flat in vctrl (the V2I copy's drain voltage against the V2I's, and the output stage's headroom at high I_r), or a V2I whose current at the lock does not move with temperature
+- **tilehop:spec:warm_gain**: missed at every corner, second attempt (bench warmtile, schematic; 8.94 % at typ in the CI runs of ef48e87 and bb84360, 7.69 / 7.76 % at slow / fast by make warmtile-corners on commit 03068eb, 2026-12-23, where the sign-off now runs it at typ alone, slow and fast being make warmtile-corners; by hand 2026-12-22 on the multiplying DAC and the bias cell of units): worst held gain error 8.7 / 7.4 / 7.8 % at typ / slow / fast (cold to hot +8.7 / +7.4 / +7.8 %, hot to cold -5.3 / -5.5 / -4.7 %), against 117 to 133 % with the first ring's DAC; warm_vctrl now met (+53.8 / +47.6 / +77.2 mV). Cause: with band and trim held, the lock moves about 60 to 90 mV in vctrl from one temperature end to the other (the held band at the window centre 4.37 to 5.42 GHz at typ: the V2I's threshold falls with temperature, its current at a fixed vctrl rises), and the multiplying DAC's gain falls about 7 % per 100 mV of vctrl (ld_freq deck by hand, every corner, docs/blocks.md); at a fixed vctrl the gain holds within 1.5 % from -40 to 125 C. The design's answer in operation is background trim (logic bench cases warm_tile_holds and cool_tile_holds, model: lock held, gain error within 1 % at the end state). Next: the DAC's fraction made flat in vctrl (the V2I copy's drain voltage against the V2I's, and the output stage's headroom at high I_r), or a V2I whose current at the lock does not move with temperature
 - **tilehop:spec:hop_settle_all**: missed at fast, first attempt (CI run of bb84360: 98.7 / 97.6 / 1000 ns at typ / slow / fast, 94.1 / 97.5 / 1000 in that of ef48e87 before the fold of identical units; model, every band's ring from the corner's block benches, each pair after the logic's band search and calibration; signoff sim of bench blocks at typ 2026-12-22 15:46 and the model on the committed parameters of slow and fast by hand, 2026-12-22): 94.1 ns at typ (the 3.5/4.0 GHz pair, down), 97.5 ns at slow (the same pair), met; at fast the 3.0/3.5 GHz pair fails band search and counts as 1000 ns (the worst of the pairs that hop there 91.1 ns, 3.5/4.0 GHz). Cause: at fast the bands sit higher, and band 0 runs 3.69 GHz at the window centre, a count of 78.7 against 64 and band search's margin of 8, though it reaches 3.0 GHz at 0.297 V, inside the control window (docs/failures.md); the same lowest band is crossing-range's 3.16 GHz at fast, 125 C and 0.665 V. Next: the ring's lowest band lower at fast (the band capacitors' steps), or a band search that judges the control voltage's distance to the window's ends rather than a count at its centre
 - **loop-full**: open: the whole transistor loop once at typ (make loop-full, docs/loop-full.md: its lock and its phase-step response against the model's and a settling run's from the same start) has not run to its end: about three hours of one core; a run on commit 0a6ced2 was stopped unfinished on 2026-12-23 (docs/loop.md, "Why the two-run form")
 - **crossing-range**: open (make crossings, 2026-12-22, runs on commit ff51b06 and again on c5b9ebb with the same cells, those of the CI run of 03b2db8; docs/crossings.md): with the ring fed by the bias cell's own ib, range_low at fast process, 125 C and 0.665 V is 3.16 GHz against 3.0 (ib 22.9 uA there, 1.15 of design; the V2I's units, fast and hot, still carry current at vctrl 0.20 V; 2.99 GHz with the ring bench's ideal 20 uA), so the 3.0 GHz channel is just out of reach at that crossing; at slow process, -40 C and 0.665 V the ring deck cannot read band 0 at the window's bottom (too slow for its 2 ns start-up run), so that check fails without a figure. range_high and band_overlap are met at every crossing (7.6 GHz and 55 % the least). With the first bias cell: 3.54 GHz (ib 31.2 uA) and range_high 5.95 GHz at slow and cold. Next: the V2I's turn-off at the window's bottom at fast and hot (its threshold), or the fixed current a little lower
