@@ -736,19 +736,17 @@ same work took 0.5 to 3 times as long on other runs): sign-off-time stays on the
 
 ### Where the sign-off's time stands
 
-The whole CI took 72 min 49 s and 540 CPU-minutes on 8 cores in the CI run of 5f36238, 46 min 13 s and 347
-CPU-minutes in that of 63c201b and 24 min 52 s and 175 CPU-minutes in that of d5dac7a, the same work: under the 75
-minutes that CI must stay within every time, under 60 minutes and 400 CPU-minutes in the last two, and under the
-specification's aim of 30 minutes only in the last; the machine's speed moved by a factor of three between them,
-so the sign-off's CPU time is not a property of the code alone (on signoff/pending as sign-off-time).
+The whole CI on 8 cores: 72 min 49 s and 540 CPU-minutes (5f36238), 46 min 13 s and 347 (63c201b), 24 min 52 s and
+175 (d5dac7a) for the first ring's work; 44 min 55 s and 292 (03b2db8) for the multiplying DAC and the bias cell of
+units; 1 h 13 min 19 s and 538 (bb84360) for the same circuits with the corner sweeps at typ and the decks' units
+folded, on a machine about three times slower than that of 03b2db8. The machine's speed moves by that much between
+days, so the sign-off's CPU time is not a property of the code alone (signoff/pending, sign-off-time).
 
-On a machine of two cores the same work cannot pass CI: its CPU alone, 347 to 540 CPU-minutes over two cores, is
-174 to 270 minutes against CI's limit of 120, before the faults' part (each [[fault]] reruns its bench at every corner
-that bench runs: the divider and two-point benches three times, the flow and logic benches once; 11 to 18
-CPU-minutes here). The sign-off runs as many bench commands at once as the machine has cores, so on two cores the
-loop benches' chains would also share the cores with the block benches from the start. Two cores need the whole CI
-near 200 CPU-minutes; the DAC's device count is the first lever (above). The benches' structure has no more to give: what is left is the loop decks' own work, and in it the
-DAC's 386 devices, about four fifths of the settling form's CPU and most of the transistor top's (60 % of its
-devices); the settling form's time step is at its largest that runs (docs/failures.md). Cutting further needs the
-DAC with fewer devices, which the two-point calibration's rework of the DAC is to build; after that, the start
-solve's third open-loop run and the doubled-wire view's transistor chain are the largest single items.
+On a machine of two cores the work cannot pass CI: 538 CPU-minutes over two cores is about 270 minutes against CI's
+120, before the faults' part (each [[fault]] reruns its bench at every corner that bench runs; 393 s on 8 cores in
+the run of bb84360). Two cores need the whole CI near 200 CPU-minutes. The lever named here before, the DAC's and
+the bias cell's device count in every loop deck, is taken by the fold (tilehop/fold.py) without a change to either
+cell. What is left, from the CI run of bb84360: bench blocks' mismatch loop, 133 CPU-minutes over the three corners,
+where every unit carries its own draw and nothing folds (its ring, lock, DAC and band-search runs, eight seeds); the
+loop bench's settling and frequency-step runs (68) and transistor runs (61) and their start solves' open-loop runs
+(36); the doubled-wire view's transistor chain at typ (30); the flow (27) and the warm tile at typ (26).
