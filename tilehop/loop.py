@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from tilehop import area, mismatch, modelbench, rj, supply, transistor
+from tilehop import area, measure, mismatch, modelbench, rj, supply, transistor
 from tilehop.bench import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
                            dac_at, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
@@ -115,7 +115,6 @@ def full_bench(c, tstop=transistor.FULL_STOP):
 
 def full_compare(c, band, fit, folder, tstop):
     """The comparisons of full_bench from the transistor run's folder."""
-    from tilehop import measure
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     run = {"t": t, "ref": ref, "fb": fb}
     fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
