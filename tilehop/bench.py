@@ -55,25 +55,17 @@ def finish(c, compute):
     return 0
 
 
-def command(doc, name, figures, sweep=False):
+def command(doc, name, figures):
     """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
     $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at
-    SHORT_BENCH_NICE, and prints as finish() does. Returns the exit code. figures may take a second
-    argument, the sign-off's scope (--sign-off: see SWEEP_CORNERS); sweep=True makes the whole bench a corner sweep,
-    which under --sign-off runs at SWEEP_CORNERS alone and elsewhere prints only a comment line saying so."""
+    SHORT_BENCH_NICE, and prints as finish() does. Returns the exit code."""
     parser = argparse.ArgumentParser(description=doc.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
     parser.add_argument("--out", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
-    parser.add_argument("--sign-off", action="store_true",
-                        help=f"the sign-off's scope: corner sweeps at {', '.join(SWEEP_CORNERS)} alone")
     args = parser.parse_args()
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / name / args.corner)
     folder.mkdir(parents=True, exist_ok=True)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "3")), nice=SHORT_BENCH_NICE)
-    if sweep and not sweep_here(c.name, args.sign_off):
-        return skipped_sweep(c, name)
-    if args.sign_off:
-        return finish(c, lambda: figures(c, True))
     return finish(c, lambda: figures(c))
 
 

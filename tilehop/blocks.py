@@ -30,7 +30,7 @@ import sys
 from pathlib import Path
 
 from tilehop import loop
-from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish, skipped_sweep, sweep_here
+from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish, sweep_here
 
 
 def main():
@@ -61,8 +61,6 @@ def main():
     if args.band_count:
         return finish(c, lambda: loop.band_count_bench(c))
     if args.wire2:
-        if not sweep_here(c.name, args.sign_off):
-            return skipped_sweep(c, "wire2")
         return finish(c, lambda: loop.wire2(c))
     if args.wire2_model:
         return finish(c, lambda: loop.wire2_model_rows(c))

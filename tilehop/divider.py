@@ -17,7 +17,7 @@ divider_margin_wire2.
 """
 import sys
 
-from tilehop.bench import WIRE2, command, dac_current, divides, prescaler_divides, ring_f, sweep_here
+from tilehop.bench import WIRE2, command, dac_current, divides, prescaler_divides, ring_f
 
 TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
 CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # the plan's channels, each divided by the prescaler alone
@@ -35,11 +35,10 @@ def margin(c, label=""):
             f"div_margin{label}_pct": best}
 
 
-def figures(c, sign_off=False):
-    """Both views, side by side (each view in its own run folder); under the sign-off (sign_off) the doubled-wire
-    view at tilehop.bench.SWEEP_CORNERS alone, a corner sweep (`make wire2-corners` at the others)."""
+def figures(c):
+    """Both views, side by side, each view in its own run folder."""
     wire2 = c.in_view(WIRE2, c.folder / "wire2")
-    jobs = [(c, "")] + ([(wire2, "_wire2")] if sweep_here(c.name, sign_off) else [])
+    jobs = [(c, ""), (wire2, "_wire2")]
     out = {}
     for found in c.each(lambda job: margin(*job), jobs):
         out.update(found)

@@ -298,9 +298,8 @@ def direction_figures(d):
                if r["f_centre"] > 0}}   # 0 marks a centre too slow for the plateau reading: said on its comment line
 
 
-def figures(c, sign_off=False):
-    """{figure: value} of both directions at this corner (a corner sweep: see tilehop.bench.SWEEP_CORNERS; sign_off
-    is taken by tilehop.bench.command)."""
+def figures(c):
+    """{figure: value} of both directions at this corner."""
     start = time.time()
     netlist = spice.netlist_text()
     jobs = max(1, c.jobs // len(DIRECTIONS))
@@ -323,7 +322,7 @@ def figures(c, sign_off=False):
 
 
 def main():
-    return command(__doc__, "warmtile", figures, sweep=True)
+    return command(__doc__, "warmtile", figures)
 
 
 if __name__ == "__main__":
