@@ -111,6 +111,7 @@ def test_every_check_names_a_known_block_rule_and_basis():
     assert rows[("divider", "div_margin_pct")] == ("min", 5.0)
     assert rows[("pre_hold", "pre_hold_mv")] == ("max", 5.0)
     assert rows[("twopoint", "err_pct")] == ("max", 3.0)
+    assert rows[("rj", "rj_ps")] == ("max", 4.0)
 
 
 # ---------------------------------------------------------------- the DAC's code table

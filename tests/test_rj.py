@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tilehop import model, rj
+from tilehop import measure, model, rj
 
 CASES = Path(__file__).parent / "cases"
 RAW = CASES / "rj"
@@ -111,6 +111,116 @@ def test_kick_shifts_garbled_raises():
         rj.kick_shifts(classes, kicks[0] + np.arange(3) * 0.5 / 6e9, 1 / 6e9)
     with pytest.raises(rj.RjError):
         rj.kick_shifts(classes, kicks, 1 / 6e9, kicked_class=[0])
+
+
+# ---------------------------------------------------------------- the ISF deck's stage nodes
+PERIOD = 1 / 6e9
+NODE_OFFSETS = (0.0, 2 / 3, 1 / 3)      # cycles: n2 and n3 lag n1 as in a three-stage ring
+
+
+def sine(u):
+    return 0.15 + 0.15 * np.sin(2 * math.pi * u)      # 0 to 0.3 V: rises through 0.15 V at u = 0, falls at u = 0.5
+
+
+def trapezoid(u):
+    # 0.02 to 0.3 V: rises through 0.16 V at u = 0 (edge 0.1 cycle), falls through it at u = 0.3 (edge 0.2 cycle)
+    w = np.mod(u + 0.05, 1.0)
+    return np.interp(w, [0.0, 0.1, 0.25, 0.45, 1.0], [0.02, 0.3, 0.3, 0.02, 0.02])
+
+
+def ring_waves(shifts, shape, step=1e-12):
+    """Three stage nodes of a ring at 6 GHz whose phase (cycles) is t / PERIOD plus the shifts of the kicks before t,
+    the kicks spaced as in the ISF run (kick j into node j mod 3)."""
+    n = len(shifts)
+    tsp = (rj.CYCLES_APART + 1 / n) * PERIOD
+    kicks = rj.T_START + np.arange(n) * tsp
+    t = np.arange(0.0, rj.T_START + n * tsp - 0.3 * PERIOD, step)
+    phase = t / PERIOD + np.array([np.sum(np.asarray(shifts)[kicks < tt]) for tt in t])
+    waves = [shape(phase - o) for o in NODE_OFFSETS]
+    before = kicks / PERIOD + np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    x = 2 * math.pi * np.mod(before - np.array([NODE_OFFSETS[j % 3] for j in range(n)]), 1.0)
+    return t, waves, kicks, x
+
+
+KNOWN_SHIFTS = np.array([0.003, -0.002, 0.0015, -0.004, 0.0025, 0.001, -0.003, 0.002, -0.0015, 0.004, -0.001,
+                         0.0035])
+
+
+@pytest.mark.parametrize("shape", [sine, trapezoid])
+def test_isf_shifts_of_a_swing_below_half_vdd(shape):
+    t, waves, kicks, x = ring_waves(KNOWN_SHIFTS, shape)
+    assert all(measure.crossings(t, v, 0.7 / 2, "rise").size == 0 for v in waves)    # never reaches vdd/2
+    shifts, rises, levels = rj.isf_shifts(t, waves, kicks, PERIOD, 0.7)
+    assert shifts["dphi"] == pytest.approx(KNOWN_SHIFTS, abs=2e-5)
+    assert np.max(np.abs(np.angle(np.exp(1j * (shifts["x"] - x))))) < 2e-3
+    assert levels == pytest.approx([0.15 if shape is sine else 0.16] * 3, abs=1e-4)
+    # the ISF from those shifts: 2 fC kicks on a 400 fC swing
+    gamma = rj.gamma_from_kicks(shifts["dphi"], 2e-15, 400e-15)
+    assert gamma == pytest.approx(2 * math.pi * KNOWN_SHIFTS * 200, abs=2 * math.pi * 2e-5 * 200)
+
+
+def test_stage_crossings_rise_and_fall_at_their_own_times():
+    t, waves, kicks, _ = ring_waves(KNOWN_SHIFTS[:3], trapezoid)
+    classes, levels = rj.stage_crossings(t, waves, rj.T_SETTLED, rj.T_START, 0.1, after=rj.T_SETTLED)
+    for node, offset in enumerate(NODE_OFFSETS):
+        rise, fall = classes[2 * node], classes[2 * node + 1]
+        rise, fall = rise[rise < rj.T_START], fall[fall < rj.T_START]
+        expected_rise = (np.arange(6, 13) + offset) * PERIOD
+        expected_fall = (np.arange(6, 13) + offset + 0.3) * PERIOD
+        expected_rise = expected_rise[(expected_rise > rj.T_SETTLED) & (expected_rise < rj.T_START)]
+        expected_fall = expected_fall[(expected_fall > rj.T_SETTLED) & (expected_fall < rj.T_START)]
+        assert rise == pytest.approx(expected_rise, abs=0.05e-12)
+        assert fall == pytest.approx(expected_fall, abs=0.05e-12)
+
+
+def test_isf_phase_is_taken_from_the_rising_edge():
+    # the trapezoid falls 0.3 cycle after it rises: the kicks' phases read from the falling edge would be 0.3 cycle
+    # less than the rising edge's
+    t, waves, kicks, x = ring_waves(KNOWN_SHIFTS, trapezoid)
+    shifts, _, _ = rj.isf_shifts(t, waves, kicks, PERIOD, 0.7)
+    assert np.max(np.abs(np.angle(np.exp(1j * (shifts["x"] - x))))) < 2e-3
+    inverted = [0.32 - v for v in waves]       # the same nodes upside down: rises where the original fell
+    flipped, _, _ = rj.isf_shifts(t, inverted, kicks, PERIOD, 0.7)
+    lag = np.angle(np.exp(1j * (flipped["x"] - x)))
+    assert lag == pytest.approx(np.full(KNOWN_SHIFTS.size, -2 * math.pi * 0.3), abs=2e-3)
+    assert flipped["dphi"] == pytest.approx(KNOWN_SHIFTS, abs=2e-5)
+
+
+def test_mid_level_from_the_settled_window_only():
+    t = np.linspace(0, 2e-9, 2001)
+    v = 0.2 + 0.1 * np.sin(2 * math.pi * t / PERIOD)
+    v[t < 0.5e-9] += 0.4 * np.exp(-t[t < 0.5e-9] / 0.1e-9)        # start-up overshoot outside the window
+    assert rj.mid_level(t, v, 1e-9, 2e-9, 0.1) == pytest.approx(0.2, abs=1e-4)
+    assert rj.mid_level(t, v[::-1], 0.0, 1e-9, 0.1) == pytest.approx(0.2, abs=1e-4)     # high first, then low
+
+
+def test_stage_that_does_not_swing_raises():
+    t = np.linspace(0, 2e-9, 2001)
+    v = 0.2 + 0.01 * np.sin(2 * math.pi * t / PERIOD)
+    with pytest.raises(rj.RjError):
+        rj.mid_level(t, v, 1e-9, 2e-9, 0.1)
+    with pytest.raises(rj.RjError):                 # no samples in the window
+        rj.mid_level(t, v, 3e-9, 4e-9, 0.1)
+
+
+def test_read_isf_good():
+    t, waves = rj.read_isf(RAW / "isf_good.txt")
+    assert t == pytest.approx(np.arange(6) * 1e-12, rel=1e-12, abs=0)
+    assert len(waves) == 4
+    assert waves[0] == pytest.approx(np.arange(6) * 0.01, rel=1e-12, abs=1e-15)
+    assert waves[1] == pytest.approx(0.3 - np.arange(6) * 0.01, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("name", ["isf_garbled.txt", "isf_ragged.txt", "isf_absent.txt"])
+def test_read_isf_garbled_or_missing_raises(name):
+    with pytest.raises(rj.RjError):
+        rj.read_isf(RAW / name)
+
+
+def test_isf_of_a_ring_that_does_not_oscillate_raises():
+    t, waves = rj.read_isf(RAW / "isf_flat.txt")
+    with pytest.raises(rj.RjError):
+        rj.isf_shifts(t, waves[:3], rj.T_START + np.arange(3) * 0.85e-9, PERIOD, 0.7)
 
 
 # ---------------------------------------------------------------- phase noise, integral, jitter

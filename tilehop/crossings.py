@@ -25,7 +25,7 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop import divider, measure, spice
+from tilehop import divider, measure, rj, spice
 from tilehop.loopfilter import crossover, lf_values
 from tilehop.bench import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
                            vctrl_for, window)
@@ -113,6 +113,7 @@ CHECKS = [
      "working: 20-80 % rise under a quarter of the 6 GHz period (41.7 ps) into 10 fF"),
     ("pre_hold", "pre_hold_mv", "max", 5.0, "row preset_hold (review R1)"),
     ("twopoint", "err_pct", "max", 3.0, "row two_point_nominal"),
+    ("rj", "rj_ps", "max", 4.0, "row random_jitter (an estimate from the ISF and .noise)"),
 ]
 # figures printed beside the checked ones (no limit)
 REPORTED = {
@@ -128,6 +129,7 @@ REPORTED = {
     "obuf": ["delay_ps", "delay_f_ps", "p_uw"],
     "pre_hold": ["pulse_max_v"],
     "twopoint": ["raw_err_pct", "trim", "band", "up_err_pct", "down_err_pct"],
+    "rj": ["rj_ring_ps", "rj_band", "rj_vctrl_v", "rj_isf_level_v", "rj_isf_fit_resid_fs", "rj_fc_mhz"],
 }
 
 
@@ -330,7 +332,7 @@ def twopoint(c):
     return tp.figures(c)
 
 
-BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint"]
+BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint", "rj"]
 
 
 def run_case(name, out, jobs, blocks=None):
@@ -349,7 +351,7 @@ def run_case(name, out, jobs, blocks=None):
         result["date"] = f"{earlier['date'].split(' to ')[0]} to {result['date']}"
     state = {"v_lock": result["blocks"].get("ring", {}).get("figures", {}).get("vctrl_5g5_v", float("nan"))}
     work = {"bias": bias, "pfd": pfd, "lf": lf, "dac": dac, "divider": divider_block, "obuf": obuf,
-            "pre_hold": pre_hold, "twopoint": twopoint,
+            "pre_hold": pre_hold, "twopoint": twopoint, "rj": rj.figures,
             "ring": lambda c: ring(c), "cp": lambda c: cp(c, state["v_lock"]),
             "ring_ib": lambda c: ring_ib(c, result["blocks"].get("bias", {}).get("figures", {}).get("ib_ua")),
             "loop": lambda c: loop_model(name, result["blocks"].get("ring", {}).get("figures", {}),
@@ -496,7 +498,8 @@ def write_doc(results, path, reading=""):
         "its window sweep); lf (lf.sp); dac (dac.sp at codes 0-15, mid trim, its reference at the window's ends, with the bias cell; "
         "dac_step.sp); divider (tilehop.divider's margin: ring at band 15, vctrl at vdd - 0.10 V, DAC at full code "
         "and trim, then presc.sp and counter.sp at 5 and 25 % above it); obuf (obuf.sp, 6 GHz, 10 fF); pre_hold "
-        "(pre_hold.sp); twopoint (tilehop.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch).",
+        "(pre_hold.sp); twopoint (tilehop.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch); rj "
+        "(tilehop.rj: the random-jitter estimate from the ISF and .noise at 6 GHz, as in bench blocks).",
         "",
     ]
     rows = table_rows(results)

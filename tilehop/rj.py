@@ -5,7 +5,9 @@ estimate built from two kinds of simulation, and every figure says so:
 
 - the ring's impulse sensitivity function (ISF), from one transient of the ring at 6 GHz (benches/ring_isf.sp) with
   small charge kicks at its stage nodes in turn, each kick's phase shift read from the nodes' crossings against the
-  edge train before it: Gamma(x) = 2 pi dphi / (q / qmax), dphi in cycles (positive: the edges come earlier);
+  edge train before it: Gamma(x) = 2 pi dphi / (q / qmax), dphi in cycles (positive: the edges come earlier). Each
+  node is read at the middle of its own swing over the settled cycles before the first kick (the stages swing from
+  vss to the virtual rail, 0.33 to 0.45 V, not to vdd);
 - the density of every noise source from .noise at operating points: the ring's stage devices at instants of the
   cycle with the stage nodes held (benches/noise_ring.sp), the ring's bias path (bias cell, DAC, V2I, summing mirror)
   as a current at the summing node (benches/noise_sum.sp), the charge pump, the filter resistor and the bias cell as
@@ -164,6 +166,49 @@ def kick_shifts(classes, kick_times, period, settle_cycles=1.5, kicked_class=Non
     dphi = np.array([count(tk[j], j + 1, 0) - count(tk[j], j, 0) for j in range(nk)])
     x = np.array([2 * math.pi * (count(tk[j], j, kicked[j]) % 1.0) for j in range(nk)])
     return {"dphi": dphi, "x": x, "resid_rms": float(np.sqrt(np.mean(resid ** 2))), "periods": per}
+
+
+def read_isf(path):
+    """The ISF deck's wrdata file: (t, (n1, n2, n3, osc)). Raises RjError on a missing or garbled file."""
+    try:
+        return measure.read_wrdata(path, 4)
+    except measure.MeasureError as error:
+        raise RjError(str(error)) from None
+
+
+def mid_level(t, v, t0, t1, min_swing):
+    """The middle of v's swing over [t0, t1], (min + max) / 2. Raises RjError where the window holds fewer than
+    three samples or v swings less than min_swing there."""
+    t = _array(t, "t", 2)
+    v = _array(v, "v", 2)
+    if t.size != v.size:
+        raise RjError(f"t and v lengths differ ({t.size} vs {v.size})")
+    inside = v[(t >= t0) & (t <= t1)]
+    if inside.size < 3:
+        raise RjError(f"{inside.size} samples within {t0:.3g}..{t1:.3g} s")
+    low, high = float(inside.min()), float(inside.max())
+    if high - low < min_swing:
+        raise RjError(f"swing {low:.3f}..{high:.3f} V within {t0:.3g}..{t1:.3g} s, less than {min_swing:.3f} V")
+    return (low + high) / 2
+
+
+def stage_crossings(t, waves, t0, t1, min_swing, after=0.0):
+    """Each node's rising and falling crossings after `after`, each at the middle of the node's own swing over the
+    settled cycles [t0, t1]. Returns (classes, levels): classes [rise, fall] a node in order, levels one a node."""
+    classes, levels = [], []
+    for node, v in enumerate(waves):
+        try:
+            level = mid_level(t, v, t0, t1, min_swing)
+        except RjError as error:
+            raise RjError(f"node {node + 1}: {error}") from None
+        for edge in ("rise", "fall"):
+            try:
+                times = measure.crossings(t, v, level, edge)
+            except measure.MeasureError as error:
+                raise RjError(f"node {node + 1}: {error}") from None
+            classes.append(times[times > after])
+        levels.append(level)
+    return classes, levels
 
 
 # ---------------------------------------------------------------- .noise output (tested)
@@ -349,6 +394,8 @@ N_KICK = 36            # 12 a node
 CYCLES_APART = 5       # whole cycles between kicks, plus 1 / N_KICK of a cycle
 SETTLE_CYCLES = 1.5    # crossings left out after each kick (its settling)
 T_START = 2e-9         # the ring's start-up before the first kick
+T_SETTLED = 1e-9       # from here to T_START the start-up has settled: each node's swing is read there
+MIN_SWING = 0.25       # least swing of a stage node (share of vdd)
 ISF_TMAX = 2e-12       # largest step of the ISF run (about 80 steps a cycle at 6 GHz; see docs/rj.md for 1 ps)
 N_INSTANTS = 8         # instants of the cycle at which the ring's noise is taken (three nodes each: 24 phases)
 NOISE_PTS = 5          # .noise points a decade
@@ -383,9 +430,9 @@ def isf_period(c, band, vc, i_dac, label="isf_period"):
     tstop = T_START
     _, folder = c.run("ring_isf.sp", label, vc=vc, iadd=i_dac, ik=0.0, tstart=T_START, tstop=tstop,
                       tmax=ISF_TMAX, **_band_bits(band))
-    t, waves = measure.read_wrdata(folder / "isf.txt", 4)
-    rise = measure.crossings(t, waves[0], c.vdd / 2, "rise")
-    rise = rise[rise > tstop - 1e-9]
+    t, waves = read_isf(folder / "isf.txt")
+    classes, _ = stage_crossings(t, waves[:1], T_SETTLED, T_START, MIN_SWING * c.vdd)
+    rise = classes[0][classes[0] > tstop - 1e-9]
     if rise.size < 4:
         raise RjError(f"ISF deck: {rise.size} rising crossings in the last ns before the kicks")
     return 1 / measure.frequency(rise)
@@ -411,6 +458,16 @@ def solve_vctrl(c, band, fit, i_dac):
     raise RjError(f"the ISF deck's ring not within {SOLVE_TOL:.1%} of 6 GHz after {SOLVE_TRIES} runs")
 
 
+def isf_shifts(t, waves, kicks, period, vdd):
+    """The kicks' phase shifts (kick_shifts) from the ISF deck's three stage nodes, kick j into node j mod 3, each
+    node read at the middle of its own settled swing. Returns (shifts, rises, levels): rises the nodes' rising
+    crossings after T_SETTLED."""
+    classes, levels = stage_crossings(t, waves, T_SETTLED, T_START, MIN_SWING * vdd, after=T_SETTLED)
+    kicked = [2 * (j % 3) for j in range(len(kicks))]
+    shifts = kick_shifts(classes, kicks, period, SETTLE_CYCLES, kicked_class=kicked)
+    return shifts, classes[0::2], levels
+
+
 def isf_run(c, band, vc, i_dac, period):
     """benches/ring_isf.sp at the operating point, the kicks spaced by the deck's own period; returns the kicks'
     phase shifts, the ISF samples and the run's figures."""
@@ -419,16 +476,9 @@ def isf_run(c, band, vc, i_dac, period):
     ik = KICK_Q / (KICK_FLAT + KICK_EDGE)
     found, folder = c.run("ring_isf.sp", "isf", vc=vc, iadd=i_dac, ik=ik, tedge=KICK_EDGE, tflat=KICK_FLAT,
                           tstart=T_START, tsp=tsp, nkick=N_KICK, tstop=tstop, tmax=ISF_TMAX, **_band_bits(band))
-    t, waves = measure.read_wrdata(folder / "isf.txt", 4)
-    level = c.vdd / 2
-    classes, rises = [], []
-    for v in waves[:3]:
-        rise = measure.crossings(t, v, level, "rise")
-        fall = measure.crossings(t, v, level, "fall")
-        rises.append(rise[rise > 1e-9])
-        classes += [rise[rise > 1e-9], fall[fall > 1e-9]]
+    t, waves = read_isf(folder / "isf.txt")
     kicks = T_START + np.arange(N_KICK) * tsp + KICK_EDGE + KICK_FLAT / 2
-    shifts = kick_shifts(classes, kicks, period, SETTLE_CYCLES, kicked_class=[2 * (j % 3) for j in range(N_KICK)])
+    shifts, rises, levels = isf_shifts(t, waves[:3], kicks, period, c.vdd)
     f_run = 1 / float(np.median(shifts["periods"]))
     qmax = found["idd_ma"] * 1e-3 / (3 * f_run)
     share = KICK_Q / qmax
@@ -437,7 +487,7 @@ def isf_run(c, band, vc, i_dac, period):
     gamma = gamma_from_kicks(shifts["dphi"], KICK_Q, qmax)
     return {"t": t, "waves": waves, "rises": rises, "x": shifts["x"], "gamma": gamma, "dphi": shifts["dphi"],
             "node": [j % 3 for j in range(N_KICK)], "qmax": qmax, "f": f_run, "resid_rms": shifts["resid_rms"],
-            "share": share, "idd_ma": found["idd_ma"]}
+            "share": share, "idd_ma": found["idd_ma"], "levels": levels}
 
 
 def instants(isf):
@@ -497,7 +547,7 @@ def loop_params(c, band, fit, vc):
                      icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=pfd["reset_ps"] * 1e-12,
                      latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
                      ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[], dac_i0=[],
-                     dac_i2=[], dac_vc=vc, ir_v=[], ir_a=[], **lf_values(c.name))
+                     dac_i2=[], dac_vc=vc, ir_v=[], ir_a=[], **lf_values(c.name, scale=c.where))
     return p
 
 
@@ -557,21 +607,22 @@ def estimate(c):
     l_free = 10 * math.log10(float(interp_loglog([1e6], f, free)[0]) / 2)
     # a cross-check, not a figure of the estimate: the least phase noise of a single-ended CMOS ring at its power
     # (Hajimiri, Limotyrakis and Lee, Jitter and phase noise in ring oscillators, IEEE JSSC 1999: 7.33 kT / P)
-    kelvin = spice.corners()[c.name]["temp"] + 273.15
+    kelvin = {**spice.corners()[c.name], **c.where}["temp"] + 273.15
     power = isf["idd_ma"] * 1e-3 * c.vdd
     l_bound = 10 * math.log10(7.33 * 1.380649e-23 * kelvin / power * (F_LOCK / 1e6) ** 2)
     figures.update({"rj_ring_free_dbc_1mhz": l_free, "rj_ring_bound_dbc_1mhz": l_bound,
                     "rj_ring_idd_ma": isf["idd_ma"], "rj_isf_rms": gamma_rms, "rj_isf_dc": gamma_dc,
                     "rj_isf_max": float(np.max(np.abs(isf["gamma"]))), "rj_qmax_fc": isf["qmax"] * 1e15,
                     "rj_kick_share_pct": isf["share"] * 100, "rj_isf_fit_resid_fs": isf["resid_rms"] * 1e15,
-                    "rj_isf_f_ghz": isf["f"] / 1e9, "rj_band": band, "rj_vctrl_v": vc,
+                    "rj_isf_f_ghz": isf["f"] / 1e9, "rj_isf_level_v": float(np.mean(isf["levels"])),
+                    "rj_band": band, "rj_vctrl_v": vc,
                     "rj_vctrl_fit_v": vc_fit, "rj_solve_runs": solve_runs, "rj_idac_ua": i_dac * 1e6,
                     "rj_ki_ghz_per_ma": fit["ki"] / 1e12, "rj_kvco_ghz_per_v": kvco_at(fit, vc) / 1e9,
                     "rj_icp_ua": (p.icp_up + p.icp_dn) / 2 * 1e6, "rj_cp_duty_pct": duty * 100,
                     "rj_fc_mhz": fc / 1e6, "rj_pm_deg": pm})
     record = {"corner": c.name, "f": f.tolist(), "psd": {k: np.asarray(v).tolist() for k, v in psd.items()},
               "free_ring": free.tolist(), "isf": {"x": isf["x"].tolist(), "gamma": isf["gamma"].tolist(),
-                                                   "node": isf["node"]},
+                                                   "node": isf["node"], "levels": isf["levels"]},
               "figures": figures}
     return figures, record
 
