@@ -39,3 +39,10 @@ the plan's 7 to 14 MHz and 55 deg. The least margin is fast process, 125 C and 0
 ring's gain there 11.5 GHz/V against 13.4 at typ, and R1 15 % low). The ring's gain is taken at code 0: the
 multiplying DAC adds about a tenth at code 2, which raises fc a little. Every other figure of this rerun equals
 that of the run on commit ff51b06.
+
+The random-jitter estimate (block rj: tilehop.rj, an estimate from the ISF and .noise on schematic benches, the loop
+transfer from the model, checked against row random_jitter's 4 ps) was added after the run above and has been run
+at ff_hot_low alone (`python3 -m tilehop.crossings --case ff_hot_low --block rj`, commit b3edc36, 2026-12-23 16:16
+to 16:17 UTC): rj_ps 2.38 ps, met (typ 2.27 ps), the ring's stages 0.40 ps, band 5 at vctrl 0.329 V, fc 8.41 MHz
+and 57.5 deg. Its stages swing from 0.018 to 0.326 V and are read at 0.172 V, the middle of that swing. The other
+cases have no rj figure until the whole set is run again.

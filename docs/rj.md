@@ -17,8 +17,11 @@ this corner's transistor benches.
    of `benches/ring.sp` (two 4-fin inverters and wire on osc, an ideal 20 uA into ib, the DAC's current into the
    summing node), 6 GHz. One transient: after 2 ns of start-up, 36 kicks of 2 fC (a trapezoid of 0.67 mA, 1 ps
    edges, 2 ps top; 0.34 to 0.47 % of qmax) into n1, n2, n3 in turn, 5 + 1/36 cycles apart, so each node's 12 kicks
-   fall at phases spread over one cycle and the three nodes interleave. The crossings of the three nodes (both
-   edges) are fitted in one least-squares fit: each crossing class has its offset, each stretch between two kicks
+   fall at phases spread over one cycle and the three nodes interleave. Each stage node swings from vss to the
+   ring's virtual rail (0.33 to 0.45 V over the control window), not to vdd, so it is read at the middle of its own
+   swing: the mean of its least and greatest voltage from 1 to 2 ns, the settled start-up cycles before the first
+   kick (0.17 to 0.19 V over the corners). The period runs that space the kicks are read the same way. The crossings
+   of the three nodes (both edges) are fitted in one least-squares fit: each crossing class has its offset, each stretch between two kicks
    its own phase and period; the crossings within 1.5 cycles after a kick are left out. A kick's phase shift is the
    jump of the cycle count at the kick's time (cycles, positive: edges earlier), and
    Gamma(x) = 2 pi dphi / (q / qmax), x the kicked node's own phase (0 at its rising crossing). qmax is taken as
@@ -148,6 +151,13 @@ source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json)
   against their closed forms; the loop's transfers at their limits and |L| = 1 at the model's fc; the chopped
   charge-pump density; .noise files with a NaN, a missing value, a total that disagrees, no device lines, or none
   at all raise.
+- Tests of the stage crossings: three stage nodes at 6 GHz, as sines (0 to 0.3 V) and as trapezoids (0.02 to
+  0.3 V, rising in 0.1 cycle and falling in 0.2 cycle, 0.3 cycle apart), neither reaching vdd/2, with twelve kicks of
+  known shift (±1 to 4 thousandths of a cycle, both signs), give their levels, their rising and falling crossings,
+  the shifts within 2e-5 cycles and the kicks' phases within 2 mrad. The same nodes upside down give the phases 0.3
+  cycle earlier, so a falling edge read as a rising one shows. A stage that swings less than a quarter of vdd over
+  the settled cycles, a window without samples, an ISF file that is missing, garbled or ragged, and a ring that does
+  not oscillate raise.
 - Time step of the ISF run: at typ, 1 ps steps against the estimate's 2 ps gave Gamma rms 1.846 against 1.873
   (1.4 %) and dc 0.189 against 0.229; the residual of the crossing fit was 8.2 fs against 8.7 fs.
 - Settling after a kick: at slow, leaving out 1.0 to 3.0 cycles after each kick moves the ISF's rms within 4 %; its
@@ -215,3 +225,30 @@ filtered in the ring); the fixed current from 1.0 to 0.6 ps (its twelve degenera
 rises from 0.7 to 1.1 ps: at code 2 the DAC copies the ring's own current through the copy units, and its gate
 filter's pole is now near 80 MHz (it was 0.8 MHz: a pole inside the loop's bandwidth would lag the DAC's share of
 Kvco, docs/blocks.md). The summing node's mirrors stay the largest (1.4 ps).
+
+## Figures with the stages read at the middle of their swing
+
+Estimate from the ISF and .noise (schematic benches; loop transfer: model), `python3 -m tilehop.rj --corner C --out
+build/rj/C` with TILEHOP_JOBS=1 on commit b3edc36, 2026-12-23 (typ and slow 16:08 to 16:10 UTC, fast 16:16 to 16:18
+UTC). The crossing of fast process, 125 C and 0.665 V (R and C -15 %) is block rj of `python3 -m tilehop.crossings
+--case ff_hot_low --block rj`, on the same commit, 2026-12-23 16:16 to 16:17 UTC.
+
+| figure | typ | slow | fast | ff_hot_low |
+|---|---|---|---|---|
+| **rj_ps** (limit 4, stretch 3) | **2.27** | **2.36** | **2.11** | **2.38** |
+| rj_ring_ps (the stages and the rail source) | 0.31 | 0.40 | 0.28 | 0.40 |
+| each alone (ps): V2I / fixed / summing / DAC out / DAC reference path / bias / CP / R1 | 0.63 / 0.65 / 1.42 / 0.28 / 1.12 / 0.25 / 0.44 / 0.78 | 0.68 / 0.68 / 1.40 / 0.29 / 1.20 / 0.24 / 0.54 / 0.81 | 0.56 / 0.60 / 1.39 / 0.26 / 0.98 / 0.26 / 0.37 / 0.71 | 0.67 / 0.71 / 1.43 / 0.29 / 1.17 / 0.35 / 0.47 / 0.84 |
+| stage swing from 1 to 2 ns (V); level read | 0.006 to 0.362; 0.184 | 0.015 to 0.355; 0.185 | 0.002 to 0.370; 0.186 | 0.018 to 0.326; 0.172 |
+| Gamma rms; ISF fit residual (fs rms) | 1.28; 19.8 | 1.36; 38.5 | 1.28; 6.7 | 1.43; 8.9 |
+| band, vctrl (V), DAC code-2 current (uA) | 11, 0.334, 86.1 | 13, 0.315, 80.1 | 7, 0.367, 106.6 | 5, 0.329, 119.8 |
+| ki (GHz/mA), Kvco (GHz/V), fc (MHz), phase margin (degrees) | 7.23, 13.3, 10.4, 61.9 | 7.12, 10.7, 9.31, 61.8 | 6.31, 14.5, 10.2, 59.8 | 5.49, 11.6, 8.41, 57.5 |
+
+The row is met at the three corners and at the crossing, and so is the stretch (3 ps). Read at vdd/2 (the same
+commit's parent, 7f34ba3, run the same way on the same day) the corners gave 2.27 / 2.36 / 2.11 ps, the figures of
+the CI run of commit bb84360, and the crossing gave no figure: its stages top out at 0.326 V, under vdd/2 (0.3325 V). The level
+moves rj_ps by less than 0.01 ps at every corner. It moves the ISF's rms by up to 5 % (fast: 1.34 at vdd/2, 1.28 at
+mid-swing) and the ring's own share with it (0.29 to 0.28 ps at fast), but the ring is under 3 % of the variance, and
+the other sources do not use the ISF. The fit's residual changes from run to run with where the kicks fall (the
+period that spaces them is now read at mid-swing too), 17 to 43 fs at vdd/2 and 7 to 39 fs at mid-swing. At the
+crossing the summing node's mirrors stay the largest source (1.43 ps); the ring's gain per ampere is the lowest of
+the four (5.5 GHz/mA), and the crossover the lowest (8.4 MHz).
