@@ -42,7 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, spice
+from tilehop import fold as folding, measure, spice
 from tilehop.bench import finish, window
 
 SIGMA_V = 0.015
@@ -523,6 +523,9 @@ def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
     """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.spice.run, at c's
     priority); returns the folder. A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
     folder = Path(c.folder) / "mismatch" / label
+    if PARAM not in netlist.lower():
+        # no device carries a draw, so identical units fold exactly (tilehop.fold)
+        netlist = folding.fold(netlist, text)[0]
     start = time.time()
     print(f"[{c.name}] start mismatch/{label}", file=sys.stderr, flush=True)
     spice.run(f"{label}.sp", folder, c.name, text=text, timeout_s=timeout_s, where=getattr(c, "where", None),
@@ -724,6 +727,8 @@ def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
     that draw (default all: the rows' case)."""
     tag = f"seed{seed}" if sigma > 0 else "nominal"
     netlist, draws = seeded_netlist(text, seed, sigma, cells=cells)
+    if sigma == 0:
+        netlist = text   # nothing drawn: the plain cells, folded run by run
     (Path(c.folder) / "mismatch").mkdir(parents=True, exist_ok=True)
     band, f_c, _ = band_search(c, tag, netlist)
     m = pair_curve(c, tag, netlist, band, f_c)

@@ -248,7 +248,7 @@ def direction(c, name, t_start, t_other, netlist, jobs):
     try:
         r0 = mismatch.measure_seed(c0, 0, netlist, sigma=0.0)
         # the same copy of the cells as the start-up's (every device at delvtrand 0)
-        r1 = held_measure(c1, mismatch.seeded_netlist(netlist, 0, 0.0)[0], r0["band"], int(r0["trim"]))
+        r1 = held_measure(c1, netlist, r0["band"], int(r0["trim"]))
     finally:
         c.log.extend(f"{name}/start ({t_start:+.0f} C): {line}" for line in c0.log)
         c.log.extend(f"{name}/other ({t_other:+.0f} C): {line}" for line in c1.log)
