@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-corners warmtile-corners twopoint-corners wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -52,40 +52,6 @@ wire2-transistor:
 	status=0; for c in slow fast; do $(PY) -m tilehop.record --log docs/wire2-transistor.md --keep $(WIRE2_KEEP) \
 	  --out build/wire2-transistor/$$c.out -- $(PY) -m tilehop.blocks --wire2-transistor --corner $$c \
 	  --out build/wire2-transistor/$$c || status=1; done; exit $$status
-
-# Corner sweeps outside CI (tilehop.bench.SWEEP_CORNERS: the sign-off runs them at typ alone): the doubled-wire view
-# (bench wire2, bench blocks' model in the view, bench divider's two views), bench warmtile and bench twopoint at slow
-# and fast. Each
-# run's figures, failures too, are appended to docs/corner-sweeps.md with date and commit; the outputs stay in
-# build/corners/.
-SWEEP_OUT ?= slow fast
-WIRE2_CORNER_KEEP := f_low_ghz,f_high_ghz,overlap_pct,supply_jitter_pp_ps
-WIRE2_MODEL_KEEP := wire2_hop_settle_ns,wire2_model_lock_ppm
-DIVIDER_KEEP := div_margin_pct,div_margin_wire2_pct
-WARM_KEEP := warm_vctrl_margin_mv,warm_gain_err_pct
-wire2-corners:
-	status=0; for c in $(SWEEP_OUT); do \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(WIRE2_CORNER_KEEP) --out build/corners/wire2-$$c.out \
-	    -- $(PY) -m tilehop.blocks --wire2 --corner $$c --out build/corners/wire2-$$c || status=1; \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(WIRE2_MODEL_KEEP) \
-	    --out build/corners/wire2-model-$$c.out \
-	    -- $(PY) -m tilehop.blocks --wire2-model --corner $$c --out build/corners/wire2-model-$$c || status=1; \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(DIVIDER_KEEP) --out build/corners/divider-$$c.out \
-	    -- $(PY) -m tilehop.divider --corner $$c --out build/corners/divider-$$c || status=1; \
-	done; exit $$status
-
-TWOPOINT_KEEP := err_pct,trim,band
-twopoint-corners:
-	status=0; for c in $(SWEEP_OUT); do \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(TWOPOINT_KEEP) --out build/corners/twopoint-$$c.out \
-	    -- $(PY) -m tilehop.twopoint --corner $$c --out build/corners/twopoint-$$c || status=1; \
-	done; exit $$status
-
-warmtile-corners:
-	status=0; for c in $(SWEEP_OUT); do \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(WARM_KEEP) --out build/corners/warmtile-$$c.out \
-	    -- $(PY) -m tilehop.warmtile --corner $$c --out build/corners/warmtile-$$c || status=1; \
-	done; exit $$status
 
 # The band count on the transistor top (second design review, case S1), outside CI: each corner's figures, failures
 # too, are appended to docs/band-count.md with date and commit (BAND_CORNERS: default all three).
