@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-corners warmtile-corners twopoint-corners wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks model logic params loop-full wire2 wire2-corners warmtile-corners twopoint-corners wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -13,8 +13,8 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff (the sign-off command) is missing"; exit 1; }
 
-# The main job at one corner: first the model bench (its block parameters, fc and phase margin, the calibration and
-# the hop: a first answer within minutes), then the loop bench (settling, frequency-step, band-count and transistor
+# The main job at one corner: first the model bench (its block parameters in both wire views, every pair's hop and
+# the doubled-wire view's hop and lock: a first answer within minutes), then the loop bench (settling, frequency-step, band-count and transistor
 # runs, the model against them). Each run is said as it starts and ends. The sign-off itself is `make test`.
 loop:
 	$(PY) -m tilehop.modelbench --corner $(CORNER) --out build/main/model-$(CORNER)
@@ -23,6 +23,10 @@ loop:
 # The block bench at one corner, through the sign-off command.
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# The model bench at one corner, through the sign-off command.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The control logic's bench (cocotb around the model, and the reset test).
 logic:
@@ -54,22 +58,16 @@ wire2-transistor:
 	  --out build/wire2-transistor/$$c || status=1; done; exit $$status
 
 # Corner sweeps outside CI (tilehop.bench.SWEEP_CORNERS: the sign-off runs them at typ alone): the doubled-wire view
-# (bench wire2, bench blocks' model in the view, bench divider's two views), bench warmtile and bench twopoint at slow
-# and fast. Each
-# run's figures, failures too, are appended to docs/corner-sweeps.md with date and commit; the outputs stay in
-# build/corners/.
+# (bench wire2, bench divider's two views), bench warmtile and bench twopoint at slow and fast. Each run's figures,
+# failures too, are appended to docs/corner-sweeps.md with date and commit; the outputs stay in build/corners/.
 SWEEP_OUT ?= slow fast
 WIRE2_CORNER_KEEP := f_low_ghz,f_high_ghz,overlap_pct,supply_jitter_pp_ps
-WIRE2_MODEL_KEEP := wire2_hop_settle_ns,wire2_model_lock_ppm
 DIVIDER_KEEP := div_margin_pct,div_margin_wire2_pct
 WARM_KEEP := warm_vctrl_margin_mv,warm_gain_err_pct
 wire2-corners:
 	status=0; for c in $(SWEEP_OUT); do \
 	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(WIRE2_CORNER_KEEP) --out build/corners/wire2-$$c.out \
 	    -- $(PY) -m tilehop.blocks --wire2 --corner $$c --out build/corners/wire2-$$c || status=1; \
-	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(WIRE2_MODEL_KEEP) \
-	    --out build/corners/wire2-model-$$c.out \
-	    -- $(PY) -m tilehop.blocks --wire2-model --corner $$c --out build/corners/wire2-model-$$c || status=1; \
 	  $(PY) -m tilehop.record --log docs/corner-sweeps.md --keep $(DIVIDER_KEEP) --out build/corners/divider-$$c.out \
 	    -- $(PY) -m tilehop.divider --corner $$c --out build/corners/divider-$$c || status=1; \
 	done; exit $$status

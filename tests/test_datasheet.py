@@ -211,5 +211,5 @@ def test_project_configuration_loads():
     assert name == "tilehop" and corners == ["typ", "slow", "fast"] and vdd["typ"] == pytest.approx(0.70)
     assert by["range_low"]["limits"] == [("max", 3.0)] and by["range_low"]["part"] == "specification"
     assert by["supply_jitter_wire2"]["part"] == "project"
-    assert datasheet.source(by["hop_settle_wire2"], "schematic") == "doubled-wire view, model, bench blocks"
+    assert datasheet.source(by["hop_settle_wire2"], "schematic") == "doubled-wire view, model, bench model"
     assert datasheet.source(by["lock"], "schematic") == "schematic (settling form), bench loop"

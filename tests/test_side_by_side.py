@@ -1,4 +1,6 @@
 """The bench's parts side by side: each in its own run folder, a failing part logged and the others kept."""
+import pytest
+
 from tilehop import loop
 from tilehop.bench import WIRE2, Corner
 
@@ -44,23 +46,38 @@ def test_a_corner_at_another_priority_shares_folder_and_log(tmp_path):
     assert c.log == ["a run"]
 
 
-def test_the_doubled_wire_model_part_names_its_figures_and_runs_in_the_view(tmp_path, monkeypatch):
-    """Bench blocks' part for the model in the doubled-wire view: the view's corner (same folder, conditions, memo),
-    and every figure of the model prefixed wire2_ (rows hop_settle_wire2 and lock_wire2 read blocks.wire2_*)."""
+def test_bench_model_runs_both_views_in_own_folders_with_one_memo(tmp_path, monkeypatch):
+    """Bench model: every pair in the design's view, then the hop pair alone in the doubled-wire view, each in its own
+    folder and with the bench's RunMemo, the view's figures prefixed wire2_ (rows hop_settle_wire2 and lock_wire2
+    read model.wire2_*)."""
     from tilehop import bench, modelbench
-    seen = {}
+    seen = []
 
-    def fake_rows(c, all_pairs=True):
-        seen.update(view=dict(c.view), folder=c.folder, memo=c.memo, all_pairs=all_pairs)
-        c.log.append("a run")
-        return {"hop_settle_ns": 120.0, "model_lock_ppm": 0.1}
+    def fake_rows(c, all_pairs=False):
+        seen.append((dict(c.view), c.folder, c.memo, all_pairs))
+        c.log.append(f"a run in {c.folder.name}")
+        return {"hop_settle_ns": 120.0 if c.view else 35.0, "model_lock_ppm": 0.1}
 
     monkeypatch.setattr(modelbench, "blocks_rows", fake_rows)
     c = bench.Corner("typ", tmp_path, 1)
-    out = loop.wire2_model_rows(c)
-    assert out == {"wire2_hop_settle_ns": 120.0, "wire2_model_lock_ppm": 0.1}
-    # the view's model is the hop row's alone: every pair (row hop_settle_all) is the design's view only
-    assert seen == {"view": bench.WIRE2, "folder": tmp_path, "memo": c.memo, "all_pairs": False}
+    out = modelbench.bench_rows(c)
+    assert out == {"hop_settle_ns": 35.0, "model_lock_ppm": 0.1, "wire2_hop_settle_ns": 120.0,
+                   "wire2_model_lock_ppm": 0.1}
+    assert seen == [({}, tmp_path / "design", c.memo, True), (bench.WIRE2, tmp_path / "wire2", c.memo, False)]
+    assert c.log == ["a run in design", "a run in wire2"]
+
+
+def test_a_failed_view_keeps_its_runs_in_the_log(tmp_path, monkeypatch):
+    from tilehop import bench, modelbench
+
+    def failing(c, all_pairs=False):
+        c.log.append("a run")
+        raise modelbench.ModelError("no lock")
+
+    monkeypatch.setattr(modelbench, "blocks_rows", failing)
+    c = bench.Corner("typ", tmp_path, 1)
+    with pytest.raises(modelbench.ModelError):
+        modelbench.bench_rows(c)
     assert c.log == ["a run"]
 
 
@@ -87,25 +104,25 @@ def test_a_part_runs_its_own_number_of_runs_at_a_time(tmp_path):
     assert seen == {"mismatch_loop": (0, 4), "supply_ripple": (5, 1), "rest": (10, 1)}
 
 
-def test_bench_blocks_leaves_the_doubled_wire_model_out_where_asked(tmp_path, monkeypatch):
-    """loop.blocks(c, wire2_model=False): every part but the model in the doubled-wire view; with True, that part
-    too; the mismatch loop at nice 5 (SHORT_LOOP_NICE) with MISMATCH_JOBS seeds at a time, the supply ripple at the
-    normal priority."""
+def test_bench_blocks_keeps_the_hop_pairs_model_alone(tmp_path, monkeypatch):
+    """loop.blocks(c): the model's part is the hop pair's (modelbench.blocks_rows, every pair and the doubled-wire
+    view being bench model's); the mismatch loop at nice 5 (SHORT_LOOP_NICE) with MISMATCH_JOBS seeds at a time, the
+    supply ripple at the normal priority."""
+    from tilehop import modelbench
     seen = {}
 
     def fake_side_by_side(c, parts, jobs_each=1):
         seen["parts"] = [p[0] for p in parts]
+        seen["model"] = [p[1] for p in parts if p[0] == "model"][0]
         seen["mismatch"] = [p[2:] for p in parts if p[0] == "mismatch loop"][0]
         seen["supply"] = [p[2:] for p in parts if p[0] == "supply ripple"][0]
         return {}
 
     monkeypatch.setattr(loop, "side_by_side", fake_side_by_side)
-    c = Corner("slow", tmp_path, 4)
-    loop.blocks(c, wire2_model=False)
-    assert "model wire2" not in seen["parts"] and "model" in seen["parts"] and "mismatch loop" in seen["parts"]
+    loop.blocks(Corner("slow", tmp_path, 4))
+    assert "model wire2" not in seen["parts"] and "mismatch loop" in seen["parts"]
+    assert seen["model"] is modelbench.blocks_rows
     assert seen["mismatch"] == (loop.SHORT_LOOP_NICE, loop.MISMATCH_JOBS) and seen["supply"] == (0,)
-    loop.blocks(c, wire2_model=True)
-    assert "model wire2" in seen["parts"]
 
 
 def test_corner_sweeps_run_everywhere_by_hand_and_at_the_sweep_corners_under_the_sign_off():

@@ -30,7 +30,7 @@ def test_limits_are_the_rows_own():
 
 def _runs(tmp_path, drop=None):
     spec = tmp_path / "spec"
-    for bench in ("blocks", "loop", "divider", "wire2"):
+    for bench in ("blocks", "loop", "divider", "wire2", "model"):
         for corner in wire2doc.CORNERS:
             lines = []
             for _, std, w2, _, _ in wire2doc.FIGURES:
@@ -84,7 +84,8 @@ def test_together_says_where_the_views_part():
 
 
 def test_trim_note_only_where_calibration_lands_apart():
-    runs = {("blocks", c): {"hop_trim": 31.0, "wire2_hop_trim": 31.0} for c in wire2doc.CORNERS}
+    runs = {("blocks", c): {"hop_trim": 31.0} for c in wire2doc.CORNERS}
+    runs.update({("model", c): {"wire2_hop_trim": 31.0} for c in wire2doc.CORNERS})
     assert wire2doc.trim_note(runs) == ""
-    runs[("blocks", "slow")]["wire2_hop_trim"] = 32.0
+    runs[("model", "slow")]["wire2_hop_trim"] = 32.0
     assert "at slow calibration lands" in wire2doc.trim_note(runs)

@@ -4,12 +4,11 @@
     python3 -m tilehop.blocks --loop     bench loop: ring fit, settling run, hop run, transistor run
     python3 -m tilehop.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
     python3 -m tilehop.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
-    python3 -m tilehop.blocks --wire2-model    bench blocks' model in the doubled-wire view alone (make wire2-corners)
     python3 -m tilehop.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
     python3 -m tilehop.blocks --band-count    the band count on the transistor top (second review S1, outside CI)
 
---sign-off is the sign-off's scope: the doubled-wire view (bench wire2, and bench blocks' model in the view) is a
-corner sweep that the sign-off runs at tilehop.bench.SWEEP_CORNERS alone; at the other corners it is `make
+--sign-off is the sign-off's scope: the doubled-wire view of bench wire2 is a corner sweep that the sign-off runs
+at tilehop.bench.SWEEP_CORNERS alone; at the other corners it is `make
 wire2-corners`, recorded with date and commit (docs/corner-sweeps.md). Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by
 hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
 `name = number`; each run is said on stderr as it starts and ends; a simulation that fails ends the bench with a
@@ -40,8 +39,6 @@ def main():
     parser.add_argument("--wire2", action="store_true", help="bench wire2: the doubled-wire view")
     parser.add_argument("--wire2-transistor", action="store_true",
                         help="the doubled-wire view's transistor run alone (make wire2-transistor, outside CI)")
-    parser.add_argument("--wire2-model", action="store_true",
-                        help="bench blocks' model in the doubled-wire view alone (make wire2-corners)")
     parser.add_argument("--sign-off", action="store_true",
                         help="the sign-off's scope: the doubled-wire view at tilehop.bench.SWEEP_CORNERS alone")
     parser.add_argument("--band-count", action="store_true",
@@ -64,11 +61,9 @@ def main():
         if not sweep_here(c.name, args.sign_off):
             return skipped_sweep(c, "wire2")
         return finish(c, lambda: loop.wire2(c))
-    if args.wire2_model:
-        return finish(c, lambda: loop.wire2_model_rows(c))
     if args.loop_full:
         return finish(c, lambda: loop.full_bench(c))
-    return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c, sweep_here(c.name, args.sign_off)))
+    return finish(c, lambda: loop.bench(c) if args.loop else loop.blocks(c))
 
 
 if __name__ == "__main__":

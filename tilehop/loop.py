@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from tilehop import area, measure, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, WIRE2, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
+from tilehop.bench import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
                            dac_at, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
 
@@ -199,39 +199,24 @@ def ring_rows(c):
 MISMATCH_JOBS = 4
 
 
-def blocks(c, wire2_model=True):
+def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
-    (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's rows
-    (hop_settle); the random-jitter estimate (impulse sensitivity function and .noise, tilehop.rj); the area estimate
-    (tilehop.area, with the routed logic's recorded area); the model in the doubled-wire view (wire2_model_rows).
-    Side by side, the longest first; the supply ripple's part at the normal priority, with the loop bench's chains:
-    its ripple run (15 CPU-minutes under load) left to the lowest priority was the sign-off's last run in a whole
-    sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22 (docs/loop.md). The divider's margin (R6)
-    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. wire2_model: whether the model
-    in the doubled-wire view runs (the sign-off runs it at tilehop.bench.SWEEP_CORNERS alone). The mismatch loop, the
-    bench's longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at nice 5
-    (tilehop.bench.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had not ended after
-    the bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md). The loop bench's chains keep the cores
-    first: theirs are the sign-off's longest serial paths."""
-    parts = [("supply ripple", supply.supply_jitter, 0),
-             ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, MISMATCH_JOBS),
-             ("model", modelbench.blocks_rows)]
-    if wire2_model:
-        parts.append(("model wire2", wire2_model_rows))
-    return side_by_side(c, parts + [("random jitter", rj.figures), ("range", ring_rows), ("pre hold", pre_hold),
-                                    ("dac step", dac_step), ("area", area_rows)])
-
-
-def wire2_model_rows(c):
-    """The model with the ring measured in the doubled-wire view (tilehop.bench.WIRE2): its parameters, hop_settle,
-    its lock from the preset, fc and phase margin, printed with the prefix wire2_ (rows hop_settle_wire2 and
-    lock_wire2). It is a part of bench blocks rather than of bench wire2 so that the runs the view does not change (the
-    DAC's currents, the PFD's and the charge pump's decks, which do not declare wire_rp) are made once for both
-    views (tilehop.bench.RunMemo): in bench wire2 they repeated bench blocks' runs."""
-    view = c.in_view(WIRE2)
-    found = modelbench.blocks_rows(view, all_pairs=False)
-    c.log.extend(view.log)
-    return {f"wire2_{name}": value for name, value in found.items()}
+    (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's hop row
+    (hop_settle: the hop pair's parameters alone); the random-jitter estimate (impulse sensitivity function and
+    .noise, tilehop.rj); the area estimate (tilehop.area, with the routed logic's recorded area). The model's other
+    rows (every pair, the doubled-wire view) are bench model's (tilehop.modelbench), short, so that a fault can aim
+    at them. Side by side, the longest first; the supply ripple's part at the normal priority, with the loop bench's
+    chains: its ripple run (15 CPU-minutes under load) left to the lowest priority was the sign-off's last run in a
+    whole sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22 (docs/loop.md). The divider's margin (R6)
+    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. The mismatch loop, the bench's
+    longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at nice 5
+    (tilehop.bench.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had
+    not ended after the bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md). The loop bench's chains
+    keep the cores first: theirs are the sign-off's longest serial paths."""
+    return side_by_side(c, [("supply ripple", supply.supply_jitter, 0),
+                            ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, MISMATCH_JOBS),
+                            ("model", modelbench.blocks_rows), ("random jitter", rj.figures), ("range", ring_rows),
+                            ("pre hold", pre_hold), ("dac step", dac_step), ("area", area_rows)])
 
 
 # ---------------------------------------------------------------- the doubled-wire view
@@ -254,7 +239,7 @@ def wire2(c, transistor_run=None):
     the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); and, where transistor_run
     says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock. Side by side,
     the longest first. The divider's margin in the view is bench divider's; the model with the ring measured in the
-    view is a part of bench blocks (wire2_model_rows)."""
+    view is bench model's (tilehop.modelbench.bench_rows)."""
     if transistor_run is None:
         transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
     parts = [("supply ripple", supply.supply_jitter, 0), ("range", ring_rows)]

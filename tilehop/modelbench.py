@@ -1,29 +1,28 @@
-"""The model's parameter measurement at one corner and the rows that the model makes.
+"""Bench model: the model's parameters at one corner, in the design's view and in the doubled-wire view, and the rows
+that the model makes from them.
 
-    python3 -m tilehop.modelbench --corner typ --out build/model/typ     parameters and the hop rows (the loop rows
-                                                                         run in bench loop, tilehop.loop.bench)
+    python3 -m tilehop.modelbench        under signoff, or with --corner CORNER --out FOLDER by hand
 
-blocks_rows(c, figures): bench blocks. Measures the model's parameters at the corner (block benches only, nothing
-taken from other runs), prints fc and phase margin, runs the model's gain calibration and the one-channel hop
-4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction. Then every adjacent pair, 3.0/3.5
-to 5.5/6.0 GHz, each after the band search and calibration that the logic runs: hop_settle_all_ns (row
-hop_settle_all) is the worst hop of them all.
+bench_rows(c): bench model. Measures the model's parameters at the corner (block benches only, nothing taken from
+other runs) with every band's ring, and runs every adjacent pair, 3.0/3.5 to 5.5/6.0 GHz, each after the band search
+and calibration that the logic runs: hop_settle_all_ns (row hop_settle_all) is the worst hop of them all. Then the
+hop pair's parameters again with the ring in the doubled-wire view (tilehop.bench.WIRE2): the hop 4.5 <-> 5.0 GHz and
+the lock from the preset, printed with the prefix wire2_ (rows hop_settle_wire2 and lock_wire2).
+blocks_rows(c): bench blocks' part. The parameters of the hop pair's band alone, fc and phase margin, the gain
+calibration and the hop 4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction.
 loop_rows(c, figures, settle, fit, band): bench loop. The model against the settling run from the preset
 (phase_step_err_pct) and against a settling-form run started in lock with a reference frequency step
 (freq_step_err_pct).
 Every figure here is the model's, with parameters from this corner's transistor block benches.
 """
-import argparse
-import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, model, spice
+from tilehop import measure, model
 from tilehop.loopfilter import lf_values
-from tilehop.bench import (FREF, ROOT, TRIM_MID, Corner, dac_current, dac_reference, find_band, finish, fitted_ring,
+from tilehop.bench import (FREF, TRIM_MID, WIRE2, command, dac_current, dac_reference, find_band, fitted_ring,
                            per_reference_cycle, phase_error_trace, read_settle, ring_f, settle_params, vctrl_for, window)
 
 F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
@@ -132,8 +131,9 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
     # the DAC at the lower channel's lock voltage (code 0; the hop leaves vctrl there), and its reference, the
     # ring's copy of I_r, over the window (the model scales the DAC's current by it as vctrl moves)
     ir_v = sorted({round(v, 3) for v in (lo, (lo + hi) / 2, hi, v_low)})
-    jobs = [("pfd", dt) for dt in first] + [("dac", code, trim) for trim in DAC_TRIMS for code in (0, 2)]
-    jobs += [("cp", v_low), ("ldf", v_low)] + [("ir", v) for v in ir_v]
+    # the ld-to-frequency run first: it is the longest by far
+    jobs = [("ldf", v_low)] + [("pfd", dt) for dt in first]
+    jobs += [("dac", code, trim) for trim in DAC_TRIMS for code in (0, 2)] + [("cp", v_low)] + [("ir", v) for v in ir_v]
 
     def work(job):
         if job[0] == "pfd":
@@ -428,10 +428,9 @@ def all_pairs_figures(p, log=print):
     return out
 
 
-def blocks_rows(c, figures=None, all_pairs=True):
-    """Bench blocks: the model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin;
-    with all_pairs, every band's ring as well (band_table: the window's ends are the range rows' runs, so the
-    centre of each band is what it adds) and row hop_settle_all (all_pairs_figures)."""
+def blocks_rows(c, all_pairs=False):
+    """The model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin; with all_pairs,
+    every band's ring as well (band_table) and row hop_settle_all (all_pairs_figures)."""
     start = time.time()
     p, extra = measure_params(c, all_bands=all_pairs)
     out = {f"model_{k}": v for k, v in extra.items()}
@@ -443,6 +442,25 @@ def blocks_rows(c, figures=None, all_pairs=True):
         out.update(all_pairs_figures(p, log=c.log.append))
         out["model_all_pairs_s"] = time.time() - t0
     out["model_bench_s"] = time.time() - start
+    return out
+
+
+def view_rows(c, name, view, all_pairs=False):
+    """blocks_rows in a view (None or tilehop.bench.WIRE2), in the folder c.folder/name, with c's RunMemo: the decks
+    that do not declare the view's wire (the PFD's, the charge pump's, the DAC's) run once for both views."""
+    s = c.in_view(view, c.folder / name)
+    try:
+        return blocks_rows(s, all_pairs=all_pairs)
+    finally:
+        c.log.extend(s.log)
+
+
+def bench_rows(c):
+    """Bench model: hop_settle_all from every band's ring in the design's view, then the hop and the preset lock with
+    the ring measured in the doubled-wire view, prefixed wire2_ (rows hop_settle_wire2 and lock_wire2). The views run
+    one after the other, so that the second finds the first's PFD, charge-pump and DAC runs made."""
+    out = view_rows(c, "design", None, all_pairs=True)
+    out.update({f"wire2_{k}": v for k, v in view_rows(c, "wire2", WIRE2).items()})
     return out
 
 
@@ -585,12 +603,7 @@ def loop_rows(c, figures, settle, fit, band, w=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--corner", default="typ", choices=sorted(spice.corners()))
-    parser.add_argument("--out", required=True, help="run folder (build/<name>/...)")
-    args = parser.parse_args()
-    c = Corner(args.corner, Path(args.out), int(os.environ.get("TILEHOP_JOBS", "2")))
-    return finish(c, lambda: blocks_rows(c))
+    return command(__doc__, "model", bench_rows)
 
 
 if __name__ == "__main__":

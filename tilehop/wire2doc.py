@@ -5,7 +5,7 @@ wire estimate, at every corner, with the margin each leaves.
         [--transistor slow=build/wire2-transistor/slow.out ...] [--out docs/wire2.md]
 
 The values are read from the benches' printed figures (`name = number` lines) in the sign-off's run folders:
-SPEC/BENCH/CORNER/command.log for benches blocks, loop, divider and wire2. The doubled-wire view's transistor run
+SPEC/BENCH/CORNER/command.log for benches blocks, loop, divider, wire2 and model. The doubled-wire view's transistor run
 at slow and fast is not part of the sign-off (bench wire2 runs it at typ only): its figures come from the output of
 `make wire2-transistor` at that corner (--transistor CORNER=FILE), or the table says that they were not run.
 Limits are the rows' own, read from signoff/tilehop.toml and the file it includes. A figure missing from a bench's
@@ -30,19 +30,19 @@ FIGURES = [
     ("band_overlap", "blocks.overlap_pct", "wire2.overlap_pct", "band_overlap", "%"),
     ("supply_jitter", "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", "supply_jitter", "ps"),
     ("divider_margin (R6)", "divider.div_margin_pct", "divider.div_margin_wire2_pct", "divider_margin", "%"),
-    ("hop_settle (model)", "blocks.hop_settle_ns", "blocks.wire2_hop_settle_ns", "hop_settle", "ns"),
-    ("lock from the preset (model, 5.0 GHz)", "blocks.model_lock_ppm", "blocks.wire2_model_lock_ppm", "lock_wire2", "ppm"),
+    ("hop_settle (model)", "blocks.hop_settle_ns", "model.wire2_hop_settle_ns", "hop_settle", "ns"),
+    ("lock from the preset (model, 5.0 GHz)", "blocks.model_lock_ppm", "model.wire2_model_lock_ppm", "lock_wire2", "ppm"),
     ("transistor_count", "loop.tr_count_err", "wire2.tr_count_err", "transistor_count", "cycles"),
     ("transistor_correction", "loop.tr_correction_pct", "wire2.tr_correction_pct", "transistor_correction", "%"),
-    ("crossover at 4.5 GHz (model)", "blocks.fc_mhz", "blocks.wire2_fc_mhz", None, "MHz"),
-    ("phase margin at 4.5 GHz (model)", "blocks.pm_deg", "blocks.wire2_pm_deg", None, "deg"),
+    ("crossover at 4.5 GHz (model)", "blocks.fc_mhz", "model.wire2_fc_mhz", None, "MHz"),
+    ("phase margin at 4.5 GHz (model)", "blocks.pm_deg", "model.wire2_pm_deg", None, "deg"),
     ("ring's highest reachable frequency", "divider.f_ring_max_ghz", "divider.f_ring_max_wire2_ghz", None, "GHz"),
-    ("ring gain per DAC ampere, hop band", "blocks.model_ki_dac_ghz_per_ma", "blocks.wire2_model_ki_dac_ghz_per_ma", None,
+    ("ring gain per DAC ampere, hop band", "blocks.model_ki_dac_ghz_per_ma", "model.wire2_model_ki_dac_ghz_per_ma", None,
      "GHz/mA"),
-    ("ld to the ring's frequency step", "blocks.model_ld_to_freq_ps", "blocks.wire2_model_ld_to_freq_ps", None, "ps"),
+    ("ld to the ring's frequency step", "blocks.model_ld_to_freq_ps", "model.wire2_model_ld_to_freq_ps", None, "ps"),
     ("supply gain Kvdd at 6 GHz", "blocks.kvdd_ghz_per_v", "wire2.kvdd_ghz_per_v", None, "GHz/V"),
     ("vctrl for 6 GHz in the supply deck", "blocks.supply_vctrl_v", "wire2.supply_vctrl_v", None, "V"),
-    ("calibrated trim (model)", "blocks.hop_trim", "blocks.wire2_hop_trim", None, ""),
+    ("calibrated trim (model)", "blocks.hop_trim", "model.wire2_hop_trim", None, ""),
 ]
 TRANSISTOR = ("tr_count_err", "tr_correction_pct")   # the figures that the make target gives at slow and fast
 
@@ -87,7 +87,7 @@ def read_runs(spec, transistor=None):
     """{(bench, corner): figures} from the sign-off's run folders, with the view's transistor figures at the corners
     of `transistor` ({corner: output text}) added to bench wire2's."""
     runs = {}
-    for bench in ("blocks", "loop", "divider", "wire2"):
+    for bench in ("blocks", "loop", "divider", "wire2", "model"):
         for corner in CORNERS:
             log = Path(spec) / bench / corner / "command.log"
             if not log.exists():
@@ -168,12 +168,12 @@ def reading(runs):
             "femtofarad that the doubled estimate adds per stage are a fraction of a percent of its load; the "
             "overlap of adjacent bands moves with both of their ends and keeps its margin.",
             f"- Its gain: the Hz per ampere of the DAC's step in the hop band moves "
-            f"{moved('blocks.model_ki_dac_ghz_per_ma', 'blocks.wire2_model_ki_dac_ghz_per_ma')}, and with Kvco so does the "
-            f"model's crossover at 4.5 GHz ({moved('blocks.fc_mhz', 'blocks.wire2_fc_mhz')}; phase margin "
-            f"{delta('blocks.pm_deg', 'blocks.wire2_pm_deg', 'deg')}); the model's hop settling moves "
-            f"{delta('blocks.hop_settle_ns', 'blocks.wire2_hop_settle_ns', 'ns')} and the calibrated trim "
-            f"{delta('blocks.hop_trim', 'blocks.wire2_hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
-            f"step moves {delta('blocks.model_ld_to_freq_ps', 'blocks.wire2_model_ld_to_freq_ps', 'ps')}.",
+            f"{moved('blocks.model_ki_dac_ghz_per_ma', 'model.wire2_model_ki_dac_ghz_per_ma')}, and with Kvco so does the "
+            f"model's crossover at 4.5 GHz ({moved('blocks.fc_mhz', 'model.wire2_fc_mhz')}; phase margin "
+            f"{delta('blocks.pm_deg', 'model.wire2_pm_deg', 'deg')}); the model's hop settling moves "
+            f"{delta('blocks.hop_settle_ns', 'model.wire2_hop_settle_ns', 'ns')} and the calibrated trim "
+            f"{delta('blocks.hop_trim', 'model.wire2_hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
+            f"step moves {delta('blocks.model_ld_to_freq_ps', 'model.wire2_model_ld_to_freq_ps', 'ps')}.",
             f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
             + (f"(the figure is the largest of the tried margins, {' and '.join(str(m) for m in TRIED)} %, so a move "
                "between them does not show). " if len(TRIED) > 1 else
@@ -193,7 +193,7 @@ def reading(runs):
 
 def trim_note(runs):
     """Where calibration lands on another trim code in the view, the hop settling follows the code, not the wire."""
-    apart = [c for c in CORNERS if value(runs, "blocks.hop_trim", c) != value(runs, "blocks.wire2_hop_trim", c)]
+    apart = [c for c in CORNERS if value(runs, "blocks.hop_trim", c) != value(runs, "model.wire2_hop_trim", c)]
     if not apart:
         return ""
     return (f" (at {', '.join(apart)} calibration lands one code or more apart, and the settling moves with the step "
@@ -225,7 +225,7 @@ def write(spec, run_name, transistor_files, out):
             "The view: every local net of the ring and of the prescaler, and osc and div2 between them and their "
             "neighbours in the analog top, carries 0.30 fF of wire in place of 0.15 fF; every other net keeps 0.15 fF "
             "(the decks' parameter wire_rp). The doubled-wire figures come from bench wire2, bench divider and the "
-            "model's part of bench blocks in the view (its figures named wire2_*); the standard ones from benches "
+            "model's doubled-wire part of bench model (its figures named wire2_*); the standard ones from benches "
             "blocks, loop and divider of the same run.",
             ""]
     if not_run:

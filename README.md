@@ -131,8 +131,8 @@ nothing folds). A machine of two cores would need the work near 200 CPU-minutes 
 
 ## Commands
 
-Set up and run the main job at the typical corner: first the model bench (block parameters, fc and phase
-margin, the calibration and the hop, within minutes), then the loop bench (settling, frequency-step and transistor
+Set up and run the main job at the typical corner: first the model bench (block parameters in the design's and the
+doubled-wire view, every pair's hop, the view's hop and lock), then the loop bench (settling, frequency-step and transistor
 runs, and the model against them); each run is said as it starts and ends:
 
     make setup loop
@@ -142,7 +142,8 @@ pending list before its verdict); CI runs this through `.ci/run`:
 
     make test
 
-Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make wire2` (the doubled-wire
+Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make model` (the model bench at one
+corner, through the sign-off command), `make wire2` (the doubled-wire
 view's bench at one corner), `make wire2-corners`, `make warmtile-corners` and `make twopoint-corners` (the corner
 sweeps that the sign-off runs at typ alone: the doubled-wire view, the warm tile and the nominal two-point figure at
 slow and fast, outside CI, recorded in docs/corner-sweeps.md), `make wire2-transistor` (that view's transistor run

@@ -63,9 +63,8 @@ multiplies the DAC path's gain, `kick(df)` adds to the ring's free-running frequ
   minus those after a down hop, then a ±2-code check keeping the trim of least |score|); then a hop up (N 18 → 20,
   code 0 → 2) and a hop down from lock, each at the calibrated trim. The time from the ld that takes the new ratio
   until the mean frequency of each reference cycle stays within 200 ppm of N·fref; the worse direction is the row.
-- hop_settle_all (bench blocks, `hop_settle_all_ns`; design review L13): the model's parameters with every band's
-  ring (the window's ends and centre of each band: the ends are the range rows' runs, the centre is added; each
-  band's Hz per ampere scaled from the fitted band's by their centre frequencies; the DAC's current at any control
+- hop_settle_all (bench model, `hop_settle_all_ns`; design review L13): the model's parameters with every band's
+  ring (the window's ends and centre of each band; each band's Hz per ampere scaled from the fitted band's by their centre frequencies; the DAC's current at any control
   voltage from its reference's measured I_r(v), since it multiplies the ring's own current and no band enters it).
   For each adjacent pair, lower channel 3.0 to 5.5 GHz: band search as tilehop_band_search runs it on the model's
   ring (binary search on the lower channel's count at the window centre, candidates b and b + 1 scored on both
@@ -75,6 +74,11 @@ multiplies the DAC path's gain, `kick(df)` adds to the ring's free-running frequ
   worst time of all twelve hops; a pair that band search or calibration fails has no hop and counts as 1000 ns (the
   model run's length). Figures beside it: the pair (hop_settle_all_from_ghz) and direction (hop_settle_all_up, +1
   or -1) that set it, the failed pairs, and each pair's band, trim and worse time (pair_30_* to pair_55_*).
+- hop_settle_wire2 and lock_wire2 (bench model, `wire2_hop_settle_ns` and `wire2_model_lock_ppm`): the hop pair's
+  parameters measured again with the ring's decks (the ring and the ld-to-frequency deck) at the doubled-wire view's
+  0.30 fF, then hop_settle as above and the lock from the preset at 5.0 GHz (N 20, code 2, the calibrated trim,
+  480 ns), the mean output frequency over the last 20 reference cycles against N times the reference. The PFD's, the
+  charge pump's and the DAC's decks carry no ring wire, so the view takes the design view's runs where they match.
 - model_phase_step (bench loop, `phase_step_err_pct`): the model from the settling run's start (its band and fit,
   N 24, code 2, mid trim, vctrl at vpre, pre until 1.5 ns, divider phase −0.6) against the run's phase error at its
   reference edges: RMS difference over the whole run as a share of the run's first error.
