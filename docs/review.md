@@ -65,5 +65,18 @@ The hop judged at every adjacent pair of the channel plan rather than at 4.5/5.0
 
 | finding | what was done | test | figure (run) |
 |---|---|---|---|
-| L13 hops are judged on one channel pair | the model's parameters carry every band's ring (bench blocks adds each band's window centre to the range rows' runs at its ends; the DAC's current at any control voltage from its reference's measured I_r(v), no band entering it); band search and calibration emulated on the model as the logic runs them, for each pair; the upper channel's DAC code made to go as 1 / P (3 in the pairs from 3.0 and 3.5 GHz, 2 from 4.0 GHz on), since with code 2 the 3.0/3.5 GHz pair ran out of trim at every corner; band search fails a band on its lower channel's count alone | row hop_settle_all (bench blocks, model, every pair both ways; a pair that band search or calibration fails counts as 1000 ns); logic case every_channel_up_and_down (cocotb, typ: a restart at each pair up through the plan and back, two hops each with background trim running, the gain error checked over the whole sequence) | hop_settle_all 94.1 ns at typ (signoff sim of bench blocks at typ, 2026-12-22 15:46, commit 56dd28e's code: the 3.5/4.0 GHz pair down; pairs 3.0 to 5.5 GHz in bands 1, 4, 7, 8, 10, 11 at trims 30, 21, 39, 30, 24, 19, worse direction 77.6, 94.1, 37.2, 34.9, 34.4, 75.4 ns); slow 97.5 ns and fast missed (the 3.0/3.5 GHz pair fails band search: band 0 counts 78.7 of 64 at the window centre; the other pairs 33.6 to 91.1 ns) on make params' parameters by hand (model, same code); not from a CI run (see the README). The spread of the pairs' times is the calibration's last step: pairs left 1.4 to 1.5 % off in gain (the ±2-code check's tie rule keeps the trim on the far side of zero) overshoot past 200 ppm about 60 ns after the hop and settle in 75 to 97 ns; those within 0.7 % settle in 33 to 37 ns (the model's hops of the 3.5/4.0, 4.5/5.0 and 5.5/6.0 GHz pairs at typ, plotted by hand). Logic case every_channel_up_and_down (logic bench by hand, 2026-12-22): READY at every pair up and back down, trims 18 to 39, worst gain error 1.27 % over 55 checks, every hop within 4 ppm 50 cycles after it |
+| L13 hops are judged on one channel pair | the model's parameters carry every band's ring (bench model measures each band at the window's ends and centre; the DAC's current at any control voltage from its reference's measured I_r(v), no band entering it); band search and calibration emulated on the model as the logic runs them, for each pair; the upper channel's DAC code made to go as 1 / P (3 in the pairs from 3.0 and 3.5 GHz, 2 from 4.0 GHz on), since with code 2 the 3.0/3.5 GHz pair ran out of trim at every corner; band search fails a band on its lower channel's count alone | row hop_settle_all (bench blocks, model, every pair both ways; a pair that band search or calibration fails counts as 1000 ns); logic case every_channel_up_and_down (cocotb, typ: a restart at each pair up through the plan and back, two hops each with background trim running, the gain error checked over the whole sequence) | hop_settle_all 94.1 ns at typ (signoff sim of bench blocks at typ, 2026-12-22 15:46, commit 56dd28e's code: the 3.5/4.0 GHz pair down; pairs 3.0 to 5.5 GHz in bands 1, 4, 7, 8, 10, 11 at trims 30, 21, 39, 30, 24, 19, worse direction 77.6, 94.1, 37.2, 34.9, 34.4, 75.4 ns); slow 97.5 ns and fast missed (the 3.0/3.5 GHz pair fails band search: band 0 counts 78.7 of 64 at the window centre; the other pairs 33.6 to 91.1 ns) on make params' parameters by hand (model, same code); not from a CI run (see the README). The spread of the pairs' times is the calibration's last step: pairs left 1.4 to 1.5 % off in gain (the ±2-code check's tie rule keeps the trim on the far side of zero) overshoot past 200 ppm about 60 ns after the hop and settle in 75 to 97 ns; those within 0.7 % settle in 33 to 37 ns (the model's hops of the 3.5/4.0, 4.5/5.0 and 5.5/6.0 GHz pairs at typ, plotted by hand). Logic case every_channel_up_and_down (logic bench by hand, 2026-12-22): READY at every pair up and back down, trims 18 to 39, worst gain error 1.27 % over 55 checks, every hop within 4 ppm 50 cycles after it |
 
+## Review of the sign-off's benches: the model's rows and a circuit fault (L17, L18)
+
+The model's rows have a short bench of their own, bench model (tilehop/modelbench.py). It measures the model's
+parameters with every band's ring in the design's view, and the hop pair's parameters again with the ring's decks
+at the doubled-wire view's 0.30 fF. Rows hop_settle_all, hop_settle_wire2 and lock_wire2 read it. Bench blocks
+keeps the hop pair's model alone, for row hop_settle. The figures below are the model's, on parameters from the
+schematic block benches, from `signoff sim signoff/tilehop.toml model` on 2026-12-23 (bench code of commit 06d6086;
+the fault on a copy with its patch applied).
+
+| finding | what was done | test | figure (run) |
+|---|---|---|---|
+| L17 project rows narrowed to typ | hop_settle_wire2 and lock_wire2 gate at every corner again, in bench model; the other doubled-wire, warm-tile and two-point rows are still corner sweeps | bench model at typ, slow and fast | hop_settle_wire2 34.7 / 37.3 / 35.3 ns, lock_wire2 0.067 / 11.2 / 0.0007 ppm (typ / slow / fast), met; hop_settle_all 98.7 / 97.6 / 1000 ns, fast missed as listed |
+| L18 no circuit fault moves a model row | fault cp_diode_unit_six_wide: the charge pump's diode unit drawn at 24 fins, six units wide, so UP and DN fall from 59.7 to 10.3 uA (cp deck, typ) and the crossover from 11.1 to 2.7 MHz; aimed at hop_settle_wire2; the comment of dac_unit_on_wrong_bit now names the row it is aimed at, two_point_nominal | bench model at each corner with the patch | hop_settle_wire2 677 / 815 / 409 ns (typ / slow / fast), missed at every corner; 6.8 / 5.6 / 6.9 CPU-minutes |
