@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks model logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -13,8 +13,8 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff (the sign-off command) is missing"; exit 1; }
 
-# The main job at one corner: first the model bench (its block parameters, fc and phase margin, the calibration and
-# the hop: a first answer within minutes), then the loop bench (settling, frequency-step, band-count and transistor
+# The main job at one corner: first the model bench (its block parameters in both wire views, every pair's hop and
+# the doubled-wire view's hop and lock: a first answer within minutes), then the loop bench (settling, frequency-step, band-count and transistor
 # runs, the model against them). Each run is said as it starts and ends. The sign-off itself is `make test`.
 loop:
 	$(PY) -m tilehop.modelbench --corner $(CORNER) --out build/main/model-$(CORNER)
@@ -23,6 +23,10 @@ loop:
 # The block bench at one corner, through the sign-off command.
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+# The model bench at one corner, through the sign-off command.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # The control logic's bench (cocotb around the model, and the reset test).
 logic:

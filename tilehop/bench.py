@@ -69,28 +69,6 @@ def command(doc, name, figures):
     return finish(c, lambda: figures(c))
 
 
-# Corner sweeps: the doubled-wire view (bench wire2, the model in the view in bench blocks, the divider bench's view)
-# and bench warmtile sweep figures that the rows at every corner already hold, over a wire load and over the
-# temperature range. Under the sign-off (--sign-off) they run at these corners alone; at the others they are
-# `make wire2-corners` and `make warmtile-corners`, whose runs, failures too, are recorded with date and commit in
-# docs/corner-sweeps.md. The whole sign-off ran over CI's time with them at every corner (docs/loop.md).
-SWEEP_CORNERS = ("typ",)
-
-
-def sweep_here(corner, sign_off):
-    """Whether a corner sweep runs at this corner: always by hand or by make, at SWEEP_CORNERS under the sign-off."""
-    return (not sign_off) or corner in SWEEP_CORNERS
-
-
-def skipped_sweep(c, name):
-    """What a corner-sweep bench prints under the sign-off at a corner outside SWEEP_CORNERS: one comment line, no
-    figure (its rows are held at SWEEP_CORNERS in the sign-off), and its CPU record. Returns 0."""
-    cpu.write_bench(c.folder, 0.0)
-    print(f"# {name} at {c.name}: a corner sweep, run by the sign-off at {', '.join(SWEEP_CORNERS)} alone; at "
-          f"{c.name} it is `make {name}-corners` (docs/corner-sweeps.md)")
-    return 0
-
-
 def _spice_values(params):
     return {k: f"{v:.9g}" if isinstance(v, float) else v for k, v in params.items()}
 
