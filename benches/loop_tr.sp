@@ -1,8 +1,8 @@
 * transistor run: the whole tilehop analog top on transistors, started in lock with a small phase offset
 * The filter's two nodes start at one voltage (.ic), solved beforehand by open-loop runs of this deck (no reference
 * edge) so that the transistor ring runs at N times the reference there; the DAC's register starts at its code, the
-* counter's flip-flops at their held state, the ring kicked. The counter is held (hold) until thold and its first
-* edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes
+* counter's flip-flops at their held state, the ring and the prescaler mid-cycle. The counter is held (hold) until
+* thold and its first edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase offset. The run goes
 * on for tstop; the edges, the supply current and vctrl go to wrdata.
 * Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
 .include "header.spice"
@@ -11,8 +11,27 @@
 * the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 .param fref = 250e6
-* the ring's kick: n1 held at kick times vdd at the start (tilehop.transistor.KICKS)
-.param kick = 0.15
+* the ring's node voltages at an instant with osc high, from benches/ring_state.sp (tilehop.transistor.ring_state)
+.param ring_osc = 0
+.param ring_n1 = 0
+.param ring_n2 = 0
+.param ring_n3 = 0
+.param ring_r1 = 0
+.param ring_r2 = 0
+.param ring_r3 = 0
+.param ring_vr = 0
+.param ring_cb10 = 0
+.param ring_cb11 = 0
+.param ring_cb12 = 0
+.param ring_cb13 = 0
+.param ring_cb20 = 0
+.param ring_cb21 = 0
+.param ring_cb22 = 0
+.param ring_cb23 = 0
+.param ring_cb30 = 0
+.param ring_cb31 = 0
+.param ring_cb32 = 0
+.param ring_cb33 = 0
 .param tref0 = 5n
 .param thold = 0.85n
 .param tpre = 100p
@@ -105,9 +124,19 @@ Cearly early 0 0.5f
 * corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
 * any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
 * start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives
-* the idac switches, gd = c the dump switches)
+* the idac switches, gd = c the dump switches). The ring's stage, restoring, rail and band-switch nodes and osc start
+* where a ring run at the start voltage had them with osc high, the prescaler in the state that osc high gives it
+* (clock low, q3 low, a and b high), so the operating point solves no ring or divider at its metastable point and
+* holds no node against its driver. A kick on n1 alone left the top's operating point to chance, and at ss, -40 C,
+* 0.665 V no kick found one (docs/failures.md).
 .ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
-+ v(xtop.xring.n1)={kick*vdd}
++ v(xtop.osc)={ring_osc}
++ v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}
++ v(xtop.xring.r2)={ring_r2} v(xtop.xring.r3)={ring_r3} v(xtop.xring.vr)={ring_vr} v(xtop.xring.cb10)={ring_cb10}
++ v(xtop.xring.cb11)={ring_cb11} v(xtop.xring.cb12)={ring_cb12} v(xtop.xring.cb13)={ring_cb13} v(xtop.xring.cb20)={ring_cb20}
++ v(xtop.xring.cb21)={ring_cb21} v(xtop.xring.cb22)={ring_cb22} v(xtop.xring.cb23)={ring_cb23} v(xtop.xring.cb30)={ring_cb30}
++ v(xtop.xring.cb31)={ring_cb31} v(xtop.xring.cb32)={ring_cb32} v(xtop.xring.cb33)={ring_cb33}
++ v(xtop.xpresc.q3)=0 v(xtop.xpresc.a)={vdd} v(xtop.xpresc.b)={vdd}
 + v(xtop.xdac.gi0)={(1-cc0)*vdd} v(xtop.xdac.gd0)={cc0*vdd}
 + v(xtop.xdac.gi1)={(1-cc1)*vdd} v(xtop.xdac.gd1)={cc1*vdd}
 + v(xtop.xdac.gi2)={(1-cc2)*vdd} v(xtop.xdac.gd2)={cc2*vdd}

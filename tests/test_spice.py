@@ -30,5 +30,3 @@ def test_a_run_whose_operating_point_needed_a_transient_is_refused():
     log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
           "Note: Transient op finished successfully\ndeck finished\n"
     assert [line for line in log.splitlines() if spice._ERROR.search(line)] == ["Note: Transient op started"]
-    assert spice.operating_point_failed(spice.SimulationFailed("x: exit 0; ['Note: Transient op started']"))
-    assert not spice.operating_point_failed(spice.SimulationFailed("x: exit 1; ['Error: no such vector v(ref)']"))

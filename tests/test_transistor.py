@@ -116,20 +116,30 @@ class FakeCorner:
         return [function(item) for item in items]
 
 
+STATE = {"ring_osc": 0.665}
+
+
+def no_state(monkeypatch):
+    monkeypatch.setattr(transistor, "ring_state", lambda c, band, v: STATE)
+
+
 def test_solve_start_finds_the_voltage_of_a_curved_ring(monkeypatch):
     # open-loop ppm of a ring with the slope (550 ppm/mV) and curvature of the slow corner, on target at 0.35 V
-    def fake_run(c, band, v, label):
+    def fake_run(c, band, v, label, state):
         return {"v": v, "ppm": 550e3 * (v - 0.35) - 2.0e6 * (v - 0.35) ** 2, "fb0": 6.2e-9}
     monkeypatch.setattr(transistor, "start_run", fake_run)
+    no_state(monkeypatch)
     found, tried = transistor.solve_start(FakeCorner(), 14, 0.362)
     assert abs(found["ppm"]) <= transistor.SOLVE_PPM
+    assert found["state"] == STATE
     assert found["v"] == pytest.approx(0.35, abs=1e-4)
     assert len(tried) <= 5
 
 
 def test_solve_start_refuses_a_voltage_outside_the_window(monkeypatch):
     monkeypatch.setattr(transistor, "start_run",
-                        lambda c, band, v, label: {"v": v, "ppm": 1e4 + 100 * v, "fb0": 6e-9})
+                        lambda c, band, v, label, state: {"v": v, "ppm": 1e4 + 100 * v, "fb0": 6e-9})
+    no_state(monkeypatch)
     with pytest.raises(MeasureError):
         transistor.solve_start(FakeCorner(), 14, 0.36)
 
@@ -140,12 +150,46 @@ def test_solve_start_stops_when_the_secant_steps_onto_a_voltage_already_run(monk
     # within the window bound
     calls = []
 
-    def fake_run(c, band, v, label):
+    def fake_run(c, band, v, label, state):
         calls.append(v)
         noise = 40.0 if round(v * 1e6) % 2 else -40.0
         return {"v": v, "ppm": 1.1e6 * (v - 0.3747) + noise, "fb0": 6.2e-9}
     monkeypatch.setattr(transistor, "start_run", fake_run)
+    no_state(monkeypatch)
     found, tried = transistor.solve_start(FakeCorner(), 9, 0.3745)
     assert abs(found["ppm"]) <= transistor.WINDOW_PPM
     assert len(calls) == len(set(round(v, 7) for v in calls)) == len(tried)
     assert len(tried) <= 2 + transistor.SOLVE_RUNS
+
+
+def ring_run(t_end=2.5e-9, swing=VDD, period=166e-12):
+    """A ring state run's columns: osc a square wave rising at whole periods from 0.1 ns, and n1 its phase in
+    cycles, so a node's value tells the instant it was taken at."""
+    t = np.arange(1.5e-9, t_end, 0.5e-12)
+    phase = (t - 0.1e-9) / period
+    osc = swing / VDD * square(phase)
+    return t, (osc, phase) + tuple(np.zeros_like(t) for _ in transistor.RING_NODES[2:])
+
+
+def test_ring_state_taken_mid_way_through_the_last_high_half_cycle():
+    t, values = ring_run()
+    state = transistor.state_at_osc_high(t, values, VDD)
+    assert set(state) == {f"ring_{name}" for name in transistor.RING_NODES}
+    # last rise before 2.5 ns at 0.1 + 14 periods = 2.424 ns, but its fall comes after the end: the high half-cycle
+    # before it (13 periods) is the last whole one, and its middle lies a quarter cycle after the rise
+    assert state["ring_n1"] == pytest.approx(13.25, abs=0.01)
+    assert state["ring_osc"] == pytest.approx(VDD, abs=1e-3)
+
+
+def test_ring_state_refused_when_the_ring_does_not_run():
+    t, values = ring_run()
+    flat = (np.full_like(t, 0.3),) + values[1:]
+    with pytest.raises(MeasureError, match="rail to rail"):
+        transistor.state_at_osc_high(t, flat, VDD)
+    t, values = ring_run(swing=0.4)
+    with pytest.raises(MeasureError, match="rail to rail"):
+        transistor.state_at_osc_high(t, values, VDD)
+    # two edges only: a ring still starting
+    t, values = ring_run(period=500e-12)
+    with pytest.raises(MeasureError, match="fewer than 3"):
+        transistor.state_at_osc_high(t, values, VDD)

@@ -51,13 +51,6 @@ set numdgt=10
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters|"
                     r"Transient solution failed|^No\. of Data Rows : 0\s*$|Transient op started", re.M)
-_OP_FAILED = re.compile(r"Transient op started|Transient op failed|initial timepoint")
-
-
-def operating_point_failed(error):
-    """Whether a SimulationFailed (its text) is a deck whose operating point Newton, gmin and source stepping did not
-    find."""
-    return bool(_OP_FAILED.search(str(error)))
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", re.M)
 _PARAM = r"(?im)^(\.param\s+{name}\s*=\s*)(\S+)"
 

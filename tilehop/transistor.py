@@ -5,8 +5,8 @@ import time
 import numpy as np
 
 from tilehop import measure, spice
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, find_band, ring_f,
-                           window)
+from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, dac_current, find_band,
+                           ring_f, window)
 
 
 # The whole transistor loop's run (make loop-full): the reference's first edge, the preset's end and the run's length.
@@ -20,6 +20,7 @@ def full(c, band, tstop=FULL_STOP):
     divider's phase as the counter's preset gives it, for tstop (outside CI). Returns the lock figure over the last 20
     reference cycles, the run's time, and the run's folder (its waveforms, for tilehop.loop.full_bench)."""
     p = top_inputs(band)
+    p.update(ring_state(c, band, c.vdd / 2))
     p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=FULL_TPRE, tref0=FULL_TREF0, tstop=tstop)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "full", **p)
@@ -75,28 +76,54 @@ def open_loop_ppm(t, out, vdd, t0, t1, n):
     return (measure.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
 
 
-# The ring's kick in the top (n1 held at kick times vdd at the start, benches/loop_tr.sp): the first whose operating
-# point Newton, gmin or source stepping find. Which kick the solver takes changes from deck to deck: at fast and
-# vctrl 0.3905 V 0.15 found none and 0.25 did; at 0.3945 V 0.1, 0.15, 0.25 and 0.35 found none and 0.2 and 0.3 did;
-# at typ and 0.3438 V 0.3 found none (by hand and in CI runs, 2026-12-22). The transistor run takes the kick of its
-# start run, so that the counter's first edge falls where that run found it.
-KICKS = (0.15, 0.25, 0.2, 0.3)
+# The top's start: the ring's nodes (RING_NODES) at an instant of a ring run at the start voltage (ring_state), the
+# latches at their held states, the filter at the start voltage, every other node from the operating point. The top's
+# own operating point from a zero guess is not found at ss, -40 C, 0.665 V whichever kick holds the ring (Newton runs
+# to NaN on every node), and elsewhere it was found or not by the kick alone (docs/failures.md).
+RING_NODES = ("osc", "n1", "n2", "n3", "r1", "r2", "r3", "vr", "cb10", "cb11", "cb12", "cb13", "cb20", "cb21", "cb22",
+              "cb23", "cb30", "cb31", "cb32", "cb33")
+RING_STATE_STOP = 2.5e-9
 
 
-def start_run(c, band, v, label):
+def ring_state(c, band, v):
+    """The ring's node voltages for the top's .ic (deck parameters ring_NODE): benches/ring_state.sp at band and
+    control voltage v with the bias cell's ib (bias deck) and the DAC's code-2 current at v, started from its supply
+    ramp; taken where osc is high (state_at_osc_high)."""
+    found, _ = c.run("bias.sp", "bias")
+    i_dac = dac_current(c, CODE_HOP, TRIM_MID, v)
+    b = bits(band, 4)
+    _, folder = c.run("ring_state.sp", f"ring_state_b{band}_v{v:.4f}", vc=v, iadd=i_dac, ibias=found["ib_ua"] * 1e-6,
+                      bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], tstop=RING_STATE_STOP)
+    t, values = measure.read_wrdata(folder / "state.txt", len(RING_NODES))
+    return state_at_osc_high(t, values, c.vdd)
+
+
+def state_at_osc_high(t, values, vdd):
+    """{ring_NODE: volts} at the middle of the last whole high half-cycle of osc (values[0]), each node interpolated
+    there. The prescaler's .ic in benches/loop_tr.sp (q3 low, its clock low) assumes osc high. MeasureError unless
+    osc swings rail to rail with three rising edges or more."""
+    osc = values[0]
+    if np.ptp(osc) < 0.8 * vdd:
+        raise measure.MeasureError(f"the ring's state run swings osc by {np.ptp(osc):.3f} V, not rail to rail")
+    rises = measure.crossings(t, osc, vdd / 2, "rise")
+    falls = measure.crossings(t, osc, vdd / 2, "fall")
+    if len(rises) < 3:
+        raise measure.MeasureError(f"{len(rises)} rising edges of osc in the ring's state run, fewer than 3")
+    highs = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
+    if not highs:
+        raise measure.MeasureError("no whole high half-cycle of osc in the ring's state run")
+    at = sum(highs[-1]) / 2
+    return {f"ring_{name}": float(np.interp(at, t, column)) for name, column in zip(RING_NODES, values)}
+
+
+def start_run(c, band, v, label, state):
     """The analog top with the loop open (no reference edge; the counter released at T_HOLD) from vctrl = v on both
-    filter nodes: the open-loop ppm against N_LOCK times the reference, the counter's first edge, and the kick that
-    found the operating point (KICKS)."""
+    filter nodes and the ring at state (ring_state): the open-loop ppm against N_LOCK times the reference and the
+    counter's first edge."""
     p = top_inputs(band)
+    p.update(state)
     p.update(vcinit=v, vc1init=v, thold=T_HOLD)
-    for k, kick in enumerate(KICKS):
-        try:
-            _, folder = c.run("loop_tr.sp", label if k == 0 else f"{label}_kick{kick}", **p, kick=kick, tref0=1e-6,
-                              tstop=T_HOLD + OPEN_RUN)
-            break
-        except spice.SimulationFailed as error:
-            if k == len(KICKS) - 1 or not spice.operating_point_failed(error):
-                raise
+    _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + OPEN_RUN)
     t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
     fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > T_HOLD]
@@ -104,7 +131,7 @@ def start_run(c, band, v, label):
         raise measure.MeasureError(f"the counter gave no edge within {OPEN_RUN * 1e9:.1f} ns of its release")
     # the window ends before the counter's first edge, whose DN pulse (no reference edge) pulls vctrl down
     ppm, _ = open_loop_ppm(t, out, c.vdd, T_OPEN, float(fb_e[0]) - 20e-12, N_LOCK)
-    return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0]), "kick": kick}
+    return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
 
 
 def solve_start(c, band, v_guess):
@@ -114,11 +141,13 @@ def solve_start(c, band, v_guess):
     already run ends the search. Then the nearest run if it lies within WINDOW_PPM, else MeasureError. Returns that
     run's result and every run's (v, ppm)."""
     lo, hi = window(c)
-    tried = c.each(lambda v: start_run(c, band, v, f"start_{v:.4f}"), [v_guess - SOLVE_STEP_V, v_guess + SOLVE_STEP_V])
+    state = ring_state(c, band, v_guess)
+    tried = c.each(lambda v: start_run(c, band, v, f"start_{v:.4f}", state),
+                   [v_guess - SOLVE_STEP_V, v_guess + SOLVE_STEP_V])
     for _ in range(SOLVE_RUNS):
         best = [r for r in tried if abs(r["ppm"]) <= SOLVE_PPM]
         if best:
-            return best[0], tried
+            return {**best[0], "state": state}, tried
         a, b = sorted(tried, key=lambda r: abs(r["ppm"]))[:2]
         if a["ppm"] == b["ppm"]:
             raise measure.MeasureError("the open-loop runs gave the same frequency at two control voltages")
@@ -127,14 +156,14 @@ def solve_start(c, band, v_guess):
             raise measure.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
         if min(abs(v - r["v"]) for r in tried) < SOLVE_RESOLUTION_V:
             break   # the runs' time-step noise (tens of ppm) is as large as what is left: take the nearest below
-        tried.append(start_run(c, band, v, f"start_{v:.6f}"))
+        tried.append(start_run(c, band, v, f"start_{v:.6f}", state))
     # at fast the open-loop figure repeats only within about 100 ppm between runs some 10 to 40 uV apart (time-step
     # noise on the edges of a 3 ns window), so the secant may end without reaching SOLVE_PPM, or step back onto a
     # voltage already run (typ, doubled-wire view, 2026-12-21): then the nearest run, if it lies within WINDOW_PPM
     # (the transistor run holds its own open-loop window to that bound again)
     best = min(tried, key=lambda r: abs(r["ppm"]))
     if abs(best["ppm"]) <= WINDOW_PPM:
-        return best, tried
+        return {**best, "state": state}, tried
     raise measure.MeasureError(f"no start voltage within {WINDOW_PPM} ppm after {len(tried)} open-loop runs: "
                                + ", ".join(f"{r['v']:.5f} V {r['ppm']:+.1f} ppm" for r in tried))
 
@@ -154,12 +183,13 @@ def transistor_run(c, band, solved, solve_s):
     reference cycles and a little."""
     found, tried = solved
     figures = {"tr_start_v": found["v"], "tr_start_ppm": found["ppm"], "tr_start_runs": len(tried),
-               "tr_start_run_s": solve_s, "tr_kick": found["kick"]}
+               "tr_start_run_s": solve_s}
     p = top_inputs(band)
+    p.update(found["state"])
     p.update(vcinit=found["v"], vc1init=found["v"], thold=T_HOLD)
     tref0 = found["fb0"] - OFFSET
     start = time.time()
-    _, folder = c.run("loop_tr.sp", "transistor", **p, kick=found["kick"], tref0=tref0, tstop=tref0 + 10.2 / FREF)
+    _, folder = c.run("loop_tr.sp", "transistor", **p, tref0=tref0, tstop=tref0 + 10.2 / FREF)
     figures.update(transistor_figures(folder, c.vdd, N_LOCK, T_HOLD, tref0))
     figures["transistor_run_s"] = time.time() - start
     return figures

@@ -1,0 +1,62 @@
+ring state: the ring at the transistor top's start voltage, from a ramp of its supply, for the top's initial state
+* The ring as in benches/ring.sp (bias cell's ib, the DAC's current, the presc and obuf loads), but started by
+* its own supply rising from 0 V: the operating point then holds every stage at 0 V, and the ring starts from the
+* ramp with no node held. Its node voltages over the last nanosecond go to wrdata; tilehop.transistor.ring_state
+* takes them at an instant with osc high as the transistor top's .ic.
+.include "header.spice"
+.include "cells.spice"
+
+.param vc = 0.35
+.param bit0 = 1
+.param bit1 = 1
+.param bit2 = 1
+.param bit3 = 1
+.param iadd = 0
+.param ibias = 20u
+.param wire_rp = 0.15f
+.param tstop = 2.5n
+
+.option method=trap
+.option rshunt=1e10
+
+* ring supply from 0 V over 100 ps; the bias and the loads on a steady supply
+Vring vddr 0 PWL(0 0 50p 0 150p {vdd})
+Vaux vdda 0 {vdd}
+
+Iib vdda ib {ibias}
+Iadd vdda idac {iadd}
+
+Vc vcs 0 {vc}
+Rc vcs vctrl 1k
+Cc vctrl 0 50f
+
+Vb0 b0s 0 {bit0*vdd}
+Rb0 b0s b0 1k
+Vb1 b1s 0 {bit1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {bit2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {bit3*vdd}
+Rb3 b3s b3 1k
+
+Nirl ir ir irl vdda vdda pmos_slvt nfin=12
+Rirl irl vdda {4167*rscale}
+Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
+
+Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
+Nln1 l1 osc 0 0 nmos_lvt nfin=4
+Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
+Nln2 l2 osc 0 0 nmos_lvt nfin=4
+Cl1 l1 0 0.5f
+Cl2 l2 0 0.5f
+Cosc osc 0 {0.85f + wire_rp}
+
+.tran 1p {tstop} {tstop-1n} 2p
+.control
+run
+wrdata state.txt v(osc) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.r1) v(xring.r2) v(xring.r3) v(xring.vr)
++ v(xring.cb10) v(xring.cb11) v(xring.cb12) v(xring.cb13) v(xring.cb20) v(xring.cb21) v(xring.cb22) v(xring.cb23)
++ v(xring.cb30) v(xring.cb31) v(xring.cb32) v(xring.cb33)
+echo deck finished
+.endc
+.end
