@@ -119,8 +119,9 @@ class FakeCorner:
 STATE = {"ring_osc": 0.665}
 
 
-def no_state(monkeypatch):
+def no_state(monkeypatch, slope=550e3):
     monkeypatch.setattr(transistor, "ring_state", lambda c, band, v: STATE)
+    monkeypatch.setattr(transistor, "deck_slope", lambda c, band, v: slope)
 
 
 def test_solve_start_finds_the_voltage_of_a_curved_ring(monkeypatch):
@@ -133,7 +134,27 @@ def test_solve_start_finds_the_voltage_of_a_curved_ring(monkeypatch):
     assert abs(found["ppm"]) <= transistor.SOLVE_PPM
     assert found["state"] == STATE
     assert found["v"] == pytest.approx(0.35, abs=1e-4)
+    assert tried[0]["v"] == 0.362
     assert len(tried) <= 5
+
+
+def test_solve_start_takes_one_newton_step_with_a_true_deck_slope(monkeypatch):
+    # a straight ring whose deck slope is the top's: the second run lands on the target
+    monkeypatch.setattr(transistor, "start_run",
+                        lambda c, band, v, label, state: {"v": v, "ppm": 2.5e6 * (v - 0.335), "fb0": 6.1e-9})
+    no_state(monkeypatch, slope=2.5e6)
+    found, tried = transistor.solve_start(FakeCorner(), 11, 0.334)
+    assert [round(r["v"], 6) for r in tried] == [0.334, 0.335]
+    assert found["ppm"] == pytest.approx(0, abs=1e-6)
+
+
+def test_solve_start_recovers_from_a_deck_slope_a_fifth_off(monkeypatch):
+    monkeypatch.setattr(transistor, "start_run",
+                        lambda c, band, v, label, state: {"v": v, "ppm": 2.5e6 * (v - 0.335), "fb0": 6.1e-9})
+    no_state(monkeypatch, slope=2.0e6)
+    found, tried = transistor.solve_start(FakeCorner(), 11, 0.334)
+    assert abs(found["ppm"]) <= transistor.SOLVE_PPM
+    assert len(tried) == 3
 
 
 def test_solve_start_refuses_a_voltage_outside_the_window(monkeypatch):
@@ -155,11 +176,40 @@ def test_solve_start_stops_when_the_secant_steps_onto_a_voltage_already_run(monk
         noise = 40.0 if round(v * 1e6) % 2 else -40.0
         return {"v": v, "ppm": 1.1e6 * (v - 0.3747) + noise, "fb0": 6.2e-9}
     monkeypatch.setattr(transistor, "start_run", fake_run)
-    no_state(monkeypatch)
+    no_state(monkeypatch, slope=1.1e6)
     found, tried = transistor.solve_start(FakeCorner(), 9, 0.3745)
     assert abs(found["ppm"]) <= transistor.WINDOW_PPM
     assert len(calls) == len(set(round(v, 7) for v in calls)) == len(tried)
-    assert len(tried) <= 2 + transistor.SOLVE_RUNS
+    assert len(tried) <= 1 + transistor.SOLVE_RUNS
+
+
+class DeckCorner(FakeCorner):
+    """Runs the bias and ring decks as formulas: ib 20 uA, the ring at 6 GHz (1 + 2.5 (v - 0.335) / mV x 1e-3)."""
+
+    def __init__(self, falling=False):
+        self.runs = []
+        self.sign = -1 if falling else 1
+
+    def run(self, deck, label, **params):
+        self.runs.append((deck, label, params))
+        if deck == "bias.sp":
+            return {"ib_ua": 20.0}, None
+        assert params["ibias"] == pytest.approx(20e-6) and params["iadd"] == 80e-6
+        return {"f_ghz": 6.0 * (1 + self.sign * 2.5 * (params["vc"] - 0.335))}, None
+
+
+def test_deck_slope_known_answer_on_whole_millivolts(monkeypatch):
+    monkeypatch.setattr(transistor, "dac_current", lambda c, code, trim, v: 80e-6)
+    c = DeckCorner()
+    assert transistor.deck_slope(c, 11, 0.33412) == pytest.approx(2.5e6)
+    assert [params["vc"] for deck, _, params in c.runs if deck == "ring.sp"] == [0.332, 0.336]
+    assert [label for deck, label, _ in c.runs if deck == "ring.sp"] == ["slope_b11_v0.332", "slope_b11_v0.336"]
+
+
+def test_deck_slope_refuses_a_ring_that_runs_slower_with_vctrl(monkeypatch):
+    monkeypatch.setattr(transistor, "dac_current", lambda c, code, trim, v: 80e-6)
+    with pytest.raises(MeasureError, match="no faster"):
+        transistor.deck_slope(DeckCorner(falling=True), 11, 0.335)
 
 
 def ring_run(t_end=2.5e-9, swing=VDD, period=166e-12):

@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from tilehop import measure, spice
+from tilehop import measure
 from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, dac_current, find_band,
                            ring_f, window)
 
@@ -62,7 +62,11 @@ SOLVE_PPM = WINDOW_PPM
 # prescaler cycles at 6 GHz and the counter's delay; fb0 6.21 to 6.27 ns in the runs of every corner and both views,
 # 2026-12-21), and the window ends 20 ps before that edge.
 OPEN_RUN = 4.4e-9
-SOLVE_STEP_V = 2e-3   # the first two runs' distance from the guess (the guess lies within about 2 mV: loop.chain_start)
+# The first step from the guess takes its slope from the ring deck (bias cell's ib, the DAC's code-2 current at each
+# voltage) at SOLVE_STEP_V either side of the guess, on whole millivolts because tilehop.bench.dac_current rounds
+# there. At typ that slope was 2,525 ppm/mV against the top's own 2,523 between its open-loop runs at 0.332 and
+# 0.336 V (2026-12-23), so one top run less than a first pair of them.
+SOLVE_STEP_V = 2e-3
 SOLVE_RUNS = 5
 SOLVE_RESOLUTION_V = 2e-6   # a secant step to within this of a voltage already run can tell nothing new
 
@@ -134,33 +138,55 @@ def start_run(c, band, v, label, state):
     return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
 
 
+def deck_slope(c, band, v):
+    """The ring deck's frequency slope at v, in ppm of N_LOCK times the reference per volt: benches/ring.sp with the
+    bias cell's ib and the DAC's code-2 current, SOLVE_STEP_V either side of v rounded to the millivolt."""
+    found, _ = c.run("bias.sp", "bias")
+    ib = found["ib_ua"] * 1e-6
+    centre = round(v, 3)
+    f = []
+    for u in (centre - SOLVE_STEP_V, centre + SOLVE_STEP_V):
+        u = round(u, 3)
+        b = bits(band, 4)
+        got, _ = c.run("ring.sp", f"slope_b{band}_v{u:.3f}", vc=u, iadd=dac_current(c, CODE_HOP, TRIM_MID, u),
+                       ibias=ib, bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
+        f.append(got["f_ghz"] * 1e9)
+    if f[1] <= f[0]:
+        raise measure.MeasureError(f"the ring deck runs no faster at {centre + SOLVE_STEP_V:.3f} V than at "
+                                   f"{centre - SOLVE_STEP_V:.3f} V")
+    return (f[1] - f[0]) / (N_LOCK * FREF) * 1e6 / (2 * SOLVE_STEP_V)
+
+
 def solve_start(c, band, v_guess):
-    """The control voltage at which the transistor top runs at N_LOCK times the reference: two open-loop runs
-    SOLVE_STEP_V either side of v_guess side by side, then secant steps on the two points nearest the target until
-    one lies within SOLVE_PPM (the transistor run's own gate), at most SOLVE_RUNS of them; a step onto a voltage
-    already run ends the search. Then the nearest run if it lies within WINDOW_PPM, else MeasureError. Returns that
-    run's result and every run's (v, ppm)."""
+    """The control voltage at which the transistor top runs at N_LOCK times the reference: an open-loop run at
+    v_guess, a Newton step with the ring deck's slope (deck_slope), then secant steps on the two runs nearest the
+    target until one lies within SOLVE_PPM (the transistor run's own gate), at most SOLVE_RUNS steps; a step onto a
+    voltage already run ends the search. Then the nearest run if it lies within WINDOW_PPM, else MeasureError.
+    Returns that run's result with the ring's state (ring_state, at v_guess, for every run) and every run's result."""
     lo, hi = window(c)
     state = ring_state(c, band, v_guess)
-    tried = c.each(lambda v: start_run(c, band, v, f"start_{v:.4f}", state),
-                   [v_guess - SOLVE_STEP_V, v_guess + SOLVE_STEP_V])
+    slope = deck_slope(c, band, v_guess)
+    tried = [start_run(c, band, v_guess, f"start_{v_guess:.4f}", state)]
     for _ in range(SOLVE_RUNS):
         best = [r for r in tried if abs(r["ppm"]) <= SOLVE_PPM]
         if best:
             return {**best[0], "state": state}, tried
-        a, b = sorted(tried, key=lambda r: abs(r["ppm"]))[:2]
-        if a["ppm"] == b["ppm"]:
-            raise measure.MeasureError("the open-loop runs gave the same frequency at two control voltages")
-        v = a["v"] - a["ppm"] * (b["v"] - a["v"]) / (b["ppm"] - a["ppm"])
+        if len(tried) == 1:
+            v = tried[0]["v"] - tried[0]["ppm"] / slope
+        else:
+            a, b = sorted(tried, key=lambda r: abs(r["ppm"]))[:2]
+            if a["ppm"] == b["ppm"]:
+                raise measure.MeasureError("the open-loop runs gave the same frequency at two control voltages")
+            v = a["v"] - a["ppm"] * (b["v"] - a["v"]) / (b["ppm"] - a["ppm"])
         if not lo <= v <= hi:
             raise measure.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
         if min(abs(v - r["v"]) for r in tried) < SOLVE_RESOLUTION_V:
             break   # the runs' time-step noise (tens of ppm) is as large as what is left: take the nearest below
         tried.append(start_run(c, band, v, f"start_{v:.6f}", state))
-    # at fast the open-loop figure repeats only within about 100 ppm between runs some 10 to 40 uV apart (time-step
-    # noise on the edges of a 3 ns window), so the secant may end without reaching SOLVE_PPM, or step back onto a
-    # voltage already run (typ, doubled-wire view, 2026-12-21): then the nearest run, if it lies within WINDOW_PPM
-    # (the transistor run holds its own open-loop window to that bound again)
+    # at fast the open-loop figure repeated only within about 100 ppm between runs some 10 to 40 uV apart (time-step
+    # noise on the edges of a 3 ns window, with the kicked start), so the secant may end without reaching SOLVE_PPM,
+    # or step back onto a voltage already run (typ, doubled-wire view, 2026-12-21): then the nearest run, if it lies
+    # within WINDOW_PPM (the transistor run holds its own open-loop window to that bound again)
     best = min(tried, key=lambda r: abs(r["ppm"]))
     if abs(best["ppm"]) <= WINDOW_PPM:
         return {**best, "state": state}, tried
