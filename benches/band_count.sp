@@ -10,8 +10,28 @@
 * the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 .param fref = 250e6
-* the ring's kick: n1 held at kick times vdd at the start (tilehop.transistor.KICKS)
-.param kick = 0.15
+* the ring's node voltages at an instant with osc high, from benches/ring_state.sp at vdd/2 and DAC code 0
+* (tilehop.transistor.ring_state)
+.param ring_osc = 0
+.param ring_n1 = 0
+.param ring_n2 = 0
+.param ring_n3 = 0
+.param ring_r1 = 0
+.param ring_r2 = 0
+.param ring_r3 = 0
+.param ring_vr = 0
+.param ring_cb10 = 0
+.param ring_cb11 = 0
+.param ring_cb12 = 0
+.param ring_cb13 = 0
+.param ring_cb20 = 0
+.param ring_cb21 = 0
+.param ring_cb22 = 0
+.param ring_cb23 = 0
+.param ring_cb30 = 0
+.param ring_cb31 = 0
+.param ring_cb32 = 0
+.param ring_cb33 = 0
 .param tref0 = 2n
 .param thold = 1.85n
 .param tstop = 20n
@@ -92,9 +112,16 @@ Cearly early 0 0.5f
 * corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
 * any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
 * start: the filter's nodes at vpre from the operating point (pre high); the DAC's register holds code 0 from the
-* start (its slave node gi = not c drives the idac switches, gd = c the dump switches)
+* start (its slave node gi = not c drives the idac switches, gd = c the dump switches); the ring, osc and the
+* prescaler mid-cycle as in benches/loop_tr.sp
 .ic v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
-+ v(xtop.xring.n1)={kick*vdd}
++ v(xtop.osc)={ring_osc}
++ v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}
++ v(xtop.xring.r2)={ring_r2} v(xtop.xring.r3)={ring_r3} v(xtop.xring.vr)={ring_vr} v(xtop.xring.cb10)={ring_cb10}
++ v(xtop.xring.cb11)={ring_cb11} v(xtop.xring.cb12)={ring_cb12} v(xtop.xring.cb13)={ring_cb13} v(xtop.xring.cb20)={ring_cb20}
++ v(xtop.xring.cb21)={ring_cb21} v(xtop.xring.cb22)={ring_cb22} v(xtop.xring.cb23)={ring_cb23} v(xtop.xring.cb30)={ring_cb30}
++ v(xtop.xring.cb31)={ring_cb31} v(xtop.xring.cb32)={ring_cb32} v(xtop.xring.cb33)={ring_cb33}
++ v(xtop.xpresc.q3)=0 v(xtop.xpresc.a)={vdd} v(xtop.xpresc.b)={vdd}
 + v(xtop.xdac.gi0)={vdd} v(xtop.xdac.gd0)=0
 + v(xtop.xdac.gi1)={vdd} v(xtop.xdac.gd1)=0
 + v(xtop.xdac.gi2)={vdd} v(xtop.xdac.gd2)=0

@@ -45,10 +45,10 @@ def top_inputs(band):
 OFFSET = 60e-12
 T_HOLD = 2.35e-9
 # The open-loop window of a transistor run: from T_OPEN to the first reference edge, while the PFD has seen no edge
-# yet and vctrl holds on the filter: the ring at the start voltage with the top's own loads. After the kick the ring's
-# frequency falls about 6 % within 1 ns and then creeps down, by about 150 ppm a nanosecond at 3 to 6 ns and still
-# after (open-loop runs at slow; in the slow transistor run the loop raised vctrl by 1.35 mV over the ten cycles to
-# hold it, about 1,400 ppm of ring frequency at the slow Kvco). A run counts as started in lock only
+# yet and vctrl holds on the filter: the ring at the start voltage with the top's own loads. From the ring run's state
+# (ring_state) the output's frequency stays within about 100 ppm of the window's mean from 1 ns on (0.5 ns means,
+# open-loop runs at typ and at ss, -40 C, 0.665 V, 2026-12-23); the kicked start it replaced fell about 6 % within
+# 1 ns and then crept by 150 to 200 ppm a nanosecond through the window. A run counts as started in lock only
 # when that window's mean output frequency lies within WINDOW_PPM of N times the reference; the start voltage is
 # solved to SOLVE_PPM on the same top before the run.
 T_OPEN = 3.0e-9
@@ -58,9 +58,9 @@ WINDOW_PPM = 50.0
 # so a stricter target bought a start some 30 ppm nearer (about 1 ps of phase over the ten cycles, against the 50 ps
 # offset) for one or two more open-loop runs of the whole top, up to 15 minutes each under the sign-off's load.
 SOLVE_PPM = WINDOW_PPM
-# An open-loop run ends OPEN_RUN after the counter's release: its first edge comes 3.86 to 3.92 ns after it (P = 12
-# prescaler cycles at 6 GHz and the counter's delay; fb0 6.21 to 6.27 ns in the runs of every corner and both views,
-# 2026-12-21), and the window ends 20 ps before that edge.
+# An open-loop run ends OPEN_RUN after the counter's release: its first edge comes 3.74 to 3.80 ns after it (P = 12
+# prescaler cycles at 6 GHz and the counter's delay; fb0 6.09 to 6.15 ns at the three corners and both crossings from
+# the ring's state, 2026-12-23; 3.86 to 3.92 ns from the kicked start), and the window ends 20 ps before that edge.
 OPEN_RUN = 4.4e-9
 # The first step from the guess takes its slope from the ring deck (bias cell's ib, the DAC's code-2 current at each
 # voltage) at SOLVE_STEP_V either side of the guess, on whole millivolts because tilehop.bench.dac_current rounds
@@ -89,14 +89,14 @@ RING_NODES = ("osc", "n1", "n2", "n3", "r1", "r2", "r3", "vr", "cb10", "cb11", "
 RING_STATE_STOP = 2.5e-9
 
 
-def ring_state(c, band, v):
+def ring_state(c, band, v, code=CODE_HOP):
     """The ring's node voltages for the top's .ic (deck parameters ring_NODE): benches/ring_state.sp at band and
-    control voltage v with the bias cell's ib (bias deck) and the DAC's code-2 current at v, started from its supply
-    ramp; taken where osc is high (state_at_osc_high)."""
+    control voltage v with the bias cell's ib (bias deck) and the DAC's current at code and mid trim at v, started
+    from its supply ramp; taken where osc is high (state_at_osc_high)."""
     found, _ = c.run("bias.sp", "bias")
-    i_dac = dac_current(c, CODE_HOP, TRIM_MID, v)
+    i_dac = dac_current(c, code, TRIM_MID, v)
     b = bits(band, 4)
-    _, folder = c.run("ring_state.sp", f"ring_state_b{band}_v{v:.4f}", vc=v, iadd=i_dac, ibias=found["ib_ua"] * 1e-6,
+    _, folder = c.run("ring_state.sp", f"ring_state_b{band}_c{code}_v{v:.4f}", vc=v, iadd=i_dac, ibias=found["ib_ua"] * 1e-6,
                       bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], tstop=RING_STATE_STOP)
     t, values = measure.read_wrdata(folder / "state.txt", len(RING_NODES))
     return state_at_osc_high(t, values, c.vdd)
@@ -293,6 +293,7 @@ def band_count(c, band):
     p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
     p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
     p.update({f"pp{k}": v for k, v in enumerate(bits(COUNT_P, 4))})
+    p.update(ring_state(c, band, c.vdd / 2, code=0))
     tref0 = 4e-9
     start = time.time()
     _, folder = c.run("band_count.sp", f"band_count_b{band}", **p, thold=1e-9, tref0=tref0,
