@@ -46,9 +46,10 @@ OFFSET = 60e-12
 T_HOLD = 2.35e-9
 # The open-loop window of a transistor run: from T_OPEN to the first reference edge, while the PFD has seen no edge
 # yet and vctrl holds on the filter: the ring at the start voltage with the top's own loads. From the ring run's state
-# (ring_state) the output's frequency stays within about 100 ppm of the window's mean from 1 ns on (0.5 ns means,
-# open-loop runs at typ and at ss, -40 C, 0.665 V, 2026-12-23); the kicked start it replaced fell about 6 % within
-# 1 ns and then crept by 150 to 200 ppm a nanosecond through the window. A run counts as started in lock only
+# (ring_state) the output's frequency stays within about 100 ppm of the window's mean from 1 ns on at typ and at ss,
+# -40 C, 0.665 V, and within 300 ppm at fast around the counter's release (0.5 ns means, open-loop runs of
+# 2026-12-23); the kicked start it replaced fell about 6 % within 1 ns and then crept by 150 to 200 ppm a nanosecond
+# through the window. A run counts as started in lock only
 # when that window's mean output frequency lies within WINDOW_PPM of N times the reference; the start voltage is
 # solved to SOLVE_PPM on the same top before the run.
 T_OPEN = 3.0e-9
