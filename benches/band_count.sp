@@ -118,8 +118,10 @@ Cearly early 0 0.5f
 + v(xtop.osc)={ring_osc}
 + v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}
 + v(xtop.xring.r2)={ring_r2} v(xtop.xring.r3)={ring_r3} v(xtop.xring.vr)={ring_vr} v(xtop.xring.cb10)={ring_cb10}
-+ v(xtop.xring.cb11)={ring_cb11} v(xtop.xring.cb12)={ring_cb12} v(xtop.xring.cb13)={ring_cb13} v(xtop.xring.cb20)={ring_cb20}
-+ v(xtop.xring.cb21)={ring_cb21} v(xtop.xring.cb22)={ring_cb22} v(xtop.xring.cb23)={ring_cb23} v(xtop.xring.cb30)={ring_cb30}
++ v(xtop.xring.cb11)={ring_cb11} v(xtop.xring.cb12)={ring_cb12}
++ v(xtop.xring.cb13)={ring_cb13} v(xtop.xring.cb20)={ring_cb20}
++ v(xtop.xring.cb21)={ring_cb21} v(xtop.xring.cb22)={ring_cb22}
++ v(xtop.xring.cb23)={ring_cb23} v(xtop.xring.cb30)={ring_cb30}
 + v(xtop.xring.cb31)={ring_cb31} v(xtop.xring.cb32)={ring_cb32} v(xtop.xring.cb33)={ring_cb33}
 + v(xtop.xpresc.q3)=0 v(xtop.xpresc.a)={vdd} v(xtop.xpresc.b)={vdd}
 + v(xtop.xdac.gi0)={vdd} v(xtop.xdac.gd0)=0

@@ -49,9 +49,8 @@ T_HOLD = 2.35e-9
 # (ring_state) the output's frequency stays within about 100 ppm of the window's mean from 1 ns on at typ and at ss,
 # -40 C, 0.665 V, and within 300 ppm at fast around the counter's release (0.5 ns means, open-loop runs of
 # 2026-12-23); the kicked start it replaced fell about 6 % within 1 ns and then crept by 150 to 200 ppm a nanosecond
-# through the window. A run counts as started in lock only
-# when that window's mean output frequency lies within WINDOW_PPM of N times the reference; the start voltage is
-# solved to SOLVE_PPM on the same top before the run.
+# through the window. A run counts as started in lock only when that window's mean output frequency lies within
+# WINDOW_PPM of N times the reference; the start voltage is solved to SOLVE_PPM on the same top before the run.
 T_OPEN = 3.0e-9
 WINDOW_PPM = 50.0
 # The solve's target is the run's own gate: the transistor run at the solved voltage reproduces that open-loop run's
@@ -97,8 +96,8 @@ def ring_state(c, band, v, code=CODE_HOP):
     found, _ = c.run("bias.sp", "bias")
     i_dac = dac_current(c, code, TRIM_MID, v)
     b = bits(band, 4)
-    _, folder = c.run("ring_state.sp", f"ring_state_b{band}_c{code}_v{v:.4f}", vc=v, iadd=i_dac, ibias=found["ib_ua"] * 1e-6,
-                      bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], tstop=RING_STATE_STOP)
+    _, folder = c.run("ring_state.sp", f"ring_state_b{band}_c{code}_v{v:.4f}", vc=v, iadd=i_dac,
+                      ibias=found["ib_ua"] * 1e-6, bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], tstop=RING_STATE_STOP)
     t, values = measure.read_wrdata(folder / "state.txt", len(RING_NODES))
     return state_at_osc_high(t, values, c.vdd)
 
