@@ -578,21 +578,21 @@ hand: the two tops above then converge by source stepping), the transistor run t
 What failed: bench loop at slow process, -40 C, 0.665 V, R and C +15 % (commit 7f34ba3): the start solve's open-loop
 run at vctrl 0.370 V stopped at every kick tried with "timestep too small; initial timepoint: trouble with node pre",
 so the transistor run's count, correction, spur and power were not made there. The line is the end of ngspice's own
-transient search (optran), which runs after Newton, gmin stepping and source stepping have all failed; each of them
-ended with every node at NaN. Cause: the top's operating point is solved from a zero guess with regenerative loops
-at or against their metastable points (the ring with n1 held against the stage that drives it, the prescaler's TSPC
-loop with its clock at mid-rail), and whether Newton reaches it is chance. At that crossing it failed with each kick
-from 0.15 to 0.3 vdd, with no ring node held, at -30 C, and with the supply at 0.3, 0.5 or 0.6 V, while the same top
-at 0 V converged at once. Taking blocks or groups of .ic out showed no culprit: the top without its ring failed too,
-yet the top with the counter's .ic alone, or with the ring's three stage nodes held at a ring run's values, converged
-(operating points of copies of the failing deck, by hand, 2026-12-23). Fix: the top no longer solves a ring or a
-divider at its operating point. A ring run at the start voltage (benches/ring_state.sp: the ring with the bias
-cell's ib and the DAC's current, started by a ramp of its own supply, 2.5 ns, about 1.3 CPU-seconds) gives every
-stage, restoring, rail and band-switch node and osc at an instant with osc high; the top holds them there for its
-operating point with the prescaler in the state that osc high gives it, and runs from there (tilehop.transistor,
-ring_state). The kick and its retries are gone. The crossing's transistor run then started and gave its figures:
-count error 0, correction 111.5 %, spur -56.3 dBc, power 4.52 mW (commit 1674bc8, 2026-12-23; the transistor run's
-start, section "Runs").
+transient search (optran), which runs after Newton, gmin stepping and source stepping have all failed; the log's last
+node voltages were NaN on every node. Cause: the top's operating point is solved from a zero guess with regenerative
+loops at or against their metastable points (the ring with n1 held against the stage that drives it, the prescaler's
+TSPC loop with its clock at mid-rail), and whether Newton reaches it is chance. At that crossing it failed with each
+kick from 0.15 to 0.3 vdd, with no ring node held, at -30 C, and with the supply at 0.3, 0.5 or 0.6 V, while the same
+top with its supply at 0 V converged by Newton alone. Taking blocks or groups of .ic out showed no culprit: the top
+without its ring failed too, yet the top with the counter's .ic alone, or with the ring's three stage nodes held at a
+ring run's values, converged (operating points of copies of the failing deck, by hand, 2026-12-23). Fix: the top no
+longer solves a ring or a divider at its operating point. A ring run at the start voltage (benches/ring_state.sp: the
+ring with the bias cell's ib and the DAC's current, started by a ramp of its own supply, 2.5 ns, about 1.3 CPU-
+seconds) gives every stage, restoring, rail and band-switch node and osc at an instant with osc high; the top holds
+them there for its operating point with the prescaler in the state that osc high gives it, and runs from there
+(tilehop.transistor, ring_state). The kick and its retries are gone. The crossing's transistor run then started and
+gave its figures: count error 0, correction 111.5 %, spur -56.3 dBc, power 4.52 mW (commit 1674bc8, 2026-12-23; the
+transistor run's start, section "Runs").
 
 ### Seeds of the mismatch loop that the ring curve cannot measure
 What failed: the mismatch loop (rows gain_error, gain_error_untrimmed) measured 6 of 8 seeds at typ, 8 at slow and

@@ -44,7 +44,8 @@ the top itself. That gate, the 3 ps largest step and the transistor run are unch
 
 Each run is the chain above, by hand: `tilehop.loop.chain_start` then `tilehop.transistor.transistor_stage` on a
 `tilehop.bench.Corner` of the base corner with the crossing's conditions as `where` (the cases of
-`tilehop.crossings`), one ngspice run at a time under `nice -n 5`, on 8 cores shared with other sign-off runs.
+`tilehop.crossings`), each chain one ngspice run at a time and at most three at once, under `nice -n 5`, on 8
+cores shared with other sign-off runs.
 CPU is the sum of the chain's ngspice records (ring, bias and DAC decks, open-loop runs, transistor run).
 
 | date (UTC) | commit | condition | band | start V | open-loop runs | start ppm | count error | correction | spur | power | CPU-minutes |
@@ -52,6 +53,9 @@ CPU is the sum of the chain's ngspice records (ring, bias and DAC decks, open-lo
 | 2026-12-23 16:26 | 7f34ba3 | typ (kicked start, for comparison) | 11 | 0.334969 | 3 | -6.1 | 0 | 105.3 % | -52.5 dBc | 5.52 mW | 13.28 |
 | 2026-12-23 16:33 | a04e6dd | typ (ring state, first pair of runs) | 11 | 0.335162 | 3 | +30.6 | 0 | 113.2 % | -57.6 dBc | 5.52 mW | 11.99 |
 | 2026-12-23 16:38 | 1674bc8 | typ | 11 | 0.335165 | 2 | +26.7 | 0 | 113.2 % | -57.8 dBc | 5.52 mW | 10.87 |
+| 2026-12-23 17:08 | 1ac14b5 | typ (again) | 11 | 0.335165 | 2 | +26.7 | 0 | 113.2 % | -57.8 dBc | 5.52 mW | 13.86 |
+| 2026-12-23 17:27 | ae0ea53 | typ (again, beside the next row) | 11 | 0.335165 | 2 | +26.7 | 0 | 113.2 % | -57.8 dBc | 5.52 mW | 15.56 |
+| 2026-12-23 17:27 | 7f34ba3 | typ (kicked start, beside the row above) | 11 | 0.334969 | 3 | -6.1 | 0 | 105.3 % | -52.5 dBc | 5.52 mW | 19.15 |
 | 2026-12-23 16:46 | 1674bc8 | slow | 13 | 0.333288 | 2 | -6.4 | 0 | 112.9 % | -52.6 dBc | 4.80 mW | 8.31 |
 | 2026-12-23 16:53 | 1674bc8 | fast | 7 | 0.354077 | 3 | +2.4 | 0 | 114.4 % | -51.6 dBc | 7.02 mW | 15.27 |
 | 2026-12-23 16:40 | 1674bc8 | ss_cold (ss, -40 C, 0.665 V, R and C +15 %) | 14 | 0.367656 | 2 | -12.4 | 0 | 111.5 % | -56.3 dBc | 4.52 mW | 11.59 |
@@ -74,18 +78,25 @@ ff_hot_low), and the correction is 111 to 114 % at the corners and ss_cold, 121 
 
 ## CPU of the chain at typ
 
-| part | runs | CPU-minutes, kicked start (7f34ba3) | runs | CPU-minutes, ring state (1674bc8) |
-|---|---|---|---|---|
-| band search, ring fit, guess, deck slope (ring, bias, DAC decks) | 14 | 0.60 | 19 | 0.71 |
-| ring state | | | 1 | 0.02 |
-| open-loop runs | 3 | 4.26 | 2 | 2.26 |
-| transistor run | 1 | 8.42 | 1 | 7.88 |
-| chain | | 13.28 | | 10.87 |
+The CPU-minutes of a run rise with the machine's load: the same chain on the same circuit took 10.87, 13.86 and 15.56
+CPU-minutes over the afternoon as the load on the 8 cores rose from about 5 to about 32. The comparison is therefore
+made twice: the first two typ runs, both at a load of about 5, and the two typ runs made side by side from 17:27.
 
-An open-loop run costs about 68 CPU-seconds against 81 to 89: the operating point with the ring held converges by
-dynamic gmin stepping, where the kicked top went through failed gmin stepping to source stepping. The step from the
-ring deck's slope takes one open-loop run off the solve (2 runs at typ, slow and both crossings, 3 at fast, against
-3 / 3 / 4 in CI); the ring deck's slope at typ was 2,525 ppm/mV against the top's 2,523. No kick is retried.
+| part | runs | kicked start, 16:26 | kicked start, 17:27 | runs | ring state, 16:38 | ring state, 17:27 |
+|---|---|---|---|---|---|---|
+| band search, ring fit, guess, deck slope (ring, bias, DAC decks) | 14 | 0.60 | 0.72 | 19 | 0.71 | 0.87 |
+| ring state | | | | 1 | 0.02 | 0.02 |
+| open-loop runs | 3 | 4.26 | 5.60 | 2 | 2.26 | 3.00 |
+| transistor run | 1 | 8.42 | 12.83 | 1 | 7.88 | 11.67 |
+| chain | | 13.28 | 19.15 | | 10.87 | 15.56 |
+
+The chain costs about 18 % less CPU (13.28 to 10.87 and 19.15 to 15.56 CPU-minutes), the start solve about 45 % less.
+An open-loop run costs about 68 CPU-seconds against 81 to 89 at the lower load: the operating point with the ring
+held converges by dynamic gmin stepping, where the kicked top went through failed gmin stepping to source stepping.
+The step from the ring deck's slope takes one open-loop run off the solve (2 runs at typ, slow and both crossings, 3
+at fast, against 3 / 3 / 4 in CI); the ring deck's slope at typ was 2,525 ppm/mV against the top's 2,523. No kick is
+retried. Commits 1ac14b5 and ae0ea53 change the transistor run's deck in layout only, and their typ runs repeat every
+figure of commit 1674bc8 to its last digit.
 
 The band count deck takes the same start (the ring's state at vdd/2 and DAC code 0). Its run at typ on commit
 1ac14b5 (2026-12-23 17:00, `tilehop.loop.band_count_bench` by hand) counted 7 edges, with 7.47 output cycles over N
