@@ -12,7 +12,7 @@ in the design review's second-round page (docs/design_review_2.rst).
 | R4 the loop bench does not fit | two-run form; run time recorded per corner | bench loop (settling run, hop run, transistor run); run times in docs/loop.md | two-run form in the loop bench; at typ the settling and hop runs took 1,475 s and the transistor run 1,394 s (sign-off run of this commit); transistor_count_typ and transistor_correction_typ met; at slow both missed and at fast the transistor run cannot start (pending) |
 | R5 no supply compensation | compensation inside the ring; Kvdd budget | ring bench by hand (Kvdd near -0.75 GHz/V at 6 GHz, typ, ib held fixed); the supply_jitter row with bias and DAC on the rippled supply | supply_jitter met at typ (4.7 ps) and missed at slow (26.8 ps) and fast (20.2 ps) (bench blocks, sign-off run of this commit, 2026-12-20, schematic); pending, attempt 1 |
 | R6 the ring can outrun the divider | the dividers divide the ring's highest reachable frequency plus 5 % | row divider_margin (benches ring, dac, presc, counter) | divider_margin met at every corner: both dividers still divide 25 % above the ring's highest reachable frequency (10.8 GHz typ, 7.3 GHz slow, 14.8 GHz fast) (bench blocks, sign-off run of this commit, 2026-12-20, schematic) |
-| R7 DAC gain drifts with temperature | background trim in the logic; cocotb case | bench logic: case drift_long_hops (the model's DAC gain drifting 6 %), and for the whole temperature range (second design review S2) cases warm_tile_relock and cool_tile_relock with the drift that bench warmtile measures; bench warmtile (rows warm_vctrl, warm_gain) | drift_long_hops holds the gain error within 3 % (model); the drift measured from -40 to 125 C is far larger (the DAC's step x2.2 to 2.5, bench warmtile, schematic, 2026-12-21: rows warm_vctrl and warm_gain missed, pending), beyond the trim's reach, so background trim at an end of its range now returns start-up to band search, which recalibrates at the present temperature (both warm-tile cases pass, model, logic bench run by hand 2026-12-21 04:21) |
+| R7 DAC gain drifts with temperature | background trim in the logic; cocotb case | bench logic: case drift_long_hops (the model's DAC gain drifting 6 %); for the whole temperature range (second design review S2) cases warm_tile_holds and cool_tile_holds with the drift that bench warmtile measures on the multiplying DAC, and warm_tile_relock and cool_tile_relock with the drift measured on the first DAC; bench warmtile (rows warm_vctrl, warm_gain) | drift_long_hops, warm_tile_holds and cool_tile_holds pass: background trim holds lock and the gain error within 3 % (model). warm_tile_relock and cool_tile_relock fail, listed misses: they expect a loss of lock that background trim on the multiplying DAC now absorbs, so no case reaches trim_end and the relock (signoff sim of bench logic, 2026-12-23, commit 8ddceb7's logic) |
 | R8 lock detection blind to slow slips | signed slip count; cocotb cases | bench logic: cases slow_slip_flagged and jitter_at_lock | both pass (model, logic bench run by hand 2026-12-21 04:21) |
 | R9 binary trim misses 3 % | identical unit cells, thermometer top bits; gain_error row over 8 seeds | the DAC's structure; the gain_error row is pending (mismatch loop not built) | not tested yet |
 | R10 random-jitter budget 2x low | about 6 mW in the ring and starving path; random_jitter row with per-source breakdown (tilehop.rj, docs/rj.md) | the ring draws about 5.7 mW at 6 GHz (ring bench, typ); estimate from the impulse sensitivity function and .noise through the model's loop, by hand 2026-12-21: the ring's own stages 0.31 to 0.51 ps (budget 1.0), the filter resistor 0.56 to 0.74 ps (0.7), the charge pump 0.35 to 0.39 ps (0.3); the starving path was 95 to 97 % of the variance (4.2 ps at typ against 0.9): the V2I's 100 kohm gate filters and its vdd/2 divider, so R10's 2x understated it; with those filters at 20 kohm on 10 pF and the divider decoupled 5 pF a side: 3.07 / 2.87 / 3.43 ps at typ / slow / fast | met: 3.07 / 2.87 / 3.43 ps in the CI run of commit 91625d5 (estimate) |
