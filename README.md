@@ -44,17 +44,12 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins, from the CI run of commit 03b2db8, not regenerated since). Every figure below comes from the CI run of commit bb84360, the multiplying DAC and the bias cell
-of units with the decks' identical units folded (`.ci/run` in a clean clone with the shared folder beside it, an
-empty HOME, 8 cores, 2026-12-23 06:45:27 to 07:58:47 UTC: SIGNOFF OPEN, exit 0, 1 h 13 min 19 s, 538 CPU-minutes)
-unless its source says otherwise; the doubled-wire view at slow and fast and rows two_point_nominal, warm_vctrl and
-warm_gain at slow and fast, which the sign-off now runs at typ alone, are from `make wire2-corners`, `make
-warmtile-corners`, `make twopoint-corners` and `make wire2-transistor` on commit 03068eb (2026-12-23, the same
-decks; docs/corner-sweeps.md, docs/wire2-transistor.md); the figures of
-the earlier designs are in the git history (the datasheets of the CI runs of commits 91625d5, first ring, and f6c8da2,
-current-fed ring with the first DAC and bias cell); docs/datasheet.md is regenerated from the CI run of commit
-bb84360. The sign-off run (`make test`) leaves every figure per corner in
-build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit f21c086 (`.ci/run` in a
+clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-23 18:33:45 to 19:25:26 UTC: SIGNOFF
+OPEN, exit 0, 51 min 40 s, 345.5 CPU-minutes) unless its source says otherwise; the doubled-wire view's transistor run
+at slow and fast is `make wire2-transistor` on commit 03068eb (docs/wire2-transistor.md), before the transistor top's
+new start. docs/datasheet.md and docs/wire2.md are generated from the same CI run. The sign-off run (`make test`)
+leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
 |---|---|---|---|---|---|
@@ -62,29 +57,29 @@ build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 | range_high | ≥ 6.0 GHz | 11.0 / 8.38 / 14.8 | 11.0 / 8.37 / 14.8 | transistors, ring bench | met |
 | band_overlap | ≥ 12 % | 80.2 / 46.0 / 125.4 | 80.3 / 46.1 / 125.5 | transistors, ring bench | met |
 | supply_jitter | ≤ 12 ps | 5.00 / 5.75 / 4.76 | 5.01 / 5.75 / 4.85 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
-| random_jitter | ≤ 4 ps rms | 2.27 / 2.36 / 2.11 |  | estimate (docs/rj.md) | met |
+| random_jitter | ≤ 4 ps rms | 2.27 / 2.36 / 2.11 |  | estimate (docs/rj.md; each stage read at the middle of its own swing) | met |
 | random_jitter_stretch | ≤ 3 ps | 2.27 / 2.36 / 2.11 |  | estimate | met (stretch) |
 | gain_error | ≤ 3 % | 1.07 / 0.99 / 1.01 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
 | gain_error_untrimmed (stretch) | reported | 41.8 / 31.5 / 51.3 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.651 / 0.109 / 0.249 |  | transistors, bench twopoint | met |
-| bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.10; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
+| two_point_nominal (project) | ≤ 3 % | 0.616 / 0.109 / 0.322 |  | transistors, bench twopoint | met |
+| bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.09; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
 | hop_settle | ≤ 200 ns | 34.7 / 37.4 / 34.1 | 34.7 / 37.3 / 35.3 | model, parameters from the corner's block benches | met |
 | hop_settle_stretch | ≤ 100 ns at typ | 34.7 |  | model | met (stretch) |
-| hop_settle_all (project, review L13) | ≤ 200 ns | 98.7 / 97.6 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration, not from a CI run | missed at fast (pending) |
+| hop_settle_all (project, review L13) | ≤ 200 ns | 98.7 / 97.6 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, bench model: every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration | missed at fast (pending) |
 | lock_typ, lock | ≤ 20 ppm | 0.329 / 6.05 / 0.033 |  | settling form, 480 ns | met |
-| lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz | met |
+| lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz, bench model | met |
 | transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast make wire2-transistor | met |
-| transistor_correction(_typ) | ≥ 20 % | 105.3 / 89.1 / 112.1 | 105.7 / 90.2 / 112.9 | as above | met |
-| reference_spur | ≤ -32 dBc at slow | -50.5 (slow) |  | as above | met |
+| transistor_correction(_typ) | ≥ 20 % | 113.2 / 112.9 / 114.4 | 112.8 / 90.2 / 112.9 | as above; the top started from a ring run's state (docs/transistor-start.md); doubled wire at slow and fast from the kicked start | met |
+| reference_spur | ≤ -32 dBc at slow | -52.6 (slow) |  | as above | met |
 | power | ≤ 20 mW at typ | 5.52 (typ) |  | as above | met |
 | model_phase_step | ≤ 20 % | 1.40 / 7.83 / 1.85 |  | model against the settling run | met |
 | model_freq_step | ≤ 20 % | 0.660 / 2.69 / 3.23 |  | model against a settling-form run with a 0.5 % reference step, 150 ns after it | met |
 | preset_hold (review R1) | ≤ 5 mV | 1.9e-05 / 0.0033 / 7.4e-05 |  | transistors, bench pre_hold | met |
 | dac_ld_step (review R3) | ≤ 50 ps | 21.8 / 22.6 / 21.2 |  | transistors, DAC deck | met |
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
-| warm_vctrl (review S2) | ≥ 0 mV | 53.8 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
-| warm_gain (review S2) | ≤ 3 % | 8.94 / 7.69 / 7.76 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns (logic bench by hand, 2026-12-22: the 17 earlier cases on the band-search change of c5b9ebb, the new case every_channel_up_and_down on 56dd28e) | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
+| warm_vctrl (review S2) | ≥ 0 mV | 53.9 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
+| warm_gain (review S2) | ≤ 3 % | 8.89 / 7.70 / 7.80 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
 | flow_setup, flow_hold | ≥ 0 ns | 0.235, 0.019 (each the worst of slow and fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
 | flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
@@ -112,22 +107,14 @@ and cold (no figure: the deck cannot read band 0's bottom), the filter's preset 
 working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
 crossing-lf-preset, crossing-divider).
 
-The sign-off's time. The whole CI, as CI runs it on 8 cores, took 1 h 13 min 19 s and 538 CPU-minutes in the CI
-run of commit bb84360 (2026-12-23; benches 508 CPU-minutes over 784 runs, the faults 393 s), on a machine about three
-times slower than when the CI run of commit 03b2db8 took 44 min 55 s and 292 CPU-minutes (bench bias at typ 6.05
-CPU-minutes by `signoff sim` against 2.0). The runs before it on that machine failed on the sign-off's CPU: ef48e87 (1
-h 49 min, 762 CPU-minutes, bench flow past its budget), 0f70967 (7,131 s, bench divider past its budget), 0a6ced2 (1 h
-20 min, 545 CPU-minutes, bench divider past its budget at the lowest priority) (docs/failures.md, docs/loop.md). What
-cut it: every deck without mismatch draws runs the cells with their identical units folded into one instance of
-multiplicity m (tilehop/fold.py, exact by symmetry but for the option rshunt's per-node leak, about 1e-4 of a figure:
-bias cell 490 elements to 57, DAC 915 to 294, ring 234 to 111; the loop bench 110 / 93 / 123 to 56 / 48 / 67
-CPU-minutes a corner); the corner sweeps (the doubled-wire view, the warm tile, the nominal two-point figure) at typ in
-the sign-off and at slow and fast as make targets; the mismatch loop four seeds at a time. The loop bench's chains,
-settling and frequency-step runs, the supply-ripple parts, the flow and the short command benches (divider, bias,
-warmtile, twopoint) run at the normal priority, the mismatch loop at nice 5, bench blocks' and wire2's many short runs
-at nice 10; a run that two parts of a bench ask for is made once. Every run writes its CPU time, and `make cpu-table`
-gives where it went (docs/loop.md). The largest part left is the mismatch loop (133 CPU-minutes, every unit drawn, so
-nothing folds). A machine of two cores would need the work near 200 CPU-minutes (signoff/pending: sign-off-time).
+The sign-off's time. The CI run of commit f21c086, every row at every corner it had at commit 0c03ea4, took 51 min
+40 s and 345.5 CPU-minutes on 8 cores (benches 301.6 CPU-minutes over 1,241 runs, the faults 42.3), against a bar of
+288 CPU-minutes on that day's machine (120 times bench bias at typ, 2.4 CPU-minutes by `signoff sim`) and an aim of
+30 minutes: not met (signoff/pending, sign-off-time). The largest parts are the settling and frequency-step runs,
+the transistor runs and the mismatch loop, where every unit carries its own draw and nothing folds; every other deck
+runs the cells with identical units folded into one instance of multiplicity m (tilehop/fold.py, exact but for the
+option rshunt's per-node leak). Every run writes its CPU time, and `make cpu-table` gives where it went
+(docs/loop.md).
 
 ## Commands
 
@@ -144,9 +131,7 @@ pending list before its verdict); CI runs this through `.ci/run`:
 
 Other targets: `make blocks` (the block bench at one corner, `CORNER=slow`), `make model` (the model bench at one
 corner, through the sign-off command), `make wire2` (the doubled-wire
-view's bench at one corner), `make wire2-corners`, `make warmtile-corners` and `make twopoint-corners` (the corner
-sweeps that the sign-off runs at typ alone: the doubled-wire view, the warm tile and the nominal two-point figure at
-slow and fast, outside CI, recorded in docs/corner-sweeps.md), `make wire2-transistor` (that view's transistor run
+view's bench at one corner), `make wire2-transistor` (that view's transistor run
 at slow and fast, outside CI, recorded in docs/wire2-transistor.md), `make wire2-doc` (docs/wire2.md from a sign-off run's folders), `make
 band-count` (the band count on the transistor top, second design review S1, outside CI, recorded in
 docs/band-count.md), `make divider` (the divider's margin in both views), `make crossings` (the corner crossings,
@@ -178,7 +163,7 @@ part of the specification not built yet.
 | `benches/` | plain ngspice decks, one or more a block, and the loop decks |
 | `tilehop/blocks.py`, `tilehop/loop.py`, `tilehop/bench.py` | the one command bench (benches blocks and loop): its entry, its runs, the helpers they share |
 | `tilehop/supply.py`, `tilehop/transistor.py`, `tilehop/mismatch.py` | the supply-ripple run, the transistor run, the mismatch loop |
-| `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model, its parameters and rows (bench blocks, in both views), its parameter files for the logic's bench |
+| `tilehop/model.py`, `tilehop/modelbench.py`, `tilehop/write_params.py` | the z-domain loop model; bench model (its parameters and rows in both views; bench blocks runs its hop row); its parameter files for the logic's bench |
 | `tilehop/twopoint.py` | bench twopoint: the two-point path without mismatch, a short bench |
 | `tilehop/divider.py`, `tilehop/warmtile.py` | bench divider (R6 in both views), bench warmtile (second design review S2) |
 | `tilehop/wire2doc.py`, `tilehop/record.py` | docs/wire2.md's generator; the long make targets' recorder |

@@ -1,17 +1,9 @@
-# Corner sweeps outside CI
+# Corner sweeps: the record of their runs outside CI
 
-Two sweeps of figures that the rows at every corner already hold run in the sign-off at the typical corner alone
-(tilehop.bench.SWEEP_CORNERS, the commands' `--sign-off`): the doubled-wire view (ring and prescaler at 0.30 fF of
-wire: bench wire2, bench divider's view; rows range_low_wire2, range_high_wire2, band_overlap_wire2,
-supply_jitter_wire2, divider_margin_wire2) and the warm tile
-(band and trim held from one end of the temperature range to the other: bench warmtile; rows warm_vctrl and
-warm_gain), and the nominal two-point figure (bench twopoint, row two_point_nominal: the DAC faults' short bench,
-whose measurement the gain rows hold with eight mismatch seeds at every corner). At slow and fast they are make
-targets:
-
-    make wire2-corners       bench wire2 and bench divider at slow and fast
-    make warmtile-corners    bench warmtile at slow and fast
-    make twopoint-corners    bench twopoint at slow and fast
+The sign-off runs these benches at every corner again from commit 54a095a on: the doubled-wire view (bench wire2,
+bench divider's view, and the model in the view in bench model), the warm tile (bench warmtile) and the nominal
+two-point figure (bench twopoint). The make targets that ran them at slow and fast were removed with that change.
+The records below are those runs, kept for the history of the figures.
 
 The model's two rows in the view, hop_settle_wire2 and lock_wire2, are no longer a sweep: bench model runs them at
 every corner. The records below from `tilehop.blocks --wire2-model` are those of the earlier form.

@@ -754,3 +754,11 @@ divider_margin and divider_margin_wire2: bench divider at typ went past its 30 m
 (the short command benches' priority then) on about a tenth of a core each (a counter run 46 CPU-seconds in 485 s of
 wall time) beside the chains. Fix: the short command benches (divider, bias, warmtile, twopoint) at the normal
 priority (tilehop.bench.SHORT_BENCH_NICE); bench divider at typ is about 6 CPU-minutes.
+
+### Bench blocks past a budget set from its time alone
+What failed: the CI run of commit 8ddceb7 (2026-12-23 17:41 UTC, as CI runs it, 8 cores; stopped by hand after 52
+minutes, in its faults' part): bench blocks had not ended at any corner after its 40 minutes, so the range, gain,
+hop, jitter, preset and DAC-step rows had no value. Cause: the budget was six times the bench's wall time alone (4.9
+minutes at typ), but its runs go at nice 5 and 10, behind the loop bench's chains, the doubled-wire view and the
+flow at the normal priority, under a load of 25 to 35 on 8 cores; alone is no measure of a low-priority bench. Fix:
+bench blocks stopped at 90 minutes, as the longest benches.

@@ -750,3 +750,51 @@ cell. What is left, from the CI run of bb84360: bench blocks' mismatch loop, 133
 where every unit carries its own draw and nothing folds (its ring, lock, DAC and band-search runs, eight seeds); the
 loop bench's settling and frequency-step runs (68) and transistor runs (61) and their start solves' open-loop runs
 (36); the doubled-wire view's transistor chain at typ (30); the flow (27) and the warm tile at typ (26).
+
+### Every corner again (commit f21c086)
+
+The doubled-wire view's range, overlap, supply-jitter and divider rows, the model's hop and lock in that view,
+warm_vctrl, warm_gain and two_point_nominal gate at typ, slow and fast again; only the doubled-wire view's
+transistor run stays at typ (`make wire2-transistor` at slow and fast). What paid for them:
+
+- bench model (tilehop/modelbench.py) holds the model's rows that bench blocks held at every corner (hop_settle_all)
+  or at typ (the doubled-wire view's hop and lock); bench blocks keeps the hop pair's model for hop_settle;
+- the runs without a mismatch draw (bench twopoint, bench warmtile) fold identical units as every other deck
+  without draws does: bench twopoint at slow 2.1 to 0.5 CPU-minutes, bench warmtile at slow 11.3 to 2.7 (signoff
+  sim, 2026-12-23); two_point_nominal moved from 0.651 / 0.109 / 0.249 % to 0.616 / 0.109 / 0.322 %, warm_gain at
+  slow from 7.694 to 7.702 %, the rshunt leak of the fold moving the calibration's landing by a few hundredths;
+- the transistor top starts from a ring run's state, with one open-loop run fewer and no kick retried
+  (docs/transistor-start.md): the open-loop runs at typ 2.26 CPU-minutes against 4.26 with the kicked start, the
+  chain 10.87 against 13.28 (by hand, 2026-12-23).
+
+The CI run of commit 8ddceb7 (2026-12-23 17:41 UTC) was stopped after 52 minutes: bench blocks had not ended at 40
+(docs/failures.md). The CI run of commit f21c086, as CI runs it (clean clone, `cp -r ../shared`, `CI=true
+HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time -v`), 8 cores, 2026-12-23 18:33:45 to 19:25:26 UTC: exit 0,
+SIGNOFF OPEN, 51 min 40 s, 345.5 CPU-minutes (user 20,580 s, system 153 s); 536 pytest cases passed; spec 40 of 43
+items in 2,286 s (the misses the listed logic_bench, hop_settle_all at fast, warm_gain), faults 5 of 6 in 759 s
+(cp_diode_unit_six_wide caught at every corner: hop_settle_wire2 677 / 815 / 409 ns; locked_in_calibration
+listed). The yardstick: bench bias at typ 2.4 CPU-minutes by `signoff sim` on the idle machine (16:00 and 19:32
+UTC), so the bar is 120 times that, 288 CPU-minutes, and the run is 58 over it, and 22 minutes over the 30-minute
+aim on 8 cores.
+
+| bench | CPU-minutes (typ / slow / fast) | wall minutes of its command |
+|---|---|---|
+| blocks | 36.3 / 32.7 / 40.3 | 37.8 / 37.6 / 38.0 |
+| loop | 29.6 / 26.1 / 34.2 | 28.0 / 24.4 / 33.3 |
+| wire2 | 19.5 / 3.9 / 5.5 | 22.2 / 15.1 / 13.0 |
+| model | 7.3 / 6.2 / 7.9 | 4.7 / 4.1 / 5.0 |
+| flow | 13.4 | 13.4 |
+| logic | 10.1 | 9.4 |
+| divider | 3.4 / 3.4 / 3.7 | 1.9 / 1.8 / 1.9 |
+| warmtile | 3.4 / 3.4 / 3.7 | 1.8 / 1.8 / 2.0 |
+| bias | 1.8 / 1.8 / 2.0 | 0.8 / 0.8 / 0.8 |
+| twopoint | 0.7 / 0.6 / 0.8 | 0.7 / 0.6 / 0.8 |
+| all benches | 301.6 over 1,241 runs | |
+| faults | 42.3 (cp_diode_unit_six_wide 22.3, presc_input_pmos_one_fin 11.5, locked_in_calibration 3.9, the two DAC faults 2.0 each, flow_derate_left_at_default 0.7) | |
+
+The largest parts (`make cpu-table`): the settling and frequency-step runs 37.6, the transistor runs 33.2, the
+mismatch loop's ring, lock, DAC and band-search runs 24.4, 20.4, 17.0 and 16.7, the flow 13.4, the open-loop runs
+13.4, the doubled-wire transistor run 10.7. The same benches measured alone take about three quarters of this CPU
+(bench loop at typ 25.2 against 29.6, bench blocks at typ 24.5 against 36.3, signoff sim 2026-12-23): under a load
+of 25 to 35 on 8 cores every run is slower per instruction. Fewer runs at once, so that the load stays near the
+cores, is the next lever after the mismatch loop (signoff/pending, sign-off-time).

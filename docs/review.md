@@ -12,7 +12,7 @@ in the design review's second-round page (docs/design_review_2.rst).
 | R4 the loop bench does not fit | two-run form; run time recorded per corner | bench loop (settling run, hop run, transistor run); run times in docs/loop.md | two-run form in the loop bench; at typ the settling and hop runs took 1,475 s and the transistor run 1,394 s (sign-off run of this commit); transistor_count_typ and transistor_correction_typ met; at slow both missed and at fast the transistor run cannot start (pending) |
 | R5 no supply compensation | compensation inside the ring; Kvdd budget | ring bench by hand (Kvdd near -0.75 GHz/V at 6 GHz, typ, ib held fixed); the supply_jitter row with bias and DAC on the rippled supply | supply_jitter met at typ (4.7 ps) and missed at slow (26.8 ps) and fast (20.2 ps) (bench blocks, sign-off run of this commit, 2026-12-20, schematic); pending, attempt 1 |
 | R6 the ring can outrun the divider | the dividers divide the ring's highest reachable frequency plus 5 % | row divider_margin (benches ring, dac, presc, counter) | divider_margin met at every corner: both dividers still divide 25 % above the ring's highest reachable frequency (10.8 GHz typ, 7.3 GHz slow, 14.8 GHz fast) (bench blocks, sign-off run of this commit, 2026-12-20, schematic) |
-| R7 DAC gain drifts with temperature | background trim in the logic; cocotb case | bench logic: case drift_long_hops (the model's DAC gain drifting 6 %); for the whole temperature range (second design review S2) cases warm_tile_holds and cool_tile_holds with the drift that bench warmtile measures on the multiplying DAC, and warm_tile_relock and cool_tile_relock with the drift measured on the first DAC; bench warmtile (rows warm_vctrl, warm_gain) | drift_long_hops, warm_tile_holds and cool_tile_holds pass: background trim holds lock and the gain error within 3 % (model). warm_tile_relock and cool_tile_relock fail, listed misses: they expect a loss of lock that background trim on the multiplying DAC now absorbs, so no case reaches trim_end and the relock (signoff sim of bench logic, 2026-12-23, commit 8ddceb7's logic) |
+| R7 DAC gain drifts with temperature | background trim in the logic; cocotb case | bench logic: case drift_long_hops (the model's DAC gain drifting 6 %); for the whole temperature range (second design review S2) cases warm_tile_holds and cool_tile_holds with the drift that bench warmtile measures on the multiplying DAC, and warm_tile_relock and cool_tile_relock with the drift measured on the first DAC; bench warmtile (rows warm_vctrl, warm_gain) | drift_long_hops, warm_tile_holds and cool_tile_holds pass: background trim holds lock and the gain error within 3 % (model). warm_tile_relock and cool_tile_relock fail, listed misses: they expect a loss of lock that background trim on the multiplying DAC now absorbs, so no case reaches trim_end and the relock (bench logic, CI run of commit f21c086, 2026-12-23) |
 | R8 lock detection blind to slow slips | signed slip count; cocotb cases | bench logic: cases slow_slip_flagged and jitter_at_lock | both pass (model, logic bench run by hand 2026-12-21 04:21) |
 | R9 binary trim misses 3 % | identical unit cells, thermometer top bits; gain_error row over 8 seeds | the DAC's structure; the gain_error row is pending (mismatch loop not built) | not tested yet |
 | R10 random-jitter budget 2x low | about 6 mW in the ring and starving path; random_jitter row with per-source breakdown (tilehop.rj, docs/rj.md) | the ring draws about 5.7 mW at 6 GHz (ring bench, typ); estimate from the impulse sensitivity function and .noise through the model's loop, by hand 2026-12-21: the ring's own stages 0.31 to 0.51 ps (budget 1.0), the filter resistor 0.56 to 0.74 ps (0.7), the charge pump 0.35 to 0.39 ps (0.3); the starving path was 95 to 97 % of the variance (4.2 ps at typ against 0.9): the V2I's 100 kohm gate filters and its vdd/2 divider, so R10's 2x understated it; with those filters at 20 kohm on 10 pF and the divider decoupled 5 pF a side: 3.07 / 2.87 / 3.43 ps at typ / slow / fast | met: 3.07 / 2.87 / 3.43 ps in the CI run of commit 91625d5 (estimate) |
@@ -67,16 +67,17 @@ The hop judged at every adjacent pair of the channel plan rather than at 4.5/5.0
 |---|---|---|---|
 | L13 hops are judged on one channel pair | the model's parameters carry every band's ring (bench model measures each band at the window's ends and centre; the DAC's current at any control voltage from its reference's measured I_r(v), no band entering it); band search and calibration emulated on the model as the logic runs them, for each pair; the upper channel's DAC code made to go as 1 / P (3 in the pairs from 3.0 and 3.5 GHz, 2 from 4.0 GHz on), since with code 2 the 3.0/3.5 GHz pair ran out of trim at every corner; band search fails a band on its lower channel's count alone | row hop_settle_all (bench blocks, model, every pair both ways; a pair that band search or calibration fails counts as 1000 ns); logic case every_channel_up_and_down (cocotb, typ: a restart at each pair up through the plan and back, two hops each with background trim running, the gain error checked over the whole sequence) | hop_settle_all 94.1 ns at typ (signoff sim of bench blocks at typ, 2026-12-22 15:46, commit 56dd28e's code: the 3.5/4.0 GHz pair down; pairs 3.0 to 5.5 GHz in bands 1, 4, 7, 8, 10, 11 at trims 30, 21, 39, 30, 24, 19, worse direction 77.6, 94.1, 37.2, 34.9, 34.4, 75.4 ns); slow 97.5 ns and fast missed (the 3.0/3.5 GHz pair fails band search: band 0 counts 78.7 of 64 at the window centre; the other pairs 33.6 to 91.1 ns) on make params' parameters by hand (model, same code); not from a CI run (see the README). The spread of the pairs' times is the calibration's last step: pairs left 1.4 to 1.5 % off in gain (the ±2-code check's tie rule keeps the trim on the far side of zero) overshoot past 200 ppm about 60 ns after the hop and settle in 75 to 97 ns; those within 0.7 % settle in 33 to 37 ns (the model's hops of the 3.5/4.0, 4.5/5.0 and 5.5/6.0 GHz pairs at typ, plotted by hand). Logic case every_channel_up_and_down (logic bench by hand, 2026-12-22): READY at every pair up and back down, trims 18 to 39, worst gain error 1.27 % over 55 checks, every hop within 4 ppm 50 cycles after it |
 
-## Review of the sign-off's benches: the model's rows and a circuit fault (L17, L18)
+## Review of the sign-off at every corner (L17, L18, L21 to L23)
 
-The model's rows have a short bench of their own, bench model (tilehop/modelbench.py). It measures the model's
-parameters with every band's ring in the design's view, and the hop pair's parameters again with the ring's decks
-at the doubled-wire view's 0.30 fF. Rows hop_settle_all, hop_settle_wire2 and lock_wire2 read it. Bench blocks
-keeps the hop pair's model alone, for row hop_settle. The figures below are the model's, on parameters from the
-schematic block benches, from `signoff sim signoff/tilehop.toml model` on 2026-12-23 (bench code of commit 06d6086;
-the fault on a copy with its patch applied).
+Every project row gates at every corner it had at commit 0c03ea4 again. The model's rows have a short bench of
+their own, bench model, which rows hop_settle_all, hop_settle_wire2 and lock_wire2 read; bench blocks keeps the hop
+pair's model for row hop_settle. Figures are from the CI run of commit f21c086 (2026-12-23, 8 cores, schematic or
+model as each row says) unless a row names another run.
 
 | finding | what was done | test | figure (run) |
 |---|---|---|---|
-| L17 project rows narrowed to typ | hop_settle_wire2 and lock_wire2 gate at every corner again, in bench model; the other doubled-wire, warm-tile and two-point rows are still corner sweeps | bench model at typ, slow and fast | hop_settle_wire2 34.7 / 37.3 / 35.3 ns, lock_wire2 0.067 / 11.2 / 0.0007 ppm (typ / slow / fast), met; hop_settle_all 98.7 / 97.6 / 1000 ns, fast missed as listed |
-| L18 no circuit fault moves a model row | fault cp_diode_unit_six_wide: the charge pump's diode unit drawn at 24 fins, six units wide, so UP and DN fall from 59.7 to 10.3 uA (cp deck, typ) and the crossover from 11.1 to 2.7 MHz; aimed at hop_settle_wire2; the comment of dac_unit_on_wrong_bit now names the row it is aimed at, two_point_nominal | bench model at each corner with the patch | hop_settle_wire2 677 / 815 / 409 ns (typ / slow / fast), missed at every corner; 6.8 / 5.6 / 6.9 CPU-minutes |
+| L17 project rows narrowed to typ | every corner again for range_low_wire2, range_high_wire2, band_overlap_wire2, supply_jitter_wire2, divider_margin_wire2, hop_settle_wire2, lock_wire2, warm_vctrl, warm_gain and two_point_nominal; the doubled-wire transistor run stays at typ (`make wire2-transistor`); paid for by bench model, the fold of units in the runs without a draw, and the transistor top's new start | the CI run's table, with its CPU-minutes and the yardstick (docs/loop.md) | met at every corner: range_low_wire2 1.83 / 1.72 / 2.04 GHz, supply_jitter_wire2 5.01 / 5.75 / 4.85 ps, hop_settle_wire2 34.7 / 37.3 / 35.3 ns, lock_wire2 0.067 / 11.2 / 0.0007 ppm, divider_margin_wire2 5 / 5 / 5 %, warm_vctrl 53.9 / 47.6 / 77.2 mV, two_point_nominal 0.616 / 0.109 / 0.322 %; warm_gain missed 8.89 / 7.70 / 7.80 % (listed); the whole CI 345.5 CPU-minutes and 51 min 40 s against a bar of 288 (bench bias at typ 2.4): sign-off-time listed |
+| L18 no circuit fault moves a model row | fault cp_diode_unit_six_wide: the charge pump's diode unit drawn at 24 fins, six units wide, so UP and DN fall from 59.7 to 10.3 uA (cp deck, typ) and the crossover from 11.1 to 2.7 MHz; aimed at hop_settle_wire2 of bench model (4 to 5 wall minutes a corner); the comment of dac_unit_on_wrong_bit now names the row it is aimed at, two_point_nominal | the fault in the sign-off | caught at every corner: hop_settle_wire2 677 / 815 / 409 ns against 34.7 / 37.3 / 35.3 ns without it; 22.3 CPU-minutes |
+| L21 the random-jitter estimate reads the stages at vdd/2 | each stage node of the ISF deck is read at the middle of its own swing (the midpoint of its least and greatest value over the unkicked start-up, 1 to 2 ns), in the ISF run and in the period runs that space the kicks; the estimate runs at the crossings too (`make crossings`, block rj) | tests/test_rj.py: stages swinging 0 to 0.3 V (sine and trapezoid) with known kicks of both signs, a swapped edge, inverted nodes, a stage with too little swing, a garbled, ragged or missing file (must fail) | random_jitter 2.27 / 2.36 / 2.11 ps (typ / slow / fast, `python3 -m tilehop.rj`, commit b3edc36, 2026-12-23, estimate), as before to 0.003 ps; at fast process, 125 C and 0.665 V 2.38 ps (crossing ff_hot_low, same commit; no figure before: no crossing at vdd/2, the stages swing 0.018 to 0.326 V) |
+| L22 records | the pending list's warm_gain and hop_settle_all lines quote the runs that made their figures; the configuration's comments say what runs where and at what priority (the flow at the normal priority, four threads); R7 says what the warm-tile cases do | the CI run's table against the pending list | see the pending list and R7 |
+| L23 the transistor run cannot start at the slow-cold crossing | the top starts from a ring run's state: benches/ring_state.sp runs the ring alone from its own supply ramp for 2.5 ns at the start voltage, and its node voltages with osc high hold the ring, with the prescaler's matching state, as .ic of the top; no kick and no retry; the start voltage's first step from the ring deck's slope (one open-loop run of the top less) (docs/transistor-start.md) | bench loop's transistor run at the three corners; at both crossings once (recorded) | count error 0 at typ, slow, fast, ss_cold and ff_hot_low; correction 113.2 / 112.9 / 114.4 %, 111.5 % at ss_cold, 120.7 % at ff_hot_low (transistors, commit 1674bc8, 2026-12-23; docs/transistor-start.md); the kicked start found no operating point at ss_cold |
