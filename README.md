@@ -48,7 +48,9 @@ is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescale
 clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-23 18:33:45 to 19:25:26 UTC: SIGNOFF
 OPEN, exit 0, 51 min 40 s, 345.5 CPU-minutes) unless its source says otherwise; the doubled-wire view's transistor run
 at slow and fast is `make wire2-transistor` on commit 03068eb (docs/wire2-transistor.md), before the transistor top's
-new start. docs/datasheet.md and docs/wire2.md are generated from the same CI run. The sign-off run (`make test`)
+new start. docs/wire2.md is generated from the same CI run; docs/datasheet.md from the CI run of commit a85eb6c (the
+same code, 2026-12-23 20:43:13 to 21:35:45 UTC: SIGNOFF OPEN, exit 0, 52 min 31 s, 343.4 CPU-minutes), whose
+figures are the same to the last printed digit. The sign-off run (`make test`)
 leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
@@ -110,7 +112,8 @@ crossing-lf-preset, crossing-divider).
 The sign-off's time. The CI run of commit f21c086, every row at every corner it had at commit 0c03ea4, took 51 min
 40 s and 345.5 CPU-minutes on 8 cores (benches 301.6 CPU-minutes over 1,241 runs, the faults 42.3), against a bar of
 288 CPU-minutes on that day's machine (120 times bench bias at typ, 2.4 CPU-minutes by `signoff sim`) and an aim of
-30 minutes: not met (signoff/pending, sign-off-time). The largest parts are the settling and frequency-step runs,
+30 minutes: not met (signoff/pending, sign-off-time); the CI run of commit a85eb6c, the same code, took 52 min 31 s
+and 343.4 CPU-minutes against a bar of 283 (bench bias at typ 2.36 CPU-minutes). The largest parts are the settling and frequency-step runs,
 the transistor runs and the mismatch loop, where every unit carries its own draw and nothing folds; every other deck
 runs the cells with identical units folded into one instance of multiplicity m (tilehop/fold.py, exact but for the
 option rshunt's per-node leak). Every run writes its CPU time, and `make cpu-table` gives where it went

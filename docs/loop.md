@@ -798,3 +798,34 @@ mismatch loop's ring, lock, DAC and band-search runs 24.4, 20.4, 17.0 and 16.7, 
 (bench loop at typ 25.2 against 29.6, bench blocks at typ 24.5 against 36.3, signoff sim 2026-12-23): under a load
 of 25 to 35 on 8 cores every run is slower per instruction. Fewer runs at once, so that the load stays near the
 cores, is the next lever after the mismatch loop (signoff/pending, sign-off-time).
+
+### The same code again (commit a85eb6c)
+
+Commit a85eb6c changes records only after f21c086. Its CI run, as CI runs it (clean clone, `cp -r ../shared`,
+`CI=true HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time -v`), 8 cores, 2026-12-23 20:43:13 to 21:35:45 UTC:
+exit 0, SIGNOFF OPEN, 52 min 31 s, 343.4 CPU-minutes (user 20,446 s, system 160 s); 536 pytest cases passed; spec
+40 of 43 items in 2,263 s (the same three misses), faults 5 of 6 in 817 s. Every figure equals that of the CI run
+of f21c086 to its last printed digit (the datasheet generated from both runs' folders differs only in its pending
+list's text). The yardstick: bench bias at typ 2.36 CPU-minutes (141.6 CPU-seconds by `signoff sim`, 21:39 UTC, the
+machine idle after the run), so the bar is 283 CPU-minutes; the run is 60 over it and 22.5 minutes over the
+30-minute aim. On two cores its CPU alone is at least 172 minutes, over CI's 120.
+
+| bench | CPU-minutes (typ / slow / fast) | wall minutes of its command |
+|---|---|---|
+| blocks | 34.6 / 31.7 / 40.6 | 37.6 / 37.4 / 37.7 |
+| loop | 28.5 / 24.9 / 33.0 | 26.9 / 23.0 / 31.8 |
+| wire2 | 18.7 / 3.5 / 5.4 | 22.7 / 14.3 / 14.2 |
+| model | 7.8 / 6.9 / 9.1 | 4.8 / 4.6 / 5.8 |
+| flow | 13.6 | 13.5 |
+| logic | 8.8 | 7.7 |
+| divider | 4.2 / 4.1 / 4.4 | 2.2 / 2.2 / 2.1 |
+| warmtile | 3.6 / 3.6 / 3.9 | 2.0 / 1.9 / 2.1 |
+| bias | 1.9 / 2.0 / 1.9 | 0.9 / 0.9 / 0.8 |
+| twopoint | 0.6 / 0.5 / 0.7 | 0.6 / 0.5 / 0.6 |
+| all benches | 298.8 over 1,241 runs | |
+| faults | 42.8 (cp_diode_unit_six_wide 24.6, presc_input_pmos_one_fin 10.9, locked_in_calibration 3.3, dac_unit_on_wrong_bit 1.8, ir_copy_on_vbp 1.7, flow_derate_left_at_default 0.5); each reruns its bench at every corner | |
+
+Work done twice, read in this table: bench blocks runs the model's parameter decks at every corner for row
+hop_settle (its PFD runs 1.7 and its ld-to-frequency run 1.0 CPU-minutes a corner), and bench model runs the same
+decks again for its rows (1.5 to 1.8 and 0.9 to 1.1). The locked limits name row hop_settle's figure in bench blocks,
+so the row cannot move to bench model without a change of the lock.
