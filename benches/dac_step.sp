@@ -72,11 +72,13 @@ Vmir ir irc 0
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
 * summing node: 0 V meter, then the ring's DAC diode (its eight NSU units of cells/ring.sp drawn as one self-cascode
-* of their fins, 96 lvt under 384 slvt), which carries the DAC's current alone
+* of their fins, 96 slvt over 3.3 k / 8 under 384 slvt), which carries the DAC's current alone
 Vmeas idac sum 0
 Nloadd sum sum lm 0 nmos_slvt nfin=384
-Nloads lm sum 0 0 nmos_lvt nfin=96
+Nloads lm sum lr 0 nmos_slvt nfin=96
+Rloads lr 0 {412.5*rscale}
 Cw_lm lm 0 0.15f
+Cw_lr lr 0 0.15f
 
 .control
 tran 0.5p 3.6n

@@ -102,14 +102,16 @@ Xlf vctrl pre vpre 0 lf
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
 * behavioural ring, fitted: vctrl sees the V2I's gate; idac the ring's DAC diode (eight NSU units of cells/ring.sp,
-* drawn as one self-cascode of their fins) through a 0 V meter; ib is sunk by the ring's ib diode (its two units), so
+* drawn as one self-cascode of their fins over their resistors in parallel) through a 0 V meter; ib is sunk by the ring's ib diode (its two units), so
 * the bias cell carries its real load; the DAC's reference ir is the ring's own copy of I_r (one V2I unit on vctrl and
 * one fixed-current unit on the ib diode, the devices of cells/ring.sp), so the DAC's current follows vctrl as in the ring
 Cvc vctrl 0 {cvc}
 Vsum idac sumd 0
 Nsumd sumd sumd summ 0 nmos_slvt nfin=384
-Nsums summ sumd 0 0 nmos_lvt nfin=96
+Nsums summ sumd sumr 0 nmos_slvt nfin=96
+Rsums sumr 0 {412.5*rscale}
 Cw_summ summ 0 0.15f
+Cw_sumr sumr 0 0.15f
 NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
 RIB0 ib0r 0 {8000*rscale}
 NIB0d ib ib ib0m 0 nmos_slvt nfin=16

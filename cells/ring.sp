@@ -178,54 +178,45 @@ RFC fcr vss {8000*rscale}
 NFCd ir ibf fcm vss nmos_slvt nfin=16
 *
 * ---- DAC input: the DAC sources into idac; an NMOS diode of eight units there, and a copy of four units into vbp
-* DAC diode unit 1 of 8, source side: 12 fins lvt (0.7 uA a fin at the code-2 step, about 90 uA at typ); the eight
-* units hold idac 0.21 to 0.35 V over the codes a hop asks, so vdd - v(idac) stays above 0.3 V at 0.665 V
-NSU0s su0m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 1, drain side: 48 fins slvt
+* A unit is a self-cascode with its own 3.3 k source resistor: about 40 mV on it at the code-2 step (typ) beside
+* the device's Id/gm of about 40 mV, so the copy's ratio to the diode spreads about 11 % rather than 24 %. slvt
+* on the source side pays for the drop: vdd - v(idac) stays above 0.3 V at 0.665 V for code 3 up to trim 40 over
+* the window at slow and both temperature ends (0.295 V at trim 63, -40 C and the window's top)
+NSU0s su0m idac su0r vss nmos_slvt nfin=12
+RSU0 su0r vss {3300*rscale}
 NSU0d idac idac su0m vss nmos_slvt nfin=48
-* DAC diode unit 2 of 8, source side: equal to unit 1
-NSU1s su1m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 2, drain side: 48 fins slvt
+NSU1s su1m idac su1r vss nmos_slvt nfin=12
+RSU1 su1r vss {3300*rscale}
 NSU1d idac idac su1m vss nmos_slvt nfin=48
-* DAC diode unit 3 of 8, source side: equal to unit 1
-NSU2s su2m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 3, drain side: 48 fins slvt
+NSU2s su2m idac su2r vss nmos_slvt nfin=12
+RSU2 su2r vss {3300*rscale}
 NSU2d idac idac su2m vss nmos_slvt nfin=48
-* DAC diode unit 4 of 8, source side: equal to unit 1
-NSU3s su3m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 4, drain side: 48 fins slvt
+NSU3s su3m idac su3r vss nmos_slvt nfin=12
+RSU3 su3r vss {3300*rscale}
 NSU3d idac idac su3m vss nmos_slvt nfin=48
-* DAC diode unit 5 of 8, source side: equal to unit 1
-NSU4s su4m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 5, drain side: 48 fins slvt
+NSU4s su4m idac su4r vss nmos_slvt nfin=12
+RSU4 su4r vss {3300*rscale}
 NSU4d idac idac su4m vss nmos_slvt nfin=48
-* DAC diode unit 6 of 8, source side: equal to unit 1
-NSU5s su5m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 6, drain side: 48 fins slvt
+NSU5s su5m idac su5r vss nmos_slvt nfin=12
+RSU5 su5r vss {3300*rscale}
 NSU5d idac idac su5m vss nmos_slvt nfin=48
-* DAC diode unit 7 of 8, source side: equal to unit 1
-NSU6s su6m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 7, drain side: 48 fins slvt
+NSU6s su6m idac su6r vss nmos_slvt nfin=12
+RSU6 su6r vss {3300*rscale}
 NSU6d idac idac su6m vss nmos_slvt nfin=48
-* DAC diode unit 8 of 8, source side: equal to unit 1
-NSU7s su7m idac vss vss nmos_lvt nfin=12
-* DAC diode unit 8, drain side: 48 fins slvt
+NSU7s su7m idac su7r vss nmos_slvt nfin=12
+RSU7 su7r vss {3300*rscale}
 NSU7d idac idac su7m vss nmos_slvt nfin=48
-* copy into vbp unit 1 of 4, source side: equal to a diode unit; four of eight: half the DAC's current reaches vbp
-NDC0s dc0m idac vss vss nmos_lvt nfin=12
-* copy into vbp unit 1, drain side
+NDC0s dc0m idac dc0r vss nmos_slvt nfin=12
+RDC0 dc0r vss {3300*rscale}
 NDC0d vbp idac dc0m vss nmos_slvt nfin=48
-* copy into vbp unit 2 of 4, source side: equal to unit 1
-NDC1s dc1m idac vss vss nmos_lvt nfin=12
-* copy into vbp unit 2, drain side
+NDC1s dc1m idac dc1r vss nmos_slvt nfin=12
+RDC1 dc1r vss {3300*rscale}
 NDC1d vbp idac dc1m vss nmos_slvt nfin=48
-* copy into vbp unit 3 of 4, source side: equal to unit 1
-NDC2s dc2m idac vss vss nmos_lvt nfin=12
-* copy into vbp unit 3, drain side
+NDC2s dc2m idac dc2r vss nmos_slvt nfin=12
+RDC2 dc2r vss {3300*rscale}
 NDC2d vbp idac dc2m vss nmos_slvt nfin=48
-* copy into vbp unit 4 of 4, source side: equal to unit 1
-NDC3s dc3m idac vss vss nmos_lvt nfin=12
-* copy into vbp unit 4, drain side
+NDC3s dc3m idac dc3r vss nmos_slvt nfin=12
+RDC3 dc3r vss {3300*rscale}
 NDC3d vbp idac dc3m vss nmos_slvt nfin=48
 *
 * ---- summing node vbp: PMOS self-cascode diode; the rail source copies it 20 times into vr
@@ -400,6 +391,18 @@ Cw_svc svc vss {wire}
 Cw_fcm fcm vss {wire}
 Cw_fcr fcr vss {wire}
 Cw_ir ir vss {wire}
+Cw_su0r su0r vss {wire}
+Cw_su1r su1r vss {wire}
+Cw_su2r su2r vss {wire}
+Cw_su3r su3r vss {wire}
+Cw_su4r su4r vss {wire}
+Cw_su5r su5r vss {wire}
+Cw_su6r su6r vss {wire}
+Cw_su7r su7r vss {wire}
+Cw_dc0r dc0r vss {wire}
+Cw_dc1r dc1r vss {wire}
+Cw_dc2r dc2r vss {wire}
+Cw_dc3r dc3r vss {wire}
 Cw_su0m su0m vss {wire}
 Cw_su1m su1m vss {wire}
 Cw_su2m su2m vss {wire}

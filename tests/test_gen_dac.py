@@ -71,12 +71,35 @@ def test_reference_and_gain_units():
     ref = [d for d in DEVICES if re.fullmatch(r"Nr\d+", d[0])]
     gain = by_prefix("g")
     assert len(ref) == gen_dac.K_REF and len(gain) == gen_dac.F_GAIN
-    assert {(d[1], d[2]) for d in ref} == {("ir", "ir")} and {(d[1], d[2]) for d in gain} == {("nb", "irf")}
+    assert {d[2] for d in ref} == {"ir"} and {d[2] for d in gain} == {"irf"}
     assert {(d[5], d[6]) for d in ref + gain} == {(gen_dac.PMOS_B, f"nfin={gen_dac.NF_B}")}
+    # each unit a self-cascode: a drain-side slvt device on the unit's gate between the unit and ir or nb
+    upper = {d[0]: d for d in DEVICES if re.fullmatch(r"N(r|gu)\d+c", d[0])}
+    assert len(upper) == len(ref) + len(gain)
+    for d in ref + gain:
+        top = upper[f"{d[0]}c"]
+        assert top[3] == d[1] == f"{d[0][1:]}_m" and top[2] == d[2]
+        assert top[1] == ("ir" if d in ref else "nb") and top[5:] == ["pmos_slvt", f"nfin={gen_dac.NF_BC}"]
     values = Counter(line.split()[-1] for line in LINES if re.match(r"R(r\d+|gu\d+) ", line))
     assert len(values) == 1 and sum(values.values()) == gen_dac.K_REF + gen_dac.F_GAIN
     ports = LINES[[k for k, l in enumerate(LINES) if l.startswith(".subckt")][0]].split()[2:]
     assert "ir" in ports and not any(re.fullmatch(r"b\d", n) for n in ports)
+
+
+def test_trim_drain_sides_at_one_density():
+    """The nb diode's units and every trim cell's units sit under one drain-side slvt device on nb, of NF_TC fins a
+    unit fin, so that every unit of the trim ratio sees the same drain voltage."""
+    cells = {"nb_d": "Nndc", "tf_d": "Ntfwc", **{f"th{k}_d": f"Nth{k}wc" for k in range(1, 8)},
+             **{f"t{k}_d": f"Nt{k}wc" for k in range(3)}}
+    tops = {d[0]: d for d in DEVICES if d[0] in cells.values()}
+    assert len(tops) == len(cells)
+    for cell, name in cells.items():
+        units = [d for d in DEVICES if d[1] == cell and d[0] != name]
+        fins = sum(int(d[-1].split("=")[1]) for d in units)
+        top = tops[name]
+        assert units and top[2] == "nb" and top[3] == cell and top[5] == "nmos_slvt"
+        assert int(top[6].split("=")[1]) == gen_dac.NF_TC * fins, name
+    assert [d for d in DEVICES if d[0] == "Nndc"][0][1] == "nb"
 
 
 def test_output_units_identical():

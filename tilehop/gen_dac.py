@@ -20,11 +20,14 @@ OUT = Path(__file__).resolve().parent.parent / "cells" / "dac.sp"
 # nb. No band law: the step needed for one channel is a fraction of I_r that depends on the channel's ratio and the
 # ring's beta, not on the band (docs/blocks.md).
 K_REF = 12         # ir diode units, 2 uA each at the window centre, typ
-F_GAIN = 15        # gain units: I_nb = ir * F_GAIN / K_REF (18 gave a hop gain of 1.11 to 1.31 at mid trim over the corners and temperatures, ld_freq by hand)
-NF_B = 1           # 2 uA on 1 fin
+F_GAIN = 16        # gain units: I_nb = ir * F_GAIN / K_REF; 16 puts the calibrated trim of the 4.5/5.0 GHz pair at 28
+                   # to 33 over the corners and temperature ends (bench warmtile)
+NF_B = 2           # 2 uA on 2 fins: a lower |Vgs| than 1 fin keeps ir near vbp under the drain-side device
 PMOS_B = "pmos_slvt"  # reference and gain units: slvt holds ir about 0.36 V above vss at 0.665 V, near vbp, so that
                    # the ring's copy devices see the drain voltage of the units they copy
 R_B = 50e3         # 2 uA * 50 k = 0.1 V at typ: a unit spreads about 15 mV / 0.14 V
+NF_BC = 8          # drain-side slvt device of every ir diode and gain unit: the gain units' drains sit at nb, 0.1 to
+                   # 0.2 V below ir, and without it the ratio fell 2 % per 100 mV of vctrl as the two met
 # nb diode and trim units: NMOS_T devices, one trim LSB is NF_T fins with R_T to vss.
 K_NB = 16          # nb diode devices, each one trim unit: the trim unit is I_nb / 16
 NF_T = 2           # one trim LSB: 1.5 uA on 2 fins at band 8, typ (weak inversion); an nb diode device
@@ -36,12 +39,18 @@ HALF = 2           # devices a trim LSB in the switched trim cells: each 1/HALF 
                    # current per fin and drop as an LSB device, so the ratio holds), so that a cell's
                    # spread falls by 1/sqrt(2) more (own mismatch runs, 4 seeds: one device an LSB gave trim steps
                    # from -0.5 to +2.9 LSB at the thermometer carries)
+NF_TC = 4          # drain-side slvt fins per unit fin, one device over the nb diode's units and one over each trim
+                   # cell's: it holds every unit's drain at one voltage, where the switches alone held the trim units
+                   # 0.1 to 0.2 V above the diode's and the ratio fell 1.6 % per 100 mV of vctrl
 FIX_W = 4          # the fixed 32 trim units as 8 devices of 4 units each (their error only moves the gain)
 # pt diode and output units: PMOS lvt devices of NF_O fins with R_O from vdd.
 K_PT = 10          # pt diode devices
 N_SUB = 3          # devices of one output unit: I_lsb = I_T * N_SUB / K_PT
 NF_O = 8           # 11 uA per device at band 8, mid trim, typ: 1.4 uA per fin, pmos_lvt gm/Id about 20 (weak
                    # inversion: it saturates at the least |Vds|)
+NF_PC = 11         # drain-side slvt device of a pt diode device. It sets how far the output ratio rises with
+                   # temperature, which must follow 1 / beta of the ring: in trial runs of bench warmtile 8 fins let
+                   # it rise too far (held gain +2.5 and -3.7 % at typ), 12 too little at fast (+3.2 %)
 R_O = 3.0e3        # 11 uA * 3.0 k = 0.033 V at typ: what the output's headroom (vdd - v(idac), 0.20 V at slow) allows
 NSW = 24           # steering switch of an output unit, slvt: 16 fins dropped 33 mV at 34 uA (measured, slow), too much
                    # of the output's headroom
@@ -74,33 +83,50 @@ HEADER = f"""\
 * the specification's model (they spread only together, by rscale); a unit's ratio to its diode does not depend on
 * rscale, since diode and units carry the same current per fin and the same drop.
 * Chain (currents at typ, the window centre, mid trim):
-*   ir diode: {K_REF} PMOS {PMOS_B} units of about 2 uA, each with its own {kohm(R_B)} resistor
+*   ir diode: {K_REF} PMOS {PMOS_B} self-cascode units of about 2 uA, each with its own {kohm(R_B)} resistor
 *   -> filter: ir -> {kohm(R_F)} -> irf, {C_F * 1e12:g} pF from irf to vdd (the gain units' gates)
-*   -> gain stage: {F_GAIN} PMOS units, each equal to a diode unit, into nb: an NMOS diode of {K_NB} units
+*   -> gain stage: {F_GAIN} PMOS units, each equal to a diode unit, into nb: an NMOS diode of {K_NB} units under one
+*      drain-side slvt device
 *   -> trim stage: 32 fixed trim units ({32 // FIX_W} devices of {FIX_W} units), 7 thermometer cells of 8 units
-*      (t5..t3) and binary cells of 4/2/1 units (t2..t0), each switched unit {HALF} devices of 1/{HALF} LSB, into
-*      pt, a PMOS diode of {K_PT} devices (each with a drain-side slvt device)
+*      (t5..t3) and binary cells of 4/2/1 units (t2..t0), each switched unit {HALF} devices of 1/{HALF} LSB, each
+*      cell under a drain-side slvt device of the nb diode's density and its switch, into pt, a PMOS diode of {K_PT}
+*      devices (each with a drain-side slvt device)
 *   -> code stage: 15 identical output units of {N_SUB} PMOS devices each (1, 2, 4, 8 for c0..c3), each steered
 *      between idac and the dump node (a diode-connected NMOS near the summing-node voltage) by its code bit.
 *      I_lsb = I_T * {N_SUB} / {K_PT}, I_T the trim stage's current.
+* The gain and trim ratios hold their drain voltages equal, so they do not move with I_r. The output ratio is left
+* with its drain-voltage difference on purpose: it rises with temperature about as 1 / beta of the ring, which holds
+* the hop's gain with band and trim held from one temperature end to the other (bench warmtile).
 * Register: 4 static master-slave flip-flops (transmission gates, weak always-on keepers) take c[3:0] on the rising
 * edge of ld. The slave node drives the idac switches directly, the slave inverter the dump switches.
 * Sizing figures are from docs/tables.md (typ, |Vds| = vdd/2, per fin) unless marked as measured.
 """
 
 
-def unit(c, name, drain, gate, pol, nfin, r, why, model=None):
+def unit(c, name, drain, gate, pol, nfin, r, why, model=None, cascode=0):
     """One degenerated unit device: the device from drain to its source node, the resistor from there to the rail.
-    PMOS units are lvt unless model says otherwise; NMOS units (the trim stage and its nb diode) are NMOS_T."""
+    PMOS units are lvt unless model says otherwise; NMOS units (the trim stage and its nb diode) are NMOS_T. With
+    cascode, a drain-side slvt device of that many fins on the same gate sits between the unit and its drain."""
     rail = "vdd" if pol == "pmos" else "vss"
     s = f"{name}_s"
+    if cascode:
+        m = f"{name}_m"
+        c.dev(f"drain side of {name}", f"{name}c", drain, gate, m, f"{pol}_slvt", cascode)
+        c.net(m)
+        drain = m
     c.dev(why, name, drain, gate, s, model or ("pmos_lvt" if pol == "pmos" else NMOS_T), nfin)
     c.res(f"source resistor of {name}: its drop divides the threshold spread's effect on the current", name, s, rail,
           r)
     c.net(s)
 
 
-def switch(c, name, out, gate, cell, pol, nfin, why):
+def switch(c, name, out, gate, cell, pol, nfin, why, fins=0):
+    """A trim cell's switch; with fins, a drain-side slvt device on nb between the cell's units and the switch."""
+    if fins:
+        top = f"{cell}c"
+        c.dev("drain side of the cell's units", f"{name}c", top, "nb", cell, "nmos_slvt", fins * NF_TC)
+        c.net(top)
+        cell = top
     c.dev(why, name, out, gate, cell, f"{pol}_lvt", nfin)
 
 
@@ -179,7 +205,7 @@ def build():
         unit(c, f"r{k}", "ir", "ir", "pmos", NF_B, R_B,
              f"ir diode unit {k + 1} of {K_REF}: {NF_B} fin {PMOS_B}, about 2 uA at typ (1.3 to 3 uA over the window), "
              f"{K_REF} separate units so that the diode side of the gain ratio spreads by 1/sqrt({K_REF}) of a unit",
-             model=PMOS_B)
+             model=PMOS_B, cascode=NF_BC)
     c.net("ir")
     c.note("filter of the reference mirror's gate line (ir -> irf, the gain units' gates)")
     c.res(f"filter resistor, {kohm(R_F)}: with Cf a pole at 1/(2 pi Rf Cf) = {1 / (6.2832 * R_F * C_F) / 1e6:.0f} MHz "
@@ -193,10 +219,13 @@ def build():
     for u in range(F_GAIN):
         unit(c, f"gu{u}", "nb", "irf", "pmos", NF_B, R_B,
              f"gain unit {u + 1} of {F_GAIN}, equal to an ir diode unit, with its own resistor: nb = ir * {F_GAIN}/{K_REF}",
-             model=PMOS_B)
+             model=PMOS_B, cascode=NF_BC)
     c.note(f"nb diode: {K_NB} NMOS devices, each equal to a trim unit")
+    c.dev("drain side of the nb diode's units, as in every trim cell", "ndc", "nb", "nb", "nb_d", "nmos_slvt",
+          K_NB * NF_T * NF_TC)
+    c.net("nb_d")
     for k in range(K_NB):
-        unit(c, f"nd{k}", "nb", "nb", "nmos", NF_T, R_T,
+        unit(c, f"nd{k}", "nb_d", "nb", "nmos", NF_T, R_T,
              f"nb diode device {k + 1} of {K_NB}: one trim LSB ({NF_T} fins {NMOS_T}, 1.5 uA at band 8, typ); {K_NB} devices so that the trim ratio's "
              f"diode side spreads by 1/sqrt({K_NB}) of a unit")
     c.net("nb")
@@ -216,7 +245,7 @@ def build():
              f"fixed trim part, device {u + 1} of {32 // FIX_W}: {FIX_W} trim LSBs in one device ({FIX_W * NF_T} fins, "
              f"resistor / {FIX_W}); its spread only moves the overall gain, which calibration trims")
     switch(c, "tfw", "pt", "vdd", cell, "nmos", 32, "switch of the fixed trim part, always on: 1 fin a unit, as "
-           "every trim switch, for the same drain voltage")
+           "every trim switch, for the same drain voltage", fins=32 * NF_T)
     c.net(cell)
     for k in range(1, 8):
         cell = f"th{k}_d"
@@ -227,7 +256,7 @@ def build():
                  f"the same current per fin and drop); {8 * HALF} separate devices so that the cell's spread is "
                  f"1/sqrt({8 * HALF}) of a device's")
         switch(c, f"th{k}w", "pt", "t5" if k == 4 else f"th{k}", cell, "nmos", 8,
-               f"switch of thermometer cell {k}: 8 fins, 1 a unit")
+               f"switch of thermometer cell {k}: 8 fins, 1 a unit", fins=8 * NF_T)
         c.net(cell)
     for k, w in ((2, 4), (1, 2), (0, 1)):
         cell = f"t{k}_d"
@@ -235,7 +264,8 @@ def build():
             unit(c, f"t{k}u{u}", cell, "nb", "nmos", NF_T // HALF, R_T * HALF,
                  f"binary trim weight {w} (ON while t{k} = 1): device {u + 1} of {w * HALF}, half a trim LSB as in "
                  "the thermometer cells")
-        switch(c, f"t{k}w", "pt", f"t{k}", cell, "nmos", w, f"switch of trim weight {w}: {w} fin(s), 1 a unit")
+        switch(c, f"t{k}w", "pt", f"t{k}", cell, "nmos", w, f"switch of trim weight {w}: {w} fin(s), 1 a unit",
+               fins=w * NF_T)
         c.net(cell)
     c.note(f"pt diode: {K_PT} PMOS devices equal to an output unit's devices")
     for k in range(K_PT):
@@ -246,7 +276,7 @@ def build():
               "the output devices' (0.1-0.2 V above idac) instead of its |Vgs|, so that their ratio does not lose "
               "the drain-voltage (DIBL) difference (measured, slow, band 12, code 2, mid trim: 68.2 uA without it, "
               "80.1 uA with it, 76.8 uA expected from the trim current)", f"pc{k}", "pt", "pt",
-              f"pd{k}_d", "pmos_slvt", NF_O)
+              f"pd{k}_d", "pmos_slvt", NF_PC)
         c.net(f"pd{k}_d")
     c.net("pt")
     c.dev(f"dump diode, {NDUMP} fins lvt: sits near the summing-node voltage at the dumped current (measured)",
