@@ -28,8 +28,8 @@ the bias cell's currents follow 1/R over the corners (about -12 % at slow, +16 %
 | vpre | bias | lf | the window centre, vdd / 2; lf ties vctrl to it while pre is high |
 | ibn | bias | cp | bias sources 10 µA into a diode-connected NMOS inside cp |
 | ib | bias | ring | bias sources 20 µA into the ring's ib diode of two degenerated self-cascode units; twelve units on it are the ring's fixed current (120 µA) |
-| ir | ring | dac | the ring sinks a twelfth of its own current less the DAC's (one V2I unit and one fixed-current unit: I_r / 12, 13 to 34 µA over the window at typ) out of the DAC's reference diode of twelve degenerated PMOS units (0.33 to 0.39 V) |
-| idac | dac | ring | the DAC sources its current into the ring's DAC diode, eight self-cascode NMOS units that carry the DAC's current alone (about 0.25 to 0.27 V at code 2 over the corners), four units of which copy half of it into the summing node |
+| ir | ring | dac | the ring sinks a twelfth of its own current less the DAC's (one V2I unit and one fixed-current unit: I_r / 12, 13 to 34 µA over the window at typ) out of the DAC's reference diode of twelve degenerated PMOS self-cascode units (0.31 to 0.47 V over the window and temperature at typ) |
+| idac | dac | ring | the DAC sources its current into the ring's DAC diode, eight self-cascode NMOS units over 3.3 k each that carry the DAC's current alone (0.23 to 0.26 V at code 2, mid trim and vctrl 0.35 V over the corners), four units of which copy half of it into the summing node |
 | osc | ring | presc, obuf | ring output restored to rail to rail, 3.0 to 6.0 GHz |
 | pd | logic | bias, presc | power down, active high |
 | pre | logic | pfd, lf | preset: both PFD flip-flops held reset, vctrl tied to vpre |
@@ -39,7 +39,7 @@ the bias cell's currents follow 1/R over the corners (about -12 % at slow, +16 %
 | fb | counter | pfd, logic | the divided clock, one rising edge per N ring cycles |
 | b0..b3 | logic | ring | band; code 0 = every band capacitor on = lowest frequency |
 | c0..c3 | logic | dac | DAC code = N - N_base; one LSB is one reference step (250 MHz) at the trimmed gain |
-| t0..t5 | logic | dac | trim t: I_lsb = ir (15 / 12) (32 + t) / 16 (3 / 10) |
+| t0..t5 | logic | dac | trim t: I_lsb = ir (16 / 12) (32 + t) / 16 (3 / 10) |
 
 ## Band scaling and the multiplying DAC
 
@@ -70,10 +70,54 @@ fraction fixed: it is not quite (below).
 
 Sizing: a = 0.155 at beta 0.73 (typ) for the pair; with half of the DAC's current reaching vbp, the code-2 step is
 2 x 2 a I_r / 2 = 0.31 I_r, I_lsb = 0.155 I_r = 1.86 ir. The chain gives I_lsb = ir (F_GAIN / K_REF) (64 / 16)
-(3 / 10) at mid trim, so F_GAIN / K_REF = 1.55: 18 gain units on 12 reference units. 18 gave a hop gain of 1.11 to
-1.31 at mid trim over the corners and temperatures (ld_freq deck, ring and DAC together, band 8, vctrl 0.30 and
-0.40 V, by hand, 2026-12-22), the DAC's fraction being above its design; 15 gives 0.97 to 1.13 (the same runs),
-within 1.5 % of each other from -40 to 125 °C at each process (tt 1.076 / 1.080 at 0.30 V, ss 1.032 / 1.042, ff
-1.132 / 1.115). beta moves about 10 % over the same range, so the DAC's fraction must move about as much the
-other way (its current against ir over temperature was not measured apart). The gain falls about 7 % from vctrl
-0.30 to 0.40 V at every corner.
+(3 / 10) at mid trim, so F_GAIN / K_REF = 1.55 by design. The output ratio runs about 20 % above its 3 / 10, because
+the pt diode's devices sit at a lower |Vds| than the output devices, so 16 gain units on 12 are used. They put the
+calibrated trim of the pair at 28 to 33 at the three corners and both temperature ends (bench warmtile, commit
+0a48110).
+
+The DAC's fraction a (its current into vbp over I_r) was measured stage by stage with 0 V meters in copies of the
+cells: the ring's rail held at vss, bias cell, band 8, code 2, mid trim, a static run at each vctrl (typ, schematic,
+commits adfca66 and 0a48110). A ratio moves with vctrl wherever its diode and its copies sit at different drain
+voltages, since I_r moves those voltages. The slope is taken from vctrl 0.30 to 0.40 V at 25 °C, the temperature
+change from -40 to 125 °C at vctrl 0.35 V.
+
+| term of a | adfca66, per 100 mV | 0a48110, per 100 mV | adfca66, -40 to 125 °C | 0a48110, -40 to 125 °C |
+|---|---|---|---|---|
+| gain stage, nb / ir | -2.1 % | -0.4 % | +3.0 % | +1.2 % |
+| trim stage | -1.6 % | -0.4 % | +2.1 % | +0.8 % |
+| output stage | -1.6 % | -2.2 % | +9.0 % | +6.2 % |
+| the ring's copy of I_r | -0.4 % | -0.3 % | 0.0 % | 0.0 % |
+| share reaching vbp | -0.2 % | -0.4 % | +0.8 % | +1.1 % |
+| a | -5.6 % | -3.7 % | +15.4 % | +9.4 % |
+
+With band and trim held, the lock moves 80 to 95 mV in vctrl between the temperature ends at typ (lower when hot),
+and the ring's need rises about as 1 / beta, by about 13 % from cold to hot. The DAC's fraction at the two locks must rise
+by as much. On adfca66 it rose by about 23 % and the held gain moved +8.9 %. The gain and trim stages are now
+self-cascodes whose units all see one drain voltage, and the output stage keeps its drain-voltage difference on
+purpose. The drain-side device of the pt diode (11 fins) sets how far the output ratio rises with temperature, and
+the fraction at the two locks now rises by about 13 % (9.4 % with temperature and 3.7 % a 100 mV over about
+90 mV). Bench warmtile (`signoff sim signoff/tilehop.toml warmtile
+--corner C`, commit 0a48110, schematic):
+
+| corner | held gain, cold start read hot | held gain, hot start read cold | warm_gain | warm_vctrl |
+|---|---|---|---|---|
+| typ | +0.26 % | -2.07 % | 2.07 % | 56.4 mV |
+| slow | -1.26 % | -2.17 % | 2.17 % | 50.0 mV |
+| fast | -1.75 % | +2.82 % | 2.82 % | 80.8 mV |
+
+The ring's DAC diode and its copy into vbp (NSU, NDC) are self-cascode units with slvt source devices over 3.3 k
+each, about 40 mV at the code-2 step beside an Id/gm of about 40 mV. The copy's share is estimated to spread about
+11 % (24 % with lvt devices and no resistor). Over the 8 seeds (tilehop.mismatch.seeded_netlist of the ring, .op,
+90 µA into idac, vctrl 0.35 V, schematic):
+
+| corner | adfca66, sigma | adfca66, worst | 0a48110, sigma | 0a48110, worst |
+|---|---|---|---|---|
+| typ | 15.3 % | 37.2 % | 6.5 % | 18.3 % |
+| slow | 11.6 % | 29.0 % | 5.4 % | 15.0 % |
+| fast | 19.5 % | 45.7 % | 7.7 % | 21.9 % |
+
+At slow and 0.665 V, vdd - v(idac) is at least 0.33 V for code 3 up to trim 40 over the window at both temperature
+ends, and 0.295 V at trim 63, -40 °C and the window's top. The resistors' drop costs the top codes their headroom:
+at mid trim and vctrl 0.35 V code 15 gives 573 / 475 / 681 µA at typ / slow / fast against 653 / 619 / 737 µA
+before, and the last code step falls to 0.46 LSB at slow (DAC deck, by hand). The steps from code 0 to 4, which the hops use, stay
+within 3.2 % of their mean at every corner.
