@@ -41,7 +41,9 @@ HALF = 2           # devices a trim LSB in the switched trim cells: each 1/HALF 
                    # from -0.5 to +2.9 LSB at the thermometer carries)
 NF_TC = 4          # drain-side slvt fins per unit fin, one device over the nb diode's units and one over each trim
                    # cell's: it holds every unit's drain at one voltage, where the switches alone held the trim units
-                   # 0.1 to 0.2 V above the diode's and the ratio fell 1.6 % per 100 mV of vctrl
+                   # 0.1 to 0.2 V above the diode's and the ratio fell 1.6 % per 100 mV of vctrl. Their gates load
+                   # nb, so a trim change settles with a tail of about 0.15 ns (0.15 % of the code-2 current 0.5 ns
+                   # after it at typ); 2 fins gave 0.04 % but a wider spread of the trim cells over the seeds
 FIX_W = 4          # the fixed 32 trim units as 8 devices of 4 units each (their error only moves the gain)
 # pt diode and output units: PMOS lvt devices of NF_O fins with R_O from vdd.
 K_PT = 10          # pt diode devices
