@@ -62,10 +62,27 @@ Cosc osc 0 {0.85f + wire_rp}
 .ic v(xring.n1)={0.15*vdd}
 
 .control
-* start-up run, 2 ps steps: the period to size the measuring run's step by (the band and vctrl set it, 90-600 ps)
-tran 2p 2n 0 2p
-meas tran vsup avg v(vddr) from=0 to=0.2n
-let vh = vsup/2
+* start-up run, 2 ps steps: the period to size the measuring run's step by (the band and vctrl set it, 90-600 ps).
+* A ring too slow to show two rising edges after 0.6 ns in 2 ns (band 0 at the window's bottom, slow process, cold,
+* 0.665 V: about 1 GHz) gets the run again at twice the length, at most twice; the edges are counted before measuring
+* them, because a measure that finds no edge is an error and the run is refused.
+let tstart = 2n
+let tries = 0
+let rises = 0
+while rises lt 2
+  tran 2p $&tstart 0 2p
+  meas tran vsup avg v(vddr) from=0 to=0.2n
+  let vh = vsup/2
+  let above = v(osc) gt vh
+  let later = time gt 0.6n
+  let npts = length(above)
+  let rises = mean(((above[1,npts-1] - above[0,npts-2]) gt 0.5) and later[0,npts-2]) * (npts - 1)
+  let tries = tries + 1
+  if tries ge 3
+    break
+  end
+  let tstart = 2*tstart
+end
 meas tran ta when v(osc)=vh rise=1 td=0.6n
 meas tran tb when v(osc)=vh rise=2 td=0.6n
 let tper = tb - ta

@@ -7,9 +7,10 @@
 * ir: one V2I unit and one fixed-current unit, a twelfth of the ring's own current less the DAC's (I_r), sunk from
 * the DAC's reference: the DAC multiplies it, so a hop's step is a fixed fraction of I_r at any corner, temperature
 * or seed (docs/blocks.md, the multiplying DAC).
-* Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz); fins
-* are per device. Self-cascode unit: a source-side device and a drain-side slvt device of four or eight times its
-* fins on one gate (as the bias cell's units), so a copy's current barely moves with its drain voltage.
+* Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz with the
+* first band bank, 5.8 GHz with this one); fins are per device. Self-cascode unit: a source-side device and a
+* drain-side slvt device of four or eight times its fins on one gate (as the bias cell's units), so a copy's current
+* barely moves with its drain voltage.
 .subckt ring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f
 *
 * ---- ib: 20 uA from the bias cell into a diode of two units, filtered; the gate of the fixed current and its copy
@@ -269,25 +270,29 @@ NBIN3 bb3 b3 vss vss nmos_lvt nfin=2
 NPI1 n1 n3 vr vdd pmos_slvt nfin=1440
 * inverter NMOS, stage 1: 960 fins slvt (about 1.5 times the PMOS's strength per fin)
 NNI1 n1 n3 vss vss nmos_slvt nfin=960
-* fixed capacitance, stage 1: 460 fF; with the devices' and wire's about 9 Cu, so band 15 runs about 2.6 times band 0;
-* with the band bank it puts 6 GHz near the middle band at every corner (the prescaler divides the fastest band)
+* fixed capacitance, stage 1: 460 fF; with the devices' and wire's about 7.7 Cu, so band 15 runs about 3.3 times band
+* 0 at the window's centre; with the band bank it puts 6 GHz near the middle band at every corner (the prescaler
+* divides the fastest band)
+* Cu is 100 fF rather than 85 so that band 0 at the window's bottom stays under 3.0 GHz at ff, 125 C and 0.665 V,
+* where the V2I still conducts at 0.20 V: 2.83 GHz there on the bias cell's ib, against 3.16 at 85 fF. The top bands
+* then step by 11 to 16 % at the window's centre, well inside the bands' overlap of 44 % or more.
 Cfix1 n1 vss {460f*cscale}
-* band capacitor, stage 1, bit b0: 1 Cu (Cu = 85 fF), in while b0 = 0
-Cb10 n1 cb10 {85f*cscale}
-* band switch, stage 1, bit b0: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW10 cb10 bb0 vss vss nmos_lvt nfin=68
-* band capacitor, stage 1, bit b1: 2 Cu (Cu = 85 fF), in while b1 = 0
-Cb11 n1 cb11 {170f*cscale}
-* band switch, stage 1, bit b1: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW11 cb11 bb1 vss vss nmos_lvt nfin=136
-* band capacitor, stage 1, bit b2: 4 Cu (Cu = 85 fF), in while b2 = 0
-Cb12 n1 cb12 {340f*cscale}
-* band switch, stage 1, bit b2: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW12 cb12 bb2 vss vss nmos_lvt nfin=272
-* band capacitor, stage 1, bit b3: 8 Cu (Cu = 85 fF), in while b3 = 0
-Cb13 n1 cb13 {680f*cscale}
-* band switch, stage 1, bit b3: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW13 cb13 bb3 vss vss nmos_lvt nfin=544
+* band capacitor, stage 1, bit b0: 1 Cu (Cu = 100 fF), in while b0 = 0
+Cb10 n1 cb10 {100f*cscale}
+* band switch, stage 1, bit b0: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW10 cb10 bb0 vss vss nmos_lvt nfin=80
+* band capacitor, stage 1, bit b1: 2 Cu (Cu = 100 fF), in while b1 = 0
+Cb11 n1 cb11 {200f*cscale}
+* band switch, stage 1, bit b1: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW11 cb11 bb1 vss vss nmos_lvt nfin=160
+* band capacitor, stage 1, bit b2: 4 Cu (Cu = 100 fF), in while b2 = 0
+Cb12 n1 cb12 {400f*cscale}
+* band switch, stage 1, bit b2: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW12 cb12 bb2 vss vss nmos_lvt nfin=320
+* band capacitor, stage 1, bit b3: 8 Cu (Cu = 100 fF), in while b3 = 0
+Cb13 n1 cb13 {800f*cscale}
+* band switch, stage 1, bit b3: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW13 cb13 bb3 vss vss nmos_lvt nfin=640
 * restoring inverter on stage 1 (one on every stage for equal load), on vdd: 2 fins rvt PMOS against 12 fins slvt
 * NMOS, so its threshold (about 0.2 V) lies inside the stage's swing of 0 to vr at every corner and band (the rail
 * falls to 0.29 V at fast, band 15, vctrl 0.2 V, where 3 lvt against 12 lvt fins did not switch)
@@ -301,22 +306,22 @@ NPI2 n2 n1 vr vdd pmos_slvt nfin=1440
 NNI2 n2 n1 vss vss nmos_slvt nfin=960
 * fixed capacitance, stage 2: equal to stage 1
 Cfix2 n2 vss {460f*cscale}
-* band capacitor, stage 2, bit b0: 1 Cu (Cu = 85 fF), in while b0 = 0
-Cb20 n2 cb20 {85f*cscale}
-* band switch, stage 2, bit b0: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW20 cb20 bb0 vss vss nmos_lvt nfin=68
-* band capacitor, stage 2, bit b1: 2 Cu (Cu = 85 fF), in while b1 = 0
-Cb21 n2 cb21 {170f*cscale}
-* band switch, stage 2, bit b1: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW21 cb21 bb1 vss vss nmos_lvt nfin=136
-* band capacitor, stage 2, bit b2: 4 Cu (Cu = 85 fF), in while b2 = 0
-Cb22 n2 cb22 {340f*cscale}
-* band switch, stage 2, bit b2: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW22 cb22 bb2 vss vss nmos_lvt nfin=272
-* band capacitor, stage 2, bit b3: 8 Cu (Cu = 85 fF), in while b3 = 0
-Cb23 n2 cb23 {680f*cscale}
-* band switch, stage 2, bit b3: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW23 cb23 bb3 vss vss nmos_lvt nfin=544
+* band capacitor, stage 2, bit b0: 1 Cu (Cu = 100 fF), in while b0 = 0
+Cb20 n2 cb20 {100f*cscale}
+* band switch, stage 2, bit b0: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW20 cb20 bb0 vss vss nmos_lvt nfin=80
+* band capacitor, stage 2, bit b1: 2 Cu (Cu = 100 fF), in while b1 = 0
+Cb21 n2 cb21 {200f*cscale}
+* band switch, stage 2, bit b1: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW21 cb21 bb1 vss vss nmos_lvt nfin=160
+* band capacitor, stage 2, bit b2: 4 Cu (Cu = 100 fF), in while b2 = 0
+Cb22 n2 cb22 {400f*cscale}
+* band switch, stage 2, bit b2: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW22 cb22 bb2 vss vss nmos_lvt nfin=320
+* band capacitor, stage 2, bit b3: 8 Cu (Cu = 100 fF), in while b3 = 0
+Cb23 n2 cb23 {800f*cscale}
+* band switch, stage 2, bit b3: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW23 cb23 bb3 vss vss nmos_lvt nfin=640
 * restoring inverter on stage 2: equal to stage 1
 NR1P2 r2 n2 vdd vdd pmos_rvt nfin=2
 * restoring inverter on stage 2, NMOS half
@@ -328,22 +333,22 @@ NPI3 n3 n2 vr vdd pmos_slvt nfin=1440
 NNI3 n3 n2 vss vss nmos_slvt nfin=960
 * fixed capacitance, stage 3: equal to stage 1
 Cfix3 n3 vss {460f*cscale}
-* band capacitor, stage 3, bit b0: 1 Cu (Cu = 85 fF), in while b0 = 0
-Cb30 n3 cb30 {85f*cscale}
-* band switch, stage 3, bit b0: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW30 cb30 bb0 vss vss nmos_lvt nfin=68
-* band capacitor, stage 3, bit b1: 2 Cu (Cu = 85 fF), in while b1 = 0
-Cb31 n3 cb31 {170f*cscale}
-* band switch, stage 3, bit b1: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW31 cb31 bb1 vss vss nmos_lvt nfin=136
-* band capacitor, stage 3, bit b2: 4 Cu (Cu = 85 fF), in while b2 = 0
-Cb32 n3 cb32 {340f*cscale}
-* band switch, stage 3, bit b2: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW32 cb32 bb2 vss vss nmos_lvt nfin=272
-* band capacitor, stage 3, bit b3: 8 Cu (Cu = 85 fF), in while b3 = 0
-Cb33 n3 cb33 {680f*cscale}
-* band switch, stage 3, bit b3: 68 fins per Cu, so every weight has the same R*C (roughly 10 ps)
-NSW33 cb33 bb3 vss vss nmos_lvt nfin=544
+* band capacitor, stage 3, bit b0: 1 Cu (Cu = 100 fF), in while b0 = 0
+Cb30 n3 cb30 {100f*cscale}
+* band switch, stage 3, bit b0: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW30 cb30 bb0 vss vss nmos_lvt nfin=80
+* band capacitor, stage 3, bit b1: 2 Cu (Cu = 100 fF), in while b1 = 0
+Cb31 n3 cb31 {200f*cscale}
+* band switch, stage 3, bit b1: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW31 cb31 bb1 vss vss nmos_lvt nfin=160
+* band capacitor, stage 3, bit b2: 4 Cu (Cu = 100 fF), in while b2 = 0
+Cb32 n3 cb32 {400f*cscale}
+* band switch, stage 3, bit b2: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW32 cb32 bb2 vss vss nmos_lvt nfin=320
+* band capacitor, stage 3, bit b3: 8 Cu (Cu = 100 fF), in while b3 = 0
+Cb33 n3 cb33 {800f*cscale}
+* band switch, stage 3, bit b3: 80 fins per Cu, so every weight has the same R*C (roughly 10 ps)
+NSW33 cb33 bb3 vss vss nmos_lvt nfin=640
 * restoring inverter on stage 3: equal to stage 1
 NR1P3 r3 n3 vdd vdd pmos_rvt nfin=2
 * restoring inverter on stage 3, NMOS half
