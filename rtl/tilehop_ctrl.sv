@@ -44,7 +44,7 @@ module tilehop_ctrl (
 
   // ---------------- wires between the blocks
   logic       restart;
-  logic [7:0] clr, margin, last_d, last_cnt, fb_cnt;
+  logic [7:0] clr, reach_dn, reach_up, last_d, last_cnt, fb_cnt;
   logic [2:0] ch_lo;
   logic [1:0] reps_m1, hop_mode;
   logic [9:0] settle;
@@ -61,7 +61,8 @@ module tilehop_ctrl (
       .ref_clk(ref_clk), .rst_n(rst_s_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
       .status(status), .state(state), .band(band), .trim(trim), .slip(slip), .last_d(last_d),
       .last_cnt(last_cnt), .p(p), .code(code),
-      .restart(restart), .clr(clr), .ch_lo(ch_lo), .reps_m1(reps_m1), .margin(margin), .settle(settle),
+      .restart(restart), .clr(clr), .ch_lo(ch_lo), .reps_m1(reps_m1), .reach_dn(reach_dn), .reach_up(reach_up),
+      .settle(settle),
       .bg_thr(bg_thr));
 
   tilehop_startup u_startup (
@@ -75,8 +76,8 @@ module tilehop_ctrl (
 
   tilehop_band_search u_band (
       .ref_clk(ref_clk), .rst_n(rst_s_n), .start(bs_start), .abort(bs_abort), .fb_cnt(fb_cnt),
-      .settle(settle), .margin(margin), .band(band), .sel(bs_sel), .hold(bs_hold), .done(bs_done),
-      .fail(bs_fail), .last_cnt(last_cnt));
+      .settle(settle), .reach_dn(reach_dn), .reach_up(reach_up), .band(band), .sel(bs_sel), .hold(bs_hold),
+      .done(bs_done), .fail(bs_fail), .last_cnt(last_cnt));
 
   tilehop_gain_cal u_cal (
       .ref_clk(ref_clk), .rst_n(rst_s_n), .start(gc_start), .abort(gc_abort), .bg(bg), .sel(sel), .code(code),

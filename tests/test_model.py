@@ -491,17 +491,34 @@ def test_band_pick_follows_the_logic_on_known_counts():
     """synth's band b runs 6 GHz x 16 / (27 - b) at the window centre, and its DAC step at mid trim is 500 MHz x
     16 / (27 - b) at code 2. 4.5/5.0 GHz: the binary search keeps band 5 (4.364 GHz, count 62.1); candidate 5 scores
     3.5 (its upper channel 4.727 GHz, count 60.5), candidate 6 scores 2.0 (4.571 GHz, 66.0; 4.952, 63.4): band 6.
-    3.0/3.5 GHz: band 0 runs 3.556 GHz, count 75.9, beyond the margin of 8: the search fails there."""
+    3.0/3.5 GHz: band 0 runs 3.556 GHz, count 75.9: 11.9 above 64, beyond the old margin of 8 but within REACH_DOWN
+    (15): the window reaches 3.0 GHz at 0.265 V in band 0, and the search takes it (review L20)."""
     p = synth()
     band, failed, counts = modelbench.band_pick(p, 9)
     assert (band, failed) == (6, False)
     assert counts[5][0] == pytest.approx(64 * 96 / 22 / 4.5, rel=1e-9)
     assert counts[6] == pytest.approx((64 * 96 / 21 / 4.5, 64 * (96 + 8) / 21 / 5.0), rel=1e-9)
     band, failed, counts = modelbench.band_pick(p, 6)
-    assert (band, failed) == (0, True) and counts[0][0] == pytest.approx(64 * 96 / 27 / 3.0, rel=1e-9)
-    # a wider margin takes it; a narrower one refuses the 4.5/5.0 GHz pair's band as well
-    assert modelbench.band_pick(p, 6, margin=12)[:2] == (0, False)
-    assert modelbench.band_pick(p, 9, margin=1)[:2] == (6, True)
+    assert (band, failed) == (0, False) and counts[0][0] == pytest.approx(64 * 96 / 27 / 3.0, rel=1e-9)
+    assert (modelbench.REACH_DOWN, modelbench.REACH_UP) == (15, 8)
+    # a shorter reach below the centre refuses it; none at all refuses the 4.5/5.0 GHz pair's band (count 65.02) too
+    assert modelbench.band_pick(p, 6, reach_down=11)[:2] == (0, True)
+    assert modelbench.band_pick(p, 9, reach_down=0)[:2] == (6, True)
+    assert modelbench.band_pick(p, 9, reach_down=2)[:2] == (6, False)
+
+
+def test_band_pick_judges_the_reach_above_the_centre():
+    """The ring 0.6 times synth's in every band: band 15 runs 4.8 GHz at the centre, and 5.5 GHz counts 55.85, below
+    64 - REACH_UP (56): refused; a reach of 9 above the centre takes it. The binary search keeps every bit (b = 15,
+    the only candidate)."""
+    d = params_dict()
+    for fit in d["ring"].values():
+        fit.update(f0=fit["f0"] * 0.6, k1=fit["k1"] * 0.6)
+    p = Params.from_dict(d)
+    band, failed, counts = modelbench.band_pick(p, 11)
+    assert (band, failed) == (15, True) and list(counts) == [15]
+    assert counts[15][0] == pytest.approx(64 * 4.8 / 5.5, rel=1e-9)
+    assert modelbench.band_pick(p, 11, reach_up=9)[:2] == (15, False)
 
 
 @pytest.mark.parametrize("order", ["worst first", "worst last"])
@@ -528,10 +545,16 @@ def test_calibration_says_when_the_trim_runs_out():
     assert trim == 63 and failed
 
 
-def test_every_pair_hops_or_is_counted_as_not_settled():
-    """On synth: the 3.0/3.5 GHz pair fails band search (above) and counts as NOT_SETTLED_NS both ways; the 4.5/5.0
-    GHz pair calibrates and settles both ways well inside the hop row; the worst of all is the failed pair."""
+def test_every_pair_hops_or_is_counted_as_not_settled(monkeypatch):
+    """On synth: the 3.0/3.5 GHz pair's band 0 (count 75.9) is taken at the default reach and hops both ways; with
+    band search's reach below the centre cut to 11 it fails there and counts as NOT_SETTLED_NS both ways; the
+    4.5/5.0 GHz pair calibrates and settles both ways well inside the hop row; the worst of all is the failed pair."""
     p = synth()
+    low = modelbench.pair_hops(p, 6)
+    assert low["failed"] is None and low["band"] == 0 and 0 < low["up_ns"] < 200 and 0 < low["down_ns"] < 200
+    assert low["vlock"] == pytest.approx(0.35 - (6e9 * 16 / 27 - 3e9) / (11e9 * 16 / 27), abs=2e-3)
+    band_pick = modelbench.band_pick
+    monkeypatch.setattr(modelbench, "band_pick", lambda p, p_low: band_pick(p, p_low, reach_down=11))
     low = modelbench.pair_hops(p, 6)
     assert low["failed"] == "band search" and low["up_ns"] == low["down_ns"] == modelbench.NOT_SETTLED_NS
     mid = modelbench.pair_hops(p, 9)
@@ -540,7 +563,11 @@ def test_every_pair_hops_or_is_counted_as_not_settled():
     out = modelbench.all_pairs_figures(p, log=logged.append)
     assert out["hop_settle_all_ns"] == modelbench.NOT_SETTLED_NS and out["hop_settle_all_from_ghz"] == 3.0
     assert out["hop_settle_all_failed_pairs"] >= 1 and out["pair_45_settle_ns"] == max(mid["up_ns"], mid["down_ns"])
+    assert out["pair_30_count_lo"] == pytest.approx(64 * 96 / 27 / 3.0, rel=1e-9)
     assert any("3.0/3.5 GHz pair fails in band search" in line for line in logged)
+    # the window figure is the passing pairs' least distance of the lock voltage from the window's ends
+    inside = [min(out[f"pair_{t}_vlock_mv"] - 200, 500 - out[f"pair_{t}_vlock_mv"]) for t in (35, 40, 45, 50, 55)]
+    assert out["hop_settle_all_window_mv"] == pytest.approx(min(inside))
 
 
 # ---------------------------------------------------------------- the start phase of the whole-loop comparison

@@ -30,7 +30,8 @@ P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
 CODE_HIGH = 2
 HOP_PPM = 200.0
 PAIRS_P_LOW = range(6, 12)             # every adjacent pair: lower channel P 6 .. 11 (3.0/3.5 to 5.5/6.0 GHz)
-BAND_MARGIN = 8                        # band search's MARGIN register at its default (counts of 64)
+REACH_DOWN = 15                        # band search's REACH_DOWN and REACH_UP registers at their defaults (counts of
+REACH_UP = 8                           # 64): the window's reach below and above its centre (docs/logic.md)
 NOT_SETTLED_NS = 1000.0                # hop_settle_all's figure for a pair with no hop: the model run's length
 DAC_TRIMS = [0, 16, 32, 48, 63]        # trims measured before calibration; the trims it visits are added
 FSTEP = 0.005                          # the reference frequency step of the freq-step run, share of fref
@@ -261,11 +262,13 @@ def band_counts(p, band, p_low, trim=TRIM_MID):
     return 64 * lo, 64 * hi
 
 
-def band_pick(p, p_low, margin=BAND_MARGIN, trim=TRIM_MID):
+def band_pick(p, p_low, reach_down=REACH_DOWN, reach_up=REACH_UP, trim=TRIM_MID):
     """tilehop_band_search's choice on the model's ring: binary search MSB first on the lower channel at code 0
     (keep a bit while the count is at most 64) gives b; candidates b and b + 1 (b alone at 15) scored by their worse
-    |count - 64| of the two channels, the smaller winning (b on a tie); the search fails when the winner's lower
-    channel lies more than margin counts from 64. Returns (band, failed, {band: (lower count, upper count)})."""
+    |count - 64| of the two channels, the smaller winning (b on a tie); the search fails unless the control window
+    reaches the winner's lower channel: its count at the centre within 64 - reach_up .. 64 + reach_down (the logic
+    compares the whole count it reads; here the unrounded count). Returns (band, failed, {band: (lower count, upper
+    count)})."""
     b = 0
     for bit in (3, 2, 1, 0):
         if band_counts(p, b | (1 << bit), p_low, trim)[0] <= 64:
@@ -273,7 +276,8 @@ def band_pick(p, p_low, margin=BAND_MARGIN, trim=TRIM_MID):
     counts = {c: band_counts(p, c, p_low, trim) for c in ([b] if b == 15 else [b, b + 1])}
     score = {c: max(abs(lo - 64), abs(hi - 64)) for c, (lo, hi) in counts.items()}
     band = min(counts, key=lambda c: (score[c], c))
-    return band, abs(counts[band][0] - 64) > margin, counts
+    lo = counts[band][0]
+    return band, not 64 - reach_up <= lo <= 64 + reach_down, counts
 
 
 def hop_score(tile, band, trim, k=8, wait=40, p_low=P_LOW):
@@ -375,10 +379,15 @@ def hop_figures(p, band):
 def pair_hops(p, p_low):
     """One adjacent pair as the logic runs it: band search (band_pick), calibration (calibrate), then the hop up and
     down. Returns {band, failed (None, 'band search' or 'calibration'), trim, up_ns, down_ns}; a pair that fails has
-    no hop, and its times are NOT_SETTLED_NS."""
+    no hop, and its times are NOT_SETTLED_NS. vlock: the lower channel's lock voltage in the band at code 0 (V; nan
+    where the band's fit never reaches the channel)."""
     band, failed, counts = band_pick(p, p_low)
+    try:
+        vlock = p.v_lock(band, 2 * p_low * p.fref, p.i_zero(TRIM_MID))
+    except model.ParamsError:
+        vlock = float("nan")
     out = {"band": band, "count_lo": counts[band][0], "failed": "band search" if failed else None, "trim": -1,
-           "up_ns": NOT_SETTLED_NS, "down_ns": NOT_SETTLED_NS}
+           "up_ns": NOT_SETTLED_NS, "down_ns": NOT_SETTLED_NS, "vlock": vlock}
     if failed:
         return out
     trim, _, cal_failed = calibrate(p, band, p_low=p_low, with_fail=True)
@@ -409,18 +418,24 @@ def worst_hop(pairs):
 def all_pairs_figures(p, log=print):
     """Row hop_settle_all: every adjacent pair (N 12 to 24) both ways, after the band search and calibration that
     the logic runs, on the model with every band's ring. Figures: the worst time, the pair (its lower channel in
-    GHz) and the direction (+1 up, -1 down) that set it, the pairs that failed, and each pair's band, trim and
-    worse direction."""
+    GHz) and the direction (+1 up, -1 down) that set it, the pairs that failed, and each pair's band, trim, worse
+    direction, band search's lower count and the lower channel's lock voltage (mV); hop_settle_all_window_mv: the
+    least distance of a passing pair's lock voltage from the window's ends (vlo, vhi)."""
     pairs = {p_low: pair_hops(p, p_low) for p_low in PAIRS_P_LOW}
     t, p_low, direction = worst_hop(pairs)
     out = {"hop_settle_all_ns": t, "hop_settle_all_from_ghz": 2 * p_low * p.fref / 1e9,
            "hop_settle_all_up": 1 if direction == "up" else -1,
            "hop_settle_all_failed_pairs": sum(1 for r in pairs.values() if r["failed"])}
+    inside = [min(r["vlock"] - p.vlo, p.vhi - r["vlock"]) for r in pairs.values()
+              if not r["failed"] and np.isfinite(r["vlock"])]
+    out["hop_settle_all_window_mv"] = min(inside) * 1e3 if inside else -1000.0
     for p_low, r in pairs.items():
         tag = f"pair_{int(round(2 * p_low * p.fref / 1e8)):02d}"      # pair_30 .. pair_55: the lower channel x 10
         out[f"{tag}_band"] = r["band"]
         out[f"{tag}_trim"] = r["trim"]
         out[f"{tag}_settle_ns"] = max(r["up_ns"], r["down_ns"])
+        out[f"{tag}_count_lo"] = r["count_lo"]
+        out[f"{tag}_vlock_mv"] = r["vlock"] * 1e3 if np.isfinite(r["vlock"]) else -1000.0
         if r["failed"]:
             log(f"hop_settle_all: the {2 * p_low * p.fref / 1e9:.1f}/{2 * (p_low + 1) * p.fref / 1e9:.1f} GHz pair "
                 f"fails in {r['failed']} (band {r['band']}, lower count {r['count_lo']:.1f} of 64, trim {r['trim']}): "
