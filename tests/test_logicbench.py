@@ -29,6 +29,17 @@ def test_results_file_with_no_case_raises():
         lb.parse_results(CASES / "logic_results_empty.xml")
 
 
+def test_unlisted_leaves_out_the_listed_misses_only():
+    misses = ["cold_start_typ", "warm_tile_relock", "cool_tile_relock", "hops_fast"]
+    assert lb.unlisted(misses) == ["cold_start_typ", "hops_fast"]
+    assert lb.unlisted(["warm_tile_relock", "cool_tile_relock"]) == []
+    assert lb.unlisted([]) == []
+    assert lb.unlisted(["a", "b"], listed=("b",)) == ["a"]
+    # the listed misses are cases written in the bench
+    written = lb.case_names(lb.TESTS / f"{lb.CASES_MODULE}.py")
+    assert set(lb.LISTED_MISSES) <= set(written)
+
+
 def test_tally_counts_failed_and_absent_cases():
     results = [("ctrl_cases.a", True), ("ctrl_cases.b", False)]
     # c was written but has no result: it counts as failed, and is listed
@@ -67,6 +78,9 @@ def test_cases_fall_into_their_groups_in_written_order():
                                    ["cold_start_typ", "hops_typ"]]
     assert lb.groups_of(["hops_typ"]) == [["hops_typ"]]
     assert lb.groups_of(["every_channel_up_and_down"]) == [["every_channel_up_and_down"]]
+    # every grouped name is a case written in the bench (a renamed case would otherwise fall into the last group)
+    written = set(lb.case_names(lb.TESTS / f"{lb.CASES_MODULE}.py"))
+    assert {n for g in lb.CASE_GROUPS for n in g} <= written
 
 
 def test_cases_run_side_by_side_and_their_results_come_back_in_written_order(tmp_path, monkeypatch):

@@ -8,6 +8,7 @@ of tests/logic/ctrl_cases.py in groups side by side (CASE_GROUPS, each a cocotb 
 reset test tests/logic/reset_tb.sv. Prints
 
     failures = N        cases failed, or written in ctrl_cases.py and absent from the results file
+    unlisted = N        of those, the cases outside LISTED_MISSES (row logic_unlisted)
     reset_unknowns = N  output bits left X or Z by the reset test
     cases = N           cases in the results file
     # miss: NAME        one line a failed case
@@ -100,6 +101,17 @@ def case_names(module_path):
     return names
 
 
+# The misses listed in signoff/pending (row tilehop:spec:logic_bench): cases kept as they are while they fail. Row
+# logic_unlisted counts every failed case outside this list, so that a fault in the logic (tests/faults/) still has
+# a row that passes without it (design review L16).
+LISTED_MISSES = ("warm_tile_relock", "cool_tile_relock")
+
+
+def unlisted(misses, listed=LISTED_MISSES):
+    """The failed cases that are not listed misses, in order."""
+    return [name for name in misses if name not in listed]
+
+
 def tally(written, results):
     """(failures, misses): a case fails when its result failed or when it has no result at all."""
     passed = {name.split(".")[-1]: ok for name, ok in results}
@@ -162,10 +174,13 @@ def model_files(corners=CORNERS):
 # The cases run in groups side by side, each group one cocotb run in its own build and run folder: one Icarus
 # process for all 18 cases took past the bench's 10 minutes under the sign-off's load (a whole sign-off of
 # 2026-12-22), and a process a case took three times the CPU (each repeats the model's start; 21.7 against 7.2
-# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, the
-# four warm-tile cases (about 130 us of simulated time each) together, every other case in the last group.
+# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, as
+# does the seed die's every-pair case (six restarts at fast); the four warm-tile cases (about 130 us of simulated time
+# each) and the two trim_end relock cases (ramps of the same kind) together; every other case in the last group.
 CASE_GROUPS = (("every_channel_up_and_down",),
-               ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds"))
+               ("seed_die_every_pair_fast",),
+               ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds", "trim_end_relock_up",
+                "trim_end_relock_down"))
 
 
 def groups_of(names):
@@ -259,10 +274,11 @@ def _bench(args, folder, start):
     for name, ok in results:
         print(f"# case {name.split('.')[-1]}: {'pass' if ok else 'FAIL'}")
     print(f"failures = {failures}")
+    print(f"unlisted = {len(unlisted(misses))}")
     print(f"reset_unknowns = {unknowns}")
     print(f"cases = {len(results)}")
     for name in misses:
-        print(f"# miss: {name}")
+        print(f"# miss: {name}{'' if name in LISTED_MISSES else ' (not a listed miss)'}")
     return 0
 
 

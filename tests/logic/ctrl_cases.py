@@ -557,3 +557,237 @@ async def every_channel_up_and_down(dut):
                   f"{worst_settle[1]})")
     assert worst_gain <= GAIN_MAX, f"gain error reached {worst_gain * 100:.2f} %"
     await b.rest()
+
+
+# ---------------------------------------------------------------- band search judges the window's reach (review L20)
+# and the DAC's register at the close (review L19)
+# At fast the 3.0/3.5 GHz pair's band is band 0, which runs 3.69 GHz at the window centre (model parameters of fast:
+# a lower-channel count of 78.75 against 64) and reaches 3.0 GHz at vctrl 0.297 V, 97 mV above the window's bottom.
+# Band search accepts it since it judges the window's reach (the count within 64 - REACH_UP .. 64 + REACH_DOWN, 56 ..
+# 79 at the defaults), no longer a margin of 8 about 64.
+REACH_DOWN, REACH_UP = 15, 8     # the registers' defaults (docs/logic.md)
+OLD_MARGIN = 8                   # the margin band search applied about 64 before (register MARGIN, default 8)
+
+
+async def restart_on_pair(b, ch):
+    """A restart with the pair ch written (as every_channel_up_and_down does): the state start-up ends in."""
+    await b.write(0, 0b011)                    # restart (calibration pairs a trial as at reset: 2)
+    await b.write(1, ch)                       # the pair, taken while start-up is in power-down
+    return await b.wait_settled_state(START_LIMIT)
+
+
+def closes(b, k_from=0):
+    """The cycles at which pre and hold fell (the loop closed after band search), from cycle k_from on."""
+    return [d["k"] for c, d in zip(b.log[k_from:], b.log[k_from + 1:]) if c["pre"] == 1 and d["pre"] == 0]
+
+
+def check_closes(b, ks, ch_lo):
+    """Review L19 at each close k: pre and hold fell on one edge, and at that edge (the end of cycle k - 1, the log's
+    dac_reg and dac_eff) the DAC's register in the model and the code its current follows are 0, and P and code are
+    the lower channel's. Returns, per close, the DAC code of band search's last counted trial."""
+    last_codes = []
+    for k in ks:
+        a, d = b.log[k - 1], b.log[k]
+        assert a["hold"] == 1 and d["hold"] == 0, f"cycle {k}: pre fell but hold did not fall with it"
+        assert (a["code"], a["p"]) == (0, 6 + ch_lo), f"cycle {k}: code {a['code']}, P {a['p']} before the close"
+        assert a["dac_reg"] == 0 and a["dac_eff"] == 0, \
+            f"cycle {k}: the DAC's register holds code {a['dac_reg']} (its current code {a['dac_eff']}) as pre and " \
+            f"hold fall"
+        counted = [c for c in b.log[:k] if c["pre"] == 1 and c["hold"] == 0 and c["code"] != 0]
+        last_codes.append(counted[-1]["code"] if counted else 0)
+    return last_codes
+
+
+@cocotb.test()
+async def reach_low_pair_fast(dut):
+    """Review L20. Fast corner, pair 3.0/3.5 GHz (a restart with PAIR 0): band search takes band 0, whose lower count
+    at the window centre (LASTCNT) lies beyond the old margin of 8 but within REACH_DOWN; READY with the cold start's
+    checks (lock within 20 ppm, vctrl in the window, gain error within 3 %); two hops up and down, each within 200
+    ppm 50 cycles after the hop."""
+    b = Bench(dut, "fast")
+    await b.start()
+    await b.cycles(4)                          # the reset synchroniser lets go after two edges
+    st = await restart_on_pair(b, 0)
+    SHARED["fast_pair0"] = b
+    status = await b.read(2)
+    count = await b.read(11)
+    assert st == READY, f"start-up ended in state {st}, status {status:#04x}, band {b.log[-1]['band']}, count {count}"
+    assert 64 + OLD_MARGIN < count <= 64 + REACH_DOWN, f"lower count {count}: not the case this checks"
+    ppm, v, gain = await locked_state_holds(b, "at lock")
+    lo, _ = b.window()
+    settles = []
+    for _ in range(2):
+        for ch in (1, 0):
+            i, worst = await hop_and_settle(b, ch)
+            settles.append((ch, worst, b.gain_error_static(b.log[i])))
+    assert max(abs(g) for _, _, g in settles) <= GAIN_MAX
+    assert_clean(b)
+    await b.rest()
+    dut._log.info(f"fast, pair 3.0/3.5 GHz: band {b.log[-1]['band']}, lower count {count} of 64 (old margin "
+                  f"{OLD_MARGIN}, REACH_DOWN {REACH_DOWN}), trim {b.log[-1]['trim']}, vctrl at lock {v:.3f} V "
+                  f"({(v - lo) * 1e3:.0f} mV above the window's bottom), {ppm:+.2f} ppm, gain error {gain * 100:+.2f} %;"
+                  f" hops (channel, worst ppm after {SETTLE_CYC} cycles, gain error): "
+                  + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settles))
+
+
+@cocotb.test()
+async def dac_code_zero_at_close(dut):
+    """Review L19. On the bench reach_low_pair_fast left (pair 3.0/3.5 GHz at fast, upper code 3), or where that
+    never closed the loop a start on the same pair at typical (band 1 there): band search's last counted trial was an
+    upper-channel one (code 3), and when pre and hold fall the DAC's register in the model already holds code 0, as
+    does the code its current follows."""
+    b = SHARED.get("fast_pair0")
+    if b is None or not closes(b):
+        b = Bench(dut, "typ")
+        await b.start()
+        await b.cycles(4)
+        await restart_on_pair(b, 0)
+        await b.rest()
+        b.halt()
+    ks = closes(b)
+    assert ks, "the loop never closed"
+    last_codes = check_closes(b, ks, 0)
+    assert last_codes[-1] == 3, f"band search's last counted trial had code {last_codes[-1]}: not the case checked"
+    dut._log.info(f"closes at cycles {ks}: DAC register 0 at each; band search's last counted code {last_codes}")
+
+
+# ---------------------------------------------------------------- relock past the trim's reach (review L16)
+# The trim's reach in the model's parameters at typ (tests/cases/model_params_typ.json, "measured"): the code-2 step at
+# trim 0 is 0.524 and at trim 63 1.444 of mid trim's (the pending row low-band-trim: 0.52 / 1.44 at every corner).
+# A stress beyond it, in three parts, each ramped with the tile locked:
+#   * before the start, the DAC's step is scaled in every band (the die's untrimmed gain), so that calibration lands
+#     a few codes from an end: x1.5 -> trim 8, x0.75 -> trim 52 (model, pair 4.5/5.0 GHz, band 8);
+#   * the held band's step then moves further: x1.7 (up) or x0.6 (down): at the end of the ramp the held band's gain
+#     is +23 % at trim 0 and -23 % at trim 63 (model parameters, at the lock voltage there): past both ends;
+#   * the ring in every band x1.10 (up) or x0.90 (down) at fixed vctrl, so that the search after trim_end finds the
+#     pair in another band (the band below or above the held one), whose step is the die's alone.
+# Expected: background trim walks to its end, trim_end, locked falls, band search again, calibration in the new
+# band, READY, and hops that settle.
+STRESS_UP = (1.5, 1.7, 1.10)      # (the die's step, every band; the held band's further step; the ring)
+STRESS_DOWN = (0.75, 0.6, 0.90)
+STRESS_STEPS = 10                 # ramp steps, WARM_GAP cycles apart, a hop at each
+STRESS_HOLD_HOPS = 60             # hops at the end state, waiting for locked to fall
+
+
+async def trim_end_relock(dut, stress, name, end):
+    """Cold start at typical with the die's step scaled, then the ramp of the held band's step and the ring
+    (STRESS_STEPS equal ratios WARM_GAP cycles apart, a hop at each while locked), then hops at the end state until
+    locked falls. Checks: the trim reached `end` while locked and trim_end was flagged; locked fell; pre rose (band
+    search again) and a band other than the held one was chosen; READY within RELOCK_LIMIT cycles of the fall; the
+    cold start's checks there (lock within LOCK_PPM, vctrl in the window, gain error within GAIN_MAX); a hop up and
+    down, each within 200 ppm in SETTLE_CYC cycles."""
+    die, held, fscale = stress
+    b = await cold(dut, "typ", before=lambda b: b.drift(die))
+    c0 = b.log[-1]
+    k0, up = b.k, True
+    for n in range(STRESS_STEPS + STRESS_HOLD_HOPS):
+        if n < STRESS_STEPS:
+            b.tile.warm(fscale ** (1.0 / STRESS_STEPS))
+            b.drift_band(c0["band"], held ** (1.0 / STRESS_STEPS))
+        elif any(c["locked"] == 0 for c in b.log[k0:]):
+            break
+        k_hop = b.k
+        if b.log[-1]["locked"] == 1:
+            await b.hop(CH_LO + 1 if up else CH_LO)
+            up = not up
+        await b.cycles(WARM_GAP - (b.k - k_hop))
+    seen = b.log[k0:]
+    falls = [d["k"] for c, d in zip(seen, seen[1:]) if c["locked"] == 1 and d["locked"] == 0]
+    trims = [c["trim"] for c in seen if c["locked"] == 1]
+    end_at = next((c["k"] for c in seen if c["status"] & ST_TRIM_END), None)
+    dut._log.info(f"{name}: start band {c0['band']}, trim {c0['trim']} (die's step x{die}); ramp: band {c0['band']}'s "
+                  f"step x{held} more, the ring x{fscale}; trim while locked {trims[0]} .. {trims[-1]}; trim_end at "
+                  f"cycle {end_at}; locked fell at {falls} (ramp began at {k0})")
+    assert falls, f"{name}: locked never fell in {b.k - k0} cycles; trim {trims[-1]}"
+    assert end in trims, f"{name}: the trim never reached {end} while locked ({min(trims)} .. {max(trims)})"
+    assert end_at is not None and end_at <= falls[0], f"{name}: trim_end not flagged when locked fell"
+    assert any(c["pre"] == 1 for c in b.log[falls[0]:]), f"{name}: no band search after locked fell"
+    st = await b.wait_settled_state(RELOCK_LIMIT)
+    status = await b.read(2)
+    last = b.log[-1]
+    k_ready = next((c["k"] for c in b.log[falls[-1]:] if c["locked"] == 1), None)
+    assert st == READY, f"{name}: no relock: state {st}, status {status:#04x}, band {last['band']}, trim {last['trim']}"
+    assert status & ST_TRIM_END, f"{name}: trim_end not sticky, status {status:#04x}"
+    assert k_ready - falls[-1] <= RELOCK_LIMIT
+    assert last["band"] != c0["band"], f"{name}: the search chose the held band {c0['band']} again"
+    ppm, v, gain = await locked_state_holds(b, f"{name}: after relock")
+    settle = await hop_pair_settles(b)
+    dut._log.info(f"{name}: relocked in band {b.log[-1]['band']}, trim {b.log[-1]['trim']}, {ppm:+.2f} ppm, vctrl "
+                  f"{v:.3f} V, gain error {gain * 100:+.2f} %, {k_ready - falls[-1]} cycles from the fall to READY; "
+                  f"hops (channel, worst ppm after {SETTLE_CYC} cycles, gain error): "
+                  + ", ".join(f"({c}, {w:.0f}, {g * 100:+.2f} %)" for c, w, g in settle))
+
+
+@cocotb.test()
+async def trim_end_relock_up(dut):
+    """Review L16: the held band's step grows past what trim 0 can take back (STRESS_UP): trim_end at trim 0, locked
+    falls, band search again, READY in another band, hops settle."""
+    await trim_end_relock(dut, STRESS_UP, "trim_end_up", 0)
+
+
+@cocotb.test()
+async def trim_end_relock_down(dut):
+    """Review L16: the held band's step shrinks past what trim 63 can make up (STRESS_DOWN): trim_end at trim 63,
+    locked falls, band search again, READY in another band, hops settle."""
+    await trim_end_relock(dut, STRESS_DOWN, "trim_end_down", 63)
+
+
+# ---------------------------------------------------------------- a die of the mismatch loop through every pair
+# The seed whose untrimmed gain error is largest: seed 7 at every corner in bench blocks' mismatch loop (CI run of
+# commit a85eb6c, 2026-12-23, its per-seed lines; row gain_error_untrimmed's figure gain_err_raw_pct): +41.8 % at
+# typ (trim 12), +31.5 % at slow (trim 16), +51.3 % at fast (trim 8; band 8, code-2 step at mid trim 130.5 uA, ring
+# 5.77 GHz/mA between the pair). The case takes fast, the largest of the three. The model's DAC step is scaled (every
+# band, before the start) so that the model's untrimmed gain of the 4.5/5.0 GHz pair (code 2 at trim 32, at the
+# lower channel's lock in the band of the model's DAC run) equals the seed's: x 1.513 / 1.063 = x1.423 at fast.
+# The seed's ring is the model's own: its frequency shift is what band search takes out, and its Hz per ampere at
+# the pair is inside the seed's measured gain; how the seed's gain moves from pair to pair is the model's.
+SEED_RAW = {"typ": 0.418, "slow": 0.315, "fast": 0.513}   # seed 7's untrimmed gain error at 4.5/5.0 GHz
+SEED_CORNER = "fast"
+SEED_PAIRS = (0, 1, 2, 3, 4, 5)                           # the pair's lower channel: 3.0/3.5 .. 5.5/6.0 GHz
+
+
+def model_gain_untrimmed(p):
+    """The model's untrimmed gain of the 4.5/5.0 GHz pair: the ring's step for code 2 at trim 32, at the 4.5 GHz
+    lock in the band of the model's DAC run (Params.dac_band), against 2 fref."""
+    v = p.v_lock(p.dac_band, 4.5e9, p.i_zero(32))
+    step = p.ring_f(p.dac_band, v, p.i_zero(32) + 2 * p.i_lsb(32, v)) - p.ring_f(p.dac_band, v, p.i_zero(32))
+    return step / (2 * p.fref)
+
+
+@cocotb.test()
+async def seed_die_every_pair_fast(dut):
+    """A die of the mismatch loop (seed 7 at fast, the largest untrimmed gain error, +51.3 %: the model's DAC step
+    scaled to it, SEED_RAW) through every pair of the channel plan: at each a restart with the pair written (band
+    search and calibration on it), READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain
+    error within 3 %), then a hop up and a hop down, each within 200 ppm 50 cycles after the hop, with the gain
+    error at each hop's trim within 3 %."""
+    b = Bench(dut, SEED_CORNER)
+    scale = (1 + SEED_RAW[SEED_CORNER]) / model_gain_untrimmed(b.params)
+    b.drift(scale)
+    await b.start()
+    await b.cycles(4)
+    seen, gains, settles = [], [], []
+    for ch in SEED_PAIRS:
+        st = await restart_on_pair(b, ch)
+        status = await b.read(2)
+        assert st == READY, (f"pair {ch}: start-up ended in state {st}, status {status:#04x}, band "
+                             f"{b.log[-1]['band']}, trim {b.log[-1]['trim']}")
+        ppm, v, gain = await locked_state_holds(b, f"pair {ch}: at lock")
+        gains.append(gain)
+        first = b.log[-1]
+        for to in (ch + 1, ch):
+            i, worst = await hop_and_settle(b, to)
+            settles.append((ch, to, worst))
+            gains.append(b.gain_error_static(b.log[i]))
+        seen.append((ch, first["band"], first["trim"], b.log[-1]["trim"], v, gain))
+        assert_clean(b)
+    worst_gain = max(abs(g) for g in gains)
+    worst_settle = max(settles, key=lambda s: s[2])
+    dut._log.info(f"seed 7 at {SEED_CORNER} (DAC step x{scale:.3f}: untrimmed gain {1 + SEED_RAW[SEED_CORNER]:.3f} at "
+                  f"4.5/5.0 GHz): (pair, band, trim at READY -> at the end, vctrl at lock, gain error at lock): "
+                  + ", ".join(f"({c}, {bd}, {t0} -> {t1}, {v:.3f} V, {g * 100:+.2f} %)" for c, bd, t0, t1, v, g in seen)
+                  + f"; worst gain error {worst_gain * 100:.2f} % over {len(gains)} checks; worst hop "
+                  f"{worst_settle[2]:.0f} ppm after {SETTLE_CYC} cycles (pair {worst_settle[0]}, to channel "
+                  f"{worst_settle[1]})")
+    assert worst_gain <= GAIN_MAX, f"gain error reached {worst_gain * 100:.2f} %"
+    await b.rest()

@@ -180,8 +180,11 @@ class Bench:
             c = self.controls()
             r = self.tile.cycle(band=c["band"], code=c["code"], trim=c["trim"], p=c["p"], pre=c["pre"],
                                 hold=c["hold"], pd=c["pd"])
+            # dac_reg, dac_eff: the model's DAC register (taken at ld) and the code its current follows, at the
+            # cycle's end (review L19)
             c.update(k=self.k, f_out=float(r.f_out), vctrl=float(r.vctrl), early=int(r.early),
-                     n_fb=len(r.fb_times))
+                     n_fb=len(r.fb_times), dac_reg=int(self.tile.loop.code_reg),
+                     dac_eff=int(self.tile.loop.code_eff))
             if prev is not None:
                 if (c["code"] != prev["code"] or c["p"] != prev["p"]) and prev["locked"] and c["locked"] \
                         and self.k - self.last_req > 80:
