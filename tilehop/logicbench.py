@@ -174,13 +174,13 @@ def model_files(corners=CORNERS):
 # The cases run in groups side by side, each group one cocotb run in its own build and run folder: one Icarus
 # process for all 18 cases took past the bench's 10 minutes under the sign-off's load (a whole sign-off of
 # 2026-12-22), and a process a case took three times the CPU (each repeats the model's start; 21.7 against 7.2
-# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, as
-# does the seed die's every-pair case (six restarts at fast); the four warm-tile cases (about 130 us of simulated time
-# each) and the two trim_end relock cases (ramps of the same kind) together; every other case in the last group.
+# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, the
+# four warm-tile cases (about 130 us of simulated time each) together, the seed die's every-pair case (six restarts)
+# with the two trim_end relock cases, every other case in the last group: 225, 237, 197 and 188 s of wall a group
+# side by side (signoff sim logic, 2026-12-24, the machine shared).
 CASE_GROUPS = (("every_channel_up_and_down",),
-               ("seed_die_every_pair_fast",),
-               ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds", "trim_end_relock_up",
-                "trim_end_relock_down"))
+               ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds"),
+               ("trim_end_relock_up", "trim_end_relock_down", "seed_die_every_pair_fast"))
 
 
 def groups_of(names):

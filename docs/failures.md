@@ -705,6 +705,14 @@ at fast the bands sit higher, so the channel plan's lowest channel lies below ba
 margin; at typ and slow it lies in bands 1 and 5. Not mended: the ring's lowest band lower at fast (the band
 capacitors' steps, a ring change that moves every row) or a band-search acceptance that reads the control voltage's
 distance to the window's ends rather than a count at its centre. Listed (signoff/pending, hop_settle_all).
+Mended (review L20, commit 073468d): band search accepts the chosen band when its lower count lies within
+64 - REACH_UP .. 64 + REACH_DOWN, the window's reach from its centre (8 and 15 by default; docs/logic.md, "Band
+search's reach"). hop_settle_all is then met at every corner: 98.7 / 97.6 / 81.4 ns (signoff sim model, 2026-12-23 and
+24); at fast the 3.0/3.5 GHz pair takes band 0 at count 78.75 with 0.25 count to spare, locks at 0.297 V, calibrates
+at trim 30 (gain -0.25 %: the multiplying DAC's step falls with vctrl, g = 0.78 there, and band 0's code 3 makes up for
+it) and settles in 34.0 ns (crossover 13.4 MHz, phase margin 62 degrees at that lock). The lowest band lower at fast
+remains the better fix: the spare 0.25 count is a thin margin, and the lock 97 mV above vlo leaves less room for a
+warming tile.
 
 ### A loaded sign-off failed a sound run on the wall clock
 What failed: the CI run of commit 412436f (2026-12-22 16:38 UTC, 8 cores, stopped at 17:55): bench loop at slow

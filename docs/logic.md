@@ -36,13 +36,14 @@ Status bits 3, 4, 5 and 7 are sticky and cleared by writing 1s to STATUS; 1 and 
 | 3 | STATE | r | start-up state (below) |
 | 4 | BAND | r | band |
 | 5 | TRIM | r | trim |
-| 6 | MARGIN | rw | band-search margin, counts of 64 (8: 12.5 %) |
+| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, counts of 64 (15; below) |
 | 7 | SETTLE | rw | wait after a band or trim change, units of 4 reference cycles (64: 256 cycles, 1.02 µs) |
 | 8 | BGTHR | rw | background-trim threshold on the evidence D (1) |
 | 9 | SLIP | r | signed slip count since lock |
 | 10 | LASTD | r | last calibration decision D (signed) |
-| 11 | LASTCNT | r | last band-search fb count (64 = on the channel) |
+| 11 | LASTCNT | r | band search's last fb count (64 = on the channel); after a search, the chosen band's lower-channel count |
 | 12 | PCODE | r | [7:4] code, [3:0] P |
+| 13 | REACH_UP | rw | band search: how far the control window reaches above its centre, counts of 64 (8; below) |
 
 ## States (tilehop_startup)
 
@@ -76,14 +77,24 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   the band's frequency at the window centre equals the channel's. Binary search MSB first on the lower channel at
   code 0 keeps a bit while the count is at most 64, giving b; then b and b + 1 are each counted at the lower
   channel (code 0) and at the upper channel (P + 1, its code: see Hops); a candidate's score is its worse |count - 64|; the
-  smaller score wins (b on a tie). The winner's lower channel (code 0) must lie within MARGIN counts of 64,
-  else band_fail: no band of the ring holds the channel. The upper channel is counted at the DAC's uncalibrated
+  smaller score wins (b on a tie): the candidate nearest the window centre. The winner holds the pair when the
+  control window reaches its lower channel (design review L20): its count at code 0 within 64 - REACH_UP ..
+  64 + REACH_DOWN (56 .. 79 at the defaults), else band_fail: no band of the ring holds the channel. A count above
+  64 means the band runs fast at the centre and the loop pulls vctrl down to the channel, so REACH_DOWN is how far
+  the window reaches below its centre, in counts of 64, short of its bottom by a margin; REACH_UP likewise above
+  (the defaults are set below, "Band search's reach"). The upper channel is counted at the DAC's uncalibrated
   trim, so its count picks among the candidates but does not fail the search; calibration brings the code's step
   to the channel spacing at the lower channel's control voltage (the DAC multiplies the ring's own current), or
   sets cal_fail where the trim cannot reach it, so that a DAC whose gain is grossly off is reported at the DAC
-  (case cal_fail_gain_high). 8 trials, about 3 100 cycles.
+  (case cal_fail_gain_high). A band that holds the pair ends the search on a lower-channel load (design review
+  L19): the chosen band and the lower channel (P, code 0) with hold high for 4 cycles, then hold low for 8 cycles
+  (pre still high: vctrl stays at vpre), so that the counter makes its loads and the DAC's register takes code 0
+  (the last counted trial was an upper-channel one, code 2 or 3), then hold high and done. 8 counted trials and
+  the load, about 3 100 cycles.
 - **Closing the loop.** In CLOSE the band and the lower channel are set with pre and hold high for SETTLE cycles;
-  pre and hold then fall on one rising reference edge.
+  pre and hold then fall on one rising reference edge, the DAC's register already at code 0 (band search's load,
+  above; case dac_code_zero_at_close). Before that load the register kept the last counted trial's code through
+  CLOSE (hold keeps ld low), and the first fb period after the release ran (P + 1) / P fast (review L19).
 - **Lock (R8).** Windows of 64 reference cycles; 4 windows in a row with exactly 64 fb edges raise the internal
   lock flag. From then on each reference cycle adds (fb edges read - 1) to a signed slip count; a net slip of
   +2 or -2 is a loss of lock. `locked` is high only in READY.
@@ -121,11 +132,48 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
 - **Cold start** at the default registers: about 7 900 reference cycles (32 µs) from reset to `locked` on the
   logic bench's parameters (the count is set by the timers above, not by the loop).
 
+## Band search's reach (REACH_DOWN, REACH_UP)
+
+The logic can count only at the window centre (pre ties vctrl to vpre; the cells have no preset at the window's
+ends), so it judges a band by whether the window, seen from its centre, reaches the channel. The defaults come from
+the model's every-band ring at the three corners (`tests/cases/model_params_{typ,slow,fast}.json`, make params,
+2026-12-22): for each band the count at the centre whose channel the ring reaches at vctrl a margin inside the
+window's end, 64 (f(vpre) / f(vlo + m) - 1) below and 64 (1 - f(vpre) / f(vhi - m)) above, the least over the
+16 bands (band 15 at each corner):
+
+| corner | window, V | below the centre, m = 30 / 40 / 50 mV | above, m = 30 / 40 / 50 mV |
+|---|---|---|---|
+| typ | 0.200 .. 0.500 | 23.3 / 20.7 / 18.2 | 13.1 / 12.2 / 11.3 |
+| slow | 0.200 .. 0.465 | 14.1 / 12.5 / 10.8 | 9.4 / 8.6 / 7.8 |
+| fast | 0.200 .. 0.535 | 35.0 / 31.1 / 27.6 | 16.1 / 15.2 / 14.3 |
+
+The registers bind only at the ends of the band range: a band other than 0 is taken with a count above 64 only as
+the candidate b + 1 next to a band that counted at most 64, so its count lies at most one band step (7.4 counts
+at the most, band 14 to 15) above; likewise a band other than 15 lies at most one band step below. REACH_DOWN
+binds in band 0, REACH_UP in band 15. Defaults and the margin they keep, worst over bands and corners:
+
+- **REACH_DOWN = 15.** The lower channel locks at least 33 mV above vlo (band 0 at slow; 28 mV with the count read
+  one high); in bands 1 to 15, 62 mV or more. The fast corner's 3.0/3.5 GHz pair needs it: band 0 counts 78.75
+  there (3.69 GHz at the centre) and reaches 3.0 GHz at 0.297 V, 97 mV above vlo; it is taken with 0.25 count to
+  spare (a count read as 80 would refuse it). 14 would keep 39 mV at slow and refuse that pair; 16 would keep 28 mV.
+- **REACH_UP = 8.** The lower channel locks at least 47 mV below vhi (band 15 at slow; 35 mV with the count read
+  one low); in bands 0 to 14, 52 mV or more. No pair of the plan comes near it: the lowest lower-channel count of a
+  chosen band is 62.2 (fast, 5.5 GHz in band 7); the highest after the fast 3.0 GHz pair's is 67.5 (fast, 3.5 GHz
+  in band 0).
+
+The count itself is exact to one (the Gray reads, R1), and it is taken at the DAC's code 0, whose current is the
+switches' leakage. A band judged this way holds the lower channel; the upper one follows at the same vctrl once
+calibration has brought the code's step to the channel spacing. On the model every pair of the plan passes band
+search at every corner with these defaults (bench model, hop_settle_all, and the record below).
+
 ## The logic bench
 
 `python3 -m tilehop.logicbench` (bench `logic`; no corners; works in $SIGNOFF_DIR, else build/logic) runs the
-reset test and the cocotb cases, and prints `failures`, `reset_unknowns`, `cases` and a `# miss: NAME` line per
-failed case. It exits non-zero without figures when a simulation cannot run (a missing tool or parameter file, a
+reset test and the cocotb cases, and prints `failures`, `unlisted`, `reset_unknowns`, `cases` and a `# miss: NAME`
+line per failed case. `unlisted` counts the failed cases outside the misses listed in signoff/pending under
+logic_bench (`LISTED_MISSES` in tilehop/logicbench.py: warm_tile_relock and cool_tile_relock, kept as they are):
+row logic_unlisted (max 0), the row that the logic's fault (tests/faults/locked_in_calibration.patch) aims at, since
+logic_bench itself fails while those misses stand (design review L16). It exits non-zero without figures when a simulation cannot run (a missing tool or parameter file, a
 compile error, a missing or garbled results file, a reset test that did not finish); a case written in
 `tests/logic/ctrl_cases.py` and absent from the results counts as failed.
 
@@ -149,6 +197,10 @@ while the code is not 0 (S5). Frequency error is read from fb's periods (T_ref /
 | every_channel_up_and_down | second design review S5 and review L13: from a cold start at typ, through every pair of the channel plan and back (lower channel 3.0, 3.5, … 5.5 GHz, then down to 3.0): at each a restart with the pair written, READY within the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %), then two hops up and down with background trim running, each within 200 ppm 50 to 90 cycles after the hop; the gain error at every hop's trim within 3 % over the whole sequence |
 | warm_tile_relock | second design review S2, cold to hot: after READY the model is ramped in 40 steps, 150 cycles apart with a hop at each, to the hot end that bench warmtile measured at typ (the ring ×1.40 at fixed vctrl; the code step ×2.3 in the band held from start-up and ×1.31 in the others, the step a fresh start-up's band gives at the hot end): background trim reaches its end, start-up returns to band search and relocks; READY again, gain error after the new calibration within 3 %, hops within the hop row (model, typ parameters) |
 | cool_tile_relock | the same, hot to cold (ring ×0.70, code step ×0.55 in the held band and ×0.71 in the others): lock is lost at the window's top on an up hop, band search and calibration again, READY within the same bounds |
+| reach_low_pair_fast | design review L20: at fast, pair 3.0/3.5 GHz (a restart with PAIR 0): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old margin of 8 and within REACH_DOWN; READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %); two hops up and down, each within 200 ppm 50 cycles after the hop |
+| dac_code_zero_at_close | design review L19: on the bench the case before left (else a start on pair 3.0/3.5 GHz at typ): band search's last counted trial had code 3, and when pre and hold fall (on one edge) the model's DAC register and the code its current follows are 0, P the lower channel's |
+| trim_end_relock_up / _down | design review L16: a stress past the trim's reach (0.524 and 1.444 of mid at trims 0 and 63, model parameters at typ): the die's step ×1.5 / ×0.75 before the start (calibration at trim 7 / 51), then, ramped with the tile locked and hopping, the held band's step ×1.7 / ×0.6 more (its gain +23 % at trim 0 / -23 % at trim 63) and the ring ×1.10 / ×0.90 at fixed vctrl: background trim walks to 0 / 63, trim_end, locked falls, band search again (pre high), a band other than the held one, READY within the cold start's bound and checks, a hop up and down that settle |
+| seed_die_every_pair_fast | a die of the mismatch loop: seed 7, the largest untrimmed gain error at every corner (bench blocks, CI run of a85eb6c: +41.8 / +31.5 / +51.3 % at typ / slow / fast), at fast: the model's DAC step scaled so that its untrimmed gain at 4.5/5.0 GHz is the seed's (×1.423); every pair 3.0/3.5 to 5.5/6.0 GHz, each after a restart on it (band search and calibration), READY with the cold start's checks, a hop up and a hop down within 200 ppm 50 cycles after, the gain error at each hop's trim within 3 % |
 
 Cases marked "takes over" in their text go on with the tile and logic the case before them left in READY, so one
 cold start serves several cases; when that state is not READY they start cold. A case that fails stays in and
@@ -181,6 +233,19 @@ drift_long_hops ("trim changed while the DAC code was not 0", cold_start_typ and
   it follows 6.2 % of drift with the gain error within 1.8 %.
 
 ## Record
+
+- 2026-12-24 00:10 UTC, `signoff sim signoff/tilehop.toml logic` on commit 4c1d2f4 (band search's reach, the load at
+  its end, the new cases; parameters of make params, 2026-12-22): 21 of 23 pass, the two listed misses
+  (warm_tile_relock, cool_tile_relock) fail as before, unlisted 0, reset_unknowns 0; 305 s of wall and 11.1
+  CPU-minutes on a shared machine. Cold start at typ locked at cycle 7 934 (band 8, trim 29, -0.85 %).
+  reach_low_pair_fast: band 0, LASTCNT 79, trim 30, vctrl 0.297 V, gain -1.72 %, hops within 1 ppm 50 cycles after.
+  dac_code_zero_at_close: the close at cycle 3 142 with the DAC's register at 0 after a last counted code of 3 (the
+  logic before the load: register at 3 there, case failed). trim_end_relock_up: trim 7 -> 0, trim_end and the fall
+  at cycle 12 648, READY in band 7 at trim 12 7 661 cycles later, -1.14 %; _down: trim 51 -> 63, fall at 15 628,
+  READY in band 9 at trim 41, -1.47 %. seed_die_every_pair_fast (DAC step x1.423): bands 0, 0, 2, 4, 6, 7 and trims
+  10, 2, 14, 8, 4, 0 for the pairs from 3.0 to 5.5 GHz, worst gain error 1.42 %, worst hop 1 ppm after 50 cycles:
+  at the 5.5/6.0 GHz pair this die calibrates at trim 0 (-0.85 % left), the end of the trim's reach.
+  The fault locked_in_calibration on a copy of this tree: see the review table (L16).
 
 Runs of `python3 -m tilehop.logicbench` on 2026-12-20: model level (tilehop.model, Icarus 13.0, cocotb 2.1.0),
 not transistor figures. Parameters `tests/cases/model_params_{typ,slow,fast}.json` as written by write_params at

@@ -81,3 +81,14 @@ model as each row says) unless a row names another run.
 | L21 the random-jitter estimate reads the stages at vdd/2 | each stage node of the ISF deck is read at the middle of its own swing (the midpoint of its least and greatest value over the unkicked start-up, 1 to 2 ns), in the ISF run and in the period runs that space the kicks; the estimate runs at the crossings too (`make crossings`, block rj) | tests/test_rj.py: stages swinging 0 to 0.3 V (sine and trapezoid) with known kicks of both signs, a swapped edge, inverted nodes, a stage with too little swing, a garbled, ragged or missing file (must fail) | random_jitter 2.27 / 2.36 / 2.11 ps (typ / slow / fast, `python3 -m tilehop.rj`, commit b3edc36, 2026-12-23, estimate), as before to 0.003 ps; at fast process, 125 C and 0.665 V 2.38 ps (crossing ff_hot_low, same commit; no figure before: no crossing at vdd/2, the stages swing 0.018 to 0.326 V) |
 | L22 records | the pending list's warm_gain and hop_settle_all lines quote the runs that made their figures; the configuration's comments say what runs where and at what priority (the flow at the normal priority, four threads); R7 says what the warm-tile cases do | the CI run's table against the pending list | see the pending list and R7 |
 | L23 the transistor run cannot start at the slow-cold crossing | the top starts from a ring run's state: benches/ring_state.sp runs the ring alone from its own supply ramp for 2.5 ns at the start voltage, and its node voltages with osc high hold the ring, with the prescaler's matching state, as .ic of the top; no kick and no retry; the start voltage's first step from the ring deck's slope (one open-loop run of the top less) (docs/transistor-start.md) | bench loop's transistor run at the three corners; at both crossings once (recorded) | count error 0 at typ, slow, fast, ss_cold and ff_hot_low; correction 113.2 / 112.9 / 114.4 %, 111.5 % at ss_cold, 120.7 % at ff_hot_low (transistors, commit 1674bc8, 2026-12-23; docs/transistor-start.md); the kicked start found no operating point at ss_cold |
+
+## Review of the logic: the relock, the close and the lowest channels (L16, L19, L20)
+
+Figures are from `signoff sim signoff/tilehop.toml model --corner typ / slow / fast` and `signoff sim
+signoff/tilehop.toml logic` on commit 4c1d2f4 (2026-12-23 and 24, model; the machine shared with other runs).
+
+| finding | what was done | test | figure (run) |
+|---|---|---|---|
+| L20 the lowest channels cannot be acquired on a fast die | band search judges whether the control window reaches the chosen band's lower channel: its count at the window centre within 64 - REACH_UP .. 64 + REACH_DOWN (registers 13 and 6, 8 and 15 by default, set from the model's every-band ring at the three corners so that the lock stays at least 33 mV above vlo and 47 mV below vhi, band 0 and band 15 at slow; docs/logic.md, "Band search's reach"); still the candidate nearest the centre; a logic change alone (the cells have no preset at the window's ends); modelbench.band_pick mirrors it | row hop_settle_all; logic cases reach_low_pair_fast and seed_die_every_pair_fast; tests/test_model.py | hop_settle_all 98.7 / 97.6 / 81.4 ns at typ / slow / fast, no pair failed (1000 at fast before); at fast the 3.0/3.5 GHz pair takes band 0 at count 78.75, locks at 0.297 V (97 mV above vlo), calibrates at trim 30 and settles in 34.0 ns; the least distance of any pair's lock from the window's ends 136 / 114 / 97 mV. At the fast, hot, 0.665 V crossing (not rerun) the counts 89.3 and 76.5 give: the 3.5/4.0 GHz pair taken, the 3.0/3.5 GHz pair refused, as it should be, since the ring's lowest frequency there is 3.16 GHz on the bias cell's ib (pending crossing-range) |
+| L19 the DAC keeps band search's last code through the close | band search ends, when it holds the pair, on a lower-channel load: the chosen band at the lower channel (P, code 0) with hold high for 4 cycles, then hold low for 8 with pre still high, so the counter's loads put code 0 in the DAC's register before CLOSE | logic case dac_code_zero_at_close (the model's DAC register and its current's code at each close); it fails on the logic before the change ("the DAC's register holds code 3 as pre and hold fall", pair 3.0/3.5 GHz at typ) | DAC register 0 at the close after a search whose last counted trial had code 3 |
+| L16 the relock path has no passing case; the logic fault has no live row | warm_tile_relock and cool_tile_relock kept as they are (listed misses); two cases past the trim's reach; row logic_unlisted (bench logic's failed cases outside the listed misses, at most 0) and fault locked_in_calibration aimed at it | cases trim_end_relock_up and _down; the fault on a copy of the tree | up: trim 7 -> 0, trim_end, locked fell, READY in band 7 (from band 8) 7 661 cycles later, gain -1.14 %, hops within 3 ppm after 50 cycles; down: trim 51 -> 63, READY in band 9, -1.47 %, 5 ppm; logic_unlisted 0 without the fault |
