@@ -90,14 +90,15 @@ Writes on the rising reference edge while we is high; rdata is registered (the c
 | 3 | STATE | r | [3:0] start-up state (below) |
 | 4 | BAND | r | [3:0] band |
 | 5 | TRIM | r | [5:0] trim |
-| 6 | MARGIN | rw | band-search acceptance, in counts of 64 (8: 12.5 %) |
+| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, in counts of 64 (15) |
 | 7 | SETTLE | rw | wait after a band or trim change, in units of 4 reference cycles (64: 256 cycles, 1.02 us) |
 | 8 | BGTHR | rw | [3:0] background-trim threshold on the evidence D (1) |
 | 9 | SLIP | r | signed slip count since lock (6 bits, sign-extended) |
 | 10 | LASTD | r | last calibration decision D (signed) |
-| 11 | LASTCNT | r | last band-search fb count (64 = on the channel) |
+| 11 | LASTCNT | r | band search's last fb count (64 = on the channel); after a search, the chosen band's lower-channel count |
 | 12 | PCODE | r | [7:4] DAC code, [3:0] P |
-| 13-15 | | r | read 0 |
+| 13 | REACH_UP | rw | band search: how far the control window reaches above its centre, in counts of 64 (8) |
+| 14-15 | | r | read 0 |
 
 ## Start-up sequence
 
@@ -108,7 +109,7 @@ States and Timing).
 |---|---|---|---|
 | 0 PD | pd, pre and hold high | after 16 cycles to BIAS | 16 |
 | 1 BIAS | the bias cell starts; pre and hold high | after 256 cycles to BAND | 256 |
-| 2 BAND | pre high (vctrl at the window centre); binary search on the band: each trial sets band, P and code, waits (SETTLE, or 4 cycles when only P and code change), discards one window of 64 cycles and counts fb over the next 64; then the two candidate bands are counted at both channels of the pair and the one with the smaller worse error wins, if within MARGIN | done to CLOSE; none within MARGIN to FAIL (band_fail) | 8 trials, about 3,100 cycles; time-out 16,384 to BIAS |
+| 2 BAND | pre high (vctrl at the window centre); binary search on the band: each trial sets band, P and code, waits (SETTLE, or 4 cycles when only P and code change), discards one window of 64 cycles and counts fb over the next 64; then the two candidate bands are counted at both channels of the pair and the one with the smaller worse error wins, if the window reaches its lower channel (its count within 64 - REACH_UP .. 64 + REACH_DOWN); then the chosen band at the lower channel, code 0, with hold low for 8 cycles, so that the DAC's register holds code 0 at the close | done to CLOSE; out of reach to FAIL (band_fail) | 8 trials and the load, about 3,100 cycles; time-out 16,384 to BIAS |
 | 3 CLOSE | band and lower channel set, pre and hold high for SETTLE cycles; pre and hold fall on one rising reference edge | to LOCK | SETTLE (256) |
 | 4 LOCK | loop closed; lock after 4 windows of 64 cycles in a row with exactly 64 fb edges | to CAL | time-out 4,096 to BAND |
 | 5 CAL | gain calibration: successive approximation on trim, MSB first, each trial two pairs of hops up and down, decided on the early latch's counts against a no-hop baseline, then a ±2-code check | done to READY; trim at an end with the sign unchanged to FAIL (cal_fail); loss of lock to BAND | about 4,200 cycles; time-out 65,535 to FAIL |

@@ -98,6 +98,11 @@ Hold was repaired at clock-tree synthesis (41 endpoints, 145 hold buffers, mostl
 inputs with their -min 0 budget: settle, margin, rdata); detailed routing reached 0 violations after 4
 iterations (543, 73, 16, 0).
 
+After band search's reach and load (review L19, L20), `make flow` on commit beb1bce (2026-12-24 00:16 UTC, the
+machine shared, 346 s wall, 674 s CPU): setup slack 117.2 ps at slow (ref_clk), hold slack 20.0 ps at fast
+(ref_clk), 0 violations, derate 5 %, logic area 402.466 µm² (the record, flow/routed_area.json, rewritten from
+380.698).
+
 Every run of the flow so far, failures too:
 
 | run | settings | wall, CPU | result |

@@ -265,4 +265,7 @@ not transistor figures. Parameters `tests/cases/model_params_{typ,slow,fast}.jso
 Synthesis (`yosys -p "read_slang rtl/*.sv; synth -top tilehop_ctrl; stat"`, Yosys 0.69): 2 289 generic cells,
 362 of them flip-flops (all with an asynchronous reset), no latch, no warning. Verilator 5.046 `--lint-only -Wall`:
 no warning.
+With band search's reach and load (commit 073468d, 2026-12-24): 2 465 generic cells (2 303 just before), 387
+flip-flops (371), all with an asynchronous reset, no latch, no warning from the read (ABC's note that the network
+is combinational, as before); Verilator 5.046 `--lint-only -Wall`: no warning.
 - 22:19, the same logic on parameters typed in for the logic bench (files since removed): 13 of 13 pass, 139 s.
