@@ -176,8 +176,8 @@ def model_files(corners=CORNERS):
 # 2026-12-22), and a process a case took three times the CPU (each repeats the model's start; 21.7 against 7.2
 # CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, the
 # four warm-tile cases (about 130 us of simulated time each) together, the seed die's every-pair case (six restarts)
-# with the two trim_end relock cases, every other case in the last group: 225, 237, 197 and 188 s of wall a group
-# side by side (signoff sim logic, 2026-12-24, the machine shared).
+# with the two trim_end relock cases, every other case in the last group: 176, 201, 171 and 151 s of wall a group
+# side by side (signoff sim logic, 2026-12-24 00:25 UTC, the machine shared).
 CASE_GROUPS = (("every_channel_up_and_down",),
                ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds"),
                ("trim_end_relock_up", "trim_end_relock_down", "seed_die_every_pair_fast"))

@@ -237,7 +237,8 @@ drift_long_hops ("trim changed while the DAC code was not 0", cold_start_typ and
 - 2026-12-24 00:10 UTC, `signoff sim signoff/tilehop.toml logic` on commit 4c1d2f4 (band search's reach, the load at
   its end, the new cases; parameters of make params, 2026-12-22): 21 of 23 pass, the two listed misses
   (warm_tile_relock, cool_tile_relock) fail as before, unlisted 0, reset_unknowns 0; 305 s of wall and 11.1
-  CPU-minutes on a shared machine. Cold start at typ locked at cycle 7 934 (band 8, trim 29, -0.85 %).
+  CPU-minutes on a shared machine (again at 00:25 with the cases in their present four groups, commit b2f8499: the
+  same results, 203 s and 9.6 CPU-minutes). Cold start at typ locked at cycle 7 934 (band 8, trim 29, -0.85 %).
   reach_low_pair_fast: band 0, LASTCNT 79, trim 30, vctrl 0.297 V, gain -1.72 %, hops within 1 ppm 50 cycles after.
   dac_code_zero_at_close: the close at cycle 3 142 with the DAC's register at 0 after a last counted code of 3 (the
   logic before the load: register at 3 there, case failed). trim_end_relock_up: trim 7 -> 0, trim_end and the fall
