@@ -4,7 +4,7 @@ PY      ?= python3
 CORNER  ?= typ
 CONFIG  := signoff/tilehop.toml
 
-.PHONY: setup loop blocks model logic params loop-full wire2 wire2-transistor wire2-doc band-count datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
+.PHONY: setup loop blocks model logic params loop-full wire2 wire2-transistor wire2-doc band-count gain-pairs datasheet flow supply-budget supply-budget-doc supply-split beta area divider crossings tables plots cpu-table \
 	test pytest \
 	signoff pending
 
@@ -65,6 +65,16 @@ band-count:
 	status=0; for c in $(BAND_CORNERS); do $(PY) -m tilehop.record --log docs/band-count.md --keep $(BAND_KEEP) \
 	  --out build/band-count/$$c.out -- $(PY) -m tilehop.blocks --band-count --corner $$c \
 	  --out build/band-count/$$c || status=1; done; exit $$status
+
+# Row gain_error_pairs in its full form, outside CI: every seed's band search, ring, lock and DAC runs at each of the
+# three pairs, beside the composed form that bench blocks prints. Each corner's figures, failures too, are appended
+# to docs/gain-pairs.md with date and commit (PAIRS_CORNERS: default typ and fast).
+PAIRS_CORNERS ?= typ fast
+PAIRS_KEEP := full_err_pairs_pct,composed_err_pairs_pct,full_raw_3p0_min_pct,full_raw_3p0_max_pct,full_raw_5p5_min_pct,full_raw_5p5_max_pct,full_trim_spare_top,composed_trim_spare_top,full_trim_spare_bottom,composed_trim_spare_bottom,gap_trim_codes,gap_raw_pct,gap_after_pct,pairs_full_run_s
+gain-pairs:
+	status=0; for c in $(PAIRS_CORNERS); do $(PY) -m tilehop.record --log docs/gain-pairs.md --keep $(PAIRS_KEEP) \
+	  --out build/gain-pairs/$$c.out -- $(PY) -m tilehop.mismatch --full-pairs --corner $$c \
+	  --out build/gain-pairs/$$c || status=1; done; exit $$status
 
 # docs/wire2.md from a whole sign-off run's folders (SPEC) and the transistor runs of make wire2-transistor.
 SPEC ?= build/signoff/tilehop/spec

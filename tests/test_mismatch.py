@@ -286,3 +286,194 @@ def test_level_at_interpolates_between_the_bracketing_plateaus():
         mm.level_at(levels, [4.8e9, 4.4e9, 4.0e9, 3.6e9], 4.5e9)   # falling: not a ring's rise
     with pytest.raises(mm.MismatchError):
         mm.level_at(levels, freqs[:3], 4.5e9)
+
+
+# ---------------------------------------------------------------- pairs of the channel plan
+def test_pairs_and_their_codes():
+    assert [(p.p_low, p.code) for p in mm.PAIRS] == [(6, 3), (9, 2), (11, 2)]
+    assert mm.HOP_PAIR == mm.pair_at(4.5e9) == mm.Pair(9, 2)
+    assert mm.PAIRS[0].f_low == 3.0e9 and mm.PAIRS[0].f_high == 3.5e9 and mm.PAIRS[2].name == "5.5/6.0 GHz"
+    for bad in (6.0e9, 3.1e9, 2.5e9):
+        with pytest.raises(mm.MismatchError):
+            mm.pair_at(bad)
+
+
+def test_hop_errors_at_another_pair():
+    curve = linear_curve(f0=2.5e9)     # 10 GHz/mA from 2.5 GHz: 3.0 GHz at 50 uA, 3.5 GHz at 100 uA
+    up, down = mm.hop_errors(curve, [50e-6, 40e-6], mm.PAIRS[0])
+    assert up == pytest.approx([0.0, -0.2], abs=1e-9) and down == pytest.approx([0.0, -0.2], abs=1e-9)
+
+
+def ring_bands(f0=3.0e9, per_band=1.07):
+    return [f0 * per_band ** b for b in range(16)]
+
+
+def test_band_pick_known_answer_and_the_upper_channel():
+    lower = ring_bands()                # 4.5 GHz lies between bands 5 (4.21 GHz) and 6 (4.50 GHz)
+    asked = []
+
+    def at(b):
+        asked.append(b)
+        return lower[b]
+
+    band, counts = mm.band_pick(at, lambda b: lower[b] * (1 + 1 / 9))
+    assert asked[:4] == [8, 4, 6, 5] and band == 6
+    assert counts[5][0] == pytest.approx(64 * lower[5] / 4.5e9) and counts[6][1] == pytest.approx(64 * lower[6] / 4.5e9)
+    # a DAC step twice too large puts band 6's upper channel at 70 counts: band 5 wins, nearest in log or not
+    band, counts = mm.band_pick(lambda b: lower[b], lambda b: lower[b] * (1 + 2 / 9))
+    assert band == 5 and counts[6][1] == pytest.approx(64 * lower[6] * (1 + 2 / 9) / 5.0e9)
+
+
+def test_band_pick_scores_in_both_orders_and_ties_low():
+    def pick(lo5, lo6, hi5=64, hi6=64):
+        lower = [0.0] * 5 + [4.5e9 * lo5 / 64, 4.5e9 * lo6 / 64] + [9e9] * 9
+        upper = {5: 5e9 * hi5 / 64, 6: 5e9 * hi6 / 64}
+        return mm.band_pick(lambda b: lower[b], lambda b: upper[b])[0]
+
+    assert pick(62, 66) == 5            # a tie: the lower band
+    assert pick(61, 66) == 6 and pick(62, 67) == 5
+    assert pick(63, 65, hi5=60, hi6=66) == 6 and pick(63, 65, hi5=62, hi6=68) == 5
+
+
+def test_band_pick_ends_and_garbled_input():
+    slow = [1e9] * 16                   # below 4.5 GHz in every band: band 15 alone
+    band, counts = mm.band_pick(lambda b: slow[b], lambda b: slow[b])
+    assert band == 15 and list(counts) == [15]
+    fast = [9e9] * 16                   # above it in every band: band 0 or 1
+    assert mm.band_pick(lambda b: fast[b], lambda b: fast[b])[0] == 0
+    with pytest.raises(mm.MismatchError):
+        mm.band_pick(lambda b: float("nan"), lambda b: 5e9)
+    with pytest.raises(mm.MismatchError):
+        mm.band_pick(lambda b: ring_bands()[b], lambda b: -1.0)
+
+
+def power_law_tables(pair, rel_step, beta):
+    """Errors of a ring f = K I^beta whose DAC step is rel_step (per trim) of the lower channel's current."""
+    up = ((1 + rel_step) ** beta - 1) * pair.f_low / pair.f_step - 1
+    down_step = rel_step * (pair.f_low / pair.f_high) ** (1 / beta)
+    down = (1 - (1 - down_step) ** beta) * pair.f_high / pair.f_step - 1
+    return up, down
+
+
+def test_composition_known_answers():
+    rel = 0.15 * (32 + np.arange(64)) / 64 * 1.8
+    up, down = power_law_tables(mm.HOP_PAIR, rel, 0.75)
+    same = mm.composed_errors(up, down, mm.HOP_PAIR)
+    assert same[0] == pytest.approx(up, abs=1e-12) and same[1] == pytest.approx(down, abs=1e-12)
+    for pair, ratio in ((mm.PAIRS[0], 1.5), (mm.PAIRS[2], 1.0)):
+        want = power_law_tables(pair, rel * ratio, 0.75)
+        got = mm.composed_errors(up, down, pair, np.full(64, ratio))
+        assert got[0] == pytest.approx(want[0], abs=1e-9) and got[1] == pytest.approx(want[1], abs=1e-9)
+    # the 5.5/6.0 GHz pair at the same code needs 9/11 of the hop pair's relative step: its gain is 11/9 of it
+    got = mm.composed_errors(up, down, mm.PAIRS[2])
+    assert 1 + got[0][32] == pytest.approx((1 + up[32]) * 11 / 9, rel=0.02)
+    # a code ratio twice as large doubles the step, not halves it
+    double = mm.composed_errors(up, down, mm.PAIRS[2], np.full(64, 2.0))
+    assert 1 + double[0][32] == pytest.approx(2 * (1 + got[0][32]), rel=0.05)
+
+
+@pytest.mark.parametrize("beta", [0.65, 0.82])
+def test_composition_holds_within_a_percent_over_beta(beta):
+    rel = 0.2 * (32 + np.arange(64)) / 64
+    up, down = power_law_tables(mm.HOP_PAIR, rel, beta)
+    for pair, ratio in ((mm.PAIRS[0], 1.5), (mm.PAIRS[2], 1.0)):
+        want = power_law_tables(pair, rel * ratio, beta)
+        got = mm.composed_errors(up, down, pair, np.full(64, ratio))
+        near = (np.abs(want[0]) < 0.3) & (np.abs(want[1]) < 0.3)     # where the calibration lands
+        assert near.sum() > 10
+        assert np.max(np.abs(got[0] - want[0])[near]) < 0.01 and np.max(np.abs(got[1] - want[1])[near]) < 0.01
+
+
+def test_composition_refuses_garbled_tables():
+    up = np.zeros(64)
+    for bad in (np.full(63, 0.0), np.where(np.arange(64) == 5, np.nan, 0.0), "x"):
+        with pytest.raises(mm.MismatchError):
+            mm.composed_errors(bad, up, mm.PAIRS[0])
+        with pytest.raises(mm.MismatchError):
+            mm.composed_errors(up, bad, mm.PAIRS[0])
+    with pytest.raises(mm.MismatchError):
+        mm.composed_errors(up, up, mm.PAIRS[0], np.full(64, -1.0))
+    with pytest.raises(mm.MismatchError):
+        mm.composed_errors(up, np.full(64, 12.0), mm.PAIRS[0])     # a down hop past 0 Hz
+
+
+def test_code_ratio_between_the_measured_trims():
+    steps = np.linspace(50e-6, 150e-6, 64)
+    trims = list(mm.CODE0_TRIMS)
+    ratio = mm.code_ratio(steps, trims, 1.5 * steps[trims])
+    assert ratio == pytest.approx(np.full(64, 1.5))
+    tilted = np.array([1.4 + 0.2 * t / 63 for t in trims])
+    ratio = mm.code_ratio(steps, trims, tilted * steps[trims])
+    assert ratio[0] == pytest.approx(1.4) and ratio[63] == pytest.approx(1.6) and ratio[4] == pytest.approx(
+        np.interp(4, trims, tilted))
+    with pytest.raises(mm.MismatchError):
+        mm.code_ratio(steps, trims[::-1], steps[trims])
+    with pytest.raises(mm.MismatchError):
+        mm.code_ratio(steps, trims, -steps[trims])
+    with pytest.raises(mm.MismatchError):
+        mm.code_ratio(steps, trims, steps[trims][:-1])
+
+
+def test_pair_figures_worst_in_both_orders():
+    a = {"raw": 0.30, "after": -0.021, "trim": 10}
+    b = {"raw": -0.12, "after": 0.012, "trim": 58}
+    for rows in ([a, b], [b, a]):
+        fig = mm.pair_figures({mm.PAIRS[0]: rows, mm.PAIRS[2]: [{"raw": 0.05, "after": 0.004, "trim": 30}]})
+        assert fig["gain_err_pairs_pct"] == pytest.approx(2.1) and fig["gain_err_5p5_pct"] == pytest.approx(0.4)
+        assert fig["gain_raw_3p0_min_pct"] == pytest.approx(-12) and fig["gain_raw_3p0_max_pct"] == pytest.approx(30)
+        assert fig["gain_trim_spare_top"] == 5 and fig["gain_trim_spare_bottom"] == 10
+        assert fig["gain_cal_fail_pairs"] == 0
+    with pytest.raises(mm.MismatchError):
+        mm.pair_figures({mm.PAIRS[0]: []})
+    with pytest.raises(mm.MismatchError):
+        mm.pair_figures({})
+
+
+def test_dac_deck_steps_codes_in_order():
+    deck, starts = mm.dac_sweep_deck(8, 0.35, trims=(0, 63), trims0=(32,), more=[(3, (5, 40))])
+    assert len(starts) == 5 and all(b > a for a, b in zip(starts, starts[1:]))
+
+    def code_at(t):
+        return sum(_pwl_level(deck, f"c{k}", t) << k for k in range(4))
+
+    mid = [s + mm.DAC_PLATEAU / 2 for s in starts]
+    assert [code_at(t) for t in mid] == [2, 2, 0, 3, 3]
+    assert [sum(_pwl_value(deck, f"t{k}", t) << k for k in range(6)) for t in mid] == [0, 63, 32, 5, 40]
+    # one ld pulse a code: four points each after the start
+    assert len(re.search(r"Vld lds 0 PWL\((.*)\)", deck)[1].split()) == 2 + 3 * 8
+    only, one = mm.dac_sweep_deck(8, 0.35, trims=(32,), trims0=(), code=3)
+    assert len(one) == 1 and re.search(r"(?m)^Vc0 c0s 0 PWL\(0 \{vdd\*1\}\)$", only)
+    with pytest.raises(mm.MismatchError):
+        mm.dac_sweep_deck(8, 0.35, trims=(), trims0=(0,))
+
+
+def _pwl_level(deck, name, t):
+    m = re.search(rf"(?m)^V{name} \S+ 0 (.*)$", deck)
+    if m[1] == "0":
+        return 0
+    tokens = re.search(r"PWL\((.*)\)", m[1])[1].split()
+    times = [float(x) for x in tokens[0::2]]
+    levels = [1 if "*1" in x else 0 for x in tokens[1::2]]
+    return levels[max(k for k, tk in enumerate(times) if tk <= t)]
+
+
+def test_composed_pairs_keeps_the_measured_pair():
+    rel = 0.15 * (32 + np.arange(64)) / 64 * 1.8
+    up, down = power_law_tables(mm.HOP_PAIR, rel, 0.75)
+    r = {"pair": mm.HOP_PAIR, "up_table": up, "down_table": down, "ratios": {3: np.full(64, 1.5)},
+         **mm.seed_figures(up, down)}
+    out = mm.composed_pairs(r, mm.PAIRS)
+    assert out[mm.HOP_PAIR]["trim"] == r["trim"] and out[mm.HOP_PAIR]["after"] == r["after"]
+    want = mm.seed_figures(*power_law_tables(mm.PAIRS[0], rel * 1.5, 0.75))
+    assert out[mm.PAIRS[0]]["trim"] == want["trim"]
+    with pytest.raises(KeyError):            # code 3 not measured: no ratio to compose from
+        mm.composed_pairs({**r, "ratios": {}}, mm.PAIRS)
+
+
+def test_cal_fail_at_either_end():
+    high, low = monotone(-10, 0.005), monotone(80, 0.005)   # the gain too high at trim 0, too low at 63
+    assert mm.seed_figures(*high)["trim"] == 0 and mm.seed_figures(*high)["cal_fail"]
+    assert mm.seed_figures(*low)["trim"] == 63 and mm.seed_figures(*low)["cal_fail"]
+    assert not mm.seed_figures(*monotone(0))["cal_fail"] and not mm.seed_figures(*monotone(63))["cal_fail"]
+    rows = [mm.seed_figures(*high), mm.seed_figures(*monotone(30))]
+    assert mm.pair_figures({mm.PAIRS[2]: rows})["gain_cal_fail_pairs"] == 1

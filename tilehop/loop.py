@@ -195,7 +195,8 @@ def ring_rows(c):
     return range_figures(ring_range(c))
 
 
-# Seeds of the mismatch loop run at a time in bench blocks: eight seeds in two rounds.
+# Seeds of the mismatch loop run at a time in bench blocks: eight seeds in two rounds (fewer where TILEHOP_JOBS
+# asks for fewer runs at a time).
 MISMATCH_JOBS = 4
 
 
@@ -214,7 +215,7 @@ def blocks(c):
     not ended after the bench's 90 minutes in a whole sign-off of 2026-12-22 (docs/loop.md). The loop bench's chains
     keep the cores first: theirs are the sign-off's longest serial paths."""
     return side_by_side(c, [("supply ripple", supply.supply_jitter, 0),
-                            ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, MISMATCH_JOBS),
+                            ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, min(MISMATCH_JOBS, c.jobs)),
                             ("model", modelbench.blocks_rows), ("random jitter", rj.figures), ("range", ring_rows),
                             ("pre hold", pre_hold), ("dac step", dac_step), ("area", area_rows)])
 

@@ -1,4 +1,4 @@
-"""Mismatch loop of the two-point path's gain: rows gain_error and gain_error_untrimmed.
+"""Mismatch loop of the two-point path's gain: rows gain_error, gain_error_untrimmed and gain_error_pairs.
 
 On ASAP7 no row has samples: mismatch is a loop over fixed seeds (1..8) inside the command bench. For each seed
 one copy of the netlist is written in which every BSIM-CMG device instance (a name starting with N) carries its
@@ -13,8 +13,9 @@ moves the drain current exactly as that much more gate drive would (delvtrand = 
 sign does not matter for the rows.
 
 Per seed and corner (schematic level: transistors, 0.15 fF of wire a net, no layout), the steps of `measure_seed`:
-  * band search: tilehop.bench.find_band's bisection on this seed's ring (bias cell and ring with mismatch) at the
-    window centre, the band nearest 4.5 GHz there (short runs);
+  * band search: the logic's rule (band_pick) on this seed's ring (bias cell and ring with mismatch) at the window
+    centre, short runs: the lower channel's count at code 0 for the binary search, then for the two candidates the
+    upper channel's with the DAC's current at code 2 and mid trim (a short static DAC run) added at the summing node;
   * ring run: in that band at the window centre, the current added at the summing node stepped over 8 plateaus that
     hold the 4.5 and 5.0 GHz points; f(I) is a cubic spline through the plateaus, and a hop's change is read off it:
       up hop   (from 4.5 GHz, code 0 -> 2): f(I45 + dI) - 4.5 GHz, with f(I45) = 4.5 GHz
@@ -30,6 +31,11 @@ Per seed and corner (schematic level: transistors, 0.15 fF of wire a net, no lay
 Figures: gain_err_pct (worst |error| after trim over seeds and both directions), gain_err_raw_pct (the same at trim
 32), trim_step_worst_pct (worst adjacent step of the gain over all 63 trim steps, both directions and the seeds, in %
 of the gain below the step), gain_trim_seedN (the trim reached), and one comment line a seed.
+
+Row gain_error_pairs takes the 3.0/3.5 and 5.5/6.0 GHz pairs (upper codes 3 and 2) from each seed's measured hop
+pair (composed_errors): the DAC run also steps code 3 at the code-0 trims, and a pair's relative step is taken as the
+hop pair's scaled by the code, so it costs one DAC section a seed. `--full-pairs` (make gain-pairs) measures every
+pair whole, each in its own band, beside the composed form.
 """
 import hashlib
 import math
@@ -39,11 +45,13 @@ import sys
 import time
 import zlib
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
 from tilehop import fold as folding, measure, spice
-from tilehop.bench import finish, window
+from tilehop.bench import FREF, finish, window
+from tilehop.modelbench import code_high
 
 SIGMA_V = 0.015
 SEEDS = tuple(range(1, 9))
@@ -54,10 +62,52 @@ F_DOWN_FROM = 5.0e9
 F_STEP = F_DOWN_FROM - F_UP_FROM
 HOP_CODE = 2
 PARAM = "delvtrand"
+COUNT_WINDOW = 64
+
+
+class Pair(NamedTuple):
+    """A hop pair of the channel plan: the lower channel's P (N = 2 P) and the upper channel's DAC code."""
+    p_low: int
+    code: int
+
+    @property
+    def f_low(self):
+        return 2 * self.p_low * FREF
+
+    @property
+    def f_high(self):
+        return 2 * (self.p_low + 1) * FREF
+
+    @property
+    def f_step(self):
+        return 2 * FREF
+
+    @property
+    def name(self):
+        return f"{self.f_low / 1e9:.1f}/{self.f_high / 1e9:.1f} GHz"
+
+    @property
+    def tag(self):
+        return f"{self.f_low / 1e9:.1f}".replace(".", "p")
+
+
+def pair_at(f_low):
+    """The pair whose lower channel is f_low (Hz), with the upper code that the hop sequencer sets."""
+    p_low = int(round(f_low / (2 * FREF)))
+    if abs(p_low * 2 * FREF - f_low) > 1e6 or not 6 <= p_low <= 11:
+        raise MismatchError(f"{f_low / 1e9:g} GHz is not a lower channel of the plan (3.0 to 5.5 GHz)")
+    return Pair(p_low, code_high(p_low))
+
+
+HOP_PAIR = Pair(9, HOP_CODE)
 
 
 class MismatchError(measure.MeasureError):
     """A netlist, a run's output or a gain table that the mismatch loop cannot use."""
+
+
+# row gain_error_pairs: both ends of the plan and the hop pair
+PAIRS = tuple(pair_at(f) for f in (3.0e9, 4.5e9, 5.5e9))
 
 
 # ---------------------------------------------------------------- the seeded copy
@@ -252,32 +302,42 @@ def _bits_text(prefix, levels, starts, vdd="vdd", edge=EDGE):
 
 
 def dac_sweep_deck(band, vc, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plateau=DAC_PLATEAU, lead=DAC_LEAD,
-                   edge=None, tmax=None):
+                   edge=None, tmax=None, code=HOP_CODE, more=()):
     """DAC deck, as benches/dac.sp but with the seed's own ring as the DAC's reference and load: the bias cell (bench
     supply) feeds the ring's ib, the ring at vctrl = vc (the seed's lock of the hop pair's lower channel at code 0)
     sinks its copy of I_r from the DAC's ir, and the DAC sources into the ring's DAC diode behind a 0 V meter. The
     ring's rail is held at vss by the bench, so the ring does not oscillate and the run is static: the copy and the
     DAC diode carry what they carry in the running ring (neither depends on the rail). Code, trim and ld bits through
-    500 ohm from static levels, 15 ps edges. Code 2 is loaded by an ld pulse at 0.1 ns and the trim steps through
-    `trims` (one plateau each); then code 0 is loaded by a second ld pulse and the trims `trims0` are stepped.
-    Returns (deck text, plateau starts: code 2, then code 0)."""
-    n = len(trims)
-    sweep1 = LD_AT + lead
-    ld2 = sweep1 + n * plateau + 0.3e-9
-    sweep2 = ld2 + lead
-    stop = sweep2 + len(trims0) * plateau
-    starts = [sweep1 + k * plateau for k in range(n)] + [sweep2 + k * plateau for k in range(len(trims0))]
-    levels = list(trims) + list(trims0)
-    code_change = ld2 - 0.2e-9
-    lines = [f"mismatch DAC sweep: code {HOP_CODE} then code 0 over {n} trims, the ring in band {band} at vctrl "
-             f"{vc:.4f} V",
+    500 ohm from static levels, 15 ps edges. `code` is loaded by an ld pulse at 0.1 ns and the trim steps through
+    `trims` (one plateau each); then code 0 is loaded by a second ld pulse and the trims `trims0` are stepped; then
+    each (code, trims) of `more` the same way. Returns (deck text, plateau starts in that order)."""
+    sections = [(k, tuple(t)) for k, t in [(code, trims), (0, trims0), *more] if len(t)]
+    if not sections or sections[0][0] != code:
+        raise MismatchError("DAC sweep: no trim to step at the first code")
+    lds, starts, levels = [], [], []
+    for number, (_, section_trims) in enumerate(sections):
+        ld = LD_AT if number == 0 else starts[-1] + plateau + 0.3e-9
+        lds.append(ld)
+        starts += [ld + lead + k * plateau for k in range(len(section_trims))]
+        levels += list(section_trims)
+    stop = starts[-1] + plateau
+    order = " then ".join(f"code {k}" for k, _ in sections)
+    lines = [f"mismatch DAC sweep: {order} over {len(trims)} trims, the ring in band {band} at vctrl {vc:.4f} V",
              '.include "header.spice"', '.include "cells.spice"', ".option method=trap rshunt=1e10",
              "* supplies: the DAC and the ring on one source, the bias cell on the bench's",
              "Vdd vdd 0 {vdd}", "Vbench vddb 0 {vdd}",
              "* code and trim bits, each through 500 ohm as from a logic output"]
     for k in range(4):
-        on = (HOP_CODE >> k) & 1
-        src = f"PWL(0 {{vdd}} {code_change:.6g} {{vdd}} {code_change + EDGE:.6g} 0)" if on else "0"
+        bit = [(section_code >> k) & 1 for section_code, _ in sections]
+        if not any(bit):
+            src = "0"
+        else:
+            points = [f"0 {{vdd*{bit[0]}}}"]
+            for number in range(1, len(sections)):
+                if bit[number] != bit[number - 1]:
+                    change = lds[number] - 0.2e-9
+                    points += [f"{change:.6g} {{vdd*{bit[number - 1]}}}", f"{change + EDGE:.6g} {{vdd*{bit[number]}}}"]
+            src = "PWL(" + " ".join(points) + ")"
         lines += [f"Vc{k} c{k}s 0 {src}", f"Rc{k} c{k}s c{k} 500"]
     for k in range(6):
         lines += [_bits_text(f"t{k}", [(t >> k) & 1 for t in levels], starts, edge=edge or TRIM_EDGE),
@@ -285,9 +345,9 @@ def dac_sweep_deck(band, vc, trims=tuple(range(TRIMS)), trims0=CODE0_TRIMS, plat
     for k in range(4):
         lines += [f"Vb{k} b{k}s 0 {{vdd*{(band >> k) & 1}}}", f"Rb{k} b{k}s b{k} 1k"]
     pulse = []
-    for t in (LD_AT, ld2):
+    for t in lds:
         pulse += [f"{t:.6g} 0", f"{t + EDGE:.6g} {{vdd}}", f"{t + 300e-12:.6g} {{vdd}}", f"{t + 300e-12 + EDGE:.6g} 0"]
-    lines += ["* two ld pulses (15 ps edges, 300 ps wide) through 500 ohm load the register",
+    lines += ["* an ld pulse (15 ps edges, 300 ps wide) through 500 ohm loads the register for each code",
               "Vld lds 0 PWL(0 0 " + " ".join(pulse) + ")", "Rld lds ld 500",
               "Xbias 0 ibn ib vpre vddb 0 bias",
               "* the bias cell's other output into a stand-in for its load: ibn an nmos diode",
@@ -443,27 +503,27 @@ class RingCurve:
         return float(brentq(lambda x: float(self.spline(x)) - f, self.i[0], self.i[-1], xtol=1e-12))
 
 
-def needed_range(slope, at, step_max, margin=0.3, floor=0.0):
-    """Summing-node currents (lo, hi) that hold the 4.5 and 5.0 GHz points and both hops at the largest step, for
+def needed_range(slope, at, step_max, margin=0.3, floor=0.0, pair=HOP_PAIR):
+    """Summing-node currents (lo, hi) that hold the pair's two channels and both hops at the largest step, for
     a ring f(I) = at[1] + slope (I - at[0]), widened by `margin` of the span on either side; lo no lower than floor
     (0 A: the DAC only sources, and the ring's DAC diode carries the DAC's current alone; None: unclipped)."""
     if not (slope > 0 and math.isfinite(slope) and step_max > 0):
         raise MismatchError(f"cannot place the ring's plateaus: slope {slope}, largest step {step_max}")
-    a = at[0] + (F_UP_FROM - at[1]) / slope
-    b = at[0] + (F_DOWN_FROM - at[1]) / slope
+    a = at[0] + (pair.f_low - at[1]) / slope
+    b = at[0] + (pair.f_high - at[1]) / slope
     lo, hi = min(a, b - step_max), max(b, a + step_max)
     span = hi - lo
     lo = lo - margin * span
     return (lo if floor is None else max(lo, floor)), hi + margin * span
 
 
-def hop_errors(curve, steps):
-    """Gain errors of both hops for each DAC step (A): (up, down) arrays. Up: from 4.5 GHz at code 0, the step
-    added; down: from 5.0 GHz at code 2, the step removed. error = frequency change / 500 MHz - 1."""
+def hop_errors(curve, steps, pair=HOP_PAIR):
+    """Gain errors of both hops for each DAC step (A): (up, down) arrays. Up: from the lower channel at code 0, the
+    step added; down: from the upper channel at its code, the step removed. error = frequency change / 500 MHz - 1."""
     steps = np.asarray(steps, dtype=float)
-    i_up, i_down = curve.current_at(F_UP_FROM), curve.current_at(F_DOWN_FROM)
-    up = (curve(i_up + steps) - F_UP_FROM) / F_STEP - 1
-    down = (F_DOWN_FROM - curve(i_down - steps)) / F_STEP - 1
+    i_up, i_down = curve.current_at(pair.f_low), curve.current_at(pair.f_high)
+    up = (curve(i_up + steps) - pair.f_low) / pair.f_step - 1
+    down = (pair.f_high - curve(i_down - steps)) / pair.f_step - 1
     return np.asarray(up, dtype=float), np.asarray(down, dtype=float)
 
 
@@ -509,14 +569,102 @@ def step_worst_pct(gains):
 
 def seed_figures(up, down, trim_mid=TRIM_MID):
     """One seed's figures from its error tables: raw (worst |error| of both hops at mid trim, sign kept), the
-    calibrated trim, the error after trim (worst of both hops, sign kept) and the worst adjacent trim step (%)."""
+    calibrated trim, the error after trim (worst of both hops, sign kept), the worst adjacent trim step (%) and
+    cal_fail (the trim at an end with the evidence still of the same sign, as tilehop_gain_cal flags it)."""
     up, down = _table(up, "up-hop errors"), _table(down, "down-hop errors")
     trim, visited = calibrate(up, down)
     step_pct, step_at = max(step_worst_pct(up + 1), step_worst_pct(down + 1))
+    evidence = up[trim] + down[trim]
     return {"raw": worst_abs([up[trim_mid], down[trim_mid]]), "trim": trim, "visited": visited,
             "after": worst_abs([up[trim], down[trim]]), "up": float(up[trim]), "down": float(down[trim]),
-            "step_pct": step_pct, "step_at": step_at}
+            "step_pct": step_pct, "step_at": step_at,
+            "cal_fail": bool((trim == 0 and evidence > 0) or (trim == TRIMS - 1 and evidence < 0))}
 
+
+
+def band_pick(lower, upper, pair=HOP_PAIR):
+    """tilehop_band_search's choice on a ring's frequencies at the window centre: lower(band) with the DAC at code 0
+    and upper(band) at the pair's code and mid trim (Hz, 0 where too slow to measure). Binary search MSB first on
+    the lower channel (a bit kept while its count of 64 is at most 64) gives b; of b and b + 1 (b alone at 15) the
+    one whose worse channel lies nearer a count of 64 wins, b on a tie. Returns (band, {candidate: (lower count,
+    upper count)})."""
+    def count(band, frequency, target):
+        f = float(frequency(band))
+        if not (math.isfinite(f) and f >= 0):
+            raise MismatchError(f"band {band}: frequency {f!r} at the window centre")
+        return COUNT_WINDOW * f / target
+
+    base = 0
+    for bit in (3, 2, 1, 0):
+        if count(base | 1 << bit, lower, pair.f_low) <= COUNT_WINDOW:
+            base |= 1 << bit
+
+    candidates = [base] if base == 15 else [base, base + 1]
+    counts = {b: (count(b, lower, pair.f_low), count(b, upper, pair.f_high)) for b in candidates}
+    score = {b: max(abs(low - COUNT_WINDOW), abs(high - COUNT_WINDOW)) for b, (low, high) in counts.items()}
+    return min(candidates, key=lambda b: (score[b], b)), counts
+
+
+# Composition of the other pairs (row gain_error_pairs). The band search centres every pair in the control window,
+# so the ring's current at a pair's lower channel is nearly the same at every pair and the ring's frequency goes as
+# a power BETA of its summing-node current there. The DAC multiplies that current, so a code's relative step is the
+# same at every pair. BETA only enters through the code's ratio and the upper channel's current: over the measured
+# 0.65 to 0.82, an error within 30 % of the right gain moves by under 1 % of the step.
+BETA = 0.75
+
+
+def composed_errors(up, down, pair, ratio=None, base=HOP_PAIR, beta=BETA):
+    """Error tables (up, down) of `pair` composed from a seed's measured tables at `base`. ratio: the DAC's step at
+    the pair's code over its step at the base's code, per trim (default 1: the same code)."""
+    up, down = _table(up, "up-hop errors"), _table(down, "down-hop errors")
+    ratio = np.ones(TRIMS) if ratio is None else _table(ratio, "code ratio")
+    if not (0 < beta <= 1.5) or np.any(ratio <= 0):
+        raise MismatchError(f"composition: beta {beta}, code ratio from {ratio.min():.3f}")
+    rise = 1 + (1 + up) * base.f_step / base.f_low
+    fall = 1 - (1 + down) * base.f_step / base.f_high
+    if np.any(rise <= 0) or np.any(fall <= 0):
+        raise MismatchError("composition: a hop of the base pair leaves the ring at or below 0 Hz")
+    step_up = (rise ** (1 / beta) - 1) * ratio
+    spread = (pair.f_low / pair.f_high) / (base.f_low / base.f_high)
+    step_down = (1 - fall ** (1 / beta)) * ratio * spread ** (1 / beta)
+    if np.any(step_down >= 1):
+        raise MismatchError("composition: the down hop's step exceeds the ring's current")
+    up_pair = ((1 + step_up) ** beta - 1) * pair.f_low / pair.f_step - 1
+    down_pair = (1 - (1 - step_down) ** beta) * pair.f_high / pair.f_step - 1
+    return up_pair, down_pair
+
+
+def code_ratio(steps, trims, more_steps):
+    """The DAC's step at another code over its step at the measured code, at every trim: the ratio at the trims
+    `trims` where the other code was measured (its steps more_steps there), linear between them."""
+    steps = _table(steps, "steps")
+    trims = list(trims)
+    more = _table(more_steps, "steps at the other code", len(trims))
+    if len(trims) < 2 or trims != sorted(set(trims)) or trims[0] != 0 or trims[-1] != TRIMS - 1:
+        raise MismatchError(f"code ratio: trims {trims} must rise from 0 to {TRIMS - 1}")
+    if np.any(more <= 0):
+        raise MismatchError("code ratio: a step at the other code is not positive")
+    return np.interp(np.arange(TRIMS), trims, more / steps[trims])
+
+
+def pair_figures(results):
+    """Row gain_error_pairs' figures from {pair: [seed_figures of every seed]}: the worst |error| after trim over
+    seeds and pairs, and for each pair its worst, the untrimmed spread (least and largest raw error, signed) and the
+    trim codes to spare at each end (least 63 - trim, least trim) over seeds and pairs, and how many seeds and pairs
+    end in cal_fail."""
+    if not results or any(not rows for rows in results.values()):
+        raise MismatchError("gain_error_pairs: a pair without seeds")
+    figures = {"gain_err_pairs_pct": max(abs(r["after"]) for rows in results.values() for r in rows) * 100}
+    for pair, rows in results.items():
+        figures.update({f"gain_err_{pair.tag}_pct": max(abs(r["after"]) for r in rows) * 100,
+                        f"gain_raw_{pair.tag}_min_pct": min(r["raw"] for r in rows) * 100,
+                        f"gain_raw_{pair.tag}_max_pct": max(r["raw"] for r in rows) * 100,
+                        f"gain_trim_{pair.tag}_min": min(r["trim"] for r in rows),
+                        f"gain_trim_{pair.tag}_max": max(r["trim"] for r in rows)})
+    trims = [r["trim"] for rows in results.values() for r in rows]
+    figures.update({"gain_trim_spare_top": TRIMS - 1 - max(trims), "gain_trim_spare_bottom": min(trims),
+                    "gain_cal_fail_pairs": sum(bool(r.get("cal_fail")) for rows in results.values() for r in rows)})
+    return figures
 
 # ---------------------------------------------------------------- runs
 def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
@@ -554,39 +702,59 @@ CURVE_SLOWER = 0.72        # the first ring run's guess of its frequency at 0 A 
 KVCO_PER_V = 2.3           # the guess of Kvco / f (per V) until a ring run at 0 A measures it
 
 
-def band_search(c, tag, netlist, f_target=F_UP_FROM):
-    """tilehop.bench.find_band on this seed's ring: bisection on the band code at the window centre, then the band
-    whose frequency there lies nearest f_target in log. A ring with fewer than 3 rising edges in the measuring
-    window counts as below the target (f = 0); where that holds even at band 15, band 15 is returned with f = 0.
-    Returns (band, f there, v(idac) there)."""
-    vc = _centre(c)
-    cache = {}
+class Centre:
+    """One seed's ring at the window centre, kept across the pairs of that seed: its frequency in a band with a
+    current added at the summing node (search runs), and the DAC's current at a code and mid trim with the ring as
+    its reference (a short static DAC run)."""
 
-    def f(band):
-        if band not in cache:
-            text, starts = ring_sweep_deck(band, vc, [0.0], plateau=SEARCH_PLATEAU, settle=SEARCH_SETTLE)
-            folder = _run(c, f"{tag}_band{band}", text, netlist)
-            t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
-            edges = measure.crossings(t, v, c.vdd / 2, "rise")
+    def __init__(self, c, tag, netlist):
+        self.c, self.tag, self.netlist = c, tag, netlist
+        self.vc = _centre(c)
+        self.runs, self.dac = {}, {}
+
+    def frequency(self, band, iadd=0.0):
+        """The ring's frequency (Hz) in `band` at the centre with iadd (A) at the summing node; 0 where the measuring
+        window holds fewer than 3 rising edges (below about 3 GHz)."""
+        key = (band, round(iadd * 1e9))
+        if key not in self.runs:
+            text, starts = ring_sweep_deck(band, self.vc, [iadd], plateau=SEARCH_PLATEAU, settle=SEARCH_SETTLE)
+            label = f"{self.tag}_band{band}" + (f"_i{iadd * 1e6:.0f}u" if iadd else "")
+            folder = _run(self.c, label, text, self.netlist)
+            t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
+            edges = measure.crossings(t, v, self.c.vdd / 2, "rise")
             e = edges[edges > starts[0] + 0.3 * SEARCH_PLATEAU]
-            fq = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 3 else 0.0
-            cache[band] = (fq, float(plateau_means(t, vs, starts, SEARCH_PLATEAU, (0.3, 0.98))[0]))
-        return cache[band][0]
+            self.runs[key] = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 3 else 0.0
+        return self.runs[key]
 
-    low, high = 0, 15
-    while high - low > 1:
-        mid = (low + high) // 2
-        low, high = (mid, high) if f(mid) <= f_target else (low, mid)
-    for band in (low, high):
-        f(band)
-    live = [b for b in (low, high) if cache[b][0] > 0]
-    if not live and high == 15:
-        return 15, 0.0, cache[15][1]  # slower than it can measure even in the top band: the caller forces the current
-    if not live:
+    def dac_current(self, code):
+        """The DAC's output current (A) at `code` and mid trim with the ring at the centre as its reference."""
+        if code not in self.dac:
+            text, starts = dac_sweep_deck(SEARCH_DAC_BAND, self.vc, trims=(TRIM_MID,), trims0=(), code=code)
+            folder = _run(self.c, f"{self.tag}_dacmid_c{code}", text, self.netlist)
+            t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
+            self.dac[code] = float(plateau_means(t, i, starts, DAC_PLATEAU)[0])
+            if not self.dac[code] > 0:
+                raise MismatchError(f"{self.tag}: the DAC sources {self.dac[code] * 1e6:.2f} uA at code {code}, "
+                                    "mid trim, at the window centre")
+        return self.dac[code]
+
+
+SEARCH_DAC_BAND = 8   # the ring's rail is held in the DAC run, so its band does not matter there
+
+
+def band_search(c, tag, netlist, pair=HOP_PAIR, centre=None):
+    """The band that tilehop_band_search picks (band_pick) on this seed's ring at the window centre: the lower
+    channel's counts from the ring alone (the DAC at code 0 sources only its leakage), the upper channel's with the
+    DAC's current at the pair's code and mid trim added at the summing node. Where the ring is too slow to measure
+    even in band 15, band 15 is returned with f = 0 (the caller forces the current). Returns (band, f at the centre
+    in that band, {candidate: (lower count, upper count)})."""
+    centre = centre or Centre(c, tag, netlist)
+    band, counts = band_pick(centre.frequency, lambda b: centre.frequency(b, centre.dac_current(pair.code)), pair)
+    f_c = centre.frequency(band)
+    if f_c == 0 and band != 15:
         raise MismatchError(f"{tag}: the ring runs below about 3 GHz (fewer than 3 rising edges in "
-                            f"{0.7 * SEARCH_PLATEAU * 1e9:.1f} ns) at the window centre in bands {low} and {high}")
-    band = min(live, key=lambda b: abs(math.log(cache[b][0] / f_target)))
-    return band, cache[band][0], cache[band][1]
+                            f"{0.7 * SEARCH_PLATEAU * 1e9:.1f} ns) at the window centre in band {band}")
+    return band, f_c, counts
 
 
 def lock_vctrl(c, tag, netlist, band, v_from, f_target=F_UP_FROM, plateaus=RING_PLATEAUS):
@@ -617,19 +785,26 @@ def level_at(levels, freqs, f_target):
                         f"({np.round(np.asarray(freqs, float) / 1e9, 3).tolist()} GHz)")
 
 
-def dac_steps(c, tag, netlist, band, vc):
-    """The DAC's code-2 step (A) at every trim 0..63 (code 2 less code 0), and the code-0 current (A), with the seed's
-    ring at control voltage vc as the DAC's reference and load."""
-    text, starts = dac_sweep_deck(band, vc)
+def dac_steps(c, tag, netlist, band, vc, code=HOP_CODE, more=()):
+    """The DAC's step (A) at `code` and every trim 0..63 (code less code 0), and the code-0 current (A), with the
+    seed's ring at control voltage vc as the DAC's reference and load; for each code of `more`, measured in the same
+    run at CODE0_TRIMS, its step's ratio to the first code's at every trim (code_ratio). Returns (steps, i0,
+    {code: ratio})."""
+    text, starts = dac_sweep_deck(band, vc, code=code, more=[(k, CODE0_TRIMS) for k in more])
     folder = _run(c, f"{tag}_dac_b{band}", text, netlist)
     t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
     means = plateau_means(t, i, starts, DAC_PLATEAU)
-    i2 = means[:TRIMS]
-    i0 = np.interp(np.arange(TRIMS), CODE0_TRIMS, means[TRIMS:])  # between the measured trims: linear
-    steps = i2 - i0
+    n = len(CODE0_TRIMS)
+    i0_at = means[TRIMS:TRIMS + n]
+    i0 = np.interp(np.arange(TRIMS), CODE0_TRIMS, i0_at)  # between the measured trims: linear
+    steps = means[:TRIMS] - i0
     if np.any(steps <= 0):
-        raise MismatchError(f"{tag}: the DAC's code-2 step is not positive at trims {np.nonzero(steps <= 0)[0]}")
-    return steps, i0
+        raise MismatchError(f"{tag}: the DAC's code-{code} step is not positive at trims {np.nonzero(steps <= 0)[0]}")
+    ratios = {}
+    for number, other in enumerate(more):
+        at = means[TRIMS + n * (number + 1):TRIMS + n * (number + 2)]
+        ratios[other] = code_ratio(steps, CODE0_TRIMS, at - i0_at)
+    return steps, i0, ratios
 
 
 def ring_curve(c, tag, netlist, band, lo, hi, label="ring", vc=None):
@@ -658,11 +833,12 @@ def _without_slow_start(currents, freqs, vsum, where):
     return RingCurve(list(currents)[first:], freqs[first:]), np.asarray(vsum)[first:]
 
 
-def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
-    """The ring runs and the DAC run of one band, placed so that the ring's curve holds the 4.5 and 5.0 GHz points and
-    both hops at every trim: {curve, pair (currents at 4.5 and 5.0 GHz), v_hop (the summing node there), steps and
-    i0 (the DAC's, A), up and down (gain errors a trim), runs, vctrl_curve}. f_c: the band's frequency at the window
-    centre (0 where too slow to measure); fail: the error raised where the runs do not hold the pair."""
+def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError, pair=HOP_PAIR, more=()):
+    """The ring runs and the DAC run of one band, placed so that the ring's curve holds the pair's two channels and
+    both hops at every trim: {curve, pair (currents at the two channels), v_hop (the summing node there), steps and
+    i0 (the DAC's, A), ratios (dac_steps' for the codes of `more`), up and down (gain errors a trim), runs,
+    vctrl_curve}. f_c: the band's frequency at the window centre (0 where too slow to measure); fail: the error
+    raised where the runs do not hold the pair."""
     # first ring run: placed from the band's centre frequency and a gain of KI_GUESS, for steps of up to 1.6 times
     # the design's step (500 MHz at KI_GUESS); the DAC run then holds the summing node at the ring's voltage at the
     # pair; further ring runs (placed from the last one) only where the DAC's steps run past the first one's plateaus
@@ -674,7 +850,7 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
     at_vc = {"vc": max(centre - CURVE_BELOW, bottom), "kvco": KVCO_PER_V * (f_c or SLOW_GUESS)}
 
     def run(label, slope, at, step_max):
-        lo, hi = needed_range(slope, at, step_max, floor=None)
+        lo, hi = needed_range(slope, at, step_max, floor=None, pair=pair)
         if lo < 0 and at_vc["vc"] > bottom:
             dv = min(at_vc["vc"] - bottom, 1.2 * -lo * slope / at_vc["kvco"])
             at_vc["vc"] -= dv
@@ -689,83 +865,123 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError):
             at_vc["kvco"] = (f_c - curve.f[0]) / (centre - at_vc["vc"])
         return curve, vsum
 
-    curve, vsum = run("ring1", KI_GUESS, (0.0, CURVE_SLOWER * (f_c or SLOW_GUESS)), 1.6 * F_STEP / KI_GUESS)
-    slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
+    channels = (pair.f_low, pair.f_high)
+    curve, vsum = run("ring1", KI_GUESS, (0.0, CURVE_SLOWER * (f_c or SLOW_GUESS)), 1.6 * pair.f_step / KI_GUESS)
+    slope, at = curve.end_slope(*channels)
     runs = 1
     while True:
         try:
-            pair = [curve.current_at(F_UP_FROM), curve.current_at(F_DOWN_FROM)]
+            points = [curve.current_at(f) for f in channels]
             break
         except MismatchError as error:
             if runs >= RING_RUNS:
-                raise fail(f"{tag}: {runs} ring runs did not hold 4.5 and 5.0 GHz in band {band}: {error}") from None
+                raise fail(f"{tag}: {runs} ring runs did not hold {pair.name} in band {band}: {error}") from None
         runs += 1
-        curve, vsum = run(f"ring{runs}", slope, at, 1.6 * F_STEP / slope)
-        slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
-    v_hop = float(np.interp(pair, curve.i, vsum).mean())
-    # the DAC multiplies the ring's own current: its step at the lock of 4.5 GHz at code 0, where the hop starts.
-    # The curve's current axis holds there as well: the ring's frequency goes with the summing node's current alone,
-    # and the lock's V2I current is the curve's V2I current plus the DAC diode's copy of the curve's current at 4.5 GHz
-    v_lock = lock_vctrl(c, tag, netlist, band, at_vc["vc"])
-    steps, i0 = dac_steps(c, tag, netlist, band, v_lock)
+        curve, vsum = run(f"ring{runs}", slope, at, 1.6 * pair.f_step / slope)
+        slope, at = curve.end_slope(*channels)
+    v_hop = float(np.interp(points, curve.i, vsum).mean())
+    # the DAC multiplies the ring's own current: its step at the lock of the lower channel at code 0, where the hop
+    # starts. The curve's current axis holds there as well: the ring's frequency goes with the summing node's current
+    # alone, and the lock's V2I current is the curve's V2I current plus the DAC diode's copy of the curve's current
+    # at the lower channel
+    v_lock = lock_vctrl(c, tag, netlist, band, at_vc["vc"], f_target=pair.f_low)
+    steps, i0, ratios = dac_steps(c, tag, netlist, band, v_lock, code=pair.code, more=more)
     while True:
         try:
-            up, down = hop_errors(curve, steps)
+            up, down = hop_errors(curve, steps, pair)
             break
         except MismatchError as error:
             if runs >= 2 * RING_RUNS:
                 raise fail(f"{tag}: {runs} ring runs did not hold both hops in band {band}: {error}") from None
         runs += 1
         curve, _ = run(f"ring{runs}", slope, at, steps.max())
-        slope, at = curve.end_slope(F_UP_FROM, F_DOWN_FROM)
-    return {"curve": curve, "pair": pair, "v_hop": v_hop, "steps": steps, "i0": i0, "up": up, "down": down,
-            "runs": runs, "vctrl_curve": at_vc["vc"], "vctrl_lock": v_lock}
+        slope, at = curve.end_slope(*channels)
+    return {"curve": curve, "pair": points, "v_hop": v_hop, "steps": steps, "i0": i0, "ratios": ratios, "up": up,
+            "down": down, "runs": runs, "vctrl_curve": at_vc["vc"], "vctrl_lock": v_lock}
 
 
-def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None):
-    """Everything of one seed: band search, ring run, DAC run; returns its tables and figures. cells: the top cells
-    that draw (default all: the rows' case)."""
-    tag = f"seed{seed}" if sigma > 0 else "nominal"
+def measure_pair(c, tag, netlist, pair=HOP_PAIR, centre=None, more=()):
+    """One pair of one seed: band search, ring runs, lock and DAC run in the pair's band; returns its tables and
+    figures. more: codes whose step ratio (dac_steps) the DAC run also measures."""
+    band, f_c, counts = band_search(c, tag, netlist, pair, centre)
+    m = pair_curve(c, tag, netlist, band, f_c, pair=pair, more=more)
+    up, down, curve, mid, i0 = m["up"], m["down"], m["curve"], m["steps"][TRIM_MID], m["i0"]
+    fig = seed_figures(up, down)
+    fig.update({"pair": pair, "band": band, "f_centre": f_c, "counts": counts[band], "vsum": m["v_hop"],
+                "ring_runs": m["runs"], "vctrl_curve": m["vctrl_curve"], "vctrl_lock": m["vctrl_lock"],
+                "step_mid_ua": mid * 1e6, "i0_max_ua": float(np.max(np.abs(i0))) * 1e6,
+                "ki_ghz_per_ma": pair.f_step / (m["pair"][1] - m["pair"][0]) / 1e12,
+                "up_table": up, "down_table": down, "ratios": m["ratios"]})
+    return fig
+
+
+def _seed_netlist(c, seed, text, sigma, cells):
     netlist, draws = seeded_netlist(text, seed, sigma, cells=cells)
     if sigma == 0:
         netlist = text   # nothing drawn: the plain cells, folded run by run
     (Path(c.folder) / "mismatch").mkdir(parents=True, exist_ok=True)
-    band, f_c, _ = band_search(c, tag, netlist)
-    m = pair_curve(c, tag, netlist, band, f_c)
-    up, down, curve, mid, i0 = m["up"], m["down"], m["curve"], m["steps"][TRIM_MID], m["i0"]
-    fig = seed_figures(up, down)
-    fig.update({"seed": seed if sigma > 0 else 0, "band": band, "f_centre": f_c, "vsum": m["v_hop"],
-                "ring_runs": m["runs"], "vctrl_curve": m["vctrl_curve"], "vctrl_lock": m["vctrl_lock"],
-                "step_mid_ua": mid * 1e6, "i0_max_ua": float(np.max(np.abs(i0))) * 1e6,
-                "ki_ghz_per_ma": F_STEP / (curve.current_at(F_DOWN_FROM) - curve.current_at(F_UP_FROM)) / 1e12,
-                "devices": len(draws), "up_table": up, "down_table": down})
+    return (f"seed{seed}" if sigma > 0 else "nominal"), netlist, len(draws)
+
+
+def composed_pairs(r, pairs):
+    """seed_figures of each pair composed from one seed's measured hop pair r (measure_pair with the pairs' codes in
+    its DAC run)."""
+    out = {}
+    for pair in pairs:
+        if pair == r["pair"]:
+            out[pair] = {k: r[k] for k in ("raw", "trim", "after", "up", "down", "visited", "cal_fail")}
+            continue
+        ratio = None if pair.code == r["pair"].code else r["ratios"][pair.code]
+        out[pair] = seed_figures(*composed_errors(r["up_table"], r["down_table"], pair, ratio, base=r["pair"]))
+    return out
+
+
+def measure_seed(c, seed, text, sigma=SIGMA_V, cells=None, compose=()):
+    """Everything of one seed at the hop pair: band search, ring run, DAC run; returns its tables and figures, and
+    under "pairs" those of the pairs of `compose` (composed_pairs). cells: the top cells that draw (default all: the
+    rows' case)."""
+    tag, netlist, devices = _seed_netlist(c, seed, text, sigma, cells)
+    more = sorted({pair.code for pair in compose} - {HOP_PAIR.code})
+    fig = measure_pair(c, tag, netlist, HOP_PAIR, more=more)
+    fig.update({"seed": seed if sigma > 0 else 0, "devices": devices})
+    if compose:
+        fig["pairs"] = composed_pairs(fig, compose)
     return fig
 
 
 def seed_line(r):
     """The comment line of one seed."""
     name = f"seed {r['seed']}" if r["seed"] else "no mismatch"
+    pair = r.get("pair", HOP_PAIR)
     where = ""
     if r["f_centre"] == 0:
-        where = (" (4.5 GHz not reached at the window centre of any band: below about 3 GHz at band 15; the current "
-                 "at the summing node forced)")
-    elif (r["band"] == 15 and r["f_centre"] < F_UP_FROM) or (r["band"] == 0 and r["f_centre"] > F_UP_FROM):
-        where = f" (4.5 GHz outside the band's window centre: {r['f_centre'] / 1e9:.2f} GHz there)"
+        where = (f" ({pair.f_low / 1e9:.1f} GHz not reached at the window centre of any band: below about 3 GHz at "
+                 "band 15; the current at the summing node forced)")
+    elif (r["band"] == 15 and r["f_centre"] < pair.f_low) or (r["band"] == 0 and r["f_centre"] > pair.f_low):
+        where = f" ({pair.f_low / 1e9:.1f} GHz outside the band's window centre: {r['f_centre'] / 1e9:.2f} GHz there)"
+    counts = f" (counts {r['counts'][0]:.1f}/{r['counts'][1]:.1f})" if "counts" in r else ""
     return (f"# {name}: raw {r['raw'] * 100:+.1f} %, trim {r['trim']}, after {r['after'] * 100:+.2f} % (up "
-            f"{r['up'] * 100:+.2f}, down {r['down'] * 100:+.2f}); band {r['band']}{where}, code-2 step at mid trim "
-            f"{r['step_mid_ua']:.1f} uA, ring {r['ki_ghz_per_ma']:.2f} GHz/mA between the pair, worst trim step "
-            f"{r['step_pct']:.2f} % ({r['step_at']} to {r['step_at'] + 1}), summing node {r['vsum']:.3f} V, "
-            f"{r['ring_runs']} ring run(s) at vctrl {r['vctrl_curve']:.3f} V; trims visited "
-            f"{r['visited']}")
+            f"{r['up'] * 100:+.2f}, down {r['down'] * 100:+.2f}); band {r['band']}{counts}{where}, code-{pair.code} "
+            f"step at mid trim {r['step_mid_ua']:.1f} uA, ring {r['ki_ghz_per_ma']:.2f} GHz/mA between the pair, "
+            f"worst trim step {r['step_pct']:.2f} % ({r['step_at']} to {r['step_at'] + 1}), summing node "
+            f"{r['vsum']:.3f} V, {r['ring_runs']} ring run(s) at vctrl {r['vctrl_curve']:.3f} V, lock at "
+            f"{r['vctrl_lock']:.3f} V; trims visited {r['visited']}")
 
 
-def gain_error(c, seeds=SEEDS, nominal=False, cells=None):
-    """Figures of rows gain_error and gain_error_untrimmed at this corner (see the module's text), with the trim
-    reached per seed; per-seed lines are printed as comments. A seed that cannot be measured (its ring does not hold
-    the pair, its DAC gives no step) is said so, and then the rows' figures are not printed at all, so that the rows
-    fail as not measured; a simulation that fails raises. nominal=True adds a run without mismatch (delvtrand 0 on
-    every device) as a reference, which the rows do not use; cells (default all) limits the draws to those top cells,
-    to tell where a spread comes from, and then the rows' figures are not printed."""
+def pairs_line(seed, composed):
+    """The comment line of one seed's pairs."""
+    parts = [f"{pair.name} raw {f['raw'] * 100:+.1f} %, trim {f['trim']}{' (cal_fail)' if f['cal_fail'] else ''}, "
+             f"after {f['after'] * 100:+.2f} %" for pair, f in composed.items()]
+    return f"# seed {seed} pairs: " + "; ".join(parts)
+
+
+def gain_error(c, seeds=SEEDS, nominal=False, cells=None, pairs=PAIRS):
+    """Figures of rows gain_error, gain_error_untrimmed and gain_error_pairs at this corner (see the module's text),
+    with the trim reached per seed; per-seed lines are printed as comments. A seed that cannot be measured (its ring
+    does not hold the pair, its DAC gives no step) is said so, and then the rows' figures are not printed at all, so
+    that the rows fail as not measured; a simulation that fails raises. nominal=True adds a run without mismatch
+    (delvtrand 0 on every device) as a reference, which the rows do not use; cells (default all) limits the draws to
+    those top cells, to tell where a spread comes from, and then the rows' figures are not printed."""
     start = time.time()
     text = spice.netlist_text()
     runs = [(s, SIGMA_V) for s in seeds] + ([(0, 0.0)] if nominal else [])
@@ -774,7 +990,7 @@ def gain_error(c, seeds=SEEDS, nominal=False, cells=None):
 
     def one(run):
         try:
-            return measure_seed(c, run[0], text, run[1], cells)
+            return measure_seed(c, run[0], text, run[1], cells, compose=pairs)
         except (MismatchError, measure.MeasureError) as error:
             return {"seed": run[0], "error": str(error)}
 
@@ -785,30 +1001,75 @@ def gain_error(c, seeds=SEEDS, nominal=False, cells=None):
           f"{'' if cells is None else ', drawn in ' + ','.join(cells) + ' only'}", flush=True)
     for r in results:
         print(f"# seed {r['seed']}: not measured: {r['error']}" if "error" in r else seed_line(r), flush=True)
+        if "pairs" in r:
+            print(pairs_line(r["seed"], r["pairs"]), flush=True)
     measured = [r for r in seeded if "error" not in r]
     figures = {"gain_err_seeds_measured": len(measured), "gain_err_seeds": len(seeded)}
     if len(measured) == len(seeded) and cells is None:
         figures.update({"gain_err_pct": max(abs(r["after"]) for r in measured) * 100,
                         "gain_err_raw_pct": max(abs(r["raw"]) for r in measured) * 100,
                         "trim_step_worst_pct": max(r["step_pct"] for r in measured)})
+        if pairs:
+            figures.update(pair_figures({pair: [r["pairs"][pair] for r in measured] for pair in pairs}))
     figures.update({f"gain_trim_seed{r['seed']}": r["trim"] for r in measured})
     figures["gain_mismatch_run_s"] = time.time() - start
+    return figures
+
+
+def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
+    """The full form of row gain_error_pairs (make gain-pairs): every seed's band search, ring, lock and DAC runs at
+    every pair, beside the composed form from the same seed's hop pair. Prints both, a seed and pair a line, and the
+    figures of each with the largest gaps between them (trim codes, raw and after-trim error)."""
+    start = time.time()
+    text = spice.netlist_text()
+    more = sorted({pair.code for pair in pairs} - {HOP_PAIR.code})
+
+    def one(seed):
+        tag, netlist, _ = _seed_netlist(c, seed, text, SIGMA_V, None)
+        centre = Centre(c, tag, netlist)
+        full = {}
+        for pair in sorted(pairs, key=lambda p: p != HOP_PAIR):
+            full[pair] = measure_pair(c, tag if pair == HOP_PAIR else f"{tag}_{pair.tag}", netlist, pair, centre,
+                                      more=more if pair == HOP_PAIR else ())
+            full[pair]["seed"] = seed
+        return full, composed_pairs(full[HOP_PAIR], pairs)
+
+    results = c.each(one, list(seeds))
+    print(f"# gain_error_pairs, full form, at {c.name}: schematic (transistors), {SIGMA_V * 1e3:g} mV per device, "
+          f"netlist sha1 {hashlib.sha1(text.encode()).hexdigest()[:12]}", flush=True)
+    for seed, (full, composed) in zip(seeds, results):
+        for pair in pairs:
+            print(f"# {pair.name}: " + seed_line(full[pair])[2:], flush=True)
+        print(pairs_line(seed, composed), flush=True)
+    figures = {}
+    for form, index in (("full", 0), ("composed", 1)):
+        found = pair_figures({pair: [r[index][pair] for r in results] for pair in pairs})
+        figures.update({k.replace("gain_", f"{form}_", 1): v for k, v in found.items()})
+    gaps = [(abs(r[0][p]["trim"] - r[1][p]["trim"]), abs(r[0][p]["raw"] - r[1][p]["raw"]),
+             abs(r[0][p]["after"] - r[1][p]["after"])) for r in results for p in pairs]
+    figures.update({"gap_trim_codes": max(g[0] for g in gaps), "gap_raw_pct": max(g[1] for g in gaps) * 100,
+                    "gap_after_pct": max(g[2] for g in gaps) * 100, "pairs_full_run_s": time.time() - start})
     return figures
 
 
 def main():
     import argparse
     from tilehop.bench import Corner
-    parser = argparse.ArgumentParser(description="The mismatch loop of rows gain_error and gain_error_untrimmed.")
+    parser = argparse.ArgumentParser(description="The mismatch loop of rows gain_error, gain_error_untrimmed and "
+                                                 "gain_error_pairs.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))
     parser.add_argument("--out", help="run folder (default build/mismatch/CORNER)")
     parser.add_argument("--seeds", default=",".join(map(str, SEEDS)), help="comma-separated seeds")
     parser.add_argument("--nominal", action="store_true", help="add a run without mismatch as a reference")
     parser.add_argument("--cells", help="comma-separated top cells that draw (default all; not the rows' case)")
+    parser.add_argument("--full-pairs", action="store_true",
+                        help="every pair measured whole beside its composed form (make gain-pairs)")
     args = parser.parse_args()
     folder = Path(args.out or spice.ROOT / "build" / "mismatch" / args.corner)
     c = Corner(args.corner, folder, int(os.environ.get("TILEHOP_JOBS", "2")))
     seeds = tuple(int(s) for s in args.seeds.split(",") if s)
+    if args.full_pairs:
+        return finish(c, lambda: full_pairs(c, seeds))
     return finish(c, lambda: gain_error(c, seeds, args.nominal, tuple(args.cells.split(",")) if args.cells else None))
 
 
