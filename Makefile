@@ -70,7 +70,7 @@ band-count:
 # three pairs, beside the composed form that bench blocks prints. Each corner's figures, failures too, are appended
 # to docs/gain-pairs.md with date and commit (PAIRS_CORNERS: default typ and fast).
 PAIRS_CORNERS ?= typ fast
-PAIRS_KEEP := full_err_pairs_pct,composed_err_pairs_pct,full_raw_3p0_min_pct,full_raw_3p0_max_pct,full_raw_5p5_min_pct,full_raw_5p5_max_pct,full_trim_spare_top,composed_trim_spare_top,full_trim_spare_bottom,composed_trim_spare_bottom,gap_trim_codes,gap_raw_pct,gap_after_pct,pairs_full_run_s
+PAIRS_KEEP := full_pairs_measured,full_err_pairs_pct,composed_err_pairs_pct,full_raw_3p0_min_pct,full_raw_3p0_max_pct,full_raw_5p5_min_pct,full_raw_5p5_max_pct,full_trim_spare_top,composed_trim_spare_top,full_trim_spare_bottom,composed_trim_spare_bottom,gap_trim_codes,gap_raw_pct,gap_after_pct,full_cal_fail_pairs,composed_cal_fail_pairs,pairs_full_run_s
 gain-pairs:
 	status=0; for c in $(PAIRS_CORNERS); do $(PY) -m tilehop.record --log docs/gain-pairs.md --keep $(PAIRS_KEEP) \
 	  --out build/gain-pairs/$$c.out -- $(PY) -m tilehop.mismatch --full-pairs --corner $$c \

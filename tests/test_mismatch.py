@@ -477,3 +477,35 @@ def test_cal_fail_at_either_end():
     assert not mm.seed_figures(*monotone(0))["cal_fail"] and not mm.seed_figures(*monotone(63))["cal_fail"]
     rows = [mm.seed_figures(*high), mm.seed_figures(*monotone(30))]
     assert mm.pair_figures({mm.PAIRS[2]: rows})["gain_cal_fail_pairs"] == 1
+
+
+def test_full_form_against_the_composed_one(monkeypatch, capsys):
+    rel = 0.15 * (32 + np.arange(64)) / 64 * 1.8
+
+    def fake_pair(c, tag, netlist, pair, centre, more=()):
+        if pair == mm.PAIRS[0] and tag.startswith("seed2"):
+            raise mm.MismatchError("band 0 runs above the pair at 0 A")
+        scale = 1.5 if pair.code == 3 else 1.0
+        up, down = power_law_tables(pair, rel * scale * (1.1 if tag.startswith("seed2") else 1.0), 0.75)
+        return {"pair": pair, "up_table": up, "down_table": down, "ratios": {3: np.full(64, 1.5)}, "band": 5,
+                "f_centre": 4.4e9, "counts": (62.0, 63.0), "step_mid_ua": 100.0, "ki_ghz_per_ma": 5.0,
+                "vsum": 0.3, "ring_runs": 1, "vctrl_curve": 0.25, "vctrl_lock": 0.37, **mm.seed_figures(up, down)}
+
+    monkeypatch.setattr(mm, "measure_pair", fake_pair)
+    monkeypatch.setattr(mm, "_seed_netlist", lambda c, seed, text, sigma, cells: (f"seed{seed}", "", 0))
+    monkeypatch.setattr(mm, "Centre", lambda c, tag, netlist: None)
+    monkeypatch.setattr(mm.spice, "netlist_text", lambda: "* cells\n")
+
+    class Corner:
+        name = "typ"
+
+        def each(self, function, items):
+            return [function(item) for item in items]
+
+    fig = mm.full_pairs(Corner(), seeds=(1, 2))
+    assert fig["full_pairs_measured"] == 5 and fig["full_pairs_expected"] == 6
+    # the composition is exact on a power-law ring, so the two forms agree
+    assert fig["gap_trim_codes"] == 0 and fig["gap_raw_pct"] < 1e-6
+    assert fig["full_err_pairs_pct"] == pytest.approx(fig["composed_err_pairs_pct"])
+    assert fig["composed_raw_3p0_max_pct"] > fig["full_raw_3p0_max_pct"]    # seed 2 composed, not measured there
+    assert "seed 2: not measured: band 0 runs above the pair" in capsys.readouterr().out

@@ -1019,7 +1019,8 @@ def gain_error(c, seeds=SEEDS, nominal=False, cells=None, pairs=PAIRS):
 def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
     """The full form of row gain_error_pairs (make gain-pairs): every seed's band search, ring, lock and DAC runs at
     every pair, beside the composed form from the same seed's hop pair. Prints both, a seed and pair a line, and the
-    figures of each with the largest gaps between them (trim codes, raw and after-trim error)."""
+    figures of each with the largest gaps between them (trim codes, raw and after-trim error). A pair that cannot be
+    measured (its band does not hold it) is said so and counted; the figures are taken over the rest."""
     start = time.time()
     text = spice.netlist_text()
     more = sorted({pair.code for pair in pairs} - {HOP_PAIR.code})
@@ -1029,26 +1030,40 @@ def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
         centre = Centre(c, tag, netlist)
         full = {}
         for pair in sorted(pairs, key=lambda p: p != HOP_PAIR):
-            full[pair] = measure_pair(c, tag if pair == HOP_PAIR else f"{tag}_{pair.tag}", netlist, pair, centre,
-                                      more=more if pair == HOP_PAIR else ())
+            try:
+                full[pair] = measure_pair(c, tag if pair == HOP_PAIR else f"{tag}_{pair.tag}", netlist, pair,
+                                          centre, more=more if pair == HOP_PAIR else ())
+            except (MismatchError, measure.MeasureError) as error:
+                full[pair] = {"error": str(error)}
             full[pair]["seed"] = seed
-        return full, composed_pairs(full[HOP_PAIR], pairs)
+        measured = "error" not in full[HOP_PAIR]
+        return full, (composed_pairs(full[HOP_PAIR], pairs) if measured else None)
 
     results = c.each(one, list(seeds))
     print(f"# gain_error_pairs, full form, at {c.name}: schematic (transistors), {SIGMA_V * 1e3:g} mV per device, "
           f"netlist sha1 {hashlib.sha1(text.encode()).hexdigest()[:12]}", flush=True)
     for seed, (full, composed) in zip(seeds, results):
         for pair in pairs:
-            print(f"# {pair.name}: " + seed_line(full[pair])[2:], flush=True)
-        print(pairs_line(seed, composed), flush=True)
-    figures = {}
-    for form, index in (("full", 0), ("composed", 1)):
-        found = pair_figures({pair: [r[index][pair] for r in results] for pair in pairs})
-        figures.update({k.replace("gain_", f"{form}_", 1): v for k, v in found.items()})
+            r = full[pair]
+            print(f"# {pair.name}: " + (f"seed {seed}: not measured: {r['error']}" if "error" in r else
+                                        seed_line(r)[2:]), flush=True)
+        if composed:
+            print(pairs_line(seed, composed), flush=True)
+    found_full = {p: [r[0][p] for r in results if "error" not in r[0][p]] for p in pairs}
+    found_composed = {p: [r[1][p] for r in results if r[1]] for p in pairs}
+    figures = {"full_pairs_measured": sum(len(rows) for rows in found_full.values()),
+               "full_pairs_expected": len(seeds) * len(pairs)}
+    for form, found in (("full", found_full), ("composed", found_composed)):
+        found = {p: rows for p, rows in found.items() if rows}
+        if found:
+            figures.update({k.replace("gain_", f"{form}_", 1): v for k, v in pair_figures(found).items()})
     gaps = [(abs(r[0][p]["trim"] - r[1][p]["trim"]), abs(r[0][p]["raw"] - r[1][p]["raw"]),
-             abs(r[0][p]["after"] - r[1][p]["after"])) for r in results for p in pairs]
-    figures.update({"gap_trim_codes": max(g[0] for g in gaps), "gap_raw_pct": max(g[1] for g in gaps) * 100,
-                    "gap_after_pct": max(g[2] for g in gaps) * 100, "pairs_full_run_s": time.time() - start})
+             abs(r[0][p]["after"] - r[1][p]["after"])) for r in results if r[1] for p in pairs
+            if "error" not in r[0][p]]
+    if gaps:
+        figures.update({"gap_trim_codes": max(g[0] for g in gaps), "gap_raw_pct": max(g[1] for g in gaps) * 100,
+                        "gap_after_pct": max(g[2] for g in gaps) * 100})
+    figures["pairs_full_run_s"] = time.time() - start
     return figures
 
 
