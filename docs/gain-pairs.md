@@ -1,0 +1,15 @@
+# Gain error over the channel plan: full form
+
+Row gain_error_pairs measures the 4.5/5.0 GHz pair of every mismatch seed and composes the 3.0/3.5 and 5.5/6.0 GHz
+pairs from it. `make gain-pairs` measures every pair of every seed in the band that the logic's search picks for it
+(band search, ring, lock and DAC runs in that band) and prints the composed form beside it, so that the composition
+can be checked against the runs it stands for. The figures come from the schematic (transistors, 15 mV per device,
+seeds 1 to 8).
+
+The full form's figures carry the prefix `full_` and the composed form's `composed_`. The gap figures are the
+largest differences between the two over seeds and pairs: trim codes, untrimmed error and error after trim (in % of
+the 500 MHz step).
+
+| date (UTC) | commit | command | exit | run time | figures |
+|---|---|---|---|---|---|
+| 2026-12-23 23:55 | 8c4fd27 | `python3 -m tilehop.mismatch --full-pairs --corner fast --out build/gain-pairs/fast` | 0 | 2289 s | full_pairs_measured = 18; full_err_pairs_pct = 1.45384; composed_err_pairs_pct = 1.62653; full_raw_3p0_min_pct = 26.3331; full_raw_3p0_max_pct = 52.6387; full_raw_5p5_min_pct = 2.94241; full_raw_5p5_max_pct = 86.2978; full_trim_spare_top = 20; composed_trim_spare_top = 20; full_trim_spare_bottom = 0; composed_trim_spare_bottom = 0; gap_trim_codes = 9; gap_raw_pct = 16.2472; gap_after_pct = 1.82373; full_cal_fail_pairs = 1; composed_cal_fail_pairs = 1; pairs_full_run_s = 2287.54 |
