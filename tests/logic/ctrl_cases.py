@@ -598,13 +598,18 @@ def check_closes(b, ks, ch_lo):
     return last_codes
 
 
+RING_HIGH_DIE = 1.08
+
+
 @cocotb.test()
 async def reach_low_pair_fast(dut):
-    """Review L20. Fast corner, pair 3.0/3.5 GHz (a restart with PAIR 0): band search takes band 0, whose lower count
-    at the window centre (LASTCNT) lies beyond the old margin of 8 but within REACH_DOWN; READY with the cold start's
-    checks (lock within 20 ppm, vctrl in the window, gain error within 3 %); two hops up and down, each within 200
-    ppm 50 cycles after the hop."""
+    """Review L20. Fast corner, pair 3.0/3.5 GHz (a restart with PAIR 0), the ring x1.08 at fixed vctrl (a die whose
+    lowest band sits 8 % higher: band 0 counted 78.7 here before its capacitor unit went from 85 to 100 fF, 70.4
+    after): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old margin of 8
+    but within REACH_DOWN; READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error
+    within 3 %); two hops up and down, each within 200 ppm 50 cycles after the hop."""
     b = Bench(dut, "fast")
+    b.tile.warm(RING_HIGH_DIE)
     await b.start()
     await b.cycles(4)                          # the reset synchroniser lets go after two edges
     st = await restart_on_pair(b, 0)
