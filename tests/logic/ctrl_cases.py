@@ -738,15 +738,15 @@ async def trim_end_relock_down(dut):
 
 
 # ---------------------------------------------------------------- a die of the mismatch loop through every pair
-# The seed whose untrimmed gain error is largest: seed 7 at every corner in bench blocks' mismatch loop (CI run of
-# commit a85eb6c, 2026-12-23, its per-seed lines; row gain_error_untrimmed's figure gain_err_raw_pct): +41.8 % at
-# typ (trim 12), +31.5 % at slow (trim 16), +51.3 % at fast (trim 8; band 8, code-2 step at mid trim 130.5 uA, ring
-# 5.77 GHz/mA between the pair). The case takes fast, the largest of the three. The model's DAC step is scaled (every
-# band, before the start) so that the model's untrimmed gain of the 4.5/5.0 GHz pair (code 2 at trim 32, at the
-# lower channel's lock in the band of the model's DAC run) equals the seed's: x 1.513 / 1.063 = x1.423 at fast.
+# The seed whose untrimmed gain error is largest at fast: seed 6 in bench blocks' mismatch loop (signoff sim blocks at
+# fast on the cells of commit d60bc6e, 2026-12-24, its per-seed lines), +49.8 % at 4.5/5.0 GHz (trim 8; band 12,
+# code-2 step at mid trim 110.7 uA, ring 6.76 GHz/mA between the pair), +84.4 % at 5.5/6.0 GHz (trim 0, cal_fail).
+# The model's DAC step is scaled (every band, before the start) so that the model's untrimmed gain of the 4.5/5.0
+# GHz pair (code 2 at trim 32, at the lower channel's lock in the band of the model's DAC run) equals the seed's.
 # The seed's ring is the model's own: its frequency shift is what band search takes out, and its Hz per ampere at
 # the pair is inside the seed's measured gain; how the seed's gain moves from pair to pair is the model's.
-SEED_RAW = {"typ": 0.418, "slow": 0.315, "fast": 0.513}   # seed 7's untrimmed gain error at 4.5/5.0 GHz
+SEED = 6
+SEED_RAW = {"fast": 0.498}                                # the seed's untrimmed gain error at 4.5/5.0 GHz
 SEED_CORNER = "fast"
 SEED_PAIRS = (0, 1, 2, 3, 4, 5)                           # the pair's lower channel: 3.0/3.5 .. 5.5/6.0 GHz
 
@@ -761,7 +761,7 @@ def model_gain_untrimmed(p):
 
 @cocotb.test()
 async def seed_die_every_pair_fast(dut):
-    """A die of the mismatch loop (seed 7 at fast, the largest untrimmed gain error, +51.3 %: the model's DAC step
+    """A die of the mismatch loop (seed 6 at fast, the largest untrimmed gain error, +49.8 %: the model's DAC step
     scaled to it, SEED_RAW) through every pair of the channel plan: at each a restart with the pair written (band
     search and calibration on it), READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain
     error within 3 %), then a hop up and a hop down, each within 200 ppm 50 cycles after the hop, with the gain
@@ -788,7 +788,7 @@ async def seed_die_every_pair_fast(dut):
         assert_clean(b)
     worst_gain = max(abs(g) for g in gains)
     worst_settle = max(settles, key=lambda s: s[2])
-    dut._log.info(f"seed 7 at {SEED_CORNER} (DAC step x{scale:.3f}: untrimmed gain {1 + SEED_RAW[SEED_CORNER]:.3f} at "
+    dut._log.info(f"seed {SEED} at {SEED_CORNER} (DAC step x{scale:.3f}: untrimmed gain {1 + SEED_RAW[SEED_CORNER]:.3f} at "
                   f"4.5/5.0 GHz): (pair, band, trim at READY -> at the end, vctrl at lock, gain error at lock): "
                   + ", ".join(f"({c}, {bd}, {t0} -> {t1}, {v:.3f} V, {g * 100:+.2f} %)" for c, bd, t0, t1, v, g in seen)
                   + f"; worst gain error {worst_gain * 100:.2f} % over {len(gains)} checks; worst hop "
