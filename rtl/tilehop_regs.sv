@@ -9,7 +9,7 @@
 //  3     STATE      r       [3:0] start-up state
 //  4     BAND       r       [3:0] band
 //  5     TRIM       r       [5:0] trim
-//  6     REACH_DOWN rw      band search: how far the window reaches below its centre, counts of 64 (default 15)
+//  6     REACH_DOWN rw      band search: how far the window reaches below its centre, counts of 64 (default 28)
 //  7     SETTLE     rw      settling wait after a band or trim change, units of 4 reference cycles (default 64)
 //  8     BGTHR      rw      [3:0] background-trim threshold on |D| (default 1)
 //  9     SLIP       r       signed slip count since lock
@@ -54,7 +54,7 @@ module tilehop_regs (
       clr      <= 8'd0;
       ch_lo    <= 3'd3;
       reps_m1  <= 2'd1;
-      reach_dn <= 8'd15;
+      reach_dn <= 8'd28;
       reach_up <= 8'd8;
       settle_q <= 8'd64;
       bg_thr   <= 4'd1;

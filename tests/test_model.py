@@ -492,7 +492,7 @@ def test_band_pick_follows_the_logic_on_known_counts():
     16 / (27 - b) at code 2. 4.5/5.0 GHz: the binary search keeps band 5 (4.364 GHz, count 62.1); candidate 5 scores
     3.5 (its upper channel 4.727 GHz, count 60.5), candidate 6 scores 2.0 (4.571 GHz, 66.0; 4.952, 63.4): band 6.
     3.0/3.5 GHz: band 0 runs 3.556 GHz, count 75.9: 11.9 above 64, beyond the old margin of 8 but within REACH_DOWN
-    (15): the window reaches 3.0 GHz at 0.265 V in band 0, and the search takes it (review L20)."""
+    (28): the window reaches 3.0 GHz at 0.265 V in band 0, and the search takes it (review L20)."""
     p = synth()
     band, failed, counts = modelbench.band_pick(p, 9)
     assert (band, failed) == (6, False)
@@ -500,7 +500,7 @@ def test_band_pick_follows_the_logic_on_known_counts():
     assert counts[6] == pytest.approx((64 * 96 / 21 / 4.5, 64 * (96 + 8) / 21 / 5.0), rel=1e-9)
     band, failed, counts = modelbench.band_pick(p, 6)
     assert (band, failed) == (0, False) and counts[0][0] == pytest.approx(64 * 96 / 27 / 3.0, rel=1e-9)
-    assert (modelbench.REACH_DOWN, modelbench.REACH_UP) == (15, 8)
+    assert (modelbench.REACH_DOWN, modelbench.REACH_UP) == (28, 8)
     # a shorter reach below the centre refuses it; none at all refuses the 4.5/5.0 GHz pair's band (count 65.02) too
     assert modelbench.band_pick(p, 6, reach_down=11)[:2] == (0, True)
     assert modelbench.band_pick(p, 9, reach_down=0)[:2] == (6, True)

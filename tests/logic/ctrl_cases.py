@@ -561,11 +561,11 @@ async def every_channel_up_and_down(dut):
 
 # ---------------------------------------------------------------- band search judges the window's reach (review L20)
 # and the DAC's register at the close (review L19)
-# At fast the 3.0/3.5 GHz pair's band is band 0, which runs 3.69 GHz at the window centre (model parameters of fast:
-# a lower-channel count of 78.75 against 64) and reaches 3.0 GHz at vctrl 0.297 V, 97 mV above the window's bottom.
+# On a fast die the 3.0/3.5 GHz pair's band is band 0, whose centre can lie well above 3.0 GHz (3.89 GHz at fast,
+# 125 C and 0.665 V: a lower-channel count of 82.9) while its window still reaches the channel near its bottom.
 # Band search accepts it since it judges the window's reach (the count within 64 - REACH_UP .. 64 + REACH_DOWN, 56 ..
-# 79 at the defaults), no longer a margin of 8 about 64.
-REACH_DOWN, REACH_UP = 15, 8     # the registers' defaults (docs/logic.md)
+# 92 at the defaults), no longer a margin of 8 about 64.
+REACH_DOWN, REACH_UP = 28, 8     # the registers' defaults (docs/logic.md)
 OLD_MARGIN = 8                   # the margin band search applied about 64 before (register MARGIN, default 8)
 
 
@@ -598,15 +598,15 @@ def check_closes(b, ks, ch_lo):
     return last_codes
 
 
-RING_HIGH_DIE = 1.08
+RING_HIGH_DIE = 1.18
 
 
 @cocotb.test()
 async def reach_low_pair_fast(dut):
-    """Review L20. Fast corner, pair 3.0/3.5 GHz (a restart with PAIR 0), the ring x1.08 at fixed vctrl (a die whose
-    lowest band sits 8 % higher: band 0 counted 78.7 here before its capacitor unit went from 85 to 100 fF, 70.4
-    after): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old margin of 8
-    but within REACH_DOWN; READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error
+    """Review L20. Fast corner, pair 3.0/3.5 GHz (a restart with PAIR 0), the ring x1.18 at fixed vctrl: band 0 then
+    runs 3.89 GHz at the window centre, as it does at fast process, 125 C and 0.665 V (count 82.9; 70.4 at the fast
+    corner itself): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old
+    margin of 8 and the first REACH_DOWN of 15, but within REACH_DOWN; READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error
     within 3 %); two hops up and down, each within 200 ppm 50 cycles after the hop."""
     b = Bench(dut, "fast")
     b.tile.warm(RING_HIGH_DIE)

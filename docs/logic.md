@@ -36,7 +36,7 @@ Status bits 3, 4, 5 and 7 are sticky and cleared by writing 1s to STATUS; 1 and 
 | 3 | STATE | r | start-up state (below) |
 | 4 | BAND | r | band |
 | 5 | TRIM | r | trim |
-| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, counts of 64 (15; below) |
+| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, counts of 64 (28; below) |
 | 7 | SETTLE | rw | wait after a band or trim change, units of 4 reference cycles (64: 256 cycles, 1.02 µs) |
 | 8 | BGTHR | rw | background-trim threshold on the evidence D (1) |
 | 9 | SLIP | r | signed slip count since lock |
@@ -79,7 +79,7 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   channel (code 0) and at the upper channel (P + 1, its code: see Hops); a candidate's score is its worse |count - 64|; the
   smaller score wins (b on a tie): the candidate nearest the window centre. The winner holds the pair when the
   control window reaches its lower channel (design review L20): its count at code 0 within 64 - REACH_UP ..
-  64 + REACH_DOWN (56 .. 79 at the defaults), else band_fail: no band of the ring holds the channel. A count above
+  64 + REACH_DOWN (56 .. 92 at the defaults), else band_fail: no band of the ring holds the channel. A count above
   64 means the band runs fast at the centre and the loop pulls vctrl down to the channel, so REACH_DOWN is how far
   the window reaches below its centre, in counts of 64, short of its bottom by a margin; REACH_UP likewise above
   (the defaults are set below, "Band search's reach"). The upper channel is counted at the DAC's uncalibrated
@@ -135,31 +135,33 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
 ## Band search's reach (REACH_DOWN, REACH_UP)
 
 The logic can count only at the window centre (pre ties vctrl to vpre; the cells have no preset at the window's
-ends), so it judges a band by whether the window, seen from its centre, reaches the channel. The defaults come from
-the model's every-band ring at the three corners (`tests/cases/model_params_{typ,slow,fast}.json`, make params,
-2026-12-22): for each band the count at the centre whose channel the ring reaches at vctrl a margin inside the
-window's end, 64 (f(vpre) / f(vlo + m) - 1) below and 64 (1 - f(vpre) / f(vhi - m)) above, the least over the
-16 bands (band 15 at each corner):
+ends), so it judges a band by whether the window, seen from its centre, reaches the channel. The reach below the
+centre is 64 (f(vpre) / f(vlo) - 1) counts and above it 64 (1 - f(vpre) / f(vhi)); with the model's every-band ring
+(`tests/cases/model_params_{typ,slow,fast}.json`, make params on the cells of commit d60bc6e, 2026-12-24) and the
+fast, hot, low-supply crossing (ring deck on the bias cell's own ib, R and C -15 %):
 
-| corner | window, V | below the centre, m = 30 / 40 / 50 mV | above, m = 30 / 40 / 50 mV |
-|---|---|---|---|
-| typ | 0.200 .. 0.500 | 23.3 / 20.7 / 18.2 | 13.1 / 12.2 / 11.3 |
-| slow | 0.200 .. 0.465 | 14.1 / 12.5 / 10.8 | 9.4 / 8.6 / 7.8 |
-| fast | 0.200 .. 0.535 | 35.0 / 31.1 / 27.6 | 16.1 / 15.2 / 14.3 |
+| condition | band 0 at vpre, GHz | band 0 below the centre | least below, any band | least above, any band |
+|---|---|---|---|---|
+| typ | 2.52 | 34.5 | 32.3 | 15.5 |
+| slow | 2.05 | 21.6 | 19.7 | 11.5 |
+| fast | 3.30 | 51.8 | 48.9 | 18.5 |
+| fast, 125 C, 0.665 V | 3.89 | 23.9 | | |
 
 The registers bind only at the ends of the band range: a band other than 0 is taken with a count above 64 only as
-the candidate b + 1 next to a band that counted at most 64, so its count lies at most one band step (7.4 counts
-at the most, band 14 to 15) above; likewise a band other than 15 lies at most one band step below. REACH_DOWN
-binds in band 0, REACH_UP in band 15. Defaults and the margin they keep, worst over bands and corners:
+the candidate b + 1 next to a band that counted at most 64, so its count lies at most one band step above;
+likewise a band other than 15 lies at most one band step below. REACH_DOWN binds in band 0, REACH_UP in band 15.
+Because no band lies below band 0, a refusal there is the pair's failure, and a band 0 taken for a channel its
+window cannot reach ends the same way later (no lock, the start-up's time-out). The defaults are therefore set to
+take the lowest channel wherever band 0 can reach it:
 
-- **REACH_DOWN = 15.** The lower channel locks at least 33 mV above vlo (band 0 at slow; 28 mV with the count read
-  one high); in bands 1 to 15, 62 mV or more. The fast corner's 3.0/3.5 GHz pair needs it: band 0 counts 78.75
-  there (3.69 GHz at the centre) and reaches 3.0 GHz at 0.297 V, 97 mV above vlo; it is taken with 0.25 count to
-  spare (a count read as 80 would refuse it). 14 would keep 39 mV at slow and refuse that pair; 16 would keep 28 mV.
+- **REACH_DOWN = 28** (counts up to 92). Band 0 runs above the plan's lowest channel only on a fast die, where the
+  3.0 GHz channel counts 70.4 at fast, and 82.9, 86.3 and 89.7 at fast process and 125 C with 0.665, 0.70 and 0.735
+  V (design review of the band plan: the ring on the bias cell's ib, R and C -15 %); it locks there 18 to 23 mV above
+  vlo, the window's own bottom at that condition. A count of 92 leaves one count for the read. At slow, band 0's
+  centre (2.05 GHz) lies below the plan, so its shorter reach is never asked. The first default, 15, refused the
+  pair at every one of those hot conditions.
 - **REACH_UP = 8.** The lower channel locks at least 47 mV below vhi (band 15 at slow; 35 mV with the count read
-  one low); in bands 0 to 14, 52 mV or more. No pair of the plan comes near it: the lowest lower-channel count of a
-  chosen band is 62.2 (fast, 5.5 GHz in band 7); the highest after the fast 3.0 GHz pair's is 67.5 (fast, 3.5 GHz
-  in band 0).
+  one low). No pair of the plan comes near it.
 
 The count itself is exact to one (the Gray reads, R1), and it is taken at the DAC's code 0, whose current is the
 switches' leakage. A band judged this way holds the lower channel; the upper one follows at the same vctrl once
@@ -197,7 +199,7 @@ while the code is not 0 (S5). Frequency error is read from fb's periods (T_ref /
 | every_channel_up_and_down | second design review S5 and review L13: from a cold start at typ, through every pair of the channel plan and back (lower channel 3.0, 3.5, … 5.5 GHz, then down to 3.0): at each a restart with the pair written, READY within the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %), then two hops up and down with background trim running, each within 200 ppm 50 to 90 cycles after the hop; the gain error at every hop's trim within 3 % over the whole sequence |
 | warm_tile_relock | second design review S2, cold to hot: after READY the model is ramped in 40 steps, 150 cycles apart with a hop at each, to the hot end that bench warmtile measured at typ (the ring ×1.40 at fixed vctrl; the code step ×2.3 in the band held from start-up and ×1.31 in the others, the step a fresh start-up's band gives at the hot end): background trim reaches its end, start-up returns to band search and relocks; READY again, gain error after the new calibration within 3 %, hops within the hop row (model, typ parameters) |
 | cool_tile_relock | the same, hot to cold (ring ×0.70, code step ×0.55 in the held band and ×0.71 in the others): lock is lost at the window's top on an up hop, band search and calibration again, READY within the same bounds |
-| reach_low_pair_fast | design review L20: at fast, pair 3.0/3.5 GHz (a restart with PAIR 0): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old margin of 8 and within REACH_DOWN; READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %); two hops up and down, each within 200 ppm 50 cycles after the hop |
+| reach_low_pair_fast | design review L20: at fast, pair 3.0/3.5 GHz (a restart with PAIR 0): band search takes band 0, whose lower count at the window centre (LASTCNT) lies beyond the old margin of 8 and within REACH_DOWN (the ring x1.18: band 0 at 3.89 GHz, as at fast process, 125 C and 0.665 V); READY with the cold start's checks (lock within 20 ppm, vctrl in the window, gain error within 3 %); two hops up and down, each within 200 ppm 50 cycles after the hop |
 | dac_code_zero_at_close | design review L19: on the bench the case before left (else a start on pair 3.0/3.5 GHz at typ): band search's last counted trial had code 3, and when pre and hold fall (on one edge) the model's DAC register and the code its current follows are 0, P the lower channel's |
 | trim_end_relock_up / _down | design review L16: a stress past the trim's reach (0.524 and 1.444 of mid at trims 0 and 63, model parameters at typ): the die's step ×1.5 / ×0.75 before the start (calibration at trim 7 / 51), then, ramped with the tile locked and hopping, the held band's step ×1.7 / ×0.6 more (its gain +23 % at trim 0 / -23 % at trim 63) and the ring ×1.10 / ×0.90 at fixed vctrl: background trim walks to 0 / 63, trim_end, locked falls, band search again (pre high), a band other than the held one, READY within the cold start's bound and checks, a hop up and down that settle |
 | seed_die_every_pair_fast | a die of the mismatch loop: seed 7, the largest untrimmed gain error at every corner (bench blocks, CI run of a85eb6c: +41.8 / +31.5 / +51.3 % at typ / slow / fast), at fast: the model's DAC step scaled so that its untrimmed gain at 4.5/5.0 GHz is the seed's (×1.423); every pair 3.0/3.5 to 5.5/6.0 GHz, each after a restart on it (band search and calibration), READY with the cold start's checks, a hop up and a hop down within 200 ppm 50 cycles after, the gain error at each hop's trim within 3 % |
