@@ -25,7 +25,7 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop import divider, measure, rj, spice
+from tilehop import divider, measure, modelbench, rj, spice
 from tilehop.loopfilter import crossover, lf_values
 from tilehop.bench import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
                            vctrl_for, window)
@@ -114,6 +114,9 @@ CHECKS = [
     ("pre_hold", "pre_hold_mv", "max", 5.0, "row preset_hold (review R1)"),
     ("twopoint", "err_pct", "max", 3.0, "row two_point_nominal"),
     ("rj", "rj_ps", "max", 4.0, "row random_jitter (an estimate from the ISF and .noise)"),
+    ("hops", "hop_settle_all_ns", "max", 200.0,
+     "row hop_settle_all (model: bench model's parameter runs at the case, the ring on the ring bench's 20 uA; every "
+     "pair after the logic's band search and calibration, a failed pair counted as 1000 ns)"),
 ]
 # figures printed beside the checked ones (no limit)
 REPORTED = {
@@ -130,6 +133,8 @@ REPORTED = {
     "pre_hold": ["pulse_max_v"],
     "twopoint": ["raw_err_pct", "trim", "band", "up_err_pct", "down_err_pct"],
     "rj": ["rj_ring_ps", "rj_band", "rj_vctrl_v", "rj_isf_level_v", "rj_isf_fit_resid_fs", "rj_fc_mhz"],
+    "hops": ["hop_settle_all_from_ghz", "hop_settle_all_failed_pairs", "pair_30_band", "pair_30_trim",
+             "pair_30_settle_ns"],
 }
 
 
@@ -332,7 +337,14 @@ def twopoint(c):
     return tp.figures(c)
 
 
-BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint", "rj"]
+BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider", "obuf", "pre_hold", "twopoint", "rj",
+          "hops"]
+
+
+def hops(c):
+    """Every pair of the plan on the model, its parameters measured at the case (tilehop.modelbench)."""
+    p, _ = modelbench.measure_params(c, all_bands=True)
+    return modelbench.all_pairs_figures(p, log=lambda text: print(text, file=sys.stderr, flush=True))
 
 
 def run_case(name, out, jobs, blocks=None):
@@ -351,7 +363,7 @@ def run_case(name, out, jobs, blocks=None):
         result["date"] = f"{earlier['date'].split(' to ')[0]} to {result['date']}"
     state = {"v_lock": result["blocks"].get("ring", {}).get("figures", {}).get("vctrl_5g5_v", float("nan"))}
     work = {"bias": bias, "pfd": pfd, "lf": lf, "dac": dac, "divider": divider_block, "obuf": obuf,
-            "pre_hold": pre_hold, "twopoint": twopoint, "rj": rj.figures,
+            "pre_hold": pre_hold, "twopoint": twopoint, "rj": rj.figures, "hops": hops,
             "ring": lambda c: ring(c), "cp": lambda c: cp(c, state["v_lock"]),
             "ring_ib": lambda c: ring_ib(c, result["blocks"].get("bias", {}).get("figures", {}).get("ib_ua")),
             "loop": lambda c: loop_model(name, result["blocks"].get("ring", {}).get("figures", {}),
