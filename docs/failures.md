@@ -770,3 +770,38 @@ hop, jitter, preset and DAC-step rows had no value. Cause: the budget was six ti
 minutes at typ), but its runs go at nice 5 and 10, behind the loop bench's chains, the doubled-wire view and the
 flow at the normal priority, under a load of 25 to 35 on 8 cores; alone is no measure of a low-priority bench. Fix:
 bench blocks stopped at 90 minutes, as the longest benches.
+
+## Every hop on every die (design review L15, L16, L19, L20)
+
+### The held gain moved 8 to 9 % over temperature
+What failed: row warm_gain, second attempt: 8.89 / 7.70 / 7.80 % at typ / slow / fast (CI run of commit a85eb6c).
+Cause: in every mirror of the multiplying DAC the diode and its copies sat at different drain voltages, so its
+share of I_r fell 5.6 % per 100 mV of vctrl (gain stage -2.1 %, trim stage -1.6 %, output stage -1.6 %, the copy of
+I_r -0.4 %; metered cell copies at typ, band 8, code 2, mid trim) and rose 15.4 % from -40 to 125 C. With band and
+trim held the lock moves 83 to 93 mV, so the share rose about 23 % between the two ends where the ring needs about
+13 % (about 1 / beta). Fix: the gain and trim stages are self-cascodes whose units all see one drain voltage, the
+output diode's drain-side device (11 fins, kept unmatched) sets the output ratio's rise with temperature, and 16
+gain units in place of 15 bring the calibrated trim back near mid. warm_gain 2.07 / 2.17 / 2.82 % on the DAC
+branch alone (bench warmtile by hand, commit 0a48110); 8 and 12 fins on that device gave 3.67 % at typ and 3.20 %
+at fast.
+
+### The lowest band did not reach 3.0 GHz at fast process, 125 C and 0.665 V
+What failed: at that crossing band 0 at the window's bottom ran 3.16 GHz on the bias cell's ib (range_low's limit
+is 3.0 GHz), and at slow process, -40 C and 0.665 V the ring deck gave no figure for band 0 (make crossings, commit
+ff51b06). Cause: fast and hot, the V2I still conducts at vctrl 0.20 V and ib is 1.15 of design there; the deck's
+2 ns start-up run cannot show two edges of a 1 GHz ring. Fix: the band capacitor's unit is 100 fF (85 before, its
+switch 80 fins so that R C holds): 2.83 GHz there (make crossings, commit b465768); the deck repeats its start-up
+run at 4 and 8 ns where it counts fewer than two edges (1.03 GHz read at slow and cold). A fixed current of four
+times ib in place of six was tried (2.69 GHz) and not kept: the ring's gain at the 5.5 GHz lock rose by 15 % and
+the loop's crossover reached 14.6 MHz at slow and cold, over the plan's 14 MHz.
+
+### Band search refused the 3.0 GHz channel on a fast, hot die
+What failed: with band search judging the window's reach from its centre (REACH_DOWN, first default 15: counts up
+to 79), the 3.0/3.5 GHz pair still failed band search at fast process and 125 C: band 0 runs 3.89 / 4.05 / 4.21
+GHz at the window centre with 0.665 / 0.70 / 0.735 V (ring deck on the bias cell's ib, R and C -15 %), counts 82.9
+/ 86.3 / 89.7, though its window reaches 3.0 GHz near 0.22 V (design review of band search's reach, F1: the logic in Icarus on
+a ring of those frequencies: band_fail). Cause: the default was set as the least reach of any band at the three
+corners with 30 to 50 mV kept from the window's end, and the least was band 0 at slow, whose centre (2.05 GHz) lies
+below every channel of the plan and so is never judged by REACH_DOWN. Fix: REACH_DOWN binds only in band 0, where a
+refusal is the pair's failure since no band lies below, so its default is 28 (counts up to 92): it takes the
+lowest channel wherever band 0 reaches it (case reach_low_pair_fast with band 0 at 3.89 GHz).

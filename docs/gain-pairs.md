@@ -13,3 +13,4 @@ the 500 MHz step).
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|
 | 2026-12-23 23:55 | 8c4fd27 | `python3 -m tilehop.mismatch --full-pairs --corner fast --out build/gain-pairs/fast` | 0 | 2289 s | full_pairs_measured = 18; full_err_pairs_pct = 1.45384; composed_err_pairs_pct = 1.62653; full_raw_3p0_min_pct = 26.3331; full_raw_3p0_max_pct = 52.6387; full_raw_5p5_min_pct = 2.94241; full_raw_5p5_max_pct = 86.2978; full_trim_spare_top = 20; composed_trim_spare_top = 20; full_trim_spare_bottom = 0; composed_trim_spare_bottom = 0; gap_trim_codes = 9; gap_raw_pct = 16.2472; gap_after_pct = 1.82373; full_cal_fail_pairs = 1; composed_cal_fail_pairs = 1; pairs_full_run_s = 2287.54 |
+| 2026-12-24 01:47 | 6258d04 | `python3 -m tilehop.mismatch --full-pairs --corner fast --out build/gain-pairs/fast` | 0 | 1344 s | full_pairs_measured = 16; full_err_pairs_pct = 1.31002; composed_err_pairs_pct = 1.10586; full_raw_3p0_min_pct missing; full_raw_3p0_max_pct missing; full_raw_5p5_min_pct = -1.17455; full_raw_5p5_max_pct = 81.9894; full_trim_spare_top = 14; composed_trim_spare_top = 14; full_trim_spare_bottom = 0; composed_trim_spare_bottom = 0; gap_trim_codes = 1; gap_raw_pct = 2.71834; gap_after_pct = 1.9578; full_cal_fail_pairs = 0; composed_cal_fail_pairs = 1; pairs_full_run_s = 1342.47 |
