@@ -13,3 +13,4 @@ the 500 MHz step).
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|
 | 2026-12-23 23:55 | 8c4fd27 | `python3 -m tilehop.mismatch --full-pairs --corner fast --out build/gain-pairs/fast` | 0 | 2289 s | full_pairs_measured = 18; full_err_pairs_pct = 1.45384; composed_err_pairs_pct = 1.62653; full_raw_3p0_min_pct = 26.3331; full_raw_3p0_max_pct = 52.6387; full_raw_5p5_min_pct = 2.94241; full_raw_5p5_max_pct = 86.2978; full_trim_spare_top = 20; composed_trim_spare_top = 20; full_trim_spare_bottom = 0; composed_trim_spare_bottom = 0; gap_trim_codes = 9; gap_raw_pct = 16.2472; gap_after_pct = 1.82373; full_cal_fail_pairs = 1; composed_cal_fail_pairs = 1; pairs_full_run_s = 2287.54 |
+| 2026-12-24 01:16 | f2e36c5 | `python3 -m tilehop.mismatch --full-pairs --corner typ --out build/gain-pairs/typ` | 0 | 2351 s | full_pairs_measured = 16; full_err_pairs_pct = 1.06925; composed_err_pairs_pct = 1.06925; full_raw_3p0_min_pct missing; full_raw_3p0_max_pct missing; full_raw_5p5_min_pct = 6.48471; full_raw_5p5_max_pct = 70.6843; full_trim_spare_top = 21; composed_trim_spare_top = 21; full_trim_spare_bottom = 4; composed_trim_spare_bottom = 3; gap_trim_codes = 2; gap_raw_pct = 7.08429; gap_after_pct = 1.51745; full_cal_fail_pairs = 0; composed_cal_fail_pairs = 0; pairs_full_run_s = 2349.66 |
