@@ -44,76 +44,72 @@ corner; "estimate" means the random-jitter estimate from the ring's impulse sens
 .noise density, carried through the model's loop (never a noiseless transient). The standard view carries 0.15 fF
 of wire on every net; the doubled-wire view, which stands for the layout of the two fastest blocks (no analog block
 is drawn on ASAP7), puts 0.30 fF on every local net of the ring and the prescaler and on osc and div2
-(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit f21c086 (`.ci/run` in a
-clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-23 18:33:45 to 19:25:26 UTC: SIGNOFF
-OPEN, exit 0, 51 min 40 s, 345.5 CPU-minutes) unless its source says otherwise; the doubled-wire view's transistor run
-at slow and fast is `make wire2-transistor` on commit 03068eb (docs/wire2-transistor.md), before the transistor top's
-new start. docs/wire2.md is generated from the same CI run; docs/datasheet.md from the CI run of commit a85eb6c (the
-same code, 2026-12-23 20:43:13 to 21:35:45 UTC: SIGNOFF OPEN, exit 0, 52 min 31 s, 343.4 CPU-minutes), whose
-figures are the same to the last printed digit. The sign-off run (`make test`)
+(docs/wire2.md, side by side with margins). Every figure below comes from the CI run of commit 927a965 (`.ci/run` in a
+clean clone with the shared folder beside it, an empty HOME, 8 cores, 2026-12-24 02:21:55 to 03:12:00 UTC: SIGNOFF OPEN, exit 0, 50 min 6 s, 336.4 CPU-minutes) unless its source says otherwise; the
+doubled-wire view's transistor run at slow and fast is `make wire2-transistor` on commit 03068eb
+(docs/wire2-transistor.md), before the transistor top's new start, the degenerated DAC and the 100 fF band unit.
+docs/datasheet.md is generated from the same CI run; docs/wire2.md still from the CI run of commit f21c086 (not
+regenerated). The sign-off run (`make test`)
 leaves every figure per corner in build/signoff/tilehop/spec/table.md; its verdict is the last line of its output.
 
 | row | limit | typ / slow / fast | doubled wire: typ / slow / fast | source | status |
 |---|---|---|---|---|---|
-| range_low | ≤ 3.0 GHz | 1.83 / 1.72 / 2.04 | 1.83 / 1.72 / 2.04 | transistors, ring bench | met |
-| range_high | ≥ 6.0 GHz | 11.0 / 8.38 / 14.8 | 11.0 / 8.37 / 14.8 | transistors, ring bench | met |
-| band_overlap | ≥ 12 % | 80.2 / 46.0 / 125.4 | 80.3 / 46.1 / 125.5 | transistors, ring bench | met |
-| supply_jitter | ≤ 12 ps | 5.00 / 5.75 / 4.76 | 5.01 / 5.75 / 4.85 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
-| random_jitter | ≤ 4 ps rms | 2.27 / 2.36 / 2.11 |  | estimate (docs/rj.md; each stage read at the middle of its own swing) | met |
-| random_jitter_stretch | ≤ 3 ps | 2.27 / 2.36 / 2.11 |  | estimate | met (stretch) |
-| gain_error | ≤ 3 % | 1.07 / 0.99 / 1.01 |  | transistors: bias, DAC, ring, 8 mismatch seeds | met |
-| gain_error_untrimmed (stretch) | reported | 41.8 / 31.5 / 51.3 |  | as gain_error (the seeds' spread before trim: -12.9 to +41.9 % at typ) | reported |
-| two_point_nominal (project) | ≤ 3 % | 0.616 / 0.109 / 0.322 |  | transistors, bench twopoint | met |
+| range_low | ≤ 3.0 GHz | 1.63 / 1.53 / 1.82 | 1.63 / 1.53 / 1.82 | transistors, ring bench | met |
+| range_high | ≥ 6.0 GHz | 11.0 / 8.37 / 14.8 | 11.0 / 8.36 / 14.7 | transistors, ring bench | met |
+| band_overlap | ≥ 12 % | 77.2 / 43.7 / 121.7 | 77.3 / 43.7 / 121.8 | transistors, ring bench | met |
+| supply_jitter | ≤ 12 ps | 4.89 / 5.89 / 5.07 | 4.90 / 5.92 / 5.09 | transistors: bias, DAC, ring, prescaler, buffer on the rippled supply | met |
+| random_jitter | ≤ 4 ps rms | 2.20 / 2.34 / 2.14 |  | estimate (docs/rj.md; each stage read at the middle of its own swing) | met |
+| random_jitter_stretch | ≤ 3 ps | 2.20 / 2.34 / 2.14 |  | estimate | met (stretch) |
+| gain_error | ≤ 3 % | 0.744 / 0.686 / 0.660 |  | transistors: bias, DAC, ring, 8 mismatch seeds, each seed's band chosen by the logic's rule | met |
+| gain_error_untrimmed (stretch) | reported | 34.1 / 17.9 / 49.8 |  | as gain_error (the seeds' spread before trim: -15.9 to +34.1 % at typ, -20.1 to +49.8 % at fast) | reported |
+| two_point_nominal (project) | ≤ 3 % | 0.028 / 0.366 / 0.292 |  | transistors, bench twopoint | met |
+| gain_error_pairs (project, review L15) | ≤ 3 % | 1.20 / 1.15 / 1.11 |  | transistors, 8 seeds at the 3.0/3.5, 4.5/5.0 and 5.5/6.0 GHz pairs, composed from each seed's 4.5/5.0 GHz runs (full form: make gain-pairs, docs/gain-pairs.md); untrimmed at 5.5/6.0 GHz +3.9 to +65.0 / +8.6 to +45.0 / -1.8 to +84.4 %; trim codes to spare (bottom, top) 5, 18 / 10, 21 / 0, 14; one cal_fail at fast | met (the trim's ends: pending pair-trim-reach) |
 | bias_spread, bias_worst, bias_temp (project) | ≤ 4 %, ≤ 10 %, ≤ 4 % | 2.98 / 2.74 / 3.09; 4.92 / 4.64 / 5.09; 0.76 / 1.00 / 0.69 |  | transistors, bench bias (the bias cell alone, seeds 1 to 8, -40 to 125 C) | met |
-| hop_settle | ≤ 200 ns | 34.7 / 37.4 / 34.1 | 34.7 / 37.3 / 35.3 | model, parameters from the corner's block benches | met |
-| hop_settle_stretch | ≤ 100 ns at typ | 34.7 |  | model | met (stretch) |
-| hop_settle_all (project, review L13) | ≤ 200 ns | 98.7 / 97.6 / 1000 (fast: the 3.0/3.5 GHz pair fails band search) |  | model, bench model: every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration | missed at fast (pending) |
-| lock_typ, lock | ≤ 20 ppm | 0.329 / 6.05 / 0.033 |  | settling form, 480 ns | met |
-| lock_wire2 (project) | ≤ 20 ppm |  | 0.067 / 11.2 / 0.0007 | model from the preset at 5.0 GHz, bench model | met |
+| hop_settle | ≤ 200 ns | 77.4 / 86.1 / 70.3 | 73.3 / 88.0 / 75.3 | model, parameters from the corner's block benches | met |
+| hop_settle_stretch | ≤ 100 ns at typ | 77.4 |  | model | met (stretch) |
+| hop_settle_all (project, review L13, L20) | ≤ 200 ns | 97.2 / 92.7 / 83.3 |  | model, bench model: every pair 3.0/3.5 to 5.5/6.0 GHz both ways after the logic's band search and calibration; at the crossings 63.5 to 99.0 ns (make crossings, 2026-12-24) | met |
+| lock_typ, lock | ≤ 20 ppm | 0.018 / 1.05 / 0.031 |  | settling form, 480 ns | met |
+| lock_wire2 (project) | ≤ 20 ppm |  | 0.132 / 3.72 / 0.0011 | model from the preset at 5.0 GHz, bench model | met |
 | transistor_count(_typ) | 0 cycles | 0 / 0 / 0 | 0 / 0 / 0 | transistors, whole loop started in lock; doubled wire: typ in the sign-off, slow and fast make wire2-transistor | met |
-| transistor_correction(_typ) | ≥ 20 % | 113.2 / 112.9 / 114.4 | 112.8 / 90.2 / 112.9 | as above; the top started from a ring run's state (docs/transistor-start.md); doubled wire at slow and fast from the kicked start | met |
-| reference_spur | ≤ -32 dBc at slow | -52.6 (slow) |  | as above | met |
-| power | ≤ 20 mW at typ | 5.52 (typ) |  | as above | met |
-| model_phase_step | ≤ 20 % | 1.40 / 7.83 / 1.85 |  | model against the settling run | met |
-| model_freq_step | ≤ 20 % | 0.660 / 2.69 / 3.23 |  | model against a settling-form run with a 0.5 % reference step, 150 ns after it | met |
+| transistor_correction(_typ) | ≥ 20 % | 112.9 / 113.4 / 113.7 | 113.1 / 90.2 / 112.9 | as above; the top started from a ring run's state (docs/transistor-start.md); doubled wire at slow and fast from make wire2-transistor on commit 03068eb, before the changes of this release | met |
+| reference_spur | ≤ -32 dBc at slow | -52.4 (slow) |  | as above | met |
+| power | ≤ 20 mW at typ | 5.95 (typ) |  | as above | met |
+| model_phase_step | ≤ 20 % | 0.672 / 2.13 / 11.0 |  | model against the settling run | met |
+| model_freq_step | ≤ 20 % | 0.657 / 2.72 / 3.15 |  | model against a settling-form run with a 0.5 % reference step, 150 ns after it | met |
 | preset_hold (review R1) | ≤ 5 mV | 1.9e-05 / 0.0033 / 7.4e-05 |  | transistors, bench pre_hold | met |
-| dac_ld_step (review R3) | ≤ 50 ps | 21.8 / 22.6 / 21.2 |  | transistors, DAC deck | met |
+| dac_ld_step (review R3) | ≤ 50 ps | 22.0 / 22.6 / 21.6 |  | transistors, DAC deck | met |
 | divider_margin (review R6) | ≥ 5 % | 5.00 / 5.00 / 5.00 | 5.00 / 5.00 / 5.00 | transistors, bench divider (the +5 % point over the highest reachable frequency, and every channel) | met |
-| warm_vctrl (review S2) | ≥ 0 mV | 53.9 / 47.6 / 77.2 |  | transistors, bench warmtile | met |
-| warm_gain (review S2) | ≤ 3 % | 8.89 / 7.70 / 7.80 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | missed (pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 18 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
-| flow_setup, flow_hold | ≥ 0 ns | 0.235, 0.019 (each the worst of slow and fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
+| warm_vctrl (review S2) | ≥ 0 mV | 63.6 / 66.8 / 76.2 |  | transistors, bench warmtile | met |
+| warm_gain (review S2) | ≤ 3 % | 0.817 / 1.98 / 2.28 |  | transistors, bench warmtile (band and trim held from one temperature end to the other) | met |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 2 of 23 cases, 0 unknowns | | Icarus, cocotb around the model at the three corners' parameters | logic_bench missed: two cases written for the first DAC (pending) |
+| logic_unlisted (project, review L16) | 0 | 0 |  | the logic bench's failed cases outside those two listed misses; the logic's fault aims at it | met |
+| flow_setup, flow_hold | ≥ 0 ns | 0.093, 0.019 (each the worst of slow and fast) |  | the routed logic, OpenROAD flow on asap7, OpenSTA with the flow's parasitics (docs/flow.md) | met |
 | flow_violations, flow_derate | 0; ≥ 5 % | 0; 5.00 % |  | as above | met |
-| flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (374.5 um2) against its record | met |
-| area (stretch) | reported | 9,807 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
+| flow_area_record (project) | ≤ 0.5 % | 0 |  | the routed logic's area (402.8 um2) against its record | met |
+| area (stretch) | reported | 10,246 um2 |  | estimate from the netlists and the routed logic (docs/area.md) | reported |
 
-Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 11.1 / 10.5 /
-11.2 MHz and 61.9 / 61.4 / 60.7 degrees (typ / slow / fast, model; the filter is sized for 11 MHz, docs/failures.md);
-the delay from ld to the ring's frequency step is 228 / 271 / 196 ps (transistors, deck ld_freq); the ring's supply
-gain at 100 MHz is +0.90 / +0.81 / +1.08 GHz/V in phase and -1.42 / -1.36 / -1.27 GHz/V in quadrature (supply-ripple
-run), and its static paths are split in docs/supply.md (`make supply-split` on these cells, outside CI: every path
-under 1 GHz/V and the sum +0.97 / +1.35 / +1.21 GHz/V, against +8.2 GHz/V at slow and -4.8 at fast in the first
-ring); the trim reaches 0.52 / 0.52 / 0.53 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
-model_trim_reach_*). The random jitter's largest sources (shares of the variance, typ / slow / fast): the summing
-node's mirrors 39 / 35 / 43 %, the DAC's reference path (the ring's copy of I_r and the DAC's chain, at code 2) 24 /
-26 / 22 %, the filter's resistor 12 / 12 / 12 %, the fixed current 8 / 8 / 8 %, the V2I 8 / 8 / 7 %, the charge pump 4 / 5 /
-3 %, the bias cell 1.2 / 1.0 / 1.6 % (docs/rj.md). The ring's beta, on which the multiplying DAC is sized, is 0.55 to 0.78
-over bands, corners and temperature (docs/beta.md, `make beta`). The supply-noise budget (docs/supply-budget.md,
-`make supply-budget` at commit 8145337, before the multiplying DAC and the bias cell of units; not rerun since)
-gave 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple (first ring: 50.5 / 281 / 149 ps), 5.1 / 6.0 / 4.8 ps
-at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz: 0.45 GHz/V at 10 MHz is a goal). The
-corner crossings (docs/crossings.md, `make crossings`, rerun on these cells on 2026-12-22, outside CI; the loop's
-crossover and phase margin at each case 9.05 to 12.6 MHz and 58.5 to 61.9 deg, model) pass everything but four
-checks: range_low with the bias cell's ib at fast, 125 C and 0.665 V (3.16 GHz), the same at slow
-and cold (no figure: the deck cannot read band 0's bottom), the filter's preset at slow and cold (5.6 mV against a
-working 5 mV) and the divider's margin at fast and hot over the multiplying DAC's full scale (pending: crossing-range,
-crossing-lf-preset, crossing-divider).
+Figures without a row (same CI run, schematic): the model's crossover and phase margin at 4.5 GHz are 11.1 / 10.1 /
+11.4 MHz and 61.9 / 61.6 / 60.8 degrees (typ / slow / fast, model; the filter is sized for 11 MHz, docs/failures.md);
+the delay from ld to the ring's frequency step is 215 / 260 / 190 ps (transistors, deck ld_freq); the ring's supply
+gain at 100 MHz is +0.76 / +0.68 / +1.04 GHz/V in phase and -1.40 / -1.40 / -1.45 GHz/V in quadrature (supply-ripple
+run), and its static paths are split in docs/supply.md (`make supply-split`, outside CI, on the cells before this
+release); the trim reaches 0.53 / 0.52 / 0.54 of mid at trim 0 and 1.44 / 1.43 / 1.44 at trim 63 (bench blocks,
+model_trim_reach_*). The random jitter's sources by share are in docs/rj.md. The ring's beta, on which the
+multiplying DAC is sized, is 0.55 to 0.78 over bands, corners and temperature (docs/beta.md, `make beta`). The
+supply-noise budget (docs/supply-budget.md, `make supply-budget` at commit 8145337, before the multiplying DAC and
+the bias cell of units; not rerun since) gave 27.3 / 36.9 / 33.7 ps of TIE at 10 MHz for 5 mV of ripple, 5.1 / 6.0 /
+4.8 ps at 100 MHz and 3.1 / 2.6 / 3.2 ps at 1 GHz (pending, supply-budget-10mhz). The corner crossings
+(docs/crossings.md, `make crossings` on these cells, 2026-12-24, outside CI; model figures at each case: the loop's
+crossover and phase margin, and every pair's hop, 63.5 to 99.0 ns) pass everything but three checks: the filter's
+preset at slow and cold (5.63 mV against a working 5 mV), the divider's margin at fast and hot over the DAC's full
+scale (pending: crossing-lf-preset, crossing-divider) and the DAC's working linearity over codes 0 to 15 (0.65 to
+0.67 LSB against half an LSB at every case, pending dac-top-codes). The lowest band reaches 2.83 GHz at fast, 125 C
+and 0.665 V on the bias cell's ib.
 
-The sign-off's time. The CI run of commit f21c086, every row at every corner it had at commit 0c03ea4, took 51 min
-40 s and 345.5 CPU-minutes on 8 cores (benches 301.6 CPU-minutes over 1,241 runs, the faults 42.3), against a bar of
-288 CPU-minutes on that day's machine (120 times bench bias at typ, 2.4 CPU-minutes by `signoff sim`) and an aim of
-30 minutes: not met (signoff/pending, sign-off-time); the CI run of commit a85eb6c, the same code, took 52 min 31 s
-and 343.4 CPU-minutes against a bar of 283 (bench bias at typ 2.36 CPU-minutes). The largest parts are the settling and frequency-step runs,
+The sign-off's time. The CI run of commit 927a965 took 50 min 6 s and 336.4 CPU-minutes on 8 cores (benches 293.0
+CPU-minutes over 1,343 runs, the faults 41.9), against a bar of 245 CPU-minutes on that day's machine (120 times bench
+bias at typ, 2.04 CPU-minutes by `signoff sim`, 02:21 UTC, idle) and an aim of 30 minutes: not met (signoff/pending,
+sign-off-time). The largest parts are the settling and frequency-step runs,
 the transistor runs and the mismatch loop, where every unit carries its own draw and nothing folds; every other deck
 runs the cells with identical units folded into one instance of multiplicity m (tilehop/fold.py, exact but for the
 option rshunt's per-node leak). Every run writes its CPU time, and `make cpu-table` gives where it went

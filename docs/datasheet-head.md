@@ -90,7 +90,7 @@ Writes on the rising reference edge while we is high; rdata is registered (the c
 | 3 | STATE | r | [3:0] start-up state (below) |
 | 4 | BAND | r | [3:0] band |
 | 5 | TRIM | r | [5:0] trim |
-| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, in counts of 64 (15) |
+| 6 | REACH_DOWN | rw | band search: how far the control window reaches below its centre, in counts of 64 (28) |
 | 7 | SETTLE | rw | wait after a band or trim change, in units of 4 reference cycles (64: 256 cycles, 1.02 us) |
 | 8 | BGTHR | rw | [3:0] background-trim threshold on the evidence D (1) |
 | 9 | SLIP | r | signed slip count since lock (6 bits, sign-extended) |

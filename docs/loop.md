@@ -829,3 +829,34 @@ Work done twice, read in this table: bench blocks runs the model's parameter dec
 hop_settle (its PFD runs 1.7 and its ld-to-frequency run 1.0 CPU-minutes a corner), and bench model runs the same
 decks again for its rows (1.5 to 1.8 and 0.9 to 1.1). The locked limits name row hop_settle's figure in bench blocks,
 so the row cannot move to bench model without a change of the lock.
+
+### Every hop on every die (commit 927a965)
+
+Commit 927a965 carries band search's reach, the degenerated DAC diode with the self-cascoded DAC, the 100 fF band
+unit, row gain_error_pairs (the mismatch loop's code-3 steps and its upper-channel counts) and row logic_unlisted
+with five more logic cases. Its CI run, as CI runs it, 8 cores, 2026-12-24 02:21:55 to 03:12:00 UTC: exit 0,
+SIGNOFF OPEN, 50 min 6 s, 336.4 CPU-minutes (user 20,028 s, system 155 s); 558 pytest cases passed; spec 44 of 45
+items in 2,229 s (logic_bench, listed), faults 6 of 6 in 724 s. The yardstick: bench bias at typ 2.04 CPU-minutes
+(122.6 CPU-seconds by `signoff sim`, 02:21 UTC, the machine idle just before the run), so the bar is 245
+CPU-minutes; the run is 91 over it and 20 minutes over the 30-minute aim. On two cores its CPU alone is at least
+168 minutes, over CI's 120.
+
+| bench | CPU-minutes (typ / slow / fast) | wall minutes of its command |
+|---|---|---|
+| blocks | 36.7 / 31.9 / 42.8 | 37.0 / 36.9 / 37.1 |
+| loop | 27.6 / 23.0 / 32.3 | 26.4 / 21.6 / 32.9 |
+| wire2 | 16.7 / 3.2 / 4.6 | 18.7 / 13.1 / 14.8 |
+| model | 7.1 / 6.1 / 7.3 | 5.2 / 4.6 / 5.2 |
+| flow | 12.7 | 13.1 |
+| logic | 12.2 | 8.7 |
+| divider | 3.4 / 3.6 / 3.9 | 1.6 / 1.9 / 2.2 |
+| warmtile | 3.1 / 3.1 / 3.3 | 1.8 / 1.8 / 1.9 |
+| bias | 2.1 / 2.1 / 2.0 | 1.2 / 1.2 / 1.0 |
+| twopoint | 0.6 / 0.6 / 0.8 | 0.7 / 0.6 / 0.8 |
+| all benches | 293.0 over 1,343 runs | |
+| faults | 41.9 (cp_diode_unit_six_wide 21.4, presc_input_pmos_one_fin 10.8, locked_in_calibration 4.7, dac_unit_on_wrong_bit 2.2, ir_copy_on_vbp 2.1, flow_derate_left_at_default 0.6) | |
+
+Against the CI run of a85eb6c, bench blocks grew by 4.5 CPU-minutes over the three corners (the code-3 DAC steps
+and the upper-channel counts of row gain_error_pairs) and bench logic by 3.4 (five cases); the other benches fell by
+13.7 on a machine that was faster that day, so the total moved little while the bar
+fell with the yardstick.

@@ -92,4 +92,4 @@ by one reviewer who had no part in them (docs/design_review_4.rst).
 | L20 the lowest channels cannot be acquired on a fast die | the band capacitor's unit 100 fF (85 before), so that band 0 reaches 3.0 GHz at fast process, 125 C and 0.665 V on the bias cell's ib; band search judges whether the control window reaches the chosen band's lower channel: its count at the window centre within 64 - REACH_UP .. 64 + REACH_DOWN (registers 13 and 6, defaults 8 and 28; REACH_DOWN binds only in band 0, where a refusal is the pair's failure; docs/logic.md, "Band search's reach"; the first default, 15, refused the pair on a fast, hot die: design review of band search's reach, F1); modelbench.band_pick mirrors it | row hop_settle_all at every corner; block hops of make crossings at every crossing; logic case reach_low_pair_fast (band 0 at 3.89 GHz, count 83); tests/test_model.py | hop_settle_all 97.2 / 92.7 / 83.3 ns at typ / slow / fast, no pair failed (signoff sim model on the cells of commit 0eb1309, 2026-12-24, model; 1000 ns at fast before); at the crossings 63.5 (ss_cold) to 99.0 ns (ff_hot_low, where the 3.0/3.5 GHz pair takes band 0 at count 79.8 and locks 40 mV above vlo), every pair passing (make crossings, 2026-12-24, model with the ring bench's 20 uA); range_low on the bias cell's ib at ff_hot_low 2.83 GHz (3.16 before) |
 | L19 the DAC keeps band search's last code through the close | band search ends, when it holds the pair, on a lower-channel load: the chosen band at the lower channel (P, code 0) with hold high for 4 cycles, then hold low for 8 with pre still high, so the counter's loads put code 0 in the DAC's register before CLOSE | logic case dac_code_zero_at_close (the model's DAC register and its current's code at each close); it fails on the logic before the change ("the DAC's register holds code 3 as pre and hold fall", pair 3.0/3.5 GHz at typ) | DAC register 0 at the close after a search whose last counted trial had code 3 |
 | L16 the relock path has no passing case; the logic fault has no live row | warm_tile_relock and cool_tile_relock kept as they are (listed misses); two cases past the trim's reach; row logic_unlisted (bench logic's failed cases outside the listed misses, at most 0) and fault locked_in_calibration aimed at it | cases trim_end_relock_up and _down; the fault on a copy of the tree | up: trim 7 -> 0, trim_end, locked fell, READY in band 7 (from band 8) 7 661 cycles later, gain -1.14 %, hops within 3 ppm after 50 cycles; down: trim 51 -> 63, READY in band 9, -1.47 %, 5 ppm; logic_unlisted 0 without the fault |
-| L15 the trim does not reach across the channel plan on a mismatched die | the mismatch loop chooses each seed's band by the logic's rule; row gain_error_pairs (the 3.0/3.5, 4.5/5.0 and 5.5/6.0 GHz pairs over the 8 seeds, composed from each seed's 4.5/5.0 GHz runs, with the untrimmed spread, the spare codes and the cal_fail count beside it; `make gain-pairs` the full form); the ring's DAC diode and its copy into vbp degenerated (slvt source devices over 3.3 k), the DAC's gain and trim stages self-cascodes; the upper code per pair not built (pending pair-trim-reach) | row gain_error_pairs at every corner; make gain-pairs at typ and fast | gain_error_pairs 1.11 % at fast (signoff sim blocks at fast on the cells of commit 0eb1309, 2026-12-24; untrimmed -20.1 to +49.8 % at 4.5/5.0 GHz and up to +84.4 % at 5.5/6.0 GHz, 0 codes to spare at the bottom: seed 6 at 5.5/6.0 GHz at trim 0, flagged cal_fail, +0.77 % after trim); the DAC diode's ratio over the 8 seeds, sigma 15.3 / 11.6 / 19.5 % before and 6.5 / 5.4 / 7.7 % after (.op runs by hand); the seeds' spread did not fall with the logic's band rule: it belongs to the dice (pending pair-trim-reach); every corner: see the README (CI run) |
+| L15 the trim does not reach across the channel plan on a mismatched die | the mismatch loop chooses each seed's band by the logic's rule; row gain_error_pairs (the 3.0/3.5, 4.5/5.0 and 5.5/6.0 GHz pairs over the 8 seeds, composed from each seed's 4.5/5.0 GHz runs, with the untrimmed spread, the spare codes and the cal_fail count beside it; `make gain-pairs` the full form); the ring's DAC diode and its copy into vbp degenerated (slvt source devices over 3.3 k), the DAC's gain and trim stages self-cascodes; the upper code per pair not built (pending pair-trim-reach) | row gain_error_pairs at every corner; make gain-pairs at typ and fast | gain_error_pairs 1.11 % at fast (signoff sim blocks at fast on the cells of commit 0eb1309, 2026-12-24; untrimmed -20.1 to +49.8 % at 4.5/5.0 GHz and up to +84.4 % at 5.5/6.0 GHz, 0 codes to spare at the bottom: seed 6 at 5.5/6.0 GHz at trim 0, flagged cal_fail, +0.77 % after trim); the DAC diode's ratio over the 8 seeds, sigma 15.3 / 11.6 / 19.5 % before and 6.5 / 5.4 / 7.7 % after (.op runs by hand); the seeds' spread did not fall with the logic's band rule alone (cells of adfca66): it belongs to the dice (pending pair-trim-reach). CI run of commit 927a965 (2026-12-24): gain_error_pairs 1.20 / 1.15 / 1.11 % at typ / slow / fast, gain_error 0.744 / 0.686 / 0.660 %; untrimmed at 4.5/5.0 GHz -15.9 to +34.1 / -11.9 to +17.9 / -20.1 to +49.8 % (-12.9 to +41.9 % at typ and 31.5 % worst at slow before the degenerated diode), at 5.5/6.0 GHz up to +65.0 / +45.0 / +84.4 %; trim codes to spare at the bottom and top 5, 18 / 10, 21 / 0, 14; one cal_fail at fast |
