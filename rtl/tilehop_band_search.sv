@@ -13,9 +13,9 @@
 // 3. Pick the candidate with the smaller score (b on a tie): the one nearest the window centre. The band holds the
 //    pair when the control window reaches its lower channel: the lower channel's count at code 0 lies within
 //    64 - reach_up .. 64 + reach_dn. A count above 64 means the band runs fast at the centre and the loop must pull
-//    vctrl down to the channel; reach_dn is how far (counts of 64) the window reaches below its centre, short of
-//    its bottom by a margin, and reach_up likewise above it (registers REACH_DOWN and REACH_UP, docs/logic.md: the
-//    defaults, 15 and 8, keep the lock voltage about 30 mV or more inside the window at every corner's ring).
+//    vctrl down to the channel; reach_dn is how far (counts of 64) the window reaches below its centre and reach_up
+//    above it (registers REACH_DOWN and REACH_UP, defaults 28 and 8). Either binds only at an end of the band range,
+//    band 0 or band 15, where a refusal is the pair's failure (docs/logic.md, "Band search's reach").
 //    Otherwise fail (band_fail: no band of the ring holds the channel). The upper channel's count is taken at the
 //    DAC's uncalibrated trim, so it picks among the candidates but does not fail the search: calibration then brings
 //    the upper code's step to the channel spacing, at the lower channel's control voltage (the DAC multiplies the
@@ -72,10 +72,14 @@ module tilehop_band_search (
   // the winner of the two candidates (phase 2, upper count just taken): b + 1 when its score is smaller
   logic       win_hi;
   logic [7:0] win_cnt;
-  logic       win_fail;
   assign win_hi   = (s_pair < score_a);
   assign win_cnt  = win_hi ? cnt_lo : lo_a;
-  assign win_fail = out_of_reach(win_cnt, reach_dn, reach_up);
+
+  // the pick: b alone (phase 1, b = 15) or the winner of b and b + 1 (phase 2)
+  logic       pick_fail;
+  logic [7:0] pick_cnt;
+  assign pick_cnt  = (phase == 2'd1) ? cnt_lo : win_cnt;
+  assign pick_fail = out_of_reach(pick_cnt, reach_dn, reach_up);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -188,16 +192,11 @@ module tilehop_band_search (
               band    <= base + 4'd1;
               tmr     <= settle;
             end else begin
-              // the pick: b alone (b = 15) or the nearer of b and b + 1; then the load, unless it fails
-              if (phase == 2'd1) begin
-                fail     <= out_of_reach(cnt_lo, reach_dn, reach_up);
-                last_cnt <= cnt_lo;
-              end else begin
-                band     <= win_hi ? band : base;
-                fail     <= win_fail;
-                last_cnt <= win_cnt;
-              end
-              if ((phase == 2'd1) ? out_of_reach(cnt_lo, reach_dn, reach_up) : win_fail) begin
+              // the pick, then the load unless it fails
+              if (phase != 2'd1) band <= win_hi ? band : base;
+              fail     <= pick_fail;
+              last_cnt <= pick_cnt;
+              if (pick_fail) begin
                 done <= 1'b1;
                 st   <= IDLE;
               end else begin

@@ -467,6 +467,16 @@ MULT_HOT = (1.087, 1.239)     # (the code's step, every band; the ring at fixed 
 MULT_COLD = (0.947, 0.807)    # the same: hot_cold, above
 
 
+async def hop_in_turn(b, up):
+    """While locked, one hop (up or down in turn) and the rest of WARM_GAP cycles; returns the next direction."""
+    k_hop = b.k
+    if b.log[-1]["locked"] == 1:
+        await b.hop(CH_LO + 1 if up else CH_LO)
+        up = not up
+    await b.cycles(WARM_GAP - (b.k - k_hop))
+    return up
+
+
 async def warm_hold(dut, scales, name):
     """Cold start at typical, then the ramp of warm_relock (WARM_STEPS equal ratios WARM_GAP cycles apart, a hop at
     each step, then hops at the end state) to the measured end state of the multiplying DAC. Checks: lock never
@@ -481,11 +491,7 @@ async def warm_hold(dut, scales, name):
         if n < WARM_STEPS:
             b.tile.warm(fscale ** (1.0 / WARM_STEPS))
             b.drift(step ** (1.0 / WARM_STEPS))
-        k_hop = b.k
-        if b.log[-1]["locked"] == 1:
-            await b.hop(CH_LO + 1 if up else CH_LO)
-            up = not up
-        await b.cycles(WARM_GAP - (b.k - k_hop))
+        up = await hop_in_turn(b, up)
     seen = b.log[k0:]
     lols = [d["k"] for c, d in zip(seen, seen[1:]) if c["locked"] == 1 and d["locked"] == 0]
     trims = [c["trim"] for c in seen]
@@ -691,11 +697,7 @@ async def trim_end_relock(dut, stress, name, end):
             b.drift_band(c0["band"], held ** (1.0 / STRESS_STEPS))
         elif any(c["locked"] == 0 for c in b.log[k0:]):
             break
-        k_hop = b.k
-        if b.log[-1]["locked"] == 1:
-            await b.hop(CH_LO + 1 if up else CH_LO)
-            up = not up
-        await b.cycles(WARM_GAP - (b.k - k_hop))
+        up = await hop_in_turn(b, up)
     seen = b.log[k0:]
     falls = [d["k"] for c, d in zip(seen, seen[1:]) if c["locked"] == 1 and d["locked"] == 0]
     trims = [c["trim"] for c in seen if c["locked"] == 1]
