@@ -72,14 +72,10 @@ module tilehop_band_search (
   // the winner of the two candidates (phase 2, upper count just taken): b + 1 when its score is smaller
   logic       win_hi;
   logic [7:0] win_cnt;
+  logic       win_fail;
   assign win_hi   = (s_pair < score_a);
   assign win_cnt  = win_hi ? cnt_lo : lo_a;
-
-  // the pick: b alone (phase 1, b = 15) or the winner of b and b + 1 (phase 2)
-  logic       pick_fail;
-  logic [7:0] pick_cnt;
-  assign pick_cnt  = (phase == 2'd1) ? cnt_lo : win_cnt;
-  assign pick_fail = out_of_reach(pick_cnt, reach_dn, reach_up);
+  assign win_fail = out_of_reach(win_cnt, reach_dn, reach_up);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -192,11 +188,16 @@ module tilehop_band_search (
               band    <= base + 4'd1;
               tmr     <= settle;
             end else begin
-              // the pick, then the load unless it fails
-              if (phase != 2'd1) band <= win_hi ? band : base;
-              fail     <= pick_fail;
-              last_cnt <= pick_cnt;
-              if (pick_fail) begin
+              // the pick: b alone (b = 15) or the nearer of b and b + 1; then the load, unless it fails
+              if (phase == 2'd1) begin
+                fail     <= out_of_reach(cnt_lo, reach_dn, reach_up);
+                last_cnt <= cnt_lo;
+              end else begin
+                band     <= win_hi ? band : base;
+                fail     <= win_fail;
+                last_cnt <= win_cnt;
+              end
+              if ((phase == 2'd1) ? out_of_reach(cnt_lo, reach_dn, reach_up) : win_fail) begin
                 done <= 1'b1;
                 st   <= IDLE;
               end else begin
