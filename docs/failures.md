@@ -805,3 +805,11 @@ corners with 30 to 50 mV kept from the window's end, and the least was band 0 at
 below every channel of the plan and so is never judged by REACH_DOWN. Fix: REACH_DOWN binds only in band 0, where a
 refusal is the pair's failure since no band lies below, so its default is 28 (counts up to 92): it takes the
 lowest channel wherever band 0 reaches it (case reach_low_pair_fast with band 0 at 3.89 GHz).
+
+### A logic change without the area record's rerun
+What failed: the CI run of commit 92d4065 (2026-12-24, as CI runs it, 8 cores, started 03:19:04 UTC, stopped by hand
+in its faults' part after spec ended at 43 of 45): row flow_area_record read 0.85 % against 0.5 %. Cause: band
+search's pick was rewritten with one wire for both phases (the reach had been tested twice), which moved the routed
+cell area, and `make flow` was not rerun to rewrite flow/routed_area.json. Fix: the pick's logic back as at commit
+927a965, whose CI run was green and whose area the record holds (commit 5744797); a logic change must come with
+`make flow` in the same commit.

@@ -860,3 +860,10 @@ Against the CI run of a85eb6c, bench blocks grew by 4.5 CPU-minutes over the thr
 and the upper-channel counts of row gain_error_pairs) and bench logic by 3.4 (five cases); the other benches fell by
 13.7 on a machine that was faster that day, so the total moved little while the bar
 fell with the yardstick.
+
+A later CI run, of commit 92d4065 (records, a shared ramp step in the logic cases and a rewritten band-search pick),
+2026-12-24 from 03:19:04 UTC, as CI runs it: spec 43 of 45 in 2,505 s, flow_area_record missed (0.85 % against 0.5
+%, the pick's rewrite moved the routed area; docs/failures.md); stopped by hand in its faults' part, so its wall
+time and CPU were not recorded. The yardstick before it: bench bias at typ 1.75 CPU-minutes (105.0 CPU-seconds by
+`signoff sim`, 03:18 UTC, load 1.5), a bar of 210 CPU-minutes. The pick's logic went back as at 927a965 (commit
+5744797); that commit was not run through the whole CI.
