@@ -8,7 +8,7 @@
 * unity-gain buffer (complementary five-transistor transconductors, cp_ota) holds at vctrl.
 * Clamp: a comparator (NMOS pair) compares vctrl with vlim = 0.771 vdd (a resistor ratio, vdd - 0.16 V
 * at typ) and opens a PMOS sink from vctrl to vss above it; below the limit the sink gate sits at vdd.
-* Sizing figures are from docs/tables.md (typ unless noted) and from sweeps of this cell run at design time
+* Sizing figures are from doc/tables.md (typ unless noted) and from sweeps of this cell run at design time
 * (not kept; benches/cp.sp and benches/cp_loop.sp remeasure the results).
 .subckt cp up upb dn dnb vctrl ibn vdd vss params: wire=0.15f
 * ---------------- bias reference (diode unit) ----------------

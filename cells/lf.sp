@@ -4,7 +4,7 @@
 * ring bench, band 13 around vctrl = 0.34 V): R1 = 2.1 kohm, C1 = 27 pF, C2 = 1.8 pF. 11 MHz rather than 10 (the
 * plan's 7 to 14 MHz over corners and channels): the slow corner's tail from the preset, with the zero's time
 * constant R1 C1 times 1.32 there, left the model's lock at 5.0 GHz 22 ppm off at 480 ns against 20 (10 MHz), 11 ppm
-* with this filter (the model at each corner's parameters, by hand, 2026-12-22; docs/failures.md).
+* with this filter (the model at each corner's parameters, by hand, 2026-12-22; doc/failures.md).
 * pre high: vctrl and the R1-C1 node are both tied to vpre (the integrating capacitor is preset).
 .subckt lf vctrl pre vpre vss params: wire=0.15f
 * loop filter zero resistor: R1 = b / (wc C1) with b = 4 (Icp R1 about 0.13 V at 60 uA)

@@ -6,8 +6,8 @@
 * a PMOS diode to vdd whose source-gate voltage the NMOS currents set, and the rail source copies it twenty times.
 * ir: one V2I unit and one fixed-current unit, a twelfth of the ring's own current less the DAC's (I_r), sunk from
 * the DAC's reference: the DAC multiplies it, so a hop's step is a fixed fraction of I_r at any corner, temperature
-* or seed (docs/blocks.md, the multiplying DAC).
-* Sizes cite docs/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz with the
+* or seed (doc/blocks.md, the multiplying DAC).
+* Sizes cite doc/tables.md (ASAP7 typ) and the operating point at vctrl = 0.35 V, band 12, typ (about 6 GHz with the
 * first band bank, 5.8 GHz with this one); fins are per device. Self-cascode unit: a source-side device and a
 * drain-side slvt device of four or eight times its fins on one gate (as the bias cell's units), so a copy's current
 * barely moves with its drain voltage.
@@ -165,7 +165,7 @@ NV11 vbp vctrl sv11 vss nmos_slvt nfin=5
 Rv11 sv11 vss {8400*rscale}
 *
 * ---- ir: the ring's own current less the DAC's (I_r = V2I + fixed), one twelfth of it, sunk from the DAC's
-* reference diode: the multiplying DAC's reference, so that its step is a fixed fraction of I_r (docs/blocks.md).
+* reference diode: the multiplying DAC's reference, so that its step is a fixed fraction of I_r (doc/blocks.md).
 * Never a copy of vbp, which carries the DAC's own current as well.
 * copy of one V2I unit: equal to a V2I unit, its drain at the DAC's reference diode (about 0.36 V, near vbp's)
 NVC ir vctrl svc vss nmos_slvt nfin=5
@@ -228,7 +228,7 @@ NPBd vbp vbp pbm vdd pmos_slvt nfin=640
 * rail source, source side: 20 x 160 fins lvt (about 6.5 mA at 6 GHz, typ); its drain sits about 0.13 V below vdd
 NRSs rsm vbp vdd vdd pmos_lvt nfin=3200
 * rail source, drain side: 20 x 640 fins slvt, the cascode of the self-cascode: Rout x I above 2 V, so the ring's
-* frequency moves about 1 GHz/V or less with vdd at 6 GHz (supply split, every corner, docs/supply.md); at the band's
+* frequency moves about 1 GHz/V or less with vdd at 6 GHz (supply split, every corner, doc/supply.md); at the band's
 * low end with the DAC at its top the rail leaves the cascode less than 0.2 V and the gain rises (signoff/pending)
 NRSd vr vbp rsm vdd pmos_slvt nfin=12800
 * rail capacitor, 1 pF to vss: holds vr within a cycle (the stages take their current in bursts); with the ring's

@@ -1,4 +1,4 @@
-"""Draws docs/plots/flow_layout.png from the routed GDS of a flow run (KLayout in batch, no GUI).
+"""Draws doc/plots/flow_layout.png from the routed GDS of a flow run (KLayout in batch, no GUI).
 
 Usage: $PYTHON_EXE flow/plot_layout.py [RUN_FOLDER]   (default build/flow; the GDS itself is never committed)
 """
@@ -38,7 +38,7 @@ def main(argv):
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    out = os.path.join(ROOT, "docs", "plots", "flow_layout.png")
+    out = os.path.join(ROOT, "doc", "plots", "flow_layout.png")
     view.save_image(out, 500, 500)
     print(f"wrote {out}")
 

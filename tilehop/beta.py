@@ -8,7 +8,7 @@ copy of the cells in which a 0 V meter sits in the source of the summing node's 
 summing node's current I_sum is read beside the frequency; the DAC's share is an ideal current into idac, 0 and 60 uA
 (about the code-2 step), at vctrl 0.25, 0.35 and 0.45 V in bands 0, 4, 8, 12 and 15, at the three corners and at the
 typical process at -40 and 125 C. beta of a pair of runs is ln(f2 / f1) / ln(I2 / I1). The table is written to
-docs/beta.md (generated: it says so, with the command, the date and the commit).
+doc/beta.md (generated: it says so, with the command, the date and the commit).
 """
 import argparse
 import datetime
@@ -102,7 +102,7 @@ def markdown(rows, command, when, commit):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=str(ROOT / "build" / "beta"), help="run folder")
-    parser.add_argument("--doc", default=str(ROOT / "docs" / "beta.md"))
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "beta.md"))
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     rows = table(args.out, args.jobs)

@@ -1,8 +1,8 @@
 """The corner crossings: each leaf block's shortest bench at the crossings of process, supply, temperature and
 passive spread that the specification's ranges allow and the three sign-off corners do not hold, outside CI.
 
-    python3 -m tilehop.crossings [--case NAME] [--out DIR]    run the case(s), then write docs/crossings.md
-    python3 -m tilehop.crossings --doc [--out DIR]             write docs/crossings.md from the runs in DIR
+    python3 -m tilehop.crossings [--case NAME] [--out DIR]    run the case(s), then write doc/crossings.md
+    python3 -m tilehop.crossings --doc [--out DIR]             write doc/crossings.md from the runs in DIR
 
 The specification's operating conditions: 0.7 V +- 5 %, -40 to 125 C, designed R and C +- 15 %, processes tt, ss and
 ff. The sign-off corners pair ss with 0.665 V and 125 C and ff with 0.735 V and -40 C, each with its own passive
@@ -463,7 +463,7 @@ def relative(path):
 
 
 def write_doc(results, path, reading=""):
-    """docs/crossings.md from the cases' records (every case of CASES must be there)."""
+    """doc/crossings.md from the cases' records (every case of CASES must be there)."""
     missing = [name for name in CASES if name not in results]
     if missing:
         raise measure.MeasureError(f"write_doc: no record of case(s) {missing}")
@@ -544,7 +544,7 @@ def write_doc(results, path, reading=""):
 
 
 # The reading below the tables: written from the runs (their logs and waveforms), kept beside the document
-READING_FILE = ROOT / "docs" / "crossings-reading.md"
+READING_FILE = ROOT / "doc" / "crossings-reading.md"
 
 
 def main():
@@ -552,8 +552,8 @@ def main():
     parser.add_argument("--case", action="append", choices=sorted(CASES), help="run only this case (repeatable)")
     parser.add_argument("--block", action="append", choices=BLOCKS, help="run only this block (repeatable)")
     parser.add_argument("--out", default=str(ROOT / "build" / "crossings"), help="run folder of the cases")
-    parser.add_argument("--doc", action="store_true", help="only write docs/crossings.md from the runs in --out")
-    parser.add_argument("--docfile", default=str(ROOT / "docs" / "crossings.md"))
+    parser.add_argument("--doc", action="store_true", help="only write doc/crossings.md from the runs in --out")
+    parser.add_argument("--docfile", default=str(ROOT / "doc" / "crossings.md"))
     args = parser.parse_args()
     out = Path(args.out)
     jobs = int(os.environ.get("TILEHOP_JOBS", "2"))
@@ -569,10 +569,10 @@ def main():
         if path.exists():
             results[name] = load_case(path)
     if set(results) != set(CASES):
-        print(f"docs not written: no record of {sorted(set(CASES) - set(results))} in {out}", file=sys.stderr)
+        print(f"doc not written: no record of {sorted(set(CASES) - set(results))} in {out}", file=sys.stderr)
         return 1
     if not READING_FILE.exists():
-        print(f"docs not written: no reading {READING_FILE}", file=sys.stderr)
+        print(f"doc not written: no reading {READING_FILE}", file=sys.stderr)
         return 1
     reading = READING_FILE.read_text()
     bad = write_doc(results, args.docfile, reading)

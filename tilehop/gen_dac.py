@@ -18,7 +18,7 @@ OUT = Path(__file__).resolve().parent.parent / "cells" / "dac.sp"
 # Reference: the ring's copy of its own current less the DAC's (ir = I_r / 12, 16 to 32 uA over the control window at
 # typ) into K_REF PMOS diode units, each with its own resistor R_B from vdd; the gain stage is F_GAIN equal units into
 # nb. No band law: the step needed for one channel is a fraction of I_r that depends on the channel's ratio and the
-# ring's beta, not on the band (docs/blocks.md).
+# ring's beta, not on the band (doc/blocks.md).
 K_REF = 12         # ir diode units, 2 uA each at the window centre, typ
 F_GAIN = 16        # gain units: I_nb = ir * F_GAIN / K_REF; 16 puts the calibrated trim of the 4.5/5.0 GHz pair at 28
                    # to 33 over the corners and temperature ends (bench warmtile)
@@ -101,7 +101,7 @@ HEADER = f"""\
 * the hop's gain with band and trim held from one temperature end to the other (bench warmtile).
 * Register: 4 static master-slave flip-flops (transmission gates, weak always-on keepers) take c[3:0] on the rising
 * edge of ld. The slave node drives the idac switches directly, the slave inverter the dump switches.
-* Sizing figures are from docs/tables.md (typ, |Vds| = vdd/2, per fin) unless marked as measured.
+* Sizing figures are from doc/tables.md (typ, |Vds| = vdd/2, per fin) unless marked as measured.
 """
 
 

@@ -1,4 +1,4 @@
-"""The committed plots (docs/plots/*.png), drawn from the run folders of a loop bench and a blocks bench.
+"""The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a blocks bench.
 
     python3 -m tilehop.plots [--loop DIR] [--blocks DIR]
 
@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 from tilehop import measure  # noqa: E402
 from tilehop.bench import ROOT, read_settle  # noqa: E402
 
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 LOOP = ROOT / "build/signoff/tilehop.sim.loop/spec/loop/typ"
 BLOCKS = ROOT / "build/signoff/tilehop.sim.blocks/spec/blocks/typ"
 

@@ -1,6 +1,6 @@
 """The ring's supply gain split by path: each group of devices gets a supply of its own, stepped by 10 mV while the
 others stay at vdd, and the output's frequency change over the step is that path's share of the supply gain
-(docs/supply.md).
+(doc/supply.md).
 
     python3 -m tilehop.supplysplit --corner C [--ring FILE] [--out DIR]
 

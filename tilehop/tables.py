@@ -14,7 +14,7 @@ For every corner it runs two ngspice decks (through tilehop.spice.run):
   size (FO4; load_ff column "fo4"). tpd is the mean of the rise and
   fall 50 % delays from the gate's input; the slew is the mean 20-80 % output transition time.
 
-Outputs: build/tables/<corner>_devices.csv, build/tables/<corner>_delay.csv and the summary docs/tables.md.
+Outputs: build/tables/<corner>_devices.csv, build/tables/<corner>_delay.csv and the summary doc/tables.md.
 All voltages and currents of pmos devices are given as magnitudes.
 """
 import argparse
@@ -29,7 +29,7 @@ from tilehop import spice
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "tables"
-DOC = ROOT / "docs" / "tables.md"
+DOC = ROOT / "doc" / "tables.md"
 COMMAND = "python3 -m tilehop.tables"
 
 FLAVOURS = ("lvt", "rvt", "slvt")
@@ -385,7 +385,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the gm/ID and delay sizing tables.")
     parser.add_argument("--corners", default="typ,slow,fast")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--no-doc", action="store_true", help="do not rewrite docs/tables.md")
+    parser.add_argument("--no-doc", action="store_true", help="do not rewrite doc/tables.md")
     args = parser.parse_args(argv)
     names = [c.strip() for c in args.corners.split(",") if c.strip()]
     unknown = set(names) - set(spice.corners())

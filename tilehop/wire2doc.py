@@ -1,8 +1,8 @@
-"""Writes docs/wire2.md: every row and review figure of the doubled-wire view beside the same figure at the standard
+"""Writes doc/wire2.md: every row and review figure of the doubled-wire view beside the same figure at the standard
 wire estimate, at every corner, with the margin each leaves.
 
     python3 -m tilehop.wire2doc --spec build/signoff/tilehop/spec --run "NAME OF THE RUN" \
-        [--transistor slow=build/wire2-transistor/slow.out ...] [--out docs/wire2.md]
+        [--transistor slow=build/wire2-transistor/slow.out ...] [--out doc/wire2.md]
 
 The values are read from the benches' printed figures (`name = number` lines) in the sign-off's run folders:
 SPEC/BENCH/CORNER/command.log for benches blocks, loop, divider, wire2 and model. The doubled-wire view's transistor run
@@ -183,7 +183,7 @@ def reading(runs):
             f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
             f" and supply_jitter {delta('blocks.supply_jitter_pp_ps', 'wire2.supply_jitter_pp_ps', 'ps')}: the "
             "supply's paths into the ring are its summing node's mirror and rail source, band switches, DAC and "
-            "bias cell (docs/supply.md), whose nets the view loads little. "
+            "bias cell (doc/supply.md), whose nets the view loads little. "
             + together(runs, "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", 12.0),
             "- The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor "
             "where given): count error "
@@ -233,7 +233,7 @@ def write(spec, run_name, transistor_files, out):
                  "wire2-transistor`, outside the sign-off); those cells say so.", ""]
     for corner, path in transistor_files.items():
         head += [f"The view's transistor run at {corner}: from {path} (make wire2-transistor, not the run named above; "
-                 "its date and commit are in docs/wire2-transistor.md).", ""]
+                 "its date and commit are in doc/wire2-transistor.md).", ""]
     Path(out).write_text("\n".join(head + lines + [""] + reading(runs)) + "\n")
 
 
@@ -242,7 +242,7 @@ def main(argv=None):
     parser.add_argument("--spec", required=True, help="the sign-off's spec folder (build/signoff/tilehop/spec)")
     parser.add_argument("--run", required=True, help="the run's name for the document (command, commit, date)")
     parser.add_argument("--transistor", action="append", default=[], metavar="CORNER=FILE")
-    parser.add_argument("--out", default="docs/wire2.md")
+    parser.add_argument("--out", default="doc/wire2.md")
     args = parser.parse_args(argv)
     files = {}
     for item in args.transistor:

@@ -41,9 +41,9 @@ At fast process and 125 C (R and C -15 %) band 0 runs 3.886 / 4.046 / 4.205 GHz 
 near 0.22 V, inside the window. With the first REACH_DOWN (15: counts up to 79) band search ended in band_fail
 (the logic in Icarus on a ring of those frequencies), and a tile that lost lock while hot could not find the pair
 again. Fixed: REACH_DOWN binds only in band 0, where a refusal is the pair's failure, so its default is 28 (counts
-up to 92; docs/logic.md, "Band search's reach"); case reach_low_pair_fast runs band 0 at 3.89 GHz (count 83) and
+up to 92; doc/logic.md, "Band search's reach"); case reach_low_pair_fast runs band 0 at 3.89 GHz (count 83) and
 passes; at fast process, 125 C and 0.665 V the model takes every pair (make crossings, block hops; the record in
-docs/crossings.md).
+doc/crossings.md).
 
 F2. The logic bench ran on model parameters from before the change
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -109,7 +109,7 @@ commit 124ba42 (the same as c1b7266's).
 | simulation CPU a corner, one core (s) | 177 to 210 | 130 to 153 | 194 to 201 |
 
 The row is missed at typ (4.34 ps) and at fast (5.18 ps), the worst corner, and met at slow (3.65 ps); the stretch
-(3 ps) is missed at every corner. The plot `docs/plots/phase_noise.png` shows the phase noise at the output by
+(3 ps) is missed at every corner. The plot `doc/plots/phase_noise.png` shows the phase noise at the output by
 source at typ (drawn by `tilehop.rj.plot_phase_noise` from build/rj/typ/rj.json).
 
 ### What the breakdown says
@@ -224,7 +224,7 @@ The bias cell of units falls from 1.5 to 0.24 ps (its outputs are many degenerat
 filtered in the ring); the fixed current from 1.0 to 0.6 ps (its twelve degenerated units). The DAC's reference path
 rises from 0.7 to 1.1 ps: at code 2 the DAC copies the ring's own current through the copy units, and its gate
 filter's pole is now near 80 MHz (it was 0.8 MHz: a pole inside the loop's bandwidth would lag the DAC's share of
-Kvco, docs/blocks.md). The summing node's mirrors stay the largest (1.4 ps).
+Kvco, doc/blocks.md). The summing node's mirrors stay the largest (1.4 ps).
 
 ## Figures with the stages read at the middle of their swing
 

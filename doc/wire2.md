@@ -67,6 +67,6 @@ Figures at typ / slow / fast, the doubled-wire view against the standard wire es
 - The ring's frequency: range_high moves -0.11 % / -0.10 % / -0.12 %, range_low -0.01 % / -0.01 % / -0.01 %, the highest reachable frequency (band 15, DAC at full code) -0.10 % / -0.10 % / -0.11 %. Each stage node of the ring carries its band bank and 270 fF of fixed capacitance (the ring cell), so the few tenths of a femtofarad that the doubled estimate adds per stage are a fraction of a percent of its load; the overlap of adjacent bands moves with both of their ends and keeps its margin.
 - Its gain: the Hz per ampere of the DAC's step in the hop band moves -0.01 % / -0.05 % / -0.29 %, and with Kvco so does the model's crossover at 4.5 GHz (-0.03 % / -0.06 % / -0.02 %; phase margin -0.0001 deg / +0.0033 deg / -0.0017 deg); the model's hop settling moves -0.0128 ns / -0.0674 ns / +1.25 ns and the calibrated trim +0 codes / +0 codes / +0 codes. The delay from ld to the ring's frequency step moves +1.57 ps / +1.17 ps / +1.11 ps.
 - The divider's margin: +0 points / +0 points / +0 points (the bench tries the 5 % point alone, so a move above it does not show). The prescaler's own nets are small (a few femtofarads of gate each), so the doubled wire loads them by several percent, while the ring's highest frequency, the divider's input, falls by the amount above.
-- The supply sensitivity: Kvdd moves +0.00384 GHz/V / +0.00421 GHz/V / +0.0211 GHz/V and supply_jitter +0.00954 ps / -0.0009 ps / +0.0879 ps: the supply's paths into the ring are its summing node's mirror and rail source, band switches, DAC and bias cell (docs/supply.md), whose nets the view loads little. The two views meet or miss the row together at every corner.
+- The supply sensitivity: Kvdd moves +0.00384 GHz/V / +0.00421 GHz/V / +0.0211 GHz/V and supply_jitter +0.00954 ps / -0.0009 ps / +0.0879 ps: the supply's paths into the ring are its summing node's mirror and rail source, band switches, DAC and bias cell (doc/supply.md), whose nets the view loads little. The two views meet or miss the row together at every corner.
 - The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor where given): count error +0 cycles / n/a / n/a, correction -0.359 points / n/a / n/a.
 

@@ -6,7 +6,7 @@ the ring and the prescaler at 0.30 fF of wire. Bench wire2 runs the same at typ 
 on commit 8258a0b, whose start solve began from the ring fit alone (later commits start it from the ring deck with
 the bias cell's current, which changes the number of open-loop runs, not the run itself). The runs of 2026-12-23 ran
 on commit 03068eb: the multiplying DAC, the bias cell of units and the current-fed ring, with the decks' identical
-units folded (tilehop/fold.py, docs/loop.md); the slow and fast runs went side by side, by hand with the make
+units folded (tilehop/fold.py, doc/signoff.md); the slow and fast runs went side by side, by hand with the make
 target's command lines.
 
 | date (UTC) | commit | command | exit | run time | figures |

@@ -15,8 +15,8 @@ Two more, each drawn by its own generator (not by `make plots`):
 
 - phase_noise.png: phase noise at 6 GHz by source at typ, each source carried through the model's loop (estimate
   from the impulse sensitivity function and .noise): `python3 -m tilehop.rj --corner typ --out build/rj/typ --plot
-  docs/plots/phase_noise.png`, or from a finished run's record with `--from-run FOLDER`. The committed one was drawn
+  doc/plots/phase_noise.png`, or from a finished run's record with `--from-run FOLDER`. The committed one was drawn
   from the random-jitter part of bench blocks at typ in the CI run of commit 91625d5 (2026-12-21, 3.07 ps).
 - flow_layout.png: the control logic's routed layout from the kit's OpenROAD flow: `flow/plot_layout.py` on a flow
-  run's folder (docs/flow.md).
+  run's folder (doc/flow.md).
 

@@ -103,7 +103,7 @@ search makes at most 8 trials, the calibration at most 6 SAR trials and 15 check
   in the pairs from 3.0 and 3.5 GHz (P 6 and 7) and 2 from 4.0 GHz on: the channel step (2 fref) is a share 1 / P of
   the lower channel and the DAC's step a share of the ring's own current, so the code goes as 1 / P (about 18 / P),
   which keeps every pair's calibrated trim inside its reach (with code 2 throughout, the 3.0/3.5 GHz pair needed
-  trim 63 and more at every corner: docs/failures.md). A hop is taken only when the
+  trim 63 and more at every corner: doc/failures.md). A hop is taken only when the
   sequencer is idle, 64 cycles after the last one; a request that comes earlier waits (the latest wins). In READY a
   request for a channel outside the pair is refused (hop_refused) and changes nothing; requests outside READY are
   not taken.

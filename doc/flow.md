@@ -125,7 +125,7 @@ logic_area_um2 372.679.
 
 ![routed layout](plots/flow_layout.png)
 
-`docs/plots/flow_layout.png`: metal 2 to 6 of the routed GDS of the final run (M2 blue, M3 red, M4 green, M5
+`doc/plots/flow_layout.png`: metal 2 to 6 of the routed GDS of the final run (M2 blue, M3 red, M4 green, M5
 orange, M6 grey; power stripes on M5 and M6), drawn by `$PYTHON_EXE flow/plot_layout.py build/flow/final` with
 KLayout in batch. The GDS stays in the run folder.
 

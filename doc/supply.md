@@ -61,7 +61,7 @@ the cascode at 0.665 V and 125 C), the stages' band switches, whose gates the ba
 -0.8: a higher gate lowers the switch's resistance and adds the band capacitor), the DAC's output and the bias
 cell's ib into the fixed current (each under 0.8 GHz/V); the paths add (sum and all within 0.05 GHz/V). At 100 MHz a
 quadrature part of about -1.3 to -1.5 GHz/V leads the ripple (a capacitive path from the nodes that follow vdd into
-the rail, about half of it through the rail source's drain-side device, docs/failures.md); it grows with the
+the rail, about half of it through the rail source's drain-side device, doc/failures.md); it grows with the
 ripple's frequency (9 GHz/V at 1 GHz at typ, the supply-noise budget), where the time interval error it gives falls
 as 1 / fm (3.1 ps at 1 GHz).
 

@@ -56,13 +56,13 @@ a = ((10 / 9)^(1 / beta) - 1) / 2. The other pairs need (1 + k a)^beta = (P + 1)
 the channel step is a share 1 / P of the lower channel, so the logic takes code 3 in the pairs from 3.0 and 3.5 GHz
 (P 6 and 7) and code 2 from 4.0 GHz on, which keeps every pair's calibrated trim inside its reach (trims 16 to 39
 over the pairs and corners in the model, make params' parameters, 2026-12-22; with code 2 throughout the 3.0/3.5 GHz
-pair ran out of trim at every corner: docs/failures.md). No band law is left in the DAC: the step a channel needs is a fraction of I_r
+pair ran out of trim at every corner: doc/failures.md). No band law is left in the DAC: the step a channel needs is a fraction of I_r
 that goes with the channel's ratio and beta, not with the band.
 
-beta = d ln f / d ln I_sum was measured first (`make beta`, tilehop/beta.py; its table is docs/beta.md, generated):
+beta = d ln f / d ln I_sum was measured first (`make beta`, tilehop/beta.py; its table is doc/beta.md, generated):
 the ring bench with a meter in the summing diode, 0 and 60 µA into idac, bands 0, 4, 8, 12 and 15, vctrl 0.25,
 0.35 and 0.45 V, at the three corners and at the typical process at -40 and 125 °C. On the ring of the
-multiplying DAC (docs/beta.md, the run it names): 0.64 to 0.74 at typ, 0.55 to 0.69 at slow, 0.68 to 0.78 at
+multiplying DAC (doc/beta.md, the run it names): 0.64 to 0.74 at typ, 0.55 to 0.69 at slow, 0.68 to 0.78 at
 fast, 0.69 to 0.78 at tt, -40 °C and 0.57 to 0.68 at tt, 125 °C, lowest in band 15 at the window's top and
 nearly constant over the DAC's current at each point (the same method by hand on the ring before its mirrors
 were made of units gave the same to 0.02). So a held trim would drift by the ratio of (10/9)^(1/beta) - 1 between the temperature ends, about 12 %, were the DAC's

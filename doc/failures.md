@@ -528,12 +528,12 @@ failed and the transient's own operating point stopped with "timestep too small"
 starts the same deck). On the ring deck alone it ran 10 % faster and moved the printed figures in their fifth
 digit. Cause: not looked into further (the kit notes already record that KLU breaks .noise). Fix: none; the
 decks keep the default solver, and the sign-off's time was cut where the runs themselves repeat or are not needed
-(docs/loop.md, where the sign-off's CPU goes).
+(doc/signoff.md, where the sign-off's CPU goes).
 
 ## The current-fed ring (the third attempt at supply_jitter)
 
 The ring's stages between vss and a virtual rail fed by a self-cascoded PMOS copy of the summing node (cells/ring.sp,
-docs/supply.md); what failed on the way, by hand, 2026-12-21, schematic.
+doc/supply.md); what failed on the way, by hand, 2026-12-21, schematic.
 
 ### The rail source out of saturation at slow with lvt stages
 What failed: with lvt inverters (1440 P / 960 N fins) the rail settled at 0.42 V at 6 GHz at slow (0.665 V, 125 C),
@@ -706,7 +706,7 @@ margin; at typ and slow it lies in bands 1 and 5. Not mended: the ring's lowest 
 capacitors' steps, a ring change that moves every row) or a band-search acceptance that reads the control voltage's
 distance to the window's ends rather than a count at its centre. Listed (signoff/pending, hop_settle_all).
 Mended (review L20, commit 073468d): band search accepts the chosen band when its lower count lies within
-64 - REACH_UP .. 64 + REACH_DOWN, the window's reach from its centre (8 and 15 by default; docs/logic.md, "Band
+64 - REACH_UP .. 64 + REACH_DOWN, the window's reach from its centre (8 and 15 by default; doc/logic.md, "Band
 search's reach"). hop_settle_all is then met at every corner: 98.7 / 97.6 / 81.4 ns (signoff sim model, 2026-12-23 and
 24); at fast the 3.0/3.5 GHz pair takes band 0 at count 78.75 with 0.25 count to spare, locks at 0.297 V, calibrates
 at trim 30 (gain -0.25 %: the multiplying DAC's step falls with vctrl, g = 0.78 there, and band 0's code 3 makes up for
@@ -735,14 +735,14 @@ second ring run because the first was placed at 8 GHz/mA against the 4.5 to 7.3 
 18 cases in one Icarus process, its new every-channel case alone about 5 minutes of one core. A first mend (commits
 0a85a5a and f4c3445: the sweeps below, the mismatch loop four seeds at a time at nice 5, the logic cases in groups)
 still left the supply-ripple and frequency-step runs at nice 5 on a fifth of a core each after 65 minutes, the
-sign-off's tail (CI run of f4c3445, docs/loop.md). Fix: the doubled-wire view, the warm tile and the nominal
+sign-off's tail (CI run of f4c3445, doc/signoff.md). Fix: the doubled-wire view, the warm tile and the nominal
 two-point figure, sweeps of figures that the rows at every corner already hold, run in the sign-off at typ and at
-slow and fast as make targets (docs/corner-sweeps.md); the mismatch loop four seeds at a time at nice 5, its first
+slow and fast as make targets (doc/corner-sweeps.md); the mismatch loop four seeds at a time at nice 5, its first
 ring run placed at 5.5 GHz/mA (one ring run a seed: 33.3 against about 40 CPU-minutes at typ); the supply-ripple and
 frequency-step runs at the normal priority with the chains, the ripple run at 100 steps a cycle (1.9 % more TIE at
 typ), the frequency-step run 150 ns after its step; the logic cases in three groups side by side (4 min 54 s of wall
 time alone); benches loop, wire2 and blocks stopped at 110 minutes, bench logic at 20. Tried and not adopted
-(docs/loop.md): the mismatch ring runs at 4 ps steps, the settling run at 440 ns.
+(doc/signoff.md): the mismatch ring runs at 4 ps steps, the settling run at 440 ns.
 
 ### The sign-off ended at CI's limit with the divider past its budget
 What failed: the CI run of commit 0f70967 (the code of 18ef0bc; 2026-12-23, as the project's CI ran it): exit 2,

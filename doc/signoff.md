@@ -28,7 +28,7 @@
    the 60 ps offset over the 40 ns window moves it by 1,500 ppm.
 
 The blocks were not swapped into the loop one at a time: the settling form took all five non-ring blocks at
-once, after each had its own bench at typ. The failures met on the way are in docs/failures.md (the loop).
+once, after each had its own bench at typ. The failures met on the way are in doc/failures.md (the loop).
 
 ## Why the two-run form
 
@@ -37,7 +37,7 @@ transistor run's 45.6 ns took 1,795 s in the loop bench run by hand at typ, with
 the whole transistor loop from a preset phase error would take about 2 to 2.5 hours a corner, far over the
 25 minutes that would let it replace the settling run. The two-run form is therefore the loop bench.
 `make loop-full` runs the whole transistor loop (400 ns from the preset at typ) and compares its phase-step
-response with the model's and a settling run's (docs/loop-full.md). It has not run to its end: a run on commit
+response with the model's and a settling run's (doc/loop-full.md). It has not run to its end: a run on commit
 0a6ced2 (folded cells) started on 2026-12-23 at 05:35 UTC at nice 10 beside a whole CI run was stopped at 06:46
 after 1,543 CPU-seconds, since at about 0.4 to 0.5 CPU-minutes a nanosecond (the transistor runs of that CI) its
 400 ns need about three hours of one core and could not end within the session; its result is not known.
@@ -52,7 +52,7 @@ with the settling and frequency-step runs. The chain and the settling run go at 
 frequency-step run and the supply-ripple parts of benches blocks and wire2 (their ripple run is about 11 minutes of
 one core) at nice 5, every other bench's runs at nice 10 (four at a time a bench), so that the sign-off's two longest
 paths take the cores first. The band count (the whole top with pre high and the counter released, second design review S1; no
-row's figure, about 14 minutes of one core a corner) left the bench for `make band-count` (docs/band-count.md), and
+row's figure, about 14 minutes of one core a corner) left the bench for `make band-count` (doc/band-count.md), and
 the divider bench tries the +5 % point alone, to bring the sign-off's CPU time down: the whole CI ran about 600
 core-minutes (the loop bench at typ alone 88 core-minutes with the band count, `signoff sim` by hand 2026-12-21
 10:01-10:50), so on 8 cores its length is set by its CPU time rather than by its longest path. The settling-form hop run (5.5 to 6.0 GHz, a figure without a row in
@@ -166,7 +166,7 @@ low at slow) the 640 ns run gave 45.6 ppm at 320 ns, 19.5 at 360, 19.0 at 400, 1
 
 ## Plots
 
-docs/plots/settle.png and hop.png come from the loop bench run by hand at typ (`signoff sim ... loop --corner
+doc/plots/settle.png and hop.png come from the loop bench run by hand at typ (`signoff sim ... loop --corner
 typ`, 2026-12-20) before the settling runs were lengthened from 300 to 320 ns (same circuits, same fit);
 tuning.png from the blocks bench of a whole sign-off run of the same day (schematic).
 
@@ -330,8 +330,8 @@ Candidates not taken, with the reason:
   run is refused and a whole one (27 CPU-minutes) is lost instead of a 4.5-minute open-loop run. Not adopted.
 - `.save` of the written vectors only: the open-loop run took 0.6 % more CPU with it and the settling deck (120 ns)
   2 % less, over the same time steps (by hand, 2026-12-21, side by side): within the runs' spread. Not adopted.
-- The KLU solver: the transistor top finds no operating point with it (docs/failures.md).
-- A larger step in the settling form: it stops with "timestep too small" (docs/failures.md).
+- The KLU solver: the transistor top finds no operating point with it (doc/failures.md).
+- A larger step in the settling form: it stops with "timestep too small" (doc/failures.md).
 
 ### After: the CI run of commit 5f36238
 
@@ -455,7 +455,7 @@ changed): `.ci/run` in a clean clone with the shared folder beside it, an empty 
 with all four caught; benches 168.9 CPU-minutes over the same 817 runs, faults 6.0. Single ring decks of another
 piece of work ran beside it on the same machine for part of the run (a few CPU-minutes, not counted above). Every
 one of the 97 row figures equals the datasheet's (the CI run of commit 91625d5) to the four digits that the
-datasheet prints (compared by a script over the run's values.csv and docs/datasheet.md, 2026-12-21); the earlier
+datasheet prints (compared by a script over the run's values.csv and doc/datasheet.md, 2026-12-21); the earlier
 runs' folders were not kept, so the other 623 figures were not compared this time. Each bench's CPU-minutes
 (typ / slow / fast) and its command's wall minutes (`make cpu-table` over the run's folder):
 
@@ -476,7 +476,7 @@ settling form 19.9 %, the transistor runs 13.9 %, the supply-ripple deck of benc
 
 ### The CI run of the current-fed ring (commit f6c8da2)
 
-The ring rebuilt (cells/ring.sp, docs/supply.md): `.ci/run` in a clean clone with the shared folder beside it, an
+The ring rebuilt (cells/ring.sp, doc/supply.md): `.ci/run` in a clean clone with the shared folder beside it, an
 empty HOME and CI=true, 8 cores, 2026-12-22 02:12:50 to 02:42:15 UTC: 29 min 25 s, 221.1 CPU-minutes (user
 13,223 s, system 44 s), SIGNOFF OPEN, exit 0, 447 pytest cases passed; the rows' part 1,627 s, the faults 123 s
 (three caught; the logic fault listed, its row failing without it); benches 210.3 CPU-minutes over 867 runs,
@@ -531,7 +531,7 @@ cases passed, the lock check passed; with about 22 runs on 8 cores (load average
 at about 75 minutes in, its frequency-step run killed by the wall-clock limit of 3,600 s, and the run was stopped at
 17:55. At that point the mismatch loops of bench blocks were at seed 1 to 2 of 8 at every corner, each of their runs
 taking up to 20 minutes of wall time (1,163 s for one ring run at fast). The limit is now the run's own CPU time
-(docs/failures.md). The CI run of commit 3305b8e started at 17:57:13 UTC; its end is after this record was written,
+(doc/failures.md). The CI run of commit 3305b8e started at 17:57:13 UTC; its end is after this record was written,
 and its result is not in this tree. What it had given at 19:18 UTC (81 minutes in, read from its run folders): 501
 pytest cases passed; the lock check passed; bench loop done at every corner with the figures of the CI run of
 03b2db8 (lock 0.552 / 5.84 / 0.215 ppm, transistor count error 0 / 0 / 0, correction 105.6 / 89.8 / 112.0 %,
@@ -567,7 +567,7 @@ DAC's 372 devices where they are in the deck.
 What changed (every row kept, at every corner that the specification names):
 - The doubled-wire view (bench wire2, the model in the view in bench blocks, bench divider's view) and bench warmtile
   run in the sign-off at typ alone (tilehop.bench.SWEEP_CORNERS, the commands' `--sign-off`); at slow and fast they
-  are `make wire2-corners` and `make warmtile-corners`, recorded with date and commit in docs/corner-sweeps.md. Those
+  are `make wire2-corners` and `make warmtile-corners`, recorded with date and commit in doc/corner-sweeps.md. Those
   were about 140 CPU-minutes of the run of 3305b8e. The project's rows of both (range_low_wire2 to
   divider_margin_wire2, warm_vctrl and warm_gain) hold at typ in the sign-off, each with its reason.
 - The mismatch loop runs four seeds at a time (one before) at nice 5 (the lowest, 10, before); the supply-ripple
@@ -631,7 +631,7 @@ Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-
 - The settling run at 440 ns (480): lock at slow 10.9 ppm (5.8 at 480 ns; 27.7 at 400 ns), read from the CI run's
   waveforms; 8 % of the settling runs' CPU.
 - The settling run with its largest step at 10 or 20 ps (5 now): "timestep too small" at the first reference edge
-  (2.3 ns, node ref), as in docs/failures.md.
+  (2.3 ns, node ref), as in doc/failures.md.
 - ngspice's bypass option (no change: 23.2 against 23.1 s on a ring deck) and `.save` of the written vectors alone
   (no change with eight copies side by side); the operating point is 4.3 s of a 61 s ring run (0.7 s with gmin
   stepping off), not worth a change of solver path.
@@ -640,7 +640,7 @@ Tried and not adopted, each by hand on a deck of the CI run of 3305b8e (2026-12-
 
 The CI run of commit 0f70967 (the code of 18ef0bc, as the project's CI ran it, 2026-12-23) ended with SIGNOFF FAIL
 after 7,131 s, 9 s short of CI's 120 minutes: bench divider at typ (both views) went past its 20 minutes, so row
-divider_margin had no value (docs/failures.md). The machine's speed that morning: bench bias at typ 6.05
+divider_margin had no value (doc/failures.md). The machine's speed that morning: bench bias at typ 6.05
 CPU-minutes by `signoff sim` (2026-12-23 05:01; 2.0 in the CI run of 03b2db8, 5.3 on 2026-12-22 21:57).
 
 Per-run CPU of the CI run of ef48e87 (`python3 -m tilehop.cpu` on its spec folder without bench flow, which had not
@@ -681,7 +681,7 @@ As CI runs it (clean clone, `cp -r ../shared`, `CI=true HOME=$(mktemp -d) bash .
 8 cores, 2026-12-23 05:22:33 to 06:42:55 UTC: exit 2, SIGNOFF FAIL, 1 h 20 min 21 s, 545 CPU-minutes (user 32,501
 s, system 174 s), 515 pytest cases passed, lock PASS; spec 38 of 43 items in 4,350 s, faults 3 of 5 in 395 s. The one
 failure off the pending list: bench divider at typ past its 30 minutes, its runs at nice 10 on a tenth of a core
-(docs/failures.md), so divider_margin and divider_margin_wire2 had no value and fault presc_input_pmos_one_fin could
+(doc/failures.md), so divider_margin and divider_margin_wire2 had no value and fault presc_input_pmos_one_fin could
 show nothing; the misses are the listed ones (logic_bench 2, hop_settle_all 1000 ns at fast, warm_gain 8.94 %).
 Benches 509 CPU-minutes over 760 runs without the stopped divider run (734 over 786 in the CI run of ef48e87), from
 `python3 -m tilehop.cpu` on the run's spec folder (bench divider at typ left out: it wrote no record). CPU-minutes
@@ -764,11 +764,11 @@ transistor run stays at typ (`make wire2-transistor` at slow and fast). What pai
   sim, 2026-12-23); two_point_nominal moved from 0.651 / 0.109 / 0.249 % to 0.616 / 0.109 / 0.322 %, warm_gain at
   slow from 7.694 to 7.702 %, the rshunt leak of the fold moving the calibration's landing by a few hundredths;
 - the transistor top starts from a ring run's state, with one open-loop run fewer and no kick retried
-  (docs/transistor-start.md): the open-loop runs at typ 2.26 CPU-minutes against 4.26 with the kicked start, the
+  (doc/transistor-start.md): the open-loop runs at typ 2.26 CPU-minutes against 4.26 with the kicked start, the
   chain 10.87 against 13.28 (by hand, 2026-12-23).
 
 The CI run of commit 8ddceb7 (2026-12-23 17:41 UTC) was stopped after 52 minutes: bench blocks had not ended at 40
-(docs/failures.md). The CI run of commit f21c086, as CI runs it (clean clone, `cp -r ../shared`, `CI=true
+(doc/failures.md). The CI run of commit f21c086, as CI runs it (clean clone, `cp -r ../shared`, `CI=true
 HOME=$(mktemp -d) bash .ci/run` under `/usr/bin/time -v`), 8 cores, 2026-12-23 18:33:45 to 19:25:26 UTC: exit 0,
 SIGNOFF OPEN, 51 min 40 s, 345.5 CPU-minutes (user 20,580 s, system 153 s); 536 pytest cases passed; spec 40 of 43
 items in 2,286 s (the misses the listed logic_bench, hop_settle_all at fast, warm_gain), faults 5 of 6 in 759 s
@@ -863,7 +863,7 @@ fell with the yardstick.
 
 A later CI run, of commit 92d4065 (records, a shared ramp step in the logic cases and a rewritten band-search pick),
 2026-12-24 from 03:19:04 UTC, as CI runs it: spec 43 of 45 in 2,505 s, flow_area_record missed (0.85 % against 0.5
-%, the pick's rewrite moved the routed area; docs/failures.md); stopped by hand in its faults' part, so its wall
+%, the pick's rewrite moved the routed area; doc/failures.md); stopped by hand in its faults' part, so its wall
 time and CPU were not recorded. The yardstick before it: bench bias at typ 1.75 CPU-minutes (105.0 CPU-seconds by
 `signoff sim`, 03:18 UTC, load 1.5), a bar of 210 CPU-minutes. The pick's logic went back as at 927a965 (commit
 5744797); that commit was not run through the whole CI.
