@@ -9,12 +9,11 @@ reference is the ring's copy of its current less the DAC's), so the step is a fi
 corner, temperature or mismatch seed, and a six-bit trim takes what is left. The ring's stages run between ground and
 a virtual rail fed by a cascoded copy of its summing current, so its frequency hardly follows the supply; the bias
 cell is made of degenerated unit devices and sums a rising and a falling core, flat within 1 % over temperature.
-Every analog block is a transistor subcircuit
-(BSIM-CMG, schematic level, no layout); the control logic is synthesisable SystemVerilog clocked by the reference.
+Every analog block is a transistor subcircuit (BSIM-CMG, schematic level, no layout). The control logic is
+synthesisable SystemVerilog clocked by the reference.
 
-This file's head is written by hand; the figures it quotes from a run, the power and area lines, the plot links and
-everything from "Figures against the limits" on are filled in by the generator from a sign-off run's folder (the
-run is named there).
+The figures quoted from a run, the power and area sections, the plot links and everything from "Figures against
+the limits" on are filled in from a sign-off run's folder, and that run is named beside them.
 
 ## Operating conditions and corners
 
@@ -47,7 +46,7 @@ run is named there).
 ## Pins
 
 The IP is the analog top and the control logic; the nets between them stay inside. Levels: every digital pin is
-rail to rail, a 1 is vdd (block interfaces, Conventions of every cell); input thresholds and pin capacitances are
+rail to rail and a 1 is vdd (the block interfaces, Cell conventions). Input thresholds and pin capacitances are
 not characterised.
 
 | pin | direction | level and timing | function |
@@ -80,7 +79,8 @@ Nets between the logic and the analog top (not pins of the IP):
 
 ## Registers
 
-Writes on the rising reference edge while we is high; rdata is registered (the control logic, Registers).
+Writes take effect on the rising reference edge while we is high, and rdata is registered (the control logic,
+Registers).
 
 | addr | name | access | bits (reset value) |
 |---|---|---|---|
@@ -98,7 +98,7 @@ Writes on the rising reference edge while we is high; rdata is registered (the c
 | 11 | LASTCNT | r | band search's last fb count (64 = on the channel); after a search, the chosen band's lower-channel count |
 | 12 | PCODE | r | [7:4] DAC code, [3:0] P |
 | 13 | REACH_UP | rw | band search: how far the control window reaches above its centre, in counts of 64 (8) |
-| 14-15 | | r | read 0 |
+| 14, 15 | | r | read 0 |
 
 ## Start-up sequence
 
