@@ -1,31 +1,46 @@
 """What the cell generators share (tilehop.gen_dac, tilehop.gen_bias): a cell's lines with each device under its
 reason, its local nets, the writer of the generated file, and two checks of a generated netlist."""
 import sys
+import textwrap
 from pathlib import Path
 
 
 class Cell:
-    """A generated cell's lines (each device, resistor and capacitor under its reason) and its local nets; value_text
-    writes a resistor's value (the DAC writes plain ohms, the bias cell k and meg)."""
+    """A generated cell's lines (each device, resistor and capacitor under its reason, if it has one) and its local
+    nets; value_text writes a resistor's value (the DAC writes plain ohms, the bias cell k and meg)."""
 
     def __init__(self, value_text=lambda value: f"{value:g}"):
         self.lines, self.nets, self.value_text = [], [], value_text
 
+    def why(self, text):
+        if not text:
+            return
+        # narrower lines where the widest would leave a last word or two alone
+        for width in range(114, 80, -4):
+            lines = textwrap.wrap(text, width)
+            if len(lines) == 1 or len(lines[-1]) >= 20:
+                break
+        self.lines += [f"* {line}" for line in lines]
+
     def dev(self, why, name, d, g, s, model, nfin):
         body = "vss" if model.startswith("nmos") else "vdd"
-        self.lines += [f"* {why}", f"N{name} {d} {g} {s} {body} {model} nfin={nfin}"]
+        self.why(why)
+        self.lines.append(f"N{name} {d} {g} {s} {body} {model} nfin={nfin}")
 
     def res(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"R{name} {a} {b} {{{self.value_text(value)}*rscale}}"]
+        self.why(why)
+        self.lines.append(f"R{name} {a} {b} {{{self.value_text(value)}*rscale}}")
 
     def cap(self, why, name, a, b, value):
-        self.lines += [f"* {why}", f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}"]
+        self.why(why)
+        self.lines.append(f"C{name} {a} {b} {{{value * 1e15:g}f*cscale}}")
 
     def net(self, *names):
         self.nets += [n for n in names if n not in self.nets]
 
-    def note(self, text):
-        self.lines.append(f"* ---- {text}")
+    def note(self, label):
+        """A group's label, after a blank line."""
+        self.lines += ["", f"* {label}"]
 
 
 def unscaled_passives(lines):
