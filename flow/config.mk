@@ -33,5 +33,5 @@ export PLACE_DENSITY     = 0.50
 export SKIP_LAST_GASP = 1
 
 # After the final report, in its session: each corner's slack, the final placement check and the constraints as
-# the timer holds them, for the bench (tilehop/flow.py).
+# the timer holds them, for the bench (tilehop/bench/flow.py).
 export POST_FINAL_REPORT_TCL = $(THIS_DIR)final_checks.tcl

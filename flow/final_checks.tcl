@@ -1,5 +1,5 @@
 # Sourced by the stock flow at the end of its final report (POST_FINAL_REPORT_TCL, flow/config.mk), in the session
-# that timed the routed design on its extracted parasitics. Writes for tilehop/flow.py:
+# that timed the routed design on its extracted parasitics. Writes for tilehop/bench/flow.py:
 #   6_tilehop.rpt   each corner's worst setup and hold slack by path group, and the placement check's result
 #   6_tilehop.sdc   the constraints as the timer holds them (write_sdc), where the derate it applied is read back
 #   6_placement.json  the placement check's violations (written by check_placement only when it finds some)

@@ -6,7 +6,7 @@ set -eu
 repo=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-$repo/build/flow}
 target=${2:-finish}
-# the machine's ORFS where FLOW_HOME is not set (as tilehop.spice takes PDK_ROOT's /opt/pdk)
+# the machine's ORFS where FLOW_HOME is not set (as tilehop.sim.spice takes PDK_ROOT's /opt/pdk)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no ORFS flow in $FLOW_HOME" >&2; exit 1; }
 export FLOW_HOME

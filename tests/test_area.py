@@ -1,8 +1,8 @@
-"""Tests of tilehop.area: the inventory of a tiny typed-in netlist (tests/cases/area/), its area from the stated
+"""Tests of tilehop.bench.area: the inventory of a tiny typed-in netlist (tests/cases/area/), its area from the stated
 assumptions, a doubled fin count, garbled lines and a missing or zero logic area."""
 import pytest
 
-from tilehop import area
+from tilehop.bench import area
 
 CASES = area.ROOT / "tests" / "cases" / "area"
 TOP = CASES / "top.sp"

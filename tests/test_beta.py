@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from tilehop import beta
+from tilehop.study import beta
 
 
 def test_beta_known_answer_and_order():

@@ -1,11 +1,11 @@
-"""Tests of tilehop.biasbench's statistics: the spread and the worst deviation over the seeds, the temperature spread
+"""Tests of tilehop.bench.bias's statistics: the spread and the worst deviation over the seeds, the temperature spread
 and the supply sensitivity, on known answers; and the start-up deck. No ngspice."""
 import math
 
 import numpy as np
 import pytest
 
-from tilehop import biasbench as bb
+from tilehop.bench import bias as bb
 
 NOM = {"ibn": 10.0, "ib": 20.0, "ibp": 10.0}
 # the statistics are generic over named outputs: three here, so that a worst among several is picked
@@ -97,7 +97,7 @@ def test_startup_deck_ramps_the_supply_and_measures_every_output():
 
 
 class Stub:
-    """A corner whose runs answer from a table instead of ngspice (tilehop.biasbench._run replaced)."""
+    """A corner whose runs answer from a table instead of ngspice (tilehop.bench.bias._run replaced)."""
 
     def __init__(self, name="typ"):
         self.name, self.where, self.log = name, {}, []

@@ -4,15 +4,16 @@ import re
 
 import pytest
 
-from tilehop import cellgen, gen_bias
+from tilehop.cellgen import bias
+from tilehop.cellgen.units import unscaled_passives
 
-TEXT = gen_bias.build()
+TEXT = bias.build()
 LINES = TEXT.splitlines()
 DEVICES = [line.split() for line in LINES if line.startswith("N")]
 
 
 def test_cell_file_is_generated():
-    assert gen_bias.OUT.read_text() == TEXT, "cells/bias.sp differs from the generator: run python3 -m tilehop.gen_bias"
+    assert bias.OUT.read_text() == TEXT, "cells/bias.sp differs from the generator: run python3 -m tilehop.cellgen.bias"
 
 
 def test_ports_kept():
@@ -30,7 +31,7 @@ def test_names_unique_commented_and_no_multiplier():
 
 
 def test_designed_passives_scaled():
-    assert cellgen.unscaled_passives(LINES) == []
+    assert unscaled_passives(LINES) == []
 
 
 def test_wire_on_every_local_net():
@@ -64,8 +65,8 @@ def test_every_core_and_output_group_has_eight_units_or_more_with_their_own_resi
 
 def test_degeneration_about_150_mv_and_output_currents():
     # each mirror unit drops DROP at its design current; ib = 16 pairs of 1.25 uA, ibn 8
-    for prefix, current in (("mpx", gen_bias.I_C), ("mpb", gen_bias.I_P)):
+    for prefix, current in (("mpx", bias.I_C), ("mpb", bias.I_P)):
         for d in group(prefix):
             assert resistor(f"{prefix}{d[0][len(prefix) + 2:]}") * current == pytest.approx(0.15, rel=0.01)
-    assert len(group("ibc")) * gen_bias.I_C + len(group("ibr")) * gen_bias.I_P == pytest.approx(20e-6)
-    assert len(group("inc")) * gen_bias.I_C + len(group("inp")) * gen_bias.I_P == pytest.approx(10e-6)
+    assert len(group("ibc")) * bias.I_C + len(group("ibr")) * bias.I_P == pytest.approx(20e-6)
+    assert len(group("inc")) * bias.I_C + len(group("inp")) * bias.I_P == pytest.approx(10e-6)

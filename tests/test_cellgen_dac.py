@@ -4,9 +4,10 @@ from collections import Counter
 
 import pytest
 
-from tilehop import cellgen, gen_dac
+from tilehop.cellgen import dac
+from tilehop.cellgen.units import count, unscaled_passives
 
-TEXT = gen_dac.build()
+TEXT = dac.build()
 LINES = TEXT.splitlines()
 DEVICES = [line.split() for line in LINES if line.startswith("N")]
 
@@ -17,7 +18,7 @@ def by_prefix(prefix):
 
 
 def test_cell_file_is_generated():
-    assert (gen_dac.OUT.read_text() == TEXT), "cells/dac.sp differs from the generator: run python3 -m tilehop.gen_dac"
+    assert (dac.OUT.read_text() == TEXT), "cells/dac.sp differs from the generator: run python3 -m tilehop.cellgen.dac"
 
 
 def test_names_unique_and_commented():
@@ -36,19 +37,19 @@ def test_wire_on_every_local_net():
 
 
 def test_designed_passives_scaled():
-    assert cellgen.unscaled_passives(LINES) == []
+    assert unscaled_passives(LINES) == []
 
 
 def test_trim_segmentation_units():
     # seven thermometer cells of eight identical unit devices, binary cells of 4, 2, 1 units
     for k in range(1, 8):
         cell = by_prefix(f"th{k}")
-        assert len(cell) == 8 * gen_dac.HALF and {d[-1] for d in cell} == {f"nfin={gen_dac.NF_T // gen_dac.HALF}"}
+        assert len(cell) == 8 * dac.HALF and {d[-1] for d in cell} == {f"nfin={dac.NF_T // dac.HALF}"}
     for k, w in ((2, 4), (1, 2), (0, 1)):
-        assert len(by_prefix(f"t{k}")) == w * gen_dac.HALF
+        assert len(by_prefix(f"t{k}")) == w * dac.HALF
     # the fixed part is 32 units' worth
     fixed = by_prefix("tf")
-    assert sum(int(d[-1].split("=")[1]) for d in fixed) == 32 * gen_dac.NF_T
+    assert sum(int(d[-1].split("=")[1]) for d in fixed) == 32 * dac.NF_T
 
 
 def resistor(name):
@@ -70,18 +71,18 @@ def test_reference_and_gain_units():
     # one value; no band law (no band bit reaches the cell) and no shared triode device
     ref = [d for d in DEVICES if re.fullmatch(r"Nr\d+", d[0])]
     gain = by_prefix("g")
-    assert len(ref) == gen_dac.K_REF and len(gain) == gen_dac.F_GAIN
+    assert len(ref) == dac.K_REF and len(gain) == dac.F_GAIN
     assert {d[2] for d in ref} == {"ir"} and {d[2] for d in gain} == {"irf"}
-    assert {(d[5], d[6]) for d in ref + gain} == {(gen_dac.PMOS_B, f"nfin={gen_dac.NF_B}")}
+    assert {(d[5], d[6]) for d in ref + gain} == {(dac.PMOS_B, f"nfin={dac.NF_B}")}
     # each unit a self-cascode: a drain-side slvt device on the unit's gate between the unit and ir or nb
     upper = {d[0]: d for d in DEVICES if re.fullmatch(r"N(r|gu)\d+c", d[0])}
     assert len(upper) == len(ref) + len(gain)
     for d in ref + gain:
         top = upper[f"{d[0]}c"]
         assert top[3] == d[1] == f"{d[0][1:]}_m" and top[2] == d[2]
-        assert top[1] == ("ir" if d in ref else "nb") and top[5:] == ["pmos_slvt", f"nfin={gen_dac.NF_BC}"]
+        assert top[1] == ("ir" if d in ref else "nb") and top[5:] == ["pmos_slvt", f"nfin={dac.NF_BC}"]
     values = Counter(line.split()[-1] for line in LINES if re.match(r"R(r\d+|gu\d+) ", line))
-    assert len(values) == 1 and sum(values.values()) == gen_dac.K_REF + gen_dac.F_GAIN
+    assert len(values) == 1 and sum(values.values()) == dac.K_REF + dac.F_GAIN
     ports = LINES[[k for k, l in enumerate(LINES) if l.startswith(".subckt")][0]].split()[2:]
     assert "ir" in ports and not any(re.fullmatch(r"b\d", n) for n in ports)
 
@@ -98,16 +99,16 @@ def test_trim_drain_sides_at_one_density():
         fins = sum(int(d[-1].split("=")[1]) for d in units)
         top = tops[name]
         assert units and top[2] == "nb" and top[3] == cell and top[5] == "nmos_slvt"
-        assert int(top[6].split("=")[1]) == gen_dac.NF_TC * fins, name
+        assert int(top[6].split("=")[1]) == dac.NF_TC * fins, name
     assert [d for d in DEVICES if d[0] == "Nndc"][0][1] == "nb"
 
 
 def test_output_units_identical():
     units = [d for d in DEVICES if re.fullmatch(r"No\du\d+[a-h]", d[0])]
-    assert len(units) == 15 * gen_dac.N_SUB
-    assert {(d[2], d[4], d[5], d[6]) for d in units} == {("pt", "vdd", "pmos_lvt", f"nfin={gen_dac.NF_O}")}
+    assert len(units) == 15 * dac.N_SUB
+    assert {(d[2], d[4], d[5], d[6]) for d in units} == {("pt", "vdd", "pmos_lvt", f"nfin={dac.NF_O}")}
     per_bit = Counter(d[0][2] for d in units)
-    assert per_bit == {str(k): (1 << k) * gen_dac.N_SUB for k in range(4)}
+    assert per_bit == {str(k): (1 << k) * dac.N_SUB for k in range(4)}
 
 
 def test_no_multiplier():
@@ -116,7 +117,7 @@ def test_no_multiplier():
 
 def test_count_and_main(tmp_path):
     path = tmp_path / "dac.sp"
-    gen_dac.main([str(path)])
-    assert cellgen.count(path.read_text()) == len(DEVICES)
+    dac.main([str(path)])
+    assert count(path.read_text()) == len(DEVICES)
     with pytest.raises(FileNotFoundError):
-        gen_dac.main([str(tmp_path / "missing" / "dac.sp")])
+        dac.main([str(tmp_path / "missing" / "dac.sp")])

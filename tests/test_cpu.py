@@ -1,11 +1,12 @@
-"""The CPU records and their table (tilehop.cpu): known sums and shares, a run's own CPU time, the largest part in
+"""The CPU records and their table (tilehop.measure.cpu): known sums and shares, a run's own CPU time, the largest part in
 either order, and missing or garbled records refused."""
 import json
 import time
 
 import pytest
 
-from tilehop import cpu, spice
+from tilehop.measure import cpu
+from tilehop.sim import spice
 
 
 def bench_folder(spec, bench, corner, runs, self_s=1.0, children_s=None):

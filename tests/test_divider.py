@@ -1,6 +1,6 @@
-"""The divider's check (tilehop.bench.divides) on stand-in runs: the counter is asked only where the prescaler
+"""The divider's check (tilehop.bench.common.divides) on stand-in runs: the counter is asked only where the prescaler
 divides, and each of the three divisions decides."""
-from tilehop import bench
+from tilehop.bench import common
 
 
 class Runs:
@@ -18,21 +18,21 @@ class Runs:
 
 def test_all_divide():
     c = Runs(1, {6: 6.00001, 12: 11.99999})
-    assert bench.divides(c, 7.0e9)
+    assert common.divides(c, 7.0e9)
     assert c.made == ["presc.sp", "counter.sp", "counter.sp"]
 
 
 def test_prescaler_fails_and_the_counter_is_not_run():
     c = Runs(0, {6: 6.0, 12: 12.0})
-    assert not bench.divides(c, 7.0e9)
+    assert not common.divides(c, 7.0e9)
     assert c.made == ["presc.sp"]
     assert "counter's runs not made" in c.log[0]
 
 
 def test_either_counter_division_wrong():
-    assert not bench.divides(Runs(1, {6: 7.0, 12: 12.0}), 7.0e9)
-    assert not bench.divides(Runs(1, {6: 6.0, 12: 13.0}), 7.0e9)
-    assert not bench.divides(Runs(1, {6: 6.0, 12: 6.0}), 7.0e9)
+    assert not common.divides(Runs(1, {6: 7.0, 12: 12.0}), 7.0e9)
+    assert not common.divides(Runs(1, {6: 6.0, 12: 13.0}), 7.0e9)
+    assert not common.divides(Runs(1, {6: 6.0, 12: 6.0}), 7.0e9)
 
 
 class Sweep:
@@ -56,7 +56,7 @@ class Sweep:
 
 
 def test_margin_needs_every_channel_divided():
-    from tilehop import divider
+    from tilehop.bench import divider
     good = divider.margin(Sweep(lambda f: f > 2.0e9))
     assert good["div_margin_pct"] == 5 and good["div_channels"] == 7
     gap = divider.margin(Sweep(lambda f: f > 8.0e9))    # divides the top, not the channels (a clock short of vdd)

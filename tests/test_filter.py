@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from tilehop import loopfilter
+from tilehop.model import filter as loopfilter
 
 
 def test_crossover_and_margin_are_the_asked_ones():

@@ -1,4 +1,4 @@
-"""Reading in the flow command bench (tilehop.flow): slack by corner, derate, violations, metrics, the whole run
+"""Reading in the flow command bench (tilehop.bench.flow): slack by corner, derate, violations, metrics, the whole run
 folder. Inputs are typed-in excerpts in tests/cases/flow/ (see its README)."""
 import json
 import shutil
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tilehop import flow
+from tilehop.bench import flow
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 RUN_A = CASES / "run_a"

@@ -1,9 +1,9 @@
-"""tilehop.fold: identical units fold into one instance of multiplicity m, and nothing else does."""
+"""tilehop.sim.fold: identical units fold into one instance of multiplicity m, and nothing else does."""
 import subprocess
 
 import pytest
 
-from tilehop import fold, spice
+from tilehop.sim import fold, spice
 
 UNITS = """* four units of a current source, each with its own source resistor, and one that differs
 .subckt src out g vdd vss

@@ -1,9 +1,9 @@
-"""Parsing in the logic command bench (tilehop.logicbench): results files, the reset test's output, the tally."""
+"""Parsing in the logic command bench (tilehop.bench.logic): results files, the reset test's output, the tally."""
 from pathlib import Path
 
 import pytest
 
-from tilehop import logicbench as lb
+from tilehop.bench import logic as lb
 
 CASES = Path(__file__).resolve().parent / "cases"
 

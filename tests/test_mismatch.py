@@ -1,4 +1,4 @@
-"""Tests of tilehop.mismatch: the seeded copy of the netlist, the decks' bit levels, the reading of the runs, the
+"""Tests of tilehop.bench.mismatch: the seeded copy of the netlist, the decks' bit levels, the reading of the runs, the
 gain of both hops and the calibration search."""
 import re
 import zlib
@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tilehop import mismatch as mm
-from tilehop import spice
+from tilehop.bench import mismatch as mm
+from tilehop.sim import spice
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "mismatch_netlist.sp"

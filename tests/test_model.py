@@ -1,7 +1,7 @@
-"""The sampled loop model (tilehop.model) and the model bench's measurement code (tilehop.modelbench).
+"""The sampled loop model (tilehop.model.pll) and the model bench's measurement code (tilehop.bench.model).
 
 Known answers: a slow type-II loop's phase-step response against control's continuous-time step response, the
-crossover against tilehop.loopfilter, the Tile's band search against its ring table, a mistrimmed hop against a
+crossover against tilehop.model.filter, the Tile's band search against its ring table, a mistrimmed hop against a
 trimmed one, and the measurement helpers on signals with a known delay or switching point."""
 import copy
 import json
@@ -13,8 +13,10 @@ import numpy as np
 import pytest
 import scipy.linalg
 
-from tilehop import loopfilter, measure, modelbench
-from tilehop.model import Params, ParamsError, Tile, expm, run_edges
+from tilehop.bench import model as modelbench
+from tilehop.measure import waveform
+from tilehop.model import filter as loopfilter
+from tilehop.model.pll import Params, ParamsError, Tile, expm, run_edges
 
 CASES = Path(__file__).parent / "cases"
 FREF = 250e6
@@ -177,7 +179,7 @@ def test_unreadable_params_are_refused(tmp_path):
 def test_generated_params_of_each_corner_read(corner):
     path = CASES / f"model_params_{corner}.json"
     data = json.loads(path.read_text())
-    assert "generated" in data and "write_params" in data["command"] and data["date"] and data["git_commit"]
+    assert "generated" in data and "tilehop.bench.params" in data["command"] and data["date"] and data["git_commit"]
     p = Params.from_json(path)
     assert p.corner == corner and sorted(p.ring) == list(range(16))
 
@@ -361,15 +363,15 @@ def test_step_delay_refuses_a_frequency_still_moving():
     # the period grows by about 4 % through the first window (a ring still settling from its start-up)
     creep = edges + np.where(edges < 3e-9, 1e-2 * (edges - 1e-9) ** 2 / 1e-9, 1e-2 * 4e-9 + 4e-2 * (edges - 3e-9))
     modelbench.step_delay(edges, 3e-9, (1e-9, 2.9e-9), (3.5e-9, 6e-9))
-    with pytest.raises(measure.MeasureError, match="not steady"):
+    with pytest.raises(waveform.MeasureError, match="not steady"):
         modelbench.step_delay(creep, 3e-9, (1e-9, 2.9e-9), (3.5e-9, 6e-9))
 
 
 def test_step_delay_refuses_no_step_and_empty_windows():
     edges = np.arange(100) / 4.5e9
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         modelbench.step_delay(edges, 10e-9, (1e-9, 9e-9), (11e-9, 20e-9))
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         modelbench.step_delay(edges, 10e-9, (1e-9, 9e-9), (30e-9, 40e-9))
 
 
@@ -378,13 +380,13 @@ def test_latch_offset_brackets():
     assert modelbench.latch_offset({1.0: 1, -3.0: 0, 3.0: 1, -1.0: 0}) == (0.0, 1.0)
     assert modelbench.latch_offset({-1.0: 0, 1.0: 0, 3.0: 1, -3.0: 0}) == (2.0, 1.0)
     for bad in ({-3.0: 1, 3.0: 0}, {-3.0: 0, 3.0: 0}, {-3.0: 0, -1.0: 1, 1.0: 0, 3.0: 1}):
-        with pytest.raises(measure.MeasureError):
+        with pytest.raises(waveform.MeasureError):
             modelbench.latch_offset(bad)
 
 
 def test_lf_values_at_a_corner():
     text = "R1 vctrl n1 {1.9k*rscale}\nC1 n1 vss {33p*cscale}\nC2 vctrl vss {2.2p*cscale}\n"
-    import tilehop.spice as spice
+    import tilehop.sim.spice as spice
     for corner, c in spice.corners().items():
         got = loopfilter.lf_values(corner, text)
         assert got["r1"] == pytest.approx(1.9e3 * c["rscale"])
@@ -420,7 +422,7 @@ def edge_wave(t, edges, vdd, width=0.5e-9, ramp=20e-12):
 
 
 def model_as_run(p, band, shift=0.0):
-    """A settling 'run' made of the model's own edges (fb shifted by `shift`), as tilehop.bench.read_settle gives."""
+    """A settling 'run' made of the model's own edges (fb shifted by `shift`), as tilehop.bench.common.read_settle gives."""
     refs = 2.01e-9 + np.arange(40) / FREF
     lp, _, _ = run_edges(p, band, 32, 2, 24, 0.35, 0.4 * 24, refs, refs[-1] + 2e-9, pre_until=1.51e-9)
     t = np.arange(0, refs[-1] + 2e-9, 1e-12)
@@ -578,7 +580,7 @@ def first_fb(p, phd0, band=11, n=24, tpre=1.5e-9):
 
 @pytest.mark.parametrize("phd0", [-0.6, -0.15, -1.3])
 def test_start_phase_finds_the_phase_of_a_known_first_edge(phd0):
-    from tilehop.modelbench import start_phase
+    from tilehop.bench.model import start_phase
     p = synth()
     t_fb = first_fb(p, phd0)
     # to 0.1 ps of the edge: 2.5e-5 of a divider cycle
@@ -586,7 +588,7 @@ def test_start_phase_finds_the_phase_of_a_known_first_edge(phd0):
 
 
 def test_start_phase_orders_later_edges_to_lower_phases():
-    from tilehop.modelbench import start_phase
+    from tilehop.bench.model import start_phase
     p = synth()
     early, late = first_fb(p, -0.3), first_fb(p, -0.7)
     assert early < late
@@ -594,8 +596,8 @@ def test_start_phase_orders_later_edges_to_lower_phases():
 
 
 def test_start_phase_refuses_an_edge_out_of_reach():
-    from tilehop import measure
-    from tilehop.modelbench import start_phase
+    from tilehop.measure import waveform
+    from tilehop.bench.model import start_phase
     p = synth()
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         start_phase(p, 11, first_fb(p, -1.9) + 30e-9, 0.7)

@@ -1,7 +1,7 @@
 """The long make targets' recorder: figures kept as printed, missing ones said, failures recorded."""
 import sys
 
-from tilehop import record
+from tilehop.sim import record
 
 
 def test_kept_figures_as_printed_last_wins_and_missing_said():

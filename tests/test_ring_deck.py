@@ -4,8 +4,8 @@ import re
 
 import pytest
 
-from tilehop import spice
-from tilehop.bench import BENCHES
+from tilehop.sim import spice
+from tilehop.bench.common import BENCHES
 
 
 def start_up_deck(period):

@@ -1,4 +1,4 @@
-"""Known answers for the random-jitter estimate's arithmetic (tilehop.rj): the ISF's rms and dc, kicks' phase shifts
+"""Known answers for the random-jitter estimate's arithmetic (tilehop.bench.rj): the ISF's rms and dc, kicks' phase shifts
 from crossing times, the phase-noise formula, the integral over 1-125 MHz, the loop's transfers, the .noise reader."""
 import math
 from pathlib import Path
@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tilehop import measure, model, rj
+from tilehop.bench import rj
+from tilehop.measure import waveform
+from tilehop.model import pll
 
 CASES = Path(__file__).parent / "cases"
 RAW = CASES / "rj"
@@ -149,7 +151,7 @@ KNOWN_SHIFTS = np.array([0.003, -0.002, 0.0015, -0.004, 0.0025, 0.001, -0.003, 0
 @pytest.mark.parametrize("shape", [sine, trapezoid])
 def test_isf_shifts_of_a_swing_below_half_vdd(shape):
     t, waves, kicks, x = ring_waves(KNOWN_SHIFTS, shape)
-    assert all(measure.crossings(t, v, 0.7 / 2, "rise").size == 0 for v in waves)    # never reaches vdd/2
+    assert all(waveform.crossings(t, v, 0.7 / 2, "rise").size == 0 for v in waves)    # never reaches vdd/2
     shifts, rises, levels = rj.isf_shifts(t, waves, kicks, PERIOD, 0.7)
     assert shifts["dphi"] == pytest.approx(KNOWN_SHIFTS, abs=2e-5)
     assert np.max(np.abs(np.angle(np.exp(1j * (shifts["x"] - x))))) < 2e-3
@@ -282,7 +284,7 @@ def test_jitter_of_a_known_variance():
 
 # ---------------------------------------------------------------- the loop's transfers
 def test_transfers_high_and_low_pass():
-    p = model.Params.from_json(CASES / "model_params_typ.json")
+    p = pll.Params.from_json(CASES / "model_params_typ.json")
     band = p.dac_band
     v = p.v_lock(band, 6e9)
     f = np.array([1e4, 1e10])

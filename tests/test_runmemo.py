@@ -5,8 +5,9 @@ import time
 
 import pytest
 
-from tilehop import bench, spice
-from tilehop.bench import WIRE2, Corner
+from tilehop.bench import common
+from tilehop.sim import spice
+from tilehop.bench.common import WIRE2, Corner
 
 
 @pytest.fixture
@@ -22,7 +23,7 @@ def counted(monkeypatch):
             raise spice.SimulationFailed("no deck finished line")
         return {"f_ghz": 6.0 + float(params.get("vc", 0))}, ""
 
-    monkeypatch.setattr(bench.spice, "run", fake_run)
+    monkeypatch.setattr(common.spice, "run", fake_run)
     return calls
 
 
@@ -70,7 +71,7 @@ def test_separate_benches_do_not_share(tmp_path, counted):
 
 
 def test_a_deck_without_the_views_parameter_is_one_run_in_both_views(tmp_path, counted):
-    assert bench.declared("pfd.sp", WIRE2) == {} and bench.declared("ring.sp", WIRE2) == WIRE2
+    assert common.declared("pfd.sp", WIRE2) == {} and common.declared("ring.sp", WIRE2) == WIRE2
     c = Corner("typ", tmp_path, 1)
     w = Corner("typ", tmp_path / "w", 1, view=WIRE2, memo=c.memo)
     c.run("pfd.sp", "pfd", dt_ps=1.0)

@@ -1,8 +1,8 @@
 """The bench's parts side by side: each in its own run folder, a failing part logged and the others kept."""
 import pytest
 
-from tilehop import loop
-from tilehop.bench import WIRE2, Corner
+from tilehop.bench import loop
+from tilehop.bench.common import WIRE2, Corner
 
 
 def test_parts_get_own_folders_view_and_failures_are_logged(tmp_path):
@@ -50,7 +50,7 @@ def test_bench_model_runs_both_views_in_own_folders_with_one_memo(tmp_path, monk
     """Bench model: every pair in the design's view, then the hop pair alone in the doubled-wire view, each in its own
     folder and with the bench's RunMemo, the view's figures prefixed wire2_ (rows hop_settle_wire2 and lock_wire2
     read model.wire2_*)."""
-    from tilehop import bench, modelbench
+    from tilehop.bench import common, model as modelbench
     seen = []
 
     def fake_rows(c, all_pairs=False):
@@ -59,23 +59,23 @@ def test_bench_model_runs_both_views_in_own_folders_with_one_memo(tmp_path, monk
         return {"hop_settle_ns": 120.0 if c.view else 35.0, "model_lock_ppm": 0.1}
 
     monkeypatch.setattr(modelbench, "blocks_rows", fake_rows)
-    c = bench.Corner("typ", tmp_path, 1)
+    c = common.Corner("typ", tmp_path, 1)
     out = modelbench.bench_rows(c)
     assert out == {"hop_settle_ns": 35.0, "model_lock_ppm": 0.1, "wire2_hop_settle_ns": 120.0,
                    "wire2_model_lock_ppm": 0.1}
-    assert seen == [({}, tmp_path / "design", c.memo, True), (bench.WIRE2, tmp_path / "wire2", c.memo, False)]
+    assert seen == [({}, tmp_path / "design", c.memo, True), (common.WIRE2, tmp_path / "wire2", c.memo, False)]
     assert c.log == ["a run in design", "a run in wire2"]
 
 
 def test_a_failed_view_keeps_its_runs_in_the_log(tmp_path, monkeypatch):
-    from tilehop import bench, modelbench
+    from tilehop.bench import common, model as modelbench
 
     def failing(c, all_pairs=False):
         c.log.append("a run")
         raise modelbench.ModelError("no lock")
 
     monkeypatch.setattr(modelbench, "blocks_rows", failing)
-    c = bench.Corner("typ", tmp_path, 1)
+    c = common.Corner("typ", tmp_path, 1)
     with pytest.raises(modelbench.ModelError):
         modelbench.bench_rows(c)
     assert c.log == ["a run"]
@@ -108,7 +108,7 @@ def test_bench_blocks_keeps_the_hop_pairs_model_alone(tmp_path, monkeypatch):
     """loop.blocks(c): the model's part is the hop pair's (modelbench.blocks_rows, every pair and the doubled-wire
     view being bench model's); the mismatch loop at nice 5 (SHORT_LOOP_NICE) with MISMATCH_JOBS seeds at a time, the
     supply ripple at the normal priority."""
-    from tilehop import modelbench
+    from tilehop.bench import model as modelbench
     seen = {}
 
     def fake_side_by_side(c, parts, jobs_each=1):

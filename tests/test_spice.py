@@ -1,5 +1,5 @@
 """The deck runner's reading of ngspice's log: a run that did not simulate is a failed run."""
-from tilehop import spice
+from tilehop.sim import spice
 
 
 def problems(log):

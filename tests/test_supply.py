@@ -1,11 +1,11 @@
-"""Tests of tilehop.supply: the ripple's frequency modulation (Kvdd) from edge times, and the secant search of the
+"""Tests of tilehop.bench.supply: the ripple's frequency modulation (Kvdd) from edge times, and the secant search of the
 supply deck's control voltage (on a stand-in frequency curve instead of ngspice)."""
 import numpy as np
 import pytest
 
-from tilehop import supply
-from tilehop.bench import F_LOCK
-from tilehop.measure import MeasureError
+from tilehop.bench import supply
+from tilehop.bench.common import F_LOCK
+from tilehop.measure.waveform import MeasureError
 
 NS = 1e-9
 

@@ -1,4 +1,4 @@
-"""Tests of tilehop.supplybudget's arithmetic: the supply gain and TIE of a fitted ripple, the loop's error transfer,
+"""Tests of tilehop.study.supply_budget's arithmetic: the supply gain and TIE of a fitted ripple, the loop's error transfer,
 a spur as deterministic jitter, the dual-Dirac total, and the budget rows from run results."""
 import json
 import math
@@ -7,8 +7,9 @@ import control
 import numpy as np
 import pytest
 
-from tilehop import measure, supplybudget as sb
-from tilehop.measure import MeasureError
+from tilehop.measure import waveform
+from tilehop.study import supply_budget as sb
+from tilehop.measure.waveform import MeasureError
 
 NS = 1e-9
 
@@ -33,7 +34,7 @@ def test_supply_gain_two_periods_known_answer_and_sign(df):
     # the TIE of f0 + df sin: df / (w f0) peak, twice that peak to peak
     assert g["tie_pp"] == pytest.approx(2 * abs(df) / (2 * np.pi * f_mod * 6e9), rel=0.01)
     # the direct TIE of the same edges, its line fitted over two periods only, reads a few per cent off
-    assert g["tie_pp"] == pytest.approx(measure.tie_pp(e), rel=0.1)
+    assert g["tie_pp"] == pytest.approx(waveform.tie_pp(e), rel=0.1)
 
 
 def test_supply_gain_quadrature_is_lag():
@@ -98,7 +99,7 @@ def test_spur_as_jitter_known_answer_and_round_trip():
     k = np.arange(6000)
     e = k / f0
     e = e + a * np.sin(2 * np.pi * fm * e)
-    dbc = measure.spur_dbc(e, fm)
+    dbc = waveform.spur_dbc(e, fm)
     assert sb.spur_dj_pp(dbc, f0) == pytest.approx(2 * a, rel=0.01)
 
 

@@ -1,10 +1,10 @@
-"""Tests of tilehop.supplysplit: the ring's subcircuit rewritten with one supply a group, the gains from the stepped
+"""Tests of tilehop.study.supply_split: the ring's subcircuit rewritten with one supply a group, the gains from the stepped
 frequencies, and the deck's frequency read back (a clock of known frequency written as ngspice writes it)."""
 import numpy as np
 import pytest
 
-from tilehop import supplysplit as ss
-from tilehop.measure import MeasureError
+from tilehop.study import supply_split as ss
+from tilehop.measure.waveform import MeasureError
 
 RING = """* a ring of the current-fed kind, cut down
 .subckt ring vctrl idac ir ib b0 b1 b2 b3 osc vdd vss params: wire=0.15f

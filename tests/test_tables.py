@@ -1,9 +1,9 @@
-"""Known-answer tests of the pure-Python part of tilehop.tables (no ngspice needed)."""
+"""Known-answer tests of the pure-Python part of tilehop.study.tables (no ngspice needed)."""
 import numpy as np
 import pytest
 
-from tilehop import tables
-from tilehop.tables import TableError, crossing, device_summary, gm_over_id, interpolate, parse_wrdata
+from tilehop.study import tables
+from tilehop.study.tables import TableError, crossing, device_summary, gm_over_id, interpolate, parse_wrdata
 
 
 def test_square_law_gm_over_id():

@@ -1,10 +1,10 @@
-"""Tests of tilehop.transistor's figures: the in-lock gate, the open-loop ppm, and the count and correction, on
+"""Tests of tilehop.bench.transistor's figures: the in-lock gate, the open-loop ppm, and the count and correction, on
 synthetic waveforms of a transistor run (reference, divider and output edges made from known phases)."""
 import numpy as np
 import pytest
 
-from tilehop import transistor
-from tilehop.measure import MeasureError
+from tilehop.bench import transistor
+from tilehop.measure.waveform import MeasureError
 
 VDD = 0.7
 FREF = 250e6
@@ -109,7 +109,7 @@ def test_count_figures_without_reference_raises():
 
 
 class FakeCorner:
-    """Stands in for tilehop.bench.Corner: runs nothing, its window is the slow corner's."""
+    """Stands in for tilehop.bench.common.Corner: runs nothing, its window is the slow corner's."""
     vdd = 0.665
 
     def each(self, function, items):

@@ -1,12 +1,12 @@
-"""Tests of tilehop.warmtile's own arithmetic: the window and its margin, vctrl read off a stepped sweep, the gain
+"""Tests of tilehop.bench.warmtile's own arithmetic: the window and its margin, vctrl read off a stepped sweep, the gain
 error at a held trim, the worst of the directions and channels, and the vctrl sweep deck. No ngspice."""
 import re
 
 import numpy as np
 import pytest
 
-from tilehop import mismatch
-from tilehop import warmtile as wt
+from tilehop.bench import mismatch
+from tilehop.bench import warmtile as wt
 
 
 # ---------------------------------------------------------------- window and margin

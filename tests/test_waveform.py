@@ -1,11 +1,11 @@
-"""Tests of tilehop.measure: known waveforms and edge trains, and bad inputs."""
+"""Tests of tilehop.measure.waveform: known waveforms and edge trains, and bad inputs."""
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tilehop import measure
-from tilehop.measure import (MeasureError, correction_pct, count_cycles, crossings, frequency, per_cycle_frequency,
+from tilehop.measure import waveform
+from tilehop.measure.waveform import (MeasureError, correction_pct, count_cycles, crossings, frequency, per_cycle_frequency,
                              phase_errors, power_mw, read_wrdata, settling_time, spur_dbc, tie, tie_pp, worst)
 
 CASES = Path(__file__).parent / "cases"
@@ -312,16 +312,16 @@ def test_worst_both_orders():
 # ---------------------------------------------------------------- cycles_between
 def test_cycles_between_counts_whole_and_fractional_cycles():
     edges = np.arange(0, 200) / 6e9 + 13e-12
-    assert measure.cycles_between(edges, 20e-9, 30e-9) == pytest.approx(60.0, abs=1e-9)
+    assert waveform.cycles_between(edges, 20e-9, 30e-9) == pytest.approx(60.0, abs=1e-9)
     # a quarter-period shift of the window's end adds a quarter cycle, whatever the edges' own phase
-    assert measure.cycles_between(edges, 20e-9, 30e-9 + 0.25 / 6e9) == pytest.approx(60.25, abs=1e-9)
+    assert waveform.cycles_between(edges, 20e-9, 30e-9 + 0.25 / 6e9) == pytest.approx(60.25, abs=1e-9)
     # half the frequency gives half the cycles (a factor of 2 is caught)
-    assert measure.cycles_between(np.arange(0, 200) / 3e9, 20e-9, 30e-9) == pytest.approx(30.0, abs=1e-9)
+    assert waveform.cycles_between(np.arange(0, 200) / 3e9, 20e-9, 30e-9) == pytest.approx(30.0, abs=1e-9)
 
 
 def test_cycles_between_outside_the_edges_fails():
     edges = np.arange(0, 10) * 1e-9
     with pytest.raises(MeasureError):
-        measure.cycles_between(edges, -1e-9, 5e-9)
+        waveform.cycles_between(edges, -1e-9, 5e-9)
     with pytest.raises(MeasureError):
-        measure.cycles_between(edges, 5e-9, 4e-9)
+        waveform.cycles_between(edges, 5e-9, 4e-9)

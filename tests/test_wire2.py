@@ -4,14 +4,15 @@ import re
 
 import pytest
 
-from tilehop import bench, spice
+from tilehop.bench import common
+from tilehop.sim import spice
 
 RING_OR_PRESC = re.compile(r"^X\S*\s.*\s(ring|presc|tilehop_analog)\b(.*)$", re.I | re.M)
 
 
 def test_every_deck_with_ring_or_prescaler_passes_wire_rp():
     found = 0
-    for deck in sorted(bench.BENCHES.glob("*.sp")):
+    for deck in sorted(common.BENCHES.glob("*.sp")):
         text = deck.read_text()
         for m in RING_OR_PRESC.finditer(text):
             found += 1
@@ -52,11 +53,11 @@ def test_where_replaces_the_corner_in_the_header(tmp_path, monkeypatch):
     path = spice.prepare(deck, tmp_path / "a", "slow", where={"temp": -40})
     header = (path.parent / "header.spice").read_text()
     assert ".temp -40" in header and "7nm_SS.pm" in header and ".param vdd=0.665" in header
-    assert bench.Corner("fast", tmp_path, 1, where={"vdd": 0.665}).vdd == 0.665
+    assert common.Corner("fast", tmp_path, 1, where={"vdd": 0.665}).vdd == 0.665
 
 
 def test_divider_counts_right_only_within_a_hundredth_of_a_cycle():
-    assert bench.counts_right(6.00001, 6) and bench.counts_right(11.999, 12)
-    assert not bench.counts_right(7.0, 6) and not bench.counts_right(5.0, 6)
-    assert not bench.counts_right(6.0, 12) and not bench.counts_right(12.0, 6)
-    assert not bench.counts_right(float("nan"), 6)
+    assert common.counts_right(6.00001, 6) and common.counts_right(11.999, 12)
+    assert not common.counts_right(7.0, 6) and not common.counts_right(5.0, 6)
+    assert not common.counts_right(6.0, 12) and not common.counts_right(12.0, 6)
+    assert not common.counts_right(float("nan"), 6)

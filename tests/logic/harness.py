@@ -6,8 +6,8 @@ level 1 ns into the cycle. It records every cycle, and checks two rules on the w
 no change of P or code while `locked` is high unless the bench asked for a hop within the last 80 cycles, and no
 change of trim while the DAC code is not 0.
 
-The model is tilehop.model with Params.from_json(tests/cases/model_params_<corner>.json), the parameters that
-tilehop/write_params.py wrote from the block benches of that corner.
+The model is tilehop.model.pll with Params.from_json(tests/cases/model_params_<corner>.json), the parameters that
+tilehop/bench/params.py wrote from the block benches of that corner.
 
 Frequency error is read from fb's edges (the model's own times, before any jitter the bench adds): a period of fb
 between two edges is N ring cycles, so its error against N * fref is T_ref / T_fb - 1. (r.f_out is the ring's
@@ -36,14 +36,14 @@ ST_LOCKED, ST_CAL_FAIL, ST_BAND_FAIL, ST_LOL, ST_TIMEOUT, ST_REFUSED, ST_BUSY, S
 
 
 def code_high(p_low):
-    """The upper channel's DAC code of the pair whose lower channel is P = p_low (tilehop.modelbench.code_high)."""
-    from tilehop.modelbench import code_high as law
+    """The upper channel's DAC code of the pair whose lower channel is P = p_low (tilehop.bench.model.code_high)."""
+    from tilehop.bench.model import code_high as law
     return law(p_low)
 
 
 def load_model(corner):
     """(Params, Tile, params file) for a corner."""
-    import tilehop.model as m
+    import tilehop.model.pll as m
     path = CASES / f"model_params_{corner}.json"
     if not path.is_file():
         raise FileNotFoundError(f"model parameters missing: {path}")
@@ -289,7 +289,7 @@ class Bench:
 
     def gain_error_static(self, c):
         """The two-point path's gain error at a cycle record's band and trim: the ring's frequency step for the
-        pair's upper DAC code (tilehop.modelbench.code_high, as tilehop_hop_seq sets it; from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied) at the
+        pair's upper DAC code (tilehop.bench.model.code_high, as tilehop_hop_seq sets it; from the model's parameters: Params.ring_f, i_zero, i_lsb, times the drift the bench applied) at the
         record's control voltage (the DAC multiplies the ring's current, which follows it) against the channel step
         2 * fref (and times the band's own scale when the bench gave one)."""
         p, band, trim, v = self.params, c["band"], c["trim"], c["vctrl"]

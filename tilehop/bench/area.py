@@ -1,7 +1,7 @@
 """The area estimate (stretch row area, figure blocks.area_est_um2): device footprints from the netlists, the designed
 capacitors and resistors at stated densities, and the routed logic's area from the flow.
 
-    python3 -m tilehop.area --logic build/flow/logic_area.json
+    python3 -m tilehop.bench.area --logic build/flow/logic_area.json
 
 The analog top (top/tilehop_analog.sp, subcircuit tilehop_analog) is flattened through the cells (cells/*.sp): every
 BSIM-CMG device, designed capacitor ({VALUE*cscale}) and designed resistor ({VALUE*rscale}) is counted as often as
@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 # ---- devices: footprint = fins x fin pitch x gate pitch x DEVICE_OVERHEAD
 FIN_PITCH_UM = 0.027    # ASAP7 PDK design rule manual (release 1p7), section 3.3, Table 3.3.1, FIN.S.1: exact
@@ -29,7 +29,7 @@ DEVICE_OVERHEAD = 3.0   # assumed: the active footprint times 3 for the dummy ga
                         # estimate, no drawn block to compare)
 # ---- capacitors: a capacitor with a plate on vss or vdd is a MOS capacitor, a floating one metal-oxide-metal
 MOS_CAP_FF_PER_UM2 = 12.2   # MOS capacitor (thin-oxide nmos_lvt, gate against source, drain and body): Cgg 0.0535 fF a
-                            # fin at Vgs = 0.35 V (kit model, typ, 25 C; CGG_DECK, python3 -m tilehop.area --cgg
+                            # fin at Vgs = 0.35 V (kit model, typ, 25 C; CGG_DECK, python3 -m tilehop.bench.area --cgg
                             # build/budget/cgg, 2026-12-21) over one fin pitch by one gate pitch (0.001458 um2) is
                             # 36.7 fF/um2 of active area, 12.2 fF/um2 with the device overhead of 3 (above). Cgg a fin
                             # is 0.0267 fF at 0.2 V, 0.0636 at 0.5 V and 0.0689 at 0.7 V (same runs)
@@ -309,7 +309,7 @@ def figures(c=None, logic_json=None, cells=CELLS, top=TOP, top_name=TOP_NAME):
 
 def cgg_per_fin(folder, corner="typ", vgs=(0.35, 0.7)):
     """Cgg (fF a fin) of the MOS capacitor from CGG_DECK at each gate voltage: {vg: fF}. One ngspice run at a time."""
-    from tilehop import spice
+    from tilehop.sim import spice
     out = {}
     for vg in vgs:
         found, _ = spice.run("cgg.sp", Path(folder) / f"vg{vg:.2f}", corner, {"vg": vg}, text=CGG_DECK)

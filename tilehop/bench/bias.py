@@ -1,13 +1,13 @@
 """Bench bias: the bias cell alone, its outputs' spread over the mismatch seeds and ib over temperature (design
 review L8 and L11), a few CPU-minutes a corner.
 
-    python3 -m tilehop.biasbench [--corner C] [--out DIR]
+    python3 -m tilehop.bench.bias [--corner C] [--out DIR]
 
 The cell (cells/bias.sp) with the loads of benches/bias.sp: ibn and ib into NMOS diode stacks (the charge pump's
 and the ring's receiving diodes), vpre into 1 pF. Every run is one start-up
 transient on one ngspice thread: the supply ramped from 0 V in 1 ns (1 to 2 ns), pd held low, the outputs averaged
 over the last 2 ns of 30 ns:
-  * one a seed: the nominal netlist and seeds 1..8 (tilehop.mismatch.seeded_netlist: DELVTRAND drawn from a normal
+  * one a seed: the nominal netlist and seeds 1..8 (tilehop.bench.mismatch.seeded_netlist: DELVTRAND drawn from a normal
     of 15 mV on every device), at the corner;
   * the nominal netlist at each other temperature of TEMPS (the corner's process, supply and passives), and at the
     corner's temperature with vdd 10 mV above and below the corner's.
@@ -25,8 +25,10 @@ import sys
 
 import numpy as np
 
-from tilehop import measure, mismatch, spice
-from tilehop.bench import command
+from tilehop.bench import mismatch
+from tilehop.measure import waveform
+from tilehop.sim import spice
+from tilehop.bench.common import command
 
 OUTPUTS = ("ibn", "ib")
 DESIGN_UA = {"ibn": 10.0, "ib": 20.0}
@@ -37,7 +39,7 @@ DVDD = 0.01
 SETTLE = 0.02    # settled: within 2 % of the final average (trap's current ripple at slow is under 1 %)
 
 
-class BiasError(measure.MeasureError):
+class BiasError(waveform.MeasureError):
     """Outputs or a temperature sweep that the bench cannot use."""
 
 

@@ -1,17 +1,17 @@
 """tilehop's one command bench: the block decks and the loop runs at one corner.
 
-    python3 -m tilehop.blocks            bench blocks: block decks, the range rows and the review figures
-    python3 -m tilehop.blocks --loop     bench loop: ring fit, settling run, hop run, transistor run
-    python3 -m tilehop.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
-    python3 -m tilehop.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
-    python3 -m tilehop.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
-    python3 -m tilehop.blocks --band-count    the band count on the transistor top (second review S1, outside CI)
+    python3 -m tilehop.bench.blocks            bench blocks: block decks, the range rows and the review figures
+    python3 -m tilehop.bench.blocks --loop     bench loop: ring fit, settling run, hop run, transistor run
+    python3 -m tilehop.bench.blocks --loop-full    the whole transistor loop from a preset phase error (outside CI)
+    python3 -m tilehop.bench.blocks --wire2    bench wire2: the doubled-wire view (ring and prescaler at 0.30 fF of wire)
+    python3 -m tilehop.bench.blocks --wire2-transistor    that view's transistor run alone (outside CI at slow and fast)
+    python3 -m tilehop.bench.blocks --band-count    the band count on the transistor top (second review S1, outside CI)
 
 Under signoff the corner, the header and the netlist come from SIGNOFF_* and the runs live in $SIGNOFF_DIR; by hand, --corner names the corner and --out the run folder (default build/blocks/CORNER). Every figure is printed as
 `name = number`; each run is said on stderr as it starts and ends; a simulation that fails ends the bench with a
 non-zero exit. Runs that do not depend on each other go side by side, each ngspice run on one thread, TILEHOP_JOBS
 at a time (default 2 for the loop bench, 4 for the others, whose runs go at a lower priority: see
-tilehop.bench.BACKGROUND_NICE).
+tilehop.bench.common.BACKGROUND_NICE).
 
 The loop is the specification's two-run form (its whole transistor form takes longer than the budget, see
 the loop record):
@@ -25,8 +25,8 @@ import os
 import sys
 from pathlib import Path
 
-from tilehop import loop
-from tilehop.bench import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish
+from tilehop.bench import loop
+from tilehop.bench.common import BACKGROUND_NICE, ROOT, WIRE2, Corner, finish
 
 
 def main():

@@ -1,6 +1,6 @@
 """What the bench's runs share: the corner's run folder, the ring deck and its fit, the settling form's parameters.
 
-Used by tilehop.blocks (the command bench) and by the modules of its runs (tilehop.loop and the others); it imports
+Used by tilehop.bench.blocks (the command bench) and by the modules of its runs (tilehop.bench.loop and the others); it imports
 none of them.
 """
 import argparse
@@ -17,7 +17,8 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import cpu, measure, spice
+from tilehop.measure import cpu, waveform
+from tilehop.sim import spice
 
 ROOT = spice.ROOT
 BENCHES = ROOT / "benches"
@@ -33,8 +34,8 @@ F_BASE = N_BASE * FREF
 def finish(c, compute):
     """Run compute() for its {figure: value} and print what a command bench prints: each run as a comment line,
     then every figure as `name = number`. Returns the exit code: 1 where compute failed (a simulation that failed, a
-    measurement refused, a parameter missing) or where a part of it failed (see tilehop.loop.part), else 0. The bench's
-    CPU record (tilehop.cpu) goes into its folder whichever way it ends."""
+    measurement refused, a parameter missing) or where a part of it failed (see tilehop.bench.loop.part), else 0. The bench's
+    CPU record (tilehop.measure.cpu) goes into its folder whichever way it ends."""
     start = time.time()
     try:
         figures = compute()
@@ -106,7 +107,7 @@ def _deck_params(deck):
 
 
 def declared(deck, view):
-    """The view's parameters that a deck declares: the only ones that reach it (tilehop.spice sets a view's value
+    """The view's parameters that a deck declares: the only ones that reach it (tilehop.sim.spice sets a view's value
     only in a deck that declares it), so a deck without them runs alike in every view."""
     names = _deck_params(deck)
     return {k: v for k, v in view.items() if k.lower() in names}
@@ -298,7 +299,7 @@ def settle_params(fit, band, code_a, code_b, trim, n0, n1, **more):
 
 def read_settle(folder):
     """Waveforms of a settling run."""
-    t, (fq, vctrl, phd, ref, fb, idac, idd, n1) = measure.read_wrdata(folder / "settle.txt", 8)
+    t, (fq, vctrl, phd, ref, fb, idac, idd, n1) = waveform.read_wrdata(folder / "settle.txt", 8)
     return {"t": t, "f": fq * 1e9, "vctrl": vctrl, "phd": phd, "ref": ref, "fb": fb, "idac": idac, "idd": -idd,
             "n1": n1}
 
@@ -307,20 +308,20 @@ def mean_frequency(t, f, t0, t1):
     """Time average of an instantaneous frequency over [t0, t1]."""
     keep = (t >= t0) & (t <= t1)
     if keep.sum() < 10:
-        raise measure.MeasureError("too few samples in the averaging window")
+        raise waveform.MeasureError("too few samples in the averaging window")
     return float(np.trapezoid(f[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
 def phase_error_trace(w, vdd):
     """Phase error (s) at each reference edge; positive = fb late."""
-    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
-    fb = measure.crossings(w["t"], w["fb"], vdd / 2, "rise")
-    return measure.phase_errors(ref, fb)
+    ref = waveform.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    fb = waveform.crossings(w["t"], w["fb"], vdd / 2, "rise")
+    return waveform.phase_errors(ref, fb)
 
 
 def per_reference_cycle(w, vdd, start):
     """Mean frequency over each reference cycle after start, at the cycle's end time."""
-    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    ref = waveform.crossings(w["t"], w["ref"], vdd / 2, "rise")
     ref = ref[ref >= start]
     ends, fs = [], []
     for a, b in zip(ref[:-1], ref[1:]):

@@ -1,7 +1,7 @@
 """Bench divider: the divider's margin over the ring's highest reachable frequency (design review R6), at the
 standard wire estimate and in the doubled-wire view, a few minutes a corner.
 
-    python3 -m tilehop.divider [--corner C] [--out DIR]
+    python3 -m tilehop.bench.divider [--corner C] [--out DIR]
 
 The ring's highest reachable frequency: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its
 measured level), the DAC at full code and trim (its current from the DAC bench with the bias cell). The margin is the
@@ -11,13 +11,13 @@ the highest frequency holds for the frequencies under it too (a prescaler whose 
 divided 8.5 GHz and above at slow but not 8 GHz and below, 2026-12-21). None at all prints -100. The sign-off tries
 the +5 % point of the design review (R6) alone: a second point at +25 % (divided at every corner in both views in the
 CI run of commit f277226) took half the bench's time, which the sign-off's 75 minutes on 8 cores could not spare; the
-channels are prescaler runs of a few seconds each. The doubled-wire view (tilehop.bench.WIRE2) measures its own
+channels are prescaler runs of a few seconds each. The doubled-wire view (tilehop.bench.common.WIRE2) measures its own
 highest frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and
 divider_margin_wire2.
 """
 import sys
 
-from tilehop.bench import WIRE2, command, dac_current, divides, prescaler_divides, ring_f
+from tilehop.bench.common import WIRE2, command, dac_current, divides, prescaler_divides, ring_f
 
 TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
 CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # the plan's channels, each divided by the prescaler alone

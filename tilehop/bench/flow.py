@@ -1,7 +1,7 @@
 """Command bench `flow`: the control logic (rtl/, top tilehop_ctrl) through the kit's stock OpenROAD flow (ORFS,
 platform asap7) to a routed design, and the flow's figures.
 
-    python3 -m tilehop.flow [--out FOLDER] [--no-run]
+    python3 -m tilehop.bench.flow [--out FOLDER] [--no-run]
 
 Runs flow/run.sh into its run folder ($SIGNOFF_DIR when set, else build/flow; the flow's logs, objects, reports
 and results folders there are emptied first), then reads the flow's own reports and prints
@@ -40,9 +40,9 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop import cpu
+from tilehop.measure import cpu
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("slow", "fast")
 DESIGN = Path("asap7") / "tilehop_ctrl" / "base"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
@@ -321,7 +321,7 @@ def write_record(path, area_um2, folder):
     except (OSError, subprocess.CalledProcessError):
         rev = "no git"
     path.write_text(json.dumps({
-        "generated_by": "python3 -m tilehop.flow --record (make flow); do not edit by hand",
+        "generated_by": "python3 -m tilehop.bench.flow --record (make flow); do not edit by hand",
         "date_utc": time.strftime("%Y-%m-%d %H:%M", time.gmtime()), "commit": rev, "run_folder": str(folder.name),
         "logic_area_um2": area_um2}, indent=1) + "\n")
 

@@ -1,10 +1,10 @@
 """Command bench `logic`: the control logic's self-checking cocotb cases around the tile model, and its reset test,
 on Icarus.
 
-    python3 -m tilehop.logicbench [--out FOLDER] [--case NAME ...] [--rtl FOLDER]
+    python3 -m tilehop.bench.logic [--out FOLDER] [--case NAME ...] [--rtl FOLDER]
 
 Works in $SIGNOFF_DIR when set, else build/logic. Builds rtl/*.sv for cocotb (top tilehop_ctrl) and runs the cases
-of tests/logic/ctrl_cases.py in groups side by side (CASE_GROUPS, each a cocotb run in cases/groupK), against tilehop.model with tests/cases/model_params_<corner>.json; builds and runs the
+of tests/logic/ctrl_cases.py in groups side by side (CASE_GROUPS, each a cocotb run in cases/groupK), against tilehop.model.pll with tests/cases/model_params_<corner>.json; builds and runs the
 reset test tests/logic/reset_tb.sv. Prints
 
     failures = N        cases failed, or written in ctrl_cases.py and absent from the results file
@@ -28,9 +28,9 @@ import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from tilehop import cpu
+from tilehop.measure import cpu
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES_MODULE = "ctrl_cases"
@@ -165,9 +165,9 @@ def model_files(corners=CORNERS):
     if lost:
         raise BenchError(f"model parameters missing: {', '.join(lost)}")
     try:
-        import tilehop.model  # noqa: F401
+        import tilehop.model.pll  # noqa: F401
     except ImportError as error:
-        raise BenchError(f"tilehop.model cannot be imported: {error}") from None
+        raise BenchError(f"tilehop.model.pll cannot be imported: {error}") from None
     return paths
 
 
@@ -266,7 +266,7 @@ def _bench(args, folder, start):
         print(f"bench failed: {error}", file=sys.stderr)
         return 2
     took = time.time() - start
-    print(f"# run logic bench: Icarus + cocotb around tilehop.model, parameters "
+    print(f"# run logic bench: Icarus + cocotb around tilehop.model.pll, parameters "
           f"{', '.join(p.name for p in paths)};"
           f" {time.strftime('%Y-%m-%d %H:%M')}; {took:.0f} s; folder {folder}")
     print(f"# run logic: {RTL}")

@@ -1,6 +1,6 @@
 """The runs behind the bench's figures: block decks; the loop's settling, frequency-step and transistor runs.
 
-Each function takes a tilehop.bench.Corner and returns {figure: value}. Figures that a row judges keep the row's
+Each function takes a tilehop.bench.common.Corner and returns {figure: value}. Figures that a row judges keep the row's
 name; the others are printed for the datasheet and the review table.
 """
 import sys
@@ -8,8 +8,9 @@ import time
 
 import numpy as np
 
-from tilehop import area, measure, mismatch, modelbench, rj, supply, transistor
-from tilehop.bench import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
+from tilehop.bench import area, mismatch, model as modelbench, rj, supply, transistor
+from tilehop.measure import waveform
+from tilehop.bench.common import (CODE_HOP, phase_error_trace, SHORT_LOOP_NICE, Corner, bias_guess, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID,
                            dac_at, find_band, fitted_ring, kvco_at, mean_frequency, range_figures, read_settle,
                            ring_range, settle_params, vctrl_for)
 
@@ -17,7 +18,7 @@ def part(c, name, run):
     """run as one part of a bench: where it fails (a refused or failed measurement, a failed simulation), the bench
     goes on without that part's figures, so that the other parts' figures are still printed for the record; the
     failure is said on stderr and as a comment line of the bench's output, and the bench exits non-zero at its end
-    (tilehop.blocks), so the sign-off takes the bench as failed."""
+    (tilehop.bench.blocks), so the sign-off takes the bench as failed."""
     def guarded():
         try:
             return run()
@@ -46,7 +47,7 @@ def lock_ppm(w, n, tstop):
 
 def chain_start(c):
     """The transistor chain's band (that of the 5.5/6.0 GHz pair), the ring fit of that band, and the guess of its
-    start voltage (tilehop.bench.bias_guess: 6 GHz with the DAC's code-2 current on the ring deck fed by the bias
+    start voltage (tilehop.bench.common.bias_guess: 6 GHz with the DAC's code-2 current on the ring deck fed by the bias
     cell's own ib). The start voltage is solved on the transistor top itself, from this guess. The fit alone was
     0.8 mV off at typ, 29 mV at slow and 20 mV at fast (CI rehearsal, 2026-12-21: the bias cell's current at those
     corners), which cost the start solve two more open-loop runs of the whole top; the ring deck with the bias cell's
@@ -86,7 +87,7 @@ def bench(c):
     # minutes of one core each); the frequency-step run behind the settling run on a shared worker set the loop
     # bench's length in the CI run of commit f277226 (settling 2,900-3,080 s, then frequency step 730-784 s, under a
     # load of 15 to 21 on 8 cores). All three at the normal priority, the block benches' short runs lower
-    # (tilehop.bench: at a lower priority the frequency-step run set the loop bench's end in a sign-off of 2026-12-22).
+    # (tilehop.bench.common: at a lower priority the frequency-step run set the loop bench's end in a sign-off of 2026-12-22).
     tr, settle, fstep = c.each(lambda run: run(), jobs, jobs=len(jobs))
     figures["loop_runs_s"] = time.time() - start
 
@@ -103,7 +104,7 @@ def full_bench(c, tstop=transistor.FULL_STOP):
     """The whole transistor loop once (`make loop-full`, outside CI; the specification's closed loop with every block
     on transistors, from the preset with a phase error): its lock, and its phase-step response against the model's
     and the settling form's from the same start. The divider's start phase of the model and of the settling run is
-    the one at which the model's first divider edge falls on the transistor run's (tilehop.modelbench.start_phase);
+    the one at which the model's first divider edge falls on the transistor run's (tilehop.bench.model.start_phase);
     each figure of agreement is the RMS difference of the phase errors at the reference edges, as a share of the
     transistor run's first error (the form of row model_phase_step)."""
     band = find_band(c, F_BASE)
@@ -115,12 +116,12 @@ def full_bench(c, tstop=transistor.FULL_STOP):
 
 def full_compare(c, band, fit, folder, tstop):
     """The comparisons of full_bench from the transistor run's folder."""
-    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    t, (ref, fb, out, idd, vctrl, ld) = waveform.read_wrdata(folder / "tr.txt", 6)
     run = {"t": t, "ref": ref, "fb": fb}
-    fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
+    fb_e = waveform.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > transistor.FULL_TPRE]
     if not len(fb_e):
-        raise measure.MeasureError("the transistor run gave no divider edge after the preset")
+        raise waveform.MeasureError("the transistor run gave no divider edge after the preset")
     n, vc, _, _ = modelbench.freq_step_setup(fit)
     p = modelbench.loop_params(c, fit, band, vc)
     phd0 = modelbench.start_phase(p, band, float(fb_e[0]), c.vdd, N_LOCK, CODE_HOP, transistor.FULL_TPRE)
@@ -131,7 +132,7 @@ def full_compare(c, band, fit, folder, tstop):
     settle_err = phase_error_trace(settle, c.vdd)
     k = min(len(settle_err), len(run_err))
     if k < len(run_err) - 1:
-        raise measure.MeasureError(f"the settling run paired {len(settle_err)} reference edges against the "
+        raise waveform.MeasureError(f"the settling run paired {len(settle_err)} reference edges against the "
                                    f"transistor run's {len(run_err)}")
     err_settle = float(np.sqrt(np.mean((settle_err[:k] - run_err[:k]) ** 2)) / abs(run_err[0]) * 100)
     ppm, _ = lock_ppm(settle, N_LOCK, tstop)
@@ -155,7 +156,7 @@ def side_by_side(c, parts, jobs_each=1):
     """Run named parts [(name, function of a Corner)] side by side, c.jobs at a time, each as a part (see part) in
     its own run folder c.folder/name with jobs_each runs at a time inside it (the parts find the band and fit the
     ring themselves, each in its own folder; a run that another part has made or is making is taken from it:
-    tilehop.bench.RunMemo). A part given as (name, function,
+    tilehop.bench.common.RunMemo). A part given as (name, function,
     nice) runs at that priority, else at c's. Returns their figures, merged in the order of parts; the runs each part
     made are added to c.log. A part given as (name, function, nice, jobs) runs that many runs at a time inside it."""
     def one(named):
@@ -187,7 +188,7 @@ def dac_step(c):
 def area_rows(c):
     """The area estimate (row area): the netlists' devices, capacitors and resistors, and the routed logic's area as
     `make flow` recorded it (bench flow checks that record against its own run, row flow_area_record)."""
-    from tilehop.flow import RECORD
+    from tilehop.bench.flow import RECORD
     return area.figures(c, logic_json=RECORD)
 
 
@@ -204,14 +205,14 @@ def blocks(c):
     """Bench blocks: the range rows from the ring deck at every band and both ends of the window; the preset hold
     (R1); the DAC's ld-to-step delay (R3); the supply ripple; the mismatch loop (gain_error); the model's hop row
     (hop_settle: the hop pair's parameters alone); the random-jitter estimate (impulse sensitivity function and
-    .noise, tilehop.rj); the area estimate (tilehop.area, with the routed logic's recorded area). The model's other
-    rows (every pair, the doubled-wire view) are bench model's (tilehop.modelbench), short, so that a fault can aim
+    .noise, tilehop.bench.rj); the area estimate (tilehop.bench.area, with the routed logic's recorded area). The model's other
+    rows (every pair, the doubled-wire view) are bench model's (tilehop.bench.model), short, so that a fault can aim
     at them. Side by side, the longest first; the supply ripple's part at the normal priority, with the loop bench's
     chains: its ripple run (15 CPU-minutes under load) left to the lowest priority was the sign-off's last run in a
     whole sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22 (doc/signoff.md). The divider's margin (R6)
-    is bench divider (tilehop.divider), short, so that a prescaler fault can aim at it. The mismatch loop, the bench's
+    is bench divider (tilehop.bench.divider), short, so that a prescaler fault can aim at it. The mismatch loop, the bench's
     longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at nice 5
-    (tilehop.bench.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had
+    (tilehop.bench.common.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had
     not ended after the bench's 90 minutes in a whole sign-off of 2026-12-22 (doc/signoff.md). The loop bench's chains
     keep the cores first: theirs are the sign-off's longest serial paths."""
     return side_by_side(c, [("supply ripple", supply.supply_jitter, 0),
@@ -236,17 +237,17 @@ def wire2_transistor(c):
 
 
 def wire2(c, transistor_run=None):
-    """Bench wire2: the doubled-wire view (c.view = tilehop.bench.WIRE2) inside the whole loop. The range rows from
+    """Bench wire2: the doubled-wire view (c.view = tilehop.bench.common.WIRE2) inside the whole loop. The range rows from
     the ring deck; the supply ripple (ring, prescaler and buffer on the rippled supply); and, where transistor_run
     says (default: at the corners of WIRE2_TRANSISTOR_IN_BENCH), the transistor run started in lock. Side by side,
     the longest first. The divider's margin in the view is bench divider's; the model with the ring measured in the
-    view is bench model's (tilehop.modelbench.bench_rows)."""
+    view is bench model's (tilehop.bench.model.bench_rows)."""
     if transistor_run is None:
         transistor_run = c.name in WIRE2_TRANSISTOR_IN_BENCH
     parts = [("supply ripple", supply.supply_jitter, 0), ("range", ring_rows)]
     if not transistor_run:
         return side_by_side(c, parts)
     # the transistor chain (two open-loop runs side by side, then one run at a time) beside the others; the chain is
-    # one of the sign-off's longest paths, so it runs at the loop bench's priority (see tilehop.bench.BACKGROUND_NICE)
+    # one of the sign-off's longest paths, so it runs at the loop bench's priority (see tilehop.bench.common.BACKGROUND_NICE)
     return side_by_side(c, [("transistor run", wire2_transistor, 0), ("rest", lambda s: side_by_side(s, parts))],
                         jobs_each=c.jobs)

@@ -49,9 +49,10 @@ from typing import NamedTuple
 
 import numpy as np
 
-from tilehop import fold as folding, measure, spice
-from tilehop.bench import FREF, finish, window
-from tilehop.modelbench import code_high
+from tilehop.measure import waveform
+from tilehop.sim import fold as folding, spice
+from tilehop.bench.common import FREF, finish, window
+from tilehop.bench.model import code_high
 
 SIGMA_V = 0.015
 SEEDS = tuple(range(1, 9))
@@ -102,7 +103,7 @@ def pair_at(f_low):
 HOP_PAIR = Pair(9, HOP_CODE)
 
 
-class MismatchError(measure.MeasureError):
+class MismatchError(waveform.MeasureError):
     """A netlist, a run's output or a gain table that the mismatch loop cannot use."""
 
 
@@ -428,7 +429,7 @@ def plateau_means(t, y, starts, plateau, tail=(0.6, 0.95)):
 def plateau_frequencies(t, v, level, starts, plateau, min_edges=2, after=0.6, slow=None):
     """Mean frequency over the rising edges of the settled end (after `after` of it) of every plateau. A plateau with
     fewer than min_edges edges raises, unless slow is given: then it reads as slow (NaN, say)."""
-    edges = measure.crossings(t, v, level, "rise")
+    edges = waveform.crossings(t, v, level, "rise")
     out = []
     for s in starts:
         e = edges[(edges > s + after * plateau) & (edges < s + plateau - 5e-12)]
@@ -554,7 +555,7 @@ def worst_abs(values):
         raise MismatchError("worst: no values")
     if not all(math.isfinite(v) for v in arr):
         raise MismatchError("worst: NaN or inf among the values")
-    return measure.worst(arr)
+    return waveform.worst(arr)
 
 
 def step_worst_pct(gains):
@@ -668,11 +669,11 @@ def pair_figures(results):
 
 # ---------------------------------------------------------------- runs
 def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
-    """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.spice.run, at c's
+    """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.sim.spice.run, at c's
     priority); returns the folder. A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
     folder = Path(c.folder) / "mismatch" / label
     if PARAM not in netlist.lower():
-        # no device carries a draw, so identical units fold exactly (tilehop.fold)
+        # no device carries a draw, so identical units fold exactly (tilehop.sim.fold)
         netlist = folding.fold(netlist, text)[0]
     start = time.time()
     print(f"[{c.name}] start mismatch/{label}", file=sys.stderr, flush=True)
@@ -685,7 +686,7 @@ def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
 
 
 def _centre(c):
-    return c.vdd / 2  # the window (0.20 V to vdd - 0.20 V) centre, as tilehop.bench.find_band
+    return c.vdd / 2  # the window (0.20 V to vdd - 0.20 V) centre, as tilehop.bench.common.find_band
 
 
 # The ring's curve against the DAC's current is taken this far below the window centre. The DAC only sources, and
@@ -720,8 +721,8 @@ class Centre:
             text, starts = ring_sweep_deck(band, self.vc, [iadd], plateau=SEARCH_PLATEAU, settle=SEARCH_SETTLE)
             label = f"{self.tag}_band{band}" + (f"_i{iadd * 1e6:.0f}u" if iadd else "")
             folder = _run(self.c, label, text, self.netlist)
-            t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
-            edges = measure.crossings(t, v, self.c.vdd / 2, "rise")
+            t, (v, _) = waveform.read_wrdata(folder / "ring.txt", 2)
+            edges = waveform.crossings(t, v, self.c.vdd / 2, "rise")
             e = edges[edges > starts[0] + 0.3 * SEARCH_PLATEAU]
             self.runs[key] = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 3 else 0.0
         return self.runs[key]
@@ -731,7 +732,7 @@ class Centre:
         if code not in self.dac:
             text, starts = dac_sweep_deck(SEARCH_DAC_BAND, self.vc, trims=(TRIM_MID,), trims0=(), code=code)
             folder = _run(self.c, f"{self.tag}_dacmid_c{code}", text, self.netlist)
-            t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
+            t, (i,) = waveform.read_wrdata(folder / "dac.txt", 1)
             self.dac[code] = float(plateau_means(t, i, starts, DAC_PLATEAU)[0])
             if not self.dac[code] > 0:
                 raise MismatchError(f"{self.tag}: the DAC sources {self.dac[code] * 1e6:.2f} uA at code {code}, "
@@ -764,7 +765,7 @@ def lock_vctrl(c, tag, netlist, band, v_from, f_target=F_UP_FROM, plateaus=RING_
     vcs = list(np.linspace(v_from, window(c)[1], plateaus))
     text, starts = ring_sweep_deck(band, vcs[0], [0.0] * plateaus, vcs=vcs)
     folder = _run(c, f"{tag}_lock_b{band}", text, netlist)
-    t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
+    t, (v, _) = waveform.read_wrdata(folder / "ring.txt", 2)
     freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
     try:
         return level_at(vcs, freqs, f_target)
@@ -792,7 +793,7 @@ def dac_steps(c, tag, netlist, band, vc, code=HOP_CODE, more=()):
     {code: ratio})."""
     text, starts = dac_sweep_deck(band, vc, code=code, more=[(k, CODE0_TRIMS) for k in more])
     folder = _run(c, f"{tag}_dac_b{band}", text, netlist)
-    t, (i,) = measure.read_wrdata(folder / "dac.txt", 1)
+    t, (i,) = waveform.read_wrdata(folder / "dac.txt", 1)
     means = plateau_means(t, i, starts, DAC_PLATEAU)
     n = len(CODE0_TRIMS)
     i0_at = means[TRIMS:TRIMS + n]
@@ -815,7 +816,7 @@ def ring_curve(c, tag, netlist, band, lo, hi, label="ring", vc=None):
     text, starts = ring_sweep_deck(band, _centre(c) - CURVE_BELOW if vc is None else vc, currents,
                                    before=max(2 * currents[0] - currents[1], 0.0))
     folder = _run(c, f"{tag}_{label}_b{band}", text, netlist)
-    t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
+    t, (v, vs) = waveform.read_wrdata(folder / "ring.txt", 2)
     freqs = plateau_frequencies(t, v, c.vdd / 2, starts, RING_PLATEAU, slow=np.nan)
     vsum = plateau_means(t, vs, starts, RING_PLATEAU)
     return _without_slow_start(currents, freqs, vsum, folder)
@@ -991,7 +992,7 @@ def gain_error(c, seeds=SEEDS, nominal=False, cells=None, pairs=PAIRS):
     def one(run):
         try:
             return measure_seed(c, run[0], text, run[1], cells, compose=pairs)
-        except (MismatchError, measure.MeasureError) as error:
+        except (MismatchError, waveform.MeasureError) as error:
             return {"seed": run[0], "error": str(error)}
 
     results = c.each(one, runs)
@@ -1033,7 +1034,7 @@ def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
             try:
                 full[pair] = measure_pair(c, tag if pair == HOP_PAIR else f"{tag}_{pair.tag}", netlist, pair,
                                           centre, more=more if pair == HOP_PAIR else ())
-            except (MismatchError, measure.MeasureError) as error:
+            except (MismatchError, waveform.MeasureError) as error:
                 full[pair] = {"error": str(error)}
             full[pair]["seed"] = seed
         measured = "error" not in full[HOP_PAIR]
@@ -1069,7 +1070,7 @@ def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
 
 def main():
     import argparse
-    from tilehop.bench import Corner
+    from tilehop.bench.common import Corner
     parser = argparse.ArgumentParser(description="The mismatch loop of rows gain_error, gain_error_untrimmed and "
                                                  "gain_error_pairs.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"))

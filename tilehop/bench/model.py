@@ -1,12 +1,12 @@
 """Bench model: the model's parameters at one corner, in the design's view and in the doubled-wire view, and the rows
 that the model makes from them.
 
-    python3 -m tilehop.modelbench        under signoff, or with --corner CORNER --out FOLDER by hand
+    python3 -m tilehop.bench.model        under signoff, or with --corner CORNER --out FOLDER by hand
 
 bench_rows(c): bench model. Measures the model's parameters at the corner (block benches only, nothing taken from
 other runs) with every band's ring, and runs every adjacent pair, 3.0/3.5 to 5.5/6.0 GHz, each after the band search
 and calibration that the logic runs: hop_settle_all_ns (row hop_settle_all) is the worst hop of them all. Then the
-hop pair's parameters again with the ring in the doubled-wire view (tilehop.bench.WIRE2): the hop 4.5 <-> 5.0 GHz and
+hop pair's parameters again with the ring in the doubled-wire view (tilehop.bench.common.WIRE2): the hop 4.5 <-> 5.0 GHz and
 the lock from the preset, printed with the prefix wire2_ (rows hop_settle_wire2 and lock_wire2).
 blocks_rows(c): bench blocks' part. The parameters of the hop pair's band alone, fc and phase margin, the gain
 calibration and the hop 4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction.
@@ -20,9 +20,10 @@ import time
 
 import numpy as np
 
-from tilehop import measure, model
-from tilehop.loopfilter import lf_values
-from tilehop.bench import (FREF, TRIM_MID, WIRE2, command, dac_current, dac_reference, find_band, fitted_ring,
+from tilehop.measure import waveform
+from tilehop.model import pll
+from tilehop.model.filter import lf_values
+from tilehop.bench.common import (FREF, TRIM_MID, WIRE2, command, dac_current, dac_reference, find_band, fitted_ring,
                            per_reference_cycle, phase_error_trace, read_settle, ring_f, settle_params, vctrl_for, window)
 
 F_LOW, F_HIGH = 4.5e9, 5.0e9          # the hop pair of the hop row
@@ -57,17 +58,17 @@ def step_delay(edges, t_step, before, after):
     for lo, hi in (before, after):
         keep = np.nonzero((e >= lo) & (e <= hi))[0]
         if keep.size < 8:
-            raise measure.MeasureError(f"step_delay: {keep.size} edges in [{lo}, {hi}], need 8")
+            raise waveform.MeasureError(f"step_delay: {keep.size} edges in [{lo}, {hi}], need 8")
         fits.append(np.polyfit(k[keep], e[keep], 1))
         mid = keep.size // 2
         halves.append([np.polyfit(k[part], e[part], 1)[0] for part in (keep[:mid], keep[mid:])])
     (t0, a0), (t1, a1) = fits
     if abs(t0 - t1) < 1e-3 * t0:
-        raise measure.MeasureError("step_delay: the frequency did not step")
+        raise waveform.MeasureError("step_delay: the frequency did not step")
     for (first, second), (lo, hi) in zip(halves, (before, after)):
         # a window is steady when its two halves' periods differ by under 5 % of the step's
         if abs(first - second) > 0.05 * abs(t0 - t1):
-            raise measure.MeasureError(f"step_delay: the frequency is not steady in [{lo}, {hi}]")
+            raise waveform.MeasureError(f"step_delay: the frequency is not steady in [{lo}, {hi}]")
     k_cross = (a1 - a0) / (t0 - t1)
     return float(a0 + t0 * k_cross - t_step), 1 / t0, 1 / t1
 
@@ -79,7 +80,7 @@ def latch_offset(results):
     dts = sorted(results)
     flips = [(a, b) for a, b in zip(dts, dts[1:]) if results[a] != results[b]]
     if len(flips) != 1 or results[flips[0][0]] != 0:
-        raise measure.MeasureError(f"latch_offset: no single 0 -> 1 switch in {results}")
+        raise waveform.MeasureError(f"latch_offset: no single 0 -> 1 switch in {results}")
     a, b = flips[0]
     return (a + b) / 2, (b - a) / 2
 
@@ -97,12 +98,12 @@ def ld_freq_run(c, band, vc, trim, trim2):
     tstop = ttrim + 6e-9
     _, folder = c.run("ld_freq.sp", f"ld_freq_b{band}", vc=vc, band=band, trim=trim, trim2=trim2, tld=tld,
                       ttrim=ttrim, tstop=tstop)
-    t, (osc, ld, _) = measure.read_wrdata(folder / "ld_freq.txt", 3)
+    t, (osc, ld, _) = waveform.read_wrdata(folder / "ld_freq.txt", 3)
     half = c.vdd / 2
-    edges = measure.crossings(t, osc, half, "rise")
-    lds = measure.crossings(t, ld, half, "rise")
+    edges = waveform.crossings(t, osc, half, "rise")
+    lds = waveform.crossings(t, ld, half, "rise")
     if lds.size != 2:
-        raise measure.MeasureError(f"ld_freq: {lds.size} ld edges, expected 2")
+        raise waveform.MeasureError(f"ld_freq: {lds.size} ld edges, expected 2")
     t_ld, t_trim = lds[1], ttrim + 7.5e-12
     # windows: 2 ns before ld (the ring's start-up over), from `settle` after each step to the next
     delay, f0, f1 = step_delay(edges, t_ld, (t_ld - 2e-9, t_ld), (t_ld + settle, ttrim))
@@ -167,12 +168,12 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
     # Hz per ampere at the summing node for the DAC's current: the DAC and ring deck's frequency step over the DAC
     # bench's code-2 current at the same trim (the fit's ki, taken with an ideal 40 uA at the window centre, does
     # not hold for the DAC's own current at the lock voltage: both are printed)
-    ring_fit = {k: fit[k] for k in model.RING_KEYS}
+    ring_fit = {k: fit[k] for k in pll.RING_KEYS}
     ring_fit["ki"] = (f_b - f_a) / (dac[(2, TRIM_MID)] - dac[(0, TRIM_MID)])
     ring = {band: ring_fit}
     if all_bands:
         ring.update(band_table(c, band, ring_fit))
-    p = model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
+    p = pll.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
                      icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=reset_ps * 1e-12,
                      latch_offset=offset_ps * 1e-12, t_ld_freq=t_ld, tau_dac=max(tau, 1e-12), ring=ring,
                      dac_band=band, dac_trims=list(DAC_TRIMS), dac_i0=[dac[(0, t)] for t in DAC_TRIMS],
@@ -199,7 +200,7 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
         p.dac_i2 = [table[(2, t)] for t in trims]
     extra["dac_trims_measured"] = len(p.dac_trims)
     extra["param_run_s"] = time.time() - start
-    p = model.Params.from_dict(p.to_dict(), all_bands=all_bands)
+    p = pll.Params.from_dict(p.to_dict(), all_bands=all_bands)
     return p, extra
 
 
@@ -227,7 +228,7 @@ def band_table(c, band_fitted, fit_fitted):
 def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
     """A Tile in the band, locked at p_ratio (N = 2 p_ratio) and code: started at the fitted lock voltage with fb
     on the reference edge, then run for `cycles`."""
-    tile = model.Tile(p, seed=seed, band=band, trim=trim)
+    tile = pll.Tile(p, seed=seed, band=band, trim=trim)
     lp = tile.loop
     n = 2 * p_ratio
     v = p.v_lock(band, n * p.fref, p.i_zero(trim))
@@ -337,7 +338,7 @@ def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1, p_low=P_LOW):
         last = now
     t_hop = lp.fb_times[n_fb]
     ends, fs = np.array(ends), np.array(fs)
-    return measure.settling_time(ends, fs, 2 * p_to * p.fref, HOP_PPM, t_hop), ends, fs
+    return waveform.settling_time(ends, fs, 2 * p_to * p.fref, HOP_PPM, t_hop), ends, fs
 
 
 LOCK_STOP = 480e-9     # the preset lock's length, as the loop bench's settling run
@@ -352,7 +353,7 @@ def preset_lock(p, band, trim, n=2 * P_HIGH, code=CODE_HIGH):
     over the last 20 reference cycles against n times the reference, in ppm (absolute), as the lock row measures the
     settling run. Returns (ppm, mean frequency in Hz)."""
     refs = LOCK_TREF0 + np.arange(int((LOCK_STOP - LOCK_TREF0) * FREF) + 1) / FREF
-    _, ends, fs = model.run_edges(p, band, trim, code, n, p.vpre, (1 + LOCK_PHD0) * n, refs, LOCK_STOP,
+    _, ends, fs = pll.run_edges(p, band, trim, code, n, p.vpre, (1 + LOCK_PHD0) * n, refs, LOCK_STOP,
                                   pre_until=LOCK_TPRE + 10e-12)
     last = ends >= LOCK_STOP - 20 / FREF - 1e-12
     if last.sum() < 19:
@@ -384,7 +385,7 @@ def pair_hops(p, p_low):
     band, failed, counts = band_pick(p, p_low)
     try:
         vlock = p.v_lock(band, 2 * p_low * p.fref, p.i_zero(TRIM_MID))
-    except model.ParamsError:
+    except pll.ParamsError:
         vlock = float("nan")
     out = {"band": band, "count_lo": counts[band][0], "failed": "band search" if failed else None, "trim": -1,
            "up_ns": NOT_SETTLED_NS, "down_ns": NOT_SETTLED_NS, "vlock": vlock}
@@ -461,7 +462,7 @@ def blocks_rows(c, all_pairs=False):
 
 
 def view_rows(c, name, view, all_pairs=False):
-    """blocks_rows in a view (None or tilehop.bench.WIRE2), in the folder c.folder/name, with c's RunMemo: the decks
+    """blocks_rows in a view (None or tilehop.bench.common.WIRE2), in the folder c.folder/name, with c's RunMemo: the decks
     that do not declare the view's wire (the PFD's, the charge pump's, the DAC's) run once for both views."""
     s = c.in_view(view, c.folder / name)
     try:
@@ -512,10 +513,10 @@ def loop_params(c, fit, band, vc):
         return dac_current(c, job[1], job[2], vc)
 
     res = dict(zip(jobs, [work(j) for j in jobs]))
-    return model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
+    return pll.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
                         icp_up=res[("cp",)]["i_up_ua"] * 1e-6, icp_dn=res[("cp",)]["i_dn_ua"] * 1e-6,
                         t_reset=res[("pfd",)]["reset_ps"] * 1e-12, latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
-                        ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[0, 32, 63],
+                        ring={band: {k: fit[k] for k in pll.RING_KEYS}}, dac_band=band, dac_trims=[0, 32, 63],
                         dac_i0=[res[("dac", 0, t)] for t in (0, 32, 63)],
                         dac_i2=[res[("dac", 2, t)] for t in (0, 32, 63)], dac_vc=round(vc, 3), ir_v=ir_v,
                         ir_a=[res[("ir", v)] for v in ir_v], **lf_values(c.name))
@@ -525,11 +526,11 @@ def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-
     """The model from the settling run's start (vctrl and C1 at vpre, pre until tpre, divider phase phd0) against
     the run's phase error at its reference edges. Returns (error % of the initial error, run errors, model errors)."""
     run_err = phase_error_trace(settle, vdd)
-    refs = measure.crossings(settle["t"], settle["ref"], vdd / 2, "rise")
+    refs = waveform.crossings(settle["t"], settle["ref"], vdd / 2, "rise")
     if run_err.size != refs.size:
-        raise measure.MeasureError(f"settling run: {refs.size - run_err.size} reference edges without their fb edge")
+        raise waveform.MeasureError(f"settling run: {refs.size - run_err.size} reference edges without their fb edge")
     t_stop = float(settle["t"][-1])
-    lp, _, _ = model.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, refs, t_stop,
+    lp, _, _ = pll.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, refs, t_stop,
                                pre_until=tpre + 10e-12)
     model_err = dict(lp.errors)
     pairs = [(e, model_err[t]) for t, e in zip(refs, run_err) if t in model_err]
@@ -545,12 +546,12 @@ def start_phase(p, band, t_fb, vdd, n=24, code=2, tpre=1.5e-9, span=(-2.0, 0.0),
     first edge, whatever preset put the run's counter there). The model's first edge moves earlier as phd0 rises;
     bisection over span to tol. MeasureError where t_fb lies outside what span reaches."""
     def first(phd0):
-        lp, _, _ = model.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, [], t_fb + 2 / FREF,
+        lp, _, _ = pll.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, [], t_fb + 2 / FREF,
                                    pre_until=tpre + 10e-12)
         return lp.fb_times[0] if lp.fb_times else np.inf
     lo, hi = span
     if not first(hi) <= t_fb <= first(lo):
-        raise measure.MeasureError(f"the first divider edge {t_fb * 1e9:.3f} ns lies outside the model's "
+        raise waveform.MeasureError(f"the first divider edge {t_fb * 1e9:.3f} ns lies outside the model's "
                                    f"{first(hi) * 1e9:.3f} to {first(lo) * 1e9:.3f} ns over phd0 {lo} to {hi}")
     while True:
         mid = (lo + hi) / 2
@@ -572,9 +573,9 @@ def freq_step_compare(p, band, w, vdd, vc, n, t_fstep):
     """Per-reference-cycle output frequency of the run and of the model, as a share of the step after t_fstep.
     Returns (RMS difference % of the step, ends, run share, model share)."""
     ends_run, f_run = per_reference_cycle(w, vdd, 0.0)
-    refs = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    refs = waveform.crossings(w["t"], w["ref"], vdd / 2, "rise")
     phd0 = -(2e-9 + 10e-12) * FREF             # the run's divider phase at t = 0 (fb on the first reference edge)
-    _, ends_m, f_m = model.run_edges(p, band, TRIM_MID, 0, n, vc, (1 + phd0) * n, refs, float(w["t"][-1]))
+    _, ends_m, f_m = pll.run_edges(p, band, TRIM_MID, 0, n, vc, (1 + phd0) * n, refs, float(w["t"][-1]))
     target = n * FREF
     keep = ends_run > t_fstep + 1 / FREF
     share_run = (f_run[keep] / target - 1) / FSTEP
@@ -594,7 +595,7 @@ def freq_step_setup(fit):
 
 
 def loop_rows(c, figures, settle, fit, band, w=None):
-    """Bench loop: the model against the settling run from the preset (settle, read by tilehop.loop.bench), and
+    """Bench loop: the model against the settling run from the preset (settle, read by tilehop.bench.loop.bench), and
     against the frequency-step run (made here, side by side with the parameter runs, unless w is given)."""
     start = time.time()
     n, vc, t_fstep, t_stop = freq_step_setup(fit)

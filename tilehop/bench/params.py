@@ -1,8 +1,8 @@
 """Write tests/cases/model_params_<corner>.json: the model's parameters at one corner, for the logic's bench.
 
-    python3 -m tilehop.write_params --corner typ --out build/model/params-typ
+    python3 -m tilehop.bench.params --corner typ --out build/model/params-typ
 
-Runs the model's parameter measurement (tilehop.modelbench.measure_params: charge pump, PFD, DAC, the ld-to-frequency
+Runs the model's parameter measurement (tilehop.bench.model.measure_params: charge pump, PFD, DAC, the ld-to-frequency
 deck and the ring fit in the band of the 4.5/5.0 GHz pair) plus the ring at the window's ends and centre in every
 other band, and writes the JSON. The file is generated: it says so, with the command, the date, the git commit
 and the state of the circuit files it was measured on; rerun this script instead of editing it.
@@ -15,9 +15,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tilehop import modelbench, spice
-from tilehop.bench import ROOT, Corner
-from tilehop.model import Params
+from tilehop.bench import model as modelbench
+from tilehop.sim import spice
+from tilehop.bench.common import ROOT, Corner
+from tilehop.model.pll import Params
 
 
 def git(*args):
@@ -37,8 +38,8 @@ def main():
     params, extra = modelbench.measure_params(c, all_bands=True)
     changed = git("status", "--porcelain", "--", "cells", "benches")
     data = {
-        "generated": "by tilehop/write_params.py; do not edit, rerun the command",
-        "command": "python3 -m tilehop.write_params " + " ".join(sys.argv[1:]),
+        "generated": "by tilehop/bench/params.py; do not edit, rerun the command",
+        "command": "python3 -m tilehop.bench.params " + " ".join(sys.argv[1:]),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "git_commit": git("rev-parse", "HEAD"),
         "circuits": ("cells and benches as committed" if not changed

@@ -16,15 +16,15 @@ estimate built from two kinds of simulation, and every figure says so:
 The ring's own sources become phase noise by Hajimiri and Lee's formula (white: the mean of Gamma^2 S_w over the
 cycle; flicker: the square of the mean of Gamma sqrt(S_f), i.e. the ISF's dc term), and are high-passed by the loop,
 1 / (1 + L); a current at the summing node moves the frequency by ki (the ring fit's Hz per ampere) and is
-high-passed alike; a current into vctrl is low-passed, (N / Icp) L / (1 + L). L is tilehop.model.Params.open_loop
+high-passed alike; a current into vctrl is low-passed, (N / Icp) L / (1 + L). L is tilehop.model.pll.Params.open_loop
 at 6 GHz (N = 24), with the charge pump's current, the filter and the ring fit of this corner; the charge pump
 reaches vctrl only during the PFD's reset overlap, whose share of the reference cycle scales its density.
 The phase noise of all sources is integrated from 1 to 125 MHz and turned into rms jitter at 6 GHz; each source's
 share is its part of the integrated phase variance.
 
-    python3 -m tilehop.rj --corner typ --out build/rj/typ
+    python3 -m tilehop.bench.rj --corner typ --out build/rj/typ
 
-figures(c) is the entry for a bench (a tilehop.bench.Corner): {"rj_ps": ..., "rj_ring_ps": ...,
+figures(c) is the entry for a bench (a tilehop.bench.common.Corner): {"rj_ps": ..., "rj_ring_ps": ...,
 "rj_share_<source>_pct": ..., ...}. The functions before the runs' section are the arithmetic, tested in
 tests/test_rj.py.
 """
@@ -40,10 +40,12 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, model, spice
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, bits, dac_at,
+from tilehop.measure import waveform
+from tilehop.model import pll
+from tilehop.sim import spice
+from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, bits, dac_at,
                            find_band, finish, kvco_at, ring_fit, vctrl_for, window)
-from tilehop.loopfilter import lf_values
+from tilehop.model.filter import lf_values
 
 F_LO, F_HI = 1e6, 125e6          # the row's integration band
 
@@ -54,10 +56,10 @@ class RjError(ValueError):
 
 # ---------------------------------------------------------------- the ISF (tested)
 def _array(x, name, min_len=1):
-    """x as a finite 1-D float array of at least min_len values (tilehop.measure's check), else RjError."""
+    """x as a finite 1-D float array of at least min_len values (tilehop.measure.waveform's check), else RjError."""
     try:
-        return measure._finite_1d(x, name, min_len)
-    except measure.MeasureError as error:
+        return waveform._finite_1d(x, name, min_len)
+    except waveform.MeasureError as error:
         raise RjError(str(error)) from None
 
 
@@ -171,8 +173,8 @@ def kick_shifts(classes, kick_times, period, settle_cycles=1.5, kicked_class=Non
 def read_isf(path):
     """The ISF deck's wrdata file: (t, (n1, n2, n3, osc)). Raises RjError on a missing or garbled file."""
     try:
-        return measure.read_wrdata(path, 4)
-    except measure.MeasureError as error:
+        return waveform.read_wrdata(path, 4)
+    except waveform.MeasureError as error:
         raise RjError(str(error)) from None
 
 
@@ -203,8 +205,8 @@ def stage_crossings(t, waves, t0, t1, min_swing, after=0.0):
             raise RjError(f"node {node + 1}: {error}") from None
         for edge in ("rise", "fall"):
             try:
-                times = measure.crossings(t, v, level, edge)
-            except measure.MeasureError as error:
+                times = waveform.crossings(t, v, level, edge)
+            except waveform.MeasureError as error:
                 raise RjError(f"node {node + 1}: {error}") from None
             classes.append(times[times > after])
         levels.append(level)
@@ -356,7 +358,7 @@ def jitter_ps(phase_variance, f0=F_LOCK):
 
 
 def loop_gain(params, band, vctrl, n, f):
-    """The open loop L(j 2 pi f) of tilehop.model.Params.open_loop (phase in cycles; Icp Kvco Z / (N s))."""
+    """The open loop L(j 2 pi f) of tilehop.model.pll.Params.open_loop (phase in cycles; Icp Kvco Z / (N s))."""
     ol = params.open_loop(band, vctrl, n)
     return np.asarray(ol(1j * 2 * math.pi * np.asarray(f, float)), complex)
 
@@ -435,7 +437,7 @@ def isf_period(c, band, vc, i_dac, label="isf_period"):
     rise = classes[0][classes[0] > tstop - 1e-9]
     if rise.size < 4:
         raise RjError(f"ISF deck: {rise.size} rising crossings in the last ns before the kicks")
-    return 1 / measure.frequency(rise)
+    return 1 / waveform.frequency(rise)
 
 
 SOLVE_TOL = 2e-3       # the ISF deck's ring within 0.2 % of 6 GHz
@@ -536,17 +538,17 @@ def ring_noise(c, band, vc, i_dac, isf):
 
 
 def loop_params(c, band, fit, vc):
-    """tilehop.model.Params for the loop's transfer at 6 GHz: the charge pump at vc (benches/cp.sp), the PFD's reset
+    """tilehop.model.pll.Params for the loop's transfer at 6 GHz: the charge pump at vc (benches/cp.sp), the PFD's reset
     (benches/pfd.sp, ref and fb together), the filter as written, the ring fit of the band. The DAC's table is not
     used by the transfer and is left empty."""
     # one after the other: this runs beside the ISF run, within the c.jobs runs at a time
     cp = c.run("cp.sp", f"cp_v{vc:.3f}", vc=vc)[0]
     pfd = c.run("pfd.sp", "pfd_reset", dt_ps=0.0, tstop_ns=6)[0]
     lo, hi = window(c)
-    p = model.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
+    p = pll.Params(corner=c.name, fref=FREF, vdd=c.vdd, vlo=lo, vhi=hi, vpre=c.vdd / 2,
                      icp_up=cp["i_up_ua"] * 1e-6, icp_dn=cp["i_dn_ua"] * 1e-6, t_reset=pfd["reset_ps"] * 1e-12,
                      latch_offset=0.0, t_ld_freq=0.0, tau_dac=1e-12,
-                     ring={band: {k: fit[k] for k in model.RING_KEYS}}, dac_band=band, dac_trims=[], dac_i0=[],
+                     ring={band: {k: fit[k] for k in pll.RING_KEYS}}, dac_band=band, dac_trims=[], dac_i0=[],
                      dac_i2=[], dac_vc=vc, ir_v=[], ir_a=[], **lf_values(c.name, scale=c.where))
     return p
 
@@ -628,7 +630,7 @@ def estimate(c):
 
 
 def figures(c):
-    """The random-jitter estimate at corner c (tilehop.bench.Corner): rj_ps, rj_ring_ps, rj_share_<source>_pct and
+    """The random-jitter estimate at corner c (tilehop.bench.common.Corner): rj_ps, rj_ring_ps, rj_share_<source>_pct and
     the figures behind them; the record (densities by source, the ISF) is written to c.folder / rj.json."""
     found, record = estimate(c)
     c.folder.mkdir(parents=True, exist_ok=True)
@@ -690,7 +692,7 @@ def main():
     print(f"# cpu of the simulations {cpu:.0f} s, wall {time.time() - start:.0f} s ({c.jobs} at a time)")
     if code == 0 and args.plot:
         record = json.loads((folder / "rj.json").read_text())
-        plot_phase_noise(record, args.plot, f"schematic benches, python3 -m tilehop.rj --corner {args.corner}, "
+        plot_phase_noise(record, args.plot, f"schematic benches, python3 -m tilehop.bench.rj --corner {args.corner}, "
                                             f"{time.strftime('%Y-%m-%d')}")
     return code
 

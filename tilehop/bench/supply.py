@@ -7,8 +7,8 @@ loads, no ripple) by a secant search, since the ring fit of the ring deck is tak
 """
 import numpy as np
 
-from tilehop import measure
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_at, find_band, fitted_ring,
+from tilehop.measure import waveform
+from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess, bits, dac_at, find_band, fitted_ring,
                            kvco_at, solve_vctrl_for, vctrl_for)
 
 F_RIPPLE = 100e6       # ripple frequency of the row
@@ -36,12 +36,12 @@ def ripple_fm(edges, f_mod, amplitude, min_periods=2.5):
     says how far the response lags (positive: late). Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz), tie_pp (the fitted
     sinusoid's peak to peak, 2 hypot(S, C), s), lag_deg (the response's lag) and periods (of f_mod spanned). The edges
     must span min_periods of f_mod (the row's run: three periods less the cycles cut at each end)."""
-    e = measure._increasing(edges, "edges", min_len=8)
+    e = waveform._increasing(edges, "edges", min_len=8)
     if not (np.isfinite(f_mod) and f_mod > 0 and np.isfinite(amplitude) and amplitude != 0):
-        raise measure.MeasureError(f"f_mod {f_mod!r} and amplitude {amplitude!r} must be finite and non-zero")
+        raise waveform.MeasureError(f"f_mod {f_mod!r} and amplitude {amplitude!r} must be finite and non-zero")
     periods = (e[-1] - e[0]) * f_mod
     if periods < min_periods:
-        raise measure.MeasureError(f"edges span {periods:.2f} periods of f_mod, need {min_periods:.1f}")
+        raise waveform.MeasureError(f"edges span {periods:.2f} periods of f_mod, need {min_periods:.1f}")
     k = np.arange(e.size, dtype=float)
     w = 2 * np.pi * f_mod
     basis = np.column_stack([np.ones_like(k), k, np.sin(w * e), np.cos(w * e)])
@@ -63,15 +63,15 @@ def deck_params(c, band, vc, ripple, tstop, steps=STEPS_JITTER):
 
 def out_edges(c, folder, t0):
     """Rising edges of the buffer's output after t0."""
-    t, (out,) = measure.read_wrdata(folder / "supply.txt", 1)
-    edges = measure.crossings(t, out, c.vdd / 2, "rise")
+    t, (out,) = waveform.read_wrdata(folder / "supply.txt", 1)
+    edges = waveform.crossings(t, out, c.vdd / 2, "rise")
     return edges[edges > t0]
 
 
 def deck_f(c, band, vc, label):
     """Mean frequency (Hz) of the supply deck's ring without ripple at control voltage vc."""
     _, folder = c.run("ring_supply.sp", label, **deck_params(c, band, vc, 0.0, SOLVE_STOP, STEPS_FREQ))
-    return measure.frequency(out_edges(c, folder, T_START))
+    return waveform.frequency(out_edges(c, folder, T_START))
 
 
 def solve_vctrl(c, band, vc0, slope):
@@ -84,7 +84,7 @@ def solve_vctrl(c, band, vc0, slope):
 def supply_jitter(c):
     """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
     the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl solved on the deck's own ring (no ripple) for 6 GHz,
-    starting from tilehop.bench.bias_guess (the ring deck fed by the bias cell's ib, the DAC's measured current).
+    starting from tilehop.bench.common.bias_guess (the ring deck fed by the bias cell's ib, the DAC's measured current).
     The edges of three ripple periods after the first 3 ns (start-up) are used. Also the supply gain of the same run
     (Kvdd, in phase with the ripple), with bias and DAC on the rippled supply."""
     band = find_band(c, F_BASE)
@@ -97,10 +97,10 @@ def supply_jitter(c):
     vc, f_solved, tries = solve_vctrl(c, band, vc0, kvco_at(fit, vc0))
     _, folder = c.run("ring_supply.sp", "supply", **deck_params(c, band, vc, RIPPLE, T_START + PERIODS / F_RIPPLE))
     edges = out_edges(c, folder, T_START)
-    f_run = measure.frequency(edges)
+    f_run = waveform.frequency(edges)
     if abs(f_run / F_LOCK - 1) > RUN_TOL:
-        raise measure.MeasureError(f"supply run at {f_run / 1e9:.4f} GHz, more than {RUN_TOL:.1%} from 6 GHz")
+        raise waveform.MeasureError(f"supply run at {f_run / 1e9:.4f} GHz, more than {RUN_TOL:.1%} from 6 GHz")
     fm = ripple_fm(edges, F_RIPPLE, RIPPLE)
-    return {"supply_jitter_pp_ps": measure.tie_pp(edges) * 1e12, "supply_f_ghz": f_run / 1e9,
+    return {"supply_jitter_pp_ps": waveform.tie_pp(edges) * 1e12, "supply_f_ghz": f_run / 1e9,
             "supply_vctrl_v": vc, "supply_vctrl_fit_v": vc_fit, "supply_solve_runs": tries,
             "kvdd_ghz_per_v": fm["kvdd"] / 1e9, "kvdd_quad_ghz_per_v": fm["kvdd_quad"] / 1e9}

@@ -4,8 +4,8 @@ import time
 
 import numpy as np
 
-from tilehop import measure
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, dac_current, find_band,
+from tilehop.measure import waveform
+from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_MID, bits, dac_current, find_band,
                            ring_f, window)
 
 
@@ -18,16 +18,16 @@ FULL_STOP = 400e-9
 def full(c, band, tstop=FULL_STOP):
     """The whole transistor loop at 6 GHz from the preset (pre high for FULL_TPRE: vctrl and C1 at vpre) with the
     divider's phase as the counter's preset gives it, for tstop (outside CI). Returns the lock figure over the last 20
-    reference cycles, the run's time, and the run's folder (its waveforms, for tilehop.loop.full_bench)."""
+    reference cycles, the run's time, and the run's folder (its waveforms, for tilehop.bench.loop.full_bench)."""
     p = top_inputs(band)
     p.update(ring_state(c, band, c.vdd / 2))
     p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=FULL_TPRE, tref0=FULL_TREF0, tstop=tstop)
     start = time.time()
     _, folder = c.run("loop_tr.sp", "full", **p)
-    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
-    edges = measure.crossings(t, out, c.vdd / 2, "rise")
+    t, (ref, fb, out, idd, vctrl, ld) = waveform.read_wrdata(folder / "tr.txt", 6)
+    edges = waveform.crossings(t, out, c.vdd / 2, "rise")
     last = edges[edges >= tstop - 20 / FREF]
-    return {"full_lock_ppm": abs(measure.frequency(last) / F_LOCK - 1) * 1e6,
+    return {"full_lock_ppm": abs(waveform.frequency(last) / F_LOCK - 1) * 1e6,
             "full_run_s": time.time() - start}, folder
 
 
@@ -63,7 +63,7 @@ SOLVE_PPM = WINDOW_PPM
 # the ring's state, 2026-12-23; 3.86 to 3.92 ns from the kicked start), and the window ends 20 ps before that edge.
 OPEN_RUN = 4.4e-9
 # The first step from the guess takes its slope from the ring deck (bias cell's ib, the DAC's code-2 current at each
-# voltage) at SOLVE_STEP_V either side of the guess, on whole millivolts because tilehop.bench.dac_current rounds
+# voltage) at SOLVE_STEP_V either side of the guess, on whole millivolts because tilehop.bench.common.dac_current rounds
 # there. At typ that slope was 2,525 ppm/mV against the top's own 2,523 between its open-loop runs at 0.332 and
 # 0.336 V (2026-12-23), so one top run less than a first pair of them.
 SOLVE_STEP_V = 2e-3
@@ -73,11 +73,11 @@ SOLVE_RESOLUTION_V = 2e-6   # a secant step to within this of a voltage already 
 
 def open_loop_ppm(t, out, vdd, t0, t1, n):
     """Mean output frequency over [t0, t1] against n times the reference, in ppm (signed), and the edges used."""
-    edges = measure.crossings(t, out, vdd / 2, "rise")
+    edges = waveform.crossings(t, out, vdd / 2, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     if len(edges) < 10:
-        raise measure.MeasureError(f"{len(edges)} output edges in the open-loop window [{t0}, {t1}], fewer than 10")
-    return (measure.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
+        raise waveform.MeasureError(f"{len(edges)} output edges in the open-loop window [{t0}, {t1}], fewer than 10")
+    return (waveform.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
 
 
 # The top's start: the ring's nodes (RING_NODES) at an instant of a ring run at the start voltage (ring_state), the
@@ -98,7 +98,7 @@ def ring_state(c, band, v, code=CODE_HOP):
     b = bits(band, 4)
     _, folder = c.run("ring_state.sp", f"ring_state_b{band}_c{code}_v{v:.4f}", vc=v, iadd=i_dac,
                       ibias=found["ib_ua"] * 1e-6, bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3], tstop=RING_STATE_STOP)
-    t, values = measure.read_wrdata(folder / "state.txt", len(RING_NODES))
+    t, values = waveform.read_wrdata(folder / "state.txt", len(RING_NODES))
     return state_at_osc_high(t, values, c.vdd)
 
 
@@ -108,14 +108,14 @@ def state_at_osc_high(t, values, vdd):
     osc swings rail to rail with three rising edges or more."""
     osc = values[0]
     if np.ptp(osc) < 0.8 * vdd:
-        raise measure.MeasureError(f"the ring's state run swings osc by {np.ptp(osc):.3f} V, not rail to rail")
-    rises = measure.crossings(t, osc, vdd / 2, "rise")
-    falls = measure.crossings(t, osc, vdd / 2, "fall")
+        raise waveform.MeasureError(f"the ring's state run swings osc by {np.ptp(osc):.3f} V, not rail to rail")
+    rises = waveform.crossings(t, osc, vdd / 2, "rise")
+    falls = waveform.crossings(t, osc, vdd / 2, "fall")
     if len(rises) < 3:
-        raise measure.MeasureError(f"{len(rises)} rising edges of osc in the ring's state run, fewer than 3")
+        raise waveform.MeasureError(f"{len(rises)} rising edges of osc in the ring's state run, fewer than 3")
     highs = [(r, falls[falls > r][0]) for r in rises if np.any(falls > r)]
     if not highs:
-        raise measure.MeasureError("no whole high half-cycle of osc in the ring's state run")
+        raise waveform.MeasureError("no whole high half-cycle of osc in the ring's state run")
     at = sum(highs[-1]) / 2
     return {f"ring_{name}": float(np.interp(at, t, column)) for name, column in zip(RING_NODES, values)}
 
@@ -128,11 +128,11 @@ def start_run(c, band, v, label, state):
     p.update(state)
     p.update(vcinit=v, vc1init=v, thold=T_HOLD)
     _, folder = c.run("loop_tr.sp", label, **p, tref0=1e-6, tstop=T_HOLD + OPEN_RUN)
-    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
-    fb_e = measure.crossings(t, fb, c.vdd / 2, "rise")
+    t, (ref, fb, out, idd, vctrl, ld) = waveform.read_wrdata(folder / "tr.txt", 6)
+    fb_e = waveform.crossings(t, fb, c.vdd / 2, "rise")
     fb_e = fb_e[fb_e > T_HOLD]
     if not len(fb_e):
-        raise measure.MeasureError(f"the counter gave no edge within {OPEN_RUN * 1e9:.1f} ns of its release")
+        raise waveform.MeasureError(f"the counter gave no edge within {OPEN_RUN * 1e9:.1f} ns of its release")
     # the window ends before the counter's first edge, whose DN pulse (no reference edge) pulls vctrl down
     ppm, _ = open_loop_ppm(t, out, c.vdd, T_OPEN, float(fb_e[0]) - 20e-12, N_LOCK)
     return {"v": float(v), "ppm": ppm, "fb0": float(fb_e[0])}
@@ -152,7 +152,7 @@ def deck_slope(c, band, v):
                        ibias=ib, bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
         f.append(got["f_ghz"] * 1e9)
     if f[1] <= f[0]:
-        raise measure.MeasureError(f"the ring deck runs no faster at {centre + SOLVE_STEP_V:.3f} V than at "
+        raise waveform.MeasureError(f"the ring deck runs no faster at {centre + SOLVE_STEP_V:.3f} V than at "
                                    f"{centre - SOLVE_STEP_V:.3f} V")
     return (f[1] - f[0]) / (N_LOCK * FREF) * 1e6 / (2 * SOLVE_STEP_V)
 
@@ -176,10 +176,10 @@ def solve_start(c, band, v_guess):
         else:
             a, b = sorted(tried, key=lambda r: abs(r["ppm"]))[:2]
             if a["ppm"] == b["ppm"]:
-                raise measure.MeasureError("the open-loop runs gave the same frequency at two control voltages")
+                raise waveform.MeasureError("the open-loop runs gave the same frequency at two control voltages")
             v = a["v"] - a["ppm"] * (b["v"] - a["v"]) / (b["ppm"] - a["ppm"])
         if not lo <= v <= hi:
-            raise measure.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
+            raise waveform.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
         if min(abs(v - r["v"]) for r in tried) < SOLVE_RESOLUTION_V:
             break   # the runs' time-step noise (tens of ppm) is as large as what is left: take the nearest below
         tried.append(start_run(c, band, v, f"start_{v:.6f}", state))
@@ -190,7 +190,7 @@ def solve_start(c, band, v_guess):
     best = min(tried, key=lambda r: abs(r["ppm"]))
     if abs(best["ppm"]) <= WINDOW_PPM:
         return {**best, "state": state}, tried
-    raise measure.MeasureError(f"no start voltage within {WINDOW_PPM} ppm after {len(tried)} open-loop runs: "
+    raise waveform.MeasureError(f"no start voltage within {WINDOW_PPM} ppm after {len(tried)} open-loop runs: "
                                + ", ".join(f"{r['v']:.5f} V {r['ppm']:+.1f} ppm" for r in tried))
 
 
@@ -223,7 +223,7 @@ def transistor_run(c, band, solved, solve_s):
 
 def transistor_figures(folder, vdd, n, t_release, t_ref0):
     """Count, correction, spur and power of a transistor run, from its wrdata file (see run_figures)."""
-    t, (ref, fb, out, idd, vctrl, ld) = measure.read_wrdata(folder / "tr.txt", 6)
+    t, (ref, fb, out, idd, vctrl, ld) = waveform.read_wrdata(folder / "tr.txt", 6)
     return run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0)
 
 
@@ -243,29 +243,29 @@ def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
     output's edges over the window (a quadratic settling trend removed); power is the mean over the window."""
     open_ppm, _ = open_loop_ppm(t, out, vdd, T_OPEN, t_ref0 - 10e-12, n)
     if abs(open_ppm) > WINDOW_PPM:
-        raise measure.MeasureError(f"not started in lock: the open-loop window runs {open_ppm:+.1f} ppm from "
+        raise waveform.MeasureError(f"not started in lock: the open-loop window runs {open_ppm:+.1f} ppm from "
                                    f"{n} x fref (bound {WINDOW_PPM:.0f} ppm); count, correction, spur and power "
                                    "refused")
-    ref_e = measure.crossings(t, ref, vdd / 2, "rise")
-    fb_e = measure.crossings(t, fb, vdd / 2, "rise")
+    ref_e = waveform.crossings(t, ref, vdd / 2, "rise")
+    fb_e = waveform.crossings(t, fb, vdd / 2, "rise")
     fb_e = fb_e[fb_e > t_release]
-    out_e = measure.crossings(t, out, vdd / 2, "rise")
+    out_e = waveform.crossings(t, out, vdd / 2, "rise")
     if not len(fb_e):
-        raise measure.MeasureError("the counter gave no edge after its release")
+        raise waveform.MeasureError("the counter gave no edge after its release")
     first = ref_e[np.argmin(abs(ref_e - fb_e[0]))]
     window = ref_e[ref_e >= first - 1e-12]
     if len(window) < 11:
-        raise measure.MeasureError(f"the run holds {len(window)} reference edges after the first divider edge, "
+        raise waveform.MeasureError(f"the run holds {len(window)} reference edges after the first divider edge, "
                                    "not the 11 that ten cycles need")
     t0, t10 = window[0], window[10]
-    errors = measure.phase_errors(window[:11], fb_e)
+    errors = waveform.phase_errors(window[:11], fb_e)
     if len(errors) < 11:
-        raise measure.MeasureError("a reference edge of the window has no divider edge of its own")
-    cycles = measure.cycles_between(out_e, t0, t10)
+        raise waveform.MeasureError("a reference edge of the window has no divider edge of its own")
+    cycles = waveform.cycles_between(out_e, t0, t10)
     window_ppm = (cycles / (10 * n) - 1) * 1e6
     allowance = WINDOW_PPM + 2 * abs(errors[0]) / (t10 - t0) * 1e6
     if abs(window_ppm) > allowance:
-        raise measure.MeasureError(f"not in lock over the ten cycles: their mean output frequency runs "
+        raise waveform.MeasureError(f"not in lock over the ten cycles: their mean output frequency runs "
                                    f"{window_ppm:+.0f} ppm from {n} x fref, beyond the {allowance:.0f} ppm that the "
                                    "preset offset's removal explains; count, correction, spur and power refused")
     return {"tr_open_ppm": open_ppm,
@@ -274,10 +274,10 @@ def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
             "tr_cycles": cycles,
             "tr_offset_start_ps": errors[0] * 1e12,
             "tr_offset_end_ps": errors[10] * 1e12,
-            "tr_correction_pct": measure.correction_pct(errors[0], errors[10]),
-            "spur_dbc": measure.spur_dbc(out_e[(out_e >= t0) & (out_e <= t10)], FREF),
-            "power_mw": measure.power_mw(t, -idd, vdd, t0, t10),
-            "tr_f_ghz": measure.frequency(out_e[(out_e >= t0) & (out_e <= t10)]) / 1e9}
+            "tr_correction_pct": waveform.correction_pct(errors[0], errors[10]),
+            "spur_dbc": waveform.spur_dbc(out_e[(out_e >= t0) & (out_e <= t10)], FREF),
+            "power_mw": waveform.power_mw(t, -idd, vdd, t0, t10),
+            "tr_f_ghz": waveform.frequency(out_e[(out_e >= t0) & (out_e <= t10)]) / 1e9}
 
 
 # ---------------------------------------------------------------- band count (second design review, case S1)
@@ -299,7 +299,7 @@ def band_count(c, band):
     _, folder = c.run("band_count.sp", f"band_count_b{band}", **p, thold=1e-9, tref0=tref0,
                       tstop=tref0 + (COUNT_CYCLES + 0.1) / FREF)
     took = time.time() - start
-    t, (ref, fb, out, vctrl, vpre) = measure.read_wrdata(folder / "count.txt", 5)
+    t, (ref, fb, out, vctrl, vpre) = waveform.read_wrdata(folder / "count.txt", 5)
     figures = count_figures(t, ref, fb, out, vctrl, vpre, c.vdd, 2 * COUNT_P)
     figures["band_count_expected"] = (ring_f(c, band, round(figures["band_vpre_v"], 4)) * COUNT_CYCLES / FREF
                                       / (2 * COUNT_P))
@@ -310,14 +310,14 @@ def band_count(c, band):
 def count_figures(t, ref, fb, out, vctrl, vpre, vdd, n):
     """fb's whole rising edges over the first COUNT_CYCLES reference cycles, the output's cycles over n in the same
     window, vctrl's largest distance from vpre there (mV) and the mean vpre."""
-    ref_e = measure.crossings(t, ref, vdd / 2, "rise")
+    ref_e = waveform.crossings(t, ref, vdd / 2, "rise")
     if len(ref_e) < COUNT_CYCLES + 1:
-        raise measure.MeasureError(f"{len(ref_e)} reference edges, not the {COUNT_CYCLES + 1} the window needs")
+        raise waveform.MeasureError(f"{len(ref_e)} reference edges, not the {COUNT_CYCLES + 1} the window needs")
     t0, t1 = ref_e[0], ref_e[COUNT_CYCLES]
-    fb_e = measure.crossings(t, fb, vdd / 2, "rise")
-    out_e = measure.crossings(t, out, vdd / 2, "rise")
+    fb_e = waveform.crossings(t, fb, vdd / 2, "rise")
+    out_e = waveform.crossings(t, out, vdd / 2, "rise")
     keep = (t >= t0) & (t <= t1)
-    return {"band_count": measure.count_cycles(fb_e, t0, t1),
-            "band_count_out": measure.cycles_between(out_e, t0, t1) / n,
+    return {"band_count": waveform.count_cycles(fb_e, t0, t1),
+            "band_count_out": waveform.cycles_between(out_e, t0, t1) / n,
             "band_vctrl_dist_mv": float(np.max(np.abs(vctrl[keep] - vpre[keep]))) * 1e3,
             "band_vpre_v": float(np.mean(vpre[keep]))}

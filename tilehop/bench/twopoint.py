@@ -1,8 +1,8 @@
 """Bench twopoint: the two-point path of the 4.5/5.0 GHz pair without mismatch, on transistors, in a few minutes.
 
-    python3 -m tilehop.twopoint [--corner C] [--out DIR]
+    python3 -m tilehop.bench.twopoint [--corner C] [--out DIR]
 
-The same measurement as one seed of the mismatch loop (tilehop.mismatch.measure_seed) with no threshold offset
+The same measurement as one seed of the mismatch loop (tilehop.bench.mismatch.measure_seed) with no threshold offset
 drawn: band search on the ring, the ring's frequency against current added at its summing node, the DAC's code-2
 step at every trim with the bias cell, then the calibration's search. It prints the untrimmed gain error (mid trim,
 worst of the up and down hop, sign kept), the trim that calibration reaches and the error left there. The project's
@@ -12,8 +12,9 @@ or the ring can aim at, where the gain_error row itself needs the whole blocks b
 import sys
 import time
 
-from tilehop import mismatch, spice
-from tilehop.bench import command
+from tilehop.bench import mismatch
+from tilehop.sim import spice
+from tilehop.bench.common import command
 
 
 def figures(c):

@@ -1,17 +1,17 @@
 """Bench warmtile: band and trim chosen at start-up, held while the tile warms or cools (design review, second round,
 case S2). A short command bench on transistors:
 
-    python3 -m tilehop.warmtile [--corner C] [--out DIR]
+    python3 -m tilehop.bench.warmtile [--corner C] [--out DIR]
 
 At the corner's process, supply and passive scale, two directions:
   cold_hot  start-up at -40 C (band search and gain calibration there), then read at 125 C;
   hot_cold  start-up at 125 C, then read at -40 C.
-Start-up is the nominal two-point measurement (tilehop.mismatch.measure_seed without mismatch, as bench twopoint):
+Start-up is the nominal two-point measurement (tilehop.bench.mismatch.measure_seed without mismatch, as bench twopoint):
 band search at the window centre, the ring against current added at its summing node, the DAC's code-2 step at every
 trim with the bias cell, the calibration's search. At the other end of the temperature range, with that band and trim
 held (runs at the corner with only its temperature replaced):
   * the ring at the window centre in the held band (one short run), then the ring against added current and the
-    DAC's code-2 step at every trim, as at start-up (tilehop.mismatch's decks and reading): the gain error of both
+    DAC's code-2 step at every trim, as at start-up (tilehop.bench.mismatch's decks and reading): the gain error of both
     hops at the held trim (error = frequency change / 500 MHz - 1), and the trim calibration would reach there;
   * where vctrl sits for each channel of the pair: one ring run with vctrl stepped over VSWEEP_POINTS plateaus from
     VSWEEP_RAIL above vss to VSWEEP_RAIL below vdd, first with the DAC's code-0 current at the held trim added at the
@@ -36,8 +36,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from tilehop import measure, mismatch, spice
-from tilehop.bench import Corner, command
+from tilehop.bench import mismatch
+from tilehop.measure import waveform
+from tilehop.sim import spice
+from tilehop.bench.common import Corner, command
 
 COLD, HOT = -40.0, 125.0
 DIRECTIONS = (("cold_hot", COLD, HOT), ("hot_cold", HOT, COLD))
@@ -47,7 +49,7 @@ VSWEEP_RAIL = 0.05          # V: the vctrl sweep runs from this above vss to thi
 VSWEEP_EDGE = 20e-12        # vctrl's steps (it then settles behind the deck's 1 kohm and 50 fF, 50 ps)
 
 
-class WarmError(measure.MeasureError):
+class WarmError(waveform.MeasureError):
     """A run's output or a table that the warm-tile bench cannot use."""
 
 
@@ -124,7 +126,7 @@ def channel_margin(level, where, lo, hi):
 
 def held_errors(up, down, trim):
     """The gain error of both hops at a held trim, from the error tables over trims 0..63 (as
-    tilehop.mismatch.hop_errors gives them): (up, down, worst of the two with its sign)."""
+    tilehop.bench.mismatch.hop_errors gives them): (up, down, worst of the two with its sign)."""
     up = mismatch._table(up, "up-hop errors")
     down = mismatch._table(down, "down-hop errors")
     if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < up.size:
@@ -175,7 +177,7 @@ def combine(directions):
 
 # ---------------------------------------------------------------- decks
 def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSWEEP_RAIL):
-    """tilehop.mismatch's ring deck (bias cell, loads, vctrl through 1 kohm and 50 fF) with vctrl stepped over
+    """tilehop.bench.mismatch's ring deck (bias cell, loads, vctrl through 1 kohm and 50 fF) with vctrl stepped over
     `points` levels from rail to vdd - rail: upward with i_code0 added at the summing node, then downward with
     i_code2. Returns (deck text, plateau starts, levels of each plateau, currents of each plateau)."""
     levels = list(np.linspace(rail, vdd - rail, points))
@@ -197,12 +199,12 @@ def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSW
 # ---------------------------------------------------------------- runs
 def centre_frequency(c, tag, netlist, band):
     """The ring's frequency (Hz, 0 where too slow to measure) and v(idac) at the window centre of a band, as one
-    step of tilehop.mismatch.band_search."""
+    step of tilehop.bench.mismatch.band_search."""
     text, starts = mismatch.ring_sweep_deck(band, c.vdd / 2, [0.0], plateau=mismatch.SEARCH_PLATEAU,
                                             settle=mismatch.SEARCH_SETTLE)
     folder = mismatch._run(c, f"{tag}_band{band}", text, netlist)
-    t, (v, vs) = measure.read_wrdata(folder / "ring.txt", 2)
-    edges = measure.crossings(t, v, c.vdd / 2, "rise")
+    t, (v, vs) = waveform.read_wrdata(folder / "ring.txt", 2)
+    edges = waveform.crossings(t, v, c.vdd / 2, "rise")
     e = edges[edges > starts[0] + 0.3 * mismatch.SEARCH_PLATEAU]
     fq = (len(e) - 1) / (e[-1] - e[0]) if len(e) >= 3 else 0.0
     return fq, float(mismatch.plateau_means(t, vs, starts, mismatch.SEARCH_PLATEAU, (0.3, 0.98))[0])
@@ -211,7 +213,7 @@ def centre_frequency(c, tag, netlist, band):
 def held_measure(c, netlist, band, trim, tag="held"):
     """At corner c (the other end of the temperature range), band and trim held: the ring against added current,
     the DAC's steps, the gain errors at the held trim, and vctrl for both channels. The ring runs are placed as in
-    tilehop.mismatch.measure_seed."""
+    tilehop.bench.mismatch.measure_seed."""
     F = mismatch
     f_c, _ = centre_frequency(c, tag, netlist, band)
     m = F.pair_curve(c, tag, netlist, band, f_c, fail=WarmError)
@@ -221,7 +223,7 @@ def held_measure(c, netlist, band, trim, tag="held"):
     # vctrl of both channels with the held trim's DAC currents at the summing node
     text, starts, vs, _ = vctrl_sweep_deck(band, c.vdd, float(i0[trim]), float(i0[trim] + steps[trim]))
     folder = F._run(c, f"{tag}_vctrl_b{band}_t{trim}", text, netlist)
-    t, (v, _) = measure.read_wrdata(folder / "ring.txt", 2)
+    t, (v, _) = waveform.read_wrdata(folder / "ring.txt", 2)
     fs = F.plateau_frequencies(t, v, c.vdd / 2, starts, F.RING_PLATEAU, slow=np.nan)
     n = len(vs) // 2
     lo, hi = window(c.vdd)

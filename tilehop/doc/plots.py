@@ -1,6 +1,6 @@
 """The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a blocks bench.
 
-    python3 -m tilehop.plots [--loop DIR] [--blocks DIR]
+    python3 -m tilehop.doc.plots [--loop DIR] [--blocks DIR]
 
 Defaults are the folders that `make loop` and `make blocks` leave at the typical corner. Each plot's title names
 the run it comes from; all are schematic-level (transistor or settling-form) simulations.
@@ -15,8 +15,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from tilehop import measure  # noqa: E402
-from tilehop.bench import ROOT, read_settle  # noqa: E402
+from tilehop.measure import waveform  # noqa: E402
+from tilehop.bench.common import ROOT, read_settle  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 LOOP = ROOT / "build/signoff/tilehop.sim.loop/spec/loop/typ"
@@ -25,7 +25,7 @@ BLOCKS = ROOT / "build/signoff/tilehop.sim.blocks/spec/blocks/typ"
 
 def per_cycle(w, vdd):
     """Mean frequency over each reference cycle, at the cycle's end."""
-    ref = measure.crossings(w["t"], w["ref"], vdd / 2, "rise")
+    ref = waveform.crossings(w["t"], w["ref"], vdd / 2, "rise")
     f = []
     for a, b in zip(ref[:-1], ref[1:]):
         keep = (w["t"] >= a) & (w["t"] <= b)
@@ -72,9 +72,10 @@ def lock(loop, out, vdd=0.7):
 
 def hop(params, out):
     """The model's one-channel hop 4.5 <-> 5.0 GHz both ways at the trim its calibration reaches, on the parameters
-    of a corner (tests/cases/model_params_CORNER.json, written by tilehop.write_params)."""
-    from tilehop import model, modelbench
-    p = model.Params.from_json(params)
+    of a corner (tests/cases/model_params_CORNER.json, written by tilehop.bench.params)."""
+    from tilehop.bench import model as modelbench
+    from tilehop.model import pll
+    p = pll.Params.from_json(params)
     band = p.dac_band      # the band of the 4.5/5.0 GHz pair, where the DAC was measured
     trim, _ = modelbench.calibrate(p, band)
     fig, ax = plt.subplots(figsize=(5, 3.4), dpi=100)

@@ -13,7 +13,7 @@ With the zero at wc / b and the pole at wc b, the phase margin is atan(b) - atan
 import argparse
 import math
 
-from tilehop import spice
+from tilehop.sim import spice
 
 
 class FilterError(RuntimeError):

@@ -28,7 +28,7 @@ The early latch samples UP on DN's rising edge, with the measured offset: early 
 latch_offset after the reference edge.
 
 Tile is the contract with the logic's bench (see doc/model.md); Loop is the core it steps, used directly by the
-model's rows (tilehop.modelbench).
+model's rows (tilehop.bench.model).
 """
 import json
 import math
@@ -187,7 +187,7 @@ class Params:
 
     @classmethod
     def from_json(cls, path):
-        """One corner's parameters from the JSON that tilehop.write_params writes (its "params" object)."""
+        """One corner's parameters from the JSON that tilehop.bench.params writes (its "params" object)."""
         try:
             with open(path) as handle:
                 data = json.load(handle)

@@ -12,7 +12,7 @@ resistors, capacitors) joined by private nodes (not a port, not the ground, touc
 by at most PRIVATE_DEGREE of them), or one element with no private node at all. Units fold when they are the same
 text after their private nodes are renamed in the order they appear: the same kinds, models, values and parameters,
 on the same outside nets, so the fold is exact by symmetry. A seeded netlist of the mismatch loop is written as
-given (tilehop.spice.prepare); were it folded, its units, each with its own draw, would differ and nothing would fold.
+given (tilehop.sim.spice.prepare); were it folded, its units, each with its own draw, would differ and nothing would fold.
 Nodes named in a deck (v(x...) in .ic, .save, wrdata or a measure) are never folded away, nor an element that a deck
 reads (@c.xlf.c1[capacitance]); a line that is not understood leaves its subcircuit as it was.
 
@@ -23,7 +23,7 @@ time steps fall elsewhere when the count of nodes changes. The leak is the solve
 the DAC deck agrees within 1.3e-6, the solver's tolerance); in the sign-off the supply ripple's peak-to-peak TIE
 moved by up to 3 %, about what its 100 steps a cycle resolve (doc/signoff.md).
 
-    python3 -m tilehop.fold [NETLIST]    counts of elements before and after, per subcircuit (default: cells/*.sp)
+    python3 -m tilehop.sim.fold [NETLIST]    counts of elements before and after, per subcircuit (default: cells/*.sp)
 """
 import re
 import sys
@@ -172,7 +172,7 @@ def fold(text, deck_text=""):
     protected = {ref.split(".")[-1].lower() for ref in _HIER.findall(deck_text) if "." in ref}
     named = {ref.split(".")[-1].lower() for ref in _DEVICE.findall(deck_text)}
     lines = logical_lines(text)
-    out = ["* cells folded by tilehop.fold: identical units as one instance of multiplicity m (a deck without "
+    out = ["* cells folded by tilehop.sim.fold: identical units as one instance of multiplicity m (a deck without "
            "mismatch)"]
     counts = {}
     i = 0
@@ -205,7 +205,7 @@ def fold(text, deck_text=""):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    cells = sorted((Path(__file__).resolve().parent.parent / "cells").glob("*.sp"))
+    cells = sorted((Path(__file__).resolve().parents[2] / "cells").glob("*.sp"))
     text = open(argv[0]).read() if argv else "\n".join(p.read_text() for p in cells)
     _, counts = fold(text)
     for name, (before, after) in counts.items():

@@ -1,6 +1,6 @@
 """Runs a long make target's command and records its result, failures too, with date and commit.
 
-    python3 -m tilehop.record --log doc/runs.md --keep NAME[,NAME...] -- COMMAND ...
+    python3 -m tilehop.sim.record --log doc/runs.md --keep NAME[,NAME...] -- COMMAND ...
 
 The command's standard output is saved beside its run folder (--out, default build/record/<time>.out) and a line is
 appended to the record (a Markdown table): date (UTC), commit (and whether the tree had changes), the command, its
@@ -15,7 +15,7 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop.spice import ROOT
+from tilehop.sim.spice import ROOT
 
 HEADER = ("| date (UTC) | commit | command | exit | run time | figures |\n"
           "|---|---|---|---|---|---|\n")

@@ -24,10 +24,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from tilehop import cpu
-from tilehop import fold as folding
+from tilehop.measure import cpu
+from tilehop.sim import fold as folding
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
 CONFIG = ROOT / "signoff" / "tilehop.toml"
@@ -97,7 +97,7 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
     where: conditions that replace the corner's (see header_text; signoff's header is then not used). optional:
     parameters set only in a deck that declares them (a view's value, such as the ring's wire). cells: the cells'
     netlist text in place of the project's (a seeded copy of the mismatch loop), written as given. The project's
-    netlist is written with its identical units folded (tilehop.fold: exact where no device carries a draw of its
+    netlist is written with its identical units folded (tilehop.sim.fold: exact where no device carries a draw of its
     own) unless fold is false."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -146,7 +146,7 @@ def run(deck, folder, corner=None, params=None, text=None, timeout_s=RUN_CPU_LIM
 
 def _run_timed(command, folder, cpu_limit_s, nice):
     """Run command in folder; return (exit code, stdout then stderr). The run's own CPU time (wait4 on its process,
-    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.cpu.RUN_FILE).
+    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.measure.cpu.RUN_FILE).
 
     The backstop against a run that never ends is a limit on the run's own CPU time (RLIMIT_CPU, set in the child),
     not on the wall clock: a sign-off of many benches on a few cores queues every run for the cores, and a wall-clock

@@ -1,8 +1,8 @@
 """The corner crossings: each leaf block's shortest bench at the crossings of process, supply, temperature and
 passive spread that the specification's ranges allow and the three sign-off corners do not hold, outside CI.
 
-    python3 -m tilehop.crossings [--case NAME] [--out DIR]    run the case(s), then write doc/crossings.md
-    python3 -m tilehop.crossings --doc [--out DIR]             write doc/crossings.md from the runs in DIR
+    python3 -m tilehop.study.crossings [--case NAME] [--out DIR]    run the case(s), then write doc/crossings.md
+    python3 -m tilehop.study.crossings --doc [--out DIR]             write doc/crossings.md from the runs in DIR
 
 The specification's operating conditions: 0.7 V +- 5 %, -40 to 125 C, designed R and C +- 15 %, processes tt, ss and
 ff. The sign-off corners pair ss with 0.665 V and 125 C and ff with 0.735 V and -40 C, each with its own passive
@@ -25,9 +25,11 @@ import sys
 import time
 from pathlib import Path
 
-from tilehop import divider, measure, modelbench, rj, spice
-from tilehop.loopfilter import crossover, lf_values
-from tilehop.bench import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
+from tilehop.bench import divider, model as modelbench, rj
+from tilehop.measure import waveform
+from tilehop.sim import spice
+from tilehop.model.filter import crossover, lf_values
+from tilehop.bench.common import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
                            vctrl_for, window)
 
 # ---------------------------------------------------------------- the cases
@@ -141,13 +143,13 @@ REPORTED = {
 def number(value, name="figure"):
     """A figure as a finite float; garbled (not a number, NaN, infinite) or missing raises MeasureError."""
     if value is None or isinstance(value, bool):
-        raise measure.MeasureError(f"{name}: missing")
+        raise waveform.MeasureError(f"{name}: missing")
     try:
         x = float(value)
     except (TypeError, ValueError):
-        raise measure.MeasureError(f"{name}: not a number: {value!r}") from None
+        raise waveform.MeasureError(f"{name}: not a number: {value!r}") from None
     if not math.isfinite(x):
-        raise measure.MeasureError(f"{name}: not finite: {value!r}")
+        raise waveform.MeasureError(f"{name}: not finite: {value!r}")
     return x
 
 
@@ -165,7 +167,7 @@ def judge(value, rule, limit):
     if rule == "range":
         lo, hi = limit
         return lo <= x <= hi
-    raise measure.MeasureError(f"unknown rule {rule!r}")
+    raise waveform.MeasureError(f"unknown rule {rule!r}")
 
 
 def verdict(result, block, figure, rule, limit):
@@ -177,7 +179,7 @@ def verdict(result, block, figure, rule, limit):
         return f"FAIL: run failed ({entry['error']})"
     try:
         return "pass" if judge(entry.get("figures", {}).get(figure), rule, limit) else "miss"
-    except measure.MeasureError as error:
+    except waveform.MeasureError as error:
         return f"FAIL: {error}"
 
 
@@ -232,7 +234,7 @@ N_LOOP = 22  # the loop's crossover and phase margin at 5.5 GHz (N 22), as bench
 
 
 def loop_model(name, ring_figures, cp_figures):
-    """The loop's crossover and phase margin at a case (the model's continuous-time equivalent, tilehop.loopfilter):
+    """The loop's crossover and phase margin at a case (the model's continuous-time equivalent, tilehop.model.filter):
     the ring's gain at the 5.5 GHz lock (block ring's fit, code 0: the DAC's share of Kvco at code 2 is left out),
     the charge pump's mean of UP and DN at that voltage (block cp), and the filter's R1, C1 and C2 at the case's own
     rscale and cscale, N 22."""
@@ -258,7 +260,7 @@ def ring_ib(c, ib_ua):
             found, _ = c.run("ring.sp", f"ring_b{band}_v{v:.3f}_ib{ib * 1e6:.2f}", vc=v, iadd=0.0, ibias=ib,
                              bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
             return number(found.get("f_ghz"), "f_ghz")
-        except (spice.SimulationFailed, measure.MeasureError) as error:  # one end's figure is kept as NaN: it fails
+        except (spice.SimulationFailed, waveform.MeasureError) as error:  # one end's figure is kept as NaN: it fails
             print(f"[{c.name}] ring_ib: band {band} at {v:.3f} V gave no frequency: {error}", file=sys.stderr)
             return float("nan")
     f_low, f_high = c.each(f, [(0, lo), (15, hi)])
@@ -285,11 +287,11 @@ def dac_codes(currents):
     """Monotonic flag, least step, mean step (LSB) and worst |DNL| in LSB of a current-against-code list."""
     xs = [number(i, "idac") for i in currents]
     if len(xs) < 3:
-        raise measure.MeasureError("dac_codes: fewer than three codes")
+        raise waveform.MeasureError("dac_codes: fewer than three codes")
     steps = [b - a for a, b in zip(xs, xs[1:])]
     lsb = (xs[-1] - xs[0]) / (len(xs) - 1)
     if lsb <= 0:
-        raise measure.MeasureError(f"dac_codes: no rising current over the codes ({xs[0]:g} -> {xs[-1]:g})")
+        raise waveform.MeasureError(f"dac_codes: no rising current over the codes ({xs[0]:g} -> {xs[-1]:g})")
     return {"monotonic": int(all(s > 0 for s in steps)), "min_step": min(steps), "lsb": lsb,
             "dnl_max_lsb": max(abs(s / lsb - 1) for s in steps)}
 
@@ -333,7 +335,7 @@ def pre_hold(c):
 
 
 def twopoint(c):
-    from tilehop import twopoint as tp
+    from tilehop.bench import twopoint as tp
     return tp.figures(c)
 
 
@@ -342,7 +344,7 @@ BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider"
 
 
 def hops(c):
-    """Every pair of the plan on the model, its parameters measured at the case (tilehop.modelbench)."""
+    """Every pair of the plan on the model, its parameters measured at the case (tilehop.bench.model)."""
     p, _ = modelbench.measure_params(c, all_bands=True)
     return modelbench.all_pairs_figures(p, log=lambda text: print(text, file=sys.stderr, flush=True))
 
@@ -392,9 +394,9 @@ def load_case(path):
     try:
         result = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
-        raise measure.MeasureError(f"{path}: {error}") from None
+        raise waveform.MeasureError(f"{path}: {error}") from None
     if not isinstance(result, dict) or result.get("case") not in CASES or not isinstance(result.get("blocks"), dict):
-        raise measure.MeasureError(f"{path}: not a crossing case's record")
+        raise waveform.MeasureError(f"{path}: not a crossing case's record")
     return result
 
 
@@ -415,7 +417,7 @@ def commit():
 def fmt(value):
     try:
         x = number(value)
-    except measure.MeasureError:
+    except waveform.MeasureError:
         return "-"
     return f"{x:.4g}"
 
@@ -466,13 +468,13 @@ def write_doc(results, path, reading=""):
     """doc/crossings.md from the cases' records (every case of CASES must be there)."""
     missing = [name for name in CASES if name not in results]
     if missing:
-        raise measure.MeasureError(f"write_doc: no record of case(s) {missing}")
+        raise waveform.MeasureError(f"write_doc: no record of case(s) {missing}")
     first = results["typ"]
     lines = [
-        "<!-- generated by `python3 -m tilehop.crossings` (tilehop/crossings.py); do not edit by hand -->",
+        "<!-- generated by `python3 -m tilehop.study.crossings` (tilehop/study/crossings.py); do not edit by hand -->",
         "# tilehop: the corner crossings",
         "",
-        f"Generated by `python3 -m tilehop.crossings --out {relative(Path(first['folder']).parent)}` "
+        f"Generated by `python3 -m tilehop.study.crossings --out {relative(Path(first['folder']).parent)}` "
         f"on {datetime.datetime.now(datetime.timezone.utc).strftime('%Y-%m-%d %H:%M UTC')}, from runs on commit "
         f"{first['commit']} (cells hash {first['cells_sha256']}). Schematic level: every figure comes from a "
         "transistor deck of benches/ (the leaf blocks as BSIM-CMG transistors, 0.15 fF of wire a net), run once "
@@ -508,10 +510,10 @@ def write_doc(results, path, reading=""):
         "band 0 at the window's bottom and band 15 at its top with ib at the bias bench's ib of the case; a run "
         "that gives no frequency keeps NaN and fails); cp (cp.sp at that control voltage, with "
         "its window sweep); lf (lf.sp); dac (dac.sp at codes 0-15, mid trim, its reference at the window's ends, with the bias cell; "
-        "dac_step.sp); divider (tilehop.divider's margin: ring at band 15, vctrl at vdd - 0.10 V, DAC at full code "
+        "dac_step.sp); divider (tilehop.bench.divider's margin: ring at band 15, vctrl at vdd - 0.10 V, DAC at full code "
         "and trim, then presc.sp and counter.sp at 5 and 25 % above it); obuf (obuf.sp, 6 GHz, 10 fF); pre_hold "
-        "(pre_hold.sp); twopoint (tilehop.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch); rj "
-        "(tilehop.rj: the random-jitter estimate from the ISF and .noise at 6 GHz, as in bench blocks).",
+        "(pre_hold.sp); twopoint (tilehop.bench.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch); rj "
+        "(tilehop.bench.rj: the random-jitter estimate from the ISF and .noise at 6 GHz, as in bench blocks).",
         "",
     ]
     rows = table_rows(results)

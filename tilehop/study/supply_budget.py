@@ -1,8 +1,8 @@
 """The supply-noise budget: the output's time interval error with 5 mV peak of supply ripple at 10 MHz, 100 MHz and
 1 GHz, open loop on transistors and closed loop through the model's error transfer, and the jitter budget table.
 
-    python3 -m tilehop.supplybudget --corner slow --out build/budget/slow      one corner's runs (outside CI)
-    python3 -m tilehop.supplybudget --doc doc/supply-budget.md --runs build/budget --spur slow=-53.2 ...
+    python3 -m tilehop.study.supply_budget --corner slow --out build/budget/slow      one corner's runs (outside CI)
+    python3 -m tilehop.study.supply_budget --doc doc/supply-budget.md --runs build/budget --spur slow=-53.2 ...
 
 Open loop (transistors): benches/ring_supply.sp, as row supply_jitter runs it (bias, DAC, ring, prescaler and
 buffer on the rippled supply, control held by the loop filter at the voltage solved on the deck's own ring for
@@ -21,7 +21,7 @@ also gives the direct TIE (against the mean frequency, as row supply_jitter); th
 the two (derive).
 
 Closed loop (model): the ring's supply-induced phase reaches the output through the loop's error transfer
-1 / (1 + L(j 2 pi f)), L the continuous-time equivalent open loop of tilehop.model.Params.open_loop at 6 GHz (N = 24,
+1 / (1 + L(j 2 pi f)), L the continuous-time equivalent open loop of tilehop.model.pll.Params.open_loop at 6 GHz (N = 24,
 the band of the run, the lock voltage of the model's ring fit with the DAC at code 2, mid trim). The same transfer
 with half a reference period of sampling delay in L is printed beside it (error_transfer(delay=...)).
 """
@@ -35,8 +35,10 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, model, supply
-from tilehop.bench import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, dac_at, find_band,
+from tilehop.bench import supply
+from tilehop.measure import waveform
+from tilehop.model import pll
+from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, TRIM_MID, Corner, dac_at, find_band,
                            fitted_ring, kvco_at, vctrl_for)
 
 RIPPLE = supply.RIPPLE            # 5 mV peak
@@ -76,7 +78,7 @@ def _finite(value, name, positive=False):
 def supply_gain(edges, f_mod, amplitude, min_periods=MIN_PERIODS):
     """The supply gain of an edge train under a supply ripple amplitude * sin(2 pi f_mod t) (t: simulation time).
 
-    Least squares of edge time = a + b k + S sin(w t) + C cos(w t), as tilehop.supply.ripple_fm, over at least
+    Least squares of edge time = a + b k + S sin(w t) + C cos(w t), as tilehop.bench.supply.ripple_fm, over at least
     min_periods of f_mod. A frequency f0 + df sin(w t) gives edge times k / f0 + df / (w f0) cos(w t): the in-phase
     gain is kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply), the quadrature gain
     kvdd_quad = S w f0 / amplitude (positive: late). tie_pp is the fitted sinusoid's peak-to-peak, 2 hypot(S, C) (s),
@@ -118,7 +120,7 @@ def closed_tie_sweep(kvdd, kvdd_quad, amplitude, f0, open_loop, freqs, delay=0.0
 
 def spur_dj_pp(dbc, f0):
     """Deterministic jitter, peak to peak (s), of a reference spur of dbc (one sideband against the carrier, narrow-
-    band phase modulation as tilehop.measure.spur_dbc defines it) on a carrier at f0: the phase deviation is
+    band phase modulation as tilehop.measure.waveform.spur_dbc defines it) on a carrier at f0: the phase deviation is
     beta = 2 * 10^(dbc / 20) rad peak, so the edges move by beta / (2 pi f0) peak, beta / (pi f0) peak to peak."""
     dbc = _finite(dbc, "spur (dBc)")
     if dbc >= -10:
@@ -187,20 +189,20 @@ def ripple_run(c, label, band, vc, f_ripple, periods, steps):
     _, folder = c.run("ring_supply.sp", label, **params)
     cpu, wall = _cpu_children() - cpu0, time.time() - wall0
     edges = supply.out_edges(c, folder, T_START)
-    f_run = measure.frequency(edges)
+    f_run = waveform.frequency(edges)
     if abs(f_run / F_LOCK - 1) > supply.RUN_TOL:
-        raise measure.MeasureError(f"{label}: ran at {f_run / 1e9:.4f} GHz, more than {supply.RUN_TOL:.1%} from 6 GHz")
+        raise waveform.MeasureError(f"{label}: ran at {f_run / 1e9:.4f} GHz, more than {supply.RUN_TOL:.1%} from 6 GHz")
     # the edges span the run's periods less up to one output cycle at each end
     g = supply_gain(edges, f_ripple, RIPPLE, min_periods=periods - 2 * f_ripple / F_LOCK)
     return {"f_ripple_hz": f_ripple, "periods": periods, "steps": steps, "f_ghz": f_run / 1e9,
-            "tie_direct_ps": measure.tie_pp(edges) * 1e12, "tie_fit_ps": g["tie_pp"] * 1e12,
+            "tie_direct_ps": waveform.tie_pp(edges) * 1e12, "tie_fit_ps": g["tie_pp"] * 1e12,
             "kvdd_ghz_per_v": g["kvdd"] / 1e9, "kvdd_quad_ghz_per_v": g["kvdd_quad"] / 1e9,
             "lag_deg": g["lag_deg"], "edges": int(len(edges)), "cpu_s": cpu, "wall_s": wall}
 
 
 def model_loop(params_path, band, corner):
-    """The model's open loop at 6 GHz for the band of the run (tilehop.model.Params.open_loop) and its figures."""
-    p = model.Params.from_json(params_path)
+    """The model's open loop at 6 GHz for the band of the run (tilehop.model.pll.Params.open_loop) and its figures."""
+    p = pll.Params.from_json(params_path)
     if p.corner != corner:
         raise BudgetError(f"{params_path}: parameters of corner {p.corner}, not {corner}")
     v = p.v_lock(band, F_LOCK, p.i_zero(TRIM_MID))
@@ -255,7 +257,7 @@ def corner_runs(c, params_path):
 
 
 def printed(out):
-    """The `name = number` lines of one corner's result (what tilehop.record keeps)."""
+    """The `name = number` lines of one corner's result (what tilehop.sim.record keeps)."""
     lines = {"band": out["band"], "vctrl_v": out["vctrl_v"], "model_fc_mhz": out["model_fc_mhz"],
              "model_pm_deg": out["model_pm_deg"], "recipe_check_pct": out["recipe_check_pct"],
              "kvdd_check_pct": out["kvdd_check_pct"]}
@@ -328,10 +330,10 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
     lim_spur_ps = spur_dj_pp(SPUR_LIMIT_DBC, F_LOCK) * 1e12
     q = q_ber()
     L = []
-    L.append("<!-- Generated by tilehop/supplybudget.py (python3 -m tilehop.supplybudget --doc); do not edit, rerun "
+    L.append("<!-- Generated by tilehop/study/supply_budget.py (python3 -m tilehop.study.supply_budget --doc); do not edit, rerun "
              "make supply-budget-doc. -->")
     L.append("# tilehop: the supply-noise and jitter budget\n")
-    L.append("Generated by tilehop/supplybudget.py from the run folders in "
+    L.append("Generated by tilehop/study/supply_budget.py from the run folders in "
              f"{runs_folder}/CORNER/budget.json (runs of `make supply-budget`, recorded with date and commit in "
              "doc/supply-budget-runs.md). Schematic level: every open-loop figure is transistors, every closed-loop "
              "figure is that transistor figure through the model's error transfer.\n")
@@ -355,9 +357,9 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
              "transfer acts on, so the closed-loop figure of the larger one is an upper estimate.")
     L.append("- Closed loop, model: the ring's supply-induced phase reaches the output through the loop's error "
              "transfer, the magnitude of 1 / (1 + L), L the continuous-time equivalent open loop of the z-domain model "
-             "(tilehop/model.py, Params.open_loop: charge pump averaged, filter, Kvco / s, 1 / N) at 6 GHz, N = 24, "
+             "(tilehop/model/pll.py, Params.open_loop: charge pump averaged, filter, Kvco / s, 1 / N) at 6 GHz, N = 24, "
              "the run's band at the model's lock voltage with DAC code 2 at mid trim. Parameters: the committed "
-             "files tests/cases/model_params_CORNER.json (written by tilehop/write_params.py from the block "
+             "files tests/cases/model_params_CORNER.json (written by tilehop/bench/params.py from the block "
              "benches; their headers name the run). The same transfer with half a reference period (2 ns) of "
              "sampling delay in L is given beside it; the model's open loop has none.")
     L.append("- Between 1 and 100 MHz (model): the closed-loop TIE of run r10's supply gain (in phase and quadrature) "
@@ -365,7 +367,7 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
              "ripple frequencies that no run has, on the assumption that the ring's supply gain is flat below "
              "10 MHz (compare the gains at 10 and 100 MHz in the table).")
     L.append(f"- Reference spur: {spur_run}. A spur S (dBc, one sideband, narrow-band phase modulation, as "
-             "tilehop/measure.py's spur_dbc defines it) on a carrier f0 is a phase deviation beta = 2 * 10^(S/20) "
+             "tilehop/measure/waveform.py's spur_dbc defines it) on a carrier f0 is a phase deviation beta = 2 * 10^(S/20) "
              "rad peak, a deterministic jitter of beta / (pi f0) peak to peak.")
     L.append("- Random jitter: the estimate of row random_jitter (figure blocks.rj_ps, rms, 1 to 125 MHz at "
              "6 GHz, model estimate from the impulse sensitivity function and .noise). "
@@ -417,7 +419,7 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
             checks.append(f"{c}: {r['steps']} steps a cycle, fitted sinusoid {r['tie_fit_ps']:.4g} ps against "
                           f"{base['tie_fit_ps']:.4g} ps at {base['steps']} ({(base['tie_fit_ps'] / r['tie_fit_ps'] - 1) * 100:+.1f} %), "
                           f"direct {r['tie_direct_ps']:.4g} ps against {base['tie_direct_ps']:.4g} ps, CPU {r['cpu_s']:.0f} s "
-                          f"(python3 -m tilehop.supplybudget --corner {c} --steps-check {r['steps']})")
+                          f"(python3 -m tilehop.study.supply_budget --corner {c} --steps-check {r['steps']})")
     L.append("| 10 MHz | the 50-step run against a finer one | "
              + " | ".join(next((x.split(": ", 1)[1].split(" (python3")[0] for x in checks if x.startswith(c + ":")),
                                "not run") for c in corners) + " |")
@@ -477,7 +479,7 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
         L.append(f"| {c} | all (band {out['band']}, vctrl {out['vctrl_v']:.4f} V) | | | | | | {out['cpu_s']:.0f} | "
                  f"{out['wall_s']:.0f} |")
     L.append("")
-    L.append("Run dates and commits: doc/supply-budget-runs.md (tilehop/record.py).")
+    L.append("Run dates and commits: doc/supply-budget-runs.md (tilehop/sim/record.py).")
     Path(path).write_text("\n".join(L) + "\n")
     return rows
 

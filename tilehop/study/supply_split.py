@@ -2,16 +2,16 @@
 others stay at vdd, and the output's frequency change over the step is that path's share of the supply gain
 (doc/supply.md).
 
-    python3 -m tilehop.supplysplit --corner C [--ring FILE] [--out DIR]
+    python3 -m tilehop.study.supply_split --corner C [--ring FILE] [--out DIR]
 
 The deck is written here: the bias cell, the DAC (code 2, mid trim) and the ring with its loads (prescaler and
 output buffer with 10 fF, as benches/ring_supply.sp), vctrl held by a DC source through 1 kohm, every supply quiet.
 The ring's subcircuit is rewritten with one supply port a group (GROUPS, by device name); a device of the ring that
 no group names stops the run, so a new device is never left out unseen. --ring takes the ring's subcircuit from
 another file (the ring of an earlier commit, for the table before a change). The band is the one whose window centre
-lies nearest 6 GHz on this deck (bisection, as tilehop.bench.find_band), and vctrl is solved on the deck itself for
+lies nearest 6 GHz on this deck (bisection, as tilehop.bench.common.find_band), and vctrl is solved on the deck itself for
 6 GHz within 0.1 % (secant). Every run is a plain DC-supply transient; the split is a static sensitivity: the
-ripple's own figure is row supply_jitter (tilehop.supply).
+ripple's own figure is row supply_jitter (tilehop.bench.supply).
 """
 import argparse
 import math
@@ -21,8 +21,9 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import measure, spice
-from tilehop.bench import F_LOCK, ROOT, Corner, bits, nearest_band, solve_vctrl_for, window
+from tilehop.measure import waveform
+from tilehop.sim import spice
+from tilehop.bench.common import F_LOCK, ROOT, Corner, bits, nearest_band, solve_vctrl_for, window
 
 STEP = 10e-3            # each group's supply step (V)
 T_START = 2e-9          # start-up left out
@@ -135,9 +136,9 @@ def deck(band, vc, steps=None, tstop=T_START + T_MEASURE, tmax=1 / (STEPS * F_LO
 
 def frequency_of(folder, vdd, t0=T_START):
     """Mean frequency of the output's rising edges after t0 in a run's split.txt."""
-    t, (out,) = measure.read_wrdata(Path(folder) / "split.txt", 1)
-    edges = measure.crossings(t, out, vdd / 2, "rise")
-    return measure.frequency(edges[edges > t0])
+    t, (out,) = waveform.read_wrdata(Path(folder) / "split.txt", 1)
+    edges = waveform.crossings(t, out, vdd / 2, "rise")
+    return waveform.frequency(edges[edges > t0])
 
 
 def gains(f_base, f_stepped, step=STEP):
@@ -169,13 +170,13 @@ class Split:
         return frequency_of(folder, self.c.vdd)
 
     def band(self):
-        """The band whose window centre lies nearest 6 GHz on this deck (short runs; tilehop.bench.nearest_band)."""
+        """The band whose window centre lies nearest 6 GHz on this deck (short runs; tilehop.bench.common.nearest_band)."""
         lo, hi = window(self.c)
         return nearest_band(lambda b: self.f(f"band{b}", b, (lo + hi) / 2, tstop=T_START + 1e-9,
                                              tmax=1 / (50 * F_LOCK)), F_LOCK)
 
     def solve(self, band):
-        """vctrl for 6 GHz within SOLVE_TOL (secant from the window centre, tilehop.bench.solve_vctrl_for); returns
+        """vctrl for 6 GHz within SOLVE_TOL (secant from the window centre, tilehop.bench.common.solve_vctrl_for); returns
         (vc, f, runs)."""
         lo, hi = window(self.c)
         return solve_vctrl_for(lambda vc, k: self.f(f"solve{k}", band, vc), (lo + hi) / 2, KVCO_GUESS * F_LOCK,

@@ -1,8 +1,8 @@
 """Sizing tables: gm/ID sweeps of the ASAP7 devices and gate delays, at each corner.
 
-    python3 -m tilehop.tables [--corners typ,slow,fast] [--jobs 2]
+    python3 -m tilehop.study.tables [--corners typ,slow,fast] [--jobs 2]
 
-For every corner it runs two ngspice decks (through tilehop.spice.run):
+For every corner it runs two ngspice decks (through tilehop.sim.spice.run):
 
 - devices: one .dc sweep of Vgs from 0 to vdd in 5 mV steps, all devices in one deck, each with its own
   drain source: nmos and pmos, flavours lvt, rvt, slvt, nfin = 1, as a single device at |Vds| = vdd/2 and
@@ -25,12 +25,12 @@ from pathlib import Path
 
 import numpy as np
 
-from tilehop import spice
+from tilehop.sim import spice
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "tables"
 DOC = ROOT / "doc" / "tables.md"
-COMMAND = "python3 -m tilehop.tables"
+COMMAND = "python3 -m tilehop.study.tables"
 
 FLAVOURS = ("lvt", "rvt", "slvt")
 POLARITIES = ("nmos", "pmos")
