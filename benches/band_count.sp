@@ -11,7 +11,7 @@
 .param wire_rp = 0.15f
 .param fref = 250e6
 * the ring's node voltages at an instant with osc high, from benches/ring_state.sp at vdd/2 and DAC code 0
-* (tilehop.transistor.ring_state)
+* (tilehop.bench.transistor.ring_state)
 .param ring_osc = 0
 .param ring_n1 = 0
 .param ring_n2 = 0

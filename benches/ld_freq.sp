@@ -3,7 +3,7 @@ ld_freq: the DAC and the ring together; ld edge to the ring's frequency step (co
 * ring's DAC diode; the ring runs at a fixed control voltage in one band. The first ld pulse (0.1 ns) loads
 * code 0, the second (tld, after the ring's start-up has settled) code 2: the ring's frequency steps. At ttrim the trim moves from trim to trim2 (no ld):
 * the DAC's bias line settles to the new unit current. The ring's edges, ld and the DAC's current are written out;
-* tilehop/modelbench.py reads the delay from ld to the frequency step off the ring's edge times, and the bias
+* tilehop/bench/model.py reads the delay from ld to the frequency step off the ring's edge times, and the bias
 * line's time constant off the current.
 .include "header.spice"
 .include "cells.spice"

@@ -11,7 +11,7 @@
 * the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
 .param wire_rp = 0.15f
 .param fref = 250e6
-* the ring's node voltages at an instant with osc high, from benches/ring_state.sp (tilehop.transistor.ring_state)
+* the ring's node voltages at an instant with osc high, from benches/ring_state.sp (tilehop.bench.transistor.ring_state)
 .param ring_osc = 0
 .param ring_n1 = 0
 .param ring_n2 = 0
@@ -128,7 +128,7 @@ Cearly early 0 0.5f
 * where a ring run at the start voltage had them with osc high, the prescaler in the state that osc high gives it
 * (clock low, q3 low, a and b high), so the operating point solves no ring or divider at its metastable point and
 * holds no node against its driver. A kick on n1 alone left the top's operating point to chance, and at ss, -40 C,
-* 0.665 V no kick found one (doc/failures.md).
+* 0.665 V no kick found one (the design failures).
 .ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.osc)={ring_osc}
 + v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}

@@ -2,7 +2,7 @@ noise_cp bench: noise current that the charge pump, the loop filter and the bias
 * The bias cell feeds the charge pump (ibn); UP and DN are both on (as during the PFD's reset overlap, the only time
 * in lock that the sources reach vctrl), driven statically through 1 kohm; the loop filter hangs on vctrl with pre
 * low; vctrl is held at the lock voltage by a DC source, a probe whose current is the Norton noise current into
-* vctrl: the charge pump's and the bias cell's sources (scaled in tilehop.rj by the share of the reference cycle that
+* vctrl: the charge pump's and the bias cell's sources (scaled in tilehop.bench.rj by the share of the reference cycle that
 * they reach vctrl) and the filter resistor's (all the time). The contribution of every device is written out
 * (noise_cp.raw). Small-signal noise at the operating point: what is built on it is an estimate.
 .include "header.spice"

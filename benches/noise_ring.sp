@@ -3,7 +3,7 @@ noise_ring bench: short-circuit noise current into each stage node of the ring a
 * vctrl through 1 kohm) with its three stage nodes held by DC sources at the voltages that the ring's transient
 * shows at one instant of its cycle (v1, v2, v3). Each holding source is a probe: the noise current through it is the
 * current that the devices at that instant's bias point inject into the node, which the impulse sensitivity function
-* turns into phase (tilehop.rj). One .noise run a node, with the contribution of every device written out
+* turns into phase (tilehop.bench.rj). One .noise run a node, with the contribution of every device written out
 * (noise_n1.raw, noise_n2.raw, noise_n3.raw): the ring's own devices are picked from them by name. Small-signal
 * noise at a frozen bias point: what is built on it is an estimate.
 .include "header.spice"

@@ -6,7 +6,7 @@ noise_sum bench: noise of the ring's starving current from its bias path (.noise
 * frequency as the noise does: the rail source's gate (vbp, the summing node, which alone sets the rail's current)
 * divided by its DC transresistance from a test current into idac (measured here from two operating points), so a
 * current into idac reads as itself. The contribution of every device is written out (noise_sum.raw) and grouped
-* by block in tilehop.rj. Small-signal noise at the operating point: what is built on it is an estimate.
+* by block in tilehop.bench.rj. Small-signal noise at the operating point: what is built on it is an estimate.
 .include "header.spice"
 .include "cells.spice"
 

@@ -6,7 +6,7 @@ ring_isf bench: impulse sensitivity function of the ring from small charge kicks
 * run without kicks, ik = 0), so the kicks of each node fall at phases spread over one cycle, and each kick is
 * followed by several cycles in which its phase shift settles.
 * Each kick is a trapezoid of current from vss into the node (rise and fall tedge, flat top tflat): charge
-* ik (tflat + tedge). The phase shift of each kick is read (tilehop.rj) from the nodes' crossings against the
+* ik (tflat + tedge). The phase shift of each kick is read (tilehop.bench.rj) from the nodes' crossings against the
 * edge train before it; nothing here is a noise run: the ISF is a deterministic sensitivity, and what is built
 * on it is an estimate.
 .include "header.spice"

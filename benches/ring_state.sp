@@ -1,7 +1,7 @@
 ring state: the ring at the transistor top's start voltage, from a ramp of its supply, for the top's initial state
 * The ring as in benches/ring.sp (bias cell's ib, the DAC's current, the presc and obuf loads), but started by
 * its own supply rising from 0 V: the operating point then holds every stage at 0 V, and the ring starts from the
-* ramp with no node held. Its node voltages over the last nanosecond go to wrdata; tilehop.transistor.ring_state
+* ramp with no node held. Its node voltages over the last nanosecond go to wrdata; tilehop.bench.transistor.ring_state
 * takes them at an instant with osc high as the transistor top's .ic.
 .include "header.spice"
 .include "cells.spice"

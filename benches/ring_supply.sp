@@ -1,19 +1,19 @@
 * supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of ripple (100 MHz by default)
 * Control held at the lock voltage by the loop filter, band and code of the 6 GHz
 * lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
-* time interval error against an ideal clock at their mean frequency, and Kvdd, are taken in tilehop/supply.py.
+* time interval error against an ideal clock at their mean frequency, and Kvdd, are taken in tilehop/bench/supply.py.
 .include "header.spice"
 .include "cells.spice"
 .param vc = 0.35
 .param ripple = 5m
-* ripple frequency: 100 MHz for row supply_jitter; the supply-noise budget (tilehop/supplybudget.py) sets 10 MHz
+* ripple frequency: 100 MHz for row supply_jitter; the supply-noise budget (tilehop/study/supply_budget.py) sets 10 MHz
 * and 1 GHz
 .param fripple = 100e6
 .param bb0 = 1
 .param bb1 = 1
 .param bb2 = 1
 .param bb3 = 1
-* stop time and maximum time step: set by tilehop/supply.py (three ripple periods after 10 ns of start-up, 200 steps a
+* stop time and maximum time step: set by tilehop/bench/supply.py (three ripple periods after 10 ns of start-up, 200 steps a
 * cycle at 6 GHz for the ripple run; 12 ns, no ripple, 50 steps a cycle, for the search of the control voltage)
 .param tstop = 40n
 .param tmax = 0.833p

@@ -15,7 +15,7 @@
 //    64 - reach_up .. 64 + reach_dn. A count above 64 means the band runs fast at the centre and the loop must pull
 //    vctrl down to the channel; reach_dn is how far (counts of 64) the window reaches below its centre and reach_up
 //    above it (registers REACH_DOWN and REACH_UP, defaults 28 and 8). Either binds only at an end of the band range,
-//    band 0 or band 15, where a refusal is the pair's failure (doc/logic.md, "Band search's reach").
+//    band 0 or band 15, where a refusal is the pair's failure (the control logic, Band search's reach).
 //    Otherwise fail (band_fail: no band of the ring holds the channel). The upper channel's count is taken at the
 //    DAC's uncalibrated trim, so it picks among the candidates but does not fail the search: calibration then brings
 //    the upper code's step to the channel spacing, at the lower channel's control voltage (the DAC multiplies the

@@ -571,7 +571,7 @@ async def every_channel_up_and_down(dut):
 # 125 C and 0.665 V: a lower-channel count of 82.9) while its window still reaches the channel near its bottom.
 # Band search accepts it since it judges the window's reach (the count within 64 - REACH_UP .. 64 + REACH_DOWN, 56 ..
 # 92 at the defaults), no longer a margin of 8 about 64.
-REACH_DOWN, REACH_UP = 28, 8     # the registers' defaults (doc/logic.md)
+REACH_DOWN, REACH_UP = 28, 8     # the registers' defaults
 OLD_MARGIN = 8                   # the margin band search applied about 64 before (register MARGIN, default 8)
 
 

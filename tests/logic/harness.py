@@ -30,7 +30,7 @@ T_PS = 4000
 FB_WIDTH_PS = 500
 EARLY_AT_PS = 1000
 
-# start-up states (doc/logic.md)
+# start-up states
 PD, BIAS, BAND, CLOSE, LOCK, CAL, READY, FAIL = range(8)
 ST_LOCKED, ST_CAL_FAIL, ST_BAND_FAIL, ST_LOL, ST_TIMEOUT, ST_REFUSED, ST_BUSY, ST_TRIM_END = (1 << k for k in range(8))
 

@@ -6,7 +6,7 @@ capacitors and resistors at stated densities, and the routed logic's area from t
 The analog top (top/tilehop_analog.sp, subcircuit tilehop_analog) is flattened through the cells (cells/*.sp): every
 BSIM-CMG device, designed capacitor ({VALUE*cscale}) and designed resistor ({VALUE*rscale}) is counted as often as
 its subcircuit is placed. Wire-estimate capacitors ({wire}, {wire_rp}) are not devices and are left out. Every
-assumption stands beside its number below and in the area document (doc/area.md). No layout exists: this is an
+assumption stands beside its number below and in the area estimate. No layout exists: this is an
 estimate from the schematic, not a drawn area.
 """
 import argparse

@@ -96,7 +96,7 @@ SHORT_LOOP_NICE = 5
 # The short command benches (divider, bias, warmtile, twopoint: 4 to 23 CPU-minutes a corner) run at the normal
 # priority: they start when a long bench's slot frees and are stopped by their own budgets, and at BACKGROUND_NICE
 # bench divider at typ ran each of its runs on about a tenth of a core (46 CPU-seconds in 485 s of wall time) and went
-# past its 30 minutes in the CI run of commit 0a6ced2 (doc/failures.md).
+# past its 30 minutes in the CI run of commit 0a6ced2 (the design failures).
 SHORT_BENCH_NICE = 0
 
 

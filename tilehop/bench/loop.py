@@ -145,7 +145,7 @@ def band_count_bench(c):
     """The band count (second design review, case S1: fb counted with pre high and the counter released, on the
     transistor top) at the band of the 5.5/6.0 GHz pair: `make band-count`, outside the sign-off. It is no row's
     figure, and its run (the whole top for 4 reference cycles, about 14 minutes of one core a corner) left the loop
-    bench to keep the sign-off within its time; each run is recorded with its date and commit in doc/band-count.md."""
+    bench to keep the sign-off within its time; each run is recorded with its date and commit in the band count's record."""
     band = find_band(c, F_BASE)
     figures = transistor.band_count(c, band)
     figures["band"] = band
@@ -209,11 +209,11 @@ def blocks(c):
     rows (every pair, the doubled-wire view) are bench model's (tilehop.bench.model), short, so that a fault can aim
     at them. Side by side, the longest first; the supply ripple's part at the normal priority, with the loop bench's
     chains: its ripple run (15 CPU-minutes under load) left to the lowest priority was the sign-off's last run in a
-    whole sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22 (doc/signoff.md). The divider's margin (R6)
+    whole sign-off of 2026-12-21, and at nice 5 again in one of 2026-12-22. The divider's margin (R6)
     is bench divider (tilehop.bench.divider), short, so that a prescaler fault can aim at it. The mismatch loop, the bench's
     longest serial path (eight seeds of band search, ring, lock and DAC runs), goes at nice 5
     (tilehop.bench.common.SHORT_LOOP_NICE), MISMATCH_JOBS seeds at a time: one seed at a time at the lowest priority, it had
-    not ended after the bench's 90 minutes in a whole sign-off of 2026-12-22 (doc/signoff.md). The loop bench's chains
+    not ended after the bench's 90 minutes in a whole sign-off of 2026-12-22. The loop bench's chains
     keep the cores first: theirs are the sign-off's longest serial paths."""
     return side_by_side(c, [("supply ripple", supply.supply_jitter, 0),
                             ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, min(MISMATCH_JOBS, c.jobs)),
@@ -224,7 +224,7 @@ def blocks(c):
 # ---------------------------------------------------------------- the doubled-wire view
 # The transistor run of the doubled-wire view runs in bench wire2 at typ only: at every corner it would take the whole
 # sign-off past its time budget (the chain takes 50 to 60 minutes a corner); at slow and fast it is
-# `make wire2-transistor`, whose results are recorded with their date and commit (doc/wire2-transistor.md).
+# `make wire2-transistor`, whose results are recorded with their date and commit (the doubled-wire view's transistor run).
 WIRE2_TRANSISTOR_IN_BENCH = ("typ",)
 
 

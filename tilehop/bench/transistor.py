@@ -83,7 +83,7 @@ def open_loop_ppm(t, out, vdd, t0, t1, n):
 # The top's start: the ring's nodes (RING_NODES) at an instant of a ring run at the start voltage (ring_state), the
 # latches at their held states, the filter at the start voltage, every other node from the operating point. The top's
 # own operating point from a zero guess is not found at ss, -40 C, 0.665 V whichever kick holds the ring (Newton runs
-# to NaN on every node), and elsewhere it was found or not by the kick alone (doc/failures.md).
+# to NaN on every node), and elsewhere it was found or not by the kick alone (the design failures).
 RING_NODES = ("osc", "n1", "n2", "n3", "r1", "r2", "r3", "vr", "cb10", "cb11", "cb12", "cb13", "cb20", "cb21", "cb22",
               "cb23", "cb30", "cb31", "cb32", "cb33")
 RING_STATE_STOP = 2.5e-9

@@ -18,7 +18,7 @@ OUT = Path(__file__).resolve().parents[2] / "cells" / "dac.sp"
 # Reference: the ring's copy of its own current less the DAC's (ir = I_r / 12, 16 to 32 uA over the control window at
 # typ) into K_REF PMOS diode units, each with its own resistor R_B from vdd; the gain stage is F_GAIN equal units into
 # nb. No band law: the step needed for one channel is a fraction of I_r that depends on the channel's ratio and the
-# ring's beta, not on the band (doc/blocks.md).
+# ring's beta, not on the band (block interfaces, the multiplying DAC).
 K_REF = 12         # ir diode units, 2 uA each at the window centre, typ
 F_GAIN = 16        # gain units: I_nb = ir * F_GAIN / K_REF; 16 puts the calibrated trim of the 4.5/5.0 GHz pair at 28
                    # to 33 over the corners and temperature ends (bench warmtile)

@@ -183,7 +183,7 @@ def reading(runs):
             f"- The supply sensitivity: Kvdd moves {delta('blocks.kvdd_ghz_per_v', 'wire2.kvdd_ghz_per_v', 'GHz/V')}"
             f" and supply_jitter {delta('blocks.supply_jitter_pp_ps', 'wire2.supply_jitter_pp_ps', 'ps')}: the "
             "supply's paths into the ring are its summing node's mirror and rail source, band switches, DAC and "
-            "bias cell (doc/supply.md), whose nets the view loads little. "
+            "bias cell (the ring's supply paths), whose nets the view loads little. "
             + together(runs, "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", 12.0),
             "- The transistor run started in lock (typ in the sign-off; slow and fast from make wire2-transistor "
             "where given): count error "
@@ -233,7 +233,7 @@ def write(spec, run_name, transistor_files, out):
                  "wire2-transistor`, outside the sign-off); those cells say so.", ""]
     for corner, path in transistor_files.items():
         head += [f"The view's transistor run at {corner}: from {path} (make wire2-transistor, not the run named above; "
-                 "its date and commit are in doc/wire2-transistor.md).", ""]
+                 "its date and commit are in the doubled-wire view's transistor run).", ""]
     Path(out).write_text("\n".join(head + lines + [""] + reading(runs)) + "\n")
 
 

@@ -27,7 +27,7 @@ scipy.signal.cont2discrete's zoh), so the charge-pump pulse and the rest of the 
 The early latch samples UP on DN's rising edge, with the measured offset: early = 1 when fb came more than
 latch_offset after the reference edge.
 
-Tile is the contract with the logic's bench (see doc/model.md); Loop is the core it steps, used directly by the
+Tile is the contract with the logic's bench (the loop model, Tile API); Loop is the core it steps, used directly by the
 model's rows (tilehop.bench.model).
 """
 import json
@@ -500,7 +500,7 @@ class CycleResult:
 
 
 class Tile:
-    """The analog tile, one reference cycle (1 / fref) a step. See the Tile API in doc/model.md."""
+    """The analog tile, one reference cycle (1 / fref) a step. See the loop model, Tile API."""
 
     def __init__(self, params, seed=1, band=8, trim=32):
         self.p = params

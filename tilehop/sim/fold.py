@@ -21,7 +21,7 @@ devices' own inner nodes among them, and k folded units keep one set of such nod
 time steps fall elsewhere when the count of nodes changes. The leak is the solver's aid, not the circuit's. By hand
 (2026-12-23) a static figure moved by about 1e-4 (ring frequency 78 to 168 ppm, DAC current 40 ppm; without rshunt
 the DAC deck agrees within 1.3e-6, the solver's tolerance); in the sign-off the supply ripple's peak-to-peak TIE
-moved by up to 3 %, about what its 100 steps a cycle resolve (doc/signoff.md).
+moved by up to 3 %, about what its 100 steps a cycle resolve.
 
     python3 -m tilehop.sim.fold [NETLIST]    counts of elements before and after, per subcircuit (default: cells/*.sp)
 """

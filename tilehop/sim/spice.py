@@ -32,7 +32,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
 CONFIG = ROOT / "signoff" / "tilehop.toml"
 # A run's backstop: its own CPU time, never the wall clock (see _run_timed). The longest run of the sign-off, the
-# settling form at fast, took 37.5 CPU-minutes on the slowest machine recorded (doc/signoff.md); four hours is far past
+# settling form at fast, took 37.5 CPU-minutes on the slowest machine recorded; four hours is far past
 # any run that ends.
 RUN_CPU_LIMIT_S = 4 * 3600
 

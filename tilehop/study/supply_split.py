@@ -1,6 +1,6 @@
 """The ring's supply gain split by path: each group of devices gets a supply of its own, stepped by 10 mV while the
 others stay at vdd, and the output's frequency change over the step is that path's share of the supply gain
-(doc/supply.md).
+(the ring's supply paths).
 
     python3 -m tilehop.study.supply_split --corner C [--ring FILE] [--out DIR]
 

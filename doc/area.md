@@ -1,8 +1,8 @@
 # tilehop: the area estimate
 
 Stretch row `area` (figure `blocks.area_est_um2`, typical corner, reported). An estimate from the schematic: no
-analog block is drawn on ASAP7, so no figure here is a layout area. The code is tilehop/area.py (`figures()`);
-`python3 -m tilehop.area --logic FILE` prints it, with a line for each block of the analog top.
+analog block is drawn on ASAP7, so no figure here is a layout area. The code is tilehop/bench/area.py (`figures()`);
+`python3 -m tilehop.bench.area --logic FILE` prints it, with a line for each block of the analog top.
 
 ## How it is counted
 
@@ -23,7 +23,7 @@ designed nor a wire estimate, a source, an undefined subcircuit) stops it with a
 
 ## Figures
 
-Schematic inventory, run `python3 -m tilehop.area --logic tests/cases/area/logic_area.json` (the test's 100 um2
+Schematic inventory, run `python3 -m tilehop.bench.area --logic tests/cases/area/logic_area.json` (the test's 100 um2
 stands in for the logic, whose figure is not yet written), 2026-12-21, cells as in the working tree of that date:
 
 | block | fins | devices (um2) | MOS C (pF) | MOM C (pF) | capacitors (um2) | R (kohm) | resistors (um2) | total (um2) |

@@ -12,7 +12,7 @@ The last figures from inside the sign-off (loop bench, CI run of commit f277226,
 corner; band_count_out 7.18 / 7.50 / 7.09 against band_count_expected 7.19 / 7.13 / 7.57 (typ / slow / fast);
 vctrl within 0.020 / 0.022 / 0.024 mV of vpre.
 
-Each run of `make band-count`, failures too, is appended below by `tilehop/record.py` (generated lines).
+Each run of `make band-count`, failures too, is appended below by `tilehop/sim/record.py` (generated lines).
 
 | date (UTC) | commit | command | exit | run time | figures |
 |---|---|---|---|---|---|

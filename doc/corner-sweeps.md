@@ -6,15 +6,15 @@ two-point figure (bench twopoint). The make targets that ran them at slow and fa
 The records below are those runs, kept for the history of the figures.
 
 The model's two rows in the view, hop_settle_wire2 and lock_wire2, are no longer a sweep: bench model runs them at
-every corner. The records below from `tilehop.blocks --wire2-model` are those of the earlier form.
+every corner. The records below from `tilehop.bench.blocks --wire2-model` are those of the earlier form.
 
 Why: with both at every corner the whole sign-off took 116 minutes and 839 CPU-minutes on 8 cores in the CI run
-of commit 3305b8e (2026-12-22), past CI's 75 minutes, and two of its benches ran past their budgets (doc/signoff.md).
+of commit 3305b8e (2026-12-22), past CI's 75 minutes, and two of its benches ran past their budgets (the sign-off, CPU time).
 At slow and fast the sweeps took about 150 of those CPU-minutes (bench wire2 57, its model and divider parts
 about 25, bench warmtile 52, bench twopoint 11, by the run folders' CPU records), and the two DAC faults, which rerun
 bench twopoint at each of its corners, about 17 more.
 
-Each make run appends a line below (tilehop/record.py: date, commit, command, exit code, run time and the figures),
+Each make run appends a line below (tilehop/sim/record.py: date, commit, command, exit code, run time and the figures),
 failures too; the outputs stay in build/corners/. Schematic level: transistors, 0.15 fF of wire a net (0.30 fF on
 the ring's and the prescaler's nets in the doubled-wire view), no layout.
 
@@ -28,7 +28,7 @@ warm_vctrl 47.6 / 77.2 mV, warm_gain 7.44 / 7.77 % (missed, on the pending list)
 
 ## Runs of make wire2-corners, make warmtile-corners and make twopoint-corners
 
-The first runs, on 2026-12-23, ran on commit 03068eb (the folded decks: tilehop/fold.py, doc/signoff.md), the three
+The first runs, on 2026-12-23, ran on commit 03068eb (the folded decks: tilehop/sim/fold.py, the sign-off), the three
 targets side by side; "+changes" marks the lines written after the same targets' earlier lines had changed this
 file, not a change of code. Against the CI run of 3305b8e (every unit in the decks, the supply ripple at 200 steps
 a cycle, the mismatch-style ring runs placed at 8 GHz/mA): supply_jitter_wire2 5.746 / 4.846 ps (5.729 / 4.810),

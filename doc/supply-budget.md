@@ -93,4 +93,4 @@ Reading (from the figures above): at 10 MHz the error transfer is 1.00 at typ (c
 | fast | r100s | 100 MHz (short recipe) | 2 | 50 | 120 | 6.0012 | 84 | 94 |
 | fast | all (band 7, vctrl 0.3928 V) | | | | | | 898 | 989 |
 
-Run dates and commits: doc/supply-budget-runs.md (tilehop/record.py).
+Run dates and commits: doc/supply-budget-runs.md (tilehop/sim/record.py).

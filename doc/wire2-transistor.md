@@ -1,12 +1,12 @@
 # The doubled-wire view's transistor run at slow and fast
 
-Written by tilehop/record.py (`make wire2-transistor`), a line a run, failures too, with the run's date, the commit it
+Written by tilehop/sim/record.py (`make wire2-transistor`), a line a run, failures too, with the run's date, the commit it
 ran on and the figures it printed; the outputs stay in build/wire2-transistor/. Schematic: every block on transistors,
 the ring and the prescaler at 0.30 fF of wire. Bench wire2 runs the same at typ in the sign-off. The runs below ran
 on commit 8258a0b, whose start solve began from the ring fit alone (later commits start it from the ring deck with
 the bias cell's current, which changes the number of open-loop runs, not the run itself). The runs of 2026-12-23 ran
 on commit 03068eb: the multiplying DAC, the bias cell of units and the current-fed ring, with the decks' identical
-units folded (tilehop/fold.py, doc/signoff.md); the slow and fast runs went side by side, by hand with the make
+units folded (tilehop/sim/fold.py, the sign-off); the slow and fast runs went side by side, by hand with the make
 target's command lines.
 
 | date (UTC) | commit | command | exit | run time | figures |
