@@ -177,16 +177,18 @@ def source(row, netlist):
     doubled-wire view for *_wire2 rows; with the bench."""
     bench = row["figure"].split(".")[0]
     about = row["about"].lower()
-    if about.startswith("model against"):
+    if row["name"].startswith("random_jitter") or "impulse sensitivity" in about:
+        what = "estimate (ISF and .noise)"
+    elif about.startswith("model against"):
         what = f"model against {netlist or 'schematic'}"
     elif "(model" in about:
         what = "model"
     elif "settling run" in about:
         what = f"{netlist or 'schematic'} (settling form)"
-    elif netlist == "configured" or bench == "logic":
-        what = "RTL"
     elif bench == "flow":
         what = "routed logic"
+    elif netlist == "configured" or bench == "logic":
+        what = "RTL"
     elif about.startswith("estimated"):
         what = "estimate"
     else:
@@ -477,7 +479,10 @@ def write(spec, run, out, config=CONFIG, root=ROOT, head=HEAD, pending_path=PEND
               "sampled loop model with parameters from the transistor block benches of the same corner; "
               "\"settling form\" transistor PFD, charge pump, filter, bias and DAC with the ring and dividers fitted "
               "to the ring bench of the corner; \"doubled-wire view\" the ring's and prescaler's local nets at "
-              "0.30 fF; \"RTL\" the control logic in Icarus. No block is drawn: no figure is from a layout.", "",
+              "0.30 fF; \"estimate\" the random-jitter estimate from the ring's impulse sensitivity function and each "
+              "source's .noise density through the model's loop; \"RTL\" the control logic in Icarus; \"routed "
+              "logic\" the control logic through the kit's OpenROAD flow, timed with the flow's parasitics. No analog "
+              "block is drawn: no analog figure is from a layout.", "",
               "### Rows of the specification", ""]
     legend += table(rows, values, pending, name, run, "specification")
     legend += ["", "### Rows of the project (design review and the doubled-wire view)", ""]
