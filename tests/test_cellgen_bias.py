@@ -5,7 +5,7 @@ import re
 import pytest
 
 from tilehop.cellgen import bias
-from tilehop.cellgen.units import unscaled_passives
+from tilehop.cellgen.units import unreasoned, unscaled_passives
 
 TEXT = bias.build()
 LINES = TEXT.splitlines()
@@ -24,9 +24,7 @@ def test_ports_kept():
 def test_names_unique_commented_and_no_multiplier():
     names = [d[0] for d in DEVICES] + [line.split()[0] for line in LINES if line[:1] in ("R", "C")]
     assert len(names) == len(set(names))
-    for k, line in enumerate(LINES):
-        if line[:1] in ("N", "R") or (line.startswith("C") and not line.startswith("Cw_")):
-            assert LINES[k - 1].startswith("* ") and len(LINES[k - 1]) > 10, line
+    assert unreasoned(LINES) == []
     assert not any(re.search(r"\bm\s*=", line) for line in LINES if line[:1] in "NRC")
 
 

@@ -5,7 +5,7 @@ from collections import Counter
 import pytest
 
 from tilehop.cellgen import dac
-from tilehop.cellgen.units import count, unscaled_passives
+from tilehop.cellgen.units import count, unreasoned, unscaled_passives
 
 TEXT = dac.build()
 LINES = TEXT.splitlines()
@@ -24,9 +24,7 @@ def test_cell_file_is_generated():
 def test_names_unique_and_commented():
     names = [d[0] for d in DEVICES] + [line.split()[0] for line in LINES if line[:1] in ("R", "C")]
     assert len(names) == len(set(names))
-    for k, line in enumerate(LINES):
-        if line.startswith("N") or line.startswith("Rf") or line.startswith("Cf"):
-            assert LINES[k - 1].startswith("* ") and len(LINES[k - 1]) > 10, line
+    assert [line for line in unreasoned(LINES) if line[0] == "N" or line.startswith(("Rf", "Cf"))] == []
 
 
 def test_wire_on_every_local_net():

@@ -18,3 +18,13 @@ def test_cell_writes_each_element_under_its_reason():
     c.cap("why c", "c", "x", "vss", 1e-13)
     assert c.lines == ["* why d", "Na d g s vss nmos_lvt nfin=2", "* why r", "Rb x y {2k*rscale}", "* why c",
                        "Cc x vss {100f*cscale}"]
+
+
+def test_reason_once_a_size():
+    lines = ["* unit, 2 fins at 10 uA", "Na0 d g s0 vss nmos_lvt nfin=2", "Ra0 s0 vss {8000*rscale}",
+             "Na1 d g s1 vss nmos_lvt nfin=2", "Ra1 s1 vss {8000*rscale}", "Cw_d d vss 0.15f"]
+    assert units.unreasoned(lines) == ["Ra0 s0 vss {8000*rscale}"]
+    assert units.unreasoned(["* resistor of the unit", *lines[2:]]) == ["Na1 d g s1 vss nmos_lvt nfin=2"]
+    assert units.unreasoned(lines[:3] + ["Nb0 d g s0 vss nmos_lvt nfin=4"]) == ["Ra0 s0 vss {8000*rscale}",
+                                                                               "Nb0 d g s0 vss nmos_lvt nfin=4"]
+    assert units.unreasoned(["* short", "Na0 d g s0 vss nmos_lvt nfin=2"]) == ["Na0 d g s0 vss nmos_lvt nfin=2"]

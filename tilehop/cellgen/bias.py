@@ -54,15 +54,15 @@ R_CORE_P = DV_TYP / (K * I_P)
 
 def units(c, prefix, count, drain, gate, pol, r, why):
     """count degenerated PMOS unit devices: each a device from drain to its own source node and a resistor r from there
-    to vdd. gate == drain makes a diode. The first unit carries why, the others name it."""
+    to vdd. gate == drain makes a diode. The first unit carries why, the others no comment."""
     if pol != "pmos":
         raise ValueError(f"{prefix}: the cell's mirror units are PMOS")
     rail = "vdd"
     model, nfin = PMOS_U
     for k in range(count):
         s = f"{prefix}s{k}"
-        c.dev(f"same as N{prefix}u0" if k else why, f"{prefix}u{k}", drain, gate, s, model, nfin)
-        c.res(f"same as R{prefix}0" if k else f"{DROP * 1e3:.0f} mV at {r and DROP / r * 1e6:.3g} uA", f"{prefix}{k}",
+        c.dev("" if k else why, f"{prefix}u{k}", drain, gate, s, model, nfin)
+        c.res("" if k else f"{DROP * 1e3:.0f} mV at {r and DROP / r * 1e6:.3g} uA", f"{prefix}{k}",
               rail, s, r)
         c.net(s)
 
@@ -76,7 +76,7 @@ def build():
 
     c.note("falling core, Vgs over R")
     for k in range(K_N1):
-        c.dev(f"same as Nn1u0" if k else
+        c.dev("" if k else
               f"{K_N1} {N1_REF[0]} units set V(vr), about 0.30 V, with a mean offset of 2.7 mV. No source resistor, "
               "because a drop would take vr above the mirror's headroom at 0.665 V.", f"n1u{k}", "d1", "vr", "vss",
               *N1_REF)
@@ -85,7 +85,7 @@ def build():
     units(c, "mpx", K, "vr", "pc", "pmos", R_C, "drives Rc, the core's current that the outputs copy")
     c.res(f"V(vr) / Rc = {K * I_C * 1e6:.3g} uA at typ", "c", "vr", "vss", R_CORE_C)
     for k in range(K_AMP):
-        c.dev("same as Nn3u0" if k else "loop amplifier, its offset is divided by the loop gain", f"n3u{k}", "pc", "d1",
+        c.dev("" if k else "loop amplifier, its offset is divided by the loop gain", f"n3u{k}", "pc", "d1",
               "vss", "nmos_lvt", 1)
     units(c, "mp2", K_AMP, "pc", "pc", "pmos", R_C, "pc diode, carries the amplifier's current")
     c.cap("dominant pole of the loop through d1, pc and vr", "comp", "d1", "vss", C_COMP)
@@ -93,10 +93,10 @@ def build():
 
     c.note("rising core, constant gm")
     for k in range(K_A):
-        c.dev("same as Nnau0" if k else f"1 fin against {NF_B} in branch b. A density ratio made by fins costs no "
+        c.dev("" if k else f"1 fin against {NF_B} in branch b. A density ratio made by fins costs no "
               "matching.", f"nau{k}", "na", "na", "vss", NMOS_REF[0], 1)
     for k in range(K_B):
-        c.dev("same as Nnbu0" if k else f"{NF_B} fins, n Ut ln {NF_B} is about 78 mV at typ", f"nbu{k}", "pb", "na",
+        c.dev("" if k else f"{NF_B} fins, n Ut ln {NF_B} is about 78 mV at typ", f"nbu{k}", "pb", "na",
               "nr", NMOS_REF[0], NF_B)
     c.res(f"(Vgs_a - Vgs_b) / Rp = {K * I_P * 1e6:.3g} uA at typ", "p", "nr", "vss", R_CORE_P)
     units(c, "mpa", K, "na", "pb", "pmos", R_P, "branch a's pmos")

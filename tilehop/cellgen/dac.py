@@ -79,24 +79,19 @@ HEADER = f"""\
 """
 
 
-def same(name):
-    """The comment of a unit after the first of its set."""
-    return f"same as {name}"
-
-
 def unit(c, name, drain, gate, pol, nfin, r, why, model=None, cascode=0, first=None, why_r=None, why_c=None):
     """One degenerated unit device: the device from drain to its source node, the resistor from there to the rail.
     PMOS units are lvt unless model says otherwise; NMOS units (the trim stage and its nb diode) are NMOS_T. With
     cascode, a drain-side slvt device of that many fins on the same gate sits between the unit and its drain. A unit
-    after the first of its set (first, its name) is commented as the same as that one."""
+    after the first of its set (first, its name) carries no comment of its own."""
     rail = "vdd" if pol == "pmos" else "vss"
     s = f"{name}_s"
     if cascode:
         m = f"{name}_m"
-        c.dev(same(f"N{first}c") if first else why_c, f"{name}c", drain, gate, m, f"{pol}_slvt", cascode)
+        c.dev("" if first else why_c, f"{name}c", drain, gate, m, f"{pol}_slvt", cascode)
         c.net(m)
         drain = m
-    c.dev(same(f"N{first}") if first else why, name, drain, gate, s, model or ("pmos_lvt" if pol == "pmos" else NMOS_T),
+    c.dev("" if first else why, name, drain, gate, s, model or ("pmos_lvt" if pol == "pmos" else NMOS_T),
           nfin)
     c.res(None if first else why_r, name, s, rail, r)
     c.net(s)
@@ -173,9 +168,9 @@ def ounit(c, name, gi, gd):
              f"{NF_O} fins lvt in weak inversion (11 uA at band 8, typ), so it saturates at the least |Vds|, about "
              "0.12 V at slow", first=f"o0u0a" if first or j else None,
              why_r=f"{11e-6 * R_O:.3f} V at typ, as much as the output's headroom (0.20 V at slow) allows")
-    c.dev(same("No0u0i") if first else f"{NSW} fins, because 16 fins dropped 33 mV at 34 uA at slow, too much of the "
+    c.dev("" if first else f"{NSW} fins, because 16 fins dropped 33 mV at 34 uA at slow, too much of the "
           "output's headroom", f"{name}i", "idac", gi, m, "pmos_slvt", NSW)
-    c.dev(same("No0u0u") if first else "dump switch, as the idac switch", f"{name}u", "dump", gd, m, "pmos_slvt", NSW)
+    c.dev("" if first else "dump switch, as the idac switch", f"{name}u", "dump", gd, m, "pmos_slvt", NSW)
     c.net(m)
 
 
@@ -203,7 +198,7 @@ def build():
     for u in range(F_GAIN):
         unit(c, f"gu{u}", "nb", "irf", "pmos", NF_B, R_B,
              f"equal to an ir unit, {F_GAIN} units put the calibrated trim of the 4.5/5.0 GHz pair at 28 to 33",
-             model=PMOS_B, cascode=NF_BC, first="gu0" if u else None, why_c=same("Nr0c"))
+             model=PMOS_B, cascode=NF_BC, first="gu0" if u else None, why_c="drain-side slvt device, as the ir diode units'")
 
     c.note(f"nb diode, {K_NB} units")
     c.dev(f"{NF_TC} fins a unit fin, as over every trim cell, hold every trim unit's drain at one voltage. With the "
@@ -258,7 +253,7 @@ def build():
     for k in range(K_PT):
         unit(c, f"pd{k}", f"pd{k}_d", "pt", "pmos", NF_O, R_O,
              f"equal to an output device, {K_PT} devices set I_lsb = I_T * {N_SUB}/{K_PT}", first="pd0" if k else None)
-        c.dev(same("Npc0") if k else
+        c.dev("" if k else
               f"holds the diode's |Vds| near the output devices'. {NF_PC} fins set how far the output ratio rises with "
               "temperature, which must follow 1 / beta of the ring (8 fins rose too far, 12 too little at fast).",
               f"pc{k}", "pt", "pt", f"pd{k}_d", "pmos_slvt", NF_PC)

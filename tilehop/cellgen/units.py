@@ -50,6 +50,22 @@ def unscaled_passives(lines):
             (line.startswith("C") and not line.startswith("Cw_") and not line.endswith("*cscale}"))]
 
 
+def unreasoned(lines):
+    """The devices, designed resistors and capacitors that lack a reason: the first of every size in the cell (kind,
+    model and fins, or value) must sit under a comment of more than ten characters; the later ones of that size are
+    units of a set whose reason stands at its first."""
+    missing, seen = [], set()
+    for k, line in enumerate(lines):
+        if not (line[:1] in ("N", "R") or (line.startswith("C") and not line.startswith("Cw_"))):
+            continue
+        fields = line.split()
+        size = (line[0], *fields[5:]) if line[0] == "N" else (line[0], fields[-1])
+        if size not in seen and not (k and lines[k - 1].startswith("* ") and len(lines[k - 1]) > 10):
+            missing.append(line)
+        seen.add(size)
+    return missing
+
+
 def count(text):
     """Transistors of a netlist text: the instance lines that start with N."""
     return sum(line.startswith("N") for line in text.splitlines())

@@ -452,8 +452,8 @@ hop_settle_all at fast failed, because band 0 counts 78.7 at the window centre a
 count to spare at fast, a thin margin. A lower band 0 at fast remains the better fix.
 
 ### Band search refused the 3.0 GHz channel on a fast, hot die
-With REACH_DOWN at 15 the 3.0/3.5 GHz pair still failed at fast and 125 C, where band 0 counts 82.9 to 89.7 (design
-review of band search's reach, F1, ring deck and Icarus), because the default came from band 0 at slow, which
+With REACH_DOWN at 15 the 3.0/3.5 GHz pair still failed at fast and 125 C, where band 0 counts 82.9 to 89.7 (the design
+review, reach-F1, ring deck and Icarus), because the default came from band 0 at slow, which
 REACH_DOWN never judges. REACH_DOWN binds only in band 0 and its default is 28. Recorded with commit 37b1d24
 (2026-12-24).
 
