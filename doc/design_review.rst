@@ -119,8 +119,8 @@ key in the pending list.
      - serious
      - Identical unit cells as separate instances. The top three trim bits are thermometer-coded.
      - Row ``gain_error`` 0.744 / 0.686 / 0.660 % over 8 seeds (CI 927a965, schematic). The worst adjacent trim
-       step is printed by every mismatch loop, but its figure in CI 927a965 is not in the records. The last one
-       recorded is 4.2 to 4.6 % at the 7-to-8 carry, on the first DAC.
+       step over the seeds is 4.24 / 4.01 / 4.35 % of the gain below it (same run, schematic, printed by bench blocks, no
+       row).
    * - R10. The random-jitter budget was about 2x low: the starving path's current noise alone gives about
        1.75 ps.
      - serious
@@ -284,8 +284,8 @@ key in the pending list.
      - medium
      - Fault ``cp_diode_unit_six_wide`` (UP and DN 59.7 to 10.3 uA) aimed at ``hop_settle_wire2`` of bench model.
        The comment of ``dac_unit_on_wrong_bit`` names ``two_point_nominal``.
-     - Caught at every corner in CI 927a965 (faults 6 of 6). Its figures, 677 / 815 / 409 ns against 34.7 / 37.3 /
-       35.3 ns, are from the CI run of commit f21c086 (2026-12-23, model).
+     - Caught at every corner in CI 927a965 (faults 6 of 6): ``hop_settle_wire2`` 677 / 827 / 248 ns under the
+       fault against 73.3 / 88.0 / 75.3 ns (model).
    * - L19. The DAC keeps band search's last code through the close, so the first fb period comes 0.57 ns early at
        3.0 GHz.
      - minor

@@ -92,8 +92,8 @@ CPU-seconds alone against 897 at 200 steps under that run's load.
 | presc_input_pmos_one_fin | the prescaler's input PMOS at 1 fin and its series PMOS at 2 | divider_margin | divider | 10.8 |
 | flow_derate_left_at_default | the routed logic's timing derate left at its default (none) | flow_derate | flow | 0.6 |
 
-Each patch's first lines say that it is a deliberate test bug. In the CI run of commit f21c086 the charge-pump fault
-moved hop_settle_wire2 to 677 / 815 / 409 ns (typ / slow / fast, model). The divider runs the counter only where the
+Each patch's first lines say that it is a deliberate test bug. In the CI run of commit 927a965 the charge-pump fault
+moved hop_settle_wire2 to 677 / 827 / 248 ns (typ / slow / fast, model). The divider runs the counter only where the
 prescaler divides, so the prescaler fault's runs end early.
 
 ## The loop bench
@@ -264,9 +264,11 @@ The runs before it, on the same benches at every corner:
 Commit a85eb6c changes records only, and its figures equal those of f21c086 to the last printed digit. The pick's
 logic of commit 92d4065 was taken back as at 927a965 in commit 5744797, which has not been through the whole CI.
 
-In the CI run of commit f21c086 `make cpu-table` put the largest parts at the settling and frequency-step runs (37.6
-CPU-minutes), the transistor runs (33.2), the mismatch loop's ring, lock, DAC and band-search runs (24.4, 20.4, 17.0
-and 16.7), the flow (13.4), the start solves' open-loop runs (13.4) and the doubled-wire transistor run (10.7). The
+In the CI run of commit 927a965 `make cpu-table` (`--largest 12`) puts the largest parts at the settling and
+frequency-step runs (34.4 CPU-minutes over the three corners), the transistor runs (28.2, and 15.6 in their start
+solves' open-loop runs), the mismatch loop's DAC, ring, lock and band-search runs (21.7, 19.6, 17.2 and 14.4, and 7.4
+in its band runs with an added current), the flow (12.7), the logic bench (12.2), the doubled-wire transistor run
+(9.4) and the supply-ripple runs (7.3). The
 largest part that the fold leaves is the mismatch loop, where every unit carries its own draw. Load is the next
 lever. The same benches alone take about three quarters of this CPU (bench loop at typ 25.2 against 29.6, bench
 blocks at typ 24.5 against 36.3, `signoff sim` on 2026-12-23), since under a load of 25 to 35 on 8 cores every run
