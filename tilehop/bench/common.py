@@ -1,8 +1,4 @@
-"""What the bench's runs share: the corner's run folder, the ring deck and its fit, the settling form's parameters.
-
-Used by tilehop.bench.blocks (the command bench) and by the modules of its runs (tilehop.bench.loop and the others); it imports
-none of them.
-"""
+"""What the bench's runs share: the corner's run folder, the ring deck and its fit, the settling form's parameters."""
 import argparse
 import copy
 import functools
@@ -32,10 +28,8 @@ F_BASE = N_BASE * FREF
 
 
 def finish(c, compute):
-    """Run compute() for its {figure: value} and print what a command bench prints: each run as a comment line,
-    then every figure as `name = number`. Returns the exit code: 1 where compute failed (a simulation that failed, a
-    measurement refused, a parameter missing) or where a part of it failed (see tilehop.bench.loop.part), else 0. The bench's
-    CPU record (tilehop.measure.cpu) goes into its folder whichever way it ends."""
+    """Run compute() and print the run log as comment lines, then every figure as `name = number`. Returns the exit
+    code, 1 where compute or one of its parts failed. The CPU record is written whichever way it ends."""
     start = time.time()
     try:
         figures = compute()
@@ -50,16 +44,15 @@ def finish(c, compute):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     failed = [line for line in c.log if line.startswith("PART FAILED")]
-    if failed:  # the figures of the other parts are printed for the record; the bench itself has failed
+    if failed:  # the other parts' figures are printed, but the bench fails
         print(f"bench failed: {len(failed)} part(s) failed", file=sys.stderr)
         return 1
     return 0
 
 
 def command(doc, name, figures):
-    """The main of a short command bench: --corner (default $SIGNOFF_CORNER, else typ) and --out (default
-    $SIGNOFF_DIR, else build/NAME/CORNER); runs figures(corner), TILEHOP_JOBS runs at a time (default 3) at
-    SHORT_BENCH_NICE, and prints as finish() does. Returns the exit code."""
+    """The main of a short command bench: runs figures(corner) at SHORT_BENCH_NICE and returns finish()'s exit
+    code."""
     parser = argparse.ArgumentParser(description=doc.split("\n")[0])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ"), choices=sorted(spice.corners()))
     parser.add_argument("--out", help=f"run folder (default $SIGNOFF_DIR, else build/{name}/CORNER)")
@@ -79,24 +72,18 @@ def bits(value, width):
     return [(int(value) >> k) & 1 for k in range(width)]
 
 
-# The doubled-wire view: the wire estimate of every local net of the ring and the prescaler, and of the nets between
-# them and their neighbours in the analog top (osc, div2), is a deck parameter, wire_rp; every other net keeps 0.15 fF.
+# The doubled-wire view sets wire_rp, the wire on the local nets of the ring and the prescaler and on their nets to
+# osc and div2. Every other net keeps 0.15 fF.
 WIRE2 = {"wire_rp": 0.30e-15}
 
-# The sign-off runs up to eight bench commands at once, each with runs side by side, so the machine holds about twice
-# as many ngspice runs as cores. The loop bench's runs are one long chain a corner (the settling run, the transistor
-# chain) and set the sign-off's length; the other benches are many short runs that can wait. Their runs go at this
-# lower priority (nice(1)), so that the chains take the cores first and the short runs fill what the chains leave.
+# run priorities
+# The sign-off holds about twice as many ngspice runs as cores. The benches of many short runs go at BACKGROUND_NICE
+# so that the loop bench's long chains, which set the sign-off's length, take the cores first.
 BACKGROUND_NICE = 10
-# Between the two: bench blocks' mismatch loop (eight seeds, four at a time, each a short chain of runs). The loop
-# bench's frequency-step run and the supply-ripple runs (15 to 17 CPU-minutes each under load) went here until
-# 2026-12-22, when in a whole sign-off they were still running after 65 minutes on a fifth of a core each and set its
-# end; they now go with the chains at the normal priority.
+# bench blocks' mismatch loop, between the two
 SHORT_LOOP_NICE = 5
-# The short command benches (divider, bias, warmtile, twopoint: 4 to 23 CPU-minutes a corner) run at the normal
-# priority: they start when a long bench's slot frees and are stopped by their own budgets, and at BACKGROUND_NICE
-# bench divider at typ ran each of its runs on about a tenth of a core (46 CPU-seconds in 485 s of wall time) and went
-# past its 30 minutes in the CI run of commit 0a6ced2 (the design failures).
+# The short command benches run at the normal priority, because they are stopped by their own budgets. At
+# BACKGROUND_NICE bench divider got about a tenth of a core and ran past its 30 minutes (CI run of commit 0a6ced2).
 SHORT_BENCH_NICE = 0
 
 
@@ -107,18 +94,16 @@ def _deck_params(deck):
 
 
 def declared(deck, view):
-    """The view's parameters that a deck declares: the only ones that reach it (tilehop.sim.spice sets a view's value
-    only in a deck that declares it), so a deck without them runs alike in every view."""
+    """The view's parameters that a deck declares, the only ones that reach it."""
     names = _deck_params(deck)
     return {k: v for k, v in view.items() if k.lower() in names}
 
 
 class RunMemo:
-    """The runs a bench has made, by what a run is (deck, parameters, corner, conditions, view), shared by the corners
-    of one bench: the parts that go side by side each find the band and fit the ring (and ask the DAC's current)
-    with the same runs, and the second asks for a run the first has made or is making. A run is deterministic (the
-    same deck, header and cells give the same figures), so the second takes the first's figures and folder; a run
-    that failed fails for every part that asks for it."""
+    """The runs of one bench by deck, parameters, corner, conditions and view, shared by its corners and parts.
+
+    A run is deterministic, so a part that asks for a run another part has made or is making takes its figures and
+    folder. A failed run fails for every part that asks for it."""
 
     def __init__(self):
         self.lock = threading.Lock()
@@ -134,10 +119,8 @@ class RunMemo:
 
 
 class Corner:
-    """One corner's runs: where they live, and how many go at once. where: conditions (process, vdd, temp, rscale,
-    cscale) that replace the corner's own, for a crossing; view: deck parameters set in every deck that declares them
-    (WIRE2 for the doubled-wire view); nice: the runs' scheduling priority (BACKGROUND_NICE or 0); memo: the bench's
-    RunMemo (a new one by default)."""
+    """One corner's runs: their folder, how many go at once and at what priority. where replaces the corner's own
+    conditions (for a crossing), and view sets deck parameters in every deck that declares them."""
 
     def __init__(self, name, folder, jobs, where=None, view=None, nice=0, memo=None):
         self.name, self.folder, self.jobs = name, Path(folder), jobs
@@ -147,10 +130,8 @@ class Corner:
         self.log = []
 
     def run(self, deck, label, **params):
-        """Run benches/DECK in its own folder; return the printed values and the folder. Says on stderr when each
-        run starts and ends, with its time, so that a long bench shows where it is. A run that the bench has made
-        already (or is making) with the same deck, parameters, corner, conditions and view is not made again: its
-        figures and folder are returned (RunMemo), and the log says whose run they are."""
+        """Run benches/DECK in its own folder; returns the printed values and the folder. A run the bench has made
+        or is making is taken from the RunMemo."""
         key = (deck, self.name, tuple(sorted(_spice_values(params).items())), tuple(sorted(self.where.items())),
                tuple(sorted(_spice_values(declared(deck, self.view)).items())))
         made, mine = self.memo.claim(key)
@@ -180,9 +161,8 @@ class Corner:
         return other
 
     def in_view(self, view, folder=None):
-        """This corner in another view (deck parameters such as WIRE2), its runs in folder (default its own): the
-        same conditions, priority, jobs and RunMemo, so that the runs a view does not change are made once for both;
-        a log of its own, which the caller adds to this corner's."""
+        """This corner in another view, its runs in folder (default its own). It shares the RunMemo, so runs the
+        view does not change are made once, and keeps a log of its own for the caller to add."""
         return Corner(self.name, folder or self.folder, self.jobs, where=self.where, view=view, nice=self.nice,
                       memo=self.memo)
 
@@ -192,7 +172,7 @@ class Corner:
             return list(pool.map(function, items))
 
 
-# ---------------------------------------------------------------- ring
+# ring
 def ring_f(c, band, vc, iadd=0.0, ibias=None):
     """Ring frequency (Hz) at a band, a control voltage and a current added at the summing node; ibias: the current
     into the ring's ib (default the deck's 20 uA)."""
@@ -224,9 +204,8 @@ def range_figures(table):
 
 
 def choose_band(table, f_low_channel, f_high_channel):
-    """The band that holds the pair with most margin, the lower channel at code 0 and the upper one reached by the
-    DAC at the same control voltage: the band whose window centre (in log frequency) lies nearest the lower
-    channel. Returns the band, or raises where no band holds the lower channel."""
+    """The band whose window centre lies nearest the lower channel in log frequency, which leaves the DAC the most
+    margin to reach the upper one. Raises RuntimeError where no band holds the lower channel."""
     holding = [band for band, (f_bottom, f_top) in table.items() if f_bottom < f_low_channel < f_top]
     if not holding:
         raise RuntimeError(f"no band holds {f_low_channel / 1e9:.2f} GHz at code 0")
@@ -258,9 +237,9 @@ def vctrl_for(fit, f):
 
 
 def solve_vctrl_for(f_of, v0, slope, target, tol, tries, lo, hi, what):
-    """The control voltage at which a deck runs within tol of target: f_of(v, k) is the deck's frequency at v on
-    try k; secant steps from v0 with the first slope given (Hz/V). Returns (v, f, tries); raises RuntimeError where
-    the frequency does not rise with v, a step leaves the window lo..hi, or tries runs do not converge."""
+    """Secant search from v0 (first slope in Hz/V) for the voltage at which f_of(v, k) lies within tol of target.
+    Returns (v, f, tries). Raises RuntimeError where f does not rise with v, a step leaves lo..hi or the tries run
+    out."""
     points = []
     vc = v0
     for k in range(tries):
@@ -284,7 +263,7 @@ def kvco_at(fit, v):
     return fit["k1"] + 2 * fit["k2"] * (v - fit["v0"])
 
 
-# ---------------------------------------------------------------- loop
+# loop
 def settle_params(fit, band, code_a, code_b, trim, n0, n1, **more):
     """Parameters of benches/loop_settle.sp for a band, the codes before and after a hop, trim and ratios."""
     p = {"f0": fit["f0"], "v0": fit["v0"], "k1": fit["k1"], "k2": fit["k2"], "ki": fit["ki"],
@@ -330,10 +309,9 @@ def per_reference_cycle(w, vdd, start):
     return np.array(ends), np.array(fs)
 
 
-# ---------------------------------------------------------------- the band of the hop pair
+# band of the hop pair
 def nearest_band(f_at, f_target):
-    """The band whose frequency f_at(band) lies nearest f_target in log, by bisection on the band code as band search
-    does it (frequency rises with the code); each band's f_at is asked once."""
+    """The band whose f_at(band) lies nearest f_target in log frequency, by bisection as the band search does it."""
     cache = {}
 
     def f(band):
@@ -365,10 +343,9 @@ def fitted_ring(c, band):
 
 
 def bias_guess(c, band, fit, i_dac, f=F_LOCK):
-    """The control voltage for f at a band with the DAC's current i_dac at the summing node, on the ring deck fed by
-    the bias cell's own ib (bias deck) in place of the fit's ideal 20 uA: the fit's voltage, then a Newton step (the
-    fit's slope) and a secant step on that deck, within the control window. The guess from which the transistor
-    chain and the supply deck solve their own control voltage."""
+    """The control voltage for f at a band with i_dac at the summing node, on the ring deck fed by the bias cell's
+    own ib in place of the ideal 20 uA. The fit's voltage is refined by a Newton and a secant step, within the
+    window."""
     v0 = vctrl_for(fit, f - fit["ki"] * i_dac)
     found, _ = c.run("bias.sp", "bias")
     ib = found["ib_ua"] * 1e-6
@@ -381,45 +358,41 @@ def bias_guess(c, band, fit, i_dac, f=F_LOCK):
 
 
 def dac_current(c, code, trim, vc):
-    """The DAC's output current (A) from benches/dac.sp: the bias cell's ib feeds the ring's copy of I_r, at control
-    voltage vc (to the mV), into the DAC's reference; the DAC multiplies it."""
+    """The DAC's output current (A) at control voltage vc, rounded to the mV."""
     vc = round(vc, 3)
     found, _ = c.run("dac.sp", f"dac_c{code}_t{trim}_v{vc:.3f}", code=code, trim=trim, vc=vc)
     return found["idac_ua"] * 1e-6
 
 
 def dac_reference(c, vc):
-    """The DAC's reference current (A), the ring's copy of I_r at control voltage vc (to the mV; benches/dac.sp at
-    code 0, mid trim: the reference does not depend on code or trim)."""
+    """The DAC's reference current (A), the ring's copy of I_r at control voltage vc, rounded to the mV."""
     vc = round(vc, 3)
     found, _ = c.run("dac.sp", f"dac_c0_t{TRIM_MID}_v{vc:.3f}", code=0, trim=TRIM_MID, vc=vc)
     return found["ir_ua"] * 1e-6
 
 
 def dac_at(c, fit, f, code, trim, rounds=2):
-    """(vctrl, DAC current) at which the fitted band runs at f with the DAC at code and trim. The DAC multiplies the
-    ring's own current, so its current follows the control voltage: rounds of (the DAC's current at the voltage, the
-    fit's voltage with that current), then the current at the last voltage."""
+    """(vctrl, DAC current) at which the fitted band runs at f with the DAC at code and trim. The DAC's current
+    follows the control voltage because it multiplies the ring's own current, so the two are iterated."""
     vc = vctrl_for(fit, f)
     for _ in range(rounds):
         vc = vctrl_for(fit, f - fit["ki"] * dac_current(c, code, trim, vc))
     return vc, dac_current(c, code, trim, vc)
 
 
-PERIOD_TOL = 0.01   # input cycles: the counter deck's period is measured between interpolated crossings, so a
-                    # right division reads 6.00001 (typ, 6.8 GHz); a wrong one is off by a whole cycle or more
+PERIOD_TOL = 0.01   # input cycles: a right division reads 6.00001 between interpolated crossings (typ,
+                    # 6.8 GHz), a wrong one is off by a whole cycle
 
 
 def prescaler_divides(c, f_ring):
-    """Whether the prescaler divides f_ring by two (benches/presc.sp)."""
+    """Whether the prescaler divides f_ring by two."""
     presc, _ = c.run("presc.sp", f"presc_{f_ring / 1e9:.2f}", fin=f_ring / 1e9)
     return presc["div_ok"] == 1
 
 
 def divides(c, f_ring):
     """Whether the prescaler divides f_ring by two and the counter divides f_ring / 2 by 6 and by 12. The counter's
-    runs (nine tenths of the divider bench's time) are made only where the prescaler divides: where it does not, the
-    answer is no whatever the counter does."""
+    runs, nine tenths of the divider bench's time, are made only where the prescaler divides."""
     if not prescaler_divides(c, f_ring):
         c.log.append(f"presc_{f_ring / 1e9:.2f}: the prescaler does not divide; the counter's runs not made")
         return False

@@ -1,20 +1,5 @@
 """Bench model: the model's parameters at one corner, in the design's view and in the doubled-wire view, and the rows
-that the model makes from them.
-
-    python3 -m tilehop.bench.model        under signoff, or with --corner CORNER --out FOLDER by hand
-
-bench_rows(c): bench model. Measures the model's parameters at the corner (block benches only, nothing taken from
-other runs) with every band's ring, and runs every adjacent pair, 3.0/3.5 to 5.5/6.0 GHz, each after the band search
-and calibration that the logic runs: hop_settle_all_ns (row hop_settle_all) is the worst hop of them all. Then the
-hop pair's parameters again with the ring in the doubled-wire view (tilehop.bench.common.WIRE2): the hop 4.5 <-> 5.0 GHz and
-the lock from the preset, printed with the prefix wire2_ (rows hop_settle_wire2 and lock_wire2).
-blocks_rows(c): bench blocks' part. The parameters of the hop pair's band alone, fc and phase margin, the gain
-calibration and the hop 4.5 <-> 5.0 GHz both ways: hop_settle_ns (row hop_settle) is the worse direction.
-loop_rows(c, figures, settle, fit, band): bench loop. The model against the settling run from the preset
-(phase_step_err_pct) and against a settling-form run started in lock with a reference frequency step
-(freq_step_err_pct).
-Every figure here is the model's, with parameters from this corner's transistor block benches.
-"""
+that the model makes from them."""
 import sys
 import time
 
@@ -31,27 +16,23 @@ P_LOW, P_HIGH = 9, 10                  # N 18 <-> 20
 CODE_HIGH = 2
 HOP_PPM = 200.0
 PAIRS_P_LOW = range(6, 12)             # every adjacent pair: lower channel P 6 .. 11 (3.0/3.5 to 5.5/6.0 GHz)
-REACH_DOWN = 28                        # band search's REACH_DOWN and REACH_UP registers at their defaults (counts of
-REACH_UP = 8                           # 64): the window's reach below and above its centre
+REACH_DOWN = 28                        # band search's REACH_DOWN and REACH_UP at their defaults, in counts of 64
+REACH_UP = 8
 NOT_SETTLED_NS = 1000.0                # hop_settle_all's figure for a pair with no hop: the model run's length
 DAC_TRIMS = [0, 16, 32, 48, 63]        # trims measured before calibration; the trims it visits are added
 FSTEP = 0.005                          # the reference frequency step of the freq-step run, share of fref
-FSTEP_AFTER = 150e-9                   # the freq-step run's length after the step: the loop (fc 9 to 13 MHz) has
-                                       # settled within about 100 ns; 200 ns until 2026-12-22, cut for the sign-off's
-                                       # time (the settled tail only lowered the RMS difference the row reads)
+FSTEP_AFTER = 150e-9                   # the loop (fc 9 to 13 MHz) settles within about 100 ns, and a longer
+                                       # settled tail only lowers the RMS difference the row reads
 
 
 class ModelError(RuntimeError):
     """A parameter could not be measured or a model run did not give its figure."""
 
 
-# ---------------------------------------------------------------- measurement helpers (tested)
+# measurement helpers
 def step_delay(edges, t_step, before, after):
-    """Equivalent delay of a frequency step: the time, from t_step, at which an instant step would leave the same
-    phase. edges: rising edge times of the oscillator; before = (t0, t1), after = (t2, t3): windows of steady
-    frequency before and after the step, each fitted with a straight line of edge time against edge index; the
-    lines cross at the equivalent step. Returns (delay, f_before, f_after). Raises MeasureError on too few edges
-    or frequencies closer than 0.1 %."""
+    """Equivalent delay of a frequency step after t_step, where lines of edge time against edge index fitted in the
+    steady windows before and after cross. Returns (delay, f_before, f_after)."""
     e = np.asarray(edges, float)
     k = np.arange(e.size)
     fits, halves = [], []
@@ -66,7 +47,7 @@ def step_delay(edges, t_step, before, after):
     if abs(t0 - t1) < 1e-3 * t0:
         raise waveform.MeasureError("step_delay: the frequency did not step")
     for (first, second), (lo, hi) in zip(halves, (before, after)):
-        # a window is steady when its two halves' periods differ by under 5 % of the step's
+        # steady: halves' periods within 5 % of the step
         if abs(first - second) > 0.05 * abs(t0 - t1):
             raise waveform.MeasureError(f"step_delay: the frequency is not steady in [{lo}, {hi}]")
     k_cross = (a1 - a0) / (t0 - t1)
@@ -74,9 +55,8 @@ def step_delay(edges, t_step, before, after):
 
 
 def latch_offset(results):
-    """The early latch's offset (s) from runs at fb delays dt (s): {dt: early}. early must be 0 below the offset and
-    1 above it; returns the middle of the tightest bracket and its half width. Raises MeasureError when the runs
-    do not bracket one switching point."""
+    """The early latch's offset (s) from {fb delay: early}: the middle of the single 0 to 1 bracket and its half
+    width."""
     dts = sorted(results)
     flips = [(a, b) for a, b in zip(dts, dts[1:]) if results[a] != results[b]]
     if len(flips) != 1 or results[flips[0][0]] != 0:
@@ -85,14 +65,10 @@ def latch_offset(results):
     return (a + b) / 2, (b - a) / 2
 
 
-
-
-
-
 def ld_freq_run(c, band, vc, trim, trim2):
-    """benches/ld_freq.sp: (ld-to-frequency delay, bias-line time constant, f before, f after the code step)."""
-    # ld at 5 ns, after the ring's start-up (its mean frequency drifts for a few ns after the kick); each step is
-    # followed by 6 ns, of which the first 2 are left out of the fits (the step's lag is about 0.3 ns).
+    """(ld-to-frequency delay, bias-line time constant, f before, f after the code step) from ld_freq.sp."""
+    # ld at 5 ns because the ring's mean frequency drifts for a few ns after its kick. The first 2 ns after each
+    # step are left out of the fits, well past the step's lag of about 0.3 ns.
     tld, settle = 5e-9, 2e-9
     ttrim = tld + 6e-9
     tstop = ttrim + 6e-9
@@ -105,7 +81,7 @@ def ld_freq_run(c, band, vc, trim, trim2):
     if lds.size != 2:
         raise waveform.MeasureError(f"ld_freq: {lds.size} ld edges, expected 2")
     t_ld, t_trim = lds[1], ttrim + 7.5e-12
-    # windows: 2 ns before ld (the ring's start-up over), from `settle` after each step to the next
+    # fit windows
     delay, f0, f1 = step_delay(edges, t_ld, (t_ld - 2e-9, t_ld), (t_ld + settle, ttrim))
     tau, _, _ = step_delay(edges, t_trim, (t_ld + settle, ttrim), (ttrim + settle, t[-1]))
     return delay, tau, f0, f1
@@ -116,10 +92,10 @@ def pfd_run(c, dt_ps):
     return found
 
 
-# ---------------------------------------------------------------- the parameter measurement
+# parameter measurement
 def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=print):
-    """The model's parameters at corner c, for the band of the hop pair (band search as the bench does it).
-    Returns (Params, extra figures). all_bands: also the window ends and centre of every other band."""
+    """The model's parameters at corner c for the band of the hop pair; returns (Params, extra figures). With
+    all_bands, every other band's ring is measured too."""
     start = time.time()
     if band is None:
         band = find_band(c, f_low)
@@ -127,13 +103,12 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
         fit = fitted_ring(c, band)
     lo, hi = window(c)
     v_low = vctrl_for(fit, f_low)
-    # PFD: the latch's switching point bracketed in two rounds; the reset overlap from every run
+    # PFD latch bracketed in two rounds
     pfd = {}
     first = [-3.0, 3.0]
-    # the DAC at the lower channel's lock voltage (code 0; the hop leaves vctrl there), and its reference, the
-    # ring's copy of I_r, over the window (the model scales the DAC's current by it as vctrl moves)
+    # DAC at the lower channel's lock voltage, its reference over the window
     ir_v = sorted({round(v, 3) for v in (lo, (lo + hi) / 2, hi, v_low)})
-    # the ld-to-frequency run first: it is the longest by far
+    # ld-to-frequency run first, the longest
     jobs = [("ldf", v_low)] + [("pfd", dt) for dt in first]
     jobs += [("dac", code, trim) for trim in DAC_TRIMS for code in (0, 2)] + [("cp", v_low)] + [("ir", v) for v in ir_v]
 
@@ -165,9 +140,8 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
     cp = results[("cp", v_low)]
     t_ld, tau, f_a, f_b = results[("ldf", v_low)]
     dac = {(code, trim): results[("dac", code, trim)] for trim in DAC_TRIMS for code in (0, 2)}
-    # Hz per ampere at the summing node for the DAC's current: the DAC and ring deck's frequency step over the DAC
-    # bench's code-2 current at the same trim (the fit's ki, taken with an ideal 40 uA at the window centre, does
-    # not hold for the DAC's own current at the lock voltage: both are printed)
+    # Take ki from the DAC's own code-2 step rather than the fit, because the fit's ideal 40 uA at the window centre
+    # does not hold for the DAC's current at the lock voltage. Both are printed.
     ring_fit = {k: fit[k] for k in pll.RING_KEYS}
     ring_fit["ki"] = (f_b - f_a) / (dac[(2, TRIM_MID)] - dac[(0, TRIM_MID)])
     ring = {band: ring_fit}
@@ -184,11 +158,11 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
              "ldf_step_mhz": (f_b - f_a) / 1e6, "ldf_f_ghz": f_a / 1e9, "ki_fit_ghz_per_ma": fit["ki"] / 1e12,
              "ki_dac_ghz_per_ma": ring_fit["ki"] / 1e12,
              "dac_code2_t32_ua": dac[(2, TRIM_MID)] * 1e6}
-    # the trim's reach (review L12): the code-2 step at trims 0 and 63 against mid trim's, in the band of the pair
+    # trim reach (the design review, L12)
     step = {t: dac[(2, t)] - dac[(0, t)] for t in DAC_TRIMS}
     extra["trim_reach_low"] = step[0] / step[TRIM_MID]
     extra["trim_reach_high"] = step[63] / step[TRIM_MID]
-    # the trims calibration visits on this table, measured and added (one round)
+    # trims that calibration visits, measured once
     visited = sorted(set(calibrate(p, band)[1]) - set(p.dac_trims))
     if visited:
         pairs = [(code, trim) for trim in visited for code in (0, 2)]
@@ -205,9 +179,8 @@ def measure_params(c, f_low=F_LOW, band=None, fit=None, all_bands=False, log=pri
 
 
 def band_table(c, band_fitted, fit_fitted):
-    """Every other band: the ring at the window's ends and centre (a quadratic through three points); its Hz per
-    ampere at the summing node scaled from the fitted band's by the ratio of their centre frequencies (the gain at
-    the summing node goes as 1 / C(b), as the frequency at a fixed current does)."""
+    """Ring fits of every other band through the window's ends and centre. Each ki is scaled from the fitted band's
+    by the ratio of centre frequencies, because both go as 1 / C(b)."""
     lo, hi = window(c)
     mid = (lo + hi) / 2
     points = [(band, v) for band in range(16) if band != band_fitted for v in (lo, mid, hi)]
@@ -224,15 +197,14 @@ def band_table(c, band_fitted, fit_fitted):
     return table
 
 
-# ---------------------------------------------------------------- calibration and the hop on the Tile
+# calibration and the hop on the Tile
 def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
-    """A Tile in the band, locked at p_ratio (N = 2 p_ratio) and code: started at the fitted lock voltage with fb
-    on the reference edge, then run for `cycles`."""
+    """A Tile locked at p_ratio (N = 2 p_ratio) and code, started at the fitted lock voltage and run for cycles."""
     tile = pll.Tile(p, seed=seed, band=band, trim=trim)
     lp = tile.loop
     n = 2 * p_ratio
     v = p.v_lock(band, n * p.fref, p.i_zero(trim))
-    for _ in range(3):   # the DAC's current follows vctrl (g(v)): a few rounds
+    for _ in range(3):   # the DAC's current follows vctrl
         v = p.v_lock(band, n * p.fref, p.i_zero(trim) + code * p.i_lsb(trim, v))
     lp.set_pre(0)
     lp.hold = 0
@@ -240,23 +212,21 @@ def locked_tile(p, band, trim, p_ratio, code=0, seed=1, cycles=60):
     lp.n = lp.n_next = n
     lp.code_reg = lp.code_next = lp.code_eff = code
     lp.x[:] = [v, v, 0.0, p.i_lsb(trim)]
-    lp.x[2] = n - 1e-6   # the first fb edge just after the first reference edge
+    lp.x[2] = n - 1e-6   # first fb edge just after the first reference edge
     for _ in range(cycles):
         tile.cycle(band=band, code=code, trim=trim, p=p_ratio)
     return tile
 
 
 def code_high(p_low):
-    """The upper channel's DAC code in the pair whose lower channel is P = p_low, as tilehop_hop_seq sets it. The
-    channel step (2 fref) is a share 1 / p_low of the lower channel, and the DAC's step a share of the ring's own
-    current (the DAC multiplies it), so the code goes as 1 / p_low: 3 for P 6 and 7, 2 from P 8 on (about 18 / p_low),
-    which keeps each pair's calibrated trim inside its reach (0.52 to 1.44 of mid)."""
+    """The upper channel's DAC code for the pair with lower channel P = p_low, as tilehop_hop_seq sets it. The code
+    goes as about 18 / p_low, which keeps each pair's calibrated trim inside its reach (0.52 to 1.44 of mid)."""
     return 3 if p_low < 8 else 2
 
 
 def band_counts(p, band, p_low, trim=TRIM_MID):
-    """Band search's two counts in a band, unrounded: fb over 64 reference cycles at the window centre (vctrl at
-    vpre), the lower channel at code 0 and the upper at its code, the DAC at the trim it has during the search."""
+    """Band search's unrounded counts of fb over 64 reference cycles at vpre, for the lower and the upper
+    channel."""
     v = p.vpre
     lo = p.ring_f(band, v, p.i_zero(trim)) / (2 * p_low * p.fref)
     hi = p.ring_f(band, v, p.i_zero(trim) + code_high(p_low) * p.i_lsb(trim, v)) / (2 * (p_low + 1) * p.fref)
@@ -264,12 +234,11 @@ def band_counts(p, band, p_low, trim=TRIM_MID):
 
 
 def band_pick(p, p_low, reach_down=REACH_DOWN, reach_up=REACH_UP, trim=TRIM_MID):
-    """tilehop_band_search's choice on the model's ring: binary search MSB first on the lower channel at code 0
-    (keep a bit while the count is at most 64) gives b; candidates b and b + 1 (b alone at 15) scored by their worse
-    |count - 64| of the two channels, the smaller winning (b on a tie); the search fails unless the control window
-    reaches the winner's lower channel: its count at the centre within 64 - reach_up .. 64 + reach_down (the logic
-    compares the whole count it reads; here the unrounded count). Returns (band, failed, {band: (lower count, upper
-    count)})."""
+    """tilehop_band_search's choice on the model's ring; returns (band, failed, {band: (lower count, upper count)}).
+
+    A binary search MSB first gives b, and b or b + 1 wins by the smaller worse |count - 64|. The search fails
+    unless the winner's lower count lies within 64 - reach_up to 64 + reach_down. The logic compares the whole
+    count it reads, the model the unrounded one."""
     b = 0
     for bit in (3, 2, 1, 0):
         if band_counts(p, b | (1 << bit), p_low, trim)[0] <= 64:
@@ -282,8 +251,8 @@ def band_pick(p, p_low, reach_down=REACH_DOWN, reach_up=REACH_UP, trim=TRIM_MID)
 
 
 def hop_score(tile, band, trim, k=8, wait=40, p_low=P_LOW):
-    """Up hop minus down hop: how many of the k cycles after each hop read early = 1 (fb late). Positive: the DAC's
-    step is short of the channel (raise the trim)."""
+    """Early counts over the k cycles after the up hop minus those after the down hop. Positive means the DAC's step
+    is short of the channel."""
     counts = []
     for p_ratio, code in ((p_low + 1, code_high(p_low)), (p_low, 0)):
         n = 0
@@ -296,11 +265,9 @@ def hop_score(tile, band, trim, k=8, wait=40, p_low=P_LOW):
 
 
 def calibrate(p, band, seed=1, p_low=P_LOW, with_fail=False):
-    """The gain calibration on the Tile: successive approximation on trim, MSB first, each bit decided on the sign
-    of the phase error after an up and a down hop (hop_score), then a +-2-code check that keeps the trim of least
-    |score| (the nearer to the search's result on a tie). Returns (trim, trims visited), and with_fail also whether
-    calibration fails as tilehop_gain_cal does: the trim at an end of its range with the step still short there
-    (63, positive score) or still long (0, negative)."""
+    """The gain calibration on the Tile: successive approximation on trim by hop_score, then a check of +-2 codes.
+    Returns (trim, trims visited), and with with_fail also whether it fails as tilehop_gain_cal does, at an end of
+    the trim range with the step still off."""
     trim = 0
     visited = []
     tile = locked_tile(p, band, TRIM_MID, p_low, seed=seed)
@@ -320,9 +287,8 @@ def calibrate(p, band, seed=1, p_low=P_LOW, with_fail=False):
 
 
 def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1, p_low=P_LOW):
-    """One hop on a locked Tile: up from the pair's lower channel to its upper (default 4.5 -> 5.0 GHz, N 18 -> 20,
-    code 0 -> 2) or down. Returns (settling time (s) to stay within 200 ppm of N fref, measured from the ld that
-    takes the new ratio; ends; f_mean)."""
+    """One hop on a locked Tile, up or down within the pair. Returns (settling time to 200 ppm from the ld that takes
+    the new ratio, cycle ends, mean frequencies)."""
     hi = code_high(p_low)
     p_from, c_from, p_to, c_to = (p_low, 0, p_low + 1, hi) if up else (p_low + 1, hi, p_low, 0)
     tile = locked_tile(p, band, trim, p_from, code=c_from, seed=seed, cycles=80)
@@ -341,17 +307,16 @@ def hop_settle(p, band, trim, up=True, cycles_after=250, seed=1, p_low=P_LOW):
     return waveform.settling_time(ends, fs, 2 * p_to * p.fref, HOP_PPM, t_hop), ends, fs
 
 
-LOCK_STOP = 480e-9     # the preset lock's length, as the loop bench's settling run
-LOCK_TPRE = 1.5e-9     # pre high from the start, as there
-LOCK_PHD0 = -0.6       # the divider's phase at the start, a share of a reference cycle, as there
-LOCK_TREF0 = 2e-9      # the first reference edge
+# preset lock, as the loop bench's settling run
+LOCK_STOP = 480e-9
+LOCK_TPRE = 1.5e-9
+LOCK_PHD0 = -0.6       # share of a reference cycle
+LOCK_TREF0 = 2e-9
 
 
 def preset_lock(p, band, trim, n=2 * P_HIGH, code=CODE_HIGH):
-    """The model locking from the preset (pre high for LOCK_TPRE: vctrl and C1 at vpre, the PFD reset) with the
-    divider LOCK_PHD0 of a cycle off, at N = n and the DAC at code and trim, for LOCK_STOP: the mean output frequency
-    over the last 20 reference cycles against n times the reference, in ppm (absolute), as the lock row measures the
-    settling run. Returns (ppm, mean frequency in Hz)."""
+    """The model locking from the preset as the settling run does; returns (lock error in ppm over the last 20
+    reference cycles, mean frequency in Hz)."""
     refs = LOCK_TREF0 + np.arange(int((LOCK_STOP - LOCK_TREF0) * FREF) + 1) / FREF
     _, ends, fs = pll.run_edges(p, band, trim, code, n, p.vpre, (1 + LOCK_PHD0) * n, refs, LOCK_STOP,
                                   pre_until=LOCK_TPRE + 10e-12)
@@ -363,8 +328,7 @@ def preset_lock(p, band, trim, n=2 * P_HIGH, code=CODE_HIGH):
 
 
 def hop_figures(p, band):
-    """fc, phase margin, the calibrated trim, the hop both ways, and the lock from the preset at the pair's upper
-    channel (5.0 GHz, code 2, the calibrated trim)."""
+    """fc, phase margin, the calibrated trim, the hop both ways and the preset lock at the pair's upper channel."""
     v = p.v_lock(band, F_LOW, p.i_zero(TRIM_MID))
     fc, pm = p.margins(band, v, 2 * P_LOW)
     trim, visited = calibrate(p, band)
@@ -378,10 +342,8 @@ def hop_figures(p, band):
 
 
 def pair_hops(p, p_low):
-    """One adjacent pair as the logic runs it: band search (band_pick), calibration (calibrate), then the hop up and
-    down. Returns {band, failed (None, 'band search' or 'calibration'), trim, up_ns, down_ns}; a pair that fails has
-    no hop, and its times are NOT_SETTLED_NS. vlock: the lower channel's lock voltage in the band at code 0 (V; nan
-    where the band's fit never reaches the channel)."""
+    """One adjacent pair as the logic runs it: band search, calibration, then the hop up and down. A pair that fails
+    has no hop and its times are NOT_SETTLED_NS. vlock is nan where the band's fit never reaches the channel."""
     band, failed, counts = band_pick(p, p_low)
     try:
         vlock = p.v_lock(band, 2 * p_low * p.fref, p.i_zero(TRIM_MID))
@@ -403,8 +365,7 @@ def pair_hops(p, p_low):
 
 
 def worst_hop(pairs):
-    """The worst of every pair's two hops: {p_low: pair_hops(...)} -> (time ns, p_low, direction), the first met
-    on a tie (pairs in rising P, up before down)."""
+    """(time ns, p_low, direction) of the worst hop over every pair, the first met on a tie."""
     worst = None
     for p_low in sorted(pairs):
         for direction in ("up", "down"):
@@ -417,11 +378,8 @@ def worst_hop(pairs):
 
 
 def all_pairs_figures(p, log=print):
-    """Row hop_settle_all: every adjacent pair (N 12 to 24) both ways, after the band search and calibration that
-    the logic runs, on the model with every band's ring. Figures: the worst time, the pair (its lower channel in
-    GHz) and the direction (+1 up, -1 down) that set it, the pairs that failed, and each pair's band, trim, worse
-    direction, band search's lower count and the lower channel's lock voltage (mV); hop_settle_all_window_mv: the
-    least distance of a passing pair's lock voltage from the window's ends (vlo, vhi)."""
+    """Row hop_settle_all: every adjacent pair both ways on the model with every band's ring, with each pair's band,
+    trim, settling, count and lock voltage."""
     pairs = {p_low: pair_hops(p, p_low) for p_low in PAIRS_P_LOW}
     t, p_low, direction = worst_hop(pairs)
     out = {"hop_settle_all_ns": t, "hop_settle_all_from_ghz": 2 * p_low * p.fref / 1e9,
@@ -431,7 +389,7 @@ def all_pairs_figures(p, log=print):
               if not r["failed"] and np.isfinite(r["vlock"])]
     out["hop_settle_all_window_mv"] = min(inside) * 1e3 if inside else -1000.0
     for p_low, r in pairs.items():
-        tag = f"pair_{int(round(2 * p_low * p.fref / 1e8)):02d}"      # pair_30 .. pair_55: the lower channel x 10
+        tag = f"pair_{int(round(2 * p_low * p.fref / 1e8)):02d}"      # pair_30 .. pair_55
         out[f"{tag}_band"] = r["band"]
         out[f"{tag}_trim"] = r["trim"]
         out[f"{tag}_settle_ns"] = max(r["up_ns"], r["down_ns"])
@@ -445,8 +403,7 @@ def all_pairs_figures(p, log=print):
 
 
 def blocks_rows(c, all_pairs=False):
-    """The model's parameters at this corner, then its hop row (hop_settle_ns) and fc, phase margin; with all_pairs,
-    every band's ring as well (band_table) and row hop_settle_all (all_pairs_figures)."""
+    """The model's parameters at this corner and its hop row, and with all_pairs also row hop_settle_all."""
     start = time.time()
     p, extra = measure_params(c, all_bands=all_pairs)
     out = {f"model_{k}": v for k, v in extra.items()}
@@ -462,8 +419,8 @@ def blocks_rows(c, all_pairs=False):
 
 
 def view_rows(c, name, view, all_pairs=False):
-    """blocks_rows in a view (None or tilehop.bench.common.WIRE2), in the folder c.folder/name, with c's RunMemo: the decks
-    that do not declare the view's wire (the PFD's, the charge pump's, the DAC's) run once for both views."""
+    """blocks_rows in a view, in c.folder/name. It shares c's RunMemo, so decks without the view's wire run once for
+    both views."""
     s = c.in_view(view, c.folder / name)
     try:
         return blocks_rows(s, all_pairs=all_pairs)
@@ -472,17 +429,16 @@ def view_rows(c, name, view, all_pairs=False):
 
 
 def bench_rows(c):
-    """Bench model: hop_settle_all from every band's ring in the design's view, then the hop and the preset lock with
-    the ring measured in the doubled-wire view, prefixed wire2_ (rows hop_settle_wire2 and lock_wire2). The views run
-    one after the other, so that the second finds the first's PFD, charge-pump and DAC runs made."""
+    """Bench model: hop_settle_all in the design's view, then the hop and the preset lock in the doubled-wire view,
+    prefixed wire2_. The views run one after the other so that the second reuses the first's runs."""
     out = view_rows(c, "design", None, all_pairs=True)
     out.update({f"wire2_{k}": v for k, v in view_rows(c, "wire2", WIRE2).items()})
     return out
 
 
-# ---------------------------------------------------------------- the loop rows
+# loop rows
 def ref_edges(t0, fref, t_stop, fstep=0.0, t_fstep=None):
-    """Rising reference edges of benches/loop_settle.sp's source: phase fref (t - t0) + fref fstep (t - t_fstep)+."""
+    """Rising reference edges of loop_settle.sp's source: phase fref (t - t0) + fref fstep (t - t_fstep)+."""
     edges, k = [], 0
     while True:
         t = t0 + k / fref
@@ -496,8 +452,8 @@ def ref_edges(t0, fref, t_stop, fstep=0.0, t_fstep=None):
 
 
 def loop_params(c, fit, band, vc):
-    """Parameters for the loop rows' band (the settling runs' fit): CP at vc, PFD reset, DAC at codes 0 and 2
-    (trims 0, 32, 63), the filter. No code or trim moves in these runs: t_ld_freq is 0 and tau_dac 1 ps."""
+    """Parameters for the loop rows' band from the settling runs' fit. No code or trim moves in these runs, so
+    t_ld_freq is 0 and tau_dac 1 ps."""
     lo, hi = window(c)
     ir_v = sorted({round(v, 3) for v in (lo, (lo + hi) / 2, hi, vc)})
     jobs = [("cp",), ("pfd",)] + [("dac", code, trim) for trim in (0, 32, 63) for code in (0, 2)]
@@ -523,8 +479,8 @@ def loop_params(c, fit, band, vc):
 
 
 def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-9, tref0=2e-9):
-    """The model from the settling run's start (vctrl and C1 at vpre, pre until tpre, divider phase phd0) against
-    the run's phase error at its reference edges. Returns (error % of the initial error, run errors, model errors)."""
+    """The model from the settling run's start against the run's phase error at its reference edges. Returns (RMS
+    error % of the first error, run errors, model errors)."""
     run_err = phase_error_trace(settle, vdd)
     refs = waveform.crossings(settle["t"], settle["ref"], vdd / 2, "rise")
     if run_err.size != refs.size:
@@ -541,10 +497,8 @@ def phase_step_compare(p, band, settle, vdd, n=24, code=2, phd0=-0.6, tpre=1.5e-
 
 
 def start_phase(p, band, t_fb, vdd, n=24, code=2, tpre=1.5e-9, span=(-2.0, 0.0), tol=1e-13):
-    """The divider's phase at t = 0 (phd0, in divider cycles, as phase_step_compare and the settling deck take it)
-    at which the model, started as phase_step_compare starts it, gives its first divider edge at t_fb (a run's
-    first edge, whatever preset put the run's counter there). The model's first edge moves earlier as phd0 rises;
-    bisection over span to tol. MeasureError where t_fb lies outside what span reaches."""
+    """The divider's start phase phd0 at which the model's first divider edge falls at t_fb, by bisection over
+    span."""
     def first(phd0):
         lp, _, _ = pll.run_edges(p, band, TRIM_MID, code, n, vdd / 2, (1 + phd0) * n, [], t_fb + 2 / FREF,
                                    pre_until=tpre + 10e-12)
@@ -570,11 +524,11 @@ def freq_step_run(c, fit, band, vc, n, t_fstep, t_stop):
 
 
 def freq_step_compare(p, band, w, vdd, vc, n, t_fstep):
-    """Per-reference-cycle output frequency of the run and of the model, as a share of the step after t_fstep.
-    Returns (RMS difference % of the step, ends, run share, model share)."""
+    """Output frequency a reference cycle of the run and of the model, as a share of the step. Returns (RMS
+    difference % of the step, ends, run share, model share)."""
     ends_run, f_run = per_reference_cycle(w, vdd, 0.0)
     refs = waveform.crossings(w["t"], w["ref"], vdd / 2, "rise")
-    phd0 = -(2e-9 + 10e-12) * FREF             # the run's divider phase at t = 0 (fb on the first reference edge)
+    phd0 = -(2e-9 + 10e-12) * FREF             # fb on the first reference edge
     _, ends_m, f_m = pll.run_edges(p, band, TRIM_MID, 0, n, vc, (1 + phd0) * n, refs, float(w["t"][-1]))
     target = n * FREF
     keep = ends_run > t_fstep + 1 / FREF
@@ -585,9 +539,10 @@ def freq_step_compare(p, band, w, vdd, vc, n, t_fstep):
 
 
 def freq_step_setup(fit):
-    """The frequency-step run's start: N 22 (5.5 GHz) at code 0, vctrl at the fit's lock voltage; the step
-    12.25 reference cycles after the first edge (mid-way through the high half, away from both edges: a step on a
-    falling edge stopped the run at fast); FSTEP_AFTER after it."""
+    """The frequency-step run's (n, vctrl, step time, stop time) at 5.5 GHz and code 0.
+
+    The step falls 12.25 reference cycles after the first edge, away from both edges, because a step on a falling
+    edge stopped the run at fast."""
     n = 22
     vc = vctrl_for(fit, n * FREF)
     t_fstep = 2e-9 + 12.25 / FREF
@@ -595,8 +550,8 @@ def freq_step_setup(fit):
 
 
 def loop_rows(c, figures, settle, fit, band, w=None):
-    """Bench loop: the model against the settling run from the preset (settle, read by tilehop.bench.loop.bench), and
-    against the frequency-step run (made here, side by side with the parameter runs, unless w is given)."""
+    """Bench loop's model rows: the model against the settling run and the frequency-step run (made here unless w
+    is given)."""
     start = time.time()
     n, vc, t_fstep, t_stop = freq_step_setup(fit)
     if w is None:
