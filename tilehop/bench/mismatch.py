@@ -1,41 +1,7 @@
 """Mismatch loop of the two-point path's gain: rows gain_error, gain_error_untrimmed and gain_error_pairs.
 
-On ASAP7 no row has samples: mismatch is a loop over fixed seeds (1..8) inside the command bench. For each seed
-one copy of the netlist is written in which every BSIM-CMG device instance (a name starting with N) carries its
-own threshold offset, DELVTRAND drawn from a seeded normal of sigma 15 mV (the specification's figure, whatever a
-device's fins). Subcircuits are made unique per instance path, so that a cell instantiated twice (a unit cell)
-draws twice; the top cells keep their names, so the bench decks instantiate `dac`, `ring` and `bias` as usual.
-One seed's copy serves every deck of that seed: the DAC, the ring and the bias cell carry the same draw.
-
-Checked on one device (nmos_lvt and pmos_lvt, 4 fins, typ, .op): the OSDI BSIM-CMG instance parameter `delvtrand`
-moves the drain current exactly as that much more gate drive would (delvtrand = +0.05 gives the current of
-|Vgs| + 50 mV, for both polarities): it is a threshold shift of -delvtrand. A normal draw is symmetric, so the
-sign does not matter for the rows.
-
-Per seed and corner (schematic level: transistors, 0.15 fF of wire a net, no layout), the steps of `measure_seed`:
-  * band search: the logic's rule (band_pick) on this seed's ring (bias cell and ring with mismatch) at the window
-    centre, short runs: the lower channel's count at code 0 for the binary search, then for the two candidates the
-    upper channel's with the DAC's current at code 2 and mid trim (a short static DAC run) added at the summing node;
-  * ring run: in that band at the window centre, the current added at the summing node stepped over 8 plateaus that
-    hold the 4.5 and 5.0 GHz points; f(I) is a cubic spline through the plateaus, and a hop's change is read off it:
-      up hop   (from 4.5 GHz, code 0 -> 2): f(I45 + dI) - 4.5 GHz, with f(I45) = 4.5 GHz
-      down hop (from 5.0 GHz, code 2 -> 0): 5.0 GHz - f(I50 - dI), with f(I50) = 5.0 GHz
-    gain = change / 500 MHz, error = gain - 1 (positive: the DAC's step is too large). A further ring run is made
-    only where the plateaus do not hold the pair or both hops at the largest step;
-  * DAC run: bias cell and DAC with mismatch, the summing node held at the ring's voltage midway between the pair,
-    the code-2 step dI (code 2 less code 0) at every trim 0..63, from one transient whose trim bits step through
-    static plateaus (code 0 at 9 trims, linear between: it carries only the off switches' leakage);
-  * the calibration search the logic runs, on those measurements: successive approximation on trim, MSB first, a
-    bit kept while the evidence (the up hop's overshoot less the down hop's, in units of the step: e_up + e_down)
-    says the gain is still low, then a +-2 code look that keeps the trim with the least |e_up + e_down|.
-Figures: gain_err_pct (worst |error| after trim over seeds and both directions), gain_err_raw_pct (the same at trim
-32), trim_step_worst_pct (worst adjacent step of the gain over all 63 trim steps, both directions and the seeds, in %
-of the gain below the step), gain_trim_seedN (the trim reached), and one comment line a seed.
-
-Row gain_error_pairs takes the 3.0/3.5 and 5.5/6.0 GHz pairs (upper codes 3 and 2) from each seed's measured hop
-pair (composed_errors): the DAC run also steps code 3 at the code-0 trims, and a pair's relative step is taken as the
-hop pair's scaled by the code, so it costs one DAC section a seed. `--full-pairs` (make gain-pairs) measures every
-pair whole, each in its own band, beside the composed form.
+Each seed writes one copy of the netlist in which every device carries its own threshold offset (DELVTRAND), and the
+DAC, the ring and the bias cell of that seed share the draw. Every figure is at schematic level.
 """
 import hashlib
 import math
@@ -111,7 +77,7 @@ class MismatchError(waveform.MeasureError):
 PAIRS = tuple(pair_at(f) for f in (3.0e9, 4.5e9, 5.5e9))
 
 
-# ---------------------------------------------------------------- the seeded copy
+# seeded copy
 def _logical_lines(text, where="netlist", base=None, seen=None):
     """Lines of a SPICE text with continuations joined; .include files read in place (relative to base)."""
     out = []
@@ -207,7 +173,10 @@ def seeded_netlist(text, seed, sigma=SIGMA_V, base=None, cells=None):
     Each top cell draws from its own stream, numpy's default_rng([seed, crc32(cell name)]), in the order of its
     devices in the expansion (devices outside any subcircuit from default_rng([seed, 0])): a change in one cell
     leaves the other cells' draws of a seed as they were. cells: the top cells that draw (default all); the others'
-    devices carry delvtrand=0 (to tell which cell a spread comes from)."""
+    devices carry delvtrand=0 (to tell which cell a spread comes from).
+
+    Note that the OSDI BSIM-CMG instance parameter delvtrand is a threshold shift of -delvtrand for both polarities.
+    A normal draw is symmetric, so the sign does not matter for the rows."""
     if not isinstance(seed, int) or seed < 0:
         raise MismatchError(f"seed must be a non-negative integer, got {seed!r}")
     top, subckts, order = parse(text, base)
@@ -271,7 +240,7 @@ def seeded_netlist(text, seed, sigma=SIGMA_V, base=None, cells=None):
     return "\n".join(lines + written) + "\n", draws
 
 
-# ---------------------------------------------------------------- decks
+# decks
 EDGE = 15e-12
 LD_AT = 100e-12
 DAC_PLATEAU = 0.5e-9       # settles to 0.004 uA of a 2 ns plateau (typ, band 7, seed 1); the cost is in the edges
@@ -284,9 +253,8 @@ RING_TMAX = 2e-12          # 100 steps a cycle at 5 GHz
 RING_PLATEAUS = 8
 RING_RUNS = 3
 SLOW_GUESS = 3.0e9         # Hz: where the band search could not measure the ring (fewer than 3 edges in 0.56 ns)
-KI_GUESS = 5.5e12          # Hz/A: the ring's gain per ampere near the pair; measured 4.5 to 7.3 GHz/mA over the seeds
-                           # and corners (bench blocks, 2026-12-22). At 8 GHz/mA, the first ring's guess, the first
-                           # run stopped short of the hops at trim 63 and every seed at typ and fast needed a second
+KI_GUESS = 5.5e12          # Hz/A: measured 4.5 to 7.3 GHz/mA over the seeds and corners; at 8 GHz/mA every seed at
+                           # typ and fast needed a second ring run
 SEARCH_SETTLE = 0.6e-9     # band search: start-up, then one plateau measured from 30 % on
 SEARCH_PLATEAU = 1.2e-9     # 0.84 ns measured: three edges at 3.6 GHz and above, whatever the start-up's phase (0.8 ns
                             # held two edges of a 4.85 GHz ring of the current-fed kind and misplaced the band)
@@ -412,7 +380,7 @@ def ring_sweep_deck(band, vc, currents, plateau=RING_PLATEAU, settle=RING_SETTLE
     return "\n".join(lines) + "\n", starts
 
 
-# ---------------------------------------------------------------- reading the runs
+# reading the runs
 def plateau_means(t, y, starts, plateau, tail=(0.6, 0.95)):
     """Time average of y over the settled end of every plateau (fractions `tail` of it)."""
     t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
@@ -443,7 +411,7 @@ def plateau_frequencies(t, v, level, starts, plateau, min_edges=2, after=0.6, sl
     return np.array(out)
 
 
-# ---------------------------------------------------------------- gain and calibration
+# gain and calibration
 def _table(values, name, length=TRIMS):
     """A finite float array of `length` entries, else MismatchError."""
     try:
@@ -606,11 +574,10 @@ def band_pick(lower, upper, pair=HOP_PAIR):
     return min(candidates, key=lambda b: (score[b], b)), counts
 
 
-# Composition of the other pairs (row gain_error_pairs). The band search centres every pair in the control window,
-# so the ring's current at a pair's lower channel is nearly the same at every pair and the ring's frequency goes as
-# a power BETA of its summing-node current there. The DAC multiplies that current, so a code's relative step is the
-# same at every pair. BETA only enters through the code's ratio and the upper channel's current: over the measured
-# 0.65 to 0.82, an error within 30 % of the right gain moves by under 1 % of the step.
+# composition of the other pairs (row gain_error_pairs)
+# The band search centres every pair in the window, so a code's relative step is the same at every pair and the ring
+# goes as a power BETA of its summing-node current. Over the measured BETA of 0.65 to 0.82, an error within 30 % of
+# the right gain moves by under 1 % of the step.
 BETA = 0.75
 
 
@@ -667,7 +634,7 @@ def pair_figures(results):
                     "gain_cal_fail_pairs": sum(bool(r.get("cal_fail")) for rows in results.values() for r in rows)})
     return figures
 
-# ---------------------------------------------------------------- runs
+# runs
 def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
     """Run a deck text in c.folder/mismatch/label with the seeded netlist as its cells (tilehop.sim.spice.run, at c's
     priority); returns the folder. A log without 'deck finished' or with an error line raises spice.SimulationFailed."""
@@ -686,21 +653,15 @@ def _run(c, label, text, netlist, timeout_s=spice.RUN_CPU_LIMIT_S):
 
 
 def _centre(c):
-    return c.vdd / 2  # the window (0.20 V to vdd - 0.20 V) centre, as tilehop.bench.common.find_band
+    return c.vdd / 2  # window centre
 
 
-# The ring's curve against the DAC's current is taken this far below the window centre. The DAC only sources, and
-# the ring's DAC diode carries the DAC's current alone, so the curve starts at 0 A; at the centre the band's ring runs
-# within half a band of 4.5 GHz with no DAC current, and the down hop from 5.0 GHz at the largest step (trim 63) would
-# need less than none (up to twice the step at slow, where the step at mid trim is largest against the ring's Hz per
-# ampere). 120 mV below (still inside the window at every corner), the ring runs 20 to 30 % slower (Kvco / f 1.8 to
-# 2.6 per V over the corners), so both channels and both hops at every trim lie at positive currents: the offset
-# stands for the control voltage that the loop holds, as the V2I's current did in the first ring. The ring's
-# frequency is nearly linear in its rail current (typ, band 8: 0.82 and 0.77 GHz/mA over the window's two halves),
-# so its Hz per ampere at the DAC's input moves by a few percent for the offset.
+# Take the ring's curve 120 mV below the window centre. The DAC only sources, so the curve starts at 0 A, and at the
+# centre the down hop at trim 63 would need a negative current. Below the centre the ring runs 20 to 30 % slower and
+# every hop lies at a positive current, while its Hz per ampere moves by only a few percent.
 CURVE_BELOW = 0.12
-CURVE_SLOWER = 0.72        # the first ring run's guess of its frequency at 0 A against the band search's (typ: 2.3 / V)
-KVCO_PER_V = 2.3           # the guess of Kvco / f (per V) until a ring run at 0 A measures it
+CURVE_SLOWER = 0.72        # first guess of f at 0 A against the band search's
+KVCO_PER_V = 2.3           # guess of Kvco / f until a run at 0 A measures it
 
 
 class Centre:
@@ -840,13 +801,8 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError, pair=HOP_PAIR, mo
     i0 (the DAC's, A), ratios (dac_steps' for the codes of `more`), up and down (gain errors a trim), runs,
     vctrl_curve}. f_c: the band's frequency at the window centre (0 where too slow to measure); fail: the error
     raised where the runs do not hold the pair."""
-    # first ring run: placed from the band's centre frequency and a gain of KI_GUESS, for steps of up to 1.6 times
-    # the design's step (500 MHz at KI_GUESS); the DAC run then holds the summing node at the ring's voltage at the
-    # pair; further ring runs (placed from the last one) only where the DAC's steps run past the first one's plateaus
-    # (a ring too slow to measure at the centre of band 15 starts from SLOW_GUESS). Where a run would need less than
-    # 0 A (a seed whose ring runs fast for its band), the next one is taken at a lower vctrl, down to the window's
-    # bottom, by the current it lacked times the ring's Hz per ampere over its Kvco (from the band search's frequency
-    # at the centre and the last run's at 0 A)
+    # Where a run would need less than 0 A (a seed whose ring runs fast for its band), take the next one at a lower
+    # vctrl, down to the window's bottom.
     centre, bottom = _centre(c), window(c)[0]
     at_vc = {"vc": max(centre - CURVE_BELOW, bottom), "kvco": KVCO_PER_V * (f_c or SLOW_GUESS)}
 
@@ -855,8 +811,7 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError, pair=HOP_PAIR, mo
         if lo < 0 and at_vc["vc"] > bottom:
             dv = min(at_vc["vc"] - bottom, 1.2 * -lo * slope / at_vc["kvco"])
             at_vc["vc"] -= dv
-            # the curve moves up in current by about dv Kvco / slope; it starts at 0 A (Kvco falls towards the
-            # window's bottom, where the V2I turns off, so the move can be less)
+            # an estimate only, because Kvco falls towards the window's bottom
             lo, hi = 0.0, hi + dv * at_vc["kvco"] / slope
         if hi <= max(lo, 0.0):
             raise fail(f"{tag}: band {band} runs above the pair at 0 A at vctrl {at_vc['vc']:.3f} V, the lowest "
@@ -881,10 +836,8 @@ def pair_curve(c, tag, netlist, band, f_c, fail=MismatchError, pair=HOP_PAIR, mo
         curve, vsum = run(f"ring{runs}", slope, at, 1.6 * pair.f_step / slope)
         slope, at = curve.end_slope(*channels)
     v_hop = float(np.interp(points, curve.i, vsum).mean())
-    # the DAC multiplies the ring's own current: its step at the lock of the lower channel at code 0, where the hop
-    # starts. The curve's current axis holds there as well: the ring's frequency goes with the summing node's current
-    # alone, and the lock's V2I current is the curve's V2I current plus the DAC diode's copy of the curve's current
-    # at the lower channel
+    # Measure the DAC's step at the lower channel's lock, where the hop starts, because the DAC multiplies the ring's
+    # own current.
     v_lock = lock_vctrl(c, tag, netlist, band, at_vc["vc"], f_target=pair.f_low)
     steps, i0, ratios = dac_steps(c, tag, netlist, band, v_lock, code=pair.code, more=more)
     while True:
@@ -977,12 +930,9 @@ def pairs_line(seed, composed):
 
 
 def gain_error(c, seeds=SEEDS, nominal=False, cells=None, pairs=PAIRS):
-    """Figures of rows gain_error, gain_error_untrimmed and gain_error_pairs at this corner (see the module's text),
-    with the trim reached per seed; per-seed lines are printed as comments. A seed that cannot be measured (its ring
-    does not hold the pair, its DAC gives no step) is said so, and then the rows' figures are not printed at all, so
-    that the rows fail as not measured; a simulation that fails raises. nominal=True adds a run without mismatch
-    (delvtrand 0 on every device) as a reference, which the rows do not use; cells (default all) limits the draws to
-    those top cells, to tell where a spread comes from, and then the rows' figures are not printed."""
+    """Figures of rows gain_error, gain_error_untrimmed and gain_error_pairs at this corner, with a comment line a
+    seed. Where a seed cannot be measured, or cells limits the draws, the rows' figures are not printed, so the rows
+    fail as not measured. nominal adds a reference run without mismatch."""
     start = time.time()
     text = spice.netlist_text()
     runs = [(s, SIGMA_V) for s in seeds] + ([(0, 0.0)] if nominal else [])
@@ -1018,10 +968,9 @@ def gain_error(c, seeds=SEEDS, nominal=False, cells=None, pairs=PAIRS):
 
 
 def full_pairs(c, seeds=SEEDS, pairs=PAIRS):
-    """The full form of row gain_error_pairs (make gain-pairs): every seed's band search, ring, lock and DAC runs at
-    every pair, beside the composed form from the same seed's hop pair. Prints both, a seed and pair a line, and the
-    figures of each with the largest gaps between them (trim codes, raw and after-trim error). A pair that cannot be
-    measured (its band does not hold it) is said so and counted; the figures are taken over the rest."""
+    """The full form of row gain_error_pairs: every pair measured whole beside the composed form, with the largest
+    gaps between them. A pair that cannot be measured is said so and counted, and the figures are taken over the
+    rest."""
     start = time.time()
     text = spice.netlist_text()
     more = sorted({pair.code for pair in pairs} - {HOP_PAIR.code})
