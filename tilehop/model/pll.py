@@ -1,34 +1,7 @@
 """tilehop's sampled loop model: the analog tile, one reference cycle a step, with parameters measured at a corner.
 
-Phase is counted in ring cycles, time in seconds. Within a reference cycle the loop is a linear system whose inputs
-are constant between events (a reference edge, an fb edge, the end of the PFD's reset, the DAC's frequency step):
-
-    filter (R1 in series with C1 from vctrl, C2 shunt; state x_f = [v(vctrl), v(C1 node)]):
-        C2 dv/dt  = i_cp - (v - v1) / R1          C1 dv1/dt = (v - v1) / R1
-    charge pump:  i_cp = Iup (UP on) - Idn (DN on); the PFD sets UP on a reference edge and DN on an fb edge, and
-                  once both are on it holds both on for the reset time t_reset, then clears them. A phase error e
-                  (fb late by e) thus gives Iup (e + t_reset) - Idn t_reset of charge in that cycle.
-    ring:         dphi/dt = f(v) + ki (i0 + code s g(v) kdac) + kick,   f(v) = f0 + k1 (v - v0) + k2 (v - v0)^2
-                  (the quadratic ring fit of the band; f is linearised at the start of every segment, so its
-                  slope is the measured Kvco(v) there; segments are at most 1 ns). Tile.warm multiplies
-                  f(v) + ki i0 by fscale and Tile.drift_band kdac in one band; both are 1 unless a bench sets them
-    DAC:          s is the unit current I_lsb(trim) at the control voltage dac_vc where the DAC was measured, a
-                  first-order lag of time constant tau_dac behind its target (the bias line). The DAC multiplies
-                  the ring's own current: its reference is the ring's copy of I_r, which follows vctrl, so the
-                  current at the summing node is code s g(v) with g(v) = I_r(v) / I_r(dac_vc), I_r(v) a quadratic
-                  through the measured reference currents ir_a at ir_v; the code the current uses follows the DAC's
-                  register t_ld_freq after
-                  the ld edge (the measured delay from ld to the ring's frequency step)
-    divider:      an fb edge (and ld) where phi reaches N = 2 P; at ld the counter takes P and the DAC's register
-                  the code; phi restarts from 0.
-
-Every segment is discretised exactly (zero-order hold on the augmented system, the same matrix exponential as
-scipy.signal.cont2discrete's zoh), so the charge-pump pulse and the rest of the cycle are each one exact step.
-The early latch samples UP on DN's rising edge, with the measured offset: early = 1 when fb came more than
-latch_offset after the reference edge.
-
-Tile is the contract with the logic's bench (the loop model, Tile API); Loop is the core it steps, used directly by the
-model's rows (tilehop.bench.model).
+Phase is counted in ring cycles and time in seconds, and every piece between two events is one exact step (the loop
+model, Equations). Tile is the contract with the logic's bench (the loop model, Tile API), and Loop is its core.
 """
 import json
 import math
@@ -49,10 +22,10 @@ POSITIVE = ("fref", "vdd", "icp_up", "icp_dn", "r1", "c1", "c2", "tau_dac")
 
 
 def expm(m):
-    """Matrix exponential by scaling and squaring with a Taylor series of order 18 (truncation below 1e-22 of the
-    norm after scaling to 1/2). The same value as scipy.linalg.expm (checked in tests/test_model.py), but on numpy's
-    own matrix product: scipy's expm wakes its BLAS threads on every call, which costs milliseconds a call on a
-    busy machine."""
+    """Matrix exponential by scaling and squaring with a Taylor series of order 18.
+
+    It is used in place of scipy.linalg.expm, which wakes its BLAS threads on every call and costs milliseconds a
+    call on a busy machine."""
     m = np.asarray(m, float)
     norm = np.abs(m).sum(axis=0).max()
     squarings = max(0, int(math.ceil(math.log2(norm / 0.5)))) if norm > 0.5 else 0
@@ -85,10 +58,7 @@ def _integer(value, name, lo, hi):
 
 @dataclass
 class Params:
-    """One corner's parameters (SI units). ring: {band: {f0, v0, k1, k2, ki}}; the DAC's currents at codes 0 and 2
-    at the listed trims (A), measured with its reference at the control voltage dac_vc (the lock of the hop pair's
-    lower channel in dac_band); ir_a: the DAC's reference current (the ring's copy of I_r) at the control voltages
-    ir_v."""
+    """One corner's parameters in SI units (the loop model, Parameters)."""
     corner: str
     fref: float
     vdd: float
@@ -114,7 +84,7 @@ class Params:
     ir_a: list
     source: dict = field(default_factory=dict)
 
-    # ------------------------------------------------------------ reading and checking
+    # reading and checking
     @classmethod
     def from_dict(cls, d, all_bands=True):
         """Checked parameters from a dict (as the JSON's "params" holds them). Raises ParamsError."""
@@ -205,7 +175,7 @@ class Params:
                  ring={str(b): dict(fit) for b, fit in sorted(self.ring.items())})
         return d
 
-    # ------------------------------------------------------------ blocks
+    # blocks
     def fit(self, band):
         if band not in self.ring:
             raise ParamsError(f"no ring data for band {band}")
@@ -272,7 +242,7 @@ class Params:
             raise ParamsError(f"band {band} never reaches {f / 1e9:.3f} GHz")
         return r["v0"] + (-b + math.copysign(math.sqrt(disc), b)) / (2 * a)
 
-    # ------------------------------------------------------------ the filter and the continuous-time loop
+    # filter and the continuous-time loop
     def filter_ss(self):
         """The loop filter as a state space: input the charge pump's current, states [v(vctrl), v(C1 node)],
         output v(vctrl) (control.StateSpace)."""
@@ -297,7 +267,7 @@ class Params:
         return wcp / (2 * math.pi), pm
 
 
-# ---------------------------------------------------------------- the core
+# core
 class Loop:
     """The loop in continuous time with exact steps between events. The caller gives reference edges (ref_edge)
     and advances time (advance); inputs are set as attributes (band, trim, n_next, code_next, pre, hold, pd)."""
@@ -327,7 +297,7 @@ class Loop:
         self.fb_times, self.ref_times, self.errors = [], [], []
         self.total = 0.0
 
-    # ---- the pieces of the equations
+    # pieces of the equations
     def kdac_now(self):
         """The code step's gain scale in the present band: drift times that band's own scale (1.0 when none)."""
         return self.kdac * self.band_kdac.get(self.band, 1.0)
@@ -384,7 +354,7 @@ class Loop:
         e = expm(m * h)
         return e[:4, :4] @ x + e[:4, 4]
 
-    # ---- events
+    # events
     def ref_edge(self):
         """A reference rising edge now."""
         self.ref_times.append(self.t)
@@ -490,7 +460,7 @@ class Loop:
         return self.total + self.x[2]
 
 
-# ---------------------------------------------------------------- the tile as the logic sees it
+# tile as the logic sees it
 @dataclass
 class CycleResult:
     fb_times: list
@@ -561,7 +531,7 @@ class Tile:
         return CycleResult(fb_times=fb, early=int(lp.early), f_out=lp.frequency(), vctrl=float(lp.x[0]))
 
 
-# ---------------------------------------------------------------- runs on the core
+# runs on the core
 def run_edges(p, band, trim, code, n, vctrl, phi, ref_times, t_stop, hop=None, pre_until=None):
     """Run the core from t = 0 against a list of reference edge times to t_stop. Returns (loop, ends, f_mean):
     f_mean is the ring's mean frequency over each reference interval, sampled at the interval's end.
