@@ -1,10 +1,6 @@
-"""Measurements on ngspice waveforms and edge-time lists.
+"""Measurements on ngspice waveforms and edge-time lists, in seconds and hertz.
 
-Conventions used throughout:
-- Times are in seconds, frequencies in hertz, edge lists are 1-D arrays of crossing times in
-  increasing order.
-- Every bad input (missing or garbled file, NaN/inf, unsorted time, too few samples or edges,
-  empty window) raises MeasureError, so callers can print the failure and carry on.
+Every bad input raises MeasureError, so that a caller can report the failure and carry on.
 """
 from pathlib import Path
 

@@ -1,17 +1,7 @@
 """Run one of the project's plain ngspice decks at one corner, and read what it printed.
 
-A deck in benches/ is a plain ngspice deck. It loads models, cells and the analog top by fixed names,
-which the runner writes beside it in the run folder:
-
-    .include "header.spice"   models, .temp, .param vdd, rscale, cscale
-    .include "cells.spice"    the leaf cells
-    .include "top.spice"      the analog top (only the decks that need it)
-
-Under signoff, header.spice and cells.spice are signoff's own $SIGNOFF_HEADER and $SIGNOFF_NETLIST;
-outside it they are built here from the corner table of signoff/tilehop.limits.toml and cells/*.sp.
-A parameter given to run() replaces the value of the deck's own `.param NAME = VALUE` line; naming one
-that the deck lacks is an error. A deck ends its .control block with `echo deck finished`: a log
-without that line (an aborted run can exit 0) or with an error line is a failed run.
+A deck in benches/ includes header.spice, cells.spice and top.spice, which the runner writes beside it. A log without
+the deck's closing `echo deck finished` line is a failed run, because an aborted ngspice can exit 0.
 """
 import math
 import os
@@ -31,9 +21,7 @@ ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIMITS = ROOT / "signoff" / "tilehop.limits.toml"
 CONFIG = ROOT / "signoff" / "tilehop.toml"
-# A run's backstop: its own CPU time, never the wall clock (see _run_timed). The longest run of the sign-off, the
-# settling form at fast, took 37.5 CPU-minutes on the slowest machine recorded; four hours is far past
-# any run that ends.
+# CPU-time backstop of one run, far past the longest run that ends (37.5 CPU-minutes, the settling form at fast)
 RUN_CPU_LIMIT_S = 4 * 3600
 
 SPICEINIT = f"""osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi
@@ -43,11 +31,9 @@ set norefvalue
 set numdgt=10
 """
 
-# A transient whose starting point fails prints "Transient solution failed" and no data rows, yet the deck's control
-# block goes on to its end: its measures then print nothing or old values (a prescaler read as "does not divide").
-# ngspice 45 looks for an operating point by a transient of its own (optran) where Newton, gmin and source stepping
-# fail, and may end there in a state the deck's initial conditions never asked for (the transistor top at fast: vctrl
-# at 0.03 V, no output edge): a run that needed it is refused.
+# Refuse a run whose transient start failed, because the control block goes on and its measures print nothing or
+# old values. Refuse a run that needed ngspice's own optran too, because it can end in a state the deck's initial
+# conditions never asked for (the transistor top at fast, vctrl at 0.03 V).
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|^Undefined parameter|Unable to open input file|Too (few|many) parameters|"
                     r"Transient solution failed|^No\. of Data Rows : 0\s*$|Transient op started", re.M)
@@ -93,12 +79,11 @@ def netlist_text():
 
 
 def prepare(deck, folder, corner=None, params=None, text=None, where=None, optional=None, cells=None, fold=True):
-    """Write the deck, its three includes and the start-up file into folder; return the deck's path there.
-    where: conditions that replace the corner's (see header_text; signoff's header is then not used). optional:
-    parameters set only in a deck that declares them (a view's value, such as the ring's wire). cells: the cells'
-    netlist text in place of the project's (a seeded copy of the mismatch loop), written as given. The project's
-    netlist is written with its identical units folded (tilehop.sim.fold: exact where no device carries a draw of its
-    own) unless fold is false."""
+    """Write the deck, its three includes and the start-up file into folder; returns the deck's path there.
+
+    params must name .param lines of the deck, optional ones are set only where the deck declares them. The
+    project's netlist is written with identical units folded unless fold is false, and cells given are written
+    as given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = text if text is not None else Path(deck).read_text()
@@ -129,8 +114,7 @@ def prepare(deck, folder, corner=None, params=None, text=None, where=None, optio
 
 def run(deck, folder, corner=None, params=None, text=None, timeout_s=RUN_CPU_LIMIT_S, where=None, optional=None, nice=0,
         cells=None):
-    """Run a deck in folder and return (values printed as 'name = number', log text). Raises SimulationFailed.
-    nice: the run's scheduling priority (nice(1) increment; 0 runs it as the caller runs); cells: see prepare."""
+    """Run a deck in folder; returns (values printed as 'name = number', log text). Raises SimulationFailed."""
     path = prepare(deck, folder, corner, params, text, where, optional, cells)
     command = ["ngspice", "-b", path.name]
     if nice:
@@ -145,14 +129,10 @@ def run(deck, folder, corner=None, params=None, text=None, timeout_s=RUN_CPU_LIM
 
 
 def _run_timed(command, folder, cpu_limit_s, nice):
-    """Run command in folder; return (exit code, stdout then stderr). The run's own CPU time (wait4 on its process,
-    which nice(1) replaces by ngspice) and its wall time go to the folder's CPU record (tilehop.measure.cpu.RUN_FILE).
+    """Run command in folder; returns (exit code, stdout then stderr) and writes its CPU record.
 
-    The backstop against a run that never ends is a limit on the run's own CPU time (RLIMIT_CPU, set in the child),
-    not on the wall clock: a sign-off of many benches on a few cores queues every run for the cores, and a wall-clock
-    limit then fails sound runs by the machine's load (a settling-form run at slow went past 3,600 s of wall time in
-    a CI run of 2026-12-22 with about 22 runs on 8 cores). A run past its CPU limit is killed by the kernel and fails
-    (SimulationFailed), never passes."""
+    The backstop is a limit on the run's own CPU time (RLIMIT_CPU), never the wall clock, because a loaded
+    sign-off queues every run for the cores and a wall-clock limit would fail sound runs."""
     start = time.time()
     limit = max(1, int(math.ceil(cpu_limit_s)))
 
