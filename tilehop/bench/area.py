@@ -1,13 +1,7 @@
 """The area estimate (stretch row area, figure blocks.area_est_um2): device footprints from the netlists, the designed
 capacitors and resistors at stated densities, and the routed logic's area from the flow.
 
-    python3 -m tilehop.bench.area --logic build/flow/logic_area.json
-
-The analog top (top/tilehop_analog.sp, subcircuit tilehop_analog) is flattened through the cells (cells/*.sp): every
-BSIM-CMG device, designed capacitor ({VALUE*cscale}) and designed resistor ({VALUE*rscale}) is counted as often as
-its subcircuit is placed. Wire-estimate capacitors ({wire}, {wire_rp}) are not devices and are left out. Every
-assumption stands beside its number below and in the area estimate. No layout exists: this is an
-estimate from the schematic, not a drawn area.
+No layout exists, so this is an estimate from the schematic, not a drawn area.
 """
 import argparse
 import json
@@ -18,7 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# ---- devices: footprint = fins x fin pitch x gate pitch x DEVICE_OVERHEAD
+# devices: footprint = fins x fin pitch x gate pitch x DEVICE_OVERHEAD
 FIN_PITCH_UM = 0.027    # ASAP7 PDK design rule manual (release 1p7), section 3.3, Table 3.3.1, FIN.S.1: exact
                         # vertical fin pitch 27 nm
 GATE_PITCH_UM = 0.054   # same manual, section 3.4, Table 3.4.1, GATE.S.1: exact horizontal gate pitch 54 nm; one fin
@@ -27,7 +21,7 @@ GATE_PITCH_UM = 0.054   # same manual, section 3.4, Table 3.4.1, GATE.S.1: exact
 DEVICE_OVERHEAD = 3.0   # assumed: the active footprint times 3 for the dummy gates at each diffusion break, the
                         # n-to-p well spacing, substrate and well taps, and local routing of an analog layout (hand
                         # estimate, no drawn block to compare)
-# ---- capacitors: a capacitor with a plate on vss or vdd is a MOS capacitor, a floating one metal-oxide-metal
+# capacitors: a capacitor with a plate on vss or vdd is a MOS capacitor, a floating one metal-oxide-metal
 MOS_CAP_FF_PER_UM2 = 12.2   # MOS capacitor (thin-oxide nmos_lvt, gate against source, drain and body): Cgg 0.0535 fF a
                             # fin at Vgs = 0.35 V (kit model, typ, 25 C; CGG_DECK, python3 -m tilehop.bench.area --cgg
                             # build/budget/cgg, 2026-12-21) over one fin pitch by one gate pitch (0.001458 um2) is
@@ -39,7 +33,7 @@ MOM_CAP_FF_PER_UM2 = 2.0    # metal-oxide-metal finger capacitor over M1 to M5: 
                             # (section 3.12, M1.W.1 and M1.S.1, 18 nm each), 48 nm on M4 and M5 (section 3.14, M4.W.1
                             # and M4.S.1, 24 nm each)
 CAP_OVERHEAD = 1.2          # assumed: 20 % for the plates' edges, their spacing to neighbours and their terminals
-# ---- resistors: area = squares x width^2 x RES_OVERHEAD, squares = R / sheet
+# resistors: area = squares x width^2 x RES_OVERHEAD, squares = R / sheet
 RES_SHEET_OHM = 500.0       # assumed sheet resistance, ohm per square: the kit has no resistor device or layer (the
                             # design rule manual's layer tables, section 2, Tables 2.1.1 to 2.4.1, list none); a
                             # high-resistance resistor layer is taken as 500 ohm/sq

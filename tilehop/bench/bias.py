@@ -1,24 +1,7 @@
 """Bench bias: the bias cell alone, its outputs' spread over the mismatch seeds and ib over temperature (design
 review L8 and L11), a few CPU-minutes a corner.
 
-    python3 -m tilehop.bench.bias [--corner C] [--out DIR]
-
-The cell (cells/bias.sp) with the loads of benches/bias.sp: ibn and ib into NMOS diode stacks (the charge pump's
-and the ring's receiving diodes), vpre into 1 pF. Every run is one start-up
-transient on one ngspice thread: the supply ramped from 0 V in 1 ns (1 to 2 ns), pd held low, the outputs averaged
-over the last 2 ns of 30 ns:
-  * one a seed: the nominal netlist and seeds 1..8 (tilehop.bench.mismatch.seeded_netlist: DELVTRAND drawn from a normal
-    of 15 mV on every device), at the corner;
-  * the nominal netlist at each other temperature of TEMPS (the corner's process, supply and passives), and at the
-    corner's temperature with vdd 10 mV above and below the corner's.
-A run whose outputs are not all above half their design value has lost its operating point (a dead cell): the
-bench fails. (A .op sweep over temperature was tried first: ngspice's operating point failed at ss, -40 C.)
-Figures: bias_spread_pct (worst over ibn and ib of the sample sigma over seeds 1..8, in % of the output's
-nominal-run value), bias_worst_pct (worst |deviation| of any output in any seed, % of the nominal run),
-ib_temp_pct (ib's (max - min) / mean over TEMPS, %), and for the record the nominal outputs (ibn_ua, ib_ua),
-each output's sigma and worst, ib at each temperature, the supply sensitivity of ib (%/V, ib_kvdd_pct_v) and the worst settling time over the runs (settle_worst_ns: from the ramp's start to
-the last time an output was more than 2 % off its final value) and of ib's node's peak-to-peak over the averaging
-window (ripple_worst_mv: an oscillating cell would hide in the averages). Schematic (transistors, 0.15 fF of wire a net).
+Every run is a start-up transient, because a .op sweep over temperature failed at ss, -40 C.
 """
 import math
 import sys
@@ -43,7 +26,7 @@ class BiasError(waveform.MeasureError):
     """Outputs or a temperature sweep that the bench cannot use."""
 
 
-# ---------------------------------------------------------------- statistics
+# statistics
 def _finite(value, name):
     if value is None or isinstance(value, bool):
         raise BiasError(f"{name}: missing")
@@ -99,7 +82,7 @@ def supply_pct_v(high, low, dv=2 * DVDD):
     return (h - l) / ((h + l) / 2) / dv * 100
 
 
-# ---------------------------------------------------------------- decks
+# decks
 LOADS = """\
 * current probes
 Vmn ibn_o ibn_l 0

@@ -1,20 +1,5 @@
 """Bench divider: the divider's margin over the ring's highest reachable frequency (design review R6), at the
-standard wire estimate and in the doubled-wire view, a few minutes a corner.
-
-    python3 -m tilehop.bench.divider [--corner C] [--out DIR]
-
-The ring's highest reachable frequency: band 15, vctrl at the charge pump's clamp (taken as vdd - 0.10 V, above its
-measured level), the DAC at full code and trim (its current from the DAC bench with the bias cell). The margin is the
-largest of the tried margins at which the prescaler divides by two and the counter by 6 and by 12 at that frequency
-times (1 + margin), and the prescaler divides by two at every channel of the plan below it (3.0 to 6.0 GHz): "up to"
-the highest frequency holds for the frequencies under it too (a prescaler whose clock falls short of the supply
-divided 8.5 GHz and above at slow but not 8 GHz and below, 2026-12-21). None at all prints -100. The sign-off tries
-the +5 % point of the design review (R6) alone: a second point at +25 % (divided at every corner in both views in the
-CI run of commit f277226) took half the bench's time, which the sign-off's 75 minutes on 8 cores could not spare; the
-channels are prescaler runs of a few seconds each. The doubled-wire view (tilehop.bench.common.WIRE2) measures its own
-highest frequency with its own ring, and divides it with its own prescaler. Rows divider_margin and
-divider_margin_wire2.
-"""
+standard wire estimate and in the doubled-wire view, a few minutes a corner."""
 import sys
 
 from tilehop.bench.common import WIRE2, command, dac_current, divides, prescaler_divides, ring_f

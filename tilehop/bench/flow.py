@@ -1,33 +1,8 @@
 """Command bench `flow`: the control logic (rtl/, top tilehop_ctrl) through the kit's stock OpenROAD flow (ORFS,
 platform asap7) to a routed design, and the flow's figures.
 
-    python3 -m tilehop.bench.flow [--out FOLDER] [--no-run]
-
-Runs flow/run.sh into its run folder ($SIGNOFF_DIR when set, else build/flow; the flow's logs, objects, reports
-and results folders there are emptied first), then reads the flow's own reports and prints
-
-    setup_slack_ns = X    worst setup slack (every path group, set_max_delay and recovery included) over the
-                          slow and fast corners of the routed design, on the flow's extracted parasitics
-    hold_slack_ns = X     worst hold slack (removal included) over both corners
-    violations = N        routing DRC + antenna nets + placement + max slew, capacitance and fanout violations
-    derate_pct = X        the smaller of the early and late timing derates, read back from the constraints as the
-                          timer held them in the final session (write_sdc), in percent
-    logic_area_um2 = X    standard-cell area of the routed design (fill cells not counted)
-
-Reports read (under reports/ and logs/asap7/tilehop_ctrl/base/ of the run folder):
-    6_tilehop.rpt      each corner's slack by path group and the final placement check (flow/final_checks.tcl,
-                       sourced by the flow after its final report)
-    6_tilehop.sdc      the final session's write_sdc (the derate)
-    6_placement.json   check_placement's violations, present only when the check failed
-    5_route_drc.rpt    detailed routing's violations (one "violation type:" entry each), checked against the
-                       last "Number of violations" of 5_2_route.log
-    5_2_route.log      the last antenna check (nets and pins with violations)
-    6_report.json      the flow's metrics: max slew, capacitance and fanout violations, the standard-cell area, and
-                       its worst setup and hold slack (checked against 6_tilehop.rpt)
-
-A missing report, a line that cannot be read, a corner that is missing or a cross-check that disagrees ends the
-bench with a non-zero exit and no figure; so does a flow run that fails.
---no-run reads the reports of a finished run in the folder without running the flow.
+A missing or unreadable report, or a cross-check that disagrees, ends the bench with a non-zero exit and no
+figure.
 """
 import argparse
 import json
@@ -69,7 +44,7 @@ def _read(path):
     return path.read_text()
 
 
-# ---------------------------------------------------------------- slack by corner (6_tilehop.rpt)
+# slack by corner (6_tilehop.rpt)
 def parse_slack_report(text, where="6_tilehop.rpt"):
     """({(corner, kind): {group: slack_ps}}, placement_check_failed) from the final hook's report. Each section
     starts with '== slack CORNER setup|hold' and holds OpenSTA's slack_only table ('Group  Slack', dashes, one
@@ -127,7 +102,7 @@ def worst_slacks(sections, corners=CORNERS):
     return out
 
 
-# ---------------------------------------------------------------- derate (6_tilehop.sdc)
+# derate (6_tilehop.sdc)
 def parse_derate(text, where="6_tilehop.sdc"):
     """The derate in percent that the design-wide set_timing_derate lines of a write_sdc dump set: the smallest of
     (1 - early) and (late - 1) over cell and net delays on clock and data paths, rising and falling, x 100. A
@@ -171,7 +146,7 @@ def parse_derate(text, where="6_tilehop.sdc"):
     return round(min(pct), 6)
 
 
-# ---------------------------------------------------------------- violations
+# violations
 def count_drc_report(text):
     """Violations in detailed routing's DRC report: one 'violation type:' entry each (an empty report: none)."""
     return sum(1 for line in text.splitlines() if line.strip().startswith("violation type:"))
@@ -239,7 +214,7 @@ def parse_metrics(text, where="6_report.json"):
     return out
 
 
-# ---------------------------------------------------------------- the whole reading
+# whole reading
 def figures(folder):
     """(figures, notes) from a finished run in folder."""
     folder = Path(folder)

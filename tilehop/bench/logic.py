@@ -1,22 +1,7 @@
 """Command bench `logic`: the control logic's self-checking cocotb cases around the tile model, and its reset test,
 on Icarus.
 
-    python3 -m tilehop.bench.logic [--out FOLDER] [--case NAME ...] [--rtl FOLDER]
-
-Works in $SIGNOFF_DIR when set, else build/logic. Builds rtl/*.sv for cocotb (top tilehop_ctrl) and runs the cases
-of tests/logic/ctrl_cases.py in groups side by side (CASE_GROUPS, each a cocotb run in cases/groupK), against tilehop.model.pll with tests/cases/model_params_<corner>.json; builds and runs the
-reset test tests/logic/reset_tb.sv. Prints
-
-    failures = N        cases failed, or written in ctrl_cases.py and absent from the results file
-    unlisted = N        of those, the cases outside LISTED_MISSES (row logic_unlisted)
-    reset_unknowns = N  output bits left X or Z by the reset test
-    cases = N           cases in the results file
-    # miss: NAME        one line a failed case
-
-and exits non-zero, printing no figure, when a simulation cannot run: a missing tool or parameter file, a compile
-error, no results file, a garbled one, or a reset test that did not finish. A run of every case needs the
-parameter files of all three corners; with --case, those of the cases' corners (a name ending in _slow or _fast
-runs there, every other case at typ).
+A simulation that cannot run ends the bench with a non-zero exit and no figure.
 """
 import argparse
 import ast
@@ -41,7 +26,7 @@ class BenchError(RuntimeError):
     """The bench could not run a simulation, or could not read what one left."""
 
 
-# ---------------------------------------------------------------- reading results
+# reading results
 def parse_results(path):
     """[(case name, passed)] from a cocotb results file (JUnit XML). A case with a failure, an error or a skip
     element did not pass. Raises BenchError when the file is missing, is not XML, or names no case."""
@@ -122,7 +107,7 @@ def tally(written, results):
     return len(misses), misses
 
 
-# ---------------------------------------------------------------- running
+# running
 def need(tool):
     if shutil.which(tool) is None:
         raise BenchError(f"{tool} is not on PATH")

@@ -1,11 +1,6 @@
 """Write tests/cases/model_params_<corner>.json: the model's parameters at one corner, for the logic's bench.
 
-    python3 -m tilehop.bench.params --corner typ --out build/model/params-typ
-
-Runs the model's parameter measurement (tilehop.bench.model.measure_params: charge pump, PFD, DAC, the ld-to-frequency
-deck and the ring fit in the band of the 4.5/5.0 GHz pair) plus the ring at the window's ends and centre in every
-other band, and writes the JSON. The file is generated: it says so, with the command, the date, the git commit
-and the state of the circuit files it was measured on; rerun this script instead of editing it.
+The file is generated, so rerun this module instead of editing it.
 """
 import argparse
 import datetime

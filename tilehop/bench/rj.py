@@ -1,32 +1,7 @@
 """Random jitter of tilehop at 6 GHz, 1 to 125 MHz: an estimate from the impulse sensitivity function and .noise.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter here is an
-estimate built from two kinds of simulation, and every figure says so:
-
-- the ring's impulse sensitivity function (ISF), from one transient of the ring at 6 GHz (benches/ring_isf.sp) with
-  small charge kicks at its stage nodes in turn, each kick's phase shift read from the nodes' crossings against the
-  edge train before it: Gamma(x) = 2 pi dphi / (q / qmax), dphi in cycles (positive: the edges come earlier). Each
-  node is read at the middle of its own swing over the settled cycles before the first kick (the stages swing from
-  vss to the virtual rail, 0.33 to 0.45 V, not to vdd);
-- the density of every noise source from .noise at operating points: the ring's stage devices at instants of the
-  cycle with the stage nodes held (benches/noise_ring.sp), the ring's bias path (bias cell, DAC, V2I, summing mirror)
-  as a current at the summing node (benches/noise_sum.sp), the charge pump, the filter resistor and the bias cell as
-  a current into vctrl (benches/noise_cp.sp).
-
-The ring's own sources become phase noise by Hajimiri and Lee's formula (white: the mean of Gamma^2 S_w over the
-cycle; flicker: the square of the mean of Gamma sqrt(S_f), i.e. the ISF's dc term), and are high-passed by the loop,
-1 / (1 + L); a current at the summing node moves the frequency by ki (the ring fit's Hz per ampere) and is
-high-passed alike; a current into vctrl is low-passed, (N / Icp) L / (1 + L). L is tilehop.model.pll.Params.open_loop
-at 6 GHz (N = 24), with the charge pump's current, the filter and the ring fit of this corner; the charge pump
-reaches vctrl only during the PFD's reset overlap, whose share of the reference cycle scales its density.
-The phase noise of all sources is integrated from 1 to 125 MHz and turned into rms jitter at 6 GHz; each source's
-share is its part of the integrated phase variance.
-
-    python3 -m tilehop.bench.rj --corner typ --out build/rj/typ
-
-figures(c) is the entry for a bench (a tilehop.bench.common.Corner): {"rj_ps": ..., "rj_ring_ps": ...,
-"rj_share_<source>_pct": ..., ...}. The functions before the runs' section are the arithmetic, tested in
-tests/test_rj.py.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure is an estimate
+and says so.
 """
 import argparse
 import json
@@ -54,7 +29,7 @@ class RjError(ValueError):
     """An input of the random-jitter estimate is missing, garbled or out of range."""
 
 
-# ---------------------------------------------------------------- the ISF (tested)
+# ISF
 def _array(x, name, min_len=1):
     """x as a finite 1-D float array of at least min_len values (tilehop.measure.waveform's check), else RjError."""
     try:
@@ -213,7 +188,7 @@ def stage_crossings(t, waves, t0, t1, min_swing, after=0.0):
     return classes, levels
 
 
-# ---------------------------------------------------------------- .noise output (tested)
+# .noise output
 _SUBGENERATOR = ("_1overf", "_corl", "_id", "_igb", "_igbd", "_igbs", "_igd", "_igs", "_rd", "_rg", "_rs",
                  "_thermal", "_shot", "_flicker")
 
@@ -299,7 +274,7 @@ def interp_loglog(f_at, f, psd):
     return np.exp(np.interp(np.log(f_at), np.log(f), np.log(np.maximum(p, 1e-300))))
 
 
-# ---------------------------------------------------------------- phase noise and jitter (tested)
+# phase noise and jitter
 def ring_phase_psd(f, x_isf, gamma, qmax, x_noise, s_white, s_flicker, nodes=3):
     """Phase noise of the free-running ring, S_phi(f) in rad^2/Hz (one-sided; L = S_phi / 2), by Hajimiri and Lee's
     formula with cyclostationary sources: per node
@@ -388,7 +363,7 @@ def chopped_psd(f, psd, duty, f_white):
     return duty * np.minimum(p, white) + duty ** 2 * excess
 
 
-# ---------------------------------------------------------------- the runs
+# runs
 KICK_Q = 2e-15         # kick charge (C): 0.3 to 0.6 % of qmax over the corners (checked against KICK_SHARE)
 KICK_SHARE = (0.1e-2, 1.0e-2)
 KICK_EDGE, KICK_FLAT = 1e-12, 2e-12
@@ -638,7 +613,7 @@ def figures(c):
     return found
 
 
-# ---------------------------------------------------------------- the plot
+# plot
 LABELS = {"ring": "ring stages", "v2i": "V2I", "fixed": "fixed current (ib copy)", "summing": "summing mirror",
           "dac_out": "DAC output", "dac_bias": "DAC bias line", "bias": "bias cell", "cp": "charge pump",
           "filter": "filter resistor"}

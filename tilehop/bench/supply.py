@@ -1,10 +1,5 @@
 """The supply-ripple run: time interval error of the output at 6 GHz with 5 mV of 100 MHz ripple (row supply_jitter),
-and the supply gain Kvdd that the same run shows.
-
-The deck benches/ring_supply.sp holds bias, DAC, ring, prescaler and buffer on one rippled supply, with the control
-voltage held by the loop filter. Its control voltage is solved on the deck's own ring (same bias cell, DAC, band and
-loads, no ripple) by a secant search, since the ring fit of the ring deck is taken with an ideal bias current.
-"""
+and the supply gain Kvdd that the same run shows."""
 import numpy as np
 
 from tilehop.measure import waveform

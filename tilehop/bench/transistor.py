@@ -31,7 +31,7 @@ def full(c, band, tstop=FULL_STOP):
             "full_run_s": time.time() - start}, folder
 
 
-# ---------------------------------------------------------------- transistor run
+# transistor run
 def top_inputs(band):
     """benches/loop_tr.sp's static inputs for the 6 GHz lock: band, DAC code 2, mid trim, P = 12, no pre pulse."""
     p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
@@ -280,7 +280,7 @@ def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
             "tr_f_ghz": waveform.frequency(out_e[(out_e >= t0) & (out_e <= t10)]) / 1e9}
 
 
-# ---------------------------------------------------------------- band count (second design review, case S1)
+# band count (second design review, case S1)
 COUNT_P = 6
 COUNT_CYCLES = 4
 

@@ -1,13 +1,6 @@
 """Bench twopoint: the two-point path of the 4.5/5.0 GHz pair without mismatch, on transistors, in a few minutes.
 
-    python3 -m tilehop.bench.twopoint [--corner C] [--out DIR]
-
-The same measurement as one seed of the mismatch loop (tilehop.bench.mismatch.measure_seed) with no threshold offset
-drawn: band search on the ring, the ring's frequency against current added at its summing node, the DAC's code-2
-step at every trim with the bias cell, then the calibration's search. It prints the untrimmed gain error (mid trim,
-worst of the up and down hop, sign kept), the trim that calibration reaches and the error left there. The project's
-row two_point_nominal holds the error after trim to the specification's 3 %: a short bench that a fault in the DAC
-or the ring can aim at, where the gain_error row itself needs the whole blocks bench with eight seeds.
+It is one seed of the mismatch loop without a threshold offset, short enough for a fault to aim at.
 """
 import sys
 import time

@@ -1,33 +1,5 @@
 """Bench warmtile: band and trim chosen at start-up, held while the tile warms or cools (design review, second round,
-case S2). A short command bench on transistors:
-
-    python3 -m tilehop.bench.warmtile [--corner C] [--out DIR]
-
-At the corner's process, supply and passive scale, two directions:
-  cold_hot  start-up at -40 C (band search and gain calibration there), then read at 125 C;
-  hot_cold  start-up at 125 C, then read at -40 C.
-Start-up is the nominal two-point measurement (tilehop.bench.mismatch.measure_seed without mismatch, as bench twopoint):
-band search at the window centre, the ring against current added at its summing node, the DAC's code-2 step at every
-trim with the bias cell, the calibration's search. At the other end of the temperature range, with that band and trim
-held (runs at the corner with only its temperature replaced):
-  * the ring at the window centre in the held band (one short run), then the ring against added current and the
-    DAC's code-2 step at every trim, as at start-up (tilehop.bench.mismatch's decks and reading): the gain error of both
-    hops at the held trim (error = frequency change / 500 MHz - 1), and the trim calibration would reach there;
-  * where vctrl sits for each channel of the pair: one ring run with vctrl stepped over VSWEEP_POINTS plateaus from
-    VSWEEP_RAIL above vss to VSWEEP_RAIL below vdd, first with the DAC's code-0 current at the held trim added at the
-    summing node (channel 4.5 GHz, upward), then with its code-2 current (channel 5.0 GHz, downward); vctrl is the
-    level at which the ring runs at the channel's frequency (monotone cubic through the plateaus). Its margin is its
-    least distance from the window's ends, 0.20 V and vdd - 0.20 V (negative: outside). Where the channel lies
-    beyond the swept range, vctrl is past the sweep's end and the margin printed is the bound at that end (the
-    true margin is smaller still), said so on a comment line.
-Figures: warm_vctrl_margin_mv (least margin over both directions and both channels), warm_gain_err_pct (worst
-|gain error| at the other end with the held trim, both directions and both hops), and per direction D: D_band,
-D_trim (held), D_err_start_pct (|error| after calibration at start-up), D_gain_err_pct (worst error at the other
-end, sign kept), D_gain_up_pct, D_gain_down_pct, D_trim_other (the trim a new calibration reaches there),
-D_vctrl45_v, D_vctrl50_v, D_margin_mv, D_step_drift_pct (DAC code-2 step at mid trim, other end against start),
-D_ki_drift_pct (ring's Hz per ampere between the pair, other end against start), D_fcentre_start_ghz and
-D_fcentre_other_ghz (the held band at the window centre). Schematic level: transistors, 0.15 fF of wire a net.
-"""
+case S2). A short command bench on transistors:"""
 import math
 import re
 import sys
@@ -53,7 +25,7 @@ class WarmError(waveform.MeasureError):
     """A run's output or a table that the warm-tile bench cannot use."""
 
 
-# ---------------------------------------------------------------- arithmetic (tested)
+# arithmetic
 def window(vdd):
     """The control window (lo, hi) at a supply."""
     if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 2 * WINDOW_EDGE):
@@ -175,7 +147,7 @@ def combine(directions):
     return {"warm_vctrl_margin_mv": m * 1e3, "warm_gain_err_pct": abs(e) * 100}, where_m, where_e
 
 
-# ---------------------------------------------------------------- decks
+# decks
 def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSWEEP_RAIL):
     """tilehop.bench.mismatch's ring deck (bias cell, loads, vctrl through 1 kohm and 50 fF) with vctrl stepped over
     `points` levels from rail to vdd - rail: upward with i_code0 added at the summing node, then downward with
@@ -196,7 +168,7 @@ def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSW
     return "\n".join(lines), starts, vs, currents
 
 
-# ---------------------------------------------------------------- runs
+# runs
 def centre_frequency(c, tag, netlist, band):
     """The ring's frequency (Hz, 0 where too slow to measure) and v(idac) at the window centre of a band, as one
     step of tilehop.bench.mismatch.band_search."""

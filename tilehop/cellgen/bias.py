@@ -1,11 +1,7 @@
 """Write cells/bias.sp, the bias cell, from the sizes below.
 
-    python3 -m tilehop.gen_bias [PATH]
-
-Every device is written flat with its reason on the line above; every local net gets its wire capacitor. Matched
-currents are sets of separate unit devices, each with its own source resistor (never m=, never one wide device):
-the specification's mismatch is 15 mV sigma of threshold per device whatever its fins, so a unit spreads by about
-15 mV / (Id/gm + I*Rs) and a group of k units by 1/sqrt(k) of that (design review L8).
+Matched currents are sets of separate unit devices, each with its own source resistor and never m= or one wide
+device, because the specification's mismatch of 15 mV is drawn per device whatever its fins.
 """
 from pathlib import Path
 
@@ -13,7 +9,7 @@ from tilehop.cellgen.units import Cell, write
 
 OUT = Path(__file__).resolve().parents[2] / "cells" / "bias.sp"
 
-# ---------------------------------------------------------------- sizes
+# sizes
 DROP = 0.15        # V: source-resistor drop of every mirror unit (design review L8: about 150 mV)
 I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8
 I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ: the rising share, I_P / I_PAIR = 0.32,

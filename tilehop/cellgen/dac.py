@@ -1,12 +1,7 @@
 """Write cells/dac.sp, the two-point current DAC, from the sizes below.
 
-    python3 -m tilehop.gen_dac
-
-Every device is written flat with its reason on the line above; every local net gets its wire capacitor.
-Matched currents are built of unit instances: a weight of k is k separate unit devices (each with its own source
-resistor), a diode is several unit devices, never one wide device and never m=. The specification's mismatch is
-15 mV sigma of threshold per device whatever its fins, so a unit's current spreads by 15 mV / (Id/gm + I*Rs) and a
-weight of k units by 1/sqrt(k) of that.
+Matched currents are sets of separate unit devices, each with its own source resistor and never m= or one wide
+device, because the specification's mismatch of 15 mV is drawn per device whatever its fins.
 """
 from pathlib import Path
 
@@ -14,7 +9,7 @@ from tilehop.cellgen.units import Cell, write
 
 OUT = Path(__file__).resolve().parents[2] / "cells" / "dac.sp"
 
-# ---------------------------------------------------------------- sizes
+# sizes
 # Reference: the ring's copy of its own current less the DAC's (ir = I_r / 12, 16 to 32 uA over the control window at
 # typ) into K_REF PMOS diode units, each with its own resistor R_B from vdd; the gain stage is F_GAIN equal units into
 # nb. No band law: the step needed for one channel is a fraction of I_r that depends on the channel's ratio and the

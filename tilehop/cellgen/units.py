@@ -1,4 +1,4 @@
-"""What the cell generators share (tilehop.gen_dac, tilehop.gen_bias): a cell's lines with each device under its
+"""What the cell generators share (tilehop.cellgen.dac, tilehop.cellgen.bias): a cell's lines with each device under its
 reason, its local nets, the writer of the generated file, and two checks of a generated netlist."""
 import sys
 import textwrap

@@ -1,26 +1,6 @@
 """Writes doc/datasheet.md: the hand-written head (doc/datasheet-head.md) first, then, generated from a sign-off
 run's folder, every row of the specification and of the project with its limit, its figure at each corner, the
 margin, the source and the run that made it.
-
-    python3 -m tilehop.doc.datasheet --spec build/signoff/tilehop/spec --run "NAME OF THE RUN" [--out doc/datasheet.md]
-
-What it reads:
-- SPEC/values.csv (row,where,value,unit,netlist), the figures that the sign-off judged. A line that cannot be read
-  (a wrong count of fields, a row or corner that the configuration does not have, a value that is not a finite
-  number, a unit other than the row's, a row and corner given twice) stops the script.
-- The rows (limit, unit, about, corners, stretch) from signoff/tilehop.toml and the file it includes; the rows of
-  the included file are the specification's, the others the project's.
-- signoff/pending (lines `key  reason`): a row with no figure at a corner says "not measured" and gives the reason
-  that the list holds for it.
-- For the head's markers, the benches' printed figures (`name = number` lines, read as tilehop.doc.wire2 reads them)
-  in SPEC/BENCH/CORNER/command.log and in the logs of the decks that the loop and divider benches ran.
-
-The head's markers, each alone on a line:
-  <!-- datasheet:power -->                     the power split by block (typical corner, see power_rows)
-  <!-- datasheet:area -->                      the area line: figure area_est_um2, or "not measured"
-  <!-- datasheet:figure BENCH.NAME UNIT -->    the figure at typ / slow / fast from the benches' output
-  <!-- datasheet:plot FILE | CAPTION -->       a link to plots/FILE (beside the output) where it exists
-An unknown marker stops the script.
 """
 import argparse
 import csv
@@ -43,7 +23,7 @@ _MARKER = re.compile(r"^<!-- datasheet:(\w+)(.*?)-->\s*$")
 _RUN = re.compile(r"^# run (\S+): (\S+) (\{.*\}) in [\d.]+ s$", re.M)
 
 
-# ---------------------------------------------------------------------------------------------------- rows
+# rows
 def load_rows(config=CONFIG, root=ROOT):
     """(rows, corners, name) from a sign-off configuration and the file it includes (its path taken from `root`).
     Each row: name, figure, limits [(kind, bound)], unit, about, corners, stretch, reason, part ('specification'
@@ -78,7 +58,7 @@ def load_rows(config=CONFIG, root=ROOT):
     return rows, corners, vdd, name
 
 
-# ---------------------------------------------------------------------------------------------------- values
+# values
 def read_values(path, rows, corners):
     """{(row, where): (value, netlist)} from the sign-off's values.csv; any line that cannot be read raises."""
     by_name = {r["name"]: r for r in rows}
@@ -150,7 +130,7 @@ def pending_reason(row, pending, name, rows=()):
     return found
 
 
-# ---------------------------------------------------------------------------------------------------- cells
+# cells
 def fmt(x):
     return f"{x:.4g}"
 
@@ -243,7 +223,7 @@ def about_table(rows, corners):
     return lines
 
 
-# ---------------------------------------------------------------------------------------------------- head markers
+# head markers
 def bench_figures(spec, bench, corner):
     log = Path(spec) / bench / corner / "command.log"
     return figures_of(log.read_text()) if log.exists() else None
@@ -462,7 +442,7 @@ def fill_head(head_text, spec, rows, corners, vdd, values, pending, name, run, o
     return lines
 
 
-# ---------------------------------------------------------------------------------------------------- document
+# document
 def write(spec, run, out, config=CONFIG, root=ROOT, head=HEAD, pending_path=PENDING):
     rows, corners, vdd, name = load_rows(config, root)
     values = read_values(Path(spec) / "values.csv", rows, corners)

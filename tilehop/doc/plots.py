@@ -1,10 +1,4 @@
-"""The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a blocks bench.
-
-    python3 -m tilehop.doc.plots [--loop DIR] [--blocks DIR]
-
-Defaults are the folders that `make loop` and `make blocks` leave at the typical corner. Each plot's title names
-the run it comes from; all are schematic-level (transistor or settling-form) simulations.
-"""
+"""The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a blocks bench."""
 import argparse
 import re
 from pathlib import Path

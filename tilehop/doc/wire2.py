@@ -1,15 +1,5 @@
 """Writes doc/wire2.md: every row and review figure of the doubled-wire view beside the same figure at the standard
 wire estimate, at every corner, with the margin each leaves.
-
-    python3 -m tilehop.doc.wire2 --spec build/signoff/tilehop/spec --run "NAME OF THE RUN" \
-        [--transistor slow=build/wire2-transistor/slow.out ...] [--out doc/wire2.md]
-
-The values are read from the benches' printed figures (`name = number` lines) in the sign-off's run folders:
-SPEC/BENCH/CORNER/command.log for benches blocks, loop, divider, wire2 and model. The doubled-wire view's transistor run
-at slow and fast is not part of the sign-off (bench wire2 runs it at typ only): its figures come from the output of
-`make wire2-transistor` at that corner (--transistor CORNER=FILE), or the table says that they were not run.
-Limits are the rows' own, read from signoff/tilehop.toml and the file it includes. A figure missing from a bench's
-output where the table needs it stops the script: a table is never written with a hole that is not explained.
 """
 import argparse
 import re

@@ -1,19 +1,7 @@
 """Where the sign-off's CPU goes: each run's own CPU time, each bench's, and the table of them.
 
-Every ngspice run writes RUN_FILE beside its log (tilehop.sim.spice.run: the run's own user and system time from
-wait4, its wall time and its priority); every command bench writes BENCH_FILE in its folder when it ends (its own
-Python's CPU time and that of every child it waited for: the ngspice runs, Icarus, the flow's tools). The table
-reads a sign-off's spec folder (build/signoff/tilehop/spec: one folder a bench, one under it a corner) and gives,
-for each bench, part and corner, the runs, their CPU-minutes and wall minutes and their share of the whole:
-
-    python3 -m tilehop.measure.cpu [SPEC]       the table as Markdown (default build/signoff/tilehop/spec)
-    python3 -m tilehop.measure.cpu --faults F   each fault's CPU-minutes (F: build/signoff/tilehop/faults)
-
-A part is the folder of the bench's run folder next under the corner's (a part of tilehop.bench.loop.side_by_side) and the
-deck, with the open-loop runs of the transistor chain told from its transistor run. A bench's own work outside its
-ngspice runs (its Python, Icarus, the flow's tools) is the part "other": its CPU time less that of its ngspice runs.
-A bench folder without BENCH_FILE (a bench that did not end) or a run folder with a log and no RUN_FILE is an error:
-a table with a hole is no table.
+A bench folder without its BENCH_FILE or a run folder without its RUN_FILE is an error, because a table with a
+hole is no table.
 """
 import json
 import re

@@ -1,29 +1,7 @@
 """Fold identical units of the cells' netlist into one instance of multiplicity m, for the decks without mismatch.
 
-The matched currents of the bias cell, the DAC and the ring are many separate unit devices (each with its own source
-resistor), so that a seed of the mismatch loop can draw each unit's threshold on its own. In a deck without mismatch
-every unit of a set has the same nets, model and sizes as its neighbours, so they all carry the same voltages and
-currents at every instant, and k of them are exactly one unit whose elements carry m = k (ngspice's multiplicity:
-k times the device's currents and charges, a resistor of R/k, a capacitor of kC). Folding them takes the deck's
-device evaluations, most of a loop deck's CPU time, from the number of units to the number of distinct units.
-
-A unit is found from the netlist alone, never from names: within one subcircuit, a set of elements (N devices,
-resistors, capacitors) joined by private nodes (not a port, not the ground, touched by nothing but such elements and
-by at most PRIVATE_DEGREE of them), or one element with no private node at all. Units fold when they are the same
-text after their private nodes are renamed in the order they appear: the same kinds, models, values and parameters,
-on the same outside nets, so the fold is exact by symmetry. A seeded netlist of the mismatch loop is written as
-given (tilehop.sim.spice.prepare); were it folded, its units, each with its own draw, would differ and nothing would fold.
-Nodes named in a deck (v(x...) in .ic, .save, wrdata or a measure) are never folded away, nor an element that a deck
-reads (@c.xlf.c1[capacitance]); a line that is not understood leaves its subcircuit as it was.
-
-What is not exact: the option rshunt (the sign-off's 1e10 ohm) puts a 100 pA/V path from every node to ground, the
-devices' own inner nodes among them, and k folded units keep one set of such nodes where k stood; and the solver's
-time steps fall elsewhere when the count of nodes changes. The leak is the solver's aid, not the circuit's. By hand
-(2026-12-23) a static figure moved by about 1e-4 (ring frequency 78 to 168 ppm, DAC current 40 ppm; without rshunt
-the DAC deck agrees within 1.3e-6, the solver's tolerance); in the sign-off the supply ripple's peak-to-peak TIE
-moved by up to 3 %, about what its 100 steps a cycle resolve.
-
-    python3 -m tilehop.sim.fold [NETLIST]    counts of elements before and after, per subcircuit (default: cells/*.sp)
+The fold is exact by symmetry except through the option rshunt and the solver's time steps, which moved a static
+figure by about 1e-4 and the supply ripple's TIE by up to 3 % (by hand, 2026-12-23).
 """
 import re
 import sys

@@ -1,12 +1,4 @@
-"""Runs a long make target's command and records its result, failures too, with date and commit.
-
-    python3 -m tilehop.sim.record --log doc/runs.md --keep NAME[,NAME...] -- COMMAND ...
-
-The command's standard output is saved beside its run folder (--out, default build/record/<time>.out) and a line is
-appended to the record (a Markdown table): date (UTC), commit (and whether the tree had changes), the command, its
-exit code, its run time and the figures named by --keep as it printed them (`name = number` lines), or what is
-missing. The exit code is the command's, so that make stops where the command failed.
-"""
+"""Runs a long make target's command and records its result, failures too, with date and commit."""
 import argparse
 import datetime
 import re

@@ -1,15 +1,4 @@
-"""The ring's beta = d ln f / d ln I_sum over bands, corners and temperature: what the multiplying DAC is sized on.
-
-    python3 -m tilehop.study.beta [--out DIR]          (make beta; outside the sign-off, a few CPU-minutes)
-
-The multiplying DAC adds a fixed fraction a of the ring's own current I_r at the summing node, so a hop from code 0
-to code 2 moves the ring by (1 + 2 a)^beta where f goes as I_sum^beta. The ring bench (benches/ring.sp) is run with a
-copy of the cells in which a 0 V meter sits in the source of the summing node's diode (NPBs of cells/ring.sp), so the
-summing node's current I_sum is read beside the frequency; the DAC's share is an ideal current into idac, 0 and 60 uA
-(about the code-2 step), at vctrl 0.25, 0.35 and 0.45 V in bands 0, 4, 8, 12 and 15, at the three corners and at the
-typical process at -40 and 125 C. beta of a pair of runs is ln(f2 / f1) / ln(I2 / I1). The table is written to
-doc/beta.md (generated: it says so, with the command, the date and the commit).
-"""
+"""The ring's beta = d ln f / d ln I_sum over bands, corners and temperature: what the multiplying DAC is sized on."""
 import argparse
 import datetime
 import math

@@ -1,18 +1,5 @@
 """The corner crossings: each leaf block's shortest bench at the crossings of process, supply, temperature and
 passive spread that the specification's ranges allow and the three sign-off corners do not hold, outside CI.
-
-    python3 -m tilehop.study.crossings [--case NAME] [--out DIR]    run the case(s), then write doc/crossings.md
-    python3 -m tilehop.study.crossings --doc [--out DIR]             write doc/crossings.md from the runs in DIR
-
-The specification's operating conditions: 0.7 V +- 5 %, -40 to 125 C, designed R and C +- 15 %, processes tt, ss and
-ff. The sign-off corners pair ss with 0.665 V and 125 C and ff with 0.735 V and -40 C, each with its own passive
-spread. The crossings (CASES) are slow process cold; fast process hot at the low supply; and, at typ, the resistors
-against the capacitors in both orders. Case "typ" is the plain typical corner, run here for comparison.
-
-Each case runs every block's shortest bench (BLOCKS) and keeps its figures in DIR/CASE/figures.json; a block whose
-runs fail keeps the failure's text, and each of its checks then fails (a check that cannot run fails). CHECKS holds
-every judged figure with its limit: a row of the locked limits or of the sign-off configuration where one holds the
-figure, else a stated working criterion. ngspice runs TILEHOP_JOBS at a time (default 2), each on one thread.
 """
 import argparse
 import datetime
@@ -32,7 +19,7 @@ from tilehop.model.filter import crossover, lf_values
 from tilehop.bench.common import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_band, range_figures, ring_fit, ring_range,
                            vctrl_for, window)
 
-# ---------------------------------------------------------------- the cases
+# cases
 # For the two process crossings the passives take the process corner's own spread (ss: +15 %, ff: -15 %), which is
 # also the worse pairing for the figures that those crossings stress: ss cold is the slowest ring (range_high, the
 # band overlap, the DAC's and the charge pump's headroom), and larger C makes the ring slower still and larger R
@@ -66,7 +53,7 @@ def conditions(name):
     return {**spice.corners()[case["base"]], **case["where"]}
 
 
-# ---------------------------------------------------------------- the checks
+# checks
 # (block, figure, rule, limit, basis). rule: "max" (value <= limit), "min" (value >= limit), "range" (lo <= value <=
 # hi), "eq" (value == limit), "absmax" (|value| <= limit). basis: the row that holds the figure, or "working: why".
 ICP = 60.0  # uA, the charge pump's design current (six units of ibn's 10 uA)
@@ -195,7 +182,7 @@ def limit_text(rule, limit):
     return f"{limit[0]:g} to {limit[1]:g}"
 
 
-# ---------------------------------------------------------------- the blocks' shortest benches
+# blocks' shortest benches
 def bias(c):
     found, _ = c.run("bias.sp", "bias")
     return found
@@ -413,7 +400,7 @@ def commit():
     return head + (" with uncommitted changes in the working tree" if dirty else "")
 
 
-# ---------------------------------------------------------------- the summary and the document
+# summary and the document
 def fmt(value):
     try:
         x = number(value)

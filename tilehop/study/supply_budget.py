@@ -1,29 +1,7 @@
 """The supply-noise budget: the output's time interval error with 5 mV peak of supply ripple at 10 MHz, 100 MHz and
 1 GHz, open loop on transistors and closed loop through the model's error transfer, and the jitter budget table.
 
-    python3 -m tilehop.study.supply_budget --corner slow --out build/budget/slow      one corner's runs (outside CI)
-    python3 -m tilehop.study.supply_budget --doc doc/supply-budget.md --runs build/budget --spur slow=-53.2 ...
-
-Open loop (transistors): benches/ring_supply.sp, as row supply_jitter runs it (bias, DAC, ring, prescaler and
-buffer on the rippled supply, control held by the loop filter at the voltage solved on the deck's own ring for
-6 GHz, band of the 5.5/6.0 GHz pair, DAC code 2 at mid trim), with the deck's ripple frequency set per run:
-
-    r1g      1 GHz,   3 ripple periods after 3 ns of start-up, 200 steps a cycle (6 ns)
-    r100     100 MHz, 3 periods, 200 steps a cycle: the row's own run (33 ns)
-    r100s    100 MHz, 2 periods, 50 steps a cycle: the short recipe of r10, checked against r100
-    r10      10 MHz,  2 periods, 50 steps a cycle (203 ns)
-
-The 10 MHz figure is taken from the ring's supply gain, in phase and in quadrature, fitted to two ripple periods of
-edges (supply_gain), and the time interval error is that of the fitted sinusoid. The recipe is a frequency
-measurement, so 50 steps a cycle (kit notes) serve; r100s repeats it at 100 MHz, where r100 fits the same sinusoid
-over three periods at 200 steps a cycle, and the two are compared (recipe_check_pct, kvdd_check_pct). Every run
-also gives the direct TIE (against the mean frequency, as row supply_jitter); the open-loop figure is the larger of
-the two (derive).
-
-Closed loop (model): the ring's supply-induced phase reaches the output through the loop's error transfer
-1 / (1 + L(j 2 pi f)), L the continuous-time equivalent open loop of tilehop.model.pll.Params.open_loop at 6 GHz (N = 24,
-the band of the run, the lock voltage of the model's ring fit with the DAC at code 2, mid trim). The same transfer
-with half a reference period of sampling delay in L is printed beside it (error_transfer(delay=...)).
+The open-loop runs are on transistors and the closed loop goes through the model's error transfer.
 """
 import argparse
 import json
@@ -74,7 +52,7 @@ def _finite(value, name, positive=False):
     return value
 
 
-# ---------------------------------------------------------------- arithmetic (tested in tests/test_supplybudget.py)
+# arithmetic
 def supply_gain(edges, f_mod, amplitude, min_periods=MIN_PERIODS):
     """The supply gain of an edge train under a supply ripple amplitude * sin(2 pi f_mod t) (t: simulation time).
 
@@ -174,7 +152,7 @@ def parse_corner_values(text, name):
     return out
 
 
-# ---------------------------------------------------------------- the runs of one corner
+# runs of one corner
 def _cpu_children():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
@@ -281,7 +259,7 @@ KEEP = ("tie_closed_10mhz_ps,tie_closed_100mhz_ps,tie_closed_1ghz_ps,tie_open_10
         "budget_cpu_s,budget_run_s")
 
 
-# ---------------------------------------------------------------- the document
+# document
 def load_runs(folder):
     """{corner: result} from FOLDER/CORNER/budget.json for typ, slow and fast; a corner missing raises."""
     results = {}
@@ -508,7 +486,7 @@ def steps_check(corner, folder, steps):
     return 0
 
 
-# ---------------------------------------------------------------- entry
+# entry
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--corner", choices=("typ", "slow", "fast"))

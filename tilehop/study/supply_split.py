@@ -1,17 +1,6 @@
 """The ring's supply gain split by path: each group of devices gets a supply of its own, stepped by 10 mV while the
 others stay at vdd, and the output's frequency change over the step is that path's share of the supply gain
 (the ring's supply paths).
-
-    python3 -m tilehop.study.supply_split --corner C [--ring FILE] [--out DIR]
-
-The deck is written here: the bias cell, the DAC (code 2, mid trim) and the ring with its loads (prescaler and
-output buffer with 10 fF, as benches/ring_supply.sp), vctrl held by a DC source through 1 kohm, every supply quiet.
-The ring's subcircuit is rewritten with one supply port a group (GROUPS, by device name); a device of the ring that
-no group names stops the run, so a new device is never left out unseen. --ring takes the ring's subcircuit from
-another file (the ring of an earlier commit, for the table before a change). The band is the one whose window centre
-lies nearest 6 GHz on this deck (bisection, as tilehop.bench.common.find_band), and vctrl is solved on the deck itself for
-6 GHz within 0.1 % (secant). Every run is a plain DC-supply transient; the split is a static sensitivity: the
-ripple's own figure is row supply_jitter (tilehop.bench.supply).
 """
 import argparse
 import math

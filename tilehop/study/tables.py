@@ -1,22 +1,4 @@
-"""Sizing tables: gm/ID sweeps of the ASAP7 devices and gate delays, at each corner.
-
-    python3 -m tilehop.study.tables [--corners typ,slow,fast] [--jobs 2]
-
-For every corner it runs two ngspice decks (through tilehop.sim.spice.run):
-
-- devices: one .dc sweep of Vgs from 0 to vdd in 5 mV steps, all devices in one deck, each with its own
-  drain source: nmos and pmos, flavours lvt, rvt, slvt, nfin = 1, as a single device at |Vds| = vdd/2 and
-  vdd, and as a stack of two in series (gates tied) at |Vds| = vdd/2. wrdata writes the drain currents.
-  Python computes gm = d|Id|/dVgs (numpy.gradient) and gm/Id.
-- delay: inverters (rvt, lvt; nfin = 1, 2, 4 for p and n) and a NAND2 (rvt, 2 fins; switching input next
-  to the output "a" or next to vss "b", the other input at vdd), each driven by an inverter of its own size
-  fed from a PULSE source (20 ps edges), loaded by 0.15, 1, 4 and 10 fF and by four inverters of its own
-  size (FO4; load_ff column "fo4"). tpd is the mean of the rise and
-  fall 50 % delays from the gate's input; the slew is the mean 20-80 % output transition time.
-
-Outputs: build/tables/<corner>_devices.csv, build/tables/<corner>_delay.csv and the summary doc/tables.md.
-All voltages and currents of pmos devices are given as magnitudes.
-"""
+"""Sizing tables: gm/ID sweeps of the ASAP7 devices and gate delays, at each corner."""
 import argparse
 import csv
 import time
@@ -53,7 +35,7 @@ class TableError(ValueError):
     """A sweep's output is missing, garbled or unusable."""
 
 
-# ------------------------------------------------------------------ pure-Python part
+# pure-Python part
 
 def parse_wrdata(path, names=None):
     """Read an ngspice wrdata file into {column name: numpy array}.
@@ -181,7 +163,7 @@ def device_summary(vgs, current, vdd):
     return summary
 
 
-# ------------------------------------------------------------------ decks
+# decks
 
 def device_name(polarity, flavour, config, fraction):
     return f"{polarity}_{flavour}_{config}_{'vdd' if fraction == 1.0 else 'half'}"
@@ -275,7 +257,7 @@ def delay_deck(vdd):
     return "\n".join(lines) + "\n"
 
 
-# ------------------------------------------------------------------ runs
+# runs
 
 def run_devices(corner):
     vdd = spice.corners()[corner]["vdd"]
@@ -326,7 +308,7 @@ def run_delay(corner):
     return summary
 
 
-# ------------------------------------------------------------------ summary
+# summary
 
 def _point(value):
     if value is None:
