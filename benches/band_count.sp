@@ -1,17 +1,14 @@
 * band count: the analog top on transistors as band search uses it (second design review, case S1): pre stays high,
-* so the PFD is held reset and the filter ties vctrl and its C1 node to vpre, while hold releases the counter at
-* thold and fb runs; the logic would count fb against the reference. The run gives fb, ref, out and vctrl, and the
-* bench counts fb's rising edges over whole reference cycles against what the ring at vpre predicts.
-* Inputs as band search sets them: the band under test, DAC code 0, mid trim, the counter's ratio P (pp3..pp0).
-* Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
+* so the PFD is held reset and the filter ties vctrl and its C1 node to vpre while hold releases the counter.
 .include "header.spice"
 .include "cells.spice"
 .include "top.spice"
-* the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
+
+* ring and prescaler wire, 0.30 fF in the doubled-wire view
 .param wire_rp = 0.15f
 .param fref = 250e6
-* the ring's node voltages at an instant with osc high, from benches/ring_state.sp at vdd/2 and DAC code 0
-* (tilehop.bench.transistor.ring_state)
+
+* ring state with osc high, from a ring_state deck run at vdd/2 and code 0 (tilehop/bench/transistor.py)
 .param ring_osc = 0
 .param ring_n1 = 0
 .param ring_n2 = 0
@@ -32,9 +29,13 @@
 .param ring_cb31 = 0
 .param ring_cb32 = 0
 .param ring_cb33 = 0
+
+* timing
 .param tref0 = 2n
 .param thold = 1.85n
 .param tstop = 20n
+
+* band, trim and ratio P
 .param bb0 = 1
 .param bb1 = 1
 .param bb2 = 1
@@ -50,19 +51,21 @@
 .param pp2 = 1
 .param pp3 = 0
 
-* the IP's supply (its current is the IP's power)
+* supply
 Vdd vdd 0 {vdd}
 
-* reference: 250 MHz with 20 ps edges through 300 ohm
+* reference
 Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
 Rref refs ref 300
-* pre high for the whole run (band search holds the PFD and the filter); hold: the counter held until thold
+
+* pre high throughout, hold until thold, pd low
 Vpre pres 0 {vdd}
 Rpre pres pre 1k
 Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
 Rhold holds hold 1k
 Rpd pd 0 1k
-* static codes through 1 kohm; DAC code 0
+
+* band, code 0, trim and ratio
 Vb0 b0s 0 {bb0*vdd}
 Rb0 b0s b0 1k
 Vb1 b1s 0 {bb1*vdd}
@@ -100,20 +103,19 @@ Rp2 p2s p2 1k
 Vp3 p3s 0 {pp3*vdd}
 Rp3 p3s p3 1k
 
+* analog top and loads
 Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog wire_rp={wire_rp}
 Cout out 0 10f
 Cfb fb 0 0.5f
 Cearly early 0 0.5f
 
-* the counter's seven static flip-flops at the state that hold gives them (master node m = D, slave node s = not D):
-* the count register at its load value P (P = 6..12 as used here, so the load value is P itself), pre_r = 1,
-* ld_r = 0, out_r = 0. Without these the operating point solves seven bistable latches from a zero guess: their
-* metastable point has the highest loop gain at -40 C, Newton and gmin stepping fail for the whole top at every
-* corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
-* any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
-* start: the filter's nodes at vpre from the operating point (pre high); the DAC's register holds code 0 from the
-* start (its slave node gi = not c drives the idac switches, gd = c the dump switches); the ring, osc and the
-* prescaler mid-cycle as in benches/loop_tr.sp
+* start state
+* The counter's seven flip-flops start in the state that hold gives them (m = D, s = not D), with the count register
+* at its load value P, pre_r = 1, ld_r = 0 and out_r = 0. From a zero guess the operating point meets seven bistable
+* latches, and Newton and gmin stepping failed for the whole top at every corner (source stepping too at fast).
+* Where it passed, the latches came out in any state.
+* The filter starts at vpre from the operating point, the DAC's register at code 0 (gi = not c, gd = c), and the
+* ring and prescaler mid-cycle as in the loop_tr deck.
 .ic v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.osc)={ring_osc}
 + v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}

@@ -1,31 +1,38 @@
 bias bench: power-up from 0 V (vdd ramps in 1 ns), pd release, loads = copies of the receiving diodes
 .include "header.spice"
 .include "cells.spice"
-* pdv = 1 keeps pd high (power-down check); pd0 = 0 holds pd low through the ramp; trel = pd release time
+
+* pd level after trel (pdv) and during the ramp (pd0)
 .param pdv = 0
 .param pd0 = 1
 .param trel = 10n
 .param tend = 50n
 .option method=trap
-* the bias cell's own supply (measured) and the loads' supply, both ramped 0 -> vdd from 1 ns to 2 ns
+
+* cell and load supplies, ramped from 1 ns to 2 ns
 Vddb vddb 0 PWL(0 0 1n 0 2n {vdd})
 Vddl vddl 0 PWL(0 0 1n 0 2n {vdd})
-* pd from the logic: rail to rail, 20 ps edge, through 500 ohm
+
+* pd from the logic
 Vpd pdsrc 0 PWL(0 0 1n 0 2n {vdd*pd0} {trel} {vdd*pd0} {trel+20p} {vdd*pdv})
 Rpd pdsrc pd 500
+
+* bias cell
 Xb pd ibn_o ib_o vpre vddb 0 bias
-* current probes
+* current meters
 Vmn ibn_o ibn_l 0
 Vmr ib_o ib_l 0
-* CP input stand-in: NMOS diode, stack of two 4-fin lvt
+
+* charge pump input stand-in
 Nl1a ibn_l ibn_l l1 0 nmos_lvt nfin=4
 Nl1b l1 ibn_l 0 0 nmos_lvt nfin=4
-* ring V2I tail reference stand-in: NMOS diode, stack of two 8-fin lvt (20 uA)
+* ring ib diode stand-in, 20 uA
 Nl2a ib_l ib_l l2 0 nmos_lvt nfin=8
 Nl2b l2 ib_l 0 0 nmos_lvt nfin=8
-* vpre load: filter-sized capacitor (as seen through the preset switch)
+* vpre load, the filter through its preset switch
 Cvp vpre 0 1p
-* supply sensitivity: two more copies on steady supplies at vdd +- 10 mV, pd low, same loads
+
+* supply sensitivity copies at vdd +- 10 mV
 Vdh vdh 0 {vdd+0.01}
 Vdl vdl 0 {vdd-0.01}
 Xbh 0 ibnh ibh vpreh vdh 0 bias
@@ -40,10 +47,12 @@ Nk1a ibnl ibnl k1 0 nmos_lvt nfin=4
 Nk1b k1 ibnl 0 0 nmos_lvt nfin=4
 Nk2a ibll ibll k2 0 nmos_lvt nfin=8
 Nk2b k2 ibll 0 0 nmos_lvt nfin=8
+
 .tran 5p {tend}
 .csparam tend = {tend}
 .control
 run
+
 * averages over the last 5 ns
 let t0 = tend - 5e-9
 meas tran ibn_a avg i(Vmn) from=$&t0 to=$&tend
@@ -52,14 +61,18 @@ meas tran vpre_a avg v(vpre) from=$&t0 to=$&tend
 meas tran idd_a avg i(Vddb) from=$&t0 to=$&tend
 meas tran ibh_a avg i(Vmrh) from=$&t0 to=$&tend
 meas tran ibl_a avg i(Vmrl) from=$&t0 to=$&tend
-* relative change of the current per volt of supply, in % per V
+
+* ib supply sensitivity in % per V
 let ib_kvdd_pct_v = (ibh_a - ibl_a)/(ibh_a + ibl_a)*2/0.02*100
-* start time: first time ibn is above half its design value (-1 when it never is)
+
+* start time, -1 if ibn never reaches half its value
 let tt = time + 1e3*(i(Vmn) le 5e-6)
 let ton_ns = vecmin(tt)*1e9
 if ton_ns > 1e6
   let ton_ns = -1
 end
+
+* results
 let ibn_ua = ibn_a*1e6
 let ib_ua = ib_a*1e6
 let vpre_v = vpre_a

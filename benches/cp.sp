@@ -1,15 +1,20 @@
 cp bench: static UP/DN currents, mismatch over the window, idle leakage, clamp level
 .include "header.spice"
 .include "cells.spice"
+
+* vctrl and the up and dn states
 .param vc = 0.35
 .param upon = 0
 .param dnon = 0
 .option method=trap
+
 * supply
 vsup vdd 0 {vdd}
-* bias: 10 uA sourced into the diode-connected NMOS inside cp
+
+* 10 uA bias into the cell's ibn diode
 iib vdd ibn 10u
-* static control levels for up/dn through 1 kohm (the driver's output impedance)
+
+* up and dn levels through 1 kohm
 vup upd 0 {vdd*upon}
 vupb upbd 0 {vdd*(1-upon)}
 vdn dnd 0 {vdd*dnon}
@@ -18,11 +23,15 @@ rup upd up 1k
 rupb upbd upb 1k
 rdn dnd dn 1k
 rdnb dnbd dnb 1k
-* vctrl held by a DC source; i(vvc) > 0 is current pumped into vctrl
+
+* vctrl held, positive i(vvc) into vctrl
 vvc vctrl 0 {vc}
 xcp up upb dn dnb vctrl ibn vdd 0 cp
+
 .control
 set noaskquit
+
+* operating point
 op
 let vd = v(vdd)
 let i_param = i(vvc)
@@ -31,10 +40,13 @@ echo "i_vctrl_param_ua = $&i_param_ua"
 let pw = -i(vsup)*vd*1e6
 echo "power_uw = $&pw"
 echo "v_ibn = $&v(ibn)"
+
+* window top for the sweeps
 let top = vd - 0.2
 set vds = "$&vd"
 set tops = "$&top"
-* ---- UP on ----
+
+* up on
 alter vup dc = $vds
 alter vupb dc = 0
 alter vdn dc = 0
@@ -44,7 +56,8 @@ let iu0 = i(vvc)*1e6
 echo "i_up_ua = $&iu0"
 dc vvc 0.2 $tops 0.01
 let iup = i(vvc)*1e6
-* ---- DN on ----
+
+* dn on
 alter vup dc = 0
 alter vupb dc = $vds
 alter vdn dc = $vds
@@ -54,7 +67,8 @@ let id0 = -i(vvc)*1e6
 echo "i_dn_ua = $&id0"
 dc vvc 0.2 $tops 0.01
 let idn = -i(vvc)*1e6
-* ---- both idle ----
+
+* both idle
 alter vdn dc = 0
 alter vdnb dc = $vds
 op
@@ -68,7 +82,8 @@ let lkb = lk[0]
 let lkt = lk[length(lk)-1]
 echo "leak_bottom_na = $&lkb"
 echo "leak_top_na = $&lkt"
-* ---- mismatch over the window ----
+
+* mismatch over the window
 let iupv = dc2.iup
 let idnv = dc3.idn
 let mm = 200*(iupv-idnv)/(iupv+idnv)
@@ -96,7 +111,8 @@ echo "i_up_min_ua = $&iupmin"
 echo "i_up_max_ua = $&iupmax"
 echo "i_dn_min_ua = $&idnmin"
 echo "i_dn_max_ua = $&idnmax"
-* ---- clamp: UP on, find where the net current into vctrl reaches zero ----
+
+* clamp level with UP on
 alter vup dc = $vds
 alter vupb dc = 0
 dc vvc 0.4 $vds 0.002

@@ -1,40 +1,50 @@
 cp loop bench: bias, PFD, CP and the real loop filter; CP settling and solver step between PFD events
 .include "header.spice"
 .include "cells.spice"
+
 .param dt_ps = 300
 .param vc0 = 0.33
 .param tref0 = 2n
 .param tpre = 1.5n
-* fb period: 4n (250 MHz) normally; a short period (e.g. 53p) shows the CP driven by a runaway divider
+* fb period, 4 ns in lock or short (53 ps) for a runaway divider
 .param pfb = 4n
+
 * supply
 vsup vdd 0 {vdd}
-* 250 MHz reference and feedback clocks, 20 ps edges, through 300 ohm, 1 fF of wire each; fb delayed by dt_ps
+
+* reference and fb, fb delayed by dt_ps
 vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p 1.98n 4n)
 vfb fbs 0 PULSE(0 {vdd} {tref0 + dt_ps*1p} {min(20p, pfb/4)} {min(20p, pfb/4)} {pfb/2 - min(20p, pfb/4)} {pfb})
 rref refs ref 300
 rfb fbs fb 300
 cwref ref 0 1f
 cwfb fb 0 1f
-* power down low, pre high for the first 1.5 ns, both through 1 kohm
+
+* pd low, pre high until tpre
 vpd pds 0 0
 rpd pds pd 1k
 vpre pres 0 PWL(0 {vdd} {tpre} {vdd} {tpre+20p} 0)
 rpre pres pre 1k
-* the IP's blocks: bias feeds ibn of the CP; the PFD drives the CP; the real filter on vctrl
+
+* bias, PFD, charge pump and filter
 xbias pd ibn ib vpre vdd 0 bias
 xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 xcp up upb dn dnb vctrl ibn vdd 0 cp
 xlf vctrl pre vpre 0 lf
-* bias load standing for the ring's input diode (ib)
+
+* ring ib diode stand-in
 nibd ib ib 0 0 nmos_lvt nfin=2
-* the logic's input on early: a 2-fin inverter
+* logic input on early
 nle_p earlyb early vdd vdd pmos_lvt nfin=2
 nle_n earlyb early 0 0 nmos_lvt nfin=2
+
+* start with the filter at vc0 and the PFD reset
 .ic v(vctrl)={vc0} v(xlf.n1)={vc0}
 .ic v(xpfd.e)=0 v(xpfd.eb)={vdd}
-* times handed to the control block: the 3rd reference edge
+
+* third reference edge, handed to the control block as a voltage
 vtr3 tr3 0 {tref0 + 8n}
+
 .tran 2p 20n 0 40p
 .control
 set noaskquit
@@ -42,11 +52,14 @@ run
 let tr = v(tr3)[0]
 let t1 = tr + 1.5n
 let t2 = tr + 3.5n
-* accepted time points per ns in the quiet window
+
+* accepted steps per ns in the quiet window
 let inw = (time ge t1) and (time le t2)
 let npts = mean(inw)*length(inw)
 let spn = npts/((t2-t1)*1e9)
 echo "steps_per_ns_quiet = $&spn"
+
+* swings in the quiet window
 meas tran sn_hi max v(xcp.sn) from=t1 to=t2
 meas tran sn_lo min v(xcp.sn) from=t1 to=t2
 meas tran du_hi max v(xcp.dump) from=t1 to=t2
@@ -71,8 +84,9 @@ echo "sp_pp_mv = $&sppp"
 echo "x_pp_mv = $&xpp"
 echo "vbp_pp_mv = $&vbpp"
 echo "vctrl_pp_mv = $&vcpp"
-* ringing figures: each node against the voltage it follows (dump, sn, sp follow vctrl; x follows
-* the replica reference vcf), so the filter's own slow relaxation is not counted
+
+* Ringing is taken against the voltage each node follows (vctrl, or vcf for x), so that the filter's own slow
+* relaxation is not counted.
 let rsn = v(xcp.sn) - v(vctrl)
 let rdu = v(xcp.dump) - v(vctrl)
 let rsp = v(xcp.sp) - v(vctrl)
@@ -93,7 +107,8 @@ echo "sn_rel_pp_mv = $&a1"
 echo "dump_rel_pp_mv = $&a2"
 echo "sp_rel_pp_mv = $&a3"
 echo "x_rel_pp_mv = $&a4"
-* settling: the same figures 1.0 ns to 1.5 ns after the 3rd reference edge
+
+* settling, 1.0 to 1.5 ns after the edge
 let t0 = tr + 1.0n
 meas tran ssn_hi max rsn from=t0 to=t1
 meas tran ssn_lo min rsn from=t0 to=t1
@@ -118,10 +133,12 @@ if b4 > bmax
   let bmax = b4
 end
 echo "settle_1ns_rel_pp_mv = $&bmax"
-* whole-run step count
+
+* steps per ns over the run
 let nall = length(time)/20
 echo "steps_per_ns_run = $&nall"
-* charge into the filter over the 3rd cycle (0.5 ns before the edge to the end of the quiet window)
+
+* charge into the filter over the third cycle
 let ta = tr - 0.5n
 meas tran n1a find v(xlf.n1) at=ta
 meas tran n1b find v(xlf.n1) at=t2
@@ -132,6 +149,8 @@ let c2 = @c.xlf.c2[capacitance]
 let dq = (c1*(n1b-n1a) + c2*(vcb-vca))*1e15
 echo "dq_fc = $&dq"
 echo "vctrl_end = $&vcb"
+
+* power and bias in the quiet window
 meas tran ivdd avg i(vsup) from=t1 to=t2
 let pw = -ivdd*v(vdd)[0]*1e6
 echo "power_quiet_uw = $&pw"

@@ -2,7 +2,7 @@ dac: static output current and supply current at one code and trim, the referenc
 .include "header.spice"
 .include "cells.spice"
 
-* settings: code 0..15, trim 0..63 (integers); vc, the control voltage of the ring's copy of I_r (the reference)
+* code, trim and the reference's control voltage
 .param code = 2
 .param trim = 32
 .param vc = 0.35
@@ -21,11 +21,11 @@ dac: static output current and supply current at one code and trim, the referenc
 
 .option method=trap
 
-* supplies: the DAC on its own source so that its current can be read
+* supplies, the DAC's own measured
 Vdd vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
-* static bit levels, each through 500 ohm as from a logic output
+* code and trim bits
 Vc0 c0s 0 {vdd*c0v}
 Vc1 c1s 0 {vdd*c1v}
 Vc2 c2s 0 {vdd*c2v}
@@ -47,17 +47,15 @@ Rt3 t3s t3 500
 Rt4 t4s t4 500
 Rt5 t5s t5 500
 
-* one ld pulse (15 ps edges, 300 ps wide) through 500 ohm loads the register
+* one ld pulse loads the register
 Vld lds 0 PULSE(0 {vdd} 100p 15p 15p 300p 10n)
 Rld lds ld 500
 
-* the bias cell (bench supply): ib into the reference's ib diode below, ibn into a stand-in of the charge pump's
-* input diode
+* bias cell, ibn into a charge pump stand-in
 Xbias 0 ibn ib vpre vddb 0 bias
 Nibn ibn ibn 0 0 nmos_lvt nfin=4
-* reference: the ring's copy of I_r into the DAC's ir (the devices of the ring's ir section, cells/ring.sp): one V2I
-* unit at vctrl = vc and one fixed-current unit on the ring's ib diode of two units, fed by the bias cell's ib; a 0 V meter
-* between the DAC's port and the copy
+
+* reference, the ring cell's ir copy at vc on its own ib diode, through a meter
 Vvc vcs 0 {vc}
 Rvcin vcs vcg 1k
 NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
@@ -75,8 +73,7 @@ Vmir ir irc 0
 
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
-* summing node: 0 V meter, then the ring's DAC diode (its eight NSU units of cells/ring.sp drawn as one self-cascode
-* of their fins, 96 slvt over 3.3 k / 8 under 384 slvt), which carries the DAC's current alone
+* summing node load, the ring's eight DAC diode units drawn as one self-cascode, through a meter
 Vmeas idac sum 0
 Nloadd sum sum lm 0 nmos_slvt nfin=384
 Nloads lm sum lr 0 nmos_slvt nfin=96
@@ -85,8 +82,8 @@ Cw_lm lm 0 0.15f
 Cw_lr lr 0 0.15f
 
 .control
-* 5 ps steps: the figures are static averages after the ld pulse; 1 ps steps gave the same idac to 0.0001 uA in
-* 2.5 times the run time (typ, band 8, code 2, mid trim)
+* 5 ps steps are enough for these static averages. 1 ps steps gave the same idac to 0.0001 uA in 2.5 times
+* the run time.
 tran 5p 1.2n
 meas tran idac_a avg i(vmeas) from=1.0n to=1.2n
 meas tran idd_a avg i(vdd) from=1.0n to=1.2n
@@ -97,6 +94,8 @@ meas tran vnb avg v(xdac.nb) from=1.0n to=1.2n
 meas tran vir avg v(ir) from=1.0n to=1.2n
 meas tran virf avg v(xdac.irf) from=1.0n to=1.2n
 meas tran iref avg i(vmir) from=1.0n to=1.2n
+
+* results
 let idac_ua = idac_a*1e6
 let idd_ua = -idd_a*1e6
 echo "idac_ua = $&idac_ua"

@@ -2,13 +2,16 @@ dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim,
 .include "header.spice"
 .include "cells.spice"
 
+* trim and the reference's control voltage
 .param trim = 32
 .param vc = 0.35
-* the ld pulse that loads code 2 (the first pulse at 0.1 ns loads code 0)
+
+* ld pulse for code 2
 .param tld = 1.2n
 .param tedge = 15p
 .param wld = 300p
 
+* trim bits
 .param t0v = {trim - 2*floor(trim/2)}
 .param t1v = {floor(trim/2) - 2*floor(trim/4)}
 .param t2v = {floor(trim/4) - 2*floor(trim/8)}
@@ -18,10 +21,10 @@ dac_step: ld rising edge to 50% of the idac current step, code 0 -> 2, mid trim,
 
 .option method=trap
 
+* supply
 Vdd vdd 0 {vdd}
 
-* code: 0 until 0.6 ns, then c1 rises (code 2), as the logic does on the falling reference edge;
-* back to 0 at tld + 1 ns for the down step on the third ld pulse
+* code 2 from 0.6 ns and 0 from tld + 1 ns, each ahead of its ld pulse as in the logic
 Vc0 c0s 0 0
 Vc1 c1s 0 PWL(0 0 0.6n 0 {0.6n+tedge} {vdd} {tld+1e-9} {vdd} {tld+1e-9+tedge} 0)
 Vc2 c2s 0 0
@@ -43,18 +46,16 @@ Rt3 t3s t3 500
 Rt4 t4s t4 500
 Rt5 t5s t5 500
 
-* ld: a first pulse at 0.1 ns loads code 0, the second at tld loads code 2, the third at tld + 1.6 ns loads
-* code 0 again (down step); 15 ps edges through 500 ohm
+* ld pulses load codes 0, 2 and 0
 Vld lds 0 PWL(0 0 100p 0 {100p+tedge} {vdd} {100p+tedge+wld} {vdd} {100p+2*tedge+wld} 0
 + {tld} 0 {tld+tedge} {vdd} {tld+tedge+wld} {vdd} {tld+2*tedge+wld} 0
 + {tld+1.6n} 0 {tld+1.6n+tedge} {vdd} {tld+1.6n+tedge+wld} {vdd} {tld+1.6n+2*tedge+wld} 0)
 Rld lds ld 500
 
-* 20 uA into the ib diode (the bias cell's ib)
+* ib at the bias cell's 20 uA
 Iib vdd ib 20u
-* reference: the ring's copy of I_r into the DAC's ir (the devices of the ring's ir section, cells/ring.sp): one V2I
-* unit at vctrl = vc and one fixed-current unit on the ring's ib diode of two units, fed by 20 uA (the bias cell's ib); a 0 V meter
-* between the DAC's port and the copy
+
+* reference, the ring cell's ir copy at vc on its own ib diode, through a meter
 Vvc vcs 0 {vc}
 Rvcin vcs vcg 1k
 NIB0s ib0m ib ib0r 0 nmos_slvt nfin=2
@@ -71,8 +72,7 @@ NFCd irc ib fcm 0 nmos_slvt nfin=16
 Vmir ir irc 0
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 
-* summing node: 0 V meter, then the ring's DAC diode (its eight NSU units of cells/ring.sp drawn as one self-cascode
-* of their fins, 96 slvt over 3.3 k / 8 under 384 slvt), which carries the DAC's current alone
+* summing node load, the ring's eight DAC diode units drawn as one self-cascode, through a meter
 Vmeas idac sum 0
 Nloadd sum sum lm 0 nmos_slvt nfin=384
 Nloads lm sum lr 0 nmos_slvt nfin=96
@@ -82,11 +82,12 @@ Cw_lr lr 0 0.15f
 
 .control
 tran 0.5p 3.6n
-* half of this corner's supply for the ld crossing
+* half the supply for the ld crossings
 meas tran vddv avg v(vdd) from=0 to=1n
 let vdd_half = vddv/2
 let iout = i(vmeas)
-* all windows are placed from the measured 50% crossing of the second ld pulse
+
+* windows from the second ld pulse's 50 % crossing
 meas tran tld50 when v(ld)=$&vdd_half rise=2
 let ta = tld50 - 150e-12
 let tb = tld50 - 20e-12
@@ -100,17 +101,20 @@ let i90 = i0 + 0.9*(i1 - i0)
 meas tran tstep when iout=$&imid rise=1 from=$&tb
 meas tran t10 when iout=$&i10 rise=1 from=$&tb
 meas tran t90 when iout=$&i90 rise=1 from=$&tb
-* overshoot of the step itself: up to 50 ps before ld falls (the ld falling edge is measured on its own below)
+
+* overshoot up to 50 ps before ld falls
 meas tran tldf when v(ld)=$&vdd_half fall=2
 let tp = tldf - 50e-12
 meas tran ipk max iout from=$&tb to=$&tp
-* ld falling edge after the step: clock feedthrough into idac, as peak deviations and net charge
+
+* feedthrough at ld's falling edge
 let tq = tldf - 20e-12
 let tr = tldf + 100e-12
 meas tran iqmax max iout from=$&tq to=$&tr
 meas tran iqmin min iout from=$&tq to=$&tr
 meas tran qld integ iout from=$&tq to=$&tr
-* down step 2 -> 0 on the third ld pulse
+
+* down step on the third pulse
 meas tran tld50d when v(ld)=$&vdd_half rise=3
 let te = tld50d - 20e-12
 let tf = tld50d + 600e-12
@@ -118,6 +122,8 @@ let tg = tld50d + 900e-12
 meas tran i2 avg iout from=$&tf to=$&tg
 let imidd = (i1 + i2) / 2
 meas tran tstepd when iout=$&imidd fall=1 from=$&te
+
+* results
 let ld_to_down_ps = (tstepd - tld50d)*1e12
 let ld_to_step_ps = (tstep - tld50)*1e12
 let step_ua = (i1 - i0)*1e6

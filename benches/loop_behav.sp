@@ -1,7 +1,9 @@
 * tilehop behavioural loop: averaged PFD and charge pump, the designed filter, a phase-integrating ring, a divider
-* Used to fix Icp, R1, C1 and C2 from the loop budget before any block is on transistors. Every element here is
-* behavioural on purpose; none of it is the IP. Phases are in cycles (volts on 1 nF integrators).
+* Icp, R1, C1 and C2 are set with it from the loop budget, before any block is on transistors. Every element is
+* behavioural and none is the IP. Phases are in cycles, as volts on 1 nF integrators.
 .include "header.spice"
+
+* loop values
 .param icp = 60u
 .param r1 = 1.9k
 .param c1 = 33p
@@ -11,19 +13,20 @@
 .param fref = 250e6
 .param v0 = 0.35
 
-
-* reference phase (cycles) with a step of 0.05 cycle at 100 ns
+* reference phase, a 0.05 cycle step at 100 ns
 Bphr phr 0 V = fref*time + (time > 100n ? 0.05 : 0)
-* ring: frequency n*fref at v0, Kvco about it; its phase in output cycles
+* ring phase in output cycles
 Bvco 0 pho I = (n*fref + kvco*(v(vc) - v0))*1e-9
 Cpho pho 0 1n
-* averaged PFD and charge pump: Icp per cycle of phase error at the divider
+* averaged PFD and charge pump
 Bcp 0 vc I = icp*(v(phr) - v(pho)/n)
+* loop filter
 Rf1 vc x {r1}
 Cf1 x 0 {c1}
 Cf2 vc 0 {c2}
-* phase error at the divider, cycles of the reference
+* phase error at the divider
 Be e 0 V = v(phr) - v(pho)/n
+
 .ic v(vc)={v0} v(x)={v0} v(pho)=0
 .tran 0.1n 600n 0 0.1n
 .control

@@ -1,17 +1,15 @@
 * transistor run: the whole tilehop analog top on transistors, started in lock with a small phase offset
-* The filter's two nodes start at one voltage (.ic), solved beforehand by open-loop runs of this deck (no reference
-* edge) so that the transistor ring runs at N times the reference there; the DAC's register starts at its code, the
-* counter's flip-flops at their held state, the ring and the prescaler mid-cycle. The counter is held (hold) until
-* thold and its first edge comes P prescaler cycles later; the reference's first edge (tref0) sets the preset phase
-* offset. The run goes on for tstop; the edges, the supply current and vctrl go to wrdata.
-* Loads: 10 fF on out, a logic input on fb and early. Reference and static inputs through real source resistance.
+* vcinit and vc1init come from open-loop runs of this deck (no reference edge) that put the ring at N times the
+* reference.
 .include "header.spice"
 .include "cells.spice"
 .include "top.spice"
-* the ring's and prescaler's wire estimate (0.30 fF in the doubled-wire view)
+
+* ring and prescaler wire, 0.30 fF in the doubled-wire view
 .param wire_rp = 0.15f
 .param fref = 250e6
-* the ring's node voltages at an instant with osc high, from benches/ring_state.sp (tilehop.bench.transistor.ring_state)
+
+* ring state with osc high, from a ring_state deck run (tilehop/bench/transistor.py)
 .param ring_osc = 0
 .param ring_n1 = 0
 .param ring_n2 = 0
@@ -32,6 +30,8 @@
 .param ring_cb31 = 0
 .param ring_cb32 = 0
 .param ring_cb33 = 0
+
+* timing and start
 .param tref0 = 5n
 .param thold = 0.85n
 .param tpre = 100p
@@ -39,6 +39,8 @@
 .param tstop = 60n
 .param vcinit = 0.35
 .param vc1init = 0.35
+
+* band, code, trim and ratio P
 .param bb0 = 1
 .param bb1 = 1
 .param bb2 = 1
@@ -58,23 +60,25 @@
 .param pp2 = 1
 .param pp3 = 1
 
-* the IP's supply (its current is the IP's power)
+* supplies, Vdd read as the IP's power
 Vdd vdd 0 {vdd}
 Vq vq 0 {vdd}
 
-* reference: 250 MHz with 20 ps edges through 300 ohm
+* reference, its first edge at tref0 setting the phase offset
 Vref refs 0 PULSE(0 {vdd} {tref0} 20p 20p {0.5/fref-20p} {1/fref})
 Rref refs ref 300
-* pre: with pre0 = 1 a pulse of tpre at the start (the preset from vpre of the whole loop); with pre0 = 0 pre stays
-* low, so that vctrl and the filter's C1 node keep their start voltages (a 100 ps pulse pulled vctrl 0.7 mV towards
-* vpre, which then crept back through R1 over the next nanoseconds); the PFD's elements start reset either way,
-* since ref and fb are low at the operating point. hold: the counter held until thold
+
+* pre, hold and pd
+* pre0 = 0 keeps pre low, so that vctrl and the filter's C1 node keep their start voltages. A 100 ps preset pulse
+* pulled vctrl 0.7 mV towards vpre, which then crept back through R1. The PFD starts reset either way, because ref
+* and fb are low at the operating point.
 Vpre pres 0 PWL(0 {pre0*vdd} {tpre} {pre0*vdd} {tpre+20p} 0)
 Rpre pres pre 1k
 Vhold holds 0 PWL(0 {vdd} {thold} {vdd} {thold+20p} 0)
 Rhold holds hold 1k
 Rpd pd 0 1k
-* static codes through 1 kohm
+
+* band, code, trim and ratio
 Vb0 b0s 0 {bb0*vdd}
 Rb0 b0s b0 1k
 Vb1 b1s 0 {bb1*vdd}
@@ -112,23 +116,21 @@ Rp2 p2s p2 1k
 Vp3 p3s 0 {pp3*vdd}
 Rp3 p3s p3 1k
 
+* analog top and loads
 Xtop ref fb early out pd pre hold b0 b1 b2 b3 c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 p0 p1 p2 p3 vdd 0 tilehop_analog wire_rp={wire_rp}
 Cout out 0 10f
 Cfb fb 0 0.5f
 Cearly early 0 0.5f
 
-* the counter's seven static flip-flops at the state that hold gives them (master node m = D, slave node s = not D):
-* the count register at its load value P (P = 6..12 as used here, so the load value is P itself), pre_r = 1,
-* ld_r = 0, out_r = 0. Without these the operating point solves seven bistable latches from a zero guess: their
-* metastable point has the highest loop gain at -40 C, Newton and gmin stepping fail for the whole top at every
-* corner, and at fast source stepping failed too (band 9, vctrl 0.30 V); where it passed, the latches came out in
-* any state (fb and ld high with hold high, in a run of the prescaler and counter alone at fast).
-* start: filter nodes preset; the DAC's register holds its code from the start (its slave node gi = not c drives
-* the idac switches, gd = c the dump switches). The ring's stage, restoring, rail and band-switch nodes and osc start
-* where a ring run at the start voltage had them with osc high, the prescaler in the state that osc high gives it
-* (clock low, q3 low, a and b high), so the operating point solves no ring or divider at its metastable point and
-* holds no node against its driver. A kick on n1 alone left the top's operating point to chance, and at ss, -40 C,
-* 0.665 V no kick found one (the design failures).
+* start state
+* The counter's seven flip-flops start in the state that hold gives them (m = D, s = not D), with the count register
+* at its load value P, pre_r = 1, ld_r = 0 and out_r = 0. From a zero guess the operating point meets seven bistable
+* latches, and Newton and gmin stepping failed for the whole top at every corner (source stepping too at fast).
+* Where it passed, the latches came out in any state.
+* The DAC's register starts at its code (gi = not c, gd = c). The ring starts where a ring run at the start voltage
+* had it with osc high, and the prescaler as osc high leaves it (clock low, q3 low, a and b high), so that no ring or
+* divider is solved at its metastable point. A kick on n1 alone left the operating point to chance, and at ss,
+* -40 C and 0.665 V no kick found one (the design failures, the loop).
 .ic v(xtop.vctrl)={vcinit} v(xtop.xlf.n1)={vc1init} v(xtop.xpfd.e)=0 v(xtop.xpfd.eb)={vdd}
 + v(xtop.osc)={ring_osc}
 + v(xtop.xring.n1)={ring_n1} v(xtop.xring.n2)={ring_n2} v(xtop.xring.n3)={ring_n3} v(xtop.xring.r1)={ring_r1}

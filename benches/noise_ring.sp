@@ -1,14 +1,11 @@
 noise_ring bench: short-circuit noise current into each stage node of the ring at one instant of its cycle (.noise)
-* The ring of benches/ring_isf.sp (same bias: ib from an ideal 20 uA, the DAC's current added at the summing node,
-* vctrl through 1 kohm) with its three stage nodes held by DC sources at the voltages that the ring's transient
-* shows at one instant of its cycle (v1, v2, v3). Each holding source is a probe: the noise current through it is the
-* current that the devices at that instant's bias point inject into the node, which the impulse sensitivity function
-* turns into phase (tilehop.bench.rj). One .noise run a node, with the contribution of every device written out
-* (noise_n1.raw, noise_n2.raw, noise_n3.raw): the ring's own devices are picked from them by name. Small-signal
-* noise at a frozen bias point: what is built on it is an estimate.
+* The ring of the ring_isf deck with its stage nodes held at one instant's voltages (v1, v2, v3), so that each
+* holding source reads the noise current into its node. The noise is small-signal at a frozen bias point, so what
+* is built on it is an estimate.
 .include "header.spice"
 .include "cells.spice"
 
+* ring settings
 .param vc = 0.35
 .param bit0 = 1
 .param bit1 = 1
@@ -17,11 +14,13 @@ noise_ring bench: short-circuit noise current into each stage node of the ring a
 .param iadd = 0
 .param ibias = 20u
 .param wire_rp = 0.15f
-* the stage nodes' voltages at the instant
+
+* stage node voltages at the instant
 .param v1 = 0.35
 .param v2 = 0.35
 .param v3 = 0.35
-* the noise sweep: points a decade, first and last frequency
+
+* noise sweep
 .param npd = 10
 .param fstart = 1e6
 .param fstop = 1e10
@@ -30,9 +29,10 @@ noise_ring bench: short-circuit noise current into each stage node of the ring a
 .csparam fstop = {fstop}
 
 .option rshunt=1e10
-* the default solver (Sparse): KLU breaks .noise (the kit notes, ngspice and ASAP7)
+* the default solver (sparse), because KLU breaks .noise (the kit notes, ngspice and ASAP7)
 .option sparse
 
+* supplies, bias, control and band
 Vring vddr 0 {vdd}
 Vaux vdda 0 {vdd}
 Iib vdda ib {ibias}
@@ -49,12 +49,12 @@ Rb2 b2s b2 1k
 Vb3 b3s 0 {bit3*vdd}
 Rb3 b3s b3 1k
 
-* the DAC's reference diode as the load of the ring's ir (12 pmos_slvt 1-fin units over 50 k each in cells/dac.sp,
-* drawn here as one device of their fins over 50 k / 12)
+* ir load, the DAC's twelve 1-fin reference units over 50 k drawn as one
 Nirl ir ir irl vdda vdda pmos_slvt nfin=12
 Rirl irl vdda {4167*rscale}
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
 
+* prescaler and output buffer loads
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
 Nln1 l1 osc 0 0 nmos_lvt nfin=4
 Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
@@ -63,8 +63,7 @@ Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
 Cosc osc 0 {0.85f + wire_rp}
 
-* the probes: each stage node held at its voltage of the instant; the current through each, as a voltage (1 V a
-* A), is the noise output
+* stage nodes held, each current read as 1 V an A
 Vh1 xring.n1 0 dc {v1} ac 1
 Vh2 xring.n2 0 dc {v2} ac 1
 Vh3 xring.n3 0 dc {v3} ac 1
@@ -79,6 +78,8 @@ echo "vidac = $&v(idac)"
 echo "vvbp = $&v(xring.vbp)"
 let i1 = i(vh1)*1e6
 echo "i_n1_ua = $&i1"
+
+* one noise run a node
 noise v(o1) vh1 dec $&npd $&fstart $&fstop 1
 setplot previous
 write noise_n1.raw

@@ -1,15 +1,11 @@
 noise_sum bench: noise of the ring's starving current from its bias path (.noise): bias cell, DAC, V2I, summing mirror
-* The bias cell feeds the ring's fixed current (ib); the DAC (its reference the ring's copy of I_r), at code 2 and mid trim,
-* sources its current into the ring's summing node; vctrl is held by a DC source (the loop's own sources, charge
-* pump and filter, are benches/noise_cp.sp's), and the ring's stage nodes are held at one instant's voltages (the
-* stages' own noise is benches/noise_ring.sp's). The output is the current into idac that would move the ring's
-* frequency as the noise does: the rail source's gate (vbp, the summing node, which alone sets the rail's current)
-* divided by its DC transresistance from a test current into idac (measured here from two operating points), so a
-* current into idac reads as itself. The contribution of every device is written out (noise_sum.raw) and grouped
-* by block in tilehop.bench.rj. Small-signal noise at the operating point: what is built on it is an estimate.
+* vctrl and the stage nodes are held, because the loop's sources and the stages' own noise are counted in the
+* noise_cp and noise_ring decks. The noise is small-signal at the operating point, so what is built on it is an
+* estimate.
 .include "header.spice"
 .include "cells.spice"
 
+* settings and stage node voltages
 .param vc = 0.35
 .param band = 13
 .param code = 2
@@ -18,8 +14,11 @@ noise_sum bench: noise of the ring's starving current from its bias path (.noise
 .param v1 = 0.35
 .param v2 = 0.35
 .param v3 = 0.35
-* the test current for the transresistances
+
+* test current
 .param itest = 1u
+
+* noise sweep
 .param npd = 10
 .param fstart = 1e6
 .param fstop = 1e10
@@ -45,15 +44,14 @@ noise_sum bench: noise of the ring's starving current from its bias path (.noise
 .param b3v = {floor(band/8) - 2*floor(band/16)}
 
 .option rshunt=1e10
-* the default solver (Sparse): KLU breaks .noise (the kit notes, ngspice and ASAP7)
+* the default solver (sparse), because KLU breaks .noise (the kit notes, ngspice and ASAP7)
 .option sparse
 
-* one quiet supply for the IP's blocks, another for the bench's bit sources
+* supplies
 Vdd vdd 0 {vdd}
 Vq vq 0 {vdd}
 
-* static bits through 1 kohm, as from logic outputs; ld held low (the register's master follows c; its slave is
-* held below)
+* code, trim and band bits, ld and pd low
 Vc0 c0s 0 {vdd*c0v}
 Vc1 c1s 0 {vdd*c1v}
 Vc2 c2s 0 {vdd*c2v}
@@ -85,15 +83,16 @@ Rb3 b3s b3 1k
 Rld ld 0 1k
 Rpd pd 0 1k
 
+* bias cell, DAC and ring
 Xbias pd ibn ib vpre vdd 0 bias
-* the bias cell's CP output into a stand-in for the CP's diode unit (stack of two 4-fin nmos_lvt), vpre open
+* charge pump diode stand-in on ibn
 Nibna ibn ibn ibnm 0 nmos_lvt nfin=4
 Nibnb ibnm ibn 0 0 nmos_lvt nfin=4
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idacd vdd 0 dac
-* 0 V meter of the DAC's current into the summing node
+* DAC current meter
 Vmdac idacd idac 0
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
-* the ring's loads, as in benches/ring.sp
+* ring loads, as in the ring bench
 Nlp1 l1 osc vq vq pmos_lvt nfin=4
 Nln1 l1 osc 0 0 nmos_lvt nfin=4
 Nlp2 l2 osc vq vq pmos_lvt nfin=4
@@ -102,20 +101,20 @@ Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
 Cosc osc 0 {0.85f + wire_rp}
 
-* vctrl held (the filter's sources are counted apart)
+* vctrl and the stage nodes held
 Vc vctrl 0 {vc}
-* the stage nodes held at one instant's voltages
 Vh1 xring.n1 0 {v1}
 Vh2 xring.n2 0 {v2}
 Vh3 xring.n3 0 {v3}
 
-* the test source into the summing node: 0 A at the noise run's operating point, the noise's input reference
+* test current into the summing node, 0 A in the noise run
 Itest 0 idac dc 0 ac 1
-* output: gp v(vbp), the gain set in the control block
+* Output gp v(vbp), with gp the inverse of vbp's DC transresistance from idac, set in the control block. A
+* current into idac then reads as itself.
 Eout out 0 xring.vbp 0 1
 
-* the register's slave nodes held at the code's levels: an operating point has no ld edge to load the register (a
-* nodeset did not hold the latches), and its keepers are 1-fin devices that the sources overrule
+* The register's slave nodes are held at the code, because an operating point has no ld edge to load it. A
+* nodeset did not hold the latches, and the sources overrule the 1-fin keepers.
 Vgi0 xdac.gi0 0 {vdd*(1-c0v)}
 Vgi1 xdac.gi1 0 {vdd*(1-c1v)}
 Vgi2 xdac.gi2 0 {vdd*(1-c2v)}
@@ -130,15 +129,19 @@ let idac_ua = i(vmdac)*1e6
 echo "idac_ua = $&idac_ua"
 echo "vidac = $&vn0"
 echo "vvbp = $&vp0"
-* the first point's voltages kept as variables: vectors belong to their own point's plot
+* keep the first point's voltages as variables, because vectors belong to their own point's plot
 set vn0v = "$&vn0"
 set vp0v = "$&vp0"
+
+* transresistance from a second point
 alter itest dc = $&itest
 op
 let hp = (v(xring.vbp) - $vp0v)/itest
 echo "hp_ohm = $&hp"
 let gp = 1/hp
 alter eout gain = $&gp
+
+* noise run
 alter itest dc = 0
 noise v(out) itest dec $&npd $&fstart $&fstop 1
 setplot previous

@@ -1,21 +1,28 @@
 obuf bench: 6 GHz clock (15 ps edges) through a 4-fin driving inverter into obuf, 10 fF load
 .include "header.spice"
 .include "cells.spice"
+
+* clock and load
 .param fclk = 6e9
 .param cload = 10f
-* dvdd: offset of the buffer's own supply (delay against supply, for the ripple budget)
+* buffer supply offset, for the ripple budget
 .param dvdd = 0
 .option method=trap
+
+* supplies, the buffer's own measured
 Vdd vdd 0 {vdd}
-* the buffer's own supply, measured
 Vddo vddo 0 {vdd+dvdd}
-* ideal clock with 15 ps edges, 50 % duty
+
+* clock, 15 ps edges
 Vclk clk 0 PULSE(0 {vdd} 0 15p 15p {0.5/fclk-15p} {1/fclk})
-* driving inverter (stand-in for the ring's output stage): 4-fin NMOS, 5-fin PMOS (balanced)
+* ring output stage stand-in, its 5-fin pmos for balance
 Ndn in clk 0 0 nmos_lvt nfin=4
 Ndp in clk vdd vdd pmos_lvt nfin=5
+
+* buffer and load
 Xo in out vddo 0 obuf
 Cl out 0 {cload}
+
 .csparam fclk = {fclk}
 .tran 0.5p {20/fclk}
 .control
@@ -26,8 +33,8 @@ let t1 = 16*per
 let vh = v(vdd)[0]/2
 let v20 = 0.2*v(vddo)[0]
 let v80 = 0.8*v(vddo)[0]
-* duty: high time / period of one cycle after ten cycles of settling (the source is strictly periodic); power over six cycles
-* edges after cycle 10: in rise, then the out rise it causes, the following falls, the next rises
+
+* edges of one cycle after ten of settling, enough for a strictly periodic source
 meas tran tri_i when v(in)=$&vh rise=1 td=$&t0
 meas tran tri_o when v(out)=$&vh rise=1 td=$&tri_i
 meas tran tfa_i when v(in)=$&vh fall=1 td=$&tri_i
@@ -36,7 +43,10 @@ meas tran tri_i2 when v(in)=$&vh rise=1 td=$&tfa_i
 meas tran tri_o2 when v(out)=$&vh rise=1 td=$&tfa_o
 meas tran tr_a when v(out)=$&v20 rise=1 td=$&t0
 meas tran tr_b when v(out)=$&v80 rise=1 td=$&tr_a
+* power over six cycles
 meas tran idd_a avg i(Vddo) from=$&t0 to=$&t1
+
+* results
 let duty_pct = (tfa_o - tri_o)/(tri_o2 - tri_o)*100
 let duty_in_pct = (tfa_i - tri_i)/(tri_i2 - tri_i)*100
 let delay_ps = (tri_o - tri_i)*1e12

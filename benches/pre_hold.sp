@@ -1,29 +1,32 @@
 * preset hold (design review R1): bias, PFD, charge pump and filter with pre high while fb differs from ref
-* Band search holds pre high with the loop's divider running at another frequency than the reference; the PFD
-* must stay reset and the filter tied to vpre, so vctrl must sit at vpre however fb and ref move. vctrl and the
-* integrating node start far from vpre (vstart); pre_hold_mv is |vctrl - vpre| over the last 20 ns.
+* Band search holds pre high while the divider runs off the reference, and vctrl must then stay at vpre. vctrl
+* and the integrating node start far from vpre (vstart).
 .include "header.spice"
 .include "cells.spice"
 .param vstart = 0.5
 
-
+* supply
 Vdd vdd 0 {vdd}
-* reference 250 MHz and a divider output at 230 MHz, 20 ps edges through 300 ohm, 1 fF of wire each
+
+* reference and a 230 MHz fb
 Vref refs 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)
 Rref refs ref 300
 Cref ref 0 1f
 Vfb fbs 0 PULSE(0 {vdd} 1.3n 20p 20p {0.5/230e6-20p} {1/230e6})
 Rfb fbs fb 300
 Cfb fb 0 1f
-* pre high throughout, pd low, through 1 kohm
+
+* pre high, pd low
 Rpre vdd pre 1k
 Rpd pd 0 1k
 
+* bias, PFD, charge pump and filter
 Xbias pd ibn ib vpre vdd 0 bias
 Xpfd ref fb pre up upb dn dnb early vdd 0 pfd
 Xcp up upb dn dnb vctrl ibn vdd 0 cp
 Xlf vctrl pre vpre 0 lf
-* the ring's V2I gate on vctrl and the ring's ib diode as the bias cell's loads
+
+* ring V2I gate and ib diode loads
 Cvc vctrl 0 2f
 Nibd ib ib 0 0 nmos_lvt nfin=4
 

@@ -1,7 +1,11 @@
 presc bench: divide-by-two prescaler driven at fin through a ring-like output stage
 .include "header.spice"
 .include "cells.spice"
+
+* prescaler and top wire on osc and div2, 0.30 fF in the doubled-wire view
 .param wire_rp = 0.15f
+
+* clock, pd and measuring window
 .param fin = 10
 .param pdv = 0
 .param ncyc = 40
@@ -17,28 +21,34 @@ presc bench: divide-by-two prescaler driven at fin through a ring-like output st
 .csparam nskip = {nskip}
 .csparam vsup = {vdd}
 .csparam fin = {fin}
-* supplies: the prescaler has its own (measured) supply
+
+* supplies, the prescaler's own measured
 Vddp vddp 0 {vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 {vdd*pdv}
-* clock: pulse with edges 15% of the period into two 4-fin inverters (the ring's output stage)
+
+* clock through a copy of the ring's output stage
 Vclk clks 0 PULSE(0 {vdd} {0.5*tin} {0.15*tin} {0.15*tin} {0.35*tin} {tin})
 Nd1p d1 clks vdd vdd pmos_lvt nfin=4
 Nd1n d1 clks vss vss nmos_lvt nfin=4
 Nd2p in d1 vdd vdd pmos_lvt nfin=4
 Nd2n in d1 vss vss nmos_lvt nfin=4
-* the prescaler's wire estimate, and the top's wire on its input (osc) and output (div2); 0.30 fF in the doubled-wire view
+
+* prescaler
 Xdut in pd out vddp vss presc wire={wire_rp}
 Cwin in vss {wire_rp}
 Cwout out vss {wire_rp}
-* load: a copy of the counter's clock input stage (2-fin inverter, then its 4-fin clock drivers)
+
+* counter clock input stage as load
 Xl1 out ckn vdd vss counter_inv2
 Xl2 ckn ck vdd vss counter_inv4
 Xl3 ck ckb vdd vss counter_inv4
 .control
 tran 0.5p $&tstop
 let vh = vsup/2
+
+* samples after nskip cycles
 let n = length(time)
 let after = time gt tw0
 let i0 = n - mean(after)*n
@@ -48,6 +58,8 @@ let vin = v(in)
 let vout = v(out)
 let wi = vin[i0,i1]
 let wo = vout[i0,i1]
+
+* rising edges of in and out
 let oi = wi gt vh
 let oo = wo gt vh
 let m = length(oi)
@@ -59,6 +71,8 @@ let ooa = oo[1,m1]
 let oob = oo[0,m2]
 let ri = mean(oia gt oib) * m1
 let ro = mean(ooa gt oob) * m1
+
+* division check
 let omax = vecmax(wo)
 let omin = vecmin(wo)
 let ok = 0
@@ -72,6 +86,8 @@ echo "out_min = $&omin"
 echo "div_ok = $&ok"
 let fo = ro/win*1e-9
 echo "fout_ghz = $&fo"
+
+* supply current
 meas tran iavg avg i(Vddp) from=$&tw0 to=$&tstop
 let idd = -iavg*1e6
 echo "idd_ua = $&idd"

@@ -2,35 +2,37 @@ ring bench: frequency and supply current of the ring oscillator, loaded by two 4
 .include "header.spice"
 .include "cells.spice"
 
+* control voltage, band and DAC current
 .param vc = 0.35
 .param bit0 = 1
 .param bit1 = 1
 .param bit2 = 1
 .param bit3 = 1
 .param iadd = 0
-* the ring's wire estimate, and osc's (0.30 fF in the doubled-wire view)
+
+* ring and osc wire, 0.30 fF in the doubled-wire view
 .param wire_rp = 0.15f
 
 .option method=trap
-* a 10 Gohm shunt on every node: the off band switches leave nodes without a DC path (the op fails at fast)
+* A 10 Gohm shunt on every node gives the nodes of the off band switches a DC path. Without it the operating point
+* fails at fast.
 .option rshunt=1e10
 
-* the ring has its own supply source so that its current is measured alone
+* ring supply, measured alone
 Vring vddr 0 {vdd}
 Vaux vdda 0 {vdd}
 
-* bias: ibias into ib (stands for the bias cell: 20 uA, its typical current; the loop bench's start guess sets the
-* bias cell's own current at the corner), DAC current into idac
+* bias, ibias the bias cell's typical 20 uA (the loop bench sets the corner's own)
 .param ibias = 20u
 Iib vdda ib {ibias}
 Iadd vdda idac {iadd}
 
-* vctrl through 1 kohm with a small capacitor
+* control voltage
 Vc vcs 0 {vc}
 Rc vcs vctrl 1k
 Cc vctrl 0 50f
 
-* band bits from static sources through 1 kohm
+* band bits
 Vb0 b0s 0 {bit0*vdd}
 Rb0 b0s b0 1k
 Vb1 b1s 0 {bit1*vdd}
@@ -40,32 +42,30 @@ Rb2 b2s b2 1k
 Vb3 b3s 0 {bit3*vdd}
 Rb3 b3s b3 1k
 
-* the DAC's reference diode as the load of the ring's ir (12 pmos_slvt 1-fin units over 50 k each in cells/dac.sp,
-* drawn here as one device of their fins over 50 k / 12)
+* ir load, the DAC's twelve 1-fin reference units over 50 k drawn as one
 Nirl ir ir irl vdda vdda pmos_slvt nfin=12
 Rirl irl vdda {4167*rscale}
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
 
-* loads: the presc and obuf inputs, one 4-fin inverter each, plus wire
+* prescaler and output buffer loads
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
 Nln1 l1 osc 0 0 nmos_lvt nfin=4
 Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
 Nln2 l2 osc 0 0 nmos_lvt nfin=4
 Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
-* 1 fF at the standard wire: the loads' input wiring and osc's own 0.15 fF, which the doubled-wire view doubles
+* 1 fF at the standard wire, of which osc's own 0.15 fF doubles in the doubled-wire view
 Cosc osc 0 {0.85f + wire_rp}
 
-* kick the ring off its metastable point: n1 held at 0.15 vdd at the start, below the stages' switching point but
-* without shorting the stage that drives it (held at 0 V it took the whole rail current, and the transistor top found
-* no operating point at typ); the other stage nodes start where the operating point puts them
+* n1 starts at 0.15 vdd to kick the ring off its metastable point. Held at 0 V it took the whole rail current, and
+* the transistor top found no operating point at typ.
 .ic v(xring.n1)={0.15*vdd}
 
 .control
-* start-up run, 2 ps steps: the period to size the measuring run's step by (the band and vctrl set it, 90-600 ps).
-* A ring too slow to show two rising edges after 0.6 ns in 2 ns (band 0 at the window's bottom, slow process, cold,
-* 0.665 V: about 1 GHz) gets the run again at twice the length, at most twice; the edges are counted before measuring
-* them, because a measure that finds no edge is an error and the run is refused.
+* start-up run for the step size
+* A ring too slow for two rising edges after 0.6 ns in 2 ns (band 0 at the window's bottom at slow, cold and
+* 0.665 V, about 1 GHz) runs again at twice the length, at most twice. The edges are counted before they are
+* measured, because a measure that finds no edge is an error and the run is refused.
 let tstart = 2n
 let tries = 0
 let rises = 0
@@ -86,9 +86,10 @@ end
 meas tran ta when v(osc)=vh rise=1 td=0.6n
 meas tran tb when v(osc)=vh rise=2 td=0.6n
 let tper = tb - ta
-* measuring run: about 50 steps a cycle (trap), at most 3 ps a step (steps of 8 ps at 2.4 GHz abort with "timestep too
-* small" on ib at fast; 4 ps ran and gave the frequency of 2 ps within 0.02 %); 1 ns of start-up, then 8 cycles and two
-* spare
+
+* measuring run, about 50 steps a cycle
+* Steps are held to 3 ps, because 8 ps steps at 2.4 GHz aborted with "timestep too small" on ib at fast. 4 ps
+* steps gave the frequency of 2 ps within 0.02 %.
 let tmaxv = tper/50
 if tmaxv > 3e-12
   let tmaxv = 3e-12
@@ -97,6 +98,8 @@ let tstopv = 1n + 10*tper
 tran 1p $&tstopv 0 $&tmaxv
 meas tran vsup avg v(vddr) from=0 to=0.2n
 let vh = vsup/2
+
+* frequency, supply current and swings over eight cycles
 meas tran t1 when v(osc)=vh rise=1 td=1n
 meas tran t9 when v(osc)=vh rise=9 td=1n
 let f_ghz = 8/(t9-t1)/1e9

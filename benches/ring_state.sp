@@ -1,11 +1,10 @@
 ring state: the ring at the transistor top's start voltage, from a ramp of its supply, for the top's initial state
-* The ring as in benches/ring.sp (bias cell's ib, the DAC's current, the presc and obuf loads), but started by
-* its own supply rising from 0 V: the operating point then holds every stage at 0 V, and the ring starts from the
-* ramp with no node held. Its node voltages over the last nanosecond go to wrdata; tilehop.bench.transistor.ring_state
-* takes them at an instant with osc high as the transistor top's .ic.
+* The ring bench's ring and loads, started by a ramp of the ring's own supply rather than a kick, so that no node
+* is held. At the operating point every stage then sits at 0 V.
 .include "header.spice"
 .include "cells.spice"
 
+* settings as in the ring bench
 .param vc = 0.35
 .param bit0 = 1
 .param bit1 = 1
@@ -19,17 +18,20 @@ ring state: the ring at the transistor top's start voltage, from a ramp of its s
 .option method=trap
 .option rshunt=1e10
 
-* ring supply from 0 V over 100 ps; the bias and the loads on a steady supply
+* ring supply ramped from 0 V over 100 ps, the rest steady
 Vring vddr 0 PWL(0 0 50p 0 150p {vdd})
 Vaux vdda 0 {vdd}
 
+* bias
 Iib vdda ib {ibias}
 Iadd vdda idac {iadd}
 
+* control voltage
 Vc vcs 0 {vc}
 Rc vcs vctrl 1k
 Cc vctrl 0 50f
 
+* band bits
 Vb0 b0s 0 {bit0*vdd}
 Rb0 b0s b0 1k
 Vb1 b1s 0 {bit1*vdd}
@@ -39,10 +41,12 @@ Rb2 b2s b2 1k
 Vb3 b3s 0 {bit3*vdd}
 Rb3 b3s b3 1k
 
+* ir load and ring
 Nirl ir ir irl vdda vdda pmos_slvt nfin=12
 Rirl irl vdda {4167*rscale}
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vddr 0 ring wire={wire_rp}
 
+* prescaler and output buffer loads
 Nlp1 l1 osc vdda vdda pmos_lvt nfin=4
 Nln1 l1 osc 0 0 nmos_lvt nfin=4
 Nlp2 l2 osc vdda vdda pmos_lvt nfin=4
@@ -51,6 +55,7 @@ Cl1 l1 0 0.5f
 Cl2 l2 0 0.5f
 Cosc osc 0 {0.85f + wire_rp}
 
+* last nanosecond kept
 .tran 1p {tstop} {tstop-1n} 2p
 .control
 run

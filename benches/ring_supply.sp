@@ -1,36 +1,37 @@
 * supply-ripple jitter: bias, DAC, ring and output buffer on a supply with 5 mV peak of ripple (100 MHz by default)
-* Control held at the lock voltage by the loop filter, band and code of the 6 GHz
-* lock, the prescaler as the ring's second load and 10 fF on the output. The output's edges go to wrdata; the
-* time interval error against an ideal clock at their mean frequency, and Kvdd, are taken in tilehop/bench/supply.py.
+* The ring runs at the band and code of the 6 GHz lock, with the prescaler as its second load.
 .include "header.spice"
 .include "cells.spice"
+
+* lock voltage and ripple
 .param vc = 0.35
 .param ripple = 5m
-* ripple frequency: 100 MHz for row supply_jitter; the supply-noise budget (tilehop/study/supply_budget.py) sets 10 MHz
-* and 1 GHz
+* ripple frequency, 100 MHz for row supply_jitter, 10 MHz and 1 GHz for the supply-noise budget
 .param fripple = 100e6
+
+* band
 .param bb0 = 1
 .param bb1 = 1
 .param bb2 = 1
 .param bb3 = 1
-* stop time and maximum time step: set by tilehop/bench/supply.py (three ripple periods after 10 ns of start-up, 200 steps a
-* cycle at 6 GHz for the ripple run; 12 ns, no ripple, 50 steps a cycle, for the search of the control voltage)
+
+* stop time and step, set by tilehop/bench/supply.py (200 steps a 6 GHz cycle with ripple, 50 without)
 .param tstop = 40n
 .param tmax = 0.833p
-* the ring's and prescaler's wire estimate, and osc's and div2's (0.30 fF in the doubled-wire view)
+
+* ring, prescaler, osc and div2 wire, 0.30 fF in the doubled-wire view
 .param wire_rp = 0.15f
 
-* the rippled supply of every block
+* rippled supply
 Vdd vdd 0 SIN({vdd} {ripple} {fripple} 0 0 0)
-* a quiet supply for the bench's own drivers
+* quiet bench supply
 Vq vq 0 {vdd}
 
-* control held at the lock voltage by the loop filter itself (both nodes start at vc, pre low; the charge pump is idle
-* between reference edges, so nothing else drives vctrl)
+* The loop filter alone holds vctrl at vc, as between reference edges when the charge pump is idle.
 Xlf vctrl pre vpre 0 lf
 Rpre pre 0 1k
 
-* static inputs through 1 kohm: band, code 2 (c1), trim 32 (t5), pd low
+* band, code 2, trim 32 and pd low
 Vb0 b0s 0 {bb0*vdd}
 Rb0 b0s b0 1k
 Vb1 b1s 0 {bb1*vdd}
@@ -50,20 +51,22 @@ Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 vq t5 1k
 Rpd pd 0 1k
-* one ld pulse at the start so that the DAC's register takes code 2
+* one ld pulse loads code 2
 Vld lds 0 PULSE(0 {vdd} 0.2n 20p 20p 300p 1)
 Rld lds ld 500
 
+* blocks
 Xbias pd ibn ib vpre vdd 0 bias
 Xdac c0 c1 c2 c3 t0 t1 t2 t3 t4 t5 ld ir idac vdd 0 dac
 Xring vctrl idac ir ib b0 b1 b2 b3 osc vdd 0 ring wire={wire_rp}
 Xpresc osc pd div2 vdd 0 presc wire={wire_rp}
 Cwosc osc 0 {wire_rp}
 Xobuf osc out vdd 0 obuf
-* div2: the counter's input and its wiring, 1 fF at the standard wire, whose own 0.15 fF the doubled-wire view doubles
+* counter input on div2, 1 fF at the standard wire
 Cdiv div2 0 {0.85f + wire_rp}
 Cout out 0 10f
 
+* start with n1 kicked and the filter at vc
 .ic v(xring.n1)={0.15*vdd} v(vctrl)={vc} v(xlf.n1)={vc}
 .tran {tmax} {tstop} 0 {tmax}
 .control
