@@ -13,33 +13,23 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 
 # devices: footprint = fins x fin pitch x gate pitch x DEVICE_OVERHEAD
-FIN_PITCH_UM = 0.027    # ASAP7 PDK design rule manual (release 1p7), section 3.3, Table 3.3.1, FIN.S.1: exact
-                        # vertical fin pitch 27 nm
-GATE_PITCH_UM = 0.054   # same manual, section 3.4, Table 3.4.1, GATE.S.1: exact horizontal gate pitch 54 nm; one fin
-                        # under one gate (nfin counts fins x fingers, nf = 1) takes one fin pitch by one gate pitch,
-                        # its source and drain shared with the next finger
-DEVICE_OVERHEAD = 3.0   # assumed: the active footprint times 3 for the dummy gates at each diffusion break, the
-                        # n-to-p well spacing, substrate and well taps, and local routing of an analog layout (hand
-                        # estimate, no drawn block to compare)
+FIN_PITCH_UM = 0.027    # ASAP7 PDK design rule manual (release 1p7), section 3.3, FIN.S.1
+GATE_PITCH_UM = 0.054   # same manual, section 3.4, GATE.S.1. A fin under one gate takes one fin pitch by one gate
+                        # pitch, its source and drain shared with the next finger.
+DEVICE_OVERHEAD = 3.0   # assumed for dummy gates, well spacing, taps and local routing, with no drawn block to
+                        # compare
 # capacitors: a capacitor with a plate on vss or vdd is a MOS capacitor, a floating one metal-oxide-metal
-MOS_CAP_FF_PER_UM2 = 12.2   # MOS capacitor (thin-oxide nmos_lvt, gate against source, drain and body): Cgg 0.0535 fF a
-                            # fin at Vgs = 0.35 V (kit model, typ, 25 C; CGG_DECK, python3 -m tilehop.bench.area --cgg
-                            # build/budget/cgg, 2026-12-21) over one fin pitch by one gate pitch (0.001458 um2) is
-                            # 36.7 fF/um2 of active area, 12.2 fF/um2 with the device overhead of 3 (above). Cgg a fin
-                            # is 0.0267 fF at 0.2 V, 0.0636 at 0.5 V and 0.0689 at 0.7 V (same runs)
-MOM_CAP_FF_PER_UM2 = 2.0    # metal-oxide-metal finger capacitor over M1 to M5: assumed, about 0.4 fF/um2 a layer
-                            # at minimum pitch. The kit's documents give no density, no metal thickness and no
-                            # dielectric constant; the design rule manual gives the pitches: 36 nm on M1 to M3
-                            # (section 3.12, M1.W.1 and M1.S.1, 18 nm each), 48 nm on M4 and M5 (section 3.14, M4.W.1
-                            # and M4.S.1, 24 nm each)
-CAP_OVERHEAD = 1.2          # assumed: 20 % for the plates' edges, their spacing to neighbours and their terminals
+MOS_CAP_FF_PER_UM2 = 12.2   # nmos_lvt Cgg of 0.0535 fF a fin at Vgs = 0.35 V (CGG_DECK at typ, 2026-12-21) over
+                            # one fin pitch by one gate pitch, divided by DEVICE_OVERHEAD
+MOM_CAP_FF_PER_UM2 = 2.0    # assumed, about 0.4 fF/um2 a layer over M1 to M5 at minimum pitch. The kit gives no
+                            # density, metal thickness or dielectric constant, only the pitches (design rule
+                            # manual, sections 3.12 and 3.14).
+CAP_OVERHEAD = 1.2          # assumed, for the plates' edges, spacing and terminals
 # resistors: area = squares x width^2 x RES_OVERHEAD, squares = R / sheet
-RES_SHEET_OHM = 500.0       # assumed sheet resistance, ohm per square: the kit has no resistor device or layer (the
-                            # design rule manual's layer tables, section 2, Tables 2.1.1 to 2.4.1, list none); a
-                            # high-resistance resistor layer is taken as 500 ohm/sq
-RES_WIDTH_UM = 0.10         # assumed drawn width, 100 nm (about twice the minimum gate-layer width, for matching)
-RES_OVERHEAD = 2.5          # assumed: the resistor's pitch is twice its width (spacing = width), and 25 % for its heads
-                            # and contacts
+RES_SHEET_OHM = 500.0       # assumed high-resistance layer, because the kit has no resistor device or layer
+                            # (design rule manual, section 2)
+RES_WIDTH_UM = 0.10         # assumed, about twice the minimum gate-layer width for matching
+RES_OVERHEAD = 2.5          # assumed, a pitch of twice the width and 25 % for heads and contacts
 
 TOP = ROOT / "top" / "tilehop_analog.sp"
 CELLS = ROOT / "cells"
@@ -50,7 +40,7 @@ _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "m
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.I)
 _DESIGNED = re.compile(r"^\{\s*(\S+?)\s*\*\s*(cscale|rscale)\s*\}$")
 
-# a short deck of the MOS capacitor's density (MOS_CAP_FF_PER_UM2): Cgg of 100 fins from the AC gate current
+# MOS capacitor's Cgg deck
 CGG_DECK = """* Cgg of a MOS capacitor: nmos_lvt, 100 fins, gate at vg against source, drain and body at 0
 .include "header.spice"
 .param vg = 0.35
@@ -194,8 +184,8 @@ def _resolve(text, params, where):
 
 
 def designed(text, kind, where):
-    """(value, True) of a designed element {VALUE*cscale} / {VALUE*rscale}; (None, False) of a wire estimate
-    ({wire}, {wire_rp} or a sum with them); raises on anything else."""
+    """(value, True) of a designed element such as {VALUE*cscale}, (None, False) of a wire estimate. Raises
+    AreaError on anything else."""
     t = text.strip()
     m = _DESIGNED.match(t)
     if m:
@@ -212,8 +202,8 @@ def designed(text, kind, where):
 
 
 def inventory(subs, top=TOP_NAME):
-    """Flattened totals from the top subcircuit: fins, devices, MOS and MOM capacitance (F), resistance (ohm), and
-    per top-level instance fins."""
+    """Flattened totals from the top subcircuit (fins, devices, MOS and MOM capacitance, resistance), also by
+    top-level instance."""
     if top not in subs:
         raise AreaError(f"no subcircuit {top}")
     totals = {"fins": 0, "devices": 0, "c_mos": 0.0, "c_mom": 0.0, "r": 0.0, "resistors": 0, "capacitors": 0}
@@ -256,8 +246,7 @@ def inventory(subs, top=TOP_NAME):
 
 
 def areas(fins, c_mos, c_mom, r):
-    """(devices, capacitors, resistors) in um2 from fins, capacitance (F) and resistance (ohm), by the stated
-    assumptions."""
+    """(devices, capacitors, resistors) in um2 from fins, capacitance (F) and resistance (ohm)."""
     devices = fins * FIN_PITCH_UM * GATE_PITCH_UM * DEVICE_OVERHEAD
     caps = (c_mos * 1e15 / MOS_CAP_FF_PER_UM2 + c_mom * 1e15 / MOM_CAP_FF_PER_UM2) * CAP_OVERHEAD
     res = r / RES_SHEET_OHM * RES_WIDTH_UM ** 2 * RES_OVERHEAD
@@ -265,8 +254,7 @@ def areas(fins, c_mos, c_mom, r):
 
 
 def read_logic_area(path):
-    """The routed logic's area (um2) from the flow's JSON ({"logic_area_um2": number}); a missing file, key or a
-    value that is not a positive number raises (never a zero)."""
+    """The routed logic's area (um2) from the flow's JSON. Raises AreaError rather than return zero."""
     if path is None:
         raise AreaError("no logic area: give the JSON file that the flow writes (logic_area_um2)")
     try:
@@ -290,8 +278,7 @@ def netlist_text(cells=CELLS, top=TOP):
 
 
 def figures(c=None, logic_json=None, cells=CELLS, top=TOP, top_name=TOP_NAME):
-    """{figure: value} of the area estimate (um2). c: a bench's corner, unused (the area is the same at every
-    corner); logic_json: the flow's JSON with logic_area_um2 (required)."""
+    """The area estimate's figures (um2). c is unused because the area is the same at every corner."""
     logic = read_logic_area(logic_json)
     inv = inventory(parse(netlist_text(cells, top), "netlist"), top_name)
     devices, caps, res = areas(inv["fins"], inv["c_mos"], inv["c_mom"], inv["r"])
@@ -302,7 +289,7 @@ def figures(c=None, logic_json=None, cells=CELLS, top=TOP, top_name=TOP_NAME):
 
 
 def cgg_per_fin(folder, corner="typ", vgs=(0.35, 0.7)):
-    """Cgg (fF a fin) of the MOS capacitor from CGG_DECK at each gate voltage: {vg: fF}. One ngspice run at a time."""
+    """{vg: Cgg in fF a fin} of the MOS capacitor, one run at a time."""
     from tilehop.sim import spice
     out = {}
     for vg in vgs:

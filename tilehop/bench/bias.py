@@ -52,8 +52,7 @@ def _table(nominal, seeds, names):
 
 
 def spread_pct(nominal, seeds, names=OUTPUTS):
-    """{output: sample sigma over the seeds in % of the nominal value}, and the worst of them. nominal: {output:
-    value}; seeds: a list of {output: value}."""
+    """{output: sample sigma over the seeds in % of nominal}, and the worst of them."""
     nom, table = _table(nominal, seeds, names)
     each = dict(zip(names, table.std(axis=0, ddof=1) / nom * 100))
     return each, max(each.values())
@@ -110,10 +109,10 @@ def startup_deck():
     for name, probe in (("ibn", "Vmn"), ("ib", "Vmr")):
         lines += [f"meas tran {name}_a avg i({probe}) from={t0:g} to={T_END:g}", f"let {name}_ua = {name}_a*1e6",
                   f'echo "{name}_ua = $&{name}_ua"']
-        # settling: the last time the output was more than SETTLE off its final average, from the ramp's start
+        # settling time, the last time off by more than SETTLE
         lines += [f"let off = abs(i({probe})/{name}_a - 1) gt {SETTLE:g}", "let tset = (vecmax(time*off) - 1e-9)*1e9",
                   f'echo "{name}_settle_ns = $&tset"']
-    # an oscillating core would hide in the averages: the peak-to-peak of ib's node over the same window
+    # ib's ripple, because an oscillating core would hide in the averages
     lines += [f"meas tran ibv_pp pp v(ib_o) from={t0:g} to={T_END:g}", "let ripple = ibv_pp*1e3",
               'echo "ib_ripple_mv = $&ripple"']
     lines += ["echo deck finished", ".endc", ".end", ""]
@@ -121,8 +120,8 @@ def startup_deck():
 
 
 def _run(c, label, netlist=None, where=None):
-    """One start-up run in c.folder/label: the seeded netlist (None: the nominal cells), conditions where (replacing
-    the corner's own, for the temperature and supply points)."""
+    """One start-up run in c.folder/label of netlist (default the nominal cells), where replacing the corner's
+    conditions."""
     folder = c.folder / label
     cond = {**(getattr(c, "where", None) or {}), **(where or {})}
     found, _ = spice.run(f"{label}.sp", folder, c.name, text=startup_deck(), where=cond or None,

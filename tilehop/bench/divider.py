@@ -5,11 +5,12 @@ import sys
 from tilehop.bench.common import WIRE2, command, dac_current, divides, prescaler_divides, ring_f
 
 TRIED = (5,)   # margins tried, %: the row's limit (design review R6)
-CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # the plan's channels, each divided by the prescaler alone
+CHANNELS = tuple(3.0e9 + 0.5e9 * k for k in range(7))   # each divided by the prescaler alone
 
 
 def margin(c, label=""):
-    """{f_ring_max_ghz, div_margin_pct} at corner c (its view), with the figure names suffixed by label."""
+    """The ring's highest frequency, the channels divided and the divider's margin at corner c, the names
+    suffixed by label."""
     i_full = dac_current(c, 15, 63, c.vdd - 0.10)
     f_max = ring_f(c, 15, c.vdd - 0.10, i_full)
     channels = c.each(lambda f: prescaler_divides(c, f), CHANNELS)

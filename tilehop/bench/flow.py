@@ -46,10 +46,8 @@ def _read(path):
 
 # slack by corner (6_tilehop.rpt)
 def parse_slack_report(text, where="6_tilehop.rpt"):
-    """({(corner, kind): {group: slack_ps}}, placement_check_failed) from the final hook's report. Each section
-    starts with '== slack CORNER setup|hold' and holds OpenSTA's slack_only table ('Group  Slack', dashes, one
-    'GROUP NAME  NUMBER' line a path group). Raises FlowError on an unknown line, an empty or repeated section, or a
-    missing placement line."""
+    """({(corner, kind): {group: slack_ps}}, placement_check_failed) from the final hook's report, whose sections
+    start with '== slack CORNER setup|hold' and hold OpenSTA's slack_only table. Raises FlowError on anything else."""
     sections, placement, current = {}, None, None
     for number, line in enumerate(text.splitlines(), 1):
         s = line.strip()
@@ -86,8 +84,7 @@ def parse_slack_report(text, where="6_tilehop.rpt"):
 
 
 def worst_slacks(sections, corners=CORNERS):
-    """{'setup': (worst ps, corner), 'hold': (worst ps, corner)} over the corners; every corner must have both
-    kinds."""
+    """{'setup': (worst ps, corner), 'hold': (worst ps, corner)} over the corners."""
     out = {}
     for kind in ("setup", "hold"):
         worst = None
@@ -104,11 +101,8 @@ def worst_slacks(sections, corners=CORNERS):
 
 # derate (6_tilehop.sdc)
 def parse_derate(text, where="6_tilehop.sdc"):
-    """The derate in percent that the design-wide set_timing_derate lines of a write_sdc dump set: the smallest of
-    (1 - early) and (late - 1) over cell and net delays on clock and data paths, rising and falling, x 100. A
-    delay kind that no line sets is not derated (factor 1, 0 %). Lines on named cells or instances, and
-    cell-check derates, are not design-wide delay derates and are skipped. Raises FlowError on a flag or value
-    that cannot be read."""
+    """The least derate (%) that the design-wide set_timing_derate lines of a write_sdc dump set, early or late, over
+    every delay kind. A kind that no line sets counts as 0 %, and lines on named objects or cell checks are skipped."""
     factors = {(edge, delay, path, rf): 1.0 for edge in ("early", "late")
                for delay in ("cell_delay", "net_delay") for path in ("clock", "data") for rf in ("rise", "fall")}
     for number, line in enumerate(text.splitlines(), 1):
@@ -148,14 +142,12 @@ def parse_derate(text, where="6_tilehop.sdc"):
 
 # violations
 def count_drc_report(text):
-    """Violations in detailed routing's DRC report: one 'violation type:' entry each (an empty report: none)."""
+    """The 'violation type:' entries of detailed routing's DRC report."""
     return sum(1 for line in text.splitlines() if line.strip().startswith("violation type:"))
 
 
 def parse_route_log(text, where="5_2_route.log"):
-    """(routing violations after the last iteration, antenna nets, antenna pins) from detailed routing's log: the
-    last 'Number of violations = N' line and the last antenna check's 'Found N net violations' and 'Found N pin
-    violations'. Raises FlowError when one is missing."""
+    """(routing violations after the last iteration, antenna nets, antenna pins) from detailed routing's log."""
     drc = re.findall(r"Number of violations = (\d+)", text)
     nets = re.findall(r"Found (\d+) net violations", text)
     pins = re.findall(r"Found (\d+) pin violations", text)
@@ -167,8 +159,7 @@ def parse_route_log(text, where="5_2_route.log"):
 
 
 def count_placement(failed, report_text):
-    """Placement violations of the final check: none when the check passed; else the markers of its JSON report
-    (every category's violations), which must be there and name at least one."""
+    """Placement violations of the final check, counted from its JSON report where the check failed."""
     if failed == 0:
         return 0
     if report_text is None:
@@ -197,8 +188,7 @@ METRICS = {
 
 
 def parse_metrics(text, where="6_report.json"):
-    """The figures of METRICS from the flow's final metrics file; raises FlowError on a missing or non-numeric
-    one."""
+    """The figures of METRICS from the flow's final metrics file."""
     try:
         data = json.loads(text)
     except json.JSONDecodeError as error:
@@ -258,9 +248,8 @@ def figures(folder):
 
 
 def run_flow(folder, target="finish", fresh=True):
-    """Runs flow/run.sh into folder up to the flow's make target (floorplan, finish), after emptying the flow's own
-    subfolders there where fresh (run.sh takes the machine's ORFS where FLOW_HOME is not set, and fails where there is
-    none). A later target goes on from the stages an earlier one made (the flow's make is incremental)."""
+    """Run flow/run.sh into folder up to the make target, from empty flow folders where fresh. A later target goes
+    on from the stages an earlier one made."""
     if fresh:
         for name in FLOW_FOLDERS:
             shutil.rmtree(folder / name, ignore_errors=True)
@@ -272,19 +261,19 @@ def run_flow(folder, target="finish", fresh=True):
         raise FlowError(f"flow/run.sh {target} exited with {done.returncode}; its output is in {log}")
 
 
-# The specification's derate, early and late (The sign-off check): the flow places and routes only constraints that
-# hold it. The floorplan's session reads the constraints into the timer and writes them back (2_floorplan.sdc), so a
-# derate left out is seen a minute into the flow, not after its twenty minutes of placement and routing.
+# The flow places and routes only constraints that hold the specification's derate (the specification, the sign-off
+# check). It is read from the floorplan's written-back constraints, so a missing derate is seen a minute into the
+# flow rather than after placement and routing.
 DERATE_PCT = 5.0
 
 
 def floorplan_derate(folder):
-    """The derate (%) of the constraints as the floorplan's timing session wrote them back (2_floorplan.sdc)."""
+    """The derate (%) of the constraints as the floorplan wrote them back."""
     return parse_derate(_read(Path(folder) / "results" / DESIGN / "2_floorplan.sdc"), "2_floorplan.sdc")
 
 
-# The routed logic's area as the area estimate reads it (bench blocks, row area): written by `make flow`, and
-# compared with every run of this bench (row flow_area_record), so that a changed logic shows until it is rewritten.
+# The area estimate reads the routed logic's area from this record, which `make flow` writes. Every run of this
+# bench compares against it (row flow_area_record), so a changed logic shows until the record is rewritten.
 RECORD = ROOT / "flow" / "routed_area.json"
 
 
@@ -302,7 +291,7 @@ def write_record(path, area_um2, folder):
 
 
 def against_record(area_um2, path):
-    """|routed area - recorded area| / recorded area, in percent; a missing or garbled record raises FlowError."""
+    """|routed area - recorded area| / recorded area, in percent."""
     try:
         recorded = float(json.loads(Path(path).read_text())["logic_area_um2"])
     except (OSError, ValueError, KeyError, TypeError) as error:
@@ -332,8 +321,8 @@ def _bench(args, folder, start):
             run_flow(folder, "floorplan")
             early = floorplan_derate(folder)
             if early < DERATE_PCT:
-                # the constraints lack the specification's derate: the flow stops before placement, and the bench
-                # prints the derate alone (rows flow_setup, flow_hold and flow_violations then have no figure)
+                # Without the specification's derate the flow stops before placement and only the derate is
+                # printed, so rows flow_setup, flow_hold and flow_violations have no figure.
                 print(f"# run flow bench: flow/run.sh up to floorplan, started {stamp}; stopped there: the "
                       f"constraints' derate is {early:g} %, under the specification's {DERATE_PCT:g} %; the flow "
                       f"does not place or route them; folder {folder}")

@@ -86,9 +86,8 @@ def case_names(module_path):
     return names
 
 
-# The misses listed in signoff/pending (row tilehop:spec:logic_bench): cases kept as they are while they fail. Row
-# logic_unlisted counts every failed case outside this list, so that a fault in the logic (tests/faults/) still has
-# a row that passes without it (design review L16).
+# The misses pending in the sign-off (row tilehop:spec:logic_bench) are kept as they are while they fail. Row
+# logic_unlisted counts every other failed case, so a fault in the logic still fails a row (the design review, L16).
 LISTED_MISSES = ("warm_tile_relock", "cool_tile_relock")
 
 
@@ -156,29 +155,26 @@ def model_files(corners=CORNERS):
     return paths
 
 
-# The cases run in groups side by side, each group one cocotb run in its own build and run folder: one Icarus
-# process for all 18 cases took past the bench's 10 minutes under the sign-off's load (a whole sign-off of
-# 2026-12-22), and a process a case took three times the CPU (each repeats the model's start; 21.7 against 7.2
-# CPU-minutes, by hand 2026-12-22). The every-channel case (eleven restarts, about 340 s of one core) runs alone, the
-# four warm-tile cases (about 130 us of simulated time each) together, the seed die's every-pair case (six restarts)
-# with the two trim_end relock cases, every other case in the last group: 176, 201, 171 and 151 s of wall a group
-# side by side (signoff sim logic, 2026-12-24 00:25 UTC, the machine shared).
+# case groups
+# The cases run in groups side by side, each group one cocotb run in its own folder. One process for every case ran
+# past the bench's 10 minutes under the sign-off's load, and a process a case takes three times the CPU because each
+# repeats the model's start. The every-channel case, the longest, runs alone.
 CASE_GROUPS = (("every_channel_up_and_down",),
                ("warm_tile_relock", "cool_tile_relock", "warm_tile_holds", "cool_tile_holds"),
                ("trim_end_relock_up", "trim_end_relock_down", "seed_die_every_pair_fast"))
 
 
 def groups_of(names):
-    """The written cases in their groups: CASE_GROUPS' members present in names, then every other case as one last
-    group, each group in the order written; empty groups left out."""
+    """The written cases in CASE_GROUPS' groups, then every other case as one last group. Empty groups are left
+    out."""
     grouped = {n for g in CASE_GROUPS for n in g}
     out = [[n for n in names if n in g] for g in CASE_GROUPS] + [[n for n in names if n not in grouped]]
     return [g for g in out if g]
 
 
 def run_group(folder, names, label):
-    """One cocotb run of the cases names in folder/cases/label (its own build): [(case name, passed)] from its
-    results file, which must hold exactly those cases."""
+    """One cocotb run of names in folder/cases/label; returns [(case name, passed)]. The results must hold exactly
+    those cases."""
     from cocotb_tools.runner import get_runner
 
     where = folder / "cases" / label
@@ -209,8 +205,7 @@ def run_group(folder, names, label):
 
 
 def run_cases(folder, names):
-    """Every case of names, a cocotb run a group (groups_of), side by side: [(case name, passed)] in the order of
-    names."""
+    """Run every case of names, the groups side by side; returns [(case name, passed)] in the order of names."""
     need("iverilog")
     need("vvp")
     from concurrent.futures import ThreadPoolExecutor

@@ -31,7 +31,7 @@ class RjError(ValueError):
 
 # ISF
 def _array(x, name, min_len=1):
-    """x as a finite 1-D float array of at least min_len values (tilehop.measure.waveform's check), else RjError."""
+    """x as a finite 1-D float array of at least min_len values, else RjError."""
     try:
         return waveform._finite_1d(x, name, min_len)
     except waveform.MeasureError as error:
@@ -48,9 +48,9 @@ def gamma_from_kicks(dphi_cycles, q, qmax):
 
 
 def periodic_mean(x, y):
-    """Mean over one cycle of a periodic function known at phases x (rad, any order, any number of cycles folded
-    into [0, 2 pi)): the trapezoid rule on the samples sorted by phase, closed over the cycle's end. On equally
-    spaced samples of a sinusoid (of fewer harmonics than half the samples) it is exact."""
+    """Mean over one cycle of a periodic function known at phases x (rad, folded into [0, 2 pi)), by the trapezoid
+    rule closed over the cycle's end. It is exact on equally spaced samples of fewer harmonics than half the
+    samples."""
     x = np.mod(_array(x, "x", 2), 2 * math.pi)
     y = _array(y, "y", 2)
     if x.size != y.size:
@@ -80,17 +80,13 @@ def isf_stats(x, gamma):
 def kick_shifts(classes, kick_times, period, settle_cycles=1.5, kicked_class=None):
     """Phase shift of every kick from crossing times.
 
-    classes: lists of crossing times, one a class (a node and an edge direction: a class repeats once a cycle), the
-    first class being the reference of phase; kick_times: the kicks' charge centroids, increasing; period: a guess of
-    the period (the fit finds its own). The crossings between two kicks form a segment; those within settle_cycles
-    after a kick (the kick and its settling) and within 0.25 cycle before the next kick are left out. One least-squares
-    fit gives every class its offset (shared) and every segment its own phase and period; a kick's phase shift is the
-    difference, at the kick's time, between the cycle count of the segment after it and that of the segment before it
-    (cycles; positive: the edges come earlier). kicked_class[j]: the class whose own phase is the kick's phase x
-    (default: the first class).
+    classes holds the crossing times of each node and edge direction, the first being the phase reference, and
+    period is a first guess. The crossings between two kicks form a segment, less those within settle_cycles after a
+    kick and 0.25 cycle before the next. One least-squares fit gives every class a shared offset and every segment
+    its own phase and period. A kick's shift is the jump in cycle count across it (positive where the edges come
+    earlier), and its phase x is that of class kicked_class[j] (default the first).
 
-    Returns dict dphi (cycles), x (rad, the kicked class's phase at the kick, 0 at its crossing), resid_rms (s),
-    periods (s, one a segment). Raises RjError on too few crossings."""
+    Returns dict dphi (cycles), x (rad), resid_rms (s) and periods (s, one a segment)."""
     tk = _array(kick_times, "kick_times", 1)
     if np.any(np.diff(tk) <= 0):
         raise RjError("kick_times: not strictly increasing")
@@ -194,12 +190,10 @@ _SUBGENERATOR = ("_1overf", "_corl", "_id", "_igb", "_igbd", "_igbs", "_igd", "_
 
 
 def read_raw(path):
-    """The spectral densities of an ngspice ASCII raw file of a .noise run (the Noise Spectral Density Curves plot,
-    written with per-device contributions). Returns (frequency, total, devices): total the output's density and
-    devices {device name: density}, each an array over frequency (V/sqrt(Hz) of the output, or A/sqrt(Hz) where the
-    output is a current read as 1 V an A). A device's own generators (name_id, name_1overf, ...) are dropped: the
-    device's line holds their sum. Raises RjError on a missing file or line, a count that disagrees, a non-finite or
-    negative value, or devices whose squares do not add up to the total (within 1 %)."""
+    """(frequency, total, {device: density}) from the ASCII raw file of a .noise run with per-device contributions.
+
+    A device's own generators (name_id, name_1overf and the like) are dropped because the device's line holds their
+    sum. Raises RjError on a garbled file, or where the devices' squares miss the total by more than 1 %."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -253,8 +247,7 @@ def read_raw(path):
 
 
 def group_psd(devices, pattern, name="group"):
-    """Sum of the power densities (squares) of the devices whose names match the regular expression pattern.
-    Raises RjError when none does (a block missing from the run)."""
+    """Sum of the power densities of the devices whose names match pattern. Raises RjError when none does."""
     rx = re.compile(pattern)
     chosen = [d for n, d in devices.items() if rx.search(n)]
     if not chosen:
@@ -276,15 +269,13 @@ def interp_loglog(f_at, f, psd):
 
 # phase noise and jitter
 def ring_phase_psd(f, x_isf, gamma, qmax, x_noise, s_white, s_flicker, nodes=3):
-    """Phase noise of the free-running ring, S_phi(f) in rad^2/Hz (one-sided; L = S_phi / 2), by Hajimiri and Lee's
-    formula with cyclostationary sources: per node
+    """Phase noise of the free-running ring, one-sided S_phi(f) in rad^2/Hz, by Hajimiri and Lee's formula with
+    cyclostationary sources, per node:
 
-        S_phi(f) = [ <Gamma^2 S_w> + <Gamma sqrt(S_f(f))>^2 ] / (qmax^2 (2 pi f)^2),
+        S_phi(f) = [ <Gamma^2 S_w> + <Gamma sqrt(S_f(f))>^2 ] / (qmax^2 (2 pi f)^2)
 
-    <> the mean over the cycle, Gamma the ISF (samples at phases x_isf, interpolated to the noise samples' phases
-    x_noise), S_w the white density of the node's noise current at each phase (A^2/Hz, one a sample), S_f(f) its
-    excess at the offset f (an array: samples x frequencies). The white part meets every harmonic of the ISF (its rms),
-    the flicker part only its dc term. nodes: equal stages, each with the same ISF in its own phase."""
+    <> is the mean over the cycle, S_w the white density of the node's noise current at each phase x_noise and S_f
+    its excess at f (samples x frequencies). The ISF is interpolated from x_isf to x_noise."""
     f = _array(f, "f", 1)
     if np.any(f <= 0):
         raise RjError("f: offsets must be positive")
@@ -305,8 +296,7 @@ def ring_phase_psd(f, x_isf, gamma, qmax, x_noise, s_white, s_flicker, nodes=3):
 
 
 def integrate_psd(f, psd, f_lo=F_LO, f_hi=F_HI):
-    """The integral of a one-sided density from f_lo to f_hi: power-law (log-log linear) segments between the
-    points, exact for a density of the form A f^n."""
+    """The integral of a one-sided density from f_lo to f_hi over power-law segments, exact for A f^n."""
     f = _array(f, "f", 2)
     p = _array(psd, "psd", 2)
     if p.size != f.size or np.any(np.diff(f) <= 0) or np.any(p <= 0):
@@ -339,10 +329,13 @@ def loop_gain(params, band, vctrl, n, f):
 
 
 def transfers(params, band, vctrl, n, f, ki):
-    """|transfer|^2 to the output's phase (rad) of each kind of source, at offsets f:
-    vco: the ring's own phase noise, |1 / (1 + L)|^2 (high-pass);
-    sum: a current at the summing node (A), (ki / f)^2 |1 / (1 + L)|^2 (the ring's frequency moves by ki i);
-    vctrl: a current into vctrl (A), (2 pi N / Icp)^2 |L / (1 + L)|^2 (low-pass)."""
+    """|transfer|^2 to the output's phase (rad) at offsets f from the ring's own phase (vco), a current at the
+    summing node (sum) and a current into vctrl (vctrl):
+
+        vco    |1 / (1 + L)|^2
+        sum    (ki / f)^2 |1 / (1 + L)|^2
+        vctrl  (2 pi N / Icp)^2 |L / (1 + L)|^2
+    """
     loop = loop_gain(params, band, vctrl, n, f)
     icp = (params.icp_up + params.icp_dn) / 2
     f = np.asarray(f, float)
@@ -352,9 +345,9 @@ def transfers(params, band, vctrl, n, f, ki):
 
 
 def chopped_psd(f, psd, duty, f_white):
-    """A source that reaches its output for a share duty of every reference cycle (the charge pump in lock): its
-    white part (the density at f_white) scaled by duty, its excess over that (flicker, slow against the reference)
-    by duty^2."""
+    """The density of a source that reaches its output for a share duty of every reference cycle. Its white part
+    scales by duty and its excess over the floor at f_white by duty^2, because flicker is slow against the
+    reference."""
     if not 0 < duty <= 1:
         raise RjError(f"duty {duty!r} must lie in (0, 1]")
     p = _array(psd, "psd", 2)
@@ -373,15 +366,15 @@ SETTLE_CYCLES = 1.5    # crossings left out after each kick (its settling)
 T_START = 2e-9         # the ring's start-up before the first kick
 T_SETTLED = 1e-9       # from here to T_START the start-up has settled: each node's swing is read there
 MIN_SWING = 0.25       # least swing of a stage node (share of vdd)
-ISF_TMAX = 2e-12       # largest step of the ISF run (about 80 steps a cycle at 6 GHz; the 1 ps check in the random-jitter estimate)
+ISF_TMAX = 2e-12       # largest step of the ISF run, about 80 steps a cycle at 6 GHz
 N_INSTANTS = 8         # instants of the cycle at which the ring's noise is taken (three nodes each: 24 phases)
 NOISE_PTS = 5          # .noise points a decade
 F_WHITE_RING = F_LOCK  # the ring's white floor: its stage noise at the carrier
 F_WHITE_CP = 1e9       # the charge pump's white floor
-# the stages and the rail source: its noise current enters the stage nodes through the conducting PMOS, as the
-# rail current does (noise_ring holds the stage nodes, so it reaches them there)
+# The rail source counts with the stages, because its noise current enters the stage nodes through the conducting
+# PMOS as the rail current does.
 RING_OWN = r"^n\.xring\.((npi|nni|nsw|nr1p|nr1n)[123]|nrs[sd]$)"
-# the bias path at the summing node (benches/noise_sum.sp) and the loop's sources at vctrl (benches/noise_cp.sp)
+# bias path at the summing node, loop's sources at vctrl
 SUM_GROUPS = {
     "v2i": r"^[nr]\.xring\.(nv|rv)\d+$",
     # the fixed current: the ring's ib diode, its filter resistor and the copies into vbp
@@ -402,8 +395,8 @@ def _band_bits(band):
 
 
 def isf_period(c, band, vc, i_dac, label="isf_period"):
-    """The ISF deck's own period without kicks (start-up and 2 ns, at the ISF run's step): the kicks' spacing is
-    set from it, so that each node's kicks fall at phases spread evenly over the cycle."""
+    """The ISF deck's own period without kicks. The kicks are spaced from it, so each node's kicks spread evenly
+    over the cycle."""
     tstop = T_START
     _, folder = c.run("ring_isf.sp", label, vc=vc, iadd=i_dac, ik=0.0, tstart=T_START, tstop=tstop,
                       tmax=ISF_TMAX, **_band_bits(band))
@@ -420,9 +413,8 @@ SOLVE_TRIES = 4
 
 
 def solve_vctrl(c, band, fit, i_dac):
-    """The control voltage at which the ISF deck's own ring (its loads, the ideal 20 uA ib, the DAC's current at the
-    summing node) runs within SOLVE_TOL of 6 GHz: from the ring fit's voltage, Newton steps on the fit's slope.
-    Returns (vc, period, runs)."""
+    """(vc, period, runs): the control voltage at which the ISF deck's own ring runs within SOLVE_TOL of 6 GHz, by
+    Newton steps on the fit's slope."""
     vc = vctrl_for(fit, F_LOCK - fit["ki"] * i_dac)
     lo, hi = window(c)
     for k in range(SOLVE_TRIES):
@@ -436,9 +428,8 @@ def solve_vctrl(c, band, fit, i_dac):
 
 
 def isf_shifts(t, waves, kicks, period, vdd):
-    """The kicks' phase shifts (kick_shifts) from the ISF deck's three stage nodes, kick j into node j mod 3, each
-    node read at the middle of its own settled swing. Returns (shifts, rises, levels): rises the nodes' rising
-    crossings after T_SETTLED."""
+    """(shifts, rises, levels) of the ISF deck's three stage nodes, kick j into node j mod 3, each node read at the
+    middle of its own settled swing."""
     classes, levels = stage_crossings(t, waves, T_SETTLED, T_START, MIN_SWING * vdd, after=T_SETTLED)
     kicked = [2 * (j % 3) for j in range(len(kicks))]
     shifts = kick_shifts(classes, kicks, period, SETTLE_CYCLES, kicked_class=kicked)
@@ -446,8 +437,8 @@ def isf_shifts(t, waves, kicks, period, vdd):
 
 
 def isf_run(c, band, vc, i_dac, period):
-    """benches/ring_isf.sp at the operating point, the kicks spaced by the deck's own period; returns the kicks'
-    phase shifts, the ISF samples and the run's figures."""
+    """The ISF run at the operating point; returns the kicks' phase shifts, the ISF samples and the run's
+    figures."""
     tsp = (CYCLES_APART + 1 / N_KICK) * period
     tstop = T_START + N_KICK * tsp - 0.3 * period
     ik = KICK_Q / (KICK_FLAT + KICK_EDGE)
@@ -487,8 +478,8 @@ def instants(isf):
 
 
 def ring_noise(c, band, vc, i_dac, isf):
-    """benches/noise_ring.sp at every instant: the ring's own noise current into each node. Returns the noise
-    frequencies, the phases (rad) and, for each, the density over frequency (A^2/Hz)."""
+    """The ring's own noise current into each node at every instant. Returns the frequencies, the phases (rad) and
+    each phase's density over frequency (A^2/Hz)."""
     points = instants(isf)
 
     def one(k):
@@ -513,10 +504,9 @@ def ring_noise(c, band, vc, i_dac, isf):
 
 
 def loop_params(c, band, fit, vc):
-    """tilehop.model.pll.Params for the loop's transfer at 6 GHz: the charge pump at vc (benches/cp.sp), the PFD's reset
-    (benches/pfd.sp, ref and fb together), the filter as written, the ring fit of the band. The DAC's table is not
-    used by the transfer and is left empty."""
-    # one after the other: this runs beside the ISF run, within the c.jobs runs at a time
+    """pll.Params for the loop's transfer at 6 GHz. The DAC's table is left empty because the transfer does not
+    use it."""
+    # one after the other, because this already runs beside the ISF run
     cp = c.run("cp.sp", f"cp_v{vc:.3f}", vc=vc)[0]
     pfd = c.run("pfd.sp", "pfd_reset", dt_ps=0.0, tstop_ns=6)[0]
     lo, hi = window(c)
@@ -582,8 +572,8 @@ def estimate(c):
     figures.update({f"rj_{name}_ps": jitter_ps(var[name]) for name in SOURCES if name != "ring"})
     figures["rj_bias_via_cp_ps"] = jitter_ps(bias_cp)
     l_free = 10 * math.log10(float(interp_loglog([1e6], f, free)[0]) / 2)
-    # a cross-check, not a figure of the estimate: the least phase noise of a single-ended CMOS ring at its power
-    # (Hajimiri, Limotyrakis and Lee, Jitter and phase noise in ring oscillators, IEEE JSSC 1999: 7.33 kT / P)
+    # cross-check, the least phase noise of a CMOS ring at its power, 7.33 kT / P (Hajimiri, Limotyrakis and Lee,
+    # Jitter and phase noise in ring oscillators, IEEE JSSC 1999)
     kelvin = {**spice.corners()[c.name], **c.where}["temp"] + 273.15
     power = isf["idd_ma"] * 1e-3 * c.vdd
     l_bound = 10 * math.log10(7.33 * 1.380649e-23 * kelvin / power * (F_LOCK / 1e6) ** 2)
@@ -605,8 +595,7 @@ def estimate(c):
 
 
 def figures(c):
-    """The random-jitter estimate at corner c (tilehop.bench.common.Corner): rj_ps, rj_ring_ps, rj_share_<source>_pct and
-    the figures behind them; the record (densities by source, the ISF) is written to c.folder / rj.json."""
+    """The random-jitter figures at corner c. The record for the plot is written to c.folder / rj.json."""
     found, record = estimate(c)
     c.folder.mkdir(parents=True, exist_ok=True)
     (c.folder / "rj.json").write_text(json.dumps(record))
@@ -620,7 +609,7 @@ LABELS = {"ring": "ring stages", "v2i": "V2I", "fixed": "fixed current (ib copy)
 
 
 def plot_phase_noise(record, path, run_note):
-    """Phase noise at the output by source, L(f) = S_phi / 2 in dBc/Hz, and the sum, from a record of figures()."""
+    """Draw the output's phase noise L(f) by source and its sum from a record of figures()."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -8,12 +8,10 @@ from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, TRIM_MID, bias_guess
 
 F_RIPPLE = 100e6       # ripple frequency of the row
 RIPPLE = 5e-3          # ripple, peak
-T_START = 3e-9         # start-up left out of every measurement: the ring, started from its operating point with a kick,
-                       # runs steadily after about 1 ns (the first loop's deck used the edges after 2 ns)
+T_START = 3e-9         # start-up left out, the ring being steady after about 1 ns
 PERIODS = 3            # ripple periods measured after the start-up
-STEPS_JITTER = 100     # time steps a cycle in the ripple run: the TIE of 5 mV of ripple read 5.128 ps at typ against
-                       # 5.031 ps at the kit notes' 200 (the same deck by hand, 2026-12-22: 1.9 % higher, the supply
-                       # gain within 0.5 %) for about half the run's CPU, which set bench blocks' end in the sign-off
+STEPS_JITTER = 100     # Half the kit notes' 200 steps a cycle, because the run set bench blocks' end. The TIE read
+                       # 1.9 % higher than at 200 (typ, by hand, 2026-12-22) for half the CPU.
 STEPS_FREQ = 50        # time steps a cycle where frequency is measured (kit notes)
 SOLVE_TOL = 1e-3       # the solved control voltage puts the deck's ring within 0.1 % of 6 GHz
 RUN_TOL = 5e-3         # the ripple run's mean frequency must sit within 0.5 % of 6 GHz
@@ -22,15 +20,13 @@ SOLVE_TRIES = 6
 
 
 def ripple_fm(edges, f_mod, amplitude, min_periods=2.5):
-    """Frequency modulation of an edge train by a supply ripple amplitude * sin(2 pi f_mod t) (t: the simulation's
-    own time, so the sign is against the ripple's phase).
+    """Frequency modulation of an edge train by a supply ripple amplitude * sin(2 pi f_mod t), t the simulation's
+    time.
 
-    Fits edge time = a + b k + S sin(w t) + C cos(w t) by least squares. An edge train whose frequency is
-    f0 + df sin(w t) has edge times k/f0 + df / (w f0) cos(w t) (plus a constant), so the in-phase frequency gain is
-    kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply) and the quadrature part S w f0 / amplitude
-    says how far the response lags (positive: late). Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz), tie_pp (the fitted
-    sinusoid's peak to peak, 2 hypot(S, C), s), lag_deg (the response's lag) and periods (of f_mod spanned). The edges
-    must span min_periods of f_mod (the row's run: three periods less the cycles cut at each end)."""
+    The edges are fitted by least squares to a + b k + S sin(w t) + C cos(w t). A frequency f0 + df sin(w t) gives
+    edge times k / f0 + df / (w f0) cos(w t), so kvdd = C w f0 / amplitude (positive where faster at a higher supply)
+    and kvdd_quad = S w f0 / amplitude. Returns dict kvdd, kvdd_quad (Hz/V), f0 (Hz), tie_pp (s), lag_deg and
+    periods."""
     e = waveform._increasing(edges, "edges", min_len=8)
     if not (np.isfinite(f_mod) and f_mod > 0 and np.isfinite(amplitude) and amplitude != 0):
         raise waveform.MeasureError(f"f_mod {f_mod!r} and amplitude {amplitude!r} must be finite and non-zero")
@@ -49,8 +45,7 @@ def ripple_fm(edges, f_mod, amplitude, min_periods=2.5):
 
 
 def deck_params(c, band, vc, ripple, tstop, steps=STEPS_JITTER):
-    """Parameters of benches/ring_supply.sp: band bits, control voltage, ripple, stop time and a maximum time step
-    of `steps` steps a cycle at 6 GHz."""
+    """Parameters of the supply deck, its largest time step `steps` to a cycle at 6 GHz."""
     params = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
     params.update(vc=float(vc), ripple=float(ripple), tstop=float(tstop), tmax=1.0 / (steps * F_LOCK))
     return params
@@ -70,24 +65,21 @@ def deck_f(c, band, vc, label):
 
 
 def solve_vctrl(c, band, vc0, slope):
-    """The control voltage at which the supply deck's ring (no ripple) runs within SOLVE_TOL of 6 GHz: a secant
-    search from vc0 with the first slope given (Hz/V). Returns (vc, f, tries); raises if it does not converge."""
+    """(vc, f, tries): the control voltage at which the supply deck's ring runs within SOLVE_TOL of 6 GHz without
+    ripple, by a secant search from vc0."""
     return solve_vctrl_for(lambda vc, k: deck_f(c, band, vc, f"supply_solve{k}"), vc0, slope, F_LOCK, SOLVE_TOL,
                            SOLVE_TRIES, 0.20, c.vdd - 0.20, "supply deck")
 
 
 def supply_jitter(c):
-    """Time interval error, peak to peak, of the output at 6 GHz with 5 mV peak of 100 MHz on the supply: the band of
-    the 5.5/6.0 GHz pair, DAC code 2 at mid trim, vctrl solved on the deck's own ring (no ripple) for 6 GHz,
-    starting from tilehop.bench.common.bias_guess (the ring deck fed by the bias cell's ib, the DAC's measured current).
-    The edges of three ripple periods after the first 3 ns (start-up) are used. Also the supply gain of the same run
-    (Kvdd, in phase with the ripple), with bias and DAC on the rippled supply."""
+    """Peak-to-peak time interval error of the output at 6 GHz with the row's ripple on the supply, and the supply
+    gain Kvdd of the same run. vctrl is solved on the deck's own ring without ripple, at DAC code 2."""
     band = find_band(c, F_BASE)
     fit = fitted_ring(c, band)
     _, i_code = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
-    # the search starts from the ring deck fed by the bias cell's ib (the fit's guess lay 20 to 30 mV off at slow and
-    # fast, three runs of this deck, in the CI run of commit f277226)
+    # Start from the ring deck fed by the bias cell's ib, because the fit's guess lay 20 to 30 mV off at slow and
+    # fast (CI run of commit f277226).
     vc0 = bias_guess(c, band, fit, i_code)
     vc, f_solved, tries = solve_vctrl(c, band, vc0, kvco_at(fit, vc0))
     _, folder = c.run("ring_supply.sp", "supply", **deck_params(c, band, vc, RIPPLE, T_START + PERIODS / F_RIPPLE))

@@ -9,16 +9,15 @@ from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, TRIM_M
                            ring_f, window)
 
 
-# The whole transistor loop's run (make loop-full): the reference's first edge, the preset's end and the run's length.
+# whole transistor loop (outside CI)
 FULL_TREF0 = 5e-9
 FULL_TPRE = 1.5e-9
 FULL_STOP = 400e-9
 
 
 def full(c, band, tstop=FULL_STOP):
-    """The whole transistor loop at 6 GHz from the preset (pre high for FULL_TPRE: vctrl and C1 at vpre) with the
-    divider's phase as the counter's preset gives it, for tstop (outside CI). Returns the lock figure over the last 20
-    reference cycles, the run's time, and the run's folder (its waveforms, for tilehop.bench.loop.full_bench)."""
+    """The whole transistor loop at 6 GHz from the preset, vctrl and C1 held at vpre for FULL_TPRE. Returns the lock
+    error over the last 20 reference cycles and the run's time, and the run's folder."""
     p = top_inputs(band)
     p.update(ring_state(c, band, c.vdd / 2))
     p.update(vcinit=c.vdd / 2, vc1init=c.vdd / 2, pre0=1, tpre=FULL_TPRE, tref0=FULL_TREF0, tstop=tstop)
@@ -33,7 +32,7 @@ def full(c, band, tstop=FULL_STOP):
 
 # transistor run
 def top_inputs(band):
-    """benches/loop_tr.sp's static inputs for the 6 GHz lock: band, DAC code 2, mid trim, P = 12, no pre pulse."""
+    """Static inputs of loop_tr.sp for the 6 GHz lock: band, DAC code 2, mid trim, P = 12, no pre pulse."""
     p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
     p["pre0"] = 0
     p.update({f"cc{k}": v for k, v in enumerate(bits(CODE_HOP, 4))})
@@ -44,35 +43,27 @@ def top_inputs(band):
 
 OFFSET = 60e-12
 T_HOLD = 2.35e-9
-# The open-loop window of a transistor run: from T_OPEN to the first reference edge, while the PFD has seen no edge
-# yet and vctrl holds on the filter: the ring at the start voltage with the top's own loads. From the ring run's state
-# (ring_state) the output's frequency stays within about 100 ppm of the window's mean from 1 ns on at typ and at ss,
-# -40 C, 0.665 V, and within 300 ppm at fast around the counter's release (0.5 ns means, open-loop runs of
-# 2026-12-23); the kicked start it replaced fell about 6 % within 1 ns and then crept by 150 to 200 ppm a nanosecond
-# through the window. A run counts as started in lock only when that window's mean output frequency lies within
-# WINDOW_PPM of N times the reference; the start voltage is solved to SOLVE_PPM on the same top before the run.
+# open-loop window
+# A run counts as started in lock only when the mean output frequency from T_OPEN to the first reference edge lies
+# within WINDOW_PPM of N times the reference. The PFD has seen no edge there, so vctrl holds on the filter. From the
+# ring's state the frequency is within about 100 ppm of the window's mean from 1 ns on (300 ppm at fast).
 T_OPEN = 3.0e-9
 WINDOW_PPM = 50.0
-# The solve's target is the run's own gate: the transistor run at the solved voltage reproduces that open-loop run's
-# figure exactly (the same deck up to the first reference edge: tr_open_ppm equals tr_start_ppm in every run so far),
-# so a stricter target bought a start some 30 ppm nearer (about 1 ps of phase over the ten cycles, against the 50 ps
-# offset) for one or two more open-loop runs of the whole top, up to 15 minutes each under the sign-off's load.
+# The solve's target is the run's own gate. The transistor run is the same deck up to the first reference edge, so it
+# reproduces the open-loop figure, and a stricter target costs one or two more open-loop runs of the whole top.
 SOLVE_PPM = WINDOW_PPM
-# An open-loop run ends OPEN_RUN after the counter's release: its first edge comes 3.74 to 3.80 ns after it (P = 12
-# prescaler cycles at 6 GHz and the counter's delay; fb0 6.09 to 6.15 ns at the three corners and both crossings from
-# the ring's state, 2026-12-23; 3.86 to 3.92 ns from the kicked start), and the window ends 20 ps before that edge.
+# An open-loop run ends OPEN_RUN after the counter's release. The counter's first edge comes 3.74 to 3.80 ns after
+# the release at the three corners (open-loop runs of 2026-12-23).
 OPEN_RUN = 4.4e-9
-# The first step from the guess takes its slope from the ring deck (bias cell's ib, the DAC's code-2 current at each
-# voltage) at SOLVE_STEP_V either side of the guess, on whole millivolts because tilehop.bench.common.dac_current rounds
-# there. At typ that slope was 2,525 ppm/mV against the top's own 2,523 between its open-loop runs at 0.332 and
-# 0.336 V (2026-12-23), so one top run less than a first pair of them.
+# The first step takes its slope from the ring deck, on whole millivolts because dac_current rounds there. At typ it
+# was within 0.1 % of the top's own slope (2026-12-23), which saves a run of the whole top.
 SOLVE_STEP_V = 2e-3
 SOLVE_RUNS = 5
-SOLVE_RESOLUTION_V = 2e-6   # a secant step to within this of a voltage already run can tell nothing new
+SOLVE_RESOLUTION_V = 2e-6   # a step closer than this to a voltage already run tells nothing new
 
 
 def open_loop_ppm(t, out, vdd, t0, t1, n):
-    """Mean output frequency over [t0, t1] against n times the reference, in ppm (signed), and the edges used."""
+    """Signed ppm of the mean output frequency over [t0, t1] from n times the reference, and the edges used."""
     edges = waveform.crossings(t, out, vdd / 2, "rise")
     edges = edges[(edges >= t0) & (edges <= t1)]
     if len(edges) < 10:
@@ -80,19 +71,17 @@ def open_loop_ppm(t, out, vdd, t0, t1, n):
     return (waveform.frequency(edges) / (n * FREF) - 1) * 1e6, len(edges)
 
 
-# The top's start: the ring's nodes (RING_NODES) at an instant of a ring run at the start voltage (ring_state), the
-# latches at their held states, the filter at the start voltage, every other node from the operating point. The top's
-# own operating point from a zero guess is not found at ss, -40 C, 0.665 V whichever kick holds the ring (Newton runs
-# to NaN on every node), and elsewhere it was found or not by the kick alone (the design failures).
+# top's start
+# The ring's nodes are set from an instant of a ring run at the start voltage, because the top's own operating point
+# from a zero guess is not found at ss, -40 C, 0.665 V (Newton runs to NaN on every node).
 RING_NODES = ("osc", "n1", "n2", "n3", "r1", "r2", "r3", "vr", "cb10", "cb11", "cb12", "cb13", "cb20", "cb21", "cb22",
               "cb23", "cb30", "cb31", "cb32", "cb33")
 RING_STATE_STOP = 2.5e-9
 
 
 def ring_state(c, band, v, code=CODE_HOP):
-    """The ring's node voltages for the top's .ic (deck parameters ring_NODE): benches/ring_state.sp at band and
-    control voltage v with the bias cell's ib (bias deck) and the DAC's current at code and mid trim at v, started
-    from its supply ramp; taken where osc is high (state_at_osc_high)."""
+    """The ring's node voltages {ring_NODE: volts} for the top's .ic, from a ring run at band and control voltage v
+    with the bias cell's ib and the DAC's current at code."""
     found, _ = c.run("bias.sp", "bias")
     i_dac = dac_current(c, code, TRIM_MID, v)
     b = bits(band, 4)
@@ -103,9 +92,10 @@ def ring_state(c, band, v, code=CODE_HOP):
 
 
 def state_at_osc_high(t, values, vdd):
-    """{ring_NODE: volts} at the middle of the last whole high half-cycle of osc (values[0]), each node interpolated
-    there. The prescaler's .ic in benches/loop_tr.sp (q3 low, its clock low) assumes osc high. MeasureError unless
-    osc swings rail to rail with three rising edges or more."""
+    """{ring_NODE: volts} at the middle of the last whole high half-cycle of osc (values[0]).
+
+    osc must be high because the prescaler's .ic in loop_tr.sp assumes it. Raises MeasureError unless osc swings rail
+    to rail with three rising edges or more."""
     osc = values[0]
     if np.ptp(osc) < 0.8 * vdd:
         raise waveform.MeasureError(f"the ring's state run swings osc by {np.ptp(osc):.3f} V, not rail to rail")
@@ -121,9 +111,8 @@ def state_at_osc_high(t, values, vdd):
 
 
 def start_run(c, band, v, label, state):
-    """The analog top with the loop open (no reference edge; the counter released at T_HOLD) from vctrl = v on both
-    filter nodes and the ring at state (ring_state): the open-loop ppm against N_LOCK times the reference and the
-    counter's first edge."""
+    """One open-loop run of the analog top from vctrl = v and the ring at state, the counter released at T_HOLD.
+    Returns v, the open-loop ppm and the counter's first edge."""
     p = top_inputs(band)
     p.update(state)
     p.update(vcinit=v, vc1init=v, thold=T_HOLD)
@@ -139,8 +128,7 @@ def start_run(c, band, v, label, state):
 
 
 def deck_slope(c, band, v):
-    """The ring deck's frequency slope at v, in ppm of N_LOCK times the reference per volt: benches/ring.sp with the
-    bias cell's ib and the DAC's code-2 current, SOLVE_STEP_V either side of v rounded to the millivolt."""
+    """The ring deck's slope at v in ppm of N_LOCK times the reference per volt, over SOLVE_STEP_V either side."""
     found, _ = c.run("bias.sp", "bias")
     ib = found["ib_ua"] * 1e-6
     centre = round(v, 3)
@@ -158,11 +146,9 @@ def deck_slope(c, band, v):
 
 
 def solve_start(c, band, v_guess):
-    """The control voltage at which the transistor top runs at N_LOCK times the reference: an open-loop run at
-    v_guess, a Newton step with the ring deck's slope (deck_slope), then secant steps on the two runs nearest the
-    target until one lies within SOLVE_PPM (the transistor run's own gate), at most SOLVE_RUNS steps; a step onto a
-    voltage already run ends the search. Then the nearest run if it lies within WINDOW_PPM, else MeasureError.
-    Returns that run's result with the ring's state (ring_state, at v_guess, for every run) and every run's result."""
+    """The control voltage at which the transistor top runs at N_LOCK times the reference, by a Newton step from
+    v_guess and then secant steps on open-loop runs. Returns the chosen run with the ring's state, and every run.
+    Raises MeasureError where no run lies within WINDOW_PPM."""
     lo, hi = window(c)
     state = ring_state(c, band, v_guess)
     slope = deck_slope(c, band, v_guess)
@@ -181,12 +167,10 @@ def solve_start(c, band, v_guess):
         if not lo <= v <= hi:
             raise waveform.MeasureError(f"the start voltage {v:.4f} V lies outside the control window")
         if min(abs(v - r["v"]) for r in tried) < SOLVE_RESOLUTION_V:
-            break   # the runs' time-step noise (tens of ppm) is as large as what is left: take the nearest below
+            break   # what is left is within the time-step noise
         tried.append(start_run(c, band, v, f"start_{v:.6f}", state))
-    # at fast the open-loop figure repeated only within about 100 ppm between runs some 10 to 40 uV apart (time-step
-    # noise on the edges of a 3 ns window, with the kicked start), so the secant may end without reaching SOLVE_PPM,
-    # or step back onto a voltage already run (typ, doubled-wire view, 2026-12-21): then the nearest run, if it lies
-    # within WINDOW_PPM (the transistor run holds its own open-loop window to that bound again)
+    # Time-step noise moves the open-loop figure by up to about 100 ppm at fast, so the secant can end short of
+    # SOLVE_PPM. The nearest run is then taken if it lies within WINDOW_PPM, the transistor run's own bound.
     best = min(tried, key=lambda r: abs(r["ppm"]))
     if abs(best["ppm"]) <= WINDOW_PPM:
         return {**best, "state": state}, tried
@@ -195,18 +179,16 @@ def solve_start(c, band, v_guess):
 
 
 def transistor_stage(c, band, v_guess):
-    """(c) every block on transistors, started in lock with a preset phase offset: the start voltage solved on the
-    transistor top itself (solve_start, from v_guess), then the transistor run from it (transistor_run)."""
+    """The transistor run's figures, its start voltage first solved on the transistor top from v_guess."""
     start = time.time()
     solved = solve_start(c, band, v_guess)
     return transistor_run(c, band, solved, time.time() - start)
 
 
 def transistor_run(c, band, solved, solve_s):
-    """The transistor run from solve_start's result: both filter nodes at the solved voltage; the counter released at
-    T_HOLD, its first edge P prescaler cycles later (as the open-loop run at that voltage found it; the runs are
-    deterministic); the first reference edge OFFSET before that edge, so the divider starts OFFSET late; ten
-    reference cycles and a little."""
+    """The transistor run from solve_start's result over ten reference cycles, the first reference edge placed
+    OFFSET before the counter's first edge. The runs are deterministic, so that edge is where the open-loop run
+    found it."""
     found, tried = solved
     figures = {"tr_start_v": found["v"], "tr_start_ppm": found["ppm"], "tr_start_runs": len(tried),
                "tr_start_run_s": solve_s}
@@ -222,25 +204,18 @@ def transistor_run(c, band, solved, solve_s):
 
 
 def transistor_figures(folder, vdd, n, t_release, t_ref0):
-    """Count, correction, spur and power of a transistor run, from its wrdata file (see run_figures)."""
+    """run_figures from a transistor run's folder."""
     t, (ref, fb, out, idd, vctrl, ld) = waveform.read_wrdata(folder / "tr.txt", 6)
     return run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0)
 
 
 def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
-    """Count, correction, spur and power of a transistor run, refused unless the run started in lock.
+    """Count, correction, spur and power of a transistor run over ten reference cycles.
 
-    In lock: the open-loop window (T_OPEN to 10 ps before the first reference edge at t_ref0) has its mean output
-    frequency within WINDOW_PPM of n times the reference, and the ten-cycle window's mean lies within WINDOW_PPM plus
-    what removing twice the preset offset can move it (a run that pulls in moves far more); either miss raises
-    MeasureError with the figure, so that the bench fails rather than printing the figures.
-
-    The first reference edge with a divider edge of its own after the counter's release opens the ten-cycle
-    window: its phase error is the preset offset, and the error ten reference edges later is what is left of it.
-    The output's cycles over the same window are its phase difference between the window's ends, interpolated
-    between output edges and rounded to whole cycles (so that an output edge lying within a few ps of a reference
-    edge does not make the count depend on the offset's correction); the spur is the 250 MHz phase modulation of the
-    output's edges over the window (a quadratic settling trend removed); power is the mean over the window."""
+    Raises MeasureError unless the run started in lock: the open-loop window within WINDOW_PPM, and the ten-cycle
+    mean within WINDOW_PPM plus what removing twice the preset offset can move it. The output's cycles are
+    interpolated between edges and rounded, so an output edge a few ps from a reference edge does not make the count
+    depend on the offset's correction."""
     open_ppm, _ = open_loop_ppm(t, out, vdd, T_OPEN, t_ref0 - 10e-12, n)
     if abs(open_ppm) > WINDOW_PPM:
         raise waveform.MeasureError(f"not started in lock: the open-loop window runs {open_ppm:+.1f} ppm from "
@@ -280,16 +255,14 @@ def run_figures(t, ref, fb, out, idd, vdd, n, t_release, t_ref0):
             "tr_f_ghz": waveform.frequency(out_e[(out_e >= t0) & (out_e <= t10)]) / 1e9}
 
 
-# band count (second design review, case S1)
+# band count (the second design review, S1)
 COUNT_P = 6
 COUNT_CYCLES = 4
 
 
 def band_count(c, band):
-    """benches/band_count.sp at one band: pre high holds the PFD and the filter at vpre, hold releases the counter
-    (P = COUNT_P, DAC code 0) and fb is counted over COUNT_CYCLES reference cycles. Prints the whole rising edges of
-    fb in the window, the count the ring bench predicts at the run's vpre (ring_f at that voltage, ideal bias), the
-    count the run's own output predicts (its cycles over N), and vctrl's largest distance from vpre in the window."""
+    """The divider's count over COUNT_CYCLES reference cycles with the filter held at vpre, against the counts the
+    ring bench and the run's own output predict, and vctrl's largest distance from vpre."""
     p = {f"bb{k}": v for k, v in enumerate(bits(band, 4))}
     p.update({f"tt{k}": v for k, v in enumerate(bits(TRIM_MID, 6))})
     p.update({f"pp{k}": v for k, v in enumerate(bits(COUNT_P, 4))})
@@ -308,8 +281,8 @@ def band_count(c, band):
 
 
 def count_figures(t, ref, fb, out, vctrl, vpre, vdd, n):
-    """fb's whole rising edges over the first COUNT_CYCLES reference cycles, the output's cycles over n in the same
-    window, vctrl's largest distance from vpre there (mV) and the mean vpre."""
+    """fb's whole rising edges over the first COUNT_CYCLES reference cycles, the output's cycles over n, vctrl's
+    largest distance from vpre (mV) and the mean vpre."""
     ref_e = waveform.crossings(t, ref, vdd / 2, "rise")
     if len(ref_e) < COUNT_CYCLES + 1:
         raise waveform.MeasureError(f"{len(ref_e)} reference edges, not the {COUNT_CYCLES + 1} the window needs")

@@ -1,5 +1,5 @@
 """Bench warmtile: band and trim chosen at start-up, held while the tile warms or cools (design review, second round,
-case S2). A short command bench on transistors:"""
+case S2). A short command bench on transistors."""
 import math
 import re
 import sys
@@ -18,7 +18,7 @@ DIRECTIONS = (("cold_hot", COLD, HOT), ("hot_cold", HOT, COLD))
 WINDOW_EDGE = 0.20          # V: the control window is 0.20 V to vdd - 0.20 V
 VSWEEP_POINTS = 12
 VSWEEP_RAIL = 0.05          # V: the vctrl sweep runs from this above vss to this below vdd
-VSWEEP_EDGE = 20e-12        # vctrl's steps (it then settles behind the deck's 1 kohm and 50 fF, 50 ps)
+VSWEEP_EDGE = 20e-12        # vctrl's step, which then settles behind the deck's 1 kohm and 50 fF
 
 
 class WarmError(waveform.MeasureError):
@@ -44,12 +44,11 @@ def margin(v, lo, hi):
 
 
 def level_at(levels, freqs, target):
-    """The level (vctrl) at which a ring, measured at rising levels, runs at target: a monotone cubic (PCHIP)
-    through the points. Returns (level, where): where is "inside", or "below"/"above" when target lies beyond the
-    measured frequencies (then level is the end of the running points on that side). Only the points above the
-    highest NaN frequency (a ring too slow to measure, below about 1.7 GHz) are used: below a slow level a ring may
-    still read a frequency left from its start-up. Frequencies that do not rise over the points used, an infinite
-    one, or fewer than 3 points used raise."""
+    """(level, where): the vctrl at which a ring runs at target, on a PCHIP curve through the measured points.
+
+    where is "inside", or "below" or "above" with the end point on that side when target lies beyond the sweep.
+    Only the points above the highest NaN (a ring too slow to measure) are used, because below a slow level a ring
+    can still read a frequency left from its start-up."""
     from scipy.interpolate import PchipInterpolator
     from scipy.optimize import brentq
     try:
@@ -82,9 +81,8 @@ def level_at(levels, freqs, target):
 
 
 def channel_margin(level, where, lo, hi):
-    """The margin (V) of vctrl at a level that level_at returned. Where the channel lies beyond the sweep, the
-    margin at the sweep's end is an upper bound of the true one; it is returned only where that bound is itself
-    outside the window (negative), else the margin cannot be told and WarmError is raised."""
+    """The margin (V) of vctrl at a level from level_at. Beyond the sweep the end's margin is only an upper bound,
+    so it is returned where it is negative and raises WarmError otherwise."""
     m = margin(level, lo, hi)
     if where == "inside":
         return m
@@ -97,8 +95,7 @@ def channel_margin(level, where, lo, hi):
 
 
 def held_errors(up, down, trim):
-    """The gain error of both hops at a held trim, from the error tables over trims 0..63 (as
-    tilehop.bench.mismatch.hop_errors gives them): (up, down, worst of the two with its sign)."""
+    """(up, down, worst with its sign): the gain errors of both hops at a held trim, from the tables over trims."""
     up = mismatch._table(up, "up-hop errors")
     down = mismatch._table(down, "down-hop errors")
     if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < up.size:
@@ -130,8 +127,7 @@ def worst_error(errors):
 
 
 def combine(directions):
-    """The bench's two summary figures from the directions' results ({name: {"margins": {channel: V},
-    "held": error}}): warm_vctrl_margin_mv, warm_gain_err_pct, and which direction and channel set each."""
+    """The bench's two summary figures from the directions' results, and which direction and channel set each."""
     if not directions:
         raise WarmError("combine: no direction")
     margins, errors = {}, {}
@@ -149,9 +145,8 @@ def combine(directions):
 
 # decks
 def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSWEEP_RAIL):
-    """tilehop.bench.mismatch's ring deck (bias cell, loads, vctrl through 1 kohm and 50 fF) with vctrl stepped over
-    `points` levels from rail to vdd - rail: upward with i_code0 added at the summing node, then downward with
-    i_code2. Returns (deck text, plateau starts, levels of each plateau, currents of each plateau)."""
+    """The mismatch bench's ring deck with vctrl stepped up over points levels at i_code0, then down at i_code2.
+    Returns (deck text, plateau starts, levels, currents)."""
     levels = list(np.linspace(rail, vdd - rail, points))
     vs = levels + levels[::-1]
     currents = [i_code0] * points + [i_code2] * points
@@ -170,8 +165,7 @@ def vctrl_sweep_deck(band, vdd, i_code0, i_code2, points=VSWEEP_POINTS, rail=VSW
 
 # runs
 def centre_frequency(c, tag, netlist, band):
-    """The ring's frequency (Hz, 0 where too slow to measure) and v(idac) at the window centre of a band, as one
-    step of tilehop.bench.mismatch.band_search."""
+    """The ring's frequency (Hz, 0 where too slow to measure) and v(idac) at the window centre of a band."""
     text, starts = mismatch.ring_sweep_deck(band, c.vdd / 2, [0.0], plateau=mismatch.SEARCH_PLATEAU,
                                             settle=mismatch.SEARCH_SETTLE)
     folder = mismatch._run(c, f"{tag}_band{band}", text, netlist)
@@ -183,16 +177,14 @@ def centre_frequency(c, tag, netlist, band):
 
 
 def held_measure(c, netlist, band, trim, tag="held"):
-    """At corner c (the other end of the temperature range), band and trim held: the ring against added current,
-    the DAC's steps, the gain errors at the held trim, and vctrl for both channels. The ring runs are placed as in
-    tilehop.bench.mismatch.measure_seed."""
+    """The gain errors and both channels' vctrl at corner c with band and trim held."""
     F = mismatch
     f_c, _ = centre_frequency(c, tag, netlist, band)
     m = F.pair_curve(c, tag, netlist, band, f_c, fail=WarmError)
     up, down, steps, i0, pair, v_hop, runs = m["up"], m["down"], m["steps"], m["i0"], m["pair"], m["v_hop"], m["runs"]
     e_up, e_down, held = held_errors(up, down, trim)
     again = F.seed_figures(up, down)
-    # vctrl of both channels with the held trim's DAC currents at the summing node
+    # vctrl of both channels
     text, starts, vs, _ = vctrl_sweep_deck(band, c.vdd, float(i0[trim]), float(i0[trim] + steps[trim]))
     folder = F._run(c, f"{tag}_vctrl_b{band}_t{trim}", text, netlist)
     t, (v, _) = waveform.read_wrdata(folder / "ring.txt", 2)
@@ -221,7 +213,6 @@ def direction(c, name, t_start, t_other, netlist, jobs):
     start = time.time()
     try:
         r0 = mismatch.measure_seed(c0, 0, netlist, sigma=0.0)
-        # the same copy of the cells as the start-up's (every device at delvtrand 0)
         r1 = held_measure(c1, netlist, r0["band"], int(r0["trim"]))
     finally:
         c.log.extend(f"{name}/start ({t_start:+.0f} C): {line}" for line in c0.log)
@@ -269,7 +260,7 @@ def direction_figures(d):
             f"{p}_step_drift_pct": (r1["step_mid_ua"] / r0["step_mid_ua"] - 1) * 100,
             f"{p}_ki_drift_pct": (r1["ki_ghz_per_ma"] / r0["ki_ghz_per_ma"] - 1) * 100,
             **{f"{p}_fcentre_{end}_ghz": r["f_centre"] / 1e9 for end, r in (("start", r0), ("other", r1))
-               if r["f_centre"] > 0}}   # 0 marks a centre too slow for the plateau reading: said on its comment line
+               if r["f_centre"] > 0}}   # 0 is a centre too slow to read, said on its comment line
 
 
 def figures(c):

@@ -12,30 +12,31 @@ OUT = Path(__file__).resolve().parents[2] / "cells" / "bias.sp"
 # sizes
 DROP = 0.15        # V: source-resistor drop of every mirror unit (design review L8: about 150 mV)
 I_PAIR = 1.25e-6   # A: one falling unit plus one rising unit; ib is 16 pairs, ibn 8
-I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ: the rising share, I_P / I_PAIR = 0.32,
-                   # sets ib flat from -40 to 125 C (ib 19.88 to 20.03 uA at typ, bench bias)
+I_C = 0.85e-6      # A: a unit of the falling (Vgs over R) core's mirror at typ. The rising share of 0.32 sets ib flat
+                   # from -40 to 125 C (19.88 to 20.03 uA at typ, bench bias).
 I_P = I_PAIR - I_C  # A: a unit of the rising (constant-gm) core's mirror at typ
 K = 16             # units of a core's reference group and of ib's share of each core
-# falling core: the current is V(vr)/Rc, V(vr) the Vgs of K_N1 separate nmos_rvt units fed by K_MP1 PMOS units
-K_N1 = 32          # reference units: their mean offset, 15 mV / sqrt(32) = 2.7 mV, against V(vr) about 0.30 V: 0.9 %
+# falling core, V(vr) / Rc
+K_N1 = 32          # reference units, a mean offset of 2.7 mV against V(vr) of about 0.30 V
 K_MP1 = 16         # PMOS units feeding them (I_C each, so a reference unit carries I_C / 2)
-K_AMP = 8          # the loop's amplifier: its offset is divided by the loop gain and does not reach the current
+K_AMP = 8          # the loop's amplifier, whose offset is divided by the loop gain
 C_COMP = 0.1e-12   # F: the loop's dominant pole at d1
-VR_TYP = 0.2995    # V: V(vr) at typ, 25 C (.op with the loads of benches/bias.sp), sets Rc
-# rising core: beta multiplier, density ratio D from fins (a wide device matches no better than a narrow one, so the
-# ratio costs no matching); current (Vgs_a - Vgs_b) / Rp, in weak inversion n Ut ln D
-K_A = 32           # diode units of branch a, 1 fin each: the pair's offset 15 mV x sqrt(2/32) = 3.75 mV
+VR_TYP = 0.2995    # V: V(vr) at typ, 25 C, sets Rc
+# rising core, (Vgs_a - Vgs_b) / Rp
+# The density ratio D is made by fins, which costs no matching because a wide device matches no better than a narrow
+# one.
+K_A = 32           # diode units of branch a, a pair offset of 3.75 mV
 K_B = 32           # units of branch b, NF_B fins each
-NF_B = 16          # D = 16: n Ut ln 16, 78 mV at typ, 25 C
-DV_TYP = 0.0776    # V: Vgs_a - Vgs_b at typ, 25 C (.op as above), sets Rp
+NF_B = 16          # D, n Ut ln 16 = 78 mV at typ, 25 C
+DV_TYP = 0.0776    # V: Vgs_a - Vgs_b at typ, 25 C, sets Rp
 # outputs: PMOS pairs
 K_IB = 16          # ib: 16 falling and 16 rising units = 20 uA
 K_IBN = 8          # ibn: 8 + 8 = 10 uA
-PMOS_U = ("pmos_slvt", 1)   # mirror units, PMOS: slvt keeps the diodes' nodes 60 mV higher (headroom below them)
+PMOS_U = ("pmos_slvt", 1)   # slvt keeps the diodes' nodes 60 mV higher, for headroom below them
 NMOS_REF = ("nmos_lvt", 1)  # the rising core's pair
-N1_REF = ("nmos_rvt", 1)    # the falling core's reference devices: rvt, for a larger V(vr) and a smaller relative slope
+N1_REF = ("nmos_rvt", 1)    # rvt for a larger V(vr) and a smaller relative slope
 R_START_C = 300e3  # falling core's start-up resistor from the pc diode to vss
-R_START = 2e6      # rising core's start-up resistor from vdd into na: fast enough at fast, -40 C after pd
+R_START = 2e6      # rising core's start-up resistor from vdd into na, fast enough at fast, -40 C
 
 
 def kohm(r):
@@ -49,8 +50,8 @@ R_CORE_P = DV_TYP / (K * I_P)
 
 
 def units(c, prefix, count, drain, gate, pol, r, why):
-    """count degenerated PMOS unit devices: each a device from drain to its own source node and a resistor r from there
-    to vdd. gate == drain makes a diode. The first unit carries why, the others no comment."""
+    """count degenerated PMOS unit devices, each over its own resistor r to vdd, a diode where gate is drain. Only the
+    first unit carries why."""
     if pol != "pmos":
         raise ValueError(f"{prefix}: the cell's mirror units are PMOS")
     rail = "vdd"

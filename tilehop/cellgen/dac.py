@@ -10,51 +10,41 @@ from tilehop.cellgen.units import Cell, write
 OUT = Path(__file__).resolve().parents[2] / "cells" / "dac.sp"
 
 # sizes
-# Reference: the ring's copy of its own current less the DAC's (ir = I_r / 12, 16 to 32 uA over the control window at
-# typ) into K_REF PMOS diode units, each with its own resistor R_B from vdd; the gain stage is F_GAIN equal units into
-# nb. No band law: the step needed for one channel is a fraction of I_r that depends on the channel's ratio and the
-# ring's beta, not on the band (block interfaces, the multiplying DAC).
+# reference and gain stage
+# There is no band law, because the step a channel needs is a fraction of I_r set by the channel's ratio and the
+# ring's beta, not by the band (the block interfaces, the multiplying DAC).
 K_REF = 12         # ir diode units, 2 uA each at the window centre, typ
-F_GAIN = 16        # gain units: I_nb = ir * F_GAIN / K_REF; 16 puts the calibrated trim of the 4.5/5.0 GHz pair at 28
-                   # to 33 over the corners and temperature ends (bench warmtile)
-NF_B = 2           # 2 uA on 2 fins: a lower |Vgs| than 1 fin keeps ir near vbp under the drain-side device
-PMOS_B = "pmos_slvt"  # reference and gain units: slvt holds ir about 0.36 V above vss at 0.665 V, near vbp, so that
-                   # the ring's copy devices see the drain voltage of the units they copy
-R_B = 50e3         # 2 uA * 50 k = 0.1 V at typ: a unit spreads about 15 mV / 0.14 V
-NF_BC = 8          # drain-side slvt device of every ir diode and gain unit: the gain units' drains sit at nb, 0.1 to
-                   # 0.2 V below ir, and without it the ratio fell 2 % per 100 mV of vctrl as the two met
-# nb diode and trim units: NMOS_T devices, one trim LSB is NF_T fins with R_T to vss.
-K_NB = 16          # nb diode devices, each one trim unit: the trim unit is I_nb / 16
-NF_T = 2           # one trim LSB: 1.5 uA on 2 fins at band 8, typ (weak inversion); an nb diode device
-R_T = 34e3         # 1.5 uA * 34 k = 0.05 V at band 8, typ (0.09 V at slow: the band units' headroom allows no more)
-NMOS_T = "nmos_slvt"  # trim stage and nb diode: slvt holds nb about 60 mV lower than lvt, which the band units
-                   # need at slow (measured, slow, band 0, code 2: lvt left the band units 0.08 V of |Vds| and lost
-                   # a quarter of the band law's current); the mismatch is the same 15 mV whatever the flavour
-HALF = 2           # devices a trim LSB in the switched trim cells: each 1/HALF LSB (NF_T/HALF fins, HALF R_T, the same
-                   # current per fin and drop as an LSB device, so the ratio holds), so that a cell's
-                   # spread falls by 1/sqrt(2) more (own mismatch runs, 4 seeds: one device an LSB gave trim steps
-                   # from -0.5 to +2.9 LSB at the thermometer carries)
-NF_TC = 4          # drain-side slvt fins per unit fin, one device over the nb diode's units and one over each trim
-                   # cell's: it holds every unit's drain at one voltage, where the switches alone held the trim units
-                   # 0.1 to 0.2 V above the diode's and the ratio fell 1.6 % per 100 mV of vctrl. Their gates load
-                   # nb, so a trim change settles with a tail of about 0.15 ns (0.15 % of the code-2 current 0.5 ns
-                   # after it at typ); 2 fins gave 0.04 % but a wider spread of the trim cells over the seeds
-FIX_W = 4          # the fixed 32 trim units as 8 devices of 4 units each (their error only moves the gain)
-# pt diode and output units: PMOS lvt devices of NF_O fins with R_O from vdd.
+F_GAIN = 16        # gain units, which put the calibrated trim of the 4.5/5.0 GHz pair at 28 to 33 (bench warmtile)
+NF_B = 2           # 2 fins for a lower |Vgs|, which keeps ir near vbp under the drain-side device
+PMOS_B = "pmos_slvt"  # slvt holds ir near vbp, so the ring's copy devices see the drain voltage of the units they
+                      # copy
+R_B = 50e3         # a drop of 0.1 V at typ
+NF_BC = 8          # Drain-side device of every ir diode and gain unit. Without it the ratio fell 2 % per 100 mV of
+                   # vctrl, because the gain units' drains sit 0.1 to 0.2 V below ir.
+# nb diode and trim units
+K_NB = 16          # nb diode devices, each one trim unit
+NF_T = 2           # one trim LSB, 1.5 uA at band 8, typ
+R_T = 34e3         # a drop of 0.05 V at typ and 0.09 V at slow, the most the band units' headroom allows
+NMOS_T = "nmos_slvt"  # slvt holds nb about 60 mV lower than lvt, which the band units need at slow. With lvt they
+                      # lost a quarter of their current (slow, band 0, code 2).
+HALF = 2           # Devices a trim LSB in the switched trim cells, so a cell's spread falls by 1/sqrt(2). One device
+                   # an LSB gave trim steps of -0.5 to +2.9 LSB at the thermometer carries (mismatch runs, 4 seeds).
+NF_TC = 4          # Drain-side fins per unit fin over the nb diode and each trim cell, which hold every unit's
+                   # drain at one voltage. Their gates load nb, so a trim change settles with a tail of about
+                   # 0.15 ns. 2 fins settled faster but spread the trim cells more over the seeds.
+FIX_W = 4          # the fixed 32 trim units as 8 devices, because their error only moves the gain
+# pt diode and output units
 K_PT = 10          # pt diode devices
-N_SUB = 3          # devices of one output unit: I_lsb = I_T * N_SUB / K_PT
-NF_O = 8           # 11 uA per device at band 8, mid trim, typ: 1.4 uA per fin, pmos_lvt gm/Id about 20 (weak
-                   # inversion: it saturates at the least |Vds|)
-NF_PC = 11         # drain-side slvt device of a pt diode device. It sets how far the output ratio rises with
-                   # temperature, which must follow 1 / beta of the ring: in trial runs of bench warmtile 8 fins let
-                   # it rise too far (held gain +2.5 and -3.7 % at typ), 12 too little at fast (+3.2 %)
-R_O = 3.0e3        # 11 uA * 3.0 k = 0.033 V at typ: what the output's headroom (vdd - v(idac), 0.20 V at slow) allows
-NSW = 24           # steering switch of an output unit, slvt: 16 fins dropped 33 mV at 34 uA (measured, slow), too much
-                   # of the output's headroom
+N_SUB = 3          # devices of one output unit
+NF_O = 8           # 11 uA per device at band 8, mid trim, typ, in weak inversion to saturate at the least |Vds|
+NF_PC = 11         # Drain-side device of a pt diode device. It sets how far the output ratio rises with
+                   # temperature, which must follow 1 / beta of the ring. In bench warmtile 8 fins rose too far and
+                   # 12 too little at fast.
+R_O = 3.0e3        # a drop of 0.033 V at typ, what the output's headroom of 0.20 V at slow allows
+NSW = 24           # steering switch fins of an output unit, because 16 fins dropped 33 mV of the headroom at slow
 NDUMP = 28         # dump diode
-# Filter on the reference mirror's gate line (ir -> irf: the gain units' gates): a pole near 80 MHz, well above the
-# loop's crossover (about 10 MHz), so that the DAC's current follows I_r as the loop moves vctrl (a pole inside the
-# loop's bandwidth would lag the DAC's share of Kvco and leave a slow tail in the step response)
+# The filter on the gain units' gate line has its pole near 80 MHz, well above the loop's crossover, so the DAC's
+# current follows I_r. A pole inside the loop's bandwidth would lag the DAC's share of Kvco.
 R_F = 20e3
 C_F = 0.1e-12
 # register sizes per code bit: (master inverter and slave TG, slave inverter that drives gd)
@@ -75,10 +65,8 @@ HEADER = f"""\
 
 
 def unit(c, name, drain, gate, pol, nfin, r, why, model=None, cascode=0, first=None, why_r=None, why_c=None):
-    """One degenerated unit device: the device from drain to its source node, the resistor from there to the rail.
-    PMOS units are lvt unless model says otherwise; NMOS units (the trim stage and its nb diode) are NMOS_T. With
-    cascode, a drain-side slvt device of that many fins on the same gate sits between the unit and its drain. A unit
-    after the first of its set (first, its name) carries no comment of its own."""
+    """One degenerated unit device, its source resistor to the rail, and with cascode a drain-side slvt device of that
+    many fins. A unit after the first of its set carries no comment of its own."""
     rail = "vdd" if pol == "pmos" else "vss"
     s = f"{name}_s"
     if cascode:

@@ -17,7 +17,7 @@ from tilehop.doc.wire2 import CORNERS, DocError, figures_of, margin
 HEAD = ROOT / "doc" / "datasheet-head.md"
 PENDING = ROOT / "signoff" / "pending"
 CSV_HEADER = ["row", "where", "value", "unit", "netlist"]
-# units in which a share of the limit says nothing more than the margin itself (percent points, a log unit, counts)
+# units in which a share of the limit says no more than the margin
 NO_SHARE = {"%", "dBc", "", "cycles"}
 _MARKER = re.compile(r"^<!-- datasheet:(\w+)(.*?)-->\s*$")
 _RUN = re.compile(r"^# run (\S+): (\S+) (\{.*\}) in [\d.]+ s$", re.M)
@@ -25,9 +25,8 @@ _RUN = re.compile(r"^# run (\S+): (\S+) (\{.*\}) in [\d.]+ s$", re.M)
 
 # rows
 def load_rows(config=CONFIG, root=ROOT):
-    """(rows, corners, name) from a sign-off configuration and the file it includes (its path taken from `root`).
-    Each row: name, figure, limits [(kind, bound)], unit, about, corners, stretch, reason, part ('specification'
-    for the included file's rows, 'project' for the configuration's own)."""
+    """(rows, corners, name) from a sign-off configuration and the file it includes, relative to root. A row's part
+    is 'specification' for the included file's rows and 'project' for the configuration's own."""
     config = Path(config)
     own = tomllib.loads(config.read_text())
     parts = []
@@ -94,7 +93,7 @@ def read_values(path, rows, corners):
 
 
 def read_pending(path):
-    """[(key, reason)] from a pending list (`key  reason` a line; blank lines and # comments skipped)."""
+    """[(key, reason)] from a pending list of `key  reason` lines."""
     out = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -107,9 +106,8 @@ def read_pending(path):
 
 
 def pending_reason(row, pending, name, rows=()):
-    """The pending list's reason for a row: its key NAME:spec:ROW (wildcards allowed), else a project key equal to
-    the row's name, else the reason of another row of `rows` with the same figure (a stretch row beside its row);
-    None where the list holds none of these."""
+    """The pending list's reason for a row, by its key NAME:spec:ROW (wildcards allowed), by its name, or by another
+    row with the same figure. None where the list holds none of these."""
     def own(row_name):
         for key, reason in pending:
             if fnmatch.fnmatchcase(f"{name}:spec:{row_name}", key):
@@ -142,8 +140,8 @@ def limit_text(row):
 
 
 def row_margin(row, value):
-    """(margin in the row's unit, share of the limit in % or None); the worse of a row's limits; (None, None) for a
-    row without one. Positive where met."""
+    """(margin in the row's unit, share of the limit in % or None) against the worse of a row's limits, positive
+    where met."""
     if not row["limits"]:
         return None, None
     worst = min(((margin(value, lim), lim) for lim in row["limits"]), key=lambda m: m[0])
@@ -153,8 +151,7 @@ def row_margin(row, value):
 
 
 def source(row, netlist):
-    """Where a row's figure comes from: the model, the netlist the sign-off names (schematic), the RTL, or the
-    doubled-wire view for *_wire2 rows; with the bench."""
+    """Where a row's figure comes from (model, schematic, RTL or the doubled-wire view), with the bench."""
     bench = row["figure"].split(".")[0]
     about = row["about"].lower()
     if row["name"].startswith("random_jitter") or "impulse sensitivity" in about:
@@ -280,10 +277,9 @@ def runs_of(command_log):
 
 
 def power_rows(spec, vdd, corner="typ"):
-    """[(block, mW or None, where it comes from)] at a corner from the loop bench's decks (the blocks at the
-    transistor run's settings: band, DAC code and trim, lock frequency), the divider bench's decks (noted at their
-    own input frequency, not added), and the transistor run's whole-IP figure last. A block without a figure says
-    so; a log that did not finish or a garbled figure line raises."""
+    """[(block, mW or None, where it comes from)] at a corner, from the loop bench's decks at the transistor run's
+    settings and the divider bench's decks, then the transistor run's whole-IP figure. The divider's figures are at
+    their own input frequency and are not added."""
     loop = Path(spec) / "loop" / corner
     log = loop / "command.log"
     if not log.exists():
@@ -305,8 +301,7 @@ def power_rows(spec, vdd, corner="typ"):
     target = figs.get("settle_f_ghz")
     out = []
 
-    # ring: of the loop bench's ring runs in the band with the DAC's current and the bias cell's ib, the one
-    # nearest the lock frequency
+    # ring run nearest the lock frequency
     rings = []
     for folder in sorted(loop.glob(f"ring_b{band}_v*_i*_ib*")):
         f = deck_figures(folder)
@@ -320,8 +315,7 @@ def power_rows(spec, vdd, corner="typ"):
     else:
         out.append(("ring", None, "no ring run at the lock's band and currents in bench loop"))
 
-    # DAC: its reference follows vctrl (the ring's copy of I_r), so of the loop bench's DAC runs at the code and trim,
-    # the one whose control voltage lies nearest the ring run's
+    # DAC run nearest the ring run's control voltage, because its reference follows vctrl
     dacs = sorted(loop.glob(f"dac_c{code}_t{trim}_v*"))
     v_ring = float(re.search(r"_v([0-9.]+)_", folder.name)[1]) if rings and target else None
     dac = min(dacs, key=lambda d: abs(float(d.name.rsplit("_v", 1)[1]) - v_ring)) if dacs and v_ring else None

@@ -28,7 +28,7 @@ def per_cycle(w, vdd):
 
 
 def tuning(blocks, out):
-    """Band tuning curves from the ring runs of the blocks bench (f at both ends of the window per band)."""
+    """Band tuning curves from the blocks bench's ring runs at both ends of the window."""
     points = {}
     for folder in sorted(blocks.glob("ring_b*_v*_i0")):
         match = re.fullmatch(r"ring_b(\d+)_v([\d.]+)_i0", folder.name)
@@ -65,8 +65,7 @@ def lock(loop, out, vdd=0.7):
 
 
 def hop(params, out):
-    """The model's one-channel hop 4.5 <-> 5.0 GHz both ways at the trim its calibration reaches, on the parameters
-    of a corner (tests/cases/model_params_CORNER.json, written by tilehop.bench.params)."""
+    """The model's 4.5/5.0 GHz hop both ways at the trim its calibration reaches, on a corner's parameters."""
     from tilehop.bench import model as modelbench
     from tilehop.model import pll
     p = pll.Params.from_json(params)

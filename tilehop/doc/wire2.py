@@ -42,8 +42,8 @@ class DocError(ValueError):
 
 
 def figures_of(text):
-    """Every `name = number` line of a bench's output (the last of each name wins). A line that starts like a figure
-    but whose value is not a number is refused."""
+    """Every `name = number` line of a bench's output, the last of each name winning. A value that is not a number
+    raises DocError."""
     found = {m[1]: float(m[2]) for m in _LINE.finditer(text)}
     for line in text.splitlines():
         m = re.match(r"^([A-Za-z_]\w*) = (.*)$", line)
@@ -74,8 +74,8 @@ def margin(value, limit):
 
 
 def read_runs(spec, transistor=None):
-    """{(bench, corner): figures} from the sign-off's run folders, with the view's transistor figures at the corners
-    of `transistor` ({corner: output text}) added to bench wire2's."""
+    """{(bench, corner): figures} from the sign-off's run folders, with the transistor outputs {corner: text} added
+    to bench wire2's."""
     runs = {}
     for bench in ("blocks", "loop", "divider", "wire2", "model"):
         for corner in CORNERS:

@@ -34,8 +34,7 @@ def write_bench(folder, wall_s):
 
 
 def recorded(folder, run):
-    """run(start) for a command bench, start its start time; its CPU record (write_bench) goes into folder whichever
-    way it ends. Returns what run returns."""
+    """Return run(start) for a command bench, its CPU record written into folder whichever way it ends."""
     start = time.time()
     try:
         return run(start)
@@ -52,8 +51,8 @@ def _read(path, keys):
 
 
 def run_part(relative, deck):
-    """The part a run belongs to: its part folder (if it lies below one) and its deck; the transistor chain's
-    open-loop runs (labels start_*) apart from its transistor run; a deck's numbers read as #."""
+    """The part a run belongs to, from its part folder and its deck with numbers read as #. The transistor chain's
+    open-loop runs are a part of their own."""
     parts = relative.parts
     kind = re.sub(r"\d+", "#", deck)   # the mismatch loop's decks are named by seed and band
     if deck == "loop_tr" and parts[-1].startswith("start_"):
@@ -98,7 +97,7 @@ def bench_rows(spec):
         for part, (n, c, w) in grouped.items():
             rows.append((bench, part, corner, n, c, w))
         rows.append((bench, "other", corner, 0, max(whole - spice_cpu, 0.0), 0.0))
-    # a bench folder of the sign-off without a record: that bench did not end, or is not recorded
+    # benches that did not end
     for corner_folder in sorted(p for p in spec.glob("*/*") if p.is_dir()):
         if not (corner_folder / BENCH_FILE).is_file() and (corner_folder / "command.log").is_file():
             raise CpuError(f"{corner_folder}: a bench run with no {BENCH_FILE}")
@@ -111,9 +110,8 @@ CORNERS = ("typ", "slow", "fast")
 
 
 def table(spec, least_share=0.0):
-    """The Markdown table: one line a bench and part, with its runs, CPU-minutes and wall minutes (summed over its
-    runs) at each corner and its share of the whole; the parts under least_share percent folded into one line a
-    bench; each bench's own totals (its CPU and its command's wall time a corner) after its parts."""
+    """The Markdown table of runs, CPU-minutes and wall minutes a bench and part at each corner, with each bench's
+    totals after its parts. Parts under least_share percent are folded into one line a bench."""
     rows, totals = bench_rows(spec)
     whole = sum(cpu for cpu, _ in totals.values())
     corners = [c for c in CORNERS if any(r[2] == c for r in rows)]
@@ -158,8 +156,7 @@ def table(spec, least_share=0.0):
 
 
 def fault_totals(faults):
-    """{fault: (cpu_s, longest bench wall_s)} of a sign-off's faults folder (build/signoff/NAME/faults: one folder a
-    fault, each a copy's run with its spec folder), each fault's benches summed over their corners."""
+    """{fault: (cpu_s, longest bench wall_s)} of a sign-off's faults folder, summed over the corners."""
     faults = Path(faults)
     if not faults.is_dir():
         raise CpuError(f"{faults}: no such folder")
@@ -173,7 +170,7 @@ def fault_totals(faults):
 
 
 def by_part(spec):
-    """{(bench, part): cpu_s} summed over the corners: the largest items."""
+    """{(bench, part): cpu_s} summed over the corners."""
     rows, _ = bench_rows(spec)
     out = {}
     for bench, part, _, _, cpu, _ in rows:

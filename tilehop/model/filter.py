@@ -1,14 +1,14 @@
 """Loop filter of the charge-pump loop, from the loop's budget.
 
-Phase is counted in cycles. The PFD and charge pump give an average current Icp per cycle of phase error, the ring
-moves Kvco hertz per volt, the divider divides by N, and the filter is R1 in series with C1, shunted by C2:
+Phase is counted in cycles, Icp is the average current per cycle of phase error, and the filter is R1 in series with
+C1, shunted by C2:
 
     Z(s) = (1 + s R1 C1) / (s Ct (1 + s R1 Cs)),   Ct = C1 + C2,   Cs = C1 C2 / Ct
-    G(s) = Icp Kvco Z(s) / (N s)                                   (open loop)
+    G(s) = Icp Kvco Z(s) / (N s)
 
-With the zero at wc / b and the pole at wc b, the phase margin is atan(b) - atan(1/b), and |G(j wc)| = 1 gives
+With the zero at wc / b and the pole at wc b, unity gain at wc gives
 
-    Ct = Icp Kvco b / (N wc^2),   C1 = Ct (b^2 - 1) / b^2,   C2 = Ct / b^2,   R1 = b / (wc C1).
+    Ct = Icp Kvco b / (N wc^2),   C1 = Ct (b^2 - 1) / b^2,   C2 = Ct / b^2,   R1 = b / (wc C1)
 """
 import argparse
 import math
@@ -50,8 +50,7 @@ def crossover(icp, kvco, n, r1, c1, c2):
 
 
 def lf_values(corner, text=None, scale=None):
-    """R1, C1 and C2 of cells/lf.sp at the corner's rscale and cscale, as the netlist writes them; scale: a dict of
-    rscale and cscale in place of the corner's (a crossing's)."""
+    """R1, C1 and C2 of the filter cell at the corner's rscale and cscale, or at those of scale where given."""
     text = text if text is not None else (spice.ROOT / "cells" / "lf.sp").read_text()
     scale = {**spice.corners()[corner], **(scale or {})}
     found = {}

@@ -8,8 +8,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-# A private node touches at most this many elements: a unit's inner nodes (source resistor to device, device to
-# switch, a wire capacitor) touch two to four; a net that a set of units shares touches many more.
+# A private node touches at most this many elements. A unit's inner nodes touch two to four, and a net that units
+# share touches many more.
 PRIVATE_DEGREE = 4
 FOLDABLE = {"n": 4, "r": 2, "c": 2}
 GROUND = {"0", "gnd", "gnd!"}
@@ -77,9 +77,8 @@ class Element:
                     kept.append(t)
             self.rest = kept
         else:
-            # nodes of an element we do not fold: every token that is not a parameter, a model or a value may be a
-            # node; all of them are taken as nets that the element touches (a node wrongly taken so only keeps a
-            # unit from folding)
+            # Every token that is not a parameter is taken as a node. A token wrongly taken only keeps a unit from
+            # folding.
             self.nodes = [t.lower() for t in self.tokens[1:] if "=" not in t]
 
     def text(self, mult=1):
@@ -145,8 +144,8 @@ def fold_subckt(ports, body, protected, named=()):
 
 
 def fold(text, deck_text=""):
-    """The netlist text with identical units folded (see the module's text); returns (text, counts), counts a dict
-    subcircuit -> (elements before, after)."""
+    """(text, {subcircuit: (elements before, after)}) of the netlist with identical units folded. Devices that
+    deck_text reads are kept as they are, and nodes it reads stay in the netlist."""
     protected = {ref.split(".")[-1].lower() for ref in _HIER.findall(deck_text) if "." in ref}
     named = {ref.split(".")[-1].lower() for ref in _DEVICE.findall(deck_text)}
     lines = logical_lines(text)

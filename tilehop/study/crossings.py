@@ -20,12 +20,9 @@ from tilehop.bench.common import (F_BASE, ROOT, TRIM_MID, Corner, bits, find_ban
                            vctrl_for, window)
 
 # cases
-# For the two process crossings the passives take the process corner's own spread (ss: +15 %, ff: -15 %), which is
-# also the worse pairing for the figures that those crossings stress: ss cold is the slowest ring (range_high, the
-# band overlap, the DAC's and the charge pump's headroom), and larger C makes the ring slower still and larger R
-# makes the bias cell's current smaller; ff hot at the low supply stresses the fast end (range_low, the divider's
-# margin over the ring's highest frequency), and smaller C makes the ring faster and smaller R the bias current
-# larger.
+# The process crossings take the process corner's own passive spread, because that is also the worse pairing for
+# what they stress. At ss cold a larger C slows the ring further and a larger R lowers the bias current, and at ff
+# hot the smaller ones push the fast end further.
 CASES = {
     "typ": {"base": "typ", "where": {},
             "about": "the plain typical corner, for comparison"},
@@ -40,7 +37,7 @@ CASES = {
                    "about": "typ transistors; resistors -15 % against capacitors +15 %"},
 }
 CROSSINGS = [name for name in CASES if name != "typ"]
-# the specification's ranges (section "What it is"): 0.7 V +- 5 %, -40 to 125 C, R and C +- 15 %
+# ranges (the specification, What it is)
 VDD_RANGE = (0.665, 0.735)
 TEMP_RANGE = (-40, 125)
 SCALE_RANGE = (0.85, 1.15)
@@ -54,8 +51,8 @@ def conditions(name):
 
 
 # checks
-# (block, figure, rule, limit, basis). rule: "max" (value <= limit), "min" (value >= limit), "range" (lo <= value <=
-# hi), "eq" (value == limit), "absmax" (|value| <= limit). basis: the row that holds the figure, or "working: why".
+# (block, figure, rule, limit, basis), rule one of max, min, range, eq and absmax, basis the row that holds the
+# figure or "working: why"
 ICP = 60.0  # uA, the charge pump's design current (six units of ibn's 10 uA)
 CHECKS = [
     ("bias", "started", "eq", 1,
@@ -128,7 +125,7 @@ REPORTED = {
 
 
 def number(value, name="figure"):
-    """A figure as a finite float; garbled (not a number, NaN, infinite) or missing raises MeasureError."""
+    """A figure as a finite float, else MeasureError."""
     if value is None or isinstance(value, bool):
         raise waveform.MeasureError(f"{name}: missing")
     try:
@@ -197,8 +194,8 @@ def pfd(c):
 
 
 def lock_voltage(c):
-    """The band that band search picks for 5.5 GHz, the control voltage there at code 0 (the 6 GHz lock at code 2
-    sits there, the DAC making up the last channel) and the ring's gain there (Hz/V), from the ring deck's fit."""
+    """The band that band search picks for 5.5 GHz, the control voltage there at code 0 and the ring's gain there
+    (Hz/V). The 6 GHz lock at code 2 sits at the same voltage."""
     band = find_band(c, F_BASE)
     fit = ring_fit(c, band)
     try:
@@ -221,10 +218,8 @@ N_LOOP = 22  # the loop's crossover and phase margin at 5.5 GHz (N 22), as bench
 
 
 def loop_model(name, ring_figures, cp_figures):
-    """The loop's crossover and phase margin at a case (the model's continuous-time equivalent, tilehop.model.filter):
-    the ring's gain at the 5.5 GHz lock (block ring's fit, code 0: the DAC's share of Kvco at code 2 is left out),
-    the charge pump's mean of UP and DN at that voltage (block cp), and the filter's R1, C1 and C2 at the case's own
-    rscale and cscale, N 22."""
+    """The loop's crossover and phase margin at a case from blocks ring and cp and the case's passives. The DAC's
+    share of Kvco at code 2 is left out."""
     kvco = number(ring_figures.get("kvco_5g5_ghz_v"), "kvco_5g5_ghz_v") * 1e9
     icp = (number(cp_figures.get("i_up_ua"), "i_up_ua") + number(cp_figures.get("i_dn_ua"), "i_dn_ua")) / 2 * 1e-6
     cond = conditions(name)
@@ -247,7 +242,7 @@ def ring_ib(c, ib_ua):
             found, _ = c.run("ring.sp", f"ring_b{band}_v{v:.3f}_ib{ib * 1e6:.2f}", vc=v, iadd=0.0, ibias=ib,
                              bit0=b[0], bit1=b[1], bit2=b[2], bit3=b[3])
             return number(found.get("f_ghz"), "f_ghz")
-        except (spice.SimulationFailed, waveform.MeasureError) as error:  # one end's figure is kept as NaN: it fails
+        except (spice.SimulationFailed, waveform.MeasureError) as error:  # NaN, which fails its check
             print(f"[{c.name}] ring_ib: band {band} at {v:.3f} V gave no frequency: {error}", file=sys.stderr)
             return float("nan")
     f_low, f_high = c.each(f, [(0, lo), (15, hi)])
@@ -284,8 +279,8 @@ def dac_codes(currents):
 
 
 def dac(c):
-    """The DAC's codes 0-15 at mid trim with its reference, the ring's copy of I_r, at the window's bottom and top
-    (the least and the most current: the top holds the DAC's output headroom under the ring's DAC diode)."""
+    """The DAC's codes 0-15 at mid trim with its reference at the window's bottom and top, the least and the most
+    current. The top tests the output headroom under the ring's DAC diode."""
     ends = dict(zip(("vlo", "vhi"), window(c)))
     jobs = [(end, code) for end in ends for code in range(16)]
     got = c.each(lambda j: c.run("dac.sp", f"dac_c{j[1]}_t{TRIM_MID}_{j[0]}", code=j[1], trim=TRIM_MID,
@@ -331,7 +326,7 @@ BLOCKS = ["bias", "pfd", "ring", "ring_ib", "cp", "loop", "lf", "dac", "divider"
 
 
 def hops(c):
-    """Every pair of the plan on the model, its parameters measured at the case (tilehop.bench.model)."""
+    """Every pair on the model, its parameters measured at the case."""
     p, _ = modelbench.measure_params(c, all_bands=True)
     return modelbench.all_pairs_figures(p, log=lambda text: print(text, file=sys.stderr, flush=True))
 
@@ -346,7 +341,7 @@ def run_case(name, out, jobs, blocks=None):
               "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               "commit": commit(), "cells_sha256": hashlib.sha256(spice.netlist_text().encode()).hexdigest()[:16],
               "folder": str(folder), "blocks": {}}
-    if blocks and (folder / "figures.json").exists():  # a partial rerun keeps the other blocks' earlier figures
+    if blocks and (folder / "figures.json").exists():  # a partial rerun keeps the other blocks' figures
         earlier = load_case(folder / "figures.json")
         result["blocks"] = earlier["blocks"]
         result["date"] = f"{earlier['date'].split(' to ')[0]} to {result['date']}"
@@ -388,7 +383,7 @@ def load_case(path):
 
 
 def commit():
-    """The checkout's short commit, and whether the working tree differs from it (read-only git calls)."""
+    """The checkout's short commit, and whether the working tree differs from it."""
     env = {**os.environ, "GIT_OPTIONAL_LOCKS": "0"}
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
@@ -532,7 +527,7 @@ def write_doc(results, path, reading=""):
     return bad
 
 
-# The reading below the tables: written from the runs (their logs and waveforms), kept beside the document
+# the reading below the tables, written by hand from the runs
 READING_FILE = ROOT / "doc" / "crossings-reading.md"
 
 

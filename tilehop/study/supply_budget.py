@@ -1,7 +1,5 @@
 """The supply-noise budget: the output's time interval error with 5 mV peak of supply ripple at 10 MHz, 100 MHz and
 1 GHz, open loop on transistors and closed loop through the model's error transfer, and the jitter budget table.
-
-The open-loop runs are on transistors and the closed loop goes through the model's error transfer.
 """
 import argparse
 import json
@@ -21,7 +19,7 @@ from tilehop.bench.common import (CODE_HOP, F_BASE, F_LOCK, FREF, N_LOCK, ROOT, 
 
 RIPPLE = supply.RIPPLE            # 5 mV peak
 T_START = supply.T_START          # 3 ns of start-up left out of every measurement
-MIN_PERIODS = 2.0                 # ripple periods the supply-gain fit needs (less the cycles cut at each end: 1.9)
+MIN_PERIODS = 2.0                 # ripple periods the supply-gain fit needs, less 0.1 for the cycles cut at the ends
 # label: (ripple frequency, ripple periods measured, time steps a 6 GHz cycle)
 RUNS = {
     "r1g": (1e9, 3, 200),
@@ -31,8 +29,7 @@ RUNS = {
 }
 ORDER = ("r10", "r1g", "r100", "r100s")   # the long run first
 BUDGET_F = {"r10": 10e6, "r100": 100e6, "r1g": 1e9}   # the run whose figure stands at each ripple frequency
-SUPPLY_LIMIT_PS = 12.0            # row supply_jitter's limit (100 MHz, control held); the budget holds every ripple
-                                  # frequency to it
+SUPPLY_LIMIT_PS = 12.0            # row supply_jitter's limit at 100 MHz, held here at every ripple frequency
 RJ_LIMIT_PS = 4.0                 # row random_jitter's limit, rms
 SPUR_LIMIT_DBC = -32.0            # row reference_spur's limit (slow corner)
 SWEEP_F = np.logspace(6, 8, 41)   # ripple frequencies of the model's sweep, 1 to 100 MHz
@@ -54,13 +51,8 @@ def _finite(value, name, positive=False):
 
 # arithmetic
 def supply_gain(edges, f_mod, amplitude, min_periods=MIN_PERIODS):
-    """The supply gain of an edge train under a supply ripple amplitude * sin(2 pi f_mod t) (t: simulation time).
-
-    Least squares of edge time = a + b k + S sin(w t) + C cos(w t), as tilehop.bench.supply.ripple_fm, over at least
-    min_periods of f_mod. A frequency f0 + df sin(w t) gives edge times k / f0 + df / (w f0) cos(w t): the in-phase
-    gain is kvdd = C w f0 / amplitude (Hz/V, positive: faster at higher supply), the quadrature gain
-    kvdd_quad = S w f0 / amplitude (positive: late). tie_pp is the fitted sinusoid's peak-to-peak, 2 hypot(S, C) (s),
-    and lag_deg the response's lag behind the ripple. Returns dict kvdd, kvdd_quad, f0, tie_pp, lag_deg, periods."""
+    """The supply gain of an edge train under a supply ripple, by supply.ripple_fm over at least min_periods of
+    f_mod."""
     f_mod = _finite(f_mod, "f_mod", positive=True)
     amplitude = _finite(amplitude, "amplitude")
     if amplitude == 0:
@@ -69,16 +61,16 @@ def supply_gain(edges, f_mod, amplitude, min_periods=MIN_PERIODS):
 
 
 def tie_from_gain(kvdd, kvdd_quad, amplitude, f_mod, f0):
-    """Peak-to-peak TIE (s) of a clock at f0 whose frequency moves by (kvdd, kvdd_quad) Hz/V times a supply
-    sinusoid of the given peak amplitude at f_mod: 2 |K| amplitude / (2 pi f_mod f0)."""
+    """Peak-to-peak TIE (s) of a clock at f0 whose frequency moves by (kvdd, kvdd_quad) Hz/V under a supply
+    sinusoid of peak amplitude at f_mod, 2 |K| amplitude / (2 pi f_mod f0)."""
     k = math.hypot(_finite(kvdd, "kvdd"), _finite(kvdd_quad, "kvdd_quad"))
     return 2 * k * abs(_finite(amplitude, "amplitude")) / (2 * math.pi * _finite(f_mod, "f_mod", True)
                                                             * _finite(f0, "f0", True))
 
 
 def error_transfer(open_loop, f, delay=0.0):
-    """|1 / (1 + L(j 2 pi f) exp(-j 2 pi f delay))|: the share of a phase disturbance at the oscillator that reaches
-    the output of the closed loop at f. open_loop: a callable of s (a control.TransferFunction)."""
+    """|1 / (1 + L(j 2 pi f) exp(-j 2 pi f delay))|, the share of a phase disturbance at the oscillator that reaches
+    the output of the closed loop at f. open_loop is a callable of s."""
     f = _finite(f, "f", positive=True)
     delay = _finite(delay, "delay")
     s = 2j * math.pi * f
@@ -89,17 +81,15 @@ def error_transfer(open_loop, f, delay=0.0):
 
 
 def closed_tie_sweep(kvdd, kvdd_quad, amplitude, f0, open_loop, freqs, delay=0.0):
-    """(f, TIE pp in s) of the closed loop at each ripple frequency, the ring's supply gain held at (kvdd, kvdd_quad)
-    (a quasi-static ring: the gain measured at one frequency stands for the others): tie_from_gain times the error
-    transfer. Returns the list of pairs."""
+    """[(f, TIE pp in s)] of the closed loop at each ripple frequency, the ring's supply gain held at one
+    measurement."""
     return [(float(f), tie_from_gain(kvdd, kvdd_quad, amplitude, f, f0) * error_transfer(open_loop, f, delay))
             for f in freqs]
 
 
 def spur_dj_pp(dbc, f0):
-    """Deterministic jitter, peak to peak (s), of a reference spur of dbc (one sideband against the carrier, narrow-
-    band phase modulation as tilehop.measure.waveform.spur_dbc defines it) on a carrier at f0: the phase deviation is
-    beta = 2 * 10^(dbc / 20) rad peak, so the edges move by beta / (2 pi f0) peak, beta / (pi f0) peak to peak."""
+    """Peak-to-peak deterministic jitter (s) of a one-sideband reference spur of dbc on a carrier at f0. The phase
+    deviation is beta = 2 * 10^(dbc / 20) rad peak, so the jitter is beta / (pi f0)."""
     dbc = _finite(dbc, "spur (dBc)")
     if dbc >= -10:
         raise BudgetError(f"spur {dbc} dBc: the narrow-band relation needs a spur well below the carrier")
@@ -159,8 +149,7 @@ def _cpu_children():
 
 
 def ripple_run(c, label, band, vc, f_ripple, periods, steps):
-    """One run of benches/ring_supply.sp with the ripple at f_ripple: TIE (direct, against the mean frequency) and
-    the supply-gain fit of the edges after the start-up. Returns a dict of figures."""
+    """The figures of one supply-deck run with the ripple at f_ripple: the direct TIE and the supply-gain fit."""
     params = supply.deck_params(c, band, vc, RIPPLE, T_START + periods / f_ripple, steps)
     params["fripple"] = float(f_ripple)
     cpu0, wall0 = _cpu_children(), time.time()
@@ -179,12 +168,12 @@ def ripple_run(c, label, band, vc, f_ripple, periods, steps):
 
 
 def model_loop(params_path, band, corner):
-    """The model's open loop at 6 GHz for the band of the run (tilehop.model.pll.Params.open_loop) and its figures."""
+    """The model's open loop at 6 GHz in the run's band, and its figures."""
     p = pll.Params.from_json(params_path)
     if p.corner != corner:
         raise BudgetError(f"{params_path}: parameters of corner {p.corner}, not {corner}")
     v = p.v_lock(band, F_LOCK, p.i_zero(TRIM_MID))
-    for _ in range(3):   # the DAC's current follows vctrl: a few rounds
+    for _ in range(3):   # the DAC's current follows vctrl
         v = p.v_lock(band, F_LOCK, p.i_zero(TRIM_MID) + CODE_HOP * p.i_lsb(TRIM_MID, v))
     if not p.vlo <= v <= p.vhi:
         raise BudgetError(f"model: 6 GHz in band {band} needs vctrl {v:.3f} V, outside the window")
@@ -194,11 +183,10 @@ def model_loop(params_path, band, corner):
 
 
 def derive(r):
-    """The open- and closed-loop figures of one run from its measured ones: the open-loop TIE is the larger of the
-    direct TIE (against the mean frequency, as row supply_jitter) and the fitted sinusoid's (over a few ripple
-    periods the direct figure also holds the line fit's share of the sinusoid, about 15 % on a synthetic one over
-    three periods, any harmonics and any slow drift; the sinusoid is what the error transfer acts on); the closed
-    loop scales it by the error transfer."""
+    """Add the open- and closed-loop TIE to one run's figures.
+
+    The open-loop TIE is the larger of the direct and the fitted one, because over a few periods the direct figure
+    loses the line fit's share of the sinusoid and the fit leaves out harmonics and drift."""
     r["tie_open_ps"] = max(r["tie_direct_ps"], r["tie_fit_ps"])
     r["tie_closed_ps"] = r["tie_open_ps"] * r["e_model"]
     r["tie_closed_delay_ps"] = r["tie_open_ps"] * r["e_model_delay"]
@@ -206,10 +194,10 @@ def derive(r):
 
 
 def corner_runs(c, params_path):
-    """Every figure of one corner (see the module's text)."""
+    """Every figure of one corner."""
     cpu0, wall0 = _cpu_children(), time.time()
     band = find_band(c, F_BASE)
-    loop, figs = model_loop(params_path, band, c.name)   # before the long runs: a band the model can't lock fails early
+    loop, figs = model_loop(params_path, band, c.name)   # first, so a band the model cannot lock fails early
     fit = fitted_ring(c, band)
     _, i_code = dac_at(c, fit, F_LOCK, CODE_HOP, TRIM_MID)
     vc_fit = vctrl_for(fit, F_LOCK - fit["ki"] * i_code)
@@ -261,7 +249,7 @@ KEEP = ("tie_closed_10mhz_ps,tie_closed_100mhz_ps,tie_closed_1ghz_ps,tie_open_10
 
 # document
 def load_runs(folder):
-    """{corner: result} from FOLDER/CORNER/budget.json for typ, slow and fast; a corner missing raises."""
+    """{corner: result} from FOLDER/CORNER/budget.json for typ, slow and fast."""
     results = {}
     for corner in ("typ", "slow", "fast"):
         path = Path(folder) / corner / "budget.json"
@@ -275,8 +263,7 @@ def load_runs(folder):
 
 
 def budget_rows(results, spur, rj=None):
-    """The budget's rows per corner: supply-induced (worst ripple frequency, closed loop), reference spur as
-    deterministic jitter, random (rms, from rj or left open), and the total where random is known."""
+    """The budget's rows per corner: supply-induced, reference spur, random where rj gives it, and the total."""
     rows = {}
     for corner, out in results.items():
         closed = {label: out["runs"][label]["tie_closed_ps"] for label in BUDGET_F}
@@ -463,8 +450,7 @@ def write_doc(path, results, spur, spur_run, rj=None, rj_run=None, runs_folder="
 
 
 def steps_check(corner, folder, steps):
-    """Run r10 again at `steps` steps a cycle with the band and control voltage of the corner's finished result
-    (folder/budget.json), and print its figures against the result's r10: a check of the 50-step recipe."""
+    """Rerun r10 of the corner's finished result at `steps` steps a cycle and print it against the 50-step run."""
     try:
         done = json.loads((folder / "budget.json").read_text())
     except (OSError, json.JSONDecodeError) as error:

@@ -22,12 +22,9 @@ SOLVE_TOL = 1e-3
 SOLVE_TRIES = 6
 KVCO_GUESS = 2.0        # Kvco / f (per V) for the first secant step
 
-# Groups of the ring's devices, by name (lower case), for both the first ring (starved stages, V2I of two pairs on a
-# vdd / 2 reference) and the current-fed ring (degenerated V2I, summing node vbp, rail source). A PMOS mirror's diode
-# and its copies share their source node, so they are one group: stepping the diode's supply alone moves every copy
-# by the step times its gm (-70 GHz/V, and +74 GHz/V for the copies alone, at typ), which is the mirror's offset and
-# not a path of the supply; the PMOS starvers of the first ring and the rail source of the current-fed ring are the
-# copies of vbp's diode, so they are in "summing" with it. The NMOS starvers of the first ring have no vdd terminal.
+# Groups of the ring's devices by name, for both the first ring and the current-fed ring. A PMOS mirror's diode and
+# its copies are one group, because stepping the diode's supply alone shows the mirror's offset (about -70 GHz/V at
+# typ) rather than a supply path. The copies of vbp's diode are therefore in "summing".
 GROUPS = {
     "v2i": r"^(nib|nibs|nibd|rf|cf|nt[12]|rdeg|np[12]|npd|npr|npm|ntpb|nptd|rfp|cfp|npfix|ntp[12]|rdegp|nq[12d]|"
            r"nv|rv|nfx[sd]|nib\d[sd]|rib\d|nfx\d+[sd]|rfx\d+|nv\d+|rv\d+|nvc|rvc|nfc[sd]|rfc)$",
@@ -60,9 +57,8 @@ def group_of(name):
 
 
 def split_ring(text):
-    """The ring subcircuit of a cells text rewritten as ring_split, with one supply port a group (vdd_<group>, in
-    GROUPS order, after osc): each device's vdd terminal goes to its group's port; wire capacitors (Cw_*) sit on vss
-    and stay. Returns (subcircuit text, {group: number of devices})."""
+    """The ring subcircuit rewritten as ring_split, each device's vdd terminal on its group's own port vdd_<group>.
+    Returns (subcircuit text, {group: number of devices})."""
     m = re.search(r"(?ims)^\.subckt\s+ring\s+(.*?)^\.ends\b[^\n]*", text)
     if not m:
         raise SplitError("no .subckt ring in the netlist")
@@ -92,7 +88,7 @@ def split_ring(text):
 
 
 def deck(band, vc, steps=None, tstop=T_START + T_MEASURE, tmax=1 / (STEPS * F_LOCK)):
-    """The split deck at a band and control voltage; steps: {group: supply step (V)}, 0 for the others."""
+    """The split deck at a band and control voltage, steps giving {group: supply step (V)}."""
     steps = steps or {}
     unknown = set(steps) - set(GROUPS) - set(OUTER)
     if unknown:
@@ -131,8 +127,7 @@ def frequency_of(folder, vdd, t0=T_START):
 
 
 def gains(f_base, f_stepped, step=STEP):
-    """Each group's supply gain (Hz/V) from the base frequency and the frequency with that group's supply stepped,
-    and their sum: {group: K}, K_sum."""
+    """({group: supply gain in Hz/V}, their sum) from the base frequency and each group's stepped frequency."""
     if not (math.isfinite(f_base) and f_base > 0 and step > 0):
         raise SplitError(f"base frequency {f_base!r} or step {step!r} unusable")
     k = {}
@@ -144,7 +139,7 @@ def gains(f_base, f_stepped, step=STEP):
 
 
 class Split:
-    """The runs of one corner: Corner c, the split ring's text (ring_split.spice beside every deck)."""
+    """The runs of one corner, each with the split ring beside its deck."""
 
     def __init__(self, c, ring_text):
         self.c, self.ring = c, ring_text
@@ -159,22 +154,21 @@ class Split:
         return frequency_of(folder, self.c.vdd)
 
     def band(self):
-        """The band whose window centre lies nearest 6 GHz on this deck (short runs; tilehop.bench.common.nearest_band)."""
+        """The band whose window centre lies nearest 6 GHz on this deck, by short runs."""
         lo, hi = window(self.c)
         return nearest_band(lambda b: self.f(f"band{b}", b, (lo + hi) / 2, tstop=T_START + 1e-9,
                                              tmax=1 / (50 * F_LOCK)), F_LOCK)
 
     def solve(self, band):
-        """vctrl for 6 GHz within SOLVE_TOL (secant from the window centre, tilehop.bench.common.solve_vctrl_for); returns
-        (vc, f, runs)."""
+        """(vc, f, runs): vctrl for 6 GHz within SOLVE_TOL, by secant steps from the window centre."""
         lo, hi = window(self.c)
         return solve_vctrl_for(lambda vc, k: self.f(f"solve{k}", band, vc), (lo + hi) / 2, KVCO_GUESS * F_LOCK,
                                F_LOCK, SOLVE_TOL, SOLVE_TRIES, lo, hi, "supply split")
 
 
 def figures(c, ring_text=None):
-    """{figure: value}: the band, vctrl, the base frequency, each group's supply gain (GHz/V; absent for a group
-    with no device in this ring) and their sum."""
+    """The band, vctrl, the base frequency, each group's supply gain and their sum. A group with no device in this
+    ring has no figure."""
     text, count = split_ring(ring_text or spice.netlist_text())
     s = Split(c, text)
     band = s.band()

@@ -19,14 +19,14 @@ POLARITIES = ("nmos", "pmos")
 # (config, Vds as a fraction of vdd)
 CONFIGS = (("single", 0.5), ("single", 1.0), ("stack", 0.5))
 GMID_POINTS = (5.0, 10.0, 15.0, 20.0)
-I_THRESHOLD = 1e-6  # A per fin: the "threshold-ish" Vgs is where |Id| reaches this
+I_THRESHOLD = 1e-6  # A per fin, the current that defines Vt1u
 VGS_STEP = 0.005
 
 LOADS_FF = (0.15, 1.0, 4.0, 10.0)
 FO4 = "fo4"  # a load of four inverters of the gate's own flavour and size
 LOADS = LOADS_FF + (FO4,)
 INVERTERS = [(flavour, nfin) for flavour in ("rvt", "lvt") for nfin in (1, 2, 4)]
-NAND_INPUTS = ("a", "b")  # a: input device next to the output; b: input device next to vss
+NAND_INPUTS = ("a", "b")  # input device next to the output, next to vss
 NAND_FLAVOUR, NAND_NFIN = "rvt", 2
 T_EDGE, T_WIDTH, T_PERIOD, T_STOP, T_STEP = 20e-12, 1200e-12, 2500e-12, 2500e-12, 0.5e-12
 
@@ -40,10 +40,8 @@ class TableError(ValueError):
 def parse_wrdata(path, names=None):
     """Read an ngspice wrdata file into {column name: numpy array}.
 
-    Accepts the form written with `set wr_singlescale` and `set wr_vecnames` (a header line of names,
-    then rows: scale, v1, v2, ...) and the plain form (rows of x1 y1 x2 y2 ...; columns are then named
-    by `names` if given, else "x", "y1", "y2", ...). Raises TableError if the file is missing, empty,
-    has a row of a different length, a value that is not a number, or lacks one of `names`.
+    Both the single-scale form with a header of names and the plain form of x y pairs are read. Plain columns are
+    named by names, else y1, y2 and so on, and the scale is always "x".
     """
     path = Path(path)
     if not path.is_file():
@@ -94,10 +92,7 @@ def parse_wrdata(path, names=None):
 
 
 def gm_over_id(vgs, current):
-    """gm and gm/Id of a drain current |Id|(Vgs): gm by numpy.gradient (second-order edges).
-
-    Points where |Id| is zero give gm/Id = nan.
-    """
+    """gm and gm/Id of a drain current |Id|(Vgs), gm/Id NaN where |Id| is zero."""
     vgs = np.asarray(vgs, dtype=float)
     ident = np.abs(np.asarray(current, dtype=float))
     if vgs.shape != ident.shape or vgs.size < 3:
@@ -111,11 +106,9 @@ def gm_over_id(vgs, current):
 
 
 def crossing(x, y, target):
-    """The largest x at which y(x) reaches target, by linear interpolation; None if it never does.
+    """The largest x at which y(x) reaches target by linear interpolation, or None.
 
-    Works for y rising or falling through target and for x given in either order. Where y reaches
-    target several times, the extreme (largest) x is picked: for gm/Id that is the crossing on the
-    moderate-to-strong inversion side, above the subthreshold peak.
+    The largest is taken because for gm/Id that is the crossing on the strong-inversion side of the peak.
     """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
@@ -146,12 +139,11 @@ def interpolate(x, y, at):
 
 
 def device_summary(vgs, current, vdd):
-    """The summary points of one |Id|(Vgs) curve at nfin = 1.
+    """The summary points of one |Id|(Vgs) curve at nfin = 1: vt, id_vdd, gmid_max and (Vgs, |Id|) at each point
+    of GMID_POINTS.
 
-    Returns dict: vt (Vgs at 1 uA/fin), id_vdd (|Id| at Vgs = vdd), gmid_max (over the interior points
-    with |Id| >= 1 nA: the end derivatives and the fA-level currents of a cold device are the least
-    accurate), and for each gm/Id point
-    g: (Vgs, |Id|) or None where the curve does not reach it.
+    gmid_max leaves out the end points and currents below 1 nA, because the end derivatives and the fA-level
+    currents of a cold device are the least accurate.
     """
     _, ratio = gm_over_id(vgs, current)
     ident = np.abs(np.asarray(current, dtype=float))
