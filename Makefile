@@ -145,9 +145,11 @@ tables:
 cpu-table:
 	$(PY) -m tilehop.measure.cpu $(SPEC) --least 0.5
 
-# The committed PNG plots, from the runs in build/.
+# The committed PNG plots from a whole sign-off run's folder (SPEC): tuning curves, lock, hop and phase noise by
+# source; the flow's layout is flow/plot_layout.py on a flow run's folder.
 plots:
-	$(PY) -m tilehop.doc.plots
+	$(PY) -m tilehop.doc.plots --loop $(SPEC)/loop/typ --rings $(SPEC)/model/typ/design --run "$(RUN)"
+	$(PY) -m tilehop.bench.rj --from-run $(SPEC)/blocks/typ/random_jitter --plot doc/plots/phase_noise.png --run "$(RUN)"
 
 pytest:
 	$(PY) -m pytest -q tests

@@ -639,12 +639,13 @@ def main():
     parser.add_argument("--plot", help="also draw the phase noise by source to this PNG")
     parser.add_argument("--from-run", help="with --plot: draw from a finished run's folder (its rj.json, e.g. the "
                         "sign-off's blocks/typ/random_jitter) instead of running")
+    parser.add_argument("--run", help="with --from-run: the run named in the plot's title (default the folder)")
     args = parser.parse_args()
     if args.from_run:
         if not args.plot:
             parser.error("--from-run needs --plot")
         record = json.loads((Path(args.from_run) / "rj.json").read_text())
-        plot_phase_noise(record, args.plot, f"schematic benches, the run in {args.from_run}")
+        plot_phase_noise(record, args.plot, f"schematic benches, {args.run or 'the run in ' + args.from_run}")
         return 0
     folder = Path(args.out or ROOT / "build" / "rj" / args.corner)
     folder.mkdir(parents=True, exist_ok=True)

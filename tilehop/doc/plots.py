@@ -1,4 +1,4 @@
-"""The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a blocks bench."""
+"""The committed plots (doc/plots/*.png), drawn from the run folders of a loop bench and a model bench."""
 import argparse
 import re
 from pathlib import Path
@@ -14,7 +14,7 @@ from tilehop.bench.common import ROOT, read_settle  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 LOOP = ROOT / "build/signoff/tilehop.sim.loop/spec/loop/typ"
-BLOCKS = ROOT / "build/signoff/tilehop.sim.blocks/spec/blocks/typ"
+RINGS = ROOT / "build/signoff/tilehop.sim.model/spec/model/typ/design"
 
 
 def per_cycle(w, vdd):
@@ -27,28 +27,29 @@ def per_cycle(w, vdd):
     return ref[1:], np.array(f)
 
 
-def tuning(blocks, out):
-    """Band tuning curves from the blocks bench's ring runs at both ends of the window."""
+def tuning(rings, out, run):
+    """Band tuning curves from the ring runs of a folder (bench model's design folder has every band)."""
     points = {}
-    for folder in sorted(blocks.glob("ring_b*_v*_i0")):
+    for folder in sorted(rings.glob("ring_b*_v*_i0")):
         match = re.fullmatch(r"ring_b(\d+)_v([\d.]+)_i0", folder.name)
         values = dict(re.findall(r"^(f_ghz)\s*=\s*(\S+)", (folder / "ngspice.log").read_text(), re.M))
         if match and "f_ghz" in values:
             points.setdefault(int(match[1]), []).append((float(match[2]), float(values["f_ghz"])))
     if not points:
-        raise SystemExit(f"no ring runs in {blocks}")
+        raise SystemExit(f"no ring runs in {rings}")
     fig, ax = plt.subplots(figsize=(5, 3.6), dpi=100)
     for band, pts in sorted(points.items()):
         v, f = zip(*sorted(pts))
         ax.plot(v, f, marker="o", ms=3, lw=1, label=f"{band}" if band % 3 == 0 else None)
     ax.axhspan(3.0, 6.0, color="0.9", zorder=0)
-    ax.set(xlabel="vctrl (V)", ylabel="f (GHz)", title="ring bands, typ, DAC code 0 (bench blocks, schematic)")
+    ax.set(xlabel="vctrl (V)", ylabel="f (GHz)", title=f"ring bands, typ, DAC code 0\n{run}, schematic")
+    ax.title.set_fontsize(8)
     ax.legend(title="band", fontsize=7, ncol=2)
     fig.tight_layout()
     fig.savefig(out / "tuning.png")
 
 
-def lock(loop, out, vdd=0.7):
+def lock(loop, out, run, vdd=0.7):
     """Lock transient of the settling run from the preset."""
     w = read_settle(loop / "settle")
     t, f = per_cycle(w, vdd)
@@ -56,7 +57,7 @@ def lock(loop, out, vdd=0.7):
     a1.plot(t * 1e9, f / 1e9, lw=1)
     a1.axhline(6.0, color="0.5", lw=0.5)
     a1.set(ylabel="f per ref cycle (GHz)",
-           title="lock from the preset, 6 GHz, typ\nbench loop, settling form: transistor PFD, CP, LF, bias, DAC")
+           title=f"lock from the preset, 6 GHz, typ, {run}\nbench loop, settling form: transistor PFD, CP, LF, bias, DAC")
     a1.title.set_fontsize(8)
     a2.plot(w["t"] * 1e9, w["vctrl"], lw=0.6)
     a2.set(xlabel="time (ns)", ylabel="vctrl (V)")
@@ -89,12 +90,13 @@ def hop(params, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--loop", type=Path, default=LOOP)
-    parser.add_argument("--blocks", type=Path, default=BLOCKS)
+    parser.add_argument("--rings", type=Path, default=RINGS)
+    parser.add_argument("--run", default="signoff sim", help="the run named in the titles")
     parser.add_argument("--params", type=Path, default=ROOT / "tests" / "cases" / "model_params_typ.json")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning(args.blocks, OUT)
-    lock(args.loop, OUT)
+    tuning(args.rings, OUT, args.run)
+    lock(args.loop, OUT, args.run)
     hop(args.params, OUT)
 
 
