@@ -532,3 +532,9 @@ of 25 to 35. Bench blocks stops at 90 minutes.
 The CI run of commit 92d4065 (2026-12-24, stopped by hand in its faults' part) missed flow_area_record at 0.85 %
 against 0.5 %, because band search's pick was rewritten and `make flow` was not rerun. The pick is back as at commit
 927a965 (commit 5744797), and a logic change must come with `make flow` in the same commit.
+
+### Fault patches left on the cells' old comments
+The CI run of commit 3787a34 (2026-12-24 06:44 to 07:25 UTC) passed spec 44 of 45 with every figure equal to the CI
+run of commit 927a965, but four faults could not be planted (faults 2 of 6, SIGNOFF FAIL), because their patches'
+context lines were the cells' comments, which had just been rewritten. Each patch was written again on the new cells
+with the same device change; the patched netlists equal the old ones line for line without comments.
