@@ -36,8 +36,9 @@ the datasheet.
 
 ## Results
 
-Every figure in the table comes from the CI run of commit 927a965, 2026-12-24 02:21:55 to 03:12:00 UTC, clean
-clone, 8 cores: SIGNOFF OPEN, exit 0, unless a footnote names another run.
+Every figure in the table comes from the CI run of commit afc0398, 2026-12-24 09:11:15 to 10:05:58 UTC, clean
+clone, 8 cores: SIGNOFF OPEN, exit 0, unless a footnote names another run. Each equals the figure of the CI run of
+commit 927a965 to the printed digit.
 
 Schematic figures come from the SPICE netlists on BSIM-CMG transistors with 0.15 fF of wire a net, and no layout
 (no analog block is drawn on ASAP7). The settling form has the ring and dividers as a phase integrator fitted to the
@@ -136,10 +137,10 @@ Other targets (every bench and study also runs as a module, for example `python3
 | `make beta` | the ring's beta over bands, corners and temperature | outside | `doc/beta.md`: 2026-12-22, commit 7aa6bec |
 | `make tables` | gm/ID and delay tables at the three corners | outside | `doc/tables.md`: 2026-12-20, commit 9b52e36 |
 | `make area` | the area estimate with the routed logic's recorded area | outside | printed only |
-| `make datasheet` | the datasheet from a sign-off run's folder (`SPEC`, `RUN`) | outside | `doc/datasheet.md`: CI run of 927a965 |
-| `make wire2-doc` | the doubled-wire comparison from a sign-off run's folders | outside | `doc/wire2.md`: CI run of f21c086, not regenerated since |
+| `make datasheet` | the datasheet from a sign-off run's folder (`SPEC`, `RUN`) | outside | `doc/datasheet.md`: CI run of afc0398 |
+| `make wire2-doc` | the doubled-wire comparison from a sign-off run's folders | outside | `doc/wire2.md`: CI run of afc0398 |
 | `make cpu-table` | where a sign-off's CPU went, bench by bench and part by part | outside | the sign-off manual: CI run of 927a965 |
-| `make plots` | the committed plots from a loop and a blocks bench at typ | outside | `doc/plots/`: 2026-12-21, commit c9a241c |
+| `make plots` | the committed plots from a loop and a blocks bench at typ | outside | `doc/plots/`: CI run of afc0398 |
 
 ## Sign-off
 
@@ -150,7 +151,8 @@ equal copy. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNO
 on the pending list, `signoff/pending`, which gives a reason for every row not met yet and every part not built yet.
 The sign-off manual describes the benches and what runs outside CI.
 
-The sign-off's time is not met. The CI run of commit 927a965 took 336.4 CPU-minutes against a bar of 245 (120 times
+The sign-off's time is not met. The CI run of commit afc0398 took 373.7 CPU-minutes and 54 min 43 s against a bar of 264
+(120 times bench bias at typ, 2.20 CPU-minutes at 06:43 UTC, idle). The CI run of commit 927a965 took 336.4 CPU-minutes against a bar of 245 (120 times
 bench bias at typ on the idle machine) and 50 min 6 s against the aim of 30 minutes on 8 cores (pending,
 sign-off-time). The sign-off manual, CPU time, shows where the CPU goes.
 

@@ -259,6 +259,8 @@ The runs before it, on the same benches at every corner:
 | commit f21c086 | 2026-12-23 18:33:45 to 19:25:26 | 51 min 40 s | 345.5 | 2.4 | 288 | SIGNOFF OPEN |
 | commit a85eb6c | 2026-12-23 20:43:13 to 21:35:45 | 52 min 31 s | 343.4 | 2.36 | 283 | SIGNOFF OPEN |
 | commit 927a965 | 2026-12-24 02:21:55 to 03:12:00 | 50 min 6 s | 336.4 | 2.04 | 245 | SIGNOFF OPEN |
+| commit 3787a34 | 2026-12-24 06:44:30 to 07:25:45 | 41 min 15 s | not recorded | 2.20 | 264 | SIGNOFF FAIL: spec 44 of 45 (logic_bench, listed) with every figure equal to 927a965's, faults 2 of 6 (four patches did not apply) |
+| commit afc0398 | 2026-12-24 09:11:15 to 10:05:58 | 54 min 43 s | 373.7 | 2.20 | 264 | SIGNOFF OPEN |
 | commit 92d4065 | 2026-12-24 from 03:19:04 | not recorded | not recorded | 1.75 | 210 | stopped in its faults' part; spec 43 of 45, flow_area_record missed (0.85 %) |
 
 Commit a85eb6c changes records only, and its figures equal those of f21c086 to the last printed digit. The pick's

@@ -14,6 +14,6 @@ from a flow run's routed GDS (the GDS itself is never committed). Each plot's ti
 | phase_noise.png | phase noise at 6 GHz by source at typ, each source carried through the model's loop | estimate from the impulse sensitivity function and .noise |
 | flow_layout.png | the control logic's routed layout, metal 2 to 6 | routed logic (OpenROAD flow) |
 
-All five were drawn from the CI run of commit 927a965 (2026-12-24): `make plots
-SPEC=build/signoff/tilehop/spec RUN="CI run of commit 927a965"` and `flow/plot_layout.py` on that run's
+All five were drawn from the CI run of commit afc0398 (2026-12-24): `make plots
+SPEC=build/signoff/tilehop/spec RUN="CI run of commit afc0398"` and `flow/plot_layout.py` on that run's
 `spec/flow/typ` folder.
