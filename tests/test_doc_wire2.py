@@ -84,8 +84,7 @@ def test_together_says_where_the_views_part():
 
 
 def test_trim_note_only_where_calibration_lands_apart():
-    runs = {("blocks", c): {"hop_trim": 31.0} for c in wire2.CORNERS}
-    runs.update({("model", c): {"wire2_hop_trim": 31.0} for c in wire2.CORNERS})
+    runs = {("model", c): {"hop_trim": 31.0, "wire2_hop_trim": 31.0} for c in wire2.CORNERS}
     assert wire2.trim_note(runs) == ""
     runs[("model", "slow")]["wire2_hop_trim"] = 32.0
     assert "at slow calibration lands" in wire2.trim_note(runs)

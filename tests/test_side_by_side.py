@@ -104,22 +104,18 @@ def test_a_part_runs_its_own_number_of_runs_at_a_time(tmp_path):
     assert seen == {"mismatch_loop": (0, 4), "supply_ripple": (5, 1), "rest": (10, 1)}
 
 
-def test_bench_blocks_keeps_the_hop_pairs_model_alone(tmp_path, monkeypatch):
-    """loop.blocks(c): the model's part is the hop pair's (modelbench.blocks_rows, every pair and the doubled-wire
-    view being bench model's); the mismatch loop at nice 5 (SHORT_LOOP_NICE) with MISMATCH_JOBS seeds at a time, the
-    supply ripple at the normal priority."""
-    from tilehop.bench import model as modelbench
+def test_bench_blocks_leaves_the_model_to_bench_model(tmp_path, monkeypatch):
+    """loop.blocks(c): no model part (the hop rows are bench model's); the mismatch loop at nice 5 (SHORT_LOOP_NICE)
+    with MISMATCH_JOBS seeds at a time, the supply ripple at the normal priority."""
     seen = {}
 
     def fake_side_by_side(c, parts, jobs_each=1):
         seen["parts"] = [p[0] for p in parts]
-        seen["model"] = [p[1] for p in parts if p[0] == "model"][0]
         seen["mismatch"] = [p[2:] for p in parts if p[0] == "mismatch loop"][0]
         seen["supply"] = [p[2:] for p in parts if p[0] == "supply ripple"][0]
         return {}
 
     monkeypatch.setattr(loop, "side_by_side", fake_side_by_side)
     loop.blocks(Corner("slow", tmp_path, 4))
-    assert "model wire2" not in seen["parts"] and "mismatch loop" in seen["parts"]
-    assert seen["model"] is modelbench.blocks_rows
+    assert "model" not in seen["parts"] and "mismatch loop" in seen["parts"]
     assert seen["mismatch"] == (loop.SHORT_LOOP_NICE, loop.MISMATCH_JOBS) and seen["supply"] == (0,)

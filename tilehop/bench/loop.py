@@ -178,13 +178,13 @@ MISMATCH_JOBS = 4
 
 
 def blocks(c):
-    """Bench blocks: the range rows, preset hold, DAC step, supply ripple, mismatch loop, the model's hop row, random
-    jitter and area, side by side with the longest first."""
+    """Bench blocks: the range rows, preset hold, DAC step, supply ripple, mismatch loop, random jitter and area, side
+    by side with the longest first. The model's hop row is bench model's."""
     # The supply ripple goes at the normal priority and the mismatch loop at SHORT_LOOP_NICE, because either one at
     # the lowest priority was still running at the end of a whole sign-off.
     return side_by_side(c, [("supply ripple", supply.supply_jitter, 0),
                             ("mismatch loop", mismatch.gain_error, SHORT_LOOP_NICE, min(MISMATCH_JOBS, c.jobs)),
-                            ("model", modelbench.blocks_rows), ("random jitter", rj.figures), ("range", ring_rows),
+                            ("random jitter", rj.figures), ("range", ring_rows),
                             ("pre hold", pre_hold), ("dac step", dac_step), ("area", area_rows)])
 
 

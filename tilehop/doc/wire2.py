@@ -20,19 +20,19 @@ FIGURES = [
     ("band_overlap", "blocks.overlap_pct", "wire2.overlap_pct", "band_overlap", "%"),
     ("supply_jitter", "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", "supply_jitter", "ps"),
     ("divider_margin (R6)", "divider.div_margin_pct", "divider.div_margin_wire2_pct", "divider_margin", "%"),
-    ("hop_settle (model)", "blocks.hop_settle_ns", "model.wire2_hop_settle_ns", "hop_settle", "ns"),
-    ("lock from the preset (model, 5.0 GHz)", "blocks.model_lock_ppm", "model.wire2_model_lock_ppm", "lock_wire2", "ppm"),
+    ("hop_settle (model)", "model.hop_settle_ns", "model.wire2_hop_settle_ns", "hop_settle", "ns"),
+    ("lock from the preset (model, 5.0 GHz)", "model.model_lock_ppm", "model.wire2_model_lock_ppm", "lock_wire2", "ppm"),
     ("transistor_count", "loop.tr_count_err", "wire2.tr_count_err", "transistor_count", "cycles"),
     ("transistor_correction", "loop.tr_correction_pct", "wire2.tr_correction_pct", "transistor_correction", "%"),
-    ("crossover at 4.5 GHz (model)", "blocks.fc_mhz", "model.wire2_fc_mhz", None, "MHz"),
-    ("phase margin at 4.5 GHz (model)", "blocks.pm_deg", "model.wire2_pm_deg", None, "deg"),
+    ("crossover at 4.5 GHz (model)", "model.fc_mhz", "model.wire2_fc_mhz", None, "MHz"),
+    ("phase margin at 4.5 GHz (model)", "model.pm_deg", "model.wire2_pm_deg", None, "deg"),
     ("ring's highest reachable frequency", "divider.f_ring_max_ghz", "divider.f_ring_max_wire2_ghz", None, "GHz"),
-    ("ring gain per DAC ampere, hop band", "blocks.model_ki_dac_ghz_per_ma", "model.wire2_model_ki_dac_ghz_per_ma", None,
+    ("ring gain per DAC ampere, hop band", "model.model_ki_dac_ghz_per_ma", "model.wire2_model_ki_dac_ghz_per_ma", None,
      "GHz/mA"),
-    ("ld to the ring's frequency step", "blocks.model_ld_to_freq_ps", "model.wire2_model_ld_to_freq_ps", None, "ps"),
+    ("ld to the ring's frequency step", "model.model_ld_to_freq_ps", "model.wire2_model_ld_to_freq_ps", None, "ps"),
     ("supply gain Kvdd at 6 GHz", "blocks.kvdd_ghz_per_v", "wire2.kvdd_ghz_per_v", None, "GHz/V"),
     ("vctrl for 6 GHz in the supply deck", "blocks.supply_vctrl_v", "wire2.supply_vctrl_v", None, "V"),
-    ("calibrated trim (model)", "blocks.hop_trim", "model.wire2_hop_trim", None, ""),
+    ("calibrated trim (model)", "model.hop_trim", "model.wire2_hop_trim", None, ""),
 ]
 TRANSISTOR = ("tr_count_err", "tr_correction_pct")   # the figures that the make target gives at slow and fast
 
@@ -158,12 +158,12 @@ def reading(runs):
             "femtofarad that the doubled estimate adds per stage are a fraction of a percent of its load; the "
             "overlap of adjacent bands moves with both of their ends and keeps its margin.",
             f"- Its gain: the Hz per ampere of the DAC's step in the hop band moves "
-            f"{moved('blocks.model_ki_dac_ghz_per_ma', 'model.wire2_model_ki_dac_ghz_per_ma')}, and with Kvco so does the "
-            f"model's crossover at 4.5 GHz ({moved('blocks.fc_mhz', 'model.wire2_fc_mhz')}; phase margin "
-            f"{delta('blocks.pm_deg', 'model.wire2_pm_deg', 'deg')}); the model's hop settling moves "
-            f"{delta('blocks.hop_settle_ns', 'model.wire2_hop_settle_ns', 'ns')} and the calibrated trim "
-            f"{delta('blocks.hop_trim', 'model.wire2_hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
-            f"step moves {delta('blocks.model_ld_to_freq_ps', 'model.wire2_model_ld_to_freq_ps', 'ps')}.",
+            f"{moved('model.model_ki_dac_ghz_per_ma', 'model.wire2_model_ki_dac_ghz_per_ma')}, and with Kvco so does the "
+            f"model's crossover at 4.5 GHz ({moved('model.fc_mhz', 'model.wire2_fc_mhz')}; phase margin "
+            f"{delta('model.pm_deg', 'model.wire2_pm_deg', 'deg')}); the model's hop settling moves "
+            f"{delta('model.hop_settle_ns', 'model.wire2_hop_settle_ns', 'ns')} and the calibrated trim "
+            f"{delta('model.hop_trim', 'model.wire2_hop_trim', 'codes', 2)}" + trim_note(runs) + ". The delay from ld to the ring's frequency "
+            f"step moves {delta('model.model_ld_to_freq_ps', 'model.wire2_model_ld_to_freq_ps', 'ps')}.",
             f"- The divider's margin: {delta('divider.div_margin_pct', 'divider.div_margin_wire2_pct', 'points', 2)} "
             + (f"(the figure is the largest of the tried margins, {' and '.join(str(m) for m in TRIED)} %, so a move "
                "between them does not show). " if len(TRIED) > 1 else
@@ -183,7 +183,7 @@ def reading(runs):
 
 def trim_note(runs):
     """Where calibration lands on another trim code in the view, the hop settling follows the code, not the wire."""
-    apart = [c for c in CORNERS if value(runs, "blocks.hop_trim", c) != value(runs, "model.wire2_hop_trim", c)]
+    apart = [c for c in CORNERS if value(runs, "model.hop_trim", c) != value(runs, "model.wire2_hop_trim", c)]
     if not apart:
         return ""
     return (f" (at {', '.join(apart)} calibration lands one code or more apart, and the settling moves with the step "

@@ -55,7 +55,7 @@ project's rows from gain_error_pairs on (the design review and the doubled-wire 
 | band_overlap | ≥ 12 % | 77.2 | 43.7 | 121.7 | 77.3 / 43.7 / 121.8 | schematic | blocks, wire2 | met |
 | gain_error | ≤ 3 % | 0.744 | 0.686 | 0.660 | | schematic, 8 seeds | blocks | met |
 | gain_error_untrimmed | reported | 34.1 | 17.9 | 49.8 | | schematic, 8 seeds | blocks | reported |
-| hop_settle, hop_settle_stretch | ≤ 200 ns, stretch ≤ 100 ns at typ | 77.4 | 86.1 | 70.3 | 73.3 / 88.0 / 75.3 | model | blocks, model | met, stretch met |
+| hop_settle, hop_settle_stretch | ≤ 200 ns, stretch ≤ 100 ns at typ | 77.4 | 86.1 | 70.3 | 73.3 / 88.0 / 75.3 | model | model | met, stretch met |
 | random_jitter, random_jitter_stretch | ≤ 4 ps rms, stretch ≤ 3 ps rms | 2.20 | 2.34 | 2.14 | | estimate | blocks | met, stretch met |
 | supply_jitter | ≤ 12 ps | 4.89 | 5.89 | 5.07 | 4.90 / 5.92 / 5.09 | schematic | blocks, wire2 | met |
 | reference_spur | ≤ -32 dBc at slow | | -52.4 | | | schematic | loop | met |

@@ -140,20 +140,20 @@ on the new pair, about 8,000 reference cycles, 32 us, in the logic bench at typ;
    <!-- datasheet:figure blocks.dac_ld_step_ps ps -->
 5. The ring's frequency follows the DAC's current with an equivalent delay after ld (deck ld_freq, DAC and ring on
    transistors; nearly all of it the ring's own response from summing-node current to frequency):
-   <!-- datasheet:figure blocks.model_ld_to_freq_ps ps -->
+   <!-- datasheet:figure model.model_ld_to_freq_ps ps -->
 6. The loop corrects what the DAC's step leaves: time from ld until every reference cycle's mean frequency stays
    within 200 ppm of N x fref, the worse direction of the 4.5 <-> 5.0 GHz hop at the calibrated trim (row
    hop_settle, model with parameters from the corner's transistor benches):
-   <!-- datasheet:figure blocks.hop_settle_ns ns -->
+   <!-- datasheet:figure model.hop_settle_ns ns -->
 7. In READY the early latch's counts over cycles A+6 .. A+13, against the 8 cycles before the hop, are the evidence
    for the background trim; a trim move waits until the DAC code is 0 and no evidence window is open.
 
 The loop's continuous-time equivalent at 4.5 GHz (model, parameters from the corner's transistor benches):
 
 - crossover:
-  <!-- datasheet:figure blocks.fc_mhz MHz -->
+  <!-- datasheet:figure model.fc_mhz MHz -->
 - phase margin:
-  <!-- datasheet:figure blocks.pm_deg deg -->
+  <!-- datasheet:figure model.pm_deg deg -->
 
 ## Power by block
 

@@ -51,9 +51,9 @@ non-zero. The sign-off stops a bench at its budget, and a stopped bench prints n
 | bench | command | corners | what it measures | rows | budget |
 |---|---|---|---|---|---|
 | loop | `python3 -m tilehop.bench.blocks --loop` | all | the settling, frequency-step and transistor runs and the model against them (below) | lock_typ, lock, transistor_count(_typ), transistor_correction(_typ), reference_spur, power, model_phase_step, model_freq_step | 110 min |
-| blocks | `python3 -m tilehop.bench.blocks` | all | the ring deck at every band and both window ends, the supply ripple, the mismatch loop, the model's hop on the hop pair's parameters, the random-jitter estimate, the preset hold, the DAC's ld-to-step delay, the area estimate | range_low, range_high, band_overlap, supply_jitter, gain_error, gain_error_untrimmed, gain_error_pairs, hop_settle(_stretch), random_jitter(_stretch), preset_hold, dac_ld_step, area | 90 min |
+| blocks | `python3 -m tilehop.bench.blocks` | all | the ring deck at every band and both window ends, the supply ripple, the mismatch loop, the random-jitter estimate, the preset hold, the DAC's ld-to-step delay, the area estimate | range_low, range_high, band_overlap, supply_jitter, gain_error, gain_error_untrimmed, gain_error_pairs, random_jitter(_stretch), preset_hold, dac_ld_step, area | 90 min |
 | wire2 | `python3 -m tilehop.bench.blocks --wire2` | all | the doubled-wire view: range, overlap and supply ripple, and at typ the transistor run | range_low_wire2, range_high_wire2, band_overlap_wire2, supply_jitter_wire2; transistor_count_wire2 and transistor_correction_wire2 at typ | 90 min |
-| model | `python3 -m tilehop.bench.model` | all | the block decks for the model's parameters with every band's ring, in both views, and the model's rows on them | hop_settle_all, hop_settle_wire2, lock_wire2 | 25 min |
+| model | `python3 -m tilehop.bench.model` | all | the block decks for the model's parameters with every band's ring, in both views, and the model's rows on them | hop_settle(_stretch), hop_settle_all, hop_settle_wire2, lock_wire2 | 25 min |
 | divider | `python3 -m tilehop.bench.divider` | all | the prescaler and counter at 5 % over the ring's highest reachable frequency (band 15, vctrl at vdd - 0.10 V, the DAC at full code and trim) and at every channel, in both views | divider_margin, divider_margin_wire2 | 15 min |
 | bias | `python3 -m tilehop.bench.bias` | all | the bias cell alone, nominal and seeds 1 to 8, each from a 1 ns supply ramp, and ib from -40 to 125 C | bias_spread, bias_worst, bias_temp | 10 min |
 | warmtile | `python3 -m tilehop.bench.warmtile` | all | band and trim held from start-up at one end of the temperature range, read at the other, both ways | warm_vctrl, warm_gain | 10 min |
@@ -277,10 +277,9 @@ blocks at typ 24.5 against 36.3, `signoff sim` on 2026-12-23), since under a loa
 is slower per instruction (one mismatch ring deck took 23.7 CPU-seconds alone, 27.8 each with four copies and 34 each
 with eight, on 2026-12-22).
 
-Bench blocks and bench model both run the model's parameter decks at every corner, bench blocks for row hop_settle
-(its PFD runs 1.7 and its ld-to-frequency run 1.0 CPU-minutes a corner in the CI run of a85eb6c) and bench model for
-its own rows. The locked limits name row hop_settle's figure in bench blocks, so the row cannot move to bench model
-without a change of the lock.
+The model's parameter decks run in bench model alone, which holds row hop_settle with its own rows. Until the locked
+limits named that row's figure in bench model, bench blocks ran the same decks for it (its PFD runs 1.7 and its
+ld-to-frequency run 1.0 CPU-minutes a corner in the CI run of a85eb6c).
 
 Tried and not adopted, each on single decks of the CI run of commit 3305b8e unless named:
 
