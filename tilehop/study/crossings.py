@@ -94,6 +94,7 @@ CHECKS = [
     ("dac", "dnl_max_lsb", "absmax", 0.5, "working: each code step within half an LSB of the mean step"),
     ("dac", "dac_ld_step_ps", "max", 50.0, "row dac_ld_step (review R3)"),
     ("divider", "div_margin_pct", "min", 5.0, "row divider_margin (review R6)"),
+    ("divider", "div_low_pct", "min", 5.0, "row divider_low_margin (review L35) at the case's own conditions"),
     ("obuf", "duty_pct", "range", (47.0, 53.0), "working (architecture, block budget of obuf): duty 50 +- 3 % at 6 GHz"),
     ("obuf", "tr_ps", "max", 1e12 / 6e9 / 4,
      "working: 20-80 % rise under a quarter of the 6 GHz period (41.7 ps) into 10 fF"),
@@ -114,7 +115,7 @@ REPORTED = {
     "loop": ["icp_ua", "kvco_ghz_v", "r1_kohm", "c1_pf", "c2_pf"],
     "ring_ib": ["ib_ua"],
     "dac": ["lsb_vlo_ua", "lsb_vhi_ua", "step2_vlo_ua", "step2_vhi_ua", "min_step_ua"],
-    "divider": ["f_ring_max_ghz"],
+    "divider": ["f_ring_max_ghz", "f_ring_min_ghz", "div_channels"],
     "obuf": ["delay_ps", "delay_f_ps", "p_uw"],
     "pre_hold": ["pulse_max_v"],
     "twopoint": ["raw_err_pct", "trim", "band", "up_err_pct", "down_err_pct"],
@@ -493,7 +494,8 @@ def write_doc(results, path, reading=""):
         "that gives no frequency keeps NaN and fails); cp (cp.sp at that control voltage, with "
         "its window sweep); lf (lf.sp); dac (dac.sp at codes 0-15, mid trim, its reference at the window's ends, with the bias cell; "
         "dac_step.sp); divider (tilehop.bench.divider's margin: ring at band 15, vctrl at vdd - 0.10 V, DAC at full code "
-        "and trim, then presc.sp and counter.sp at 5 and 25 % above it); obuf (obuf.sp, 6 GHz, 10 fF); pre_hold "
+        "and trim, then presc.sp and counter.sp at 5 % above it, presc.sp at every channel, and presc.sp at 5 % below "
+        "band 0 at the window's bottom on the bias cell's ib); obuf (obuf.sp, 6 GHz, 10 fF); pre_hold "
         "(pre_hold.sp); twopoint (tilehop.bench.twopoint: bias cell, DAC and ring, the 4.5/5.0 GHz pair, no mismatch); rj "
         "(tilehop.bench.rj: the random-jitter estimate from the ISF and .noise at 6 GHz, as in bench blocks).",
         "",

@@ -54,7 +54,7 @@ non-zero. The sign-off stops a bench at its budget, and a stopped bench prints n
 | blocks | `python3 -m tilehop.bench.blocks` | all | the ring deck at every band and both window ends, the supply ripple, the mismatch loop, the random-jitter estimate, the preset hold, the DAC's ld-to-step delay, the area estimate | range_low, range_high, band_overlap, supply_jitter, gain_error, gain_error_untrimmed, gain_error_pairs, random_jitter(_stretch), preset_hold, dac_ld_step, area | 90 min |
 | wire2 | `python3 -m tilehop.bench.blocks --wire2` | all | the doubled-wire view: range, overlap and supply ripple, and at typ the transistor run | range_low_wire2, range_high_wire2, band_overlap_wire2, supply_jitter_wire2; transistor_count_wire2 and transistor_correction_wire2 at typ | 90 min |
 | model | `python3 -m tilehop.bench.model` | all | the block decks for the model's parameters with every band's ring, in both views, and the model's rows on them | hop_settle(_stretch), hop_settle_all, hop_settle_wire2, lock_wire2 | 25 min |
-| divider | `python3 -m tilehop.bench.divider` | all | the prescaler and counter at 5 % over the ring's highest reachable frequency (band 15, vctrl at vdd - 0.10 V, the DAC at full code and trim) and at every channel, in both views | divider_margin, divider_margin_wire2 | 15 min |
+| divider | `python3 -m tilehop.bench.divider` | all | the prescaler and counter at 5 % over the ring's highest reachable frequency (band 15, vctrl at vdd - 0.10 V, the DAC at full code and trim), the prescaler at every channel and at 5 % under the ring's lowest frequency (band 0, vctrl at 0.20 V, the bias cell's ib), at the fast corner also at 125 C with 0.665 V and 0.735 V, in both views | divider_margin, divider_margin_wire2, divider_low_margin, divider_low_margin_wire2 | 15 min |
 | bias | `python3 -m tilehop.bench.bias` | all | the bias cell alone, nominal and seeds 1 to 8, each from a 1 ns supply ramp, and ib from -40 to 125 C | bias_spread, bias_worst, bias_temp | 10 min |
 | warmtile | `python3 -m tilehop.bench.warmtile` | all | band and trim held from start-up at one end of the temperature range, read at the other, both ways | warm_vctrl, warm_gain | 10 min |
 | twopoint | `python3 -m tilehop.bench.twopoint` | all | the two-point path of the 4.5/5.0 GHz pair without mismatch, after the calibration's search | two_point_nominal | 10 min |
