@@ -16,10 +16,12 @@ Rfb ck in {40k*rscale}
 * tspc divide-by-two, d = q3
 * a third series device would cost too much speed at ss, 0.665 V
 Nt1 x1 q3 vdd vdd pmos_slvt nfin=2
-Nt2 a ck x1 vdd pmos_slvt nfin=2
+* rvt on both clock pmos that face a held node while ck is high (a low, b low): an off slvt pmos lifts a past Nt5's
+* threshold within 170 ps at ff, 125 C, and rvt leaks about 30 times less for 0.7 of the drive
+Nt2 a ck x1 vdd pmos_rvt nfin=2
 Nt3 a q3 vss vss nmos_slvt nfin=1
 * precharge has the whole low half-period
-Nt4 b ck vdd vdd pmos_slvt nfin=1
+Nt4 b ck vdd vdd pmos_rvt nfin=1
 * two-high stack must discharge b early in the ck-high half
 Nt5 b a x2 vss nmos_slvt nfin=2
 Nt6 x2 ck vss vss nmos_slvt nfin=2

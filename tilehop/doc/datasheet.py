@@ -360,7 +360,7 @@ def power_rows(spec, vdd, corner="typ"):
             f = deck_figures(folder)
             if "idd_ua" in f:
                 seen.append(f"{f['idd_ua']:.3g} uA at {folder.name.rsplit('_', 1)[1]} GHz {what}")
-        note = ("; bench divider ran it only above the ring's highest frequency: " + ", ".join(seen)
+        note = ("; bench divider ran it at the input frequencies of its margin tests: " + ", ".join(seen)
                 + " (not added)") if seen else ""
         out.append((block, None, f"not measured at the lock's frequency{note}"))
 

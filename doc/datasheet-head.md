@@ -160,8 +160,9 @@ The loop's continuous-time equivalent at 4.5 GHz (model, parameters from the cor
 <!-- datasheet:power -->
 
 Where a block says not measured, no bench of the sign-off run prints its current at the locked condition; the
-prescaler's and the counter's figures of bench divider are at the input frequencies of its margin test, above the
-lock's, and are not added. The control logic is not in the transistor run's figure.
+prescaler's and the counter's figures of bench divider are at the input frequencies of its margin tests (the channels,
+the ring's lowest frequency less 5 % and its highest plus 5 %), and are not added. The control logic is not in
+the transistor run's figure.
 
 ## Area
 

@@ -361,6 +361,18 @@ finished", because the runner only took error lines, an abort or a missing end a
 failed" and a transient with no data rows are now failed runs. Runs for the third fault by hand, 2026-12-21,
 schematic.
 
+### Prescaler passing its clock undivided on a fast, hot die
+At fast process and 125 C the prescaler passed 3.0 GHz undivided at 0.665 V and at 0.735 V, and below about 3.3 GHz
+the loop's feedback doubles, so N = 12 could not lock there. While ck is high after q3 has fallen, node a is held low
+by its capacitance alone (Nt2 off with ck high, Nt3 off with q3 low), and the off slvt clock pmos Nt2 lifted it past
+the threshold of the slvt stack Nt5/Nt6 within the half-period, which discharged b and pulled q3 high a second time.
+No sign-off corner is fast and hot, so bench divider passed. Nt2 on rvt alone still failed at 0.5 GHz at 0.735 V,
+through the precharge pmos Nt4 into a held-low b. Both clock pmos that face a held node while ck is high are now rvt,
+which leaks about 30 times less (1.7 against 54 nA a fin at ff, 125 C) for 0.7 of the drive. The prescaler then
+divides 0.3 GHz at fast process and 125 C at both supplies and 30 GHz at the fast corner (presc.sp by hand,
+2026-12-25, schematic). Row divider_low_margin read -100 at fast on commit 9da2279 and is met at every corner with
+the rvt devices (signoff sim divider, 2026-12-25, schematic).
+
 ## The loop
 
 ### Settling run stopped with "Timestep too small"

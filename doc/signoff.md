@@ -89,12 +89,12 @@ CPU-seconds alone against 897 at 200 steps under that run's load.
 | dac_unit_on_wrong_bit | a unit of code bit c1 steered by bit c0's register | two_point_nominal | twopoint | 2.2 |
 | ir_copy_on_vbp | the ring's fixed-unit copy for the DAC's reference drained on vbp, not ir | two_point_nominal | twopoint | 2.1 |
 | cp_diode_unit_six_wide | the charge pump's diode unit at 24 fins, the width of all six DN units | hop_settle_wire2 | model | 21.4 |
-| presc_input_pmos_one_fin | the prescaler's input PMOS at 1 fin and its series PMOS at 2 | divider_margin | divider | 10.8 |
+| presc_input_pmos_one_fin | the prescaler's input PMOS at 1 fin and its series PMOS at 2 | divider_low_margin | divider | 10.8 |
 | flow_derate_left_at_default | the routed logic's timing derate left at its default (none) | flow_derate | flow | 0.6 |
 
 Each patch's first lines say that it is a deliberate test bug. In the CI run of commit 927a965 the charge-pump fault
-moved hop_settle_wire2 to 677 / 827 / 248 ns (typ / slow / fast, model). The divider runs the counter only where the
-prescaler divides, so the prescaler fault's runs end early.
+moved hop_settle_wire2 to 677 / 827 / 248 ns (typ / slow / fast, model). The prescaler fault divides the top of
+the range, so its run makes the counter's runs as the bench does.
 
 ## The loop bench
 
