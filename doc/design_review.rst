@@ -30,6 +30,9 @@ Rounds
   1386aee against adfca66, 2026-12-24) ran decks and logic runs of its own. It did not check the gain after trim
   over the seeds of the whole DAC path, ``warm_gain``, the decks ``dac_step`` and ``loop_settle``, any transistor
   loop run, the divider's margin at typ and slow, the doubled-wire view, the supply jitter or the flow.
+- The review after the manual (L24 to L37) started from a whole CI run of commit 3987b67 in a clean clone, ran bench
+  model at the slow-cold and fast-hot-low crossings, and read the netlists, the logic and the records. Of its
+  findings, L35 and L36 are entered below.
 
 Cases that held in a round are not listed. The two architecture reviews each numbered their faults from F1, so
 their rows carry the prefix ring- (the current-fed ring) or reach- (band search's reach); every other id is the one
@@ -353,3 +356,13 @@ key in the pending list.
      - None yet: the upper code per pair, which would keep a nominal die's trim near mid, is not built.
      - Model at slow with the DAC's step scaled (by hand, 2026-12-24). The 400-seed estimate of the DAC diode's copy
        reaches 0.796 of nominal. Pending ``low-band-trim`` and ``pair-trim-reach``.
+   * - L35. At fast process and 125 C the prescaler passes 3.0 GHz undivided: an off slvt clock pmos leaks a held
+       node.
+     - high
+     - Nt2 and Nt4 on rvt.
+     - Row ``divider_low_margin`` at every corner and at 125 C (schematic).
+   * - L36. Ring-bench rows and the pump's parameters run on ideal bias currents; after-trim figures use a
+       calibration stand-in.
+     - low
+     - The datasheet and model notes say so.
+     - None: documents. Pending ``bias-fed-decks``.

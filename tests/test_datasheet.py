@@ -213,3 +213,19 @@ def test_project_configuration_loads():
     assert by["supply_jitter_wire2"]["part"] == "project"
     assert datasheet.source(by["hop_settle_wire2"], "schematic") == "doubled-wire view, model, bench model"
     assert datasheet.source(by["lock"], "schematic") == "schematic (settling form), bench loop"
+
+
+def test_as_run_words_replace_the_locked_words_and_refuse_a_changed_lock():
+    row = {"name": "range_low", "part": "specification", "about": "band 0 at 0.20 V (transistors, ring bench)"}
+    assert datasheet.as_run(row) == "band 0 at 0.20 V (transistors, ring bench with an ideal 20 µA on ib in place of the bias cell)"
+    assert datasheet.as_run({**row, "part": "project"}) == row["about"]
+    with pytest.raises(DocError):
+        datasheet.as_run({**row, "about": "band 0 at 0.20 V (transistors, bias cell and ring)"})
+
+
+def test_as_run_covers_the_locked_rows_it_names():
+    rows, _, _, _ = datasheet.load_rows(Path(__file__).parent.parent / "signoff" / "tilehop.toml",
+                                        Path(__file__).parent.parent)
+    named = {r["name"]: datasheet.as_run(r) for r in rows if r["name"] in datasheet.AS_RUN}
+    assert set(named) == set(datasheet.AS_RUN)
+    assert "after trim" not in named["hop_settle"] and "ideal 20 µA" in named["band_overlap"]

@@ -497,10 +497,12 @@ def hop_errors(curve, steps, pair=HOP_PAIR):
 
 
 def calibrate(err_up, err_down, bits=6, check=2):
-    """The calibration the logic runs, on the errors of both hops at every trim (0..2**bits - 1): successive
+    """A stand-in for tilehop_gain_cal, on the errors of both hops at every trim (0..2**bits - 1): successive
     approximation MSB first, each bit kept while the evidence err_up + err_down (the up hop's overshoot less the
     down hop's, in units of the 500 MHz step) says the gain is still low, then a +-check code look that keeps the
-    trim with the least |err_up + err_down| (the lower trim on a tie). Returns (trim, trims visited in order)."""
+    trim with the least |err_up + err_down| (the lower trim on a tie). The logic differs at that look: it keeps the
+    approximation's result unless the check two codes away contradicts it, so it can end a code below the trim
+    found here. Returns (trim, trims visited in order)."""
     n = 1 << bits
     up, down = _table(err_up, "up-hop errors", n), _table(err_down, "down-hop errors", n)
     evidence = up + down

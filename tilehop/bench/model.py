@@ -265,9 +265,10 @@ def hop_score(tile, band, trim, k=8, wait=40, p_low=P_LOW):
 
 
 def calibrate(p, band, seed=1, p_low=P_LOW, with_fail=False):
-    """The gain calibration on the Tile: successive approximation on trim by hop_score, then a check of +-2 codes.
-    Returns (trim, trims visited), and with with_fail also whether it fails as tilehop_gain_cal does, at an end of
-    the trim range with the step still off."""
+    """A stand-in for tilehop_gain_cal on the Tile: successive approximation on trim by hop_score, then the trim of
+    least |hop_score| within 2 codes. The logic keeps the approximation's result unless the check two codes away
+    contradicts it, so it can end a code lower. Returns (trim, trims visited), and with with_fail also whether the
+    trim ends at an end of its range with the step still off, which the logic flags as cal_fail."""
     trim = 0
     visited = []
     tile = locked_tile(p, band, TRIM_MID, p_low, seed=seed)

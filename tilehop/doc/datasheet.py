@@ -208,6 +208,26 @@ def table(rows, values, pending, name, run, part):
     return lines
 
 
+# Rows of the specification whose text says less than the project's run of them holds: (the specification's words,
+# the run's). Words that the row no longer has raise, so that a changed lock is read again.
+RING_BENCH = ("(transistors, ring bench)",
+              "(transistors, ring bench with an ideal 20 µA on ib in place of the bias cell)")
+AFTER_TRIM = ("after trim", "at the trim of least hop evidence within two codes of the calibration's successive "
+                            "approximation (tilehop_gain_cal can end a code lower)")
+AS_RUN = {"range_low": RING_BENCH, "range_high": RING_BENCH, "band_overlap": RING_BENCH,
+          "gain_error": AFTER_TRIM, "hop_settle": AFTER_TRIM}
+
+
+def as_run(row):
+    """A row's about text in the words of the project's run (AS_RUN)."""
+    if row["part"] != "specification" or row["name"] not in AS_RUN:
+        return row["about"]
+    said, run = AS_RUN[row["name"]]
+    if said not in row["about"]:
+        raise DocError(f"row {row['name']}: its text no longer says {said!r}; read it against its run again")
+    return row["about"].replace(said, run)
+
+
 def about_table(rows, corners):
     lines = ["| row | part | what it measures | corners |", "|---|---|---|---|"]
     for row in rows:
@@ -215,7 +235,7 @@ def about_table(rows, corners):
         if row["corners"] != corners and row["reason"]:
             where += f" ({row['reason']})"
         stretch = "stretch: " if row["stretch"] and not row["about"].startswith("stretch") else ""
-        about = row["about"].replace("|", "\\|")
+        about = as_run(row).replace("|", "\\|")
         lines.append(f"| {row['name']} | {row['part']} | {stretch}{about} | {where} |")
     return lines
 

@@ -142,7 +142,8 @@ on the new pair, about 8,000 reference cycles, 32 us, in the logic bench at typ;
    transistors; nearly all of it the ring's own response from summing-node current to frequency):
    <!-- datasheet:figure model.model_ld_to_freq_ps ps -->
 6. The loop corrects what the DAC's step leaves: time from ld until every reference cycle's mean frequency stays
-   within 200 ppm of N x fref, the worse direction of the 4.5 <-> 5.0 GHz hop at the calibrated trim (row
+   within 200 ppm of N x fref, the worse direction of the 4.5 <-> 5.0 GHz hop at the trim of least hop evidence
+   within two codes of the calibration's successive approximation, where tilehop_gain_cal can end a code lower (row
    hop_settle, model with parameters from the corner's transistor benches):
    <!-- datasheet:figure model.hop_settle_ns ns -->
 7. In READY the early latch's counts over cycles A+6 .. A+13, against the 8 cycles before the hop, are the evidence
@@ -172,7 +173,7 @@ the transistor run's figure.
 
 <!-- datasheet:plot tuning.png | tuning curves: ring frequency against vctrl for every band at DAC code 0 (bench blocks, typ, schematic) -->
 <!-- datasheet:plot settle.png | lock transient from the preset at 6 GHz: frequency per reference cycle and vctrl (bench loop, typ, settling form) -->
-<!-- datasheet:plot hop.png | one-channel hop 4.5 <-> 5.0 GHz both ways at the calibrated trim (model, typ parameters) -->
+<!-- datasheet:plot hop.png | one-channel hop 4.5 <-> 5.0 GHz both ways at the trim of least hop evidence (model, typ parameters) -->
 <!-- datasheet:plot phase_noise.png | phase noise by source (model estimate from the impulse sensitivity function and .noise) -->
 <!-- datasheet:plot flow_layout.png | the routed control logic -->
 

@@ -37,7 +37,7 @@ with other benches and nothing is cached.
 | band, ring fit of that band (`f0 v0 k1 k2`) | `tilehop.bench.common.find_band` for 4.5 GHz (bisection at the window centre); `fitted_ring`: ring bench at five control voltages, and one with 40 µA added, whose slope is printed as `ki_fit_ghz_per_ma` |
 | `ki` of that band (Hz per ampere of DAC current at the summing node) | `benches/ld_freq.sp`: the frequency step of the DAC and ring from code 0 to 2 at mid trim, over the DAC bench's code-2 minus code-0 current at mid trim. The fit's ideal 40 µA at the window centre gave 7 % (typ) and 16 % (slow) more than the DAC's own current does at the lock voltage, because at slow the DAC delivers 12 % less into the ring's summing node than into the DAC bench's load. The model therefore takes the step of the DAC and ring together. |
 | other bands | ring bench at the window's ends and centre, a quadratic through the three; their `ki` is scaled from the fitted band by the ratio of centre frequencies (derived, not measured) |
-| `icp_up`, `icp_dn` | `benches/cp.sp` at the lock voltage of 4.5 GHz |
+| `icp_up`, `icp_dn` | `benches/cp.sp` at the lock voltage of 4.5 GHz, with an ideal 10 µA into ibn in place of the bias cell |
 | `t_reset`, `latch_offset` | `benches/pfd.sp` (10 ns runs) at fb delays of ±3 ps, then ±1 ps (or ±12 ps when ±3 ps do not bracket the switch); the offset is the middle of the bracket (resolution ±1 ps) and the reset is the mean UP/DN overlap of the runs |
 | `r1`, `c1`, `c2` | `cells/lf.sp` as written, times the corner's rscale and cscale |
 | `dac_i0`, `dac_i2`, `dac_vc` | `benches/dac.sp` with the bias cell, codes 0 and 2, its reference at the lower channel's lock voltage (`dac_vc`), trims 0, 16, 32, 48 and 63, then every trim that the model's calibration visits |
@@ -70,7 +70,7 @@ last value. pd stops the ring and the DAC. Releasing pre in a cycle lets the PFD
 
 | row (bench, figure) | what the model runs |
 |---|---|
-| hop_settle (blocks, `hop_settle_ns`) | the Tile locked at 4.5 GHz in the fitted band; the gain calibration (successive approximation on trim, MSB first, each bit decided on early counts over the 8 cycles after an up hop minus those after a down hop, then a ±2-code check keeping the trim of least \|score\|); a hop up (N 18 → 20, code 0 → 2) and a hop down from lock at the calibrated trim. The time from the ld that takes the new ratio until the mean frequency of each reference cycle stays within 200 ppm of N·fref; the worse direction is the row. |
+| hop_settle (model, `hop_settle_ns`) | the Tile locked at 4.5 GHz in the fitted band; a stand-in for the logic's gain calibration (successive approximation on trim, MSB first, each bit decided on early counts over the 8 cycles after an up hop minus those after a down hop, then the trim of least \|score\| within ±2 codes, where tilehop_gain_cal keeps the approximation's result unless the check two codes away contradicts it and can end a code lower); a hop up (N 18 → 20, code 0 → 2) and a hop down from lock at the calibrated trim. The time from the ld that takes the new ratio until the mean frequency of each reference cycle stays within 200 ppm of N·fref; the worse direction is the row. |
 | hop_settle_all (model, `hop_settle_all_ns`; the design review, L13) | the parameters with every band's ring (each band's Hz per ampere scaled from the fitted band's by their centre frequencies; the DAC's current at any control voltage from the measured I_r(v)). For each adjacent pair with lower channel 3.0 to 5.5 GHz: band search as `tilehop_band_search` runs it on the model's ring (failing where the winner's lower-channel count lies outside 64 − REACH_UP .. 64 + REACH_DOWN, defaults 8 and 28), the calibration above with the pair's upper code (3 for P 6 and 7, else 2; it fails where the trim ends at 0 or 63 with the step still long or short), then the hop up and down. The row is the worst of all twelve hops; a pair that band search or calibration fails counts as 1000 ns, the model run's length. Beside it: the pair and direction that set it (`hop_settle_all_from_ghz`, `hop_settle_all_up`), the failed pairs, and each pair's band, trim and worse time (`pair_30_*` to `pair_55_*`). |
 | hop_settle_wire2, lock_wire2 (model, `wire2_hop_settle_ns`, `wire2_model_lock_ppm`) | the hop pair's parameters measured again with the ring deck and the ld-to-frequency deck at the doubled-wire view's 0.30 fF, then hop_settle as above, and the lock from the preset at 5.0 GHz (N 20, code 2, calibrated trim, 480 ns): the mean output frequency over the last 20 reference cycles against N times the reference. The PFD, charge-pump and DAC decks carry no ring wire, so the view reuses the design view's runs where they match. |
 | model_phase_step (loop, `phase_step_err_pct`) | the model from the settling run's start (its band and fit, N 24, code 2, mid trim, vctrl at vpre, pre until 1.5 ns, divider phase −0.6) against the run's phase error at its reference edges: the RMS difference over the whole run as a share of the run's first error |
