@@ -106,8 +106,8 @@ key in the pending list.
      - The dividers divide the ring's highest reachable frequency at the corner plus 5 %. An out-of-range P
        counts as 12. Loss of lock returns to band search.
      - Rows ``divider_margin`` and ``divider_margin_wire2`` 5 / 5 / 5 % (CI 927a965, schematic). At fast process,
-       125 C and 0.665 V the prescaler does not divide 1.05 times 19.06 GHz, the DAC at full scale (``make
-       crossings``, 2026-12-24, schematic): pending ``crossing-divider``.
+       125 C and 0.665 V the prescaler divides 1.05 times 19.06 GHz, the DAC at full scale (``make crossings``,
+       2026-12-25, schematic).
    * - R7. Calibrated once, the DAC's gain drifts 10 to 15 % as the tile warms 30 to 50 K.
      - serious
      - Background trim, one code a hop by the same early/late sign, cal_fail at the ends (its rules in S5).

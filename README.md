@@ -104,8 +104,8 @@ Figures without a row:
 | DAC step at trim 0 and at trim 63, of mid trim | 0.53 / 0.52 / 0.54, 1.44 / 1.43 / 1.44 | schematic | CI run of 927a965 (bench blocks) |
 | ring's beta over bands, corners and temperature | 0.55 to 0.78 | schematic | `make beta`, commit 7aa6bec, 2026-12-22 |
 | closed-loop TIE for 5 mV of ripple at 10 MHz, 100 MHz, 1 GHz | 27.3 / 36.9 / 33.7, 5.1 / 6.0 / 4.8, 3.1 / 2.6 / 3.2 ps | schematic through the model | `make supply-budget`, commit 8145337, 2026-12-22, before the multiplying DAC (pending, supply-budget-10mhz) |
-| every pair's hop at the five corner crossings | 63.5 to 99.0 ns | model | `make crossings`, commit 062457f, 2026-12-24 05:53 to 06:40 UTC |
-| crossing checks missed | 3 (pending: crossing-lf-preset, crossing-divider, dac-top-codes) | schematic | `make crossings`, as above |
+| every pair's hop at the five corner crossings | 63.5 to 99.0 ns | model | `make crossings`, commit cb17224, 2026-12-25 00:30 to 01:10 UTC |
+| crossing checks missed | 2 (pending: crossing-lf-preset, dac-top-codes) | schematic | `make crossings`, as above |
 | band 0 at fast process, 125 C, 0.665 V, on the bias cell's ib | 2.83 GHz | schematic | `make crossings`, as above |
 
 ## Commands
@@ -131,7 +131,7 @@ Other targets (every bench and study also runs as a module, for example `python3
 | `make wire2-transistor` | the doubled-wire view's transistor run at slow and fast | outside | `doc/wire2-transistor.md`: 2026-12-23, commit 03068eb, met at both |
 | `make band-count` | the band count on the transistor top | outside | `doc/band-count.md`: 2026-12-21, commit 355f3f1, 7 at every corner |
 | `make gain-pairs` | row gain_error_pairs in its full form at typ and fast | outside | `doc/gain-pairs.md`: 2026-12-24 01:47, commit 6258d04, 16 of 24 pairs (pending, gain-pairs-full) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | outside | `doc/crossings.md`: 2026-12-24 05:53 to 06:40 UTC, commit 062457f, three checks missed (pending) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | outside | `doc/crossings.md`: 2026-12-25 00:30 to 01:10 UTC, commit cb17224, two checks missed (pending) |
 | `make supply-budget`, `make supply-budget-doc` | the supply-noise budget at 10 MHz, 100 MHz and 1 GHz | outside | `doc/supply-budget-runs.md`: 2026-12-22 07:23, commit 760c316, fast failed (pending, supply-budget-10mhz) |
 | `make supply-split` | the ring's supply gain split by path at every corner (`RING_AT=COMMIT` for an earlier ring) | outside | `doc/supply.md`: 2026-12-22, commit 2136ea5 |
 | `make beta` | the ring's beta over bands, corners and temperature | outside | `doc/beta.md`: 2026-12-22, commit 7aa6bec |

@@ -218,7 +218,7 @@ figures.
 | `make wire2-transistor` | the doubled-wire view's transistor run at slow and fast | 2026-12-23 08:06 UTC, commit 03068eb, exit 0 at both: count error 0 / 0, correction 90.2 / 112.9 %, spur -51.1 / -51.1 dBc, power 4.81 / 7.03 mW (slow / fast, schematic), before the ring-state start, the degenerated DAC diode and the 100 fF band unit |
 | `make band-count` | fb counted over four reference cycles with pre high and the counter released, on the transistor top | 2026-12-21 13:41 UTC, commit 355f3f1, exit 0: band count 7 at every corner, output cycles over N 7.18 / 7.50 / 7.09 against 7.19 / 7.13 / 7.58 predicted by the ring bench (schematic) |
 | `make gain-pairs` | row gain_error_pairs in full, every pair of every seed in its own band, beside the composed form | fast: 2026-12-24 01:47 UTC, commit 6258d04, 16 of 24 pairs, 1.31 % against the composed 1.11 %. Typ: 2026-12-24 01:16 UTC, commit f2e36c5, 16 of 24 pairs, 1.07 % both (schematic; pending, gain-pairs-full) |
-| `make crossings` | every block's shortest bench at the five crossings of the specification's ranges | 2026-12-24 05:53 to 06:40 UTC, commit 062457f (the figures of the run on fa13697, 01:40 to 02:16 UTC, to the printed digit), 47 minutes and 71.8 CPU-minutes: every check met but the filter's preset at slow and cold, the divider at fast and hot, and the DAC's code steps at every case (schematic and model; pending, crossing-lf-preset, crossing-divider, dac-top-codes) |
+| `make crossings` | every block's shortest bench at the five crossings of the specification's ranges | 2026-12-25 00:30 to 01:10 UTC, commit cb17224 (the cells of that commit; its working tree's other changes were documents and row texts), 39 minutes and 72.6 CPU-minutes beside one bench loop run: every check met but the filter's preset at slow and cold and the DAC's code steps at every case (schematic and model; pending, crossing-lf-preset, dac-top-codes) |
 | `make supply-budget`, `make supply-budget-doc` | closed-loop TIE for 5 mV of ripple at 10 MHz, 100 MHz and 1 GHz at every corner | 2026-12-22 07:23 UTC, commit 760c316: typ and slow exit 0 (30.4 and 33.3 ps at 10 MHz), fast exit 1 after 53 s with no operating point for the supply deck. The budget still holds the runs of commit 8145337 (pending, supply-budget-10mhz). |
 | `make supply-split` | the ring's static supply gain split by path at every corner | 2026-12-22 07:24 to 07:38 UTC, commit 2136ea5, on the cells of the CI run of commit 03b2db8: every path under 1 GHz/V, the whole under 1.4 GHz/V (schematic) |
 | `make beta` | the ring's beta over bands, corners and temperature | 2026-12-22 04:27 UTC, commit 7aa6bec: 0.55 to 0.78 (schematic) |
