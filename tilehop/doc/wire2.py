@@ -20,6 +20,8 @@ FIGURES = [
     ("band_overlap", "blocks.overlap_pct", "wire2.overlap_pct", "band_overlap", "%"),
     ("supply_jitter", "blocks.supply_jitter_pp_ps", "wire2.supply_jitter_pp_ps", "supply_jitter", "ps"),
     ("divider_margin (R6)", "divider.div_margin_pct", "divider.div_margin_wire2_pct", "divider_margin", "%"),
+    ("divider_low_margin (L35)", "divider.div_low_margin_pct", "divider.div_low_margin_wire2_pct", "divider_low_margin",
+     "%"),
     ("hop_settle (model)", "model.hop_settle_ns", "model.wire2_hop_settle_ns", "hop_settle", "ns"),
     ("lock from the preset (model, 5.0 GHz)", "model.model_lock_ppm", "model.wire2_model_lock_ppm", "lock_wire2", "ppm"),
     ("transistor_count", "loop.tr_count_err", "wire2.tr_count_err", "transistor_count", "cycles"),

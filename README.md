@@ -36,9 +36,10 @@ the datasheet.
 
 ## Results
 
-Every figure in the table comes from the CI run of commit afc0398, 2026-12-24 09:11:15 to 10:05:58 UTC, clean
+Every figure in the table comes from the CI run of commit 9c93045, 2026-12-25 01:11:36 to 02:10:08 UTC, clean
 clone, 8 cores: SIGNOFF OPEN, exit 0, unless a footnote names another run. Each equals the figure of the CI run of
-commit 927a965 to the printed digit.
+commit 927a965 to the printed digit, except those that the prescaler's rvt clock pmos moved (supply_jitter,
+reference_spur, transistor_correction and their doubled-wire copies) and the new divider_low_margin rows.
 
 Schematic figures come from the SPICE netlists on BSIM-CMG transistors with 0.15 fF of wire a net, and no layout
 (no analog block is drawn on ASAP7). The settling form has the ring and dividers as a phase integrator fitted to the
@@ -57,12 +58,12 @@ project's rows from gain_error_pairs on (the design review and the doubled-wire 
 | gain_error_untrimmed | reported | 34.1 | 17.9 | 49.8 | | schematic, 8 seeds | blocks | reported |
 | hop_settle, hop_settle_stretch | ≤ 200 ns, stretch ≤ 100 ns at typ | 77.4 | 86.1 | 70.3 | 73.3 / 88.0 / 75.3 | model | model | met, stretch met |
 | random_jitter, random_jitter_stretch | ≤ 4 ps rms, stretch ≤ 3 ps rms | 2.20 | 2.34 | 2.14 | | estimate | blocks | met, stretch met |
-| supply_jitter | ≤ 12 ps | 4.89 | 5.89 | 5.07 | 4.90 / 5.92 / 5.09 | schematic | blocks, wire2 | met |
-| reference_spur | ≤ -32 dBc at slow | | -52.4 | | | schematic | loop | met |
+| supply_jitter | ≤ 12 ps | 4.91 | 5.89 | 5.12 | 4.90 / 5.91 / 5.15 | schematic | blocks, wire2 | met |
+| reference_spur | ≤ -32 dBc at slow | | -52.3 | | | schematic | loop | met |
 | power | ≤ 20 mW at typ | 5.95 | | | | schematic | loop | met |
 | lock_typ, lock | ≤ 20 ppm | 0.018 | 1.05 | 0.031 | | settling form | loop | met |
 | transistor_count_typ, transistor_count | 0 cycles | 0 | 0 | 0 | 0 / 0 / 0 [2] | schematic | loop, wire2 | met |
-| transistor_correction_typ, transistor_correction | ≥ 20 % | 112.9 | 113.4 | 113.7 | 113.1 / 90.2 / 112.9 [2] | schematic | loop, wire2 | met |
+| transistor_correction_typ, transistor_correction | ≥ 20 % | 114.0 | 113.4 | 113.6 | 113.2 / 90.2 / 112.9 [2] | schematic | loop, wire2 | met |
 | model_phase_step | ≤ 20 % | 0.672 | 2.13 | 11.0 | | model against settling form | loop | met |
 | model_freq_step | ≤ 20 % | 0.657 | 2.72 | 3.15 | | model against settling form | loop | met |
 | logic_bench | 0 failed cases | 2 of 23 [3] | | | | RTL | logic | missed (pending) |
@@ -79,6 +80,7 @@ project's rows from gain_error_pairs on (the design review and the doubled-wire 
 | preset_hold | ≤ 5 mV | 1.9e-05 | 0.0033 | 7.4e-05 | | schematic | blocks | met |
 | dac_ld_step | ≤ 50 ps | 22.0 | 22.6 | 21.6 | | schematic | blocks | met |
 | divider_margin | ≥ 5 % | 5.00 | 5.00 | 5.00 | 5.00 / 5.00 / 5.00 | schematic | divider | met |
+| divider_low_margin | ≥ 5 % | 5.00 | 5.00 | 5.00 | 5.00 / 5.00 / 5.00 | schematic | divider | met |
 | warm_vctrl | ≥ 0 mV | 63.6 | 66.8 | 76.2 | | schematic | warmtile | met |
 | warm_gain | ≤ 3 % | 0.817 | 1.98 | 2.28 | | schematic | warmtile | met |
 | bias_spread | ≤ 4 % | 2.98 | 2.74 | 3.09 | | schematic, 8 seeds | bias | met |
@@ -137,10 +139,10 @@ Other targets (every bench and study also runs as a module, for example `python3
 | `make beta` | the ring's beta over bands, corners and temperature | outside | `doc/beta.md`: 2026-12-22, commit 7aa6bec |
 | `make tables` | gm/ID and delay tables at the three corners | outside | `doc/tables.md`: 2026-12-20, commit 9b52e36 |
 | `make area` | the area estimate with the routed logic's recorded area | outside | printed only |
-| `make datasheet` | the datasheet from a sign-off run's folder (`SPEC`, `RUN`) | outside | `doc/datasheet.md`: CI run of afc0398 |
-| `make wire2-doc` | the doubled-wire comparison from a sign-off run's folders | outside | `doc/wire2.md`: CI run of afc0398 |
-| `make cpu-table` | where a sign-off's CPU went, bench by bench and part by part | outside | the sign-off manual: CI run of 927a965 |
-| `make plots` | the committed plots from a loop and a blocks bench at typ | outside | `doc/plots/`: CI run of afc0398 |
+| `make datasheet` | the datasheet from a sign-off run's folder (`SPEC`, `RUN`) | outside | `doc/datasheet.md`: CI run of 9c93045 |
+| `make wire2-doc` | the doubled-wire comparison from a sign-off run's folders | outside | `doc/wire2.md`: CI run of 9c93045 |
+| `make cpu-table` | where a sign-off's CPU went, bench by bench and part by part | outside | the sign-off manual: CI run of 9c93045 (bench table), 927a965 (largest parts) |
+| `make plots` | the committed plots from a loop and a blocks bench at typ | outside | `doc/plots/`: CI run of 9c93045 |
 
 ## Sign-off
 
@@ -151,10 +153,9 @@ equal copy. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNO
 on the pending list, `signoff/pending`, which gives a reason for every row not met yet and every part not built yet.
 The sign-off manual describes the benches and what runs outside CI.
 
-The sign-off's time is not met. The CI run of commit afc0398 took 373.7 CPU-minutes and 54 min 43 s against a bar of 264
-(120 times bench bias at typ, 2.20 CPU-minutes at 06:43 UTC, idle). The CI run of commit 927a965 took 336.4 CPU-minutes against a bar of 245 (120 times
-bench bias at typ on the idle machine) and 50 min 6 s against the aim of 30 minutes on 8 cores (pending,
-sign-off-time). The sign-off manual, CPU time, shows where the CPU goes.
+The sign-off's time is not met. The CI run of commit 9c93045 took 395.4 CPU-minutes and 58 min 31 s against a bar of
+290 CPU-minutes (120 times bench bias at typ, 2.42 CPU-minutes at 01:10 UTC, idle) and the aim of 30 minutes on 8
+cores (pending, sign-off-time). The sign-off manual, CPU time, shows where the CPU goes.
 
 ## Where things are
 

@@ -83,14 +83,14 @@ CPU-seconds alone against 897 at 200 steps under that run's load.
 
 ### The faults
 
-| fault | the slip it plants | row that must fail | bench rerun | CPU-minutes in the CI run of 927a965 |
+| fault | the slip it plants | row that must fail | bench rerun | CPU-minutes in the CI run of 9c93045 |
 |---|---|---|---|---|
-| locked_in_calibration | locked raised as soon as calibration starts, not only in READY | logic_unlisted | logic | 4.7 |
-| dac_unit_on_wrong_bit | a unit of code bit c1 steered by bit c0's register | two_point_nominal | twopoint | 2.2 |
-| ir_copy_on_vbp | the ring's fixed-unit copy for the DAC's reference drained on vbp, not ir | two_point_nominal | twopoint | 2.1 |
-| cp_diode_unit_six_wide | the charge pump's diode unit at 24 fins, the width of all six DN units | hop_settle_wire2 | model | 21.4 |
-| presc_input_pmos_one_fin | the prescaler's input PMOS at 1 fin and its series PMOS at 2 | divider_low_margin | divider | 10.8 |
-| flow_derate_left_at_default | the routed logic's timing derate left at its default (none) | flow_derate | flow | 0.6 |
+| locked_in_calibration | locked raised as soon as calibration starts, not only in READY | logic_unlisted | logic | 5.0 |
+| dac_unit_on_wrong_bit | a unit of code bit c1 steered by bit c0's register | two_point_nominal | twopoint | 2.4 |
+| ir_copy_on_vbp | the ring's fixed-unit copy for the DAC's reference drained on vbp, not ir | two_point_nominal | twopoint | 2.4 |
+| cp_diode_unit_six_wide | the charge pump's diode unit at 24 fins, the width of all six DN units | hop_settle_wire2 | model | 25.5 |
+| presc_input_pmos_one_fin | the prescaler's input PMOS at 1 fin and its series PMOS at 2 | divider_low_margin | divider | 17.1 |
+| flow_derate_left_at_default | the routed logic's timing derate left at its default (none) | flow_derate | flow | 0.7 |
 
 Each patch's first lines say that it is a deliberate test bug. In the CI run of commit 927a965 the charge-pump fault
 moved hop_settle_wire2 to 677 / 827 / 248 ns (typ / slow / fast, model). The prescaler fault divides the top of
@@ -232,25 +232,25 @@ days. The same 770 runs took 311.5 CPU-minutes in the CI run of commit 63c201b a
 before, and one deck's CPU time moves by up to about 30 % from run to run. The yardstick is therefore bench bias at
 typ, run alone by `signoff sim` on the idle machine just before the CI run, and the bar is 120 times its CPU time.
 
-For the CI run of commit 927a965 the yardstick was 2.04 CPU-minutes (122.6 CPU-seconds, 02:21 UTC, idle), so the bar
-is 245 CPU-minutes. The run took 336.4 CPU-minutes (user 20,028 s, system 155 s) and 50 min 6 s on 8 cores, 91
-CPU-minutes over the bar and 20 minutes over the 30-minute aim. On two cores its CPU alone is at least 168 minutes,
+For the CI run of commit 9c93045 the yardstick was 2.42 CPU-minutes (145.2 CPU-seconds, 01:10 UTC, idle), so the bar
+is 290 CPU-minutes. The run took 395.4 CPU-minutes (user 23,545 s, system 177 s) and 58 min 31 s on 8 cores, 105
+CPU-minutes over the bar and 28 minutes over the 30-minute aim. On two cores its CPU alone is at least 198 minutes,
 over CI's 120. The sign-off's time is not met and stands on the pending list as sign-off-time.
 
 | bench | CPU-minutes (typ / slow / fast) | wall minutes of its command |
 |---|---|---|
-| blocks | 36.7 / 31.9 / 42.8 | 37.0 / 36.9 / 37.1 |
-| loop | 27.6 / 23.0 / 32.3 | 26.4 / 21.6 / 32.9 |
-| wire2 | 16.7 / 3.2 / 4.6 | 18.7 / 13.1 / 14.8 |
-| model | 7.1 / 6.1 / 7.3 | 5.2 / 4.6 / 5.2 |
-| flow | 12.7 | 13.1 |
-| logic | 12.2 | 8.7 |
-| divider | 3.4 / 3.6 / 3.9 | 1.6 / 1.9 / 2.2 |
-| warmtile | 3.1 / 3.1 / 3.3 | 1.8 / 1.8 / 1.9 |
-| bias | 2.1 / 2.1 / 2.0 | 1.2 / 1.2 / 1.0 |
-| twopoint | 0.6 / 0.6 / 0.8 | 0.7 / 0.6 / 0.8 |
-| all benches | 293.0 over 1,343 runs | |
-| faults | 41.9 (cp_diode_unit_six_wide 21.4, presc_input_pmos_one_fin 10.8, locked_in_calibration 4.7, dac_unit_on_wrong_bit 2.2, ir_copy_on_vbp 2.1, flow_derate_left_at_default 0.6) | |
+| blocks | 40.7 / 35.0 / 47.6 | 41.4 / 36.6 / 43.1 |
+| loop | 32.1 / 30.2 / 34.6 | 32.2 / 30.8 / 30.7 |
+| wire2 | 20.2 / 3.9 / 6.1 | 21.1 / 14.9 / 12.0 |
+| model | 9.7 / 8.1 / 9.7 | 11.5 / 10.2 / 11.7 |
+| flow | 14.0 | 12.5 |
+| logic | 12.7 | 8.4 |
+| divider | 4.8 / 4.8 / 6.5 | 2.3 / 2.3 / 2.7 |
+| warmtile | 3.7 / 3.7 / 4.1 | 2.5 / 2.4 / 2.4 |
+| bias | 2.1 / 2.0 / 2.0 | 1.0 / 0.9 / 1.0 |
+| twopoint | 0.8 / 0.7 / 0.9 | 0.9 / 0.8 / 0.9 |
+| all benches | 340.6 over 1,266 runs | |
+| faults | 52.9 (cp_diode_unit_six_wide 25.5, presc_input_pmos_one_fin 17.1, locked_in_calibration 5.0, dac_unit_on_wrong_bit 2.4, ir_copy_on_vbp 2.4, flow_derate_left_at_default 0.7) | |
 
 The runs before it, on the same benches at every corner:
 
@@ -261,6 +261,7 @@ The runs before it, on the same benches at every corner:
 | commit 927a965 | 2026-12-24 02:21:55 to 03:12:00 | 50 min 6 s | 336.4 | 2.04 | 245 | SIGNOFF OPEN |
 | commit 3787a34 | 2026-12-24 06:44:30 to 07:25:45 | 41 min 15 s | not recorded | 2.20 | 264 | SIGNOFF FAIL: spec 44 of 45 (logic_bench, listed) with every figure equal to 927a965's, faults 2 of 6 (four patches did not apply) |
 | commit afc0398 | 2026-12-24 09:11:15 to 10:05:58 | 54 min 43 s | 373.7 | 2.20 | 264 | SIGNOFF OPEN |
+| commit 9c93045 | 2026-12-25 01:11:36 to 02:10:08 | 58 min 31 s | 395.4 | 2.42 | 290 | SIGNOFF OPEN |
 | commit 92d4065 | 2026-12-24 from 03:19:04 | not recorded | not recorded | 1.75 | 210 | stopped in its faults' part; spec 43 of 45, flow_area_record missed (0.85 %) |
 
 Commit a85eb6c changes records only, and its figures equal those of f21c086 to the last printed digit. The pick's
