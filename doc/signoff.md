@@ -262,6 +262,7 @@ The runs before it, on the same benches at every corner:
 | commit 3787a34 | 2026-12-24 06:44:30 to 07:25:45 | 41 min 15 s | not recorded | 2.20 | 264 | SIGNOFF FAIL: spec 44 of 45 (logic_bench, listed) with every figure equal to 927a965's, faults 2 of 6 (four patches did not apply) |
 | commit afc0398 | 2026-12-24 09:11:15 to 10:05:58 | 54 min 43 s | 373.7 | 2.20 | 264 | SIGNOFF OPEN |
 | commit 9c93045 | 2026-12-25 01:11:36 to 02:10:08 | 58 min 31 s | 395.4 | 2.42 | 290 | SIGNOFF OPEN |
+| commit 138e2dd | 2026-12-25 02:31:03 to 03:28:33 | 57 min 30 s | 390.3 | 2.31 | 278 | SIGNOFF OPEN, every figure equal to 9c93045's |
 | commit 92d4065 | 2026-12-24 from 03:19:04 | not recorded | not recorded | 1.75 | 210 | stopped in its faults' part; spec 43 of 45, flow_area_record missed (0.85 %) |
 
 Commit a85eb6c changes records only, and its figures equal those of f21c086 to the last printed digit. The pick's
